@@ -1,0 +1,47 @@
+Haktap cpbias_b bias fit: bn and bp of the transistor cpbias against vcp
+* bench/behavioural/README.md, "cpbias_b". The transistor cpbias with its pump off, vcp held by a
+* source, the twelve cells' and the load stage's starve gates (13 cells x 2 sides of 6 fins) on bn
+* and bp. Operating points at vcp = 0.30 ... 0.42 V give bn and bp; the quadratic through 0.30, 0.36
+* and 0.42 V is printed as cpbias_b's parameters (vm = 0.36), with its error at 0.33 and 0.39 V.
+.include ../../circuit/cpbias.sp
+.param vcs=0.36
+vdd vdd 0 {vdd}
+vz z 0 0
+vzb zb 0 {vdd}
+ven en 0 {vdd}
+vvc vcp 0 {vcs}
+xcp z zb z zb en z vcp bp bn vdd 0 cpbias
+Nlbn bnl bn 0 0 nmos_slvt l=20n nfin=156
+vbnl vdd bnl 0
+Nlbp bpl bp vdd vdd pmos_slvt l=20n nfin=156
+vbpl bpl 0 0
+.control
+foreach k 0 1 2 3 4
+  let vcv = 0.30 + 0.03*$k
+  set v = "$&vcv"
+  alterparam vcs=$v
+  reset
+  op
+  let n = v(bn)
+  let p = v(bp)
+  echo "point vcp=$v bn=$&n bp=$&p"
+  set nk$k = "$&n"
+  set pk$k = "$&p"
+end
+let h = 0.06
+let bn0 = $nk2
+let bn1 = ($nk4 - $nk0)/(2*h)
+let bn2 = ($nk4 - 2*$nk2 + $nk0)/(2*h*h)
+let bp0 = $pk2
+let bp1 = ($pk4 - $pk0)/(2*h)
+let bp2 = ($pk4 - 2*$pk2 + $pk0)/(2*h*h)
+let ev = vector(4)
+let ev[0] = abs(bn0 - 0.03*bn1 + 0.0009*bn2 - $nk1)
+let ev[1] = abs(bn0 + 0.03*bn1 + 0.0009*bn2 - $nk3)
+let ev[2] = abs(bp0 - 0.03*bp1 + 0.0009*bp2 - $pk1)
+let ev[3] = abs(bp0 + 0.03*bp1 + 0.0009*bp2 - $pk3)
+let err = 1000*vecmax(ev)
+echo "fit vm=0.36 bn0=$&bn0 bn1=$&bn1 bn2=$&bn2 bp0=$&bp0 bp1=$&bp1 bp2=$&bp2"
+echo "fit_err_mv = $&err"
+.endc
+.end

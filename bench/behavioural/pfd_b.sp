@@ -1,0 +1,56 @@
+* pfd_b: behavioural stand-in for pfd, the tri-state phase-frequency detector (the architecture,
+* sections 2 and 3). Same ports as the transistor detector; XSPICE digital inside.
+*
+* Ports: ref fb en awake up upb dn dnb vdd vss
+*   ref, fb   : p0 and d8b; read at vdd/2 (adc bridges with no undefined window).
+*   en, awake : the detector runs only when both are high, and only after 8 ref rising edges counted
+*               since both rose; it is released on the ref falling edge that follows (start-up pairing:
+*               the first edge taken is the nearer one, never the far side of a half period), and
+*               stopped at once when either falls.
+*   up, upb   : ref led fb (raise Vc: shorter delay); dn, dnb: fb led ref. Complementary pairs for the
+*               pump's transmission gates. The output bridges drive 0 or {vdd} against ground, so vss
+*               must be the deck's ground.
+*
+* Two D flip-flops with D = 1, clocked by ref and fb; both set, an AND gate resets both after tdrst
+* (15 ps, inside the 10-25 ps budget): each cycle carries an up/dn overlap of that width, so there is
+* no dead zone. Every delay is set explicitly (XSPICE's default is 1 ns); tpd is each gate's own.
+* The adc bridges fire at the first time point past the threshold: an edge is late by up to one
+* time step, on ref and fb alike, so the mean stays unbiased and a run's step bounds the jitter.
+.subckt pfd_b ref fb en awake up upb dn dnb vdd vss
++ tdrst=15p tpd=1p tedge=5p
+* analog to digital at mid-swing; in_low = in_high leaves no unknown window (an unknown clock would
+* swallow the edge)
+.model pfdb_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={tpd} fall_delay={tpd})
+Ain [ref fb en awake] [refd fbd end awd] pfdb_adc
+* run = en & awake; nrun clears the counter and the release flop at once
+.model pfdb_and1 d_and(rise_delay={tpd} fall_delay={tpd})
+.model pfdb_inv d_inverter(rise_delay={tpd} fall_delay={tpd})
+Arun [end awd] run pfdb_and1
+Anrun run nrun pfdb_inv
+* constant 1 for the D pins
+.model pfdb_one d_pullup(load=0)
+Aone one pfdb_one
+* start-up: a shift register of 8 flops clocked by ref: done rises on the 8th ref rising edge
+.model pfdb_ff d_dff(clk_delay={tpd} set_delay={tpd} reset_delay={tpd} ic=0 rise_delay={tpd} fall_delay={tpd})
+Ac1 one refd null nrun c1 null pfdb_ff
+Ac2 c1 refd null nrun c2 null pfdb_ff
+Ac3 c2 refd null nrun c3 null pfdb_ff
+Ac4 c3 refd null nrun c4 null pfdb_ff
+Ac5 c4 refd null nrun c5 null pfdb_ff
+Ac6 c5 refd null nrun c6 null pfdb_ff
+Ac7 c6 refd null nrun c7 null pfdb_ff
+Ac8 c7 refd null nrun done null pfdb_ff
+* release on the next ref falling edge; stop holds both detector flops in reset until then
+Arefn refd refnd pfdb_inv
+Arel done refnd null nrun rel stop pfdb_ff
+* the detector: two flops with D = 1, reset by (qu & qd) after tdrst, or by stop
+Aup one refd null rst qu qub pfdb_ff
+Adn one fbd null rst qd qdb pfdb_ff
+.model pfdb_andr d_and(rise_delay={tdrst} fall_delay={tdrst})
+Aboth [qu qd] both pfdb_andr
+.model pfdb_or d_or(rise_delay={tpd} fall_delay={tpd})
+Arst [both stop] rst pfdb_or
+* digital to analog: full-swing complementary outputs with tedge edges
+.model pfdb_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={tedge} t_fall={tedge})
+Aout [qu qub qd qdb] [up upb dn dnb] pfdb_dac
+.ends pfd_b

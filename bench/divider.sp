@@ -1,0 +1,372 @@
+Haktap divider bench: div2 toggle sweep, duty error, power and hold; div16 toggle sweep
+* Figures (each printed only when measured in this run):
+*   fmax_ghz        highest input frequency of the div2 list such that it and every lower
+*                   one divide correctly (q exactly f/2, q and qb complementary, full swing)
+*   duty_err_ps     worst of |q high time - T|, |qb high time - T| and the q/qb mid-swing
+*                   crossing offset at each edge, at 4.8 GHz and 3.2 GHz (T = input period)
+*   duty_q_ps, cross_ps  the two parts of duty_err_ps
+*   power_uw        div2's average supply power at 4.8 GHz, over whole output periods
+*   hold_ok         1 when en low freezes q/qb at full swing and en high resumes toggling
+*   div16_fmax_ghz  as fmax_ghz, for div16 alone (q exactly f/16, full swing)
+* Each point is a bounded transient of a fixed count of input cycles: SET cycles to settle,
+* then a window of whole output periods in which every output edge is counted.
+
+* --- run parameters, changed by alterparam in the control block ---------------------
+* on16 = 0: the div2 netlist; on16 = 1: the div16 netlist (.if, re-read at each reset,
+* so each run simulates only the block it measures)
+.param on16=0
+.param fck=4e9
+.param trk={min(20p, 0.2/fck)}
+.param ten0=1 ten1=2
+.param tr16={min(20p, 0.2/fck)}
+
+vdd vdd 0 {vdd}
+.if (on16 == 0)
+* --- div2 under test: its own supply, so power_uw is its alone ----------------------
+vd2 vd2 0 {vdd}
+* ideal single-ended input clock
+vck ck 0 pulse(0 {vdd} 0 {trk} {trk} {0.5/fck-trk} {1/fck})
+* en: high, low from ten0 to ten1 (the hold run; elsewhere beyond the run's end)
+ven en 0 pwl(0 {vdd} {ten0} {vdd} {ten0+20p} 0 {ten1} 0 {ten1+20p} {vdd})
+xd2 ck en q qb vd2 0 div2
+* each of q and qb: the first delay cell's input (1.5 fF), a kit BUFx2 (div16's buffer
+* on q, its twin on qb) and the net's wire load
+cq q 0 {(1.5e-15 + cwire)*cspread}
+cqb qb 0 {(1.5e-15 + cwire)*cspread}
+xbq 0 vdd q bq BUFx2_ASAP7_75t_R
+xbb 0 vdd qb bqb BUFx2_ASAP7_75t_R
+* the buffers drive div16's clock pin and its twin's dummy: 1 fF each with wire
+cbq bq 0 {(1e-15 + cwire)*cspread}
+cbqb bqb 0 {(1e-15 + cwire)*cspread}
+* one start state, so no run begins balanced on the latch's metastable point
+.nodeset v(xd2.s)=0
+.else
+* --- div16 under test, alone: ideal source through the kit buffer that feeds it ------
+vck16 ck16i 0 pulse(0 {vdd} 0 {tr16} {tr16} {0.5/fck-tr16} {1/fck})
+xb16 0 vdd ck16i ck16 BUFx2_ASAP7_75t_R
+cck16 ck16 0 {cwire*cspread}
+xd16 ck16 q16 vdd 0 div16
+* q16 feeds the logic's clock: 2 fF of clock pins and wire
+cq16 q16 0 {(2e-15 + cwire)*cspread}
+.endif
+
+.option method=trap
+
+.control
+* No meas here: edges are found and timed from the samples (linear interpolation between
+* the two points around each crossing), so no measure can fail or leave a stale value.
+* ---- the list of runs -------------------------------------------------------------
+* kind 1: div2 toggle point; 2: div2 duty and power point; 3: div2 hold; 4: div16 point
+compose jkind values 1 1 1 1 1 1 1 1 1 2 2 3 4 4 4 4 4
+compose jfreq values 4e9 5e9 5.5e9 6e9 7e9 8e9 9e9 10e9 12e9 4.8e9 3.2e9 4.8e9 1.6e9 3e9 4e9 5e9 6e9
+let njob = length(jkind)
+
+* every vector that outlives a transient is made here, before the first one, so that
+* each run updates it rather than a copy in the run's own plot
+let fmax = 0
+let fmax16 = 0
+let all2 = 1
+let all16 = 1
+let dutyq = 0
+let cross = 0
+let dutyok = 1
+let ndutyrun = 0
+let pw = -1
+let holdok = 0
+let nholdrun = 0
+let kind = 0
+let f = 0
+let tck = 0
+let fg = 0
+let ratio = 0
+let nset = 0
+let nper = 0
+let tstep = 0
+let ten0 = 0
+let ten1 = 0
+let tw = 0
+let ta = 0
+let tb = 0
+let runok = 0
+
+let j = 0
+while j < njob
+  let kind = jkind[j]
+  let f = jfreq[j]
+  let tck = 1/f
+  let fg = f/1e9
+  * ---- set up the run: steps of at most 1 ps (ASAP7 fails to converge at longer
+  * ones), 0.5 ps for the duty runs ----
+  alterparam fck=$&f
+  if kind eq 4
+    * div16: 4 cycles to settle, then 2 output periods (32 input cycles)
+    alterparam on16=1
+    let ratio = 16
+    let nset = 4
+    let nper = 2
+    let tstep = 1e-12
+  else
+    * div2: 4 cycles to settle, then 6 output periods (12 input cycles)
+    alterparam on16=0
+    let ratio = 2
+    let nset = 4
+    let nper = 6
+    let tstep = 1e-12
+  end
+  if kind eq 2
+    * duty: 6 cycles to settle, then 8 output periods
+    let nset = 6
+    let nper = 8
+    let tstep = 0.5e-12
+  end
+  if kind eq 3
+    * en falls 12.37 input cycles in, rises 14.61 cycles later: not aligned to ck
+    let ten0 = 12.37*tck
+    let ten1 = ten0 + 14.61*tck
+    alterparam ten0=$&ten0
+    alterparam ten1=$&ten1
+  else
+    alterparam ten0=1
+    alterparam ten1=2
+  end
+  reset
+  * ---- the transient: only the counted window is stored (the hold run stores all) ----
+  let tw = nper*ratio*tck
+  let ta = (nset + 0.25)*tck
+  let tb = ta + tw
+  if kind eq 3
+    let ta = 0
+    let tb = ten1 + 12.5*tck
+  end
+  tran $&tstep $&tb $&ta $&tstep
+  let vs = mean(v(vdd))
+  let vth = vs/2
+  let vhi = 0.9*vs
+  let vlo = 0.1*vs
+  let tt = time
+  let npt = length(tt)
+  let nm1 = npt - 1
+  let nm2 = npt - 2
+  let t0 = tt[0,$&nm2]
+  let dtw = tt[1,$&nm1] - t0
+  if kind eq 4
+    let vq = v(q16)
+    let vb = v(q16)
+  else
+    let vq = v(q)
+    let vb = v(qb)
+  end
+  * mid-swing, 90 % and 10 % states of q and qb at each sample, and their changes
+  let sq = vq gt vth
+  let sb = vb gt vth
+  let hq = vq gt vhi
+  let hb = vb gt vhi
+  let lq = vq gt vlo
+  let lb = vb gt vlo
+  let eq0 = sq[1,$&nm1] - sq[0,$&nm2]
+  let eb0 = sb[1,$&nm1] - sb[0,$&nm2]
+  let ehq = hq[1,$&nm1] - hq[0,$&nm2]
+  let ehb = hb[1,$&nm1] - hb[0,$&nm2]
+  let elq = lq[1,$&nm1] - lq[0,$&nm2]
+  let elb = lb[1,$&nm1] - lb[0,$&nm2]
+  * ---- windows: one for kinds 1, 2, 4; three for the hold run ----
+  let nwin = 1
+  if kind eq 3
+    let nwin = 3
+  end
+  let runok = 1
+  let diag = 0
+  let iw = 0
+  while iw < nwin
+    let w0 = ta
+    let w1 = tb
+    let kexp = nper
+    if kind eq 3
+      if iw eq 0
+        * toggling before en falls: 4 output periods
+        let w0 = 4.3*tck
+        let w1 = w0 + 8*tck
+        let kexp = 4
+      end
+      if iw eq 1
+        * frozen: from 4 cycles after en falls to 2 cycles before it rises
+        let w0 = ten0 + 4*tck
+        let w1 = ten1 - 2*tck
+        let kexp = 0
+      end
+      if iw eq 2
+        * toggling again from 4 cycles after en rises: 4 output periods
+        let w0 = ten1 + 4*tck
+        let w1 = w0 + 8*tck
+        let kexp = 4
+      end
+    end
+    let wm = (tt ge w0) and (tt le w1)
+    let wm1 = wm[1,$&nm1]
+    * q: kexp rises and falls at mid-swing, each reaching 90 % and 10 %
+    let nr = floor(mean((eq0*wm1) gt 0.5)*nm1 + 0.5)
+    let nf = floor(mean((eq0*wm1) lt -0.5)*nm1 + 0.5)
+    let nrh = floor(mean((ehq*wm1) gt 0.5)*nm1 + 0.5)
+    let nfl = floor(mean((elq*wm1) lt -0.5)*nm1 + 0.5)
+    let ok = (nr eq kexp) and (nf eq kexp) and (nrh eq kexp) and (nfl eq kexp)
+    if kexp eq 0
+      * frozen: parked within 10 % of a rail all through the window
+      let vmax = vecmax(vq*wm)
+      let vmin = vecmin(vq*wm + (1 - wm)*10)
+      let ok = ok and ((vmax lt vlo) or (vmin gt vhi))
+    end
+    if kind ne 4
+      * qb: the same, and complementary to q (same side of mid-swing < 15 % of the time)
+      let nrb = floor(mean((eb0*wm1) gt 0.5)*nm1 + 0.5)
+      let nfb = floor(mean((eb0*wm1) lt -0.5)*nm1 + 0.5)
+      let nrhb = floor(mean((ehb*wm1) gt 0.5)*nm1 + 0.5)
+      let nflb = floor(mean((elb*wm1) lt -0.5)*nm1 + 0.5)
+      let same = 1 - abs(sq[0,$&nm2] - sb[0,$&nm2])
+      let fsame = mean(same*dtw*wm1)/mean(dtw*wm1)
+      let ok = ok and (nrb eq kexp) and (nfb eq kexp) and (nrhb eq kexp) and (nflb eq kexp) and (fsame lt 0.15)
+    end
+    if ok eq 0
+      let diag = nr
+      echo "window $&iw: expected $&kexp edges, q rises $&nr falls $&nf (90 % $&nrh, 10 % $&nfl)"
+    end
+    let runok = runok and ok
+    let iw = iw + 1
+  end
+  * ---- edge times (kinds 1, 2, 4): interpolated mid-swing crossings in the window ----
+  if (kind ne 3) and runok
+    let v0 = vq[0,$&nm2]
+    let dv = vq[1,$&nm1] - v0
+    let tcq = t0 + (vth - v0)*dtw/(dv + (dv eq 0)*1e-9)
+    let v0 = vb[0,$&nm2]
+    let dv = vb[1,$&nm1] - v0
+    let tcb = t0 + (vth - v0)*dtw/(dv + (dv eq 0)*1e-9)
+    let eany = abs(eq0) + abs(eb0)
+    let tqr = vector(nper + 1)
+    let tqf = vector(nper + 1)
+    let tbr = vector(nper + 1)
+    let tbf = vector(nper + 1)
+    let iqr = 0
+    let iqf = 0
+    let ibr = 0
+    let ibf = 0
+    let i = 0
+    while i lt nm1
+      if eany[i] gt 0.5
+        if eq0[i] gt 0.5
+          let tqr[iqr] = tcq[i]
+          let iqr = iqr + 1
+        end
+        if eq0[i] lt -0.5
+          let tqf[iqf] = tcq[i]
+          let iqf = iqf + 1
+        end
+        if eb0[i] gt 0.5
+          let tbr[ibr] = tcb[i]
+          let ibr = ibr + 1
+        end
+        if eb0[i] lt -0.5
+          let tbf[ibf] = tcb[i]
+          let ibf = ibf + 1
+        end
+      end
+      let i = i + 1
+    end
+    * exact rate: the mean period of q's rising edges against ratio/f
+    let kl = nper - 1
+    let pav = (tqr[$&kl] - tqr[0])/(nper - 1)
+    let runok = abs(pav/(ratio*tck) - 1) lt 0.002
+    if runok eq 0
+      echo "mean output period off: $&pav s"
+    end
+  end
+  if runok
+    echo "point: kind $&kind at $&fg GHz divides by $&ratio"
+  else
+    echo "point: kind $&kind at $&fg GHz FAILS to divide by $&ratio"
+  end
+  * ---- kinds 1 and 4: the frequency sweeps ----
+  if kind eq 1
+    let all2 = all2 and runok
+    if all2
+      let fmax = fg
+    end
+  end
+  if kind eq 4
+    let all16 = all16 and runok
+    if all16
+      let fmax16 = fg
+    end
+  end
+  * ---- kind 2: duty error and crossing offset, edge by edge; power at 4.8 GHz ----
+  if kind eq 2
+    let ndutyrun = ndutyrun + 1
+    if runok
+      * pair each edge with its partner: q falls T after each rise, qb falls with each
+      * q rise and rises with each q fall; offsets in index are 0 or +-1
+      let ofq = floor((tqr[0] + tck - tqf[0])/(2*tck) + 0.5)
+      let ofb = floor((tbr[0] + tck - tbf[0])/(2*tck) + 0.5)
+      let ocr = floor((tqr[0] - tbf[0])/(2*tck) + 0.5)
+      let ocf = floor((tqf[0] - tbr[0])/(2*tck) + 0.5)
+      * edges 1..nper-3: every partner index stays inside 0..nper-1
+      let r = 1
+      while r lt (nper - 2)
+        let rp = r + 1
+        let iq = r + ofq
+        let ib = r + ofb
+        let ic = r + ocr
+        let id = r + ocf
+        let per = tqr[$&rp] - tqr[$&r]
+        let dq = abs((tqf[$&iq] - tqr[$&r]) - per/2)
+        let perb = tbr[$&rp] - tbr[$&r]
+        let db = abs((tbf[$&ib] - tbr[$&r]) - perb/2)
+        let cr = abs(tqr[$&r] - tbf[$&ic])
+        let cf = abs(tqf[$&r] - tbr[$&id])
+        if (cr gt 0.25*tck) or (cf gt 0.25*tck)
+          let dutyok = 0
+        end
+        let dutyq = max(dutyq, max(dq, db))
+        let cross = max(cross, max(cr, cf))
+        let r = r + 1
+      end
+      if f eq 4.8e9
+        * div2's supply power: its current integrated over the window (whole periods)
+        let ivd = i(vd2)
+        let qd = (ivd[0,$&nm2] + ivd[1,$&nm1])*dtw/2
+        let span = tt[$&nm1] - tt[0]
+        let pw = -mean(qd)*nm1/span*vs*1e6
+      end
+    else
+      let dutyok = 0
+    end
+  end
+  * ---- kind 3: hold ----
+  if kind eq 3
+    let nholdrun = 1
+    let holdok = runok
+  end
+  let j = j + 1
+end
+
+* ---- figures: each only when measured in this run ----
+echo "fmax_ghz = $&fmax"
+echo "div16_fmax_ghz = $&fmax16"
+if dutyok and (ndutyrun eq 2)
+  let duty_q_ps = dutyq*1e12
+  let cross_ps = cross*1e12
+  let duty_err_ps = max(duty_q_ps, cross_ps)
+  echo "duty_q_ps = $&duty_q_ps"
+  echo "cross_ps = $&cross_ps"
+  echo "duty_err_ps = $&duty_err_ps"
+else
+  echo "duty_err_ps not measured: div2 did not divide at 4.8 or 3.2 GHz"
+end
+if pw gt 0
+  echo "power_uw = $&pw"
+else
+  echo "power_uw not measured"
+end
+if nholdrun eq 1
+  echo "hold_ok = $&holdok"
+end
+.endc
+.end

@@ -1,0 +1,175 @@
+* div2: static master-slave divide-by-2 (the architecture, section 2)
+* ck 3.2-4.8 GHz in, q/qb complementary at half rate out. en low holds the state
+* through a feedback mux; en is retimed on ck by a flip-flop inside.
+* Both latches are differential C2MOS (clocked inverters, clocked keepers: no ratioed
+* fight); the q side and the qb side are mirror copies net for net, so the differential
+* crossing is 50% by construction (DR-5). Clock phases: c1 = ck inverted, c2 = ck, switching
+* together so that the single-ended q rise and fall match too.
+* Master transparent while ck low, slave while ck high: q changes after ck rises.
+.subckt div2 ck en q qb vdd vss
+
+* --- clock phases -------------------------------------------------------------
+* Two inverters buffer the input, so the phases below see an internal edge whatever the
+* source's slope: 1 fin loads ck least, 2 fins then drive ckx's inverter.
+Ni0p ck0 ck vdd vdd pmos_rvt l=20n nfin=1
+Ni0n ck0 ck vss vss nmos_rvt l=20n nfin=1
+Ni1p ck1 ck0 vdd vdd pmos_rvt l=20n nfin=2
+Ni1n ck1 ck0 vss vss nmos_rvt l=20n nfin=2
+* ckx (ck inverted) feeds both phases; 2 fins for the ~14 fins of gates behind it
+Nkp ckx ck1 vdd vdd pmos_rvt l=20n nfin=2
+Nkn ckx ck1 vss vss nmos_rvt l=20n nfin=2
+* c1 = ckx through an always-on transmission gate, c2 = ckx inverted: the gate's delay
+* matches the inverter's, so the P clocks (c1 falling) and N clocks (c2 rising) of the
+* slave switch together and the q rise and fall match (2+2 fins: within 0.5 ps at every
+* corner; 1+1 or 3+3 misses by 2-4 ps). Each 2-fin device is two 1-fin devices (DR-5).
+Nc1pa c1 vss ckx vdd pmos_rvt l=20n nfin=1
+Nc1pb c1 vss ckx vdd pmos_rvt l=20n nfin=1
+Nc1na c1 vdd ckx vss nmos_rvt l=20n nfin=1
+Nc1nb c1 vdd ckx vss nmos_rvt l=20n nfin=1
+* trim: c1 carries one more fin of PMOS gate than c2 (Ne4pc below), which delays it
+* ~0.3 ps and centres the duty error over corners
+* c2: drives the same gates as c1, so the same 2 fins, split
+Nc2pa c2 ckx vdd vdd pmos_rvt l=20n nfin=1
+Nc2pb c2 ckx vdd vdd pmos_rvt l=20n nfin=1
+Nc2na c2 ckx vss vss nmos_rvt l=20n nfin=1
+Nc2nb c2 ckx vss vss nmos_rvt l=20n nfin=1
+
+* --- master latch (transparent while ck low: N clock c1, P clock c2) ------------
+* input clocked inverters: drive only the slave's gates and the keeper, 1 fin is enough
+Nm1pd am1 d vdd vdd pmos_rvt l=20n nfin=1
+Nm1pc mb c2 am1 vdd pmos_rvt l=20n nfin=1
+Nm1nc mb c1 bm1 vss nmos_rvt l=20n nfin=1
+Nm1nd bm1 d vss vss nmos_rvt l=20n nfin=1
+Nm2pd am2 db vdd vdd pmos_rvt l=20n nfin=1
+Nm2pc m c2 am2 vdd pmos_rvt l=20n nfin=1
+Nm2nc m c1 bm2 vss nmos_rvt l=20n nfin=1
+Nm2nd bm2 db vss vss nmos_rvt l=20n nfin=1
+* keepers (on while ck high): hold only, minimum size to load m/mb least
+Nm3pd am3 m vdd vdd pmos_rvt l=20n nfin=1
+Nm3pc mb c1 am3 vdd pmos_rvt l=20n nfin=1
+Nm3nc mb c2 bm3 vss nmos_rvt l=20n nfin=1
+Nm3nd bm3 m vss vss nmos_rvt l=20n nfin=1
+Nm4pd am4 mb vdd vdd pmos_rvt l=20n nfin=1
+Nm4pc m c1 am4 vdd pmos_rvt l=20n nfin=1
+Nm4nc m c2 bm4 vss nmos_rvt l=20n nfin=1
+Nm4nd bm4 mb vss vss nmos_rvt l=20n nfin=1
+
+* --- slave latch (transparent while ck high: N clock c2, P clock c1) -------------
+* input clocked inverters set the q edge: 2 fins to drive s/sb (output stage, keeper,
+* two mux gates and through them the master's inputs) fast; each 2-fin device is two
+* 1-fin devices, so each edge averages two threshold offsets (DR-5)
+Ns1pda as1 m vdd vdd pmos_rvt l=20n nfin=1
+Ns1pdb as1 m vdd vdd pmos_rvt l=20n nfin=1
+Ns1pca sb c1 as1 vdd pmos_rvt l=20n nfin=1
+Ns1pcb sb c1 as1 vdd pmos_rvt l=20n nfin=1
+Ns1nca sb c2 bs1 vss nmos_rvt l=20n nfin=1
+Ns1ncb sb c2 bs1 vss nmos_rvt l=20n nfin=1
+Ns1nda bs1 m vss vss nmos_rvt l=20n nfin=1
+Ns1ndb bs1 m vss vss nmos_rvt l=20n nfin=1
+Ns2pda as2 mb vdd vdd pmos_rvt l=20n nfin=1
+Ns2pdb as2 mb vdd vdd pmos_rvt l=20n nfin=1
+Ns2pca s c1 as2 vdd pmos_rvt l=20n nfin=1
+Ns2pcb s c1 as2 vdd pmos_rvt l=20n nfin=1
+Ns2nca s c2 bs2 vss nmos_rvt l=20n nfin=1
+Ns2ncb s c2 bs2 vss nmos_rvt l=20n nfin=1
+Ns2nda bs2 mb vss vss nmos_rvt l=20n nfin=1
+Ns2ndb bs2 mb vss vss nmos_rvt l=20n nfin=1
+* keepers (on while ck low): hold only, minimum size
+Ns3pd as3 s vdd vdd pmos_rvt l=20n nfin=1
+Ns3pc sb c2 as3 vdd pmos_rvt l=20n nfin=1
+Ns3nc sb c1 bs3 vss nmos_rvt l=20n nfin=1
+Ns3nd bs3 s vss vss nmos_rvt l=20n nfin=1
+Ns4pd as4 sb vdd vdd pmos_rvt l=20n nfin=1
+Ns4pc s c2 as4 vdd pmos_rvt l=20n nfin=1
+Ns4nc s c1 bs4 vss nmos_rvt l=20n nfin=1
+Ns4nd bs4 sb vss vss nmos_rvt l=20n nfin=1
+
+* --- feedback mux: en_r high toggles (d = sb, db = s), low holds (d = s, db = sb) ----
+* transmission gates of 1 fin: they charge only two master gates each
+Nx1n d er sb vss nmos_rvt l=20n nfin=1
+Nx1p d erb sb vdd pmos_rvt l=20n nfin=1
+Nx2n d erb s vss nmos_rvt l=20n nfin=1
+Nx2p d er s vdd pmos_rvt l=20n nfin=1
+Nx3n db er s vss nmos_rvt l=20n nfin=1
+Nx3p db erb s vdd pmos_rvt l=20n nfin=1
+Nx4n db erb sb vss nmos_rvt l=20n nfin=1
+Nx4p db er sb vdd pmos_rvt l=20n nfin=1
+
+* --- outputs: q = not sb, qb = not s, identical ----------------------------------
+* 2 fins each side for a ~10 ps edge into 1.5 fF + a BUFx2 input; split in two
+* parallel 1-fin devices so each output edge averages two threshold offsets (DR-5)
+Nqpa q sb vdd vdd pmos_rvt l=20n nfin=1
+Nqpb q sb vdd vdd pmos_rvt l=20n nfin=1
+Nqna q sb vss vss nmos_rvt l=20n nfin=1
+Nqnb q sb vss vss nmos_rvt l=20n nfin=1
+Nbpa qb s vdd vdd pmos_rvt l=20n nfin=1
+Nbpb qb s vdd vdd pmos_rvt l=20n nfin=1
+Nbna qb s vss vss nmos_rvt l=20n nfin=1
+Nbnb qb s vss vss nmos_rvt l=20n nfin=1
+
+* --- en retiming flip-flop (rising ck): en_r changes just after ck rises, while the
+* master is closed, so the mux settles over the following low phase ---------------
+* all minimum size: it drives four mux gates and changes only on wake or sleep
+Ne1pd ae1 en vdd vdd pmos_rvt l=20n nfin=1
+Ne1pc ea c2 ae1 vdd pmos_rvt l=20n nfin=1
+Ne1nc ea c1 be1 vss nmos_rvt l=20n nfin=1
+Ne1nd be1 en vss vss nmos_rvt l=20n nfin=1
+Ne2p eab ea vdd vdd pmos_rvt l=20n nfin=1
+Ne2n eab ea vss vss nmos_rvt l=20n nfin=1
+Ne3pd ae3 eab vdd vdd pmos_rvt l=20n nfin=1
+Ne3pc ea c1 ae3 vdd pmos_rvt l=20n nfin=1
+Ne3nc ea c2 be3 vss nmos_rvt l=20n nfin=1
+Ne3nd be3 eab vss vss nmos_rvt l=20n nfin=1
+Ne4pd ae4 ea vdd vdd pmos_rvt l=20n nfin=1
+* 2 fins: the extra fin is the c1 trim (clock phases above); it only speeds en_r
+Ne4pc er c1 ae4 vdd pmos_rvt l=20n nfin=2
+Ne4nc er c2 be4 vss nmos_rvt l=20n nfin=1
+Ne4nd be4 ea vss vss nmos_rvt l=20n nfin=1
+Ne5p erb er vdd vdd pmos_rvt l=20n nfin=1
+Ne5n erb er vss vss nmos_rvt l=20n nfin=1
+Ne6pd ae6 erb vdd vdd pmos_rvt l=20n nfin=1
+Ne6pc er c2 ae6 vdd pmos_rvt l=20n nfin=1
+Ne6nc er c1 be6 vss nmos_rvt l=20n nfin=1
+Ne6nd be6 erb vss vss nmos_rvt l=20n nfin=1
+
+* --- wire load on every local net ------------------------------------------------
+Cck0 ck0 vss {cwire*cspread}
+Cck1 ck1 vss {cwire*cspread}
+Cckx ckx vss {cwire*cspread}
+Cc1 c1 vss {cwire*cspread}
+Cc2 c2 vss {cwire*cspread}
+Cm m vss {cwire*cspread}
+Cmb mb vss {cwire*cspread}
+Cs s vss {cwire*cspread}
+Csb sb vss {cwire*cspread}
+Cd d vss {cwire*cspread}
+Cdb db vss {cwire*cspread}
+Cer er vss {cwire*cspread}
+Cerb erb vss {cwire*cspread}
+Cea ea vss {cwire*cspread}
+Ceab eab vss {cwire*cspread}
+Cam1 am1 vss {cwire*cspread}
+Cbm1 bm1 vss {cwire*cspread}
+Cam2 am2 vss {cwire*cspread}
+Cbm2 bm2 vss {cwire*cspread}
+Cam3 am3 vss {cwire*cspread}
+Cbm3 bm3 vss {cwire*cspread}
+Cam4 am4 vss {cwire*cspread}
+Cbm4 bm4 vss {cwire*cspread}
+Cas1 as1 vss {cwire*cspread}
+Cbs1 bs1 vss {cwire*cspread}
+Cas2 as2 vss {cwire*cspread}
+Cbs2 bs2 vss {cwire*cspread}
+Cas3 as3 vss {cwire*cspread}
+Cbs3 bs3 vss {cwire*cspread}
+Cas4 as4 vss {cwire*cspread}
+Cbs4 bs4 vss {cwire*cspread}
+Cae1 ae1 vss {cwire*cspread}
+Cbe1 be1 vss {cwire*cspread}
+Cae3 ae3 vss {cwire*cspread}
+Cbe3 be3 vss {cwire*cspread}
+Cae4 ae4 vss {cwire*cspread}
+Cbe4 be4 vss {cwire*cspread}
+Cae6 ae6 vss {cwire*cspread}
+Cbe6 be6 vss {cwire*cspread}
+.ends div2
