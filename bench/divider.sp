@@ -42,10 +42,13 @@ cbqb bqb 0 {(1e-15 + cwire)*cspread}
 .nodeset v(xd2.s)=0
 .else
 * --- div16 under test, alone: ideal source through the kit buffer that feeds it ------
+* its supply ramps up over the first 100 ps: the operating point is then found at 0 V,
+* where it always converges (at 0 C it fails with the supply already up)
+vd16 vd16 0 pwl(0 0 100p {vdd})
 vck16 ck16i 0 pulse(0 {vdd} 0 {tr16} {tr16} {0.5/fck-tr16} {1/fck})
-xb16 0 vdd ck16i ck16 BUFx2_ASAP7_75t_R
+xb16 0 vd16 ck16i ck16 BUFx2_ASAP7_75t_R
 cck16 ck16 0 {cwire*cspread}
-xd16 ck16 q16 vdd 0 div16
+xd16 ck16 q16 vd16 0 div16
 * q16 feeds the logic's clock: 2 fF of clock pins and wire
 cq16 q16 0 {(2e-15 + cwire)*cspread}
 .endif
@@ -88,6 +91,8 @@ let tw = 0
 let ta = 0
 let tb = 0
 let runok = 0
+let npt = 0
+let tend = 0
 
 let j = 0
 while j < njob
@@ -106,10 +111,10 @@ while j < njob
     let nper = 2
     let tstep = 1e-12
   else
-    * div2: 4 cycles to settle, then 6 output periods (12 input cycles)
+    * div2: 8 cycles to settle (4 are too few at 12 GHz), then 6 output periods
     alterparam on16=0
     let ratio = 2
-    let nset = 4
+    let nset = 8
     let nper = 6
     let tstep = 1e-12
   end
@@ -138,7 +143,18 @@ while j < njob
     let ta = 0
     let tb = ten1 + 12.5*tck
   end
+  let npt = 0
+  let tend = 0
   tran $&tstep $&tb $&ta $&tstep
+  * a run that stopped (no data, or data ending short of tb) counts as not dividing
+  let npt = length(time)
+  let tend = vecmax(time)
+  if (npt lt 100) or (abs(tend - tb) gt 1e-12)
+    echo "point: kind $&kind at $&fg GHz: the transient did not complete"
+    let kind = -1
+    let runok = 0
+  end
+  if kind ge 0
   let vs = mean(v(vdd))
   let vth = vs/2
   let vhi = 0.9*vs
@@ -284,6 +300,8 @@ while j < njob
   else
     echo "point: kind $&kind at $&fg GHz FAILS to divide by $&ratio"
   end
+  end
+  let kind = jkind[j]
   * ---- kinds 1 and 4: the frequency sweeps ----
   if kind eq 1
     let all2 = all2 and runok

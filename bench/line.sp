@@ -7,7 +7,7 @@ Haktap line bench: band coverage, overlap, duty error at tap 0, temperature drif
 * crossing to tap 8's, followed cell by cell (each cell's delay is under half a period, while D may
 * exceed a whole one). For each band the floor and the top of the range give its span; bands 0, 3 and 7
 * also get the middle point, whose two halves give the line gain Kdl in ps/V.
-.include $ROOT/circuit/dcell.sp
+.include $ROOT/circuit/haktap_core.sp
 .param vcs=0.35 bb0=0 bb1=0 bb2=0
 * power-up ramp: every run starts from zero with uic (the bias servo makes a DC operating point
 * hard to find), and the measured edges come after 2 ns

@@ -136,13 +136,11 @@ def line_deck(points):
     return LINE % dict(hw=T / 2 - 15e-12, per=T, cells=cells, bufs=bufs, wires=wires, points=points)
 
 
-def point_block(band, vc, tag, settle=False):
-    """One line point; with settle, 16 ns so that the rail servo has settled (it takes about 12 ns from
-    power-up) and the bias nodes read at the end can preset the core."""
+def point_block(band, vc, tag):
+    """One line point: from a supply ramp, the delay of the first tap-0 edge after 2 ns (2.4 ns at the
+    longer periods), followed cell by cell to tap 8."""
     b = [(band >> i) & 1 for i in range(3)]
     start = 2.0e-9 if T < 0.55e-9 else 2.4e-9
-    if settle:
-        start = 14e-9
     return f"""alterparam vcs = {vc:.6f}
 alterparam bb0 = {b[0]}
 alterparam bb1 = {b[1]}
@@ -183,9 +181,9 @@ echo "bias_{tag} = $&q1 $&q2 $&q3 $&q4 $&q5 $&q6 $&q7 $&q8 $&q9"
 """
 
 
-def measure(points, name, settle=False):
+def measure(points, name):
     """points: list of (band, vc); returns the delays (ps) and the bias nodes at each."""
-    blocks = "".join(point_block(b, v, i, settle) for i, (b, v) in enumerate(points))
+    blocks = "".join(point_block(b, v, i) for i, (b, v) in enumerate(points))
     log = run_deck(name, line_deck(blocks))
     out = []
     for i in range(len(points)):
@@ -247,8 +245,43 @@ kdl = -(d2 - d1) / (v2 - v1) if v2 != v1 else float("nan")
 if not (kdl > 0):
     die(f"line gain at lock is not positive ({kdl})")
 vc_pre = vc_lock - OFFSET_PS / kdl
-pre = measure([(band, vc_pre)], "preset", settle=True)[0]
-d_pre, bias = pre
+d_pre = measure([(band, vc_pre)], "preset")[0][0]
+
+# bias preset: cpbias alone, vcp held at the preset, its cells' gate load on bn and bp, for 200 ns from
+# a supply ramp; the rails' servo settles in tens of ns behind its 1 pF reservoirs, so the core starts
+# from these node values rather than from a power-up of its own.
+BIAS = """
+vdd vdd 0 pwl(0 0 100p {vdd})
+ven en 0 pwl(0 0 100p {vdd})
+vzb zb 0 pwl(0 0 100p {vdd})
+vz z 0 0
+vvc vcp 0 %(vc).6f
+xcp z zb z zb en z vcp bp bn vdd 0 cpbias
+* the thirteen cells' starve gates (2 sides x 6 fins each) on bn and on bp
+Nlbn bnl bn 0 0 nmos_slvt l=20n nfin=156
+vbnl vdd bnl 0
+Nlbp bpl bp vdd vdd pmos_slvt l=20n nfin=156
+vbpl bpl 0 0
+.ic v(xcp.vbnp)=%(vc).6f v(xcp.vm)=%(vc).6f v(xcp.vbnn)=%(vc).6f
+.option method=trap
+.control
+tran 10p 200n uic
+%(meas)s
+.endc
+"""
+NODES = ["bn", "bp", "xcp.vbnp", "xcp.vbnn", "xcp.vm", "xcp.og", "xcp.ogz", "xcp.od", "xcp.ot"]
+meas = ""
+for i, n in enumerate(NODES):
+    meas += f"meas tran a{i} find v({n}) at=199n\nmeas tran b{i} find v({n}) at=150n\necho \"node_{i} = $&a{i}\"\nlet dd = abs(a{i} - b{i})*1e3\necho \"move_{i} = $&dd\"\n"
+log = run_deck("bias", BIAS % dict(vc=vc_pre, meas=meas))
+bias = []
+for i, n in enumerate(NODES):
+    v, mv = values(log, f"node_{i}"), values(log, f"move_{i}")
+    if len(v) != 1 or len(mv) != 1:
+        die(f"bias node {n} not read")
+    if mv[0] > 0.5:
+        die(f"bias node {n} still moved {mv[0]:.2f} mV over the last 50 ns of 200")
+    bias.append(v[0])
 print(f"band = {band}")
 print(f"vc_floor_v = {vc_floor:.4f}")
 print(f"vc_top_v = {vc_top:.4f}")
@@ -273,14 +306,14 @@ vb0 b0 0 {bits[0] * VDD}
 vb1 b1 0 {bits[1] * VDD}
 vb2 b2 0 {bits[2] * VDD}
 vrst vcrst 0 0
-ven pfd_en 0 {{vdd}}
+ven pfd_en 0 pwl(0 0 1n 0 1.02n {{vdd}})
 vaw awake 0 {{vdd}}
 xcore ckin b0 b1 b2 vcrst pfd_en awake {ph} early late vc_lo vc_hi clk_logic vdd 0 haktap_core
-.ic v(xcore.vcp)={vc_pre:.5f} v(xcore.vcap)={vc_pre:.5f} v(xcore.xlc.vcap)={vc_pre:.5f} {ic}
+.ic v(vdd)={VDD} v(xcore.vcp)={vc_pre:.5f} v(xcore.vcap)={vc_pre:.5f} {ic}
 .option method=trap
 .control
 tran {T / 200:.4g} {t_stop:.5g} 0 {T / 200:.4g} uic
-wrdata core.dat v(p0) v(d8b) {" ".join(f"v(p{k})" for k in range(1, 16))} v(xcore.vcp) i(vdd) v(early) v(late)
+wrdata core.dat v(p0) v(xcore.d8b) {" ".join(f"v(p{k})" for k in range(1, 16))} v(xcore.vcp) i(vdd) v(early) v(late)
 echo "core_done = 1"
 .endc
 """
@@ -315,8 +348,11 @@ for te in r_p0:
     j = np.argmin(np.abs(r_fb - te))
     err.append((r_fb[j] - te) * 1e12)
 err = np.array(err)
-last = err[-N_LAST:]
-t_last0 = r_p0[-N_LAST]
+# the window: the last N_LAST whole reference cycles that end a cycle before the run does, so that
+# every phase (each delayed by less than a period) has all its edges inside the run
+last = err[-(N_LAST + 1):-1]
+t_last0 = r_p0[-(N_LAST + 1)]
+t_last1 = r_p0[-1]
 spe = float(np.mean(last))
 locked = int(np.all(np.abs(last) < 5.0))
 # deterministic jitter: each phase's rising edges over the last 20 cycles against an ideal grid of period T
@@ -339,8 +375,9 @@ for k in range(16):
     s = (b - a) % T
     sp.append(s * 1e12)
 ideal = T / 16 * 1e12
-sel = t >= t_last0
-power = float(-np.trapz(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0]) * VDD * 1e3)
+sel = (t >= t_last0) & (t < t_last1)
+ts, isel = t[sel], idd[sel]
+power = float(-np.sum((isel[1:] + isel[:-1]) / 2 * np.diff(ts)) / (ts[-1] - ts[0]) * VDD * 1e3)
 
 print(f"initial_error_ps = {err[0]:.2f}")
 print(f"spe_ps = {spe:.3f}")

@@ -2,7 +2,7 @@ Haktap pump bench: charge and discharge currents over the control range, rail sy
 * The architecture, section 2 (cpbias) and design review DR-6, DR-11. vcp is held by a source at each
 * point of [vc_floor, vc_top]; with up (or dn) held on, the source's current is the pump's charge (or
 * discharge) current. A second run steps vcp by 10 mV and times bn's 1/e response (the bias pole).
-.include $ROOT/circuit/dcell.sp
+.include $ROOT/circuit/haktap_core.sp
 vdd vdd 0 {vdd}
 .param vcs=0.4 upv=0 dnv=0 vstep=0
 vvc vcp 0 pwl(0 {vcs} 2n {vcs} 2.002n {vcs+vstep})
@@ -15,10 +15,10 @@ vdnb dnb 0 pulse({vdd} {vdd-dnv*vdd} 1n 8p 8p 12p 417p 10)
 ven en 0 {vdd}
 vrst rst 0 0
 xb up upb dn dnb en rst vcp bp bn vdd 0 cpbias
-* the cells' bias load: 13 cells x 2 sides of 4-fin starve devices on bn and bp
-Nlbn bnl bn 0 0 nmos_slvt l=20n nfin=104
+* the cells' bias load: 13 cells x 2 sides of 6-fin starve devices on bn and bp
+Nlbn bnl bn 0 0 nmos_slvt l=20n nfin=156
 vbnl vdd bnl 0
-Nlbp bpl bp vdd vdd pmos_slvt l=20n nfin=104
+Nlbp bpl bp vdd vdd pmos_slvt l=20n nfin=156
 vbpl bpl 0 0
 .option method=trap itl1=1000 srcsteps=50
 .control

@@ -35,23 +35,24 @@ Nbno bn enb vss vss nmos_rvt l=20n nfin=1          $ standby: bn to vss, pull-do
 Cbp bp vdd {20e-15*cspread}                        $ holds bp against the cells' kickback; with 1/gm of ~5 kOhm, tau ~0.1 ns (DR-6)
 Cbn bn vss {20e-15*cspread}                        $ as Cbp
 * --- symmetric rails
-Nrs vbnn bn vss vss nmos_slvt l=20n nfin=1         $ rail current I(Vc)/2 (1 fin against the 2-fin diode)
-Rrp vbnp vm {6e3*rspread}                          $ rail step I(Vc)/2 x 6 kOhm: about 45-90 mV over the range
-Rrn vm vbnn {6e3*rspread}                          $ equal to Rrp: both carry the same current
-Nrt vbnp og vdd vdd pmos_rvt l=80n nfin=8          $ top source driven by the OTA: 4x the mirror diode (2x for the current ratio, 2x for its lower Vds), so at balance (og = od) it carries
-*                                                     I(Vc)/2, as Nrs sinks: the OTA rests near balance at every Vc (rail error <= 1.5 mV at tt)
+Nrs vbnn bn vss vss nmos_slvt l=20n nfin=4         $ rail current 2 I(Vc) (4 fins against the 2-fin diode): the servo's speed grows with it
+Rrp vbnp vm {1.5e3*rspread}                        $ rail step 2 I(Vc) x 1.5 kOhm: about 45-90 mV over the range
+Rrn vm vbnn {1.5e3*rspread}                          $ equal to Rrp: both carry the same current
+Nrt vbnp og vdd vdd pmos_rvt l=80n nfin=32         $ top source driven by the OTA: 4x the mirror diode (2x for the current ratio, 2x for its lower Vds), so at balance (og = od) it carries
+*                                                     2 I(Vc), as Nrs sinks: the OTA rests near balance at every Vc (rail error <= 2.5 mV at tt)
 Nrto og bias_en vdd vdd pmos_rvt l=20n nfin=1      $ standby: top source off
-Crp vbnp vss {100e-15*cspread}                     $ reservoir: a 25 ps, 30 uA pump pulse moves the rail under 10 mV
-Crn vbnn vss {100e-15*cspread}                     $ as Crp
+Crp vbnp vss {1e-12*cspread}                       $ reservoir, 6x the loop capacitor: moving Vc across its whole range draws the rail
+*                                                     by a sixth of that, so the rails hold while the slow servo catches up (100 fF collapsed in acquisition)
+Crn vbnn vss {1e-12*cspread}                       $ as Crp
 * OTA: NMOS pair (slvt: the input common mode runs down to 0.29 V at ss), PMOS mirror, output at the
 * drain of the vcp-side device: vcp above vm pulls og down and raises the rails (negative feedback)
-Noa1 og vcp ot vss nmos_slvt l=80n nfin=2          $ input, vcp side; 4x length for gain: the rail asymmetry is the OTA's error
-Noa2 od vm ot vss nmos_slvt l=80n nfin=2           $ input, vm side
-Nol1 od od vdd vdd pmos_rvt l=80n nfin=2           $ mirror diode
-Nol2 og od vdd vdd pmos_rvt l=80n nfin=2           $ mirror output
-Not1 ot bn otx vss nmos_slvt l=20n nfin=1          $ tail on bn like the rail sink Nrs: its current follows I(Vc) (see Nrt)
-Not2 otx bias_en vss vss nmos_rvt l=20n nfin=2     $ tail enable
-Rz og ogz {40e3*rspread}                           $ servo compensation: the rails' common mode is an integrator (Nrt - Nrs into
+Noa1 og vcp ot vss nmos_slvt l=80n nfin=8          $ input, vcp side; 4x length for gain: the rail asymmetry is the OTA's error
+Noa2 od vm ot vss nmos_slvt l=80n nfin=8           $ input, vm side
+Nol1 od od vdd vdd pmos_rvt l=80n nfin=8           $ mirror diode
+Nol2 og od vdd vdd pmos_rvt l=80n nfin=8           $ mirror output
+Not1 ot bn otx vss nmos_slvt l=20n nfin=4          $ tail on bn like the rail sink Nrs: its current follows I(Vc) (see Nrt)
+Not2 otx bias_en vss vss nmos_rvt l=20n nfin=8     $ tail enable, wide: its drop stays under the tail's headroom
+Rz og ogz {10e3*rspread}                           $ servo compensation: the rails' common mode is an integrator (Nrt - Nrs into
 Cog ogz vdd {100e-15*cspread}                      $ 200 fF); Cog makes the OTA's pole dominant and Rz's zero restores the phase,
 *                                                     so the rails settle without ringing (5 fF alone rang for 15 ns)
 * --- pump switches: identical transmission gates at the same terminal voltages

@@ -1,0 +1,26 @@
+# loop: with 1 pF rail reservoirs the pump's gain collapses while Vc moves
+
+**Seen.** cpbias's rail reservoirs went from 100 fF to 1 pF (sha1 381d0cef; docs/notes/cpbias-rail-servo.md,
+"Collapse"). The pump-swap and all-transistor decks then still locked at tt, fref 2.4 GHz from a +17 ps
+preset, but slowly. The offset fell 16.7 → 9.9 ps in three cycles, then only about 4.5 % a cycle
+(7.6 ps at cycle 16, 4.5 at 30, 1.0 at 50, −0.2 by 70). `gain_per_cycle` read 0.054-0.059 against
+0.12-0.13 with 100 fF reservoirs, and `settle_cycles` read 19-22 against 10-12 (runs `48new` in
+`bench/behavioural/README.md`).
+
+**Cause.** The rails must move with vcp, and only the rail servo moves them. A throw-away probe of the
+pump-swap deck (band 1, vcp preset 0.31608 V, rails read 0.1 T before each p0 edge) shows it. With
+1 pF, once vcp had risen 7 mV, vbnp − vcp had fallen from 45.2 to 36.3 mV and vcp − vbnn had risen to
+50.2 mV. They were still 2.8 mV apart 26 cycles (11 ns) later. Up is about
+20 % weaker and down 10 % stronger for that time, so the net charge per cycle is set by how fast the
+servo moves 1 pF, not by the detector. With 100 fF the up rail sagged too (45.4 → 37.7 mV), but
+the down rail held and the up rail was back in about 18 cycles. This is a second, slow pole in a loop that is meant to be first order (the
+architecture, section 3), the same kind of fault as DR-6's bias pole.
+
+**What should change (cpbias; circuit/ was not touched here).** The rails' common mode has to follow
+vcp within a cycle or two. By the rule of DR-6 its time constant should be at most about 0.25 ns at
+2.4 GHz, against some 4 ns now (Rz·Cog = 40 kΩ·100 fF, moving 1 pF). The reservoir size trades
+droop per pulse (the reason for 1 pF) against that tracking. Options are a faster common-mode path
+(for example the rails referred to vcp by a follower, with the servo trimming only their difference)
+or a smaller reservoir with a faster servo. A bench that steps vcp by 5 mV and times vbnp − vcp and
+vcp − vbnn back to within 1 mV of each other would hold the fix. Until then the model must carry
+the rails' pole, or the step-response row (within 20 %) will not hold.
