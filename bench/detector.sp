@@ -2,7 +2,9 @@
 * Plain ngspice deck, run by signoff at tt, ss and ff (signoff supplies models, .temp and the
 * parameters vdd rspread cspread cwire cphase, and the cells).
 *
-* Sources are ideal, 12 ps edges (0-100 %). Each of up, upb, dn, dnb carries 1 fF (a pump switch gate).
+* Sources are ideal, 12 ps edges (0-100 %). Each of up, upb, dn, dnb carries 1 fF (a pump switch gate),
+* early and late 0.5 fF (a flip-flop pin). The run starts from zero (uic) with the supplies ramped.
+* Step 0.5 ps: the same figures as 0.25 ps within 0.01 ps of width. About 3 minutes a corner.
 *
 * Timeline
 *   0-0.45 ns     reset interval: awake low (detector held reset, counter cleared)
@@ -31,14 +33,19 @@
 *   updn_skew_ps             |up rise - dn rise| at zero error (budget 0.5 ps)
 *   comp_skew_ps             worst |up - upb| and |dn - dnb| crossing skew over all test cycles
 *   gain_err_pct (_1g6)      worst |(up width - dn width)/error - 1| over the test errors, in %
-*   net_p1_ps ... net_m20_ps net width (up - dn) at errors +1, -1, +2, -2, +5, -5, +20, -20 ps, 2.4 GHz
+*   net_p1_ps ... net_m20_ps net width (up - dn) at errors +1, -1, +2, -2, +5, -5, +20, -20 ps, 2.4 GHz;
+*   net_1g6_p1_ps ...        the same at +1, -1, +20, -20 ps, 1.6 GHz
+*   startup_net_2g4_ps/_1g6  net width of the first pulse after the count (20 and 114.5 ps expected)
+*   en_ok                    the en test of cycles 21-24 (part of count_ok)
 *   count_ok                 1 when every start-up check above holds; first_edge_2g4/_1g6 is the ref
 *                            rising edge (counted from awake) on which the detector first acted
 *   early_pos early_neg late_pos late_neg samplers_ok, sampler_offset_ps (late's falling-d decision),
 *   sampler_offset_rise_ps (early's rising-d decision): the data lead over the clock, 1 ps steps,
 *   from which the flop takes the new value
 *   pin_ref_ff pin_fb_ff samp_ck_ff samp_d_ff: charge drawn by one rising edge over vdd
-*   pfd_power_uw, sampler_power_uw: from the supply over the test cycles at 2.4 GHz
+*   pfd_power_uw, sampler_power_uw: from the supply over the test cycles at 2.4 GHz (each sampler with
+*   its data toggling every cycle); pfd_standby_uw: the detector's leakage in standby
+*   single_ok: no cycle has a second pulse on up or dn (part of count_ok)
 
 .option method=trap
 .param tr=12p
@@ -444,6 +451,7 @@ let sdf = vector(n)
 * Widths and skews are measured as differences (trig/targ) from up's rise in the cycle window:
 * meas hands its result over through a 7-digit string, which at 20 ns would round absolute times to
 * 0.01 ps.
+let single_ok = 1
 let i = 0
 while i < n
   if i lt nA
@@ -478,6 +486,19 @@ while i < n
   if (mu gt vh) and (md gt vh)
     meas tran t5 trig v(up) val=vh rise=1 td=$&w0 targ v(dn) val=vh rise=1 td=$&w0 > /dev/null
     let ddr[i] = t5
+  end
+* one pulse a cycle: nothing rises again after the pulse has ended (a late re-trigger would)
+  if mu gt vh
+    meas tran t6 when v(up)=vh fall=1 td=$&w0 > /dev/null
+    let w2 = t6 + 5e-12
+    meas tran m2 max v(up) from=$&w2 to=$&w1 > /dev/null
+    let single_ok = single_ok * (m2 lt vh)
+  end
+  if md gt vh
+    meas tran t6 when v(dn)=vh fall=1 td=$&w0 > /dev/null
+    let w2 = t6 + 5e-12
+    meas tran m2 max v(dn) from=$&w2 to=$&w1 > /dev/null
+    let single_ok = single_ok * (m2 lt vh)
   end
   let i = i + 1
 end
@@ -628,6 +649,8 @@ let count_ok = count_ok * en_ok
 echo "first_edge_2g4 = $&first_edge_2g4"
 echo "first_edge_1g6 = $&first_edge_1g6"
 echo "en_ok = $&en_ok"
+let count_ok = count_ok * single_ok
+echo "single_ok = $&single_ok"
 echo "count_ok = $&count_ok"
 
 * ---------------- samplers ---------------------------------------------------------------------
@@ -707,6 +730,10 @@ meas tran is avg i(vdds) from=$&a0 to=$&a1 > /dev/null
 let pfd_power_uw = -1e6*ip*vs
 let sampler_power_uw = -0.5e6*is*vs
 echo "pfd_power_uw = $&pfd_power_uw"
+* leakage in standby (awake low, ref and fb stopped low), 11.65-11.85 ns
+meas tran il avg i(vddp) from=11.65e-9 to=11.85e-9 > /dev/null
+let pfd_standby_uw = -1e6*il*vs
+echo "pfd_standby_uw = $&pfd_standby_uw"
 echo "sampler_power_uw = $&sampler_power_uw"
 .endc
 .end

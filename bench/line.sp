@@ -143,47 +143,100 @@ foreach b 0 1 2 3 4 5 6 7
     alterparam vcs = $vc
     reset
     tran 1p 3.2n uic
+    let ok = 1
+    let ta = 0
     meas tran ta when v(t0p)=v(t0n) rise=1 from=2.0n
+    if ta < 2.0e-9
+      let ok = 0
+    end
     set tas = "$&ta"
     set t0s = "$&ta"
+    let ta = 0
     meas tran ta when v(t1p)=v(t1n) rise=1 from=$tas
+    if ta <= $tas
+      let ok = 0
+    end
     set tas = "$&ta"
+    let ta = 0
     meas tran ta when v(t2p)=v(t2n) rise=1 from=$tas
+    if ta <= $tas
+      let ok = 0
+    end
     set tas = "$&ta"
+    let ta = 0
     meas tran ta when v(t3p)=v(t3n) rise=1 from=$tas
+    if ta <= $tas
+      let ok = 0
+    end
     set tas = "$&ta"
+    let ta = 0
     meas tran ta when v(t4p)=v(t4n) rise=1 from=$tas
+    if ta <= $tas
+      let ok = 0
+    end
     set tas = "$&ta"
+    let ta = 0
     meas tran ta when v(t5p)=v(t5n) rise=1 from=$tas
+    if ta <= $tas
+      let ok = 0
+    end
     set tas = "$&ta"
+    let ta = 0
     meas tran ta when v(t6p)=v(t6n) rise=1 from=$tas
+    if ta <= $tas
+      let ok = 0
+    end
     set tas = "$&ta"
+    let ta = 0
     meas tran ta when v(t7p)=v(t7n) rise=1 from=$tas
+    if ta <= $tas
+      let ok = 0
+    end
     set tas = "$&ta"
+    let ta = 0
     meas tran ta when v(t8p)=v(t8n) rise=1 from=$tas
+    if ta <= $tas
+      let ok = 0
+    end
     set tas = "$&ta"
     let d = ($tas - $t0s)*1e12
+    if ok = 0
+      let d = -1
+      echo "dead_point band=$b vc=$vc: the edge did not reach tap 8 (the line does not toggle at 2 GHz here)"
+    end
     echo "point band=$b vc=$vc d_ps=$&d"
     let idx = 3*$b + $f
     let const.dt[idx] = d
   end
 end
-* band figures
+* band figures: printed only where every point they rest on toggled
 let bmin = const.dt[2]
 let bmax = const.dt[21]
-echo "band_min_ps = $&bmin"
-echo "band_max_ps = $&bmax"
+if bmin > 0
+  echo "band_min_ps = $&bmin"
+end
+if bmax > 0
+  echo "band_max_ps = $&bmax"
+end
 let ovl = 1000
+let dead = 0
 foreach b 0 1 2 3 4 5 6
   let lo0 = const.dt[3*$b]
   let lo2 = const.dt[3*$b + 2]
   let hi0 = const.dt[3*$b + 3]
   let hi2 = const.dt[3*$b + 5]
-  let ov = 100*(lo0 - hi2)/max(lo0 - lo2, hi0 - hi2)
-  echo "overlap band=$b pct=$&ov"
-  let ovl = min(ov, ovl)
+  if lo0 > 0 & lo2 > 0 & hi0 > 0 & hi2 > 0
+    let ov = 100*(lo0 - hi2)/max(lo0 - lo2, hi0 - hi2)
+    echo "overlap band=$b pct=$&ov"
+    let ovl = min(ov, ovl)
+  else
+    let dead = dead + 1
+    echo "overlap band=$b: not measured, a point did not toggle"
+  end
 end
-echo "overlap_min_pct = $&ovl"
+if dead = 0
+  echo "overlap_min_pct = $&ovl"
+end
 * line gain over the eight-cell span (ps/V), each half of the range, bands 0, 3 and 7
 let dv = ($vtop - $vflr)/2
 foreach b 0 3 7
@@ -220,8 +273,8 @@ echo "duty_err_ps = $&dmax"
 setplot const
 let dtemp = vector(2)*0
 foreach tc 0 105
-  option temp = $tc
   reset
+  option temp = $tc
   tran 1p 3.2n uic
   meas tran ta when v(t0p)=v(t0n) rise=1 from=2.0n
   set tas = "$&ta"

@@ -11,11 +11,14 @@ temperature, corner parameters), SIGNOFF_NETLIST (every leaf block) and SIGNOFF_
    point Vc_lock (tap0-to-tap8 delay = T/2) is found by secant steps, and Kdl with it.
 2. Preset: Vc = Vc_lock - 15 ps / Kdl, so the line starts about 15 ps too slow (the specification's
    "starting phase error"; the architecture asks 10-20 ps off lock, DR-12).
-3. The whole core on transistors (circuit/haktap_core.sp) for the detector's 8-cycle wait plus 80
-   reference cycles, the logic's outputs held at the preset codes (band, vcrst low, pfd_en and awake
-   high): within 80 reference cycles its clock and counters would change nothing (the architecture,
-   section 6). Time step at most T/200.
-4. Figures from the last 20 reference cycles: spe_ps (mean rising-edge offset of d8b against p0),
+3. The bias preset: cpbias alone at the preset Vc with the cells' gate load, 200 ns from a supply
+   ramp (its rail servo settles behind 1 pF reservoirs); its node values start the core.
+4. The whole core on transistors (circuit/haktap_core.sp) from .ic values, for the detector's 8-cycle
+   wait plus 80 reference cycles, the logic's outputs held at the preset codes (band, vcrst low,
+   awake high; pfd_en high after the first nanosecond, so the detector's own start-up state from
+   .ic can't act): within 80 reference cycles the logic's clock and counters would change nothing (the
+   architecture, section 6). Time step at most T/200.
+5. Figures from the last 20 whole reference cycles: spe_ps (mean rising-edge offset of d8b against p0),
    locked (each of the 20 offsets within 5 ps), dj_pp_ps (worst peak-to-peak deviation of any phase
    output's rising edges from an ideal grid of period T), power_mw (mean supply power of the core),
    the 16 adjacent spacings (spacing_KK_ps) and their worst error from T/16.
@@ -214,17 +217,18 @@ vc_guard = vc_floor + 0.15 * span        # vc_lo threshold
 target = T / 2 * 1e12
 
 # band search, as the logic would end it: lowest band whose delay at vc_lo reaches T/2
-guard = measure([(b, vc_guard) for b in range(8)], "bands")
-band = None
+band, seen = None, []
 for b in range(8):
-    if guard[b][0] >= target:
-        band = b
+    g = measure([(b, vc_guard)], f"band{b}")[0]
+    seen.append(round(g[0], 1))
+    if g[0] >= target:
+        band, guard_d = b, g[0]
         break
 if band is None:
-    die(f"no band reaches T/2 = {target:.1f} ps at the vc_lo threshold: delays {[round(g[0], 1) for g in guard]}")
+    die(f"no band reaches T/2 = {target:.1f} ps at the vc_lo threshold: delays {seen}")
 
 # secant on D(Vc) = T/2 inside the band, from the guard point and the top of the range
-pts = [(vc_guard, guard[band][0])]
+pts = [(vc_guard, guard_d)]
 top = measure([(band, vc_top)], "top")[0]
 pts.append((vc_top, top[0]))
 if top[0] > target:
@@ -301,7 +305,9 @@ tr = 15e-12
 core = f"""
 {core_subckt()}
 vdd vdd 0 {{vdd}}
-vck ckin 0 pulse(0 {{vdd}} 0 {tr:.3g} {tr:.3g} {1 / FIN / 2 - tr:.4g} {1 / FIN:.6g})
+* the lanes' clock from a driver of 300 Ohm (an ideal source into div2's 1-fin input stalled ngspice at ff 0 C)
+vck ckd 0 pulse(0 {{vdd}} 0 {tr:.3g} {tr:.3g} {1 / FIN / 2 - tr:.4g} {1 / FIN:.6g})
+Rck ckd ckin 300
 vb0 b0 0 {bits[0] * VDD}
 vb1 b1 0 {bits[1] * VDD}
 vb2 b2 0 {bits[2] * VDD}
@@ -310,7 +316,9 @@ ven pfd_en 0 pwl(0 0 1n 0 1.02n {{vdd}})
 vaw awake 0 {{vdd}}
 xcore ckin b0 b1 b2 vcrst pfd_en awake {ph} early late vc_lo vc_hi clk_logic vdd 0 haktap_core
 .ic v(vdd)={VDD} v(xcore.vcp)={vc_pre:.5f} v(xcore.vcap)={vc_pre:.5f} {ic}
-.option method=trap
+* cshunt: 10 aF on every node (a fifteenth of one net's wire load), a numerical aid without which
+* the start from .ic at ff 0 C stalls in div2's clock inverter (timestep too small)
+.option method=trap cshunt=1e-17
 .control
 tran {T / 200:.4g} {t_stop:.5g} 0 {T / 200:.4g} uic
 wrdata core.dat v(p0) v(xcore.d8b) {" ".join(f"v(p{k})" for k in range(1, 16))} v(xcore.vcp) i(vdd) v(early) v(late)

@@ -18,7 +18,6 @@
 .subckt haktap_core ckin b0 b1 b2 vcrst pfd_en awake
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + early late vc_lo vc_hi clk_logic vdd vss
-.param cpin=0.4e-15
 * input divider; awake low holds it (standby)
 xdiv2 ckin awake q qb vdd vss div2
 * logic clock: div16 on a buffer of q; the identical buffer on qb keeps the line's input symmetric
@@ -93,28 +92,31 @@ xsl d8 p1 late vdd vss sampler
 xcp up upb dn dnb awake vcrst vcp bp bn vdd vss cpbias
 xlc vcp vcap awake vdd vss loopcap
 xvm vcp clk_logic vc_lo vc_hi vdd vss vcmon
-* equal pin loads: every phase output and dummy carries two flip-flop pins' load in all. The pins are
-* the detector's ref/fb and the samplers' d/ck; where an output has fewer, a capacitor equal to one
-* pin (cpin, the kit flip-flop's clock pin from the detector bench) stands in for each missing one.
-Cpin_p1 p1 vss {1*cpin}
-Cpin_p2 p2 vss {2*cpin}
-Cpin_p3 p3 vss {2*cpin}
-Cpin_p4 p4 vss {2*cpin}
-Cpin_p5 p5 vss {2*cpin}
-Cpin_p6 p6 vss {2*cpin}
-Cpin_p7 p7 vss {2*cpin}
-Cpin_p8 p8 vss {2*cpin}
-Cpin_p9 p9 vss {2*cpin}
-Cpin_p10 p10 vss {2*cpin}
-Cpin_p11 p11 vss {2*cpin}
-Cpin_p12 p12 vss {2*cpin}
-Cpin_p13 p13 vss {2*cpin}
-Cpin_p14 p14 vss {2*cpin}
-Cpin_p15 p15 vss {2*cpin}
-Cpin_d8 d8 vss {1*cpin}
-Cpin_d8b d8b vss {1*cpin}
-Cpin_d9 d9 vss {2*cpin}
-Cpin_d9b d9b vss {1*cpin}
+* equal pin loads: every phase output and dummy carries the pin load of p0, the heaviest (the detector's
+* ref pin, 0.36 fF, and the early sampler's clock pin, 0.82 fF: 1.18 fF at tt, detector bench). Each
+* other output gets a capacitor making up the difference to its own pins: p1 carries the late
+* sampler's clock (0.82 fF), d8b the detector's fb (0.36 fF), d8 and d9b a sampler's data pin
+* (0.37 fF each); the rest carry none. These capacitors stand for device pins, not passives, so
+* they do not take cspread.
+Cpin_p1 p1 vss 0.36e-15
+Cpin_d8b d8b vss 0.82e-15
+Cpin_d8 d8 vss 0.81e-15
+Cpin_d9b d9b vss 0.81e-15
+Cpin_d9 d9 vss 1.18e-15
+Cpin_p2 p2 vss 1.18e-15
+Cpin_p3 p3 vss 1.18e-15
+Cpin_p4 p4 vss 1.18e-15
+Cpin_p5 p5 vss 1.18e-15
+Cpin_p6 p6 vss 1.18e-15
+Cpin_p7 p7 vss 1.18e-15
+Cpin_p8 p8 vss 1.18e-15
+Cpin_p9 p9 vss 1.18e-15
+Cpin_p10 p10 vss 1.18e-15
+Cpin_p11 p11 vss 1.18e-15
+Cpin_p12 p12 vss 1.18e-15
+Cpin_p13 p13 vss 1.18e-15
+Cpin_p14 p14 vss 1.18e-15
+Cpin_p15 p15 vss 1.18e-15
 * wire load on every local net
 Cw_q q vss {cwire*cspread}
 Cw_qb qb vss {cwire*cspread}

@@ -57,7 +57,7 @@ Nxkc xk2 ck  vss vss nmos_rvt l=20n nfin=1
 Nq1  qb  ck  s1  vss nmos_slvt l=20n nfin=3  $ 3-stack of 3 fins: qb settles within a few ps
 Nq2  s1  x   s2  vss nmos_slvt l=20n nfin=3
 Nq3  s2  rstb vss vss nmos_slvt l=20n nfin=3
-Nqr  qb  rstb vdd vdd pmos_slvt l=20n nfin=2 $ the cell's reset pull-up
+Nqr  qb  rstb vdd vdd pmos_slvt l=20n nfin=2 $ the cell's reset, after its outputs fell: 2 fins
 * keeper of qb, a clocked inverter from q: its pull-up is cut while ck is high (the edge stack sets qb
 * without a fight) and its pull-down while rstb is low (the reset is free). qb floats only while ck is
 * high and no edge was taken, at most a half period.
@@ -65,7 +65,7 @@ Nqkp qk1 q   vdd vdd pmos_rvt l=20n nfin=1   $ keeper devices, minimum RVT: they
 Nqkq qb  ck  qk1 vdd pmos_rvt l=20n nfin=1
 Nqkn qb  q   qk2 vss nmos_rvt l=20n nfin=1
 Nqkr qk2 rstb vss vss nmos_rvt l=20n nfin=1
-* q = !qb for the AOI21 and the keeper
+* q = !qb for the AOI21 and the keeper only, so it is light and fast
 Nip  q   qb  vdd vdd pmos_slvt l=20n nfin=2  $ 2+2 fins into about 5 fins
 Nin  q   qb  vss vss nmos_slvt l=20n nfin=2
 * q2 = !qb drives the set-state pair: sa = !q2 (inverter), sab = q2 (always-on transmission gate
@@ -223,40 +223,40 @@ Xc3 c3n c2n c2  awb done c3n vdd vss pfd_dff
 * release flop: clocked as ref falls (sb rising); stop = its qn
 Xrl done sb s enb run stop vdd vss pfd_dff
 
-Cw01 refb vss {cwire*cspread}
-Cw02 refi vss {cwire*cspread}
-Cw03 fbb  vss {cwire*cspread}
-Cw04 fbi  vss {cwire*cspread}
-Cw05 qu   vss {cwire*cspread}
-Cw06 qd   vss {cwire*cspread}
-Cw07 rsta vss {cwire*cspread}
-Cw08 ao1  vss {cwire*cspread}
-Cw09 ao2  vss {cwire*cspread}
-Cw10 ap1  vss {cwire*cspread}
-Cw11 d1   vss {cwire*cspread}
-Cw35 m    vss {cwire*cspread}
-Cw36 rsto vss {cwire*cspread}
-Cw37 rstbo vss {cwire*cspread}
-Cw38 rc1  vss {cwire*cspread}
-Cw12 rstb vss {cwire*cspread}
-Cw13 rst  vss {cwire*cspread}
-Cw14 sb   vss {cwire*cspread}
-Cw15 sbd  vss {cwire*cspread}
-Cw16 s    vss {cwire*cspread}
-Cw17 awb  vss {cwire*cspread}
-Cw18 enb  vss {cwire*cspread}
-Cw19 nab  vss {cwire*cspread}
-Cw20 g0a  vss {cwire*cspread}
-Cw21 g0   vss {cwire*cspread}
-Cw22 g0b  vss {cwire*cspread}
-Cw23 c0   vss {cwire*cspread}
-Cw24 c0n  vss {cwire*cspread}
-Cw25 c1   vss {cwire*cspread}
-Cw26 c1n  vss {cwire*cspread}
-Cw27 c2   vss {cwire*cspread}
-Cw28 c2n  vss {cwire*cspread}
-Cw29 c3n  vss {cwire*cspread}
-Cw30 done vss {cwire*cspread}
-Cw31 run  vss {cwire*cspread}
-Cw32 stop vss {cwire*cspread}
+Cw01 refb  vss {cwire*cspread}
+Cw02 refi  vss {cwire*cspread}
+Cw03 fbb   vss {cwire*cspread}
+Cw04 fbi   vss {cwire*cspread}
+Cw05 qu    vss {cwire*cspread}
+Cw06 qd    vss {cwire*cspread}
+Cw07 rsta  vss {cwire*cspread}
+Cw08 ao1   vss {cwire*cspread}
+Cw09 ao2   vss {cwire*cspread}
+Cw10 ap1   vss {cwire*cspread}
+Cw11 d1    vss {cwire*cspread}
+Cw12 m     vss {cwire*cspread}
+Cw13 rsto  vss {cwire*cspread}
+Cw14 rstbo vss {cwire*cspread}
+Cw15 rc1   vss {cwire*cspread}
+Cw16 rstb  vss {cwire*cspread}
+Cw17 rst   vss {cwire*cspread}
+Cw18 sb    vss {cwire*cspread}
+Cw19 sbd   vss {cwire*cspread}
+Cw20 s     vss {cwire*cspread}
+Cw21 awb   vss {cwire*cspread}
+Cw22 enb   vss {cwire*cspread}
+Cw23 nab   vss {cwire*cspread}
+Cw24 g0a   vss {cwire*cspread}
+Cw25 g0    vss {cwire*cspread}
+Cw26 g0b   vss {cwire*cspread}
+Cw27 c0    vss {cwire*cspread}
+Cw28 c0n   vss {cwire*cspread}
+Cw29 c1    vss {cwire*cspread}
+Cw30 c1n   vss {cwire*cspread}
+Cw31 c2    vss {cwire*cspread}
+Cw32 c2n   vss {cwire*cspread}
+Cw33 c3n   vss {cwire*cspread}
+Cw34 done  vss {cwire*cspread}
+Cw35 run   vss {cwire*cspread}
+Cw36 stop  vss {cwire*cspread}
 .ends pfd

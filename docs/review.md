@@ -21,3 +21,15 @@ on `signoff/pending`), **not built yet** (the part that would show it does not e
 | DR-11 | symmetric rails leave little headroom | pump bench: I_up, I_dn over [vc_floor, vc_top], `pump_mismatch_pct` | see below |
 | DR-12 | the transistor loop and CI did not fit their time | loop run: preset 15 ps off lock, 8 + 80 reference cycles, T/200 steps; run-time table in the README | see below |
 | DR-13 | the planted hold-switch fault might not fail its row | signoff's faults check | not built yet |
+
+## Second review of the plan (cases R2-1 to R2-4)
+
+Each case as read against the plan and this project; where it held, its rule for the part that will
+carry it, and the test that will show it.
+
+| id | case (short) | held for the plan? | what the project does | state |
+|---|---|---|---|---|
+| R2-1 | a sampler setup time near T/16 makes `late` read 1 in perfect lock (ss, 4.8 GHz: d8 falls 26 ps before p1 rises) | yes: the plan set no limit on the samplers' decision offset | `sampler` takes `late` through the kit flop's fast decision path with a small clock delay; the detector bench prints `sampler_offset_ps` at every corner: late decides 9 / 12 / 7 ps before the clock at tt / ss / ff, 14 ps inside the 26 ps at ss (the sampler note). Rule for the model: derive `late` from edge times less the benched decision offset of that corner | circuit: fixed and printed; model: not built yet (`r2-1-model` on the pending list) |
+| R2-2 | `locked` stays high when Vc sits on a clamp and the phase error lasts | yes: `drift` alone can't tell a railed loop from a healthy one | rule for the logic: vcmon-style flags that vcp has reached either clamp (vc_floor or vc_top itself, not the 15 % guards); one that persists LOSS_N cycles clears `locked` and sets `lost`; during search it counts as band failure. Test: a logic-bench case that rails Vc after lock | not built yet (`r2-2-clamp-loss`) |
+| R2-3 | after standby div2 can restart inverted against its former ckin/2 grid (odd count of held ckin periods): every phase moves by half a period, which the loop can't see | yes: div2 holds its state while ckin runs on, and `stby` is asynchronous | rule for div2: a small divide-by-2 toggles through standby and div2 restarts only in step with it; rule for the model: wake phase measured against the ckin/2 grid from before standby. Test: a div2 bench that holds for an odd and an even count of ckin periods and checks q's phase | still open (`r2-3-div2-wake-parity`) |
+| R2-4 | standby droop can read as drift on wake and hop a band, losing the band code and the 100 ns return | yes: vcmon is clocked about 15 cycles after wake, before the loop has taken the droop back | rule for the logic: `vc_lo`/`vc_hi` ignored for drift and hop for a fixed settling count after wake, their synchronisers flushed. Test: a model wake case with hop set and Vc beside each threshold | not built yet (`r2-4-wake-hop`) |

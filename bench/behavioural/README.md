@@ -156,14 +156,32 @@ way:
 `loop_b_line.sp` with `xcp ... cpbias_b` and no parameters.
 
 Pump probes, configuration `build/dev/behav_pump_bench.toml` (cells `cpbias`; benches `pump` =
-`bench/pump.sp` at sha1 5aa4456e, the project's pump bench, and `pump_overlap` = `build/dev/behav/pump_overlap.sp`,
-throw-away):
+`bench/pump.sp` at sha1 5aa4456e, the project's pump bench, and `pump_overlap` =
+`build/dev/behav/pump_overlap.sp`, throw-away):
 - `signoff sim build/dev/behav_pump_bench.toml pump --corner tt --out build/signoff/bh_pump_bench`
-  gives I_up 30.7 µA and I_dn 28.9 µA at 0.329 V, 25.9-45.6 µA over the range, `pump_mismatch_pct = 7.4`.
-- `signoff sim build/dev/behav_pump_bench.toml pump_overlap --corner tt --out build/signoff/bh_pump_overlap`
-  drives up and dn together for 16 ps every 417 ps with vcp held. The net charge is −36 aC a cycle at
-  0.332 V, or 1.02 ps of phase error, and 0.57-1.53 ps over the range (table in
+  (cpbias de378654) gives I_up 30.7 µA and I_dn 28.9 µA at 0.329 V, 25.9-45.6 µA over the range,
+  `pump_mismatch_pct = 7.4`.
+- `pump_overlap` drives up and dn together for 16 ps every 417 ps with vcp held. On cpbias de378654 it
+  was run directly in ngspice on that version's netlist as signoff listed it for the loop runs (cpbias
+  had changed by then). The net charge is −32 aC a cycle at 0.332 V, or 0.89 ps of phase error, and
+  0.43-1.41 ps over the range. On cpbias 381d0cef, `signoff sim build/dev/behav_pump_bench.toml
+  pump_overlap --corner tt --out build/signoff/bh_pump_overlap` gives −36 aC, or 1.02 ps (tables in
   docs/notes/loop-pump-overlap.md).
+
+### The same swaps on later cpbias versions
+
+cpbias moved on while these runs were made. The rows above are de378654, with 100 fF rail
+reservoirs. With 381d0cef (1 pF reservoirs; pfd 0eaf6090, dcell unchanged):
+
+| DECK, TAG | at | band | spe_ps | locked | settle | a | what it shows |
+|---|---|---|---|---|---|---|---|
+| loop_b_line_pump, 48new | fin=4.8e9 | 1 | +0.02 | 1 | 22 | 0.054 | the loop gain halves (rails lag vcp) |
+| loop_b_line_pump_pfd, 48new | fin=4.8e9 | 1 | −0.11 | 1 | 19 | 0.059 | the same with all blocks transistors |
+| loop_b_line_pump_pfd, 48new200 | fin=4.8e9, ncyc=200 | 1 | +1.04 | 1 | 19 | 0.070 | over 200 cycles: rings (−0.2 ps at cycle 70, +1.43 at 140), settles at the overlap error |
+| loop_b_line_pump_pfd, 32new200 | fin=3.2e9, ncyc=200 | 3 | +1.10 | 1 | 9 | 0.15 | 1.6 GHz: +0.13 ps at cycle 50, +1.43 at 90, +1.10 from 170 |
+
+At 80 cycles the all-transistor run read −0.11 ps, a passing point of a slow ring, not the static
+error (docs/notes/loop-rail-tracking.md).
 
 ## What the figures say
 
@@ -178,12 +196,16 @@ throw-away):
   a throw-away direct ngspice run) shows why. Each large up pulse sags the up rail, vbnp − vcp, from 45.4 to
   37.7 mV, and it takes about 20 cycles to recover (rail servo pole Rz·Cog = 4 ns), while vcp − vbnn stays
   at 44.3-45.8 mV. So the loop settles upward with about 20 % less up current. At lock both rails are within
-  0.7 mV. The model (the architecture, section 5) needs this if the step comparison is to hold within 20 %.
+  0.7 mV. With 1 pF reservoirs (381d0cef) the same probe shows the up rail at 36.3 mV and the down rail at
+  50.2 mV once vcp has risen 7 mV, still 2.8 mV apart 26 cycles later. a halves to 0.05-0.07 and the loop
+  rings slowly (docs/notes/loop-rail-tracking.md). The model (the architecture, section 5) needs this if the step comparison is to hold within 20 %.
 - **Static phase error.** The error is about +1.0 ps at tt with the transistor pump: +1.03, +1.07 and +1.04 ps at 2.4 GHz
   (two presets, two steps) and +1.10 ps at 1.6 GHz, all blocks transistors. The detector adds nothing
-  (+0.004 ps with the ideal pump). The pump's charge while up and dn overlap accounts for it exactly (1.02 ps).
-  The per-switch mismatch of the pump bench has the opposite sign at that Vc. The row is held (3 ps), but this is
-  above the pump's 0.9 ps budget, and 1.4-1.5 ps at mid-range (docs/notes/loop-pump-overlap.md).
+  (+0.004 ps with the ideal pump). The pump's charge while up and dn overlap accounts for it: the probe gives
+  0.89 ps at the lock point for de378654 and 1.02 ps for 381d0cef, whose 200-cycle runs settle at +1.04 and
+  +1.10 ps. The per-switch mismatch of the pump bench has the opposite sign at that Vc. The row is held (3 ps), but this is
+  at or above the pump's 0.9 ps budget (1.3-1.4 ps at mid-range in the probe), and it is at tt only
+  (docs/notes/loop-pump-overlap.md).
 - **Resolution of pfd_b.** The adc bridges fire at the first time point past vdd/2, so pfd_b resolves an
   edge only to the time step. At 1 ps, decks with pfd_b end within about ±1 ps of the true balance
   (+0.51 ps in step 1, and +0.09 ps at 0.25 ps). The first cycles' gain also reads high (0.41 against 0.32 at
@@ -201,3 +223,5 @@ throw-away):
   the fit of cpbias.
 - `loop-pump-overlap.md`: the +1 ps static phase error comes from cpbias while up and dn overlap. The
   pump bench should measure that case.
+- `loop-rail-tracking.md`: with 1 pF rail reservoirs the rails lag vcp. The loop gain halves, the loop
+  rings over some 150 cycles, and 80 cycles read a passing point.

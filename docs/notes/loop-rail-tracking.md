@@ -5,7 +5,10 @@
 preset, but slowly. The offset fell 16.7 → 9.9 ps in three cycles, then only about 4.5 % a cycle
 (7.6 ps at cycle 16, 4.5 at 30, 1.0 at 50, −0.2 by 70). `gain_per_cycle` read 0.054-0.059 against
 0.12-0.13 with 100 fF reservoirs, and `settle_cycles` read 19-22 against 10-12 (runs `48new` in
-`bench/behavioural/README.md`).
+`bench/behavioural/README.md`). In the 80-cycle run `spe_ps` read -0.11 ps, but that was a passing point, not the
+static error. Run for 200 cycles (`48new200`), the offset crossed zero near cycle 65, swung to +1.43 ps
+at cycle 140, and came back to +1.0 ps by cycle 190: `spe_ps = 1.04`, which is the pump's overlap
+error (docs/notes/loop-pump-overlap.md). So the loop rings slowly, with a period of some 60 ns.
 
 **Cause.** The rails must move with vcp, and only the rail servo moves them. A throw-away probe of the
 pump-swap deck (band 1, vcp preset 0.31608 V, rails read 0.1 T before each p0 edge) shows it. With
@@ -23,4 +26,6 @@ droop per pulse (the reason for 1 pF) against that tracking. Options are a faste
 (for example the rails referred to vcp by a follower, with the servo trimming only their difference)
 or a smaller reservoir with a faster servo. A bench that steps vcp by 5 mV and times vbnp − vcp and
 vcp − vbnn back to within 1 mV of each other would hold the fix. Until then the model must carry
-the rails' pole, or the step-response row (within 20 %) will not hold.
+the rails' pole, or the step-response row (within 20 %) will not hold. Also, the loop run's 80 cycles
+(the architecture, section 6) do not reach the static error: its `spe_ps` and `locked` read a passing
+point of the ringing.
