@@ -20,10 +20,12 @@ Haktap divider bench: div2 toggle sweep, duty error, power and hold; div16 toggl
 .param ten0=1 ten1=2
 .param tr16={min(20p, 0.2/fck)}
 
-vdd vdd 0 {vdd}
+* Supplies ramp up over the first 100 ps: the operating point is found at 0 V, where it
+* always converges (with the supply up it fails at 0 C), and every run starts the same way.
+vdd vdd 0 pwl(0 0 100p {vdd})
 .if (on16 == 0)
 * --- div2 under test: its own supply, so power_uw is its alone ----------------------
-vd2 vd2 0 {vdd}
+vd2 vd2 0 pwl(0 0 100p {vdd})
 * ideal single-ended input clock
 vck ck 0 pulse(0 {vdd} 0 {trk} {trk} {0.5/fck-trk} {1/fck})
 * en: high, low from ten0 to ten1 (the hold run; elsewhere beyond the run's end)
@@ -38,17 +40,15 @@ xbb 0 vdd qb bqb BUFx2_ASAP7_75t_R
 * the buffers drive div16's clock pin and its twin's dummy: 1 fF each with wire
 cbq bq 0 {(1e-15 + cwire)*cspread}
 cbqb bqb 0 {(1e-15 + cwire)*cspread}
-* one start state, so no run begins balanced on the latch's metastable point
-.nodeset v(xd2.s)=0
+* 50 mV on sb at the start, so the symmetric latches never power up balanced on their
+* metastable point
+.ic v(xd2.sb)=0.05
 .else
 * --- div16 under test, alone: ideal source through the kit buffer that feeds it ------
-* its supply ramps up over the first 100 ps: the operating point is then found at 0 V,
-* where it always converges (at 0 C it fails with the supply already up)
-vd16 vd16 0 pwl(0 0 100p {vdd})
 vck16 ck16i 0 pulse(0 {vdd} 0 {tr16} {tr16} {0.5/fck-tr16} {1/fck})
-xb16 0 vd16 ck16i ck16 BUFx2_ASAP7_75t_R
+xb16 0 vdd ck16i ck16 BUFx2_ASAP7_75t_R
 cck16 ck16 0 {cwire*cspread}
-xd16 ck16 q16 vd16 0 div16
+xd16 ck16 q16 vdd 0 div16
 * q16 feeds the logic's clock: 2 fF of clock pins and wire
 cq16 q16 0 {(2e-15 + cwire)*cspread}
 .endif
@@ -60,8 +60,8 @@ cq16 q16 0 {(2e-15 + cwire)*cspread}
 * the two points around each crossing), so no measure can fail or leave a stale value.
 * ---- the list of runs -------------------------------------------------------------
 * kind 1: div2 toggle point; 2: div2 duty and power point; 3: div2 hold; 4: div16 point
-compose jkind values 1 1 1 1 1 1 1 1 1 2 2 3 4 4 4 4 4
-compose jfreq values 4e9 5e9 5.5e9 6e9 7e9 8e9 9e9 10e9 12e9 4.8e9 3.2e9 4.8e9 1.6e9 3e9 4e9 5e9 6e9
+compose jkind values 1 1 1 1 1 1 1 1 1 2 2 3 4 4 4 4 4 4
+compose jfreq values 4e9 5e9 5.5e9 6e9 7e9 8e9 9e9 10e9 12e9 4.8e9 3.2e9 4.8e9 1.6e9 3e9 4e9 5e9 6e9 8e9
 let njob = length(jkind)
 
 * every vector that outlives a transient is made here, before the first one, so that
@@ -155,151 +155,153 @@ while j < njob
     let runok = 0
   end
   if kind ge 0
-  let vs = mean(v(vdd))
-  let vth = vs/2
-  let vhi = 0.9*vs
-  let vlo = 0.1*vs
-  let tt = time
-  let npt = length(tt)
-  let nm1 = npt - 1
-  let nm2 = npt - 2
-  let t0 = tt[0,$&nm2]
-  let dtw = tt[1,$&nm1] - t0
-  if kind eq 4
-    let vq = v(q16)
-    let vb = v(q16)
-  else
-    let vq = v(q)
-    let vb = v(qb)
-  end
-  * mid-swing, 90 % and 10 % states of q and qb at each sample, and their changes
-  let sq = vq gt vth
-  let sb = vb gt vth
-  let hq = vq gt vhi
-  let hb = vb gt vhi
-  let lq = vq gt vlo
-  let lb = vb gt vlo
-  let eq0 = sq[1,$&nm1] - sq[0,$&nm2]
-  let eb0 = sb[1,$&nm1] - sb[0,$&nm2]
-  let ehq = hq[1,$&nm1] - hq[0,$&nm2]
-  let ehb = hb[1,$&nm1] - hb[0,$&nm2]
-  let elq = lq[1,$&nm1] - lq[0,$&nm2]
-  let elb = lb[1,$&nm1] - lb[0,$&nm2]
-  * ---- windows: one for kinds 1, 2, 4; three for the hold run ----
-  let nwin = 1
-  if kind eq 3
-    let nwin = 3
-  end
-  let runok = 1
-  let diag = 0
-  let iw = 0
-  while iw < nwin
-    let w0 = ta
-    let w1 = tb
-    let kexp = nper
+    let vs = vecmax(v(vdd))
+    let vth = vs/2
+    let vhi = 0.9*vs
+    let vlo = 0.1*vs
+    let tt = time
+    let npt = length(tt)
+    let nm1 = npt - 1
+    let nm2 = npt - 2
+    let t0 = tt[0,$&nm2]
+    let dtw = tt[1,$&nm1] - t0
+    if kind eq 4
+      let vq = v(q16)
+      let vb = v(q16)
+    else
+      let vq = v(q)
+      let vb = v(qb)
+    end
+    * mid-swing, 90 % and 10 % states of q and qb at each sample, and their changes
+    let sq = vq gt vth
+    let sb = vb gt vth
+    let hq = vq gt vhi
+    let hb = vb gt vhi
+    let lq = vq gt vlo
+    let lb = vb gt vlo
+    let eq0 = sq[1,$&nm1] - sq[0,$&nm2]
+    let eb0 = sb[1,$&nm1] - sb[0,$&nm2]
+    let ehq = hq[1,$&nm1] - hq[0,$&nm2]
+    let ehb = hb[1,$&nm1] - hb[0,$&nm2]
+    let elq = lq[1,$&nm1] - lq[0,$&nm2]
+    let elb = lb[1,$&nm1] - lb[0,$&nm2]
+    * ---- windows: one for kinds 1, 2, 4; three for the hold run ----
+    let nwin = 1
     if kind eq 3
-      if iw eq 0
-        * toggling before en falls: 4 output periods
-        let w0 = 4.3*tck
-        let w1 = w0 + 8*tck
-        let kexp = 4
-      end
-      if iw eq 1
-        * frozen: from 4 cycles after en falls to 2 cycles before it rises
-        let w0 = ten0 + 4*tck
-        let w1 = ten1 - 2*tck
-        let kexp = 0
-      end
-      if iw eq 2
-        * toggling again from 4 cycles after en rises: 4 output periods
-        let w0 = ten1 + 4*tck
-        let w1 = w0 + 8*tck
-        let kexp = 4
-      end
+      let nwin = 3
     end
-    let wm = (tt ge w0) and (tt le w1)
-    let wm1 = wm[1,$&nm1]
-    * q: kexp rises and falls at mid-swing, each reaching 90 % and 10 %
-    let nr = floor(mean((eq0*wm1) gt 0.5)*nm1 + 0.5)
-    let nf = floor(mean((eq0*wm1) lt -0.5)*nm1 + 0.5)
-    let nrh = floor(mean((ehq*wm1) gt 0.5)*nm1 + 0.5)
-    let nfl = floor(mean((elq*wm1) lt -0.5)*nm1 + 0.5)
-    let ok = (nr eq kexp) and (nf eq kexp) and (nrh eq kexp) and (nfl eq kexp)
-    if kexp eq 0
-      * frozen: parked within 10 % of a rail all through the window
-      let vmax = vecmax(vq*wm)
-      let vmin = vecmin(vq*wm + (1 - wm)*10)
-      let ok = ok and ((vmax lt vlo) or (vmin gt vhi))
-    end
-    if kind ne 4
-      * qb: the same, and complementary to q (same side of mid-swing < 15 % of the time)
-      let nrb = floor(mean((eb0*wm1) gt 0.5)*nm1 + 0.5)
-      let nfb = floor(mean((eb0*wm1) lt -0.5)*nm1 + 0.5)
-      let nrhb = floor(mean((ehb*wm1) gt 0.5)*nm1 + 0.5)
-      let nflb = floor(mean((elb*wm1) lt -0.5)*nm1 + 0.5)
-      let same = 1 - abs(sq[0,$&nm2] - sb[0,$&nm2])
-      let fsame = mean(same*dtw*wm1)/mean(dtw*wm1)
-      let ok = ok and (nrb eq kexp) and (nfb eq kexp) and (nrhb eq kexp) and (nflb eq kexp) and (fsame lt 0.15)
-    end
-    if ok eq 0
-      let diag = nr
-      echo "window $&iw: expected $&kexp edges, q rises $&nr falls $&nf (90 % $&nrh, 10 % $&nfl)"
-    end
-    let runok = runok and ok
-    let iw = iw + 1
-  end
-  * ---- edge times (kinds 1, 2, 4): interpolated mid-swing crossings in the window ----
-  if (kind ne 3) and runok
-    let v0 = vq[0,$&nm2]
-    let dv = vq[1,$&nm1] - v0
-    let tcq = t0 + (vth - v0)*dtw/(dv + (dv eq 0)*1e-9)
-    let v0 = vb[0,$&nm2]
-    let dv = vb[1,$&nm1] - v0
-    let tcb = t0 + (vth - v0)*dtw/(dv + (dv eq 0)*1e-9)
-    let eany = abs(eq0) + abs(eb0)
-    let tqr = vector(nper + 1)
-    let tqf = vector(nper + 1)
-    let tbr = vector(nper + 1)
-    let tbf = vector(nper + 1)
-    let iqr = 0
-    let iqf = 0
-    let ibr = 0
-    let ibf = 0
-    let i = 0
-    while i lt nm1
-      if eany[i] gt 0.5
-        if eq0[i] gt 0.5
-          let tqr[iqr] = tcq[i]
-          let iqr = iqr + 1
+    let runok = 1
+    let diag = 0
+    let iw = 0
+    while iw < nwin
+      let w0 = ta
+      let w1 = tb
+      let kexp = nper
+      if kind eq 3
+        if iw eq 0
+          * toggling before en falls: 4 output periods
+          let w0 = 4.3*tck
+          let w1 = w0 + 8*tck
+          let kexp = 4
         end
-        if eq0[i] lt -0.5
-          let tqf[iqf] = tcq[i]
-          let iqf = iqf + 1
+        if iw eq 1
+          * frozen: from 4 cycles after en falls to 2 cycles before it rises
+          let w0 = ten0 + 4*tck
+          let w1 = ten1 - 2*tck
+          let kexp = 0
         end
-        if eb0[i] gt 0.5
-          let tbr[ibr] = tcb[i]
-          let ibr = ibr + 1
-        end
-        if eb0[i] lt -0.5
-          let tbf[ibf] = tcb[i]
-          let ibf = ibf + 1
+        if iw eq 2
+          * toggling again from 4 cycles after en rises: 4 output periods
+          let w0 = ten1 + 4*tck
+          let w1 = w0 + 8*tck
+          let kexp = 4
         end
       end
-      let i = i + 1
+      let wm = (tt ge w0) and (tt le w1)
+      let wm1 = wm[1,$&nm1]
+      * q: kexp rises and falls at mid-swing, each reaching 90 % and 10 %
+      let nr = floor(mean((eq0*wm1) gt 0.5)*nm1 + 0.5)
+      let nf = floor(mean((eq0*wm1) lt -0.5)*nm1 + 0.5)
+      let nrh = floor(mean((ehq*wm1) gt 0.5)*nm1 + 0.5)
+      let nfl = floor(mean((elq*wm1) lt -0.5)*nm1 + 0.5)
+      let ok = (nr eq kexp) and (nf eq kexp) and (nrh eq kexp) and (nfl eq kexp)
+      if kexp eq 0
+        * frozen: parked within 10 % of a rail all through the window
+        let vmax = vecmax(vq*wm)
+        let vmin = vecmin(vq*wm + (1 - wm)*10)
+        let ok = ok and ((vmax lt vlo) or (vmin gt vhi))
+      end
+      if kind ne 4
+        * qb: the same, and complementary to q (same side of mid-swing < 15 % of the time)
+        let nrb = floor(mean((eb0*wm1) gt 0.5)*nm1 + 0.5)
+        let nfb = floor(mean((eb0*wm1) lt -0.5)*nm1 + 0.5)
+        let nrhb = floor(mean((ehb*wm1) gt 0.5)*nm1 + 0.5)
+        let nflb = floor(mean((elb*wm1) lt -0.5)*nm1 + 0.5)
+        let same = 1 - abs(sq[0,$&nm2] - sb[0,$&nm2])
+        let fsame = mean(same*dtw*wm1)/mean(dtw*wm1)
+        let ok = ok and (nrb eq kexp) and (nfb eq kexp) and (nrhb eq kexp) and (nflb eq kexp) and (fsame lt 0.15)
+      end
+      if ok eq 0
+        let diag = nr
+        echo "window $&iw: expected $&kexp edges, q rises $&nr falls $&nf (90 % $&nrh, 10 % $&nfl)"
+      end
+      let runok = runok and ok
+      let iw = iw + 1
     end
-    * exact rate: the mean period of q's rising edges against ratio/f
-    let kl = nper - 1
-    let pav = (tqr[$&kl] - tqr[0])/(nper - 1)
-    let runok = abs(pav/(ratio*tck) - 1) lt 0.002
-    if runok eq 0
-      echo "mean output period off: $&pav s"
+    * ---- edge times (kinds 1, 2, 4): interpolated mid-swing crossings in the window ----
+    if (kind ne 3) and runok
+      let v0 = vq[0,$&nm2]
+      let dv = vq[1,$&nm1] - v0
+      let tcq = t0 + (vth - v0)*dtw/(dv + (dv eq 0)*1e-9)
+      let v0 = vb[0,$&nm2]
+      let dv = vb[1,$&nm1] - v0
+      let tcb = t0 + (vth - v0)*dtw/(dv + (dv eq 0)*1e-9)
+      let eqm = eq0*wm1
+      let ebm = eb0*wm1
+      let eany = abs(eqm) + abs(ebm)
+      let tqr = vector(nper + 1)
+      let tqf = vector(nper + 1)
+      let tbr = vector(nper + 1)
+      let tbf = vector(nper + 1)
+      let iqr = 0
+      let iqf = 0
+      let ibr = 0
+      let ibf = 0
+      let i = 0
+      while i lt nm1
+        if eany[i] gt 0.5
+          if eqm[i] gt 0.5
+            let tqr[iqr] = tcq[i]
+            let iqr = iqr + 1
+          end
+          if eqm[i] lt -0.5
+            let tqf[iqf] = tcq[i]
+            let iqf = iqf + 1
+          end
+          if ebm[i] gt 0.5
+            let tbr[ibr] = tcb[i]
+            let ibr = ibr + 1
+          end
+          if ebm[i] lt -0.5
+            let tbf[ibf] = tcb[i]
+            let ibf = ibf + 1
+          end
+        end
+        let i = i + 1
+      end
+      * exact rate: the mean period of q's rising edges against ratio/f
+      let kl = nper - 1
+      let pav = (tqr[$&kl] - tqr[0])/(nper - 1)
+      let runok = abs(pav/(ratio*tck) - 1) lt 0.002
+      if runok eq 0
+        echo "mean output period off: $&pav s"
+      end
     end
-  end
-  if runok
-    echo "point: kind $&kind at $&fg GHz divides by $&ratio"
-  else
-    echo "point: kind $&kind at $&fg GHz FAILS to divide by $&ratio"
-  end
+    if runok
+      echo "point: kind $&kind at $&fg GHz divides by $&ratio"
+    else
+      echo "point: kind $&kind at $&fg GHz FAILS to divide by $&ratio"
+    end
   end
   let kind = jkind[j]
   * ---- kinds 1 and 4: the frequency sweeps ----

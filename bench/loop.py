@@ -17,8 +17,9 @@ temperature, corner parameters), SIGNOFF_NETLIST (every leaf block) and SIGNOFF_
    wait plus 80 reference cycles, the logic's outputs held at the preset codes (band, vcrst low,
    awake high; pfd_en high after the first nanosecond, so the detector's own start-up state from
    .ic can't act): within 80 reference cycles the logic's clock and counters would change nothing (the
-   architecture, section 6). Time step at most T/200.
-5. Figures from the last 20 whole reference cycles: spe_ps (mean rising-edge offset of d8b against p0),
+   architecture, section 6). Time step at most T/200 and at most 1.6 ps.
+5. Figures from the last 20 whole reference cycles: spe_ps (|mean rising-edge offset| of d8b against
+   p0; spe_signed_ps keeps the sign),
    locked (each of the 20 offsets within 5 ps), dj_pp_ps (worst peak-to-peak deviation of any phase
    output's rising edges from an ideal grid of period T), power_mw (mean supply power of the core),
    the 16 adjacent spacings (spacing_KK_ps) and their worst error from T/16.
@@ -297,6 +298,8 @@ print(f"preset_offset_ps = {d_pre - target:.2f}")
 # ---------------------------------------------------------------- 3. the core
 bits = [(band >> i) & 1 for i in range(3)]
 t_stop = (N_WAIT + 2 + N_RUN) * T
+# at most T/200, and at most 1.6 ps: at 1.6 GHz reference (3.1 ps steps) ngspice stalled at ff 0 C
+TMAX = min(T / 200, 1.6e-12)
 ph = " ".join(f"p{k}" for k in range(16))
 names = ["bn", "bp", "xcore.xcp.vbnp", "xcore.xcp.vbnn", "xcore.xcp.vm", "xcore.xcp.og",
          "xcore.xcp.ogz", "xcore.xcp.od", "xcore.xcp.ot"]
@@ -320,7 +323,7 @@ xcore ckin b0 b1 b2 vcrst pfd_en awake {ph} early late vc_lo vc_hi clk_logic vdd
 * the start from .ic at ff 0 C stalls in div2's clock inverter (timestep too small)
 .option method=trap cshunt=1e-17
 .control
-tran {T / 200:.4g} {t_stop:.5g} 0 {T / 200:.4g} uic
+tran {TMAX:.4g} {t_stop:.5g} 0 {TMAX:.4g} uic
 wrdata core.dat v(p0) v(xcore.d8b) {" ".join(f"v(p{k})" for k in range(1, 16))} v(xcore.vcp) i(vdd) v(early) v(late)
 echo "core_done = 1"
 .endc
@@ -388,7 +391,8 @@ ts, isel = t[sel], idd[sel]
 power = float(-np.sum((isel[1:] + isel[:-1]) / 2 * np.diff(ts)) / (ts[-1] - ts[0]) * VDD * 1e3)
 
 print(f"initial_error_ps = {err[0]:.2f}")
-print(f"spe_ps = {spe:.3f}")
+print(f"spe_signed_ps = {spe:.3f}")      # d8b later than p0 when positive
+print(f"spe_ps = {abs(spe):.3f}")
 print(f"locked = {locked}")
 print(f"dj_pp_ps = {dj:.3f}")
 print(f"power_mw = {power:.4f}")

@@ -1,7 +1,9 @@
 Haktap pump bench: charge and discharge currents over the control range, rail symmetry, bias pole
 * The architecture, section 2 (cpbias) and design review DR-6, DR-11. vcp is held by a source at each
 * point of [vc_floor, vc_top]; with up (or dn) held on, the source's current is the pump's charge (or
-* discharge) current. A second run steps vcp by 10 mV and times bn's 1/e response (the bias pole).
+* discharge) current; with both on together for the same 20 ps, as at lock, the net charge divided by
+* the mean current is the static phase error the pump alone would cause (lock_offset_ps). A last run
+* steps vcp by 10 mV and times bn's 1/e response (the bias pole).
 .include $ROOT/circuit/haktap_core.sp
 vdd vdd 0 {vdd}
 .param vcs=0.4 upv=0 dnv=0 vstep=0
@@ -32,6 +34,7 @@ set vtop = "$&vtop"
 set vflr = "$&vflr"
 set worst = 0
 set worstsym = 0
+set worstoff = 0
 set imin = 1
 set imax = 0
 foreach k 0 1 2 3 4 5
@@ -59,12 +62,25 @@ foreach k 0 1 2 3 4 5
   meas tran q0 integ i(vvc) from=0.9n to=1n
   meas tran qd integ i(vvc) from=1n to=5.2n
   let idn = -(qd - 42*q0)/200e-12
+  set idn = "$&idn"
+* both on together, as at lock (the detector's reset pulse): the net charge, as a phase error
+  alterparam upv = 1
+  alterparam dnv = 1
+  reset
+  tran 0.5p 5.3n
+  meas tran q0 integ i(vvc) from=0.9n to=1n
+  meas tran qb integ i(vvc) from=1n to=5.2n
+  let idn = $idn
+  let qnet = qb - 42*q0
+  let off = 1e12*qnet/(10*0.5*($iup + idn))
   let iup = $iup
   let mis = 100*abs(iup-idn)/(0.5*(iup+idn))
   let sym = abs($vp - $vn)
   let iupu = iup*1e6
   let idnu = idn*1e6
-  echo "point vc=$vc iup_ua=$&iupu idn_ua=$&idnu mismatch_pct=$&mis rail_up_mv=$vp rail_dn_mv=$vn"
+  echo "point vc=$vc iup_ua=$&iupu idn_ua=$&idnu mismatch_pct=$&mis rail_up_mv=$vp rail_dn_mv=$vn lock_offset_ps=$&off"
+  let w = max(abs(off), $worstoff)
+  set worstoff = "$&w"
   let w = max(mis, $worst)
   set worst = "$&w"
   let w = max(sym, $worstsym)
@@ -78,6 +94,7 @@ let a = $imin*1e6
 let b = $imax*1e6
 echo "pump_mismatch_pct = $worst"
 echo "rail_asym_mv = $worstsym"
+echo "lock_offset_ps = $worstoff"
 echo "i_pump_min_ua = $&a"
 echo "i_pump_max_ua = $&b"
 * bias pole: step vcp by +10 mV at mid-range, time bn to 63 %

@@ -116,8 +116,8 @@ deck = "build/dev/behav/loop_line_pfd_idealpump.sp"
 `build/dev/behav_fit.toml` is the same with cells `cpbias`, `dcell_b` and the benches `cpbias_fit` and
 `dcell_b_delay`. Command for each row: `signoff sim build/dev/behav_all.toml DECK --corner tt
 --at fin=FIN [--at NAME=VALUE] --out build/signoff/bh_DECK_TAG`. `--out` only keeps two runs apart;
-two ran at a time. Circuit versions (sha1, first 8): dcell.sp 53217c32, cpbias.sp de378654, pfd.sp
-c001d690.
+two ran at a time. Circuit versions (sha1, first 8) of the main table: dcell.sp 53217c32, cpbias.sp
+de378654, pfd.sp c001d690. Later versions are named where they were run.
 
 ## Results (tt, 0.7 V, 25 °C; preset +17 ps unless noted)
 
@@ -165,8 +165,9 @@ Pump probes, configuration `build/dev/behav_pump_bench.toml` (cells `cpbias`; be
   was run directly in ngspice on that version's netlist as signoff listed it for the loop runs (cpbias
   had changed by then). The net charge is −32 aC a cycle at 0.332 V, or 0.89 ps of phase error, and
   0.43-1.41 ps over the range. On cpbias 381d0cef, `signoff sim build/dev/behav_pump_bench.toml
-  pump_overlap --corner tt --out build/signoff/bh_pump_overlap` gives −36 aC, or 1.02 ps (tables in
-  docs/notes/loop-pump-overlap.md).
+  pump_overlap --corner tt --out build/signoff/bh_pump_overlap` gives −36 aC, or 1.02 ps. On b6ca7808,
+  the same with `--out build/signoff/bh_pump_overlap_v3` gives −47 aC, or 1.23 ps, against the loop's
+  +1.24 ps (tables in docs/notes/loop-pump-overlap.md).
 
 ### The same swaps on later cpbias versions
 
@@ -182,6 +183,17 @@ reservoirs. With 381d0cef (1 pF reservoirs; pfd 0eaf6090, dcell unchanged):
 
 At 80 cycles the all-transistor run read −0.11 ps, a passing point of a slow ring, not the static
 error (docs/notes/loop-rail-tracking.md).
+
+With b6ca7808 (1 pF reservoirs and a rail servo with four times the current and Rz = 10 kΩ; pfd
+07291eef, dcell unchanged), 160 cycles each:
+
+| DECK, TAG | at | band | spe_ps | locked | settle | a | what it shows |
+|---|---|---|---|---|---|---|---|
+| loop_b_line_pump_pfd, 48v3 | fin=4.8e9, ncyc=160 | 1 | +1.24 | 1 | 8 | 0.17 | settles by cycle 40 (dips to +0.5 at cycle 30); flat at +1.23-1.24 ps from cycle 60 |
+| loop_b_line_pump_pfd, 32v3 | fin=3.2e9, ncyc=160 | 3 | +1.25 | 1 | 5 | 0.28 | settles by cycle 30 (+0.73 at cycle 20); flat at +1.25 ps |
+
+The gain is back inside 0.1-0.3 and the ring has gone. The static error left at tt is the pump's
+overlap error: the probe gives 1.23 ps at the lock point, and the loop settles at +1.24 ps.
 
 ## What the figures say
 
@@ -203,8 +215,8 @@ error (docs/notes/loop-rail-tracking.md).
   (two presets, two steps) and +1.10 ps at 1.6 GHz, all blocks transistors. The detector adds nothing
   (+0.004 ps with the ideal pump). The pump's charge while up and dn overlap accounts for it: the probe gives
   0.89 ps at the lock point for de378654 and 1.02 ps for 381d0cef, whose 200-cycle runs settle at +1.04 and
-  +1.10 ps. The per-switch mismatch of the pump bench has the opposite sign at that Vc. The row is held (3 ps), but this is
-  at or above the pump's 0.9 ps budget (1.3-1.4 ps at mid-range in the probe), and it is at tt only
+  +1.10 ps. It gives 1.23 ps for b6ca7808, whose loop settles at +1.24 and +1.25 ps. The per-switch mismatch of the pump bench has the opposite sign at that Vc. The row is held (3 ps), but this is
+  above the pump's 0.9 ps budget in the latest version (1.6-1.8 ps at mid-range in the probe), and it is at tt only
   (docs/notes/loop-pump-overlap.md).
 - **Resolution of pfd_b.** The adc bridges fire at the first time point past vdd/2, so pfd_b resolves an
   edge only to the time step. At 1 ps, decks with pfd_b end within about ±1 ps of the true balance
@@ -224,4 +236,4 @@ error (docs/notes/loop-rail-tracking.md).
 - `loop-pump-overlap.md`: the +1 ps static phase error comes from cpbias while up and dn overlap. The
   pump bench should measure that case.
 - `loop-rail-tracking.md`: with 1 pF rail reservoirs the rails lag vcp. The loop gain halves, the loop
-  rings over some 150 cycles, and 80 cycles read a passing point.
+  rings over some 150 cycles, and 80 cycles read a passing point. The faster servo of b6ca7808 cures it.

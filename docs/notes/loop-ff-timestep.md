@@ -10,4 +10,6 @@ from `.ic` at the fast, cold corner: nodes with only a fraction of a femtofarad 
 **Fix:** the core deck drives ckin from a 300 Ohm source (the lanes' clock comes from a driver, not an
 ideal source) and sets `cshunt=1e-17` (10 aF on every node, a fifteenth of one net's specified wire
 load); cshunt alone moved the stall to 3 ns, and a 1 ps maximum step also passed but triples the run
-time at 3.2 GHz.
+time at 3.2 GHz. Driver and cshunt together still stalled at 6.1 ns (now at ckin itself); the core run
+therefore takes its maximum step as T/200 but at most 1.6 ps, which ran clean at ff, 3.2 GHz, where
+T/200 = 3.1 ps had not.

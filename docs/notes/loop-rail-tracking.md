@@ -29,3 +29,10 @@ vcp − vbnn back to within 1 mV of each other would hold the fix. Until then th
 the rails' pole, or the step-response row (within 20 %) will not hold. Also, the loop run's 80 cycles
 (the architecture, section 6) do not reach the static error: its `spe_ps` and `locked` read a passing
 point of the ringing.
+
+**Since.** cpbias b6ca7808 keeps the 1 pF reservoirs and gives the servo four times the current with
+Rz = 10 kΩ. With it the all-transistor deck has a = 0.17 at 2.4 GHz and 0.28 at 1.6 GHz, and settles
+by cycle 30-40 with one small dip. It then stays flat at +1.24 and +1.25 ps over 160 cycles (runs
+`48v3`, `32v3` in the README). The vcp-step bench above is still the check that holds the fix at the
+corners.
+
