@@ -232,8 +232,22 @@ if band is None:
 pts = [(vc_guard, guard_d)]
 top = measure([(band, vc_top)], "top")[0]
 pts.append((vc_top, top[0]))
+gap = 0
 if top[0] > target:
-    die(f"band {band} does not reach T/2 at vc_top ({top[0]:.1f} ps > {target:.1f} ps)")
+    # T/2 falls between this band (too slow even at vc_top) and the one below (too fast at the vc_lo
+    # guard): a gap in the band coverage, which the line bench's overlap row shows. The loop run then
+    # locks where the line can reach T/2, in the band below, inside its long-delay guard, and says so.
+    if band == 0:
+        die(f"band 0 does not reach T/2 at vc_top ({top[0]:.1f} ps > {target:.1f} ps)")
+    gap = 1
+    print(f"band_gap_note = 1")
+    print(f"# band {band} is {top[0]:.1f} ps at vc_top > T/2 = {target:.1f} ps: locking in band {band - 1} inside its guard", file=sys.stderr)
+    band -= 1
+    floor = measure([(band, vc_floor)], "floor")[0]
+    if floor[0] < target:
+        die(f"no band reaches T/2 = {target:.1f} ps: band {band} is {floor[0]:.1f} ps at vc_floor, band {band + 1} {top[0]:.1f} ps at vc_top")
+    low = measure([(band, vc_guard)], "guard")[0]
+    pts = [(vc_floor, floor[0]), (vc_guard, low[0])]
 vc_lock = None
 for it in range(4):
     (v1, d1), (v2, d2) = pts[-2], pts[-1]
@@ -390,7 +404,6 @@ sel = (t >= t_last0) & (t < t_last1)
 ts, isel = t[sel], idd[sel]
 power = float(-np.sum((isel[1:] + isel[:-1]) / 2 * np.diff(ts)) / (ts[-1] - ts[0]) * VDD * 1e3)
 
-print(f"initial_error_ps = {err[0]:.2f}")
 print(f"spe_signed_ps = {spe:.3f}")      # d8b later than p0 when positive
 print(f"spe_ps = {abs(spe):.3f}")
 print(f"locked = {locked}")

@@ -25,7 +25,69 @@ One leaf block a file in `circuit/` (`dcell`, `div2`, `div16`, `phbuf`, `pfd`, `
 
 ## Results
 
-RESULTS_TABLE
+Figures from the CI run of `signoff run signoff/haktap.toml` (`make test`) on 2026-12-20, schematic
+netlists, every corner of the locked limits (tt 0.7 V 25 C; ss 0.665 V 105 C; ff 0.735 V 0 C; the line
+and divider rows at 0 and 105 C at each; the loop rows at 3.2 and 4.8 GHz input). The verdict was
+SIGNOFF FAIL: the band_high and band_overlap rows and the ss, 3.2 GHz loop run (*) failed without a
+pending row. The rows are now on `signoff/pending`, and the loop run handles that case, so the
+expected verdict is SIGNOFF OPEN; everything not met or not built is on `signoff/pending`.
+
+| row (the specification, section 5) | limit | result | state |
+|---|---|---|---|
+| band_low: shortest tap0-to-tap8 delay, band 0 | at most 198 ps | 100.2-192.7 ps, worst ss 105 C | met |
+| band_high: longest delay, band 7 | at least 328 ps | 384.2 ps (ff 105 C) to 648 ps; ss: heavy bands don't toggle at the floor of the range | open |
+| band_overlap | at least 10 % | -7.0 % (tt 105 C), 0.03 % (ff 105 C), 29-30 % at 0 C; ss not measured | open |
+| divider_toggle | at least 5 GHz | 5 GHz (ff 0 C) to 12 GHz | met |
+| static_phase_error | at most 3 ps | 1.07-1.64 ps, all six runs (*) | met |
+| deterministic_jitter | at most 2 ps p-p | 0.20-0.46 ps (*) | met |
+| loop_locks | 1 | 1 at every corner and both input frequencies (*) | met |
+| active_power (tt, 4.8 GHz in) | at most 4 mW | 1.60 mW | met |
+| phase_spacing, cold_lock, standby_return, model_agreement, logic and flow rows | | not built yet | pending |
+| random_jitter, standby_power (stretch) | | not built yet | pending |
+
+Loop run detail (bench `loop`, CI run above): band chosen as the search would end, lock point and
+line gain at lock, then the core from Vc preset 17-19 ps slow:
+
+| corner, input | band | Vc lock (V) | Kdl (ps/V) | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 4.8 GHz | 1 | 0.331 | 842 | 1.38 | 1 | 0.20 | 1.60 | 1.19 |
+| tt, 3.2 GHz | 3 | 0.334 | 1184 | 1.46 | 1 | 0.31 | 1.12 | 1.31 |
+| ss, 4.8 GHz | 0 | 0.350 | 452 | 1.64 | 1 | 0.40 | 1.41 | 1.39 |
+| ff, 4.8 GHz | 3 | 0.352 | 717 | 1.07 | 1 | 0.21 | 1.91 | 0.99 |
+| ff, 3.2 GHz | 6 | 0.356 | 1018 | 1.25 | 1 | 0.46 | 1.36 | 1.16 |
+| ss, 3.2 GHz (*) | 1 | 0.303 | 1251 | 1.48 | 1 | 0.27 | 0.97 | 1.30 |
+
+(*) In the CI run the ss, 3.2 GHz run stopped in its band search: half a period, 312.5 ps, falls
+between band 1 at the vc_lo guard and band 2, which reaches only 335 ps at vc_top (the overlap row's
+miss). The loop run now locks in that case in the band below, inside its long-delay guard, and says
+so (`band_gap_note = 1`); this row is from that run, `make loop CORNER=ss FIN=3.2e9`, after the CI run.
+
+The worst spacing error is of the loop's own 16 spacings (no mismatch): the two inversion steps
+(p7 to p8, p15 to p0) are the short ones, as the duty error at tap 0's buffer predicts (DR-5).
+
+Block figures (project benches; each line names the command, a `make` target, that repeats it):
+
+| block | figure | result | budget (the architecture) |
+|---|---|---|---|
+| div2 | duty error, power at 4.8 GHz (`make divider`, CI run) | 0.04-0.19 ps; 20-28 uW | 0.3 ps; 150 uW |
+| div16 | highest input (`make divider`, CI run) | 8 GHz at every corner | 3 GHz at ss |
+| line | duty error at p0 through div2 (`make line`, CI run) | 2.6-7.0 ps | 0.3 ps systematic: open |
+| line | drift at fixed Vc, 0 to 105 C (`make line`, CI run) | 1.4 ps (ss) to 10.3 ps (ff) | printed (DR-4) |
+| cpbias | up/down mismatch over the Vc range (`make pump`, tt) | 2.0-7.9 % | 5 %: open |
+| cpbias | phase shift of the pump alone at lock, up and dn together (`make pump`, tt) | 0.8-2.0 ps | 0.9 ps: open |
+| cpbias | pump current over the range (`make pump`, tt) | 29-49 uA | |
+| cpbias | rail asymmetry; bias pole (`make pump`, tt) | 2.4 mV; 0.30 ns | ; 0.25 ns: open |
+| pfd | reset pulse, tt / ss / ff (`make detector CORNER=...`) | 16.6 / 21.7 / 14.0 ps | 10-25 ps |
+| pfd | up/dn skew; no dead zone (gain error at +-1 ps) | under 0.001 ps; 2.2-4.7 % | 0.5 ps |
+| sampler | early/late at both signs (DR-1); late's decision offset, tt / ss / ff | all right; 9 / 12 / 7 ps | under 26 ps (R2-1) |
+| phbuf | edge 20-80 % at ss; input capacitance; power each at 2.4 GHz, tt (`make phbuf`) | 13.8 ps; 0.27-0.37 fF; 67 uW | 15 ps; 1 fF |
+| loopcap | leakage at ff 105 C; droop over 10 us; wake-edge step (`make hold CORNER=ff`, at 105 C) | 0.36 nA; 26.5 mV; 21 mV | 0.5 nA; 37 mV; 5 mV: open |
+| vcmon | decides 5 mV at both thresholds; threshold offset; kickback, tt (`make vcmon`) | yes; 0.13 mV; 0.24 mV | 0.5 mV kickback |
+
+The detector, phase-buffer, hold and window-monitor figures come from those benches' runs in the
+session that built the blocks (the same decks `make detector`, `make phbuf`, `make hold`, `make vcmon`
+run), at the corners named; the window monitor's at tt after its thresholds moved to 0.4555 and 0.5745
+x vdd (before the move its kickback was 0.22 mV at ss and 0.46 mV at ff).
 
 ## Tools the project needs
 
@@ -64,7 +126,20 @@ names the decks and what each swaps in).
 
 ## Run time
 
-RUNTIME_TABLE
+CPU minutes per bench in the CI run of 2026-12-20 (8 cores; the whole `.ci/run` took 28 minutes of
+wall time), made by `tools/runtime.py` from that run's folders (each run is one ngspice thread):
+
+| bench | runs | CPU minutes | longest run (min) |
+|---|---|---|---|
+| divider | 6 | 24.7 | 4.8 |
+| line | 6 | 55.1 | 9.7 |
+| loop | 6 | 72.6 | 18.7 |
+| all | 18 | 152.4 | |
+
+On 2 cores that is about 80 minutes of wall time, inside CI's 120; the ss, 3.2 GHz loop run there
+stopped in its band search (see below) and a full run of it adds about 20 CPU minutes. The project
+benches (pump, detector, hold, phbuf, vcmon) feed no locked row, so signoff does not run them in CI;
+their `make` targets do.
 
 ## Status
 
