@@ -145,6 +145,8 @@ def point_block(band, vc, tag):
     longer periods), followed cell by cell to tap 8."""
     b = [(band >> i) & 1 for i in range(3)]
     start = 2.0e-9 if T < 0.55e-9 else 2.4e-9
+    chain = "".join(f"meas tran ta when v(t{k}p)=v(t{k}n) rise=1 from=$tas\nset tas = \"$&ta\"\n"
+                    for k in range(1, 9))
     return f"""alterparam vcs = {vc:.6f}
 alterparam bb0 = {b[0]}
 alterparam bb1 = {b[1]}
@@ -154,23 +156,7 @@ tran 1p {start + 1.6e-9:.4g} uic
 meas tran ta when v(t0p)=v(t0n) rise=1 from={start:.4g}
 set tas = "$&ta"
 set t0s = "$&ta"
-meas tran ta when v(t1p)=v(t1n) rise=1 from=$tas
-set tas = "$&ta"
-meas tran ta when v(t2p)=v(t2n) rise=1 from=$tas
-set tas = "$&ta"
-meas tran ta when v(t3p)=v(t3n) rise=1 from=$tas
-set tas = "$&ta"
-meas tran ta when v(t4p)=v(t4n) rise=1 from=$tas
-set tas = "$&ta"
-meas tran ta when v(t5p)=v(t5n) rise=1 from=$tas
-set tas = "$&ta"
-meas tran ta when v(t6p)=v(t6n) rise=1 from=$tas
-set tas = "$&ta"
-meas tran ta when v(t7p)=v(t7n) rise=1 from=$tas
-set tas = "$&ta"
-meas tran ta when v(t8p)=v(t8n) rise=1 from=$tas
-set tas = "$&ta"
-let d = ($tas - $t0s)*1e12
+{chain}let d = ($tas - $t0s)*1e12
 echo "d_{tag} = $&d"
 meas tran q1 find v(bn) at={start + 1.5e-9:.4g}
 meas tran q2 find v(bp) at={start + 1.5e-9:.4g}
