@@ -8,7 +8,7 @@ Haktap divider bench: div2 toggle sweep, duty error, power and hold; div16 toggl
 *   power_uw        div2's average supply power at 4.8 GHz, over whole output periods
 *   hold_ok         1 when en low freezes q/qb at full swing and en high resumes toggling
 *   div16_fmax_ghz  as fmax_ghz, for div16 alone (q exactly f/16, full swing)
-* Each point is a bounded transient of a fixed count of input cycles: SET cycles to settle,
+* Each point is a bounded transient of a fixed count of input cycles: 4 to 8 cycles to settle,
 * then a window of whole output periods in which every output edge is counted.
 
 * --- run parameters, changed by alterparam in the control block ---------------------
@@ -172,26 +172,24 @@ while j < njob
       let vq = v(q)
       let vb = v(qb)
     end
-    * mid-swing, 90 % and 10 % states of q and qb at each sample, and their changes
+    * mid-swing state of q and qb at each sample, and its changes
     let sq = vq gt vth
     let sb = vb gt vth
-    let hq = vq gt vhi
-    let hb = vb gt vhi
-    let lq = vq gt vlo
-    let lb = vb gt vlo
     let eq0 = sq[1,$&nm1] - sq[0,$&nm2]
     let eb0 = sb[1,$&nm1] - sb[0,$&nm2]
-    let ehq = hq[1,$&nm1] - hq[0,$&nm2]
-    let ehb = hb[1,$&nm1] - hb[0,$&nm2]
-    let elq = lq[1,$&nm1] - lq[0,$&nm2]
-    let elb = lb[1,$&nm1] - lb[0,$&nm2]
+    * the mid-swing crossing time in every sample interval (used where there is one)
+    let v0 = vq[0,$&nm2]
+    let dv = vq[1,$&nm1] - v0
+    let tcq = t0 + (vth - v0)*dtw/(dv + (dv eq 0)*1e-9)
+    let v0 = vb[0,$&nm2]
+    let dv = vb[1,$&nm1] - v0
+    let tcb = t0 + (vth - v0)*dtw/(dv + (dv eq 0)*1e-9)
     * ---- windows: one for kinds 1, 2, 4; three for the hold run ----
     let nwin = 1
     if kind eq 3
       let nwin = 3
     end
     let runok = 1
-    let diag = 0
     let iw = 0
     while iw < nwin
       let w0 = ta
@@ -219,77 +217,99 @@ while j < njob
       end
       let wm = (tt ge w0) and (tt le w1)
       let wm1 = wm[1,$&nm1]
-      * q: kexp rises and falls at mid-swing, each reaching 90 % and 10 %
-      let nr = floor(mean((eq0*wm1) gt 0.5)*nm1 + 0.5)
-      let nf = floor(mean((eq0*wm1) lt -0.5)*nm1 + 0.5)
-      let nrh = floor(mean((ehq*wm1) gt 0.5)*nm1 + 0.5)
-      let nfl = floor(mean((elq*wm1) lt -0.5)*nm1 + 0.5)
-      let ok = (nr eq kexp) and (nf eq kexp) and (nrh eq kexp) and (nfl eq kexp)
-      if kexp eq 0
-        * frozen: parked within 10 % of a rail all through the window
-        let vmax = vecmax(vq*wm)
-        let vmin = vecmin(vq*wm + (1 - wm)*10)
-        let ok = ok and ((vmax lt vlo) or (vmin gt vhi))
-      end
+      let eqm = eq0*wm1
+      let ebm = eb0*wm1
+      * q (and qb): exactly kexp rises and kexp falls at mid-swing in the window
+      let nr = floor(mean(eqm gt 0.5)*nm1 + 0.5)
+      let nf = floor(mean(eqm lt -0.5)*nm1 + 0.5)
+      let ok = (nr eq kexp) and (nf eq kexp)
       if kind ne 4
-        * qb: the same, and complementary to q (same side of mid-swing < 15 % of the time)
-        let nrb = floor(mean((eb0*wm1) gt 0.5)*nm1 + 0.5)
-        let nfb = floor(mean((eb0*wm1) lt -0.5)*nm1 + 0.5)
-        let nrhb = floor(mean((ehb*wm1) gt 0.5)*nm1 + 0.5)
-        let nflb = floor(mean((elb*wm1) lt -0.5)*nm1 + 0.5)
+        let nrb = floor(mean(ebm gt 0.5)*nm1 + 0.5)
+        let nfb = floor(mean(ebm lt -0.5)*nm1 + 0.5)
+        let ok = ok and (nrb eq kexp) and (nfb eq kexp)
+        * complementary: q and qb on the same side of mid-swing < 15 % of the time
         let same = 1 - abs(sq[0,$&nm2] - sb[0,$&nm2])
         let fsame = mean(same*dtw*wm1)/mean(dtw*wm1)
-        let ok = ok and (nrb eq kexp) and (nfb eq kexp) and (nrhb eq kexp) and (nflb eq kexp) and (fsame lt 0.15)
+        let ok = ok and (fsame lt 0.15)
+      end
+      if kexp eq 0
+        * frozen: q and qb parked within 10 % of opposite rails all through the window
+        let vmax = vecmax(vq*wm)
+        let vmin = vecmin(vq*wm + (1 - wm)*10)
+        let okq = (vmax lt vlo) or (vmin gt vhi)
+        let vmax = vecmax(vb*wm)
+        let vmin = vecmin(vb*wm + (1 - wm)*10)
+        let okb = (vmax lt vlo) or (vmin gt vhi)
+        let ok = ok and okq and okb
+      end
+      let swing = 1
+      if ok and (kexp gt 0)
+        * walk the edges in time order: keep their times, and check full swing between
+        * each pair of successive crossings (above 90 % after a rise, below 10 % after a
+        * fall); the part before the first and after the last crossing is not judged
+        let eany = abs(eqm) + abs(ebm)
+        let tqr = vector(kexp + 1)
+        let tqf = vector(kexp + 1)
+        let tbr = vector(kexp + 1)
+        let tbf = vector(kexp + 1)
+        let iqr = 0
+        let iqf = 0
+        let ibr = 0
+        let ibf = 0
+        let lq = -1
+        let lb = -1
+        let i = 0
+        while i lt nm1
+          if eany[i] gt 0.5
+            if abs(eqm[i]) gt 0.5
+              if lq ge 0
+                let a = lq + 1
+                if eqm[i] lt -0.5
+                  let swing = swing and (vecmax(vq[$&a,$&i]) gt vhi)
+                else
+                  let swing = swing and (vecmin(vq[$&a,$&i]) lt vlo)
+                end
+              end
+              let lq = i
+              if eqm[i] gt 0.5
+                let tqr[iqr] = tcq[i]
+                let iqr = iqr + 1
+              else
+                let tqf[iqf] = tcq[i]
+                let iqf = iqf + 1
+              end
+            end
+            if (kind ne 4) and (abs(ebm[i]) gt 0.5)
+              if lb ge 0
+                let a = lb + 1
+                if ebm[i] lt -0.5
+                  let swing = swing and (vecmax(vb[$&a,$&i]) gt vhi)
+                else
+                  let swing = swing and (vecmin(vb[$&a,$&i]) lt vlo)
+                end
+              end
+              let lb = i
+              if ebm[i] gt 0.5
+                let tbr[ibr] = tcb[i]
+                let ibr = ibr + 1
+              else
+                let tbf[ibf] = tcb[i]
+                let ibf = ibf + 1
+              end
+            end
+          end
+          let i = i + 1
+        end
+        let ok = ok and swing
       end
       if ok eq 0
-        let diag = nr
-        echo "window $&iw: expected $&kexp edges, q rises $&nr falls $&nf (90 % $&nrh, 10 % $&nfl)"
+        echo "window $&iw: expected $&kexp edges, q rises $&nr falls $&nf, full swing $&swing"
       end
       let runok = runok and ok
       let iw = iw + 1
     end
-    * ---- edge times (kinds 1, 2, 4): interpolated mid-swing crossings in the window ----
+    * ---- exact rate (kinds 1, 2, 4): mean period of q's rising edges against ratio/f ----
     if (kind ne 3) and runok
-      let v0 = vq[0,$&nm2]
-      let dv = vq[1,$&nm1] - v0
-      let tcq = t0 + (vth - v0)*dtw/(dv + (dv eq 0)*1e-9)
-      let v0 = vb[0,$&nm2]
-      let dv = vb[1,$&nm1] - v0
-      let tcb = t0 + (vth - v0)*dtw/(dv + (dv eq 0)*1e-9)
-      let eqm = eq0*wm1
-      let ebm = eb0*wm1
-      let eany = abs(eqm) + abs(ebm)
-      let tqr = vector(nper + 1)
-      let tqf = vector(nper + 1)
-      let tbr = vector(nper + 1)
-      let tbf = vector(nper + 1)
-      let iqr = 0
-      let iqf = 0
-      let ibr = 0
-      let ibf = 0
-      let i = 0
-      while i lt nm1
-        if eany[i] gt 0.5
-          if eqm[i] gt 0.5
-            let tqr[iqr] = tcq[i]
-            let iqr = iqr + 1
-          end
-          if eqm[i] lt -0.5
-            let tqf[iqf] = tcq[i]
-            let iqf = iqf + 1
-          end
-          if ebm[i] gt 0.5
-            let tbr[ibr] = tcb[i]
-            let ibr = ibr + 1
-          end
-          if ebm[i] lt -0.5
-            let tbf[ibf] = tcb[i]
-            let ibf = ibf + 1
-          end
-        end
-        let i = i + 1
-      end
-      * exact rate: the mean period of q's rising edges against ratio/f
       let kl = nper - 1
       let pav = (tqr[$&kl] - tqr[0])/(nper - 1)
       let runok = abs(pav/(ratio*tck) - 1) lt 0.002

@@ -5,8 +5,9 @@
 * stage k's output y<k> clocks stage k+1, so each stage halves its input.
 * Own stages rather than the kit's DFFHQNx1: the same function without the kit cell's
 * extracted parasitic network, which made the transistor benches 3x slower a step.
-* All devices are 1 fin: stage 1 toggles past 6 GHz at ss with minimum devices, and
-* minimum size keeps the load on the input buffer and the power least.
+* All devices are 1 fin rvt: stage 1 still toggles at 8 GHz (the top of the divider
+* bench's list) at every corner and temperature, and minimum size keeps the load on the
+* input buffer and the power least.
 .subckt div16 ck q vdd vss
 * stage 1: clock ck, output y1 (rises on every second rising edge of ck)
 * local inverted clock

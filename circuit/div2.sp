@@ -11,9 +11,9 @@
 * Mismatch (DR-5): every device that sets the time of a q or qb edge (the clock phases,
 * the slave's input stage, the outputs) is slvt, for overdrive, and split into parallel
 * 1-fin devices, each with its own offset, so an edge averages several offsets. With
-* 10 mV sigma per device, 24 fixed seeds at tt, 4 GHz: sigma 0.13 ps of the q-qb
-* crossing duty and 0.22 ps of q's own; the same design with 2-fin rvt devices gave
-* 0.5-0.6 ps (see the design note on div2 duty and mismatch).
+* 10 mV sigma per device, 24 fixed seeds, 4 GHz: sigma of the q-qb crossing duty 0.13 ps
+* at tt, 0.21 ps at ss 105 C; of q's own duty 0.22 and 0.33 ps. The same design with 2-fin
+* rvt devices gave 0.5-0.6 ps at tt (see the design note on div2 duty and mismatch).
 .subckt div2 ck en q qb vdd vss
 
 * --- clock phases -------------------------------------------------------------------

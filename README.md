@@ -37,7 +37,7 @@ expected verdict is SIGNOFF OPEN; everything not met or not built is on `signoff
 | band_low: shortest tap0-to-tap8 delay, band 0 | at most 198 ps | 100.2-192.7 ps, worst ss 105 C | met |
 | band_high: longest delay, band 7 | at least 328 ps | 384.2 ps (ff 105 C) to 648 ps; ss: heavy bands don't toggle at the floor of the range | open |
 | band_overlap | at least 10 % | -7.0 % (tt 105 C), 0.03 % (ff 105 C), 29-30 % at 0 C; ss not measured | open |
-| divider_toggle | at least 5 GHz | 5 GHz (ff 0 C) to 12 GHz | met |
+| divider_toggle | at least 5 GHz | 10 GHz (ss 105 C) to 12 GHz, the top of the sweep (**) | met |
 | static_phase_error | at most 3 ps | 1.07-1.64 ps, all six runs (*) | met |
 | deterministic_jitter | at most 2 ps p-p | 0.20-0.46 ps (*) | met |
 | loop_locks | 1 | 1 at every corner and both input frequencies (*) | met |
@@ -62,6 +62,10 @@ between band 1 at the vc_lo guard and band 2, which reaches only 335 ps at vc_to
 miss). The loop run now locks in that case in the band below, inside its long-delay guard, and says
 so (`band_gap_note = 1`); this row is from that run, `make loop CORNER=ss FIN=3.2e9`, after the CI run.
 
+(**) From `make divider` at each corner and temperature with the divider bench as committed after the
+CI run; the CI run's copy of the bench miscounted the full-swing crossings at its window's edge and
+gave 5 GHz at ff 0 C (docs/notes/div2-bench-start.md).
+
 The worst spacing error is of the loop's own 16 spacings (no mismatch): the two inversion steps
 (p7 to p8, p15 to p0) are the short ones, as the duty error at tap 0's buffer predicts (DR-5).
 
@@ -69,8 +73,9 @@ Block figures (project benches; each line names the command, a `make` target, th
 
 | block | figure | result | budget (the architecture) |
 |---|---|---|---|
-| div2 | duty error, power at 4.8 GHz (`make divider`, CI run) | 0.04-0.19 ps; 20-28 uW | 0.3 ps; 150 uW |
-| div16 | highest input (`make divider`, CI run) | 8 GHz at every corner | 3 GHz at ss |
+| div2 | duty error, power at 4.8 GHz (`make divider`) | 0.04-0.19 ps; 20-28 uW | 0.3 ps; 150 uW |
+| div2 | duty spread under 10 mV mismatch, 24 seeds, q alone / q-qb crossing, ss 105 C (a throw-away deck of the divider work) | 0.33 / 0.21 ps sigma | 0.25 ps: open for q alone |
+| div16 | highest input (`make divider`) | 8 GHz at every corner, the top of the sweep | 3 GHz at ss |
 | line | duty error at p0 through div2 (`make line`, CI run) | 2.6-7.0 ps | 0.3 ps systematic: open |
 | line | drift at fixed Vc, 0 to 105 C (`make line`, CI run) | 1.4 ps (ss) to 10.3 ps (ff) | printed (DR-4) |
 | cpbias | up/down mismatch over the Vc range (`make pump`, tt) | 2.0-7.9 % | 5 %: open |

@@ -11,6 +11,7 @@ mux, the keepers and the en flip-flop move an edge by under 0.01 ps each.
 
 **Fix.** Those devices are slvt (more overdrive, so less current change per mV and faster edges) and
 each is four parallel 1-fin devices (output inverters 4 fins each way, the slave's input stage 4 fins
-a device, c2 4 + 4, c1 2 + 3). Same deck: sigma 0.13 ps (q-qb crossing) and 0.22 ps (q alone); power
+a device, c2 4 + 4, c1 2 + 3). Same deck: sigma 0.13 ps (q-qb crossing) and 0.22 ps (q alone) at
+tt; at ss 105 C 0.21 ps and 0.33 ps, so q's own duty still misses 0.25 ps there; power
 at 4.8 GHz went from 17.5 to 22.6 uW (tt), fmax at ss 105 C from 8 to 10 GHz. The systematic duty
 error was re-centred afterwards (see the note on the clock phases).
