@@ -25,12 +25,12 @@ One leaf block a file in `circuit/` (`dcell`, `div2`, `div16`, `phbuf`, `pfd`, `
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/haktap.toml` (`make test`) on 2026-12-20, schematic
-netlists, every corner of the locked limits (tt 0.7 V 25 C; ss 0.665 V 105 C; ff 0.735 V 0 C; the line
-and divider rows at 0 and 105 C at each; the loop rows at 3.2 and 4.8 GHz input). The verdict was
-SIGNOFF FAIL: the band_high and band_overlap rows and the ss, 3.2 GHz loop run (*) failed without a
-pending row. The rows are now on `signoff/pending`, and the loop run handles that case, so the
-expected verdict is SIGNOFF OPEN; everything not met or not built is on `signoff/pending`.
+Figures from the second clean-clone run of `.ci/run` (`make test`: `signoff run signoff/haktap.toml`)
+on 2026-12-20, schematic netlists, every corner of the locked limits (tt 0.7 V 25 C; ss 0.665 V 105 C;
+ff 0.735 V 0 C; the line and divider rows at 0 and 105 C at each; the loop rows at 3.2 and 4.8 GHz
+input). Its verdict: SIGNOFF OPEN, exit 0: 6 of 17 rows met, every other failing item on
+`signoff/pending`. (The first run that day ended SIGNOFF FAIL: the band rows were not yet listed and
+the ss, 3.2 GHz loop run stopped in its band search, see (*).)
 
 | row (the specification, section 5) | limit | result | state |
 |---|---|---|---|
@@ -57,14 +57,13 @@ line gain at lock, then the core from Vc preset 17-19 ps slow:
 | ff, 3.2 GHz | 6 | 0.356 | 1018 | 1.25 | 1 | 0.46 | 1.36 | 1.16 |
 | ss, 3.2 GHz (*) | 1 | 0.303 | 1251 | 1.48 | 1 | 0.27 | 0.97 | 1.30 |
 
-(*) In the CI run the ss, 3.2 GHz run stopped in its band search: half a period, 312.5 ps, falls
-between band 1 at the vc_lo guard and band 2, which reaches only 335 ps at vc_top (the overlap row's
-miss). The loop run now locks in that case in the band below, inside its long-delay guard, and says
-so (`band_gap_note = 1`); this row is from that run, `make loop CORNER=ss FIN=3.2e9`, after the CI run.
+(*) At ss, 3.2 GHz half a period, 312.5 ps, falls between band 1 at the vc_lo guard and band 2,
+which reaches only 335 ps at vc_top (the overlap row's miss). The loop run then locks in the band
+below, inside its long-delay guard, and says so (`band_gap_note = 1`).
 
 (**) From `make divider` at each corner and temperature with the divider bench as committed after the
-CI run; the CI run's copy of the bench miscounted the full-swing crossings at its window's edge and
-gave 5 GHz at ff 0 C (docs/notes/div2-bench-start.md).
+CI runs; their copy of the bench miscounted the full-swing crossings at its window's edge and gave
+5 GHz at ff 0 C (docs/notes/div2-bench-start.md).
 
 The worst spacing error is of the loop's own 16 spacings (no mismatch): the two inversion steps
 (p7 to p8, p15 to p0) are the short ones, as the duty error at tap 0's buffer predicts (DR-5).
@@ -131,18 +130,19 @@ names the decks and what each swaps in).
 
 ## Run time
 
-CPU minutes per bench in the CI run of 2026-12-20 (8 cores; the whole `.ci/run` took 28 minutes of
-wall time), made by `tools/runtime.py` from that run's folders (each run is one ngspice thread):
+CPU minutes per bench in the second CI run of 2026-12-20 (8 cores; the whole `.ci/run` took 29
+minutes of wall time), made by `tools/runtime.py` from that run's folders (each run is one ngspice
+thread):
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 24.7 | 4.8 |
-| line | 6 | 55.1 | 9.7 |
-| loop | 6 | 72.6 | 18.7 |
-| all | 18 | 152.4 | |
+| divider | 6 | 25.9 | 5.4 |
+| line | 6 | 56.2 | 9.9 |
+| loop | 6 | 96.1 | 19.5 |
+| all | 18 | 178.2 | |
 
-On 2 cores that is about 80 minutes of wall time, inside CI's 120; the ss, 3.2 GHz loop run there
-stopped in its band search (see below) and a full run of it adds about 20 CPU minutes. The project
+On 2 cores that is about 90 minutes of wall time, inside CI's 120 but over the specification's aim of
+30 minutes; the loop's 3.2 GHz runs (T/200 capped at 1.6 ps) are the longest. The project
 benches (pump, detector, hold, phbuf, vcmon) feed no locked row, so signoff does not run them in CI;
 their `make` targets do.
 

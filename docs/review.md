@@ -19,7 +19,7 @@ on `signoff/pending`), **not built yet** (the part that would show it does not e
 | DR-9 | the wake sequence did not close its budget | hold bench (leakage, wake step) at ff 105 C; model sleep and wake, logic standby cases: not built yet | open: leakage 0.36 nA and droop 26.5 mV at ff 105 C are inside budget, the wake-edge step 21 mV is not (5 mV; net over a standby cycle 1.1 mV); model and logic cases: not built yet |
 | DR-10 | power-up with stby high left the logic without a clock | Icarus reset test | not built yet |
 | DR-11 | symmetric rails leave little headroom | pump bench: I_up, I_dn over [vc_floor, vc_top], `pump_mismatch_pct` | open: up/down mismatch up to 7.9 % at tt against 5 %; at lock the pump alone shifts the phase by up to 2.0 ps; the loop's static phase error is 1.07-1.64 ps against 3 ps |
-| DR-12 | the transistor loop and CI did not fit their time | loop run: preset 15 ps off lock, 8 + 80 reference cycles, T/200 steps; run-time table in the README | shown: preset 17-19 ps off lock, 8 + 80 reference cycles, at most T/200 and 1.6 ps steps; CI 152 CPU minutes, 28 minutes on 8 cores (README run-time table) |
+| DR-12 | the transistor loop and CI did not fit their time | loop run: preset 15 ps off lock, 8 + 80 reference cycles, T/200 steps; run-time table in the README | shown: preset 17-19 ps off lock, 8 + 80 reference cycles, at most T/200 and 1.6 ps steps; CI 178 CPU minutes, 29 minutes on 8 cores (README run-time table) |
 | DR-13 | the planted hold-switch fault might not fail its row | signoff's faults check | not built yet |
 
 ## Second review of the plan (cases R2-1 to R2-4)
