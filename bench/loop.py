@@ -26,7 +26,6 @@ temperature, corner parameters), SIGNOFF_NETLIST (every leaf block) and SIGNOFF_
 
 Any failed simulation, abort or missing edge exits non-zero: a check that can't run fails.
 """
-import math
 import os
 import re
 import subprocess
@@ -190,8 +189,6 @@ def measure(points, name):
     return out
 
 
-vc_floor = 0.43 * VDD * 1.0      # the ladder's ratios (cpbias): read back below from the deck
-vc_top = 0.60 * VDD
 log = run_deck("ladder", line_deck(
     "tran 1p 0.5n uic\nmeas tran a find v(xcp.vtop) at=0.45n\nmeas tran b find v(xcp.vflr) at=0.45n\n"
     "echo \"vtop = $&a\"\necho \"vflr = $&b\""))
@@ -218,15 +215,13 @@ if band is None:
 pts = [(vc_guard, guard_d)]
 top = measure([(band, vc_top)], "top")[0]
 pts.append((vc_top, top[0]))
-gap = 0
 if top[0] > target:
     # T/2 falls between this band (too slow even at vc_top) and the one below (too fast at the vc_lo
     # guard): a gap in the band coverage, which the line bench's overlap row shows. The loop run then
     # locks where the line can reach T/2, in the band below, inside its long-delay guard, and says so.
     if band == 0:
         die(f"band 0 does not reach T/2 at vc_top ({top[0]:.1f} ps > {target:.1f} ps)")
-    gap = 1
-    print(f"band_gap_note = 1")
+    print("band_gap_note = 1")
     print(f"# band {band} is {top[0]:.1f} ps at vc_top > T/2 = {target:.1f} ps: locking in band {band - 1} inside its guard", file=sys.stderr)
     band -= 1
     floor = measure([(band, vc_floor)], "floor")[0]
@@ -301,9 +296,7 @@ t_stop = (N_WAIT + 2 + N_RUN) * T
 # at most T/200, and at most 1.6 ps: at 1.6 GHz reference (3.1 ps steps) ngspice stalled at ff 0 C
 TMAX = min(T / 200, 1.6e-12)
 ph = " ".join(f"p{k}" for k in range(16))
-names = ["bn", "bp", "xcore.xcp.vbnp", "xcore.xcp.vbnn", "xcore.xcp.vm", "xcore.xcp.og",
-         "xcore.xcp.ogz", "xcore.xcp.od", "xcore.xcp.ot"]
-ic = " ".join(f"v({n if n.startswith('x') else 'xcore.' + n})={v:.5f}" for n, v in zip(names, bias))
+ic = " ".join(f"v(xcore.{n})={v:.5f}" for n, v in zip(NODES, bias))
 tr = 15e-12
 core = f"""
 {core_subckt()}
