@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop model parameters from one run's block tables: python3 bench/fit.py TABLES OUT.json"""
+"""Loop model parameters from one run's block tables: python3 bench/fit.py [--no-hold] TABLES OUT.json"""
 import json
 import math
 import os
@@ -9,7 +9,15 @@ BANDS = 8
 BLOCKS = ("vdd_v", "temp_c", "vc_floor_v", "vc_top_v", "th_lo_v", "th_hi_v", "c_loop_f", "reset_ps",
           "early_offset_ps", "late_offset_ps", "bias_tau_ns")
 OPTIONAL = {"vcrst_tau_ns": None}    # cpbias reset gate; default: the ladder's 25 kOhm into the loop capacitor
+# the pump rails' slow mode (bench/rails.py); without these rows the rails follow Vc, as before
+RAILS = {"rail_k_up_per_v": 0.0,     # I_up's share per volt of up headroom
+         "rail_k_dn_per_v": 0.0,     # I_dn's share per volt of down headroom
+         "rail_1e_ns": 1.0,          # 1/e time of the rails' common mode after a vcp step
+         "rail_c_f": 0.0,            # reservoir the pump's charge comes from (0: none)
+         "rail_tau_ns": 1.0,         # servo's direct path (second-order fit of the same step)
+         "rail_wn_per_ns": 0.0}      # servo's integrating path (same fit)
 SPAN_TOL_V = 1e-3                    # a table's end may miss the clamp level by this much
+PUMP_TOL_V = 6e-3                    # the pump table's ends may lie this far inside: the clamps gate it there
 
 
 class TableError(Exception):
@@ -64,19 +72,22 @@ def read_blocks(folder):
     missing = [n for n in BLOCKS if n not in vals]
     if missing:
         raise TableError(f"blocks.csv lacks {', '.join(missing)}")
-    for n, v in OPTIONAL.items():
+    for n, v in list(OPTIONAL.items()) + list(RAILS.items()):
         vals.setdefault(n, v)
     if vals["vcrst_tau_ns"] is None:
         vals["vcrst_tau_ns"] = 25e3 * vals["c_loop_f"] * 1e9
-    extra = sorted(set(vals) - set(BLOCKS) - set(OPTIONAL))
+    extra = sorted(set(vals) - set(BLOCKS) - set(OPTIONAL) - set(RAILS))
     if extra:
         print(f"# fit: blocks.csv rows not used: {', '.join(extra)}", file=sys.stderr)
     if not vals["vc_floor_v"] < vals["th_lo_v"] < vals["th_hi_v"] < vals["vc_top_v"]:
         raise TableError("blocks.csv: not vc_floor < th_lo < th_hi < vc_top")
-    for n in ("vdd_v", "c_loop_f", "reset_ps", "bias_tau_ns", "vcrst_tau_ns"):
+    for n in ("vdd_v", "c_loop_f", "reset_ps", "bias_tau_ns", "vcrst_tau_ns", "rail_1e_ns", "rail_tau_ns"):
         if vals[n] <= 0:
             raise TableError(f"blocks.csv: {n} = {vals[n]} is not positive")
-    return {n: vals[n] for n in BLOCKS + tuple(OPTIONAL)}
+    for n in ("rail_k_up_per_v", "rail_k_dn_per_v", "rail_c_f", "rail_wn_per_ns"):
+        if vals[n] < 0:
+            raise TableError(f"blocks.csv: {n} = {vals[n]} is negative")
+    return {n: vals[n] for n in BLOCKS + tuple(OPTIONAL) + tuple(RAILS)}
 
 
 def sorted_points(points, name, band):
@@ -110,6 +121,8 @@ def read_line(folder, blk):
 
 
 def read_pump(folder, blk):
+    """Per band: the pump currents and overlap charge, held flat from the end points out to the clamp levels
+    (the bench takes its points a little inside them, where the clamps do not yet gate the pump)."""
     per = {b: [] for b in range(BANDS)}
     hdr = ["band", "vc_v", "i_up_ua", "i_dn_ua", "q_ovl_fc"]
     for f, where in read_csv(folder, "pump.csv", hdr):
@@ -121,6 +134,14 @@ def read_pump(folder, blk):
             raise TableError(f"pump.csv: band {b} has {len(pts)} points, fewer than 3")
         if any(p[1] <= 0 or p[2] <= 0 for p in pts):
             raise TableError(f"pump.csv: band {b} has a pump current that is not positive")
+        lo, hi = blk["vc_floor_v"], blk["vc_top_v"]
+        if not (lo - SPAN_TOL_V <= pts[0][0] <= lo + PUMP_TOL_V and hi - PUMP_TOL_V <= pts[-1][0] <= hi + SPAN_TOL_V):
+            raise TableError(f"pump.csv: band {b} spans {pts[0][0]:.4f}-{pts[-1][0]:.4f} V, not "
+                             f"[{lo:.4f}, {hi:.4f}] to within {PUMP_TOL_V * 1e3:.0f} mV")
+        if pts[0][0] > lo:
+            pts.insert(0, (lo,) + pts[0][1:])
+        if pts[-1][0] < hi:
+            pts.append((hi,) + pts[-1][1:])
         out.append({"band": b, "vc_v": [p[0] for p in pts], "i_up_ua": [p[1] for p in pts],
                     "i_dn_ua": [p[2] for p in pts], "q_ovl_fc": [p[3] for p in pts]})
     return out
@@ -144,13 +165,25 @@ def interp(x, xs, ys):
     return ys[-1]
 
 
-def fit(folder):
+def rails(blk):
+    """The model's rail state from the rail rows: a first-order common mode of the rails' 1/e time, each
+    pump current's share per volt of headroom, and the reservoir its charge comes from."""
+    return {"tau_ns": blk["rail_1e_ns"], "wn_per_ns": 0.0, "k_up_per_v": blk["rail_k_up_per_v"],
+            "k_dn_per_v": blk["rail_k_dn_per_v"], "c_f": blk["rail_c_f"]}
+
+
+def fit(folder, hold=True):
+    """hold=False: a run without standby (the loop bench) has no hold.csv, and the model refuses standby."""
     blk = read_blocks(folder)
     params = dict(blk)
+    params["rails"] = rails(blk)
     params["source"] = os.path.abspath(folder)
     params["line"] = read_line(folder, blk)
     params["pump"] = read_pump(folder, blk)
-    params["hold"] = read_hold(folder)
+    if hold:
+        params["hold"] = read_hold(folder)
+    elif os.path.exists(os.path.join(folder, "hold.csv")):
+        raise TableError("hold.csv is there, but --no-hold was given")
     return params
 
 
@@ -165,15 +198,20 @@ def summary(p):
         i = interp(vm, pu["vc_v"], pu["i_up_ua"])
         a = kdl * 1e-12 * i * 1e-6 / p["c_loop_f"]
         out.append(f"# band {ln['band']}: {ds[0]:.1f}-{ds[-1]:.1f} ps, Kdl {kdl:.0f} ps/V and a {a:.3f} at {vm:.3f} V")
+    r = p["rails"]
+    out.append(f"# rails: tau {r['tau_ns']:.2f} ns, k_up {r['k_up_per_v']:.1f} and k_dn {r['k_dn_per_v']:.1f} /V, "
+               f"reservoir {r['c_f'] * 1e12:.2f} pF")
     return out
 
 
 def main(argv):
+    hold = "--no-hold" not in argv
+    argv = [a for a in argv if a != "--no-hold"]
     if len(argv) != 3:
-        print("usage: python3 bench/fit.py TABLES OUT.json", file=sys.stderr)
+        print("usage: python3 bench/fit.py [--no-hold] TABLES OUT.json", file=sys.stderr)
         return 2
     try:
-        p = fit(argv[1])
+        p = fit(argv[1], hold)
     except TableError as e:
         print(f"fit: {e}", file=sys.stderr)
         return 1

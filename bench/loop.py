@@ -13,8 +13,9 @@ import numpy as np
 BENCH = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCH)
 sys.path.insert(0, BENCH)
+from rails import RailError, rail_block  # noqa: E402
 from measure import (dj_pp_ps, locked, mean_power_mw, pair_errors_ps, phase_means,  # noqa: E402
-                     rising_edges, settling_tau, spacings_ps, static_phase_error_ps)
+                     rising_edges, spacings_ps, static_phase_error_ps, step_tau)
 
 
 def die(msg):
@@ -46,13 +47,17 @@ os.makedirs(TABLES, exist_ok=True)
 TR = 15e-12                        # clock edges, 0-100 %
 RSRC = 300                         # clock driver impedance (Ohm)
 F_HI = 2.4e9                       # highest reference: detector run
-N_WAIT = 8                         # detector's wait after awake (reference cycles)
+N_WAIT = 4                         # core: cycles with vcp held while the line settles from .ic, detector off
+PFD_COUNT = 8                      # the detector's own count of ref edges after awake
 N_LAST = 20                        # cycles the loop figures are taken over
 OFFSET_PS = 15.0                   # preset: this far off lock
 LINE_POINTS = (0.0, 0.15, 0.5, 0.85, 1.0)   # line table, share of [vc_floor, vc_top]; 0.15, 0.85: vcmon thresholds
+LINE_BELOW = 0.015                 # model bench: one more point this far below vc_floor, where wake leaves vcap
 PUMP_POINTS = 3                    # pump table Vc points
+PUMP_INSET = 0.005                 # pump points this far inside the clamp levels, where the clamps gate the pump
 HOLD_POINTS = (0.0, 0.5, 1.0)      # hold table, share of the range
 STANDBY_NS = 60                    # wake bench standby length
+WAKE_BK = (1e-12, 1500)            # wake bench: breakpoint spacing and count after wake (1.5 ns)
 LINE_DMAX_PS = 700                 # line table: the longest delay its first run (top of the range) waits for
 
 
@@ -137,9 +142,10 @@ def load_wrdata(name, ncols):
     return raw[:, 0], raw[:, 1::2]
 
 
-def clock(name, node, period, delay):
-    """A clock of 15 ps edges from a 300 Ohm driver."""
-    return (f"v{name} {name}_d 0 pulse(0 {{vdd}} {delay:.5g} {TR:.3g} {TR:.3g} {period / 2 - TR:.5g} {period:.6g})\n"
+def clock(name, node, period, delay, count=None):
+    """A clock of 15 ps edges from a 300 Ohm driver; count pulses only, where given."""
+    n = f" {count}" if count else ""
+    return (f"v{name} {name}_d 0 pulse(0 {{vdd}} {delay:.5g} {TR:.3g} {TR:.3g} {period / 2 - TR:.5g} {period:.6g}{n})\n"
             f"R{name} {name}_d {node} {RSRC}\n")
 
 
@@ -280,8 +286,11 @@ E_LEAD = 40e-12                    # pump current: one pulse leads the other by 
 def pump_tables(lad, reset_ps):
     """Per band at 3 Vc points, cpbias with vcp held and one detector-like pulse pair a copy: up and dn
     together for the reset pulse (the net charge into vcp of an overlap), and up (or dn) leading by 40 ps
-    with both ending together (the current is the extra charge over the lead, as the loop sees it)."""
-    vcs = [lad["vc_floor"] + (lad["vc_top"] - lad["vc_floor"]) * k / (PUMP_POINTS - 1) for k in range(PUMP_POINTS)]
+    with both ending together (the current is the extra charge over the lead, as the loop sees it).
+    The end points lie 5 mV inside vc_floor and vc_top: on the levels the clamps gate the pump off
+    (doc/notes/model-pump-table-top.md)."""
+    lo, hi = lad["vc_floor"] + PUMP_INSET, lad["vc_top"] - PUMP_INSET
+    vcs = [lo + (hi - lo) * k / (PUMP_POINTS - 1) for k in range(PUMP_POINTS)]
     e = 8e-12
     tp = 0.07e-9                                 # 50 % point of the lagging pulse's rise
     w = reset_ps * 1e-12
@@ -331,8 +340,7 @@ def pump_tables(lad, reset_ps):
 def hold_wake(lad):
     """cpbias and loopcap, vcp held at a level by an ideal switch (the locked loop) until standby; after
     STANDBY_NS of standby (bias and pump off, hold switch open, vcp left to cpbias) they wake with the
-    pump off. The net vcap step of the cycle, the leakage droop left out. A fourth pair, awake, with vcp
-    released and 5 fC put on it, gives the loop capacitance."""
+    pump off. The net vcap step of the cycle, the leakage droop left out."""
     vcs = [lad["vc_floor"] + (lad["vc_top"] - lad["vc_floor"]) * s for s in HOLD_POINTS]
     ts, tw = 2.5e-9, (2.5 + STANDBY_NS) * 1e-9
     tend = tw + 4e-9
@@ -344,26 +352,17 @@ def hold_wake(lad):
         body += [f"vs{k} vs{k} 0 {vc:.6f}", f"s{k} vs{k} vcp{k} sw 0 swi",
                  f"xc{k} z zb z zb aw z z z z vcp{k} bp{k} bn{k} tl{k} th{k} cl{k} ch{k} vdd 0 cpbias",
                  f"xl{k} vcp{k} vcap{k} aw vdd 0 loopcap"]
-    vm = 0.5 * (lad["vc_floor"] + lad["vc_top"])
-    body += [f"vsc vsc 0 {vm:.6f}", "vswc swc 0 pwl(0 1 0.3n 1 0.31n 0)", "sc vsc vcpc swc 0 swi",
-             "ic 0 vcpc pwl(0 0 0.4n 0 0.41n 10u 0.9n 10u 0.91n 0)",
-             "xcc z zb z zb vdd z z z z vcpc bpc bnc tlc thc clc chc vdd 0 cpbias",
-             "xlc vcpc vcapc vdd vdd 0 loopcap",
-             "* bias pole: a 10 mV Vc step into cpbias with the thirteen cells' starve gates on bn and bp",
-             f"vst vst 0 pwl(0 {vm:.6f} 0.1n {vm:.6f} 0.102n {vm + 0.01:.6f})",
-             "xst z zb z zb vdd z z z z vst bpst bnst tls ths cls chs vdd 0 cpbias",
-             "Nlbn bnl bnst 0 0 nmos_slvt l=20n nfin=156", "vbnl vdd bnl 0",
-             "Nlbp bpl bpst vdd vdd pmos_slvt l=20n nfin=156", "vbpl bpl 0 0",
-             "* numerical aids (the wake edge stalled without them, doc/notes/loop-wake-stall.md): 10 aF on",
+    body += ["* numerical aids (the wake edge stalled without them, doc/notes/loop-wake-stall.md): 10 aF on",
              "* every node, and steps of at most 0.5 ps across both edges of awake (a source's corners)",
-             "vbk bk 0 pwl(0 0 " + " ".join(f"{te - 5e-12 + k * 0.5e-12:.6g} {k % 2}"
-                                            for te, n in ((ts, 410), (tw, 3000)) for k in range(n)) + ")",
+             "vbk bk 0 pwl(0 0 " + " ".join(f"{te - 5e-12 + k * dt:.6g} {k % 2}"
+                                            for te, n, dt in ((ts, 410, 0.5e-12), (tw, WAKE_BK[1], WAKE_BK[0]))
+                                            for k in range(n)) + ")",
              "Rbk bk 0 1k",
              ".option klu method=trap itl1=1000 srcsteps=50 cshunt=1e-17",
              f".control\ntran 1p {tend:.5g} 0 50p\n"
-             f"wrdata hold.dat {' '.join(f'v(vcap{k}) v(vcp{k})' for k in range(len(vcs)))} v(vcpc) v(bnst)\n.endc"]
+             f"wrdata hold.dat {' '.join(f'v(vcap{k}) v(vcp{k})' for k in range(len(vcs)))}\n.endc"]
     run_deck("hold", "\n".join(body))
-    t, v = load_wrdata("hold.dat", 2 * len(vcs) + 2)
+    t, v = load_wrdata("hold.dat", 2 * len(vcs))
     steps, drift = [], []
     for k in range(len(vcs)):
         before = float(np.interp(ts - 0.05e-9, t, v[:, 2 * k]))
@@ -371,20 +370,43 @@ def hold_wake(lad):
         steps.append((after - before) * 1e3)
         vcp = v[:, 2 * k + 1]
         drift.append(abs(float(np.interp(tw - 1e-9, t, vcp)) - float(np.interp(tw - 11e-9, t, vcp))) * 1e3)
-    c0, c1 = float(np.interp(0.39e-9, t, v[:, -2])), float(np.interp(0.95e-9, t, v[:, -2]))
+    return vcs, steps, max(drift)
+
+
+def cap_pole(lad):
+    """Awake, pump off: cpbias and loopcap with vcp released and 5 fC put on it (the loop capacitance),
+    and a 10 mV Vc step into cpbias with the thirteen cells' starve gates on bn and bp (the bias pole)."""
+    vm = 0.5 * (lad["vc_floor"] + lad["vc_top"])
+    tend = 2.5e-9
+    body = ["vdd vdd 0 {vdd}", "vz z 0 0", "vzb zb 0 {vdd}",
+            ".model swi sw vt=0.5 vh=0.01 ron=10 roff=1e14",
+            f"vsc vsc 0 {vm:.6f}", "vswc swc 0 pwl(0 1 0.3n 1 0.31n 0)", "sc vsc vcpc swc 0 swi",
+            "ic 0 vcpc pwl(0 0 0.4n 0 0.41n 10u 0.9n 10u 0.91n 0)",
+            "xcc z zb z zb vdd z z z z vcpc bpc bnc tlc thc clc chc vdd 0 cpbias",
+            "xlc vcpc vcapc vdd vdd 0 loopcap",
+            "* bias pole",
+            f"vst vst 0 pwl(0 {vm:.6f} 0.1n {vm:.6f} 0.102n {vm + 0.01:.6f})",
+            "xst z zb z zb vdd z z z z vst bpst bnst tls ths cls chs vdd 0 cpbias",
+            "Nlbn bnl bnst 0 0 nmos_slvt l=20n nfin=156", "vbnl vdd bnl 0",
+            "Nlbp bpl bpst vdd vdd pmos_slvt l=20n nfin=156", "vbpl bpl 0 0",
+            ".option klu method=trap itl1=1000 srcsteps=50 cshunt=1e-17",
+            f".control\ntran 1p {tend:.5g} 0 10p\nwrdata cap.dat v(vcpc) v(bnst)\n.endc"]
+    run_deck("cap", "\n".join(body))
+    t, v = load_wrdata("cap.dat", 2)
+    c0, c1 = float(np.interp(0.39e-9, t, v[:, 0])), float(np.interp(0.95e-9, t, v[:, 0]))
     if not (c1 - c0 > 1e-3):
         die(f"the loop capacitance step is {1e3 * (c1 - c0):.3f} mV")
     c_loop = 10e-6 * 0.5e-9 / (c1 - c0)
-    bn = v[:, -1]
-    b0, b1 = float(np.interp(0.099e-9, t, bn)), float(np.interp(ts - 0.2e-9, t, bn))
-    if abs(float(np.interp(ts - 0.4e-9, t, bn)) - b1) > 0.02 * abs(b1 - b0):
+    bn = v[:, 1]
+    b0, b1 = float(np.interp(0.099e-9, t, bn)), float(np.interp(tend - 0.2e-9, t, bn))
+    if abs(float(np.interp(tend - 0.4e-9, t, bn)) - b1) > 0.02 * abs(b1 - b0):
         die("bn still moves at the end of the bias-pole step")
-    sel = (t > 0.1e-9) & (t < ts - 0.2e-9)
+    sel = (t > 0.1e-9) & (t < tend - 0.2e-9)
     sgn = 1.0 if b1 > b0 else -1.0
     cr = rising_edges(t[sel], sgn * bn[sel], sgn * (b0 + 0.632 * (b1 - b0)))
     if len(cr) < 1:
         die("bn did not reach 63 % of its step")
-    return vcs, steps, max(drift), c_loop, (cr[0] - 0.101e-9) * 1e9
+    return c_loop, (cr[0] - 0.101e-9) * 1e9
 
 
 # ---------------------------------------------------------------- 5. the line
@@ -472,11 +494,21 @@ def block_tables():
     phase_cpu("detector reset, sampler offsets")
     pump = pump_tables(lad, reset_ps)
     phase_cpu("pump currents, overlap charge")
-    vh, wake, vcp_drift, c_loop, bias_tau = hold_wake(lad)
-    phase_cpu("wake step, loop capacitance, bias pole")
+    c_loop, bias_tau = cap_pole(lad)
+    phase_cpu("loop capacitance, bias pole")
+    if MODE == "model":                                 # standby: the model bench's wake runs only
+        vh, wake, vcp_drift = hold_wake(lad)
+        phase_cpu("wake step")
+    try:
+        rails = rail_block(run_deck, load_wrdata, lad, VDD)
+    except RailError as e:
+        die(f"rail bench: {e}")
+    phase_cpu("pump rails' slow mode")
     span = lad["vc_top"] - lad["vc_floor"]
     vline = [lad["vc_floor"] + s * span for s in LINE_POINTS]
     vline[1], vline[3] = lad["th_lo"], lad["th_hi"]
+    if MODE == "model":                                 # the wake step takes vcap up to 8 mV below vc_floor
+        vline.insert(0, lad["vc_floor"] - LINE_BELOW)
     # from the top of the range down: each run waits 35 % past the longest delay of the run before, and
     # once more with half as much again where an edge comes later than that
     table = {}
@@ -500,17 +532,20 @@ def block_tables():
     write_table("pump.csv", ["band", "vc_v", "i_up_ua", "i_dn_ua", "q_ovl_fc"],
                 [[r[0], f"{r[1]:.6f}", f"{r[2]:.4f}", f"{r[3]:.4f}", f"{r[4]:.6f}"] for r in pump])
     # leakage from the DC sweep (floor, mid, top) and wake steps at the same three levels
-    if len(leak) != len(HOLD_POINTS) or any(abs(a[0] - b) > 1e-4 for a, b in zip(leak, vh)):
-        die("hold leakage and wake points differ in Vc")
-    write_table("hold.csv", ["vc_v", "i_leak_na", "wake_step_mv"],
-                [[f"{vh[k]:.6f}", f"{leak[k][1]:.5f}", f"{wake[k]:.4f}"] for k in range(len(vh))])
+    if MODE == "model":
+        if len(leak) != len(HOLD_POINTS) or any(abs(a[0] - b) > 1e-4 for a, b in zip(leak, vh)):
+            die("hold leakage and wake points differ in Vc")
+        write_table("hold.csv", ["vc_v", "i_leak_na", "wake_step_mv"],
+                    [[f"{vh[k]:.6f}", f"{leak[k][1]:.5f}", f"{wake[k]:.4f}"] for k in range(len(vh))])
     blocks = [("vdd_v", VDD), ("temp_c", TEMP), ("vc_floor_v", lad["vc_floor"]), ("vc_top_v", lad["vc_top"]),
               ("th_lo_v", lad["th_lo"]), ("th_hi_v", lad["th_hi"]), ("c_loop_f", c_loop), ("reset_ps", reset_ps),
               ("early_offset_ps", early_off), ("late_offset_ps", late_off), ("bias_tau_ns", bias_tau)]
+    blocks += sorted(rails.items())
     write_table("blocks.csv", ["name", "value"], [[n, f"{v:.6g}"] for n, v in blocks])
     for n, v in blocks:
         print(f"{n} = {v:.6g}")
-    print(f"standby_vcp_drift_mv = {vcp_drift:.3f}")     # vcp's move over the last 10 ns of standby
+    if MODE == "model":
+        print(f"standby_vcp_drift_mv = {vcp_drift:.3f}")     # vcp's move over the last 10 ns of standby
     return lad, vline, table, pump, c_loop
 
 
@@ -521,7 +556,8 @@ def model_params():
     if not os.access(MODEL, os.X_OK):
         die(f"model not built: {MODEL} is missing (make -C model)")
     out = os.path.join(WORK, "params.json")
-    p = subprocess.run([sys.executable, FIT, TABLES, out], capture_output=True, text=True)
+    hold = [] if MODE == "model" else ["--no-hold"]     # the loop bench has no standby: no hold table
+    p = subprocess.run([sys.executable, FIT] + hold + [TABLES, out], capture_output=True, text=True)
     with open(os.path.join(WORK, "fit.log"), "w") as f:
         f.write(p.stdout + p.stderr)
     if p.returncode != 0 or not os.path.exists(out):
@@ -540,19 +576,13 @@ def run_model(params, args, name):
 
 
 def trace_tau(t_ns, err_ps):
-    """1/e settling time (ns) of an error trace toward its final value (mean of the last N_LAST cycles),
-    from the first cycle at or below 80 % of its largest distance from it after the detector's wait:
-    the start-up of the run from .ic and the detector's first cycles are left out, the same on both."""
-    t, e = np.asarray(t_ns, float)[N_WAIT:], np.asarray(err_ps, float)[N_WAIT:]
-    if len(e) < N_LAST + 5:
-        die("an error trace is too short for its settling time")
-    fin = float(np.mean(e[-N_LAST:]))
-    dist = np.abs(e - fin)
-    peak = int(np.argmax(dist))
-    if dist[peak] < 2.0:
-        die(f"the error trace comes only {dist[peak]:.2f} ps from its final value")
-    k = peak + int(np.argmax(dist[peak:] <= 0.8 * dist[peak]))
-    return settling_tau(t[k:], e[k:] - fin)
+    """1/e settling time (ns) of a phase-error trace toward its final value (bench/measure.py step_tau):
+    the detector's wait left out, the final value the mean of the last N_LAST cycles; the same on the
+    transistors' trace and the model's."""
+    try:
+        return step_tau(t_ns, err_ps, N_WAIT, N_LAST)
+    except ValueError as e:
+        die(f"settling time of an error trace: {e}")
 
 
 # ---------------------------------------------------------------- model mode
@@ -582,9 +612,10 @@ def model_mode():
 
 # ---------------------------------------------------------------- loop mode
 def interp_pump(pump, band, vc):
+    """Pump currents at vc, held flat over the 5 mV between the table's ends and the clamp levels."""
     rows = sorted((r for r in pump if r[0] == band), key=lambda r: r[1])
     v = [r[1] for r in rows]
-    if not (v[0] - 1e-6 <= vc <= v[-1] + 1e-6):
+    if not (v[0] - PUMP_INSET - 1e-6 <= vc <= v[-1] + PUMP_INSET + 1e-6):
         die(f"Vc {vc:.4f} V is outside the pump table")
     return (float(np.interp(vc, v, [r[2] for r in rows])), float(np.interp(vc, v, [r[3] for r in rows])))
 
@@ -601,7 +632,7 @@ def loop_mode():
     lad, vline, table, pump, c_loop = block_tables()
     T = 2.0 / FIN
     target = T / 2 * 1e12
-    k_lo, k_hi = 1, 3                                  # the table's th_lo and th_hi columns
+    k_lo, k_hi = vline.index(lad["th_lo"]), vline.index(lad["th_hi"])    # the table's threshold columns
     # the band the search takes: the lowest whose delay at th_lo reaches T/2 (it steps on vc_lo)
     seen = [round(float(table[(b, k_lo)]), 1) for b in range(8)]
     band = next((b for b in range(8) if table[(b, k_lo)] >= target), None)
@@ -665,25 +696,43 @@ def loop_mode():
         die(f"loop gain a = {a:.3f} is not a first-order loop's")
     # cycles: the preset error settled to 0.1 ps at the gain a, and 4 cycles of margin
     n_settle = int(math.ceil(math.log(OFFSET_PS / 0.1) / -math.log(1 - a))) + 4
-    n_settle = min(max(n_settle, 40), 70)             # at least 40: the rails' slow mode (loop-core-settling.md)
+    n_settle = min(max(n_settle, 25), 70)             # at least 25: the rails' slow mode (loop-core-settling.md)
     n_run = n_settle + N_LAST + 1
     core_figures(band, vc_pre, T, n_run)
 
 
 def preset_ic(band, vc_pre):
-    """cpbias, loopcap and the detector at an operating point, vcp held at the preset: every node, for the
-    core's .ic (from uic, a detector at 0 V turned both pump switches on and moved vcp 30 mV at once)."""
+    """Every node of cpbias, loopcap and the detector for the core's .ic (from uic, a detector at 0 V
+    turned both pump switches on and moved vcp 30 mV at once). The detector's idle state comes from a
+    short transient: awake rises, ref counts its 8 edges with en low, then rests low (its operating
+    point alone fails at ff 0 C, doc/notes/loop-preset-op-ff.md). cpbias and loopcap come from an
+    operating point with vcp held at the preset and the detector's idle outputs as sources."""
+    T = 1 / F_HI
+    n_ref = PFD_COUNT + 2
+    t_end = 0.2e-9 + (n_ref + 1) * T + 0.3e-9
+    body = (clock("ref", "ref", T, 0.2e-9, n_ref) +
+            "vdd vdd 0 pwl(0 0 20p {vdd})\nvaw awake 0 pwl(0 0 0.1n 0 0.115n {vdd})\n"
+            "xpfd ref 0 0 awake up upb dn dnb vdd 0 pfd\n"
+            "cup up 0 1f\ncupb upb 0 1f\ncdn dn 0 1f\ncdnb dnb 0 1f\n"
+            f".option method=trap\n.control\ntran 1p {t_end:.5g} {t_end - 5e-12:.5g} 2p uic\n"
+            "set filetype=ascii\nwrite pfdidle.raw\n.endc")
+    run_deck("pfdidle", body)
+    ic = {}
+    for n, v in last_point("pfdidle.raw").items():
+        if n.startswith("xpfd.") or n in ("up", "upb", "dn", "dnb"):
+            ic[n] = v
+    if not (ic.get("up", 1) < 0.1 * VDD and ic.get("dn", 1) < 0.1 * VDD and ic.get("upb", 0) > 0.9 * VDD
+            and ic.get("dnb", 0) > 0.9 * VDD):
+        die(f"the detector's idle preset has up or dn on: {[ic.get(n) for n in ('up', 'upb', 'dn', 'dnb')]}")
     b = " ".join("vdd" if x else "0" for x in bits(band))
     body = f"""vdd vdd 0 {{vdd}}
 vvc vcp 0 {vc_pre:.6f}
-xcp 0 vdd 0 vdd vdd 0 {b} vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+xcp up upb dn dnb vdd 0 {b} vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
 xlc vcp vcap vdd vdd 0 loopcap
-* the detector idle, count done, en low: its outputs and state
-xpfd 0 0 0 vdd up upb dn dnb vdd 0 pfd
-cup up 0 1f
-cupb upb 0 1f
-cdn dn 0 1f
-cdnb dnb 0 1f
 * the thirteen cells' starve gates (2 sides x 6 fins each) on bn and on bp
 Nlbn bnl bn 0 0 nmos_slvt l=20n nfin=156
 vbnl vdd bnl 0
@@ -695,19 +744,46 @@ op
 print all
 .endc"""
     log = run_deck("preset", body)
-    ic = {}
     for l in log.splitlines():
         m = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", l)
         if not m:
             continue
         n, v = m.group(1).lower(), float(m.group(2))
-        if n.startswith(("xcp.", "xlc.", "xpfd.")) or n in ("bp", "bn", "th_lo", "th_hi", "cl_lo", "cl_hi",
-                                                           "up", "upb", "dn", "dnb"):
+        if n.startswith(("xcp.", "xlc.")) or n in ("bp", "bn", "th_lo", "th_hi", "cl_lo", "cl_hi"):
             ic[n] = v
     for n in ("bp", "bn", "th_lo", "th_hi", "up", "upb", "dn", "dnb"):
         if n not in ic:
-            die(f"the preset's operating point has no {n}")
+            die(f"the preset has no {n}")
     return ic
+
+
+def last_point(name):
+    """The last point of an ngspice ascii raw file: node name (v() stripped, lower case) to value."""
+    try:
+        lines = open(os.path.join(WORK, name)).read().splitlines()
+    except OSError as e:
+        die(f"{name} not read: {e}")
+    try:
+        nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError):
+        die(f"{name} is not an ngspice ascii raw file")
+    names = []
+    for l in lines[iv + 1:iv + 1 + nvar]:
+        w = l.split()
+        if len(w) < 3:
+            die(f"{name}: variable line {l!r} not read")
+        n = w[1].lower()
+        names.append(n[2:-1] if n.startswith("v(") and n.endswith(")") else n)
+    vals = [l.split()[-1] for l in lines[ival + 1:] if l.strip()]
+    if len(vals) < nvar or len(vals) % nvar:
+        die(f"{name}: {len(vals)} values for {nvar} variables")
+    try:
+        last = [float(x) for x in vals[-nvar:]]
+    except ValueError:
+        die(f"{name}: a value is not a number")
+    return dict(zip(names, last))
 
 
 KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "netlist", "asap7sc7p5t_28_R.sp")
@@ -756,8 +832,18 @@ def core_figures(band, vc_pre, T, n_run):
     b = bits(band)
     ph = " ".join(f"p{k}" for k in range(16))
     icl = " ".join(f"v(xcore.{n})={v:.6f}" for n, v in sorted(ic.items()))
+    t_rel = N_WAIT * T
+    held = core_subckt()
+    if held.count(".ends haktap_core") != 1:
+        die("circuit/haktap_core.sp: no single '.ends haktap_core' for the preset switch")
+    held = held.replace(".ends haktap_core", "Spre vcp pre_v pre_on 0 swpre\n.ends haktap_core")
     core = f"""
-{core_subckt()}
+* bench: vcp held at the preset by an ideal switch through the detector's wait, released as it is enabled
+.global pre_v pre_on
+.model swpre sw vt=0.5 vh=0.01 ron=10 roff=1e14
+vpre pre_v 0 {vc_pre:.6f}
+vpon pre_on 0 pwl(0 1 {t_rel:.5g} 1 {t_rel + 5e-12:.5g} 0)
+{held}
 vdd vdd 0 {{vdd}}
 * the lanes' clock from a 300 Ohm driver (an ideal source into div2's input stalled ngspice at ff 0 C)
 {clock("ck", "ckin", 1 / FIN, 0).rstrip()}
@@ -765,14 +851,14 @@ vb0 b0 0 {b[0] * VDD}
 vb1 b1 0 {b[1] * VDD}
 vb2 b2 0 {b[2] * VDD}
 vrst vcrst 0 0
-* the detector enabled once the line has settled from .ic, as after its 8-cycle wait
+* the detector enabled once the line has settled from .ic (its own count is preset done)
 ven pfd_en 0 pwl(0 0 {N_WAIT * T:.5g} 0 {N_WAIT * T + 20e-12:.5g} {{vdd}})
 vaw awake 0 {{vdd}}
 xcore ckin b0 b1 b2 vcrst pfd_en awake {ph} early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd 0 haktap_core
 .ic v(vdd)={VDD} v(xcore.vcp)={vc_pre:.6f} v(xcore.vcap)={vc_pre:.6f}
 + {icl}
 * cshunt: 10 aF on every node, a numerical aid without which the start from .ic stalls at ff 0 C
-.option method=trap cshunt=1e-17
+.option klu method=trap cshunt=1e-17
 .control
 tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g} uic
 wrdata core.dat v(p0) v(xcore.d8b) {" ".join(f"v(p{k})" for k in range(1, 16))} v(xcore.vcp) i(vdd)

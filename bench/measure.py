@@ -165,6 +165,28 @@ def settling_tau(t, err):
     return float(t[k - 1] + (e[k - 1] - goal) * (t[k] - t[k - 1]) / (e[k - 1] - e[k]) - t[0])
 
 
+def step_tau(t, err, skip, n_final, least=2.0):
+    """1/e settling time of an error trace toward its final value, the mean of its last n_final values.
+    The first skip values are left out (a start-up and the detector's wait), and the trace is timed
+    from its first value at or below 80 % of its largest distance from the final value; that
+    distance must be at least `least` (same unit as err)."""
+    t = _array(t, "t", 2)
+    e = _array(err, "errors", 2)
+    skip, n_final = _count(skip, "skip", 0), _count(n_final, "n_final")
+    if len(t) != len(e):
+        raise ValueError(f"t and errors differ in length ({len(t)}, {len(e)})")
+    t, e = t[skip:], e[skip:]
+    if len(e) < n_final + 5:
+        raise ValueError(f"{len(e)} values after the first {skip}: too short for a settling time")
+    fin = float(np.mean(e[-n_final:]))
+    dist = np.abs(e - fin)
+    peak = int(np.argmax(dist))
+    if dist[peak] < least:
+        raise ValueError(f"the trace comes only {dist[peak]:.3g} from its final value")
+    k = peak + int(np.argmax(dist[peak:] <= 0.8 * dist[peak]))
+    return settling_tau(t[k:], e[k:] - fin)
+
+
 def worst_of(named):
     """Largest |value| of (name, value) pairs or a dict, with its name: (|value|, name)."""
     items = list(named.items()) if isinstance(named, dict) else list(named)

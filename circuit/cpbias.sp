@@ -64,38 +64,38 @@ Cog ogz vdd {100e-15*cspread}                      $ servo's dominant pole (5 fF
 * --- switch drivers: NMOS gates by NOR, PMOS gates by NAND, straight from the detector's pairs;
 * a clamp flag blocks its direction (cl_hi blocks up, cl_lo blocks down)
 Nga1 upg upb ga1 vdd pmos_lvt l=20n nfin=8         $ NOR pull-up, 2 in series: 8 fins for an edge of a few ps into the 8-fin gate
-Nga2 ga1 cl_hi vdd vdd pmos_lvt l=20n nfin=8
-Nga3 upg upb vss vss nmos_lvt l=20n nfin=4         $ NOR pull-down
-Nga4 upg cl_hi vss vss nmos_lvt l=20n nfin=4
-Ngb1 upgb up gb1 vss nmos_lvt l=20n nfin=6         $ NAND pull-down, 2 in series
-Ngb2 gb1 nclhi vss vss nmos_lvt l=20n nfin=6
-Ngb3 upgb up vdd vdd pmos_lvt l=20n nfin=3         $ NAND pull-up
-Ngb4 upgb nclhi vdd vdd pmos_lvt l=20n nfin=3
-Ngc1 dng dnb gc1 vdd pmos_lvt l=20n nfin=8         $ down drivers, as the up drivers
-Ngc2 gc1 cl_lo vdd vdd pmos_lvt l=20n nfin=8
-Ngc3 dng dnb vss vss nmos_lvt l=20n nfin=4
-Ngc4 dng cl_lo vss vss nmos_lvt l=20n nfin=4
-Ngd1 dngb dn gd1 vss nmos_lvt l=20n nfin=6
-Ngd2 gd1 ncllo vss vss nmos_lvt l=20n nfin=6
-Ngd3 dngb dn vdd vdd pmos_lvt l=20n nfin=3
-Ngd4 dngb ncllo vdd vdd pmos_lvt l=20n nfin=3
+Nga2 ga1 cl_hi vdd vdd pmos_lvt l=20n nfin=8       $ clamp input in series: as Nga1
+Nga3 upg upb vss vss nmos_lvt l=20n nfin=4         $ NOR pull-down: 4 fins, each alone pulls down (half the series pair's 8)
+Nga4 upg cl_hi vss vss nmos_lvt l=20n nfin=4       $ clamp input: as Nga3
+Ngb1 upgb up gb1 vss nmos_lvt l=20n nfin=6         $ NAND pull-down, 2 in series: 6 fins for a few-ps edge into the 8-fin PMOS gate
+Ngb2 gb1 nclhi vss vss nmos_lvt l=20n nfin=6       $ clamp input in series: as Ngb1
+Ngb3 upgb up vdd vdd pmos_lvt l=20n nfin=3         $ NAND pull-up: 3 fins, each alone pulls up (half the series pair's 6)
+Ngb4 upgb nclhi vdd vdd pmos_lvt l=20n nfin=3      $ clamp input: as Ngb3
+Ngc1 dng dnb gc1 vdd pmos_lvt l=20n nfin=8         $ down drivers, as the up drivers: as Nga1
+Ngc2 gc1 cl_lo vdd vdd pmos_lvt l=20n nfin=8       $ as Nga2
+Ngc3 dng dnb vss vss nmos_lvt l=20n nfin=4         $ as Nga3
+Ngc4 dng cl_lo vss vss nmos_lvt l=20n nfin=4       $ as Nga4
+Ngd1 dngb dn gd1 vss nmos_lvt l=20n nfin=6         $ as Ngb1
+Ngd2 gd1 ncllo vss vss nmos_lvt l=20n nfin=6       $ as Ngb2
+Ngd3 dngb dn vdd vdd pmos_lvt l=20n nfin=3         $ as Ngb3
+Ngd4 dngb ncllo vdd vdd pmos_lvt l=20n nfin=3      $ as Ngb4
 * overlap replica's drivers: AND(up, dn), one copy of the main driver for each replica switch; the second
 * input's device in parallel is 1 fin, so the edges follow the main driver's
 Nge1 ovu upb ge1 vdd pmos_lvt l=20n nfin=8         $ as Nga1
-Nge2 ge1 dnb vdd vdd pmos_lvt l=20n nfin=8
-Nge3 ovu upb vss vss nmos_lvt l=20n nfin=4
+Nge2 ge1 dnb vdd vdd pmos_lvt l=20n nfin=8         $ second input in series: as Nga2
+Nge3 ovu upb vss vss nmos_lvt l=20n nfin=4         $ as Nga3
 Nge4 ovu dnb vss vss nmos_lvt l=20n nfin=1         $ second input, minimum
 Ngf1 ovub up gf1 vss nmos_lvt l=20n nfin=6         $ as Ngb1
-Ngf2 gf1 dn vss vss nmos_lvt l=20n nfin=6
-Ngf3 ovub up vdd vdd pmos_lvt l=20n nfin=3
+Ngf2 gf1 dn vss vss nmos_lvt l=20n nfin=6          $ second input in series: as Ngb2
+Ngf3 ovub up vdd vdd pmos_lvt l=20n nfin=3         $ as Ngb3
 Ngf4 ovub dn vdd vdd pmos_lvt l=20n nfin=1         $ second input, minimum
 Ngg1 ovd dnb gg1 vdd pmos_lvt l=20n nfin=8         $ as Ngc1
-Ngg2 gg1 upb vdd vdd pmos_lvt l=20n nfin=8
-Ngg3 ovd dnb vss vss nmos_lvt l=20n nfin=4
+Ngg2 gg1 upb vdd vdd pmos_lvt l=20n nfin=8         $ as Nge2
+Ngg3 ovd dnb vss vss nmos_lvt l=20n nfin=4         $ as Nge3
 Ngg4 ovd upb vss vss nmos_lvt l=20n nfin=1         $ second input, minimum
 Ngh1 ovdb dn gh1 vss nmos_lvt l=20n nfin=6         $ as Ngd1
-Ngh2 gh1 up vss vss nmos_lvt l=20n nfin=6
-Ngh3 ovdb dn vdd vdd pmos_lvt l=20n nfin=3
+Ngh2 gh1 up vss vss nmos_lvt l=20n nfin=6          $ as Ngf2
+Ngh3 ovdb dn vdd vdd pmos_lvt l=20n nfin=3         $ as Ngf3
 Ngh4 ovdb up vdd vdd pmos_lvt l=20n nfin=1         $ second input, minimum
 * --- pump switches: identical transmission gates at the same terminal voltages
 Nupn vbnp upg vcp vss nmos_lvt l=20n nfin=8        $ up switch NMOS: lvt keeps both devices of a gate above threshold over the range

@@ -16,7 +16,7 @@ static const int N_CELLS = 12;           // WS1, WS2, L0..L7, T8, T9: taps 0..9 
 
 Loop::Loop(const Params& p, double f, bool with_logic, bool div2_slip)
     : P(p), fin(f), Tc(1.0 / f), T(2.0 / f), logic_(with_logic), slip_(div2_slip) {
-    vc = vb = P.vc_top;
+    vc = vb = vr = P.vc_top;
     grid0 = Tc;  // q rises on the odd ckin edges
     if (logic_) {
         ctx_.reset(new VerilatedContext);
@@ -49,7 +49,7 @@ void Loop::preset(int band, double v) {
     preset_.awake = true;
     st = preset_;
     P.delay(band, v);  // refuses a Vc outside the table
-    vc = vb = v;
+    vc = vb = vr = v;
     push(PFD_EN, 1e-9);
 }
 
@@ -64,12 +64,15 @@ double Loop::dscale() const {
 // cell delay: an eighth of the tap0-to-tap8 delay at the bias node's level
 double Loop::cell_delay() const { return P.delay(st.band, vb) * dscale() / 8; }
 
-// current into C: I_up or -I_dn while one pulse is on; the overlap's net charge spread over the reset pulse
+// current into C: I_up or -I_dn while one pulse is on; the overlap's net charge spread over the reset pulse.
+// Rails off Vc by vr - Vc: up's headroom grows by that, down's shrinks; I_up (1 + k_up (vr - Vc)), I_dn (1 - k_dn (vr - Vc))
 double Loop::pump_current() const {
     if (!awake_ || !(up_ || dn_)) return 0;
     int b = st.band;
-    if (up_ && dn_) return P.q_ovl[b].at(vc) / P.reset;
-    return up_ ? P.i_up[b].at(vc) : -P.i_dn[b].at(vc);
+    double xu = std::max(P.rail_k_up * (vr - vc), -1.0), xd = std::max(-P.rail_k_dn * (vr - vc), -1.0);
+    double iu = P.i_up[b].at(vc), id = P.i_dn[b].at(vc);
+    if (up_ && dn_) return P.q_ovl[b].at(vc) / P.reset + iu * xu - id * xd;
+    return up_ ? iu * (1 + xu) : -id * (1 + xd);
 }
 
 void Loop::advance(double t1) {
@@ -88,12 +91,47 @@ void Loop::advance(double t1) {
         // the pump is gated at the clamp levels: dn below vc_floor, up above vc_top
         if (v1 > v0 && v1 > P.vc_top) v1 = std::max(v0, P.vc_top);
         if (v1 < v0 && v1 < P.vc_floor) v1 = std::min(v0, P.vc_floor);
-        // bias node behind its pole, driven by a ramp of Vc over the step
+        // bias node and pump rails behind their poles, driven by a ramp of Vc over the step
         double s = (v1 - v0) / h, tb = P.bias_tau;
         vb = v0 + s * h - s * tb + (vb - v0 + s * tb) * std::exp(-h / tb);
+        rail_step(h, s, i);
         vc = v1;
         t += h;
     }
+}
+
+// the rail servo over a step of h with Vc ramping at s and the pump's current i drawn from the reservoirs:
+// vr' = (Vc - vr) / tau_r + wr - i / (2 C_r), wr' = wn^2 (Vc - vr). With u = s + i / (2 C_r), e = Vc - vr and
+// d = wr - u the system is linear and unforced, [e, d]' = A [e, d], so it is advanced by exp(A h).
+void Loop::rail_step(double h, double s, double i) {
+    double tr = P.rail_tau, wn2 = P.rail_wn * P.rail_wn;
+    double u = s + (P.rail_c > 0 ? i / (2 * P.rail_c) : 0);
+    double e = vc - vr;  // vc is still the step's start
+    if (wn2 == 0) {      // direct path alone: e tends to u tau_r
+        e = u * tr + (e - u * tr) * std::exp(-h / tr);
+        vr = vc + s * h - e;
+        return;
+    }
+    double d = wr - u;
+    // A = [[-1/tau_r, -1], [wn^2, 0]]: exp(A h) = c I + g (A - mu I), c = exp(mu h) cos(nu h) and
+    // g = exp(mu h) sin(nu h) / nu, mu = -1/(2 tau_r), nu^2 = wn^2 - mu^2 (cosh, sinh where nu^2 < 0)
+    double mu = -0.5 / tr, nu2 = wn2 - mu * mu, c, g;
+    if (nu2 > 0) {
+        double w = std::sqrt(nu2), f = std::exp(mu * h);
+        c = f * std::cos(w * h);
+        g = f * std::sin(w * h) / w;
+    } else if (nu2 < 0) {  // overdamped: both exponents mu +- w are negative
+        double w = std::sqrt(-nu2), fp = std::exp((mu + w) * h), fm = std::exp((mu - w) * h);
+        c = (fp + fm) / 2;
+        g = (fp - fm) / (2 * w);
+    } else {
+        c = std::exp(mu * h);
+        g = h * c;
+    }
+    double e1 = c * e + g * ((-1 / tr - mu) * e - d);
+    double d1 = c * d + g * (wn2 * e - mu * d);
+    vr = vc + s * h - e1;
+    wr = d1 + u;
 }
 
 void Loop::run_until(double t_end, const std::function<bool()>& stop) {
@@ -275,6 +313,7 @@ void Loop::apply() {
     bool was = st.awake;
     st = s;
     if (was && !s.awake) {  // standby: hold switch open, bias and detector off
+        if (!P.has_hold) throw std::runtime_error("standby needs the hold table, which these params lack");
         awake_ = false;
         t_asleep = t;
     } else if (!was && s.awake) {  // wake: hold switch closes with its net step, bias restarts
@@ -282,6 +321,8 @@ void Loop::apply() {
         t_wake = t;
         vc += P.wake_step.at(vc);
         vb = P.vc_floor;  // bias starting from off, the slowest characterised point
+        vr = vc;          // rails at Vc: the wake bench's step holds their restart
+        wr = 0;
         last_p0_ = pending_fb_ = -1;
         if (div2_stopped_) {  // div2 restarts in its old parity of ckin/2 (R2-3); --div2-slip: the other
             long n = (long)std::floor(t / Tc) + 2;

@@ -46,7 +46,7 @@ class Loop {
 
     const Params& P;
     double fin, Tc, T;
-    double t = 0, vc, vb;
+    double t = 0, vc, vb, vr, wr = 0;  // Vc, the bias node, the pump rails' common mode, its servo's integral
     Status st;
     std::vector<Cycle> cycles;
     std::vector<std::string> log;  // "t_ns name value" of every output change
@@ -68,6 +68,7 @@ class Loop {
     enum { CK, CELL, PFD_RESET, PFD_EN };
     void push(int kind, double when, int a = 0, int b = 0);
     void advance(double t1);
+    void rail_step(double h, double s, double i);
     double pump_current() const;
     double dscale() const;
     double cell_delay() const;

@@ -125,7 +125,7 @@ struct Cold {
 
 // reset held, released, run to the lock flag (band search included), then on for the final error
 static Cold cold(Loop& L, double vc0) {
-    L.vc = L.vb = vc0;
+    L.vc = L.vb = L.vr = vc0;
     L.run_until(T_RESET);
     L.set_rst_n(true);
     double t_rel = L.t;
@@ -231,7 +231,7 @@ static int run_script(const Params& P, const Args& a, double vc0) {
     std::ifstream f(a.script);
     if (!f) usage("can't read script " + a.script);
     Loop L(P, a.fins[0], true, a.slip);
-    L.vc = L.vb = vc0;
+    L.vc = L.vb = L.vr = vc0;
     double t_rel = -1;
     Phase lk;
     std::string line;

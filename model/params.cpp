@@ -87,9 +87,21 @@ Params load_params(const std::string& path) {
     p.late_off = j.number("late_offset_ps") * 1e-12;
     p.bias_tau = j.number("bias_tau_ns") * 1e-9;
     p.vcrst_tau = j.number("vcrst_tau_ns") * 1e-9;
+    // the rails' slow mode; params of older fits have none: rails that follow Vc
+    p.rail_tau = 1e-9;
+    p.rail_wn = p.rail_k_up = p.rail_k_dn = p.rail_c = 0;
+    if (j.obj.count("rails")) {
+        const Json& r = j.at("rails");
+        p.rail_tau = r.number("tau_ns") * 1e-9;
+        p.rail_wn = r.number("wn_per_ns") * 1e9;
+        p.rail_k_up = r.number("k_up_per_v");
+        p.rail_k_dn = r.number("k_dn_per_v");
+        p.rail_c = r.number("c_f");
+    }
     p.source = j.at("source").str;
     if (!(p.vc_floor < p.th_lo && p.th_lo < p.th_hi && p.th_hi < p.vc_top) || p.c_loop <= 0 || p.reset <= 0 ||
-        p.bias_tau <= 0 || p.vcrst_tau <= 0)
+        p.bias_tau <= 0 || p.vcrst_tau <= 0 || p.rail_tau <= 0 || p.rail_wn < 0 || p.rail_k_up < 0 || p.rail_k_dn < 0 ||
+        p.rail_c < 0)
         throw std::runtime_error("params: block figures out of order or not positive");
     const Json& line = j.at("line");
     const Json& pump = j.at("pump");
@@ -113,8 +125,11 @@ Params load_params(const std::string& path) {
         p.i_dn[b] = curve(u.numbers("vc_v"), u.numbers("i_dn_ua"), 1e-6);
         p.q_ovl[b] = curve(u.numbers("vc_v"), u.numbers("q_ovl_fc"), 1e-15);
     }
-    const Json& h = j.at("hold");
-    p.leak = curve(h.numbers("vc_v"), h.numbers("i_leak_na"), 1e-9);
-    p.wake_step = curve(h.numbers("vc_v"), h.numbers("wake_step_mv"), 1e-3);
+    p.has_hold = j.obj.count("hold") > 0;  // the loop bench's fit has none: no standby
+    if (p.has_hold) {
+        const Json& h = j.at("hold");
+        p.leak = curve(h.numbers("vc_v"), h.numbers("i_leak_na"), 1e-9);
+        p.wake_step = curve(h.numbers("vc_v"), h.numbers("wake_step_mv"), 1e-3);
+    }
     return p;
 }

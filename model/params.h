@@ -29,9 +29,14 @@ struct Params {
     double early_off, late_off;  // s, sampler decision offsets (data lead needed)
     double bias_tau;          // s
     double vcrst_tau;         // s
+    double rail_tau;          // s, the rail servo's direct path: the pump rails' common mode follows Vc
+    double rail_wn;           // rad/s, the rail servo's integrating path (0: none)
+    double rail_k_up, rail_k_dn;  // 1/V, each pump current's share per volt of its rail's headroom (0: none)
+    double rail_c;            // F, the rails' reservoir that the pump's charge comes from (0: none)
     MonoCurve line[8];        // tap0-to-tap8 delay D (s) against Vc
     double line_lo, line_hi;  // Vc range every band covers
     Curve i_up[8], i_dn[8], q_ovl[8];  // A, A, C
+    bool has_hold = false;    // the hold table: none in the loop bench's fit (no standby)
     Curve leak, wake_step;    // A into vcap in standby, V at wake
     std::string source;
 

@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import fit  # noqa: E402
 
-TT = os.path.join(ROOT, "tests", "cases", "tt")
+TT = os.path.join(ROOT, "tests", "cases", "standin")
 
 
 class FitTest(unittest.TestCase):
@@ -128,6 +128,18 @@ class FitTest(unittest.TestCase):
                 self.fresh()
                 self.edit(name, fn)
                 self.refused()
+
+    def test_no_hold_for_the_loop_bench(self):
+        os.remove(os.path.join(self.tab, "hold.csv"))
+        self.refused()                                    # a missing hold table fails by default
+        p = fit.fit(self.tab, hold=False)
+        self.assertNotIn("hold", p)
+        self.fresh()
+        with self.assertRaises(fit.TableError):           # a hold table beside --no-hold is a mix-up
+            fit.fit(self.tab, hold=False)
+        rc = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "fit.py"), "--no-hold", self.tab,
+                             os.path.join(self.dir, "q.json")], capture_output=True).returncode
+        self.assertEqual(rc, 1)
 
     def test_usage(self):
         p = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "fit.py"), TT], capture_output=True, text=True)

@@ -259,6 +259,41 @@ class Settling(unittest.TestCase):
             m.settling_tau([], [])
 
 
+class StepTau(unittest.TestCase):
+    """The loop bench's settling time of a phase-error trace toward its final value."""
+    @staticmethod
+    def trace(tau_ns, start_ps, final_ps, wait=8, n=80, t_cyc=0.5):
+        t = np.arange(n) * t_cyc
+        e = final_ps + start_ps * np.exp(-np.maximum(t - wait * t_cyc, 0) / tau_ns)
+        e[:wait] = 500.0                                  # start-up: left out
+        return t, e
+
+    def test_known_tau_about_a_final_value_in_both_signs(self):
+        for tau in (2.0, 4.0):
+            for start, final in ((15.0, 0.3), (-15.0, -0.3), (20.0, -1.0)):
+                t, e = self.trace(tau, start, final)
+                self.assertAlmostEqual(m.step_tau(t, e, 8, 20), tau, delta=0.03 * tau)
+
+    def test_wait_is_left_out_and_timed_from_80_percent(self):
+        t, e = self.trace(3.0, 20.0, 0.0)
+        e[8:10] = 30.0                                    # a peak after the wait: the run starts below 80 % of it
+        self.assertAlmostEqual(m.step_tau(t, e, 8, 20), 3.0, delta=0.1)
+        self.assertLess(m.step_tau(t, e, 0, 20), 2.0)     # the start-up counted: its 500 ps decides
+
+    def test_bad_input_fails(self):
+        t, e = self.trace(3.0, 20.0, 0.0)
+        with self.assertRaises(ValueError):
+            m.step_tau(t, np.full(80, 0.2), 8, 20)        # never 2 ps from its final value
+        with self.assertRaises(ValueError):
+            m.step_tau(t[:30], e[:30], 8, 20)              # too short
+        with self.assertRaises(ValueError):
+            m.step_tau(t, e[:-1], 8, 20)
+        with self.assertRaises(ValueError):
+            m.step_tau(t, np.append(e[:-1], float("nan")), 8, 20)
+        with self.assertRaises(ValueError):
+            m.step_tau(t, e, -1, 20)
+
+
 class WorstOf(unittest.TestCase):
     def test_worst_magnitude_and_name(self):
         self.assertEqual(m.worst_of([("a", 1.0), ("b", -3.0), ("c", 2.0)]), (3.0, "b"))

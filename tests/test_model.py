@@ -10,7 +10,7 @@ import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "model", "haktap_model")
-TT = os.path.join(ROOT, "tests", "cases", "tt")
+TT = os.path.join(ROOT, "tests", "cases", "standin")
 T_REF = 1 / 2.4e9  # a reference period (s)
 
 
@@ -169,6 +169,19 @@ class RunTest(unittest.TestCase):
                 rc, v = model("--params", PARAMS, "--run", "step", "--fin", "4.8e9", "--band", 1, "--vc", vc)
                 self.assertEqual(rc, 3)
                 self.assertNotIn("tau_ns", v)
+
+    def test_standby_without_hold_table_fails(self):
+        with open(PARAMS) as f:
+            p = json.load(f)
+        del p["hold"]
+        path = os.path.join(TMP, "nohold.json")
+        with open(path, "w") as f:
+            json.dump(p, f)
+        rc, v = model("--params", path, "--run", "step", "--fin", "4.8e9", "--band", 1, "--vc", p["th_lo_v"] + 0.02)
+        self.assertEqual(rc, 0)                           # no standby: runs
+        rc, v = model("--params", path, "--run", "wake", "--fin", "4.8e9")
+        self.assertNotEqual(rc, 0)
+        self.assertNotIn("wake_settle_ns", v)
 
     def test_bad_params_fail(self):
         path = os.path.join(TMP, "bad.json")

@@ -1,0 +1,153 @@
+"""bench/rails.py: the rail figures from a made-up waveform of known figures, and the inputs it must refuse."""
+import math
+import os
+import sys
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+import rails as r  # noqa: E402
+
+LAD = {"vc_floor": 0.305, "vc_top": 0.423, "th_lo": 0.323, "th_hi": 0.405}
+K_UP, K_DN = 16.0, 9.0          # 1/V
+C_R = 1.3e-12                   # F
+TAU, WN = 1.8e-9, 0.74e9        # s, rad/s: the servo's two paths
+I0 = 50e-6                      # A at the mean headroom
+H_UP, H_DN = 0.060, 0.050       # V, headroom before the step
+WIDTH = 20e-12                  # the pump pulse's current, as a rectangle
+
+
+def cm_offset(t):
+    """The rails' common mode less vcp after the step: vr' = (Vc - vr)/tau + w, w' = wn^2 (Vc - vr)."""
+    ts = r.N_PRE * r.T_REF
+    x = np.zeros_like(t)
+    after = t >= ts
+    s = t[after] - ts
+    mu = -0.5 / TAU
+    w = math.sqrt(WN ** 2 - mu ** 2)
+    # e = Vc - vr from e(0) = step, e'(0) = -step / tau
+    e = r.STEP_V * np.exp(mu * s) * (np.cos(w * s) + (-1 / TAU - mu) / w * np.sin(w * s))
+    x[after] = -e
+    return x
+
+
+def waveform(dt=0.5e-12):
+    """rails.dat as ngspice would write it: t, then vs and i, vbnp, vbnn of the three copies."""
+    n = r.N_PRE + r.N_POST
+    per = int(round(r.T_REF / dt))
+    idx = np.arange(n * per + 1)
+    t = idx * dt
+    ts = r.N_PRE * r.T_REF
+    v0 = LAD["vc_floor"] + r.STEP_AT * (LAD["vc_top"] - LAD["vc_floor"])
+    vs = v0 + r.STEP_V * np.clip((t - ts) / 20e-12, 0, 1)
+    x = cm_offset(t)
+    cols = [vs]
+    phase = (idx % per) / per
+    on = np.abs(idx % per - per // 2) <= int(round(WIDTH / 2 / dt))
+    # a pulse's charge leaves its rail until late in the period, then the servo has put it back
+    held = (phase > 0.5) & (phase < 0.9)
+    cyc = np.minimum(idx // per, n - 1)
+    xs = x[np.searchsorted(t, (np.arange(n) + r.AT_PULSE) * r.T_REF)]      # headroom as the pulse sees it
+    for c, _ in r.COPIES:
+        q = np.zeros(n)
+        kick_p, kick_n = np.zeros(n), np.zeros(n)
+        if c == "u":
+            q = I0 * (1 + K_UP * xs) * r.E_LEAD
+            kick_p = -q / C_R
+        if c == "d":
+            qd = I0 * (1 - K_DN * xs) * r.E_LEAD
+            q = -qd
+            kick_n = qd / C_R
+        i = np.where(on, -q[cyc] / WIDTH, 0.0)              # vq's current flows from vs into vcp
+        vbnp = vs + x + H_UP + np.where(held, kick_p[cyc], 0.0)
+        vbnn = vs + x - H_DN + np.where(held, kick_n[cyc], 0.0)
+        cols += [i, vbnp, vbnn]
+    return t, np.column_stack(cols)
+
+
+class RailFigures(unittest.TestCase):
+    def setUp(self):
+        self.t, self.v = waveform()
+
+    def test_known_answer(self):
+        f = r.rail_figures(self.t, self.v)
+        self.assertAlmostEqual(f["rail_k_up_per_v"], K_UP, delta=0.05 * K_UP)
+        self.assertAlmostEqual(f["rail_k_dn_per_v"], K_DN, delta=0.05 * K_DN)
+        self.assertAlmostEqual(f["rail_c_f"], C_R, delta=0.05 * C_R)
+        self.assertAlmostEqual(f["rail_tau_ns"], TAU * 1e9, delta=0.05 * TAU * 1e9)
+        self.assertAlmostEqual(f["rail_wn_per_ns"], WN * 1e-9, delta=0.05 * WN * 1e-9)
+        # 1/e of the common mode's offset, found on a fine grid of the same curve
+        tt = np.linspace(r.N_PRE * r.T_REF, (r.N_PRE + r.N_POST) * r.T_REF, 200001)
+        x = cm_offset(tt)
+        t_1e = tt[np.argmax(np.abs(x) <= r.STEP_V / math.e)] - r.N_PRE * r.T_REF
+        self.assertAlmostEqual(f["rail_1e_ns"], t_1e * 1e9, delta=0.1 * t_1e * 1e9)
+
+    def test_swapped_current_sign_fails(self):
+        v = self.v.copy()
+        for j in range(len(r.COPIES)):
+            v[:, 1 + 3 * j] *= -1
+        with self.assertRaises(r.RailError):
+            r.rail_figures(self.t, v)
+
+    def test_rails_that_do_not_move_fail(self):
+        v = self.v.copy()
+        for j in range(len(r.COPIES)):
+            v[:, 2 + 3 * j] = v[:, 0] + H_UP
+            v[:, 3 + 3 * j] = v[:, 0] - H_DN
+        with self.assertRaises(r.RailError):
+            r.rail_figures(self.t, v)
+
+    def test_garbled_or_short_fails(self):
+        v = self.v.copy()
+        v[len(v) // 2:, 2] = np.nan
+        with self.assertRaises(r.RailError):
+            r.rail_figures(self.t, v)
+        half = len(self.t) // 3
+        with self.assertRaises(r.RailError):
+            r.rail_figures(self.t[:half], self.v[:half])
+
+
+class Parts(unittest.TestCase):
+    def test_share_per_volt(self):
+        h = np.linspace(0.07, 0.06, 11)      # settling to 60 mV, where the current is 40 uA
+        self.assertAlmostEqual(r.share_per_volt(40e-6 * (1 + 12 * (h - 0.06)), h), 12, delta=0.05)
+        self.assertAlmostEqual(r.share_per_volt(40e-6 * (1 - 12 * (h - 0.06)), h), -12, delta=0.05)
+        with self.assertRaises(r.RailError):
+            r.share_per_volt(np.full(11, 40e-6), np.full(11, 0.06))
+
+    def test_servo_poles(self):
+        dt = 0.5e-9
+        k = np.arange(30)
+        x = 2e-3 + np.exp(-0.3e9 * k * dt) * np.cos(0.6e9 * k * dt) * 5e-3
+        s, x_end = r.servo_poles(x, dt)
+        self.assertAlmostEqual(abs(s[0].real), 0.3e9, delta=0.01e9)
+        self.assertAlmostEqual(abs(s[0].imag), 0.6e9, delta=0.01e9)
+        self.assertAlmostEqual(x_end, 2e-3, delta=0.05e-3)
+        with self.assertRaises(r.RailError):
+            r.servo_poles(np.exp(0.1 * k), dt)                # growing: not a servo that settles
+
+    def test_rail_block_runs_one_deck(self):
+        decks = []
+        t, v = waveform()
+
+        def run_deck(name, body):
+            decks.append((name, body))
+            return ""
+
+        def load_wrdata(name, ncols):
+            self.assertEqual((name, ncols), ("rails.dat", 10))
+            return t, v
+        f = r.rail_block(run_deck, load_wrdata, LAD, 0.7)
+        self.assertEqual(len(decks), 1)
+        body = decks[0][1]
+        self.assertIn(".option klu method=trap", body)
+        self.assertEqual(body.count(" cpbias\n"), 3)
+        self.assertEqual(set(f), {"rail_k_up_per_v", "rail_k_dn_per_v", "rail_tau_ns", "rail_wn_per_ns",
+                                  "rail_1e_ns", "rail_c_f"})
+        with self.assertRaises(r.RailError):
+            r.rail_block(run_deck, load_wrdata, dict(LAD, vc_floor=0.5), 0.7)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -17,3 +17,9 @@ with vcp held, so the model sees neither.
 the slow mode's first swing, and it prints `spe_drift_ps` beside the figures. **Open (cpbias, model):**
 the rails' common mode must follow vcp within a cycle or two (DR-6's rule), or the model must carry
 the rails' pole; until then model_agreement fails.
+
+**Since (2026-12-21).** Part of the slow settling was the bench's start: the core lost 15 mV of its
+preset at t = 0 and began 40-55 ps off lock (the note on the loop preset, second part). With vcp held
+through the wait the error starts at the preset's 15-18 ps and the transistors' 1/e time at tt, 4.8 GHz
+reads 1.80 ns against 2.40 ns. The model now carries the rails' common mode as a state of its own
+(the note on the model's rail mode). The settling floor is 25 cycles.
