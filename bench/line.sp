@@ -1,6 +1,6 @@
 Haktap line bench: band coverage, tuning, line gain, duty at p0, drift
 .include $ROOT/circuit/haktap_core.sp
-.param vc0=0.3 vc1=0.3 vc2=0.3 vc3=0.3 bb0=0 bb1=0 bb2=0 bb3=0 hper=250p ckon=1 tset=2n
+.param vc0=0.3 vc1=0.3 vc2=0.3 vc3=0.3 bb0=0 bb1=0 bb2=0 bb3=0 hper=250p ckon=1 tset=2n tclp=0 bph=0.35 bnh=0.3 lad=0
 vdd vdd 0 {vdd}
 Btmon tmon 0 v=temper
 * lanes' clock: 300 Ohm driver, 15 ps edges
@@ -83,7 +83,10 @@ Cw_dln dln vss {cwire*cspread}
 Cw_bp bp vss {cwire*cspread}
 Cw_bn bn vss {cwire*cspread}
 Cw_vcp vcp vss {cwire*cspread}
-* cpbias start near its settled state (ss 0 C fit over Vc); the clock waits while it settles
+* bp, bn held at the first run's settled values until tclp: a uic start kicks them by 0.1 V
+Bhp bp vss i=(time<{tclp})*1e-3*(v(bp)-{bph})
+Bhn bn vss i=(time<{tclp})*1e-3*(v(bn)-{bnh})
+* cpbias start near its settled state (ss 0 C fit over Vc)
 .ic v(bp)={0.357-0.92*(vcv-0.29)} v(bn)={0.287+0.7*(vcv-0.29)} v(xcp.x)={vcv} v(xcp.z)={vcv}
 .ic v(xcp.vbnp)={vcv+0.036+0.65*(vcv-0.29)} v(xcp.vbnn)={vcv-0.033-0.6*(vcv-0.29)} v(xcp.og)={0.29-0.55*(vcv-0.29)}
 .ic v(xcp.ogz)={0.29-0.55*(vcv-0.29)} v(xcp.od)={0.29-0.55*(vcv-0.29)} v(xcp.ot)={0.053+0.5*(vcv-0.29)}
@@ -99,7 +102,8 @@ Cw_vcp vcp vss {cwire*cspread}
 .ic v(xph1p.n1)={vdd} v(xph2p.n1)={vdd} v(xph3p.n1)={vdd} v(xph4p.n1)={vdd} v(xph5p.n1)={vdd} v(xph6p.n1)={vdd} v(xph7p.n1)={vdd} v(xph8p.n1)={vdd} v(xph9p.n1)={vdd}
 .ends bline
 * four lines; line 1 drives p0 and p8
-vvc0 vc0 0 {vc0}
+* Vc: the point's, or in the first run the ladder's own floor (line 0), middle (1) and top (2, 3)
+Bvc0 vc0 0 v={vc0}+{lad}*(v(x0.xcp.vflr)-{vc0})
 vb00 b00 0 {vdd*(floor(bb0/1)-2*floor(bb0/2))}
 vb01 b01 0 {vdd*(floor(bb0/2)-2*floor(bb0/4))}
 vb02 b02 0 {vdd*(floor(bb0/4)-2*floor(bb0/8))}
@@ -108,7 +112,7 @@ Cw_t0p0 t0p0 0 {cwire*cspread}
 Cw_t0n0 t0n0 0 {cwire*cspread}
 xph0p0 t0p0 vdd 0 phin
 xph0n0 t0n0 vdd 0 phin
-vvc1 vc1 0 {vc1}
+Bvc1 vc1 0 v={vc1}+{lad}*((v(x1.xcp.vflr)+v(x1.xcp.vtop))/2-{vc1})
 vb10 b10 0 {vdd*(floor(bb1/1)-2*floor(bb1/2))}
 vb11 b11 0 {vdd*(floor(bb1/2)-2*floor(bb1/4))}
 vb12 b12 0 {vdd*(floor(bb1/4)-2*floor(bb1/8))}
@@ -119,7 +123,7 @@ xpb0p t0p1 p0 vdd 0 phbuf
 xpb0n t0n1 p8 vdd 0 phbuf
 Cp0 p0 0 {cphase}
 Cp8 p8 0 {cphase}
-vvc2 vc2 0 {vc2}
+Bvc2 vc2 0 v={vc2}+{lad}*(v(x2.xcp.vtop)-{vc2})
 vb20 b20 0 {vdd*(floor(bb2/1)-2*floor(bb2/2))}
 vb21 b21 0 {vdd*(floor(bb2/2)-2*floor(bb2/4))}
 vb22 b22 0 {vdd*(floor(bb2/4)-2*floor(bb2/8))}
@@ -128,7 +132,7 @@ Cw_t0p2 t0p2 0 {cwire*cspread}
 Cw_t0n2 t0n2 0 {cwire*cspread}
 xph0p2 t0p2 vdd 0 phin
 xph0n2 t0n2 vdd 0 phin
-vvc3 vc3 0 {vc3}
+Bvc3 vc3 0 v={vc3}+{lad}*(v(x3.xcp.vtop)-{vc3})
 vb30 b30 0 {vdd*(floor(bb3/1)-2*floor(bb3/2))}
 vb31 b31 0 {vdd*(floor(bb3/2)-2*floor(bb3/4))}
 vb32 b32 0 {vdd*(floor(bb3/4)-2*floor(bb3/8))}
@@ -141,21 +145,34 @@ xph0n3 t0n3 vdd 0 phin
 .ic v(vdd)={vdd}
 .ic v(t0p0)=0 v(t0n0)={vdd} v(t0p1)=0 v(t0n1)={vdd} v(t0p2)=0 v(t0n2)={vdd} v(t0p3)=0 v(t0n3)={vdd}
 .ic v(xph0p0.n1)={vdd} v(xph0p2.n1)={vdd} v(xph0p3.n1)={vdd} v(xpb0p.n1)={vdd} v(xpb0p.n3)={vdd} v(p8)={vdd} v(xpb0n.n2)={vdd}
-.ic v(xdiv2.ck0)={vdd} v(xdiv2.ckx)={vdd} v(xdiv2.c1)={vdd}
-.ic v(q)=0 v(qb)={vdd} v(xdiv2.m)={vdd} v(xdiv2.mb)=0 v(xdiv2.s)=0 v(xdiv2.sb)={vdd} v(xdiv2.d)={vdd} v(xdiv2.db)=0
+.ic v(q)=0 v(qb)={vdd}
+* div2 settled, clock low, q to rise at the clock's second edge: latches, parity divider, enable, stacks
+.ic v(xdiv2.ck0)={vdd} v(xdiv2.ckx)={vdd} v(xdiv2.c1)={vdd} v(xdiv2.pc1)={vdd} v(xdiv2.pc2)=0 v(xdiv2.m)=0 v(xdiv2.mb)={vdd} v(xdiv2.s)=0 v(xdiv2.sb)={vdd} v(xdiv2.d)=0 v(xdiv2.db)={vdd} v(xdiv2.psb)=0 v(xdiv2.ps)={vdd} v(xdiv2.pm)=0 v(xdiv2.pmb)={vdd} v(xdiv2.xd)={vdd} v(xdiv2.xdb)=0 v(xdiv2.xdo)=0 v(xdiv2.xdbo)={vdd} v(xdiv2.er)={vdd} v(xdiv2.erb)=0 v(xdiv2.ea)=0 v(xdiv2.eab)={vdd}
+.ic v(xdiv2.ae1)=0 v(xdiv2.ae3)={vdd} v(xdiv2.ae4)={vdd} v(xdiv2.ae6)={vdd} v(xdiv2.am1)={vdd} v(xdiv2.am2)=0 v(xdiv2.am3)={vdd} v(xdiv2.am4)={vdd} v(xdiv2.ap1)={vdd} v(xdiv2.ap2)=0 v(xdiv2.ap3)={vdd} v(xdiv2.ap4)={vdd} v(xdiv2.ap5)={vdd} v(xdiv2.ap6)={vdd} v(xdiv2.ap7)=0 v(xdiv2.ap8)={vdd} v(xdiv2.as1)={vdd} v(xdiv2.as2)={vdd} v(xdiv2.as3)={vdd} v(xdiv2.as4)=0
+.ic v(xdiv2.be1)=0 v(xdiv2.be3)=0 v(xdiv2.be4)=0 v(xdiv2.be6)={vdd} v(xdiv2.bm1)={vdd} v(xdiv2.bm2)=0 v(xdiv2.bm3)=0 v(xdiv2.bm4)=0 v(xdiv2.bp1)={vdd} v(xdiv2.bp2)=0 v(xdiv2.bp3)=0 v(xdiv2.bp4)=0 v(xdiv2.bp5)=0 v(xdiv2.bp6)=0 v(xdiv2.bp7)=0 v(xdiv2.bp8)={vdd} v(xdiv2.bs1)=0 v(xdiv2.bs2)=0 v(xdiv2.bs3)={vdd} v(xdiv2.bs4)=0
 * gear: trap rings at div2's stiff clock input and aborts; cshunt 10 aF a node; 2 ps steps at 2.4 GHz
-* no operating point (it fails at ss 0 C): each run starts with uic, the clock held for tset
+* and the middle (4 ps there: aborts at ff 0 C, band 0 top 0.9 % long); no operating point (it fails
+* at ss 0 C): each run starts with uic
 .option method=gear klu cshunt=1e-17
 .control
-* ladder levels, supply and temperature: a short run, clock stopped
+* bias held to tclamp; clock from thold, q's first edge a clock period later
+set tclamp = 0.3e-9
+set thold = 0.3e-9
+* ladder levels, supply, temperature and the settled bias at the floor, middle and top of Vc:
+* a short run, clock stopped, each line's Vc on its own ladder
 alterparam ckon = 0
+alterparam lad = 1
 reset
 tran 20p 2n 0 10p uic
-let vtop = v(x0.xcp.vtop)[length(time)-1]
-let vflr = v(x0.xcp.vflr)[length(time)-1]
+let nb = length(time) - 1
+let vtop = v(x0.xcp.vtop)[nb]
+let vflr = v(x0.xcp.vflr)[nb]
 meas tran vt1 find v(x0.xcp.vtop) at=1.5n
 let dvt = abs(vtop - vt1)*1e3
 echo "ladder_settle last_500ps_mv=$&dvt"
+meas tran bnl find v(x0.bn) at=1.5n
+let dbn = abs(v(x0.bn)[nb] - bnl)*1e3
+echo "bias_run last_500ps_mv=$&dbn"
 let tnow = v(tmon)[0]
 let vsup = v(vdd)[0]
 echo "vc_top_v = $&vtop"
@@ -164,16 +181,43 @@ set vtop = "$&vtop"
 set vflr = "$&vflr"
 set vsup = "$&vsup"
 set tnow = "$&tnow"
+foreach s 0 1 2
+  let b = v(x{$s}.bp)[nb]
+  set bpv{$s} = "$&b"
+  let b = v(x{$s}.bn)[nb]
+  set bnv{$s} = "$&b"
+end
+alterparam lad = 0
 let tother = 105
 set nrun = 5
-* drift at the other temperature: once a corner, in the 105 C run
+set bpv3 = 0.35
+set bnv3 = 0.3
+* drift at the other temperature: once a corner, in the 105 C run, with its bias at the top
 if tnow > 50
   let tother = 0
   set nrun = 6
+  alterparam vc3 = $vtop
+  reset
+  option temp = 0
+  tran 20p 2n 0 10p uic
+  let nb = length(time) - 1
+  let b = v(x3.bp)[nb]
+  set bpv3 = "$&b"
+  let b = v(x3.bn)[nb]
+  set bnv3 = "$&b"
 end
 set tother = "$&tother"
+echo "bias bp $bpv0 $bpv1 $bpv2 $bpv3 bn $bnv0 $bnv1 $bnv2 $bnv3"
+let th0 = $thold + 0.1e-9
+let th1 = $thold + 0.2e-9
+set th0 = "$&th0"
+set th1 = "$&th1"
 alterparam ckon = 1
+alterparam tclp = $tclamp
+alterparam tset = $thold
 setplot const
+compose bpv values $bpv0 $bpv1 $bpv2 $bpv3
+compose bnv values $bnv0 $bnv1 $bnv2 $bnv3
 * dt[3*band + point]: floor, middle, top; dm: other temperature
 let dt = vector(24)*0 - 2
 let dm = vector(8)*0 - 2
@@ -182,7 +226,10 @@ let dwid = -1
 * six runs: point, reference, window after the clock starts, other temperature, step; band of each line
 compose rpt values 0 0 2 2 1 2
 compose rfr values 1.6e9 2.0e9 2.4e9 2.0e9 2.0e9 2.4e9
-compose rst values 3.1e-9 2.35e-9 1.7e-9 2.05e-9 2.3e-9 1.7e-9
+compose rst values 2.8e-9 2.1e-9 1.5e-9 1.8e-9 2.05e-9 1.5e-9
+* longest delay of each run over band 7's floor (ss, tt, ff at 0 and 105 C, with 5 % room)
+compose rk values 1 0.76 0.46 0.63 0.75 0.46
+let d7 = 0
 compose rot values 0 0 0 0 0 1
 compose rmx values 4e-12 4e-12 2e-12 4e-12 2e-12 2e-12
 compose rbd values 4 5 6 7 0 1 2 3 0 1 2 3 4 5 6 7 0 3 5 7 0 1 2 3
@@ -195,7 +242,17 @@ repeat $nrun
   let hp = 0.5/rfr[$r]
   let per = 1/rfr[$r]
   let mxs = rmx[$r]
-  let stp = 2e-9 + rst[$r]
+  * window after the clock: q's first edge, a period to tap 0's second edge, 11 cells, the swing
+  * check; the third edge at p0 for the duty. Fixed (set for ss 0 C) until band 7's floor is in
+  let win = rst[$r]
+  if d7 > 0
+    let dp = rk[$r]*d7*1e-12
+    let win = min(win, 0.1e-9 + 1.9*per + 1.4*dp)
+    if $r = 4
+      let win = max(win, 0.15e-9 + 2.5*per + 0.5*dp)
+    end
+  end
+  let stp = $thold + win
   set pt = "$&pt"
   set vc = "$&vc"
   set hp = "$&hp"
@@ -212,6 +269,15 @@ repeat $nrun
   if const.rot[$r] > 0
     set tr = $tother
   end
+  let ix = pt
+  if const.rot[$r] > 0
+    let ix = 3
+  end
+  set ix = "$&ix"
+  let bh = bpv[$ix]
+  alterparam bph = $&bh
+  let bh = bnv[$ix]
+  alterparam bnh = $&bh
   reset
   option temp = $tr
   tran 1p $stp 0 $mxs uic
@@ -219,17 +285,17 @@ repeat $nrun
   foreach s 0 1 2 3
     let bs1 = 0
     let bs0 = 0
-    meas tran bs1 find v(x{$s}.bn) at=2n
-    meas tran bs0 find v(x{$s}.bn) at=1.5n
+    meas tran bs1 find v(x{$s}.bn) at=$th1
+    meas tran bs0 find v(x{$s}.bn) at=$th0
     let dbn = abs(bs1 - bs0)*1e3
-    echo "bias_settle line=$s bn=$&bs1 last_500ps_mv=$&dbn"
+    echo "bias_settle line=$s bn=$&bs1 last_100ps_mv=$&dbn"
   end
   foreach s 0 1 2 3
     let bb = const.rbd[4*$r + $s]
     set bb = "$&bb"
     let ok = 1
     let ta = 0
-    meas tran ta when v(t0p{$s})=v(t0n{$s}) rise=2 from=2n
+    meas tran ta when v(t0p{$s})=v(t0n{$s}) rise=2 from=$thold
     if ta <= 0
       let ok = 0
     end
@@ -274,7 +340,7 @@ repeat $nrun
     let r8 = 0
     let r2 = 0
     let f1 = 0
-    meas tran r1 when v(p0)=$vsup/2 rise=2 from=2n
+    meas tran r1 when v(p0)=$vsup/2 rise=2 from=$thold
     set r1s = "$&r1"
     meas tran r8 when v(p8)=$vsup/2 rise=1 from=$r1s
     meas tran f1 when v(p0)=$vsup/2 fall=1 from=$r1s
@@ -283,6 +349,9 @@ repeat $nrun
       let const.duty = abs((r8 - r1) - (r2 - r1)/2)*1e12
       let const.dwid = abs((f1 - r1) - (r2 - r1)/2)*1e12
     end
+  end
+  if $r = 0
+    let const.d7 = const.dt[21]
   end
   let const.r = const.r + 1
 end
