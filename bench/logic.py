@@ -10,6 +10,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
 MODEL = os.path.join(ROOT, "build", "model", "haktap_model")
 CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import fit  # noqa: E402
 SETS = ("tt", "madeup_slow", "madeup_fast", "madeup_droop_dn", "madeup_droop_up")
 CTRL, BAND_FORCE, STATUS, LOCK_N, LOSS_N, SETTLE, WAKE_N, ID = range(8)
 SEARCH, FORCE, RELOCK, HOP, RESTART = 1, 2, 4, 8, 16
@@ -43,13 +45,7 @@ class Tables:
 
     def delay_ps(self, band, vc):
         ln = self.p["line"][band]
-        xs, ys = ln["vc_v"], ln["delay_ps"]
-        if vc <= xs[0]:
-            return ys[0]
-        for x1, x2, y1, y2 in zip(xs, xs[1:], ys, ys[1:]):
-            if vc <= x2:
-                return y1 + (y2 - y1) * (vc - x1) / (x2 - x1)
-        return ys[-1]
+        return fit.interp(vc, ln["vc_v"], ln["delay_ps"])
 
     def vc_for(self, band, d_ps, scale=1.0):
         """Vc at which the band's delay (times scale) is d_ps, by bisection."""

@@ -1,11 +1,12 @@
 """bench/fit.py: the tables it takes and the ones it must refuse."""
 import json
 import os
-import shutil
 import subprocess
 import sys
-import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from tables_case import TablesCase  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "bench"))
@@ -14,39 +15,7 @@ import fit  # noqa: E402
 TT = os.path.join(ROOT, "tests", "cases", "standin")
 
 
-class FitTest(unittest.TestCase):
-    def setUp(self):
-        self.dir = tempfile.mkdtemp()
-        self.tab = os.path.join(self.dir, "tables")
-        shutil.copytree(TT, self.tab)
-
-    def fresh(self):
-        shutil.rmtree(self.tab)
-        shutil.copytree(TT, self.tab)
-
-    def tearDown(self):
-        shutil.rmtree(self.dir)
-
-    def edit(self, name, fn):
-        path = os.path.join(self.tab, name)
-        with open(path) as f:
-            lines = f.read().splitlines()
-        with open(path, "w") as f:
-            f.write("\n".join(fn(lines)) + "\n")
-
-    def run_fit(self):
-        out = os.path.join(self.dir, "p.json")
-        p = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "fit.py"), self.tab, out],
-                           capture_output=True, text=True)
-        self.stderr = p.stderr
-        if os.environ.get("FIT_TEST_SHOW"):
-            print(p.stderr.strip())
-        return p.returncode, out
-
-    def refused(self):
-        rc, _ = self.run_fit()
-        self.assertEqual(rc, 1)
-
+class FitTest(TablesCase):
     def test_tables_pass_through(self):
         rc, out = self.run_fit()
         self.assertEqual(rc, 0)

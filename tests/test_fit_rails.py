@@ -1,11 +1,11 @@
 """bench/fit.py: the rail rows (optional) and a pump table whose ends lie a little inside the clamp levels."""
 import json
 import os
-import shutil
-import subprocess
 import sys
-import tempfile
 import unittest
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from tables_case import TablesCase  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TT = os.path.join(ROOT, "tests", "cases", "standin")
@@ -14,37 +14,8 @@ RAILS = {"rail_k_up_per_v": 16.0, "rail_k_dn_per_v": 9.0, "rail_1e_ns": 2.7, "ra
          "rail_tau_ns": 4.5, "rail_wn_per_ns": 0.39}
 
 
-class Tables(unittest.TestCase):
+class Tables(TablesCase):
     """A copy of the stand-in tables to edit, and fit.py on it."""
-    def setUp(self):
-        self.dir = tempfile.mkdtemp()
-        self.tab = os.path.join(self.dir, "tables")
-        shutil.copytree(TT, self.tab)
-
-    def tearDown(self):
-        shutil.rmtree(self.dir)
-
-    def fresh(self):
-        shutil.rmtree(self.tab)
-        shutil.copytree(TT, self.tab)
-
-    def edit(self, name, fn):
-        path = os.path.join(self.tab, name)
-        with open(path) as f:
-            lines = f.read().splitlines()
-        with open(path, "w") as f:
-            f.write("\n".join(fn(lines)) + "\n")
-
-    def run_fit(self):
-        out = os.path.join(self.dir, "p.json")
-        p = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "fit.py"), self.tab, out],
-                           capture_output=True, text=True)
-        self.stderr = p.stderr
-        return p.returncode, out
-
-    def refused(self):
-        rc, _ = self.run_fit()
-        self.assertEqual(rc, 1, self.stderr)
 
 
 class RailRows(Tables):

@@ -8,6 +8,8 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import fit  # noqa: E402
 TABLES = ("line.csv", "pump.csv", "hold.csv", "blocks.csv")
 
 
@@ -186,14 +188,9 @@ def main():
 
 
 def interp(pts, x):
-    """Linear interpolation in (x, y) points sorted by x, clamped at the ends."""
+    """Linear interpolation in (x, y) points, clamped at the ends (bench/fit.py's)."""
     pts = sorted(pts)
-    if x <= pts[0][0]:
-        return pts[0][1]
-    for (x1, y1), (x2, y2) in zip(pts, pts[1:]):
-        if x <= x2:
-            return y1 + (y2 - y1) * (x - x1) / (x2 - x1)
-    return pts[-1][1]
+    return fit.interp(x, [p[0] for p in pts], [p[1] for p in pts])
 
 
 def scale_line(text, s):
