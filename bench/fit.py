@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop model parameters from one run's block tables: python3 bench/fit.py [--no-hold] TABLES OUT.json"""
+"""Loop model parameters from one run's block tables: python3 bench/fit.py [--no-hold] [--band B] TABLES OUT.json"""
 import json
 import math
 import os
@@ -98,13 +98,24 @@ def sorted_points(points, name, band):
     return points
 
 
-def read_line(folder, blk):
+def only(per, bands, name):
+    """The tables hold exactly these bands; the others stand as None."""
+    extra = [b for b in range(BANDS) if per[b] and b not in bands]
+    if extra:
+        raise TableError(f"{name}: band {extra[0]} is there, but only {list(bands)} was asked for")
+
+
+def read_line(folder, blk, bands=range(BANDS)):
     """Per band: Vc rising, tap0-to-tap8 delay falling (raising Vc shortens the delay)."""
     per = {b: [] for b in range(BANDS)}
     for (b, v, d), where in read_csv(folder, "line.csv", ["band", "vc_v", "delay_ps"]):
         per[band_of(b, where)].append((number(v, where), number(d, where)))
+    only(per, bands, "line.csv")
     out = []
     for b in range(BANDS):
+        if b not in bands:
+            out.append(None)
+            continue
         pts = sorted_points(per[b], "line.csv", b)
         if len(pts) < 5:
             raise TableError(f"line.csv: band {b} has {len(pts)} points, fewer than 5")
@@ -120,15 +131,19 @@ def read_line(folder, blk):
     return out
 
 
-def read_pump(folder, blk):
+def read_pump(folder, blk, bands=range(BANDS)):
     """Per band: the pump currents and overlap charge, held flat from the end points out to the clamp levels
     (the bench takes its points a little inside them, where the clamps do not yet gate the pump)."""
     per = {b: [] for b in range(BANDS)}
     hdr = ["band", "vc_v", "i_up_ua", "i_dn_ua", "q_ovl_fc"]
     for f, where in read_csv(folder, "pump.csv", hdr):
         per[band_of(f[0], where)].append(tuple(number(x, where) for x in f[1:]))
+    only(per, bands, "pump.csv")
     out = []
     for b in range(BANDS):
+        if b not in bands:
+            out.append(None)
+            continue
         pts = sorted_points(per[b], "pump.csv", b)
         if len(pts) < 3:
             raise TableError(f"pump.csv: band {b} has {len(pts)} points, fewer than 3")
@@ -172,14 +187,16 @@ def rails(blk):
             "k_dn_per_v": blk["rail_k_dn_per_v"], "c_f": blk["rail_c_f"]}
 
 
-def fit(folder, hold=True):
-    """hold=False: a run without standby (the loop bench) has no hold.csv, and the model refuses standby."""
+def fit(folder, hold=True, band=None):
+    """hold=False: a run without standby (the loop bench) has no hold.csv, and the model refuses standby.
+    band: the tables hold that band alone (the loop bench's), and the model refuses the others."""
     blk = read_blocks(folder)
     params = dict(blk)
     params["rails"] = rails(blk)
     params["source"] = os.path.abspath(folder)
-    params["line"] = read_line(folder, blk)
-    params["pump"] = read_pump(folder, blk)
+    bands = range(BANDS) if band is None else [band]
+    params["line"] = read_line(folder, blk, bands)
+    params["pump"] = read_pump(folder, blk, bands)
     if hold:
         params["hold"] = read_hold(folder)
     elif os.path.exists(os.path.join(folder, "hold.csv")):
@@ -192,6 +209,8 @@ def summary(p):
     vm = (p["th_lo_v"] + p["th_hi_v"]) / 2
     out = []
     for ln, pu in zip(p["line"], p["pump"]):
+        if ln is None:
+            continue
         vs, ds = ln["vc_v"], ln["delay_ps"]
         h = 0.01
         kdl = (interp(vm - h, vs, ds) - interp(vm + h, vs, ds)) / (2 * h)     # ps/V
@@ -205,13 +224,22 @@ def summary(p):
 
 
 def main(argv):
+    usage = "usage: python3 bench/fit.py [--no-hold] [--band B] TABLES OUT.json"
     hold = "--no-hold" not in argv
     argv = [a for a in argv if a != "--no-hold"]
+    band = None
+    if "--band" in argv:
+        k = argv.index("--band")
+        if k + 1 >= len(argv) or argv[k + 1] not in [str(b) for b in range(BANDS)]:
+            print(usage, file=sys.stderr)
+            return 2
+        band = int(argv[k + 1])
+        argv = argv[:k] + argv[k + 2:]
     if len(argv) != 3:
-        print("usage: python3 bench/fit.py [--no-hold] TABLES OUT.json", file=sys.stderr)
+        print(usage, file=sys.stderr)
         return 2
     try:
-        p = fit(argv[1], hold)
+        p = fit(argv[1], hold, band)
     except TableError as e:
         print(f"fit: {e}", file=sys.stderr)
         return 1

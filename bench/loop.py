@@ -283,8 +283,8 @@ def sampler_run(name, leads):
 E_LEAD = 40e-12                    # pump current: one pulse leads the other by this much
 
 
-def pump_tables(lad, reset_ps):
-    """Per band at 3 Vc points, cpbias with vcp held and one detector-like pulse pair a copy: up and dn
+def pump_tables(lad, reset_ps, bands):
+    """For each of bands at 3 Vc points, cpbias with vcp held and one detector-like pulse pair a copy: up and dn
     together for the reset pulse (the net charge into vcp of an overlap), and up (or dn) leading by 40 ps
     with both ending together (the current is the extra charge over the lead, as the loop sees it).
     The end points lie 5 mV inside vc_floor and vc_top: on the levels the clamps gate the pump off
@@ -302,7 +302,7 @@ def pump_tables(lad, reset_ps):
     body = ["vdd vdd 0 {vdd}", pulse("o", 0), pulse("l", E_LEAD)]
     kinds = (("o", "op on op on"), ("u", "lp ln op on"), ("d", "op on lp ln"))
     cols = []
-    for b in range(8):
+    for b in bands:
         bb = " ".join("vdd" if x else "0" for x in bits(b))
         for k, vc in enumerate(vcs):
             for kn, pins in kinds:
@@ -318,7 +318,7 @@ def pump_tables(lad, reset_ps):
     win = t >= tp - E_LEAD - 0.005e-9
     q = {}
     j = 0
-    for b in range(8):
+    for b in bands:
         for k in range(PUMP_POINTS):
             for kn, _ in kinds:
                 i = v[:, j]
@@ -326,7 +326,7 @@ def pump_tables(lad, reset_ps):
                 q[(kn, b, k)] = float(np.sum((iw[1:] + iw[:-1]) / 2 * np.diff(tw)))   # C into vcp
                 j += 1
     pump = []
-    for b in range(8):
+    for b in bands:
         for k in range(PUMP_POINTS):
             i_up = (q[("u", b, k)] - q[("o", b, k)]) / E_LEAD * 1e6
             i_dn = -(q[("d", b, k)] - q[("o", b, k)]) / E_LEAD * 1e6
@@ -486,14 +486,37 @@ def line_delays(name, lines, d_max_ps, tmax=5e-12):
 
 
 # ---------------------------------------------------------------- block benches and tables
+def line_points(name, lines, d_max):
+    """line_delays, once more with half as much wait again where an edge comes later than d_max."""
+    try:
+        return line_delays(name, lines, d_max)
+    except LineTimeout:
+        try:
+            return line_delays(name + "w", lines, 1.5 * d_max)
+        except LineTimeout as e:
+            die(str(e))
+
+
+def search_band(vline, table, k_lo, k_hi):
+    """The band the search takes: the lowest whose delay at th_lo reaches T/2 (it steps on vc_lo); the
+    run fails where none does, or where that band reaches T/2 only inside its short-delay guard."""
+    target = 1e12 / FIN
+    seen = [round(float(table[(b, k_lo)]), 1) for b in range(8)]
+    band = next((b for b in range(8) if table[(b, k_lo)] >= target), None)
+    if band is None:
+        die(f"no band reaches T/2 = {target:.1f} ps at th_lo: delays {seen} ps")
+    print(f"# band search on the line table: delays at th_lo {seen} ps against T/2 = {target:.1f} ps")
+    return band
+
+
 def block_tables():
+    """The blocks at this corner. The model bench measures every band; the loop bench only the bands
+    its search visits (all at th_lo), then its band over the range, and the pump in that band."""
     lad, leak = dc_tables()
     phase_cpu("ladder, hold leakage")
     reset_ps = detector_reset()
     early_off, late_off = sampler_offsets()
     phase_cpu("detector reset, sampler offsets")
-    pump = pump_tables(lad, reset_ps)
-    phase_cpu("pump currents, overlap charge")
     c_loop, bias_tau = cap_pole(lad)
     phase_cpu("loop capacitance, bias pole")
     if MODE == "model":                                 # standby: the model bench's wake runs only
@@ -509,26 +532,34 @@ def block_tables():
     vline[1], vline[3] = lad["th_lo"], lad["th_hi"]
     if MODE == "model":                                 # the wake step takes vcap up to 8 mV below vc_floor
         vline.insert(0, lad["vc_floor"] - LINE_BELOW)
-    # from the top of the range down: each run waits 35 % past the longest delay of the run before, and
-    # once more with half as much again where an edge comes later than that
+    k_lo, k_hi = vline.index(lad["th_lo"]), vline.index(lad["th_hi"])
     table = {}
-    d_max = LINE_DMAX_PS
-    for k in reversed(range(len(vline))):
-        lines = [(b, vline[k]) for b in range(8)]
-        try:
-            d = line_delays(f"line{k}", lines, d_max)
-        except LineTimeout:
-            try:
-                d = line_delays(f"line{k}w", lines, 1.5 * d_max)
-            except LineTimeout as e:
-                die(str(e))
+    if MODE == "model":
+        # from the top of the range down: each run waits 35 % past the longest delay of the run before
+        bands = list(range(8))
+        d_max = LINE_DMAX_PS
+        for k in reversed(range(len(vline))):
+            d = line_points(f"line{k}", [(b, vline[k]) for b in bands], d_max)
+            for b in bands:
+                table[(b, k)] = d[b]
+            d_max = 1.35 * max(d)
+    else:
+        d = line_points("line_lo", [(b, vline[k_lo]) for b in range(8)], LINE_DMAX_PS)
         for b in range(8):
-            table[(b, k)] = d[b]
-        d_max = 1.35 * max(d)
+            table[(b, k_lo)] = d[b]
+        band = search_band(vline, table, k_lo, k_hi)
+        bands = [band]
+        rest = [k for k in range(len(vline)) if k != k_lo]
+        # the floor lies below th_lo by a guard: its delay is within 35 % of th_lo's
+        d = line_points("line_band", [(band, vline[k]) for k in rest], 1.35 * table[(band, k_lo)])
+        for k, x in zip(rest, d):
+            table[(band, k)] = x
     phase_cpu("line table")
+    pump = pump_tables(lad, reset_ps, bands)
+    phase_cpu("pump currents, overlap charge")
 
     write_table("line.csv", ["band", "vc_v", "delay_ps"],
-                [[b, f"{vline[k]:.6f}", f"{table[(b, k)]:.3f}"] for b in range(8) for k in range(len(vline))])
+                [[b, f"{vline[k]:.6f}", f"{table[(b, k)]:.3f}"] for b in bands for k in range(len(vline))])
     write_table("pump.csv", ["band", "vc_v", "i_up_ua", "i_dn_ua", "q_ovl_fc"],
                 [[r[0], f"{r[1]:.6f}", f"{r[2]:.4f}", f"{r[3]:.4f}", f"{r[4]:.6f}"] for r in pump])
     # leakage from the DC sweep (floor, mid, top) and wake steps at the same three levels
@@ -546,18 +577,19 @@ def block_tables():
         print(f"{n} = {v:.6g}")
     if MODE == "model":
         print(f"standby_vcp_drift_mv = {vcp_drift:.3f}")     # vcp's move over the last 10 ns of standby
-    return lad, vline, table, pump, c_loop
+    return lad, vline, table, pump, c_loop, bands
 
 
-def model_params():
+def model_params(band=None):
     """fit.py on this run's tables; fails plainly when the fit or the model is not built."""
     if not os.path.exists(FIT):
         die("model not built: bench/fit.py is missing")
     if not os.access(MODEL, os.X_OK):
         die(f"model not built: {MODEL} is missing (make -C model)")
     out = os.path.join(WORK, "params.json")
-    hold = [] if MODE == "model" else ["--no-hold"]     # the loop bench has no standby: no hold table
-    p = subprocess.run([sys.executable, FIT] + hold + [TABLES, out], capture_output=True, text=True)
+    # the loop bench: no standby (no hold table) and one band
+    flags = [] if MODE == "model" else ["--no-hold", "--band", str(band)]
+    p = subprocess.run([sys.executable, FIT] + flags + [TABLES, out], capture_output=True, text=True)
     with open(os.path.join(WORK, "fit.log"), "w") as f:
         f.write(p.stdout + p.stderr)
     if p.returncode != 0 or not os.path.exists(out):
@@ -629,19 +661,14 @@ def lock_lines(name, lines, target):
 
 
 def loop_mode():
-    lad, vline, table, pump, c_loop = block_tables()
+    lad, vline, table, pump, c_loop, bands = block_tables()
+    band = bands[0]
     T = 2.0 / FIN
     target = T / 2 * 1e12
-    k_lo, k_hi = vline.index(lad["th_lo"]), vline.index(lad["th_hi"])    # the table's threshold columns
-    # the band the search takes: the lowest whose delay at th_lo reaches T/2 (it steps on vc_lo)
-    seen = [round(float(table[(b, k_lo)]), 1) for b in range(8)]
-    band = next((b for b in range(8) if table[(b, k_lo)] >= target), None)
-    if band is None:
-        die(f"no band reaches T/2 = {target:.1f} ps at th_lo: delays {seen} ps")
+    k_hi = vline.index(lad["th_hi"])
     if table[(band, k_hi)] > target:
         die(f"band {band} reaches T/2 = {target:.1f} ps only inside its short-delay guard or not at all: "
             f"{table[(band, k_hi)]:.1f} ps at th_hi, {table[(band, len(vline) - 1)]:.1f} ps at vc_top")
-    print(f"# band search on the line table: delays at th_lo {seen} ps against T/2 = {target:.1f} ps")
     # lock point: from the table, then two lines 5 mV apart about it (at 2 ps steps)
     vt = list(vline)
     dt = [table[(band, k)] for k in range(len(vline))]
@@ -691,7 +718,7 @@ def loop_mode():
     print(f"loop_gain_a = {a:.4f}")        # a = Kdl I / C at the lock point
     print(f"vc_preset_v = {vc_pre:.4f}")
     print(f"preset_offset_ps = {dp - target:.2f}")
-    phase_cpu("band search and lock point")
+    phase_cpu("lock point")
     if not (0 < a < 1):
         die(f"loop gain a = {a:.3f} is not a first-order loop's")
     # cycles: the preset error settled to 0.1 ps at the gain a, and 4 cycles of margin
@@ -909,7 +936,7 @@ echo "core_done = 1"
     tau_tr = trace_tau(r_p0[:-1] * 1e9, last)
 
     # the model's step from the same band and preset
-    params = model_params()
+    params = model_params(band)
     trace = os.path.join(WORK, "model_step.csv")
     log = run_model(params, ["--run", "step", "--fin", f"{FIN:.6g}", "--band", str(band), "--vc", f"{vc_pre:.6f}",
                              "--trace", trace], "model_step")

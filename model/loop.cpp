@@ -69,6 +69,7 @@ double Loop::cell_delay() const { return P.delay(st.band, vb) * dscale() / 8; }
 double Loop::pump_current() const {
     if (!awake_ || !(up_ || dn_)) return 0;
     int b = st.band;
+    if (!P.has_band[b]) throw OutOfTable("band " + std::to_string(b) + " is not in the tables");
     double xu = std::max(P.rail_k_up * (vr - vc), -1.0), xd = std::max(-P.rail_k_dn * (vr - vc), -1.0);
     double iu = P.i_up[b].at(vc), id = P.i_dn[b].at(vc);
     if (up_ && dn_) return P.q_ovl[b].at(vc) / P.reset + iu * xu - id * xd;

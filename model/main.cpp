@@ -320,7 +320,7 @@ int main(int argc, char** argv) {
         if (a.fins.empty()) a.fins = {4.8e9};
         Params P = load_params(a.params);
         double vc0 = std::isnan(a.vc) ? P.vc_floor : a.vc;
-        P.delay(0, vc0);  // refuses a start outside the table (DR-3)
+        P.delay(a.run == "step" && a.band >= 0 && a.band < 8 ? a.band : 0, vc0);  // refuses a start outside the table (DR-3)
         if (a.run == "cold") return run_cold(P, a, vc0);
         if (a.run == "wake") return run_wake(P, a, vc0);
         if (a.run == "step") return run_step(P, a);

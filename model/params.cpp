@@ -56,6 +56,7 @@ double Params::delay(int band, double vc) const {
                       line_hi);
         throw OutOfTable(msg);
     }
+    if (!has_band[band]) throw OutOfTable("band " + std::to_string(band) + " is not in the tables");
     return line[band].at(vc);
 }
 
@@ -108,8 +109,15 @@ Params load_params(const std::string& path) {
     if (line.arr.size() != 8 || pump.arr.size() != 8) throw std::runtime_error("params: not 8 bands");
     p.line_lo = -1e9;
     p.line_hi = 1e9;
+    int n_bands = 0;
     for (int b = 0; b < 8; b++) {
         const Json& l = line.arr[b];
+        // a band the tables leave out (the loop bench measures its own band only): refused when reached
+        p.has_band[b] = l.kind != Json::NUL;
+        if ((pump.arr[b].kind != Json::NUL) != p.has_band[b])
+            throw std::runtime_error("params: band " + std::to_string(b) + " is in one of line and pump only");
+        if (!p.has_band[b]) continue;
+        n_bands++;
         if ((int)l.number("band") != b) throw std::runtime_error("params: line bands out of order");
         Curve c = curve(l.numbers("vc_v"), l.numbers("delay_ps"), 1e-12);
         for (size_t k = 1; k < c.y.size(); k++)
@@ -125,6 +133,7 @@ Params load_params(const std::string& path) {
         p.i_dn[b] = curve(u.numbers("vc_v"), u.numbers("i_dn_ua"), 1e-6);
         p.q_ovl[b] = curve(u.numbers("vc_v"), u.numbers("q_ovl_fc"), 1e-15);
     }
+    if (n_bands == 0) throw std::runtime_error("params: no band in the tables");
     p.has_hold = j.obj.count("hold") > 0;  // the loop bench's fit has none: no standby
     if (p.has_hold) {
         const Json& h = j.at("hold");

@@ -33,6 +33,7 @@ struct Params {
     double rail_wn;           // rad/s, the rail servo's integrating path (0: none)
     double rail_k_up, rail_k_dn;  // 1/V, each pump current's share per volt of its rail's headroom (0: none)
     double rail_c;            // F, the rails' reservoir that the pump's charge comes from (0: none)
+    bool has_band[8] = {};    // bands in the tables
     MonoCurve line[8];        // tap0-to-tap8 delay D (s) against Vc
     double line_lo, line_hi;  // Vc range every band covers
     Curve i_up[8], i_dn[8], q_ovl[8];  // A, A, C

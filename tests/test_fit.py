@@ -110,6 +110,22 @@ class FitTest(TablesCase):
                              os.path.join(self.dir, "q.json")], capture_output=True).returncode
         self.assertEqual(rc, 1)
 
+    def test_one_band_for_the_loop_bench(self):
+        keep = lambda lines: [lines[0]] + [l for l in lines[1:] if l.split(",")[0] == "3"]
+        self.edit("line.csv", keep)
+        self.edit("pump.csv", keep)
+        self.refused()                                    # all eight bands by default
+        p = fit.fit(self.tab, band=3)
+        self.assertEqual([b for b in range(8) if p["line"][b] is not None], [3])
+        self.assertEqual([b for b in range(8) if p["pump"][b] is not None], [3])
+        with self.assertRaises(fit.TableError):           # band 3's tables are not band 2's
+            fit.fit(self.tab, band=2)
+        self.fresh()
+        with self.assertRaises(fit.TableError):           # other bands beside it are a mix-up
+            fit.fit(self.tab, band=3)
+        rc, _ = self.run_fit("--band", "9")
+        self.assertEqual(rc, 2)
+
     def test_usage(self):
         p = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "fit.py"), TT], capture_output=True, text=True)
         self.assertNotEqual(p.returncode, 0)

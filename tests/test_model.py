@@ -183,6 +183,23 @@ class RunTest(unittest.TestCase):
         self.assertNotEqual(rc, 0)
         self.assertNotIn("wake_settle_ns", v)
 
+    def test_one_band_params_refuse_the_others(self):
+        with open(PARAMS) as f:
+            p = json.load(f)
+        for b in range(8):
+            if b != 2:
+                p["line"][b] = p["pump"][b] = None
+        path = os.path.join(TMP, "band2.json")
+        with open(path, "w") as f:
+            json.dump(p, f)
+        vc = p["th_lo_v"] + 0.02
+        rc, v = model("--params", path, "--run", "step", "--fin", "4.8e9", "--band", 2, "--vc", vc)
+        self.assertEqual(rc, 0)
+        self.assertIn("tau_ns", v)
+        rc, v = model("--params", path, "--run", "step", "--fin", "4.8e9", "--band", 1, "--vc", vc)
+        self.assertEqual(rc, 3)
+        self.assertNotIn("tau_ns", v)
+
     def test_bad_params_fail(self):
         path = os.path.join(TMP, "bad.json")
         with open(PARAMS) as f:

@@ -203,7 +203,7 @@ One leaf block a file in `circuit/`; `circuit/haktap_core.sp` assembles them.
 | dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. bn starves the pull-downs and bp the pull-ups; raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest. A weak cross-coupled keeper makes outp and outn cross at mid-swing. |
 | phbuf | in out vdd vss | Inverter chain into 40 fF. |
 | pfd | ref fb en awake up upb dn dnb vdd vss | Tri-state detector of two resettable flip-flops, AND reset through a delay; it acts when en and awake are high, after 8 ref cycles, released on ref's falling edge. |
-| cpbias | up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss | Replica at Vc makes bp and bn for the cells; the rails vbnp and vbnn carry 4 I(Vc) through a string of always-on copies of the pump switches whose middle an OTA holds at vcp, so up matches down; the pump current is 4 I(Vc) x 8/(10 + b), stepping about 1.08 a band (R3-12). An AND(up, dn) replica of the switches drives the servo so that the overlap charge integrates to zero (R3-11). Two continuous comparators block dn below vc_floor and up above vc_top and give the clamp flags cl_lo and cl_hi (R3-9). The ladder gives vc_top, th_hi, th_lo and vc_floor; vcrst drives vcp to vc_top; bias_en low stops every bias current and holds both flags low. |
+| cpbias | up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss | Replica at Vc makes bp and bn for the cells; the rails vbnp and vbnn carry 2.5 I(Vc) through a string of always-on copies of the pump switches whose middle an OTA holds at vcp, so up matches down; the pump current is 2.5 I(Vc) x 8/(6 + b), stepping about 1.12 a band as the line's Kdl does (R3-12). An AND(up, dn) replica of the switches drives the servo so that the overlap charge integrates to zero (R3-11). Two continuous comparators block dn below vc_floor and up above vc_top and give the clamp flags cl_lo and cl_hi (R3-9). The ladder gives vc_top, th_hi, th_lo and vc_floor; vcrst drives vcp to vc_top; bias_en low stops every bias current and holds both flags low. |
 | loopcap | vcp vcap hold_n vdd vss | The loop capacitor, 320 fF x cspread on vcap, behind a bootstrapped two-gate hold stack; hold_n high connects vcap to vcp, low isolates it, a follower of vcap holding the stack's middle node. |
 | vcmon | vcp th_lo th_hi cl_lo cl_hi ck vc_lo vc_hi clamp_lo clamp_hi vdd vss | Clocked window comparator: vc_lo is 1 when vcp is below th_lo (the long-delay guard), vc_hi when above th_hi; both held from one rising edge of ck to the next. Passes cpbias's clamp flags to the logic as clamp_lo and clamp_hi. |
 | sampler | d ck q vdd vss | Kit flip-flop, used twice: early is d9b at p0 rising, late is d8 at p1 rising through the fast decision path. |
@@ -232,7 +232,9 @@ sleep and wake on the model fitted at that corner), `make logic` (the logic benc
 (a directed Icarus test of the logic's search around a stand-in loop, outside CI),
 `make wireload` (every row with the wire load doubled). `make datasheet` is not built yet and says so.
 The tables of the logic bench in `tests/cases/` are made by `python3 tools/cases.py --from-run
-RUN_FOLDER` from a model run's tables (see their README files).
+RUN_FOLDER` from a model run's tables (tt, from a model run at tt 105 C), with the made-up sets
+beside them; `python3 tools/cases.py --standin` writes `tests/cases/standin`, a fixed synthetic set for
+the unit tests of the fit and the model (see their README files).
 
 ## Benches
 
@@ -240,8 +242,8 @@ RUN_FOLDER` from a model run's tables (see their README files).
 |---|---|---|
 | line | deck | band_min_ps, band_max_ps, overlap_min_pct over the range it reads from cpbias (vc_floor_v, vc_top_v), tune_min_ratio, band_ratio, Kdl of bands 0, 3 and 7, duty_err_ps (p8 rising against p0 rising, R3-6) and duty_p0_width_ps, drift_ps (same Vc at 0 and 105 C); four lines through div2 from a 300 Ohm driver, the long end at 1.6 GHz |
 | divider | deck | fmax_ghz of div2 (swept to 12 GHz), its duty error and power, div16's fmax, hold_ok |
-| model | command (`bench/loop.py model`) | the block tables at the corner (line, pump, hold, samplers, ladder, bias pole), `bench/fit.py`, then the model: cold_lock_us and wake_settle_ns, each the worst of 3.2, 4.0 and 4.8 GHz |
-| loop | command (`bench/loop.py loop`) | the same tables; the band the search would take, vc_lock_v, kdl_ps_per_v, i_pump_ua, loop_gain_a, the preset; the whole core on transistors: spe_ps, locked, dj_pp_ps, power_mw, the 16 spacings; step_err_pct with tau_transistors_ns and tau_model_ns |
+| model | command (`bench/loop.py model`) | the block tables at the corner (the line at five points of the range and one 15 mV below vc_floor, where a wake step can leave vcap; the pump 5 mV inside the clamp levels; hold leakage and the wake step; samplers, ladder, loop capacitance, bias pole; the pump rails' slow mode from `bench/rails.py`), `bench/fit.py`, then the model: cold_lock_us and wake_settle_ns, each the worst of 3.2, 4.0 and 4.8 GHz |
+| loop | command (`bench/loop.py loop`) | the same block figures, but only what its run uses: the line of every band at the vc_lo threshold (what the search visits), then the band the search would take over the range and the pump in that band, no standby; the band the search would take, vc_lock_v, kdl_ps_per_v, i_pump_ua, loop_gain_a, the preset; the whole core on transistors: spe_ps, locked, dj_pp_ps, power_mw, the 16 spacings; step_err_pct with tau_transistors_ns and tau_model_ns |
 | spacing | command (`bench/spacing.py`) | worst_ps of the 16 spacings at 2 GHz, ss, over 8 fixed seeds of 10 mV delvtrand on every device, per seed its worst and the two inversion steps, and the figure without mismatch |
 | logic | command (`bench/logic.py`), no corners | failures of the self-checking cases around the Verilated logic and the model; reset_unknown of the Icarus reset test |
 | pump | deck | I_up, I_dn per band over the range, pump_mismatch_pct, q20_mismatch_pct, the net overlap charge, lock_offset_ps, bias_tau_ns, the clamp test and the current drawn from vcp |
@@ -252,8 +254,12 @@ RUN_FOLDER` from a model run's tables (see their README files).
 | wake | deck | div2's phase after an odd and an even count of held ckin periods against the old grid, div2's standby power |
 
 The loop run holds the logic's outputs at preset codes (band, vcrst low, awake high, pfd_en high after
-8 reference cycles): within its reference cycles the logic's clock and counters would change nothing.
-It starts 15 ps slow of the lock point (15 ps fast where slow would leave the range), steps at most 2 ps
+4 reference cycles): within its reference cycles the logic's clock and counters would change nothing.
+cpbias, loopcap and the detector start from a preset (the detector's idle state, its count of 8 done,
+from a short transient of its own; cpbias and loopcap from an operating point at the preset Vc), and an
+ideal switch added to the bench's copy of the core holds vcp at the preset while the line settles,
+released as the detector is enabled. The run starts 15 ps slow of the lock point (15 ps fast where slow
+would leave the range), settles for what its loop gain needs and at least 25 cycles, steps at most 2 ps
 and T/200, and takes its figures over the last 20 whole cycles. The model bench's and the loop's tables
 are made in their own run; benches share no results. The behavioural stand-ins with which the loop was
 first closed are in `bench/behavioural/`.

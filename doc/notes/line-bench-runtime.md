@@ -100,3 +100,78 @@ CPU-minutes). Before it, the floor of bands 4-7 gave 333.1-416.4 ps, the floor o
 
 8. The middle-of-range transient aborted at ff 0 C with 4 ps steps ("timestep too small" at ckin as
    the clock starts); it now takes 2 ps steps like the 2.4 GHz ones, at every corner.
+
+## Third round (linecpu, 2026-12-21)
+
+**Measured first.** The committed bench took 530 CPU-s at ss 0 C, 543 at ff 0 C and 657 at tt 105 C
+here (`signoff sim ... --out build/linecpu/base_*`; CI took 9-11 minutes a run). Every step was the
+run's tmax, not the truncation error: each transient had about stop time / tmax rows at every corner
+(1417, 1218, 1964, 1131 and 2268 at ss 0 C). A step costs 2-2.5 Newton iterations in the quiet hold
+and about 3.8 while the lines switch, some 23 ms an iteration for the deck's 1900 devices, so the
+2 ns hold was 43 % of the steps and about 30 % of the CPU. Of the rest, about two clock periods a run
+went to div2's start (q first rose at the third clock edge: its enable flip-flop, parity divider and
+mux started at 0 V, fighting) and one reference period to tap 0's second edge. Local decks (the run's
+netlist with another control block, one ngspice thread) are in build/linecpu/exp.
+
+**Attempts.**
+
+9. Steps held by truncation error instead of tmax, which cannot change within a run: 10-50 ps steps
+   in the hold, then two sines in quadrature into 10 fF from just before the clock, whose truncation
+   error keeps every step under 1/(10 f). At ss 0 C the figures stayed within 0.1 % (band 7's floor
+   1048.28 ps against 1049.23), but the run took 592 CPU-s against 530: 17 % of the steps were
+   rejected on the truncation error. At ff 0 C runs aborted ("timestep too small", node ckin is nan)
+   in the hold with 50 ps steps, and at q's edges with steps held to 4 ps or 3 ps, where tmax 4 ps
+   passes. Not kept (v2-v4).
+   The aborts are a NaN from a device evaluation after a large Newton step at a switching node.
+   ngspice starts each shorter retry from the last iterate, the NaN, so the step falls to its
+   minimum; ckin is only the first node in the list that no source pins. div2 alone with 50 ps steps
+   aborts the same way 17 ps after a uic start, and itl4, gmin, reltol, Sparse in place of KLU, trap
+   and cshunt up to 1 fF don't change that (d2).
+10. `.option bypass` (the BSIM-CMG devices are not bypassed: the same iterations) and reltol 2e-3 (2 %
+    fewer iterations in the hold). Not kept (pr_*).
+11. Windows from the first run: band 7's floor bounds each later run's longest delay by a ratio (the
+    largest over ss, tt and ff at 0 and 105 C, plus 5 %), and a window ends 1.4 such delays after q's
+    first edge, a period for tap 0's second edge and the swing check; the duty run also waits for
+    p0's third edge. The fixed windows, set for ss 0 C, stay as the upper bound and for a dead floor.
+    Kept (v6).
+12. bp and bn held through the uic kick. With the clock stopped, bn at the floor dips 47 mV within
+    0.2 ns of a uic start and comes back with a 0.11 ns time constant, still 20 uV off at 1.2 ns
+    (ss 0 C, probe). A 1 mS B-source on each line's bp and bn holds them at their settled values
+    (taken from a run with the clock stopped at each Vc point) until 0.3 ns, then carries nothing.
+    With the clock from 0.7 ns every ss 0 C figure matched the committed bench within 0.01 ps, in 485
+    CPU-s. But at ff 0 C the floor of bands 0-3 aborted as the clock started at 0.7 ns (and the floor
+    of bands 4-7 at 0.3 ns, v8); with the clock from 1.0 or 1.2 ns it passed with the committed
+    figures (e1, e3). Kept, with attempt 14 (v7).
+13. div2 preset so that q rises at the first clock edge (enable flip-flop, parity divider, mux; the
+    nodes inside its stacks left at 0 V): q rose 33 ps after the edge, but ff 0 C aborted there with
+    4 ps steps, after the 2 ns hold as well (r0B). Not kept.
+14. div2 preset whole: every latch, the parity divider, the enable flip-flop, the mux and each node
+    between two stacked devices (at the rail or node its conducting device reaches), so that q rises
+    at the clock's second edge. With the clock from 0.3 ns ff 0 C passes, and the floor of every band
+    matched the committed bench within 0.01 ps (e4). Kept, windows a clock period shorter (v10).
+15. 4 ps steps at 2.4 GHz, which with the clean start no longer abort at ff 0 C, ff 105 C or tt
+    105 C: band 0's top came 0.6-0.9 % long (109.34 ps against 108.36 at ff 0 C). Not kept (v12).
+16. Ladder and bias in one run: in the first run each line's Vc follows its own ladder's floor,
+    middle or top (a B-source, at the point's Vc in every other run), so it gives vc_top, vc_floor
+    and the settled bias together. Kept (v11). The 105 C run adds one run at 0 C for the bias at the
+    top, for the drift run.
+17. div2 preset as in 14 but with q to rise at the clock's first edge, every stack node set as well:
+    ff 0 C passes (e5), and each window is a further clock period shorter. At ss 0 C the slowest
+    floors come a little short (band 7 1048.71 ps against 1049.23, 0.05 %; band 6 0.28 ps, band 3
+    0.12 ps): the lines now switch 50 ps after the hold ends, while bn still moves by 1-2 uV in 40 ps.
+    Kept.
+
+**Kept.** A first run with the clock stopped (2 ns, 10 ps steps) puts each line's Vc on its own ladder
+and gives vc_top, vc_floor and the settled bp and bn at the floor, middle and top; the 105 C run adds
+the same at 0 C for the drift run's top. Every point run starts from uic with bp and bn held at those
+values to 0.3 ns and div2 preset settled, the clock from 0.3 ns and q's first edge on its first edge;
+the first run's window stays fixed (2.5 ns, set for ss 0 C) and the others follow band 7's floor. Steps
+are as before: 4 ps, and 2 ps at 2.4 GHz and the middle. The bench prints `bias_run` (bn's change over
+the first run's last 0.5 ns) and `bias_settle` (bn at the clock and its change in the next 40 ps, before
+q's first edge).
+
+`signoff sim signoff/haktap.toml line --corner C --at temp=T --out build/linecpu/s3_CT` against the CI
+run of the committed bench (its own wall time a run, which matched the CPU time of three runs here):
+
+| C, T | CPU before / after (s) | largest point change (ps) | band_min / band_max (ps) | overlap_min_pct | duty_err_ps | drift_ps |
+|---|---|---|---|---|---|---|

@@ -19,3 +19,10 @@ can follow the loop back from there. The model keeps refusing until one of them 
 bench's two wake-beside-a-guard cases use made-up hold tables (`tests/cases/madeup_droop_dn`,
 `madeup_droop_up`, 10 mV of droop each way), since what they test is the logic's settling count after
 wake (R2-4); the standby_return row judges the real hold table at ff 105 C.
+
+**Since (2026-12-21).** With the tt tables of a model run in `tests/cases/tt` (net wake step -5.3 to
+-9.4 mV over the range) the logic bench's standby_search case stopped the same way: searching, Vc sits
+near vc_floor, and the wake step took vcap 7 mV below it (0.2990 V against 0.3056 V). The model bench
+now measures the line at one more point, 15 mV below vc_floor, so the model follows the loop back
+from there; the logic bench passes on those tables. A droop of the budget's 37 mV below the floor is
+still outside the table and refused.
