@@ -146,16 +146,16 @@ xph0n3 t0n3 vdd 0 phin
 .ic v(t0p0)=0 v(t0n0)={vdd} v(t0p1)=0 v(t0n1)={vdd} v(t0p2)=0 v(t0n2)={vdd} v(t0p3)=0 v(t0n3)={vdd}
 .ic v(xph0p0.n1)={vdd} v(xph0p2.n1)={vdd} v(xph0p3.n1)={vdd} v(xpb0p.n1)={vdd} v(xpb0p.n3)={vdd} v(p8)={vdd} v(xpb0n.n2)={vdd}
 .ic v(q)=0 v(qb)={vdd}
-* div2 settled, clock low, q to rise at the clock's second edge: latches, parity divider, enable, stacks
-.ic v(xdiv2.ck0)={vdd} v(xdiv2.ckx)={vdd} v(xdiv2.c1)={vdd} v(xdiv2.pc1)={vdd} v(xdiv2.pc2)=0 v(xdiv2.m)=0 v(xdiv2.mb)={vdd} v(xdiv2.s)=0 v(xdiv2.sb)={vdd} v(xdiv2.d)=0 v(xdiv2.db)={vdd} v(xdiv2.psb)=0 v(xdiv2.ps)={vdd} v(xdiv2.pm)=0 v(xdiv2.pmb)={vdd} v(xdiv2.xd)={vdd} v(xdiv2.xdb)=0 v(xdiv2.xdo)=0 v(xdiv2.xdbo)={vdd} v(xdiv2.er)={vdd} v(xdiv2.erb)=0 v(xdiv2.ea)=0 v(xdiv2.eab)={vdd}
-.ic v(xdiv2.ae1)=0 v(xdiv2.ae3)={vdd} v(xdiv2.ae4)={vdd} v(xdiv2.ae6)={vdd} v(xdiv2.am1)={vdd} v(xdiv2.am2)=0 v(xdiv2.am3)={vdd} v(xdiv2.am4)={vdd} v(xdiv2.ap1)={vdd} v(xdiv2.ap2)=0 v(xdiv2.ap3)={vdd} v(xdiv2.ap4)={vdd} v(xdiv2.ap5)={vdd} v(xdiv2.ap6)={vdd} v(xdiv2.ap7)=0 v(xdiv2.ap8)={vdd} v(xdiv2.as1)={vdd} v(xdiv2.as2)={vdd} v(xdiv2.as3)={vdd} v(xdiv2.as4)=0
-.ic v(xdiv2.be1)=0 v(xdiv2.be3)=0 v(xdiv2.be4)=0 v(xdiv2.be6)={vdd} v(xdiv2.bm1)={vdd} v(xdiv2.bm2)=0 v(xdiv2.bm3)=0 v(xdiv2.bm4)=0 v(xdiv2.bp1)={vdd} v(xdiv2.bp2)=0 v(xdiv2.bp3)=0 v(xdiv2.bp4)=0 v(xdiv2.bp5)=0 v(xdiv2.bp6)=0 v(xdiv2.bp7)=0 v(xdiv2.bp8)={vdd} v(xdiv2.bs1)=0 v(xdiv2.bs2)=0 v(xdiv2.bs3)={vdd} v(xdiv2.bs4)=0
+* div2 settled, clock low, q to rise at the clock's first edge: latches, parity divider, enable, stacks
+.ic v(xdiv2.ck0)={vdd} v(xdiv2.ckx)={vdd} v(xdiv2.c1)={vdd} v(xdiv2.pc1)={vdd} v(xdiv2.pc2)=0 v(xdiv2.m)={vdd} v(xdiv2.mb)=0 v(xdiv2.s)=0 v(xdiv2.sb)={vdd} v(xdiv2.d)={vdd} v(xdiv2.db)=0 v(xdiv2.psb)={vdd} v(xdiv2.ps)=0 v(xdiv2.pm)={vdd} v(xdiv2.pmb)=0 v(xdiv2.xd)={vdd} v(xdiv2.xdb)=0 v(xdiv2.xdo)=0 v(xdiv2.xdbo)={vdd} v(xdiv2.er)={vdd} v(xdiv2.erb)=0 v(xdiv2.ea)=0 v(xdiv2.eab)={vdd}
+.ic v(xdiv2.ae1)=0 v(xdiv2.ae3)={vdd} v(xdiv2.ae4)={vdd} v(xdiv2.ae6)={vdd} v(xdiv2.am1)=0 v(xdiv2.am2)={vdd} v(xdiv2.am3)={vdd} v(xdiv2.am4)={vdd} v(xdiv2.ap1)=0 v(xdiv2.ap2)={vdd} v(xdiv2.ap3)={vdd} v(xdiv2.ap4)={vdd} v(xdiv2.ap5)={vdd} v(xdiv2.ap6)={vdd} v(xdiv2.ap7)={vdd} v(xdiv2.ap8)=0 v(xdiv2.as1)={vdd} v(xdiv2.as2)={vdd} v(xdiv2.as3)={vdd} v(xdiv2.as4)=0
+.ic v(xdiv2.be1)=0 v(xdiv2.be3)=0 v(xdiv2.be4)=0 v(xdiv2.be6)={vdd} v(xdiv2.bm1)=0 v(xdiv2.bm2)={vdd} v(xdiv2.bm3)=0 v(xdiv2.bm4)=0 v(xdiv2.bp1)=0 v(xdiv2.bp2)={vdd} v(xdiv2.bp3)=0 v(xdiv2.bp4)=0 v(xdiv2.bp5)=0 v(xdiv2.bp6)=0 v(xdiv2.bp7)={vdd} v(xdiv2.bp8)=0 v(xdiv2.bs1)=0 v(xdiv2.bs2)=0 v(xdiv2.bs3)={vdd} v(xdiv2.bs4)=0
 * gear: trap rings at div2's stiff clock input and aborts; cshunt 10 aF a node; 2 ps steps at 2.4 GHz
 * and the middle (4 ps there: aborts at ff 0 C, band 0 top 0.9 % long); no operating point (it fails
 * at ss 0 C): each run starts with uic
 .option method=gear klu cshunt=1e-17
 .control
-* bias held to tclamp; clock from thold, q's first edge a clock period later
+* bias held to tclamp; clock from thold, q's first edge with the clock's
 set tclamp = 0.3e-9
 set thold = 0.3e-9
 * ladder levels, supply, temperature and the settled bias at the floor, middle and top of Vc:
@@ -188,13 +188,13 @@ foreach s 0 1 2
   set bnv{$s} = "$&b"
 end
 alterparam lad = 0
-let tother = 105
+set tother = 105
 set nrun = 5
 set bpv3 = 0.35
 set bnv3 = 0.3
 * drift at the other temperature: once a corner, in the 105 C run, with its bias at the top
 if tnow > 50
-  let tother = 0
+  set tother = 0
   set nrun = 6
   alterparam vc3 = $vtop
   reset
@@ -206,10 +206,9 @@ if tnow > 50
   let b = v(x3.bn)[nb]
   set bnv3 = "$&b"
 end
-set tother = "$&tother"
 echo "bias bp $bpv0 $bpv1 $bpv2 $bpv3 bn $bnv0 $bnv1 $bnv2 $bnv3"
-let th0 = $thold + 0.1e-9
-let th1 = $thold + 0.2e-9
+let th0 = $thold
+let th1 = $thold + 0.04e-9
 set th0 = "$&th0"
 set th1 = "$&th1"
 alterparam ckon = 1
@@ -226,7 +225,7 @@ let dwid = -1
 * six runs: point, reference, window after the clock starts, other temperature, step; band of each line
 compose rpt values 0 0 2 2 1 2
 compose rfr values 1.6e9 2.0e9 2.4e9 2.0e9 2.0e9 2.4e9
-compose rst values 2.8e-9 2.1e-9 1.5e-9 1.8e-9 2.05e-9 1.5e-9
+compose rst values 2.5e-9 1.85e-9 1.3e-9 1.55e-9 1.8e-9 1.3e-9
 * longest delay of each run over band 7's floor (ss, tt, ff at 0 and 105 C, with 5 % room)
 compose rk values 1 0.76 0.46 0.63 0.75 0.46
 let d7 = 0
@@ -247,9 +246,9 @@ repeat $nrun
   let win = rst[$r]
   if d7 > 0
     let dp = rk[$r]*d7*1e-12
-    let win = min(win, 0.1e-9 + 1.9*per + 1.4*dp)
+    let win = min(win, 0.1e-9 + 1.4*per + 1.4*dp)
     if $r = 4
-      let win = max(win, 0.15e-9 + 2.5*per + 0.5*dp)
+      let win = max(win, 0.15e-9 + 2*per + 0.5*dp)
     end
   end
   let stp = $thold + win
@@ -281,14 +280,14 @@ repeat $nrun
   reset
   option temp = $tr
   tran 1p $stp 0 $mxs uic
-  * bias settled before the clock starts (tset)
+  * bias after the hold, up to q's first edge
   foreach s 0 1 2 3
     let bs1 = 0
     let bs0 = 0
     meas tran bs1 find v(x{$s}.bn) at=$th1
     meas tran bs0 find v(x{$s}.bn) at=$th0
     let dbn = abs(bs1 - bs0)*1e3
-    echo "bias_settle line=$s bn=$&bs1 last_100ps_mv=$&dbn"
+    echo "bias_settle line=$s bn=$&bs1 first_40ps_mv=$&dbn"
   end
   foreach s 0 1 2 3
     let bb = const.rbd[4*$r + $s]

@@ -164,7 +164,7 @@ netlist with another control block, one ngspice thread) are in build/linecpu/exp
 **Kept.** A first run with the clock stopped (2 ns, 10 ps steps) puts each line's Vc on its own ladder
 and gives vc_top, vc_floor and the settled bp and bn at the floor, middle and top; the 105 C run adds
 the same at 0 C for the drift run's top. Every point run starts from uic with bp and bn held at those
-values to 0.3 ns and div2 preset settled, the clock from 0.3 ns and q's first edge on its first edge;
+values to 0.3 ns and div2 preset settled, the clock from 0.3 ns and q's first edge on the clock's first;
 the first run's window stays fixed (2.5 ns, set for ss 0 C) and the others follow band 7's floor. Steps
 are as before: 4 ps, and 2 ps at 2.4 GHz and the middle. The bench prints `bias_run` (bn's change over
 the first run's last 0.5 ns) and `bias_settle` (bn at the clock and its change in the next 40 ps, before
@@ -175,3 +175,20 @@ run of the committed bench (its own wall time a run, which matched the CPU time 
 
 | C, T | CPU before / after (s) | largest point change (ps) | band_min / band_max (ps) | overlap_min_pct | duty_err_ps | drift_ps |
 |---|---|---|---|---|---|---|
+| ss 0 | 532 / 323 | 0.52 (band 7 floor) | 173.01 / 173.00, 1049.23 / 1048.71 | 72.62 / 72.63 | 0.532 / 0.527 | (105 C run) |
+| ss 105 | 638 / 362 | 0.03 (band 7 floor) | 182.04 / 182.04, 808.62 / 808.59 | 67.02 / 67.02 | 0.488 / 0.484 | 11.35 / 11.34 |
+| tt 0 | 531 / 305 | 0.03 (band 7 middle) | 133.05 / 133.06, 637.26 / 637.24 | 74.02 / 74.02 | 0.113 / 0.112 | (105 C run) |
+| tt 105 | 660 / 352 | 0.02 (band 2 floor) | 142.80 / 142.80, 531.62 / 531.60 | 69.44 / 69.43 | 0.127 / 0.126 | 12.32 / 12.31 |
+| ff 0 | 524 / 271 | 0.02 (band 4 floor) | 108.36 / 108.36, 416.40 / 416.39 | 78.67 / 78.68 | 0.018 / 0.018 | (105 C run) |
+| ff 105 | 669 / 359 | 0.01 | 117.76 / 117.75, 368.54 / 368.53 | 74.69 / 74.69 | 0.035 / 0.034 | 12.02 / 12.03 |
+
+In all 3554 CPU-s before and 1972 after (59 and 33 CPU-minutes), no point dead and no abort. The per-band
+drifts moved by 0.014 ps at most, the line gains by 4.6 ps/V at most (band 7 at ss 0 C).
+
+**Still open.** 4.5-6 CPU-minutes a run against 4. The windows are now most of it, and the 2 ps runs
+(the top of bands 0-3 at 2.4 GHz, the middle with the duty, the drift run) about half: 4 ps there makes
+band 0's top 0.6-0.9 % long. The first window is fixed at 2.5 ns (set for ss 0 C, 0.5-1 ns more than
+the other corners need); a run stopped at a few times and resumed until tap 8's edges are in (`stop when
+time`, `resume`) would end every window on its own edges. Steps can't grow past 4 ps while ngspice
+retries a failed step from a NaN iterate; limiting in the device models, or ngspice's predictor (a build
+option), would let them. The bench still has 2-3 Vc points a band against the architecture's 4-5.
