@@ -42,7 +42,7 @@ def deck(lad):
                  f"Np{c} bpl{c} bp{c} vdd vdd pmos_slvt l=20n nfin=156", f"vbpl{c} bpl{c} 0 0"]
         cols += [f"i(vq{c})", f"v(x{c}.vbnp)", f"v(x{c}.vbnn)"]
     tend = (N_PRE + N_POST) * T_REF
-    body += [".option klu method=trap itl1=1000 srcsteps=50",
+    body += [".option method=trap itl1=1000 srcsteps=50",          # KLU stalled here at ff 105 C
              f".control\ntran 1p {tend:.5g} 0 20p\nwrdata rails.dat v(vs) {' '.join(cols)}\n.endc"]
     return "\n".join(body)
 

@@ -141,7 +141,8 @@ class Parts(unittest.TestCase):
         f = r.rail_block(run_deck, load_wrdata, LAD, 0.7)
         self.assertEqual(len(decks), 1)
         body = decks[0][1]
-        self.assertIn(".option klu method=trap", body)
+        self.assertIn(".option method=trap", body)
+        self.assertNotIn("klu", body)               # KLU stalled on this deck at ff 105 C
         self.assertEqual(body.count(" cpbias\n"), 3)
         self.assertEqual(set(f), {"rail_k_up_per_v", "rail_k_dn_per_v", "rail_tau_ns", "rail_wn_per_ns",
                                   "rail_1e_ns", "rail_c_f"})

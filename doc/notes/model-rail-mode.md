@@ -65,3 +65,8 @@ t = 0, from .ic), so its step is 53-67 ps against the model's 12-17 ps; starting
 core's Vc at the detector's release does not close the gap (ss 3.2 GHz 32 %, tt 4.8 GHz 33 %). The rail
 bench pulses at 2 GHz, between the loop's 1.6 and 2.4 GHz references; whether the rails' figures move
 with the reference was not checked.
+
+**KLU on the rail deck (2026-12-21).** In the first clean-clone CI run with the rail deck, the model
+run at ff 105 C spent 22 CPU-minutes on it: KLU crawled and then failed ("failed with KLU, run again
+with the default solver"), and the default solver then ran the same deck in 28 s. At tt and ss KLU took
+23 s against the default solver's 28 s. The deck now runs with the default solver everywhere.
