@@ -63,13 +63,20 @@ def band_of(text, where):
     return int(b)
 
 
-def read_blocks(folder):
+SAMPLERS = ("early_offset_ps", "late_offset_ps")
+
+
+def read_blocks(folder, samplers=True):
+    """samplers=False: the loop bench's blocks, without the samplers' offsets (its logic is held)."""
     vals = {}
     for (name, value), where in read_csv(folder, "blocks.csv", ["name", "value"]):
         if name in vals:
             raise TableError(f"{where}: {name} given twice")
         vals[name] = number(value, where)
-    missing = [n for n in BLOCKS if n not in vals]
+    need = BLOCKS if samplers else tuple(n for n in BLOCKS if n not in SAMPLERS)
+    if not samplers and any(n in vals for n in SAMPLERS):
+        raise TableError("blocks.csv has the samplers' offsets, but a one-band fit was asked for")
+    missing = [n for n in need if n not in vals]
     if missing:
         raise TableError(f"blocks.csv lacks {', '.join(missing)}")
     for n, v in list(OPTIONAL.items()) + list(RAILS.items()):
@@ -87,7 +94,7 @@ def read_blocks(folder):
     for n in ("rail_k_up_per_v", "rail_k_dn_per_v", "rail_c_f", "rail_wn_per_ns"):
         if vals[n] < 0:
             raise TableError(f"blocks.csv: {n} = {vals[n]} is negative")
-    return {n: vals[n] for n in BLOCKS + tuple(OPTIONAL) + tuple(RAILS)}
+    return {n: vals[n] for n in need + tuple(OPTIONAL) + tuple(RAILS)}
 
 
 def sorted_points(points, name, band):
@@ -189,8 +196,9 @@ def rails(blk):
 
 def fit(folder, hold=True, band=None):
     """hold=False: a run without standby (the loop bench) has no hold.csv, and the model refuses standby.
-    band: the tables hold that band alone (the loop bench's), and the model refuses the others."""
-    blk = read_blocks(folder)
+    band: the tables hold that band alone and no samplers' offsets (the loop bench's, whose logic is held);
+    the model refuses the other bands and any run with the logic."""
+    blk = read_blocks(folder, samplers=band is None)
     params = dict(blk)
     params["rails"] = rails(blk)
     params["source"] = os.path.abspath(folder)

@@ -47,10 +47,10 @@ os.makedirs(TABLES, exist_ok=True)
 TR = 15e-12                        # clock edges, 0-100 %
 RSRC = 300                         # clock driver impedance (Ohm)
 F_HI = 2.4e9                       # highest reference: detector run
-N_WAIT = 4                         # core: cycles with vcp held while the line settles from .ic, detector off
+N_WAIT = 3                         # core: cycles with vcp held while the line settles from .ic, detector off
 PFD_COUNT = 8                      # the detector's own count of ref edges after awake
 N_LAST = 20                        # cycles the loop figures are taken over
-OFFSET_PS = 15.0                   # preset: this far off lock
+OFFSET_PS = 10.0                   # preset: this far off lock (the architecture: 10-20 ps)
 LINE_POINTS = (0.0, 0.15, 0.5, 0.85, 1.0)   # line table, share of [vc_floor, vc_top]; 0.15, 0.85: vcmon thresholds
 LINE_BELOW = 0.015                 # model bench: one more point this far below vc_floor, where wake leaves vcap
 PUMP_POINTS = 3                    # pump table Vc points
@@ -515,7 +515,8 @@ def block_tables():
     lad, leak = dc_tables()
     phase_cpu("ladder, hold leakage")
     reset_ps = detector_reset()
-    early_off, late_off = sampler_offsets()
+    if MODE == "model":                                 # the samplers act through the logic: none in the loop run
+        early_off, late_off = sampler_offsets()
     phase_cpu("detector reset, sampler offsets")
     c_loop, bias_tau = cap_pole(lad)
     phase_cpu("loop capacitance, bias pole")
@@ -570,7 +571,9 @@ def block_tables():
                     [[f"{vh[k]:.6f}", f"{leak[k][1]:.5f}", f"{wake[k]:.4f}"] for k in range(len(vh))])
     blocks = [("vdd_v", VDD), ("temp_c", TEMP), ("vc_floor_v", lad["vc_floor"]), ("vc_top_v", lad["vc_top"]),
               ("th_lo_v", lad["th_lo"]), ("th_hi_v", lad["th_hi"]), ("c_loop_f", c_loop), ("reset_ps", reset_ps),
-              ("early_offset_ps", early_off), ("late_offset_ps", late_off), ("bias_tau_ns", bias_tau)]
+              ("bias_tau_ns", bias_tau)]
+    if MODE == "model":
+        blocks += [("early_offset_ps", early_off), ("late_offset_ps", late_off)]
     blocks += sorted(rails.items())
     write_table("blocks.csv", ["name", "value"], [[n, f"{v:.6g}"] for n, v in blocks])
     for n, v in blocks:
@@ -686,7 +689,7 @@ def loop_mode():
         if abs(vc_lock - centre) < 0.004:
             break
         centre = vc_lock
-    # preset 15 ps slow (lower Vc), or 15 ps fast where that would leave the range: its Vc from the
+    # preset OFFSET_PS slow (lower Vc), or as far fast where that would leave the range: its Vc from the
     # table's shape, moved as far as the lock point moved from the table's, then secant steps
     sign = -1 if on_table(target + OFFSET_PS) + vc_lock - guess > lad["vc_floor"] + 0.002 else 1
     want = target - sign * OFFSET_PS
@@ -723,7 +726,7 @@ def loop_mode():
         die(f"loop gain a = {a:.3f} is not a first-order loop's")
     # cycles: the preset error settled to 0.1 ps at the gain a, and 4 cycles of margin
     n_settle = int(math.ceil(math.log(OFFSET_PS / 0.1) / -math.log(1 - a))) + 4
-    n_settle = min(max(n_settle, 25), 70)             # at least 25: the rails' slow mode (loop-core-settling.md)
+    n_settle = min(max(n_settle, 20), 70)             # at least 20: the rails' slow mode (loop-core-settling.md)
     n_run = n_settle + N_LAST + 1
     core_figures(band, vc_pre, T, n_run)
 

@@ -18,6 +18,7 @@ Loop::Loop(const Params& p, double f, bool with_logic, bool div2_slip)
     : P(p), fin(f), Tc(1.0 / f), T(2.0 / f), logic_(with_logic), slip_(div2_slip) {
     vc = vb = vr = P.vc_top;
     grid0 = Tc;  // q rises on the odd ckin edges
+    if (logic_ && !P.has_samplers) throw std::runtime_error("the logic needs the samplers' offsets, which these params lack");
     if (logic_) {
         ctx_.reset(new VerilatedContext);
         L_.reset(new Vhaktap_logic{ctx_.get()});

@@ -84,8 +84,10 @@ Params load_params(const std::string& path) {
     p.th_hi = j.number("th_hi_v");
     p.c_loop = j.number("c_loop_f");
     p.reset = j.number("reset_ps") * 1e-12;
-    p.early_off = j.number("early_offset_ps") * 1e-12;
-    p.late_off = j.number("late_offset_ps") * 1e-12;
+    // the samplers' decision offsets; the loop bench's fit has none (its logic is held): no logic runs
+    p.has_samplers = j.obj.count("early_offset_ps") > 0 && j.obj.count("late_offset_ps") > 0;
+    p.early_off = p.has_samplers ? j.number("early_offset_ps") * 1e-12 : 0;
+    p.late_off = p.has_samplers ? j.number("late_offset_ps") * 1e-12 : 0;
     p.bias_tau = j.number("bias_tau_ns") * 1e-9;
     p.vcrst_tau = j.number("vcrst_tau_ns") * 1e-9;
     // the rails' slow mode; params of older fits have none: rails that follow Vc

@@ -37,6 +37,7 @@ struct Params {
     MonoCurve line[8];        // tap0-to-tap8 delay D (s) against Vc
     double line_lo, line_hi;  // Vc range every band covers
     Curve i_up[8], i_dn[8], q_ovl[8];  // A, A, C
+    bool has_samplers = true;  // the samplers' offsets: none in the loop bench's fit (logic held)
     bool has_hold = false;    // the hold table: none in the loop bench's fit (no standby)
     Curve leak, wake_step;    // A into vcap in standby, V at wake
     std::string source;

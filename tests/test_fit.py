@@ -115,14 +115,20 @@ class FitTest(TablesCase):
         self.edit("line.csv", keep)
         self.edit("pump.csv", keep)
         self.refused()                                    # all eight bands by default
+        with self.assertRaises(fit.TableError):           # the samplers' offsets beside one band: a mix-up
+            fit.fit(self.tab, band=3)
+        self.edit("blocks.csv", lambda lines: [l for l in lines if not l.startswith(("early_", "late_"))])
         p = fit.fit(self.tab, band=3)
         self.assertEqual([b for b in range(8) if p["line"][b] is not None], [3])
         self.assertEqual([b for b in range(8) if p["pump"][b] is not None], [3])
+        self.assertNotIn("early_offset_ps", p)
         with self.assertRaises(fit.TableError):           # band 3's tables are not band 2's
             fit.fit(self.tab, band=2)
         self.fresh()
+        self.edit("blocks.csv", lambda lines: [l for l in lines if not l.startswith(("early_", "late_"))])
         with self.assertRaises(fit.TableError):           # other bands beside it are a mix-up
             fit.fit(self.tab, band=3)
+        self.refused()                                    # and the eight-band fit needs the samplers
         rc, _ = self.run_fit("--band", "9")
         self.assertEqual(rc, 2)
 

@@ -189,6 +189,7 @@ class RunTest(unittest.TestCase):
         for b in range(8):
             if b != 2:
                 p["line"][b] = p["pump"][b] = None
+        del p["early_offset_ps"], p["late_offset_ps"]
         path = os.path.join(TMP, "band2.json")
         with open(path, "w") as f:
             json.dump(p, f)
@@ -199,6 +200,9 @@ class RunTest(unittest.TestCase):
         rc, v = model("--params", path, "--run", "step", "--fin", "4.8e9", "--band", 1, "--vc", vc)
         self.assertEqual(rc, 3)
         self.assertNotIn("tau_ns", v)
+        rc, v = model("--params", path, "--run", "cold", "--fin", "4.8e9")    # the logic needs the samplers
+        self.assertNotEqual(rc, 0)
+        self.assertNotIn("cold_lock_us", v)
 
     def test_bad_params_fail(self):
         path = os.path.join(TMP, "bad.json")
