@@ -855,10 +855,10 @@ def core_subckt():
 def core_figures(band, vc_pre, T, n_run):
     ic = preset_ic(band, vc_pre)
     t_stop = (N_WAIT + 2 + n_run) * T
-    # steps of at most 2 ps (and T/200) throughout, settling included: the window comparator's latch
-    # and div2's input stage stall above about 3 ps (doc/notes/vcmon-latch-timestep.md,
-    # loop-ff-timestep.md; 8 ps stalled at tt, 4.8 GHz, 0.13 ns in)
-    tmax = min(2.0e-12, T / 200)
+    # steps of T/200 on a 0.5 ps grid and at most 2.5 ps throughout, settling included: the window
+    # comparator's latch and div2's input stage stall above about 3 ps (doc/notes/vcmon-latch-timestep.md,
+    # loop-ff-timestep.md; 3.125 ps stalled at ff, 3.2 GHz, 10 ns in; 2.5 ps ran at tt, ss and ff)
+    tmax = min(2.5e-12, math.floor(T / 200 / 0.5e-12) * 0.5e-12)
     b = bits(band)
     ph = " ".join(f"p{k}" for k in range(16))
     icl = " ".join(f"v(xcore.{n})={v:.6f}" for n, v in sorted(ic.items()))

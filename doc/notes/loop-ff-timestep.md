@@ -13,3 +13,13 @@ load); cshunt alone moved the stall to 3 ns, and a 1 ps maximum step also passed
 time at 3.2 GHz. Driver and cshunt together still stalled at 6.1 ns (now at ckin itself); the core run
 therefore takes its maximum step as T/200 but at most 1.6 ps, which ran clean at ff, 3.2 GHz, where
 T/200 = 3.1 ps had not.
+
+**Since (2026-12-21).** With the core held at its preset through the detector's wait, KLU and the
+preset's detector from its own transient, steps of T/200 = 3.125 ps at 3.2 GHz still stalled at ff
+0 C, 10 ns in ("trouble with node ckin"). Steps of 2.5 ps ran to the end at tt, ss and ff (3.2 GHz,
+52-53 cycles, about 24 % less CPU than 2 ps). Against the 2 ps runs of the clean-clone CI run of
+2026-12-21 the figures moved by: static phase error -0.094 to +0.095 ps at ff, -0.013 to +0.014 ps at
+tt, +0.010 to -0.001 ps at ss; deterministic jitter 0.103 to 0.094, 0.078 to 0.090, 0.255 to 0.240 ps;
+worst spacing error 0.586 to 0.525, 0.542 to 0.530, 0.438 to 0.434 ps (the same measures on the saved
+waveforms). So the step leaves about 0.2 ps of uncertainty on the static phase error at ff. The core
+run takes T/200 on a 0.5 ps grid, at most 2.5 ps: 2.5 ps at 3.2 GHz, 2 ps at 4.8 GHz.
