@@ -50,7 +50,7 @@ F_HI = 2.4e9                       # highest reference: detector run
 N_WAIT = 3                         # core: cycles with vcp held while the line settles from .ic, detector off
 PFD_COUNT = 8                      # the detector's own count of ref edges after awake
 N_LAST = 20                        # cycles the loop figures are taken over
-OFFSET_PS = 10.0                   # preset: this far off lock (the architecture: 10-20 ps)
+OFFSET_PS = 15.0                   # preset: this far off lock (the architecture: 10-20 ps)
 LINE_POINTS = (0.0, 0.15, 0.5, 0.85, 1.0)   # line table, share of [vc_floor, vc_top]; 0.15, 0.85: vcmon thresholds
 LINE_BELOW = 0.015                 # model bench: one more point this far below vc_floor, where wake leaves vcap
 PUMP_POINTS = 3                    # pump table Vc points
@@ -855,10 +855,10 @@ def core_subckt():
 def core_figures(band, vc_pre, T, n_run):
     ic = preset_ic(band, vc_pre)
     t_stop = (N_WAIT + 2 + n_run) * T
-    # steps of T/200 on a 0.5 ps grid and at most 2.5 ps throughout, settling included: the window
-    # comparator's latch and div2's input stage stall above about 3 ps (doc/notes/vcmon-latch-timestep.md,
-    # loop-ff-timestep.md; 3.125 ps stalled at ff, 3.2 GHz, 10 ns in; 2.5 ps ran at tt, ss and ff)
-    tmax = min(2.5e-12, math.floor(T / 200 / 0.5e-12) * 0.5e-12)
+    # steps of at most 2 ps (and T/200) throughout, settling included: the window comparator's latch
+    # and div2's input stage stall above (doc/notes/vcmon-latch-timestep.md, loop-ff-timestep.md;
+    # 2.5 ps stalled at ff, 3.2 GHz, 10.5 ns in, in a CI run)
+    tmax = min(2.0e-12, T / 200)
     b = bits(band)
     ph = " ".join(f"p{k}" for k in range(16))
     icl = " ".join(f"v(xcore.{n})={v:.6f}" for n, v in sorted(ic.items()))

@@ -32,3 +32,14 @@ copies of the new cpbias) took 15 s with KLU against 100 s without, at tt 25 C. 
 solver (for the core KLU changes nothing, 2.78 against 2.85 CPU minutes for 6 ns at 4.8 GHz, and the
 ladder's operating point failed with KLU where the default converges). A deck that fails with KLU is
 run once more without it.
+
+**Third round (2026-12-21).** The clean-clone CI run of that morning spent 8-9 CPU minutes a loop
+run and 7-10 a model run on the block tables, 4.2-5.2 of them on the wake deck (five cpbias and four
+loopcaps, with 3410 forced steps of 0.5 ps around the wake edge, which ngspice's breakpoint handling
+cut to some 13,000). Changes: the loop capacitance and bias pole moved to a short deck of their own
+(identical figures); the wake deck, now only in the model bench, keeps three copies and forces 1 ps
+steps for 1.5 ns after wake (the wake steps within 0.002 mV of the 0.5 ps deck at ss 105 C, ff 0 C
+and tt 0 C, where 0.5 ps for 0.2 ns had stalled at ss 105 C); and the loop bench measures only what its
+run uses: every band's line at the vc_lo threshold, its own band over the range, the pump in that
+band, no standby and no samplers (its logic is held). A loop run's tables then take about 2.7 CPU
+minutes (tt, 4.8 GHz, with three other runs on the machine) against 8-9.

@@ -22,4 +22,7 @@ preset's detector from its own transient, steps of T/200 = 3.125 ps at 3.2 GHz s
 tt, +0.010 to -0.001 ps at ss; deterministic jitter 0.103 to 0.094, 0.078 to 0.090, 0.255 to 0.240 ps;
 worst spacing error 0.586 to 0.525, 0.542 to 0.530, 0.438 to 0.434 ps (the same measures on the saved
 waveforms). So the step leaves about 0.2 ps of uncertainty on the static phase error at ff. The core
-run takes T/200 on a 0.5 ps grid, at most 2.5 ps: 2.5 ps at 3.2 GHz, 2 ps at 4.8 GHz.
+run then took T/200 on a 0.5 ps grid, at most 2.5 ps, and in the next clean-clone CI run (2026-12-21,
+preset 10 ps off lock) the ff, 3.2 GHz core stalled with it at 10.5 ns ("trouble with node ckin"),
+while tt and ss ran. So 2.5 ps is not safe at ff either; the core run is back at 2 ps and T/200, which
+has run at every corner in every CI run since the driver and cshunt.
