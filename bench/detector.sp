@@ -1,51 +1,4 @@
-* detector: bench of the phase-frequency detector (pfd) and of the early/late sampler (sampler).
-* Plain ngspice deck, run by signoff at tt, ss and ff (signoff supplies models, .temp and the
-* parameters vdd rspread cspread cwire cphase, and the cells).
-*
-* Sources are ideal, 12 ps edges (0-100 %). Each of up, upb, dn, dnb carries 1 fF (a pump switch gate),
-* early and late 0.5 fF (a flip-flop pin). The run starts from zero (uic) with the supplies ramped.
-* Step 0.5 ps: the same figures as 0.25 ps within 0.01 ps of width. About 3 minutes a corner.
-*
-* Timeline
-*   0-0.45 ns     reset interval: awake low (detector held reset, counter cleared)
-*   phase A       ref at 2.4 GHz from 0.6 ns, 26 cycles; awake rises at 0.45 ns
-*     cycles 0-10   fb 20 ps behind ref: the detector must stay quiet for 8 ref cycles after awake
-*                   rose, then act with ref's edge first (up = 20 ps + reset, dn = reset)
-*     cycles 11-20  the test errors 0, 0, +1, -1, +2, -2, +5, -5, +20, -20 ps
-*     cycles 21-25  fb 20 ps behind; en falls before cycle 21 and rises 8 ps after ref's edge 23,
-*                   between ref's and fb's edges: the detector must take nothing in 21-23 and be
-*                   released on ref's falling edge, so cycle 24 gives up first again
-*   11.55-11.9 ns standby: awake low, ref stopped
-*   phase B       ref at 1.6 GHz from 12.0 ns, 17 cycles; awake rises at 11.9 ns
-*     cycles 0-10   start-up pairing (the architecture, section 3): the line at its shortest delay
-*                   D = 198 ps puts d8b's edge T/2 - D = 114.5 ps before p0's; the first pulse after
-*                   the count must be dn of 114.5 ps + reset (fb paired with the next ref edge), never
-*                   up of T/2 + D
-*     cycles 11-16  the test errors 0, 0, +1, -1, +20, -20 ps
-*   samplers      p0 and p1 at 2.4 GHz from 0.6 ns, 52 edges. early = d9b sampled at p0: on even
-*                 edges d9b rises sr_i before the edge (sr = -10 ... +15 ps), on odd edges it has
-*                 fallen 60 ps before (preset 0). late = d8 sampled at p1: on odd edges d8 falls
-*                 sf_i before the edge (sf = -5, +26, then -4 ... +19 ps), on even edges it has risen
-*                 60 ps before (preset 1). sf = +26 ps is perfect lock at 4.8 GHz (T/16).
-*
-* Prints (plain numbers; ps, fF, uW, % as named; the measures that are only steps print nowhere)
-*   reset_ps, reset_1g6_ps   overlap of up and dn at zero error (budget 10-25 ps at every corner)
-*   updn_skew_ps             |up rise - dn rise| at zero error (budget 0.5 ps)
-*   comp_skew_ps             worst |up - upb| and |dn - dnb| crossing skew over all test cycles
-*   gain_err_pct (_1g6)      worst |(up width - dn width)/error - 1| over the test errors, in %
-*   net_p1_ps ... net_m20_ps net width (up - dn) at errors +1, -1, +2, -2, +5, -5, +20, -20 ps, 2.4 GHz;
-*   net_1g6_p1_ps ...        the same at +1, -1, +20, -20 ps, 1.6 GHz
-*   startup_net_2g4_ps/_1g6  net width of the first pulse after the count (20 and 114.5 ps expected)
-*   en_ok                    the en test of cycles 21-24 (part of count_ok)
-*   count_ok                 1 when every start-up check above holds; first_edge_2g4/_1g6 is the ref
-*                            rising edge (counted from awake) on which the detector first acted
-*   early_pos early_neg late_pos late_neg samplers_ok, sampler_offset_ps (late's falling-d decision),
-*   sampler_offset_rise_ps (early's rising-d decision): the data lead over the clock, 1 ps steps,
-*   from which the flop takes the new value
-*   pin_ref_ff pin_fb_ff samp_ck_ff samp_d_ff: charge drawn by one rising edge over vdd
-*   pfd_power_uw, sampler_power_uw: from the supply over the test cycles at 2.4 GHz (each sampler with
-*   its data toggling every cycle); pfd_standby_uw: the detector's leakage in standby
-*   single_ok: no cycle has a second pulse on up or dn (part of count_ok)
+detector bench: reset pulse, skew, gain, start-up count, samplers
 
 .option method=trap
 .param tr=12p

@@ -1,18 +1,4 @@
-phbuf bench: output edge, input capacitance, power at 2.4 GHz and rise/fall skew of one phase buffer
-* The buffer is driven at 2.4 GHz (period 416.67 ps, 50 % duty) from an ideal ramp whose 20-80 % edge is
-* 12 ps (0-100 % in 20 ps), the middle of the delay cell's 10-15 ps. Two more copies take 10 ps and 15 ps
-* edges, for the skew's spread over the input edge. The load is what every phase output drives: {cphase}
-* of lane wiring and one flip-flop pin (the CLK pin of a kit DFFHQNx1, on its own supply).
-* Prints:
-*   edge_ps     worst of the 20-80 % rise and 80-20 % fall time at out (12 ps input edge)
-*   cin_ff      charge drawn from the input over one full edge, divided by vdd (worse of rise and fall)
-*   power_uw    average supply power of one buffer over five periods at 2.4 GHz, load charging included
-*   skew_ps     rise delay - fall delay, in to out at vdd/2 (12 ps input edge)
-*   skew_max_ps largest |rise - fall delay| over the 10, 12 and 15 ps input edges
-*   delay_ps    rise delay in to out, for the record
-* The transient starts from zero node voltages (uic): the flip-flop's latches have no operating point
-* that ngspice finds at every corner (the note "phbuf: bench failed to find an operating point with a
-* real flip-flop as load"); the first period settles it.
+phbuf bench: output edge, input capacitance, power and skew of one phase buffer
 .option method=trap
 
 vdut vdut 0 {vdd}

@@ -1,13 +1,4 @@
-* div16: ripple of four toggle stages, ck/16 (the architecture, section 2)
-* ck 1.6-2.4 GHz from the kit buffer on div2's q; q 100-150 MHz is clk_logic.
-* Each stage is a static master-slave flip-flop of clocked inverters (C2MOS, clocked
-* keepers) with its inverted output fed back to D, so it toggles on every rising clock;
-* stage k's output y<k> clocks stage k+1, so each stage halves its input.
-* Own stages rather than the kit's DFFHQNx1: the same function without the kit cell's
-* extracted parasitic network, which made the transistor benches 3x slower a step.
-* All devices are 1 fin rvt: stage 1 still toggles at 8 GHz (the top of the divider
-* bench's list) at every corner and temperature, and minimum size keeps the load on the
-* input buffer and the power least.
+* div16: ripple of four toggle stages, ck/16
 .subckt div16 ck q vdd vss
 * stage 1: clock ck, output y1 (rises on every second rising edge of ck)
 * local inverted clock

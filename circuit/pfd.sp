@@ -1,32 +1,4 @@
-* pfd: tri-state phase-frequency detector of Haktap (the architecture, sections 2 and 3).
-*
-* Ports: ref fb en awake up upb dn dnb vdd vss
-*   ref, fb   : p0 and d8b from the phase buffers. Identical pins, 0.36 fF each (detector bench,
-*               pin_ref_ff / pin_fb_ff): a 2+2-fin inverter (the edge path) and a 1+1-fin inverter (the
-*               start-up path on ref, its copy on fb into a matching capacitor).
-*   en, awake : the detector runs only when both are high, and only after 8 ref cycles counted since
-*               awake rose (DR-9). It is released on a ref falling edge; when either falls it stops at
-*               once, both cells held reset, up = dn = 0. Static inputs (CMOS levels).
-*   up, upb   : ref led fb: up high, upb low (the pump's up switch, NMOS gate up, PMOS gate upb).
-*   dn, dnb   : fb led ref: the same for the down switch. Each output drives a 1 fF gate.
-*
-* Structure. Two identical edge cells (pfd_edge) are the two resettable flip-flops with D tied high. An
-* AOI21 of their q nodes and stop, rsta = !((qu & qd) | stop), goes through a two-inverter delay to m;
-* from m one shared pair rsto/rstbo ends both cells' output pulses at once, and two stages later rstb
-* resets the cells themselves. Overlap of up and dn (the reset pulse, no dead zone): 16.6 ps at tt,
-* inside 10-25 ps at every corner (detector bench, reset_ps). The kit's DFFASRHQNx1 was tried first and
-* is far too slow to reset (the note "pfd: the kit's resettable flip-flop is too slow to reset for a
-* 10-25 ps pulse"); the detector is hand-made throughout.
-* The set and reset paths are SLVT; keepers and the start-up logic are RVT.
-*
-* Start-up (the architecture, section 3). A 4-stage ripple counter (pfd_dff toggles) clocked by ref's
-* rises, gated off when it reaches 8, raises done; the release flop, clocked as ref falls, samples done
-* and lowers stop. Each cell takes only a rising edge that follows a low phase seen while released, so
-* after release on ref's falling edge the pairing is right: ref's next edge with its own fb edge, or, at
-* start-up with the line at its shortest delay D, fb's edge (T/2 - D ahead) with the next ref edge. The
-* detector first acts on ref's 9th rising edge after awake (detector bench, first_edge_2g4/_1g6).
-* The start-up logic hangs on its own pin inverter, so the edge paths of ref and fb are exact copies and
-* carry nothing else: up and dn rise together at zero error (updn_skew_ps = 0.000).
+* pfd: tri-state phase-frequency detector, reset through a delay, 8-cycle start
 
 * ---------------------------------------------------------------------------------------------------
 * pfd_edge: resettable positive-edge flip-flop with D = 1 and gated complementary outputs.

@@ -26,15 +26,12 @@ ckin 3.2-4.8 GHz ─► div2 ─q/qb─► WS1 ─► WS2 ─► L0 ─► L1 �
 ## Results
 
 Figures from the clean-clone run of `.ci/run` (`make test`: the model built, the measurement tests,
-`signoff run signoff/haktap.toml`) on 2026-12-21, on schematic netlists at every corner of the
-locked limits: tt 0.7 V 25 C, ss 0.665 V 105 C, ff 0.735 V 0 C; the line, divider and model rows at 0
-and 105 C at each, the loop rows at 3.2 and 4.8 GHz input. Its verdict: SIGNOFF FAIL, 9 of 18 spec items passed, because the rows that the ff loop runs and the
-ss 0 C model run left without a value were not on the pending list yet. They are now, with their causes;
-every failing item of that run is on `signoff/pending`. The whole run was not repeated in this
-session after that; what changed since is the list, the documents, comments (the head of
-`circuit/haktap_core.sp`, reasons beside some cpbias devices) and a make target outside `make test`. Each row per
-corner with its margin (the share of the limit left), made by `tools/results.py` from that run's
-`values.csv`:
+`signoff run signoff/haktap.toml`) on 2026-12-21, with an empty HOME, on schematic netlists at every
+corner of the locked limits: tt 0.7 V 25 C, ss 0.665 V 105 C, ff 0.735 V 0 C; the line, divider and
+model rows at 0 and 105 C at each, the loop rows at 3.2 and 4.8 GHz input. It took 31 minutes on 8
+cores and ended SIGNOFF OPEN: every row met except phase_spacing and the three flow rows, which are
+on `signoff/pending`. Each row per corner with its margin (the share of the limit left), made by
+`tools/results.py` from that run's `values.csv`:
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
@@ -44,17 +41,17 @@ corner with its margin (the share of the limit left), made by `tools/results.py`
 | band_low | ss temp=105 | at most 198 ps | 182 ps | +8 % |
 | band_low | ff temp=0 | at most 198 ps | 108.4 ps | +45 % |
 | band_low | ff temp=105 | at most 198 ps | 117.8 ps | +41 % |
-| band_high | tt temp=0 | at least 328 ps | 637.3 ps | +94 % |
+| band_high | tt temp=0 | at least 328 ps | 637.2 ps | +94 % |
 | band_high | tt temp=105 | at least 328 ps | 531.6 ps | +62 % |
 | band_high | ss temp=0 | at least 328 ps | 1049 ps | +220 % |
 | band_high | ss temp=105 | at least 328 ps | 808.6 ps | +147 % |
 | band_high | ff temp=0 | at least 328 ps | 416.4 ps | +27 % |
 | band_high | ff temp=105 | at least 328 ps | 368.5 ps | +12 % |
 | band_overlap | tt temp=0 | at least 10 % | 74.02 % | +640 % |
-| band_overlap | tt temp=105 | at least 10 % | 69.44 % | +594 % |
-| band_overlap | ss temp=0 | at least 10 % | 72.62 % | +626 % |
+| band_overlap | tt temp=105 | at least 10 % | 69.43 % | +594 % |
+| band_overlap | ss temp=0 | at least 10 % | 72.63 % | +626 % |
 | band_overlap | ss temp=105 | at least 10 % | 67.02 % | +570 % |
-| band_overlap | ff temp=0 | at least 10 % | 78.67 % | +687 % |
+| band_overlap | ff temp=0 | at least 10 % | 78.68 % | +687 % |
 | band_overlap | ff temp=105 | at least 10 % | 74.69 % | +647 % |
 | divider_toggle | tt temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | tt temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
@@ -62,15 +59,43 @@ corner with its margin (the share of the limit left), made by `tools/results.py`
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +60 % |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.004 ps | +100 % |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.011 ps | +100 % |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.009 ps | +100 % |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.174 ps | +94 % |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.09 ps | +97 % |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.126 ps | +96 % |
 | phase_spacing | ss | at most 4 ps | 20.84 ps | -421 % |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.153 ps | +92 % |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.164 ps | +92 % |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.26 ps | +87 % |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.114 ps | +94 % |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.102 ps | +95 % |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.072 ps | +96 % |
+| loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
+| loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
+| loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 % |
+| loop_locks | ss fin=4800000000.0 | at least 1 | 1 | +0 % |
+| loop_locks | ff fin=3200000000.0 | at least 1 | 1 | +0 % |
+| loop_locks | ff fin=4800000000.0 | at least 1 | 1 | +0 % |
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
-| standby_return | ff temp=105 | at most 100 ns | 14.49 ns | +86 % |
+| cold_lock | tt temp=0 | at most 2.5 us | 0.5203 us | +79 % |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.6103 us | +76 % |
+| cold_lock | ss temp=0 | at most 2.5 us | 0.3003 us | +88 % |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.4303 us | +83 % |
+| cold_lock | ff temp=0 | at most 2.5 us | 0.9103 us | +64 % |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9903 us | +60 % |
+| standby_return | ff temp=105 | at most 100 ns | 16.37 ns | +84 % |
 | active_power | tt fin=4800000000.0 | at most 4 mW | 1.73 mW | +57 % |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 2.897 % | +86 % |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 4.306 % | +78 % |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 10.2 % | +49 % |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 8.857 % | +56 % |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 3.453 % | +83 % |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 5.146 % | +74 % |
 | logic_bench | tt | at most 0 | 0 |  |
 | logic_reset | tt | at most 0 | 0 |  |
-
-The loop and model rows that are missing from this table gave no value at some runs (the run's table then has no row): static_phase_error, deterministic_jitter, loop_locks and model_agreement at ff, cold_lock at ss 0 C. Their figures at the other runs are below and on `signoff/pending`, with the cause of each missing value.
 
 The stretch rows random_jitter and standby_power have no bench yet (pending). The flow rows are the
 issue of the flow (pending).
@@ -78,35 +103,40 @@ issue of the flow (pending).
 Loop run detail (bench `loop`, the same run): the band the search would take, the lock point and line
 gain, the loop gain a = Kdl I / C at that point, then the core on transistors from the preset:
 
-| corner, input | band | Vc lock (V) | Kdl (ps/V) | I (uA) | a | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) | tau transistors / model (ns) | step_err (%) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 4.8 GHz | 0 | 0.3347 | 1628 | 56.3 | 0.264 | 0.084 | 1 | 0.046 | 1.73 | 0.35 | 2.40 / 1.23 | 48.9 | 26.2 |
-| tt, 3.2 GHz | 3 | 0.3345 | 2471 | 37.8 | 0.269 | 0.025 | 1 | 0.058 | 1.24 | 0.54 | 2.42 / 1.85 | 23.6 | 32.6 |
-| ss, 4.8 GHz | 0 | 0.3597 | 943 | 44.2 | 0.106 | 0.185 | 1 | 0.169 | 1.54 | 0.29 | 5.32 / 1.80 | 66.1 | 26.1 |
-| ss, 3.2 GHz | 1 | 0.3207 | 2226 | 35.3 | 0.200 | 0.058 | 1 | 0.433 | 1.07 | 0.44 | 5.40 / 2.60 | 51.8 | 30.7 |
-| ff, 4.8 GHz | 2 | 0.3494 | 1525 | 60.9 | 0.304 | no value: the bias preset found no operating point | | | | | | | |
-| ff, 3.2 GHz | 6 | 0.3436 | 2449 | 39.2 | 0.314 | no value, as at 4.8 GHz | | | | | | | |
+| corner, input | band | Vc lock (V) | Kdl (ps/V) | I (uA) | a | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) | tau transistors / model (ns) | step_err (%) | core cycles | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 4.8 GHz | 0 | 0.3347 | 1627 | 56.3 | 0.264 | 0.011 | 1 | 0.164 | 1.73 | 0.36 | 1.86 / 1.94 | 4.3 | 47 | 15.0 |
+| tt, 3.2 GHz | 3 | 0.3345 | 2484 | 37.8 | 0.270 | 0.004 | 1 | 0.153 | 1.24 | 0.55 | 2.36 / 2.29 | 2.9 | 46 | 20.2 |
+| ss, 4.8 GHz | 0 | 0.3597 | 936 | 51.4 | 0.123 | 0.174 | 1 | 0.114 | 1.54 | 0.28 | 4.13 / 4.49 | 8.9 | 69 | 18.5 |
+| ss, 3.2 GHz | 1 | 0.3206 | 2221 | 35.3 | 0.200 | 0.009 | 1 | 0.260 | 1.07 | 0.44 | 4.00 / 3.59 | 10.2 | 53 | 19.8 |
+| ff, 4.8 GHz | 2 | 0.3494 | 1533 | 60.9 | 0.306 | 0.126 | 1 | 0.072 | 2.09 | 0.45 | 1.34 / 1.41 | 5.1 | 46 | 14.7 |
+| ff, 3.2 GHz | 6 | 0.3436 | 2486 | 39.2 | 0.319 | 0.090 | 1 | 0.102 | 1.52 | 0.58 | 1.80 / 1.86 | 3.5 | 46 | 20.7 |
 
-The static phase error is 0.03-0.19 ps, against the architecture's budget of 0.7 ps and the row's 3: the
-overlap replica nulls what the first loop lost to the pump's overlap charge (1.07-1.64 ps). The
-transistor loop settles 1.3-3 times slower than the model: the pump rails follow vcp only through the
-rail servo behind 1 pF reservoirs, a slow mode that the model does not carry (the loop settling note).
-The ff runs stopped at the bias preset's operating point (the loop preset note).
+The static phase error is 0.004-0.174 ps, against the architecture's budget of 0.7 ps and the row's 3 (2.5 ps
+steps in place of 2 ps moved it by 0.19 ps at ff, the note on the ff time step); the deterministic
+jitter is 0.072-0.260 ps p-p. The loop gain a is 0.123-0.319, above the planned 0.3 at ff (on the pending list). The
+model, which now carries the pump rails' common mode as a state of its own (the note on the model's
+rail mode), settles within 2.9-10.2 % of the transistors (1/e times 1.34-4.13 ns on transistors, 1.41-4.49 ns in
+the model, from the same band and preset). The core starts from a preset held through the detector's
+wait (the loop preset note), 15 ps off lock.
 
 The model's figures (bench `model`, the same run; the model fitted from the block tables made in each
-run): cold_lock_us 0.51 / 0.59 at tt 0 / 105 C, 0.43 at ss 105 C, 0.88 / 0.96 at ff 0 / 105 C, each the worst of 3.2, 4.0 and 4.8 GHz, against 2.5 us; no value at ss 0 C (the model pump-table note). wake_settle_ns after 10 us of standby 11.4-14.5 ns at every run, 14.5 ns at ff 105 C against 100 ns. Each model run measured its own tables in 7.3-10.2 CPU-minutes.
+run): cold_lock_us 0.91 at ff 0 C, 0.99 at ff 105 C, 0.30 at ss 0 C, 0.43 at ss 105 C, 0.52 at tt 0 C, 0.61 at tt 105 C, each the worst of 3.2, 4.0 and 4.8 GHz, against 2.5 us; wake_settle_ns after
+10 us of standby 13.2-18.9 ns, 16.4 ns at ff 105 C against 100 ns. Each model run measured its own
+tables in 6.2-8.1 CPU-minutes.
 
-Line detail (bench `line`, the same run): every corner and temperature meets the three band rows (table above). Band 0 at vc_top
-is 108-182 ps (ss 105 C the longest), band 7 at vc_floor 369-1049 ps (ff 105 C the shortest), adjacent
-bands overlap by 67-79 % of the wider span, each band tunes 1.68-2.49x over the clamped range, and
-adjacent bands step by 1.09-1.13 on average (1.07-1.19 step by step). Kdl of bands 0, 3 and 7 at
-mid-range is 650 / 879 / 1208 ps/V at ff 105 C and 2303 / 3753 / 5648 ps/V at ss 0 C. duty_err_ps (p8
-rising against p0 rising, what the spacings see) is 0.02-0.53 ps, 0.53 at ss 0 C; drift_ps (the same Vc
-at 0 and 105 C) 11.4-12.3 ps.
+Line detail (bench `line`, the same run): every corner and temperature meets the three band rows
+(table above); adjacent bands overlap by 67-79 % of the wider span and step by 1.07-1.19; duty_err_ps
+(p8 rising against p0 rising, what the spacings see) is 0.02-0.53 ps; drift_ps (the same Vc at 0 and
+105 C) 11.3-12.3 ps. The bench took 6.0-7.6 CPU-minutes a run in this run (4.5-6 alone) against 9-11 (the line bench's
+run-time note, third round).
 
-The spacing row (bench `spacing`, ss, the same run): worst_ps 20.84 ps against 4, the worst step the inversion step p7 to p8 in most seeds; without mismatch 0.35 ps. Three recorded attempts with split devices reach 11.0, 10.3 and 6.56 ps (the spacing split-devices note); none is adopted yet, the last since it moves the band tuning. The loop's own inversion steps come out
-7s/8 short of T/16 for a static phase error s; at the loop runs' s of 0.03-0.19 ps that is under
-0.17 ps, so the spacing row's miss is the line's mismatch, not the loop.
+The spacing row (bench `spacing`, ss, the same run): worst_ps 20.84 ps against 4, the worst step the
+inversion step p7 to p8 in most seeds; without mismatch 0.34 ps. Three recorded attempts with split
+devices reach 11.0, 10.3 and 6.56 ps (the spacing split-devices note); none is adopted yet, the last
+since it moves the band tuning. The loop's own inversion steps come out 7s/8 short of T/16 for a static
+phase error s; at the loop runs' s that is under 0.16 ps, so the spacing row's miss is the line's
+mismatch, not the loop.
 
 Block figures (project benches; each names the command and the run that made it):
 
@@ -201,13 +231,13 @@ One leaf block a file in `circuit/`; `circuit/haktap_core.sp` assembles them.
 | haktap_core | ckin b0 b1 b2 vcrst pfd_en awake p0..p15 early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd vss | The assembly. The logic's outputs (band code, vcrst, pfd_en, awake) are inputs here and its inputs (early, late, vc_lo, vc_hi, clamp_lo, clamp_hi) and clock clk_logic outputs. p0..p7 are taps 0..7 and p8..p15 their complements, each through a phbuf into 40 fF. Every tap 0..9 and complement carries exactly the next stage's input and one phbuf (DR-7); every phase output and dummy carries the same flip-flop-pin load as p0; every local net carries {cwire*cspread}. |
 | div2 | ck en q qb vdd vss | Static master-slave divide-by-2 of differential C2MOS latches, the q and qb sides mirror copies net for net, so q/qb cross at mid-swing. The master is transparent while ck is low, the slave while ck is high. en comes from asynchronous logic (awake) and is retimed on ck inside. A free-running parity divider toggles on every ck rise, in standby too; while en is high the master takes its next state from it, so after standby q restarts on the ckin/2 grid it had before (R2-3). |
 | dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. bn starves the pull-downs and bp the pull-ups; raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest. A weak cross-coupled keeper makes outp and outn cross at mid-swing. |
-| phbuf | in out vdd vss | Inverter chain into 40 fF. |
-| pfd | ref fb en awake up upb dn dnb vdd vss | Tri-state detector of two resettable flip-flops, AND reset through a delay; it acts when en and awake are high, after 8 ref cycles, released on ref's falling edge. |
+| phbuf | in out vdd vss | Four slvt inverters at minimum length, tapered about 3x a stage (2n/3p, 7n/10p, 18n/24p, 48n/62p fins) into 40 fF of lane wiring and one flip-flop pin; the first stage is the only load on its tap (0.27-0.37 fF), and the PMOS of the second and last stages are trimmed a fin so that rise and fall delays match. |
+| pfd | ref fb en awake up upb dn dnb vdd vss | Tri-state detector of two hand-made resettable edge cells (the kit's resettable flop resets too slowly), an AOI21 reset through a two-inverter delay whose one shared pair ends both output pulses at once, so the net width is the error and up and dn overlap by the reset pulse (no dead zone). It acts when en and awake are high, after a ripple counter has seen 8 ref rises since awake, released on ref's falling edge; the start-up logic hangs on its own pin inverter, so ref's and fb's edge paths are exact copies. |
 | cpbias | up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss | Replica at Vc makes bp and bn for the cells; the rails vbnp and vbnn carry 2.5 I(Vc) through a string of always-on copies of the pump switches whose middle an OTA holds at vcp, so up matches down; the pump current is 2.5 I(Vc) x 8/(6 + b), stepping about 1.12 a band as the line's Kdl does (R3-12). An AND(up, dn) replica of the switches drives the servo so that the overlap charge integrates to zero (R3-11). Two continuous comparators block dn below vc_floor and up above vc_top and give the clamp flags cl_lo and cl_hi (R3-9). The ladder gives vc_top, th_hi, th_lo and vc_floor; vcrst drives vcp to vc_top; bias_en low stops every bias current and holds both flags low. |
 | loopcap | vcp vcap hold_n vdd vss | The loop capacitor, 320 fF x cspread on vcap, behind a bootstrapped two-gate hold stack; hold_n high connects vcap to vcp, low isolates it, a follower of vcap holding the stack's middle node. |
 | vcmon | vcp th_lo th_hi cl_lo cl_hi ck vc_lo vc_hi clamp_lo clamp_hi vdd vss | Clocked window comparator: vc_lo is 1 when vcp is below th_lo (the long-delay guard), vc_hi when above th_hi; both held from one rising edge of ck to the next. Passes cpbias's clamp flags to the logic as clamp_lo and clamp_hi. |
-| sampler | d ck q vdd vss | Kit flip-flop, used twice: early is d9b at p0 rising, late is d8 at p1 rising through the fast decision path. |
-| div16 | ck q vdd vss | Ripple of four toggle stages; clk_logic is ckin/32. |
+| sampler | d ck q vdd vss | Kit flip-flop (DFFHQNx1) with an inverter on D, so that its QN is q, and an always-on transmission gate on the clock that moves both decisions about 4 ps earlier. Used twice: early is d9b at p0 rising, late is d8 at p1 rising; the inverter hands early's rising data to the flop's fast falling decision and late's falling data to the slow one, which has 26 ps of room in lock at 4.8 GHz (R2-1). |
+| div16 | ck q vdd vss | Ripple of four toggle stages, each a static master-slave flip-flop of clocked inverters with its inverted output fed back, all 1-fin rvt (the kit's flip-flop and its parasitic network made the benches 3x slower a step); from div2's buffered q, clk_logic is ckin/32. |
 
 ## Tools the project needs
 
@@ -243,7 +273,7 @@ the unit tests of the fit and the model (see their README files).
 | line | deck | band_min_ps, band_max_ps, overlap_min_pct over the range it reads from cpbias (vc_floor_v, vc_top_v), tune_min_ratio, band_ratio, Kdl of bands 0, 3 and 7, duty_err_ps (p8 rising against p0 rising, R3-6) and duty_p0_width_ps, drift_ps (same Vc at 0 and 105 C); four lines through div2 from a 300 Ohm driver, the long end at 1.6 GHz |
 | divider | deck | fmax_ghz of div2 (swept to 12 GHz), its duty error and power, div16's fmax, hold_ok |
 | model | command (`bench/loop.py model`) | the block tables at the corner (the line at five points of the range and one 15 mV below vc_floor, where a wake step can leave vcap; the pump 5 mV inside the clamp levels; hold leakage and the wake step; samplers, ladder, loop capacitance, bias pole; the pump rails' slow mode from `bench/rails.py`), `bench/fit.py`, then the model: cold_lock_us and wake_settle_ns, each the worst of 3.2, 4.0 and 4.8 GHz |
-| loop | command (`bench/loop.py loop`) | the same block figures, but only what its run uses: the line of every band at the vc_lo threshold (what the search visits), then the band the search would take over the range and the pump in that band, no standby; the band the search would take, vc_lock_v, kdl_ps_per_v, i_pump_ua, loop_gain_a, the preset; the whole core on transistors: spe_ps, locked, dj_pp_ps, power_mw, the 16 spacings; step_err_pct with tau_transistors_ns and tau_model_ns |
+| loop | command (`bench/loop.py loop`) | the same block figures, but only what its run uses: the line of every band at the vc_lo threshold (what the search visits), then the band the search would take over the range and the pump in that band, no standby and no samplers (its logic is held); the band the search would take, vc_lock_v, kdl_ps_per_v, i_pump_ua, loop_gain_a, the preset; the whole core on transistors: spe_ps, locked, dj_pp_ps, power_mw, the 16 spacings; step_err_pct with tau_transistors_ns and tau_model_ns |
 | spacing | command (`bench/spacing.py`) | worst_ps of the 16 spacings at 2 GHz, ss, over 8 fixed seeds of 10 mV delvtrand on every device, per seed its worst and the two inversion steps, and the figure without mismatch |
 | logic | command (`bench/logic.py`), no corners | failures of the self-checking cases around the Verilated logic and the model; reset_unknown of the Icarus reset test |
 | pump | deck | I_up, I_dn per band over the range, pump_mismatch_pct, q20_mismatch_pct, the net overlap charge, lock_offset_ps, bias_tau_ns, the clamp test and the current drawn from vcp |
@@ -254,12 +284,12 @@ the unit tests of the fit and the model (see their README files).
 | wake | deck | div2's phase after an odd and an even count of held ckin periods against the old grid, div2's standby power |
 
 The loop run holds the logic's outputs at preset codes (band, vcrst low, awake high, pfd_en high after
-4 reference cycles): within its reference cycles the logic's clock and counters would change nothing.
+3 reference cycles): within its reference cycles the logic's clock and counters would change nothing.
 cpbias, loopcap and the detector start from a preset (the detector's idle state, its count of 8 done,
 from a short transient of its own; cpbias and loopcap from an operating point at the preset Vc), and an
 ideal switch added to the bench's copy of the core holds vcp at the preset while the line settles,
 released as the detector is enabled. The run starts 15 ps slow of the lock point (15 ps fast where slow
-would leave the range), settles for what its loop gain needs and at least 25 cycles, steps at most 2 ps
+would leave the range), settles for what its loop gain needs and at least 20 cycles, steps at most 2 ps
 and T/200, and takes its figures over the last 20 whole cycles. The model bench's and the loop's tables
 are made in their own run; benches share no results. The behavioural stand-ins with which the loop was
 first closed are in `bench/behavioural/`.
@@ -267,21 +297,28 @@ first closed are in `bench/behavioural/`.
 ## Run time
 
 CPU minutes per bench in the clean-clone CI run named under Results (8 cores; the whole `.ci/run`
-took 42 minutes of wall time), made by `tools/runtime.py` from that run's folders (each run is
-one ngspice thread or one command, so its wall time stands for its CPU time, and runs that share the
-machine with others read long):
+took 31 minutes of wall time), made by `tools/runtime.py` from that run's folders. A deck bench's
+run is one ngspice thread, so its wall time stands for its CPU time; a command bench prints its own
+CPU minutes, which count both threads where the spacing bench runs two seeds at once. Runs that share
+the machine with seven others read longer than alone.
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 6.6 | 1.3 |
-| line | 6 | 59.2 | 11.1 |
-| logic | 1 | 0.0 | 0.0 |
-| loop | 6 | 147.7 | 34.5 |
-| model | 6 | 43.9 | 10.2 |
-| spacing | 1 | 11.0 | 11.0 |
-| all | 26 | 268.6 | |
+| divider | 6 | 9.9 | 1.9 |
+| line | 6 | 40.0 | 7.6 |
+| logic (wall time) | 1 | 0.1 | 0.1 |
+| loop | 6 | 109.0 | 20.7 |
+| model | 6 | 42.7 | 8.1 |
+| spacing | 1 | 16.4 | 16.4 |
+| all | 26 | 218.1 | |
 
-That is over the architecture's 200 CPU-minutes (R3-7, R3-13; on `signoff/pending`), with the two ff loop runs stopping after some 9 minutes each. cpbias grew from 33 to 113 devices, and each loop run measures its block tables (8-9 CPU-minutes) before its core (17-24). The logic bench reads as 0.0 minutes in that table, since its folder's file times do not span its run; by hand (`python3 bench/logic.py`, this session) it took about 20 CPU-seconds. The project benches (pump, detector, hold, phbuf, vcmon, wake) feed no locked row, so signoff does not run them in CI; their `make` targets do.
+That is over the architecture's 200 CPU-minutes (R3-7, R3-13; budget-ci-cpu on `signoff/pending`).
+This issue's changes took it from 269 (wall time, 2026-12-21 morning): the line bench from 9-11 to
+6.0-7.6 CPU-minutes a run (its run-time note), the loop bench's block tables from 8-9 to about 3 by
+measuring only what its run uses, the model bench's wake deck from 4-5 to about 2 (the block bench
+cost note), and the rail deck off KLU, which crawled at ff 105 C. The six loop cores, 12-19 CPU-minutes
+each at 2 ps steps, are most of what is left; 2.5 ps steps at 3.2 GHz stalled at ff (the note on the
+ff time step). The logic bench reads its wall time, some 6 CPU-seconds.
 
 ## Status
 

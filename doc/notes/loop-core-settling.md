@@ -22,4 +22,4 @@ the rails' pole; until then model_agreement fails.
 preset at t = 0 and began 40-55 ps off lock (the note on the loop preset, second part). With vcp held
 through the wait the error starts at the preset's 15-18 ps and the transistors' 1/e time at tt, 4.8 GHz
 reads 1.80 ns against 2.40 ns. The model now carries the rails' common mode as a state of its own
-(the note on the model's rail mode). The settling floor is 25 cycles.
+(the note on the model's rail mode). The settling floor is 20 cycles, with the detector enabled after 3 cycles of line settling.

@@ -5,8 +5,7 @@ stopped after the band search and lock point (band 6 and band 2, a = 0.31 and 0.
 cpbias with loopcap and the detector at the preset Vc, found no operating point ("Transient op failed,
 timestep too small; trouble with node xcp.enb"). So the loop rows had no figure at ff.
 
-**Cause.** Not cpbias. The same deck without the detector converges at ff 0 C (local deck, /tmp run
-`pre/a`), and the detector alone, idle with ref, fb and en low, fails its operating point there too
+**Cause.** Not cpbias. The same deck without the detector converges at ff 0 C (a throw-away deck), and the detector alone, idle with ref, fb and en low, fails its operating point there too
 ("trouble with node xpfd.refb"): its latches and keepers give gmin and source stepping no path. A
 transient of that deck from a supply ramp with `uic` stopped the same way at 92 ps, the detector
 still in it.
@@ -14,8 +13,8 @@ still in it.
 **Fix.** The preset takes the detector's idle state from a short transient of the detector alone (the
 detector bench's start: supply ramp, awake rising, ref counting its 8 edges with en low, then resting
 low), read from the last point of its raw file, and cpbias with loopcap from an operating point with
-the detector's idle outputs as sources. Both ran at ff 0 C, 3.2 GHz, and the core went on to lock
-(harness run of bench/loop.py on the CI run's ff header, this session).
+the detector's idle outputs as sources. Both ran at ff 0 C, and the core locked at ff at 3.2 and 4.8 GHz in
+the later clean-clone CI runs of 2026-12-21 (the README's Results).
 
 # loop run: the core lost 15 mV of its preset at the start
 
@@ -32,4 +31,4 @@ pairs, the replica and the comparators) into the loop capacitor.
 element added to the bench's copy of the core, not to the circuit) and releases it as the detector is
 enabled. At tt, 4.8 GHz the error then starts at 17.6 ps (the core locks 2 mV above the line bench's
 lock point) and falls as a first-order loop's, to 0.1 ps by cycle 22; the transistors' 1/e time reads
-1.80 ns against 2.40 ns before. The settling floor of the run was cut from 40 to 25 cycles with it.
+1.80 ns against 2.40 ns before. The settling floor of the run was cut from 40 to 25 cycles with it, and later to 20.
