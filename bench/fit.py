@@ -106,7 +106,7 @@ def sorted_points(points, name, band):
 
 
 def only(per, bands, name):
-    """The tables hold exactly these bands; the others stand as None."""
+    """Refuses a table that holds a band other than these."""
     extra = [b for b in range(BANDS) if per[b] and b not in bands]
     if extra:
         raise TableError(f"{name}: band {extra[0]} is there, but only {list(bands)} was asked for")

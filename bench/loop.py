@@ -353,7 +353,8 @@ def hold_wake(lad):
                  f"xc{k} z zb z zb aw z z z z vcp{k} bp{k} bn{k} tl{k} th{k} cl{k} ch{k} vdd 0 cpbias",
                  f"xl{k} vcp{k} vcap{k} aw vdd 0 loopcap"]
     body += ["* numerical aids (the wake edge stalled without them, doc/notes/loop-wake-stall.md): 10 aF on",
-             "* every node, and steps of at most 0.5 ps across both edges of awake (a source's corners)",
+             "* every node, and forced steps (a source's corners) across both edges of awake: 0.5 ps into",
+             f"* standby, {WAKE_BK[0] * 1e12:g} ps for {WAKE_BK[0] * WAKE_BK[1] * 1e9:g} ns after wake",
              "vbk bk 0 pwl(0 0 " + " ".join(f"{te - 5e-12 + k * dt:.6g} {k % 2}"
                                             for te, n, dt in ((ts, 410, 0.5e-12), (tw, WAKE_BK[1], WAKE_BK[0]))
                                             for k in range(n)) + ")",
@@ -497,9 +498,9 @@ def line_points(name, lines, d_max):
             die(str(e))
 
 
-def search_band(vline, table, k_lo, k_hi):
+def search_band(table, k_lo):
     """The band the search takes: the lowest whose delay at th_lo reaches T/2 (it steps on vc_lo); the
-    run fails where none does, or where that band reaches T/2 only inside its short-delay guard."""
+    run fails where none does (loop_mode fails it where that band reaches T/2 only inside its guard)."""
     target = 1e12 / FIN
     seen = [round(float(table[(b, k_lo)]), 1) for b in range(8)]
     band = next((b for b in range(8) if table[(b, k_lo)] >= target), None)
@@ -533,7 +534,7 @@ def block_tables():
     vline[1], vline[3] = lad["th_lo"], lad["th_hi"]
     if MODE == "model":                                 # the wake step takes vcap up to 8 mV below vc_floor
         vline.insert(0, lad["vc_floor"] - LINE_BELOW)
-    k_lo, k_hi = vline.index(lad["th_lo"]), vline.index(lad["th_hi"])
+    k_lo = vline.index(lad["th_lo"])
     table = {}
     if MODE == "model":
         # from the top of the range down: each run waits 35 % past the longest delay of the run before
@@ -548,7 +549,7 @@ def block_tables():
         d = line_points("line_lo", [(b, vline[k_lo]) for b in range(8)], LINE_DMAX_PS)
         for b in range(8):
             table[(b, k_lo)] = d[b]
-        band = search_band(vline, table, k_lo, k_hi)
+        band = search_band(table, k_lo)
         bands = [band]
         rest = [k for k in range(len(vline)) if k != k_lo]
         # the floor lies below th_lo by a guard: its delay is within 35 % of th_lo's
