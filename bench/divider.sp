@@ -48,6 +48,7 @@ vc8 ca8 ca7 pulse(0 {vdd} {t8} {tr} {tr} {0.5/f8 - tr} {1/f8} {ns})
 ven en 0 {vdd}
 .endif
 rck ca8 ck 300
+cck ck 0 {cwire*cspread}
 xd2 ck en q qb vd2 0 div2
 * loads: first delay cell, wire, div16's buffer and its twin
 cq q 0 {(1.5e-15 + cwire)*cspread}

@@ -14,11 +14,14 @@ Cqbuf qbuf 0 0.5f
 Cqbbuf qbbuf 0 0.5f
 Cw_q q 0 {cwire*cspread}
 Cw_qb qb 0 {cwire*cspread}
+Cw_qbuf qbuf 0 {cwire*cspread}
+Cw_qbbuf qbbuf 0 {cwire*cspread}
 * phase buffer input stage
 .subckt phin in vdd vss
 Nn1 n1 in vss vss nmos_slvt l=20n nfin=2
 Np1 n1 in vdd vdd pmos_slvt l=20n nfin=3
 C2 n1 vss {1.0e-15*cspread}
+Cw n1 vss {cwire*cspread}
 .ends phin
 * one line as in the core
 .subckt bline q qb b0 b1 b2 vcp t0p t0n vdd vss vcv=0.3 bb=0
@@ -83,6 +86,10 @@ Cw_dln dln vss {cwire*cspread}
 Cw_bp bp vss {cwire*cspread}
 Cw_bn bn vss {cwire*cspread}
 Cw_vcp vcp vss {cwire*cspread}
+Cw_thlo th_lo vss {cwire*cspread}
+Cw_thhi th_hi vss {cwire*cspread}
+Cw_cllo cl_lo vss {cwire*cspread}
+Cw_clhi cl_hi vss {cwire*cspread}
 * bp, bn held at the first run's settled values until tclp: a uic start kicks them by 0.1 V
 Bhp bp vss i=(time<{tclp})*1e-3*(v(bp)-{bph})
 Bhn bn vss i=(time<{tclp})*1e-3*(v(bn)-{bnh})
@@ -123,6 +130,8 @@ xpb0p t0p1 p0 vdd 0 phbuf
 xpb0n t0n1 p8 vdd 0 phbuf
 Cp0 p0 0 {cphase}
 Cp8 p8 0 {cphase}
+Cw_p0 p0 0 {cwire*cspread}
+Cw_p8 p8 0 {cwire*cspread}
 Bvc2 vc2 0 v={vc2}+{lad}*(v(x2.xcp.vtop)-{vc2})
 vb20 b20 0 {vdd*(floor(bb2/1)-2*floor(bb2/2))}
 vb21 b21 0 {vdd*(floor(bb2/2)-2*floor(bb2/4))}

@@ -97,7 +97,35 @@ class DeckFailed(Exception):
     pass
 
 
+def pin_wires(body):
+    """Wire load on every top-level net at a block's pin, as inside the core; the core carries its own
+    pins' wires, and a supply or a net held by an ideal source needs none."""
+    nets, held, wired = [], {"0", "vdd"}, set()
+    skip = False
+    for line in body.splitlines():
+        t = line.split()
+        k = t[0].lower() if t else ""
+        if k in (".subckt", ".control"):
+            skip = True
+        elif k in (".ends", ".endc"):
+            skip = False
+        elif skip or not k:
+            continue
+        elif k[0] == "v" and len(t) > 2 and t[2] == "0":
+            held.add(t[1])
+        elif k[0] == "c" and "cwire" in line:
+            wired.add(t[1])
+        elif k[0] == "x":
+            pins = [n for n in t[1:] if "=" not in n]
+            if pins[-1].lower() != "haktap_core":
+                nets += [n for n in pins[:-1] if n not in nets]
+    return "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in nets if n not in held | wired)
+
+
 def run_once(name, body):
+    wires = pin_wires(body)
+    if wires:
+        body = f"* wire load on the blocks' nets\n{wires}\n{body}"
     path = os.path.join(WORK, name + ".sp")
     with open(path, "w") as f:
         f.write(f"* Haktap {MODE} bench: {name}\n.include {HEADER}\n.include {NETLIST}\n{body}\n.end\n")
@@ -416,7 +444,8 @@ def line_subckt():
     each tap with a phase buffer's input stage, bias from its own cpbias (pump off), vcp from a source.
     Every line cell is the same cell with the same load (DR-7), so tap 0 to tap 8 is eight times the
     mean delay of L1 and L2, whose input edge has settled to the line's own."""
-    nets = ["w1p", "w1n", "w2p", "w2n"] + [f"t{k}{s}" for k in range(4) for s in "pn"] + ["dlp", "dln", "bp", "bn"]
+    nets = (["w1p", "w1n", "w2p", "w2n"] + [f"t{k}{s}" for k in range(4) for s in "pn"]
+            + ["dlp", "dln", "bp", "bn", "th_lo", "th_hi", "cl_lo", "cl_hi"])
     wires = "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in nets)
     bufs = "\n".join(f"xpb{k}{s} t{k}{s} vdd 0 lphin" for k in range(4) for s in "pn")
     return f"""
@@ -425,6 +454,7 @@ def line_subckt():
 Nn1 n1 in vss vss nmos_slvt l=20n nfin=2
 Np1 n1 in vdd vdd pmos_slvt l=20n nfin=3
 C2 n1 vss {{1.0e-15*cspread}}
+Cw n1 vss {{cwire*cspread}}
 .ends lphin
 .subckt lineb ip in vcp b0 b1 b2 vdd
 xcp 0 vdd 0 vdd vdd 0 b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias

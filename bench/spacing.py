@@ -143,7 +143,7 @@ Nbq2 qbuf q vdd vdd pmos_rvt l=20n nfin=2
 Nbb1 qbbuf qb 0 0 nmos_rvt l=20n nfin=2
 Nbb2 qbbuf qb vdd vdd pmos_rvt l=20n nfin=2"""
 WIRED = (["q", "qb", "qbuf", "qbbuf", "w1p", "w1n", "w2p", "w2n"] + [f"t{k}{s}" for k in range(10) for s in "pn"]
-         + ["dlp", "dln", "vcp", "bp", "bn", "th_lo", "th_hi", "cl_lo", "cl_hi"])
+         + ["dlp", "dln", "vcp", "bp", "bn", "th_lo", "th_hi", "cl_lo", "cl_hi", "ckin"])
 PROBES = [o for _, o in OUTS]
 
 
@@ -183,7 +183,7 @@ def deck(tag, band, vc, length, subs, header, netlist, vdd, cpin, seed=None, bia
                  ".model hold sw vt=0.5 vh=0 ron=10 roff=1e15")
     vcline = "evc vcp 0 th_lo 0 1" if vc == "lo" else f"vvc vcp 0 {vc:.6f}"
     loads = "\n".join(f"Cph_{o} {o} 0 {{cphase}}\nCpin_{o} {o} 0 {cpin}" for o in PROBES)
-    wires = "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in WIRED)
+    wires = "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in WIRED + PROBES)
     nl = "\n"
     text = f"""* Haktap spacing bench: {tag}
 .include {header}

@@ -271,4 +271,6 @@ Cae4 ae4 vss {cwire*cspread}
 Cbe4 be4 vss {cwire*cspread}
 Cae6 ae6 vss {cwire*cspread}
 Cbe6 be6 vss {cwire*cspread}
+Cxdo xdo vss {cwire*cspread}
+Cxdbo xdbo vss {cwire*cspread}
 .ends div2

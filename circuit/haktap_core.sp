@@ -157,4 +157,35 @@ Cw_d8 d8 vss {cwire*cspread}
 Cw_d8b d8b vss {cwire*cspread}
 Cw_d9 d9 vss {cwire*cspread}
 Cw_d9b d9b vss {cwire*cspread}
+* the core's side of its pins' nets: clock input, logic and lanes
+Cw_ckin ckin vss {cwire*cspread}
+Cw_b0 b0 vss {cwire*cspread}
+Cw_b1 b1 vss {cwire*cspread}
+Cw_b2 b2 vss {cwire*cspread}
+Cw_vcrst vcrst vss {cwire*cspread}
+Cw_pfd_en pfd_en vss {cwire*cspread}
+Cw_awake awake vss {cwire*cspread}
+Cw_p0 p0 vss {cwire*cspread}
+Cw_p1 p1 vss {cwire*cspread}
+Cw_p2 p2 vss {cwire*cspread}
+Cw_p3 p3 vss {cwire*cspread}
+Cw_p4 p4 vss {cwire*cspread}
+Cw_p5 p5 vss {cwire*cspread}
+Cw_p6 p6 vss {cwire*cspread}
+Cw_p7 p7 vss {cwire*cspread}
+Cw_p8 p8 vss {cwire*cspread}
+Cw_p9 p9 vss {cwire*cspread}
+Cw_p10 p10 vss {cwire*cspread}
+Cw_p11 p11 vss {cwire*cspread}
+Cw_p12 p12 vss {cwire*cspread}
+Cw_p13 p13 vss {cwire*cspread}
+Cw_p14 p14 vss {cwire*cspread}
+Cw_p15 p15 vss {cwire*cspread}
+Cw_early early vss {cwire*cspread}
+Cw_late late vss {cwire*cspread}
+Cw_vc_lo vc_lo vss {cwire*cspread}
+Cw_vc_hi vc_hi vss {cwire*cspread}
+Cw_clamp_lo clamp_lo vss {cwire*cspread}
+Cw_clamp_hi clamp_hi vss {cwire*cspread}
+Cw_clk_logic clk_logic vss {cwire*cspread}
 .ends haktap_core
