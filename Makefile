@@ -45,9 +45,12 @@ search:
 	mkdir -p build/rtl && iverilog -g2012 -o build/rtl/search tests/logic/search_tb.sv rtl/*.sv && vvp build/rtl/search | tee build/rtl/search.log
 	@grep -q "^search_failures = 0$$" build/rtl/search.log
 
-# every row with the wire load doubled (ASAP7: no analog block is drawn)
+NOMINAL ?= build/signoff/haktap
+# every row with the wire load doubled (ASAP7: no analog block is drawn), beside the nominal run
 wireload: $(MODEL)
-	signoff run signoff/haktap.toml -D cwire=0.3e-15 --out build/signoff/wireload
+	@test -f $(NOMINAL)/report.json || signoff run signoff/haktap.toml --out $(NOMINAL)
+	-signoff run signoff/haktap.toml -D cwire=0.3e-15 --out build/signoff/wireload
+	python3 tools/wireload.py $(NOMINAL) build/signoff/wireload --md build/signoff/wireload/margins.md
 
 datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

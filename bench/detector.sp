@@ -373,6 +373,13 @@ xse d9b p0 early vdds 0 sampler
 xsl d8  p1 late  vdds 0 sampler
 cearly early 0 0.5f
 clate  late  0 0.5f
+* wire load
+Cw_up up 0 {cwire*cspread}
+Cw_upb upb 0 {cwire*cspread}
+Cw_dn dn 0 {cwire*cspread}
+Cw_dnb dnb 0 {cwire*cspread}
+Cw_early early 0 {cwire*cspread}
+Cw_late late 0 {cwire*cspread}
 
 .tran 0.5p 22.8n uic
 

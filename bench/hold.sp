@@ -20,6 +20,15 @@ ir_lo 0 vcap_lo pwl(0 0 1n 0 1.02n 10u 1.8n 10u 1.82n 0)
 xcp_lo z zb z zb hold_n z z z z vcp_lo bp_lo bn_lo tl_lo th_lo cl_lo ch_lo vdd 0 cpbias
 xlc_lo vcp_lo vcap_lo hold_n vdd 0 loopcap
 cvm_lo vcp_lo 0 3f                $ vcmon's 80 input fins
+* wire load
+Cw_vcp_lo vcp_lo 0 {cwire*cspread}
+Cw_bp_lo bp_lo 0 {cwire*cspread}
+Cw_bn_lo bn_lo 0 {cwire*cspread}
+Cw_tl_lo tl_lo 0 {cwire*cspread}
+Cw_th_lo th_lo 0 {cwire*cspread}
+Cw_cl_lo cl_lo 0 {cwire*cspread}
+Cw_ch_lo ch_lo 0 {cwire*cspread}
+Cw_vcap_lo vcap_lo 0 {cwire*cspread}
 * Vc at mid
 vp_mid src_mid 0 {(0.5*(vcf+vct))*vdd}
 s_mid src_mid vcp_mid sw 0 swi
@@ -27,6 +36,15 @@ ir_mid 0 vcap_mid pwl(0 0 1n 0 1.02n 10u 1.8n 10u 1.82n 0)
 xcp_mid z zb z zb hold_n z z z z vcp_mid bp_mid bn_mid tl_mid th_mid cl_mid ch_mid vdd 0 cpbias
 xlc_mid vcp_mid vcap_mid hold_n vdd 0 loopcap
 cvm_mid vcp_mid 0 3f                $ vcmon's 80 input fins
+* wire load
+Cw_vcp_mid vcp_mid 0 {cwire*cspread}
+Cw_bp_mid bp_mid 0 {cwire*cspread}
+Cw_bn_mid bn_mid 0 {cwire*cspread}
+Cw_tl_mid tl_mid 0 {cwire*cspread}
+Cw_th_mid th_mid 0 {cwire*cspread}
+Cw_cl_mid cl_mid 0 {cwire*cspread}
+Cw_ch_mid ch_mid 0 {cwire*cspread}
+Cw_vcap_mid vcap_mid 0 {cwire*cspread}
 * Vc at hi
 vp_hi src_hi 0 {(vct)*vdd}
 s_hi src_hi vcp_hi sw 0 swi
@@ -34,6 +52,15 @@ ir_hi 0 vcap_hi pwl(0 0 1n 0 1.02n 10u 1.8n 10u 1.82n 0)
 xcp_hi z zb z zb hold_n z z z z vcp_hi bp_hi bn_hi tl_hi th_hi cl_hi ch_hi vdd 0 cpbias
 xlc_hi vcp_hi vcap_hi hold_n vdd 0 loopcap
 cvm_hi vcp_hi 0 3f                $ vcmon's 80 input fins
+* wire load
+Cw_vcp_hi vcp_hi 0 {cwire*cspread}
+Cw_bp_hi bp_hi 0 {cwire*cspread}
+Cw_bn_hi bn_hi 0 {cwire*cspread}
+Cw_tl_hi tl_hi 0 {cwire*cspread}
+Cw_th_hi th_hi 0 {cwire*cspread}
+Cw_cl_hi cl_hi 0 {cwire*cspread}
+Cw_ch_hi ch_hi 0 {cwire*cspread}
+Cw_vcap_hi vcap_hi 0 {cwire*cspread}
 .tran 1p 309n 0 20p
 
 .control

@@ -39,8 +39,8 @@ xl7 t6p t6n t7p t7n bp bn b0 b1 b2 vdd vss dcell
 xt8 t7p t7n t8p t8n bp bn b0 b1 b2 vdd vss dcell
 xt9 t8p t8n t9p t9n bp bn b0 b1 b2 vdd vss dcell
 xdl t9p t9n dlp dln bp bn b0 b1 b2 vdd vss dcell
-Cdlp dlp vss {1.5e-15*cspread}
-Cdln dln vss {1.5e-15*cspread}
+Cdlp dlp vss {2.0e-15*cspread}
+Cdln dln vss {2.0e-15*cspread}
 xph1p t1p vdd vss phin
 xph1n t1n vdd vss phin
 xph2p t2p vdd vss phin

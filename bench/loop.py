@@ -13,6 +13,7 @@ import numpy as np
 BENCH = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCH)
 sys.path.insert(0, BENCH)
+from deck import bias_nodeset, line_subckt, pin_wires  # noqa: E402
 from rails import RailError, rail_block  # noqa: E402
 from measure import (dj_pp_ps, locked, mean_power_mw, pair_errors_ps, phase_means,  # noqa: E402
                      rising_edges, spacings_ps, static_phase_error_ps, step_tau)
@@ -77,49 +78,28 @@ def phase_cpu(name):
     _cpu["mark"] = now
 
 
-def run_deck(name, body):
+def run_deck(name, body, nodeset=None):
     """Write NAME.sp, run ngspice once (one thread) and return its log; fail on any error or abort.
     A deck with KLU that fails is run once more with the default solver (KLU's operating point fails
-    where the default one converges, doc/notes/loop-block-bench-cost.md)."""
-    try:
-        return run_once(name, body)
-    except DeckFailed as e:
-        if ".option klu " not in body:
-            die(str(e))
-        print(f"# {name}: failed with KLU, run again with the default solver")
+    where the default one converges, doc/notes/loop-block-bench-cost.md); one given a nodeset is run
+    once more with it (the bias's operating point failed with the wire doubled, doc/notes/wireload-op.md)."""
+    tries = [body]
+    if ".option klu " in body:
+        tries.append(body.replace(".option klu ", ".option "))
+    if nodeset:
+        tries.append(tries[-1] + "\n" + nodeset)
+    for k, text in enumerate(tries):
         try:
-            return run_once(name, body.replace(".option klu ", ".option "))
-        except DeckFailed as e2:
-            die(str(e2))
+            return run_once(name, text)
+        except DeckFailed as e:
+            if k == len(tries) - 1:
+                die(str(e))
+            print(f"# {name}: failed ({e}), run again " +
+                  ("with the default solver" if "klu" in tries[k] and "klu" not in tries[k + 1] else "with a nodeset"))
 
 
 class DeckFailed(Exception):
     pass
-
-
-def pin_wires(body):
-    """Wire load on every top-level net at a block's pin, as inside the core; the core carries its own
-    pins' wires, and a supply or a net held by an ideal source needs none."""
-    nets, held, wired = [], {"0", "vdd"}, set()
-    skip = False
-    for line in body.splitlines():
-        t = line.split()
-        k = t[0].lower() if t else ""
-        if k in (".subckt", ".control"):
-            skip = True
-        elif k in (".ends", ".endc"):
-            skip = False
-        elif skip or not k:
-            continue
-        elif k[0] == "v" and len(t) > 2 and t[2] == "0":
-            held.add(t[1])
-        elif k[0] == "c" and "cwire" in line:
-            wired.add(t[1])
-        elif k[0] == "x":
-            pins = [n for n in t[1:] if "=" not in n]
-            if pins[-1].lower() != "haktap_core":
-                nets += [n for n in pins[:-1] if n not in nets]
-    return "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in nets if n not in held | wired)
 
 
 def run_once(name, body):
@@ -439,40 +419,6 @@ def cap_pole(lad):
 
 
 # ---------------------------------------------------------------- 5. the line
-def line_subckt():
-    """lineb: the line's head as in the core, WS1, WS2, L0 (tap 0), L1, L2, L3 and a load stage after L3,
-    each tap with a phase buffer's input stage, bias from its own cpbias (pump off), vcp from a source.
-    Every line cell is the same cell with the same load (DR-7), so tap 0 to tap 8 is eight times the
-    mean delay of L1 and L2, whose input edge has settled to the line's own."""
-    nets = (["w1p", "w1n", "w2p", "w2n"] + [f"t{k}{s}" for k in range(4) for s in "pn"]
-            + ["dlp", "dln", "bp", "bn", "th_lo", "th_hi", "cl_lo", "cl_hi"])
-    wires = "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in nets)
-    bufs = "\n".join(f"xpb{k}{s} t{k}{s} vdd 0 lphin" for k in range(4) for s in "pn")
-    return f"""
-* a phase buffer's input stage, its second stage's gates as a capacitor
-.subckt lphin in vdd vss
-Nn1 n1 in vss vss nmos_slvt l=20n nfin=2
-Np1 n1 in vdd vdd pmos_slvt l=20n nfin=3
-C2 n1 vss {{1.0e-15*cspread}}
-Cw n1 vss {{cwire*cspread}}
-.ends lphin
-.subckt lineb ip in vcp b0 b1 b2 vdd
-xcp 0 vdd 0 vdd vdd 0 b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
-xws1 ip in w1p w1n bp bn b0 b1 b2 vdd 0 dcell
-xws2 w1p w1n w2p w2n bp bn b0 b1 b2 vdd 0 dcell
-xl0 w2p w2n t0p t0n bp bn b0 b1 b2 vdd 0 dcell
-xl1 t0p t0n t1p t1n bp bn b0 b1 b2 vdd 0 dcell
-xl2 t1p t1n t2p t2n bp bn b0 b1 b2 vdd 0 dcell
-xl3 t2p t2n t3p t3n bp bn b0 b1 b2 vdd 0 dcell
-xdl t3p t3n dlp dln bp bn b0 b1 b2 vdd 0 dcell
-Cdlp dlp 0 {{1.5e-15*cspread}}
-Cdln dln 0 {{1.5e-15*cspread}}
-{bufs}
-{wires}
-.ends lineb
-"""
-
-
 class LineTimeout(Exception):
     pass
 
@@ -804,7 +750,7 @@ vbpl bpl 0 0
 op
 print all
 .endc"""
-    log = run_deck("preset", body)
+    log = run_deck("preset", body, nodeset=bias_nodeset(vc_pre, VDD, "xcp", "bp", "bn"))
     for l in log.splitlines():
         m = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", l)
         if not m:

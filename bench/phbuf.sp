@@ -23,6 +23,13 @@ xfff 0 vaux outf ffd ffqf DFFHQNx1_ASAP7_75t_R
 xs ins outs vaux 0 phbuf
 cls outs 0 {cphase}
 xffs 0 vaux outs ffd ffqs DFFHQNx1_ASAP7_75t_R
+* wire load
+Cw_out out 0 {cwire*cspread}
+Cw_ffq ffq 0 {cwire*cspread}
+Cw_outf outf 0 {cwire*cspread}
+Cw_outs outs 0 {cwire*cspread}
+Cw_ffqf ffqf 0 {cwire*cspread}
+Cw_ffqs ffqs 0 {cwire*cspread}
 
 .tran 0.25p 2.6n uic
 

@@ -30,6 +30,14 @@ Bupb upb 0 v={vdd}-v(o1)-v(o2)-v(iu)-v(fu)
 Bdn dn 0 v=v(o1)+v(o2)+v(id)+v(fd)
 Bdnb dnb 0 v={vdd}-v(o1)-v(o2)-v(id)-v(fd)
 xb up upb dn dnb en z b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
+* wire load
+Cw_vcp vcp 0 {cwire*cspread}
+Cw_bp bp 0 {cwire*cspread}
+Cw_bn bn 0 {cwire*cspread}
+Cw_th_lo th_lo 0 {cwire*cspread}
+Cw_th_hi th_hi 0 {cwire*cspread}
+Cw_cl_lo cl_lo 0 {cwire*cspread}
+Cw_cl_hi cl_hi 0 {cwire*cspread}
 * the cells' bias load: 13 cells x 2 sides of 6-fin starve devices on bn and bp
 Nlbn bnl bn 0 0 nmos_slvt l=20n nfin=156
 vbnl vdd bnl 0

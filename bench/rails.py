@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from deck import bias_nodeset
+
 T_REF = 0.5e-9          # pulse period: a 2 GHz reference, between the loop's 1.6 and 2.4 GHz
 N_PRE = 4               # cycles before the step
 N_POST = 30             # cycles after it: about one ring of the rails at ss
@@ -137,6 +139,8 @@ def rail_block(run_deck, load_wrdata, lad, vdd):
     """The rails' figures at this corner, name -> value, for blocks.csv."""
     if not lad["vc_floor"] < lad["vc_top"] or not vdd > 0:
         raise RailError("the ladder's range or vdd is not in order")
-    run_deck("rails", deck(lad))
+    v0 = lad["vc_floor"] + STEP_AT * (lad["vc_top"] - lad["vc_floor"])
+    run_deck("rails", deck(lad), nodeset="\n".join(bias_nodeset(v0, vdd, f"x{c}", f"bp{c}", f"bn{c}")
+                                                    for c, _ in COPIES))
     t, v = load_wrdata("rails.dat", 1 + 3 * len(COPIES))
     return rail_figures(t, v)

@@ -204,8 +204,8 @@ vb2 b2 0 {bits[2] * vdd:.4g}
 {standin}
 Cqbuf qbuf 0 0.5f
 Cqbbuf qbbuf 0 0.5f
-Cdlp dlp 0 {{1.5e-15*cspread}}
-Cdln dln 0 {{1.5e-15*cspread}}
+Cdlp dlp 0 {{2.0e-15*cspread}}
+Cdln dln 0 {{2.0e-15*cspread}}
 {loads}
 {wires}
 .option {OPTIONS}

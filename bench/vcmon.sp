@@ -34,6 +34,17 @@ ccl_lo cl_lo 0 1f
 ccl_hi cl_hi 0 1f
 cz1 z1 0 1f
 cz2 z2 0 1f
+* wire load
+Cw_vcp_lo vcp_lo 0 {cwire*cspread}
+Cw_vcp_hi vcp_hi 0 {cwire*cspread}
+Cw_lo_lo lo_lo 0 {cwire*cspread}
+Cw_hi_lo hi_lo 0 {cwire*cspread}
+Cw_cl_lo cl_lo 0 {cwire*cspread}
+Cw_z1 z1 0 {cwire*cspread}
+Cw_lo_hi lo_hi 0 {cwire*cspread}
+Cw_hi_hi hi_hi 0 {cwire*cspread}
+Cw_cl_hi cl_hi 0 {cwire*cspread}
+Cw_z2 z2 0 {cwire*cspread}
 * the set-reset latches start from a defined state
 .ic v(x_lo.xlo.q)=0 v(x_lo.xlo.qb)=0.7 v(x_lo.xhi.q)=0 v(x_lo.xhi.qb)=0.7
 .ic v(x_hi.xlo.q)=0 v(x_hi.xlo.qb)=0.7 v(x_hi.xhi.q)=0 v(x_hi.xhi.qb)=0.7
@@ -94,6 +105,25 @@ xs8l th_lo cs8l ck nrs8 os8l vdd 0 vcmon_cmp
 vs8h cs8h 0 {thh*vdd}
 xs8h cs8h th_hi ck nrs8 os8h vdd 0 vcmon_cmp
 .nodeset v(xs8l.q)=0 v(xs8l.qb)=0.7 v(xs8h.q)=0 v(xs8h.qb)=0.7
+* wire load
+Cw_onl onl 0 {cwire*cspread}
+Cw_onh onh 0 {cwire*cspread}
+Cw_os1l os1l 0 {cwire*cspread}
+Cw_os1h os1h 0 {cwire*cspread}
+Cw_os2l os2l 0 {cwire*cspread}
+Cw_os2h os2h 0 {cwire*cspread}
+Cw_os3l os3l 0 {cwire*cspread}
+Cw_os3h os3h 0 {cwire*cspread}
+Cw_os4l os4l 0 {cwire*cspread}
+Cw_os4h os4h 0 {cwire*cspread}
+Cw_os5l os5l 0 {cwire*cspread}
+Cw_os5h os5h 0 {cwire*cspread}
+Cw_os6l os6l 0 {cwire*cspread}
+Cw_os6h os6h 0 {cwire*cspread}
+Cw_os7l os7l 0 {cwire*cspread}
+Cw_os7h os7h 0 {cwire*cspread}
+Cw_os8l os8l 0 {cwire*cspread}
+Cw_os8h os8h 0 {cwire*cspread}
 .endif
 .tran 1p 26.5n 0 2p
 

@@ -21,6 +21,8 @@ vd2 vd2 0 pwl(0 0 100p {vdd})
 * ckin driver: 15 ps edges through 300 Ohm
 vck ckd 0 pulse(0 {vdd} 0 {tr} {tr} {0.5*tck - tr} {tck})
 rck ckd ck 300
+* wire load
+Cw_ck ck 0 {cwire*cspread}
 ven en 0 pwl(0 {vdd} {ten0} {vdd} {ten0+20p} 0 {ten1} 0 {ten1+20p} {vdd} {ten2} {vdd} {ten2+20p} 0 {ten3} 0 {ten3+20p} {vdd})
 xd2 ck en q qb vd2 0 div2
 * q and qb loads: first delay cell, wire, div16's buffer and its twin

@@ -11,9 +11,9 @@ Rl2c th_lo vflr {3.57e3*rspread}                  $ guard: 15 % above vc_floor (
 Rl3 vflr lb {60.2e3*rspread}                       $ vc_floor = 0.43 vdd
 Nlen lb bias_en vss vss nmos_rvt l=20n nfin=4      $ ladder enable; 4 fins keep its drop under 1 mV at 5 uA
 * --- replica and cell bias
-Nrep bp vcp rx vss nmos_slvt l=20n nfin=2          $ replica of the cells' pull-down starve (4 fins there): same type, half size, gate on vcp
+Nrep bp vcp rx vss nmos_slvt l=20n nfin=2          $ replica of the cells' pull-down starve (6 fins there): same type, a third the size, gate on vcp
 Nren rx bias_en vss vss nmos_rvt l=20n nfin=8      $ enable in the replica's source; 8 fins so its drop (< 5 mV) barely shifts I(Vc)
-Nbpd bp bp vdd vdd pmos_slvt l=20n nfin=2          $ diode making bp; matches the cells' pull-up starve type, half size
+Nbpd bp bp vdd vdd pmos_slvt l=20n nfin=2          $ diode making bp; matches the cells' pull-up starve type, a third the size
 Nbpo bp bias_en vdd vdd pmos_rvt l=20n nfin=1      $ standby: bp to vdd, pull-ups off
 Nbpm bn bp vdd vdd pmos_slvt l=20n nfin=2          $ mirror of I(Vc) into the bn diode
 Nbnd bn bn vss vss nmos_slvt l=20n nfin=2          $ diode making bn: same size as the replica, so bn sits at Vc

@@ -32,10 +32,10 @@ xl7 t6p t6n t7p t7n bp bn b0 b1 b2 vdd vss dcell
 xt8 t7p t7n t8p t8n bp bn b0 b1 b2 vdd vss dcell
 xt9 t8p t8n t9p t9n bp bn b0 b1 b2 vdd vss dcell
 * DL: the load stage, a dcell, so T9 sees a dcell input like every tap (DR-7); its own outputs carry
-* capacitors standing for a next cell and a phbuf (1.5 fF), since nothing reads them
+* capacitors standing for a next cell and a phbuf (2.0 fF), since nothing reads them
 xdl t9p t9n dlp dln bp bn b0 b1 b2 vdd vss dcell
-Cdlp dlp vss {1.5e-15*cspread}
-Cdln dln vss {1.5e-15*cspread}
+Cdlp dlp vss {2.0e-15*cspread}
+Cdln dln vss {2.0e-15*cspread}
 * phase buffers: taps 0..7 to p0..p7, complements to p8..p15, taps 8 and 9 to the dummies
 xpb0 t0p p0 vdd vss phbuf
 xpb8 t0n p8 vdd vss phbuf

@@ -131,7 +131,7 @@ class Parts(unittest.TestCase):
         decks = []
         t, v = waveform()
 
-        def run_deck(name, body):
+        def run_deck(name, body, nodeset=None):
             decks.append((name, body))
             return ""
 

@@ -3,7 +3,8 @@
 import csv
 import os
 import sys
-import tomllib
+
+from limits import margin_pct, rows_of
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -12,29 +13,15 @@ def die(msg):
     sys.exit(f"results: {msg}")
 
 
-def rows_of(limits_path):
-    with open(limits_path, "rb") as f:
-        spec = tomllib.load(f).get("spec", [])
-    if not spec:
-        die(f"{limits_path} has no [[spec]] rows")
-    return {r["name"]: r for r in spec}
-
-
-def margin_pct(row, value):
-    """Share of the limit left: positive when met, negative when missed."""
-    if "max" in row:
-        lim = row["max"]
-        return (lim - value) / abs(lim) * 100 if lim else None
-    lim = row["min"]
-    return (value - lim) / abs(lim) * 100 if lim else None
-
-
 def main():
     spec_dir = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/haktap/spec"
     path = os.path.join(spec_dir, "values.csv")
     if not os.path.isfile(path):
         die(f"no {path}")
-    rows = rows_of(os.path.join(ROOT, "signoff", "haktap.limits.toml"))
+    try:
+        rows = rows_of(os.path.join(ROOT, "signoff", "haktap.limits.toml"))
+    except (OSError, ValueError) as e:
+        die(e)
     with open(path) as f:
         data = list(csv.DictReader(f))
     if not data or set(data[0]) < {"row", "where", "value", "unit"}:

@@ -1,0 +1,74 @@
+"""Deck text of the loop script: the wire load on the blocks' nets, and the line's head."""
+
+
+def pin_wires(body):
+    """Wire load on every top-level net at a block's pin, as inside the core; the core carries its own
+    pins' wires, and a supply or a net held by an ideal source (through others in series) needs none."""
+    nets, wired, sources = [], set(), []
+    skip = False
+    for line in body.splitlines():
+        t = line.split()
+        k = t[0].lower() if t else ""
+        if k in (".subckt", ".control"):
+            skip = True
+        elif k in (".ends", ".endc"):
+            skip = False
+        elif skip or len(t) < 3:
+            continue
+        elif k[0] in "ve" or (k[0] == "b" and "v=" in line.replace(" ", "").lower()):
+            sources.append((t[1], t[2]))
+        elif k[0] == "c" and "cwire" in line:
+            wired.add(t[1])
+        elif k[0] == "x":
+            pins = [n for n in t[1:] if "=" not in n]
+            if pins[-1].lower() != "haktap_core":
+                nets += [n for n in pins[:-1] if n not in nets]
+    held, grew = {"0"}, True
+    while grew:
+        grew = False
+        for a, b in sources:
+            if (a in held) != (b in held):
+                held |= {a, b}
+                grew = True
+    return "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in nets if n not in held | wired)
+
+
+def bias_nodeset(vc, vdd, inst, bp, bn):
+    """Where cpbias settles at vcp = vc: bn at vc (its diode matches the replica), bp a device's drop
+    below vdd, the rails about vc on either side and the string's middle at vc."""
+    return (f".nodeset v({bn})={vc:.4f} v({bp})={vdd - vc:.4f} v({inst}.x)={vc:.4f} "
+            f"v({inst}.vbnp)={vc + 0.035:.4f} v({inst}.vbnn)={vc - 0.035:.4f}")
+
+
+def line_subckt():
+    """lineb: the line's head as in the core, WS1, WS2, L0 (tap 0), L1, L2, L3 and a load stage after L3,
+    each tap with a phase buffer's input stage, bias from its own cpbias (pump off), vcp from a source.
+    Every line cell is the same cell with the same load (DR-7), so tap 0 to tap 8 is eight times the
+    mean delay of L1 and L2, whose input edge has settled to the line's own."""
+    nets = (["w1p", "w1n", "w2p", "w2n"] + [f"t{k}{s}" for k in range(4) for s in "pn"]
+            + ["dlp", "dln", "bp", "bn", "th_lo", "th_hi", "cl_lo", "cl_hi"])
+    wires = "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in nets)
+    bufs = "\n".join(f"xpb{k}{s} t{k}{s} vdd 0 lphin" for k in range(4) for s in "pn")
+    return f"""
+* a phase buffer's input stage, its second stage's gates as a capacitor
+.subckt lphin in vdd vss
+Nn1 n1 in vss vss nmos_slvt l=20n nfin=2
+Np1 n1 in vdd vdd pmos_slvt l=20n nfin=3
+C2 n1 vss {{1.0e-15*cspread}}
+Cw n1 vss {{cwire*cspread}}
+.ends lphin
+.subckt lineb ip in vcp b0 b1 b2 vdd
+xcp 0 vdd 0 vdd vdd 0 b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
+xws1 ip in w1p w1n bp bn b0 b1 b2 vdd 0 dcell
+xws2 w1p w1n w2p w2n bp bn b0 b1 b2 vdd 0 dcell
+xl0 w2p w2n t0p t0n bp bn b0 b1 b2 vdd 0 dcell
+xl1 t0p t0n t1p t1n bp bn b0 b1 b2 vdd 0 dcell
+xl2 t1p t1n t2p t2n bp bn b0 b1 b2 vdd 0 dcell
+xl3 t2p t2n t3p t3n bp bn b0 b1 b2 vdd 0 dcell
+xdl t3p t3n dlp dln bp bn b0 b1 b2 vdd 0 dcell
+Cdlp dlp 0 {{2.0e-15*cspread}}
+Cdln dln 0 {{2.0e-15*cspread}}
+{bufs}
+{wires}
+.ends lineb
+"""
