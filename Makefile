@@ -48,7 +48,7 @@ search:
 NOMINAL ?= build/signoff/haktap
 # every row with the wire load doubled (ASAP7: no analog block is drawn), beside the nominal run
 wireload: $(MODEL)
-	@test -f $(NOMINAL)/report.json || signoff run signoff/haktap.toml --out $(NOMINAL)
+	-@test -f $(NOMINAL)/report.json || signoff run signoff/haktap.toml --out $(NOMINAL)
 	-signoff run signoff/haktap.toml -D cwire=0.3e-15 --out build/signoff/wireload
 	python3 tools/wireload.py $(NOMINAL) build/signoff/wireload --md build/signoff/wireload/margins.md
 

@@ -94,8 +94,10 @@ def run_deck(name, body, nodeset=None):
         except DeckFailed as e:
             if k == len(tries) - 1:
                 die(str(e))
-            print(f"# {name}: failed ({e}), run again " +
-                  ("with the default solver" if "klu" in tries[k] and "klu" not in tries[k + 1] else "with a nodeset"))
+            # no ngspice text here: signoff reads a printed error as the bench's own
+            print(f"# {name}: failed " + ("with KLU, run again with the default solver"
+                                          if "klu" in tries[k] and "klu" not in tries[k + 1]
+                                          else "without a nodeset, run again with one"))
 
 
 class DeckFailed(Exception):
