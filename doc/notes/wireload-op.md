@@ -16,3 +16,9 @@ bn at vc (its diode matches the replica), bp at vdd - vc, the rails vc +- 35 mV 
 at vc (`bias_nodeset` in `bench/deck.py`). The failed preset deck converged with it at once
 (bn 0.3175 V, bp 0.3513 V, vbnp 0.3680 V) and the failed rails deck ran to its end. A deck that runs
 without the nodeset is untouched, so the nominal figures do not move.
+
+**Since (2026-12-21, the nominal run of `make wireload` on the scaled cell).** The rails deck failed
+the same way at the nominal wire load, at ff 105 C and at one other corner, and ran with the nodeset.
+That run was voided all the same: the retry's line quoted ngspice's "Error: ..." text, and signoff
+reads such a line in a command's output as the bench's own error, so 14 runs gave no value although
+each had gone on to its figures. The retry now prints only which deck failed and how it is run again.
