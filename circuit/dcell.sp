@@ -15,19 +15,19 @@ Nkp1 outp outn vdd vdd pmos_rvt l=40n nfin=1  $ one fin, 2x length: aligns the c
 Nkn1 outp outn vss vss nmos_rvt l=40n nfin=1  $ as Nkp1
 Nkp2 outn outp vdd vdd pmos_rvt l=40n nfin=1  $ as Nkp1
 Nkn2 outn outp vss vss nmos_rvt l=40n nfin=1  $ as Nkp1
-* band loads: weights 0.89/1.57/3.06 fF for steps of about 1.13x
-Ns0p l0p b0 vss vss nmos_lvt l=20n nfin=2     $ lvt: low on-resistance at ss; 2 fins for 0.89 fF
-C0p outp l0p {0.89e-15*cspread}               $ above binary: the small branch loads less per fF
-Ns1p l1p b1 vss vss nmos_lvt l=20n nfin=3     $ 3 fins for 1.57 fF
-C1p outp l1p {1.57e-15*cspread}               $ band 2
-Ns2p l2p b2 vss vss nmos_lvt l=20n nfin=7     $ 7 fins for 3.06 fF
-C2p outp l2p {3.06e-15*cspread}               $ below binary: evens the step from band 3 to 4; band 7 at the bottom of Vc 380 ps at ff 105 C
+* band loads: weights 0.85/1.49/2.92 fF for steps of about 1.15x
+Ns0p l0p b0 vss vss nmos_lvt l=20n nfin=2     $ lvt: low on-resistance at ss; 2 fins for 0.85 fF
+C0p outp l0p {0.85e-15*cspread}               $ above binary: the small branch loads less per fF
+Ns1p l1p b1 vss vss nmos_lvt l=20n nfin=3     $ 3 fins for 1.49 fF
+C1p outp l1p {1.49e-15*cspread}               $ band 2
+Ns2p l2p b2 vss vss nmos_lvt l=20n nfin=7     $ 7 fins for 2.92 fF
+C2p outp l2p {2.92e-15*cspread}               $ below binary: evens the step from band 3 to 4; band 7 toggles at 1.6 GHz at the bottom of Vc at ss 0 C with the wire doubled (1079 ps; 3.06 fF did not)
 Ns0n l0n b0 vss vss nmos_lvt l=20n nfin=2     $ as Ns0p
-C0n outn l0n {0.89e-15*cspread}               $ as C0p
+C0n outn l0n {0.85e-15*cspread}               $ as C0p
 Ns1n l1n b1 vss vss nmos_lvt l=20n nfin=3     $ as Ns1p
-C1n outn l1n {1.57e-15*cspread}               $ as C1p
+C1n outn l1n {1.49e-15*cspread}               $ as C1p
 Ns2n l2n b2 vss vss nmos_lvt l=20n nfin=7     $ as Ns2p
-C2n outn l2n {3.06e-15*cspread}               $ as C2p
+C2n outn l2n {2.92e-15*cspread}               $ as C2p
 * wire load
 Cw1 sp vss {cwire*cspread}
 Cw2 sn vss {cwire*cspread}

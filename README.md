@@ -25,53 +25,54 @@ ckin 3.2-4.8 GHz ─► div2 ─q/qb─► WS1 ─► WS2 ─► L0 ─► L1 �
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` (`make test`: the model built, the measurement tests,
-`signoff run signoff/haktap.toml`) on 2026-12-21, with an empty HOME, on schematic netlists at every
+Figures from the nominal run of `make wireload` on a clean clone of the project on 2026-12-21
+(`signoff run signoff/haktap.toml`, the same run as CI's, on 8 cores), on schematic netlists at every
 corner of the locked limits: tt 0.7 V 25 C, ss 0.665 V 105 C, ff 0.735 V 0 C; the line, divider and
-model rows at 0 and 105 C at each, the loop rows at 3.2 and 4.8 GHz input. It took 31 minutes on 8
-cores and ended SIGNOFF OPEN: every row met except phase_spacing and the three flow rows, which are
-on `signoff/pending`. Each row per corner with its margin (the share of the limit left), made by
-`tools/results.py` from that run's `values.csv`:
+model rows at 0 and 105 C at each, the loop rows at 3.2 and 4.8 GHz input. It took 33 minutes and
+ended SIGNOFF OPEN: every row met except phase_spacing and the three flow rows, which are on
+`signoff/pending`. Each row per corner with its margin (the share of the limit left), made by
+`tools/results.py` from that run's `values.csv`; the same rows with the wire load doubled are under
+Wire load below.
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
-| band_low | tt temp=0 | at most 198 ps | 133.1 ps | +33 % |
-| band_low | tt temp=105 | at most 198 ps | 142.8 ps | +28 % |
-| band_low | ss temp=0 | at most 198 ps | 173 ps | +13 % |
-| band_low | ss temp=105 | at most 198 ps | 182 ps | +8 % |
-| band_low | ff temp=0 | at most 198 ps | 108.4 ps | +45 % |
-| band_low | ff temp=105 | at most 198 ps | 117.8 ps | +41 % |
-| band_high | tt temp=0 | at least 328 ps | 637.2 ps | +94 % |
-| band_high | tt temp=105 | at least 328 ps | 531.6 ps | +62 % |
-| band_high | ss temp=0 | at least 328 ps | 1049 ps | +220 % |
-| band_high | ss temp=105 | at least 328 ps | 808.6 ps | +147 % |
-| band_high | ff temp=0 | at least 328 ps | 416.4 ps | +27 % |
-| band_high | ff temp=105 | at least 328 ps | 368.5 ps | +12 % |
-| band_overlap | tt temp=0 | at least 10 % | 74.02 % | +640 % |
-| band_overlap | tt temp=105 | at least 10 % | 69.43 % | +594 % |
-| band_overlap | ss temp=0 | at least 10 % | 72.63 % | +626 % |
-| band_overlap | ss temp=105 | at least 10 % | 67.02 % | +570 % |
-| band_overlap | ff temp=0 | at least 10 % | 78.68 % | +687 % |
-| band_overlap | ff temp=105 | at least 10 % | 74.69 % | +647 % |
+| band_low | tt temp=0 | at most 198 ps | 110.3 ps | +44 % |
+| band_low | tt temp=105 | at most 198 ps | 118.5 ps | +40 % |
+| band_low | ss temp=0 | at most 198 ps | 142.5 ps | +28 % |
+| band_low | ss temp=105 | at most 198 ps | 150.4 ps | +24 % |
+| band_low | ff temp=0 | at most 198 ps | 90.34 ps | +54 % |
+| band_low | ff temp=105 | at most 198 ps | 98.46 ps | +50 % |
+| band_high | tt temp=0 | at least 328 ps | 662 ps | +102 % |
+| band_high | tt temp=105 | at least 328 ps | 562.1 ps | +71 % |
+| band_high | ss temp=0 | at least 328 ps | 1105 ps | +237 % |
+| band_high | ss temp=105 | at least 328 ps | 861.1 ps | +163 % |
+| band_high | ff temp=0 | at least 328 ps | 423.2 ps | +29 % |
+| band_high | ff temp=105 | at least 328 ps | 380.4 ps | +16 % |
+| band_overlap | tt temp=0 | at least 10 % | 59.68 % | +497 % |
+| band_overlap | tt temp=105 | at least 10 % | 51.81 % | +418 % |
+| band_overlap | ss temp=0 | at least 10 % | 57.45 % | +474 % |
+| band_overlap | ss temp=105 | at least 10 % | 47.86 % | +379 % |
+| band_overlap | ff temp=0 | at least 10 % | 64.79 % | +548 % |
+| band_overlap | ff temp=105 | at least 10 % | 57.32 % | +473 % |
 | divider_toggle | tt temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | tt temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ss temp=0 | at least 5.0 GHz | 8 GHz | +60 % |
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +60 % |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.004 ps | +100 % |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.011 ps | +100 % |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.009 ps | +100 % |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.174 ps | +94 % |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.09 ps | +97 % |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.126 ps | +96 % |
-| phase_spacing | ss | at most 4 ps | 20.84 ps | -421 % |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.153 ps | +92 % |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.164 ps | +92 % |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.26 ps | +87 % |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.114 ps | +94 % |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.102 ps | +95 % |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.072 ps | +96 % |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.026 ps | +99 % |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.005 ps | +100 % |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.003 ps | +100 % |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.007 ps | +100 % |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.019 ps | +99 % |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.068 ps | +98 % |
+| phase_spacing | ss | at most 4 ps | 20.68 ps | -417 % |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.144 ps | +93 % |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.2 ps | +90 % |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.201 ps | +90 % |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.511 ps | +74 % |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.098 ps | +95 % |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.224 ps | +89 % |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 % |
@@ -80,20 +81,20 @@ on `signoff/pending`. Each row per corner with its margin (the share of the limi
 | loop_locks | ff fin=4800000000.0 | at least 1 | 1 | +0 % |
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
-| cold_lock | tt temp=0 | at most 2.5 us | 0.5203 us | +79 % |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.6103 us | +76 % |
-| cold_lock | ss temp=0 | at most 2.5 us | 0.3003 us | +88 % |
-| cold_lock | ss temp=105 | at most 2.5 us | 0.4303 us | +83 % |
-| cold_lock | ff temp=0 | at most 2.5 us | 0.9103 us | +64 % |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9903 us | +60 % |
-| standby_return | ff temp=105 | at most 100 ns | 16.37 ns | +84 % |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.73 mW | +57 % |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 2.897 % | +86 % |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 4.306 % | +78 % |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 10.2 % | +49 % |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 8.857 % | +56 % |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 3.453 % | +83 % |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 5.146 % | +74 % |
+| cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +76 % |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.6903 us | +72 % |
+| cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +83 % |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +79 % |
+| cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +66 % |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9803 us | +61 % |
+| standby_return | ff temp=105 | at most 100 ns | 16.99 ns | +83 % |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.789 mW | +55 % |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 10.53 % | +47 % |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 1.312 % | +93 % |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 2.918 % | +85 % |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 7.333 % | +63 % |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 8.907 % | +55 % |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 6.382 % | +68 % |
 | logic_bench | tt | at most 0 | 0 |  |
 | logic_reset | tt | at most 0 | 0 |  |
 
@@ -105,36 +106,38 @@ gain, the loop gain a = Kdl I / C at that point, then the core on transistors fr
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I (uA) | a | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) | tau transistors / model (ns) | step_err (%) | core cycles | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 4.8 GHz | 0 | 0.3347 | 1627 | 56.3 | 0.264 | 0.011 | 1 | 0.164 | 1.73 | 0.36 | 1.86 / 1.94 | 4.3 | 47 | 15.0 |
-| tt, 3.2 GHz | 3 | 0.3345 | 2484 | 37.8 | 0.270 | 0.004 | 1 | 0.153 | 1.24 | 0.55 | 2.36 / 2.29 | 2.9 | 46 | 20.2 |
-| ss, 4.8 GHz | 0 | 0.3597 | 936 | 51.4 | 0.123 | 0.174 | 1 | 0.114 | 1.54 | 0.28 | 4.13 / 4.49 | 8.9 | 69 | 18.5 |
-| ss, 3.2 GHz | 1 | 0.3206 | 2221 | 35.3 | 0.200 | 0.009 | 1 | 0.260 | 1.07 | 0.44 | 4.00 / 3.59 | 10.2 | 53 | 19.8 |
-| ff, 4.8 GHz | 2 | 0.3494 | 1533 | 60.9 | 0.306 | 0.126 | 1 | 0.072 | 2.09 | 0.45 | 1.34 / 1.41 | 5.1 | 46 | 14.7 |
-| ff, 3.2 GHz | 6 | 0.3436 | 2486 | 39.2 | 0.319 | 0.090 | 1 | 0.102 | 1.52 | 0.58 | 1.80 / 1.86 | 3.5 | 46 | 20.7 |
+| tt, 4.8 GHz | 1 | 0.3392 | 1512 | 50.1 | 0.218 | 0.005 | 1 | 0.200 | 1.79 | 0.45 | 2.32 / 2.35 | 1.3 | 51 | 15.9 |
+| tt, 3.2 GHz | 3 | 0.3316 | 2537 | 37.0 | 0.270 | 0.026 | 1 | 0.144 | 1.29 | 0.70 | 2.63 / 2.35 | 10.5 | 46 | 20.4 |
+| ss, 4.8 GHz | 0 | 0.3217 | 1256 | 41.3 | 0.132 | 0.007 | 1 | 0.511 | 1.54 | 0.36 | 4.26 / 3.95 | 7.3 | 66 | 18.1 |
+| ss, 3.2 GHz | 2 | 0.3357 | 1861 | 34.1 | 0.162 | 0.003 | 1 | 0.201 | 1.13 | 0.50 | 4.70 / 4.56 | 2.9 | 59 | 22.1 |
+| ff, 4.8 GHz | 3 | 0.3561 | 1370 | 56.8 | 0.255 | 0.068 | 1 | 0.224 | 2.19 | 0.52 | 1.64 / 1.74 | 6.4 | 48 | 16.4 |
+| ff, 3.2 GHz | 6 | 0.3447 | 2344 | 39.5 | 0.303 | 0.019 | 1 | 0.098 | 1.59 | 0.71 | 1.84 / 2.01 | 8.9 | 46 | 19.6 |
 
-The static phase error is 0.004-0.174 ps, against the architecture's budget of 0.7 ps and the row's 3 (2.5 ps
+The static phase error is 0.003-0.068 ps, against the architecture's budget of 0.7 ps and the row's 3 (2.5 ps
 steps in place of 2 ps moved it by 0.19 ps at ff, the note on the ff time step); the deterministic
-jitter is 0.072-0.260 ps p-p. The loop gain a is 0.123-0.319, above the planned 0.3 at ff (on the pending list). The
-model, which now carries the pump rails' common mode as a state of its own (the note on the model's
-rail mode), settles within 2.9-10.2 % of the transistors (1/e times 1.34-4.13 ns on transistors, 1.41-4.49 ns in
+jitter is 0.098-0.511 ps p-p. The loop gain a is 0.132-0.303, just above the planned 0.3 at ff, 3.2 GHz (on the
+pending list). The model, which carries the pump rails' common mode as a state of its own (the note on
+the model's rail mode), settles within 1.3-10.5 % of the transistors (1/e times 1.64-4.70 ns on transistors, 1.74-4.56 ns in
 the model, from the same band and preset). The core starts from a preset held through the detector's
 wait (the loop preset note), 15 ps off lock.
 
 The model's figures (bench `model`, the same run; the model fitted from the block tables made in each
-run): cold_lock_us 0.91 at ff 0 C, 0.99 at ff 105 C, 0.30 at ss 0 C, 0.43 at ss 105 C, 0.52 at tt 0 C, 0.61 at tt 105 C, each the worst of 3.2, 4.0 and 4.8 GHz, against 2.5 us; wake_settle_ns after
-10 us of standby 13.2-18.9 ns, 16.4 ns at ff 105 C against 100 ns. Each model run measured its own
-tables in 6.2-8.1 CPU-minutes.
+run): cold_lock_us 0.86 at ff 0 C, 0.98 at ff 105 C, 0.43 at ss 0 C, 0.52 at ss 105 C, 0.61 at tt 0 C, 0.69 at tt 105 C, each the worst of 3.2, 4.0 and 4.8 GHz, against 2.5 us; wake_settle_ns after
+10 us of standby 13.9-20.1 ns, 17.0 ns at ff 105 C against 100 ns. Each model run measured its own
+tables in 7.3-9.0 CPU-minutes.
 
 Line detail (bench `line`, the same run): every corner and temperature meets the three band rows
-(table above); adjacent bands overlap by 67-79 % of the wider span and step by 1.07-1.19; duty_err_ps
-(p8 rising against p0 rising, what the spacings see) is 0.02-0.53 ps; drift_ps (the same Vc at 0 and
-105 C) 11.3-12.3 ps. The bench took 6.0-7.6 CPU-minutes a run in this run (4.5-6 alone) against 9-11 (the line bench's
-run-time note, third round).
+(table above) with the delay cell scaled 1.5x for the wire load (the note on the fastest band at ss
+with the wire doubled); adjacent bands overlap by 48-65 % of the wider span and step by 1.09-1.33 one
+by one, 1.13-1.18 on average; duty_err_ps (p8 rising against p0 rising, what the spacings see) is
+0.04-0.92 ps, over its 0.3 ps budget at ss since the scaled cell's keepers kept their one fin; drift_ps
+(the same Vc at 0 and 105 C) 10.9-12.1 ps. The bench took 5.4-7.1 CPU-minutes a run in this run.
 
-The spacing row (bench `spacing`, ss, the same run): worst_ps 20.84 ps against 4, the worst step the
-inversion step p7 to p8 in most seeds; without mismatch 0.34 ps. Three recorded attempts with split
-devices reach 11.0, 10.3 and 6.56 ps (the spacing split-devices note); none is adopted yet, the last
-since it moves the band tuning. The loop's own inversion steps come out 7s/8 short of T/16 for a static
+The spacing row (bench `spacing`, ss, the same run): worst_ps 20.68 ps against 4, the worst step the
+inversion step p7 to p8 in most seeds; without mismatch 0.41 ps (20.84 ps with mismatch before
+the cell was scaled). Three recorded attempts with split devices on the 4-fin cell reach 11.0, 10.3
+and 6.56 ps (the spacing split-devices note); none is adopted yet, the last since it moves the band
+tuning. The loop's own inversion steps come out 7s/8 short of T/16 for a static
 phase error s; at the loop runs' s that is under 0.16 ps, so the spacing row's miss is the line's
 mismatch, not the loop.
 
@@ -296,29 +299,31 @@ first closed are in `bench/behavioural/`.
 
 ## Run time
 
-CPU minutes per bench in the clean-clone CI run named under Results (8 cores; the whole `.ci/run`
-took 31 minutes of wall time), made by `tools/runtime.py` from that run's folders. A deck bench's
+CPU minutes per bench in the run named under Results (8 cores, the machine otherwise quiet; the whole
+signoff run took 33 minutes of wall time), made by `tools/runtime.py` from that run's folders. A deck bench's
 run is one ngspice thread, so its wall time stands for its CPU time; a command bench prints its own
 CPU minutes, which count both threads where the spacing bench runs two seeds at once. Runs that share
 the machine with seven others read longer than alone.
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 9.9 | 1.9 |
-| line | 6 | 40.0 | 7.6 |
+| divider | 6 | 8.1 | 1.5 |
+| line | 6 | 37.0 | 7.1 |
 | logic (wall time) | 1 | 0.1 | 0.1 |
-| loop | 6 | 109.0 | 20.7 |
-| model | 6 | 42.7 | 8.1 |
-| spacing | 1 | 16.4 | 16.4 |
-| all | 26 | 218.1 | |
+| loop | 6 | 112.6 | 22.1 |
+| model | 6 | 48.0 | 9.0 |
+| spacing | 1 | 18.0 | 18.0 |
+| all | 26 | 223.8 | |
 
-That is over the architecture's 200 CPU-minutes (R3-7, R3-13; budget-ci-cpu on `signoff/pending`).
-This issue's changes took it from 269 (wall time, 2026-12-21 morning): the line bench from 9-11 to
-6.0-7.6 CPU-minutes a run (its run-time note), the loop bench's block tables from 8-9 to about 3 by
-measuring only what its run uses, the model bench's wake deck from 4-5 to about 2 (the block bench
-cost note), and the rail deck off KLU, which crawled at ff 105 C. The six loop cores, 12-19 CPU-minutes
-each at 2 ps steps, are most of what is left; 2.5 ps steps at 3.2 GHz stalled at ff (the note on the
-ff time step). The logic bench reads its wall time, some 6 CPU-seconds.
+That is over the architecture's 200 CPU-minutes (R3-7, R3-13; budget-ci-cpu on `signoff/pending`);
+the two clean-clone CI runs before the delay cell was scaled for the wire load read 218.1 and 196.0 on
+the same benches, so a run's figure moves by a tenth from one run to the next. The issue of logic,
+model and corners took it from 269: the line bench from 9-11 to about 6 CPU-minutes a run (its
+run-time note), the loop bench's block tables from 8-9 to about 3 by measuring only what its run uses,
+the model bench's wake deck from 4-5 to about 2 (the block bench cost note), and the rail deck off
+KLU, which crawled at ff 105 C. The six loop cores, 12.5-19.7 CPU-minutes each at 2 ps steps, are most
+of what is left; 2.5 ps steps at 3.2 GHz stalled at ff (the note on the ff time step). The logic bench
+reads its wall time, some 6 CPU-seconds.
 
 ## Status
 

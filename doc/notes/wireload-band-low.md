@@ -16,7 +16,7 @@ at the top of Vc at ss is the row's figure.
 
 **Fix.** The cell scaled up, so that the wire is a smaller share: starve devices 4 to 6 fins, inverters
 6 to 9 (still 1.5x the starve), band switches 1/2/4 to 2/3/7 fins, the keepers kept at one 40 nm fin;
-band weights 0.47/0.83/1.61 to 0.89/1.57/3.06 fF, so that the slowest band keeps band_high; the
+band weights 0.47/0.83/1.61 to 0.85/1.49/2.92 fF, so that the slowest band keeps band_high; the
 load stage's stand-in capacitors 1.5 to 2.0 fF for the wider next cell. Line bench at 105 C
 (`signoff sim ... line`, one run each):
 
@@ -26,10 +26,15 @@ load stage's stand-in capacitors 1.5 to 2.0 fF for the wider next cell. Line ben
 | A | cell x1.5, keepers 1 fin, weights x1.5 | 178.5 | 334.9 | | |
 | B | as A, keepers 2 fins at 54 nm | 198.9 | 381.8 | | |
 | C | as A, weights x1.73 | 180.6 | 363.8 | 150.0 | 358.5 |
-| D (taken) | as A, weights x1.9 | 181.6 | | | 380.4 |
+| D | as A, weights x1.9 | 181.6 | 385.8 | 150.4 | 380.4 |
+| E (taken) | as A, weights x1.8 | | | | |
 
 A left band_high 2 % above its limit with the wire doubled; the stronger keepers of B cost 11 % of
 speed on every band. C and D trade band 0's series parasitics (about 1 ps) for band 7's reach.
+D met every line row at both loads but one figure: with the wire doubled, band 7 at the bottom of Vc
+at ss 0 C no longer gave tap 8 a full edge at 1.6 GHz (the line bench's dead point: t8p short of 80 %
+of the supply within 0.4 of a period), so band_high and band_overlap had no value there. At that point
+C gave 1041.3 ps and E 1079.4 ps with full edges, E leaving more of band_high at ff 105 C than C.
 The cells' bias load grows with the starve devices (13 cells x 2 sides x 6 fins on bn and on bp).
 The stand-ins for it in the model's block decks and the pump bench were still 156 fins from the first
 cut's 6-fin starve devices, 1.5x the 4-fin cell's load; they are right again with this cell.
