@@ -8,7 +8,8 @@ for none, the test or run that covers it, and its state. A state of *shown* mean
 printed it and it holds; *open* means built and printed but not met, and on ``signoff/pending``;
 *not built yet* means that the part that would show it does not exist yet, and is on
 ``signoff/pending``. Each figure names the run that made it. The states were read from the clean-clone CI run
-of 2026-12-21 named in the README (the last of that day) and from the block benches' runs it names.
+of 2026-12-21 and, for the loop, line, model and spacing figures, from the nominal run of ``make wireload``
+of 2026-12-21 on the scaled delay cell, both named in the README, and from the block benches' runs it names.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +49,7 @@ of 2026-12-21 named in the README (the last of that day) and from the block benc
      - medium
      - Bands overlap by 35 % of the wider span; drift flag and optional hop while locked; drift_ps printed.
      - Line bench drift_ps; logic bench cases drift_nohop, drift_hop_down, drift_hop_up. The model's temperature ramp from tables at 0 and 105 C is not built.
-     - open: drift_ps 11.3-12.3 ps (line bench, CI run of 2026-12-21); the logic's drift and hop cases pass; the model's temperature ramp is not built (model-temperature-ramp).
+     - open: drift_ps 10.8-11.9 ps (line bench, nominal run of ``make wireload`` of 2026-12-21); the logic's drift and hop cases pass; the model's temperature ramp is not built (model-temperature-ramp).
    * - DR-5
      - The spacing budget left out the inversion steps.
      - div2's planned duty error alone gave 4.7 ps of spacing error; the spacing bench bypassed div2.
@@ -62,7 +63,7 @@ of 2026-12-21 named in the README (the last of that day) and from the block benc
      - medium
      - Bias pole at most 0.25 ns; the model carries the bias node behind its pole.
      - Pump bench bias_tau_ns; model_agreement (loop bench) at every corner and both frequencies.
-     - shown: bias_tau_ns 0.11-0.20 ns (pump bench, tt, ss, ff); the model carries the bias node and now the pump rails' common mode; model_agreement 2.9-10.2 % at every loop run (CI run of 2026-12-21).
+     - shown: bias_tau_ns 0.11-0.20 ns (pump bench, tt, ss, ff); the model carries the bias node and now the pump rails' common mode; model_agreement 0.9-11.9 % at every loop run (nominal run of ``make wireload`` of 2026-12-21); 25.4 % at tt, 4.8 GHz with the wire doubled (wireload-model_agreement).
    * - DR-7
      - The dummy T9 had nothing on its output.
      - T9 switched faster than the other cells and moved both inversion steps by 1-2 ps.
@@ -83,7 +84,7 @@ of 2026-12-21 named in the README (the last of that day) and from the block benc
      - high
      - awake opens the hold switch, bias and div2 at once; the detector waits 8 reference cycles; only the hold switch touches vcap.
      - Hold bench with cpbias in standby (leakage, droop, wake step); model wake run (wake_settle_ns); logic bench standby cases.
-     - open: leakage 0.042 nA and droop 3.1 mV over 10 us at ff 105 C meet their budgets; the net wake step 8.3-11.8 mV misses 5 mV (hold bench, 320 fF) (budget-wake-step); wake_settle_ns 13.2-18.9 ns at every model run, 16.4 at ff 105 C (CI run of 2026-12-21); logic standby cases pass.
+     - open: leakage 0.042 nA and droop 3.1 mV over 10 us at ff 105 C meet their budgets; the net wake step 8.3-11.8 mV misses 5 mV (hold bench, 320 fF) (budget-wake-step); wake_settle_ns 13.9-20.1 ns at every model run, 17.0 at ff 105 C (nominal run of ``make wireload`` of 2026-12-21); logic standby cases pass.
    * - DR-10
      - Power-up with stby high left the logic without a clock.
      - awake stayed low with asleep powering up at 1, so a synchronous reset never acted.
@@ -104,7 +105,7 @@ of 2026-12-21 named in the README (the last of that day) and from the block benc
      - medium
      - Preset 10-20 ps off lock, trimmed settling, dummies as capacitors plus one input stage.
      - The README's run-time table from CI's own log.
-     - open: the loop bench as a whole is inside its share only with the changes of R3-13; see the README's run-time table (CI run of 2026-12-21) and budget-ci-cpu.
+     - open: the loop bench as a whole is inside its share only with the changes of R3-13; see the README's run-time table (nominal run of ``make wireload`` of 2026-12-21) and budget-ci-cpu.
    * - DR-13
      - The planted hold-switch fault might not fail its row.
      - Recovery is logarithmic in the error, so a plain hold device might still return in time.
@@ -160,7 +161,7 @@ of 2026-12-21 named in the README (the last of that day) and from the block benc
      - high
      - Null the charge delivered during overlap; static phase error budget 0.7 ps.
      - Pump bench net overlap charge over the range at every corner; loop run spe_ps; spacing bench.
-     - open: the loop's static phase error is 0.004-0.174 ps at every corner (CI run of 2026-12-21), with about 0.2 ps of it uncertain at ff from the step size; the pump alone leaves 0.72-0.79 ps (budget-pump-overlap); the spacing row still misses for mismatch (DR-5).
+     - open: the loop's static phase error is 0.005-0.023 ps at every corner (nominal run of ``make wireload`` of 2026-12-21), with about 0.2 ps of it uncertain at ff from the step size; the pump alone leaves 0.72-0.79 ps (budget-pump-overlap); the spacing row still misses for mismatch (DR-5).
    * - R3-4
      - The window comparator's offset is as large as its guard.
      - 1-fin StrongARM inputs give about 14 mV sigma against a 17-19 mV guard.
@@ -188,7 +189,7 @@ of 2026-12-21 named in the README (the last of that day) and from the block benc
      - high
      - At most 200 CPU-minutes in all, split by bench.
      - The README's run-time table from CI's own log.
-     - open: 218.1 CPU-minutes in the CI run of 2026-12-21 against 200 (269 that morning; README run-time table; budget-ci-cpu on the pending list).
+     - open: 222.4 CPU-minutes in the nominal run of ``make wireload`` of 2026-12-21 against 200 (218.1 and 196.0 in the two CI runs before the cell was scaled; README run-time table; budget-ci-cpu on the pending list).
    * - R3-8
      - Bias resistors too large to build.
      - 20 MOhm clamp feeds, an 800 kOhm follower bias and a 400 kOhm ladder.
@@ -209,7 +210,7 @@ of 2026-12-21 named in the README (the last of that day) and from the block benc
      - high
      - The comparators see vcp through a continuous buffer, or cancel their offset; kickback at most 0.2 mV.
      - vcmon bench kick_mv at every corner; loop run dj_pp_ps.
-     - shown: kick_mv 0.062-0.151 mV at tt, ss, ff (vcmon bench); dj_pp_ps 0.072-0.260 ps (loop bench, CI run of 2026-12-21).
+     - shown: kick_mv 0.062-0.151 mV at tt, ss, ff (vcmon bench); dj_pp_ps 0.103-0.548 ps (loop bench, nominal run of ``make wireload`` of 2026-12-21).
    * - R3-11
      - A DC replica can't null the overlap charge.
      - The net charge during overlap is a switching transient of -19 to -41 aC.
@@ -223,11 +224,11 @@ of 2026-12-21 named in the README (the last of that day) and from the block benc
      - medium
      - The pump current steps down with the band code by about the band ratio; a within 0.1-0.3.
      - Loop run prints a at its point; model_agreement at every corner.
-     - open: the pump current steps 1.11 a band with the line's Kdl; a = 0.123-0.319 at the loop runs' lock points (CI run of 2026-12-21), above 0.3 at ff (budget-loop-gain); model_agreement 2.9-10.2 % at every loop run, with the rails' slow mode in the model.
+     - open: the pump current steps 1.11 a band with the line's Kdl; a = 0.134-0.314 at the loop runs' lock points (nominal run of ``make wireload`` of 2026-12-21), above 0.3 at ff, 3.2 GHz (budget-loop-gain); model_agreement 0.9-11.9 % at every loop run, with the rails' slow mode in the model.
    * - R3-13
      - The loop bench can't run in 12 CPU-minutes.
      - Six loop runs took 96 CPU-minutes.
      - high
      - Settling trimmed to what a needs; only the bands the search visits measured, in short runs.
      - The README's run-time table from CI's own log.
-     - open: the loop bench measures only what its run uses (every band at the vc_lo threshold, its band over the range, the pump in its band, no standby or samplers: about 3 CPU-minutes of tables a run against 8-9), and settles for what a needs with a floor of 20 cycles; its runs still take 15-23 CPU-minutes each, the cores 12-19 at 2 ps steps (README run-time table, CI run of 2026-12-21).
+     - open: the loop bench measures only what its run uses (every band at the vc_lo threshold, its band over the range, the pump in its band, no standby or samplers: about 3 CPU-minutes of tables a run against 8-9), and settles for what a needs with a floor of 20 cycles; its runs still take 16-22 CPU-minutes each, the cores 12.2-19.2 at 2 ps steps (README run-time table, nominal run of ``make wireload`` of 2026-12-21).

@@ -25,10 +25,10 @@ ckin 3.2-4.8 GHz ─► div2 ─q/qb─► WS1 ─► WS2 ─► L0 ─► L1 �
 
 ## Results
 
-Figures from the nominal run of `make wireload` on a clean clone of the project on 2026-12-21
+Figures from the nominal run of `make wireload` on a clean clone of commit 3673914 on 2026-12-21
 (`signoff run signoff/haktap.toml`, the same run as CI's, on 8 cores), on schematic netlists at every
 corner of the locked limits: tt 0.7 V 25 C, ss 0.665 V 105 C, ff 0.735 V 0 C; the line, divider and
-model rows at 0 and 105 C at each, the loop rows at 3.2 and 4.8 GHz input. It took 33 minutes and
+model rows at 0 and 105 C at each, the loop rows at 3.2 and 4.8 GHz input. It took 31 minutes and
 ended SIGNOFF OPEN: every row met except phase_spacing and the three flow rows, which are on
 `signoff/pending`. Each row per corner with its margin (the share of the limit left), made by
 `tools/results.py` from that run's `values.csv`; the same rows with the wire load doubled are under
@@ -36,43 +36,43 @@ Wire load below.
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
-| band_low | tt temp=0 | at most 198 ps | 110.3 ps | +44 % |
-| band_low | tt temp=105 | at most 198 ps | 118.5 ps | +40 % |
-| band_low | ss temp=0 | at most 198 ps | 142.5 ps | +28 % |
-| band_low | ss temp=105 | at most 198 ps | 150.4 ps | +24 % |
-| band_low | ff temp=0 | at most 198 ps | 90.34 ps | +54 % |
-| band_low | ff temp=105 | at most 198 ps | 98.46 ps | +50 % |
-| band_high | tt temp=0 | at least 328 ps | 662 ps | +102 % |
-| band_high | tt temp=105 | at least 328 ps | 562.1 ps | +71 % |
-| band_high | ss temp=0 | at least 328 ps | 1105 ps | +237 % |
-| band_high | ss temp=105 | at least 328 ps | 861.1 ps | +163 % |
-| band_high | ff temp=0 | at least 328 ps | 423.2 ps | +29 % |
-| band_high | ff temp=105 | at least 328 ps | 380.4 ps | +16 % |
-| band_overlap | tt temp=0 | at least 10 % | 59.68 % | +497 % |
-| band_overlap | tt temp=105 | at least 10 % | 51.81 % | +418 % |
-| band_overlap | ss temp=0 | at least 10 % | 57.45 % | +474 % |
-| band_overlap | ss temp=105 | at least 10 % | 47.86 % | +379 % |
-| band_overlap | ff temp=0 | at least 10 % | 64.79 % | +548 % |
-| band_overlap | ff temp=105 | at least 10 % | 57.32 % | +473 % |
+| band_low | tt temp=0 | at most 198 ps | 110.2 ps | +44 % |
+| band_low | tt temp=105 | at most 198 ps | 118.4 ps | +40 % |
+| band_low | ss temp=0 | at most 198 ps | 142.3 ps | +28 % |
+| band_low | ss temp=105 | at most 198 ps | 150.2 ps | +24 % |
+| band_low | ff temp=0 | at most 198 ps | 90.25 ps | +54 % |
+| band_low | ff temp=105 | at most 198 ps | 98.37 ps | +50 % |
+| band_high | tt temp=0 | at least 328 ps | 640 ps | +95 % |
+| band_high | tt temp=105 | at least 328 ps | 544.1 ps | +66 % |
+| band_high | ss temp=0 | at least 328 ps | 1065 ps | +225 % |
+| band_high | ss temp=105 | at least 328 ps | 833.1 ps | +154 % |
+| band_high | ff temp=0 | at least 328 ps | 410.1 ps | +25 % |
+| band_high | ff temp=105 | at least 328 ps | 368.9 ps | +12 % |
+| band_overlap | tt temp=0 | at least 10 % | 61.22 % | +512 % |
+| band_overlap | tt temp=105 | at least 10 % | 53.7 % | +437 % |
+| band_overlap | ss temp=0 | at least 10 % | 59.08 % | +491 % |
+| band_overlap | ss temp=105 | at least 10 % | 49.75 % | +398 % |
+| band_overlap | ff temp=0 | at least 10 % | 66.12 % | +561 % |
+| band_overlap | ff temp=105 | at least 10 % | 59.04 % | +490 % |
 | divider_toggle | tt temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | tt temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ss temp=0 | at least 5.0 GHz | 8 GHz | +60 % |
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +60 % |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.026 ps | +99 % |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.005 ps | +100 % |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.003 ps | +100 % |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.007 ps | +100 % |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.019 ps | +99 % |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.068 ps | +98 % |
-| phase_spacing | ss | at most 4 ps | 20.68 ps | -417 % |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.144 ps | +93 % |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.2 ps | +90 % |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.201 ps | +90 % |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.511 ps | +74 % |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.098 ps | +95 % |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.224 ps | +89 % |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.023 ps | +99 % |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.016 ps | +99 % |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.005 ps | +100 % |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.017 ps | +99 % |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.014 ps | +100 % |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.019 ps | +99 % |
+| phase_spacing | ss | at most 4 ps | 20.6 ps | -415 % |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +91 % |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.195 ps | +90 % |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.206 ps | +90 % |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.548 ps | +73 % |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.103 ps | +95 % |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.258 ps | +87 % |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 % |
@@ -86,15 +86,15 @@ Wire load below.
 | cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +83 % |
 | cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +79 % |
 | cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +66 % |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9803 us | +61 % |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +62 % |
 | standby_return | ff temp=105 | at most 100 ns | 16.99 ns | +83 % |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.789 mW | +55 % |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 10.53 % | +47 % |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 1.312 % | +93 % |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 2.918 % | +85 % |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 7.333 % | +63 % |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 8.907 % | +55 % |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 6.382 % | +68 % |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.786 mW | +55 % |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 11.9 % | +40 % |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 0.902 % | +95 % |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 4.436 % | +78 % |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 7.993 % | +60 % |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 1.288 % | +94 % |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 7.525 % | +62 % |
 | logic_bench | tt | at most 0 | 0 |  |
 | logic_reset | tt | at most 0 | 0 |  |
 
@@ -106,35 +106,35 @@ gain, the loop gain a = Kdl I / C at that point, then the core on transistors fr
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I (uA) | a | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) | tau transistors / model (ns) | step_err (%) | core cycles | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 4.8 GHz | 1 | 0.3392 | 1512 | 50.1 | 0.218 | 0.005 | 1 | 0.200 | 1.79 | 0.45 | 2.32 / 2.35 | 1.3 | 51 | 15.9 |
-| tt, 3.2 GHz | 3 | 0.3316 | 2537 | 37.0 | 0.270 | 0.026 | 1 | 0.144 | 1.29 | 0.70 | 2.63 / 2.35 | 10.5 | 46 | 20.4 |
-| ss, 4.8 GHz | 0 | 0.3217 | 1256 | 41.3 | 0.132 | 0.007 | 1 | 0.511 | 1.54 | 0.36 | 4.26 / 3.95 | 7.3 | 66 | 18.1 |
-| ss, 3.2 GHz | 2 | 0.3357 | 1861 | 34.1 | 0.162 | 0.003 | 1 | 0.201 | 1.13 | 0.50 | 4.70 / 4.56 | 2.9 | 59 | 22.1 |
-| ff, 4.8 GHz | 3 | 0.3561 | 1370 | 56.8 | 0.255 | 0.068 | 1 | 0.224 | 2.19 | 0.52 | 1.64 / 1.74 | 6.4 | 48 | 16.4 |
-| ff, 3.2 GHz | 6 | 0.3447 | 2344 | 39.5 | 0.303 | 0.019 | 1 | 0.098 | 1.59 | 0.71 | 1.84 / 2.01 | 8.9 | 46 | 19.6 |
+| tt, 4.8 GHz | 1 | 0.3376 | 1540 | 49.5 | 0.219 | 0.016 | 1 | 0.195 | 1.79 | 0.46 | 2.34 / 2.32 | 0.9 | 51 | 16.1 |
+| tt, 3.2 GHz | 3 | 0.3286 | 2661 | 36.1 | 0.276 | 0.023 | 1 | 0.171 | 1.28 | 0.72 | 2.62 / 2.30 | 11.9 | 46 | 19.5 |
+| ss, 4.8 GHz | 0 | 0.3218 | 1272 | 41.3 | 0.134 | 0.017 | 1 | 0.548 | 1.54 | 0.36 | 4.27 / 3.93 | 8.0 | 65 | 17.4 |
+| ss, 3.2 GHz | 2 | 0.3322 | 1917 | 33.4 | 0.163 | 0.005 | 1 | 0.206 | 1.12 | 0.52 | 4.71 / 4.50 | 4.4 | 59 | 21.7 |
+| ff, 4.8 GHz | 3 | 0.3530 | 1417 | 55.6 | 0.258 | 0.019 | 1 | 0.258 | 2.18 | 0.51 | 1.58 / 1.70 | 7.5 | 47 | 16.1 |
+| ff, 3.2 GHz | 6 | 0.3409 | 2493 | 38.4 | 0.314 | 0.014 | 1 | 0.103 | 1.58 | 0.73 | 1.87 / 1.89 | 1.3 | 46 | 19.9 |
 
-The static phase error is 0.003-0.068 ps, against the architecture's budget of 0.7 ps and the row's 3 (2.5 ps
+The static phase error is 0.005-0.023 ps, against the architecture's budget of 0.7 ps and the row's 3 (2.5 ps
 steps in place of 2 ps moved it by 0.19 ps at ff, the note on the ff time step); the deterministic
-jitter is 0.098-0.511 ps p-p. The loop gain a is 0.132-0.303, just above the planned 0.3 at ff, 3.2 GHz (on the
+jitter is 0.103-0.548 ps p-p. The loop gain a is 0.134-0.314, just above the planned 0.3 at ff, 3.2 GHz (on the
 pending list). The model, which carries the pump rails' common mode as a state of its own (the note on
-the model's rail mode), settles within 1.3-10.5 % of the transistors (1/e times 1.64-4.70 ns on transistors, 1.74-4.56 ns in
+the model's rail mode), settles within 0.9-11.9 % of the transistors (1/e times 1.58-4.71 ns on transistors, 1.70-4.50 ns in
 the model, from the same band and preset). The core starts from a preset held through the detector's
 wait (the loop preset note), 15 ps off lock.
 
 The model's figures (bench `model`, the same run; the model fitted from the block tables made in each
-run): cold_lock_us 0.86 at ff 0 C, 0.98 at ff 105 C, 0.43 at ss 0 C, 0.52 at ss 105 C, 0.61 at tt 0 C, 0.69 at tt 105 C, each the worst of 3.2, 4.0 and 4.8 GHz, against 2.5 us; wake_settle_ns after
+run): cold_lock_us 0.86 at ff 0 C, 0.94 at ff 105 C, 0.43 at ss 0 C, 0.52 at ss 105 C, 0.61 at tt 0 C, 0.69 at tt 105 C, each the worst of 3.2, 4.0 and 4.8 GHz, against 2.5 us; wake_settle_ns after
 10 us of standby 13.9-20.1 ns, 17.0 ns at ff 105 C against 100 ns. Each model run measured its own
-tables in 7.3-9.0 CPU-minutes.
+tables in 6.9-8.6 CPU-minutes.
 
 Line detail (bench `line`, the same run): every corner and temperature meets the three band rows
 (table above) with the delay cell scaled 1.5x for the wire load (the note on the fastest band at ss
-with the wire doubled); adjacent bands overlap by 48-65 % of the wider span and step by 1.09-1.33 one
+with the wire doubled); adjacent bands overlap by 50-66 % of the wider span and step by 1.09-1.31 one
 by one, 1.13-1.18 on average; duty_err_ps (p8 rising against p0 rising, what the spacings see) is
-0.04-0.92 ps, over its 0.3 ps budget at ss since the scaled cell's keepers kept their one fin; drift_ps
-(the same Vc at 0 and 105 C) 10.9-12.1 ps. The bench took 5.4-7.1 CPU-minutes a run in this run.
+0.04-0.86 ps, over its 0.3 ps budget at ss since the scaled cell's keepers kept their one fin; drift_ps
+(the same Vc at 0 and 105 C) 10.8-11.9 ps. The bench took 5.7-7.3 CPU-minutes a run in this run.
 
-The spacing row (bench `spacing`, ss, the same run): worst_ps 20.68 ps against 4, the worst step the
-inversion step p7 to p8 in most seeds; without mismatch 0.41 ps (20.84 ps with mismatch before
+The spacing row (bench `spacing`, ss, the same run): worst_ps 20.60 ps against 4, the worst step the
+inversion step p7 to p8 in most seeds; without mismatch 0.42 ps (20.84 ps with mismatch before
 the cell was scaled). Three recorded attempts with split devices on the 4-fin cell reach 11.0, 10.3
 and 6.56 ps (the spacing split-devices note); none is adopted yet, the last since it moves the band
 tuning. The loop's own inversion steps come out 7s/8 short of T/16 for a static
@@ -163,11 +163,115 @@ Block figures (project benches; each names the command and the run that made it)
 | logic | cells mapped by yosys on the kit's RVT libraries | 595, 102 of them flip-flops | a few hundred |
 
 Crossings, run once outside CI on 2026-12-20 and 21 (slow and cold, fast and hot at the low supply,
-passives spread against the corner): every binding row held where run (line at ff 105 C with
+passives spread against the corner), on the delay cell before it was scaled for the wire load and not
+rerun since: every binding row held where run (line at ff 105 C with
 cspread 1.15: 126.0 / 441.4 ps, 68.5 %; divider 8-12 GHz); the pump's overlap charge and upper clamp
 and the loopcap wake step miss their budgets there as at the corners, and at ss 0 C the lower clamp
 flag does not rise. The table, the runs and what was not run are in the note on crossings
 (doc/notes/crossings.md); each miss is listed on `signoff/pending`.
+
+## Wire load
+
+ASAP7 gets no drawn analog block, so the layout step of Haktap is the wire-load rerun: `make wireload`
+runs the whole sign-off again with `-D cwire=0.3e-15`, every local net's wire load doubled from
+0.15 fF, into `build/signoff/wireload` beside the nominal run, and `tools/wireload.py` prints each row
+and corner at both loads with its margin and move. A row missing from either run, a figure it can't
+read, two runs on different sources, or a row met at 0.15 fF and failed at 0.3 fF without a
+`wireload-ROW` line on `signoff/pending` makes it fail. Every local net carries the wire: each block's
+internal nets, the core's pins toward the clock input, the logic and the lanes, the line bench's and
+the loop script's copies of the line, the spacing bench's copy of the core, and in the loop script's
+block decks every net at a block's pin; `tests/test_wires.py` checks every circuit, bench deck and
+copy for a net left out.
+
+The table is from `make wireload` on a clean clone of commit 3673914 on 2026-12-21: the nominal run
+is the one under Results; the doubled run took 22 minutes and ended SIGNOFF FAIL on model_agreement at
+tt, 4.8 GHz alone (below), its other misses being the nominal run's pending rows. The make target's own
+comparison then failed, as it should, on that row, which had no `wireload-ROW` line yet; with the line
+on `signoff/pending`, `python3 tools/wireload.py build/signoff/haktap build/signoff/wireload --md ...`
+on the same two folders made the table below and ended with no failures. The margin is in the row's
+unit and as a share of the limit, the move in the unit and in points of that share.
+
+| row | corner | limit | figure 0.15 fF | margin | figure 0.3 fF | margin | move |
+|---|---|---|---|---|---|---|---|
+| band_low | tt temp=0 | at most 198 ps | 110.166 ps | +87.834 ps (+44.4 %) | 128.838 ps | +69.162 ps (+34.9 %) | +18.672 ps (-9.4 pt) |
+| band_low | tt temp=105 | at most 198 ps | 118.358 ps | +79.642 ps (+40.2 %) | 138.405 ps | +59.595 ps (+30.1 %) | +20.047 ps (-10.1 pt) |
+| band_low | ss temp=0 | at most 198 ps | 142.312 ps | +55.688 ps (+28.1 %) | 172.128 ps | +25.872 ps (+13.1 %) | +29.816 ps (-15.1 pt) |
+| band_low | ss temp=105 | at most 198 ps | 150.215 ps | +47.785 ps (+24.1 %) | 181.093 ps | +16.907 ps (+8.5 %) | +30.878 ps (-15.6 pt) |
+| band_low | ff temp=0 | at most 198 ps | 90.253 ps | +107.747 ps (+54.4 %) | 101.899 ps | +96.101 ps (+48.5 %) | +11.646 ps (-5.9 pt) |
+| band_low | ff temp=105 | at most 198 ps | 98.369 ps | +99.631 ps (+50.3 %) | 110.995 ps | +87.005 ps (+43.9 %) | +12.626 ps (-6.4 pt) |
+| band_high | tt temp=0 | at least 328 ps | 639.99 ps | +311.99 ps (+95.1 %) | 648.16 ps | +320.16 ps (+97.6 %) | +8.17 ps (+2.5 pt) |
+| band_high | tt temp=105 | at least 328 ps | 544.11 ps | +216.11 ps (+65.9 %) | 552.37 ps | +224.37 ps (+68.4 %) | +8.26 ps (+2.5 pt) |
+| band_high | ss temp=0 | at least 328 ps | 1064.51 ps | +736.51 ps (+224.5 %) | 1079.42 ps | +751.42 ps (+229.1 %) | +14.91 ps (+4.5 pt) |
+| band_high | ss temp=105 | at least 328 ps | 833.11 ps | +505.11 ps (+154.0 %) | 844.97 ps | +516.97 ps (+157.6 %) | +11.86 ps (+3.6 pt) |
+| band_high | ff temp=0 | at least 328 ps | 410.09 ps | +82.09 ps (+25.0 %) | 415.32 ps | +87.32 ps (+26.6 %) | +5.23 ps (+1.6 pt) |
+| band_high | ff temp=105 | at least 328 ps | 368.95 ps | +40.95 ps (+12.5 %) | 374.33 ps | +46.33 ps (+14.1 %) | +5.38 ps (+1.6 pt) |
+| band_overlap | tt temp=0 | at least 10 % | 61.2223 % | +51.2223 % (+512.2 %) | 68.8719 % | +58.8719 % (+588.7 %) | +7.6496 % (+76.5 pt) |
+| band_overlap | tt temp=105 | at least 10 % | 53.6972 % | +43.6972 % (+437.0 %) | 62.9578 % | +52.9578 % (+529.6 %) | +9.2606 % (+92.6 pt) |
+| band_overlap | ss temp=0 | at least 10 % | 59.0786 % | +49.0786 % (+490.8 %) | 67.9421 % | +57.9421 % (+579.4 %) | +8.8635 % (+88.6 pt) |
+| band_overlap | ss temp=105 | at least 10 % | 49.7529 % | +39.7529 % (+397.5 %) | 60.9254 % | +50.9254 % (+509.3 %) | +11.1725 % (+111.7 pt) |
+| band_overlap | ff temp=0 | at least 10 % | 66.123 % | +56.123 % (+561.2 %) | 73.7937 % | +63.7937 % (+637.9 %) | +7.6707 % (+76.7 pt) |
+| band_overlap | ff temp=105 | at least 10 % | 59.0363 % | +49.0363 % (+490.4 %) | 67.845 % | +57.845 % (+578.4 %) | +8.8087 % (+88.1 pt) |
+| divider_toggle | tt temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
+| divider_toggle | tt temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
+| divider_toggle | ss temp=0 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
+| divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
+| divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
+| divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.023 ps | +2.977 ps (+99.2 %) | 0.108 ps | +2.892 ps (+96.4 %) | +0.085 ps (-2.8 pt) |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.016 ps | +2.984 ps (+99.5 %) | 0.217 ps | +2.783 ps (+92.8 %) | +0.201 ps (-6.7 pt) |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.005 ps | +2.995 ps (+99.8 %) | 0.136 ps | +2.864 ps (+95.5 %) | +0.131 ps (-4.4 pt) |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.017 ps | +2.983 ps (+99.4 %) | 0.131 ps | +2.869 ps (+95.6 %) | +0.114 ps (-3.8 pt) |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.014 ps | +2.986 ps (+99.5 %) | 0.003 ps | +2.997 ps (+99.9 %) | -0.011 ps (+0.4 pt) |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.019 ps | +2.981 ps (+99.4 %) | 0.104 ps | +2.896 ps (+96.5 %) | +0.085 ps (-2.8 pt) |
+| phase_spacing | ss | at most 4 ps | 20.597 ps | -16.597 ps (-414.9 %) | 21.525 ps | -17.525 ps (-438.1 %) | +0.928 ps (-23.2 pt) |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +1.829 ps (+91.5 %) | 0.201 ps | +1.799 ps (+90.0 %) | +0.03 ps (-1.5 pt) |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.195 ps | +1.805 ps (+90.2 %) | 0.185 ps | +1.815 ps (+90.8 %) | -0.01 ps (+0.5 pt) |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.206 ps | +1.794 ps (+89.7 %) | 0.25 ps | +1.75 ps (+87.5 %) | +0.044 ps (-2.2 pt) |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.548 ps | +1.452 ps (+72.6 %) | 0.142 ps | +1.858 ps (+92.9 %) | -0.406 ps (+20.3 pt) |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.103 ps | +1.897 ps (+94.8 %) | 0.11 ps | +1.89 ps (+94.5 %) | +0.007 ps (-0.3 pt) |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.258 ps | +1.742 ps (+87.1 %) | 0.116 ps | +1.884 ps (+94.2 %) | -0.142 ps (+7.1 pt) |
+| loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
+| loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
+| loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
+| loop_locks | ss fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
+| loop_locks | ff fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
+| loop_locks | ff fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
+| loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
+| loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
+| cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +1.8897 us (+75.6 %) | 0.6103 us | +1.8897 us (+75.6 %) | +0 us (+0.0 pt) |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.6903 us | +1.8097 us (+72.4 %) | 0.6103 us | +1.8897 us (+75.6 %) | -0.08 us (+3.2 pt) |
+| cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +2.0697 us (+82.8 %) | 0.3003 us | +2.1997 us (+88.0 %) | -0.13 us (+5.2 pt) |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +1.9797 us (+79.2 %) | 0.4303 us | +2.0697 us (+82.8 %) | -0.09 us (+3.6 pt) |
+| cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +1.6397 us (+65.6 %) | 0.9003 us | +1.5997 us (+64.0 %) | +0.04 us (-1.6 pt) |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +1.5597 us (+62.4 %) | 0.9903 us | +1.5097 us (+60.4 %) | +0.05 us (-2.0 pt) |
+| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 17.617 ns | +82.383 ns (+82.4 %) | +0.625 ns (-0.6 pt) |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.7856 mW | +2.2144 mW (+55.4 %) | 1.8054 mW | +2.1946 mW (+54.9 %) | +0.0198 mW (-0.5 pt) |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 11.904 % | +8.096 % (+40.5 %) | 5.176 % | +14.824 % (+74.1 %) | -6.728 % (+33.6 pt) |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 0.902 % | +19.098 % (+95.5 %) | 25.364 % | -5.364 % (-26.8 %) | +24.462 % (-122.3 pt) |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 4.436 % | +15.564 % (+77.8 %) | 15.445 % | +4.555 % (+22.8 %) | +11.009 % (-55.0 pt) |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 7.993 % | +12.007 % (+60.0 %) | 11.573 % | +8.427 % (+42.1 %) | +3.58 % (-17.9 pt) |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 1.288 % | +18.712 % (+93.6 %) | 6.752 % | +13.248 % (+66.2 %) | +5.464 % (-27.3 pt) |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 7.525 % | +12.475 % (+62.4 %) | 3.614 % | +16.386 % (+81.9 %) | -3.911 % (+19.6 pt) |
+| random_jitter |  | at most 0.3 ps | stretch row, not measured in either run |  |  |  |  |
+| standby_power |  | at most 50 uW | stretch row, not measured in either run |  |  |  |  |
+| logic_bench | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
+| logic_reset | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
+| flow_routed |  | at most 0 | not measured in either run |  |  |  |  |
+| flow_setup |  | at least 0 ns | not measured in either run |  |  |  |  |
+| flow_hold |  | at least 0 ns | not measured in either run |  |  |  |  |
+wireload: 15 rows, 61 points compared; 0 failures
+
+The first doubled run, on the 4-fin delay cell, failed band_low at ss (222.8 ps at 105 C, 212.0 ps at
+0 C, against at most 198), lost the loop at ss, 4.8 GHz and the model's cold lock at 4.8 GHz at ss, and
+two bias decks lost their operating point. The cell was scaled 1.5x with heavier band weights, so that
+the wire is a smaller share of each node (the note on the fastest band at ss with the wire doubled),
+and the bias decks are run again with a nodeset when their operating point fails (the note on the
+bias's operating point). Both runs were then repeated on the final cell; the table is that pair. With
+the wire doubled model_agreement misses at tt, 4.8 GHz (25.4 % against at most 20; 0.9 % at the
+nominal load): there the search takes band 0 just above its guard, and the row stands on
+`signoff/pending` as wireload-model_agreement with both figures and its reason. band_high at ff 105 C
+keeps 12.5 % of its limit at the nominal load, under a fifth; what sets it and what would widen it is
+in the note on margins under a fifth of the limit.
 
 ## Logic
 
@@ -263,7 +367,8 @@ sleep and wake on the model fitted at that corner), `make logic` (the logic benc
 `make line`, `make divider`, `make spacing`, `make pump`, `make detector`, `make hold`, `make phbuf`,
 `make vcmon`, `make wake` (one bench at CORNER), `make unit` (the measurement tests alone), `make search`
 (a directed Icarus test of the logic's search around a stand-in loop, outside CI),
-`make wireload` (every row with the wire load doubled). `make datasheet` is not built yet and says so.
+`make wireload` (every row with the wire load doubled, beside the nominal run, and each margin's move;
+see Wire load). `make datasheet` is not built yet and says so.
 The tables of the logic bench in `tests/cases/` are made by `python3 tools/cases.py --from-run
 RUN_FOLDER` from a model run's tables (tt, from a model run at tt 105 C), with the made-up sets
 beside them; `python3 tools/cases.py --standin` writes `tests/cases/standin`, a fixed synthetic set for
@@ -300,20 +405,20 @@ first closed are in `bench/behavioural/`.
 ## Run time
 
 CPU minutes per bench in the run named under Results (8 cores, the machine otherwise quiet; the whole
-signoff run took 33 minutes of wall time), made by `tools/runtime.py` from that run's folders. A deck bench's
+signoff run took 31 minutes of wall time), made by `tools/runtime.py` from that run's folders. A deck bench's
 run is one ngspice thread, so its wall time stands for its CPU time; a command bench prints its own
 CPU minutes, which count both threads where the spacing bench runs two seeds at once. Runs that share
 the machine with seven others read longer than alone.
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 8.1 | 1.5 |
-| line | 6 | 37.0 | 7.1 |
+| divider | 6 | 8.9 | 1.8 |
+| line | 6 | 38.8 | 7.3 |
 | logic (wall time) | 1 | 0.1 | 0.1 |
-| loop | 6 | 112.6 | 22.1 |
-| model | 6 | 48.0 | 9.0 |
-| spacing | 1 | 18.0 | 18.0 |
-| all | 26 | 223.8 | |
+| loop | 6 | 110.8 | 21.7 |
+| model | 6 | 45.5 | 8.6 |
+| spacing | 1 | 18.3 | 18.3 |
+| all | 26 | 222.4 | |
 
 That is over the architecture's 200 CPU-minutes (R3-7, R3-13; budget-ci-cpu on `signoff/pending`);
 the two clean-clone CI runs before the delay cell was scaled for the wire load read 218.1 and 196.0 on
@@ -321,7 +426,7 @@ the same benches, so a run's figure moves by a tenth from one run to the next. T
 model and corners took it from 269: the line bench from 9-11 to about 6 CPU-minutes a run (its
 run-time note), the loop bench's block tables from 8-9 to about 3 by measuring only what its run uses,
 the model bench's wake deck from 4-5 to about 2 (the block bench cost note), and the rail deck off
-KLU, which crawled at ff 105 C. The six loop cores, 12.5-19.7 CPU-minutes each at 2 ps steps, are most
+KLU, which crawled at ff 105 C. The six loop cores, 12.2-19.2 CPU-minutes each at 2 ps steps, are most
 of what is left; 2.5 ps steps at 3.2 GHz stalled at ff (the note on the ff time step). The logic bench
 reads its wall time, some 6 CPU-seconds.
 
