@@ -18,7 +18,8 @@ at the top of Vc at ss is the row's figure.
 6 to 9 (still 1.5x the starve), band switches 1/2/4 to 2/3/7 fins, the keepers kept at one 40 nm fin;
 band weights 0.47/0.83/1.61 to 0.85/1.49/2.92 fF, so that the slowest band keeps band_high; the
 load stage's stand-in capacitors 1.5 to 2.0 fF for the wider next cell. Line bench at 105 C
-(`signoff sim ... line`, one run each):
+(`signoff sim ... line`, one run each; D and E from the runs of `make wireload`, E's being the pair in
+the README):
 
 | attempt | change | band_min ss, 0.3 fF | band_max ff, 0.3 fF | band_min ss, 0.15 fF | band_max ff, 0.15 fF |
 |---|---|---|---|---|---|
@@ -27,7 +28,7 @@ load stage's stand-in capacitors 1.5 to 2.0 fF for the wider next cell. Line ben
 | B | as A, keepers 2 fins at 54 nm | 198.9 | 381.8 | | |
 | C | as A, weights x1.73 | 180.6 | 363.8 | 150.0 | 358.5 |
 | D | as A, weights x1.9 | 181.6 | 385.8 | 150.4 | 380.4 |
-| E (taken) | as A, weights x1.8 | | | | |
+| E (taken) | as A, weights x1.8 | 181.1 | 374.3 | 150.2 | 368.9 |
 
 A left band_high 2 % above its limit with the wire doubled; the stronger keepers of B cost 11 % of
 speed on every band. C and D trade band 0's series parasitics (about 1 ps) for band 7's reach.
