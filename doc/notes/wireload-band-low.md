@@ -18,8 +18,8 @@ at the top of Vc at ss is the row's figure.
 6 to 9 (still 1.5x the starve), band switches 1/2/4 to 2/3/7 fins, the keepers kept at one 40 nm fin;
 band weights 0.47/0.83/1.61 to 0.85/1.49/2.92 fF, so that the slowest band keeps band_high; the
 load stage's stand-in capacitors 1.5 to 2.0 fF for the wider next cell. Line bench at 105 C
-(`signoff sim ... line`, one run each; D and E from the runs of `make wireload`, E's being the pair in
-the README):
+(`signoff sim ... line`, one run each, and the runs of `make wireload`: the first pair for the row
+before, D's pair for D's remaining cells, and for E the pair in the README):
 
 | attempt | change | band_min ss, 0.3 fF | band_max ff, 0.3 fF | band_min ss, 0.15 fF | band_max ff, 0.15 fF |
 |---|---|---|---|---|---|
