@@ -1,4 +1,16 @@
-"""Deck text of the loop script: the wire load on the blocks' nets, and the line's head."""
+"""Deck text of the benches: continuation lines, the wire load on the blocks' nets, the bias's nodeset,
+and the line's head."""
+
+
+def joined_lines(text):
+    """The lines of a netlist's text with each continuation line ('+') joined to the one before."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
 
 
 def pin_wires(body):
@@ -6,7 +18,7 @@ def pin_wires(body):
     pins' wires, and a supply or a net held by an ideal source (through others in series) needs none."""
     nets, wired, sources = [], set(), []
     skip = False
-    for line in body.splitlines():
+    for line in joined_lines(body):
         t = line.split()
         k = t[0].lower() if t else ""
         if k in (".subckt", ".control"):

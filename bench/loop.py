@@ -83,21 +83,19 @@ def run_deck(name, body, nodeset=None):
     A deck with KLU that fails is run once more with the default solver (KLU's operating point fails
     where the default one converges, doc/notes/loop-block-bench-cost.md); one given a nodeset is run
     once more with it (the bias's operating point failed with the wire doubled, doc/notes/wireload-op.md)."""
-    tries = [body]
+    tries = [("", body)]
     if ".option klu " in body:
-        tries.append(body.replace(".option klu ", ".option "))
+        tries.append(("with KLU, run again with the default solver", body.replace(".option klu ", ".option ")))
     if nodeset:
-        tries.append(tries[-1] + "\n" + nodeset)
-    for k, text in enumerate(tries):
+        tries.append(("without a nodeset, run again with one", tries[-1][1] + "\n" + nodeset))
+    for k, (_, text) in enumerate(tries):
         try:
             return run_once(name, text)
         except DeckFailed as e:
             if k == len(tries) - 1:
                 die(str(e))
             # no ngspice text here: signoff reads a printed error as the bench's own
-            print(f"# {name}: failed " + ("with KLU, run again with the default solver"
-                                          if "klu" in tries[k] and "klu" not in tries[k + 1]
-                                          else "without a nodeset, run again with one"))
+            print(f"# {name}: failed {tries[k + 1][0]}")
 
 
 class DeckFailed(Exception):

@@ -29,10 +29,15 @@ def pulse(name, lead):
             f"v{name}n {name}n 0 pulse({{vdd}} 0 {td:.5g} {EDGE:.3g} {EDGE:.3g} {pw:.5g} {T_REF:.5g})")
 
 
+def start_vc(lad):
+    """vcp before the step."""
+    return lad["vc_floor"] + STEP_AT * (lad["vc_top"] - lad["vc_floor"])
+
+
 def deck(lad):
     """Three cpbias in band 0 with the cells' starve gates, vcp from one source stepped by STEP_V between
     two pulses: vcp's current and both rails of each."""
-    v0 = lad["vc_floor"] + STEP_AT * (lad["vc_top"] - lad["vc_floor"])
+    v0 = start_vc(lad)
     ts = N_PRE * T_REF
     body = ["vdd vdd 0 {vdd}", pulse("o", 0), pulse("l", E_LEAD),
             f"vs vs 0 pwl(0 {v0:.6f} {ts:.5g} {v0:.6f} {ts + 20e-12:.5g} {v0 + STEP_V:.6f})"]
@@ -139,8 +144,7 @@ def rail_block(run_deck, load_wrdata, lad, vdd):
     """The rails' figures at this corner, name -> value, for blocks.csv."""
     if not lad["vc_floor"] < lad["vc_top"] or not vdd > 0:
         raise RailError("the ladder's range or vdd is not in order")
-    v0 = lad["vc_floor"] + STEP_AT * (lad["vc_top"] - lad["vc_floor"])
-    run_deck("rails", deck(lad), nodeset="\n".join(bias_nodeset(v0, vdd, f"x{c}", f"bp{c}", f"bn{c}")
+    run_deck("rails", deck(lad), nodeset="\n".join(bias_nodeset(start_vc(lad), vdd, f"x{c}", f"bp{c}", f"bn{c}")
                                                     for c, _ in COPIES))
     t, v = load_wrdata("rails.dat", 1 + 3 * len(COPIES))
     return rail_figures(t, v)

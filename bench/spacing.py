@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+from deck import joined_lines  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FCK = 4.0e9                        # ckin; the line runs at 2 GHz
@@ -48,14 +49,8 @@ class BenchError(Exception):
 # ---------------------------------------------------------------- netlist
 def read_subckts(text):
     """Subcircuit name -> (port list, body lines) of a netlist's text, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     subs, cur = {}, None
-    for l in lines:
+    for l in joined_lines(text):
         w = l.split()
         if not w:
             continue

@@ -17,14 +17,8 @@ RAILS = {"0", "vdd", "vss"}
 
 def statements(text):
     """Netlist lines with continuations joined and comments dropped; .control blocks left out."""
-    joined = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and joined:
-            joined[-1] += " " + raw[1:]
-        else:
-            joined.append(raw)
     out, control = [], False
-    for s in joined:
+    for s in deck.joined_lines(text):
         s = re.split(r"[$;]", s)[0].strip()
         k = s.split()[0].lower() if s else ""
         if k == ".control":
