@@ -7,8 +7,7 @@ import sys
 
 BANDS = 8
 BLOCKS = ("vdd_v", "temp_c", "vc_floor_v", "vc_top_v", "th_lo_v", "th_hi_v", "c_loop_f", "reset_ps",
-          "early_offset_ps", "late_offset_ps", "bias_tau_ns")
-OPTIONAL = {"vcrst_tau_ns": None}    # cpbias reset gate; default: the ladder's 25 kOhm into the loop capacitor
+          "early_offset_ps", "late_offset_ps", "bias_tau_ns", "vcrst_tau_ns")
 # the pump rails' slow mode (bench/rails.py); without these rows the rails follow Vc, as before
 RAILS = {"rail_k_up_per_v": 0.0,     # I_up's share per volt of up headroom
          "rail_k_dn_per_v": 0.0,     # I_dn's share per volt of down headroom
@@ -63,38 +62,37 @@ def band_of(text, where):
     return int(b)
 
 
-SAMPLERS = ("early_offset_ps", "late_offset_ps")
+# what only the logic's runs use: the samplers' offsets and the Vc reset's 1/e time (R4-2), never a default
+LOGIC_ONLY = ("early_offset_ps", "late_offset_ps", "vcrst_tau_ns")
 
 
 def read_blocks(folder, samplers=True):
-    """samplers=False: the loop bench's blocks, without the samplers' offsets (its logic is held)."""
+    """samplers=False: the loop bench's blocks, without what the logic's runs use (its logic is held)."""
     vals = {}
     for (name, value), where in read_csv(folder, "blocks.csv", ["name", "value"]):
         if name in vals:
             raise TableError(f"{where}: {name} given twice")
         vals[name] = number(value, where)
-    need = BLOCKS if samplers else tuple(n for n in BLOCKS if n not in SAMPLERS)
-    if not samplers and any(n in vals for n in SAMPLERS):
-        raise TableError("blocks.csv has the samplers' offsets, but a one-band fit was asked for")
+    need = BLOCKS if samplers else tuple(n for n in BLOCKS if n not in LOGIC_ONLY)
+    if not samplers and any(n in vals for n in LOGIC_ONLY):
+        raise TableError("blocks.csv has the samplers' offsets or the Vc reset, but a one-band fit was asked for")
     missing = [n for n in need if n not in vals]
     if missing:
         raise TableError(f"blocks.csv lacks {', '.join(missing)}")
-    for n, v in list(OPTIONAL.items()) + list(RAILS.items()):
+    for n, v in RAILS.items():
         vals.setdefault(n, v)
-    if vals["vcrst_tau_ns"] is None:
-        vals["vcrst_tau_ns"] = 25e3 * vals["c_loop_f"] * 1e9
-    extra = sorted(set(vals) - set(BLOCKS) - set(OPTIONAL) - set(RAILS))
+    extra = sorted(set(vals) - set(BLOCKS) - set(RAILS))
     if extra:
         print(f"# fit: blocks.csv rows not used: {', '.join(extra)}", file=sys.stderr)
     if not vals["vc_floor_v"] < vals["th_lo_v"] < vals["th_hi_v"] < vals["vc_top_v"]:
         raise TableError("blocks.csv: not vc_floor < th_lo < th_hi < vc_top")
     for n in ("vdd_v", "c_loop_f", "reset_ps", "bias_tau_ns", "vcrst_tau_ns", "rail_1e_ns", "rail_tau_ns"):
-        if vals[n] <= 0:
+        if n in need + tuple(RAILS) and vals[n] <= 0:
             raise TableError(f"blocks.csv: {n} = {vals[n]} is not positive")
     for n in ("rail_k_up_per_v", "rail_k_dn_per_v", "rail_c_f", "rail_wn_per_ns"):
         if vals[n] < 0:
             raise TableError(f"blocks.csv: {n} = {vals[n]} is negative")
-    return {n: vals[n] for n in need + tuple(OPTIONAL) + tuple(RAILS)}
+    return {n: vals[n] for n in need + tuple(RAILS)}
 
 
 def sorted_points(points, name, band):

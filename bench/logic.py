@@ -12,7 +12,7 @@ MODEL = os.path.join(ROOT, "build", "model", "haktap_model")
 CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import fit  # noqa: E402
-SETS = ("tt", "madeup_slow", "madeup_fast", "madeup_droop_dn", "madeup_droop_up")
+SETS = ("tt", "madeup_slow", "madeup_fast", "madeup_droop_dn", "madeup_droop_up", "madeup_slow_reset")
 CTRL, BAND_FORCE, STATUS, LOCK_N, LOSS_N, SETTLE, WAKE_N, ID = range(8)
 SEARCH, FORCE, RELOCK, HOP, RESTART = 1, 2, 4, 8, 16
 
@@ -142,6 +142,20 @@ def cases(tt):
             c = Case(f"edge_{b}{b + 1}_{side}", "tt", fin, "8000 end")
             c.expect = lambda c, fin=fin: lock_checks(c, tt.search_band(fin))
             out.append(c)
+
+    # the slowest Vc reset the two cycles of VCRST allow (R4-2): each reset ends within 1 % of the range
+    # below vc_top, the search takes the band the tables give, and cold lock keeps half its limit
+    rst = [(f"slow_reset_cold_{fin / 1e9:.1f}GHz", fin, "3000 end") for fin in (3.2e9, 4.0e9, 4.8e9)]
+    rst += [(f"slow_reset_edge_{b}{b + 1}_{side}", tt.edge_fin(b) * k, "8000 end")
+            for b in (0, 1) for side, k in (("above", 1.03), ("below", 0.97)) if 3.2e9 <= tt.edge_fin(b) * k <= 4.8e9]
+    for name, fin, script in rst:
+        c = Case(name, "madeup_slow_reset", fin, script)
+        c.expect = lambda c, fin=fin: (lock_checks(c, tt.search_band(fin)),
+                                       c.check(f"Vc {c.v('vcrst_short_pct'):.2f} % of the range short of vc_top as "
+                                               "vcrst falls, at most 1 %", c.v("vcrst_short_pct") <= 1.0),
+                                       c.check(f"cold lock {c.v('cold_lock_us'):.3f} us within 1.25 us",
+                                               c.v("cold_lock_us") <= 1.25))
+        out.append(c)
 
     # calibration that can't succeed (the architecture, section 4)
     c = Case("cal_fail_slow_band0", "madeup_slow", 4.8e9, "3000 end")

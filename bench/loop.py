@@ -382,6 +382,35 @@ def hold_wake(lad):
     return vcs, steps, max(drift)
 
 
+def vcrst_tau(lad):
+    """cpbias and loopcap awake with the pump off, vcp held at vc_floor (where the search's vc_lo step
+    leaves it) and released as vcrst rises: the 1/e time of vcp toward vc_top, and what is still
+    missing after two logic cycles at 4.8 GHz input, the shortest VCRST (R4-2)."""
+    t_rst, t_short = 1e-9, 2 * 32 / 4.8e9
+    tend = t_rst + t_short + 1e-9
+    body = ["vdd vdd 0 {vdd}", "vz z 0 0", "vzb zb 0 {vdd}",
+            f"vrst rst 0 pwl(0 0 {t_rst:.5g} 0 {t_rst + 20e-12:.5g} {{vdd}})",
+            ".model swi sw vt=0.5 vh=0.01 ron=10 roff=1e14",
+            f"vsf vsf 0 {lad['vc_floor']:.6f}", f"vsw sw 0 pwl(0 1 {t_rst - 0.1e-9:.5g} 1 {t_rst - 0.09e-9:.5g} 0)",
+            "sf vsf vcpr sw 0 swi",
+            "xcr z zb z zb vdd rst z z z vcpr bpr bnr tlr thr clr chr vdd 0 cpbias",
+            "xlr vcpr vcapr vdd vdd 0 loopcap",
+            ".option klu method=trap itl1=1000 srcsteps=50 cshunt=1e-17",
+            f".control\ntran 2p {tend:.5g} 0 10p\nwrdata vcrst.dat v(vcapr) v(xcr.vtop)\n.endc"]
+    run_deck("vcrst", "\n".join(body))
+    t, v = load_wrdata("vcrst.dat", 2)
+    v0 = float(np.interp(t_rst, t, v[:, 0]))
+    top = float(np.interp(tend, t, v[:, 1]))
+    if not top - v0 > 0.5 * (lad["vc_top"] - lad["vc_floor"]):
+        die(f"vcrst: vcap starts at {v0:.4f} V, too near vc_top {top:.4f} V")
+    cr = rising_edges(t, v[:, 0], v0 + (1 - math.exp(-1)) * (top - v0))
+    cr = cr[cr > t_rst]
+    if len(cr) < 1:
+        die(f"vcrst: vcap did not reach 63 % of its step to vc_top in {t_short * 1e9:.1f} ns")
+    short = (top - float(np.interp(t_rst + t_short, t, v[:, 0]))) / (top - v0)
+    return (cr[0] - t_rst - 10e-12) * 1e9, 100 * short
+
+
 def cap_pole(lad):
     """Awake, pump off: cpbias and loopcap with vcp released and 5 fC put on it (the loop capacitance),
     and a 10 mV Vc step into cpbias with the thirteen cells' starve gates on bn and bp (the bias pole)."""
@@ -500,6 +529,8 @@ def block_tables():
     if MODE == "model":                                 # standby: the model bench's wake runs only
         vh, wake, vcp_drift = hold_wake(lad)
         phase_cpu("wake step")
+        rst_tau, rst_short = vcrst_tau(lad)             # the logic's Vc reset: its runs alone
+        phase_cpu("Vc reset")
     try:
         rails = rail_block(run_deck, load_wrdata, lad, VDD)
     except RailError as e:
@@ -550,13 +581,14 @@ def block_tables():
               ("th_lo_v", lad["th_lo"]), ("th_hi_v", lad["th_hi"]), ("c_loop_f", c_loop), ("reset_ps", reset_ps),
               ("bias_tau_ns", bias_tau)]
     if MODE == "model":
-        blocks += [("early_offset_ps", early_off), ("late_offset_ps", late_off)]
+        blocks += [("early_offset_ps", early_off), ("late_offset_ps", late_off), ("vcrst_tau_ns", rst_tau)]
     blocks += sorted(rails.items())
     write_table("blocks.csv", ["name", "value"], [[n, f"{v:.6g}"] for n, v in blocks])
     for n, v in blocks:
         print(f"{n} = {v:.6g}")
     if MODE == "model":
         print(f"standby_vcp_drift_mv = {vcp_drift:.3f}")     # vcp's move over the last 10 ns of standby
+        print(f"vcrst_short_pct = {rst_short:.3f}")          # of the step, left after two cycles at 4.8 GHz
     return lad, vline, table, pump, c_loop, bands
 
 

@@ -3,13 +3,13 @@
 * --- enable inverter
 Nei1 enb bias_en vdd vdd pmos_rvt l=20n nfin=1     $ logic inverter, minimum
 Nei2 enb bias_en vss vss nmos_rvt l=20n nfin=1     $ logic inverter, minimum
-* --- ladder: vc_top, guards, vc_floor; 5 uA, so the reset through vtop settles in ns
-Rl1 vdd vtop {56.0e3*rspread}                      $ vc_top = 0.60 vdd (with Rl2a-c, Rl3)
-Rl2a vtop th_hi {3.57e3*rspread}                 $ guard: 15 % of the range below vc_top (vcmon's vc_hi threshold)
-Rl2b th_hi th_lo {16.66e3*rspread}                $ the middle 70 % of the range
-Rl2c th_lo vflr {3.57e3*rspread}                  $ guard: 15 % above vc_floor (vcmon's vc_lo threshold)
-Rl3 vflr lb {60.2e3*rspread}                       $ vc_floor = 0.43 vdd
-Nlen lb bias_en vss vss nmos_rvt l=20n nfin=4      $ ladder enable; 4 fins keep its drop under 1 mV at 5 uA
+* --- ladder: vc_top, guards, vc_floor; 50 uA, 3.4 kOhm at vtop, so the reset settles in 2 ns
+Rl1 vdd vtop {5.6e3*rspread}                       $ vc_top = 0.60 vdd (with Rl2a-c, Rl3); 56k gave a 15-20 ns reset
+Rl2a vtop th_hi {357*rspread}                      $ guard: 15 % of the range below vc_top (vcmon's vc_hi threshold)
+Rl2b th_hi th_lo {1666*rspread}                    $ the middle 70 % of the range
+Rl2c th_lo vflr {357*rspread}                      $ guard: 15 % above vc_floor (vcmon's vc_lo threshold)
+Rl3 vflr lb {6020*rspread}                         $ vc_floor = 0.43 vdd
+Nlen lb bias_en vss vss nmos_rvt l=20n nfin=40     $ ladder enable; 40 fins keep its drop under 1 mV at 50 uA
 * --- replica and cell bias
 Nrep bp vcp rx vss nmos_slvt l=20n nfin=2          $ replica of the cells' pull-down starve (6 fins there): same type, a third the size, gate on vcp
 Nren rx bias_en vss vss nmos_rvt l=20n nfin=8      $ enable in the replica's source; 8 fins so its drop (< 5 mV) barely shifts I(Vc)
@@ -143,8 +143,8 @@ Nkhd cl_hi nclhi vss vss nmos_lvt l=20n nfin=2
 * --- reset to vc_top
 Nri1 rstb vcrst vdd vdd pmos_rvt l=20n nfin=1      $ logic inverter, minimum
 Nri2 rstb vcrst vss vss nmos_rvt l=20n nfin=1      $ logic inverter, minimum
-Nrsn vtop vcrst vcp vss nmos_rvt l=20n nfin=2      $ reset gate NMOS: with the ladder's 24 kOhm, tau = 4 ns into the loop capacitor
-Nrsp vtop rstb vcp vdd pmos_rvt l=20n nfin=2       $ reset gate PMOS
+Nrsn vtop vcrst vcp vss nmos_lvt l=20n nfin=16     $ reset gate NMOS: lvt, 16 fins, about 1 kOhm beside the ladder's 3.4k
+Nrsp vtop rstb vcp vdd pmos_lvt l=20n nfin=16      $ reset gate PMOS: as Nrsn; off, 10-20 pA into vcp at ff 105 C
 * --- wire load on every local net
 Cw1 enb vss {cwire*cspread}
 Cw2 vtop vss {cwire*cspread}

@@ -19,6 +19,7 @@ Loop::Loop(const Params& p, double f, bool with_logic, bool div2_slip)
     vc = vb = vr = P.vc_top;
     grid0 = Tc;  // q rises on the odd ckin edges
     if (logic_ && !P.has_samplers) throw std::runtime_error("the logic needs the samplers' offsets, which these params lack");
+    if (logic_ && !P.has_vcrst) throw std::runtime_error("the logic needs the Vc reset's time, which these params lack");
     if (logic_) {
         ctx_.reset(new VerilatedContext);
         L_.reset(new Vhaktap_logic{ctx_.get()});
@@ -312,6 +313,7 @@ void Loop::apply() {
         t_locked = t;
         if (t_locked_first < 0) t_locked_first = t;
     }
+    if (st.vcrst && !s.vcrst && awake_) vcrst_short = std::max(vcrst_short, (P.vc_top - vc) / (P.vc_top - P.vc_floor));
     bool was = st.awake;
     st = s;
     if (was && !s.awake) {  // standby: hold switch open, bias and detector off

@@ -54,6 +54,7 @@ class Loop {
     double t_release = -1;     // the detector's last release (s)
     double t_locked = -1;      // locked's last rise
     double t_locked_first = -1;
+    double vcrst_short = 0;    // the largest share of [vc_floor, vc_top] below vc_top as vcrst fell
     double t_asleep = -1;      // awake's last fall
     double t_wake = -1;        // awake's last rise
     double grid0;              // a ckin edge on which q rises: the ckin/2 grid

@@ -146,8 +146,9 @@ static int run_cold(const Params& P, const Args& a, double vc0) {
     for (double f : a.fins) {
         Loop L(P, f, true, a.slip);
         Cold c = cold(L, vc0);
-        std::printf("# fin %.4g GHz: locked %d, band %d, cold lock %.4f us, error %.3f ps\n", f * 1e-9, c.locked, c.band,
-                    c.t_lock * 1e6, c.err * 1e12);
+        std::printf("# fin %.4g GHz: locked %d, band %d, cold lock %.4f us, error %.3f ps, Vc %.2f %% short of vc_top "
+                    "at the end of a Vc reset at most\n", f * 1e-9, c.locked, c.band, c.t_lock * 1e6, c.err * 1e12,
+                    100 * L.vcrst_short);
         if (!c.locked) {
             std::printf("locked = 0\nband = %d\n", c.band);
             std::fprintf(stderr, "haktap_model: no lock within %.0f us at %.4g GHz\n", T_COLD_MAX * 1e6, f * 1e-9);
@@ -283,6 +284,7 @@ static int run_script(const Params& P, const Args& a, double vc0) {
     std::printf("band = %d\nlocked = %d\nlost = %d\ncal_fail = %d\ndrift = %d\n", L.st.band, L.st.locked, L.st.lost,
                 L.st.cal_fail, L.st.drift);
     std::printf("err_ps = %.4f\nvc_v = %.5f\n", L.err_mean(16) * 1e12, L.vc);
+    std::printf("vcrst_short_pct = %.4f\n", 100 * L.vcrst_short);
     std::printf("early_1 = %ld\nearly_0 = %ld\nlate_1 = %ld\nlate_0 = %ld\n", L.early_n[1], L.early_n[0], L.late_n[1],
                 L.late_n[0]);
     if (t_rel >= 0 && L.t_locked_first > t_rel) std::printf("cold_lock_us = %.4f\n", (L.t_locked_first - t_rel) * 1e6);

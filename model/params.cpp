@@ -89,7 +89,8 @@ Params load_params(const std::string& path) {
     p.early_off = p.has_samplers ? j.number("early_offset_ps") * 1e-12 : 0;
     p.late_off = p.has_samplers ? j.number("late_offset_ps") * 1e-12 : 0;
     p.bias_tau = j.number("bias_tau_ns") * 1e-9;
-    p.vcrst_tau = j.number("vcrst_tau_ns") * 1e-9;
+    p.has_vcrst = j.obj.count("vcrst_tau_ns") > 0;
+    p.vcrst_tau = p.has_vcrst ? j.number("vcrst_tau_ns") * 1e-9 : 0;
     // the rails' slow mode; params of older fits have none: rails that follow Vc
     p.rail_tau = 1e-9;
     p.rail_wn = p.rail_k_up = p.rail_k_dn = p.rail_c = 0;
@@ -103,7 +104,7 @@ Params load_params(const std::string& path) {
     }
     p.source = j.at("source").str;
     if (!(p.vc_floor < p.th_lo && p.th_lo < p.th_hi && p.th_hi < p.vc_top) || p.c_loop <= 0 || p.reset <= 0 ||
-        p.bias_tau <= 0 || p.vcrst_tau <= 0 || p.rail_tau <= 0 || p.rail_wn < 0 || p.rail_k_up < 0 || p.rail_k_dn < 0 ||
+        p.bias_tau <= 0 || (p.has_vcrst && p.vcrst_tau <= 0) || p.rail_tau <= 0 || p.rail_wn < 0 || p.rail_k_up < 0 || p.rail_k_dn < 0 ||
         p.rail_c < 0)
         throw std::runtime_error("params: block figures out of order or not positive");
     const Json& line = j.at("line");

@@ -28,7 +28,7 @@ struct Params {
     double reset;             // s, detector reset pulse
     double early_off, late_off;  // s, sampler decision offsets (data lead needed)
     double bias_tau;          // s
-    double vcrst_tau;         // s
+    double vcrst_tau = 0;     // s; the Vc reset's 1/e time, measured (R4-2): none in the loop bench's fit
     double rail_tau;          // s, the rail servo's direct path: the pump rails' common mode follows Vc
     double rail_wn;           // rad/s, the rail servo's integrating path (0: none)
     double rail_k_up, rail_k_dn;  // 1/V, each pump current's share per volt of its rail's headroom (0: none)
@@ -38,6 +38,7 @@ struct Params {
     double line_lo, line_hi;  // Vc range every band covers
     Curve i_up[8], i_dn[8], q_ovl[8];  // A, A, C
     bool has_samplers = true;  // the samplers' offsets: none in the loop bench's fit (logic held)
+    bool has_vcrst = true;     // the Vc reset's time: likewise
     bool has_hold = false;    // the hold table: none in the loop bench's fit (no standby)
     Curve leak, wake_step;    // A into vcap in standby, V at wake
     std::string source;

@@ -204,6 +204,39 @@ class RunTest(unittest.TestCase):
         self.assertNotEqual(rc, 0)
         self.assertNotIn("cold_lock_us", v)
 
+    def test_logic_without_vcrst_time_fails(self):
+        # the Vc reset's time is measured (R4-2): params without it run the step, never the logic
+        with open(PARAMS) as f:
+            p = json.load(f)
+        del p["vcrst_tau_ns"]
+        path = os.path.join(TMP, "novcrst.json")
+        with open(path, "w") as f:
+            json.dump(p, f)
+        rc, v = model("--params", path, "--run", "step", "--fin", "4.8e9", "--band", 1, "--vc", p["th_lo_v"] + 0.02)
+        self.assertEqual(rc, 0)
+        rc, v = model("--params", path, "--run", "cold", "--fin", "4.8e9")
+        self.assertNotEqual(rc, 0)
+        self.assertNotIn("cold_lock_us", v)
+
+    def test_slow_reset_leaves_vc_short(self):
+        # a reset ten times slower than the stand-in's leaves Vc further short of vc_top as vcrst falls
+        with open(PARAMS) as f:
+            p = json.load(f)
+        path = os.path.join(TMP, "slowrst.json")
+        script = os.path.join(TMP, "rst.txt")
+        with open(script, "w") as f:
+            f.write("40 rst 1\n3000 end\n")
+        short = []
+        for k in (1, 10):
+            p["vcrst_tau_ns"] = 1.4 * k
+            with open(path, "w") as f:
+                json.dump(p, f)
+            rc, v = model("--params", path, "--run", "script", "--fin", "4.8e9", "--script", script)
+            self.assertEqual(rc, 0)
+            short.append(v["vcrst_short_pct"])
+        self.assertLess(short[0], 1.0)
+        self.assertGreater(short[1], 10 * short[0])
+
     def test_bad_params_fail(self):
         path = os.path.join(TMP, "bad.json")
         with open(PARAMS) as f:

@@ -75,7 +75,7 @@ def standin(scale=1.0, leak_na=-0.36, step_mv=1.0):
     blocks = csv_rows("name,value", [
         ("vdd_v", VDD), ("temp_c", 25), ("vc_floor_v", VC_FLOOR), ("vc_top_v", VC_TOP),
         ("th_lo_v", TH_LO), ("th_hi_v", TH_HI), ("c_loop_f", 160e-15), ("reset_ps", 16.6),
-        ("early_offset_ps", -1.0), ("late_offset_ps", 9.0), ("bias_tau_ns", 0.30)])
+        ("early_offset_ps", -1.0), ("late_offset_ps", 9.0), ("bias_tau_ns", 0.30), ("vcrst_tau_ns", 1.4)])
     return dict(zip(TABLES, (line, pump, hold, blocks)))
 
 
@@ -95,7 +95,8 @@ keep known answers. The logic bench uses tests/cases/tt, the tables of a model r
   1 mV), the corner where the standby row binds, standing in for tt.
 - blocks.csv: the ladder's ends from `make pump` at tt, thresholds 15 % inside them, 160 fF,
   reset pulse 16.6 ps (detector bench, tt), sampler offsets -1 and 9 ps (note
-  sampler-rise-fall-decision.md), bias pole 0.30 ns (pump bench, tt).
+  sampler-rise-fall-decision.md), bias pole 0.30 ns (pump bench, tt), Vc reset 1/e time 1.4 ns
+  (cpbias and loopcap at tt with the 50 uA ladder, note vcrst-reset-path.md).
 """
 
 RUN_NOTE = """# tt: tables of a model run
@@ -126,7 +127,13 @@ def madeup(tt):
     # beside vc_hi only band 0 locks (a heavier band would be taken lower in the range): the line
     # scaled so that band 0 there is half a period at 4.4 GHz input, inside the input range
     up = (1e12 / 4.4e9) / interp([(v, d) for b, v, d in rows if b == 0], blk["th_hi_v"] - 0.004)
+    # the slowest Vc reset that VCRST's two logic cycles still allow at 4.8 GHz input: five time constants
+    tau_rst = 2 * 32 / 4.8e9 / 5 * 1e9
     return {
+        "madeup_slow_reset": ("blocks.csv", tau_rst, 1.0,
+                              f"The tt set with the Vc reset's 1/e time set to {tau_rst:.3g} ns, {tau_rst / blk['vcrst_tau_ns']:.3g} "
+                              "times the tt run's: five time constants fill the two logic cycles of VCRST at 4.8 GHz input, "
+                              "the slowest reset the count allows (R4-2)."),
         "madeup_slow": ("line.csv", slow, None,
                         f"The tt line made {slow:.3g} times slower: band 0 at vc_top is 30 % past late's 4T/7 at "
                         "4.8 GHz input, so the search must end in cal_fail with late seen. No corner gives this line."),
@@ -178,6 +185,8 @@ def main():
             shutil.copyfile(os.path.join(tt, n), os.path.join(d, n))
         if table == "line.csv":
             text = scale_line(read(os.path.join(tt, "line.csv")), x)
+        elif table == "blocks.csv":
+            text = set_block(read(os.path.join(tt, "blocks.csv")), "vcrst_tau_ns", x)
         else:
             text = set_leak(read(os.path.join(tt, "hold.csv")), x)
             if line_scale != 1.0:
@@ -201,6 +210,13 @@ def scale_line(text, s):
         b, v, d = l.split(",")
         out.append(f"{b},{v},{float(d) * s:.6g}")
     return "\n".join(out) + "\n"
+
+
+def set_block(text, name, value):
+    lines = text.strip().splitlines()
+    if sum(l.split(",")[0] == name for l in lines[1:]) != 1:
+        die(f"blocks.csv has no single {name} row")
+    return "\n".join(l if l.split(",")[0] != name else f"{name},{value:.6g}" for l in lines) + "\n"
 
 
 def set_leak(text, leak):
