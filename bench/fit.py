@@ -7,7 +7,7 @@ import sys
 
 BANDS = 8
 BLOCKS = ("vdd_v", "temp_c", "vc_floor_v", "vc_top_v", "th_lo_v", "th_hi_v", "c_loop_f", "reset_ps",
-          "early_offset_ps", "late_offset_ps", "bias_tau_ns", "vcrst_tau_ns")
+          "early_offset_ps", "late_offset_ps", "bias_tau_ns", "vcrst_tau_ns", "div2_slip")
 # the pump rails' slow mode (bench/rails.py); without these rows the rails follow Vc, as before
 RAILS = {"rail_k_up_per_v": 0.0,     # I_up's share per volt of up headroom
          "rail_k_dn_per_v": 0.0,     # I_dn's share per volt of down headroom
@@ -62,8 +62,9 @@ def band_of(text, where):
     return int(b)
 
 
-# what only the logic's runs use: the samplers' offsets and the Vc reset's 1/e time (R4-2), never a default
-LOGIC_ONLY = ("early_offset_ps", "late_offset_ps", "vcrst_tau_ns")
+# what only the logic's runs use, never a default: the samplers' offsets, the Vc reset's 1/e time (R4-2) and
+# whether div2 restarts off its old ckin/2 grid after standby (1) or on it (0) (R2-3)
+LOGIC_ONLY = ("early_offset_ps", "late_offset_ps", "vcrst_tau_ns", "div2_slip")
 
 
 def read_blocks(folder, samplers=True):
@@ -75,7 +76,8 @@ def read_blocks(folder, samplers=True):
         vals[name] = number(value, where)
     need = BLOCKS if samplers else tuple(n for n in BLOCKS if n not in LOGIC_ONLY)
     if not samplers and any(n in vals for n in LOGIC_ONLY):
-        raise TableError("blocks.csv has the samplers' offsets or the Vc reset, but a one-band fit was asked for")
+        raise TableError("blocks.csv has what only the logic's runs use (samplers, Vc reset, div2's restart), "
+                         "but a one-band fit was asked for")
     missing = [n for n in need if n not in vals]
     if missing:
         raise TableError(f"blocks.csv lacks {', '.join(missing)}")
@@ -84,6 +86,8 @@ def read_blocks(folder, samplers=True):
     extra = sorted(set(vals) - set(BLOCKS) - set(RAILS))
     if extra:
         print(f"# fit: blocks.csv rows not used: {', '.join(extra)}", file=sys.stderr)
+    if "div2_slip" in need and vals["div2_slip"] not in (0, 1):
+        raise TableError(f"blocks.csv: div2_slip = {vals['div2_slip']} is neither 0 nor 1")
     if not vals["vc_floor_v"] < vals["th_lo_v"] < vals["th_hi_v"] < vals["vc_top_v"]:
         raise TableError("blocks.csv: not vc_floor < th_lo < th_hi < vc_top")
     for n in ("vdd_v", "c_loop_f", "reset_ps", "bias_tau_ns", "vcrst_tau_ns", "rail_1e_ns", "rail_tau_ns"):

@@ -411,6 +411,21 @@ def vcrst_tau(lad):
     return (cr[0] - t_rst - 10e-12) * 1e9, 100 * short
 
 
+def div2_restart():
+    """div2 held for an odd and then an even count of ckin periods at 4.8 GHz, the wake bench's own deck
+    (bench/wake.sp): 1 where q restarts off the ckin/2 grid it had before after either hold (R2-3), which
+    the model then takes as a restart in the other parity, 0 where both restart on it."""
+    with open(os.path.join(BENCH, "wake.sp")) as f:
+        lines = f.read().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        die("bench/wake.sp does not end in .end")
+    log = run_deck("div2", "\n".join(lines[1:-1]))             # its title and .end left out
+    ok = [one(log, k, "div2") for k in ("parity_odd_ok", "parity_even_ok")]
+    if any(x not in (0.0, 1.0) for x in ok):
+        die(f"div2: parity flags {ok} are not 0 or 1")
+    return 0 if all(ok) else 1
+
+
 def cap_pole(lad):
     """Awake, pump off: cpbias and loopcap with vcp released and 5 fC put on it (the loop capacitance),
     and a 10 mV Vc step into cpbias with the thirteen cells' starve gates on bn and bp (the bias pole)."""
@@ -531,6 +546,8 @@ def block_tables():
         phase_cpu("wake step")
         rst_tau, rst_short = vcrst_tau(lad)             # the logic's Vc reset: its runs alone
         phase_cpu("Vc reset")
+        slip = div2_restart()                          # div2's restart after standby: the wake runs
+        phase_cpu("div2 restart")
     try:
         rails = rail_block(run_deck, load_wrdata, lad, VDD)
     except RailError as e:
@@ -581,7 +598,8 @@ def block_tables():
               ("th_lo_v", lad["th_lo"]), ("th_hi_v", lad["th_hi"]), ("c_loop_f", c_loop), ("reset_ps", reset_ps),
               ("bias_tau_ns", bias_tau)]
     if MODE == "model":
-        blocks += [("early_offset_ps", early_off), ("late_offset_ps", late_off), ("vcrst_tau_ns", rst_tau)]
+        blocks += [("early_offset_ps", early_off), ("late_offset_ps", late_off), ("vcrst_tau_ns", rst_tau),
+                   ("div2_slip", slip)]
     blocks += sorted(rails.items())
     write_table("blocks.csv", ["name", "value"], [[n, f"{v:.6g}"] for n, v in blocks])
     for n, v in blocks:

@@ -15,11 +15,12 @@ static const int N_WAIT = 8;             // reference cycles the detector waits 
 static const int N_CELLS = 12;           // WS1, WS2, L0..L7, T8, T9: taps 0..9 are cells 2..11
 
 Loop::Loop(const Params& p, double f, bool with_logic, bool div2_slip)
-    : P(p), fin(f), Tc(1.0 / f), T(2.0 / f), logic_(with_logic), slip_(div2_slip) {
+    : P(p), fin(f), Tc(1.0 / f), T(2.0 / f), logic_(with_logic), slip_(div2_slip || p.div2_slip) {
     vc = vb = vr = P.vc_top;
     grid0 = Tc;  // q rises on the odd ckin edges
     if (logic_ && !P.has_samplers) throw std::runtime_error("the logic needs the samplers' offsets, which these params lack");
     if (logic_ && !P.has_vcrst) throw std::runtime_error("the logic needs the Vc reset's time, which these params lack");
+    if (logic_ && !P.has_div2) throw std::runtime_error("the logic needs div2's restart, which these params lack");
     if (logic_) {
         ctx_.reset(new VerilatedContext);
         L_.reset(new Vhaktap_logic{ctx_.get()});
@@ -328,7 +329,7 @@ void Loop::apply() {
         vr = vc;          // rails at Vc: the wake bench's step holds their restart
         wr = 0;
         last_p0_ = pending_fb_ = -1;
-        if (div2_stopped_) {  // div2 restarts in its old parity of ckin/2 (R2-3); --div2-slip: the other
+        if (div2_stopped_) {  // div2 restarts in its old parity of ckin/2 (R2-3); a slip (bench or flag): the other
             long n = (long)std::floor(t / Tc) + 2;
             if (((n - n_last_) % 2 == 1) == slip_) n++;
             div2_stopped_ = false;

@@ -39,7 +39,7 @@ double settle_time(const Trace& tr, double t_wake, double tol, double hold) {
     if (first < 0) throw std::runtime_error("settle: no cycle after wake");
     size_t start = (last_bad < 0) ? (size_t)first : (size_t)last_bad + 1;
     if (start >= n || tr.t[n - 1] - tr.t[start] < hold)
-        throw std::runtime_error("settle: the phase does not stay within its tolerance");
+        throw NotSettled("settle: the phase does not stay within its tolerance");
     return tr.t[start] - t_wake;
 }
 

@@ -11,6 +11,11 @@ struct Trace {
 // 1/e settling time of e from sample i0 towards the mean of its last n_final samples
 double tau_1e(const Trace& tr, size_t i0, size_t n_final);
 
+// the trace ends before |e| has stayed within tol for hold: settling takes at least its length less hold
+struct NotSettled : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
 // time from t_wake until |e| stays within tol, held for at least hold to the end of the trace
 double settle_time(const Trace& tr, double t_wake, double tol, double hold);
 

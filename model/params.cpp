@@ -91,6 +91,12 @@ Params load_params(const std::string& path) {
     p.bias_tau = j.number("bias_tau_ns") * 1e-9;
     p.has_vcrst = j.obj.count("vcrst_tau_ns") > 0;
     p.vcrst_tau = p.has_vcrst ? j.number("vcrst_tau_ns") * 1e-9 : 0;
+    p.has_div2 = j.obj.count("div2_slip") > 0;
+    if (p.has_div2) {
+        double x = j.number("div2_slip");
+        if (x != 0 && x != 1) throw std::runtime_error("params: div2_slip is neither 0 nor 1");
+        p.div2_slip = x == 1;
+    }
     // the rails' slow mode; params of older fits have none: rails that follow Vc
     p.rail_tau = 1e-9;
     p.rail_wn = p.rail_k_up = p.rail_k_dn = p.rail_c = 0;

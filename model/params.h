@@ -39,6 +39,8 @@ struct Params {
     Curve i_up[8], i_dn[8], q_ovl[8];  // A, A, C
     bool has_samplers = true;  // the samplers' offsets: none in the loop bench's fit (logic held)
     bool has_vcrst = true;     // the Vc reset's time: likewise
+    bool has_div2 = true;      // div2's restart after standby: likewise
+    bool div2_slip = false;    // div2 restarts off its old ckin/2 grid after a hold of some length (R2-3)
     bool has_hold = false;    // the hold table: none in the loop bench's fit (no standby)
     Curve leak, wake_step;    // A into vcap in standby, V at wake
     std::string source;

@@ -30,6 +30,7 @@ class FitTest(TablesCase):
         self.assertEqual(p["late_offset_ps"], 9.0)
         self.assertEqual(p["early_offset_ps"], -1.0)
         self.assertEqual(p["vcrst_tau_ns"], 1.4)
+        self.assertEqual(p["div2_slip"], 0)
         self.assertEqual(len(p["pump"]), 8)
 
     def test_rows_in_any_order(self):
@@ -83,6 +84,9 @@ class FitTest(TablesCase):
             "band 8": ("line.csv", lambda l: l + ["8,0.36,100"]),
             "missing block row": ("blocks.csv", lambda l: [x for x in l if not x.startswith("reset_ps")]),
             "no Vc reset time (R4-2)": ("blocks.csv", lambda l: [x for x in l if not x.startswith("vcrst_tau_ns")]),
+            "no div2 restart (R2-3)": ("blocks.csv", lambda l: [x for x in l if not x.startswith("div2_slip")]),
+            "div2 restart neither 0 nor 1": ("blocks.csv", lambda l: [x if not x.startswith("div2_slip") else "div2_slip,0.5"
+                                                                      for x in l]),
             "Vc reset time zero": ("blocks.csv", lambda l: [x if not x.startswith("vcrst_tau_ns") else "vcrst_tau_ns,0"
                                                             for x in l]),
             "thresholds swapped": ("blocks.csv", lambda l: [x.replace("th_lo_v", "tmp").replace("th_hi_v", "th_lo_v")
@@ -123,7 +127,7 @@ class FitTest(TablesCase):
         self.edit("blocks.csv", lambda lines: [l for l in lines if not l.startswith(("early_", "late_"))])
         with self.assertRaises(fit.TableError):           # so is the Vc reset, which only the logic's runs use
             fit.fit(self.tab, band=3)
-        self.edit("blocks.csv", lambda lines: [l for l in lines if not l.startswith("vcrst_")])
+        self.edit("blocks.csv", lambda lines: [l for l in lines if not l.startswith(("vcrst_", "div2_"))])
         p = fit.fit(self.tab, band=3)
         self.assertEqual([b for b in range(8) if p["line"][b] is not None], [3])
         self.assertEqual([b for b in range(8) if p["pump"][b] is not None], [3])
@@ -132,7 +136,7 @@ class FitTest(TablesCase):
         with self.assertRaises(fit.TableError):           # band 3's tables are not band 2's
             fit.fit(self.tab, band=2)
         self.fresh()
-        self.edit("blocks.csv", lambda lines: [l for l in lines if not l.startswith(("early_", "late_", "vcrst_"))])
+        self.edit("blocks.csv", lambda lines: [l for l in lines if not l.startswith(("early_", "late_", "vcrst_", "div2_"))])
         with self.assertRaises(fit.TableError):           # other bands beside it are a mix-up
             fit.fit(self.tab, band=3)
         self.refused()                                    # and the eight-band fit needs the samplers

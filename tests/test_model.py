@@ -252,12 +252,40 @@ class RunTest(unittest.TestCase):
         self.assertNotEqual(rc, 0)
 
     def test_wake_parity_slip_seen(self):
+        # a div2 restarting in the other parity, by the flag or by the bench's div2_slip: the phase never
+        # returns, and the figure is the run after wake less the hold time, a lower bound
         rc, v = model("--params", PARAMS, "--run", "wake", "--fin", "4.8e9")
         self.assertEqual(rc, 0)
+        self.assertEqual(v["wake_settled"], 1)
         self.assertLess(v["wake_settle_ns"], 100)
-        rc, v = model("--params", PARAMS, "--run", "wake", "--fin", "4.8e9", "--div2-slip")
-        self.assertNotEqual(rc, 0)
-        self.assertNotIn("wake_settle_ns", v)
+        with open(PARAMS) as f:
+            p = json.load(f)
+        p["div2_slip"] = 1
+        path = os.path.join(TMP, "slip.json")
+        with open(path, "w") as f:
+            json.dump(p, f)
+        for args in (("--params", PARAMS, "--div2-slip"), ("--params", path)):
+            with self.subTest(args=args):
+                rc, v = model(*args, "--run", "wake", "--fin", "3.2e9,4.8e9")
+                self.assertEqual(rc, 0)
+                self.assertEqual(v["wake_settled"], 0)
+                self.assertEqual(v["wake_settle_ns"], 1200)
+
+    def test_div2_slip_must_be_a_flag(self):
+        with open(PARAMS) as f:
+            p = json.load(f)
+        path = os.path.join(TMP, "slipbad.json")
+        for x in (0.5, None):
+            with self.subTest(x=x):
+                if x is None:
+                    del p["div2_slip"]
+                else:
+                    p["div2_slip"] = x
+                with open(path, "w") as f:
+                    json.dump(p, f)
+                rc, v = model("--params", path, "--run", "wake", "--fin", "4.8e9")
+                self.assertNotEqual(rc, 0)
+                self.assertNotIn("wake_settle_ns", v)
 
 
 if __name__ == "__main__":

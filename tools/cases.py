@@ -75,7 +75,7 @@ def standin(scale=1.0, leak_na=-0.36, step_mv=1.0):
     blocks = csv_rows("name,value", [
         ("vdd_v", VDD), ("temp_c", 25), ("vc_floor_v", VC_FLOOR), ("vc_top_v", VC_TOP),
         ("th_lo_v", TH_LO), ("th_hi_v", TH_HI), ("c_loop_f", 160e-15), ("reset_ps", 16.6),
-        ("early_offset_ps", -1.0), ("late_offset_ps", 9.0), ("bias_tau_ns", 0.30), ("vcrst_tau_ns", 1.4)])
+        ("early_offset_ps", -1.0), ("late_offset_ps", 9.0), ("bias_tau_ns", 0.30), ("vcrst_tau_ns", 1.4), ("div2_slip", 0)])
     return dict(zip(TABLES, (line, pump, hold, blocks)))
 
 
@@ -96,7 +96,8 @@ keep known answers. The logic bench uses tests/cases/tt, the tables of a model r
 - blocks.csv: the ladder's ends from `make pump` at tt, thresholds 15 % inside them, 160 fF,
   reset pulse 16.6 ps (detector bench, tt), sampler offsets -1 and 9 ps (note
   sampler-rise-fall-decision.md), bias pole 0.30 ns (pump bench, tt), Vc reset 1/e time 1.4 ns
-  (cpbias and loopcap at tt with the 50 uA ladder, note vcrst-reset-path.md).
+  (cpbias and loopcap at tt with the 50 uA ladder, note vcrst-reset-path.md), div2 restarting on its
+  old grid (div2_slip 0, wake bench).
 """
 
 RUN_NOTE = """# tt: tables of a model run

@@ -15,4 +15,5 @@ keep known answers. The logic bench uses tests/cases/tt, the tables of a model r
 - blocks.csv: the ladder's ends from `make pump` at tt, thresholds 15 % inside them, 160 fF,
   reset pulse 16.6 ps (detector bench, tt), sampler offsets -1 and 9 ps (note
   sampler-rise-fall-decision.md), bias pole 0.30 ns (pump bench, tt), Vc reset 1/e time 1.4 ns
-  (cpbias and loopcap at tt with the 50 uA ladder, note vcrst-reset-path.md).
+  (cpbias and loopcap at tt with the 50 uA ladder, note vcrst-reset-path.md), div2 restarting on its
+  old grid (div2_slip 0, wake bench).
