@@ -190,17 +190,18 @@ static int run_wake(const Params& P, const Args& a, double vc0) {
         Trace tr = wake_trace(L, lk, t_w);
         if (!a.trace.empty()) write_trace(a.trace, tr);
         double ts;
+        bool settled = true;
         try {
             ts = settle_time(tr, t_w, TOL_WAKE, HOLD_WAKE);
         } catch (NotSettled& e) {
             // not back within the run after wake: settling takes at least the run less the hold time
             ts = T_WAKE_RUN - HOLD_WAKE;
-            all_settled = false;
+            settled = all_settled = false;
             std::printf("# fin %.4g GHz: %s within the %.0f ns run after wake; counted as %.0f ns, a lower bound\n",
                         f * 1e-9, e.what(), T_WAKE_RUN * 1e9, ts * 1e9);
         }
-        std::printf("# fin %.4g GHz: band %d, Vc %.4f V at lock, %.4f V after standby, settled %.2f ns after wake\n",
-                    f * 1e-9, L.st.band, vc_lock, vc_stby, ts * 1e9);
+        std::printf("# fin %.4g GHz: band %d, Vc %.4f V at lock, %.4f V after standby, %s %.2f ns after wake\n",
+                    f * 1e-9, L.st.band, vc_lock, vc_stby, settled ? "settled" : "not settled", ts * 1e9);
         s.push_back(ts);
     }
     std::printf("wake_settled = %d\nwake_settle_ns = %.3f\n", all_settled ? 1 : 0, s[worst_of(s)] * 1e9);
