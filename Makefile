@@ -6,7 +6,7 @@ STEP ?= phase
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL := build/model/haktap_model
 
-.PHONY: test unit loop model standby line divider pump detector hold phbuf vcmon wake spacing logic search wireload datasheet
+.PHONY: test unit loop model standby line divider pump detector hold phbuf vcmon wake spacing logic search wireload datasheet flow
 
 # what .ci/run calls: the model and logic built from source, the measurement tests, then signoff
 # run whole on every configuration, then the list of what is still open
@@ -29,16 +29,22 @@ model: $(MODEL)
 	@test "$(STEP)" = phase || { echo "make model: STEP=$(STEP): only STEP=phase is built"; exit 1; }
 	signoff sim signoff/haktap.toml loop --corner $(CORNER) --at fin=$(FIN) --out build/signoff/model_step_$(CORNER)
 
-# hold leakage on transistors, then sleep and wake on the model fitted at the same corner
+# hold leakage on transistors, then sleep and wake on the model fitted at the same corner, then the
+# core's standby power on transistors at the same corner and temperature
 standby: $(MODEL)
 	signoff sim signoff/haktap.toml hold --corner $(CORNER) --at temp=$(TEMP) --out build/signoff/standby_hold_$(CORNER)
 	signoff sim signoff/haktap.toml model --corner $(CORNER) --at temp=$(TEMP) --out build/signoff/standby_model_$(CORNER)
+	signoff sim signoff/haktap.toml standby --corner $(CORNER) --at temp=$(TEMP) --out build/signoff/standby_power_$(CORNER)
 
 line divider pump detector hold phbuf vcmon wake spacing:
 	signoff sim signoff/haktap.toml $@ --corner $(CORNER) --out build/signoff/$@_$(CORNER)
 
 logic: $(MODEL)
 	signoff sim signoff/haktap.toml logic --out build/signoff/logic
+
+# the logic through the kit's stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	signoff sim signoff/haktap.toml flow --out build/signoff/flow
 
 # the directed search test of the logic around a stand-in loop (Icarus), beside the logic bench
 search:
