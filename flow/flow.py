@@ -2,6 +2,7 @@
 """The logic through the kit's stock OpenROAD flow, then timed by OpenSTA at each corner alone."""
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -189,6 +190,8 @@ def main(argv):
     print(f"hold_slack_ns = {hold:.6f}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.2f}")
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cpu in all: {(use.ru_utime + use.ru_stime) / 60:.2f} min")
 
 
 if __name__ == "__main__":

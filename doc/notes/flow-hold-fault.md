@@ -16,4 +16,8 @@ which a change of a driving cell already turns around.
 
 **Fix.** None in the flow: it is not made weaker so that its fault gets caught. The committed margin
 of 25 ps keeps the check at 22.3 ps. A slip that fails `flow_hold` for sure would have to leave more
-than a buffer step unrepaired, such as hold repair left out of the flow.
+than a buffer step unrepaired, such as hold repair left out of the flow. The fault stays in as a
+listed miss, and a second layout slip stands beside it, `flow_timing_repair_skipped`: the flow
+settings skip the timing repair after the clock tree and after global routing. On a scratch copy with
+that patch the flow bench gave a worst hold slack of -0.117 ns (setup +2.251 ns, no route violation,
+4.1 CPU-minutes), so flow_hold fails and the check is seen to catch a hold slip.
