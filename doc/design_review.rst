@@ -232,3 +232,73 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - Settling trimmed to what a needs; only the bands the search visits measured, in short runs.
      - The README's run-time table from CI's own log.
      - open: the loop bench measures only what its run uses (every band at the vc_lo threshold, its band over the range, the pump in its band, no standby or samplers: about 3 CPU-minutes of tables a run against 8-9), and settles for what a needs with a floor of 20 cycles; its runs still take 16-22 CPU-minutes each, the cores 12.2-19.2 at 2 ps steps (README run-time table, nominal run of ``make wireload`` of 2026-12-21).
+   * - R4-1
+     - The phase-spacing row misses by 5x, from the cell's structure rather than the loop.
+     - Each side of a cell has its own starve devices, so p7 to p8 collects every cell's rise-fall difference: the worst of 8 seeds is 20.6 ps against 4.
+     - high
+     - Shared starve rails a cell, long legs at a high overdrive, and an inversion servo that equalises p7 to p8 with p15 to p0 through tap 0's duty (the phase-spacing issue).
+     - Spacing bench (8 seeds, ss); a one-device sensitivity sweep of the new cell; line bench band rows; the loop run's 16 spacings.
+     - open: the phase-spacing issue; worst_ps {SPACING} ps (spacing bench, the CI run of 2026-12-21 named in the README; haktap:spec:phase_spacing).
+   * - R4-2
+     - The Vc reset was a guess in the model and too short in the logic.
+     - The reset's 1/e time measured 14.5 / 19.6 / 10.3 ns at tt / ss / ff against two logic cycles of VCRST, 13.3 ns at 4.8 GHz; the model took 25 kOhm times C.
+     - high
+     - The ladder carries 50 uA and the reset gate is a 16-fin lvt gate, so five time constants fit the two cycles; VCRST ends on its count, never on clamp_hi; the model bench measures the time and the fit refuses tables without it (the note on the Vc reset path).
+     - Model bench vcrst_tau_ns and vcrst_short_pct at every corner and temperature; logic bench slow_reset cases (the slowest reset two cycles allow, 2.67 ns); cold_lock at every corner.
+     - shown: vcrst_tau_ns {VCRST} ns, vcrst_short_pct {SHORT} % (model bench, the CI run); the five slow_reset cases pass with each reset within 1 % of the range of vc_top and cold lock within 1.25 us; cold_lock {COLD} us.
+   * - R4-3
+     - Block budgets come from ideal drives.
+     - The pump bench's lock_offset (0.72-0.79 ps) disagrees with the loop's static phase error (0.005-0.023 ps), and nothing says which to believe.
+     - medium
+     - Every block bench drives its block from its real previous stage and loads it with its next stage (the block benches' issue).
+     - Pump and detector benches rerun at tt, ss, ff beside the loop's spe_ps.
+     - open: the block benches' issue; the README's block table says which figures come from ideal drives.
+   * - R4-4
+     - The planned circuit fault would rerun the costliest rows.
+     - DL left out reruns the loop or the spacing bench, about 100 CPU-minutes.
+     - high
+     - Each fault aimed at the shortest bench whose row it fails: div2's parity divider slip at divider_toggle, div2's restart parity at standby_return (one model run), the band search at the logic bench, the flow's hold slips at flow_hold.
+     - signoff's faults check in CI; the README's run-time table from CI's own log, the faults' reruns included.
+     - {FAULTS}
+   * - R4-5
+     - The model disagrees with the transistors where the loop locks just above a band's guard.
+     - With the wire doubled tt 4.8 GHz locks band 0 just above vc_lo, and the model settles 25.4 % faster than the transistors.
+     - medium
+     - Band weights that keep every CI lock point inside a band's middle at both loads, or the rails fitted near the guards (the phase-spacing issue).
+     - make wireload (model_agreement at 0.3 fF).
+     - open: the phase-spacing issue (wireload-model_agreement on the pending list).
+   * - R4-6
+     - A resistor ring on the lane buffers averages almost nothing.
+     - Neighbouring edges of 12 ps at 31 ps spacing barely overlap, so each neighbour moves a node by about 4 %; frozen in standby the ring draws about 55 uW.
+     - medium
+     - The ring stays out of the design; ref comes from p0.
+     - None needed while it is out of the design.
+     - shown: no ring in circuit/ (read this session); the phase-spacing issue keeps it out.
+   * - R4-7
+     - The first spacing budget did not add up.
+     - The worst of 128 draws is a tail, not 3 sigma: at 1.1 ps sigma one seed set in five misses 4 ps.
+     - high
+     - Ordinary step sigma at most 0.95 ps and an inversion servo with a residual sigma at most 0.5 ps (the phase-spacing issue).
+     - Spacing bench with each seed's worst, p7 to p8 and the other steps' rms.
+     - open: the phase-spacing issue.
+   * - R4-8
+     - Shared starve rails move the band ends.
+     - Band 7 comes out about 1.25x slower at the same Vc and the widest band step about 1.44.
+     - medium
+     - Band weights set again with the cell, taken only when all eight bands hold at ss 0 and 105 C and ff 105 C at both wire loads (the phase-spacing issue).
+     - Line bench at every corner and temperature; make wireload.
+     - not built yet: the shared-rail cell is the phase-spacing issue's.
+   * - R4-9
+     - Split devices would double the CI run.
+     - A cell split to the first budget needs about 86 devices, some 340 CPU-minutes against 200 (estimate).
+     - high
+     - Long legs before more legs; split only where the sweep shows it pays; the servo takes the inversion steps (the phase-spacing issue).
+     - The README's run-time table from CI's own log.
+     - not built yet: the phase-spacing issue.
+   * - R4-10
+     - Ending the Vc reset on clamp_hi is a coin toss.
+     - vcp approaches vc_top from below, so the flag rises only in parts whose comparator offset is negative.
+     - high
+     - The reset ends on a count; its path is made faster so that two cycles hold five time constants (R4-2).
+     - Model bench vcrst_tau_ns; logic bench slow_reset cases; cold_lock at every corner.
+     - shown: VCRST ends on its count of two cycles (rtl/haktap_ctrl.sv, read this session), never on clamp_hi; figures as R4-2.
