@@ -3,13 +3,15 @@ Haktap design review table
 
 The project's one review table. It has a row for each finding of the design reviews of the plan
 (DR-1 to DR-13), the second review (R2-1 to R2-4) and the review of the first transistor loop and of
-the revised plan (R3-1 to R3-13). Each row gives the failing case, its severity, the fix or the reason
+the revised plan (R3-1 to R3-13), and the review of the corners and wire-load landing and of its fixes
+(R4-1 to R4-10). Each row gives the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its state. A state of *shown* means that a bench or run
 printed it and it holds; *open* means built and printed but not met, and on ``signoff/pending``;
 *not built yet* means that the part that would show it does not exist yet, and is on
 ``signoff/pending``. Each figure names the run that made it. The states were read from the clean-clone CI run
-of 2026-12-21 and, for the loop, line, model and spacing figures, from the nominal run of ``make wireload``
-of 2026-12-21 on the scaled delay cell, both named in the README, and from the block benches' runs it names.
+of commit e51c03e of 2026-12-21 named in the README (rows, loop, line, model, spacing, flow, standby and
+faults), from the runs of ``make wireload`` of 2026-12-21 before it for the wire load, and from the block
+benches' runs that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +51,7 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - medium
      - Bands overlap by 35 % of the wider span; drift flag and optional hop while locked; drift_ps printed.
      - Line bench drift_ps; logic bench cases drift_nohop, drift_hop_down, drift_hop_up. The model's temperature ramp from tables at 0 and 105 C is not built.
-     - open: drift_ps 10.8-11.9 ps (line bench, nominal run of ``make wireload`` of 2026-12-21); the logic's drift and hop cases pass; the model's temperature ramp is not built (model-temperature-ramp).
+     - open: drift_ps 10.8-11.9 ps (line bench, the CI run of 2026-12-21); the logic's drift and hop cases pass; the model's temperature ramp is not built (model-temperature-ramp).
    * - DR-5
      - The spacing budget left out the inversion steps.
      - div2's planned duty error alone gave 4.7 ps of spacing error; the spacing bench bypassed div2.
@@ -63,14 +65,14 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - medium
      - Bias pole at most 0.25 ns; the model carries the bias node behind its pole.
      - Pump bench bias_tau_ns; model_agreement (loop bench) at every corner and both frequencies.
-     - shown: bias_tau_ns 0.11-0.20 ns (pump bench, tt, ss, ff); the model carries the bias node and now the pump rails' common mode; model_agreement 0.9-11.9 % at every loop run (nominal run of ``make wireload`` of 2026-12-21); 25.4 % at tt, 4.8 GHz with the wire doubled (wireload-model_agreement).
+     - shown: bias_tau_ns 0.11-0.20 ns (pump bench, tt, ss, ff); the model carries the bias node and now the pump rails' common mode; model_agreement 0.5-11.6 % at every loop run (the CI run of 2026-12-21); 25.4 % at tt, 4.8 GHz with the wire doubled in the earlier run of ``make wireload`` (wireload-model_agreement).
    * - DR-7
      - The dummy T9 had nothing on its output.
      - T9 switched faster than the other cells and moved both inversion steps by 1-2 ps.
      - high
      - T9 drives a load stage DL and a phbuf pair into 40 fF like every tap.
-     - Loop run's 16 spacings; the planted fault that drops DL is not built (issue of the faults).
-     - shown in the core (DL after T9, equal loads); the loop run prints its 16 spacings; the planted fault is not built (fault-dummy-load).
+     - Loop run's 16 spacings; the planted fault that drops DL was replaced by a div2 slip, since DL left out would rerun the costliest rows (R4-4).
+     - shown in the core (DL after T9, equal loads); the loop run prints its 16 spacings, the worst 0.36-0.73 ps off T/16 (the CI run of 2026-12-21).
    * - DR-8
      - Phase nets were misnamed at the detector end.
      - ph8 was given to both inverted tap 0 and tap 8.
@@ -84,7 +86,7 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - high
      - awake opens the hold switch, bias and div2 at once; the detector waits 8 reference cycles; only the hold switch touches vcap.
      - Hold bench with cpbias in standby (leakage, droop, wake step); model wake run (wake_settle_ns); logic bench standby cases.
-     - open: leakage 0.042 nA and droop 3.1 mV over 10 us at ff 105 C meet their budgets; the net wake step 8.3-11.8 mV misses 5 mV (hold bench, 320 fF) (budget-wake-step); wake_settle_ns 13.9-20.1 ns at every model run, 17.0 at ff 105 C (nominal run of ``make wireload`` of 2026-12-21); logic standby cases pass.
+     - open: leakage 0.042 nA and droop 3.1 mV over 10 us at ff 105 C meet their budgets; the net wake step 8.3-11.8 mV misses 5 mV (hold bench, 320 fF) (budget-wake-step); wake_settle_ns 13.9-20.1 ns at every model run, 17.0 at ff 105 C (the CI run of 2026-12-21); logic standby cases pass.
    * - DR-10
      - Power-up with stby high left the logic without a clock.
      - awake stayed low with asleep powering up at 1, so a synchronous reset never acted.
@@ -105,14 +107,14 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - medium
      - Preset 10-20 ps off lock, trimmed settling, dummies as capacitors plus one input stage.
      - The README's run-time table from CI's own log.
-     - open: the loop bench as a whole is inside its share only with the changes of R3-13; see the README's run-time table (nominal run of ``make wireload`` of 2026-12-21) and budget-ci-cpu.
+     - shown: the six loop runs took 55.7 CPU-minutes, 7.8-11.2 each, and the whole run with the faults 157.6 against 200 (README run-time table, the CI run of 2026-12-21); earlier runs of the same loop bench read 82-111.
    * - DR-13
      - The planted hold-switch fault might not fail its row.
      - Recovery is logarithmic in the error, so a plain hold device might still return in time.
      - medium
      - The faults check decides; if it does not fail, another slip that moves a model row is planted.
-     - signoff's faults check (the faults are not built yet).
-     - not built yet (fault-hold-switch).
+     - signoff's faults check: hold_switch_plain at standby_return, and div2_restart_parity_lost beside it.
+     - open: the plain hold switch is not caught: it leaks +25 nA at ff 105 C, the model refuses the Vc it leaves, and no figure is a crash (haktap:faults:hold_switch_plain); div2_restart_parity_lost moves standby_return through the model to 1200 ns and is caught (the CI run of 2026-12-21; the note on the plain hold switch fault).
    * - R2-1
      - A sampler setup time near T/16 makes late read 1 in perfect lock.
      - ss, 4.8 GHz: d8 falls 26 ps before p1 rises.
@@ -161,7 +163,7 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - high
      - Null the charge delivered during overlap; static phase error budget 0.7 ps.
      - Pump bench net overlap charge over the range at every corner; loop run spe_ps; spacing bench.
-     - open: the loop's static phase error is 0.005-0.023 ps at every corner (nominal run of ``make wireload`` of 2026-12-21), with about 0.2 ps of it uncertain at ff from the step size; the pump alone leaves 0.72-0.79 ps (budget-pump-overlap); the spacing row still misses for mismatch (DR-5).
+     - open: the loop's static phase error is 0.012-0.024 ps at every corner (the CI run of 2026-12-21), with about 0.2 ps of it uncertain at ff from the step size; the pump alone leaves 0.72-0.79 ps (budget-pump-overlap); the spacing row still misses for mismatch (DR-5).
    * - R3-4
      - The window comparator's offset is as large as its guard.
      - 1-fin StrongARM inputs give about 14 mV sigma against a 17-19 mV guard.
@@ -189,14 +191,14 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - high
      - At most 200 CPU-minutes in all, split by bench.
      - The README's run-time table from CI's own log.
-     - open: 222.4 CPU-minutes in the nominal run of ``make wireload`` of 2026-12-21 against 200 (218.1 and 196.0 in the two CI runs before the cell was scaled; README run-time table; budget-ci-cpu on the pending list).
+     - shown: 157.6 CPU-minutes in the CI run of 2026-12-21, the flow, standby deck and faults' reruns included, against 200 (README run-time table); the same benches without them read 169-222 in earlier runs, so a noisy run may still pass 200.
    * - R3-8
      - Bias resistors too large to build.
      - 20 MOhm clamp feeds, an 800 kOhm follower bias and a 400 kOhm ladder.
      - medium
      - Bias from mirrors; no ideal resistor over 100 kOhm.
      - Netlist reading: no resistor over 100 kOhm in circuit/.
-     - shown: no resistor over 100 kOhm in circuit/ (read this session: the largest are 100 kOhm in cpbias and vcmon, 115 kOhm with the ss corner's 15 % spread).
+     - shown: no resistor over 100 kOhm in circuit/ (read in an earlier issue's session: the largest are 100 kOhm in cpbias and vcmon, 115 kOhm with the ss corner's 15 % spread).
    * - R3-9
      - Follower clamps biased in uA pull on vcp inside the range.
      - A follower giving 13 uA at the guard means the loop never locks.
@@ -210,7 +212,7 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - high
      - The comparators see vcp through a continuous buffer, or cancel their offset; kickback at most 0.2 mV.
      - vcmon bench kick_mv at every corner; loop run dj_pp_ps.
-     - shown: kick_mv 0.062-0.151 mV at tt, ss, ff (vcmon bench); dj_pp_ps 0.103-0.548 ps (loop bench, nominal run of ``make wireload`` of 2026-12-21).
+     - shown: kick_mv 0.062-0.151 mV at tt, ss, ff (vcmon bench); dj_pp_ps 0.102-0.549 ps (loop bench, the CI run of 2026-12-21).
    * - R3-11
      - A DC replica can't null the overlap charge.
      - The net charge during overlap is a switching transient of -19 to -41 aC.
@@ -224,28 +226,28 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - medium
      - The pump current steps down with the band code by about the band ratio; a within 0.1-0.3.
      - Loop run prints a at its point; model_agreement at every corner.
-     - open: the pump current steps 1.11 a band with the line's Kdl; a = 0.134-0.314 at the loop runs' lock points (nominal run of ``make wireload`` of 2026-12-21), above 0.3 at ff, 3.2 GHz (budget-loop-gain); model_agreement 0.9-11.9 % at every loop run, with the rails' slow mode in the model.
+     - open: the pump current steps 1.11 a band with the line's Kdl; a = 0.134-0.313 at the loop runs' lock points (the CI run of 2026-12-21), above 0.3 at ff, 3.2 GHz (budget-loop-gain); model_agreement 0.5-11.6 % at every loop run, with the rails' slow mode in the model.
    * - R3-13
      - The loop bench can't run in 12 CPU-minutes.
      - Six loop runs took 96 CPU-minutes.
      - high
      - Settling trimmed to what a needs; only the bands the search visits measured, in short runs.
      - The README's run-time table from CI's own log.
-     - open: the loop bench measures only what its run uses (every band at the vc_lo threshold, its band over the range, the pump in its band, no standby or samplers: about 3 CPU-minutes of tables a run against 8-9), and settles for what a needs with a floor of 20 cycles; its runs still take 16-22 CPU-minutes each, the cores 12.2-19.2 at 2 ps steps (README run-time table, nominal run of ``make wireload`` of 2026-12-21).
+     - shown: the loop bench measures only what its run uses (every band at the vc_lo threshold, its band over the range, the pump in its band, no standby or samplers) and settles for what a needs with a floor of 20 cycles; its six runs took 55.7 CPU-minutes, 7.8-11.2 each, inside the architecture's 12 a point (README run-time table, the CI run of 2026-12-21); earlier runs of the same bench read 82-111 in all.
    * - R4-1
      - The phase-spacing row misses by 5x, from the cell's structure rather than the loop.
      - Each side of a cell has its own starve devices, so p7 to p8 collects every cell's rise-fall difference: the worst of 8 seeds is 20.6 ps against 4.
      - high
      - Shared starve rails a cell, long legs at a high overdrive, and an inversion servo that equalises p7 to p8 with p15 to p0 through tap 0's duty (the phase-spacing issue).
      - Spacing bench (8 seeds, ss); a one-device sensitivity sweep of the new cell; line bench band rows; the loop run's 16 spacings.
-     - open: the phase-spacing issue; worst_ps {SPACING} ps (spacing bench, the CI run of 2026-12-21 named in the README; haktap:spec:phase_spacing).
+     - open: the phase-spacing issue; worst_ps 20.60 ps (spacing bench, the CI run of 2026-12-21 named in the README; haktap:spec:phase_spacing).
    * - R4-2
      - The Vc reset was a guess in the model and too short in the logic.
      - The reset's 1/e time measured 14.5 / 19.6 / 10.3 ns at tt / ss / ff against two logic cycles of VCRST, 13.3 ns at 4.8 GHz; the model took 25 kOhm times C.
      - high
      - The ladder carries 50 uA and the reset gate is a 16-fin lvt gate, so five time constants fit the two cycles; VCRST ends on its count, never on clamp_hi; the model bench measures the time and the fit refuses tables without it (the note on the Vc reset path).
      - Model bench vcrst_tau_ns and vcrst_short_pct at every corner and temperature; logic bench slow_reset cases (the slowest reset two cycles allow, 2.67 ns); cold_lock at every corner.
-     - shown: vcrst_tau_ns {VCRST} ns, vcrst_short_pct {SHORT} % (model bench, the CI run); the five slow_reset cases pass with each reset within 1 % of the range of vc_top and cold lock within 1.25 us; cold_lock {COLD} us.
+     - shown: vcrst_tau_ns 1.41 / 1.90-1.91 / 1.02-1.03 ns at tt / ss / ff, vcrst_short_pct at most 0.057 % (model bench, the CI run); the five slow_reset cases pass with each reset within 1 % of the range of vc_top and cold lock within 1.25 us; cold_lock 0.43-0.94 us against 2.5 (model bench, the CI run).
    * - R4-3
      - Block budgets come from ideal drives.
      - The pump bench's lock_offset (0.72-0.79 ps) disagrees with the loop's static phase error (0.005-0.023 ps), and nothing says which to believe.
@@ -259,7 +261,7 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - high
      - Each fault aimed at the shortest bench whose row it fails: div2's parity divider slip at divider_toggle, div2's restart parity at standby_return (one model run), the band search at the logic bench, the flow's hold slips at flow_hold.
      - signoff's faults check in CI; the README's run-time table from CI's own log, the faults' reruns included.
-     - {FAULTS}
+     - shown: four of six faults caught in the CI run (divider_toggle 0 GHz, standby_return 1200 ns through the model, logic_bench 14 failures, flow_hold -0.117 ns); hold_switch_plain and flow_no_hold_margin not caught, listed with their reasons; the faults' reruns took 19.4 CPU-minutes and the whole run 157.6 (README run-time table).
    * - R4-5
      - The model disagrees with the transistors where the loop locks just above a band's guard.
      - With the wire doubled tt 4.8 GHz locks band 0 just above vc_lo, and the model settles 25.4 % faster than the transistors.
@@ -273,7 +275,7 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - medium
      - The ring stays out of the design; ref comes from p0.
      - None needed while it is out of the design.
-     - shown: no ring in circuit/ (read this session); the phase-spacing issue keeps it out.
+     - shown: no ring in circuit/ (read in the session of the flow and faults issue); the phase-spacing issue keeps it out.
    * - R4-7
      - The first spacing budget did not add up.
      - The worst of 128 draws is a tail, not 3 sigma: at 1.1 ps sigma one seed set in five misses 4 ps.
@@ -301,4 +303,4 @@ of 2026-12-21 on the scaled delay cell, both named in the README, and from the b
      - high
      - The reset ends on a count; its path is made faster so that two cycles hold five time constants (R4-2).
      - Model bench vcrst_tau_ns; logic bench slow_reset cases; cold_lock at every corner.
-     - shown: VCRST ends on its count of two cycles (rtl/haktap_ctrl.sv, read this session), never on clamp_hi; figures as R4-2.
+     - shown: VCRST ends on its count of two cycles (rtl/haktap_ctrl.sv, read in the session of the flow and faults issue), never on clamp_hi; figures as R4-2.

@@ -14,3 +14,10 @@ step counter doubles as the lock and loss run counter in an accepted band, where
 nothing is held while stby is seen, since the loop still runs until asleep stops the clock and a search
 step restarts at wake anyway. The same libraries now give 595 cells, 102 of them flip-flops (asynchronous
 reset). The registers, flip-flops and read multiplexer are most of what is left.
+
+**In the flow.** The stock OpenROAD flow's own synthesis at the slow corner (CORNER = WC) gives 728
+cells and 96.2 um2, 102 of them the kit's DFFASRHQNx1 (38.7 um2), the only resettable flop; routed,
+without fill and taps, 943 cells and 109.9 um2, of which 103 are TIEHIx1 on the flops' unused set pins
+and 142 BUFx2, most of them hold repair (flow bench, the clean-clone CI run of 2026-12-21 named in the
+README). The flow rows are met with 2.23 ns of setup and 22 ps of hold slack, so the count stays on the
+pending list as a budget, not a row.
