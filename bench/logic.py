@@ -144,7 +144,8 @@ def cases(tt):
             out.append(c)
 
     # the slowest Vc reset the two cycles of VCRST allow (R4-2): each reset ends within 1 % of the range
-    # below vc_top, the search takes the band the tables give, and cold lock keeps half its limit
+    # below vc_top, the search takes the band the tables give, and cold lock keeps half its limit; cold lock at
+    # three inputs and the edges of bands 0 and 1 that fall inside 3.2-4.8 GHz
     rst = [(f"slow_reset_cold_{fin / 1e9:.1f}GHz", fin, "3000 end") for fin in (3.2e9, 4.0e9, 4.8e9)]
     rst += [(f"slow_reset_edge_{b}{b + 1}_{side}", tt.edge_fin(b) * k, "8000 end")
             for b in (0, 1) for side, k in (("above", 1.03), ("below", 0.97)) if 3.2e9 <= tt.edge_fin(b) * k <= 4.8e9]

@@ -221,9 +221,9 @@ entry; the 8 periods before give the same within 0.1 %. In the CI run, tt: power
 runs through standby, R2-3), 8.9 uW vcmon's bias, which has no enable, and 3.6 uW leakage and
 loopcap's follower; the ckin pin costs a CMOS driver 0.60 uW more, outside the core's supply (the note
 on the standby bench's pin power). vcmon is left without an enable: the row holds 42 % of its limit
-without one. At ff 105 C the same bench gave 81.9 uW, 48.6 of it leakage and 13.1 vcmon (`signoff
-sim signoff/haktap.toml standby --corner ff --at temp=105`, the last line of `make standby
-CORNER=ff`, during the issue of the flow, faults and standby power). {LONGRUN}
+without one. At ff 105 C, a figure of its own and no row, the same bench gave 81.9 uW, 48.6 of it
+leakage, 13.1 vcmon and 20.3 the clock (`make standby CORNER=ff` on the clone of the CI run, which
+also gave hold leakage and standby_return 17.0 ns there; 4.4 minutes in all). Whether the 8-period average stands for microseconds rests, in CI, on the two windows agreeing within 0.1 % and on the slow nodes barely moving over the last window (vcp 0.009 mV, vcap under 0.001 mV at tt); a run of 1 us of the asleep core outside CI (4,800 ckin periods at 5 ps steps) had not finished after 110 CPU-minutes when this was written, and gives no figure here.
 
 ## Faults
 
