@@ -223,7 +223,7 @@ loopcap's follower; the ckin pin costs a CMOS driver 0.60 uW more, outside the c
 on the standby bench's pin power). vcmon is left without an enable: the row holds 42 % of its limit
 without one. At ff 105 C, a figure of its own and no row, the same bench gave 81.9 uW, 48.6 of it
 leakage, 13.1 vcmon and 20.3 the clock (`make standby CORNER=ff` on the clone of the CI run, which
-also gave hold leakage and standby_return 17.0 ns there; 4.4 minutes in all). That the 8-period average stands for microseconds was shown once outside CI: the same deck with the clock running for 1 us at tt (120 CPU-minutes) averaged 28.772 and 28.770 uW over its two halves against the bench's 28.780 uW, and vcap moved 0.024 mV over the last 450 ns (the note on the standby bench's settling).
+also gave hold leakage and standby_return 17.0 ns there; 4.4 minutes in all). That the 8-period average stands for microseconds was shown once outside CI: the same deck, its ladder started from 0 V, with the clock running for 1 us at tt (120 CPU-minutes) averaged 28.772 and 28.770 uW over its two halves against the bench's 28.780 uW, and vcap moved 0.024 mV over the last 450 ns (the note on the standby bench's settling).
 
 ## Faults
 
@@ -522,7 +522,7 @@ benches without the flow, the standby deck and the faults read 169-222 CPU-minut
 clean-clone runs on this kind of machine, the loop bench alone 82-111, against 138.2 and 55.7 here,
 with the loop's cores at the same 2 ps steps and their static phase error and jitter within 0.01 ps of the earlier run's;
 runs of unchanged benches have moved by a quarter from one run to the next before (the tool notes), so
-a noisy run may still pass 200. What the issue of the flow, faults and standby power added costs about 26 CPU-minutes: the flow 5.1, the standby deck 1.5, the model
+a noisy run may still pass 200. A second clean-clone run of `.ci/run`, on commit 5d81ed1 (documents and one comment changed since e51c03e), gave every figure of `values.csv` identical and the same verdict in 20 minutes, and `tools/runtime.py` read 126.9 CPU-minutes from it: 102.0 for the benches (the line bench 15.7 against 35.8, the loop 46.4 against 55.7) and 24.8 for the faults' reruns. What the issue of the flow, faults and standby power added costs about 26 CPU-minutes: the flow 5.1, the standby deck 1.5, the model
 bench's Vc reset and div2 decks about 0.6 a run, and the faults' reruns 19.4.
 
 ## Status
