@@ -516,8 +516,9 @@ the machine through the run.
 | faults' reruns | 12 | 19.4 | |
 | all | 40 | 157.6 | |
 
-That is within the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4), faults included, and within the
-architecture's shares for the flow (5), the standby deck (2) and the faults (19.4 against 19). The
+That is within the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4), faults included. Against the
+architecture's shares, the flow took 5.05 (5), the standby deck 1.5 (2), and the faults' reruns 19.4
+against 19, over by a little (24.8 in the second run below): the two flow faults rerun the whole flow. The
 benches without the flow, the standby deck and the faults read 169-222 CPU-minutes in earlier
 clean-clone runs on this kind of machine, the loop bench alone 82-111, against 138.2 and 55.7 here,
 with the loop's cores at the same 2 ps steps and their static phase error and jitter within 0.01 ps of the earlier run's;
