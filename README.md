@@ -223,7 +223,7 @@ loopcap's follower; the ckin pin costs a CMOS driver 0.60 uW more, outside the c
 on the standby bench's pin power). vcmon is left without an enable: the row holds 42 % of its limit
 without one. At ff 105 C, a figure of its own and no row, the same bench gave 81.9 uW, 48.6 of it
 leakage, 13.1 vcmon and 20.3 the clock (`make standby CORNER=ff` on the clone of the CI run, which
-also gave hold leakage and standby_return 17.0 ns there; 4.4 minutes in all). That the 8-period average stands for microseconds was shown once outside CI: the same deck, its ladder started from 0 V, with the clock running for 1 us at tt (120 CPU-minutes) averaged 28.772 and 28.770 uW over its two halves against the bench's 28.780 uW, and vcap moved 0.024 mV over the last 450 ns (the note on the standby bench's settling).
+also gave hold leakage and standby_return 17.0 ns there; 4.4 minutes in all). That the 8-period average stands for microseconds was shown once outside CI: the same deck, its ladder started from 0 V, with the clock running for 1 us at tt (115 CPU-minutes) averaged 28.772 and 28.771 uW over its two halves against the bench's 28.780 uW, and vcap moved 0.024 mV over the last 450 ns (the note on the standby bench's settling).
 
 ## Faults
 
