@@ -6,7 +6,7 @@ Haktap standby bench: the core asleep at 4.8 GHz input, supply power and its par
 * vcap as the logic leaves it: the lock point at tt, 4.8 GHz (loop run, band 1)
 .param vch=0.3376
 * ckin held low for tc: the slow nodes settle while only div2, which ckin alone reaches, waits; then
-* 4 periods of entry and two windows of 8, whole parity periods (a microsecond clocked costs an hour)
+* 4 periods of entry and two windows of 8, whole parity periods (a microsecond clocked costs two hours)
 .param tc=10n nent=4 nwin=8
 .option method=trap
 * supplies ramp from 0 V (the operating point of the whole asleep core does not converge)
@@ -24,7 +24,7 @@ rck ckd ckin 300
 xc ckin b0 b1 b2 vcrst pfd_en awake p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd 0 haktap_core
 * vcap held; div2's mirror latches never balanced; the ladder where standby leaves it, at the
-* supply (its enable off): from 0 V it takes some 50 ns (the note on the standby bench's settling)
+* supply (its enable off): from 0 V it took 50 ns at 5 uA, 5 ns at 50 uA (the note on its settling)
 .ic v(xc.vcap)={vch} v(xc.xdiv2.sb)=0.05 v(xc.xdiv2.psb)=0.05
 .ic v(xc.xcp.vtop)={vdd} v(xc.th_hi)={vdd} v(xc.th_lo)={vdd} v(xc.xcp.vflr)={vdd} v(xc.xcp.lb)={vdd}
 .csparam tck={tck} tc={tc} nent={nent} nwin={nwin}
