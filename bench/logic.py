@@ -13,6 +13,11 @@ CASES = os.path.join(ROOT, "tests", "cases")
 sys.path.insert(0, os.path.join(ROOT, "bench"))
 import fit  # noqa: E402
 SETS = ("tt", "madeup_slow", "madeup_fast", "madeup_droop_dn", "madeup_droop_up", "madeup_slow_reset")
+RAMP = ("ramp_tt/cold", "ramp_tt/hot")   # one model run's tables at tt 0 and 105 C
+# the ramp from 0 to 105 C: a die warms over milliseconds, this takes 20 us (about 0.2 CPU-seconds a case);
+# the loop's 1/e time is a few ns, so it tracks both quasi-statically, the short ramp being the harder
+RAMP_US = 20
+HOP_CYCLES = 2 + 8 + 3 + 16   # a hop: VCRST, SETTLE, DECIDE and LOCK_N at their reset values, one band
 CTRL, BAND_FORCE, STATUS, LOCK_N, LOSS_N, SETTLE, WAKE_N, ID = range(8)
 SEARCH, FORCE, RELOCK, HOP, RESTART = 1, 2, 4, 8, 16
 
@@ -77,8 +82,10 @@ class Case:
         path = os.path.join(WORK, f"case_{self.name}.txt")
         with open(path, "w") as f:
             f.write("40 rst 1\n" + self.script.strip() + "\n")
-        out = run([MODEL, "--params", os.path.join(WORK, f"params_{self.tables}.json"), "--run", "script",
-                   "--fin", f"{self.fin:.6g}", "--script", path] + self.extra, f"case {self.name}")
+        return self.parse(run([MODEL, "--params", params(self.tables), "--run", "script", "--fin", f"{self.fin:.6g}",
+                               "--script", path] + self.extra, f"case {self.name}"))
+
+    def parse(self, out):
         with open(os.path.join(WORK, f"case_{self.name}.out"), "w") as f:
             f.write(out)
         self.vals, self.probes, self.reads = {}, {}, []
@@ -114,11 +121,83 @@ class Case:
         self.checks.append((what, bool(ok)))
 
 
+def params(tables):
+    return os.path.join(WORK, f"params_{tables.replace('/', '_')}.json")
+
+
+class RampCase(Case):
+    """The model's temperature ramp after lock, from the cold tables to the hot ones (no script)."""
+    def __init__(self, name, fin, hop):
+        super().__init__(name, "ramp_tt", fin, "", ["--hop"] if hop else [])
+
+    def run(self):
+        return self.parse(run([MODEL, "--params", params(RAMP[0]), "--params-hot", params(RAMP[1]), "--run", "ramp",
+                               "--fin", f"{self.fin:.6g}", "--ramp-us", str(RAMP_US),
+                               "--trace", os.path.join(WORK, f"case_{self.name}.csv")] + self.extra, f"case {self.name}"))
+
+    def summary(self):
+        v = self.v
+        s = (f"#   largest |error| during the ramp {v('ramp_err_ps'):.3f} ps ({v('ramp_err_locked_ps'):.3f} ps while "
+             f"locked); lock held {v('lock_held'):.0f} (lost never rose); drift {v('drift'):.0f}")
+        if v("drift"):
+            s += f" at {v('drift_temp_c'):.1f} C, Vc {v('drift_vc_v'):.4f} V"
+        s += f"; band {v('band_before'):.0f} before, {v('band_after'):.0f} after"
+        if v("unlocks"):
+            s += f"; locked again after {v('relock_cycles'):.0f} logic cycles ({v('relock_ns'):.0f} ns)"
+        return s
+
+
 def lock_checks(c, band):
     c.check(f"locked", c.v("locked") == 1)
     c.check(f"band {band} (got {c.v('band'):.0f})", c.v("band") == band)
     c.check(f"final error {c.v('err_ps'):.2f} ps under 3 ps", abs(c.v("err_ps")) < 3)
     c.check("no cal_fail", c.v("cal_fail") == 0)
+
+
+def ramp_cases():
+    """Temperature ramp after lock (DR-4): locked at 0 C just above the long-delay guard, then warmed to 105 C
+    with every table blended linearly in temperature between the two fits of one model run (an approximation
+    between two measured ends). Low in the range the line is faster hot at a fixed Vc, so warming pulls Vc
+    down through th_lo: drift rises; with hop the logic steps one band up and relocks."""
+    cold, hot = (Tables(params(t)) for t in RAMP)
+    out = []
+    b = next((k for k in range(8) if 3.2e9 <= cold.edge_fin(k) * 1.03 <= 4.8e9), None)
+    if b is None:
+        die("no band edge of tests/cases/ramp_tt/cold lies inside 3.2-4.8 GHz")
+    fin = cold.edge_fin(b) * 1.03                        # 3 % over band b's edge: Vc a few mV above th_lo at 0 C
+    half, v_hot = 1e12 / fin, hot.vc_for(b, 1e12 / fin)
+    holds = hot.delay_ps(b, hot["vc_floor_v"]) > half   # band b still reaches T/2 above vc_floor at 105 C
+    guards = sorted((cold["th_lo_v"], hot["th_lo_v"]))
+    for hop in (False, True):
+        c = RampCase(f"ramp_hop_{'on' if hop else 'off'}", fin, hop)
+        def expect(c, hop=hop):
+            c.check(f"locked at 0 C in band {b} (got {c.v('band_before'):.0f})", c.v("band_before") == b)
+            c.check(f"the tables put band {b}'s lock at 105 C ({v_hot:.4f} V) below th_lo ({hot['th_lo_v']:.4f} V)",
+                    v_hot < hot["th_lo_v"])
+            c.check("drift", c.v("drift") == 1)
+            at = (f"Vc {c.v('drift_vc_v'):.4f} V, guard {c.v('drift_guard_v'):.4f} V" if c.v("drift") == 1
+                  else "no drift")
+            c.check(f"drift where Vc crossed th_lo ({at})", c.v("drift") == 1
+                    and guards[0] - 1e-6 <= c.v("drift_guard_v") <= guards[1] + 1e-6
+                    and abs(c.v("drift_vc_v") - c.v("drift_guard_v")) <= 1e-3)
+            c.check(f"largest |error| while locked {c.v('ramp_err_locked_ps'):.2f} ps under 3 ps",
+                    c.v("ramp_err_locked_ps") < 3)
+            c.check("no cal_fail", c.v("cal_fail") == 0)
+            if not hop:
+                c.check(f"band kept (got {c.v('band_after'):.0f})", c.v("hops") == 0 and c.v("band_after") == b)
+                c.check(f"lock {'held' if holds else 'lost'} as the tables say (band {b} at vc_floor, 105 C: "
+                        f"{hot.delay_ps(b, hot['vc_floor_v']):.1f} ps against T/2 {half:.1f} ps)",
+                        c.v("lock_held") == holds and c.v("locked") == holds)
+            else:
+                c.check(f"one band up, to the band the search takes at 105 C (got {c.v('band_after'):.0f})",
+                        c.v("hops") == 1 and c.v("band_after") == b + 1 == hot.search_band(fin))
+                c.check("lost never rose", c.v("lost") == 0)
+                c.check(f"locked again within {HOP_CYCLES} logic cycles (took {c.v('relock_cycles'):.2f})",
+                        c.v("locked") == 1 and c.v("relocked") == 1 and c.v("relock_cycles") <= HOP_CYCLES + 0.01)
+                c.check(f"final error {c.v('err_ps'):.2f} ps under 3 ps", abs(c.v("err_ps")) < 3)
+        c.expect = expect
+        out.append(c)
+    return out
 
 
 def cases(tt):
@@ -217,6 +296,8 @@ def cases(tt):
                                          lock_checks(c, b + step))
         out.append(c)
 
+    out += ramp_cases()
+
     # standby during the search and during lock: the band code kept, the search or lock resumed
     c = Case("standby_search", "tt", 3.2e9, "200 stby 1\n300 probe s1\n5300 probe s2\n5300 stby 0\n8000 end")
     c.expect = lambda c: (c.check("asleep", c.probe("s1")["asleep"] == 1 and c.probe("s1")["awake"] == 0),
@@ -312,10 +393,10 @@ def reset_test():
 def main():
     os.makedirs(WORK, exist_ok=True)
     run(["make", "-s", "-C", "model"], "model build", timeout=300)
-    for s in SETS:
-        run([sys.executable, os.path.join(ROOT, "bench", "fit.py"), os.path.join(CASES, s),
-             os.path.join(WORK, f"params_{s}.json")], f"fit of tests/cases/{s}")
-    tt = Tables(os.path.join(WORK, "params_tt.json"))
+    for s in SETS + RAMP:
+        run([sys.executable, os.path.join(ROOT, "bench", "fit.py"), os.path.join(CASES, s), params(s)],
+            f"fit of tests/cases/{s}")
+    tt = Tables(params("tt"))
     failures = 0
     for c in cases(tt):
         c.run()
@@ -324,6 +405,8 @@ def main():
         failures += len(bad)
         print(f"# {c.name} ({c.fin / 1e9:.3f} GHz, {c.tables}): {len(c.checks) - len(bad)}/{len(c.checks)} checks"
               + (f"; failed: {'; '.join(bad)}" if bad else ""))
+        if isinstance(c, RampCase):
+            print(c.summary())
     unknown = reset_test()
     print(f"failures = {failures}")
     print(f"reset_unknown = {unknown}")

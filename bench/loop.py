@@ -658,7 +658,8 @@ def model_mode():
         print(f"cold_band_{f / 1e9:.1f}g = {one(log, 'band', f'cold_{f / 1e9:.1f}'):.0f}")
         if one(log, "locked", f"cold_{f / 1e9:.1f}") != 1:
             unlocked.append(f"{f / 1e9:.1f} GHz")
-        log = run_model(params, ["--run", "wake", "--fin", f"{f:.6g}"], f"wake_{f / 1e9:.1f}")
+        log = run_model(params, ["--run", "wake", "--fin", f"{f:.6g}",      # the run folder keeps the wake trace
+                                 "--trace", os.path.join(WORK, f"wake_{f / 1e9:.1f}.csv")], f"wake_{f / 1e9:.1f}")
         wake[f] = one(log, "wake_settle_ns", f"wake_{f / 1e9:.1f}")
     phase_cpu("fit and model")
     print("# cold_lock_us and wake_settle_ns come from the model (build/model/haktap_model), fitted by "

@@ -44,7 +44,7 @@ class Loop {
     bool early() const { return early_; }
     bool late() const { return late_; }  // mean d8b - p0 of the last n cycles (s)
 
-    const Params& P;
+    const Params& P;  // read at every use: the temperature ramp blends them anew between run_until calls
     double fin, Tc, T;
     double t = 0, vc, vb, vr, wr = 0;  // Vc, the bias node, the pump rails' common mode, its servo's integral
     Status st;

@@ -1,4 +1,4 @@
-// haktap_model: cold lock, sleep and wake, the phase step, and scripted cases for the logic bench.
+// haktap_model: cold lock, sleep and wake, the phase step, the temperature ramp, and scripted cases for the logic bench.
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -22,19 +22,23 @@ static const double TOL_WAKE = 1e-12;    // the phase within 1 ps of its locked 
 static const double HOLD_WAKE = 300e-9;  // ... for at least this long
 static const int N_STEP = 8 + 2 + 80;    // the loop run's cycles: the detector's wait, then 80
 static const int N_FINAL = 20;           // cycles of the final value
+static const double H_TEMP = 2e-9;       // the ramp's tables blended anew this often
+static const double T_HOT = 2e-6;        // held at the hot end after the ramp
+static const int CTRL = 0, SEARCH_EN = 1, HOP = 8;  // the CTRL register and its bits
 
 struct Args {
-    std::string params, run, trace, script, tau_of, settle_of;
+    std::string params, params_hot, run, trace, script, tau_of, settle_of;
     std::vector<double> fins;
     int band = -1;
-    double vc = NAN, t0_ns = NAN, stop_ns = NAN;
-    bool slip = false;
+    double vc = NAN, t0_ns = NAN, stop_ns = NAN, ramp_us = NAN;
+    bool slip = false, hop = false;
 };
 
 [[noreturn]] static void usage(const std::string& why) {
     std::fprintf(stderr,
-                 "haktap_model: %s\nusage: haktap_model --params P.json --run cold|wake|step|script [--fin HZ[,HZ..]]\n"
+                 "haktap_model: %s\nusage: haktap_model --params P.json --run cold|wake|step|script|ramp [--fin HZ[,HZ..]]\n"
                  "       [--band B] [--vc V] [--trace FILE] [--script FILE] [--stop-ns T] [--div2-slip]\n"
+                 "       [--params-hot P2.json --ramp-us U [--hop]]\n"
                  "       haktap_model --tau-of TRACE [--t0-ns T] | --settle-of TRACE --t0-ns T\n",
                  why.c_str());
     std::exit(1);
@@ -66,6 +70,9 @@ static Args parse(int argc, char** argv) {
         else if (k == "--t0-ns") a.t0_ns = num(val(), "t0");
         else if (k == "--stop-ns") a.stop_ns = num(val(), "stop time");
         else if (k == "--div2-slip") a.slip = true;
+        else if (k == "--params-hot") a.params_hot = val();
+        else if (k == "--ramp-us") a.ramp_us = num(val(), "ramp time");
+        else if (k == "--hop") a.hop = true;
         else if (k == "--fin") {
             std::stringstream ss(val());
             std::string f;
@@ -200,8 +207,8 @@ static int run_wake(const Params& P, const Args& a, double vc0) {
             std::printf("# fin %.4g GHz: %s within the %.0f ns run after wake; counted as %.0f ns, a lower bound\n",
                         f * 1e-9, e.what(), T_WAKE_RUN * 1e9, ts * 1e9);
         }
-        std::printf("# fin %.4g GHz: band %d, Vc %.4f V at lock, %.4f V after standby, %s %.2f ns after wake\n",
-                    f * 1e-9, L.st.band, vc_lock, vc_stby, settled ? "settled" : "not settled", ts * 1e9);
+        std::printf("# fin %.4g GHz: band %d, Vc %.4f V at lock, %.4f V after standby, %s %.2f ns after wake at %.3f ns\n",
+                    f * 1e-9, L.st.band, vc_lock, vc_stby, settled ? "settled" : "not settled", ts * 1e9, t_w * 1e9);
         s.push_back(ts);
     }
     std::printf("wake_settled = %d\nwake_settle_ns = %.3f\n", all_settled ? 1 : 0, s[worst_of(s)] * 1e9);
@@ -305,6 +312,111 @@ static int run_script(const Params& P, const Args& a, double vc0) {
     return 0;
 }
 
+// locked from cold on the cold tables, then every table moved linearly in temperature from the cold fit to
+// the hot one over the ramp, then held hot (DR-4). The blend between the two fitted ends is an approximation:
+// nothing is measured between them. A die warms over milliseconds or longer; the ramp takes microseconds,
+// still thousands of the loop's 1/e times, so the loop tracks both quasi-statically.
+static int run_ramp(const Params& Pc, const Args& a, double vc0) {
+    if (a.fins.size() != 1) usage("ramp takes one --fin");
+    if (a.params_hot.empty()) usage("ramp needs --params-hot");
+    if (!(a.ramp_us > 0)) usage("ramp needs --ramp-us, positive");
+    double fin = a.fins[0], t_ramp = a.ramp_us * 1e-6;
+    Params Ph = load_params(a.params_hot);
+    if (!(Ph.temp_c > Pc.temp_c)) throw std::runtime_error("ramp: the hot tables are not hotter than the cold ones");
+    Params Pt = blend(Pc, Ph, 0);  // the loop reads these; re-blended along the ramp
+    Loop L(Pt, fin, true, a.slip);
+    Cold c = cold(L, vc0);
+    if (!c.locked) {
+        std::fprintf(stderr, "haktap_model: no lock at %g C before the ramp\n", Pc.temp_c);
+        return 2;
+    }
+    if (a.hop) {
+        L.write_reg(CTRL, SEARCH_EN | HOP);
+        L.run_until(L.t + 100e-9);
+        if (L.read_reg(CTRL) != (SEARCH_EN | HOP)) throw std::runtime_error("ramp: CTRL did not take the hop bit");
+    }
+    if (!L.st.locked) {
+        std::fprintf(stderr, "haktap_model: lock lost before the ramp\n");
+        return 2;
+    }
+    const double t0 = L.t, T_logic = 32 * L.Tc;
+    const Status st0 = L.st;
+    const double vc_start = L.vc;
+    // what the ramp shows, followed event by event
+    size_t seen = L.cycles.size();
+    double err_all = 0, err_locked = 0, t_unlocked = -1, relock = 0, t_lost = -1;
+    double t_drift = -1, vc_drift = NAN, guard_drift = NAN, temp_drift = NAN;
+    int hops = 0, band = st0.band, unlocks = 0;
+    bool relocked = true;
+    Trace tr;
+    auto temp = [&](double t) { return Pc.temp_c + (Ph.temp_c - Pc.temp_c) * std::min(1.0, (t - t0) / t_ramp); };
+    auto follow = [&]() {
+        for (; seen < L.cycles.size(); seen++) {
+            const Cycle& y = L.cycles[seen];
+            if (y.t_p0 < t0) continue;
+            err_all = std::max(err_all, std::fabs(y.err));
+            if (L.st.locked) err_locked = std::max(err_locked, std::fabs(y.err));
+            tr.t.push_back(y.t_p0);
+            tr.e.push_back(y.err);
+        }
+        if (L.st.drift && t_drift < 0) {
+            t_drift = L.t;
+            vc_drift = L.vc;
+            guard_drift = L.vc < (Pt.th_lo + Pt.th_hi) / 2 ? Pt.th_lo : Pt.th_hi;
+            temp_drift = temp(L.t);
+        }
+        if (L.st.lost && t_lost < 0) t_lost = L.t;
+        if (L.st.band != band) {
+            hops++;
+            band = L.st.band;
+        }
+        if (!L.st.locked && t_unlocked < 0) {
+            t_unlocked = L.t;
+            unlocks++;
+            relocked = false;
+        } else if (L.st.locked && t_unlocked >= 0) {
+            relock = std::max(relock, L.t - t_unlocked);
+            t_unlocked = -1;
+            relocked = true;
+        }
+        return false;
+    };
+    long n_steps = (long)std::ceil(t_ramp / H_TEMP);
+    for (long k = 0; k < n_steps; k++) {  // each step's tables at its middle
+        double ta = t0 + k * H_TEMP, tb = std::min(t0 + (k + 1) * H_TEMP, t0 + t_ramp);
+        Pt = blend(Pc, Ph, ((ta + tb) / 2 - t0) / t_ramp);
+        L.run_until(tb, follow);
+    }
+    Pt = Ph;
+    L.run_until(t0 + t_ramp + T_HOT, follow);
+    if (!a.trace.empty()) write_trace(a.trace, tr);
+    if (!relocked) relock = std::max(relock, L.t - t_unlocked);  // still unlocked at the end: a lower bound
+    std::printf("# fin %.4g GHz: locked at %g C in band %d in %.4f us, Vc %.4f V, error %.3f ps; then %g to %g C "
+                "over %g us, every table blended linearly in temperature between the two fits, and %g us at %g C; "
+                "hop %s\n", fin * 1e-9, Pc.temp_c, st0.band, c.t_lock * 1e6, vc_start, c.err * 1e12, Pc.temp_c,
+                Ph.temp_c, t_ramp * 1e6, T_HOT * 1e6, Ph.temp_c, a.hop ? "on" : "off");
+    if (t_drift >= 0)
+        std::printf("# drift rose %.3f us into the ramp at %.1f C, Vc %.4f V against the guard at %.4f V\n",
+                    (t_drift - t0) * 1e6, temp_drift, vc_drift, guard_drift);
+    for (const std::string& l : L.log) {
+        double tn;
+        if (std::sscanf(l.c_str(), "%lf", &tn) == 1 && tn * 1e-9 >= t0) std::printf("at %s\n", l.c_str());
+    }
+    std::printf("ramp_t0_ns = %.3f\nramp_us = %g\nhot_us = %g\nlogic_cycle_ns = %.4f\n", t0 * 1e9, t_ramp * 1e6,
+                T_HOT * 1e6, T_logic * 1e9);
+    std::printf("band_before = %d\nband_after = %d\nhops = %d\n", st0.band, L.st.band, hops);
+    std::printf("drift = %d\n", t_drift >= 0 ? 1 : 0);
+    if (t_drift >= 0)
+        std::printf("drift_temp_c = %.2f\ndrift_vc_v = %.5f\ndrift_guard_v = %.5f\n", temp_drift, vc_drift, guard_drift);
+    std::printf("lost = %d\nlock_held = %d\nlocked = %d\nunlocks = %d\nrelocked = %d\n", t_lost >= 0 ? 1 : 0,
+                t_lost < 0 ? 1 : 0, L.st.locked, unlocks, relocked ? 1 : 0);
+    std::printf("relock_ns = %.3f\nrelock_cycles = %.2f\n", relock * 1e9, relock / T_logic);
+    std::printf("ramp_err_ps = %.4f\nramp_err_locked_ps = %.4f\n", err_all * 1e12, err_locked * 1e12);
+    std::printf("cal_fail = %d\nerr_ps = %.4f\nvc_start_v = %.5f\nvc_v = %.5f\n", L.st.cal_fail, L.err_mean(32) * 1e12,
+                vc_start, L.vc);
+    return 0;
+}
+
 int main(int argc, char** argv) {
     Args a = parse(argc, argv);
     try {
@@ -331,7 +443,8 @@ int main(int argc, char** argv) {
         if (a.run == "wake") return run_wake(P, a, vc0);
         if (a.run == "step") return run_step(P, a);
         if (a.run == "script") return run_script(P, a, vc0);
-        usage("--run must be cold, wake, step or script");
+        if (a.run == "ramp") return run_ramp(P, a, vc0);
+        usage("--run must be cold, wake, step, script or ramp");
     } catch (OutOfTable& e) {
         std::fprintf(stderr, "haktap_model: refused: %s\n", e.what());
         return 3;

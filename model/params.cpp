@@ -151,3 +151,54 @@ Params load_params(const std::string& path) {
     }
     return p;
 }
+
+static double mix(double x, double y, double f) { return x + (y - x) * f; }
+
+static void mix_points(std::vector<double>& x, std::vector<double>& y, const std::vector<double>& xb,
+                       const std::vector<double>& yb, double f, const std::string& what) {
+    if (x.size() != xb.size()) throw std::runtime_error("blend: " + what + " has other points at the two ends");
+    for (size_t k = 0; k < x.size(); k++) {
+        x[k] = mix(x[k], xb[k], f);
+        y[k] = mix(y[k], yb[k], f);
+    }
+}
+
+static Curve mix(const Curve& a, const Curve& b, double f, const std::string& what) {
+    Curve c = a;
+    mix_points(c.x, c.y, b.x, b.y, f, what);
+    return c;
+}
+
+Params blend(const Params& a, const Params& b, double f) {
+    if (!(f >= 0 && f <= 1)) throw std::runtime_error("blend: share outside [0, 1]");
+    if (a.vdd != b.vdd) throw std::runtime_error("blend: the two ends have other supplies");
+    if (a.has_samplers != b.has_samplers || a.has_vcrst != b.has_vcrst || a.has_div2 != b.has_div2 ||
+        a.div2_slip != b.div2_slip || a.has_hold != b.has_hold)
+        throw std::runtime_error("blend: the two ends differ in what their tables hold");
+    Params p = a;
+    for (double Params::*m : {&Params::temp_c, &Params::vc_floor, &Params::vc_top, &Params::th_lo, &Params::th_hi,
+                              &Params::c_loop, &Params::reset, &Params::early_off, &Params::late_off,
+                              &Params::bias_tau, &Params::vcrst_tau, &Params::rail_tau, &Params::rail_wn,
+                              &Params::rail_k_up, &Params::rail_k_dn, &Params::rail_c})
+        p.*m = mix(a.*m, b.*m, f);
+    p.line_lo = -1e9;
+    p.line_hi = 1e9;
+    for (int k = 0; k < 8; k++) {
+        if (a.has_band[k] != b.has_band[k]) throw std::runtime_error("blend: band " + std::to_string(k) + " at one end only");
+        if (!a.has_band[k]) continue;
+        std::string band = " band " + std::to_string(k);
+        mix_points(p.line[k].x, p.line[k].y, b.line[k].x, b.line[k].y, f, "the line table's" + band);
+        p.line[k].build();
+        p.line_lo = std::max(p.line_lo, p.line[k].x.front());
+        p.line_hi = std::min(p.line_hi, p.line[k].x.back());
+        p.i_up[k] = mix(a.i_up[k], b.i_up[k], f, "I_up's" + band);
+        p.i_dn[k] = mix(a.i_dn[k], b.i_dn[k], f, "I_dn's" + band);
+        p.q_ovl[k] = mix(a.q_ovl[k], b.q_ovl[k], f, "the overlap charge's" + band);
+    }
+    if (p.has_hold) {
+        p.leak = mix(a.leak, b.leak, f, "the hold leakage");
+        p.wake_step = mix(a.wake_step, b.wake_step, f, "the wake step");
+    }
+    p.source = a.source + " to " + b.source;
+    return p;
+}

@@ -49,3 +49,9 @@ struct Params {
 };
 
 Params load_params(const std::string& path);
+
+// the tables a share f of the way from a (cold) to b (hot), every entry and every block figure moved
+// linearly in temperature: the temperature ramp's approximation between two fitted ends (DR-4). Each
+// table's Vc points are the ladder's levels at its temperature, so a point is blended with its partner;
+// a and b must have the same bands, points and flags.
+Params blend(const Params& a, const Params& b, double f);
