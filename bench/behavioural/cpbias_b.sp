@@ -1,20 +1,4 @@
-* cpbias_b: behavioural stand-in for cpbias, the charge pump, cell bias, clamps and reset (the
-* architecture, section 2). Same ports as the transistor block.
-*
-* Ports: up upb dn dnb bias_en vcrst vcp bp bn vdd vss
-*   up, dn   : ideal currents ip into and out of vcp while each is high (read at vdd/2; upb and dnb
-*              are loads only). Matched exactly, so an up/dn overlap adds no charge.
-*   vcp      : the loop node; the loop capacitor is outside. The pump is gated off past the ends of
-*              [vflo, vfhi] x vdd = [0.43, 0.60] x vdd (softly, over a few mV), so it can't push Vc out
-*              of the range: the clamps, without their leakage.
-*   vcrst    : high pulls vcp to vfhi x vdd (the shortest delay) through rrst.
-*   bias_en  : low turns the bias off (bn to vss, bp to vdd) and the pump with it.
-*   bn, bp   : polynomials in (vcp - vm), through a pole of time constant tb:
-*                bn = bn0 + bn1 (vcp - vm) + bn2 (vcp - vm)^2,  bp likewise with bp0..bp2.
-*              The defaults are the plain stand-in: bn = vcp, bp fixed at mid-range (read by nothing in
-*              dcell_b). A deck that drives transistor cells sets the fit of the transistor cpbias
-*              instead (bench/behavioural/README.md, "cpbias_b"), so the cells see the bias they will
-*              see behind the real block.
+* cpbias_b: behavioural stand-in for cpbias, ideal pump and fitted bias
 .subckt cpbias_b up upb dn dnb bias_en vcrst vcp bp bn vdd vss
 + ip=30u vflo=0.43 vfhi=0.60 vsoft=3m rrst=24k
 + vm=0.36 bn0=0.36 bn1=1 bn2=0 bp0=0.32 bp1=0 bp2=0 tb=1p

@@ -1,8 +1,4 @@
 Haktap cpbias_b bias fit: bn and bp of the transistor cpbias against vcp
-* bench/behavioural/README.md, "cpbias_b". The transistor cpbias with its pump off, vcp held by a
-* source, the twelve cells' and the load stage's starve gates (13 cells x 2 sides of 6 fins) on bn
-* and bp. Operating points at vcp = 0.30 ... 0.42 V give bn and bp; the quadratic through 0.30, 0.36
-* and 0.42 V is printed as cpbias_b's parameters (vm = 0.36), with its error at 0.33 and 0.39 V.
 .include ../../circuit/cpbias.sp
 .param vcs=0.36
 vdd vdd 0 {vdd}
@@ -10,10 +6,12 @@ vz z 0 0
 vzb zb 0 {vdd}
 ven en 0 {vdd}
 vvc vcp 0 {vcs}
-xcp z zb z zb en z vcp bp bn vdd 0 cpbias
-Nlbn bnl bn 0 0 nmos_slvt l=20n nfin=156
+* pump off, band 0
+xcp z zb z zb en z z z z vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
+* starve gates of the line
+Nlbn bnl bn 0 0 nmos_slvt l=20n nfin=156   $ 13 cells, 2 sides of 6 fins
 vbnl vdd bnl 0
-Nlbp bpl bp vdd vdd pmos_slvt l=20n nfin=156
+Nlbp bpl bp vdd vdd pmos_slvt l=20n nfin=156  $ as Nlbn
 vbpl bpl 0 0
 .control
 foreach k 0 1 2 3 4

@@ -1,40 +1,17 @@
-Haktap loop, all behavioural: dcell_b line, pfd_b detector, cpbias_b pump, 160 fF loop capacitor
-* The architecture, sections 1 and 3; bench/behavioural/README.md. The first step of "close it
-* behavioural first": every block is its stand-in, so the loop's sign, range, gain and start-up pairing
-* are shown before any transistor is in. The swap-in decks (loop_b_line.sp, loop_b_line_pump.sp,
-* loop_b_line_pump_pfd.sp) differ from this one only in the blocks they instantiate.
-*
-* The loop: an ideal complementary pair at fref = fin/2 (div2's output) drives WS1, WS2, L0..L7, T8,
-* T9 and the load stage DL, all one cell with one band code and bias. Tap k is Lk's output; every tap
-* and complement 0..9 carries one phase buffer's input (0.31 fF, phbuf's first stage) and its wire.
-* p0 (tap 0) and d8b (tap 8's complement) go through ideal non-inverting buffers into {cphase} each;
-* the detector compares ref = p0 with fb = d8b; up raises vcp through the pump; the loop capacitor is a
-* plain 160 fF (x cspread) on vcp, standing in for loopcap with its hold switch closed. The logic's
-* outputs are held at preset codes: band, vcrst low, pfd_en high, awake rising at 100 ps (the detector
-* then counts 8 ref cycles and is released on a ref falling edge).
-*
-* The run, in .control:
-*  0. Band, detector off: with vcp at vc_lo's threshold (0.4555 vdd), the first band from 0 whose
-*     line is slower than T/2 is the one the logic's search accepts; band >= 0 forces one instead.
-*  1. Preset search, detector off: vcp is set by .ic and the offset of d8b's rising edge against p0's
-*     is read in open loop; a secant search puts it within 2 ps of off_ps (+17 ps: the line 17 ps too
-*     slow, Vc below lock). Wrong sign or no reach shows here first.
-*  2. The closed loop from that preset for ncyc reference cycles. Each cycle's offset (d8b rising
-*     minus p0 rising, ps; positive: fb lags, the detector gives up) is printed with vcp.
-* Figures: spe_ps (mean offset over the last 20 cycles), locked (1 when |offset| < 5 ps on each of
-* them), vc_final_v (vcp averaged over the last cycle), preset_offset_ps (cycle 6, before the detector
-* acts), settle_cycles (cycles from the detector's first action until |offset| stays under 5 ps),
-* gain_per_cycle (the loop's a, from the decay of the offset), pp_last20_ps (spread of the last 20).
+Haktap loop closed on stand-ins; swap puts in one transistor block a step
 .include dcell_b.sp
 .include pfd_b.sp
 .include cpbias_b.sp
+.include ../../circuit/dcell.sp
+.include ../../circuit/cpbias.sp
+.include ../../circuit/pfd.sp
+.include $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp
 
-* fin is the ckin frequency (4.8 GHz: fref 2.4 GHz; 3.2 GHz: fref 1.6 GHz); band is the code held,
-* or -1: the first band the logic's search would accept (step 0 of the run)
-.param fin=4.8e9 band=-1 off_ps=17 ncyc=80 tstep=1p
+.param swap=0 fin=4.8e9 band=-1 off_ps=17 ncyc=80 tstep=1p
 .param tref={2/fin} bandc=0
 .param bb0={bandc-2*floor(bandc/2)} bb1={floor(bandc/2)-2*floor(bandc/4)} bb2={floor(bandc/4)}
 .param vcpre=0.36 pfdon=1
+.csparam swapc={swap}
 .csparam tref={tref}
 .csparam band0={band}
 .csparam vddc={vdd}
@@ -43,7 +20,7 @@ Haktap loop, all behavioural: dcell_b line, pfd_b detector, cpbias_b pump, 160 f
 .csparam tstep={tstep}
 
 vdd vdd 0 {vdd}
-* logic outputs at preset codes
+* logic at preset codes
 vb0 b0 0 {vdd*bb0}
 vb1 b1 0 {vdd*bb1}
 vb2 b2 0 {vdd*bb2}
@@ -51,11 +28,12 @@ vcrst vcrst 0 0
 vpfden pfden 0 {vdd*pfdon}
 vawake awake 0 pwl(0 0 100p 0 110p {vdd})
 ven en 0 {vdd}
-* div2's output stand-in: an ideal complementary pair at fref, 15 ps edges, 50 % duty
+* div2 output, ideal pair
 vq q 0 pulse(0 {vdd} {tref/4} 15p 15p {tref/2-15p} {tref})
 vqb qb 0 pulse({vdd} 0 {tref/4} 15p 15p {tref/2-15p} {tref})
 
 * the line
+.if (swap == 0)
 xws1 q qb w1p w1n bp bn b0 b1 b2 vdd 0 dcell_b
 xws2 w1p w1n w2p w2n bp bn b0 b1 b2 vdd 0 dcell_b
 xl0 w2p w2n t0p t0n bp bn b0 b1 b2 vdd 0 dcell_b
@@ -69,9 +47,24 @@ xl7 t6p t6n t7p t7n bp bn b0 b1 b2 vdd 0 dcell_b
 xt8 t7p t7n t8p t8n bp bn b0 b1 b2 vdd 0 dcell_b
 xt9 t8p t8n t9p t9n bp bn b0 b1 b2 vdd 0 dcell_b
 xdl t9p t9n dlp dln bp bn b0 b1 b2 vdd 0 dcell_b
+.else
+xws1 q qb w1p w1n bp bn b0 b1 b2 vdd 0 dcell
+xws2 w1p w1n w2p w2n bp bn b0 b1 b2 vdd 0 dcell
+xl0 w2p w2n t0p t0n bp bn b0 b1 b2 vdd 0 dcell
+xl1 t0p t0n t1p t1n bp bn b0 b1 b2 vdd 0 dcell
+xl2 t1p t1n t2p t2n bp bn b0 b1 b2 vdd 0 dcell
+xl3 t2p t2n t3p t3n bp bn b0 b1 b2 vdd 0 dcell
+xl4 t3p t3n t4p t4n bp bn b0 b1 b2 vdd 0 dcell
+xl5 t4p t4n t5p t5n bp bn b0 b1 b2 vdd 0 dcell
+xl6 t5p t5n t6p t6n bp bn b0 b1 b2 vdd 0 dcell
+xl7 t6p t6n t7p t7n bp bn b0 b1 b2 vdd 0 dcell
+xt8 t7p t7n t8p t8n bp bn b0 b1 b2 vdd 0 dcell
+xt9 t8p t8n t9p t9n bp bn b0 b1 b2 vdd 0 dcell
+xdl t9p t9n dlp dln bp bn b0 b1 b2 vdd 0 dcell
+.endif
 Cdlp dlp 0 {1.5e-15*cspread}
 Cdln dln 0 {1.5e-15*cspread}
-* phase-buffer inputs on every tap and complement, and the wire on every line net
+* tap loads and wires
 .param cbuf=0.31e-15
 Cb0p t0p 0 {cbuf+cwire*cspread}
 Cb0n t0n 0 {cbuf+cwire*cspread}
@@ -99,7 +92,7 @@ Cw2p w2p 0 {cwire*cspread}
 Cw2n w2n 0 {cwire*cspread}
 Cwdp dlp 0 {cwire*cspread}
 Cwdn dln 0 {cwire*cspread}
-* ideal phase buffers for the two phases the detector reads: same delay, 10 ps pole into the lanes' load
+* ideal phase buffers
 Bp0 p0i 0 V = v(vdd)*(0.5+0.5*tanh((v(t0p)-v(vdd)/2)/0.02))
 Rp0 p0i p0 250
 Cp0 p0 0 {cphase}
@@ -107,25 +100,41 @@ Bd8b d8bi 0 V = v(vdd)*(0.5+0.5*tanh((v(t8n)-v(vdd)/2)/0.02))
 Rd8b d8bi d8b 250
 Cd8b d8b 0 {cphase}
 
-* detector, pump and bias, loop capacitor
+* detector
+.if (swap == 3)
+xpfd p0 d8b pfden awake up upb dn dnb vdd 0 pfd
+.else
 xpfd p0 d8b pfden awake up upb dn dnb vdd 0 pfd_b
+.endif
+* pump and bias
+.if (swap == 0)
 xcp up upb dn dnb en vcrst vcp bp bn vdd 0 cpbias_b
+.elseif (swap == 1)
+xcp up upb dn dnb en vcrst vcp bp bn vdd 0 cpbias_b vm=0.36
++ bn0=0.341149 bn1=0.6611 bn2=-1.27694 bp0=0.321192 bp1=-0.86395 bp2=1.12028
+.else
+xcp up upb dn dnb en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
+.endif
+* loop capacitor
 Cloop vcp 0 {160e-15*cspread}
 Cwvcp vcp 0 {cwire*cspread}
 .ic v(vcp)={vcpre}
 .option method=trap itl1=1000
 
 .control
-* scalars made before the first analysis live in the const plot and are seen from every plot;
-* values found inside an analysis are carried to the next one as strings (set)
+* swap is 0, 1, 2 or 3
+if (swapc < 0) | (swapc > 3) | (swapc ne floor(swapc))
+  echo "error: swap must be 0, 1, 2 or 3"
+  quit 1
+end
+* constants before any analysis; results carried as strings
 let vh = vddc/2
 let th = tref/2
 let tend = (ncyc + 0.5)*tref
 let tlast = tend - tref
 let vgv = 0.4555*vddc
 set vg = "$&vgv"
-* ---- 0. band, detector off: the first band from 0 whose line is slower than T/2 with vcp at vc_lo's
-* threshold (15 % of the range above its floor), as the logic's search accepts it; or band if >= 0
+* band, detector off
 alterparam pfdon=0
 alterparam vcpre=$vg
 let bv = 0
@@ -158,7 +167,7 @@ if $b > 7
   echo "error: no band is slower than T/2 at the lower guard"
   quit 1
 end
-* ---- 1. preset, detector off: a secant search on vcp from that point for an offset of off_ps
+* preset, detector off: secant on vcp
 set x0 = 0
 set f0 = 0
 set x1 = $vg
@@ -220,7 +229,7 @@ while $it < 8
   let itn = $it + 1
   set it = "$&itn"
 end
-* ---- 2. the closed loop from the preset
+* closed loop
 alterparam pfdon=1
 alterparam vcpre=$vbest
 reset
@@ -255,7 +264,7 @@ if vecmax(abs(last)) >= 5
   let lockd = 0
 end
 let sprd = vecmax(last) - vecmin(last)
-* the detector's first action: the 9th ref rising edge is the first one it takes
+* settling from the 9th ref edge
 let settle = 0
 let k = nmax
 while k >= 9
@@ -265,8 +274,7 @@ while k >= 9
   end
   let k = k - 1
 end
-* loop gain a: the error's decay per cycle, from the first cycle the detector acts on (cycle 9) to the
-* first cycle whose error about the final value is under a quarter of it
+* loop gain from decay to a quarter
 let e1 = offs[8] - spe
 let k2 = 9
 while k2 < nmax - 1
@@ -283,6 +291,7 @@ end
 let pre = offs[5]
 let vcf = 0
 meas tran vcf avg v(vcp) from=$&tlast to=$&tend
+echo "swap = $&swapc"
 echo "band = $b"
 echo "preset_vc_v = $vbest"
 echo "preset_offset_ps = $&pre"

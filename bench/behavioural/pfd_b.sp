@@ -1,21 +1,4 @@
-* pfd_b: behavioural stand-in for pfd, the tri-state phase-frequency detector (the architecture,
-* sections 2 and 3). Same ports as the transistor detector; XSPICE digital inside.
-*
-* Ports: ref fb en awake up upb dn dnb vdd vss
-*   ref, fb   : p0 and d8b; read at vdd/2 (adc bridges with no undefined window).
-*   en, awake : the detector runs only when both are high, and only after 8 ref rising edges counted
-*               since both rose; it is released on the ref falling edge that follows (start-up pairing:
-*               the first edge taken is the nearer one, never the far side of a half period), and
-*               stopped at once when either falls.
-*   up, upb   : ref led fb (raise Vc: shorter delay); dn, dnb: fb led ref. Complementary pairs for the
-*               pump's transmission gates. The output bridges drive 0 or {vdd} against ground, so vss
-*               must be the deck's ground.
-*
-* Two D flip-flops with D = 1, clocked by ref and fb; both set, an AND gate resets both after tdrst
-* (15 ps, inside the 10-25 ps budget): each cycle carries an up/dn overlap of that width, so there is
-* no dead zone. Every delay is set explicitly (XSPICE's default is 1 ns); tpd is each gate's own.
-* The adc bridges fire at the first time point past the threshold: an edge is late by up to one
-* time step, on ref and fb alike, so the mean stays unbiased and a run's step bounds the jitter.
+* pfd_b: behavioural stand-in for pfd, XSPICE flip-flops
 .subckt pfd_b ref fb en awake up upb dn dnb vdd vss
 + tdrst=15p tpd=1p tedge=5p
 * analog to digital at mid-swing; in_low = in_high leaves no unknown window (an unknown clock would

@@ -14,7 +14,7 @@ while band 1 was still 8 ps fast at the guard (it would lock under it). Nothing 
 the stand-in's bias was not the bias the cells are designed for.
 
 **Fix.** cpbias_b makes bn and bp from vcp by the quadratic fitted to the transistor cpbias at tt
-(`bench/behavioural/cpbias_fit.sp`), and `loop_b_line.sp` instantiates it with those coefficients; it
-then locks at both frequencies. The plain bias stays cpbias_b's default, for dcell_b, which reads only
-bn. The same run is a warning for cpbias: if bp ever stops tracking Vc (a mirror off, bias_en slow), the
-loop rails at vc_top.
+(`bench/behavioural/cpbias_fit.sp`), and `bench/behavioural/loop_b.sp` with `swap=1` (until commit
+a2a6a9a `loop_b_line.sp`) instantiates it with those coefficients; it then locks at both frequencies.
+The plain bias stays cpbias_b's default, for dcell_b, which reads only bn. The same run is a warning for
+cpbias: if bp ever stops tracking Vc (a mirror off, bias_en slow), the loop rails at vc_top.

@@ -26,10 +26,11 @@ Alone, up is 10 % stronger. Together, down wins by 32 aC at 0.332 V, where the l
 -41, -35 and -17 aC for 8, 16, 32, 64 and 128 ps. It is not a steady current difference, which would
 grow with the width, but a transient of the two gates and the rails switching together, largest near
 30 ps. The 1 pF version (381d0cef) gives -36 aC (1.02 ps) in the same probe (`pump_overlap` run in
-the README). b6ca7808 gives -47 aC (1.23 ps) at 0.332 V and 0.75-1.76 ps over the range; its loop
-settles at +1.24 ps (2.4 GHz) and +1.25 ps (1.6 GHz). In that version the net also grows with the
-width (-22, -47, -89, -148, -203 aC for 8 to 128 ps), so a steady current difference while both
-switches are on has been added to the transient (run `bh_pump_overlap_v3`).
+`bench/behavioural/README.md` at commit a2a6a9a). b6ca7808 gives -47 aC (1.23 ps) at 0.332 V and
+0.75-1.76 ps over the range; its loop settles at +1.24 ps (2.4 GHz) and +1.25 ps (1.6 GHz). In that
+version the net also grows with the width (-22, -47, -89, -148, -203 aC for 8 to 128 ps), so a steady
+current difference while both switches are on has been added to the transient (run `bh_pump_overlap_v3`,
+listed in the same README at commit a2a6a9a).
 
 **What should change (cpbias; circuit/ was not touched here).** The 3 ps row holds, but the pump's
 share is at or over its 0.9 ps budget over most of the range (the architecture, section 7), and that
