@@ -11,6 +11,8 @@ MODEL := build/model/haktap_model
 # what .ci/run calls: the model and logic built from source, the measurement tests, then signoff
 # run whole on every configuration, then the list of what is still open
 test: $(MODEL) unit
+	@mkdir -p build/signoff && commit=$$(git describe --always --dirty) && \
+	printf 'commit = %s\ndate = %s\nnproc = %s\n' "$$commit" "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(nproc)" > build/signoff/run.txt
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
 	echo "---- signoff/pending (open items, printed by CI)"; cat signoff/pending; exit $$status
 
@@ -56,7 +58,11 @@ NOMINAL ?= build/signoff/haktap
 wireload: $(MODEL)
 	-@test -f $(NOMINAL)/report.json || signoff run signoff/haktap.toml --out $(NOMINAL)
 	-signoff run signoff/haktap.toml -D cwire=0.3e-15 --out build/signoff/wireload
-	python3 tools/wireload.py $(NOMINAL) build/signoff/wireload --md build/signoff/wireload/margins.md
+	python3 tools/wireload.py $(NOMINAL) build/signoff/wireload --md build/signoff/wireload/margins.md --doc doc/wireload.md --commit "$$(git describe --always --dirty)"
 
+# doc/datasheet.md and its PNG plots from the run of `make test` (RUN=folder for another), with the plotting
+# package at its pinned version (tools/datasheet.py refuses any other: the PNGs are made byte for byte)
 datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+	@python3 -c "import matplotlib, PIL, sys; sys.exit(matplotlib.__version__ != '3.10.8' or PIL.__version__ != '11.3.0')" 2>/dev/null || \
+	PIP_DISABLE_PIP_VERSION_CHECK=1 python3 -m pip install --quiet --no-cache-dir --root-user-action=ignore matplotlib==3.10.8 pillow==11.3.0
+	python3 tools/datasheet.py $(RUN)

@@ -40,7 +40,8 @@ def load_report(folder, check, label):
     if len(report["items"]) != len(items):
         return check.fail(f"{label} run: {path} has an item neither pass nor fail, or two of one name")
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
-    print(f"{label}: {folder}, verdict {report.get('verdict')}, report.json of {stamp:%Y-%m-%d %H:%M} UTC")
+    report["about"] = f"{folder}, verdict {report.get('verdict')}, report.json of {stamp:%Y-%m-%d %H:%M} UTC"
+    print(f"{label}: {report['about']}")
     return report
 
 
@@ -175,14 +176,38 @@ def write_md(path, nominal, wire, table, summary):
         f.write(f"\n{summary}\n")
 
 
+def write_doc(path, commit, nom, wire, table, summary):
+    """The committed, generated wire-load table (doc/wireload.md) that the datasheet includes."""
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    tmp = path + ".tmp"
+    with open(tmp, "w") as f:
+        f.write("# Wire-load margins\n\n")
+        f.write(f"Generated file: made by `make wireload` (tools/wireload.py --doc) on the tree at commit {commit}; "
+                "do not edit it by hand.\n")
+        f.write(f"Nominal run, 0.15 fF a net: {nom['about']}.\n")
+        f.write(f"Wire run, 0.3 fF a net: {wire['about']}.\n")
+        f.write("Both runs were made on the same decks and circuits (their reports' input hashes). The margin is in "
+                "the row's unit and as a share of the limit, the move in the unit and in points of that share.\n\n")
+        f.write("| row | corner | limit | figure 0.15 fF | margin | figure 0.3 fF | margin | move |\n")
+        f.write("|---|---|---|---|---|---|---|---|\n")
+        for cells in table:
+            f.write("| " + " | ".join(cells) + " |\n")
+        f.write(f"\n{summary}\n")
+    os.replace(tmp, path)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("nominal")
     ap.add_argument("wire")
     ap.add_argument("--md")
+    ap.add_argument("--doc", help="also write this generated document when no check fails (doc/wireload.md)")
+    ap.add_argument("--commit", help="the tree's commit, named in the --doc file's header")
     ap.add_argument("--pending", default=os.path.join(ROOT, "signoff", "pending"))
     ap.add_argument("--limits", default=os.path.join(ROOT, "signoff", "haktap.limits.toml"))
     args = ap.parse_args()
+    if args.doc and not args.commit:
+        ap.error("--doc needs --commit")
     check, table = Check(), []
     try:
         limits = rows_of(args.limits)
@@ -213,6 +238,11 @@ def main():
     summary = f"wireload: {rows} rows, {points} points compared; {len(check.failures)} failures"
     if args.md:
         write_md(args.md, args.nominal, args.wire, table, summary)
+    if args.doc and check.failures:
+        print(f"{args.doc} not written: the comparison has failures")
+    elif args.doc:
+        write_doc(args.doc, args.commit, nom, wire, table, summary)
+        print(f"wrote {args.doc}")
     print(summary)
     sys.exit(1 if check.failures else 0)
 
