@@ -69,14 +69,19 @@ def on_grid(points, grid):
     """A node's h (s/C) at the grid's taus, linear between its samples and zero outside them."""
     if not points:
         raise ValueError("a node with no samples")
+    points = sorted(points)
     x = np.array([p[0] for p in points])
     y = np.array([p[1] for p in points])
     return np.interp(np.asarray(grid, dtype=float), x, y, left=0.0, right=0.0)
 
 
 def trapz(y, x):
-    """Trapezoid integral of y over x."""
-    y, x = np.asarray(y, dtype=float), np.asarray(x, dtype=float)
+    """Trapezoid integral of y over x (x rising)."""
+    y, x = _array(y, "y", 2), _array(x, "x", 2)
+    if len(y) != len(x):
+        raise ValueError(f"y and x differ in length ({len(y)}, {len(x)})")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("x is not strictly increasing")
     return float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x)))
 
 
@@ -99,12 +104,20 @@ def flicker_gain(h, k_flicker, tau):
     return trapz(h * np.sqrt(k), tau)
 
 
+RISE = 0.02                        # a density may rise this much from f_lo to f_hi and count as white
+
+
 def split_density(s_lo, f_lo, s_hi, f_hi):
-    """White density and flicker coefficient k (S = w + k/f) from the densities at two frequencies."""
+    """White density and flicker coefficient k (S = w + k/f) from the densities at two frequencies; a
+    negative density, or one that rises with frequency by more than RISE, is not white plus flicker."""
     f_lo, f_hi = _positive(f_lo, "f_lo"), _positive(f_hi, "f_hi")
     if not f_hi > f_lo:
         raise ValueError("f_hi must be above f_lo")
     s_lo, s_hi = np.asarray(s_lo, dtype=float), np.asarray(s_hi, dtype=float)
+    if np.any(~np.isfinite(s_lo)) or np.any(~np.isfinite(s_hi)) or np.any(s_lo < 0) or np.any(s_hi < 0):
+        raise ValueError("a negative or non-finite noise density")
+    if np.any(s_hi > s_lo * (1 + RISE)):
+        raise ValueError(f"a density rises by more than {RISE * 100:.0f} % from {f_lo:g} to {f_hi:g} Hz")
     k = np.maximum((s_lo - s_hi) / (1 / f_lo - 1 / f_hi), 0.0)
     w = np.maximum(s_hi - k / f_hi, 0.0)
     return w, k
@@ -144,7 +157,10 @@ def integrate_log(y, f):
 def edge_psd(var_white, g_flicker2, f, fref):
     """One-sided density (s^2/Hz) of a per-cycle edge sequence: white variance spread over [0, fref/2]
     plus G^2/f of flicker."""
-    return 2 * var_white / fref + g_flicker2 / np.asarray(f, dtype=float)
+    f = _array(f, "f")
+    if np.any(f <= 0):
+        raise ValueError("a frequency at or below zero")
+    return 2 * var_white / _positive(fref, "fref") + g_flicker2 / f
 
 
 def ssb_dbc(psd_s2, fref):

@@ -76,6 +76,8 @@ def devices(body):
     for l in body:
         w = l.split("$")[0].split()
         if w and w[0][0] in "nN":
+            if len(w) < 6:
+                raise BenchError(f"a device line with too few fields: {l}")
             out.append((w[0], w[1], w[2], w[3], w[4], " ".join(w[5:])))
         elif w and w[0][0] in "mM":
             raise BenchError(f"a device line the bench can't read: {l}")
@@ -710,14 +712,14 @@ def read_raw(path):
         raise BenchError(f"{path}: {len(names)} variables listed, {nv} declared")
     nums = []
     for tok in m.group(4).split():
-        if "," in tok:
-            a, b = tok.split(",")
-            nums.append(math.hypot(float(a), float(b)))
-        else:
-            try:
+        try:
+            if "," in tok:
+                a, b = tok.split(",")
+                nums.append(math.hypot(float(a), float(b)))
+            else:
                 nums.append(float(tok))
-            except ValueError:
-                raise BenchError(f"{path}: unreadable value {tok!r}")
+        except ValueError:
+            raise BenchError(f"{path}: unreadable value {tok!r}")
     # each point: its index, then nv values
     if len(nums) != npts * (nv + 1):
         raise BenchError(f"{path}: {len(nums)} numbers for {npts} points of {nv} variables")

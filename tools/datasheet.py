@@ -730,8 +730,9 @@ def build(run, record, readme, limits, pending_path, wireload):
               f"Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on "
               f"the schematic (transistors: bench `noise`, {run_txt}; " +
               ", ".join(f"{n['folder']}/phase_noise.csv" for n in noise) + ").\n",
-              "Random jitter by block group (contributors.csv of the same runs); the row random_jitter takes "
-              "the total, " + ", ".join(f"{fmt(n['rj'])} ps at {n['label']}" for n in noise) + ".\n",
+              "Random jitter by block group (contributors.csv of the same runs), an estimate from impulse "
+              "sensitivities and device noise, not a noise transient (the README's Noise section); the row "
+              "random_jitter takes the total, " + ", ".join(f"{fmt(n['rj'])} ps at {n['label']}" for n in noise) + ".\n",
               md_table(["corner", "group", "rj rms (ps)", "share (%)"], crow), ""]
     else:
         if "random_jitter" in rows and os.path.isdir(os.path.join(spec, "noise")):
