@@ -35,11 +35,10 @@ Q_DIV = {"q": 8e-18, "qb": 8e-18}
 Q_DIV_INNER = 4e-18
 # kick times: a cell's in units of a cell delay from its own crossing; the buffer's and div2's in s
 # from the kicked node's own crossing
-TAU_CELL = (-3.0, -1.8, -1.2, -0.8, -0.5, -0.25, -0.05, 0.25, 0.8)
+TAU_CELL = (-3.0, -2.0, -1.5, -1.2, -1.0, -0.8, -0.5, -0.25, -0.05, 0.25, 0.45, 0.8)
 TAU_BUF = (-25e-12, -16e-12, -10e-12, -6e-12, -3e-12, -1e-12, 2e-12, 6e-12, 12e-12)
-TAU_DIV = (-12e-12, -6e-12, -2.5e-12, 0.5e-12, 5e-12)
+TAU_DIV = (-10e-12, -5e-12, -1.5e-12, 2e-12)
 LINE = ["xws1", "xws2", "xl0"] + [f"xl{k}" for k in range(1, 7)]   # taps w1, w2, t0 .. t6
-KICKED = [f"xl{k}" for k in range(1, 6)]                          # stage k from tap k-1 to tap k
 REP = "xl3"                                                      # its bias points stand for every cell
 BUF = ["n1", "n2", "n3", "out"]
 DIV = [["ck0"], ["ck1"], ["ckx"], ["c1", "c2"], ["s", "sb"], ["q", "qb"]]
@@ -208,7 +207,7 @@ class Bench:
 
     # ------------------------------------------------------------ the line
     def line_names(self):
-        n = [f"t{k}{s}" for k in range(7) for s in "pn"] + [f"{REP}.{x}" for x in self.cell_nodes()]
+        n = ["w2p", "w2n"] + [f"t{k}{s}" for k in range(7) for s in "pn"] + [f"{REP}.{x}" for x in self.cell_nodes()]
         return n
 
     def cell_nodes(self):
@@ -255,7 +254,9 @@ echo "done = 1"
 
     def line_cross(self, w):
         """Each tap's differential crossings: {k: (times, directions)}."""
-        return {k: isf.crossings(w["t"], w[f"t{k}p"] - w[f"t{k}n"]) for k in range(7)}
+        x = {k: isf.crossings(w["t"], w[f"t{k}p"] - w[f"t{k}n"]) for k in range(7)}
+        x[-1] = isf.crossings(w["t"], w["w2p"] - w["w2n"])
+        return x
 
     def line_run(self, tag, band, vc, bias=None, dbias=(0.0, 0.0)):
         """One reference cycle measured after SETTLE: the mean cell delay of the p-falling (PF) and the
@@ -322,15 +323,15 @@ echo "done = 1"
 
     # ------------------------------------------------------------ kicks on the line
     def line_kicks(self):
-        """Cells L1..L5 kicked, PF on odd cells and NP on even ones in one cycle, the other way round in the
-        next; each kick's shift is read across its cell and the next (tap k+1 less tap k-1)."""
+        """Cells L1 and L5 kicked once each on their p-falling (PF) and once on their p-rising (NP) edge a
+        cycle, an NP kick standing for the mirrored node's PF one. L1's kick is read from WS2's output to
+        tap 3, L5's from tap 3 to tap 6: each window starts a stage above the kicked cell's input, so that
+        the kick's pull on that input counts (the note on the noise bench's cross-check), and L1's shift,
+        passed down the line, cancels in L5's window."""
         on = [i for i in range(3) if (self.band >> i) & 1]
         nodes = ["outp", "outn", "sp", "sn", "spn", "snn"] + [f"l{i}{s}" for i in on for s in "pn"]
         todo = [(n, x * self.cell_d) for n in nodes for x in TAU_CELL]
-        ncyc = math.ceil(len(todo) / 5)
-        t0 = SETTLE + T                           # first kicked cycle's tap-0 PF crossing after this
-        plan = []
-        # crossing times of a steady cycle, from the lock run's deck at this time step
+        ncyc = math.ceil(len(todo) / 4)
         tag = "line_base"
         self.ngspice(tag, self.line_deck(tag, self.band, self.bias, SETTLE + T + 2 * TR, KSTEP))
         w = self.load(tag, self.line_names())
@@ -339,27 +340,22 @@ echo "done = 1"
         for sgn in (-1, 1):
             end = isf.last_before(*x[6], w["t"][-1], T, sgn)
             e = {6: end}
-            for k in range(5, -1, -1):
+            for k in range(5, -2, -1):
                 e[k] = isf.last_before(*x[k], e[k + 1], T / 2, sgn)
             c[sgn] = e
-        k0 = math.ceil((t0 - c[-1][0]) / T)
-        kicks = {}
-        i = 0
-        for cyc in range(ncyc):
+        k0 = math.ceil((SETTLE + T - min(c[-1][-1], c[1][-1])) / T)
+        kicks, plan = {}, []
+        for i, (node, tau) in enumerate(todo):
+            cyc, slot = i // 4, i % 4
+            sgn = -1 if slot % 2 == 0 else 1
+            cell, k, lo, hi = (("xl1", 1, -1, 3), ("xl5", 5, 3, 6))[slot // 2]
             sh = (k0 + cyc) * T
-            q_sign = 1 if cyc % 2 == 0 else -1
-            for k in range(1, 6):
-                sgn = -1 if (k + cyc) % 2 == 1 else 1       # PF (-1) on odd cells in even cycles
-                if i >= len(todo):
-                    break
-                node, tau = todo[i]
-                i += 1
-                kn = node if sgn == -1 else mirror_name(node)      # an NP kick stands for the mirrored PF one
-                q = Q_CELL.get(kn, Q_CELL_INNER) * q_sign
-                t = c[sgn][k] + sh + tau
-                kicks.setdefault(KICKED[k - 1], {}).setdefault(kn, []).append((t, q))
-                plan.append(dict(node=node, tau=tau, q=q, k=k, sgn=sgn, t_cross=c[sgn][k] + sh))
-        t_stop = c[-1][0] + (k0 + ncyc + 1) * T
+            kn = node if sgn == -1 else mirror_name(node)
+            q = Q_CELL.get(kn, Q_CELL_INNER) * (1 if cyc % 2 == 0 else -1)
+            kicks.setdefault(cell, {}).setdefault(kn, []).append((c[sgn][k] + sh + tau, q))
+            plan.append(dict(node=node, tau=tau, q=q, sgn=sgn, lo=lo, hi=hi, t_hi=c[sgn][hi] + sh,
+                             span=c[sgn][hi] - c[sgn][lo]))
+        t_stop = max(c[-1][6], c[1][6]) + (k0 + ncyc) * T + T / 4
         self.line_base = (w, c)
         return kicks, plan, t_stop
 
@@ -377,20 +373,18 @@ echo "done = 1"
         wp, wn = self.run_pair("line", lambda tag, k: self.line_deck(tag, self.band, self.bias, t_stop, KSTEP, k),
                                kicks, self.line_names())
         xp, xn = self.line_cross(wp), self.line_cross(wn)
-        sh = {k: (xp[k][0], (xp[k][0] - xn[k][0]) / 2) for k in range(7)}
-        for k in range(7):
+        sh = {k: (xp[k][0], (xp[k][0] - xn[k][0]) / 2) for k in range(-1, 7)}
+        for k in range(-1, 7):
             if len(xp[k][0]) != len(xn[k][0]):
                 raise BenchError(f"line kicks: tap {k} crosses {len(xp[k][0])} and {len(xn[k][0])} times")
             if np.max(np.abs(sh[k][1])) > 5e-12:
                 raise BenchError(f"line kicks: a kick moved tap {k} by over 5 ps")
         out = []
         for p in plan:
-            k, sgn = p["k"], p["sgn"]
             try:
-                tk = isf.last_before(*xp[k], p["t_cross"] + 3e-12, 6e-12, sgn)
-                tn = isf.last_before(*xp[k + 1], tk + 1.5 * self.cell_d, 1.5 * self.cell_d, sgn)
-                tp = isf.last_before(*xp[k - 1], tk, 1.5 * self.cell_d, sgn)
-                e = isf.shift_at(*sh[k + 1], tn) - isf.shift_at(*sh[k - 1], tp)
+                th = isf.last_before(*xp[p["hi"]], p["t_hi"] + 5e-12, 10e-12, p["sgn"])
+                tl = isf.last_before(*xp[p["lo"]], th, p["span"] + 1.5 * self.cell_d, p["sgn"])
+                e = isf.shift_at(*sh[p["hi"]], th) - isf.shift_at(*sh[p["lo"]], tl)
             except ValueError as err:
                 raise BenchError(f"line kicks: {err}")
             out.append((p["node"], p["tau"], e / p["q"]))
@@ -442,8 +436,8 @@ echo "done = 1"
         return [isf.crossings(w["t"], w[n], self.vdd / 2) for n in self.BUF_NAMES]
 
     def buf_isf(self):
-        """Stages kicked two at a time, {n1, n3} and {n2, out}, on the output's rising edge; a kick's
-        shift read across its stage and the next (the output's: its own)."""
+        """One kick a cycle on the output's rising edge, read at the output: its driver chain starts from
+        an ideal source, so the kick's pull on the cells before it counts."""
         tag = "buf_base"
         self.ngspice(tag, self.buf_deck(tag, SETTLE + T + 2 * TR, KSTEP))
         w = self.load(tag, self.BUF_NAMES)
@@ -452,33 +446,27 @@ echo "done = 1"
         for j in range(3, -1, -1):
             e[j] = isf.last_before(*x[j], e[j + 1], T / 4)
         k0 = math.ceil((SETTLE + T - e[0]) / T)
-        todo = [[(n, tau) for tau in TAU_BUF] for n in BUF]
-        ncyc = 2 * len(TAU_BUF)
+        todo = [(j, n, tau) for j, n in enumerate(BUF) for tau in TAU_BUF]
+        ncyc = len(todo)
         kicks, plan = {"xpd": {}}, []
-        for cyc in range(ncyc):
+        for cyc, (j, node, tau) in enumerate(todo):
             sh = (k0 + cyc) * T
-            q_sign = 1 if cyc % 4 < 2 else -1
-            for j in ((0, 2) if cyc % 2 == 0 else (1, 3)):
-                node, tau = todo[j][cyc // 2]
-                q = Q_BUF[node] * q_sign
-                kicks["xpd"].setdefault(node, []).append((e[j + 1] + sh + tau, q))
-                plan.append(dict(node=node, j=j, tau=e[j + 1] + tau - e[4], q=q, t=e[j + 1] + sh))
-        t_stop = e[4] + (k0 + ncyc + 1) * T
+            q = Q_BUF[node] * (1 if cyc % 2 == 0 else -1)
+            kicks["xpd"].setdefault(node, []).append((e[j + 1] + sh + tau, q))
+            plan.append(dict(node=node, tau=e[j + 1] + tau - e[4], q=q, t=e[4] + sh))
+        t_stop = e[4] + (k0 + ncyc) * T + T / 4
         wp, wn = self.run_pair("buf", lambda tag, k: self.buf_deck(tag, t_stop, KSTEP, k), kicks, self.BUF_NAMES)
         xp, xn = self.buf_cross(wp), self.buf_cross(wn)
+        if len(xp[4][0]) != len(xn[4][0]):
+            raise BenchError(f"buffer kicks: the output crosses {len(xp[4][0])} and {len(xn[4][0])} times")
         out = []
         for p in plan:
-            j = p["j"]
             try:
-                tj = isf.last_before(*xp[j + 1], p["t"] + 3e-12, 6e-12)
-                nxt = min(j + 2, 4)
-                tn = isf.last_before(*xp[nxt], tj + T / 8, T / 8) if nxt != j + 1 else tj
-                tp = isf.last_before(*xp[j], tj, T / 8)
-                dn = isf.shift_at(xp[nxt][0], (xp[nxt][0] - xn[nxt][0]) / 2, tn)
-                dp = isf.shift_at(xp[j][0], (xp[j][0] - xn[j][0]) / 2, tp)
+                to = isf.last_before(*xp[4], p["t"] + 5e-12, 10e-12, +1)
+                d = isf.shift_at(xp[4][0], (xp[4][0] - xn[4][0]) / 2, to)
             except ValueError as err:
                 raise BenchError(f"buffer kicks: {err}")
-            out.append((p["node"], p["tau"], (dn - dp) / p["q"]))
+            out.append((p["node"], p["tau"], d / p["q"]))
         return isf.tabulate(out), w, e
 
     # ------------------------------------------------------------ div2
@@ -539,8 +527,10 @@ echo "done = 1"
         return e
 
     def div_isf(self):
-        """Stages kicked three at a time, {ck0, ckx, s} and {ck1, c, q}, at both of q's transitions (E1:
-        q falls, the d8b edge's; E2: q rises, p0's); a kick's shift read across its stage and the next."""
+        """Two stages three apart kicked at each of q's transitions (E1: q falls, the d8b edge's; E2: q rises,
+        p0's) a cycle, {ck0, c}, {ck1, s}, {ckx, q} in turn; a kick at stage j read from the crossing two
+        stages above it (ckin's, fixed, above ck1) to the one after it, so that its pull on its own input
+        counts and the other kick's shift cancels."""
         tag = "div_base"
         self.ngspice(tag, self.div_deck(tag, 4 * T, KSTEP))
         w = self.load(tag, self.div_names())
@@ -551,31 +541,34 @@ echo "done = 1"
             ev[e] = self.div_events(x, tq)
         k0 = math.ceil((2 * T - min(ev["E1"]["ck0"], ev["E2"]["ck0"])) / T)
         todo = [[(n, tau) for n in st for tau in TAU_DIV] for st in DIV]
-        ncyc = 2 * max(len(l) for l in todo)
+        ncyc = 3 * max(len(todo[j]) for j in (3, 4, 5))
         kicks, plan = {"xdiv2": {}}, []
         for cyc in range(ncyc):
             sh = (k0 + cyc) * T
-            q_sign = 1 if cyc % 4 < 2 else -1
+            q_sign = 1 if cyc % 2 == 0 else -1
+            g = cyc % 3
             for e in ("E1", "E2"):
-                for j in ((0, 2, 4) if cyc % 2 == 0 else (1, 3, 5)):
-                    if cyc // 2 >= len(todo[j]):
+                for j in (g, g + 3):
+                    if cyc // 3 >= len(todo[j]):
                         continue
-                    node, tau = todo[j][cyc // 2]
+                    node, tau = todo[j][cyc // 3]
                     q = Q_DIV.get(node, Q_DIV_INNER) * q_sign
-                    t = ev[e][DIV_X[j]] + sh + tau
-                    kicks["xdiv2"].setdefault(node, []).append((t, q))
+                    kicks["xdiv2"].setdefault(node, []).append((ev[e][DIV_X[j]] + sh + tau, q))
                     plan.append(dict(node=node, j=j, e=e, tau=ev[e][DIV_X[j]] + tau - ev[e]["q"], q=q,
                                      tq=ev[e]["q"] + sh))
         t_stop = max(ev["E1"]["q"], ev["E2"]["q"]) + (k0 + ncyc + 1) * T
         wp, wn = self.run_pair("div", lambda tag, k: self.div_deck(tag, t_stop, KSTEP, k), kicks, self.div_names())
         xp, xn = self.div_cross(wp), self.div_cross(wn)
+        for k in xp:
+            if len(xp[k][0]) != len(xn[k][0]):
+                raise BenchError(f"div2 kicks: {k} crosses {len(xp[k][0])} and {len(xn[k][0])} times")
         out = {"E1": [], "E2": []}
         for p in plan:
             j = p["j"]
             try:
-                tq = isf.last_before(*xp["q"], p["tq"] + 3e-12, 6e-12)
+                tq = isf.last_before(*xp["q"], p["tq"] + 5e-12, 10e-12)
                 evp = self.div_events(xp, tq)
-                nxt, prv = DIV_X[j + 1], (DIV_X[j - 1] if j > 0 else None)
+                nxt, prv = DIV_X[j + 1], (DIV_X[j - 2] if j >= 2 else None)
                 dn = isf.shift_at(xp[nxt][0], (xp[nxt][0] - xn[nxt][0]) / 2, evp[nxt])
                 dp = isf.shift_at(xp[prv][0], (xp[prv][0] - xn[prv][0]) / 2, evp[prv]) if prv else 0.0
             except ValueError as err:

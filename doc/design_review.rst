@@ -50,8 +50,8 @@ benches' runs that the README names.
      - Locked at 0 C near a band's end, warming to 105 C moves the delay at fixed Vc by 10-25 %.
      - medium
      - Bands overlap by 35 % of the wider span; drift flag and optional hop while locked; drift_ps printed.
-     - Line bench drift_ps; logic bench cases drift_nohop, drift_hop_down, drift_hop_up. The model's temperature ramp from tables at 0 and 105 C is not built.
-     - open: drift_ps 10.8-11.9 ps (line bench, the CI run of 2026-12-21); the logic's drift and hop cases pass; the model's temperature ramp is not built (model-temperature-ramp).
+     - Line bench drift_ps; logic bench cases drift_nohop, drift_hop_down, drift_hop_up; the model's temperature ramp after lock from the tables at tt 0 and 105 C of one run (logic bench cases ramp_hop_off and ramp_hop_on on tests/cases/ramp_tt).
+     - open: drift_ps 10.8-11.9 ps (line bench, the CI run of 2026-12-21); the logic's drift and hop cases pass; in the ramp from 0 to 105 C drift rises at 36 C, lock holds without hop (largest phase error 0.105 ps), and with hop the logic steps from band 1 to band 2 and relocks in 29 logic cycles, locked low and the phase off by up to 68 ps meanwhile (the logic bench in the CI run named in the README).
    * - DR-5
      - The spacing budget left out the inversion steps.
      - div2's planned duty error alone gave 4.7 ps of spacing error; the spacing bench bypassed div2.

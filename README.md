@@ -223,7 +223,67 @@ loopcap's follower; the ckin pin costs a CMOS driver 0.60 uW more, outside the c
 on the standby bench's pin power). vcmon is left without an enable: the row holds 42 % of its limit
 without one. At ff 105 C, a figure of its own and no row, the same bench gave 81.9 uW, 48.6 of it
 leakage, 13.1 vcmon and 20.3 the clock (`make standby CORNER=ff` on the clone of the CI run, which
-also gave hold leakage and standby_return 17.0 ns there; 4.4 minutes in all). That the 8-period average stands for microseconds was shown once outside CI: the same deck, its ladder started from 0 V, with the clock running for 1 us at tt (115 CPU-minutes) averaged 28.772 and 28.771 uW over its two halves against the bench's 28.780 uW, and vcap moved 0.024 mV over the last 450 ns (the note on the standby bench's settling).
+also gave hold leakage and standby_return 17.0 ns there; 4.4 minutes in all). At tt and 105 C, again a
+figure of its own (`make standby`, whose TEMP is 105 C by default, in the session of the noise issue),
+it gave 59.3 uW, 32.7 of it leakage: the row's 50 uW holds at typical temperature only. That the 8-period average stands for microseconds was shown once outside CI: the same deck, its ladder started from 0 V, with the clock running for 1 us at tt (115 CPU-minutes) averaged 28.772 and 28.771 uW over its two halves against the bench's 28.780 uW, and vcap moved 0.024 mV over the last 450 ns (the note on the standby bench's settling).
+
+## Noise
+
+Bench `noise` (`bench/noise.py`) estimates the rms random jitter of d8b against p0, the stretch row
+random_jitter, at tt, ss and ff with ckin at 3.2 GHz, where the line is longest and the loop bandwidth
+lowest. It is an estimate, not a noise transient: ngspice has no periodic noise analysis and its
+devices are silent in a transient run. In order, it runs:
+
+| step | what runs | what it gives |
+|---|---|---|
+| lock point | a line of WS1, WS2, L0, L1..L6 and a load stage, each tap with a phase buffer's input stage, driven by an ideal complementary pair at the reference; bp and bn from sources at the values cpbias makes at each Vc (an operating point) | the band the search takes (the lightest whose eight cells reach T/2 at vc_lo, by bisection), the Vc where eight cells make T/2 within 0.25 ps (secant), Kdl, and d8b against p0 per mV of bp and of bn from two runs 2 mV off |
+| loop | cpbias and loopcap at the lock Vc: an operating point with up held, an AC point at 1 MHz | a = Kdl I / C and the loop bandwidth, -ln(1 - a) fref / 2 pi |
+| impulse sensitivities | triangular charge kicks, 2 ps wide and of 4-150 aC (a few mV on each node), on every node of cells L1..L5 (outputs, starve nodes, the switched loads that are on) at 9 times from 3 cell delays before the cell's crossing to 0.8 after; on d8b's phase buffer's four stage nodes at 9 times; on div2's clock, slave and output nodes at both of q's transitions, 5 times each | h(node, tau), the edge's shift per unit charge. Stages are kicked alternately (a cell's p-falling edge on odd cells and its p-rising edge on even ones in one cycle, then the other way round) and each kick is read across its stage and the next, so one run holds many kicks; each kick set runs with both signs and the shift is half the difference |
+| device noise | every device of the representative cell (L3) at its 9 bias points, of the buffer and of div2 at theirs, copied with its terminal voltages into one `.noise` deck on the default solver | each device's drain current noise: white at 10 GHz, flicker from its rise at 1 kHz |
+| bias noise | `.noise` of cpbias and loopcap at the lock point, pump off, 13 cells' starve gates as the load, vcap's level held through a noiseless 1 GOhm that stands for the loop | d8b against p0 per root hertz from each device, through bp and bn |
+| combination | per edge, white variance 1/2 integral of h^2 S, flicker gain integral of h root K, each device's h that of its source node less its drain's | the edge sequence's density, through the first-order DLL's high-pass H(z) = (1 - 1/z) / (1 - (1 - a)/z), integrated from a tenth of the loop bandwidth to half the reference |
+
+The d8b edge passes div2 (q falling), WS1, WS2, L0 and L1..T8 on their p-falling edge and d8b's buffer;
+p0's passes div2 (q rising), the three front cells on their p-rising edge (each device counted as its
+mirror twin on the other side) and p0's buffer. Every line cell stands on the representative cell's
+bias points and sensitivities, and p0's buffer on d8b's. The bench prints rj_rms_ps, the jitter of each
+block group, the white share of each and its ten largest contributors, and writes phase_noise.csv (dBc/Hz
+by group), contributors.csv and isf.csv in its run folder. Left out, and said in its output and on
+`signoff/pending` (noise-scope): div2's master latch, parity divider and enable retimer, 84 devices that
+hold their state while the slave passes the edge; the cells T9 and DL beyond tap 8; the pump's noise
+during its pulses; vcmon; the bias noise above half the reference, which would alias into the band.
+
+In the CI run named under Results (bench `noise`, ckin 3.2 GHz; an estimate):
+
+| corner | band | Vc lock (V) | Kdl (ps/V) | a | bandwidth (MHz) | line cells | front cells | phase buffers | div2 | cpbias | loopcap | rj_rms_ps | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 0.3283 | 2484 | 0.255 | 74.9 | 0.564 | 0.489 | 0.180 | 0.212 | 1.172 | 0.118 | 1.422 | 3.4 |
+| ss | 2 | 0.3320 | 1989 | 0.159 | 43.9 | 0.647 | 0.560 | 0.259 | 0.321 | 1.184 | 0.113 | 1.522 | 2.8 |
+| ff | 6 | 0.3408 | 2439 | 0.314 | 95.8 | 0.471 | 0.408 | 0.153 | 0.160 | 0.985 | 0.097 | 1.191 | 3.3 |
+
+The groups' columns are ps rms. The largest single contributors at tt are cpbias's replica Nrep (0.72 ps)
+and its bp diode Nbpd (0.68 ps), then its bn diode Nbnd (0.43 ps) and the cells' p-side pull-down starve
+device Nnsp over the eight line cells (0.37 ps). The datasheet plots the phase noise by group.
+
+The row is missed by four to five times (the note on random jitter). The cells are starved: a cell's
+white noise gives about d sqrt(2 kT gamma / (C V Vov)) per edge, 0.20 ps a cell at tt, and the two edges
+pass fourteen cell edges between them. The bias is common to every cell: d8b against p0 moves by about
+1.4 ps per mV of bp and 1.7 ps per mV of bn, and cpbias's replica and diodes are 2-fin devices at a few
+microamps. A quieter replica could cut the bias share at some 0.2 mW, but the cells' share needs about
+six times their charge and overdrive per edge, near the whole 4 mW of the active power row, so the row
+stays listed as unmet with its figures. The kit's flicker adds nothing that the loop leaves in the
+band: the cells', buffers' and div2's variance is all white.
+
+The line cells' estimate was checked once outside CI against a seeded noise transient at tt (the note
+on the noise bench's cross-check): 90 `trrandom` current sources, seeded by `.option seed`, on the
+devices of five cells, each of the device's white density from `.noise` held constant, 150 cycles over
+three seeds. The transient gave 647.8 fs rms (plus or minus 37.8) for the five cells' delay against the
+bench's 696.7 fs for the same constant densities, and 670.1 fs with the kicks read end to end as the
+bench now reads them: 3.3 % apart, within the transient's statistical error. The same work showed that
+reading a kick across its own cell and the next, as the bench first did, takes in the kick's pull on
+the cell's input and other kicks' leaks, so the bench now reads each kick from a stage above the kicked
+cell's input (rj_line_cells_ps 0.594 before, 0.564 now at tt). The weighting of each device's density
+through the cycle, which lowers the cells' figure by a third, has no transient check yet (noise-scope).
 
 ## Faults
 
@@ -406,6 +466,34 @@ the clock stops, band code, lock state and registers kept. At wake awake rises a
 clock edge the logic clears sleep and asleep, flushes the vc_lo and vc_hi synchronisers and starts the
 WAKE_N count. Standby entered during a search restarts that band's step at wake, since Vc drooped.
 
+### Temperature ramp after lock
+
+The logic bench runs the model's temperature ramp (`haktap_model --run ramp`, DR-4) on
+`tests/cases/ramp_tt`: the model bench's tables at tt 0 C and 105 C from one run, the clean-clone CI run
+of commit 5d81ed1 of 2026-12-21 (`python3 tools/cases.py --ramp-from`). The model locks from cold on the
+0 C fit, then over 20 us moves every table and block figure linearly in temperature from the 0 C fit to
+the 105 C fit, blended anew every 2 ns, and holds 2 us at 105 C: the line delay, the pump currents and
+overlap charge, the clamp levels and thresholds, the loop capacitance, reset pulse, sampler offsets,
+bias pole and rail mode, the hold leakage and the wake step. The blend is an approximation, since
+nothing is measured between the two ends. Low in the range the line is faster hot at a fixed Vc (band
+1 at th_lo: 236.4 ps at 0 C, 216.0 ps at 105 C), so warming pulls Vc down toward th_lo. The input is 3 %
+above band 1's edge at 0 C, 4.357 GHz, where Vc locks at 0.3261 V, 3.5 mV above th_lo. In the bench's
+run of the ramp's issue:
+
+| case | largest phase error during the ramp | lock held (lost never rose) | drift | band before, after | relock |
+|---|---|---|---|---|---|
+| hop off | 0.105 ps | yes, locked at 105 C with Vc 0.3141 V | rose at 36.0 C, Vc 0.3228 V at th_lo | 1, 1 | none |
+| hop on | 67.95 ps, 0.44 ps while locked | yes | rose at 36.0 C | 1, 2 | 29 logic cycles, 213 ns |
+
+Without hop, band 1 still reaches half a period above vc_floor at 105 C (244.2 ps against 229.5), so
+lock holds with drift set. With hop the logic steps to band 2, the band the search takes at 105 C,
+through a Vc reset: for those 29 cycles (VCRST 2, SETTLE 8, DECIDE 3, LOCK_N 16) locked is low and the
+lanes' phase is off by up to 68 ps, so the hop is not hitless. The final error in band 2, -0.38 ps, is the
+105 C tables' own lock error. A die warms over milliseconds or longer; the 20 us ramp is already
+thousands of the loop's 1/e times, so the loop tracks both quasi-statically, and no tracking lag shows:
+the largest error without hop is the 0 C lock's own static error, 0.103 ps. The two cases take 0.2
+CPU-seconds each.
+
 ## Blocks and ports
 
 One leaf block a file in `circuit/`; `circuit/haktap_core.sp` assembles them.
@@ -447,11 +535,15 @@ temperature), `make logic` (the logic bench and the reset test), `make flow` (th
 `make line`, `make divider`, `make spacing`, `make pump`, `make detector`, `make hold`, `make phbuf`,
 `make vcmon`, `make wake` (one bench at CORNER), `make unit` (the measurement tests alone), `make search`
 (a directed Icarus test of the logic's search around a stand-in loop, outside CI),
-`make wireload` (every row with the wire load doubled, beside the nominal run, and each margin's move;
-see Wire load). `make datasheet` is not built yet and says so.
+`make noise` (the noise bench at CORNER), `make wireload` (every row with the wire load doubled, beside
+the nominal run, and each margin's move; see Wire load; it also writes `doc/wireload.md`),
+`make datasheet` (`doc/datasheet.md` and its plots `doc/*.png` from the run of `make test` in
+`build/signoff/haktap` and its record `build/signoff/run.txt`, with `doc/wireload.md`; it installs
+matplotlib and Pillow at pinned versions if they are missing, fails on a missing or unreadable run, and
+gives the same bytes from the same run).
 The tables of the logic bench in `tests/cases/` are made by `python3 tools/cases.py --from-run
-RUN_FOLDER` from a model run's tables (tt, from a model run at tt 105 C), with the made-up sets
-beside them; `python3 tools/cases.py --standin` writes `tests/cases/standin`, a fixed synthetic set for
+RUN_FOLDER` from a model run's tables (tt, from a model run at tt 105 C), `--ramp-from MODEL_FOLDER` for
+the temperature ramp's pair at tt 0 C and 105 C from one run, with the made-up sets beside them; `python3 tools/cases.py --standin` writes `tests/cases/standin`, a fixed synthetic set for
 the unit tests of the fit and the model (see their README files).
 
 ## Benches
@@ -463,7 +555,8 @@ the unit tests of the fit and the model (see their README files).
 | model | command (`bench/loop.py model`) | the block tables at the corner (the line at five points of the range and one 15 mV below vc_floor, where a wake step can leave vcap; the pump 5 mV inside the clamp levels; hold leakage and the wake step; samplers, ladder, loop capacitance, bias pole; the Vc reset's 1/e time vcrst_tau_ns from vc_floor and vcrst_short_pct, the share of that step still missing after two logic cycles at 4.8 GHz (R4-2); div2's restart after an odd and an even hold, from the wake bench's deck, as div2_slip (R2-3); the pump rails' slow mode from `bench/rails.py`), `bench/fit.py`, then the model: cold_lock_us and wake_settle_ns, each the worst of 3.2, 4.0 and 4.8 GHz; a phase that never returns within the model's 1.5 us after wake counts as 1200 ns, the run less its 300 ns hold time, a lower bound |
 | loop | command (`bench/loop.py loop`) | the same block figures, but only what its run uses: the line of every band at the vc_lo threshold (what the search visits), then the band the search would take over the range and the pump in that band, no standby and no samplers (its logic is held); the band the search would take, vc_lock_v, kdl_ps_per_v, i_pump_ua, loop_gain_a, the preset; the whole core on transistors: spe_ps, locked, dj_pp_ps, power_mw, the 16 spacings; step_err_pct with tau_transistors_ns and tau_model_ns |
 | spacing | command (`bench/spacing.py`) | worst_ps of the 16 spacings at 2 GHz, ss, over 8 fixed seeds of 10 mV delvtrand on every device, per seed its worst and the two inversion steps, and the figure without mismatch |
-| logic | command (`bench/logic.py`), no corners | failures of the self-checking cases around the Verilated logic and the model; reset_unknown of the Icarus reset test |
+| logic | command (`bench/logic.py`), no corners | failures of the self-checking cases around the Verilated logic and the model, the temperature ramp after lock with hop off and on among them; reset_unknown of the Icarus reset test |
+| noise | command (`bench/noise.py`) | rj_rms_ps, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz (Noise, above), with the band, lock Vc, Kdl, pump current, loop capacitance, loop gain and bandwidth it used, the jitter by block group and its largest contributors |
 | pump | deck | I_up, I_dn per band over the range, pump_mismatch_pct, q20_mismatch_pct, the net overlap charge, lock_offset_ps, bias_tau_ns, the clamp test and the current drawn from vcp |
 | detector | deck | reset pulse, up/dn skew, gain error near zero, start-up count, early/late at both signs, sampler decision offsets |
 | hold | deck | hold leakage, droop over 10 us, the net wake step with cpbias in standby, on-resistance |
@@ -482,7 +575,9 @@ released as the detector is enabled. The run starts 15 ps slow of the lock point
 would leave the range), settles for what its loop gain needs and at least 20 cycles, steps at most 2 ps
 and T/200, and takes its figures over the last 20 whole cycles. The model bench's and the loop's tables
 are made in their own run; benches share no results. The behavioural stand-ins with which the loop was
-first closed are in `bench/behavioural/`.
+first closed are in `bench/behavioural/`, with one deck, `loop_b.sp`, whose `.param swap` (0 to 3) puts
+in the transistor line, pump and detector one at a time; the four decks it replaces are held at commit
+a2a6a9a.
 
 ## Run time
 
