@@ -30,7 +30,7 @@ PINS = {"matplotlib": "3.10.8", "PIL": "11.3.0"}
 FIG_IN = (7.2, 4.2)         # every figure's size
 DPI = 100
 FIN_RANGE = (3.2e9, 4.8e9)  # the specification's input range
-NOISE_PENDING = ("haktap:spec:random_jitter", "noise-bench")
+NOISE_PENDING = ("stretch-random-jitter", "noise-bench")
 PLOTS = ("tuning.png", "lock.png", "wake.png", "noise.png")
 
 
