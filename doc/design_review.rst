@@ -9,8 +9,8 @@ for none, the test or run that covers it, and its state. A state of *shown* mean
 printed it and it holds; *open* means built and printed but not met, and on ``signoff/pending``;
 *not built yet* means that the part that would show it does not exist yet, and is on
 ``signoff/pending``. Each figure names the run that made it. The states were read from the clean-clone CI run
-of commit e51c03e of 2026-12-21 named in the README (rows, loop, line, model, spacing, flow, standby and
-faults), from the runs of ``make wireload`` of 2026-12-21 before it for the wire load, and from the block
+of commit 330e23f of 2026-12-21 named in the README (rows, loop, line, model, spacing, flow, standby, noise,
+logic and faults; every figure but random_jitter's the same as in the run of commit e51c03e before it), from the runs of ``make wireload`` of 2026-12-21 before it for the wire load, and from the block
 benches' runs that the README names.
 
 .. list-table::
@@ -191,7 +191,7 @@ benches' runs that the README names.
      - high
      - At most 200 CPU-minutes in all, split by bench.
      - The README's run-time table from CI's own log.
-     - shown: 157.6 CPU-minutes in the CI run of 2026-12-21, the flow, standby deck and faults' reruns included, against 200 (README run-time table); the same benches without them read 169-222 in earlier runs, so a noisy run may still pass 200.
+     - shown: 118.7 CPU-minutes in the CI run of 2026-12-21 named in the README, the noise bench (8.3), flow, standby deck and faults' reruns included, against 200 (README run-time table); the same benches without the noise bench read 157.6 and 126.9 in the two clean-clone runs before it, and 169-222 without the flow, standby and faults in earlier runs, so a noisy run may still come near 200.
    * - R3-8
      - Bias resistors too large to build.
      - 20 MOhm clamp feeds, an 800 kOhm follower bias and a 400 kOhm ladder.
@@ -261,7 +261,7 @@ benches' runs that the README names.
      - high
      - Each fault aimed at the shortest bench whose row it fails: div2's parity divider slip at divider_toggle, div2's restart parity at standby_return (one model run), the band search at the logic bench, the flow's hold slips at flow_hold.
      - signoff's faults check in CI; the README's run-time table from CI's own log, the faults' reruns included.
-     - shown: four of six faults caught in the CI run (divider_toggle 0 GHz, standby_return 1200 ns through the model, logic_bench 14 failures, flow_hold -0.117 ns); hold_switch_plain and flow_no_hold_margin not caught, listed with their reasons; the faults' reruns took 19.4 CPU-minutes and the whole run 157.6 (README run-time table).
+     - shown: four of six faults caught in the CI run (divider_toggle 0 GHz, standby_return 1200 ns through the model, logic_bench 14 failures, flow_hold -0.117 ns); hold_switch_plain and flow_no_hold_margin not caught, listed with their reasons; the faults' reruns took 19.2 CPU-minutes and the whole run 118.7 (README run-time table).
    * - R4-5
      - The model disagrees with the transistors where the loop locks just above a band's guard.
      - With the wire doubled tt 4.8 GHz locks band 0 just above vc_lo, and the model settles 25.4 % faster than the transistors.

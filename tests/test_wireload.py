@@ -121,6 +121,27 @@ class Wireload(unittest.TestCase):
                 self.assertFails(self.run_script(), run, name.split("/")[-1], "missing")
                 os.rename(moved, self.path(run, name))
 
+    def test_stretch_row_measured_in_both(self):
+        for run, v in (("nominal", "0.25"), ("wire", "0.28")):
+            with open(self.path(run, "spec/values.csv"), "a") as f:
+                f.write(f"random_jitter,tt,{v},ps,schematic\n")
+        rc, out = self.run_script()
+        self.assertEqual(rc, 0, out)
+        self.assertIn("random_jitter tt: at most 0.3 ps; 0.15 fF 0.25 ps", out)
+
+    def test_stretch_row_met_then_missed(self):
+        for run, v in (("nominal", "0.25"), ("wire", "0.35")):
+            with open(self.path(run, "spec/values.csv"), "a") as f:
+                f.write(f"random_jitter,tt,{v},ps,schematic\n")
+        self.assertFails(self.run_script(), "random_jitter", "stretch row met at 0.15 fF and missed at 0.3 fF")
+
+    def test_stretch_row_missed_in_both(self):
+        for run, v in (("nominal", "1.4"), ("wire", "0.35")):
+            with open(self.path(run, "spec/values.csv"), "a") as f:
+                f.write(f"random_jitter,tt,{v},ps,schematic\n")
+        rc, out = self.run_script()
+        self.assertEqual(rc, 0, out)
+
     def test_report_without_spec_items(self):
         self.edit_report("nominal", lambda r: r["checks"].pop("spec"))
         self.assertFails(self.run_script(), "nominal", "checks.spec.items")

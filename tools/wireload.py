@@ -143,6 +143,22 @@ def compare_row(name, spec, nv, wv, check, table):
     return points
 
 
+def meets(spec, v):
+    """A figure within the row's limit."""
+    return ("max" not in spec or v <= spec["max"]) and ("min" not in spec or v >= spec["min"])
+
+
+def stretch_move(name, spec, nv, wv, pending, check):
+    """A stretch row is a note in signoff's report, not an item: met or missed is read from the figures
+    against the limit, and a row met at 0.15 fF and missed at 0.3 fF needs its wireload line too."""
+    def met(values, label):
+        got = [number(t, name, where, label, check) for where, (t, _) in values.items()]
+        return None if any(g is None for g in got) else all(meets(spec, g) for g in got)
+    a, b = met(nv, "nominal"), met(wv, "wire")
+    if a and b is False and f"wireload-{name}" not in pending:
+        check.fail(f"{name}: a stretch row met at 0.15 fF and missed at 0.3 fF; no wireload-{name} in the pending list")
+
+
 def status_move(name, nom, wire, pending, check):
     n, w = nom["items"].get(name), wire["items"].get(name)
     if n is None or w is None:
@@ -182,8 +198,8 @@ def write_doc(path, commit, nom, wire, table, summary):
     tmp = path + ".tmp"
     with open(tmp, "w") as f:
         f.write("# Wire-load margins\n\n")
-        f.write(f"Generated file: made by `make wireload` (tools/wireload.py --doc) on the tree at commit {commit}; "
-                "do not edit it by hand.\n")
+        f.write(f"Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit "
+                f"{commit}; do not edit it by hand.\n")
         f.write(f"Nominal run, 0.15 fF a net: {nom['about']}.\n")
         f.write(f"Wire run, 0.3 fF a net: {wire['about']}.\n")
         f.write("Both runs were made on the same decks and circuits (their reports' input hashes). The margin is in "
@@ -227,7 +243,9 @@ def main():
             if name in nv and name in wv:
                 rows += 1
                 points += compare_row(name, spec, nv[name], wv[name], check, table)
-                if nom and wire:
+                if nom and wire and spec.get("stretch") and name not in nom["items"] and name not in wire["items"]:
+                    stretch_move(name, spec, nv[name], wv[name], pending, check)
+                elif nom and wire:
                     status_move(name, nom, wire, pending, check)
             elif name in nv or name in wv:
                 check.fail(f"{name}: measured in the {'nominal' if name in nv else 'wire'} run only")

@@ -25,15 +25,18 @@ ckin 3.2-4.8 GHz ─► div2 ─q/qb─► WS1 ─► WS2 ─► L0 ─► L1 �
 
 ## Results
 
-Figures from a clean-clone CI run of commit e51c03e on 2026-12-21 (`bash .ci/run` with an empty HOME,
+Figures from a clean-clone CI run of commit 330e23f on 2026-12-21 (`bash .ci/run` with an empty HOME,
 a fresh clone with the shared documents beside it: `make test`, which runs `signoff run
 signoff/haktap.toml`, on 8 cores), on schematic netlists at every corner of the locked limits: tt
 0.7 V 25 C, ss 0.665 V 105 C, ff 0.735 V 0 C; the line, divider and model rows at 0 and 105 C at each,
-the loop rows at 3.2 and 4.8 GHz input. It took 25 minutes and ended SIGNOFF OPEN: every row met
-except phase_spacing, and four of the six planted faults caught; the two faults not caught and
-phase_spacing are on `signoff/pending`. Each row per corner with its margin (the share of the limit
-left), made by `tools/results.py` from that run's `values.csv`; the rows with the wire load doubled
-are under Wire load below, from an earlier run.
+the loop rows at 3.2 and 4.8 GHz input. It took 18 minutes and ended SIGNOFF OPEN: every binding row met
+except phase_spacing, the stretch row random_jitter missed, and four of the six planted faults caught;
+phase_spacing, random_jitter and the two faults not caught are on `signoff/pending`. Every figure of the
+rows other than random_jitter is the same as in the CI runs of e51c03e and 5d81ed1 before it, whose
+circuits this run shares. Each row per corner with its margin (the share of the limit left), made by
+`tools/results.py` from that run's `values.csv`; the rows with the wire load doubled are under Wire load
+below. `doc/datasheet.md`, made by `make datasheet` from this run, holds the same rows with the ports,
+registers, sequences and plots.
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
@@ -96,6 +99,9 @@ are under Wire load below, from an earlier run.
 | model_agreement | ss fin=4800000000.0 | at most 20 % | 7.985 % | +60 % |
 | model_agreement | ff fin=3200000000.0 | at most 20 % | 1.872 % | +91 % |
 | model_agreement | ff fin=4800000000.0 | at most 20 % | 4.385 % | +78 % |
+| random_jitter | tt | at most 0.3 ps | 1.422 ps | -374 % |
+| random_jitter | ss | at most 0.3 ps | 1.522 ps | -407 % |
+| random_jitter | ff | at most 0.3 ps | 1.191 ps | -297 % |
 | standby_power | tt | at most 50 uW | 28.78 uW | +42 % |
 | logic_bench | tt | at most 0 | 0 |  |
 | logic_reset | tt | at most 0 | 0 |  |
@@ -103,8 +109,8 @@ are under Wire load below, from an earlier run.
 | flow_setup | tt | at least 0 ns | 2.234 ns |  |
 | flow_hold | tt | at least 0 ns | 0.02226 ns |  |
 
-The stretch row standby_power is met at 28.8 uW (Standby power, below); random_jitter has no bench yet
-(pending). The flow rows are met with no routing violation and positive slack at both corners (Flow,
+The stretch row standby_power is met at 28.8 uW (Standby power, below); the stretch row random_jitter is
+missed at 1.19-1.52 ps against 0.3, an estimate (Noise, below; listed on `signoff/pending`). The flow rows are met with no routing violation and positive slack at both corners (Flow,
 below).
 
 Loop run detail (bench `loop`, the same run): the band the search would take, the lock point and line
@@ -112,12 +118,12 @@ gain, the loop gain a = Kdl I / C at that point, then the core on transistors fr
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I (uA) | a | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) | tau transistors / model (ns) | step_err (%) | core cycles | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 4.8 GHz | 1 | 0.3376 | 1540 | 49.5 | 0.219 | 0.012 | 1 | 0.193 | 1.82 | 0.46 | 2.33 / 2.32 | 0.5 | 51 | 7.8 |
-| tt, 3.2 GHz | 3 | 0.3286 | 2661 | 36.1 | 0.276 | 0.021 | 1 | 0.166 | 1.31 | 0.72 | 2.61 / 2.31 | 11.6 | 46 | 10.0 |
-| ss, 4.8 GHz | 0 | 0.3218 | 1272 | 41.3 | 0.134 | 0.019 | 1 | 0.549 | 1.57 | 0.36 | 4.27 / 3.93 | 8.0 | 65 | 9.0 |
-| ss, 3.2 GHz | 2 | 0.3322 | 1917 | 33.4 | 0.163 | 0.014 | 1 | 0.203 | 1.15 | 0.52 | 4.71 / 4.50 | 4.4 | 59 | 11.2 |
-| ff, 4.8 GHz | 3 | 0.3530 | 1417 | 55.6 | 0.258 | 0.024 | 1 | 0.265 | 2.22 | 0.51 | 1.63 / 1.70 | 4.4 | 47 | 7.8 |
-| ff, 3.2 GHz | 6 | 0.3409 | 2493 | 38.4 | 0.313 | 0.014 | 1 | 0.102 | 1.62 | 0.73 | 1.86 / 1.90 | 1.9 | 46 | 9.8 |
+| tt, 4.8 GHz | 1 | 0.3376 | 1540 | 49.5 | 0.219 | 0.012 | 1 | 0.193 | 1.82 | 0.46 | 2.33 / 2.32 | 0.5 | 51 | 6.1 |
+| tt, 3.2 GHz | 3 | 0.3286 | 2661 | 36.1 | 0.276 | 0.021 | 1 | 0.166 | 1.31 | 0.72 | 2.61 / 2.31 | 11.6 | 46 | 7.5 |
+| ss, 4.8 GHz | 0 | 0.3218 | 1272 | 41.3 | 0.134 | 0.019 | 1 | 0.549 | 1.57 | 0.36 | 4.27 / 3.93 | 8.0 | 65 | 6.9 |
+| ss, 3.2 GHz | 2 | 0.3322 | 1917 | 33.4 | 0.163 | 0.014 | 1 | 0.203 | 1.15 | 0.52 | 4.71 / 4.50 | 4.4 | 59 | 8.6 |
+| ff, 4.8 GHz | 3 | 0.3530 | 1417 | 55.6 | 0.258 | 0.024 | 1 | 0.265 | 2.22 | 0.51 | 1.63 / 1.70 | 4.4 | 47 | 6.0 |
+| ff, 3.2 GHz | 6 | 0.3409 | 2493 | 38.4 | 0.313 | 0.014 | 1 | 0.102 | 1.62 | 0.73 | 1.86 / 1.90 | 1.9 | 46 | 7.8 |
 
 The static phase error is 0.012-0.024 ps, against the architecture's budget of 0.7 ps and the row's 3
 (2.5 ps steps in place of 2 ps moved it by 0.19 ps at ff, the note on the ff time step); the
@@ -136,14 +142,14 @@ its limit everywhere; wake_settle_ns after 10 us of standby 13.9-20.1 ns, 17.0 n
 1.02-1.03 ns at ff, 0 and 105 C alike, so the two logic cycles of VCRST at 4.8 GHz (13.3 ns) hold at
 least seven of them: vcrst_short_pct, the share of the step still missing as VCRST ends, is 0.057 %
 at worst (ss 0 C). div2 restarts on its old ckin/2 grid after both holds at every corner (div2_slip 0).
-Each model run measured its own tables and ran the model in 3.5-4.6 CPU-minutes.
+Each model run measured its own tables and ran the model in 2.7-3.7 CPU-minutes.
 
 Line detail (bench `line`, the same run): every corner and temperature meets the three band rows
 (table above) with the delay cell scaled 1.5x for the wire load (the note on the fastest band at ss
 with the wire doubled); adjacent bands overlap by 50-66 % of the wider span and step by 1.09-1.31 one
 by one, 1.13-1.18 on average; duty_err_ps (p8 rising against p0 rising, what the spacings see) is
 0.04-0.86 ps, over its 0.3 ps budget at ss since the scaled cell's keepers kept their one fin; drift_ps
-(the same Vc at 0 and 105 C) 10.8-11.9 ps. The bench took 35.8 CPU-minutes for its six runs, 6.9 at most.
+(the same Vc at 0 and 105 C) 10.8-11.9 ps. The bench took 13.5 CPU-minutes for its six runs, 2.6 at most.
 
 The spacing row (bench `spacing`, ss, the same run): worst_ps 20.60 ps against 4, the worst step the
 inversion step p7 to p8 in most seeds; without mismatch 0.42 ps (20.84 ps with mismatch before
@@ -188,7 +194,7 @@ The logic goes through the kit's stock OpenROAD flow for ASAP7 by one short scri
 with `flow/config.mk` and `flow/constraint.sdc`: synthesis at CORNER = WC, repair at CORNERS slow and
 fast with a hold margin of 25 ps, 35 % utilisation, routed with 2 threads; then OpenRCX's parasitics
 of the routed layout, and OpenSTA at each corner alone with a 5 % derate (early 0.95, late 1.05 on
-cells and nets) at 150 MHz, ckin/32 at 4.8 GHz. In the CI run named under Results (bench `flow`, 5.05
+cells and nets) at 150 MHz, ckin/32 at 4.8 GHz. In the CI run named under Results (bench `flow`, 4.48
 CPU-minutes):
 
 | figure | slow corner | fast corner | row |
@@ -257,9 +263,9 @@ In the CI run named under Results (bench `noise`, ckin 3.2 GHz; an estimate):
 
 | corner | band | Vc lock (V) | Kdl (ps/V) | a | bandwidth (MHz) | line cells | front cells | phase buffers | div2 | cpbias | loopcap | rj_rms_ps | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.3283 | 2484 | 0.255 | 74.9 | 0.564 | 0.489 | 0.180 | 0.212 | 1.172 | 0.118 | 1.422 | 3.4 |
-| ss | 2 | 0.3320 | 1989 | 0.159 | 43.9 | 0.647 | 0.560 | 0.259 | 0.321 | 1.184 | 0.113 | 1.522 | 2.8 |
-| ff | 6 | 0.3408 | 2439 | 0.314 | 95.8 | 0.471 | 0.408 | 0.153 | 0.160 | 0.985 | 0.097 | 1.191 | 3.3 |
+| tt | 3 | 0.3283 | 2484 | 0.255 | 74.9 | 0.564 | 0.489 | 0.180 | 0.212 | 1.172 | 0.118 | 1.422 | 3.1 |
+| ss | 2 | 0.3320 | 1989 | 0.159 | 43.9 | 0.647 | 0.560 | 0.259 | 0.321 | 1.184 | 0.113 | 1.522 | 2.6 |
+| ff | 6 | 0.3408 | 2439 | 0.314 | 95.8 | 0.471 | 0.408 | 0.153 | 0.160 | 0.985 | 0.097 | 1.191 | 2.6 |
 
 The groups' columns are ps rms. The largest single contributors at tt are cpbias's replica Nrep (0.72 ps)
 and its bp diode Nbpd (0.68 ps), then its bn diode Nbnd (0.43 ps) and the cells' p-side pull-down starve
@@ -295,10 +301,10 @@ shortest bench whose row it fails (R4-4). In the CI run named under Results:
 |---|---|---|---|---|
 | div2_slave_on_master_phase | div2's parity divider's slave latch clocked on its master's phase | divider_toggle, 6 runs | caught: 0 GHz at every corner | 5.5 |
 | div2_restart_parity_lost | div2's input mux fed from its own toggle path, not the parity divider (R2-3) | standby_return, one model run at ff 105 C | caught: 1200 ns, a phase that never returns (div2_slip 1 from the wake deck) | 2.8 |
-| hold_switch_plain | loopcap's hold switch as one plain transmission gate (DR-13) | standby_return | not caught: the model refuses a Vc outside its table, no figure (listed) | 2.8 (wall time) |
-| band_search_on_window | the band search steps on early, the lock window, not on vc_lo (DR-2) | logic_bench | caught: 14 failures | 0.2 |
-| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps (listed) | 4.1 |
-| flow_timing_repair_skipped | the flow's timing repair after the clock tree and global routing skipped | flow_hold | caught: -0.117 ns | 4.0 |
+| hold_switch_plain | loopcap's hold switch as one plain transmission gate (DR-13) | standby_return | not caught: the model refuses a Vc outside its table, no figure (listed) | 2.6 (wall time) |
+| band_search_on_window | the band search steps on early, the lock window, not on vc_lo (DR-2) | logic_bench | caught: 14 failures | 0.4 |
+| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps (listed) | 4.0 |
+| flow_timing_repair_skipped | the flow's timing repair after the clock tree and global routing skipped | flow_hold | caught: -0.117 ns | 3.9 |
 
 The plain hold switch leaks +25 nA into vcap at ff 105 C and takes it past vc_top in 10 us; inside
 its table the model can't fail standby_return at all, since recovery is logarithmic in the error, so
@@ -477,8 +483,8 @@ overlap charge, the clamp levels and thresholds, the loop capacitance, reset pul
 bias pole and rail mode, the hold leakage and the wake step. The blend is an approximation, since
 nothing is measured between the two ends. Low in the range the line is faster hot at a fixed Vc (band
 1 at th_lo: 236.4 ps at 0 C, 216.0 ps at 105 C), so warming pulls Vc down toward th_lo. The input is 3 %
-above band 1's edge at 0 C, 4.357 GHz, where Vc locks at 0.3261 V, 3.5 mV above th_lo. In the bench's
-run of the ramp's issue:
+above band 1's edge at 0 C, 4.357 GHz, where Vc locks at 0.3261 V, 3.5 mV above th_lo. In the CI run
+named under Results (bench `logic`):
 
 | case | largest phase error during the ramp | lock held (lost never rose) | drift | band before, after | relock |
 |---|---|---|---|---|---|
@@ -582,44 +588,44 @@ a2a6a9a.
 ## Run time
 
 CPU minutes per bench and per fault in the CI run named under Results (8 cores; the whole `.ci/run`
-took 25 minutes of wall time and 135 minutes of user time by `time`, the unit tests and the model's
+took 18 minutes of wall time and 116 minutes of user time by `time`, the unit tests and the model's
 build included), made by `tools/runtime.py` from that run's folders. A deck bench's run is one
 ngspice thread, so its wall time stands for its CPU time; a command bench prints its own CPU minutes,
-which count both threads where the spacing bench runs two seeds at once and the flow's two threads.
-A fault's rerun is counted the same way in its own folder; the hold-switch fault's model run stopped
-without printing its CPU, so its wall time stands. One ngspice run of the standby bench's work shared
-the machine through the run.
+which count both threads where the spacing bench runs two seeds at once, the flow's two threads and the
+noise bench's kicked pairs. A fault's rerun is counted the same way in its own folder; the hold-switch
+fault's model run stopped without printing its CPU, so its wall time stands.
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 6.9 | 1.4 |
-| flow | 1 | 5.0 | 5.0 |
-| line | 6 | 35.8 | 6.9 |
+| divider | 6 | 3.1 | 0.6 |
+| flow | 1 | 4.5 | 4.5 |
+| line | 6 | 13.5 | 2.6 |
 | logic (wall time) | 1 | 0.0 | 0.0 |
-| loop | 6 | 55.7 | 11.2 |
-| model | 6 | 24.4 | 4.6 |
-| spacing | 1 | 9.0 | 9.0 |
-| standby | 1 | 1.5 | 1.5 |
-| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
-| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
+| loop | 6 | 42.9 | 8.6 |
+| model | 6 | 19.4 | 3.7 |
+| noise | 3 | 8.3 | 3.1 |
+| spacing | 1 | 6.8 | 6.8 |
+| standby | 1 | 1.0 | 1.0 |
+| fault band_search_on_window: logic (wall time) | 1 | 0.1 | 0.1 |
+| fault band_search_on_window: build (wall time) | 1 | 0.3 | 0.3 |
 | fault div2_restart_parity_lost: model | 1 | 2.8 | 2.8 |
-| fault div2_slave_on_master_phase: divider | 6 | 5.5 | 1.1 |
-| fault flow_no_hold_margin: flow | 1 | 4.1 | 4.1 |
-| fault flow_timing_repair_skipped: flow | 1 | 4.0 | 4.0 |
-| fault hold_switch_plain: model (wall time) | 1 | 2.8 | 2.8 |
-| benches | 28 | 138.2 | |
-| faults' reruns | 12 | 19.4 | |
-| all | 40 | 157.6 | |
+| fault div2_slave_on_master_phase: divider | 6 | 5.5 | 1.5 |
+| fault flow_no_hold_margin: flow | 1 | 4.0 | 4.0 |
+| fault flow_timing_repair_skipped: flow | 1 | 3.9 | 3.9 |
+| fault hold_switch_plain: model (wall time) | 1 | 2.6 | 2.6 |
+| benches | 31 | 99.5 | |
+| faults' reruns | 12 | 19.2 | |
+| all | 43 | 118.7 | |
 
-That is within the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4), faults included. Against the
-architecture's shares, the flow took 5.05 (5), the standby deck 1.5 (2), and the faults' reruns 19.4
-against 19, over by a little (24.8 in the second run below): the two flow faults rerun the whole flow. The
-benches without the flow, the standby deck and the faults read 169-222 CPU-minutes in earlier
-clean-clone runs on this kind of machine, the loop bench alone 82-111, against 138.2 and 55.7 here,
-with the loop's cores at the same 2 ps steps and their static phase error and jitter within 0.01 ps of the earlier run's;
-runs of unchanged benches have moved by a quarter from one run to the next before (the tool notes), so
-a noisy run may still pass 200. A second clean-clone run of `.ci/run`, on commit 5d81ed1 (documents and one comment changed since e51c03e), gave every figure of `values.csv` identical and the same verdict in 20 minutes, and `tools/runtime.py` read 126.9 CPU-minutes from it: 102.0 for the benches (the line bench 15.7 against 35.8, the loop 46.4 against 55.7) and 24.8 for the faults' reruns. What the issue of the flow, faults and standby power added costs about 26 CPU-minutes: the flow 5.1, the standby deck 1.5, the model
-bench's Vc reset and div2 decks about 0.6 a run, and the faults' reruns 19.4.
+That is within the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4), faults included, and near the
+120 it asks of a quiet run. Against the architecture's shares: the noise bench 2.6-3.1 a corner against
+4, the flow 4.48 against 5, the standby deck 1.0 against 2, and the faults' reruns 19.2 against 19, over
+by a little (20.2 in the clean-clone run of commit bbecc14 just before, which failed only on a pending
+row this run's commit moved; its values.csv was the same): the two flow faults rerun the whole flow.
+Earlier clean-clone runs of the same benches without the noise bench read 157.6 (commit e51c03e) and
+126.9 (5d81ed1) CPU-minutes, the loop bench 55.7 and 46.4 against 42.9 here: runs of unchanged benches
+move by a quarter from one run to the next (the tool notes), so a noisy run may still come near 200.
+The noise bench adds 8.3 CPU-minutes.
 
 ## Status
 
