@@ -107,7 +107,7 @@ class Text(Case):
 
     def test_wireload_runtime_pending(self):
         text = self.text()
-        self.assertIn("on the tree at commit 1234567", text)
+        self.assertIn("from runs of the tree at commit 1234567", text)
         self.assertIn("Nominal run, 0.15 fF a net: ", text)
         self.assertIn("| band_low | ss temp=105 | at most 198 ps | 182 ps | +16 ps (+8.1 %) |", text)
         self.assertIn("| loop | 1 | 8.0 | 8.0 |", text)
@@ -344,8 +344,8 @@ class WireloadDoc(unittest.TestCase):
         with open(self.doc) as f:
             lines = f.read().splitlines()
         self.assertEqual(lines[0], "# Wire-load margins")
-        self.assertTrue(lines[2].startswith("Generated file: made by `make wireload` (tools/wireload.py --doc) on the "
-                                            "tree at commit 89abcde"), lines[2])
+        self.assertTrue(lines[2].startswith("Generated file: made by `make wireload` (tools/wireload.py --doc) from runs "
+                                            "of the tree at commit 89abcde"), lines[2])
         self.assertTrue(lines[3].startswith(f"Nominal run, 0.15 fF a net: {os.path.join(WCASE, 'nominal')}, "
                                             "verdict OPEN, report.json of "), lines[3])
         self.assertTrue(lines[4].startswith(f"Wire run, 0.3 fF a net: {os.path.join(WCASE, 'wire')}, verdict "),
