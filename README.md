@@ -244,15 +244,15 @@ devices are silent in a transient run. In order, it runs:
 |---|---|---|
 | lock point | a line of WS1, WS2, L0, L1..L6 and a load stage, each tap with a phase buffer's input stage, driven by an ideal complementary pair at the reference; bp and bn from sources at the values cpbias makes at each Vc (an operating point) | the band the search takes (the lightest whose eight cells reach T/2 at vc_lo, by bisection), the Vc where eight cells make T/2 within 0.25 ps (secant), Kdl, and d8b against p0 per mV of bp and of bn from two runs 2 mV off |
 | loop | cpbias and loopcap at the lock Vc: an operating point with up held, an AC point at 1 MHz | a = Kdl I / C and the loop bandwidth, -ln(1 - a) fref / 2 pi |
-| impulse sensitivities | triangular charge kicks, 2 ps wide and of 4-150 aC (a few mV on each node), on every node of cells L1..L5 (outputs, starve nodes, the switched loads that are on) at 9 times from 3 cell delays before the cell's crossing to 0.8 after; on d8b's phase buffer's four stage nodes at 9 times; on div2's clock, slave and output nodes at both of q's transitions, 5 times each | h(node, tau), the edge's shift per unit charge. Stages are kicked alternately (a cell's p-falling edge on odd cells and its p-rising edge on even ones in one cycle, then the other way round) and each kick is read across its stage and the next, so one run holds many kicks; each kick set runs with both signs and the shift is half the difference |
-| device noise | every device of the representative cell (L3) at its 9 bias points, of the buffer and of div2 at theirs, copied with its terminal voltages into one `.noise` deck on the default solver | each device's drain current noise: white at 10 GHz, flicker from its rise at 1 kHz |
+| impulse sensitivities | triangular charge kicks, 2 ps wide and of 4-150 aC (a few mV on each node): on every node of cells L1 and L5 (outputs, starve nodes, the switched loads that are on) at 12 times from 3 cell delays before the cell's crossing to 0.8 after; on d8b's phase buffer's four stage nodes at 9 times; on div2's clock, slave and output nodes at both of q's transitions, 4 times each | h(node, tau), the edge's shift per unit charge. Each kick is read from a stage above the kicked stage's input to a stage after it, so that its pull on that input counts: L1's kicks from WS2's output to tap 3 and L5's from tap 3 to tap 6, on both of a cell's edges (a p-rising kick stands for the mirrored node's p-falling one), four kicks a cycle; the buffer once a cycle, read at its output; div2 two stages three apart at each transition. Each kick set runs with both signs and the shift is half the difference |
+| device noise | every device of the representative cell (L3) at its 12 bias points, of the buffer and of div2 at theirs, copied with its terminal voltages into one `.noise` deck on the default solver | each device's drain current noise: white at 10 GHz, flicker from its rise at 1 kHz |
 | bias noise | `.noise` of cpbias and loopcap at the lock point, pump off, 13 cells' starve gates as the load, vcap's level held through a noiseless 1 GOhm that stands for the loop | d8b against p0 per root hertz from each device, through bp and bn |
 | combination | per edge, white variance 1/2 integral of h^2 S, flicker gain integral of h root K, each device's h that of its source node less its drain's | the edge sequence's density, through the first-order DLL's high-pass H(z) = (1 - 1/z) / (1 - (1 - a)/z), integrated from a tenth of the loop bandwidth to half the reference |
 
 The d8b edge passes div2 (q falling), WS1, WS2, L0 and L1..T8 on their p-falling edge and d8b's buffer;
 p0's passes div2 (q rising), the three front cells on their p-rising edge (each device counted as its
-mirror twin on the other side) and p0's buffer. Every line cell stands on the representative cell's
-bias points and sensitivities, and p0's buffer on d8b's. The bench prints rj_rms_ps, the jitter of each
+mirror twin on the other side) and p0's buffer. Every line cell stands on L3's bias
+points and on the sensitivities kicked into L1 and L5, and p0's buffer on d8b's. The bench prints rj_rms_ps, the jitter of each
 block group, the white share of each and its ten largest contributors, and writes phase_noise.csv (dBc/Hz
 by group), contributors.csv and isf.csv in its run folder. Left out, and said in its output and on
 `signoff/pending` (noise-scope): div2's master latch, parity divider and enable retimer, 84 devices that
@@ -326,53 +326,55 @@ the loop script's copies of the line, the spacing bench's copy of the core, and 
 block decks every net at a block's pin; `tests/test_wires.py` checks every circuit, bench deck and
 copy for a net left out.
 
-`make wireload` was not run again after the issue of the flow, faults and standby power, whose circuit changes are cpbias's ladder and reset gate (the Vc reset) and whose model bench adds two decks; the figures of the rows under Results moved from the nominal run below by at most 0.01 ps (static phase error and jitter), 3.1 points of model_agreement (ff, 4.8 GHz, 7.5 to 4.4 %) and 31 uW of power; the line, divider and model rows did not move. The table is from `make wireload` on a clean clone of commit 3673914 on 2026-12-21: the nominal run
-was the one under Results before the issue of the flow, faults and standby power; the doubled run took 22 minutes and ended SIGNOFF FAIL on model_agreement at
-tt, 4.8 GHz alone (below), its other misses being the nominal run's pending rows. The make target's own
-comparison then failed, as it should, on that row, which had no `wireload-ROW` line yet; with the line
-on `signoff/pending`, `python3 tools/wireload.py build/signoff/haktap build/signoff/wireload --md ...`
-on the same two folders made the table below and ended with no failures. The margin is in the row's
-unit and as a share of the limit, the move in the unit and in points of that share.
+The table is from `make wireload` on the clone of the CI run named under Results (commit 330e23f,
+2026-12-21): the nominal run is that CI run, and the doubled run took 20 minutes and ended SIGNOFF FAIL
+on model_agreement at tt, 4.8 GHz alone (below), its other misses being the nominal run's pending
+rows. The make target's own comparison then failed on the two stretch rows, which signoff's report
+holds as notes rather than items; with tools/wireload.py reading a stretch row's state from its
+figures against the limit (commit 980c1b3), `python3 tools/wireload.py build/signoff/haktap
+build/signoff/wireload --md ... --doc doc/wireload.md --commit 330e23f` on the same two folders made
+the table below and `doc/wireload.md`, and ended with no failures. The margin is in the row's unit and
+as a share of the limit, the move in the unit and in points of that share.
 
 | row | corner | limit | figure 0.15 fF | margin | figure 0.3 fF | margin | move |
 |---|---|---|---|---|---|---|---|
 | band_low | tt temp=0 | at most 198 ps | 110.166 ps | +87.834 ps (+44.4 %) | 128.838 ps | +69.162 ps (+34.9 %) | +18.672 ps (-9.4 pt) |
 | band_low | tt temp=105 | at most 198 ps | 118.358 ps | +79.642 ps (+40.2 %) | 138.405 ps | +59.595 ps (+30.1 %) | +20.047 ps (-10.1 pt) |
-| band_low | ss temp=0 | at most 198 ps | 142.312 ps | +55.688 ps (+28.1 %) | 172.128 ps | +25.872 ps (+13.1 %) | +29.816 ps (-15.1 pt) |
+| band_low | ss temp=0 | at most 198 ps | 142.311 ps | +55.689 ps (+28.1 %) | 172.128 ps | +25.872 ps (+13.1 %) | +29.817 ps (-15.1 pt) |
 | band_low | ss temp=105 | at most 198 ps | 150.215 ps | +47.785 ps (+24.1 %) | 181.093 ps | +16.907 ps (+8.5 %) | +30.878 ps (-15.6 pt) |
 | band_low | ff temp=0 | at most 198 ps | 90.253 ps | +107.747 ps (+54.4 %) | 101.899 ps | +96.101 ps (+48.5 %) | +11.646 ps (-5.9 pt) |
 | band_low | ff temp=105 | at most 198 ps | 98.369 ps | +99.631 ps (+50.3 %) | 110.995 ps | +87.005 ps (+43.9 %) | +12.626 ps (-6.4 pt) |
 | band_high | tt temp=0 | at least 328 ps | 639.99 ps | +311.99 ps (+95.1 %) | 648.16 ps | +320.16 ps (+97.6 %) | +8.17 ps (+2.5 pt) |
 | band_high | tt temp=105 | at least 328 ps | 544.11 ps | +216.11 ps (+65.9 %) | 552.37 ps | +224.37 ps (+68.4 %) | +8.26 ps (+2.5 pt) |
 | band_high | ss temp=0 | at least 328 ps | 1064.51 ps | +736.51 ps (+224.5 %) | 1079.42 ps | +751.42 ps (+229.1 %) | +14.91 ps (+4.5 pt) |
-| band_high | ss temp=105 | at least 328 ps | 833.11 ps | +505.11 ps (+154.0 %) | 844.97 ps | +516.97 ps (+157.6 %) | +11.86 ps (+3.6 pt) |
+| band_high | ss temp=105 | at least 328 ps | 833.1 ps | +505.1 ps (+154.0 %) | 844.96 ps | +516.96 ps (+157.6 %) | +11.86 ps (+3.6 pt) |
 | band_high | ff temp=0 | at least 328 ps | 410.09 ps | +82.09 ps (+25.0 %) | 415.32 ps | +87.32 ps (+26.6 %) | +5.23 ps (+1.6 pt) |
 | band_high | ff temp=105 | at least 328 ps | 368.95 ps | +40.95 ps (+12.5 %) | 374.33 ps | +46.33 ps (+14.1 %) | +5.38 ps (+1.6 pt) |
-| band_overlap | tt temp=0 | at least 10 % | 61.2223 % | +51.2223 % (+512.2 %) | 68.8719 % | +58.8719 % (+588.7 %) | +7.6496 % (+76.5 pt) |
+| band_overlap | tt temp=0 | at least 10 % | 61.2229 % | +51.2229 % (+512.2 %) | 68.8719 % | +58.8719 % (+588.7 %) | +7.649 % (+76.5 pt) |
 | band_overlap | tt temp=105 | at least 10 % | 53.6972 % | +43.6972 % (+437.0 %) | 62.9578 % | +52.9578 % (+529.6 %) | +9.2606 % (+92.6 pt) |
 | band_overlap | ss temp=0 | at least 10 % | 59.0786 % | +49.0786 % (+490.8 %) | 67.9421 % | +57.9421 % (+579.4 %) | +8.8635 % (+88.6 pt) |
-| band_overlap | ss temp=105 | at least 10 % | 49.7529 % | +39.7529 % (+397.5 %) | 60.9254 % | +50.9254 % (+509.3 %) | +11.1725 % (+111.7 pt) |
-| band_overlap | ff temp=0 | at least 10 % | 66.123 % | +56.123 % (+561.2 %) | 73.7937 % | +63.7937 % (+637.9 %) | +7.6707 % (+76.7 pt) |
-| band_overlap | ff temp=105 | at least 10 % | 59.0363 % | +49.0363 % (+490.4 %) | 67.845 % | +57.845 % (+578.4 %) | +8.8087 % (+88.1 pt) |
+| band_overlap | ss temp=105 | at least 10 % | 49.7529 % | +39.7529 % (+397.5 %) | 60.926 % | +50.926 % (+509.3 %) | +11.1731 % (+111.7 pt) |
+| band_overlap | ff temp=0 | at least 10 % | 66.1223 % | +56.1223 % (+561.2 %) | 73.793 % | +63.793 % (+637.9 %) | +7.6707 % (+76.7 pt) |
+| band_overlap | ff temp=105 | at least 10 % | 59.0363 % | +49.0363 % (+490.4 %) | 67.8442 % | +57.8442 % (+578.4 %) | +8.8079 % (+88.1 pt) |
 | divider_toggle | tt temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
 | divider_toggle | tt temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
 | divider_toggle | ss temp=0 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.023 ps | +2.977 ps (+99.2 %) | 0.108 ps | +2.892 ps (+96.4 %) | +0.085 ps (-2.8 pt) |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.016 ps | +2.984 ps (+99.5 %) | 0.217 ps | +2.783 ps (+92.8 %) | +0.201 ps (-6.7 pt) |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.005 ps | +2.995 ps (+99.8 %) | 0.136 ps | +2.864 ps (+95.5 %) | +0.131 ps (-4.4 pt) |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.017 ps | +2.983 ps (+99.4 %) | 0.131 ps | +2.869 ps (+95.6 %) | +0.114 ps (-3.8 pt) |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.021 ps | +2.979 ps (+99.3 %) | 0.118 ps | +2.882 ps (+96.1 %) | +0.097 ps (-3.2 pt) |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.012 ps | +2.988 ps (+99.6 %) | 0.222 ps | +2.778 ps (+92.6 %) | +0.21 ps (-7.0 pt) |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.014 ps | +2.986 ps (+99.5 %) | 0.138 ps | +2.862 ps (+95.4 %) | +0.124 ps (-4.1 pt) |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.019 ps | +2.981 ps (+99.4 %) | 0.13 ps | +2.87 ps (+95.7 %) | +0.111 ps (-3.7 pt) |
 | static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.014 ps | +2.986 ps (+99.5 %) | 0.003 ps | +2.997 ps (+99.9 %) | -0.011 ps (+0.4 pt) |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.019 ps | +2.981 ps (+99.4 %) | 0.104 ps | +2.896 ps (+96.5 %) | +0.085 ps (-2.8 pt) |
-| phase_spacing | ss | at most 4 ps | 20.597 ps | -16.597 ps (-414.9 %) | 21.525 ps | -17.525 ps (-438.1 %) | +0.928 ps (-23.2 pt) |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +1.829 ps (+91.5 %) | 0.201 ps | +1.799 ps (+90.0 %) | +0.03 ps (-1.5 pt) |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.195 ps | +1.805 ps (+90.2 %) | 0.185 ps | +1.815 ps (+90.8 %) | -0.01 ps (+0.5 pt) |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.206 ps | +1.794 ps (+89.7 %) | 0.25 ps | +1.75 ps (+87.5 %) | +0.044 ps (-2.2 pt) |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.548 ps | +1.452 ps (+72.6 %) | 0.142 ps | +1.858 ps (+92.9 %) | -0.406 ps (+20.3 pt) |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.103 ps | +1.897 ps (+94.8 %) | 0.11 ps | +1.89 ps (+94.5 %) | +0.007 ps (-0.3 pt) |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.258 ps | +1.742 ps (+87.1 %) | 0.116 ps | +1.884 ps (+94.2 %) | -0.142 ps (+7.1 pt) |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.024 ps | +2.976 ps (+99.2 %) | 0.106 ps | +2.894 ps (+96.5 %) | +0.082 ps (-2.7 pt) |
+| phase_spacing | ss | at most 4 ps | 20.597 ps | -16.597 ps (-414.9 %) | 21.526 ps | -17.526 ps (-438.1 %) | +0.929 ps (-23.2 pt) |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.166 ps | +1.834 ps (+91.7 %) | 0.166 ps | +1.834 ps (+91.7 %) | +0 ps (+0.0 pt) |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.193 ps | +1.807 ps (+90.3 %) | 0.186 ps | +1.814 ps (+90.7 %) | -0.007 ps (+0.4 pt) |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.203 ps | +1.797 ps (+89.8 %) | 0.252 ps | +1.748 ps (+87.4 %) | +0.049 ps (-2.4 pt) |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.549 ps | +1.451 ps (+72.5 %) | 0.141 ps | +1.859 ps (+93.0 %) | -0.408 ps (+20.4 pt) |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.102 ps | +1.898 ps (+94.9 %) | 0.109 ps | +1.891 ps (+94.5 %) | +0.007 ps (-0.3 pt) |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.265 ps | +1.735 ps (+86.8 %) | 0.109 ps | +1.891 ps (+94.5 %) | -0.156 ps (+7.8 pt) |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
@@ -388,29 +390,33 @@ unit and as a share of the limit, the move in the unit and in points of that sha
 | cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +1.6397 us (+65.6 %) | 0.9003 us | +1.5997 us (+64.0 %) | +0.04 us (-1.6 pt) |
 | cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +1.5597 us (+62.4 %) | 0.9903 us | +1.5097 us (+60.4 %) | +0.05 us (-2.0 pt) |
 | standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 17.617 ns | +82.383 ns (+82.4 %) | +0.625 ns (-0.6 pt) |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.7856 mW | +2.2144 mW (+55.4 %) | 1.8054 mW | +2.1946 mW (+54.9 %) | +0.0198 mW (-0.5 pt) |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 11.904 % | +8.096 % (+40.5 %) | 5.176 % | +14.824 % (+74.1 %) | -6.728 % (+33.6 pt) |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 0.902 % | +19.098 % (+95.5 %) | 25.364 % | -5.364 % (-26.8 %) | +24.462 % (-122.3 pt) |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 4.436 % | +15.564 % (+77.8 %) | 15.445 % | +4.555 % (+22.8 %) | +11.009 % (-55.0 pt) |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 7.993 % | +12.007 % (+60.0 %) | 11.573 % | +8.427 % (+42.1 %) | +3.58 % (-17.9 pt) |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 1.288 % | +18.712 % (+93.6 %) | 6.752 % | +13.248 % (+66.2 %) | +5.464 % (-27.3 pt) |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 7.525 % | +12.475 % (+62.4 %) | 3.614 % | +16.386 % (+81.9 %) | -3.911 % (+19.6 pt) |
-| random_jitter |  | at most 0.3 ps | stretch row, not measured in either run |  |  |  |  |
-| standby_power |  | at most 50 uW | stretch row, not measured in either run |  |  |  |  |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.8168 mW | +2.1832 mW (+54.6 %) | 1.8365 mW | +2.1635 mW (+54.1 %) | +0.0197 mW (-0.5 pt) |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 11.619 % | +8.381 % (+41.9 %) | 10.952 % | +9.048 % (+45.2 %) | -0.667 % (+3.3 pt) |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 0.459 % | +19.541 % (+97.7 %) | 25.328 % | -5.328 % (-26.6 %) | +24.869 % (-124.3 pt) |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 4.438 % | +15.562 % (+77.8 %) | 15.364 % | +4.636 % (+23.2 %) | +10.926 % (-54.6 pt) |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 7.985 % | +12.015 % (+60.1 %) | 11.553 % | +8.447 % (+42.2 %) | +3.568 % (-17.8 pt) |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 1.872 % | +18.128 % (+90.6 %) | 7.557 % | +12.443 % (+62.2 %) | +5.685 % (-28.4 pt) |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 4.385 % | +15.615 % (+78.1 %) | 3.395 % | +16.605 % (+83.0 %) | -0.99 % (+5.0 pt) |
+| random_jitter | tt | at most 0.3 ps | 1.4219 ps | -1.1219 ps (-374.0 %) | 1.3388 ps | -1.0388 ps (-346.3 %) | -0.0831 ps (+27.7 pt) |
+| random_jitter | ss | at most 0.3 ps | 1.52224 ps | -1.22224 ps (-407.4 %) | 1.62138 ps | -1.32138 ps (-440.5 %) | +0.09914 ps (-33.0 pt) |
+| random_jitter | ff | at most 0.3 ps | 1.19055 ps | -0.89055 ps (-296.9 %) | 1.18351 ps | -0.88351 ps (-294.5 %) | -0.00704 ps (+2.3 pt) |
+| standby_power | tt | at most 50 uW | 28.7802 uW | +21.2198 uW (+42.4 %) | 33.8394 uW | +16.1606 uW (+32.3 %) | +5.0592 uW (-10.1 pt) |
 | logic_bench | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
 | logic_reset | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
-| flow_routed |  | at most 0 | not measured in either run |  |  |  |  |
-| flow_setup |  | at least 0 ns | not measured in either run |  |  |  |  |
-| flow_hold |  | at least 0 ns | not measured in either run |  |  |  |  |
-wireload: 15 rows, 61 points compared; 0 failures
+| flow_routed | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
+| flow_setup | tt | at least 0 ns | 2.23421 ns | +2.23421 ns | 2.23421 ns | +2.23421 ns | +0 ns |
+| flow_hold | tt | at least 0 ns | 0.022256 ns | +0.022256 ns | 0.022256 ns | +0.022256 ns | +0 ns |
+wireload: 20 rows, 68 points compared; 0 failures
 
 The first doubled run, on the 4-fin delay cell, failed band_low at ss (222.8 ps at 105 C, 212.0 ps at
 0 C, against at most 198), lost the loop at ss, 4.8 GHz and the model's cold lock at 4.8 GHz at ss, and
 two bias decks lost their operating point. The cell was scaled 1.5x with heavier band weights, so that
 the wire is a smaller share of each node (the note on the fastest band at ss with the wire doubled),
 and the bias decks are run again with a nodeset when their operating point fails (the note on the
-bias's operating point). Both runs were then repeated on the final cell; the table is that pair. With
-the wire doubled model_agreement misses at tt, 4.8 GHz (25.4 % against at most 20; 0.9 % at the
+bias's operating point). Both runs were then repeated on the final cell, and again on commit 330e23f for
+the table above, which adds the two stretch rows: random_jitter moves by -0.08 to +0.10 ps with the wire
+doubled and stays missed, standby_power rises from 28.8 to 33.8 uW and stays met. With
+the wire doubled model_agreement misses at tt, 4.8 GHz (25.3 % against at most 20; 0.46 % at the
 nominal load): there the search takes band 0 just above its guard, and the row stands on
 `signoff/pending` as wireload-model_agreement with both figures and its reason. band_high at ff 105 C
 keeps 12.5 % of its limit at the nominal load, under a fifth; what sets it and what would widen it is
@@ -523,7 +529,8 @@ One leaf block a file in `circuit/`; `circuit/haktap_core.sp` assembles them.
   figure to the specification's locked rows. Its last line is the verdict, and only
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
   `signoff/pending`.
-- ngspice (with the kit's BSIM-CMG model through OSDI), Python 3 with NumPy, GNU make, Verilator and a
+- ngspice (with the kit's BSIM-CMG model through OSDI), Python 3 with NumPy (and matplotlib 3.10.8 with
+  Pillow 11.3.0 for `make datasheet`, which installs them), GNU make, Verilator and a
   C++17 compiler (the model), Icarus Verilog (the reset test). `.ci/run` installs what is missing.
 - The kit's stock OpenROAD flow at FLOW_HOME with yosys, openroad and OpenSTA's `sta` (the logic's flow).
   They come with the machine's image, not as packages; `.ci/run` fails plainly where one is missing.
