@@ -632,7 +632,10 @@ row this run's commit moved; its values.csv was the same): the two flow faults r
 Earlier clean-clone runs of the same benches without the noise bench read 157.6 (commit e51c03e) and
 126.9 (5d81ed1) CPU-minutes, the loop bench 55.7 and 46.4 against 42.9 here: runs of unchanged benches
 move by a quarter from one run to the next (the tool notes), so a noisy run may still come near 200.
-The noise bench adds 8.3 CPU-minutes.
+The noise bench adds 8.3 CPU-minutes. A last clean-clone run of `.ci/run` on commit 9b969cd (since
+330e23f only documents, the generated datasheet and wire-load files, tools/wireload.py and the tests)
+gave every figure of `values.csv` the same and the same verdict in 17 minutes, and `tools/runtime.py`
+read 113.3 CPU-minutes from it, 20.0 of them the faults' reruns.
 
 ## Status
 
