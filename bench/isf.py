@@ -3,17 +3,12 @@ import math
 
 import numpy as np
 
-from measure import _array, _number, _positive
+from measure import _array, _number, _positive, _waveform
 
 
 def crossings(t, v, level=0.0):
     """Every time v passes level, either way, linearly interpolated: (times, +1 rising / -1 falling)."""
-    t = _array(t, "t", 2)
-    v = _array(v, "v", 2)
-    if len(t) != len(v):
-        raise ValueError(f"t and v differ in length ({len(t)}, {len(v)})")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("t is not strictly increasing")
+    t, v = _waveform(t, v)
     level = _number(level, "level")
     a, b = v[:-1] - level, v[1:] - level
     i = np.where(((a < 0) & (b >= 0)) | ((a >= 0) & (b < 0)))[0]

@@ -52,14 +52,20 @@ def _positive(x, name):
     return x
 
 
-def rising_edges(t, v, level):
-    """Times where v rises through level, linearly interpolated between samples."""
+def _waveform(t, v):
+    """Sample times, strictly increasing, and values of the same length, else ValueError."""
     t = _array(t, "t", 2)
     v = _array(v, "v", 2)
     if len(t) != len(v):
         raise ValueError(f"t and v differ in length ({len(t)}, {len(v)})")
     if np.any(np.diff(t) <= 0):
         raise ValueError("t is not strictly increasing")
+    return t, v
+
+
+def rising_edges(t, v, level):
+    """Times where v rises through level, linearly interpolated between samples."""
+    t, v = _waveform(t, v)
     level = _number(level, "level")
     i = np.where((v[:-1] < level) & (v[1:] >= level))[0]
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])

@@ -5,14 +5,13 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import isf  # noqa: E402
-from spacing import BenchError, check_leaves, pin_load, read_subckts  # noqa: E402
+from spacing import BenchError, check_leaves, pin_load, read_subckts, run_ngspice  # noqa: E402
 
 FIN = 3.2e9                        # ckin: the longest line delay, the lowest loop bandwidth
 T = 2.0 / FIN                      # reference period
@@ -141,20 +140,8 @@ class Bench:
         self.twin = mirror_map(self.cell_devs)
 
     # ------------------------------------------------------------ runs
-    def ngspice(self, tag, text, done=True):
-        path = os.path.join(self.work, tag + ".sp")
-        with open(path, "w") as f:
-            f.write(text)
-        p = subprocess.run(["ngspice", "-b", path], cwd=self.work, capture_output=True, text=True)
-        log = p.stdout + p.stderr
-        with open(os.path.join(self.work, tag + ".log"), "w") as f:
-            f.write(log)
-        bad = [l for l in log.splitlines()
-               if re.search(r"\b(aborted|error|fatal|singular|timestep too small|failed)\b", l, re.I)
-               and "warning" not in l.lower()]
-        if p.returncode != 0 or bad or not re.search(r"^done = 1\s*$", log, re.M):
-            raise BenchError(f"ngspice failed in {tag} (exit {p.returncode}): {bad[:3]}; see {tag}.log")
-        return log
+    def ngspice(self, tag, text):
+        return run_ngspice(self.work, tag, text)
 
     def values(self, log, key, tag):
         got = [l for l in log.splitlines() if l.startswith(key + " = ")]
@@ -373,12 +360,12 @@ echo "done = 1"
         wp, wn = self.run_pair("line", lambda tag, k: self.line_deck(tag, self.band, self.bias, t_stop, KSTEP, k),
                                kicks, self.line_names())
         xp, xn = self.line_cross(wp), self.line_cross(wn)
-        sh = {k: (xp[k][0], (xp[k][0] - xn[k][0]) / 2) for k in range(-1, 7)}
+        sh = {}
         for k in range(-1, 7):
-            if len(xp[k][0]) != len(xn[k][0]):
-                raise BenchError(f"line kicks: tap {k} crosses {len(xp[k][0])} and {len(xn[k][0])} times")
-            if np.max(np.abs(sh[k][1])) > 5e-12:
-                raise BenchError(f"line kicks: a kick moved tap {k} by over 5 ps")
+            try:                                          # half the two runs' difference, each shift within 5 ps
+                sh[k] = (xp[k][0], isf.shifts(xn[k][0], xp[k][0], 10e-12) / 2)
+            except ValueError as err:
+                raise BenchError(f"line kicks, tap {k}: {err}")
         out = []
         for p in plan:
             try:

@@ -222,6 +222,24 @@ echo "done = 1"
     return text, count[0], missing
 
 
+def run_ngspice(work, tag, text):
+    """Write tag.sp in work, run it in ngspice, keep tag.log; fail on an abort, an error line or a missing
+    'done = 1'. The log's text."""
+    path = os.path.join(work, tag + ".sp")
+    with open(path, "w") as f:
+        f.write(text)
+    proc = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(work, tag + ".log"), "w") as f:
+        f.write(log)
+    bad = [l for l in log.splitlines()
+           if re.search(r"\b(aborted|error|fatal|singular|timestep too small|failed)\b", l, re.I)
+           and "warning" not in l.lower()]
+    if proc.returncode != 0 or bad or not re.search(r"^done = 1\s*$", log, re.M):
+        raise BenchError(f"ngspice failed in {tag} (exit {proc.returncode}): {bad[:3]}; see {tag}.log")
+    return log
+
+
 # ---------------------------------------------------------------- figures of one run
 def analyse(path, vdd, t_skip, n):
     """From a wrdata file (time, then the PROBES): d8b's signed error against p0 (ps, late positive,
@@ -290,18 +308,7 @@ class Bench:
         """One transient and its figures, with the ladder and the final bias nodes."""
         text, devices, missing = deck(tag, band, vc, length, self.subs, self.header, self.netlist,
                                       self.vdd, self.cpin, seed, bias)
-        path = os.path.join(self.work, tag + ".sp")
-        with open(path, "w") as f:
-            f.write(text)
-        proc = subprocess.run(["ngspice", "-b", path], cwd=self.work, capture_output=True, text=True)
-        log = proc.stdout + proc.stderr
-        with open(os.path.join(self.work, tag + ".log"), "w") as f:
-            f.write(log)
-        bad = [l for l in log.splitlines()
-               if re.search(r"\b(aborted|error|fatal|singular|timestep too small|failed)\b", l, re.I)
-               and "warning" not in l.lower()]
-        if proc.returncode != 0 or bad or not re.search(r"^done = 1\s*$", log, re.M):
-            raise BenchError(f"ngspice failed in {tag} (exit {proc.returncode}): {bad[:3]}; see {tag}.log")
+        log = run_ngspice(self.work, tag, text)
         got = {}
         for key, size in (("ladder", 3), ("bias", 2)):
             lines = [l for l in log.splitlines() if l.startswith(key + " = ")]
