@@ -104,8 +104,8 @@ Bhn bn vss i=(time<{tclp})*1e-3*(v(bn)-{bnh})
 * start state: every p side low, n side high, starve nodes charged
 .ic v(w1p)=0 v(w1n)={vdd} v(w2p)=0 v(w2n)={vdd} v(t1p)=0 v(t1n)={vdd} v(t2p)=0 v(t2n)={vdd} v(t3p)=0 v(t3n)={vdd} v(t4p)=0 v(t4n)={vdd}
 .ic v(t5p)=0 v(t5n)={vdd} v(t6p)=0 v(t6n)={vdd} v(t7p)=0 v(t7n)={vdd} v(t8p)=0 v(t8n)={vdd} v(t9p)=0 v(t9n)={vdd} v(dlp)=0 v(dln)={vdd}
-.ic v(xws1.sp)={vdd} v(xws1.spn)={vdd} v(xws2.sp)={vdd} v(xws2.spn)={vdd} v(xl0.sp)={vdd} v(xl0.spn)={vdd} v(xl1.sp)={vdd} v(xl1.spn)={vdd} v(xl2.sp)={vdd} v(xl2.spn)={vdd} v(xl3.sp)={vdd} v(xl3.spn)={vdd} v(xl4.sp)={vdd} v(xl4.spn)={vdd}
-.ic v(xl5.sp)={vdd} v(xl5.spn)={vdd} v(xl6.sp)={vdd} v(xl6.spn)={vdd} v(xl7.sp)={vdd} v(xl7.spn)={vdd} v(xt8.sp)={vdd} v(xt8.spn)={vdd} v(xt9.sp)={vdd} v(xt9.spn)={vdd} v(xdl.sp)={vdd} v(xdl.spn)={vdd}
+.ic v(xws1.sp)={vdd} v(xws2.sp)={vdd} v(xl0.sp)={vdd} v(xl1.sp)={vdd} v(xl2.sp)={vdd} v(xl3.sp)={vdd} v(xl4.sp)={vdd}
+.ic v(xl5.sp)={vdd} v(xl6.sp)={vdd} v(xl7.sp)={vdd} v(xt8.sp)={vdd} v(xt9.sp)={vdd} v(xdl.sp)={vdd}
 .ic v(xph1p.n1)={vdd} v(xph2p.n1)={vdd} v(xph3p.n1)={vdd} v(xph4p.n1)={vdd} v(xph5p.n1)={vdd} v(xph6p.n1)={vdd} v(xph7p.n1)={vdd} v(xph8p.n1)={vdd} v(xph9p.n1)={vdd}
 .ends bline
 * four lines; line 1 drives p0 and p8

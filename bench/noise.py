@@ -82,27 +82,68 @@ def devices(body):
     return out
 
 
-def mirror_name(node):
-    """The cell's other side: p and n swapped on outputs, inputs, starve and load nodes."""
+def other_side(node):
+    """A node's name on the cell's other side: p and n swapped on outputs, inputs, starve and load nodes;
+    None for a node of neither side."""
     m = {"outp": "outn", "outn": "outp", "inp": "inn", "inn": "inp", "sp": "spn", "spn": "sp", "sn": "snn",
          "snn": "sn"}
     if node in m:
         return m[node]
     if re.fullmatch(r"l[0-2][pn]", node):
         return node[:2] + ("n" if node[2] == "p" else "p")
-    return node
+    return None
+
+
+def node_set(devs):
+    """Every terminal of the devices."""
+    return {x for dv in devs for x in dv[1:5]}
+
+
+def mirror_name(node, nodes):
+    """A node of a cell whose nodes are nodes, mirrored: its other-side name where the cell has that node,
+    else the node itself (a rail both sides share, or a node of neither side)."""
+    o = other_side(node)
+    return o if o in nodes else node
 
 
 def mirror_map(devs):
-    """Each cell device's twin on the other side (same model and fins, terminals mirrored)."""
-    key = {(d, g, s, b, rest): n for n, d, g, s, b, rest in devs}
+    """Each cell device's twin on the other side (same model and fins, terminals mirrored). A device whose
+    mirrored terminals are its own, as a leg of a shared rail, is its own twin; identical lines pair in
+    order. A node whose other-side node the cell lacks must be shared: a device on it has a twin not itself."""
+    nodes = node_set(devs)
+    group = {}
+    for n, *line in devs:
+        group.setdefault(tuple(line), []).append(n)
     out = {}
-    for n, d, g, s, b, rest in devs:
-        twin = key.get((mirror_name(d), mirror_name(g), mirror_name(s), b, rest))
-        if twin is None:
-            raise BenchError(f"dcell device {n} has no mirror twin")
-        out[n] = twin
+    for (d, g, s, b, rest), names in group.items():
+        m = (mirror_name(d, nodes), mirror_name(g, nodes), mirror_name(s, nodes), b, rest)
+        twins = names if m == (d, g, s, b, rest) else group.get(m, [])
+        if len(twins) < len(names):
+            raise BenchError(f"dcell device {names[len(twins)]} has no mirror twin")
+        out.update(zip(names, twins))
+    for x in sorted(nodes):
+        o = other_side(x)
+        if o and o not in nodes and all(out[n] == n for n, d, _, s, _, _ in devs if x in (d, s)):
+            raise BenchError(f"dcell node {x} has no {o} and no twin pair shares it: a one-sided cell")
     return out
+
+
+def kick_nodes(devs, band):
+    """The cell's nodes to kick: its outputs, its other drain and source nodes in the order its lines name
+    them, then its switched loads (nodes that only a band bit's switches reach) by bit, while the bit is on."""
+    seen = []
+    for _, d, _, s, _, _ in devs:
+        for x in (d, s):
+            if x not in RAILS and x not in seen:
+                seen.append(x)
+    bit = {}
+    for x in seen:
+        gates = {g for _, d, g, s, _, _ in devs if x in (d, s)}
+        if len(gates) == 1 and re.fullmatch(r"b[0-2]", next(iter(gates))):
+            bit[x] = int(next(iter(gates))[1])
+    out = ["outp", "outn"]
+    out += [x for x in seen if x not in bit and x not in out]
+    return out + sorted((x for x in seen if x in bit and (band >> bit[x]) & 1), key=bit.get)
 
 
 def kicked_copy(subs, sub, inst, kicks):
@@ -137,6 +178,7 @@ class Bench:
         self.cell_devs = devices(self.subs["dcell"][1])
         self.buf_devs = devices(self.subs["phbuf"][1])
         self.div_devs = devices(self.subs["div2"][1])
+        self.cell_set = node_set(self.cell_devs)
         self.twin = mirror_map(self.cell_devs)
 
     # ------------------------------------------------------------ runs
@@ -311,12 +353,11 @@ echo "done = 1"
     # ------------------------------------------------------------ kicks on the line
     def line_kicks(self):
         """Cells L1 and L5 kicked once each on their p-falling (PF) and once on their p-rising (NP) edge a
-        cycle, an NP kick standing for the mirrored node's PF one. L1's kick is read from WS2's output to
-        tap 3, L5's from tap 3 to tap 6: each window starts a stage above the kicked cell's input, so that
-        the kick's pull on that input counts (the note on the noise bench's cross-check), and L1's shift,
-        passed down the line, cancels in L5's window."""
-        on = [i for i in range(3) if (self.band >> i) & 1]
-        nodes = ["outp", "outn", "sp", "sn", "spn", "snn"] + [f"l{i}{s}" for i in on for s in "pn"]
+        cycle, an NP kick standing for the mirrored node's PF one (a rail both sides share is its own
+        mirror). L1's kick is read from WS2's output to tap 3, L5's from tap 3 to tap 6: each window starts
+        a stage above the kicked cell's input, so that the kick's pull on that input counts (the note on
+        the noise bench's cross-check), and L1's shift, passed down the line, cancels in L5's window."""
+        nodes = kick_nodes(self.cell_devs, self.band)
         todo = [(n, x * self.cell_d) for n in nodes for x in TAU_CELL]
         ncyc = math.ceil(len(todo) / 4)
         tag = "line_base"
@@ -337,7 +378,7 @@ echo "done = 1"
             sgn = -1 if slot % 2 == 0 else 1
             cell, k, lo, hi = (("xl1", 1, -1, 3), ("xl5", 5, 3, 6))[slot // 2]
             sh = (k0 + cyc) * T
-            kn = node if sgn == -1 else mirror_name(node)
+            kn = node if sgn == -1 else mirror_name(node, self.cell_set)
             q = Q_CELL.get(kn, Q_CELL_INNER) * (1 if cyc % 2 == 0 else -1)
             kicks.setdefault(cell, {}).setdefault(kn, []).append((c[sgn][k] + sh + tau, q))
             plan.append(dict(node=node, tau=tau, q=q, sgn=sgn, lo=lo, hi=hi, t_hi=c[sgn][hi] + sh,

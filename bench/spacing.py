@@ -393,7 +393,7 @@ class Bench:
         self.kdl = -(e2 - e1) / (v2 - v1)                # ps/V: the delay falls as Vc rises
         if not self.kdl > 0:
             raise BenchError(f"line gain at lock is not positive ({self.kdl})")
-        self.band, self.vc_lock, self.lock = band, v2, r
+        self.band, self.vc_lock, self.lock, self.gain_run = band, v2, r, r1
         self.dbias = self.slope([(p[0], p[2]["bias"]) for p in pts[-2:]])
         # the seeds' first window's settling offset at lock, from the same run: steers each seed's first step
         short = analyse(os.path.join(self.work, r["tag"] + ".dat"), self.vdd, SEED0[0], SEED0[1])

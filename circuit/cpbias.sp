@@ -11,12 +11,16 @@ Rl2c th_lo vflr {357*rspread}                      $ guard: 15 % above vc_floor 
 Rl3 vflr lb {6020*rspread}                         $ vc_floor = 0.43 vdd
 Nlen lb bias_en vss vss nmos_rvt l=20n nfin=40     $ ladder enable; 40 fins keep its drop under 1 mV at 50 uA
 * --- replica and cell bias
-Nrep bp vcp rx vss nmos_slvt l=20n nfin=2          $ replica of the cells' pull-down starve (6 fins there): same type, a third the size, gate on vcp
+Nrep bp vcp rx vss nmos_slvt l=20n nfin=2          $ replica at Vc: sets I(Vc) for the cells and, through bni, the pump
 Nren rx bias_en vss vss nmos_rvt l=20n nfin=8      $ enable in the replica's source; 8 fins so its drop (< 5 mV) barely shifts I(Vc)
-Nbpd bp bp vdd vdd pmos_slvt l=20n nfin=2          $ diode making bp; matches the cells' pull-up starve type, a third the size
+Nbpd bp bp vdd vdd pmos_slvt l=60n nfin=4          $ diode making bp; 60 nm against the legs' 40: the legs gain current at low Vc (ss 0 C) more than at high
 Nbpo bp bias_en vdd vdd pmos_rvt l=20n nfin=1      $ standby: bp to vdd, pull-ups off
-Nbpm bn bp vdd vdd pmos_slvt l=20n nfin=2          $ mirror of I(Vc) into the bn diode
-Nbnd bn bn vss vss nmos_slvt l=20n nfin=2          $ diode making bn: same size as the replica, so bn sits at Vc
+Nbpm bn bp vdd vdd pmos_slvt l=60n nfin=4          $ mirror of I(Vc) into the bn diode, as Nbpd
+Nbnd bn bn vss vss nmos_slvt l=80n nfin=4          $ diode making bn; 80 nm against the legs' 60, as Nbpd
+Nbpi bni bp vdd vdd pmos_slvt l=60n nfin=4          $ copy of Nbpd: I(Vc) into bni
+Nbni bni bni vss vss nmos_slvt l=20n nfin=2        $ the old 2-fin 20 nm bn diode: the pump rails, OTA tail and clamp tails keep their currents
+Nbnio bni enb vss vss nmos_rvt l=20n nfin=1        $ standby: bni to vss
+Cbni bni vss {5e-15*cspread}                       $ as Cbn
 Nbno bn enb vss vss nmos_rvt l=20n nfin=1          $ standby: bn to vss, pull-downs off
 Cbp bp vdd {5e-15*cspread}                         $ holds bp against kickback; 5 fF for the bias pole (DR-6): 10 fF gave 0.30 ns at ss
 Cbn bn vss {5e-15*cspread}                         $ as Cbp
@@ -28,7 +32,7 @@ Nb1n b1b b1 vss vss nmos_rvt l=20n nfin=1          $ logic inverter, minimum
 Nb2p b2b b2 vdd vdd pmos_rvt l=20n nfin=1          $ logic inverter, minimum
 Nb2n b2b b2 vss vss nmos_rvt l=20n nfin=1          $ logic inverter, minimum
 * --- symmetric rails
-Nrs vbnn bn vss vss nmos_slvt l=20n nfin=5         $ rail current 2.5 I(Vc) (5 fins against the 2-fin diode): sets the pump current, a = 0.17-0.29
+Nrs vbnn bni vss vss nmos_slvt l=20n nfin=5         $ rail current 2.5 I(Vc) (5 fins against the 2-fin bni diode): sets the pump current, a = 0.17-0.29
 Nrt vbnp og vdd vdd pmos_rvt l=80n nfin=40         $ top source driven by the OTA; 8x Nrs so the OTA rests near balance
 Nrto og bias_en vdd vdd pmos_rvt l=20n nfin=1      $ standby: top source off
 Crp vbnp vss {1e-12*cspread}                       $ reservoir, 3x the loop capacitor (100 fF collapsed in acquisition)
@@ -57,7 +61,7 @@ Noa1 og vcp ot vss nmos_slvt l=80n nfin=8          $ input, vcp side; slvt for t
 Noa2 od z ot vss nmos_slvt l=80n nfin=8            $ input, z side
 Nol1 od od vdd vdd pmos_rvt l=80n nfin=8           $ mirror diode
 Nol2 og od vdd vdd pmos_rvt l=80n nfin=8           $ mirror output
-Not1 ot bn otx vss nmos_slvt l=20n nfin=4          $ tail on bn: its current follows I(Vc), as Nrs
+Not1 ot bni otx vss nmos_slvt l=20n nfin=4          $ tail on bni: its current follows I(Vc), as Nrs
 Not2 otx bias_en vss vss nmos_rvt l=20n nfin=8     $ tail enable, wide: its drop stays under the tail's headroom
 Rz og ogz {10e3*rspread}                           $ servo zero: the rails' common mode integrates Nrt - Nrs
 Cog ogz vdd {100e-15*cspread}                      $ servo's dominant pole (5 fF alone rang for 15 ns)
@@ -116,7 +120,7 @@ Nkl1 kla vcp klt vss nmos_slvt l=20n nfin=4        $ input pair, slvt for the 0.
 Nkl2 klb vflr klt vss nmos_slvt l=20n nfin=4
 Nkl3 kla kla vdd vdd pmos_slvt l=80n nfin=4        $ diode loads; 4x length: offsets near 1.3 mV at tt (20 nm: 3 mV)
 Nkl4 klb klb vdd vdd pmos_slvt l=80n nfin=4
-Nkl5 klt bn vss vss nmos_slvt l=20n nfin=4         $ tail 2 I(Vc) on bn: off in standby
+Nkl5 klt bni vss vss nmos_slvt l=20n nfin=4         $ tail 2 I(Vc) on bni: off in standby
 Nkl6 klc kla vdd vdd pmos_slvt l=80n nfin=4        $ mirror of the vcp side into the NMOS diode
 Nkl7 klc klc vss vss nmos_slvt l=80n nfin=4
 Nkl8 klo klb vdd vdd pmos_slvt l=80n nfin=4        $ mirror of the vc_floor side: klo high when vcp is below it
@@ -130,7 +134,7 @@ Nkh1 kha vcp kht vss nmos_slvt l=20n nfin=4        $ upper comparator, as the lo
 Nkh2 khb vtop kht vss nmos_slvt l=20n nfin=4
 Nkh3 kha kha vdd vdd pmos_slvt l=80n nfin=4
 Nkh4 khb khb vdd vdd pmos_slvt l=80n nfin=4
-Nkh5 kht bn vss vss nmos_slvt l=20n nfin=4
+Nkh5 kht bni vss vss nmos_slvt l=20n nfin=4
 Nkh6 khc khb vdd vdd pmos_slvt l=80n nfin=4        $ mirror of the vc_top side into the NMOS diode
 Nkh7 khc khc vss vss nmos_slvt l=80n nfin=4
 Nkh8 kho kha vdd vdd pmos_slvt l=80n nfin=4        $ mirror of the vcp side: kho high when vcp is above vc_top
@@ -192,4 +196,5 @@ Cw43 khc vss {cwire*cspread}
 Cw44 kho vss {cwire*cspread}
 Cw45 kht vss {cwire*cspread}
 Cw46 nclhi vss {cwire*cspread}
+Cw47 bni vss {cwire*cspread}
 .ends cpbias

@@ -1,42 +1,43 @@
-* dcell: current-starved pseudo-differential delay cell, 3-bit switched-load band
+* dcell: current-starved pseudo-differential delay cell, shared starve rails, 3-bit switched-load band
 .subckt dcell inp inn outp outn bp bn b0 b1 b2 vdd vss
+* shared starve rails: both sides draw on the same legs, so a leg's offset moves rising and falling edges alike
+Nps1 sp bp vdd vdd pmos_slvt l=40n nfin=3     $ pull-up leg; 3 legs of 3 fins at 40 nm on a 4-fin 60 nm diode: 2.25x the fins, more current at low Vc, so band 7 holds its swing at ss 0 C
+Nps2 sp bp vdd vdd pmos_slvt l=40n nfin=3     $ as Nps1
+Nps3 sp bp vdd vdd pmos_slvt l=40n nfin=3     $ as Nps1
+Nns1 sn bn vss vss nmos_slvt l=60n nfin=3     $ pull-down leg; 3 legs of 3 fins at 60 nm on a 4-fin 80 nm diode, as Nps1
+Nns2 sn bn vss vss nmos_slvt l=60n nfin=3     $ as Nns1
+Nns3 sn bn vss vss nmos_slvt l=60n nfin=3     $ as Nns1
 * side p: outp = not(inn)
-Npsp sp bp vdd vdd pmos_slvt l=20n nfin=6     $ pull-up starve; 6 fins (3x the cpbias diode): the wire is a smaller share; band 0 at the top of Vc 150 ps at ss 105 C, 182 ps with the wire doubled
-Npip outp inn sp vdd pmos_slvt l=20n nfin=9   $ inverter; slvt 9 fins, 1.5x the starve: the starve sets the current over the whole range
+Npip outp inn sp vdd pmos_slvt l=20n nfin=9   $ inverter; 9 fins: the legs set the current over the whole range
 Nnip outp inn sn vss nmos_slvt l=20n nfin=9   $ inverter, as its PMOS twin
-Nnsp sn bn vss vss nmos_slvt l=20n nfin=6     $ pull-down starve on bn; mirrors the cpbias replica (2 fins) at 3:1
 * side n: outn = not(inp)
-Npsn spn bp vdd vdd pmos_slvt l=20n nfin=6    $ as Npsp
-Npin outn inp spn vdd pmos_slvt l=20n nfin=9  $ as Npip
-Nnin outn inp snn vss nmos_slvt l=20n nfin=9  $ as Nnip
-Nnsn snn bn vss vss nmos_slvt l=20n nfin=6    $ as Nnsp
+Npin outn inp sp vdd pmos_slvt l=20n nfin=9   $ as Npip
+Nnin outn inp sn vss nmos_slvt l=20n nfin=9   $ as Nnip
 * keeper: crossing at mid-swing
-Nkp1 outp outn vdd vdd pmos_rvt l=40n nfin=1  $ one fin, 2x length: aligns the crossing without fighting the edge (2 fins at 54 nm: 11 % slower)
-Nkn1 outp outn vss vss nmos_rvt l=40n nfin=1  $ as Nkp1
-Nkp2 outn outp vdd vdd pmos_rvt l=40n nfin=1  $ as Nkp1
-Nkn2 outn outp vss vss nmos_rvt l=40n nfin=1  $ as Nkp1
-* band loads: weights 0.85/1.49/2.92 fF for steps of about 1.15x
-Ns0p l0p b0 vss vss nmos_lvt l=20n nfin=2     $ lvt: low on-resistance at ss; 2 fins for 0.85 fF
-C0p outp l0p {0.85e-15*cspread}               $ above binary: the small branch loads less per fF
-Ns1p l1p b1 vss vss nmos_lvt l=20n nfin=3     $ 3 fins for 1.49 fF
-C1p outp l1p {1.49e-15*cspread}               $ band 2
-Ns2p l2p b2 vss vss nmos_lvt l=20n nfin=7     $ 7 fins for 2.92 fF
-C2p outp l2p {2.92e-15*cspread}               $ below binary: evens the step from band 3 to 4; band 7 toggles at 1.6 GHz at the bottom of Vc at ss 0 C with the wire doubled (1079 ps; 3.06 fF did not)
+Nkp1 outp outn vdd vdd pmos_rvt l=40n nfin=2  $ 2 fins: slows the low-current end (tuning 1.57 at ff 105 C) and restores band 7's swing at ss 0 C; 3 fins hold the cell there
+Nkn1 outp outn vss vss nmos_rvt l=40n nfin=2  $ as Nkp1
+Nkp2 outn outp vdd vdd pmos_rvt l=40n nfin=2  $ as Nkp1
+Nkn2 outn outp vss vss nmos_rvt l=40n nfin=2  $ as Nkp1
+* band loads: weights 0.94/1.64/3.22 fF
+Ns0p l0p b0 vss vss nmos_lvt l=20n nfin=2     $ lvt: low on-resistance at ss; 2 fins for 0.94 fF
+C0p outp l0p {0.94e-15*cspread}               $ band 1
+Ns1p l1p b1 vss vss nmos_lvt l=20n nfin=4     $ 4 fins for 1.64 fF
+C1p outp l1p {1.64e-15*cspread}               $ band 2
+Ns2p l2p b2 vss vss nmos_lvt l=20n nfin=8     $ 8 fins for 3.22 fF
+C2p outp l2p {3.22e-15*cspread}               $ band 4; band 7 349 ps at ff 105 C floor, full swing at ss 0 C floor at 1.6 GHz
 Ns0n l0n b0 vss vss nmos_lvt l=20n nfin=2     $ as Ns0p
-C0n outn l0n {0.85e-15*cspread}               $ as C0p
-Ns1n l1n b1 vss vss nmos_lvt l=20n nfin=3     $ as Ns1p
-C1n outn l1n {1.49e-15*cspread}               $ as C1p
-Ns2n l2n b2 vss vss nmos_lvt l=20n nfin=7     $ as Ns2p
-C2n outn l2n {2.92e-15*cspread}               $ as C2p
+C0n outn l0n {0.94e-15*cspread}               $ as C0p
+Ns1n l1n b1 vss vss nmos_lvt l=20n nfin=4     $ as Ns1p
+C1n outn l1n {1.64e-15*cspread}               $ as C1p
+Ns2n l2n b2 vss vss nmos_lvt l=20n nfin=8     $ as Ns2p
+C2n outn l2n {3.22e-15*cspread}               $ as C2p
 * wire load
 Cw1 sp vss {cwire*cspread}
 Cw2 sn vss {cwire*cspread}
-Cw3 spn vss {cwire*cspread}
-Cw4 snn vss {cwire*cspread}
-Cw5 l0p vss {cwire*cspread}
-Cw6 l1p vss {cwire*cspread}
+Cw3 l0p vss {cwire*cspread}
+Cw4 l0n vss {cwire*cspread}
+Cw5 l1p vss {cwire*cspread}
+Cw6 l1n vss {cwire*cspread}
 Cw7 l2p vss {cwire*cspread}
-Cw8 l0n vss {cwire*cspread}
-Cw9 l1n vss {cwire*cspread}
-Cw10 l2n vss {cwire*cspread}
+Cw8 l2n vss {cwire*cspread}
 .ends dcell

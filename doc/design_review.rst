@@ -4,7 +4,8 @@ Haktap design review table
 The project's one review table. It has a row for each finding of the design reviews of the plan
 (DR-1 to DR-13), the second review (R2-1 to R2-4) and the review of the first transistor loop and of
 the revised plan (R3-1 to R3-13), and the review of the corners and wire-load landing and of its fixes
-(R4-1 to R4-10). Each row gives the failing case, its severity, the fix or the reason
+(R4-1 to R4-10), and the review of the inversion servo's plan by a reviewer with no part in its design
+(S-1 to S-14, doc/inversion-servo.md). Each row gives the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its state. A state of *shown* means that a bench or run
 printed it and it holds; *open* means built and printed but not met, and on ``signoff/pending``;
 *not built yet* means that the part that would show it does not exist yet, and is on
@@ -304,3 +305,101 @@ benches' runs that the README names.
      - The reset ends on a count; its path is made faster so that two cycles hold five time constants (R4-2).
      - Model bench vcrst_tau_ns; logic bench slow_reset cases; cold_lock at every corner.
      - shown: VCRST ends on its count of two cycles (rtl/haktap_ctrl.sv, read in the session of the flow and faults issue), never on clamp_hi; figures as R4-2.
+   * - S-1
+     - The servo's integrator leaks, so its loop has a finite gain.
+     - The bridge's top and bottom nodes swap between tp and tn every cycle and carry charge C (tp - tn) across Cs: a reviewer's deck at ss held at +-0.1 V left 18.8-25 aC a cycle (0.19-0.28 fF), a residual of 24-32 % of each part's error, about 1 ps against 0.5; the lead's prototype read 0.49-0.70 fF whatever the sources' length.
+     - high
+     - Leak budgeted at a tenth of the loop's charge gain I K or less: 1-fin switches on the bridge nodes, about 40 uA of pump current, a weak-inversion actuator pair for a large K; the block bench prints the leak and the residual fraction.
+     - Servo block bench (servo_leak_ff, servo_residual_pct) at tt, ss, ff.
+     - not built yet: the servo.
+   * - S-2
+     - The sensing gates alone exceed the servo's offset budget.
+     - An AND-NOT gate of single 2-3 fin devices moved the pulse width 0.05-0.29 ps a device at ss 105 C: 0.60 ps a pulse, 0.85 ps for A - B; the lead's prototype read 0.85 ps sigma over 8 seeds of the servo's devices.
+     - high
+     - A per-group offset budget (gates 0.3, switches and drivers 0.2, leak 0.25 ps); input devices split, switches driven by their own inverters; chopping the gates' roles every logic cycle if splitting can't reach it.
+     - Servo block bench servo_offset_sigma_ps (8 seeds); spacing bench with the servo.
+     - not built yet: the servo.
+   * - S-3
+     - The plan counted only the switches' channel charge.
+     - A switch's threshold offset moves its on and off instants at the driver's slew: 0.07-0.15 ps a switch in the reviewer's deck, against 0.05 ps in the first plan.
+     - medium
+     - Switch timing counted in the offset budget with its driver.
+     - As S-2.
+     - not built yet: the servo.
+   * - S-4
+     - No headroom for +-0.33 V of tp - tn.
+     - At K 30 ps/V the range needs +-0.33 V; the sink-held common mode sits near 0.32 V at ss 105 C, so the high node would reach 0.49 V of 0.665 V and the low node would starve the sink; the ss 0 C decks at +0.2 V did not converge.
+     - high
+     - K_(A-B) of 120 ps/V or more so the range stays inside +-0.1 V; the common mode from an lvt sink pair; the bench runs the range's ends at ss 0 and 105 C.
+     - Servo block bench servo_range_ps at ss 0 and 105 C.
+     - not built yet: the servo.
+   * - S-5
+     - Standby can't hold tp - tn and the common mode runs to a rail.
+     - At ff 105 C the differential leakage of 2-fin switches on tp and tn is 4.7 nA (slvt), 0.76 (lvt), 0.12 (rvt), 0.024 nA (sram): 780, 127, 20 and 4 mV on 30 fF in 10 us, against about 1 mV for a 0.05 ps budget.
+     - high
+     - sram bridge and reset switches; the drift printed at ff 105 C as ps of A - B; what is lost recovers at a_s after wake, and the model carries that recovery.
+     - Servo block bench servo_drift_ps; model wake with the servo.
+     - not built yet: the servo.
+   * - S-6
+     - The actuator's current was unbounded and did not follow the cells'.
+     - With gates on tp and tn and no tail, a large tp - tn or a rail common mode after standby gives 3-5x the design current against a cell at its toggle margin at ss band 7 vc_floor; a stalled WS1 makes no pulse, so the state could stay stuck.
+     - high
+     - A pair with its tail mirrored from bn, enabled with the pump, so its current follows the cells' and K scales with the cells' delay.
+     - Servo block bench servo_range_ps; a wake from a rail common mode at ss band 7 vc_floor.
+     - not built yet: the servo.
+   * - S-7
+     - The servo's power-up state is undefined.
+     - A random tp - tn gives up to +-10 ps of duty, moving d8b up to 10 ps, 10-22 mV of Vc at 450-1000 ps/V, against guards of 17-19 mV: the search's vc_lo decision could be wrong by a guard.
+     - high
+     - rst_n low shorts tp to tn; the servo's full range moved to d8b is budgeted inside the Vc guards.
+     - Model cold lock with the servo's state; logic bench band-edge cases.
+     - not built yet: the servo.
+   * - S-8
+     - Standby entry and wake would integrate malformed pulses.
+     - One half-period pulse at wake is 10 uA x 250 ps / 30 fF, about 83 mV or 2.5 ps of duty; an unpaired pulse about 0.3 ps.
+     - high
+     - The pump, sources and actuator run on the detector's count of eight reference cycles after awake (the pfd's done, made a port); awake low stops them at once.
+     - Servo block bench wake; model wake.
+     - not built yet: the servo.
+   * - S-9
+     - The servo's loop-gain bounds were stated wrongly.
+     - A - B moves by twice tap 0's duty whatever the line's delay, so the loops are coupled one way only and 'a fifth of a' is no bound; the plan's own numbers gave a_s 0.012-0.03, not 0.02-0.05.
+     - low
+     - a_s bounded below by wake and cold lock, its spread kept small by the bn-tracking bias (S-6).
+     - Servo block bench servo_a_s at tt, ss, ff.
+     - not built yet: the servo.
+   * - S-10
+     - The spacing bench's held-source search is unspecified and costly.
+     - It needs a floating source so the common-mode loop runs, steps of 1 ps or less across the pulses, and a two-dimensional step a seed: about +30-60 % on the spacing bench plus 10 % for the servo's devices.
+     - medium
+     - The cost in the README's run-time table; one free-running seed outside CI (about 300 cycles) matching the held search within 0.1 ps.
+     - Spacing bench; the free-running check in the spacing note.
+     - not built yet: the servo.
+   * - S-11
+     - The servo settles after the main loop reports lock.
+     - The servo settles in 100-400 reference cycles, after locked rises following a search, a hop or a wake, so the phases keep moving.
+     - medium
+     - Cold lock and the hop case defined with the servo settled.
+     - Model cold lock and ramp_hop_on with the servo.
+     - not built yet: the servo.
+   * - S-12
+     - The loop run's preset of tp - tn.
+     - A preset at the nominal zero where the true equilibrium is off by the gates' systematic offset drifts in the last 20 cycles and reads as jitter (about 0.15 ps, estimate).
+     - low
+     - Preset from the held search on the loop deck.
+     - Loop run.
+     - not built yet: the servo.
+   * - S-13
+     - The model needs the servo for two rows.
+     - standby_return reads p0 and d8b, and p0 moves with the duty; cold_lock's guard decision moves with the servo's state.
+     - medium
+     - The model carries the servo's state with a_s and its pull on d8b at wake and cold lock.
+     - Model bench cold lock and wake.
+     - not built yet: the servo.
+   * - S-14
+     - The servo's loads on the bias and the lanes.
+     - A top source on bp adds load and Cgd kicks of about 0.5-1 mV against the 1 mV spike budget; the lane dummies must match the gates' input, about 0.03 ps.
+     - low
+     - The top source mirrored from bn inside the servo; the servo in the bias-pole and spike benches and in the core's pin-load list.
+     - cpbias bias-pole and spike benches; the core's pin loads.
+     - not built yet: the servo.

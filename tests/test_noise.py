@@ -15,7 +15,8 @@ import noise as nb  # noqa: E402
 from spacing import BenchError, read_subckts  # noqa: E402
 
 CASES = os.path.join(HERE, "cases", "noise")
-DCELL = os.path.join(os.path.dirname(HERE), "circuit", "dcell.sp")
+SPLIT = os.path.join(CASES, "dcell_split.sp")      # a pull-up and a pull-down starve device a side
+SHARED = os.path.join(CASES, "dcell_shared.sp")    # one pull-up and one pull-down rail for both sides
 VDD = 0.7
 R, C = 10e3, 1e-15                 # a 10 ps RC
 RC = R * C
@@ -449,11 +450,15 @@ class RawFile(unittest.TestCase):
             nb.read_raw(os.path.join(self.tmp.name, "missing.raw"))
 
 
+def cell_body(path):
+    with open(path) as f:
+        return read_subckts(f.read())["dcell"][1]
+
+
 class Netlist(unittest.TestCase):
+    """The cell with a starve device a side."""
     def setUp(self):
-        with open(DCELL) as f:
-            self.subs = read_subckts(f.read())
-        self.body = self.subs["dcell"][1]
+        self.body = cell_body(SPLIT)
 
     def test_devices_of_the_cell(self):
         devs = nb.devices(self.body)
@@ -469,11 +474,12 @@ class Netlist(unittest.TestCase):
         self.assertEqual(nb.devices(["* M1 d g s b nmos", "C1 a 0 1f", ""]), [])
 
     def test_mirror_names(self):
+        nodes = nb.node_set(nb.devices(self.body))
         for a, b in (("outp", "outn"), ("inp", "inn"), ("sp", "spn"), ("sn", "snn"), ("l0p", "l0n"), ("l2n", "l2p")):
-            self.assertEqual(nb.mirror_name(a), b)
-            self.assertEqual(nb.mirror_name(b), a)
+            self.assertEqual(nb.mirror_name(a, nodes), b)
+            self.assertEqual(nb.mirror_name(b, nodes), a)
         for n in ("vdd", "vss", "bp", "bn", "b0", "l3p", "out"):
-            self.assertEqual(nb.mirror_name(n), n)
+            self.assertEqual(nb.mirror_name(n, nodes), n)
 
     def test_every_cell_device_has_a_twin(self):
         devs = nb.devices(self.body)
@@ -495,11 +501,97 @@ class Netlist(unittest.TestCase):
         body = [l.replace("nfin=6", "nfin=5") if l.startswith("Npsn") else l for l in self.body]
         with self.assertRaises(BenchError):
             nb.mirror_map(nb.devices(body))
+        # side n's pull-up starve and inverter left out, or its first band switch
+        for gone in (("Npsn", "Npin", "Cw3"), ("Ns0n",)):
+            with self.subTest(gone):
+                body = [l for l in self.body if l.split()[0] not in gone]
+                with self.assertRaises(BenchError):
+                    nb.mirror_map(nb.devices(body))
+
+    def test_parallel_devices_pair_in_order(self):
+        body = [l for l in self.body if not l.startswith(("Npip", "Npin"))]
+        split = ["Npip1 outp inn sp vdd pmos_slvt l=20n nfin=9", "Npip2 outp inn sp vdd pmos_slvt l=20n nfin=9",
+                 "Npin1 outn inp spn vdd pmos_slvt l=20n nfin=9", "Npin2 outn inp spn vdd pmos_slvt l=20n nfin=9"]
+        twin = nb.mirror_map(nb.devices(body + split))
+        self.assertEqual([twin[n] for n in ("Npip1", "Npip2", "Npin1", "Npin2")], ["Npin1", "Npin2", "Npip1", "Npip2"])
+        with self.assertRaises(BenchError):
+            nb.mirror_map(nb.devices(body + split[:3]))          # two on side p, one on side n
+
+    def test_kick_nodes(self):
+        devs = nb.devices(self.body)
+        self.assertEqual(nb.kick_nodes(devs, 3), ["outp", "outn", "sp", "sn", "spn", "snn", "l0p", "l0n", "l1p", "l1n"])
+        self.assertEqual(nb.kick_nodes(devs, 0), ["outp", "outn", "sp", "sn", "spn", "snn"])
+        self.assertEqual(nb.kick_nodes(devs, 4)[-2:], ["l2p", "l2n"])
+
+
+class SharedNetlist(unittest.TestCase):
+    """The cell with a pull-up and a pull-down rail that both sides share, each of parallel legs."""
+    LEGS = ("Nps1", "Nps2", "Nps3", "Nns1", "Nns2", "Nns3")
+
+    def setUp(self):
+        self.body = cell_body(SHARED)
+
+    def test_devices_of_the_cell(self):
+        devs = nb.devices(self.body)
+        self.assertEqual(len(devs), 20)                          # 6 legs, 4 inverters, 4 keepers, 6 band switches
+        by = {d[0]: d for d in devs}
+        self.assertEqual(by["Nps2"][1:5], ("sp", "bp", "vdd", "vdd"))
+        self.assertEqual(by["Npin"][1:4], ("outn", "inp", "sp"))
+        self.assertEqual(by["Nnin"][1:4], ("outn", "inp", "sn"))
+
+    def test_rails_are_their_own_mirror(self):
+        nodes = nb.node_set(nb.devices(self.body))
+        self.assertNotIn("spn", nodes)
+        self.assertNotIn("snn", nodes)
+        for n in ("sp", "sn", "vdd", "bp"):
+            self.assertEqual(nb.mirror_name(n, nodes), n)
+        for a, b in (("outp", "outn"), ("inp", "inn"), ("l1p", "l1n")):
+            self.assertEqual(nb.mirror_name(a, nodes), b)
+            self.assertEqual(nb.mirror_name(b, nodes), a)
+
+    def test_twins(self):
+        devs = nb.devices(self.body)
+        twin = nb.mirror_map(devs)
+        self.assertEqual(set(twin), {d[0] for d in devs})
+        for n in self.LEGS:
+            self.assertEqual(twin[n], n)                         # identical legs: each its own twin
+        for a, b in (("Npip", "Npin"), ("Nnip", "Nnin"), ("Nkp1", "Nkp2"), ("Nkn1", "Nkn2"), ("Ns0p", "Ns0n"),
+                     ("Ns2p", "Ns2n")):
+            self.assertEqual(twin[a], b)
+            self.assertEqual(twin[b], a)
+        self.assertEqual({n for n, m in twin.items() if n == m}, set(self.LEGS))
+
+    def test_a_leg_of_any_size_is_its_own_twin(self):
+        body = [l.replace("nfin=2", "nfin=3") if l.startswith("Nps2") else l for l in self.body]
+        body.append("Nns4 sn bn vss vss nmos_slvt l=20n nfin=1")
+        twin = nb.mirror_map(nb.devices(body))
+        self.assertEqual((twin["Nps2"], twin["Nns4"]), ("Nps2", "Nns4"))
+
+    def test_one_sided_cell_fails(self):
+        for extra in ("Nx outp bp vdd vdd pmos_rvt l=20n nfin=1",      # a pull-up on one output
+                      "Nx outn inp sp vdd pmos_slvt l=20n nfin=1",     # an inverter leg on one side
+                      "Nx sp inn vdd vdd pmos_slvt l=20n nfin=2"):     # a leg on one side's input
+            with self.subTest(extra):
+                with self.assertRaises(BenchError):
+                    nb.mirror_map(nb.devices(self.body + [extra]))
+        # a twin of another size is no twin
+        body = [l.replace("nfin=9", "nfin=8") if l.startswith("Nnin") else l for l in self.body]
+        with self.assertRaises(BenchError):
+            nb.mirror_map(nb.devices(body))
+        # a band load on one side only: l0p has no l0n and is not shared
+        body = [l for l in self.body if l.split()[0] not in ("Ns0n", "C0n", "Cw8")]
+        with self.assertRaises(BenchError):
+            nb.mirror_map(nb.devices(body))
+
+    def test_kick_nodes(self):
+        devs = nb.devices(self.body)
+        self.assertEqual(nb.kick_nodes(devs, 5), ["outp", "outn", "sp", "sn", "l0p", "l0n", "l2p", "l2n"])
+        self.assertEqual(nb.kick_nodes(devs, 0), ["outp", "outn", "sp", "sn"])
 
 
 class Kicks(unittest.TestCase):
     def setUp(self):
-        with open(DCELL) as f:
+        with open(SPLIT) as f:
             self.subs = read_subckts(f.read())
 
     @staticmethod

@@ -1,0 +1,111 @@
+# Inversion servo: the plan (not built)
+
+This is the plan of the inversion servo that the architecture adds to the core (its sections 2 and 7;
+the project review's R4-1 and R4-7). Its first form was written before any of the block was built and
+reviewed against the specification by a reviewer with no part in its design; the fourteen findings stand
+in doc/design_review.rst as S-1 to S-14, each with its failing case and fix. The section "Revised after
+the review" at the end gives the plan as it now stands; where it differs, it overrides the first form.
+
+## Job
+
+The detector locks d8b to p0, so the step p15 to p0 is one cell's falling delay, while the step p7 to p8
+collects every cell's rise-fall difference and tap 0's duty error (WS1, WS2 and L0 count 15/8 each). On
+the product cell the one-device sweep at ss (bench `sens`) gives each inverter device 0.42-0.47 ps of
+p7 to p8 and each keeper 0.10-0.15 ps, about 0.9 ps a cell; over 17.5 cell variances that is 3.9 ps
+sigma with the starve rails shared and the starves taken out, so the row (4 ps worst of 8 seeds) can't be
+met by the cells alone. The servo compares the two inversion steps and moves tap 0's duty until they are
+equal. It acts in every operating mode, holds its state in standby, and is no trim: the spacing row is
+taken with it running, untrimmed.
+
+## Sensing
+
+Two pulses from rising edges only, since the row measures rising edges: A from p7 rising to p8 rising,
+B from p15 rising to p0 rising. A = p7 and not p8, B = p15 and not p0, each from one AND-NOT gate (an
+inverter on the ending phase and a two-input gate); nominally A and B are each T/16 wide (31.25 ps at
+2 GHz) and never overlap (A ends at T/2, B at T). The gates read the lane outputs p7, p8, p15 and p0 on
+their 40 fF; the other twelve lanes and the four dummies carry a capacitor equal to a gate's input, so
+every phase keeps the same load (DR-7). The gates' devices are split where the one-device sweep shows
+it pays (their own offsets count in the residual).
+
+## Integrator
+
+A fully differential charge pump into one floating capacitor Cs between nodes tp and tn: a PMOS top
+source and an NMOS bottom sink in series through an H-bridge. During A the current flows top to tp,
+through Cs, tn to bottom; during B top to tn, through Cs, tp to bottom; otherwise it flows through a
+dump branch, so the sources never stop. The differential charge per cycle is (I_top + I_bot)/2 times
+(A - B): the two sources' mismatch moves only the common mode, so the equilibrium is A = B whatever
+their currents. The common mode is held by the bottom sink itself, two parallel devices whose gates are
+tp and tn (no DC path off either node). Switch charge injection is the remaining offset (about 0.5 aC a
+10 mV switch offset against 10 uA x 1 ps = 10 aC: about 0.05 ps).
+
+## Actuator
+
+Tap 0's duty moves only through an asymmetry between the two edge trains of a cell: outp rising with
+outn falling against outp falling with outn rising. The actuator injects a small current into WS1's
+outputs: a PMOS pair sourcing into w1p and w1n and an NMOS pair sinking from w1n and w1p, both steered
+by tp - tn, so one transition of the differential signal is sped up and the other slowed. At equal tp and
+tn both outputs see equal currents. Range: about +-10 ps of tap 0's duty (a current up to a tenth of the
+cell's), gain K_a in ps/V of tp - tn.
+
+## Loop
+
+A duty change d at tap 0 moves p7 to p8 by 15d/8 and p15 to p0 by -d/8 once the main loop has taken it
+up, so A - B moves by 2d. Per reference cycle the servo corrects a_s = 2 K_a I / Cs of its error. Aim
+a_s = 0.02-0.05 at every corner, a fifth or less of the main loop's a (0.13-0.31), so the two loops do
+not fight: about 10 uA and Cs of 20-50 fF for K_a near 30 ps/V. Settling: 5 / a_s, 100-250 reference
+cycles, 0.25 us at most, inside the cold-lock budget (2.5 us; the search takes 1.2 us and the servo runs
+through it).
+
+## Standby
+
+With awake low the top source and the bottom sink are cut and every bridge switch opens, so Cs holds
+tp - tn; its leakage over a 10 us standby is budgeted at a tenth of the residual (0.05 ps). The servo
+runs whenever the line runs, and draws nothing from vcp.
+
+## Budgets
+
+Residual inversion-step error sigma <= 0.5 ps at ss under 10 mV per device, its own offsets included;
+power <= 0.1 mW at tt 2.4 GHz; settles within 0.25 us at every corner; holds its state in standby.
+
+## Benches
+
+- Block bench `servo` at tt, ss, ff: the servo driven by four phase buffers from a delay-cell line at
+  2 GHz with a known inversion-step error (0, +-3 ps), reading its gain, its settling and its residual.
+- The spacing bench instantiates the servo in its core copy. Its short runs can't wait for the servo to
+  settle, so it holds tp - tn from a source and searches it with Vc: each full run reads d8b's error and
+  the mean current through the held source (the servo's net charge per cycle, its own offsets included),
+  and the pair (Vc, tp - tn) is stepped to null both.
+- The loop run and the model carry the servo where it moves a row: the loop run presets tp - tn at the
+  nominal equilibrium; the model adds the servo's first-order state with a_s and its pull on d8b.
+
+## Revised after the review
+
+- Leak (S-1). The bridge's top and bottom nodes swap between tp and tn every cycle, so their capacitance
+  moves charge C (tp - tn) a cycle: a conductance across Cs that no source length removes (a prototype at
+  ss 105 C on the product cell, build/servo: 0.49-0.70 fF a cycle, the same with 40 nm and 120 nm sources).
+  The residual is that conductance over the loop's charge gain I K (K the move of A - B per volt of
+  tp - tn). So the bridge nodes carry only 1-fin switches and the sources' drains, the pump current is
+  about 40 uA, and K is raised by an actuator pair in weak inversion: the budget is a leak of a tenth of
+  I K or less, and the block bench prints both.
+- Offsets (S-2, S-3). A per-group budget: pulse gates 0.3 ps, switch drivers and switches 0.2 ps, leak
+  residual 0.25 ps, in quadrature 0.44 ps. The first prototype (minimum gates, ss 105 C, 8 seeds of the
+  servo's own devices) read 0.85 ps sigma; its one-device sweep put the bridge's top switches and the
+  gates' input devices first (0.13-0.21 ps each). Split the input devices and drive the switches from
+  their own inverters; chopping the gates' roles every logic cycle is the fallback if splitting can't
+  reach the budget.
+- Headroom (S-4). The common mode comes from the bottom sink's lvt pair (about 0.35-0.45 V), the
+  actuator's slvt pair sits below it with its tail; K_(A-B) of 120 ps/V or more keeps the range inside
+  +-0.1 V. The block bench runs the range's ends at ss 0 and 105 C.
+- Standby (S-5). The four bridge switches and the reset switch are sram devices; the block bench prints
+  the drift of tp - tn over 10 us at ff 105 C as ps of A - B. What is lost recovers at a_s after wake,
+  and the model carries that recovery.
+- Actuator (S-6). A pair with its tail mirrored from bn (so its current follows the cells'), enabled with
+  the pump.
+- Start-up (S-7). rst_n low shorts tp to tn; the servo's full range, moved to d8b, is budgeted inside the
+  Vc guards (about 6 ps at 1000-1400 ps/V, 4-6 mV of the 17-19 mV).
+- Enable (S-8). The pump, the sources and the actuator run on the detector's own count of eight
+  reference cycles after awake (the pfd's `done`, made a port), so no pulse of the waking line is
+  integrated; awake low stops it at once.
+- The can-wait findings (S-9 to S-14) are taken up when the block is built: a_s bounds from wake and cold
+  lock, the held search's cost and its free-running check, settling after lock and hop, the loop run's
+  preset, the model's two rows, the servo in the bias-pole and spike benches and the pin-load list.
