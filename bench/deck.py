@@ -46,9 +46,10 @@ def pin_wires(body):
 
 
 def bias_nodeset(vc, vdd, inst, bp, bn):
-    """Where cpbias settles at vcp = vc: bn at vc (its diode matches the replica), bp a device's drop
-    below vdd, the rails about vc on either side and the string's middle at vc."""
-    return (f".nodeset v({bn})={vc:.4f} v({bp})={vdd - vc:.4f} v({inst}.x)={vc:.4f} "
+    """Where cpbias settles at vcp = vc, near enough to start from: bn and its 20 nm copy bni at vc (the
+    copy's diode matches the replica; the cells' longer diode sits a few tens of mV above), bp a device's
+    drop below vdd, the rails about vc on either side and the string's middle at vc."""
+    return (f".nodeset v({bn})={vc:.4f} v({inst}.bni)={vc:.4f} v({bp})={vdd - vc:.4f} v({inst}.x)={vc:.4f} "
             f"v({inst}.vbnp)={vc + 0.035:.4f} v({inst}.vbnn)={vc - 0.035:.4f}")
 
 

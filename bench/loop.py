@@ -184,17 +184,19 @@ def dc_tables():
     if not (0 < lad["vc_floor"] < lad["th_lo"] < lad["th_hi"] < lad["vc_top"] < VDD):
         die(f"ladder out of order: {lad}")
     vcs = [lad["vc_floor"] + (lad["vc_top"] - lad["vc_floor"]) * s for s in HOLD_POINTS]
-    body = ["vdd vdd 0 {vdd}", "vz z 0 0", "vzb zb 0 {vdd}", f"vvc vcc 0 {vcs[0]:.6f}",
-            "vmh vcc vcaph 0",
-            "xhp z zb z zb z z z z z vcph bph bnh tlh thh clh chh vdd 0 cpbias",
-            "xhl vcph vcaph z vdd 0 loopcap",
-            ".option itl1=1000 srcsteps=50", ".control"]
+    # a deck a level: vcp floats in standby, and its operating point may need a nodeset at the level
+    # (it failed at ss at vc_top with the shared-rail cell's cpbias, doc/notes/wireload-op.md)
+    leak = []
     for k, vc in enumerate(vcs):
-        body += [f"alter vvc dc = {vc:.6f}", "op", "let il = -1e9*i(vmh)", f'echo "leak_{k} = $&il"']
-    body.append(".endc")
-    log = run_deck("standby", "\n".join(body))
-    # the ammeter carries what leaks into vcap back to the source
-    leak = [(vc, one(log, f"leak_{k}", "standby")) for k, vc in enumerate(vcs)]
+        body = ["vdd vdd 0 {vdd}", "vz z 0 0", "vzb zb 0 {vdd}", f"vvc vcc 0 {vc:.6f}",
+                "vmh vcc vcaph 0",
+                "xhp z zb z zb z z z z z vcph bph bnh tlh thh clh chh vdd 0 cpbias",
+                "xhl vcph vcaph z vdd 0 loopcap",
+                ".option itl1=1000 srcsteps=50", ".control", "op", "let il = -1e9*i(vmh)",
+                f'echo "leak_{k} = $&il"', ".endc"]
+        log = run_deck(f"standby_{k}", "\n".join(body), nodeset=f".nodeset v(vcph)={vc:.6f}")
+        # the ammeter carries what leaks into vcap back to the source
+        leak.append((vc, one(log, f"leak_{k}", f"standby_{k}")))
     return lad, leak
 
 

@@ -89,3 +89,36 @@ from 14.4 to 25-26 CPU-minutes, over R3-7's 20.
   wide they are. Averaging the starve down to the budget takes some five times the legs, which the
   line's run time can't carry. A higher starve overdrive (the Vc range and the cpbias replica) or a
   review of the budget against the bench's mismatch model is the lead's call.
+
+## The phase-spacing issue: the shared-rail cell
+
+The attempts below are the phase-spacing issue's, on the cell scaled 1.5x for the wire load (CI figure
+20.60 ps). One-device figures come from the sensitivity bench (`make sens CORNER=ss`, bench/sens.py: the
+spacing bench's nominal lock, then one full run a device with +10 mV on that device alone in cell xl3 or
+the phase buffer of p3, each move carried to lock through the gain run); its ordinary-step sigma adds
+one cell's moves at every offset along its chain and two buffers', which for the baseline gives 3.2 ps
+against the 2.8-3.9 ps rms the spacing bench measured.
+
+| attempt | change | devices a cell | sens at ss: cell own step / p7-p8 a cell / buffer / ordinary step (ps) | spacing bench worst_ps |
+|---|---|---|---|---|
+| 4 | baseline, the product cell (6-fin starves a side) | 18 | 1.86 / 2.33 / 0.77 / 3.20 | 20.60 (CI) |
+| 5 | shared rails, three 2-fin legs at 60/40 nm (and 80/60, 40/30), diodes at the legs' length | 16-20 | not run: the band ends failed first (doc/notes/dcell-shared-rails.md) | not run |
+| 6 | shared rails, three 3-fin legs at 40/60 nm on 4-fin diodes at 60/80 nm, 2-fin keepers, weights 0.94/1.64/3.22 fF; the phase buffers' first stage in 1-fin legs | 20 | 1.40 / 1.26 / 0.65 / 2.22 | 8.49 |
+
+Attempt 6 (commit 026a710, `signoff sim signoff/haktap.toml spacing --corner ss`, 6.48 CPU-minutes,
+767 devices against 678): nominal lock band 1 at 0.3215 V, nominal worst 0.90 ps (p7 to p8 -0.78 ps);
+per seed worst 4.64 7.96 3.70 5.60 1.82 8.49 2.99 5.23 ps, p7 to p8 -4.64 -7.96 +0.88 +5.60 -0.76
++8.49 -1.91 +1.11 ps (5.0 ps rms, 5.3 predicted by the sweep), the other fourteen steps 1.00-2.43 ps rms
+a seed, 1.73 ps over all, worst 5.23 ps (seed 8, an ordinary step). The legs now cost 0.30-0.56 ps each
+(the product's starves 1.27-1.67); the inverters (0.44-0.61 ps) and the 2-fin keepers (0.16-0.78 ps)
+lead. What it moved, by the line bench at every corner (`signoff sim ... line`, nominal and with
+`--at cwire=0.3e-15`): band_low worst 141.2 ps at ss 0 C (170.0 with the wire doubled), band_high
+worst 335.9 ps at ff 105 C (338.8), overlap at least 39.3 % (50.8); duty_err 1.46-1.91 ps at ss
+against 0.84-0.86 before, drift 9.3 ps at ss and 2.0 at tt against 10.8-11.9. The loop, model,
+power and each bench's CPU are in the clean-clone CI run of the README.
+
+**What is left.** p7 to p8 (5.0 ps rms) is the inversion servo's (doc/inversion-servo.md); with it
+perfect the worst would still be seed 8's ordinary step, 5.2 ps. The ordinary steps carry one 10 mV draw
+a device whatever its size, so their sigma falls only as the square root of the devices in each group:
+from 2.2 ps (20 devices a cell) to the 0.95 ps budget takes about five times the devices in the legs,
+inverters and keepers and the buffers' later stages, against the run time that R4-9 already finds short.

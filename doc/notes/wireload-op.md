@@ -22,3 +22,13 @@ the same way at the nominal wire load, at ff 105 C and at one other corner, and 
 That run was voided all the same: the retry's line quoted ngspice's "Error: ..." text, and signoff
 reads such a line in a command's output as the bench's own error, so 14 runs gave no value although
 each had gone on to its figures. The retry now prints only which deck failed and how it is run again.
+
+**Since (the phase-spacing issue, clean-clone CI run of commit 026a710).** With the shared-rail cell's
+cpbias (longer bias diodes and the internal copy bni) the model bench's hold-leakage deck failed at ss
+(both loop points at ss and the model at ss 105 C): three operating points in one deck, vcap held at
+vc_floor, the middle and vc_top through loopcap in standby, and the third, at vc_top, ended "Transient op
+failed ... trouble with node vcph". In standby vcp floats between the open hold switch and the stopped
+pump, held only by leakage, and Newton's start from the previous point did not reach it. The deck is now
+one deck a level, each run once more on failure with a nodeset of vcp at that level; alone at ss
+105 C the failed point then converged at once (vcp 0.4094 V against vcap 0.4024 V, 27 pA). The bias
+nodeset also starts bni at vc, and its note on bn says the cells' longer diode sits a little above vc.
