@@ -10,9 +10,10 @@ for none, the test or run that covers it, and its state. A state of *shown* mean
 printed it and it holds; *open* means built and printed but not met, and on ``signoff/pending``;
 *not built yet* means that the part that would show it does not exist yet, and is on
 ``signoff/pending``. Each figure names the run that made it. The states were read from the clean-clone CI run
-of commit 330e23f of 2026-12-21 named in the README (rows, loop, line, model, spacing, flow, standby, noise,
-logic and faults; every figure but random_jitter's the same as in the run of commit e51c03e before it), from the runs of ``make wireload`` of 2026-12-21 before it for the wire load, and from the block
-benches' runs that the README names.
+of commit c405898 of 2026-12-22 named in the README, the first on the delay cell with shared starve rails
+(rows, loop, line, model, spacing, flow, standby, noise, logic and faults), from the run of ``make wireload``
+on its clone for the wire load, and from the block benches' runs that the README names; a block bench's
+figure not rerun on the new cell says so.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +53,7 @@ benches' runs that the README names.
      - medium
      - Bands overlap by 35 % of the wider span; drift flag and optional hop while locked; drift_ps printed.
      - Line bench drift_ps; logic bench cases drift_nohop, drift_hop_down, drift_hop_up; the model's temperature ramp after lock from the tables at tt 0 and 105 C of one run (logic bench cases ramp_hop_off and ramp_hop_on on tests/cases/ramp_tt).
-     - open: drift_ps 10.8-11.9 ps (line bench, the CI run of 2026-12-21); the logic's drift and hop cases pass; in the ramp from 0 to 105 C drift rises at 36 C, lock holds without hop (largest phase error 0.105 ps), and with hop the logic steps from band 1 to band 2 and relocks in 29 logic cycles, locked low and the phase off by up to 68 ps meanwhile (the logic bench in the CI run named in the README).
+     - open: drift_ps 1.0-9.3 ps (line bench, the CI run of 2026-12-22; 10.8-11.9 on the cell before the shared rails); the logic's drift and hop cases pass; in the ramp from 0 to 105 C drift rises at 36 C, lock holds without hop (largest phase error 0.105 ps), and with hop the logic steps from band 1 to band 2 and relocks in 29 logic cycles, locked low and the phase off by up to 68 ps meanwhile (the logic bench in the CI run named in the README).
    * - DR-5
      - The spacing budget left out the inversion steps.
      - div2's planned duty error alone gave 4.7 ps of spacing error; the spacing bench bypassed div2.
@@ -66,14 +67,14 @@ benches' runs that the README names.
      - medium
      - Bias pole at most 0.25 ns; the model carries the bias node behind its pole.
      - Pump bench bias_tau_ns; model_agreement (loop bench) at every corner and both frequencies.
-     - shown: bias_tau_ns 0.11-0.20 ns (pump bench, tt, ss, ff); the model carries the bias node and now the pump rails' common mode; model_agreement 0.5-11.6 % at every loop run (the CI run of 2026-12-21); 25.4 % at tt, 4.8 GHz with the wire doubled in the earlier run of ``make wireload`` (wireload-model_agreement).
+     - shown: bias_tau_ns 0.11-0.20 ns (pump bench, tt, ss, ff); the model carries the bias node and now the pump rails' common mode; model_agreement 10.4-16.9 % at every loop run (the CI run of 2026-12-22, the shared-rail cell; 0.5-11.6 % on the cell before); 25.4 % at tt, 4.8 GHz with the wire doubled in the earlier run of ``make wireload`` (wireload-model_agreement).
    * - DR-7
      - The dummy T9 had nothing on its output.
      - T9 switched faster than the other cells and moved both inversion steps by 1-2 ps.
      - high
      - T9 drives a load stage DL and a phbuf pair into 40 fF like every tap.
      - Loop run's 16 spacings; the planted fault that drops DL was replaced by a div2 slip, since DL left out would rerun the costliest rows (R4-4).
-     - shown in the core (DL after T9, equal loads); the loop run prints its 16 spacings, the worst 0.36-0.73 ps off T/16 (the CI run of 2026-12-21).
+     - shown in the core (DL after T9, equal loads); the loop run prints its 16 spacings, the worst 0.56-1.60 ps off T/16 (the CI run of 2026-12-22; the nominal inversion step and the cell's duty error).
    * - DR-8
      - Phase nets were misnamed at the detector end.
      - ph8 was given to both inverted tap 0 and tap 8.
@@ -87,7 +88,7 @@ benches' runs that the README names.
      - high
      - awake opens the hold switch, bias and div2 at once; the detector waits 8 reference cycles; only the hold switch touches vcap.
      - Hold bench with cpbias in standby (leakage, droop, wake step); model wake run (wake_settle_ns); logic bench standby cases.
-     - open: leakage 0.042 nA and droop 3.1 mV over 10 us at ff 105 C meet their budgets; the net wake step 8.3-11.8 mV misses 5 mV (hold bench, 320 fF) (budget-wake-step); wake_settle_ns 13.9-20.1 ns at every model run, 17.0 at ff 105 C (the CI run of 2026-12-21); logic standby cases pass.
+     - open: leakage 0.042 nA and droop 3.1 mV over 10 us at ff 105 C meet their budgets; the net wake step 8.3-11.8 mV misses 5 mV (hold bench, 320 fF) (budget-wake-step); wake_settle_ns 13.9-21.4 ns at every model run, 17.0 at ff 105 C (the CI run of 2026-12-22); logic standby cases pass.
    * - DR-10
      - Power-up with stby high left the logic without a clock.
      - awake stayed low with asleep powering up at 1, so a synchronous reset never acted.
@@ -108,14 +109,14 @@ benches' runs that the README names.
      - medium
      - Preset 10-20 ps off lock, trimmed settling, dummies as capacitors plus one input stage.
      - The README's run-time table from CI's own log.
-     - shown: the six loop runs took 55.7 CPU-minutes, 7.8-11.2 each, and the whole run with the faults 157.6 against 200 (README run-time table, the CI run of 2026-12-21); earlier runs of the same loop bench read 82-111.
+     - shown: the six loop runs took 41.6 CPU-minutes, 5.4-8.5 each, and the whole run with the faults 116.5 against 200 (README run-time table, the CI run of 2026-12-22); earlier runs of the same loop bench read 42.9-111.
    * - DR-13
      - The planted hold-switch fault might not fail its row.
      - Recovery is logarithmic in the error, so a plain hold device might still return in time.
      - medium
      - The faults check decides; if it does not fail, another slip that moves a model row is planted.
      - signoff's faults check: hold_switch_plain at standby_return, and div2_restart_parity_lost beside it.
-     - open: the plain hold switch is not caught: it leaks +25 nA at ff 105 C, the model refuses the Vc it leaves, and no figure is a crash (haktap:faults:hold_switch_plain); div2_restart_parity_lost moves standby_return through the model to 1200 ns and is caught (the CI run of 2026-12-21; the note on the plain hold switch fault).
+     - open: the plain hold switch is not caught: it leaks +25 nA at ff 105 C, the model refuses the Vc it leaves, and no figure is a crash (haktap:faults:hold_switch_plain); div2_restart_parity_lost moves standby_return through the model to 1200 ns and is caught (the CI runs of 2026-12-21 and 2026-12-22; the note on the plain hold switch fault).
    * - R2-1
      - A sampler setup time near T/16 makes late read 1 in perfect lock.
      - ss, 4.8 GHz: d8 falls 26 ps before p1 rises.
@@ -150,21 +151,21 @@ benches' runs that the README names.
      - high
      - Each band tunes 1.45x over the clamped range with a near-constant band ratio; the loop run uses the band the search would take and fails where none reaches.
      - Line bench band_overlap at every corner and temperature; loop run without a fallback band; logic bench band-edge cases.
-     - shown: band_overlap 67-79 % at every corner and temperature, each band tuning 1.68-2.49x (line bench, the CI run named in the README); the loop run takes the band the search would take with no fallback; logic bench band-edge cases pass.
+     - shown: band_overlap 39-64 % at every corner and temperature, each band tuning at least 1.57x (line bench, the CI run of 2026-12-22, the shared-rail cell); the loop run takes the band the search would take with no fallback; logic bench band-edge cases pass.
    * - R3-2
      - The heavy bands stop toggling at ss near the floor of the range.
      - At 2 GHz band 7 near vc_floor at ss no longer completes an edge in 250 ps.
      - high
      - Each band is benched at the reference that it serves, the long end at 1.6 GHz.
      - Line bench band_high at ss 0 and 105 C.
-     - shown: band_high 808.6 ps at ss 105 C and 1049.2 ps at ss 0 C, band 7 at vc_floor driven at 1.6 GHz and toggling over the whole range (line bench, the CI run).
+     - shown: band_high 756.7 ps at ss 105 C and 1108 ps at ss 0 C, band 7 at vc_floor driven at 1.6 GHz and toggling over the whole range (line bench, the CI run of 2026-12-22).
    * - R3-3
      - The short inversion steps are 7/8 of the static phase error, and the pump's overlap charge sets it.
      - At 2.6 ps of static phase error the inversion steps lose 2.3 ps of the 4 ps spacing row.
      - high
      - Null the charge delivered during overlap; static phase error budget 0.7 ps.
      - Pump bench net overlap charge over the range at every corner; loop run spe_ps; spacing bench.
-     - open: the loop's static phase error is 0.012-0.024 ps at every corner (the CI run of 2026-12-21), with about 0.2 ps of it uncertain at ff from the step size; the pump alone leaves 0.72-0.79 ps (budget-pump-overlap); the spacing row still misses for mismatch (DR-5).
+     - open: the loop's static phase error is 0.021-0.131 ps at every corner (the CI run of 2026-12-22), with about 0.2 ps of it uncertain at ff from the step size; the pump alone leaves 0.72-0.79 ps (budget-pump-overlap); the spacing row still misses for mismatch (DR-5).
    * - R3-4
      - The window comparator's offset is as large as its guard.
      - 1-fin StrongARM inputs give about 14 mV sigma against a 17-19 mV guard.
@@ -192,7 +193,7 @@ benches' runs that the README names.
      - high
      - At most 200 CPU-minutes in all, split by bench.
      - The README's run-time table from CI's own log.
-     - shown: 118.7 CPU-minutes in the CI run of 2026-12-21 named in the README, the noise bench (8.3), flow, standby deck and faults' reruns included, against 200 (README run-time table); the same benches without the noise bench read 157.6 and 126.9 in the two clean-clone runs before it, and 169-222 without the flow, standby and faults in earlier runs, so a noisy run may still come near 200.
+     - shown: 116.5 CPU-minutes in the CI run of 2026-12-22 named in the README, the noise bench (7.7), flow, standby deck and faults' reruns included, against 200 (README run-time table); 113.3-118.7 in the clean-clone runs of the issue before, and without the noise bench 157.6 and 126.9 in the two before those, and 169-222 without the flow, standby and faults in earlier runs, so a noisy run may still come near 200.
    * - R3-8
      - Bias resistors too large to build.
      - 20 MOhm clamp feeds, an 800 kOhm follower bias and a 400 kOhm ladder.
@@ -213,7 +214,7 @@ benches' runs that the README names.
      - high
      - The comparators see vcp through a continuous buffer, or cancel their offset; kickback at most 0.2 mV.
      - vcmon bench kick_mv at every corner; loop run dj_pp_ps.
-     - shown: kick_mv 0.062-0.151 mV at tt, ss, ff (vcmon bench); dj_pp_ps 0.102-0.549 ps (loop bench, the CI run of 2026-12-21).
+     - shown: kick_mv 0.062-0.151 mV at tt, ss, ff (vcmon bench); dj_pp_ps 0.091-0.266 ps (loop bench, the CI run of 2026-12-22).
    * - R3-11
      - A DC replica can't null the overlap charge.
      - The net charge during overlap is a switching transient of -19 to -41 aC.
@@ -227,28 +228,28 @@ benches' runs that the README names.
      - medium
      - The pump current steps down with the band code by about the band ratio; a within 0.1-0.3.
      - Loop run prints a at its point; model_agreement at every corner.
-     - open: the pump current steps 1.11 a band with the line's Kdl; a = 0.134-0.313 at the loop runs' lock points (the CI run of 2026-12-21), above 0.3 at ff, 3.2 GHz (budget-loop-gain); model_agreement 0.5-11.6 % at every loop run, with the rails' slow mode in the model.
+     - open: the pump current steps 1.11 a band with the line's Kdl; a = 0.096-0.335 at the loop runs' lock points (the CI run of 2026-12-22), below 0.1 at ss, 4.8 GHz and above 0.3 at ff, 3.2 GHz (budget-loop-gain); model_agreement 10.4-16.9 % at every loop run, with the rails' slow mode in the model.
    * - R3-13
      - The loop bench can't run in 12 CPU-minutes.
      - Six loop runs took 96 CPU-minutes.
      - high
      - Settling trimmed to what a needs; only the bands the search visits measured, in short runs.
      - The README's run-time table from CI's own log.
-     - shown: the loop bench measures only what its run uses (every band at the vc_lo threshold, its band over the range, the pump in its band, no standby or samplers) and settles for what a needs with a floor of 20 cycles; its six runs took 55.7 CPU-minutes, 7.8-11.2 each, inside the architecture's 12 a point (README run-time table, the CI run of 2026-12-21); earlier runs of the same bench read 82-111 in all.
+     - shown: the loop bench measures only what its run uses (every band at the vc_lo threshold, its band over the range, the pump in its band, no standby or samplers) and settles for what a needs with a floor of 20 cycles; its six runs took 41.6 CPU-minutes, 5.4-8.5 each, inside the architecture's 12 a point (README run-time table, the CI run of 2026-12-22); earlier runs of the same bench read 42.9-111 in all.
    * - R4-1
      - The phase-spacing row misses by 5x, from the cell's structure rather than the loop.
      - Each side of a cell has its own starve devices, so p7 to p8 collects every cell's rise-fall difference: the worst of 8 seeds is 20.6 ps against 4.
      - high
      - Shared starve rails a cell, long legs at a high overdrive, and an inversion servo that equalises p7 to p8 with p15 to p0 through tap 0's duty (the phase-spacing issue).
      - Spacing bench (8 seeds, ss); a one-device sensitivity sweep of the new cell; line bench band rows; the loop run's 16 spacings.
-     - open: the phase-spacing issue; worst_ps 20.60 ps (spacing bench, the CI run of 2026-12-21 named in the README; haktap:spec:phase_spacing).
+     - open: the shared-rail cell is in (three legs a rail; attempt 6 of the spacing split-devices note): worst_ps 8.49 ps against 20.60 before (spacing bench, the CI run of 2026-12-22 named in the README; haktap:spec:phase_spacing); the one-device sweep (make sens CORNER=ss, the phase-spacing issue's session) gives a leg 0.30-0.56 ps against the starves' 1.27-1.67, so a leg's offset moves both edge trains alike (p7 to p8 under 0.07 ps a leg); the servo is planned and reviewed, not built (inversion-servo); the loop runs' 16 spacings 0.56-1.60 ps off T/16.
    * - R4-2
      - The Vc reset was a guess in the model and too short in the logic.
      - The reset's 1/e time measured 14.5 / 19.6 / 10.3 ns at tt / ss / ff against two logic cycles of VCRST, 13.3 ns at 4.8 GHz; the model took 25 kOhm times C.
      - high
      - The ladder carries 50 uA and the reset gate is a 16-fin lvt gate, so five time constants fit the two cycles; VCRST ends on its count, never on clamp_hi; the model bench measures the time and the fit refuses tables without it (the note on the Vc reset path).
      - Model bench vcrst_tau_ns and vcrst_short_pct at every corner and temperature; logic bench slow_reset cases (the slowest reset two cycles allow, 2.67 ns); cold_lock at every corner.
-     - shown: vcrst_tau_ns 1.41 / 1.90-1.91 / 1.02-1.03 ns at tt / ss / ff, vcrst_short_pct at most 0.057 % (model bench, the CI run); the five slow_reset cases pass with each reset within 1 % of the range of vc_top and cold lock within 1.25 us; cold_lock 0.43-0.94 us against 2.5 (model bench, the CI run).
+     - shown: vcrst_tau_ns 1.41 / 1.90-1.91 / 1.02-1.03 ns at tt / ss / ff, vcrst_short_pct at most 0.057 % (model bench, the CI run); the five slow_reset cases pass with each reset within 1 % of the range of vc_top and cold lock within 1.25 us; cold_lock 0.39-0.90 us against 2.5 (model bench, the CI run of 2026-12-22).
    * - R4-3
      - Block budgets come from ideal drives.
      - The pump bench's lock_offset (0.72-0.79 ps) disagrees with the loop's static phase error (0.005-0.023 ps), and nothing says which to believe.
@@ -262,42 +263,42 @@ benches' runs that the README names.
      - high
      - Each fault aimed at the shortest bench whose row it fails: div2's parity divider slip at divider_toggle, div2's restart parity at standby_return (one model run), the band search at the logic bench, the flow's hold slips at flow_hold.
      - signoff's faults check in CI; the README's run-time table from CI's own log, the faults' reruns included.
-     - shown: four of six faults caught in the CI run (divider_toggle 0 GHz, standby_return 1200 ns through the model, logic_bench 14 failures, flow_hold -0.117 ns); hold_switch_plain and flow_no_hold_margin not caught, listed with their reasons; the faults' reruns took 19.2 CPU-minutes and the whole run 118.7 (README run-time table).
+     - shown: four of six faults caught in the CI run (divider_toggle 0 GHz, standby_return 1200 ns through the model, logic_bench 14 failures, flow_hold -0.117 ns); hold_switch_plain and flow_no_hold_margin not caught, listed with their reasons; the faults' reruns took 17.0 CPU-minutes and the whole run 116.5 (the CI run of 2026-12-22, README run-time table).
    * - R4-5
      - The model disagrees with the transistors where the loop locks just above a band's guard.
      - With the wire doubled tt 4.8 GHz locks band 0 just above vc_lo, and the model settles 25.4 % faster than the transistors.
      - medium
      - Band weights that keep every CI lock point inside a band's middle at both loads, or the rails fitted near the guards (the phase-spacing issue).
      - make wireload (model_agreement at 0.3 fF).
-     - open: the phase-spacing issue (wireload-model_agreement on the pending list).
+     - open: on the shared-rail cell tt, 4.8 GHz holds with the wire doubled (16.3 %, no lock near a guard), but ff, 4.8 GHz misses there, 22.4 % with band 3 locked a quarter into its middle (``make wireload`` on the clone of the CI run of 2026-12-22; wireload-model_agreement): the model's fit of the new cell, not a guard.
    * - R4-6
      - A resistor ring on the lane buffers averages almost nothing.
      - Neighbouring edges of 12 ps at 31 ps spacing barely overlap, so each neighbour moves a node by about 4 %; frozen in standby the ring draws about 55 uW.
      - medium
      - The ring stays out of the design; ref comes from p0.
      - None needed while it is out of the design.
-     - shown: no ring in circuit/ (read in the session of the flow and faults issue); the phase-spacing issue keeps it out.
+     - shown: no ring in circuit/ (read in the session of the flow and faults issue, and again in the phase-spacing issue's session, which kept it out).
    * - R4-7
      - The first spacing budget did not add up.
      - The worst of 128 draws is a tail, not 3 sigma: at 1.1 ps sigma one seed set in five misses 4 ps.
      - high
      - Ordinary step sigma at most 0.95 ps and an inversion servo with a residual sigma at most 0.5 ps (the phase-spacing issue).
      - Spacing bench with each seed's worst, p7 to p8 and the other steps' rms.
-     - open: the phase-spacing issue.
+     - open: with the shared-rail cell the other fourteen steps are 1.73 ps rms (worst 5.23 ps) and p7 to p8 5.0 ps rms over the 8 seeds (spacing bench, the CI run of 2026-12-22); the ordinary step's sigma is 2.2 ps by the one-device sweep against 0.95, and the servo is not built (inversion-servo).
    * - R4-8
      - Shared starve rails move the band ends.
      - Band 7 comes out about 1.25x slower at the same Vc and the widest band step about 1.44.
      - medium
      - Band weights set again with the cell, taken only when all eight bands hold at ss 0 and 105 C and ff 105 C at both wire loads (the phase-spacing issue).
      - Line bench at every corner and temperature; make wireload.
-     - not built yet: the shared-rail cell is the phase-spacing issue's.
+     - shown: the shared-rail cell holds every band row at ss 0 and 105 C and ff 105 C at both wire loads (line bench in the CI run of 2026-12-22 and its ``make wireload``: band_low at most 141.2 / 170.0 ps, band_high at least 335.9 / 338.8 ps at ff 105 C, overlap at least 39.3 / 50.8 %; the note on shared starve rails); the shared node ran band 0 faster at low current rather than band 7 slower, and band 7's margin at ff 105 C is 2.4 % (the note on margins under a fifth).
    * - R4-9
      - Split devices would double the CI run.
      - A cell split to the first budget needs about 86 devices, some 340 CPU-minutes against 200 (estimate).
      - high
      - Long legs before more legs; split only where the sweep shows it pays; the servo takes the inversion steps (the phase-spacing issue).
      - The README's run-time table from CI's own log.
-     - not built yet: the phase-spacing issue.
+     - open: the shared-rail cell has 20 devices against 18 and splits only the legs (three a rail, where the sweep showed a 6-fin starve at 1.27-1.67 ps) and the phase buffers' first stage (its pull-down 0.62 ps); the whole CI run read 116.5 CPU-minutes, the line bench 16.3 against 13.5 and the spacing bench 6.8 (README run-time table, the CI run of 2026-12-22); the ordinary steps would need about five times the devices for their budget, which the run time can't carry (the spacing split-devices note).
    * - R4-10
      - Ending the Vc reset on clamp_hi is a coin toss.
      - vcp approaches vc_top from below, so the flag rises only in parts whose comparator offset is negative.
@@ -311,42 +312,42 @@ benches' runs that the README names.
      - high
      - Leak budgeted at a tenth of the loop's charge gain I K or less: 1-fin switches on the bridge nodes, about 40 uA of pump current, a weak-inversion actuator pair for a large K; the block bench prints the leak and the residual fraction.
      - Servo block bench (servo_leak_ff, servo_residual_pct) at tt, ss, ff.
-     - not built yet: the servo.
+     - shown in the block: saturated switches hold the bridge nodes, and the leak is 6.2 / 6.4 / 7.6 % of the loop's charge gain at tt / ss / ff (bench servo at tt, ss, ff in the phase-spacing issue's session; K 332-493 ps/V); the servo is not yet in the core (inversion-servo).
    * - S-2
      - The sensing gates alone exceed the servo's offset budget.
      - An AND-NOT gate of single 2-3 fin devices moved the pulse width 0.05-0.29 ps a device at ss 105 C: 0.60 ps a pulse, 0.85 ps for A - B; the lead's prototype read 0.85 ps sigma over 8 seeds of the servo's devices.
      - high
      - A per-group offset budget (gates 0.3, switches and drivers 0.2, leak 0.25 ps); input devices split, switches driven by their own inverters; chopping the gates' roles every logic cycle if splitting can't reach it.
      - Servo block bench servo_offset_sigma_ps (8 seeds); spacing bench with the servo.
-     - not built yet: the servo.
+     - open: offset sigma 0.66 / 0.80 / 0.57 ps at tt / ss / ff (bench servo at tt, ss, ff in the phase-spacing issue's session) against 0.35 ps; chopping is the next attempt (budget-servo-offset).
    * - S-3
      - The plan counted only the switches' channel charge.
      - A switch's threshold offset moves its on and off instants at the driver's slew: 0.07-0.15 ps a switch in the reviewer's deck, against 0.05 ps in the first plan.
      - medium
      - Switch timing counted in the offset budget with its driver.
      - As S-2.
-     - not built yet: the servo.
+     - open: switch timing counted; the bridge's NMOS switches 0.25-0.26 ps and the PMOS halves 0.14-0.15 ps a 10 mV (bench servo at tt, ss, ff in the phase-spacing issue's session's one-device sweep at ss 105 C, doc/inversion-servo.md).
    * - S-4
      - No headroom for +-0.33 V of tp - tn.
      - At K 30 ps/V the range needs +-0.33 V; the sink-held common mode sits near 0.32 V at ss 105 C, so the high node would reach 0.49 V of 0.665 V and the low node would starve the sink; the ss 0 C decks at +0.2 V did not converge.
      - high
      - K_(A-B) of 120 ps/V or more so the range stays inside +-0.1 V; the common mode from an lvt sink pair; the bench runs the range's ends at ss 0 and 105 C.
      - Servo block bench servo_range_ps at ss 0 and 105 C.
-     - not built yet: the servo.
+     - shown in the block: K 332-493 ps/V keeps the +-29 ps range within +-0.06-0.09 V, the pump's charge gain 97-103 % of its middle value at both ends and the common mode 0.42-0.47 V (bench servo at tt, ss, ff in the phase-spacing issue's session, ss 0 C in the helper's runs).
    * - S-5
      - Standby can't hold tp - tn and the common mode runs to a rail.
      - At ff 105 C the differential leakage of 2-fin switches on tp and tn is 4.7 nA (slvt), 0.76 (lvt), 0.12 (rvt), 0.024 nA (sram): 780, 127, 20 and 4 mV on 30 fF in 10 us, against about 1 mV for a 0.05 ps budget.
      - high
      - sram bridge and reset switches; the drift printed at ff 105 C as ps of A - B; what is lost recovers at a_s after wake, and the model carries that recovery.
      - Servo block bench servo_drift_ps; model wake with the servo.
-     - not built yet: the servo.
+     - open: an enable in the sink's source lets bot float in standby (sram switches passed too little at ss); drift over 10 us 0.015 / 0.063 / 0.015 ps at tt / ss / ff against 0.05 (bench servo at tt, ss, ff in the phase-spacing issue's session).
    * - S-6
      - The actuator's current was unbounded and did not follow the cells'.
      - With gates on tp and tn and no tail, a large tp - tn or a rail common mode after standby gives 3-5x the design current against a cell at its toggle margin at ss band 7 vc_floor; a stalled WS1 makes no pulse, so the state could stay stuck.
      - high
      - A pair with its tail mirrored from bn, enabled with the pump, so its current follows the cells' and K scales with the cells' delay.
      - Servo block bench servo_range_ps; a wake from a rail common mode at ss band 7 vc_floor.
-     - not built yet: the servo.
+     - open: the actuator is a weak-inversion pair with its tail on bn, so its current follows the cells'; its tail is cut with bn in standby, not by done, and acts through the eight wake cycles, a departure from the fix.
    * - S-7
      - The servo's power-up state is undefined.
      - A random tp - tn gives up to +-10 ps of duty, moving d8b up to 10 ps, 10-22 mV of Vc at 450-1000 ps/V, against guards of 17-19 mV: the search's vc_lo decision could be wrong by a guard.
@@ -367,7 +368,7 @@ benches' runs that the README names.
      - low
      - a_s bounded below by wake and cold lock, its spread kept small by the bn-tracking bias (S-6).
      - Servo block bench servo_a_s at tt, ss, ff.
-     - not built yet: the servo.
+     - shown in the block: a_s 0.033 / 0.022 / 0.044 at tt / ss / ff (bench servo at tt, ss, ff in the phase-spacing issue's session).
    * - S-10
      - The spacing bench's held-source search is unspecified and costly.
      - It needs a floating source so the common-mode loop runs, steps of 1 ps or less across the pulses, and a two-dimensional step a seed: about +30-60 % on the spacing bench plus 10 % for the servo's devices.

@@ -25,58 +25,58 @@ ckin 3.2-4.8 GHz ─► div2 ─q/qb─► WS1 ─► WS2 ─► L0 ─► L1 �
 
 ## Results
 
-Figures from a clean-clone CI run of commit 330e23f on 2026-12-21 (`bash .ci/run` with an empty HOME,
+Figures from a clean-clone CI run of commit c405898 on 2026-12-22 (`bash .ci/run` with an empty HOME,
 a fresh clone with the shared documents beside it: `make test`, which runs `signoff run
 signoff/haktap.toml`, on 8 cores), on schematic netlists at every corner of the locked limits: tt
 0.7 V 25 C, ss 0.665 V 105 C, ff 0.735 V 0 C; the line, divider and model rows at 0 and 105 C at each,
-the loop rows at 3.2 and 4.8 GHz input. It took 18 minutes and ended SIGNOFF OPEN: every binding row met
+the loop rows at 3.2 and 4.8 GHz input. It took 20 minutes and ended SIGNOFF OPEN: every binding row met
 except phase_spacing, the stretch row random_jitter missed, and four of the six planted faults caught;
-phase_spacing, random_jitter and the two faults not caught are on `signoff/pending`. Every figure of the
-rows other than random_jitter is the same as in the CI runs of e51c03e and 5d81ed1 before it, whose
-circuits this run shares. Each row per corner with its margin (the share of the limit left), made by
-`tools/results.py` from that run's `values.csv`; the rows with the wire load doubled are under Wire load
-below. `doc/datasheet.md`, made by `make datasheet` from this run, holds the same rows with the ports,
-registers, sequences and plots.
+phase_spacing, random_jitter and the two faults not caught are on `signoff/pending`. This run is the
+first on the delay cell with shared starve rails (Blocks and ports; the phase-spacing issue): phase_spacing
+fell from 20.60 to 8.49 ps, and every other row moved with the cell. Each row per corner with its margin
+(the share of the limit left), made by `tools/results.py` from that run's `values.csv`; the rows with
+the wire load doubled are under Wire load below. `doc/datasheet.md`, made by `make datasheet` from this
+run, holds the same rows with the ports, registers, sequences and plots.
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
-| band_low | tt temp=0 | at most 198 ps | 110.2 ps | +44 % |
-| band_low | tt temp=105 | at most 198 ps | 118.4 ps | +40 % |
-| band_low | ss temp=0 | at most 198 ps | 142.3 ps | +28 % |
-| band_low | ss temp=105 | at most 198 ps | 150.2 ps | +24 % |
-| band_low | ff temp=0 | at most 198 ps | 90.25 ps | +54 % |
-| band_low | ff temp=105 | at most 198 ps | 98.37 ps | +50 % |
-| band_high | tt temp=0 | at least 328 ps | 640 ps | +95 % |
-| band_high | tt temp=105 | at least 328 ps | 544.1 ps | +66 % |
-| band_high | ss temp=0 | at least 328 ps | 1065 ps | +225 % |
-| band_high | ss temp=105 | at least 328 ps | 833.1 ps | +154 % |
-| band_high | ff temp=0 | at least 328 ps | 410.1 ps | +25 % |
-| band_high | ff temp=105 | at least 328 ps | 368.9 ps | +12 % |
-| band_overlap | tt temp=0 | at least 10 % | 61.22 % | +512 % |
-| band_overlap | tt temp=105 | at least 10 % | 53.7 % | +437 % |
-| band_overlap | ss temp=0 | at least 10 % | 59.08 % | +491 % |
-| band_overlap | ss temp=105 | at least 10 % | 49.75 % | +398 % |
-| band_overlap | ff temp=0 | at least 10 % | 66.12 % | +561 % |
-| band_overlap | ff temp=105 | at least 10 % | 59.04 % | +490 % |
+| band_low | tt temp=0 | at most 198 ps | 107.6 ps | +46 % |
+| band_low | tt temp=105 | at most 198 ps | 108.5 ps | +45 % |
+| band_low | ss temp=0 | at most 198 ps | 141.2 ps | +29 % |
+| band_low | ss temp=105 | at most 198 ps | 139.8 ps | +29 % |
+| band_low | ff temp=0 | at most 198 ps | 87.05 ps | +56 % |
+| band_low | ff temp=105 | at most 198 ps | 89.15 ps | +55 % |
+| band_high | tt temp=0 | at least 328 ps | 662.5 ps | +102 % |
+| band_high | tt temp=105 | at least 328 ps | 495 ps | +51 % |
+| band_high | ss temp=0 | at least 328 ps | 1108 ps | +238 % |
+| band_high | ss temp=105 | at least 328 ps | 756.6 ps | +131 % |
+| band_high | ff temp=0 | at least 328 ps | 427.6 ps | +30 % |
+| band_high | ff temp=105 | at least 328 ps | 335.9 ps | +2 % |
+| band_overlap | tt temp=0 | at least 10 % | 57.73 % | +477 % |
+| band_overlap | tt temp=105 | at least 10 % | 44.96 % | +350 % |
+| band_overlap | ss temp=0 | at least 10 % | 54.87 % | +449 % |
+| band_overlap | ss temp=105 | at least 10 % | 39.25 % | +293 % |
+| band_overlap | ff temp=0 | at least 10 % | 63.76 % | +538 % |
+| band_overlap | ff temp=105 | at least 10 % | 51.6 % | +416 % |
 | divider_toggle | tt temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | tt temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ss temp=0 | at least 5.0 GHz | 8 GHz | +60 % |
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +60 % |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.021 ps | +99 % |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.012 ps | +100 % |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.014 ps | +100 % |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.019 ps | +99 % |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.014 ps | +100 % |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.024 ps | +99 % |
-| phase_spacing | ss | at most 4 ps | 20.6 ps | -415 % |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.166 ps | +92 % |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.193 ps | +90 % |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.203 ps | +90 % |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.549 ps | +73 % |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.102 ps | +95 % |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.265 ps | +87 % |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.069 ps | +98 % |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.021 ps | +99 % |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +98 % |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +96 % |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +97 % |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.114 ps | +96 % |
+| phase_spacing | ss | at most 4 ps | 8.489 ps | -112 % |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +91 % |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.212 ps | +89 % |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +89 % |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +87 % |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +95 % |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.11 ps | +94 % |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 % |
@@ -86,78 +86,88 @@ registers, sequences and plots.
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
 | cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +76 % |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.6903 us | +72 % |
-| cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +83 % |
-| cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +79 % |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.6503 us | +74 % |
+| cold_lock | ss temp=0 | at most 2.5 us | 0.3903 us | +84 % |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +80 % |
 | cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +66 % |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +62 % |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +64 % |
 | standby_return | ff temp=105 | at most 100 ns | 16.99 ns | +83 % |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.817 mW | +55 % |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 11.62 % | +42 % |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 0.459 % | +98 % |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 4.438 % | +78 % |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 7.985 % | +60 % |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 1.872 % | +91 % |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 4.385 % | +78 % |
-| random_jitter | tt | at most 0.3 ps | 1.422 ps | -374 % |
-| random_jitter | ss | at most 0.3 ps | 1.522 ps | -407 % |
-| random_jitter | ff | at most 0.3 ps | 1.191 ps | -297 % |
-| standby_power | tt | at most 50 uW | 28.78 uW | +42 % |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.836 mW | +54 % |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.9 % | +15 % |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.24 % | +19 % |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.24 % | +24 % |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 10.38 % | +48 % |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 10.93 % | +45 % |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.37 % | +48 % |
+| random_jitter | tt | at most 0.3 ps | 1.508 ps | -403 % |
+| random_jitter | ss | at most 0.3 ps | 1.589 ps | -430 % |
+| random_jitter | ff | at most 0.3 ps | 1.299 ps | -333 % |
+| standby_power | tt | at most 50 uW | 28.93 uW | +42 % |
 | logic_bench | tt | at most 0 | 0 |  |
 | logic_reset | tt | at most 0 | 0 |  |
 | flow_routed | tt | at most 0 | 0 |  |
 | flow_setup | tt | at least 0 ns | 2.234 ns |  |
 | flow_hold | tt | at least 0 ns | 0.02226 ns |  |
 
-The stretch row standby_power is met at 28.8 uW (Standby power, below); the stretch row random_jitter is
-missed at 1.19-1.52 ps against 0.3, an estimate (Noise, below; listed on `signoff/pending`). The flow rows are met with no routing violation and positive slack at both corners (Flow,
-below).
+The stretch row standby_power is met at 28.9 uW (Standby power, below); the stretch row random_jitter is
+missed at 1.30-1.59 ps against 0.3, an estimate (Noise, below; listed on `signoff/pending`). The flow rows
+are met with no routing violation and positive slack at both corners (Flow, below).
 
 Loop run detail (bench `loop`, the same run): the band the search would take, the lock point and line
 gain, the loop gain a = Kdl I / C at that point, then the core on transistors from the preset:
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I (uA) | a | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) | tau transistors / model (ns) | step_err (%) | core cycles | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 4.8 GHz | 1 | 0.3376 | 1540 | 49.5 | 0.219 | 0.012 | 1 | 0.193 | 1.82 | 0.46 | 2.33 / 2.32 | 0.5 | 51 | 6.1 |
-| tt, 3.2 GHz | 3 | 0.3286 | 2661 | 36.1 | 0.276 | 0.021 | 1 | 0.166 | 1.31 | 0.72 | 2.61 / 2.31 | 11.6 | 46 | 7.5 |
-| ss, 4.8 GHz | 0 | 0.3218 | 1272 | 41.3 | 0.134 | 0.019 | 1 | 0.549 | 1.57 | 0.36 | 4.27 / 3.93 | 8.0 | 65 | 6.9 |
-| ss, 3.2 GHz | 2 | 0.3322 | 1917 | 33.4 | 0.163 | 0.014 | 1 | 0.203 | 1.15 | 0.52 | 4.71 / 4.50 | 4.4 | 59 | 8.6 |
-| ff, 4.8 GHz | 3 | 0.3530 | 1417 | 55.6 | 0.258 | 0.024 | 1 | 0.265 | 2.22 | 0.51 | 1.63 / 1.70 | 4.4 | 47 | 6.0 |
-| ff, 3.2 GHz | 6 | 0.3409 | 2493 | 38.4 | 0.313 | 0.014 | 1 | 0.102 | 1.62 | 0.73 | 1.86 / 1.90 | 1.9 | 46 | 7.8 |
+| tt, 4.8 GHz | 1 | 0.3334 | 1771 | 47.5 | 0.241 | 0.021 | 1 | 0.212 | 1.84 | 0.92 | 2.43 / 2.04 | 16.2 | 49 | 5.6 |
+| tt, 3.2 GHz | 3 | 0.3273 | 2929 | 35.2 | 0.297 | 0.069 | 1 | 0.171 | 1.33 | 1.55 | 2.64 / 2.20 | 16.9 | 46 | 6.9 |
+| ss, 4.8 GHz | 1 | 0.3581 | 862 | 43.8 | 0.096 | 0.131 | 1 | 0.266 | 1.63 | 0.56 | 5.54 / 6.12 | 10.4 | 80 | 8.2 |
+| ss, 3.2 GHz | 2 | 0.3190 | 2098 | 30.1 | 0.161 | 0.046 | 1 | 0.211 | 1.15 | 1.02 | 5.51 / 4.67 | 15.2 | 59 | 8.5 |
+| ff, 4.8 GHz | 3 | 0.3542 | 1546 | 55.6 | 0.281 | 0.114 | 1 | 0.110 | 2.26 | 1.17 | 1.48 / 1.63 | 10.4 | 46 | 5.4 |
+| ff, 3.2 GHz | 6 | 0.3438 | 2639 | 38.8 | 0.335 | 0.093 | 1 | 0.091 | 1.66 | 1.60 | 1.64 / 1.82 | 10.9 | 46 | 7.1 |
 
-The static phase error is 0.012-0.024 ps, against the architecture's budget of 0.7 ps and the row's 3
-(2.5 ps steps in place of 2 ps moved it by 0.19 ps at ff, the note on the ff time step); the
-deterministic jitter is 0.102-0.549 ps p-p. The loop gain a is 0.134-0.313, just above the planned 0.3
-at ff, 3.2 GHz (on the pending list). The model, which carries the pump rails' common mode as a state
-of its own (the note on the model's rail mode), settles within 0.5-11.6 % of the transistors (1/e
-times 1.63-4.71 ns on transistors, 1.70-4.50 ns in the model, from the same band and preset). The core
-starts from a preset held through the detector's wait (the loop preset note), 15 ps off lock. Active
-power at tt, 4.8 GHz is 1.82 mW, 31 uW more than before the Vc reset's ladder went to 50 uA.
+The static phase error is 0.021-0.131 ps, against the architecture's budget of 0.7 ps and the row's 3;
+the deterministic jitter is 0.091-0.266 ps p-p. The loop gain a is 0.096-0.335: below the planned 0.1
+at ss, 4.8 GHz, where the lock sits high in band 1 and Kdl is small, and above 0.3 at ff, 3.2 GHz (on
+the pending list). The model, which carries the pump rails' common mode as a state of its own (the
+note on the model's rail mode), settles within 10.4-16.9 % of the transistors (1/e times 1.48-5.54 ns on
+transistors, 1.63-6.12 ns in the model, from the same band and preset), against 0.5-11.6 % with the
+cell before; the margin is thinnest at tt. The core starts from a preset held through the detector's
+wait (the loop preset note), 12.9-18.0 ps off lock. Active power at tt, 4.8 GHz is 1.84 mW. The worst
+spacing error of the loop's own 16 spacings, without mismatch, is 0.56-1.60 ps: the nominal inversion
+step p7 to p8 (0.78 ps short at ss in the spacing bench) and the cell's duty error below.
 
 The model's figures (bench `model`, the same run; the model fitted from the block tables made in each
-run): cold_lock_us 0.86 at ff 0 C, 0.94 at ff 105 C, 0.43 at ss 0 C, 0.52 at ss 105 C, 0.61 at tt 0 C,
-0.69 at tt 105 C, each the worst of 3.2, 4.0 and 4.8 GHz, against 2.5 us, so cold lock keeps over half
-its limit everywhere; wake_settle_ns after 10 us of standby 13.9-20.1 ns, 17.0 ns at ff 105 C against
+run): cold_lock_us 0.86 at ff 0 C, 0.90 at ff 105 C, 0.39 at ss 0 C, 0.49 at ss 105 C, 0.61 at tt 0 C,
+0.65 at tt 105 C, each the worst of 3.2, 4.0 and 4.8 GHz, against 2.5 us, so cold lock keeps over half
+its limit everywhere; wake_settle_ns after 10 us of standby 13.9-21.4 ns, 17.0 ns at ff 105 C against
 100 ns. The Vc reset's 1/e time from vc_floor (vcrst_tau_ns) is 1.41 ns at tt, 1.90-1.91 ns at ss and
 1.02-1.03 ns at ff, 0 and 105 C alike, so the two logic cycles of VCRST at 4.8 GHz (13.3 ns) hold at
 least seven of them: vcrst_short_pct, the share of the step still missing as VCRST ends, is 0.057 %
 at worst (ss 0 C). div2 restarts on its old ckin/2 grid after both holds at every corner (div2_slip 0).
-Each model run measured its own tables and ran the model in 2.7-3.7 CPU-minutes.
+Each model run measured its own tables and ran the model in 2.6-3.6 CPU-minutes. The hold-leakage deck
+runs one level a deck, each again with a nodeset of vcp on failure: at ss its top level needed it (the
+note on the bias's operating point).
 
 Line detail (bench `line`, the same run): every corner and temperature meets the three band rows
-(table above) with the delay cell scaled 1.5x for the wire load (the note on the fastest band at ss
-with the wire doubled); adjacent bands overlap by 50-66 % of the wider span and step by 1.09-1.31 one
-by one, 1.13-1.18 on average; duty_err_ps (p8 rising against p0 rising, what the spacings see) is
-0.04-0.86 ps, over its 0.3 ps budget at ss since the scaled cell's keepers kept their one fin; drift_ps
-(the same Vc at 0 and 105 C) 10.8-11.9 ps. The bench took 13.5 CPU-minutes for its six runs, 2.6 at most.
+(table above) with the shared-rail cell (the note on shared starve rails); band 7 at the floor at ff
+105 C is the thinnest margin, 335.9 ps against 328 (2.4 %). Adjacent bands overlap by 39-64 % of the
+wider span and step by 1.13-1.19 on average; each band tunes at least 1.57x over the range (1.57 at ff
+105 C, 1.61 at tt 105 C, 1.68 at ss 105 C). duty_err_ps (p8 rising against p0 rising, what the spacings
+see) is 0.05-0.18 ps at tt and ff and 1.46-1.91 ps at ss, against its 0.3 ps budget (0.84-0.86 before,
+on the pending list; the inversion servo is planned to take it); drift_ps (the same Vc at 0 and 105 C)
+1.0-9.3 ps, against 10.8-11.9 before. The bench took 16.3 CPU-minutes for its six runs, 3.0 at most.
 
-The spacing row (bench `spacing`, ss, the same run): worst_ps 20.60 ps against 4, the worst step the
-inversion step p7 to p8 in most seeds; without mismatch 0.42 ps (20.84 ps with mismatch before
-the cell was scaled). Three recorded attempts with split devices on the 4-fin cell reach 11.0, 10.3
-and 6.56 ps (the spacing split-devices note); none is adopted yet, the last since it moves the band
-tuning. The loop's own inversion steps come out 7s/8 short of T/16 for a static
-phase error s; at the loop runs' s that is under 0.16 ps, so the spacing row's miss is the line's
-mismatch, not the loop.
+The spacing row (bench `spacing`, ss, the same run): worst_ps 8.49 ps against 4, from 20.60 ps on the
+cell before (attempt 6 of the spacing split-devices note); without mismatch 0.90 ps. p7 to p8 is the
+worst step in three seeds (-7.96, +5.60, +8.49 ps; 5.0 ps rms over the eight), the other fourteen steps
+1.73 ps rms, worst 5.23 ps (seed 8). The one-device sweep (`make sens CORNER=ss`, bench `sens`) gives
+the cell's own step 1.40 ps sigma (1.86 before), the legs 0.30-0.56 ps each, the inverters 0.44-0.61
+and the keepers 0.16-0.78 ps, and a phase buffer 0.65 ps; the inversion step p7 to p8 (5.3 ps sigma
+predicted) is the inversion servo's (doc/inversion-servo.md; built and benched as a block, not yet in the
+core). With the servo at
+its budget the worst would still be an ordinary step near 5 ps: their sigma falls only as the root of
+the devices in each group (the note). The loop's own inversion steps come out 7s/8 short of T/16 for a
+static phase error s, under 0.12 ps at the loop runs' s.
 
 Block figures (project benches; each names the command and the run that made it):
 
@@ -170,11 +180,13 @@ Block figures (project benches; each names the command and the run that made it)
 | cpbias | current mismatch; charge mismatch of one 20 ps pulse (`make pump`) | 4.2 / 5.1 / 3.8 %; 9.0 / 9.6 / 7.5 % at tt / ss / ff (an earlier issue's session, after the pump current cut) | 5 % |
 | cpbias | phase shift of the pump alone with up and dn together (lock_offset_ps) | 0.78 / 0.72 / 0.79 ps at tt / ss / ff (an earlier issue's session) | 0.3 ps share of 0.7 |
 | cpbias | pump current, band 0 / band 7, over the range, tt | 46-88 / 21-42 uA, a step of 1.11 a band | steps as Kdl (R3-12) |
-| cpbias | bias pole (an earlier issue's session); bias spikes and current drawn from vcp at the guards (the pump work), tt / ss / ff | 0.14 / 0.20 / 0.11 ns; under 0.05 mV; 0.015-0.07 nA | 0.25 ns; 1 mV; nothing |
+| cpbias | bias pole (model bench, the CI run: 0 and 105 C); bias spikes and current drawn from vcp at the guards (the pump work, on the cell before the shared rails), tt / ss / ff | 0.13-0.15 / 0.17-0.20 / 0.10-0.12 ns; under 0.05 mV; 0.015-0.07 nA | 0.25 ns; 1 mV; nothing |
 | cpbias | clamp: vcp past vc_floor / vc_top at full current; flags, tt / ss / ff (an earlier issue's session) | 3.4 / 1.9 / 4.1 mV; 9.3 / 7.5 / 12.5 mV; cl_hi rises everywhere, cl_lo not at ss | 5 mV |
 | pfd | reset pulse, tt / ss / ff (`make detector`, the first loop's session; crossings of an earlier issue) | 16.6 / 21.7 / 14.0 ps; 14.8-20.2 ps at the crossings | 10-25 ps |
 | pfd | up/dn skew; gain error at +-1 ps | under 0.001 ps; 1.7-5.9 % | 0.5 ps |
 | sampler | early and late at both signs; decision offsets late / early | right everywhere; 7-12 / -1 to -2 ps | under 26 ps (R2-1) |
+| dcell | one device's 10 mV offset at the spacing bench's lock, ss (`make sens CORNER=ss`, run in the phase-spacing issue's session on the committed cell): the cell's own step, p7 to p8 a cell, an ordinary step with every cell and buffer drawn | 1.40 ps, 1.26 ps, 2.22 ps sigma (1.86, 2.33, 3.20 on the cell before); legs 0.30-0.56, inverters 0.44-0.61, keepers 0.16-0.78 ps each | own step 0.7 ps, rise-fall 0.2 ps a cell, ordinary step 0.95 ps |
+| servo | at tt / ss / ff (`make servo`, the phase-spacing issue's session, on the committed cell; ss at 105 C, ff at 0 C): K; pump current; leak and its share of the loop's charge gain; a_s; offset, nominal and sigma over 8 seeds on its own devices; range; drift over 10 us of standby; power at 2 GHz | 429 / 493 / 332 ps/V; 19.8 / 13.3 / 28.6 uA; 0.56 / 0.45 / 0.78 fF, 6.2 / 6.4 / 7.6 %; 0.033 / 0.022 / 0.044; -0.24 / -0.49 / -0.08 ps, 0.66 / 0.80 / 0.57 ps; +-29-31 ps; 0.015 / 0.063 / 0.015 ps; 67 / 46 / 97 uW; 3.3-3.5 CPU-minutes a corner | residual 10 %; a_s 0.01-0.05; offset sigma 0.35 ps of the 0.5; range +-12 ps; drift 0.05 ps; 0.1 mW |
 | phbuf | edge 20-80 % at ss; input capacitance (`make phbuf`, crossings) | 13.8 ps (12.0-13.8 at ss crossings); 0.27-0.37 fF | 15 ps; 1 fF |
 | loopcap | leakage; droop over 10 us; net wake step with cpbias in standby, ff 105 C (`make hold CORNER=ff` at 105 C, an earlier issue's session, 320 fF) | 0.042 nA; 3.1 mV; 8.3 / 10.7 / 11.8 mV at floor / middle / top | 0.5 nA; 37 mV; 5 mV |
 | vcmon | decides 5 mV; decision time; kickback; offset sigma lo / hi against a quarter of the guard, 8 seeds (`make vcmon`, tt / ss / ff, the vcmon work) | yes; 73 / 104 / 56 ps; 0.099 / 0.062 / 0.151 mV; 2.72 / 5.55, 2.92 / 6.67, 2.62 / 9.29 mV against 4.46, 4.24, 4.69 | one cycle; 0.2 mV; a quarter of the guard |
@@ -194,7 +206,7 @@ The logic goes through the kit's stock OpenROAD flow for ASAP7 by one short scri
 with `flow/config.mk` and `flow/constraint.sdc`: synthesis at CORNER = WC, repair at CORNERS slow and
 fast with a hold margin of 25 ps, 35 % utilisation, routed with 2 threads; then OpenRCX's parasitics
 of the routed layout, and OpenSTA at each corner alone with a 5 % derate (early 0.95, late 1.05 on
-cells and nets) at 150 MHz, ckin/32 at 4.8 GHz. In the CI run named under Results (bench `flow`, 4.48
+cells and nets) at 150 MHz, ckin/32 at 4.8 GHz. In the CI run named under Results (bench `flow`, 3.9
 CPU-minutes):
 
 | figure | slow corner | fast corner | row |
@@ -222,16 +234,16 @@ pfd_en low, vcap at its lock point) with ckin at 4.8 GHz, the top lane rate and 
 div2's pin through 300 Ohm with 15 ps edges. It starts from 0 V with the supply ramped over 100 ps, since
 no operating point of the asleep core converges (the note on the standby bench's start), holds ckin
 for 10 ns while the slow nodes settle, and averages the supply over 8 whole ckin periods after 4 of
-entry; the 8 periods before give the same within 0.1 %. In the CI run, tt: power_uw 28.8 uW against
-50 (standby_power met). Of it, 16.2 uW is the clock (div2's clock phases and the parity divider that
-runs through standby, R2-3), 8.9 uW vcmon's bias, which has no enable, and 3.6 uW leakage and
+entry; the 8 periods before give the same within 0.1 %. In the CI run, tt: power_uw 28.9 uW against
+50 (standby_power met; 28.8 on the cell before). Of it, 16.2 uW is the clock (div2's clock phases and the parity divider that
+runs through standby, R2-3), 8.9 uW vcmon's bias, which has no enable, and 3.8 uW leakage and
 loopcap's follower; the ckin pin costs a CMOS driver 0.60 uW more, outside the core's supply (the note
 on the standby bench's pin power). vcmon is left without an enable: the row holds 42 % of its limit
-without one. At ff 105 C, a figure of its own and no row, the same bench gave 81.9 uW, 48.6 of it
+without one. At ff 105 C, a figure of its own and no row, on the cell before the shared rails, the same bench gave 81.9 uW, 48.6 of it
 leakage, 13.1 vcmon and 20.3 the clock (`make standby CORNER=ff` on the clone of the CI run, which
 also gave hold leakage and standby_return 17.0 ns there; 4.4 minutes in all). At tt and 105 C, again a
 figure of its own (`make standby`, whose TEMP is 105 C by default, in the session of the noise issue),
-it gave 59.3 uW, 32.7 of it leakage: the row's 50 uW holds at typical temperature only. That the 8-period average stands for microseconds was shown once outside CI: the same deck, its ladder started from 0 V, with the clock running for 1 us at tt (115 CPU-minutes) averaged 28.772 and 28.771 uW over its two halves against the bench's 28.780 uW, and vcap moved 0.024 mV over the last 450 ns (the note on the standby bench's settling).
+it gave 59.3 uW, 32.7 of it leakage (the cell before the shared rails, not rerun): the row's 50 uW holds at typical temperature only. That the 8-period average stands for microseconds was shown once outside CI: the same deck, its ladder started from 0 V, with the clock running for 1 us at tt (115 CPU-minutes) averaged 28.772 and 28.771 uW over its two halves against the bench's 28.780 uW, and vcap moved 0.024 mV over the last 450 ns (the note on the standby bench's settling).
 
 ## Noise
 
@@ -251,7 +263,9 @@ devices are silent in a transient run. In order, it runs:
 
 The d8b edge passes div2 (q falling), WS1, WS2, L0 and L1..T8 on their p-falling edge and d8b's buffer;
 p0's passes div2 (q rising), the three front cells on their p-rising edge (each device counted as its
-mirror twin on the other side) and p0's buffer. Every line cell stands on L3's bias
+mirror twin on the other side; a leg of a shared rail is its own twin, so its flicker moves both edges
+alike and adds nothing to the front cells' difference, while its white noise counts on both) and p0's
+buffer. Every line cell stands on L3's bias
 points and on the sensitivities kicked into L1 and L5, and p0's buffer on d8b's. The bench prints rj_rms_ps, the jitter of each
 block group, the white share of each and its ten largest contributors, and writes phase_noise.csv (dBc/Hz
 by group), contributors.csv and isf.csv in its run folder. Left out, and said in its output and on
@@ -263,17 +277,18 @@ In the CI run named under Results (bench `noise`, ckin 3.2 GHz; an estimate):
 
 | corner | band | Vc lock (V) | Kdl (ps/V) | a | bandwidth (MHz) | line cells | front cells | phase buffers | div2 | cpbias | loopcap | rj_rms_ps | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.3283 | 2484 | 0.255 | 74.9 | 0.564 | 0.489 | 0.180 | 0.212 | 1.172 | 0.118 | 1.422 | 3.1 |
-| ss | 2 | 0.3320 | 1989 | 0.159 | 43.9 | 0.647 | 0.560 | 0.259 | 0.321 | 1.184 | 0.113 | 1.522 | 2.6 |
-| ff | 6 | 0.3408 | 2439 | 0.314 | 95.8 | 0.471 | 0.408 | 0.153 | 0.160 | 0.985 | 0.097 | 1.191 | 2.6 |
+| tt | 3 | 0.3269 | 2475 | 0.248 | 72.5 | 0.683 | 0.591 | 0.179 | 0.211 | 1.170 | 0.118 | 1.508 | 2.7 |
+| ss | 2 | 0.3184 | 1907 | 0.139 | 38.0 | 0.766 | 0.663 | 0.264 | 0.316 | 1.148 | 0.108 | 1.589 | 2.3 |
+| ff | 6 | 0.3441 | 2410 | 0.313 | 95.5 | 0.578 | 0.501 | 0.153 | 0.165 | 1.020 | 0.102 | 1.299 | 2.7 |
 
-The groups' columns are ps rms. The largest single contributors at tt are cpbias's replica Nrep (0.72 ps)
-and its bp diode Nbpd (0.68 ps), then its bn diode Nbnd (0.43 ps) and the cells' p-side pull-down starve
-device Nnsp over the eight line cells (0.37 ps). The datasheet plots the phase noise by group.
+The groups' columns are ps rms. The largest single contributors at tt are cpbias's replica Nrep (0.73 ps)
+and its bp diode Nbpd (0.69 ps), then its bn diode Nbnd (0.40 ps) and its mirror Nbpm (0.36 ps); of the
+cells, the keeper Nkn2 over the eight line cells (0.24 ps) and the inverter Nnin (0.22 ps). Against the
+cell before the shared rails (1.42 / 1.52 / 1.19 ps) the cells' share grew with the 2-fin keepers. The datasheet plots the phase noise by group.
 
 The row is missed by four to five times (the note on random jitter). The cells are starved: a cell's
-white noise gives about d sqrt(2 kT gamma / (C V Vov)) per edge, 0.20 ps a cell at tt, and the two edges
-pass fourteen cell edges between them. The bias is common to every cell: d8b against p0 moves by about
+white noise gives about d sqrt(2 kT gamma / (C V Vov)) per edge, about 0.2 ps a cell at tt, and the two
+edges pass fourteen cell edges between them. The bias is common to every cell: d8b against p0 moves by about
 1.4 ps per mV of bp and 1.7 ps per mV of bn, and cpbias's replica and diodes are 2-fin devices at a few
 microamps. A quieter replica could cut the bias share at some 0.2 mW, but the cells' share needs about
 six times their charge and overdrive per edge, near the whole 4 mW of the active power row, so the row
@@ -299,12 +314,12 @@ shortest bench whose row it fails (R4-4). In the CI run named under Results:
 
 | fault | slip | row | result | CPU minutes |
 |---|---|---|---|---|
-| div2_slave_on_master_phase | div2's parity divider's slave latch clocked on its master's phase | divider_toggle, 6 runs | caught: 0 GHz at every corner | 5.5 |
-| div2_restart_parity_lost | div2's input mux fed from its own toggle path, not the parity divider (R2-3) | standby_return, one model run at ff 105 C | caught: 1200 ns, a phase that never returns (div2_slip 1 from the wake deck) | 2.8 |
-| hold_switch_plain | loopcap's hold switch as one plain transmission gate (DR-13) | standby_return | not caught: the model refuses a Vc outside its table, no figure (listed) | 2.6 (wall time) |
-| band_search_on_window | the band search steps on early, the lock window, not on vc_lo (DR-2) | logic_bench | caught: 14 failures | 0.4 |
-| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps (listed) | 4.0 |
-| flow_timing_repair_skipped | the flow's timing repair after the clock tree and global routing skipped | flow_hold | caught: -0.117 ns | 3.9 |
+| div2_slave_on_master_phase | div2's parity divider's slave latch clocked on its master's phase | divider_toggle, 6 runs | caught: 0 GHz at every corner | 4.9 |
+| div2_restart_parity_lost | div2's input mux fed from its own toggle path, not the parity divider (R2-3) | standby_return, one model run at ff 105 C | caught: 1200 ns, a phase that never returns (div2_slip 1 from the wake deck) | 2.5 |
+| hold_switch_plain | loopcap's hold switch as one plain transmission gate (DR-13) | standby_return | not caught: the model refuses a Vc outside its table, no figure (listed) | 2.5 (wall time) |
+| band_search_on_window | the band search steps on early, the lock window, not on vc_lo (DR-2) | logic_bench | caught: 14 failures | 0.1 |
+| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps (listed) | 3.5 |
+| flow_timing_repair_skipped | the flow's timing repair after the clock tree and global routing skipped | flow_hold | caught: -0.117 ns | 3.4 |
 
 The plain hold switch leaks +25 nA into vcap at ff 105 C and takes it past vc_top in 10 us; inside
 its table the model can't fail standby_return at all, since recovery is logarithmic in the error, so
@@ -326,55 +341,54 @@ the loop script's copies of the line, the spacing bench's copy of the core, and 
 block decks every net at a block's pin; `tests/test_wires.py` checks every circuit, bench deck and
 copy for a net left out.
 
-The table is from `make wireload` on the clone of the CI run named under Results (commit 330e23f,
-2026-12-21): the nominal run is that CI run, and the doubled run took 20 minutes and ended SIGNOFF FAIL
-on model_agreement at tt, 4.8 GHz alone (below), its other misses being the nominal run's pending
-rows. The make target's own comparison then failed on the two stretch rows, which signoff's report
-holds as notes rather than items; with tools/wireload.py reading a stretch row's state from its
-figures against the limit (commit 980c1b3), `python3 tools/wireload.py build/signoff/haktap
-build/signoff/wireload --md ... --doc doc/wireload.md --commit 330e23f` on the same two folders made
-the table below and `doc/wireload.md`, and ended with no failures. The margin is in the row's unit and
-as a share of the limit, the move in the unit and in points of that share.
+The table is from `make wireload` on the clone of the CI run named under Results (commit c405898,
+2026-12-22): the nominal run is that CI run, and the doubled run took 25 minutes and ended SIGNOFF FAIL
+on model_agreement at ff, 4.8 GHz alone (below), its other misses being the nominal run's pending
+rows; the make target's comparison (tools/wireload.py, which also wrote `doc/wireload.md`) ended with no
+failures, the miss standing on `signoff/pending`. The margin is in the row's unit and as a share of the
+limit, the move in the unit and in points of that share.
+
+Generated by tools/wireload.py from build/signoff/haktap (0.15 fF) and build/signoff/wireload (0.3 fF).
 
 | row | corner | limit | figure 0.15 fF | margin | figure 0.3 fF | margin | move |
 |---|---|---|---|---|---|---|---|
-| band_low | tt temp=0 | at most 198 ps | 110.166 ps | +87.834 ps (+44.4 %) | 128.838 ps | +69.162 ps (+34.9 %) | +18.672 ps (-9.4 pt) |
-| band_low | tt temp=105 | at most 198 ps | 118.358 ps | +79.642 ps (+40.2 %) | 138.405 ps | +59.595 ps (+30.1 %) | +20.047 ps (-10.1 pt) |
-| band_low | ss temp=0 | at most 198 ps | 142.311 ps | +55.689 ps (+28.1 %) | 172.128 ps | +25.872 ps (+13.1 %) | +29.817 ps (-15.1 pt) |
-| band_low | ss temp=105 | at most 198 ps | 150.215 ps | +47.785 ps (+24.1 %) | 181.093 ps | +16.907 ps (+8.5 %) | +30.878 ps (-15.6 pt) |
-| band_low | ff temp=0 | at most 198 ps | 90.253 ps | +107.747 ps (+54.4 %) | 101.899 ps | +96.101 ps (+48.5 %) | +11.646 ps (-5.9 pt) |
-| band_low | ff temp=105 | at most 198 ps | 98.369 ps | +99.631 ps (+50.3 %) | 110.995 ps | +87.005 ps (+43.9 %) | +12.626 ps (-6.4 pt) |
-| band_high | tt temp=0 | at least 328 ps | 639.99 ps | +311.99 ps (+95.1 %) | 648.16 ps | +320.16 ps (+97.6 %) | +8.17 ps (+2.5 pt) |
-| band_high | tt temp=105 | at least 328 ps | 544.11 ps | +216.11 ps (+65.9 %) | 552.37 ps | +224.37 ps (+68.4 %) | +8.26 ps (+2.5 pt) |
-| band_high | ss temp=0 | at least 328 ps | 1064.51 ps | +736.51 ps (+224.5 %) | 1079.42 ps | +751.42 ps (+229.1 %) | +14.91 ps (+4.5 pt) |
-| band_high | ss temp=105 | at least 328 ps | 833.1 ps | +505.1 ps (+154.0 %) | 844.96 ps | +516.96 ps (+157.6 %) | +11.86 ps (+3.6 pt) |
-| band_high | ff temp=0 | at least 328 ps | 410.09 ps | +82.09 ps (+25.0 %) | 415.32 ps | +87.32 ps (+26.6 %) | +5.23 ps (+1.6 pt) |
-| band_high | ff temp=105 | at least 328 ps | 368.95 ps | +40.95 ps (+12.5 %) | 374.33 ps | +46.33 ps (+14.1 %) | +5.38 ps (+1.6 pt) |
-| band_overlap | tt temp=0 | at least 10 % | 61.2229 % | +51.2229 % (+512.2 %) | 68.8719 % | +58.8719 % (+588.7 %) | +7.649 % (+76.5 pt) |
-| band_overlap | tt temp=105 | at least 10 % | 53.6972 % | +43.6972 % (+437.0 %) | 62.9578 % | +52.9578 % (+529.6 %) | +9.2606 % (+92.6 pt) |
-| band_overlap | ss temp=0 | at least 10 % | 59.0786 % | +49.0786 % (+490.8 %) | 67.9421 % | +57.9421 % (+579.4 %) | +8.8635 % (+88.6 pt) |
-| band_overlap | ss temp=105 | at least 10 % | 49.7529 % | +39.7529 % (+397.5 %) | 60.926 % | +50.926 % (+509.3 %) | +11.1731 % (+111.7 pt) |
-| band_overlap | ff temp=0 | at least 10 % | 66.1223 % | +56.1223 % (+561.2 %) | 73.793 % | +63.793 % (+637.9 %) | +7.6707 % (+76.7 pt) |
-| band_overlap | ff temp=105 | at least 10 % | 59.0363 % | +49.0363 % (+490.4 %) | 67.8442 % | +57.8442 % (+578.4 %) | +8.8079 % (+88.1 pt) |
+| band_low | tt temp=0 | at most 198 ps | 107.594 ps | +90.406 ps (+45.7 %) | 125.358 ps | +72.642 ps (+36.7 %) | +17.764 ps (-9.0 pt) |
+| band_low | tt temp=105 | at most 198 ps | 108.529 ps | +89.471 ps (+45.2 %) | 126.164 ps | +71.836 ps (+36.3 %) | +17.635 ps (-8.9 pt) |
+| band_low | ss temp=0 | at most 198 ps | 141.233 ps | +56.767 ps (+28.7 %) | 170.046 ps | +27.954 ps (+14.1 %) | +28.813 ps (-14.6 pt) |
+| band_low | ss temp=105 | at most 198 ps | 139.759 ps | +58.241 ps (+29.4 %) | 167.613 ps | +30.387 ps (+15.3 %) | +27.854 ps (-14.1 pt) |
+| band_low | ff temp=0 | at most 198 ps | 87.05 ps | +110.95 ps (+56.0 %) | 97.763 ps | +100.237 ps (+50.6 %) | +10.713 ps (-5.4 pt) |
+| band_low | ff temp=105 | at most 198 ps | 89.152 ps | +108.848 ps (+55.0 %) | 99.959 ps | +98.041 ps (+49.5 %) | +10.807 ps (-5.5 pt) |
+| band_high | tt temp=0 | at least 328 ps | 662.52 ps | +334.52 ps (+102.0 %) | 666.11 ps | +338.11 ps (+103.1 %) | +3.59 ps (+1.1 pt) |
+| band_high | tt temp=105 | at least 328 ps | 495.01 ps | +167.01 ps (+50.9 %) | 499.91 ps | +171.91 ps (+52.4 %) | +4.9 ps (+1.5 pt) |
+| band_high | ss temp=0 | at least 328 ps | 1107.97 ps | +779.97 ps (+237.8 %) | 1114.37 ps | +786.37 ps (+239.7 %) | +6.4 ps (+2.0 pt) |
+| band_high | ss temp=105 | at least 328 ps | 756.64 ps | +428.64 ps (+130.7 %) | 763.86 ps | +435.86 ps (+132.9 %) | +7.22 ps (+2.2 pt) |
+| band_high | ff temp=0 | at least 328 ps | 427.6 ps | +99.6 ps (+30.4 %) | 430.3 ps | +102.3 ps (+31.2 %) | +2.7 ps (+0.8 pt) |
+| band_high | ff temp=105 | at least 328 ps | 335.85 ps | +7.85 ps (+2.4 %) | 338.84 ps | +10.84 ps (+3.3 %) | +2.99 ps (+0.9 pt) |
+| band_overlap | tt temp=0 | at least 10 % | 57.7303 % | +47.7303 % (+477.3 %) | 64.35 % | +54.35 % (+543.5 %) | +6.6197 % (+66.2 pt) |
+| band_overlap | tt temp=105 | at least 10 % | 44.9607 % | +34.9607 % (+349.6 %) | 55.855 % | +45.855 % (+458.5 %) | +10.8943 % (+108.9 pt) |
+| band_overlap | ss temp=0 | at least 10 % | 54.867 % | +44.867 % (+448.7 %) | 64.7841 % | +54.7841 % (+547.8 %) | +9.9171 % (+99.2 pt) |
+| band_overlap | ss temp=105 | at least 10 % | 39.254 % | +29.254 % (+292.5 %) | 50.7594 % | +40.7594 % (+407.6 %) | +11.5054 % (+115.1 pt) |
+| band_overlap | ff temp=0 | at least 10 % | 63.7604 % | +53.7604 % (+537.6 %) | 72.0036 % | +62.0036 % (+620.0 %) | +8.2432 % (+82.4 pt) |
+| band_overlap | ff temp=105 | at least 10 % | 51.6044 % | +41.6044 % (+416.0 %) | 59.8986 % | +49.8986 % (+499.0 %) | +8.2942 % (+82.9 pt) |
 | divider_toggle | tt temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
 | divider_toggle | tt temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
 | divider_toggle | ss temp=0 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.021 ps | +2.979 ps (+99.3 %) | 0.118 ps | +2.882 ps (+96.1 %) | +0.097 ps (-3.2 pt) |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.012 ps | +2.988 ps (+99.6 %) | 0.222 ps | +2.778 ps (+92.6 %) | +0.21 ps (-7.0 pt) |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.014 ps | +2.986 ps (+99.5 %) | 0.138 ps | +2.862 ps (+95.4 %) | +0.124 ps (-4.1 pt) |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.019 ps | +2.981 ps (+99.4 %) | 0.13 ps | +2.87 ps (+95.7 %) | +0.111 ps (-3.7 pt) |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.014 ps | +2.986 ps (+99.5 %) | 0.003 ps | +2.997 ps (+99.9 %) | -0.011 ps (+0.4 pt) |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.024 ps | +2.976 ps (+99.2 %) | 0.106 ps | +2.894 ps (+96.5 %) | +0.082 ps (-2.7 pt) |
-| phase_spacing | ss | at most 4 ps | 20.597 ps | -16.597 ps (-414.9 %) | 21.526 ps | -17.526 ps (-438.1 %) | +0.929 ps (-23.2 pt) |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.166 ps | +1.834 ps (+91.7 %) | 0.166 ps | +1.834 ps (+91.7 %) | +0 ps (+0.0 pt) |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.193 ps | +1.807 ps (+90.3 %) | 0.186 ps | +1.814 ps (+90.7 %) | -0.007 ps (+0.4 pt) |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.203 ps | +1.797 ps (+89.8 %) | 0.252 ps | +1.748 ps (+87.4 %) | +0.049 ps (-2.4 pt) |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.549 ps | +1.451 ps (+72.5 %) | 0.141 ps | +1.859 ps (+93.0 %) | -0.408 ps (+20.4 pt) |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.102 ps | +1.898 ps (+94.9 %) | 0.109 ps | +1.891 ps (+94.5 %) | +0.007 ps (-0.3 pt) |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.265 ps | +1.735 ps (+86.8 %) | 0.109 ps | +1.891 ps (+94.5 %) | -0.156 ps (+7.8 pt) |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.069 ps | +2.931 ps (+97.7 %) | 0.129 ps | +2.871 ps (+95.7 %) | +0.06 ps (-2.0 pt) |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.021 ps | +2.979 ps (+99.3 %) | 0.005 ps | +2.995 ps (+99.8 %) | -0.016 ps (+0.5 pt) |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps (+98.5 %) | 0.14 ps | +2.86 ps (+95.3 %) | +0.094 ps (-3.1 pt) |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +2.869 ps (+95.6 %) | 0.018 ps | +2.982 ps (+99.4 %) | -0.113 ps (+3.8 pt) |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +2.907 ps (+96.9 %) | 0.049 ps | +2.951 ps (+98.4 %) | -0.044 ps (+1.5 pt) |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.114 ps | +2.886 ps (+96.2 %) | 0.001 ps | +2.999 ps (+100.0 %) | -0.113 ps (+3.8 pt) |
+| phase_spacing | ss | at most 4 ps | 8.489 ps | -4.489 ps (-112.2 %) | 7.552 ps | -3.552 ps (-88.8 %) | -0.937 ps (+23.4 pt) |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +1.829 ps (+91.5 %) | 0.251 ps | +1.749 ps (+87.5 %) | +0.08 ps (-4.0 pt) |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.212 ps | +1.788 ps (+89.4 %) | 0.231 ps | +1.769 ps (+88.4 %) | +0.019 ps (-1.0 pt) |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps (+89.5 %) | 0.27 ps | +1.73 ps (+86.5 %) | +0.059 ps (-3.0 pt) |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +1.734 ps (+86.7 %) | 0.088 ps | +1.912 ps (+95.6 %) | -0.178 ps (+8.9 pt) |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +1.909 ps (+95.5 %) | 0.125 ps | +1.875 ps (+93.8 %) | +0.034 ps (-1.7 pt) |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.11 ps | +1.89 ps (+94.5 %) | 0.107 ps | +1.893 ps (+94.7 %) | -0.003 ps (+0.2 pt) |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
@@ -384,43 +398,45 @@ as a share of the limit, the move in the unit and in points of that share.
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +1.8897 us (+75.6 %) | 0.6103 us | +1.8897 us (+75.6 %) | +0 us (+0.0 pt) |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.6903 us | +1.8097 us (+72.4 %) | 0.6103 us | +1.8897 us (+75.6 %) | -0.08 us (+3.2 pt) |
-| cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +2.0697 us (+82.8 %) | 0.3003 us | +2.1997 us (+88.0 %) | -0.13 us (+5.2 pt) |
-| cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +1.9797 us (+79.2 %) | 0.4303 us | +2.0697 us (+82.8 %) | -0.09 us (+3.6 pt) |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.6503 us | +1.8497 us (+74.0 %) | 0.7003 us | +1.7997 us (+72.0 %) | +0.05 us (-2.0 pt) |
+| cold_lock | ss temp=0 | at most 2.5 us | 0.3903 us | +2.1097 us (+84.4 %) | 0.4303 us | +2.0697 us (+82.8 %) | +0.04 us (-1.6 pt) |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us (+80.4 %) | 0.5203 us | +1.9797 us (+79.2 %) | +0.03 us (-1.2 pt) |
 | cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +1.6397 us (+65.6 %) | 0.9003 us | +1.5997 us (+64.0 %) | +0.04 us (-1.6 pt) |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +1.5597 us (+62.4 %) | 0.9903 us | +1.5097 us (+60.4 %) | +0.05 us (-2.0 pt) |
-| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 17.617 ns | +82.383 ns (+82.4 %) | +0.625 ns (-0.6 pt) |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.8168 mW | +2.1832 mW (+54.6 %) | 1.8365 mW | +2.1635 mW (+54.1 %) | +0.0197 mW (-0.5 pt) |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 11.619 % | +8.381 % (+41.9 %) | 10.952 % | +9.048 % (+45.2 %) | -0.667 % (+3.3 pt) |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 0.459 % | +19.541 % (+97.7 %) | 25.328 % | -5.328 % (-26.6 %) | +24.869 % (-124.3 pt) |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 4.438 % | +15.562 % (+77.8 %) | 15.364 % | +4.636 % (+23.2 %) | +10.926 % (-54.6 pt) |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 7.985 % | +12.015 % (+60.1 %) | 11.553 % | +8.447 % (+42.2 %) | +3.568 % (-17.8 pt) |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 1.872 % | +18.128 % (+90.6 %) | 7.557 % | +12.443 % (+62.2 %) | +5.685 % (-28.4 pt) |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 4.385 % | +15.615 % (+78.1 %) | 3.395 % | +16.605 % (+83.0 %) | -0.99 % (+5.0 pt) |
-| random_jitter | tt | at most 0.3 ps | 1.4219 ps | -1.1219 ps (-374.0 %) | 1.3388 ps | -1.0388 ps (-346.3 %) | -0.0831 ps (+27.7 pt) |
-| random_jitter | ss | at most 0.3 ps | 1.52224 ps | -1.22224 ps (-407.4 %) | 1.62138 ps | -1.32138 ps (-440.5 %) | +0.09914 ps (-33.0 pt) |
-| random_jitter | ff | at most 0.3 ps | 1.19055 ps | -0.89055 ps (-296.9 %) | 1.18351 ps | -0.88351 ps (-294.5 %) | -0.00704 ps (+2.3 pt) |
-| standby_power | tt | at most 50 uW | 28.7802 uW | +21.2198 uW (+42.4 %) | 33.8394 uW | +16.1606 uW (+32.3 %) | +5.0592 uW (-10.1 pt) |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +1.5997 us (+64.0 %) | 0.9103 us | +1.5897 us (+63.6 %) | +0.01 us (-0.4 pt) |
+| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 18.242 ns | +81.758 ns (+81.8 %) | +1.25 ns (-1.2 pt) |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.8364 mW | +2.1636 mW (+54.1 %) | 1.899 mW | +2.101 mW (+52.5 %) | +0.0626 mW (-1.6 pt) |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.901 % | +3.099 % (+15.5 %) | 14.159 % | +5.841 % (+29.2 %) | -2.742 % (+13.7 pt) |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.24 % | +3.76 % (+18.8 %) | 16.313 % | +3.687 % (+18.4 %) | +0.073 % (-0.4 pt) |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.242 % | +4.758 % (+23.8 %) | 0.687 % | +19.313 % (+96.6 %) | -14.555 % (+72.8 pt) |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 10.382 % | +9.618 % (+48.1 %) | 17.488 % | +2.512 % (+12.6 %) | +7.106 % (-35.5 pt) |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 10.931 % | +9.069 % (+45.3 %) | 6.19 % | +13.81 % (+69.0 %) | -4.741 % (+23.7 pt) |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.368 % | +9.632 % (+48.2 %) | 22.374 % | -2.374 % (-11.9 %) | +12.006 % (-60.0 pt) |
+| random_jitter | tt | at most 0.3 ps | 1.50834 ps | -1.20834 ps (-402.8 %) | 1.47278 ps | -1.17278 ps (-390.9 %) | -0.03556 ps (+11.9 pt) |
+| random_jitter | ss | at most 0.3 ps | 1.58903 ps | -1.28903 ps (-429.7 %) | 1.40658 ps | -1.10658 ps (-368.9 %) | -0.18245 ps (+60.8 pt) |
+| random_jitter | ff | at most 0.3 ps | 1.29866 ps | -0.99866 ps (-332.9 %) | 1.23939 ps | -0.93939 ps (-313.1 %) | -0.05927 ps (+19.8 pt) |
+| standby_power | tt | at most 50 uW | 28.9317 uW | +21.0683 uW (+42.1 %) | 33.9696 uW | +16.0304 uW (+32.1 %) | +5.0379 uW (-10.1 pt) |
 | logic_bench | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
 | logic_reset | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
 | flow_routed | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
 | flow_setup | tt | at least 0 ns | 2.23421 ns | +2.23421 ns | 2.23421 ns | +2.23421 ns | +0 ns |
 | flow_hold | tt | at least 0 ns | 0.022256 ns | +0.022256 ns | 0.022256 ns | +0.022256 ns | +0 ns |
+
 wireload: 20 rows, 68 points compared; 0 failures
 
 The first doubled run, on the 4-fin delay cell, failed band_low at ss (222.8 ps at 105 C, 212.0 ps at
 0 C, against at most 198), lost the loop at ss, 4.8 GHz and the model's cold lock at 4.8 GHz at ss, and
-two bias decks lost their operating point. The cell was scaled 1.5x with heavier band weights, so that
-the wire is a smaller share of each node (the note on the fastest band at ss with the wire doubled),
-and the bias decks are run again with a nodeset when their operating point fails (the note on the
-bias's operating point). Both runs were then repeated on the final cell, and again on commit 330e23f for
-the table above, which adds the two stretch rows: random_jitter moves by -0.08 to +0.10 ps with the wire
-doubled and stays missed, standby_power rises from 28.8 to 33.8 uW and stays met. With
-the wire doubled model_agreement misses at tt, 4.8 GHz (25.3 % against at most 20; 0.46 % at the
-nominal load): there the search takes band 0 just above its guard, and the row stands on
-`signoff/pending` as wireload-model_agreement with both figures and its reason. band_high at ff 105 C
-keeps 12.5 % of its limit at the nominal load, under a fifth; what sets it and what would widen it is
-in the note on margins under a fifth of the limit.
+two bias decks lost their operating point. The cell was then scaled 1.5x with heavier band weights (the
+note on the fastest band at ss with the wire doubled), and the bias decks are run again with a nodeset
+when their operating point fails (the note on the bias's operating point). The shared-rail cell of this
+run holds every band row at both loads (band_low 170.0 ps at ss 0 C with the wire doubled, band_high
+335.9 and 338.8 ps at ff 105 C, its thinnest margin, 2.4 % of the limit at the nominal load; the note
+on shared starve rails). model_agreement at tt, 4.8 GHz, which missed with the wire doubled on the cell
+before (25.3 %, band 0 locked just above its guard), now holds at 16.3 %; with the wire doubled it misses
+at ff, 4.8 GHz instead: 22.4 % against at most 20 (10.4 % at the nominal load), the model settling slower
+than the transistors (1/e time 1.90 against 1.55 ns) with band 3 locked at 0.3593 V, a quarter into the
+band's middle, not near a guard. It stands on `signoff/pending` as wireload-model_agreement. The spacing
+row moves from 8.49 to 7.55 ps with the wire doubled, random_jitter by -0.18 to -0.04 ps, standby_power
+from 28.9 to 34.0 uW, still met.
 
 ## Logic
 
@@ -514,10 +530,11 @@ One leaf block a file in `circuit/`; `circuit/haktap_core.sp` assembles them.
 |---|---|---|
 | haktap_core | ckin b0 b1 b2 vcrst pfd_en awake p0..p15 early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd vss | The assembly. The logic's outputs (band code, vcrst, pfd_en, awake) are inputs here and its inputs (early, late, vc_lo, vc_hi, clamp_lo, clamp_hi) and clock clk_logic outputs. p0..p7 are taps 0..7 and p8..p15 their complements, each through a phbuf into 40 fF. Every tap 0..9 and complement carries exactly the next stage's input and one phbuf (DR-7); every phase output and dummy carries the same flip-flop-pin load as p0; every local net carries {cwire*cspread}. |
 | div2 | ck en q qb vdd vss | Static master-slave divide-by-2 of differential C2MOS latches, the q and qb sides mirror copies net for net, so q/qb cross at mid-swing. The master is transparent while ck is low, the slave while ck is high. en comes from asynchronous logic (awake) and is retimed on ck inside. A free-running parity divider toggles on every ck rise, in standby too; while en is high the master takes its next state from it, so after standby q restarts on the ckin/2 grid it had before (R2-3). |
-| dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. bn starves the pull-downs and bp the pull-ups; raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest. A weak cross-coupled keeper makes outp and outn cross at mid-swing. |
-| phbuf | in out vdd vss | Four slvt inverters at minimum length, tapered about 3x a stage (2n/3p, 7n/10p, 18n/24p, 48n/62p fins) into 40 fF of lane wiring and one flip-flop pin; the first stage is the only load on its tap (0.27-0.37 fF), and the PMOS of the second and last stages are trimmed a fin so that rise and fall delays match. |
+| dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. One pull-up rail on bp and one pull-down rail on bn a cell, each three parallel legs shared by both sides, so both edge trains draw on the same legs and a leg's offset moves rising and falling edges alike (R4-1); raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest (0.94, 1.64 and 3.22 fF switched on each output). A cross-coupled keeper makes outp and outn cross at mid-swing. |
+| phbuf | in out vdd vss | Four slvt inverters at minimum length, tapered about 3x a stage (2n/3p, 7n/10p, 18n/24p, 48n/62p fins) into 40 fF of lane wiring and one flip-flop pin; the first stage, the only load on its tap (0.27-0.37 fF), is made of 1-fin legs, since its pull-down was the largest buffer device of a phase step under mismatch (bench `sens`), and the PMOS of the second and last stages are trimmed a fin so that rise and fall delays match. |
 | pfd | ref fb en awake up upb dn dnb vdd vss | Tri-state detector of two hand-made resettable edge cells (the kit's resettable flop resets too slowly), an AOI21 reset through a two-inverter delay whose one shared pair ends both output pulses at once, so the net width is the error and up and dn overlap by the reset pulse (no dead zone). It acts when en and awake are high, after a ripple counter has seen 8 ref rises since awake, released on ref's falling edge; the start-up logic hangs on its own pin inverter, so ref's and fb's edge paths are exact copies. |
-| cpbias | up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss | Replica at Vc makes bp and bn for the cells; the rails vbnp and vbnn carry 2.5 I(Vc) through a string of always-on copies of the pump switches whose middle an OTA holds at vcp, so up matches down; the pump current is 2.5 I(Vc) x 8/(6 + b), stepping about 1.12 a band as the line's Kdl does (R3-12). An AND(up, dn) replica of the switches drives the servo so that the overlap charge integrates to zero (R3-11). Two continuous comparators block dn below vc_floor and up above vc_top and give the clamp flags cl_lo and cl_hi (R3-9). The ladder, 50 uA, gives vc_top, th_hi, th_lo and vc_floor; vcrst drives vcp to vc_top through a 16-fin lvt gate from the ladder's 3.4 kOhm, a 1/e time of 1.0-1.9 ns into the loop capacitor, so the two logic cycles of VCRST hold five of them at 4.8 GHz (R4-2; the note on the Vc reset path); bias_en low stops every bias current and holds both flags low. |
+| servo | p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss | The inversion servo (doc/inversion-servo.md), built and benched as a block, not yet in the core. Two pulses from rising edges only, a = p7 and not p8, b = p15 and not p0 (the lane inputs split in two), steer a top source mirrored from bn through an H-bridge of saturated switches into a floating 250 fF between tp and tn, one way during a and the other during b, and through a dump otherwise; a bottom lvt pair on tp and tn sets the common mode. A weak-inversion pair on WS1's outputs, its tail on bn, turns tp - tn into tap 0's duty, so the servo nulls p7 to p8 against p15 to p0. done (eight reference cycles after awake) runs it; rst_n low shorts tp to tn. 70 devices. |
+| cpbias | up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss | Replica at Vc makes bp and bn for the cells through diodes longer than the cells' legs (60 and 80 nm against 40 and 60), and an internal 20 nm copy of bn for its own rails, OTA and clamp tails; the rails vbnp and vbnn carry 2.5 I(Vc) through a string of always-on copies of the pump switches whose middle an OTA holds at vcp, so up matches down; the pump current is 2.5 I(Vc) x 8/(6 + b), stepping about 1.12 a band as the line's Kdl does (R3-12). An AND(up, dn) replica of the switches drives the servo so that the overlap charge integrates to zero (R3-11). Two continuous comparators block dn below vc_floor and up above vc_top and give the clamp flags cl_lo and cl_hi (R3-9). The ladder, 50 uA, gives vc_top, th_hi, th_lo and vc_floor; vcrst drives vcp to vc_top through a 16-fin lvt gate from the ladder's 3.4 kOhm, a 1/e time of 1.0-1.9 ns into the loop capacitor, so the two logic cycles of VCRST hold five of them at 4.8 GHz (R4-2; the note on the Vc reset path); bias_en low stops every bias current and holds both flags low. |
 | loopcap | vcp vcap hold_n vdd vss | The loop capacitor, 320 fF x cspread on vcap, behind a bootstrapped two-gate hold stack; hold_n high connects vcap to vcp, low isolates it, a follower of vcap holding the stack's middle node. |
 | vcmon | vcp th_lo th_hi cl_lo cl_hi ck vc_lo vc_hi clamp_lo clamp_hi vdd vss | Clocked window comparator: vc_lo is 1 when vcp is below th_lo (the long-delay guard), vc_hi when above th_hi; both held from one rising edge of ck to the next. Passes cpbias's clamp flags to the logic as clamp_lo and clamp_hi. |
 | sampler | d ck q vdd vss | Kit flip-flop (DFFHQNx1) with an inverter on D, so that its QN is q, and an always-on transmission gate on the clock that moves both decisions about 4 ps earlier. Used twice: early is d9b at p0 rising, late is d8 at p1 rising; the inverter hands early's rising data to the flop's fast falling decision and late's falling data to the slow one, which has 26 ps of room in lock at 4.8 GHz (R2-1). |
@@ -548,7 +565,8 @@ temperature), `make logic` (the logic bench and the reset test), `make flow` (th
 `make line`, `make divider`, `make spacing`, `make pump`, `make detector`, `make hold`, `make phbuf`,
 `make vcmon`, `make wake` (one bench at CORNER), `make unit` (the measurement tests alone), `make search`
 (a directed Icarus test of the logic's search around a stand-in loop, outside CI),
-`make noise` (the noise bench at CORNER), `make wireload` (every row with the wire load doubled, beside
+`make noise` (the noise bench at CORNER), `make sens` (the one-device sensitivity sweep of a line cell
+and a phase buffer at CORNER, ss for the spacing row), `make servo` (the inversion servo's block bench at CORNER), `make wireload` (every row with the wire load doubled, beside
 the nominal run, and each margin's move; see Wire load; it also writes `doc/wireload.md`),
 `make datasheet` (`doc/datasheet.md` and its plots `doc/*.png` from the run of `make test` in
 `build/signoff/haktap` and its record `build/signoff/run.txt`, with `doc/wireload.md`; it installs
@@ -570,6 +588,8 @@ the unit tests of the fit and the model (see their README files).
 | spacing | command (`bench/spacing.py`) | worst_ps of the 16 spacings at 2 GHz, ss, over 8 fixed seeds of 10 mV delvtrand on every device, per seed its worst and the two inversion steps, and the figure without mismatch |
 | logic | command (`bench/logic.py`), no corners | failures of the self-checking cases around the Verilated logic and the model, the temperature ramp after lock with hop off and on among them; reset_unknown of the Icarus reset test |
 | noise | command (`bench/noise.py`) | rj_rms_ps, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz (Noise, above), with the band, lock Vc, Kdl, pump current, loop capacitance, loop gain and bandwidth it used, the jitter by block group and its largest contributors |
+| sens | command (`bench/sens.py`), run by `make sens` | the spacing bench's nominal lock, then one full run a device with +10 mV on that device alone, for every device of cell L3 and of p3's phase buffer, each move carried to lock through the gain run: every device's move of its own step, of p7 to p8 and of p15 to p0; per step the root sum of squares; cell_own_step_sigma_ps, cell_inv_7_8_sigma_ps, buffer_sigma_ps, ordinary_step_sigma_ps (one cell's moves at every offset along its chain and two buffers') and inv_7_8_sigma_ps (17.5 cell variances) |
+| servo | command (`bench/servo.py`), run by `make servo` | the servo on the line (WS1 to L7 and a load, ideal complementary drive through 300 Ohm at 2 GHz, bias from cpbias, p0, p8, p7 and p15 through phase buffers into 40 fF), the band and Vc where seven cells make 7T/16, tp - tn held by a source: servo_k_ps_per_v (A - B per volt), servo_i_ua, servo_leak_ff and servo_residual_pct (the leak over the loop's charge gain), servo_a_s, servo_offset_ps and servo_offset_sigma_ps (8 fixed seeds of 10 mV on the servo's own devices), servo_range_ps at both ends, servo_drift_ps (10 us of standby), servo_power_uw |
 | pump | deck | I_up, I_dn per band over the range, pump_mismatch_pct, q20_mismatch_pct, the net overlap charge, lock_offset_ps, bias_tau_ns, the clamp test and the current drawn from vcp |
 | detector | deck | reset pulse, up/dn skew, gain error near zero, start-up count, early/late at both signs, sampler decision offsets |
 | hold | deck | hold leakage, droop over 10 us, the net wake step with cpbias in standby, on-resistance |
@@ -595,7 +615,7 @@ a2a6a9a.
 ## Run time
 
 CPU minutes per bench and per fault in the CI run named under Results (8 cores; the whole `.ci/run`
-took 18 minutes of wall time and 116 minutes of user time by `time`, the unit tests and the model's
+took 20 minutes of wall time and 109 minutes of user time by `time`, the unit tests and the model's
 build included), made by `tools/runtime.py` from that run's folders. A deck bench's run is one
 ngspice thread, so its wall time stands for its CPU time; a command bench prints its own CPU minutes,
 which count both threads where the spacing bench runs two seeds at once, the flow's two threads and the
@@ -604,38 +624,36 @@ fault's model run stopped without printing its CPU, so its wall time stands.
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 3.1 | 0.6 |
-| flow | 1 | 4.5 | 4.5 |
-| line | 6 | 13.5 | 2.6 |
+| divider | 6 | 3.8 | 0.8 |
+| flow | 1 | 3.9 | 3.9 |
+| line | 6 | 16.3 | 3.0 |
 | logic (wall time) | 1 | 0.0 | 0.0 |
-| loop | 6 | 42.9 | 8.6 |
-| model | 6 | 19.4 | 3.7 |
-| noise | 3 | 8.3 | 3.1 |
+| loop | 6 | 41.6 | 8.5 |
+| model | 6 | 18.3 | 3.6 |
+| noise | 3 | 7.7 | 2.7 |
 | spacing | 1 | 6.8 | 6.8 |
-| standby | 1 | 1.0 | 1.0 |
-| fault band_search_on_window: logic (wall time) | 1 | 0.1 | 0.1 |
-| fault band_search_on_window: build (wall time) | 1 | 0.3 | 0.3 |
-| fault div2_restart_parity_lost: model | 1 | 2.8 | 2.8 |
-| fault div2_slave_on_master_phase: divider | 6 | 5.5 | 1.5 |
-| fault flow_no_hold_margin: flow | 1 | 4.0 | 4.0 |
-| fault flow_timing_repair_skipped: flow | 1 | 3.9 | 3.9 |
-| fault hold_switch_plain: model (wall time) | 1 | 2.6 | 2.6 |
+| standby | 1 | 1.1 | 1.1 |
+| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
+| fault band_search_on_window: build (wall time) | 1 | 0.1 | 0.1 |
+| fault div2_restart_parity_lost: model | 1 | 2.5 | 2.5 |
+| fault div2_slave_on_master_phase: divider | 6 | 4.9 | 1.0 |
+| fault flow_no_hold_margin: flow | 1 | 3.5 | 3.5 |
+| fault flow_timing_repair_skipped: flow | 1 | 3.4 | 3.4 |
+| fault hold_switch_plain: model (wall time) | 1 | 2.5 | 2.5 |
 | benches | 31 | 99.5 | |
-| faults' reruns | 12 | 19.2 | |
-| all | 43 | 118.7 | |
+| faults' reruns | 12 | 17.0 | |
+| all | 43 | 116.5 | |
 
 That is within the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4), faults included, and near the
-120 it asks of a quiet run. Against the architecture's shares: the noise bench 2.6-3.1 a corner against
-4, the flow 4.48 against 5, the standby deck 1.0 against 2, and the faults' reruns 19.2 against 19, over
-by a little (20.2 in the clean-clone run of commit bbecc14 just before, which failed only on a pending
-row this run's commit moved; its values.csv was the same): the two flow faults rerun the whole flow.
-Earlier clean-clone runs of the same benches without the noise bench read 157.6 (commit e51c03e) and
-126.9 (5d81ed1) CPU-minutes, the loop bench 55.7 and 46.4 against 42.9 here: runs of unchanged benches
-move by a quarter from one run to the next (the tool notes), so a noisy run may still come near 200.
-The noise bench adds 8.3 CPU-minutes. A last clean-clone run of `.ci/run` on commit 9b969cd (since
-330e23f only documents, the generated datasheet and wire-load files, tools/wireload.py and the tests)
-gave every figure of `values.csv` the same and the same verdict in 17 minutes, and `tools/runtime.py`
-read 113.3 CPU-minutes from it, 20.0 of them the faults' reruns.
+120 it asks of a quiet run. Against the architecture's shares: the noise bench 2.3-2.7 a corner against
+4, the flow 3.9 against 5, the standby deck 1.1 against 2, the spacing bench 6.8 against 20, and the
+faults' reruns 17.0 against 19 (19.2-24.8 in the four CI runs before it: the two flow faults rerun the
+whole flow). What the shared-rail cell cost: 20 devices a cell against 18 and 5 more in each phase
+buffer (767 device instances in the spacing bench against 678); the line bench read 16.3 CPU-minutes
+against 13.5 in the run before, the spacing bench 6.8 against 6.8, the loop 41.6 against 42.9 and the
+model 18.3 against 19.4: runs of unchanged benches move by a quarter from one run to the next (the tool
+notes), so only the line bench's rise stands out, and the whole run, 116.5, is within the 114-119 of the
+runs before it. The sensitivity bench (`make sens`, outside CI) took 6.7-8.4 CPU-minutes at ss.
 
 ## Status
 
@@ -643,4 +661,5 @@ What is not built yet or not met stands in `signoff/pending`, a row each with it
 figure; CI prints it. Design failures met on the way are in `doc/notes/`, one note each with its cause
 and fix, and each row still missed keeps its attempts there. `doc/design_review.rst` is the project's
 review table: a row for each finding of the design reviews (DR-1 to DR-13, R2-1 to R2-4, R3-1 to
-R3-13, R4-1 to R4-10) with its failing case, severity, fix and the test or run that covers it.
+R3-13, R4-1 to R4-10, and S-1 to S-14 from the review of the inversion servo's plan, doc/inversion-servo.md)
+with its failing case, severity, fix and the test or run that covers it.

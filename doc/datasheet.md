@@ -1,6 +1,6 @@
 # Haktap datasheet
 
-Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 330e23f on 2026-12-21 21:22 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
+Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
 
 ## What it is
 
@@ -33,10 +33,11 @@ The core and its leaf blocks (the README's Blocks and ports section):
 |---|---|---|
 | haktap_core | ckin b0 b1 b2 vcrst pfd_en awake p0..p15 early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd vss | The assembly. The logic's outputs (band code, vcrst, pfd_en, awake) are inputs here and its inputs (early, late, vc_lo, vc_hi, clamp_lo, clamp_hi) and clock clk_logic outputs. p0..p7 are taps 0..7 and p8..p15 their complements, each through a phbuf into 40 fF. Every tap 0..9 and complement carries exactly the next stage's input and one phbuf (DR-7); every phase output and dummy carries the same flip-flop-pin load as p0; every local net carries {cwire*cspread}. |
 | div2 | ck en q qb vdd vss | Static master-slave divide-by-2 of differential C2MOS latches, the q and qb sides mirror copies net for net, so q/qb cross at mid-swing. The master is transparent while ck is low, the slave while ck is high. en comes from asynchronous logic (awake) and is retimed on ck inside. A free-running parity divider toggles on every ck rise, in standby too; while en is high the master takes its next state from it, so after standby q restarts on the ckin/2 grid it had before (R2-3). |
-| dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. bn starves the pull-downs and bp the pull-ups; raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest. A weak cross-coupled keeper makes outp and outn cross at mid-swing. |
-| phbuf | in out vdd vss | Four slvt inverters at minimum length, tapered about 3x a stage (2n/3p, 7n/10p, 18n/24p, 48n/62p fins) into 40 fF of lane wiring and one flip-flop pin; the first stage is the only load on its tap (0.27-0.37 fF), and the PMOS of the second and last stages are trimmed a fin so that rise and fall delays match. |
+| dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. One pull-up rail on bp and one pull-down rail on bn a cell, each three parallel legs shared by both sides, so both edge trains draw on the same legs and a leg's offset moves rising and falling edges alike (R4-1); raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest (0.94, 1.64 and 3.22 fF switched on each output). A cross-coupled keeper makes outp and outn cross at mid-swing. |
+| phbuf | in out vdd vss | Four slvt inverters at minimum length, tapered about 3x a stage (2n/3p, 7n/10p, 18n/24p, 48n/62p fins) into 40 fF of lane wiring and one flip-flop pin; the first stage, the only load on its tap (0.27-0.37 fF), is made of 1-fin legs, since its pull-down was the largest buffer device of a phase step under mismatch (bench `sens`), and the PMOS of the second and last stages are trimmed a fin so that rise and fall delays match. |
 | pfd | ref fb en awake up upb dn dnb vdd vss | Tri-state detector of two hand-made resettable edge cells (the kit's resettable flop resets too slowly), an AOI21 reset through a two-inverter delay whose one shared pair ends both output pulses at once, so the net width is the error and up and dn overlap by the reset pulse (no dead zone). It acts when en and awake are high, after a ripple counter has seen 8 ref rises since awake, released on ref's falling edge; the start-up logic hangs on its own pin inverter, so ref's and fb's edge paths are exact copies. |
-| cpbias | up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss | Replica at Vc makes bp and bn for the cells; the rails vbnp and vbnn carry 2.5 I(Vc) through a string of always-on copies of the pump switches whose middle an OTA holds at vcp, so up matches down; the pump current is 2.5 I(Vc) x 8/(6 + b), stepping about 1.12 a band as the line's Kdl does (R3-12). An AND(up, dn) replica of the switches drives the servo so that the overlap charge integrates to zero (R3-11). Two continuous comparators block dn below vc_floor and up above vc_top and give the clamp flags cl_lo and cl_hi (R3-9). The ladder, 50 uA, gives vc_top, th_hi, th_lo and vc_floor; vcrst drives vcp to vc_top through a 16-fin lvt gate from the ladder's 3.4 kOhm, a 1/e time of 1.0-1.9 ns into the loop capacitor, so the two logic cycles of VCRST hold five of them at 4.8 GHz (R4-2; the note on the Vc reset path); bias_en low stops every bias current and holds both flags low. |
+| servo | p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss | The inversion servo (doc/inversion-servo.md), built and benched as a block, not yet in the core. Two pulses from rising edges only, a = p7 and not p8, b = p15 and not p0 (the lane inputs split in two), steer a top source mirrored from bn through an H-bridge of saturated switches into a floating 250 fF between tp and tn, one way during a and the other during b, and through a dump otherwise; a bottom lvt pair on tp and tn sets the common mode. A weak-inversion pair on WS1's outputs, its tail on bn, turns tp - tn into tap 0's duty, so the servo nulls p7 to p8 against p15 to p0. done (eight reference cycles after awake) runs it; rst_n low shorts tp to tn. 70 devices. |
+| cpbias | up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss | Replica at Vc makes bp and bn for the cells through diodes longer than the cells' legs (60 and 80 nm against 40 and 60), and an internal 20 nm copy of bn for its own rails, OTA and clamp tails; the rails vbnp and vbnn carry 2.5 I(Vc) through a string of always-on copies of the pump switches whose middle an OTA holds at vcp, so up matches down; the pump current is 2.5 I(Vc) x 8/(6 + b), stepping about 1.12 a band as the line's Kdl does (R3-12). An AND(up, dn) replica of the switches drives the servo so that the overlap charge integrates to zero (R3-11). Two continuous comparators block dn below vc_floor and up above vc_top and give the clamp flags cl_lo and cl_hi (R3-9). The ladder, 50 uA, gives vc_top, th_hi, th_lo and vc_floor; vcrst drives vcp to vc_top through a 16-fin lvt gate from the ladder's 3.4 kOhm, a 1/e time of 1.0-1.9 ns into the loop capacitor, so the two logic cycles of VCRST hold five of them at 4.8 GHz (R4-2; the note on the Vc reset path); bias_en low stops every bias current and holds both flags low. |
 | loopcap | vcp vcap hold_n vdd vss | The loop capacitor, 320 fF x cspread on vcap, behind a bootstrapped two-gate hold stack; hold_n high connects vcap to vcp, low isolates it, a follower of vcap holding the stack's middle node. |
 | vcmon | vcp th_lo th_hi cl_lo cl_hi ck vc_lo vc_hi clamp_lo clamp_hi vdd vss | Clocked window comparator: vc_lo is 1 when vcp is below th_lo (the long-delay guard), vc_hi when above th_hi; both held from one rising edge of ck to the next. Passes cpbias's clamp flags to the logic as clamp_lo and clamp_hi. |
 | sampler | d ck q vdd vss | Kit flip-flop (DFFHQNx1) with an inverter on D, so that its QN is q, and an always-on transmission gate on the clock that moves both decisions about 4 ps earlier. Used twice: early is d9b at p0 rising, late is d8 at p1 rising; the inverter hands early's rising data to the flop's fast falling decision and late's falling data to the slow one, which has 26 ps of room in lock at 4.8 GHz (R2-1). |
@@ -135,27 +136,27 @@ The logic's counts in time at the ends of the input range (clk_logic is ckin/32:
 | loss of lock (LOSS_N) | 4 | 40 ns | 26.7 ns |
 | drift and hop ignored after wake (WAKE_N) | 16 | 160 ns | 107 ns |
 
-Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 330e23f on 2026-12-21 21:22 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
+Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
-| tt 0 C | 0.6103 us (band 3) | 0.4163 us (band 2) | 0.2869 us (band 1) | 0.6103 us |
-| tt 105 C | 0.6903 us (band 4) | 0.3923 us (band 2) | 0.2669 us (band 1) | 0.6903 us |
-| ss 0 C | 0.4303 us (band 1) | 0.2403 us (band 0) | 0.2002 us (band 0) | 0.4303 us |
-| ss 105 C | 0.5203 us (band 2) | 0.3443 us (band 1) | 0.2002 us (band 0) | 0.5203 us |
+| tt 0 C | 0.6103 us (band 3) | 0.4163 us (band 2) | 0.2669 us (band 1) | 0.6103 us |
+| tt 105 C | 0.6503 us (band 4) | 0.4882 us (band 3) | 0.3469 us (band 2) | 0.6503 us |
+| ss 0 C | 0.3903 us (band 1) | 0.3443 us (band 1) | 0.2002 us (band 0) | 0.3903 us |
+| ss 105 C | 0.4903 us (band 2) | 0.3203 us (band 1) | 0.2869 us (band 1) | 0.4903 us |
 | ff 0 C | 0.8603 us (band 6) | 0.5523 us (band 4) | 0.4069 us (band 3) | 0.8603 us |
-| ff 105 C | 0.9403 us (band 7) | 0.6322 us (band 5) | 0.4335 us (band 3) | 0.9403 us |
+| ff 105 C | 0.9003 us (band 7) | 0.7042 us (band 6) | 0.4669 us (band 4) | 0.9003 us |
 
 Wake on the model after 10 us of standby: the time from wake until the phase stays within 1 ps of its locked value (same runs; the row standby_return holds the fast corner at 105 C):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
-| tt 0 C | 14.492 ns | 12.594 ns | 10.912 ns | 14.492 ns |
-| tt 105 C | 17.617 ns | 14.094 ns | 12.578 ns | 17.617 ns |
-| ss 0 C | 16.367 ns | 14.094 ns | 13.411 ns | 16.367 ns |
-| ss 105 C | 20.117 ns | 17.594 ns | 15.495 ns | 20.117 ns |
-| ff 0 C | 13.867 ns | 11.594 ns | 10.078 ns | 13.867 ns |
-| ff 105 C | 16.992 ns | 14.094 ns | 11.745 ns | 16.992 ns |
+| tt 0 C | 14.492 ns | 12.594 ns | 11.328 ns | 14.492 ns |
+| tt 105 C | 18.867 ns | 16.594 ns | 14.662 ns | 18.867 ns |
+| ss 0 C | 16.367 ns | 15.594 ns | 13.828 ns | 16.367 ns |
+| ss 105 C | 21.367 ns | 18.594 ns | 18.828 ns | 21.367 ns |
+| ff 0 C | 13.867 ns | 11.094 ns | 10.078 ns | 13.867 ns |
+| ff 105 C | 16.992 ns | 15.594 ns | 12.995 ns | 16.992 ns |
 
 The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into the loop capacitor, and the share of that step still missing as the two cycles of VCRST end at 4.8 GHz (same runs, the model bench's block tables):
 
@@ -170,11 +171,11 @@ The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into
 
 ![Wake after standby on the model](wake.png)
 
-Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 330e23f on 2026-12-21 21:22 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3491 V at lock to 0.3483 V after standby (wake_3.2.log), and the phase settles 16.992 ns after wake and stays within 0.886 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3582 V at lock to 0.3572 V after standby (wake_4.0.log), and the phase settles 14.094 ns after wake and stays within 0.956 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3486 V at lock to 0.3478 V after standby (wake_4.8.log), and the phase settles 11.745 ns after wake and stays within 0.97 ps to the run's end (1500 ns).
+Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3325 V at lock to 0.3320 V after standby (wake_3.2.log), and the phase settles 16.992 ns after wake and stays within 0.987 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3588 V at lock to 0.3578 V after standby (wake_4.0.log), and the phase settles 15.594 ns after wake and stays within 0.916 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3530 V at lock to 0.3521 V after standby (wake_4.8.log), and the phase settles 12.995 ns after wake and stays within 0.984 ps to the run's end (1500 ns).
 
 ## Results per corner
 
-From the signoff run of commit 330e23f on 2026-12-21 21:22 UTC, 8 cores, verdict OPEN.
+From the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores, verdict OPEN.
 
 Each row of the specification as the limits lock it:
 
@@ -205,43 +206,43 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 
 | row | corner | limit | figure | margin | share of the limit | status | netlist | bench, run folder |
 |---|---|---|---|---|---|---|---|---|
-| band_low | tt temp=0 | at most 198 ps | 110.166 ps | +87.834 ps | +44.4 % | met | schematic | line, spec/line/tt_temp_0 |
-| band_low | tt temp=105 | at most 198 ps | 118.358 ps | +79.642 ps | +40.2 % | met | schematic | line, spec/line/tt_temp_105 |
-| band_low | ss temp=0 | at most 198 ps | 142.311 ps | +55.689 ps | +28.1 % | met | schematic | line, spec/line/ss_temp_0 |
-| band_low | ss temp=105 | at most 198 ps | 150.215 ps | +47.785 ps | +24.1 % | met | schematic | line, spec/line/ss_temp_105 |
-| band_low | ff temp=0 | at most 198 ps | 90.253 ps | +107.747 ps | +54.4 % | met | schematic | line, spec/line/ff_temp_0 |
-| band_low | ff temp=105 | at most 198 ps | 98.369 ps | +99.631 ps | +50.3 % | met | schematic | line, spec/line/ff_temp_105 |
-| band_high | tt temp=0 | at least 328 ps | 639.99 ps | +311.99 ps | +95.1 % | met | schematic | line, spec/line/tt_temp_0 |
-| band_high | tt temp=105 | at least 328 ps | 544.11 ps | +216.11 ps | +65.9 % | met | schematic | line, spec/line/tt_temp_105 |
-| band_high | ss temp=0 | at least 328 ps | 1064.51 ps | +736.51 ps | +224.5 % | met | schematic | line, spec/line/ss_temp_0 |
-| band_high | ss temp=105 | at least 328 ps | 833.1 ps | +505.1 ps | +154.0 % | met | schematic | line, spec/line/ss_temp_105 |
-| band_high | ff temp=0 | at least 328 ps | 410.09 ps | +82.09 ps | +25.0 % | met | schematic | line, spec/line/ff_temp_0 |
-| band_high | ff temp=105 | at least 328 ps | 368.95 ps | +40.95 ps | +12.5 % | met | schematic | line, spec/line/ff_temp_105 |
-| band_overlap | tt temp=0 | at least 10 % | 61.2229 % | +51.2229 % | +512.2 % | met | schematic | line, spec/line/tt_temp_0 |
-| band_overlap | tt temp=105 | at least 10 % | 53.6972 % | +43.6972 % | +437.0 % | met | schematic | line, spec/line/tt_temp_105 |
-| band_overlap | ss temp=0 | at least 10 % | 59.0786 % | +49.0786 % | +490.8 % | met | schematic | line, spec/line/ss_temp_0 |
-| band_overlap | ss temp=105 | at least 10 % | 49.7529 % | +39.7529 % | +397.5 % | met | schematic | line, spec/line/ss_temp_105 |
-| band_overlap | ff temp=0 | at least 10 % | 66.1223 % | +56.1223 % | +561.2 % | met | schematic | line, spec/line/ff_temp_0 |
-| band_overlap | ff temp=105 | at least 10 % | 59.0363 % | +49.0363 % | +490.4 % | met | schematic | line, spec/line/ff_temp_105 |
+| band_low | tt temp=0 | at most 198 ps | 107.594 ps | +90.406 ps | +45.7 % | met | schematic | line, spec/line/tt_temp_0 |
+| band_low | tt temp=105 | at most 198 ps | 108.529 ps | +89.471 ps | +45.2 % | met | schematic | line, spec/line/tt_temp_105 |
+| band_low | ss temp=0 | at most 198 ps | 141.233 ps | +56.767 ps | +28.7 % | met | schematic | line, spec/line/ss_temp_0 |
+| band_low | ss temp=105 | at most 198 ps | 139.759 ps | +58.241 ps | +29.4 % | met | schematic | line, spec/line/ss_temp_105 |
+| band_low | ff temp=0 | at most 198 ps | 87.05 ps | +110.95 ps | +56.0 % | met | schematic | line, spec/line/ff_temp_0 |
+| band_low | ff temp=105 | at most 198 ps | 89.152 ps | +108.848 ps | +55.0 % | met | schematic | line, spec/line/ff_temp_105 |
+| band_high | tt temp=0 | at least 328 ps | 662.52 ps | +334.52 ps | +102.0 % | met | schematic | line, spec/line/tt_temp_0 |
+| band_high | tt temp=105 | at least 328 ps | 495.01 ps | +167.01 ps | +50.9 % | met | schematic | line, spec/line/tt_temp_105 |
+| band_high | ss temp=0 | at least 328 ps | 1107.97 ps | +779.97 ps | +237.8 % | met | schematic | line, spec/line/ss_temp_0 |
+| band_high | ss temp=105 | at least 328 ps | 756.64 ps | +428.64 ps | +130.7 % | met | schematic | line, spec/line/ss_temp_105 |
+| band_high | ff temp=0 | at least 328 ps | 427.6 ps | +99.6 ps | +30.4 % | met | schematic | line, spec/line/ff_temp_0 |
+| band_high | ff temp=105 | at least 328 ps | 335.85 ps | +7.85 ps | +2.4 % | met | schematic | line, spec/line/ff_temp_105 |
+| band_overlap | tt temp=0 | at least 10 % | 57.7303 % | +47.7303 % | +477.3 % | met | schematic | line, spec/line/tt_temp_0 |
+| band_overlap | tt temp=105 | at least 10 % | 44.9607 % | +34.9607 % | +349.6 % | met | schematic | line, spec/line/tt_temp_105 |
+| band_overlap | ss temp=0 | at least 10 % | 54.867 % | +44.867 % | +448.7 % | met | schematic | line, spec/line/ss_temp_0 |
+| band_overlap | ss temp=105 | at least 10 % | 39.254 % | +29.254 % | +292.5 % | met | schematic | line, spec/line/ss_temp_105 |
+| band_overlap | ff temp=0 | at least 10 % | 63.7604 % | +53.7604 % | +537.6 % | met | schematic | line, spec/line/ff_temp_0 |
+| band_overlap | ff temp=105 | at least 10 % | 51.6044 % | +41.6044 % | +416.0 % | met | schematic | line, spec/line/ff_temp_105 |
 | divider_toggle | tt temp=0 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/tt_temp_0 |
 | divider_toggle | tt temp=105 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/tt_temp_105 |
 | divider_toggle | ss temp=0 | at least 5 GHz | 8 GHz | +3 GHz | +60.0 % | met | schematic | divider, spec/divider/ss_temp_0 |
 | divider_toggle | ss temp=105 | at least 5 GHz | 8 GHz | +3 GHz | +60.0 % | met | schematic | divider, spec/divider/ss_temp_105 |
 | divider_toggle | ff temp=0 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/ff_temp_0 |
 | divider_toggle | ff temp=105 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/ff_temp_105 |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.021 ps | +2.979 ps | +99.3 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.012 ps | +2.988 ps | +99.6 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.014 ps | +2.986 ps | +99.5 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.019 ps | +2.981 ps | +99.4 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.014 ps | +2.986 ps | +99.5 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.024 ps | +2.976 ps | +99.2 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
-| phase_spacing | ss | at most 4 ps | 20.597 ps | -16.597 ps | -414.9 % | missed, pending | schematic | spacing, spec/spacing/ss |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.166 ps | +1.834 ps | +91.7 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.193 ps | +1.807 ps | +90.3 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.203 ps | +1.797 ps | +89.8 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.549 ps | +1.451 ps | +72.5 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.102 ps | +1.898 ps | +94.9 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.265 ps | +1.735 ps | +86.8 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.069 ps | +2.931 ps | +97.7 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.021 ps | +2.979 ps | +99.3 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps | +98.5 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +2.869 ps | +95.6 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +2.907 ps | +96.9 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.114 ps | +2.886 ps | +96.2 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| phase_spacing | ss | at most 4 ps | 8.489 ps | -4.489 ps | -112.2 % | missed, pending | schematic | spacing, spec/spacing/ss |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +1.829 ps | +91.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.212 ps | +1.788 ps | +89.4 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps | +89.5 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +1.734 ps | +86.7 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +1.909 ps | +95.5 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.11 ps | +1.89 ps | +94.5 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
@@ -251,23 +252,23 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
 | cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +1.8897 us | +75.6 % | met | schematic | model, spec/model/tt_temp_0 |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.6903 us | +1.8097 us | +72.4 % | met | schematic | model, spec/model/tt_temp_105 |
-| cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +2.0697 us | +82.8 % | met | schematic | model, spec/model/ss_temp_0 |
-| cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +1.9797 us | +79.2 % | met | schematic | model, spec/model/ss_temp_105 |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.6503 us | +1.8497 us | +74.0 % | met | schematic | model, spec/model/tt_temp_105 |
+| cold_lock | ss temp=0 | at most 2.5 us | 0.3903 us | +2.1097 us | +84.4 % | met | schematic | model, spec/model/ss_temp_0 |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us | +80.4 % | met | schematic | model, spec/model/ss_temp_105 |
 | cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +1.6397 us | +65.6 % | met | schematic | model, spec/model/ff_temp_0 |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +1.5597 us | +62.4 % | met | schematic | model, spec/model/ff_temp_105 |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +1.5997 us | +64.0 % | met | schematic | model, spec/model/ff_temp_105 |
 | standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns | +83.0 % | met | schematic | model, spec/model/ff_temp_105 |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.8168 mW | +2.1832 mW | +54.6 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 11.619 % | +8.381 % | +41.9 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 0.459 % | +19.541 % | +97.7 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 4.438 % | +15.562 % | +77.8 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 7.985 % | +12.015 % | +60.1 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 1.872 % | +18.128 % | +90.6 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 4.385 % | +15.615 % | +78.1 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
-| random_jitter | tt | at most 0.3 ps | 1.4219 ps | -1.1219 ps | -374.0 % | missed | schematic | noise, spec/noise/tt |
-| random_jitter | ss | at most 0.3 ps | 1.52224 ps | -1.22224 ps | -407.4 % | missed | schematic | noise, spec/noise/ss |
-| random_jitter | ff | at most 0.3 ps | 1.19055 ps | -0.89055 ps | -296.9 % | missed | schematic | noise, spec/noise/ff |
-| standby_power | tt | at most 50 uW | 28.7802 uW | +21.2198 uW | +42.4 % | met | schematic | standby, spec/standby/tt |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.8364 mW | +2.1636 mW | +54.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.901 % | +3.099 % | +15.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.24 % | +3.76 % | +18.8 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.242 % | +4.758 % | +23.8 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 10.382 % | +9.618 % | +48.1 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 10.931 % | +9.069 % | +45.3 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.368 % | +9.632 % | +48.2 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| random_jitter | tt | at most 0.3 ps | 1.50834 ps | -1.20834 ps | -402.8 % | missed | schematic | noise, spec/noise/tt |
+| random_jitter | ss | at most 0.3 ps | 1.58903 ps | -1.28903 ps | -429.7 % | missed | schematic | noise, spec/noise/ss |
+| random_jitter | ff | at most 0.3 ps | 1.29866 ps | -0.99866 ps | -332.9 % | missed | schematic | noise, spec/noise/ff |
+| standby_power | tt | at most 50 uW | 28.9317 uW | +21.0683 uW | +42.1 % | met | schematic | standby, spec/standby/tt |
 | logic_bench | tt | at most 0 | 0 | +0 |  | met | configured | logic, spec/logic/tt |
 | logic_reset | tt | at most 0 | 0 | +0 |  | met | configured | logic, spec/logic/tt |
 | flow_routed | tt | at most 0 | 0 | +0 |  | met | configured | flow, spec/flow/tt |
@@ -278,102 +279,102 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 
 ![Delay against Vc for every band](tuning.png)
 
-Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 330e23f on 2026-12-21 21:22 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
+Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
 
 ## Loop
 
-The loop on transistors at each corner and input (the signoff run of commit 330e23f on 2026-12-21 21:22 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
+The loop on transistors at each corner and input (the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I pump (uA) | a | spe (ps) | DJ p-p (ps) | power (mW) | tau transistors (ns) | tau model (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 3.2 GHz | 3 | 0.3286 | 2661 | 36.1 | 0.276 | 0.021 | 0.166 | 1.311 | 2.610 | 2.306 |
-| tt 4.8 GHz | 1 | 0.3376 | 1540 | 49.5 | 0.219 | 0.012 | 0.193 | 1.817 | 2.331 | 2.320 |
-| ss 3.2 GHz | 2 | 0.3322 | 1917 | 33.4 | 0.163 | 0.014 | 0.203 | 1.148 | 4.712 | 4.503 |
-| ss 4.8 GHz | 0 | 0.3218 | 1272 | 41.3 | 0.134 | 0.019 | 0.549 | 1.567 | 4.275 | 3.934 |
-| ff 3.2 GHz | 6 | 0.3409 | 2493 | 38.4 | 0.313 | 0.014 | 0.102 | 1.621 | 1.862 | 1.897 |
-| ff 4.8 GHz | 3 | 0.3530 | 1417 | 55.6 | 0.258 | 0.024 | 0.265 | 2.218 | 1.629 | 1.700 |
+| tt 3.2 GHz | 3 | 0.3273 | 2929 | 35.2 | 0.297 | 0.069 | 0.171 | 1.332 | 2.645 | 2.198 |
+| tt 4.8 GHz | 1 | 0.3334 | 1771 | 47.5 | 0.241 | 0.021 | 0.212 | 1.836 | 2.434 | 2.039 |
+| ss 3.2 GHz | 2 | 0.3190 | 2098 | 30.1 | 0.161 | 0.046 | 0.211 | 1.151 | 5.505 | 4.666 |
+| ss 4.8 GHz | 1 | 0.3581 | 861.6 | 43.8 | 0.096 | 0.131 | 0.266 | 1.630 | 5.544 | 6.119 |
+| ff 3.2 GHz | 6 | 0.3438 | 2639 | 38.8 | 0.335 | 0.093 | 0.091 | 1.664 | 1.639 | 1.818 |
+| ff 4.8 GHz | 3 | 0.3542 | 1546 | 55.6 | 0.281 | 0.114 | 0.110 | 2.260 | 1.480 | 1.633 |
 
 ![Lock transient, transistors and model](lock.png)
 
-Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 330e23f on 2026-12-21 21:22 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.331 ns and 2.320 ns, 0.459 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
+Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.434 ns and 2.039 ns, 16.2 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
 
 ## Noise
 
 ![Phase noise by source](noise.png)
 
-Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 330e23f on 2026-12-21 21:22 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
+Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
 
-Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.4219 ps at tt, 1.52224 ps at ss, 1.19055 ps at ff.
+Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50834 ps at tt, 1.58903 ps at ss, 1.29866 ps at ff.
 
 | corner | group | rj rms (ps) | share (%) |
 |---|---|---|---|
-| tt | line cells | 0.5643 | 15.8 |
-| tt | front cells | 0.4887 | 11.8 |
-| tt | phase buffers | 0.1801 | 1.6 |
-| tt | div2 | 0.2124 | 2.2 |
-| tt | cpbias | 1.172 | 67.9 |
-| tt | loopcap | 0.1178 | 0.7 |
-| ss | line cells | 0.6469 | 18.1 |
-| ss | front cells | 0.5602 | 13.5 |
-| ss | phase buffers | 0.2591 | 2.9 |
-| ss | div2 | 0.3211 | 4.5 |
-| ss | cpbias | 1.184 | 60.5 |
-| ss | loopcap | 0.1133 | 0.6 |
-| ff | line cells | 0.4713 | 15.7 |
-| ff | front cells | 0.4082 | 11.8 |
-| ff | phase buffers | 0.1526 | 1.6 |
-| ff | div2 | 0.1596 | 1.8 |
-| ff | cpbias | 0.9851 | 68.5 |
-| ff | loopcap | 0.09668 | 0.7 |
+| tt | line cells | 0.6829 | 20.5 |
+| tt | front cells | 0.5914 | 15.4 |
+| tt | phase buffers | 0.1794 | 1.4 |
+| tt | div2 | 0.2114 | 2.0 |
+| tt | cpbias | 1.17 | 60.1 |
+| tt | loopcap | 0.1183 | 0.6 |
+| ss | line cells | 0.7659 | 23.2 |
+| ss | front cells | 0.6633 | 17.4 |
+| ss | phase buffers | 0.2637 | 2.8 |
+| ss | div2 | 0.3163 | 4.0 |
+| ss | cpbias | 1.148 | 52.2 |
+| ss | loopcap | 0.1082 | 0.5 |
+| ff | line cells | 0.5782 | 19.8 |
+| ff | front cells | 0.5007 | 14.9 |
+| ff | phase buffers | 0.1528 | 1.4 |
+| ff | div2 | 0.1649 | 1.6 |
+| ff | cpbias | 1.02 | 61.7 |
+| ff | loopcap | 0.1015 | 0.6 |
 
 ## Wire load
 
 Every row with the wire load doubled beside the nominal run, from doc/wireload.md, which `make wireload` generates; its first lines name the two runs that made it, which need not be the run above.
 
-Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit 330e23f; do not edit it by hand.
-Nominal run, 0.15 fF a net: build/signoff/haktap, verdict OPEN, report.json of 2026-12-21 21:39 UTC.
-Wire run, 0.3 fF a net: build/signoff/wireload, verdict FAIL, report.json of 2026-12-21 21:59 UTC.
+Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit c405898; do not edit it by hand.
+Nominal run, 0.15 fF a net: build/signoff/haktap, verdict OPEN, report.json of 2026-12-22 01:07 UTC.
+Wire run, 0.3 fF a net: build/signoff/wireload, verdict FAIL, report.json of 2026-12-22 01:31 UTC.
 Both runs were made on the same decks and circuits (their reports' input hashes). The margin is in the row's unit and as a share of the limit, the move in the unit and in points of that share.
 
 | row | corner | limit | figure 0.15 fF | margin | figure 0.3 fF | margin | move |
 |---|---|---|---|---|---|---|---|
-| band_low | tt temp=0 | at most 198 ps | 110.166 ps | +87.834 ps (+44.4 %) | 128.838 ps | +69.162 ps (+34.9 %) | +18.672 ps (-9.4 pt) |
-| band_low | tt temp=105 | at most 198 ps | 118.358 ps | +79.642 ps (+40.2 %) | 138.405 ps | +59.595 ps (+30.1 %) | +20.047 ps (-10.1 pt) |
-| band_low | ss temp=0 | at most 198 ps | 142.311 ps | +55.689 ps (+28.1 %) | 172.128 ps | +25.872 ps (+13.1 %) | +29.817 ps (-15.1 pt) |
-| band_low | ss temp=105 | at most 198 ps | 150.215 ps | +47.785 ps (+24.1 %) | 181.093 ps | +16.907 ps (+8.5 %) | +30.878 ps (-15.6 pt) |
-| band_low | ff temp=0 | at most 198 ps | 90.253 ps | +107.747 ps (+54.4 %) | 101.899 ps | +96.101 ps (+48.5 %) | +11.646 ps (-5.9 pt) |
-| band_low | ff temp=105 | at most 198 ps | 98.369 ps | +99.631 ps (+50.3 %) | 110.995 ps | +87.005 ps (+43.9 %) | +12.626 ps (-6.4 pt) |
-| band_high | tt temp=0 | at least 328 ps | 639.99 ps | +311.99 ps (+95.1 %) | 648.16 ps | +320.16 ps (+97.6 %) | +8.17 ps (+2.5 pt) |
-| band_high | tt temp=105 | at least 328 ps | 544.11 ps | +216.11 ps (+65.9 %) | 552.37 ps | +224.37 ps (+68.4 %) | +8.26 ps (+2.5 pt) |
-| band_high | ss temp=0 | at least 328 ps | 1064.51 ps | +736.51 ps (+224.5 %) | 1079.42 ps | +751.42 ps (+229.1 %) | +14.91 ps (+4.5 pt) |
-| band_high | ss temp=105 | at least 328 ps | 833.1 ps | +505.1 ps (+154.0 %) | 844.96 ps | +516.96 ps (+157.6 %) | +11.86 ps (+3.6 pt) |
-| band_high | ff temp=0 | at least 328 ps | 410.09 ps | +82.09 ps (+25.0 %) | 415.32 ps | +87.32 ps (+26.6 %) | +5.23 ps (+1.6 pt) |
-| band_high | ff temp=105 | at least 328 ps | 368.95 ps | +40.95 ps (+12.5 %) | 374.33 ps | +46.33 ps (+14.1 %) | +5.38 ps (+1.6 pt) |
-| band_overlap | tt temp=0 | at least 10 % | 61.2229 % | +51.2229 % (+512.2 %) | 68.8719 % | +58.8719 % (+588.7 %) | +7.649 % (+76.5 pt) |
-| band_overlap | tt temp=105 | at least 10 % | 53.6972 % | +43.6972 % (+437.0 %) | 62.9578 % | +52.9578 % (+529.6 %) | +9.2606 % (+92.6 pt) |
-| band_overlap | ss temp=0 | at least 10 % | 59.0786 % | +49.0786 % (+490.8 %) | 67.9421 % | +57.9421 % (+579.4 %) | +8.8635 % (+88.6 pt) |
-| band_overlap | ss temp=105 | at least 10 % | 49.7529 % | +39.7529 % (+397.5 %) | 60.926 % | +50.926 % (+509.3 %) | +11.1731 % (+111.7 pt) |
-| band_overlap | ff temp=0 | at least 10 % | 66.1223 % | +56.1223 % (+561.2 %) | 73.793 % | +63.793 % (+637.9 %) | +7.6707 % (+76.7 pt) |
-| band_overlap | ff temp=105 | at least 10 % | 59.0363 % | +49.0363 % (+490.4 %) | 67.8442 % | +57.8442 % (+578.4 %) | +8.8079 % (+88.1 pt) |
+| band_low | tt temp=0 | at most 198 ps | 107.594 ps | +90.406 ps (+45.7 %) | 125.358 ps | +72.642 ps (+36.7 %) | +17.764 ps (-9.0 pt) |
+| band_low | tt temp=105 | at most 198 ps | 108.529 ps | +89.471 ps (+45.2 %) | 126.164 ps | +71.836 ps (+36.3 %) | +17.635 ps (-8.9 pt) |
+| band_low | ss temp=0 | at most 198 ps | 141.233 ps | +56.767 ps (+28.7 %) | 170.046 ps | +27.954 ps (+14.1 %) | +28.813 ps (-14.6 pt) |
+| band_low | ss temp=105 | at most 198 ps | 139.759 ps | +58.241 ps (+29.4 %) | 167.613 ps | +30.387 ps (+15.3 %) | +27.854 ps (-14.1 pt) |
+| band_low | ff temp=0 | at most 198 ps | 87.05 ps | +110.95 ps (+56.0 %) | 97.763 ps | +100.237 ps (+50.6 %) | +10.713 ps (-5.4 pt) |
+| band_low | ff temp=105 | at most 198 ps | 89.152 ps | +108.848 ps (+55.0 %) | 99.959 ps | +98.041 ps (+49.5 %) | +10.807 ps (-5.5 pt) |
+| band_high | tt temp=0 | at least 328 ps | 662.52 ps | +334.52 ps (+102.0 %) | 666.11 ps | +338.11 ps (+103.1 %) | +3.59 ps (+1.1 pt) |
+| band_high | tt temp=105 | at least 328 ps | 495.01 ps | +167.01 ps (+50.9 %) | 499.91 ps | +171.91 ps (+52.4 %) | +4.9 ps (+1.5 pt) |
+| band_high | ss temp=0 | at least 328 ps | 1107.97 ps | +779.97 ps (+237.8 %) | 1114.37 ps | +786.37 ps (+239.7 %) | +6.4 ps (+2.0 pt) |
+| band_high | ss temp=105 | at least 328 ps | 756.64 ps | +428.64 ps (+130.7 %) | 763.86 ps | +435.86 ps (+132.9 %) | +7.22 ps (+2.2 pt) |
+| band_high | ff temp=0 | at least 328 ps | 427.6 ps | +99.6 ps (+30.4 %) | 430.3 ps | +102.3 ps (+31.2 %) | +2.7 ps (+0.8 pt) |
+| band_high | ff temp=105 | at least 328 ps | 335.85 ps | +7.85 ps (+2.4 %) | 338.84 ps | +10.84 ps (+3.3 %) | +2.99 ps (+0.9 pt) |
+| band_overlap | tt temp=0 | at least 10 % | 57.7303 % | +47.7303 % (+477.3 %) | 64.35 % | +54.35 % (+543.5 %) | +6.6197 % (+66.2 pt) |
+| band_overlap | tt temp=105 | at least 10 % | 44.9607 % | +34.9607 % (+349.6 %) | 55.855 % | +45.855 % (+458.5 %) | +10.8943 % (+108.9 pt) |
+| band_overlap | ss temp=0 | at least 10 % | 54.867 % | +44.867 % (+448.7 %) | 64.7841 % | +54.7841 % (+547.8 %) | +9.9171 % (+99.2 pt) |
+| band_overlap | ss temp=105 | at least 10 % | 39.254 % | +29.254 % (+292.5 %) | 50.7594 % | +40.7594 % (+407.6 %) | +11.5054 % (+115.1 pt) |
+| band_overlap | ff temp=0 | at least 10 % | 63.7604 % | +53.7604 % (+537.6 %) | 72.0036 % | +62.0036 % (+620.0 %) | +8.2432 % (+82.4 pt) |
+| band_overlap | ff temp=105 | at least 10 % | 51.6044 % | +41.6044 % (+416.0 %) | 59.8986 % | +49.8986 % (+499.0 %) | +8.2942 % (+82.9 pt) |
 | divider_toggle | tt temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
 | divider_toggle | tt temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
 | divider_toggle | ss temp=0 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.021 ps | +2.979 ps (+99.3 %) | 0.118 ps | +2.882 ps (+96.1 %) | +0.097 ps (-3.2 pt) |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.012 ps | +2.988 ps (+99.6 %) | 0.222 ps | +2.778 ps (+92.6 %) | +0.21 ps (-7.0 pt) |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.014 ps | +2.986 ps (+99.5 %) | 0.138 ps | +2.862 ps (+95.4 %) | +0.124 ps (-4.1 pt) |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.019 ps | +2.981 ps (+99.4 %) | 0.13 ps | +2.87 ps (+95.7 %) | +0.111 ps (-3.7 pt) |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.014 ps | +2.986 ps (+99.5 %) | 0.003 ps | +2.997 ps (+99.9 %) | -0.011 ps (+0.4 pt) |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.024 ps | +2.976 ps (+99.2 %) | 0.106 ps | +2.894 ps (+96.5 %) | +0.082 ps (-2.7 pt) |
-| phase_spacing | ss | at most 4 ps | 20.597 ps | -16.597 ps (-414.9 %) | 21.526 ps | -17.526 ps (-438.1 %) | +0.929 ps (-23.2 pt) |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.166 ps | +1.834 ps (+91.7 %) | 0.166 ps | +1.834 ps (+91.7 %) | +0 ps (+0.0 pt) |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.193 ps | +1.807 ps (+90.3 %) | 0.186 ps | +1.814 ps (+90.7 %) | -0.007 ps (+0.4 pt) |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.203 ps | +1.797 ps (+89.8 %) | 0.252 ps | +1.748 ps (+87.4 %) | +0.049 ps (-2.4 pt) |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.549 ps | +1.451 ps (+72.5 %) | 0.141 ps | +1.859 ps (+93.0 %) | -0.408 ps (+20.4 pt) |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.102 ps | +1.898 ps (+94.9 %) | 0.109 ps | +1.891 ps (+94.5 %) | +0.007 ps (-0.3 pt) |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.265 ps | +1.735 ps (+86.8 %) | 0.109 ps | +1.891 ps (+94.5 %) | -0.156 ps (+7.8 pt) |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.069 ps | +2.931 ps (+97.7 %) | 0.129 ps | +2.871 ps (+95.7 %) | +0.06 ps (-2.0 pt) |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.021 ps | +2.979 ps (+99.3 %) | 0.005 ps | +2.995 ps (+99.8 %) | -0.016 ps (+0.5 pt) |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps (+98.5 %) | 0.14 ps | +2.86 ps (+95.3 %) | +0.094 ps (-3.1 pt) |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +2.869 ps (+95.6 %) | 0.018 ps | +2.982 ps (+99.4 %) | -0.113 ps (+3.8 pt) |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +2.907 ps (+96.9 %) | 0.049 ps | +2.951 ps (+98.4 %) | -0.044 ps (+1.5 pt) |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.114 ps | +2.886 ps (+96.2 %) | 0.001 ps | +2.999 ps (+100.0 %) | -0.113 ps (+3.8 pt) |
+| phase_spacing | ss | at most 4 ps | 8.489 ps | -4.489 ps (-112.2 %) | 7.552 ps | -3.552 ps (-88.8 %) | -0.937 ps (+23.4 pt) |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +1.829 ps (+91.5 %) | 0.251 ps | +1.749 ps (+87.5 %) | +0.08 ps (-4.0 pt) |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.212 ps | +1.788 ps (+89.4 %) | 0.231 ps | +1.769 ps (+88.4 %) | +0.019 ps (-1.0 pt) |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps (+89.5 %) | 0.27 ps | +1.73 ps (+86.5 %) | +0.059 ps (-3.0 pt) |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +1.734 ps (+86.7 %) | 0.088 ps | +1.912 ps (+95.6 %) | -0.178 ps (+8.9 pt) |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +1.909 ps (+95.5 %) | 0.125 ps | +1.875 ps (+93.8 %) | +0.034 ps (-1.7 pt) |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.11 ps | +1.89 ps (+94.5 %) | 0.107 ps | +1.893 ps (+94.7 %) | -0.003 ps (+0.2 pt) |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
@@ -383,23 +384,23 @@ Both runs were made on the same decks and circuits (their reports' input hashes)
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +1.8897 us (+75.6 %) | 0.6103 us | +1.8897 us (+75.6 %) | +0 us (+0.0 pt) |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.6903 us | +1.8097 us (+72.4 %) | 0.6103 us | +1.8897 us (+75.6 %) | -0.08 us (+3.2 pt) |
-| cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +2.0697 us (+82.8 %) | 0.3003 us | +2.1997 us (+88.0 %) | -0.13 us (+5.2 pt) |
-| cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +1.9797 us (+79.2 %) | 0.4303 us | +2.0697 us (+82.8 %) | -0.09 us (+3.6 pt) |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.6503 us | +1.8497 us (+74.0 %) | 0.7003 us | +1.7997 us (+72.0 %) | +0.05 us (-2.0 pt) |
+| cold_lock | ss temp=0 | at most 2.5 us | 0.3903 us | +2.1097 us (+84.4 %) | 0.4303 us | +2.0697 us (+82.8 %) | +0.04 us (-1.6 pt) |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us (+80.4 %) | 0.5203 us | +1.9797 us (+79.2 %) | +0.03 us (-1.2 pt) |
 | cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +1.6397 us (+65.6 %) | 0.9003 us | +1.5997 us (+64.0 %) | +0.04 us (-1.6 pt) |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +1.5597 us (+62.4 %) | 0.9903 us | +1.5097 us (+60.4 %) | +0.05 us (-2.0 pt) |
-| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 17.617 ns | +82.383 ns (+82.4 %) | +0.625 ns (-0.6 pt) |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.8168 mW | +2.1832 mW (+54.6 %) | 1.8365 mW | +2.1635 mW (+54.1 %) | +0.0197 mW (-0.5 pt) |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 11.619 % | +8.381 % (+41.9 %) | 10.952 % | +9.048 % (+45.2 %) | -0.667 % (+3.3 pt) |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 0.459 % | +19.541 % (+97.7 %) | 25.328 % | -5.328 % (-26.6 %) | +24.869 % (-124.3 pt) |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 4.438 % | +15.562 % (+77.8 %) | 15.364 % | +4.636 % (+23.2 %) | +10.926 % (-54.6 pt) |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 7.985 % | +12.015 % (+60.1 %) | 11.553 % | +8.447 % (+42.2 %) | +3.568 % (-17.8 pt) |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 1.872 % | +18.128 % (+90.6 %) | 7.557 % | +12.443 % (+62.2 %) | +5.685 % (-28.4 pt) |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 4.385 % | +15.615 % (+78.1 %) | 3.395 % | +16.605 % (+83.0 %) | -0.99 % (+5.0 pt) |
-| random_jitter | tt | at most 0.3 ps | 1.4219 ps | -1.1219 ps (-374.0 %) | 1.3388 ps | -1.0388 ps (-346.3 %) | -0.0831 ps (+27.7 pt) |
-| random_jitter | ss | at most 0.3 ps | 1.52224 ps | -1.22224 ps (-407.4 %) | 1.62138 ps | -1.32138 ps (-440.5 %) | +0.09914 ps (-33.0 pt) |
-| random_jitter | ff | at most 0.3 ps | 1.19055 ps | -0.89055 ps (-296.9 %) | 1.18351 ps | -0.88351 ps (-294.5 %) | -0.00704 ps (+2.3 pt) |
-| standby_power | tt | at most 50 uW | 28.7802 uW | +21.2198 uW (+42.4 %) | 33.8394 uW | +16.1606 uW (+32.3 %) | +5.0592 uW (-10.1 pt) |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +1.5997 us (+64.0 %) | 0.9103 us | +1.5897 us (+63.6 %) | +0.01 us (-0.4 pt) |
+| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 18.242 ns | +81.758 ns (+81.8 %) | +1.25 ns (-1.2 pt) |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.8364 mW | +2.1636 mW (+54.1 %) | 1.899 mW | +2.101 mW (+52.5 %) | +0.0626 mW (-1.6 pt) |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.901 % | +3.099 % (+15.5 %) | 14.159 % | +5.841 % (+29.2 %) | -2.742 % (+13.7 pt) |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.24 % | +3.76 % (+18.8 %) | 16.313 % | +3.687 % (+18.4 %) | +0.073 % (-0.4 pt) |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.242 % | +4.758 % (+23.8 %) | 0.687 % | +19.313 % (+96.6 %) | -14.555 % (+72.8 pt) |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 10.382 % | +9.618 % (+48.1 %) | 17.488 % | +2.512 % (+12.6 %) | +7.106 % (-35.5 pt) |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 10.931 % | +9.069 % (+45.3 %) | 6.19 % | +13.81 % (+69.0 %) | -4.741 % (+23.7 pt) |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.368 % | +9.632 % (+48.2 %) | 22.374 % | -2.374 % (-11.9 %) | +12.006 % (-60.0 pt) |
+| random_jitter | tt | at most 0.3 ps | 1.50834 ps | -1.20834 ps (-402.8 %) | 1.47278 ps | -1.17278 ps (-390.9 %) | -0.03556 ps (+11.9 pt) |
+| random_jitter | ss | at most 0.3 ps | 1.58903 ps | -1.28903 ps (-429.7 %) | 1.40658 ps | -1.10658 ps (-368.9 %) | -0.18245 ps (+60.8 pt) |
+| random_jitter | ff | at most 0.3 ps | 1.29866 ps | -0.99866 ps (-332.9 %) | 1.23939 ps | -0.93939 ps (-313.1 %) | -0.05927 ps (+19.8 pt) |
+| standby_power | tt | at most 50 uW | 28.9317 uW | +21.0683 uW (+42.1 %) | 33.9696 uW | +16.0304 uW (+32.1 %) | +5.0379 uW (-10.1 pt) |
 | logic_bench | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
 | logic_reset | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
 | flow_routed | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
@@ -410,29 +411,29 @@ wireload: 20 rows, 68 points compared; 0 failures
 
 ## Run time
 
-CPU minutes per bench and per fault's rerun in the signoff run of commit 330e23f on 2026-12-21 21:22 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
+CPU minutes per bench and per fault's rerun in the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 3.1 | 0.6 |
-| flow | 1 | 4.5 | 4.5 |
-| line | 6 | 13.5 | 2.6 |
+| divider | 6 | 3.8 | 0.8 |
+| flow | 1 | 3.9 | 3.9 |
+| line | 6 | 16.3 | 3.0 |
 | logic (wall time) | 1 | 0.0 | 0.0 |
-| loop | 6 | 42.9 | 8.6 |
-| model | 6 | 19.4 | 3.7 |
-| noise | 3 | 8.3 | 3.1 |
+| loop | 6 | 41.6 | 8.5 |
+| model | 6 | 18.3 | 3.6 |
+| noise | 3 | 7.7 | 2.7 |
 | spacing | 1 | 6.8 | 6.8 |
-| standby | 1 | 1.0 | 1.0 |
-| fault band_search_on_window: logic (wall time) | 1 | 0.1 | 0.1 |
-| fault band_search_on_window: build (wall time) | 1 | 0.3 | 0.3 |
-| fault div2_restart_parity_lost: model | 1 | 2.8 | 2.8 |
-| fault div2_slave_on_master_phase: divider | 6 | 5.5 | 1.5 |
-| fault flow_no_hold_margin: flow | 1 | 4.0 | 4.0 |
-| fault flow_timing_repair_skipped: flow | 1 | 3.9 | 3.9 |
-| fault hold_switch_plain: model (wall time) | 1 | 2.6 | 2.6 |
+| standby | 1 | 1.1 | 1.1 |
+| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
+| fault band_search_on_window: build (wall time) | 1 | 0.1 | 0.1 |
+| fault div2_restart_parity_lost: model | 1 | 2.5 | 2.5 |
+| fault div2_slave_on_master_phase: divider | 6 | 4.9 | 1.0 |
+| fault flow_no_hold_margin: flow | 1 | 3.5 | 3.5 |
+| fault flow_timing_repair_skipped: flow | 1 | 3.4 | 3.4 |
+| fault hold_switch_plain: model (wall time) | 1 | 2.5 | 2.5 |
 | benches | 31 | 99.5 | |
-| faults' reruns | 12 | 19.2 | |
-| all | 43 | 118.7 | |
+| faults' reruns | 12 | 17.0 | |
+| all | 43 | 116.5 | |
 
 ## Pending
 
@@ -440,8 +441,8 @@ What is not built yet or not met, with its reason and best figure (signoff/pendi
 
 Rows built and not met (figures from the CI run named in the README):
 
-- `stretch-random-jitter`: open (a stretch row, a note to signoff, so listed under a key of its own): rj_rms_ps 1.422 / 1.522 / 1.191 ps at tt / ss / ff against 0.3 (noise bench, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz, the CI run named in the README); cpbias's bias noise is 68 % of the variance at tt (1.17 ps: its 2-fin replica and diodes move every cell together), the starved cells' white noise 0.75 ps (0.20 ps a cell edge, fourteen cell edges). By analysis the cells alone need about six times their charge and overdrive per edge, near the whole 4 mW active power row, so the row is out of reach of this cell at this power; no attempt recorded yet (doc/notes/noise-random-jitter.md)
-- `haktap:spec:phase_spacing`: open: worst 20.60 ps against 4 (ss, 8 fixed seeds, spacing bench, the CI run of 2026-12-21 named in the README, as in the nominal run of `make wireload` before it; 20.84 before the cell was scaled 1.5x for the wire load); the starve devices near weak inversion carry most of each cell's error. Three recorded attempts on the 4-fin cell (doc/notes/spacing-split-devices.md): starve and inverter devices split into 1-fin devices 11.0 ps, with phbuf's first stage split 10.3 ps, with a shared starve node of 40 nm legs 6.56 ps; the last moves the band tuning and costs 80 % more line run time, so it is not adopted yet
+- `stretch-random-jitter`: open (a stretch row, a note to signoff, so listed under a key of its own): rj_rms_ps 1.508 / 1.589 / 1.299 ps at tt / ss / ff against 0.3 (noise bench, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz, the CI run of 2026-12-22 named in the README; 1.422 / 1.522 / 1.191 on the cell before the shared rails); cpbias's bias noise is 60 % of the variance at tt (1.17 ps: its replica and diodes move every cell together), the line cells 0.68 ps and the front cells 0.59 ps, the shared-rail cell's 2-fin keepers among the largest. By analysis the cells alone need about six times their charge and overdrive per edge, near the whole 4 mW active power row, so the row is out of reach of this cell at this power; no attempt recorded yet (doc/notes/noise-random-jitter.md)
+- `haktap:spec:phase_spacing`: open: worst 8.49 ps against 4 (ss, 8 fixed seeds, spacing bench, the CI run of 2026-12-22 named in the README; 20.60 ps on the cell before). Six recorded attempts (doc/notes/spacing-split-devices.md): split devices 11.0 and 10.3 ps, a shared starve node 6.56 ps (not adopted), and the shared-rail cell now in the design (attempt 6). p7 to p8 is 5.0 ps rms over the seeds (-7.96 to +8.49 ps), which the inversion servo is planned to take (inversion-servo: built and benched as a block, not yet in the core); the other fourteen steps are 1.73 ps rms, worst 5.23 ps, and one device's 10 mV moves its step 0.3-0.8 ps (bench sens), so even with the servo at its budget the worst stays near 5 ps: the ordinary steps' sigma falls only as the root of the devices in each group, about five times the cell's devices for the 0.95 ps budget
 
 Faults not caught (signoff's faults check; the notes name the runs):
 
@@ -450,24 +451,26 @@ Faults not caught (signoff's faults check; the notes name the runs):
 
 Parts of the specification built in part (the project's own keys):
 
+- `inversion-servo`: not built yet into the core: the servo is built and benched as a block (circuit/servo.sp, bench servo, tt / ss / ff in the phase-spacing issue's session: K 332-493 ps/V, leak share 6.2-7.6 %, a_s 0.022-0.044, range +-29 ps, drift 0.015-0.063 ps, 46-97 uW) after its plan's review (S-1 to S-14); not yet in haktap_core, the pfd's done not yet a port, and the spacing bench's held search (S-10), the loop run's preset (S-12) and the model's state (S-13) not built, so the spacing row runs without it
+- `budget-servo-offset`: open: the servo's own offset sigma over 8 seeds of 10 mV on its 70 devices is 0.66 / 0.80 / 0.57 ps at tt / ss / ff (bench servo, the phase-spacing issue's session) against its 0.35 ps part of the 0.5 ps residual (doc/inversion-servo.md); the bridge's NMOS switches, the PMOS switch halves, the lane inputs and the actuator lead; chopping the gates' roles and the bridge every logic cycle is the next attempt; and the standby drift at ss 105 C is 0.063 ps against 0.05
 - `noise-scope`: open: the noise bench's estimate leaves out div2's master latch, parity divider and enable retimer (84 devices holding their state while the slave passes the edge), the cells T9 and DL beyond tap 8, the pump's noise during its pulses, vcmon, and the bias noise above half the reference that would alias into the band; every line cell stands on one cell's bias points and p0's buffer on d8b's; the weighting of each device's density through the cycle (a third off the cells' figure) has no transient check, only the constant-density one at tt (README, Noise; doc/notes/noise-crosscheck.md)
 
 Budgets of the architecture not met (project benches; figures and runs in the README):
 
-- `budget-faults-cpu`: open: the faults' reruns took 19.2 CPU-minutes in the clean-clone CI run named in the README (20.2 in the run of commit bbecc14 before it; 19.4 and 24.8 in the two of the issue before) against the architecture's share of 19; the two flow faults rerun the whole flow (about 4 each) and the uncaught flow_no_hold_margin stays in as a listed miss; the whole run, 118.7, is within 200
+- `budget-faults-cpu`: open: the faults' reruns took 17.0 CPU-minutes in the CI run of 2026-12-22 named in the README, within the architecture's share of 19, but 19.2-24.8 in the four clean-clone runs before it; the two flow faults rerun the whole flow (about 3.5-4 each) and the uncaught flow_no_hold_margin stays in as a listed miss; the whole run, 116.5, is within 200
 - `budget-pump-overlap`: open: the pump alone shifts the phase by 0.72-0.79 ps at tt, ss, ff (pump bench lock_offset_ps, an earlier issue's session, after the pump current cut; 0.52-0.60 before) against its 0.3 ps share; four attempts in doc/notes/cpbias-overlap-charge.md
 - `budget-pump-mismatch`: open: the up and down currents differ 3.8 / 4.2 / 5.1 % at ff / tt / ss (pump bench pump_mismatch_pct, an earlier issue's session) against 5 %, and the charge of one 20 ps pulse 7.5-9.6 % (q20_mismatch_pct)
 - `budget-clamp-top`: open: vcp passes vc_top by 7.5-12.5 mV at the pump's full current (pump bench clamp_hi_err_mv, tt, ss, ff, an earlier issue's session) against 5 mV; five attempts in doc/notes/cpbias-clamp-gating.md
 - `budget-clamp-lo-flag`: open: at ss (105 C, an earlier issue's pump bench, and 0 C at the crossing) with dn held on vcp rests on the bottom rail 1.2-1.9 mV above vc_floor and cl_lo never rises, so the clamp rule of R2-2 would not see the floor there (vc_lo still steps the band)
 - `budget-wake-step`: open: the net vcap step of a standby cycle with cpbias in standby is 8.3-11.8 mV at ff 105 C with the 320 fF capacitor (hold bench, an earlier issue's session), 13.1-20.8 mV with 160 fF, against 5 mV; the closing switches take their channel charge from vcp, the middle node and vcap (doc/notes/loopcap-wake-with-cpbias.md)
 - `budget-vcmon-offset`: open: offset sigma of the vc_hi comparator over 8 fixed seeds 5.55 / 6.67 / 9.29 mV at tt / ss / ff against a quarter of the guard, 4.46 / 4.24 / 4.69 mV; the vc_lo comparator meets it (2.6-2.9 mV); the excess sits behind the preamp (doc/notes/vcmon-offset-guard.md)
-- `budget-div2-standby`: open: the core asleep at tt, 4.8 GHz, draws 16.2 uW for its clock (div2's clock phases and the parity divider, which runs through standby, R2-3) and the ckin pin 0.60 uW more from a CMOS driver (standby bench, the CI run of 2026-12-21 named in the README), against the budget line of 15 uW for input pin and div2 clock; the standby row itself is met at 28.8 uW against 50
-- `budget-loop-gain`: open: the loop gain a = Kdl I / C at the lock point is 0.134-0.313 (loop bench, the CI run of 2026-12-21 named in the README): above 0.3 at ff 3.2 GHz
-- `budget-duty`: open: duty_err_ps (p8 rising against p0 rising) is 0.04-0.86 ps over the line runs (line bench, the CI run of 2026-12-21 named in the README), 0.84 ps at ss 105 C and 0.86 ps at ss 0 C against 0.3 ps systematic (DR-5); 0.48 and 0.53 before the cell was scaled 1.5x, whose keepers kept their one fin
+- `budget-div2-standby`: open: the core asleep at tt, 4.8 GHz, draws 16.2 uW for its clock (div2's clock phases and the parity divider, which runs through standby, R2-3) and the ckin pin 0.60 uW more from a CMOS driver (standby bench, the CI run of 2026-12-22 named in the README), against the budget line of 15 uW for input pin and div2 clock; the standby row itself is met at 28.9 uW against 50
+- `budget-loop-gain`: open: the loop gain a = Kdl I / C at the lock point is 0.096-0.335 (loop bench, the CI run of 2026-12-22 named in the README): below 0.1 at ss 4.8 GHz, where the lock sits high in band 1 and Kdl is 862 ps/V, and above 0.3 at ff 3.2 GHz
+- `budget-duty`: open: duty_err_ps (p8 rising against p0 rising) is 0.05-1.91 ps over the line runs (line bench, the CI run of 2026-12-22 named in the README), 1.46 ps at ss 105 C and 1.91 ps at ss 0 C against 0.3 ps systematic (DR-5); 0.84-0.86 at ss on the cell before the shared rails; the inversion servo (a block, not yet in the core) is planned to take it
 - `budget-div2-sigma`: open: div2's q duty spread under 10 mV mismatch was 0.33 ps sigma at ss 105 C (24 seeds, the divider work of the first loop) against 0.25 ps (DR-5); not rerun since the parity divider; at tt, 8 seeds, 0.19 ps for q alone and 0.16 ps for the q-qb crossing (the div2 work of an earlier issue)
-- `budget-band-ratio`: open: adjacent bands step 1.09-1.31 one by one, 1.13-1.18 on average (line bench band_ratio, the CI run of 2026-12-21 named in the README), not a near-constant ratio; band 0's first step is the largest; seven decoded unary loads would even it, at about 40 more devices a cell (doc/notes/dcell-band-coverage.md)
-- `budget-logic-cells`: open: the logic is 728 ASAP7 cells after the flow's synthesis at WC and 943 routed (flow bench, the CI run of 2026-12-21 named in the README), more than the few hundred planned for the 150 MHz flow: 102 flip-flops with async set and reset, a tie cell on each one's unused set pin, and 142 repair buffers; the flow rows are met (doc/notes/logic-cell-count.md)
-- `budget-drift`: open: drift_ps, the same Vc at 0 and 105 C, is 10.8-11.9 ps (line bench, the CI run of 2026-12-21 named in the README), at least a guard's worth: hop or relock is needed on warming (DR-4)
+- `budget-band-ratio`: open: adjacent bands step 1.09-1.35 one by one, 1.13-1.19 on average (line bench band_ratio, the CI run of 2026-12-22 named in the README), not a near-constant ratio; band 0's first step is the largest; seven decoded unary loads would even it, at about 40 more devices a cell (doc/notes/dcell-band-coverage.md)
+- `budget-logic-cells`: open: the logic is 728 ASAP7 cells after the flow's synthesis at WC and 943 routed (flow bench, the CI run of 2026-12-22 named in the README), more than the few hundred planned for the 150 MHz flow: 102 flip-flops with async set and reset, a tie cell on each one's unused set pin, and 142 repair buffers; the flow rows are met (doc/notes/logic-cell-count.md)
+- `budget-drift`: open: drift_ps, the same Vc at 0 and 105 C, is 1.0-9.3 ps (line bench, the CI run of 2026-12-22 named in the README; 10.8-11.9 on the cell before), 9.3 ps at ss, near a guard's worth there: hop or relock is needed on warming (DR-4)
 
 Crossings run once outside CI (doc/notes/crossings.md), listed rather than made rows:
 
@@ -479,4 +482,4 @@ Crossings run once outside CI (doc/notes/crossings.md), listed rather than made 
 
 Rows met at the nominal wire load and not with it doubled (`make wireload`, README's wire load section):
 
-- `wireload-model_agreement`: open: with the wire doubled the model's phase step settles 25.3 % faster than the transistors' at tt, 4.8 GHz (1/e time 1.76 ns against 2.35 ns; 0.46 % at the nominal load, 2.32 against 2.33 ns; `make wireload` on the clone of the CI run named in the README, and 25.4 % in the two runs of `make wireload` before it). At 0.3 fF the search takes band 0, whose delay at the vc_lo threshold is 213.3 ps against T/2 = 208.3 ps, so the loop locks just above the guard (Vc 0.3278 V), where the transistors' step overshoots by 0.33 ps and comes back at the pump rails' slow mode; at 0.15 fF it takes band 1 in its middle. Not mended in the wire-load issue: the cell's scaling for band_low (doc/notes/wireload-band-low.md) left it as it was before (25.3 %); band weights that keep 4.8 GHz at tt inside a band's middle at both loads, or the model's rail mode fitted near the guard, are the next attempts
+- `wireload-model_agreement`: open: with the wire doubled the model's phase step settles 22.4 % slower than the transistors' at ff, 4.8 GHz (1/e time 1.90 ns against 1.55 ns; 10.4 % at the nominal load, 1.63 against 1.48 ns; `make wireload` on the clone of the CI run of 2026-12-22 named in the README). Band 3 locks at 0.3593 V there, a quarter into the band's middle, not near a guard: on the shared-rail cell the model is slower than the transistors at ff and faster at tt at both loads (model_agreement 10.4-16.9 % at the nominal load against 0.5-11.6 % on the cell before), so the next step is the model's fit of the new cell (its line gain and bias pole against the loop run's), not the band weights. The miss at tt, 4.8 GHz on the cell before (25.3 %, band 0 just above its guard, R4-5) is gone: 16.3 % with the wire doubled

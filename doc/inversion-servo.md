@@ -109,3 +109,35 @@ power <= 0.1 mW at tt 2.4 GHz; settles within 0.25 us at every corner; holds its
 - The can-wait findings (S-9 to S-14) are taken up when the block is built: a_s bounds from wake and cold
   lock, the held search's cost and its free-running check, settling after lock and hop, the loop run's
   preset, the model's two rows, the servo in the bias-pole and spike benches and the pin-load list.
+
+## Built as a block (first form)
+
+circuit/servo.sp holds the servo as the revised plan has it, 70 devices, and bench `servo`
+(bench/servo.py, `make servo`) runs it on the line with tp - tn held. It is not yet in the core: the
+core's instance, the pfd's `done` as a port, the spacing bench's two-dimensional search (S-10), the
+loop run's preset (S-12) and the model's state (S-13) come next. What the build taught, against the
+plan:
+
+- The leak scales with the pump current, not with the bridge nodes' capacitance alone: with switches that
+  pass the current in triode the bridge nodes follow tp and tn, and G over I stayed near 0.04 fF a uA for
+  every source length and driver tried. Saturated switches (rvt PMOS, lvt NMOS, 1 fin) hold the top and
+  bottom nodes at their own gate drive and halve it. The residual fraction is then (G/I) / (G/I + K),
+  so K alone sets it: about 330 ps/V or more, from a weak-inversion actuator pair with an 8-fin tail on
+  bn. A 40 uA pump does not pass saturated 1-fin switches at ss 0.665 V; 13-29 uA over the corners does.
+- The actuator's own offset enters the residual as its offset voltage times G/I, whatever K is: the pair
+  is split four a side.
+- A switch's threshold sets the top node's voltage through the pulse, 0.15-0.26 ps a 10 mV, not the 0.05 ps
+  of charge injection the first plan counted (S-3).
+- sram switches (S-5) pass only about 4 uA at ss, too little; cutting the sink by holding bot at vss
+  drained tp and tn through the off switches. Standby holds instead by an enable in the sink's source, so
+  bot floats and tp, tn keep their charge (drift 0.009-0.063 ps over 10 us).
+- The common mode needs a capacitor of its own, 10 fF a side; without it it swung 0.13 V each pulse.
+- The range at +-0.1 V overshoots at K of 330-520 ps/V (one pulse vanished at ss 0 C): the bench takes the
+  range's ends where the linear gain gives 30 ps.
+- The actuator's tail is cut with bn in standby, not by done, so it acts through the eight wake cycles
+  (a departure from S-6, open).
+- The offset budget is missed at every corner (0.57-0.85 ps sigma against 0.35 for this block's part):
+  the bridge's NMOS switches (0.25-0.26 ps each), the PMOS switch halves and the lane inputs (0.14-0.16 ps
+  each) and the actuator (0.33 ps in all) lead. Splitting every group 2.3x more would take about 150
+  more devices (R4-9); chopping the gates' roles and the bridge every logic cycle would cancel the gate
+  and switch terms but not the actuator's, which needs a lower G/I.

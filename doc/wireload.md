@@ -1,49 +1,49 @@
 # Wire-load margins
 
-Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit 330e23f; do not edit it by hand.
-Nominal run, 0.15 fF a net: build/signoff/haktap, verdict OPEN, report.json of 2026-12-21 21:39 UTC.
-Wire run, 0.3 fF a net: build/signoff/wireload, verdict FAIL, report.json of 2026-12-21 21:59 UTC.
+Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit c405898; do not edit it by hand.
+Nominal run, 0.15 fF a net: build/signoff/haktap, verdict OPEN, report.json of 2026-12-22 01:07 UTC.
+Wire run, 0.3 fF a net: build/signoff/wireload, verdict FAIL, report.json of 2026-12-22 01:31 UTC.
 Both runs were made on the same decks and circuits (their reports' input hashes). The margin is in the row's unit and as a share of the limit, the move in the unit and in points of that share.
 
 | row | corner | limit | figure 0.15 fF | margin | figure 0.3 fF | margin | move |
 |---|---|---|---|---|---|---|---|
-| band_low | tt temp=0 | at most 198 ps | 110.166 ps | +87.834 ps (+44.4 %) | 128.838 ps | +69.162 ps (+34.9 %) | +18.672 ps (-9.4 pt) |
-| band_low | tt temp=105 | at most 198 ps | 118.358 ps | +79.642 ps (+40.2 %) | 138.405 ps | +59.595 ps (+30.1 %) | +20.047 ps (-10.1 pt) |
-| band_low | ss temp=0 | at most 198 ps | 142.311 ps | +55.689 ps (+28.1 %) | 172.128 ps | +25.872 ps (+13.1 %) | +29.817 ps (-15.1 pt) |
-| band_low | ss temp=105 | at most 198 ps | 150.215 ps | +47.785 ps (+24.1 %) | 181.093 ps | +16.907 ps (+8.5 %) | +30.878 ps (-15.6 pt) |
-| band_low | ff temp=0 | at most 198 ps | 90.253 ps | +107.747 ps (+54.4 %) | 101.899 ps | +96.101 ps (+48.5 %) | +11.646 ps (-5.9 pt) |
-| band_low | ff temp=105 | at most 198 ps | 98.369 ps | +99.631 ps (+50.3 %) | 110.995 ps | +87.005 ps (+43.9 %) | +12.626 ps (-6.4 pt) |
-| band_high | tt temp=0 | at least 328 ps | 639.99 ps | +311.99 ps (+95.1 %) | 648.16 ps | +320.16 ps (+97.6 %) | +8.17 ps (+2.5 pt) |
-| band_high | tt temp=105 | at least 328 ps | 544.11 ps | +216.11 ps (+65.9 %) | 552.37 ps | +224.37 ps (+68.4 %) | +8.26 ps (+2.5 pt) |
-| band_high | ss temp=0 | at least 328 ps | 1064.51 ps | +736.51 ps (+224.5 %) | 1079.42 ps | +751.42 ps (+229.1 %) | +14.91 ps (+4.5 pt) |
-| band_high | ss temp=105 | at least 328 ps | 833.1 ps | +505.1 ps (+154.0 %) | 844.96 ps | +516.96 ps (+157.6 %) | +11.86 ps (+3.6 pt) |
-| band_high | ff temp=0 | at least 328 ps | 410.09 ps | +82.09 ps (+25.0 %) | 415.32 ps | +87.32 ps (+26.6 %) | +5.23 ps (+1.6 pt) |
-| band_high | ff temp=105 | at least 328 ps | 368.95 ps | +40.95 ps (+12.5 %) | 374.33 ps | +46.33 ps (+14.1 %) | +5.38 ps (+1.6 pt) |
-| band_overlap | tt temp=0 | at least 10 % | 61.2229 % | +51.2229 % (+512.2 %) | 68.8719 % | +58.8719 % (+588.7 %) | +7.649 % (+76.5 pt) |
-| band_overlap | tt temp=105 | at least 10 % | 53.6972 % | +43.6972 % (+437.0 %) | 62.9578 % | +52.9578 % (+529.6 %) | +9.2606 % (+92.6 pt) |
-| band_overlap | ss temp=0 | at least 10 % | 59.0786 % | +49.0786 % (+490.8 %) | 67.9421 % | +57.9421 % (+579.4 %) | +8.8635 % (+88.6 pt) |
-| band_overlap | ss temp=105 | at least 10 % | 49.7529 % | +39.7529 % (+397.5 %) | 60.926 % | +50.926 % (+509.3 %) | +11.1731 % (+111.7 pt) |
-| band_overlap | ff temp=0 | at least 10 % | 66.1223 % | +56.1223 % (+561.2 %) | 73.793 % | +63.793 % (+637.9 %) | +7.6707 % (+76.7 pt) |
-| band_overlap | ff temp=105 | at least 10 % | 59.0363 % | +49.0363 % (+490.4 %) | 67.8442 % | +57.8442 % (+578.4 %) | +8.8079 % (+88.1 pt) |
+| band_low | tt temp=0 | at most 198 ps | 107.594 ps | +90.406 ps (+45.7 %) | 125.358 ps | +72.642 ps (+36.7 %) | +17.764 ps (-9.0 pt) |
+| band_low | tt temp=105 | at most 198 ps | 108.529 ps | +89.471 ps (+45.2 %) | 126.164 ps | +71.836 ps (+36.3 %) | +17.635 ps (-8.9 pt) |
+| band_low | ss temp=0 | at most 198 ps | 141.233 ps | +56.767 ps (+28.7 %) | 170.046 ps | +27.954 ps (+14.1 %) | +28.813 ps (-14.6 pt) |
+| band_low | ss temp=105 | at most 198 ps | 139.759 ps | +58.241 ps (+29.4 %) | 167.613 ps | +30.387 ps (+15.3 %) | +27.854 ps (-14.1 pt) |
+| band_low | ff temp=0 | at most 198 ps | 87.05 ps | +110.95 ps (+56.0 %) | 97.763 ps | +100.237 ps (+50.6 %) | +10.713 ps (-5.4 pt) |
+| band_low | ff temp=105 | at most 198 ps | 89.152 ps | +108.848 ps (+55.0 %) | 99.959 ps | +98.041 ps (+49.5 %) | +10.807 ps (-5.5 pt) |
+| band_high | tt temp=0 | at least 328 ps | 662.52 ps | +334.52 ps (+102.0 %) | 666.11 ps | +338.11 ps (+103.1 %) | +3.59 ps (+1.1 pt) |
+| band_high | tt temp=105 | at least 328 ps | 495.01 ps | +167.01 ps (+50.9 %) | 499.91 ps | +171.91 ps (+52.4 %) | +4.9 ps (+1.5 pt) |
+| band_high | ss temp=0 | at least 328 ps | 1107.97 ps | +779.97 ps (+237.8 %) | 1114.37 ps | +786.37 ps (+239.7 %) | +6.4 ps (+2.0 pt) |
+| band_high | ss temp=105 | at least 328 ps | 756.64 ps | +428.64 ps (+130.7 %) | 763.86 ps | +435.86 ps (+132.9 %) | +7.22 ps (+2.2 pt) |
+| band_high | ff temp=0 | at least 328 ps | 427.6 ps | +99.6 ps (+30.4 %) | 430.3 ps | +102.3 ps (+31.2 %) | +2.7 ps (+0.8 pt) |
+| band_high | ff temp=105 | at least 328 ps | 335.85 ps | +7.85 ps (+2.4 %) | 338.84 ps | +10.84 ps (+3.3 %) | +2.99 ps (+0.9 pt) |
+| band_overlap | tt temp=0 | at least 10 % | 57.7303 % | +47.7303 % (+477.3 %) | 64.35 % | +54.35 % (+543.5 %) | +6.6197 % (+66.2 pt) |
+| band_overlap | tt temp=105 | at least 10 % | 44.9607 % | +34.9607 % (+349.6 %) | 55.855 % | +45.855 % (+458.5 %) | +10.8943 % (+108.9 pt) |
+| band_overlap | ss temp=0 | at least 10 % | 54.867 % | +44.867 % (+448.7 %) | 64.7841 % | +54.7841 % (+547.8 %) | +9.9171 % (+99.2 pt) |
+| band_overlap | ss temp=105 | at least 10 % | 39.254 % | +29.254 % (+292.5 %) | 50.7594 % | +40.7594 % (+407.6 %) | +11.5054 % (+115.1 pt) |
+| band_overlap | ff temp=0 | at least 10 % | 63.7604 % | +53.7604 % (+537.6 %) | 72.0036 % | +62.0036 % (+620.0 %) | +8.2432 % (+82.4 pt) |
+| band_overlap | ff temp=105 | at least 10 % | 51.6044 % | +41.6044 % (+416.0 %) | 59.8986 % | +49.8986 % (+499.0 %) | +8.2942 % (+82.9 pt) |
 | divider_toggle | tt temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
 | divider_toggle | tt temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
 | divider_toggle | ss temp=0 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.021 ps | +2.979 ps (+99.3 %) | 0.118 ps | +2.882 ps (+96.1 %) | +0.097 ps (-3.2 pt) |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.012 ps | +2.988 ps (+99.6 %) | 0.222 ps | +2.778 ps (+92.6 %) | +0.21 ps (-7.0 pt) |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.014 ps | +2.986 ps (+99.5 %) | 0.138 ps | +2.862 ps (+95.4 %) | +0.124 ps (-4.1 pt) |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.019 ps | +2.981 ps (+99.4 %) | 0.13 ps | +2.87 ps (+95.7 %) | +0.111 ps (-3.7 pt) |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.014 ps | +2.986 ps (+99.5 %) | 0.003 ps | +2.997 ps (+99.9 %) | -0.011 ps (+0.4 pt) |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.024 ps | +2.976 ps (+99.2 %) | 0.106 ps | +2.894 ps (+96.5 %) | +0.082 ps (-2.7 pt) |
-| phase_spacing | ss | at most 4 ps | 20.597 ps | -16.597 ps (-414.9 %) | 21.526 ps | -17.526 ps (-438.1 %) | +0.929 ps (-23.2 pt) |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.166 ps | +1.834 ps (+91.7 %) | 0.166 ps | +1.834 ps (+91.7 %) | +0 ps (+0.0 pt) |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.193 ps | +1.807 ps (+90.3 %) | 0.186 ps | +1.814 ps (+90.7 %) | -0.007 ps (+0.4 pt) |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.203 ps | +1.797 ps (+89.8 %) | 0.252 ps | +1.748 ps (+87.4 %) | +0.049 ps (-2.4 pt) |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.549 ps | +1.451 ps (+72.5 %) | 0.141 ps | +1.859 ps (+93.0 %) | -0.408 ps (+20.4 pt) |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.102 ps | +1.898 ps (+94.9 %) | 0.109 ps | +1.891 ps (+94.5 %) | +0.007 ps (-0.3 pt) |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.265 ps | +1.735 ps (+86.8 %) | 0.109 ps | +1.891 ps (+94.5 %) | -0.156 ps (+7.8 pt) |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.069 ps | +2.931 ps (+97.7 %) | 0.129 ps | +2.871 ps (+95.7 %) | +0.06 ps (-2.0 pt) |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.021 ps | +2.979 ps (+99.3 %) | 0.005 ps | +2.995 ps (+99.8 %) | -0.016 ps (+0.5 pt) |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps (+98.5 %) | 0.14 ps | +2.86 ps (+95.3 %) | +0.094 ps (-3.1 pt) |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +2.869 ps (+95.6 %) | 0.018 ps | +2.982 ps (+99.4 %) | -0.113 ps (+3.8 pt) |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +2.907 ps (+96.9 %) | 0.049 ps | +2.951 ps (+98.4 %) | -0.044 ps (+1.5 pt) |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.114 ps | +2.886 ps (+96.2 %) | 0.001 ps | +2.999 ps (+100.0 %) | -0.113 ps (+3.8 pt) |
+| phase_spacing | ss | at most 4 ps | 8.489 ps | -4.489 ps (-112.2 %) | 7.552 ps | -3.552 ps (-88.8 %) | -0.937 ps (+23.4 pt) |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +1.829 ps (+91.5 %) | 0.251 ps | +1.749 ps (+87.5 %) | +0.08 ps (-4.0 pt) |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.212 ps | +1.788 ps (+89.4 %) | 0.231 ps | +1.769 ps (+88.4 %) | +0.019 ps (-1.0 pt) |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps (+89.5 %) | 0.27 ps | +1.73 ps (+86.5 %) | +0.059 ps (-3.0 pt) |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +1.734 ps (+86.7 %) | 0.088 ps | +1.912 ps (+95.6 %) | -0.178 ps (+8.9 pt) |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +1.909 ps (+95.5 %) | 0.125 ps | +1.875 ps (+93.8 %) | +0.034 ps (-1.7 pt) |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.11 ps | +1.89 ps (+94.5 %) | 0.107 ps | +1.893 ps (+94.7 %) | -0.003 ps (+0.2 pt) |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
@@ -53,23 +53,23 @@ Both runs were made on the same decks and circuits (their reports' input hashes)
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +1.8897 us (+75.6 %) | 0.6103 us | +1.8897 us (+75.6 %) | +0 us (+0.0 pt) |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.6903 us | +1.8097 us (+72.4 %) | 0.6103 us | +1.8897 us (+75.6 %) | -0.08 us (+3.2 pt) |
-| cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +2.0697 us (+82.8 %) | 0.3003 us | +2.1997 us (+88.0 %) | -0.13 us (+5.2 pt) |
-| cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +1.9797 us (+79.2 %) | 0.4303 us | +2.0697 us (+82.8 %) | -0.09 us (+3.6 pt) |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.6503 us | +1.8497 us (+74.0 %) | 0.7003 us | +1.7997 us (+72.0 %) | +0.05 us (-2.0 pt) |
+| cold_lock | ss temp=0 | at most 2.5 us | 0.3903 us | +2.1097 us (+84.4 %) | 0.4303 us | +2.0697 us (+82.8 %) | +0.04 us (-1.6 pt) |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us (+80.4 %) | 0.5203 us | +1.9797 us (+79.2 %) | +0.03 us (-1.2 pt) |
 | cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +1.6397 us (+65.6 %) | 0.9003 us | +1.5997 us (+64.0 %) | +0.04 us (-1.6 pt) |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +1.5597 us (+62.4 %) | 0.9903 us | +1.5097 us (+60.4 %) | +0.05 us (-2.0 pt) |
-| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 17.617 ns | +82.383 ns (+82.4 %) | +0.625 ns (-0.6 pt) |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.8168 mW | +2.1832 mW (+54.6 %) | 1.8365 mW | +2.1635 mW (+54.1 %) | +0.0197 mW (-0.5 pt) |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 11.619 % | +8.381 % (+41.9 %) | 10.952 % | +9.048 % (+45.2 %) | -0.667 % (+3.3 pt) |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 0.459 % | +19.541 % (+97.7 %) | 25.328 % | -5.328 % (-26.6 %) | +24.869 % (-124.3 pt) |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 4.438 % | +15.562 % (+77.8 %) | 15.364 % | +4.636 % (+23.2 %) | +10.926 % (-54.6 pt) |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 7.985 % | +12.015 % (+60.1 %) | 11.553 % | +8.447 % (+42.2 %) | +3.568 % (-17.8 pt) |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 1.872 % | +18.128 % (+90.6 %) | 7.557 % | +12.443 % (+62.2 %) | +5.685 % (-28.4 pt) |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 4.385 % | +15.615 % (+78.1 %) | 3.395 % | +16.605 % (+83.0 %) | -0.99 % (+5.0 pt) |
-| random_jitter | tt | at most 0.3 ps | 1.4219 ps | -1.1219 ps (-374.0 %) | 1.3388 ps | -1.0388 ps (-346.3 %) | -0.0831 ps (+27.7 pt) |
-| random_jitter | ss | at most 0.3 ps | 1.52224 ps | -1.22224 ps (-407.4 %) | 1.62138 ps | -1.32138 ps (-440.5 %) | +0.09914 ps (-33.0 pt) |
-| random_jitter | ff | at most 0.3 ps | 1.19055 ps | -0.89055 ps (-296.9 %) | 1.18351 ps | -0.88351 ps (-294.5 %) | -0.00704 ps (+2.3 pt) |
-| standby_power | tt | at most 50 uW | 28.7802 uW | +21.2198 uW (+42.4 %) | 33.8394 uW | +16.1606 uW (+32.3 %) | +5.0592 uW (-10.1 pt) |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +1.5997 us (+64.0 %) | 0.9103 us | +1.5897 us (+63.6 %) | +0.01 us (-0.4 pt) |
+| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 18.242 ns | +81.758 ns (+81.8 %) | +1.25 ns (-1.2 pt) |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.8364 mW | +2.1636 mW (+54.1 %) | 1.899 mW | +2.101 mW (+52.5 %) | +0.0626 mW (-1.6 pt) |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.901 % | +3.099 % (+15.5 %) | 14.159 % | +5.841 % (+29.2 %) | -2.742 % (+13.7 pt) |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.24 % | +3.76 % (+18.8 %) | 16.313 % | +3.687 % (+18.4 %) | +0.073 % (-0.4 pt) |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.242 % | +4.758 % (+23.8 %) | 0.687 % | +19.313 % (+96.6 %) | -14.555 % (+72.8 pt) |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 10.382 % | +9.618 % (+48.1 %) | 17.488 % | +2.512 % (+12.6 %) | +7.106 % (-35.5 pt) |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 10.931 % | +9.069 % (+45.3 %) | 6.19 % | +13.81 % (+69.0 %) | -4.741 % (+23.7 pt) |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.368 % | +9.632 % (+48.2 %) | 22.374 % | -2.374 % (-11.9 %) | +12.006 % (-60.0 pt) |
+| random_jitter | tt | at most 0.3 ps | 1.50834 ps | -1.20834 ps (-402.8 %) | 1.47278 ps | -1.17278 ps (-390.9 %) | -0.03556 ps (+11.9 pt) |
+| random_jitter | ss | at most 0.3 ps | 1.58903 ps | -1.28903 ps (-429.7 %) | 1.40658 ps | -1.10658 ps (-368.9 %) | -0.18245 ps (+60.8 pt) |
+| random_jitter | ff | at most 0.3 ps | 1.29866 ps | -0.99866 ps (-332.9 %) | 1.23939 ps | -0.93939 ps (-313.1 %) | -0.05927 ps (+19.8 pt) |
+| standby_power | tt | at most 50 uW | 28.9317 uW | +21.0683 uW (+42.1 %) | 33.9696 uW | +16.0304 uW (+32.1 %) | +5.0379 uW (-10.1 pt) |
 | logic_bench | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
 | logic_reset | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
 | flow_routed | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |

@@ -21,3 +21,11 @@ More reach then needs more range rather than more load: a lower vc_floor (more o
 current's own tuning, which cpbias's ladder sets, at the cost of headroom for the guard and the clamp
 at the bottom of the range), or more bands (a fourth band bit), whose slowest member need not run at
 the slow corner's bottom of Vc.
+
+**Since (the phase-spacing issue, the CI run of commit c405898 and its `make wireload`).** On the
+shared-rail cell band_high at ff 105 C keeps 335.9 ps (2.4 % of the limit) at the nominal load and
+338.8 ps (3.3 %) with the wire doubled. The same bound holds, tighter: the shared node's stored charge
+makes band 7 at ss 0 C floor lose its swing at lighter weights than before, and band 7's delay at ff
+105 C floor and its swing at ss 0 C floor sat on one line for every keeper, weight and density tried (the
+note on shared starve rails); only the cpbias diodes' length against the legs moved the pair. band_low at
+ss 0 C with the wire doubled keeps 14.1 %.
