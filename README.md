@@ -653,7 +653,10 @@ buffer (767 device instances in the spacing bench against 678); the line bench r
 against 13.5 in the run before, the spacing bench 6.8 against 6.8, the loop 41.6 against 42.9 and the
 model 18.3 against 19.4: runs of unchanged benches move by a quarter from one run to the next (the tool
 notes), so only the line bench's rise stands out, and the whole run, 116.5, is within the 114-119 of the
-runs before it. The sensitivity bench (`make sens`, outside CI) took 6.7-8.4 CPU-minutes at ss.
+runs before it. The sensitivity bench (`make sens`, outside CI) took 6.7-8.4 CPU-minutes at ss. A last
+clean-clone run of `.ci/run` on commit e7ea188 (since c405898 the servo block, its bench and tests, none
+of them in a row's run, and documents) gave `values.csv` byte for byte the same and the same verdict in 16
+minutes, and `tools/runtime.py` read 109.4 CPU-minutes from it, 18.3 of them the faults' reruns.
 
 ## Status
 
