@@ -1,5 +1,8 @@
-"""Deck text of the benches: continuation lines, the wire load on the blocks' nets, the bias's nodeset,
-and the line's head."""
+"""Deck text of the benches: continuation lines, the wire load on the blocks' nets, the cells' load on
+the bias, the bias's nodeset, and the line's head."""
+import re
+
+CELLS = 13                          # cells on bp and bn in the core: WS1, WS2, L0-L7, T8, T9, DL
 
 
 def joined_lines(text):
@@ -43,6 +46,43 @@ def pin_wires(body):
                 held |= {a, b}
                 grew = True
     return "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in nets if n not in held | wired)
+
+
+def cell_gates(netlist_text, gate):
+    """The dcell devices whose gate is the pin gate (bp or bn), summed by model and length: [(model,
+    length, fins)], from the netlist's dcell subcircuit; fails on a cell without one."""
+    body, inside = [], False
+    for line in joined_lines(netlist_text):
+        t = line.split()
+        if t and t[0].lower() == ".subckt":
+            inside = len(t) > 1 and t[1] == "dcell"
+        elif t and t[0].lower() == ".ends":
+            inside = False
+        elif inside and t and t[0][0] in "nN":
+            body.append(line.split("$")[0].split())
+    sums = {}
+    for t in body:
+        if len(t) < 6 or t[2] != gate:
+            continue
+        params = dict(p.split("=", 1) for p in t[6:] if "=" in p)
+        if "l" not in params or not re.fullmatch(r"[0-9]+", params.get("nfin", "")):
+            raise ValueError(f"dcell device {t[0]}: no length or whole fin count")
+        key = (t[5], params["l"])
+        sums[key] = sums.get(key, 0) + int(params["nfin"])
+    if not sums:
+        raise ValueError(f"no dcell device has its gate on {gate}")
+    return [(m, l, n) for (m, l), n in sorted(sums.items())]
+
+
+def bias_load(netlist_text, bp, bn, tag=""):
+    """The thirteen cells' gates on the bias, from the netlist's own cell: a device of each model and
+    length with the cells' summed fins, gate on bn (drain at vdd) or on bp (drain at ground)."""
+    lines = []
+    for k, (m, l, n) in enumerate(cell_gates(netlist_text, "bn")):
+        lines += [f"Nlbn{tag}_{k} bnl{tag}_{k} {bn} 0 0 {m} l={l} nfin={CELLS * n}", f"vbnl{tag}_{k} vdd bnl{tag}_{k} 0"]
+    for k, (m, l, n) in enumerate(cell_gates(netlist_text, "bp")):
+        lines += [f"Nlbp{tag}_{k} bpl{tag}_{k} {bp} vdd vdd {m} l={l} nfin={CELLS * n}", f"vbpl{tag}_{k} bpl{tag}_{k} 0 0"]
+    return lines
 
 
 def bias_nodeset(vc, vdd, inst, bp, bn):

@@ -13,7 +13,7 @@ import numpy as np
 BENCH = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCH)
 sys.path.insert(0, BENCH)
-from deck import bias_nodeset, line_subckt, pin_wires  # noqa: E402
+from deck import bias_load, bias_nodeset, line_subckt, pin_wires  # noqa: E402
 from rails import RailError, rail_block  # noqa: E402
 from measure import (dj_pp_ps, locked, mean_power_mw, pair_errors_ps, phase_means,  # noqa: E402
                      rising_edges, spacings_ps, static_phase_error_ps, step_tau)
@@ -36,6 +36,8 @@ if MODE not in ("model", "loop"):
     die("usage: loop.py model|loop")
 HEADER = env("SIGNOFF_HEADER")
 NETLIST = env("SIGNOFF_NETLIST")
+with open(NETLIST) as _f:
+    NETLIST_TEXT = _f.read()
 WORK = env("SIGNOFF_DIR")
 VDD = float(env("SIGNOFF_VDD"))
 TEMP = float(env("SIGNOFF_TEMP"))
@@ -442,8 +444,7 @@ def cap_pole(lad):
             "* bias pole",
             f"vst vst 0 pwl(0 {vm:.6f} 0.1n {vm:.6f} 0.102n {vm + 0.01:.6f})",
             "xst z zb z zb vdd z z z z vst bpst bnst tls ths cls chs vdd 0 cpbias",
-            "Nlbn bnl bnst 0 0 nmos_slvt l=20n nfin=156", "vbnl vdd bnl 0",
-            "Nlbp bpl bpst vdd vdd pmos_slvt l=20n nfin=156", "vbpl bpl 0 0",
+            *bias_load(NETLIST_TEXT, "bpst", "bnst"),
             ".option klu method=trap itl1=1000 srcsteps=50 cshunt=1e-17",
             f".control\ntran 1p {tend:.5g} 0 10p\nwrdata cap.dat v(vcpc) v(bnst)\n.endc"]
     run_deck("cap", "\n".join(body))
@@ -551,7 +552,7 @@ def block_tables():
         slip = div2_restart()                          # div2's restart after standby: the wake runs
         phase_cpu("div2 restart")
     try:
-        rails = rail_block(run_deck, load_wrdata, lad, VDD)
+        rails = rail_block(run_deck, load_wrdata, lad, VDD, NETLIST_TEXT)
     except RailError as e:
         die(f"rail bench: {e}")
     phase_cpu("pump rails' slow mode")
@@ -785,6 +786,7 @@ def preset_ic(band, vc_pre):
             and ic.get("dnb", 0) > 0.9 * VDD):
         die(f"the detector's idle preset has up or dn on: {[ic.get(n) for n in ('up', 'upb', 'dn', 'dnb')]}")
     b = " ".join("vdd" if x else "0" for x in bits(band))
+    nl = "\n"
     body = f"""vdd vdd 0 {{vdd}}
 vvc vcp 0 {vc_pre:.6f}
 vup up 0 0
@@ -793,11 +795,8 @@ vdn dn 0 0
 vdnb dnb 0 {{vdd}}
 xcp up upb dn dnb vdd 0 {b} vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
 xlc vcp vcap vdd vdd 0 loopcap
-* the thirteen cells' starve gates (2 sides x 6 fins each) on bn and on bp
-Nlbn bnl bn 0 0 nmos_slvt l=20n nfin=156
-vbnl vdd bnl 0
-Nlbp bpl bp vdd vdd pmos_slvt l=20n nfin=156
-vbpl bpl 0 0
+* the thirteen cells' starve gates on bn and on bp, from the netlist's own cell
+{nl.join(bias_load(NETLIST_TEXT, "bp", "bn"))}
 .option itl1=1000 srcsteps=50
 .control
 op

@@ -38,10 +38,10 @@ Cw_th_lo th_lo 0 {cwire*cspread}
 Cw_th_hi th_hi 0 {cwire*cspread}
 Cw_cl_lo cl_lo 0 {cwire*cspread}
 Cw_cl_hi cl_hi 0 {cwire*cspread}
-* the cells' bias load: 13 cells x 2 sides of 6-fin starve devices on bn and bp
-Nlbn bnl bn 0 0 nmos_slvt l=20n nfin=156
+* the cells' bias load: 13 cells x 3 legs of 3 fins on bn (60 nm) and on bp (40 nm)
+Nlbn bnl bn 0 0 nmos_slvt l=60n nfin=117
 vbnl vdd bnl 0
-Nlbp bpl bp vdd vdd pmos_slvt l=20n nfin=156
+Nlbp bpl bp vdd vdd pmos_slvt l=40n nfin=117
 vbpl bpl 0 0
 .option method=trap itl1=1000 srcsteps=50
 .control

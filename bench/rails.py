@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from deck import bias_nodeset
+from deck import bias_load, bias_nodeset
 
 T_REF = 0.5e-9          # pulse period: a 2 GHz reference, between the loop's 1.6 and 2.4 GHz
 N_PRE = 4               # cycles before the step
@@ -34,7 +34,7 @@ def start_vc(lad):
     return lad["vc_floor"] + STEP_AT * (lad["vc_top"] - lad["vc_floor"])
 
 
-def deck(lad):
+def deck(lad, netlist_text):
     """Three cpbias in band 0 with the cells' starve gates, vcp from one source stepped by STEP_V between
     two pulses: vcp's current and both rails of each."""
     v0 = start_vc(lad)
@@ -45,8 +45,7 @@ def deck(lad):
     for c, pins in COPIES:
         body += [f"vq{c} vs q{c} 0",
                  f"x{c} {pins} vdd 0 0 0 0 q{c} bp{c} bn{c} tl{c} th{c} cl{c} ch{c} vdd 0 cpbias",
-                 f"Nn{c} bnl{c} bn{c} 0 0 nmos_slvt l=20n nfin=156", f"vbnl{c} vdd bnl{c} 0",
-                 f"Np{c} bpl{c} bp{c} vdd vdd pmos_slvt l=20n nfin=156", f"vbpl{c} bpl{c} 0 0"]
+                 *bias_load(netlist_text, f"bp{c}", f"bn{c}", c)]
         cols += [f"i(vq{c})", f"v(x{c}.vbnp)", f"v(x{c}.vbnn)"]
     tend = (N_PRE + N_POST) * T_REF
     body += [".option method=trap itl1=1000 srcsteps=50",          # KLU stalled here at ff 105 C
@@ -140,11 +139,12 @@ def rail_figures(t, v):
             "rail_1e_ns": t_1e * 1e9, "rail_c_f": float(c_up + c_dn) / 2}
 
 
-def rail_block(run_deck, load_wrdata, lad, vdd):
-    """The rails' figures at this corner, name -> value, for blocks.csv."""
+def rail_block(run_deck, load_wrdata, lad, vdd, netlist_text):
+    """The rails' figures at this corner, name -> value, for blocks.csv; the cells' load on each copy's bias
+    from the netlist's own cell."""
     if not lad["vc_floor"] < lad["vc_top"] or not vdd > 0:
         raise RailError("the ladder's range or vdd is not in order")
-    run_deck("rails", deck(lad), nodeset="\n".join(bias_nodeset(start_vc(lad), vdd, f"x{c}", f"bp{c}", f"bn{c}")
+    run_deck("rails", deck(lad, netlist_text), nodeset="\n".join(bias_nodeset(start_vc(lad), vdd, f"x{c}", f"bp{c}", f"bn{c}")
                                                     for c, _ in COPIES))
     t, v = load_wrdata("rails.dat", 1 + 3 * len(COPIES))
     return rail_figures(t, v)

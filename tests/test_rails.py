@@ -7,7 +7,12 @@ import unittest
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+import deck  # noqa: E402
 import rails as r  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "noise")
+with open(os.path.join(CASES, "dcell_shared.sp")) as _f:
+    CELL = _f.read()
 
 LAD = {"vc_floor": 0.305, "vc_top": 0.423, "th_lo": 0.323, "th_hi": 0.405}
 K_UP, K_DN = 16.0, 9.0          # 1/V
@@ -138,16 +143,42 @@ class Parts(unittest.TestCase):
         def load_wrdata(name, ncols):
             self.assertEqual((name, ncols), ("rails.dat", 10))
             return t, v
-        f = r.rail_block(run_deck, load_wrdata, LAD, 0.7)
+        f = r.rail_block(run_deck, load_wrdata, LAD, 0.7, CELL)
         self.assertEqual(len(decks), 1)
         body = decks[0][1]
         self.assertIn(".option method=trap", body)
         self.assertNotIn("klu", body)               # KLU stalled on this deck at ff 105 C
         self.assertEqual(body.count(" cpbias\n"), 3)
+        # each copy's bias carries the cells' gates of the given cell (tests/cases/noise): 13 x 3 legs of 2 fins
+        self.assertEqual(body.count("nmos_slvt l=60n nfin=78"), 3)
+        self.assertEqual(body.count("pmos_slvt l=40n nfin=78"), 3)
         self.assertEqual(set(f), {"rail_k_up_per_v", "rail_k_dn_per_v", "rail_tau_ns", "rail_wn_per_ns",
                                   "rail_1e_ns", "rail_c_f"})
         with self.assertRaises(r.RailError):
-            r.rail_block(run_deck, load_wrdata, dict(LAD, vc_floor=0.5), 0.7)
+            r.rail_block(run_deck, load_wrdata, dict(LAD, vc_floor=0.5), 0.7, CELL)
+
+
+
+class CellLoad(unittest.TestCase):
+    def test_shared_rails(self):
+        self.assertEqual(deck.cell_gates(CELL, "bn"), [("nmos_slvt", "60n", 6)])
+        self.assertEqual(deck.cell_gates(CELL, "bp"), [("pmos_slvt", "40n", 6)])
+        lines = deck.bias_load(CELL, "bpx", "bnx", "a")
+        self.assertIn("Nlbna_0 bnla_0 bnx 0 0 nmos_slvt l=60n nfin=78", lines)
+        self.assertIn("Nlbpa_0 bpla_0 bpx vdd vdd pmos_slvt l=40n nfin=78", lines)
+
+    def test_split_cell_sums_both_sides(self):
+        with open(os.path.join(CASES, "dcell_split.sp")) as f:
+            split = f.read()
+        self.assertEqual(deck.cell_gates(split, "bn"), [("nmos_slvt", "20n", 12)])
+
+    def test_no_gate_or_garbled_fails(self):
+        with self.assertRaises(ValueError):
+            deck.cell_gates(CELL, "b7")
+        with self.assertRaises(ValueError):
+            deck.cell_gates(".subckt dcell a b\nN1 x bn 0 0 nmos_slvt l=20n nfin=two\n.ends", "bn")
+        with self.assertRaises(ValueError):
+            deck.cell_gates(".subckt other a b\nN1 x bn 0 0 nmos_slvt l=20n nfin=2\n.ends", "bn")
 
 
 if __name__ == "__main__":
