@@ -10,7 +10,8 @@ for none, the test or run that covers it, and its state. A state of *shown* mean
 printed it and it holds; *open* means built and printed but not met, and on ``signoff/pending``;
 *not built yet* means that the part that would show it does not exist yet, and is on
 ``signoff/pending``. Each figure names the run that made it. The states were read from the clean-clone CI run
-of commit c405898 of 2026-12-22 named in the README, the first on the delay cell with shared starve rails
+of commit 09a065e of 2026-12-22 named in the README, the second on the delay cell with shared starve rails
+(the first, of commit c405898, differs only in the loop rows)
 (rows, loop, line, model, spacing, flow, standby, noise, logic and faults), from the run of ``make wireload``
 on its clone for the wire load, and from the block benches' runs that the README names; a block bench's
 figure not rerun on the new cell says so.
@@ -67,7 +68,7 @@ figure not rerun on the new cell says so.
      - medium
      - Bias pole at most 0.25 ns; the model carries the bias node behind its pole.
      - Pump bench bias_tau_ns; model_agreement (loop bench) at every corner and both frequencies.
-     - shown: bias_tau_ns 0.11-0.20 ns (pump bench, tt, ss, ff); the model carries the bias node and now the pump rails' common mode; model_agreement 10.4-16.9 % at every loop run (the CI run of 2026-12-22, the shared-rail cell; 0.5-11.6 % on the cell before); 25.4 % at tt, 4.8 GHz with the wire doubled in the earlier run of ``make wireload`` (wireload-model_agreement).
+     - shown: bias_tau_ns 0.12-0.22 ns at every corner and temperature (model bench, the CI run of 2026-12-22, with the thirteen cells' legs as the load; the note on the model bench's bias load); the model carries the bias node and now the pump rails' common mode; model_agreement 9.4-17.8 % at every loop run (the CI run of 2026-12-22, the shared-rail cell; 0.5-11.6 % on the cell before); 25.4 % at tt, 4.8 GHz with the wire doubled in the earlier run of ``make wireload`` (wireload-model_agreement).
    * - DR-7
      - The dummy T9 had nothing on its output.
      - T9 switched faster than the other cells and moved both inversion steps by 1-2 ps.
@@ -109,7 +110,7 @@ figure not rerun on the new cell says so.
      - medium
      - Preset 10-20 ps off lock, trimmed settling, dummies as capacitors plus one input stage.
      - The README's run-time table from CI's own log.
-     - shown: the six loop runs took 41.6 CPU-minutes, 5.4-8.5 each, and the whole run with the faults 116.5 against 200 (README run-time table, the CI run of 2026-12-22); earlier runs of the same loop bench read 42.9-111.
+     - shown: the six loop runs took 42.5 CPU-minutes, 5.5-8.8 each, and the whole run with the faults 117.1 against 200 (README run-time table, the CI run of 2026-12-22); earlier runs of the same loop bench read 42.9-111.
    * - DR-13
      - The planted hold-switch fault might not fail its row.
      - Recovery is logarithmic in the error, so a plain hold device might still return in time.
@@ -165,7 +166,7 @@ figure not rerun on the new cell says so.
      - high
      - Null the charge delivered during overlap; static phase error budget 0.7 ps.
      - Pump bench net overlap charge over the range at every corner; loop run spe_ps; spacing bench.
-     - open: the loop's static phase error is 0.021-0.131 ps at every corner (the CI run of 2026-12-22), with about 0.2 ps of it uncertain at ff from the step size; the pump alone leaves 0.72-0.79 ps (budget-pump-overlap); the spacing row still misses for mismatch (DR-5).
+     - open: the loop's static phase error is 0.026-0.131 ps at every corner (the CI run of 2026-12-22), with about 0.2 ps of it uncertain at ff from the step size; the pump alone leaves 0.72-0.79 ps (budget-pump-overlap); the spacing row still misses for mismatch (DR-5).
    * - R3-4
      - The window comparator's offset is as large as its guard.
      - 1-fin StrongARM inputs give about 14 mV sigma against a 17-19 mV guard.
@@ -193,7 +194,7 @@ figure not rerun on the new cell says so.
      - high
      - At most 200 CPU-minutes in all, split by bench.
      - The README's run-time table from CI's own log.
-     - shown: 116.5 CPU-minutes in the CI run of 2026-12-22 named in the README, the noise bench (7.7), flow, standby deck and faults' reruns included, against 200 (README run-time table); 113.3-118.7 in the clean-clone runs of the issue before, and without the noise bench 157.6 and 126.9 in the two before those, and 169-222 without the flow, standby and faults in earlier runs, so a noisy run may still come near 200.
+     - shown: 117.1 CPU-minutes in the CI run of 2026-12-22 named in the README, the noise bench (10.2), flow, standby deck and faults' reruns included, against 200 (README run-time table); 113.3-118.7 in the clean-clone runs of the issue before, and without the noise bench 157.6 and 126.9 in the two before those, and 169-222 without the flow, standby and faults in earlier runs, so a noisy run may still come near 200.
    * - R3-8
      - Bias resistors too large to build.
      - 20 MOhm clamp feeds, an 800 kOhm follower bias and a 400 kOhm ladder.
@@ -228,14 +229,14 @@ figure not rerun on the new cell says so.
      - medium
      - The pump current steps down with the band code by about the band ratio; a within 0.1-0.3.
      - Loop run prints a at its point; model_agreement at every corner.
-     - open: the pump current steps 1.11 a band with the line's Kdl; a = 0.096-0.335 at the loop runs' lock points (the CI run of 2026-12-22), below 0.1 at ss, 4.8 GHz and above 0.3 at ff, 3.2 GHz (budget-loop-gain); model_agreement 10.4-16.9 % at every loop run, with the rails' slow mode in the model.
+     - open: the pump current steps 1.11 a band with the line's Kdl; a = 0.096-0.335 at the loop runs' lock points (the CI run of 2026-12-22), below 0.1 at ss, 4.8 GHz and above 0.3 at ff, 3.2 GHz (budget-loop-gain); model_agreement 9.4-17.8 % at every loop run, with the rails' slow mode in the model.
    * - R3-13
      - The loop bench can't run in 12 CPU-minutes.
      - Six loop runs took 96 CPU-minutes.
      - high
      - Settling trimmed to what a needs; only the bands the search visits measured, in short runs.
      - The README's run-time table from CI's own log.
-     - shown: the loop bench measures only what its run uses (every band at the vc_lo threshold, its band over the range, the pump in its band, no standby or samplers) and settles for what a needs with a floor of 20 cycles; its six runs took 41.6 CPU-minutes, 5.4-8.5 each, inside the architecture's 12 a point (README run-time table, the CI run of 2026-12-22); earlier runs of the same bench read 42.9-111 in all.
+     - shown: the loop bench measures only what its run uses (every band at the vc_lo threshold, its band over the range, the pump in its band, no standby or samplers) and settles for what a needs with a floor of 20 cycles; its six runs took 42.5 CPU-minutes, 5.5-8.8 each, inside the architecture's 12 a point (README run-time table, the CI run of 2026-12-22); earlier runs of the same bench read 42.9-111 in all.
    * - R4-1
      - The phase-spacing row misses by 5x, from the cell's structure rather than the loop.
      - Each side of a cell has its own starve devices, so p7 to p8 collects every cell's rise-fall difference: the worst of 8 seeds is 20.6 ps against 4.
@@ -263,14 +264,14 @@ figure not rerun on the new cell says so.
      - high
      - Each fault aimed at the shortest bench whose row it fails: div2's parity divider slip at divider_toggle, div2's restart parity at standby_return (one model run), the band search at the logic bench, the flow's hold slips at flow_hold.
      - signoff's faults check in CI; the README's run-time table from CI's own log, the faults' reruns included.
-     - shown: four of six faults caught in the CI run (divider_toggle 0 GHz, standby_return 1200 ns through the model, logic_bench 14 failures, flow_hold -0.117 ns); hold_switch_plain and flow_no_hold_margin not caught, listed with their reasons; the faults' reruns took 17.0 CPU-minutes and the whole run 116.5 (the CI run of 2026-12-22, README run-time table).
+     - shown: four of six faults caught in the CI run (divider_toggle 0 GHz, standby_return 1200 ns through the model, logic_bench 14 failures, flow_hold -0.117 ns); hold_switch_plain and flow_no_hold_margin not caught, listed with their reasons; the faults' reruns took 18.4 CPU-minutes and the whole run 117.1 (the CI run of 2026-12-22, README run-time table).
    * - R4-5
      - The model disagrees with the transistors where the loop locks just above a band's guard.
      - With the wire doubled tt 4.8 GHz locks band 0 just above vc_lo, and the model settles 25.4 % faster than the transistors.
      - medium
      - Band weights that keep every CI lock point inside a band's middle at both loads, or the rails fitted near the guards (the phase-spacing issue).
      - make wireload (model_agreement at 0.3 fF).
-     - open: on the shared-rail cell tt, 4.8 GHz holds with the wire doubled (16.3 %, no lock near a guard), but ff, 4.8 GHz misses there, 22.4 % with band 3 locked a quarter into its middle (``make wireload`` on the clone of the CI run of 2026-12-22; wireload-model_agreement): the model's fit of the new cell, not a guard.
+     - open: on the shared-rail cell tt, 4.8 GHz holds with the wire doubled (15.0 %, no lock near a guard), but ff, 4.8 GHz misses there, 26.4 % with band 3 locked a quarter into its middle (``make wireload`` on the clone of the CI run of 2026-12-22; wireload-model_agreement): not a guard and not the bias load; the cause is open.
    * - R4-6
      - A resistor ring on the lane buffers averages almost nothing.
      - Neighbouring edges of 12 ps at 31 ps spacing barely overlap, so each neighbour moves a node by about 4 %; frozen in standby the ring draws about 55 uW.
@@ -298,7 +299,7 @@ figure not rerun on the new cell says so.
      - high
      - Long legs before more legs; split only where the sweep shows it pays; the servo takes the inversion steps (the phase-spacing issue).
      - The README's run-time table from CI's own log.
-     - open: the shared-rail cell has 20 devices against 18 and splits only the legs (three a rail, where the sweep showed a 6-fin starve at 1.27-1.67 ps) and the phase buffers' first stage (its pull-down 0.62 ps); the whole CI run read 116.5 CPU-minutes, the line bench 16.3 against 13.5 and the spacing bench 6.8 (README run-time table, the CI run of 2026-12-22); the ordinary steps would need about five times the devices for their budget, which the run time can't carry (the spacing split-devices note).
+     - open: the shared-rail cell has 20 devices against 18 and splits only the legs (three a rail, where the sweep showed a 6-fin starve at 1.27-1.67 ps) and the phase buffers' first stage (its pull-down 0.62 ps); the whole CI run read 117.1 CPU-minutes, the line bench 13.4 against 13.5 and the spacing bench 6.7 (README run-time table, the CI run of 2026-12-22; 116.5 and 16.3 in the run of c405898); the ordinary steps would need about five times the devices for their budget, which the run time can't carry (the spacing split-devices note).
    * - R4-10
      - Ending the Vc reset on clamp_hi is a coin toss.
      - vcp approaches vc_top from below, so the flag rises only in parts whose comparator offset is negative.

@@ -25,15 +25,17 @@ ckin 3.2-4.8 GHz ─► div2 ─q/qb─► WS1 ─► WS2 ─► L0 ─► L1 �
 
 ## Results
 
-Figures from a clean-clone CI run of commit c405898 on 2026-12-22 (`bash .ci/run` with an empty HOME,
+Figures from a clean-clone CI run of commit 09a065e on 2026-12-22 (`bash .ci/run` with an empty HOME,
 a fresh clone with the shared documents beside it: `make test`, which runs `signoff run
 signoff/haktap.toml`, on 8 cores), on schematic netlists at every corner of the locked limits: tt
 0.7 V 25 C, ss 0.665 V 105 C, ff 0.735 V 0 C; the line, divider and model rows at 0 and 105 C at each,
-the loop rows at 3.2 and 4.8 GHz input. It took 20 minutes and ended SIGNOFF OPEN: every binding row met
+the loop rows at 3.2 and 4.8 GHz input. It took 18 minutes and ended SIGNOFF OPEN: every binding row met
 except phase_spacing, the stretch row random_jitter missed, and four of the six planted faults caught;
 phase_spacing, random_jitter and the two faults not caught are on `signoff/pending`. This run is the
 first on the delay cell with shared starve rails (Blocks and ports; the phase-spacing issue): phase_spacing
-fell from 20.60 to 8.49 ps, and every other row moved with the cell. Each row per corner with its margin
+fell from 20.60 to 8.49 ps, and every other row moved with the cell (the run of c405898 before it, the
+first on this cell, differs only in the loop rows, which moved when the model and loop benches took the
+cells' load on the bias from the new cell: the note on the model bench's bias load). Each row per corner with its margin
 (the share of the limit left), made by `tools/results.py` from that run's `values.csv`; the rows with
 the wire load doubled are under Wire load below. `doc/datasheet.md`, made by `make datasheet` from this
 run, holds the same rows with the ports, registers, sequences and plots.
@@ -64,19 +66,19 @@ run, holds the same rows with the ports, registers, sequences and plots.
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +60 % |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.069 ps | +98 % |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.021 ps | +99 % |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.075 ps | +98 % |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.026 ps | +99 % |
 | static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +98 % |
 | static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +96 % |
 | static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +97 % |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.114 ps | +96 % |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.117 ps | +96 % |
 | phase_spacing | ss | at most 4 ps | 8.489 ps | -112 % |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +91 % |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.212 ps | +89 % |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.15 ps | +92 % |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.208 ps | +90 % |
 | deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +89 % |
 | deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +87 % |
 | deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +95 % |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.11 ps | +94 % |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.118 ps | +94 % |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 % |
@@ -93,12 +95,12 @@ run, holds the same rows with the ports, registers, sequences and plots.
 | cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +64 % |
 | standby_return | ff temp=105 | at most 100 ns | 16.99 ns | +83 % |
 | active_power | tt fin=4800000000.0 | at most 4 mW | 1.836 mW | +54 % |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.9 % | +15 % |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.24 % | +19 % |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.24 % | +24 % |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 10.38 % | +48 % |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 10.93 % | +45 % |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.37 % | +48 % |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.16 % | +19 % |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 17.78 % | +11 % |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.75 % | +21 % |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.922 % | +50 % |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.428 % | +53 % |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.53 % | +47 % |
 | random_jitter | tt | at most 0.3 ps | 1.508 ps | -403 % |
 | random_jitter | ss | at most 0.3 ps | 1.589 ps | -430 % |
 | random_jitter | ff | at most 0.3 ps | 1.299 ps | -333 % |
@@ -118,20 +120,21 @@ gain, the loop gain a = Kdl I / C at that point, then the core on transistors fr
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I (uA) | a | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) | tau transistors / model (ns) | step_err (%) | core cycles | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 4.8 GHz | 1 | 0.3334 | 1771 | 47.5 | 0.241 | 0.021 | 1 | 0.212 | 1.84 | 0.92 | 2.43 / 2.04 | 16.2 | 49 | 5.6 |
-| tt, 3.2 GHz | 3 | 0.3273 | 2929 | 35.2 | 0.297 | 0.069 | 1 | 0.171 | 1.33 | 1.55 | 2.64 / 2.20 | 16.9 | 46 | 6.9 |
-| ss, 4.8 GHz | 1 | 0.3581 | 862 | 43.8 | 0.096 | 0.131 | 1 | 0.266 | 1.63 | 0.56 | 5.54 / 6.12 | 10.4 | 80 | 8.2 |
-| ss, 3.2 GHz | 2 | 0.3190 | 2098 | 30.1 | 0.161 | 0.046 | 1 | 0.211 | 1.15 | 1.02 | 5.51 / 4.67 | 15.2 | 59 | 8.5 |
-| ff, 4.8 GHz | 3 | 0.3542 | 1546 | 55.6 | 0.281 | 0.114 | 1 | 0.110 | 2.26 | 1.17 | 1.48 / 1.63 | 10.4 | 46 | 5.4 |
-| ff, 3.2 GHz | 6 | 0.3438 | 2639 | 38.8 | 0.335 | 0.093 | 1 | 0.091 | 1.66 | 1.60 | 1.64 / 1.82 | 10.9 | 46 | 7.1 |
+| tt, 4.8 GHz | 1 | 0.3334 | 1771 | 47.5 | 0.241 | 0.026 | 1 | 0.208 | 1.84 | 0.92 | 2.44 / 2.01 | 17.8 | 49 | 5.8 |
+| tt, 3.2 GHz | 3 | 0.3273 | 2929 | 35.2 | 0.297 | 0.075 | 1 | 0.150 | 1.33 | 1.54 | 2.59 / 2.17 | 16.2 | 46 | 7.0 |
+| ss, 4.8 GHz | 1 | 0.3581 | 862 | 43.8 | 0.096 | 0.131 | 1 | 0.266 | 1.63 | 0.56 | 5.54 / 6.09 | 9.9 | 80 | 8.5 |
+| ss, 3.2 GHz | 2 | 0.3190 | 2098 | 30.1 | 0.161 | 0.046 | 1 | 0.211 | 1.15 | 1.02 | 5.51 / 4.64 | 15.8 | 59 | 8.8 |
+| ff, 4.8 GHz | 3 | 0.3542 | 1546 | 55.6 | 0.281 | 0.117 | 1 | 0.118 | 2.26 | 1.17 | 1.45 / 1.60 | 10.5 | 46 | 5.5 |
+| ff, 3.2 GHz | 6 | 0.3438 | 2639 | 38.8 | 0.335 | 0.093 | 1 | 0.091 | 1.66 | 1.60 | 1.64 / 1.79 | 9.4 | 46 | 6.9 |
 
-The static phase error is 0.021-0.131 ps, against the architecture's budget of 0.7 ps and the row's 3;
+The static phase error is 0.026-0.131 ps, against the architecture's budget of 0.7 ps and the row's 3;
 the deterministic jitter is 0.091-0.266 ps p-p. The loop gain a is 0.096-0.335: below the planned 0.1
 at ss, 4.8 GHz, where the lock sits high in band 1 and Kdl is small, and above 0.3 at ff, 3.2 GHz (on
 the pending list). The model, which carries the pump rails' common mode as a state of its own (the
-note on the model's rail mode), settles within 10.4-16.9 % of the transistors (1/e times 1.48-5.54 ns on
-transistors, 1.63-6.12 ns in the model, from the same band and preset), against 0.5-11.6 % with the
-cell before; the margin is thinnest at tt. The core starts from a preset held through the detector's
+note on the model's rail mode), settles within 9.4-17.8 % of the transistors (1/e times 1.45-5.54 ns on
+transistors, 1.60-6.09 ns in the model, from the same band and preset), against 0.5-11.6 % with the
+cell before; the margin is thinnest at tt, where the model settles faster, and the cause is not found
+(the note on the model bench's bias load: the stale load was not it). The core starts from a preset held through the detector's
 wait (the loop preset note), 12.9-18.0 ps off lock. Active power at tt, 4.8 GHz is 1.84 mW. The worst
 spacing error of the loop's own 16 spacings, without mismatch, is 0.56-1.60 ps: the nominal inversion
 step p7 to p8 (0.78 ps short at ss in the spacing bench) and the cell's duty error below.
@@ -144,7 +147,7 @@ its limit everywhere; wake_settle_ns after 10 us of standby 13.9-21.4 ns, 17.0 n
 1.02-1.03 ns at ff, 0 and 105 C alike, so the two logic cycles of VCRST at 4.8 GHz (13.3 ns) hold at
 least seven of them: vcrst_short_pct, the share of the step still missing as VCRST ends, is 0.057 %
 at worst (ss 0 C). div2 restarts on its old ckin/2 grid after both holds at every corner (div2_slip 0).
-Each model run measured its own tables and ran the model in 2.6-3.6 CPU-minutes. The hold-leakage deck
+Each model run measured its own tables and ran the model in 2.5-3.6 CPU-minutes. The hold-leakage deck
 runs one level a deck, each again with a nodeset of vcp on failure: at ss its top level needed it (the
 note on the bias's operating point).
 
@@ -155,7 +158,7 @@ wider span and step by 1.13-1.19 on average; each band tunes at least 1.57x over
 105 C, 1.61 at tt 105 C, 1.68 at ss 105 C). duty_err_ps (p8 rising against p0 rising, what the spacings
 see) is 0.05-0.18 ps at tt and ff and 1.46-1.91 ps at ss, against its 0.3 ps budget (0.84-0.86 before,
 on the pending list; the inversion servo is planned to take it); drift_ps (the same Vc at 0 and 105 C)
-1.0-9.3 ps, against 10.8-11.9 before. The bench took 16.3 CPU-minutes for its six runs, 3.0 at most.
+1.0-9.3 ps, against 10.8-11.9 before. The bench took 13.4 CPU-minutes for its six runs, 2.5 at most.
 
 The spacing row (bench `spacing`, ss, the same run): worst_ps 8.49 ps against 4, from 20.60 ps on the
 cell before (attempt 6 of the spacing split-devices note); without mismatch 0.90 ps. p7 to p8 is the
@@ -180,7 +183,7 @@ Block figures (project benches; each names the command and the run that made it)
 | cpbias | current mismatch; charge mismatch of one 20 ps pulse (`make pump`) | 4.2 / 5.1 / 3.8 %; 9.0 / 9.6 / 7.5 % at tt / ss / ff (an earlier issue's session, after the pump current cut) | 5 % |
 | cpbias | phase shift of the pump alone with up and dn together (lock_offset_ps) | 0.78 / 0.72 / 0.79 ps at tt / ss / ff (an earlier issue's session) | 0.3 ps share of 0.7 |
 | cpbias | pump current, band 0 / band 7, over the range, tt | 46-88 / 21-42 uA, a step of 1.11 a band | steps as Kdl (R3-12) |
-| cpbias | bias pole (model bench, the CI run: 0 and 105 C); bias spikes and current drawn from vcp at the guards (the pump work, on the cell before the shared rails), tt / ss / ff | 0.13-0.15 / 0.17-0.20 / 0.10-0.12 ns; under 0.05 mV; 0.015-0.07 nA | 0.25 ns; 1 mV; nothing |
+| cpbias | bias pole (model bench, the CI run: 0 and 105 C, the thirteen cells' legs as its load); bias spikes and current drawn from vcp at the guards (the pump work, on the cell before the shared rails), tt / ss / ff | 0.14-0.17 / 0.19-0.22 / 0.12-0.14 ns; under 0.05 mV; 0.015-0.07 nA | 0.25 ns; 1 mV; nothing |
 | cpbias | clamp: vcp past vc_floor / vc_top at full current; flags, tt / ss / ff (an earlier issue's session) | 3.4 / 1.9 / 4.1 mV; 9.3 / 7.5 / 12.5 mV; cl_hi rises everywhere, cl_lo not at ss | 5 mV |
 | pfd | reset pulse, tt / ss / ff (`make detector`, the first loop's session; crossings of an earlier issue) | 16.6 / 21.7 / 14.0 ps; 14.8-20.2 ps at the crossings | 10-25 ps |
 | pfd | up/dn skew; gain error at +-1 ps | under 0.001 ps; 1.7-5.9 % | 0.5 ps |
@@ -206,7 +209,7 @@ The logic goes through the kit's stock OpenROAD flow for ASAP7 by one short scri
 with `flow/config.mk` and `flow/constraint.sdc`: synthesis at CORNER = WC, repair at CORNERS slow and
 fast with a hold margin of 25 ps, 35 % utilisation, routed with 2 threads; then OpenRCX's parasitics
 of the routed layout, and OpenSTA at each corner alone with a 5 % derate (early 0.95, late 1.05 on
-cells and nets) at 150 MHz, ckin/32 at 4.8 GHz. In the CI run named under Results (bench `flow`, 3.9
+cells and nets) at 150 MHz, ckin/32 at 4.8 GHz. In the CI run named under Results (bench `flow`, 3.0
 CPU-minutes):
 
 | figure | slow corner | fast corner | row |
@@ -277,9 +280,9 @@ In the CI run named under Results (bench `noise`, ckin 3.2 GHz; an estimate):
 
 | corner | band | Vc lock (V) | Kdl (ps/V) | a | bandwidth (MHz) | line cells | front cells | phase buffers | div2 | cpbias | loopcap | rj_rms_ps | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.3269 | 2475 | 0.248 | 72.5 | 0.683 | 0.591 | 0.179 | 0.211 | 1.170 | 0.118 | 1.508 | 2.7 |
-| ss | 2 | 0.3184 | 1907 | 0.139 | 38.0 | 0.766 | 0.663 | 0.264 | 0.316 | 1.148 | 0.108 | 1.589 | 2.3 |
-| ff | 6 | 0.3441 | 2410 | 0.313 | 95.5 | 0.578 | 0.501 | 0.153 | 0.165 | 1.020 | 0.102 | 1.299 | 2.7 |
+| tt | 3 | 0.3269 | 2475 | 0.248 | 72.5 | 0.683 | 0.591 | 0.179 | 0.211 | 1.170 | 0.118 | 1.508 | 3.9 |
+| ss | 2 | 0.3184 | 1907 | 0.139 | 38.0 | 0.766 | 0.663 | 0.264 | 0.316 | 1.148 | 0.108 | 1.589 | 3.5 |
+| ff | 6 | 0.3441 | 2410 | 0.313 | 95.5 | 0.578 | 0.501 | 0.153 | 0.165 | 1.020 | 0.102 | 1.299 | 2.8 |
 
 The groups' columns are ps rms. The largest single contributors at tt are cpbias's replica Nrep (0.73 ps)
 and its bp diode Nbpd (0.69 ps), then its bn diode Nbnd (0.40 ps) and its mirror Nbpm (0.36 ps); of the
@@ -314,12 +317,12 @@ shortest bench whose row it fails (R4-4). In the CI run named under Results:
 
 | fault | slip | row | result | CPU minutes |
 |---|---|---|---|---|
-| div2_slave_on_master_phase | div2's parity divider's slave latch clocked on its master's phase | divider_toggle, 6 runs | caught: 0 GHz at every corner | 4.9 |
-| div2_restart_parity_lost | div2's input mux fed from its own toggle path, not the parity divider (R2-3) | standby_return, one model run at ff 105 C | caught: 1200 ns, a phase that never returns (div2_slip 1 from the wake deck) | 2.5 |
-| hold_switch_plain | loopcap's hold switch as one plain transmission gate (DR-13) | standby_return | not caught: the model refuses a Vc outside its table, no figure (listed) | 2.5 (wall time) |
-| band_search_on_window | the band search steps on early, the lock window, not on vc_lo (DR-2) | logic_bench | caught: 14 failures | 0.1 |
-| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps (listed) | 3.5 |
-| flow_timing_repair_skipped | the flow's timing repair after the clock tree and global routing skipped | flow_hold | caught: -0.117 ns | 3.4 |
+| div2_slave_on_master_phase | div2's parity divider's slave latch clocked on its master's phase | divider_toggle, 6 runs | caught: 0 GHz at every corner | 5.4 |
+| div2_restart_parity_lost | div2's input mux fed from its own toggle path, not the parity divider (R2-3) | standby_return, one model run at ff 105 C | caught: 1200 ns, a phase that never returns (div2_slip 1 from the wake deck) | 2.7 |
+| hold_switch_plain | loopcap's hold switch as one plain transmission gate (DR-13) | standby_return | not caught: the model refuses a Vc outside its table, no figure (listed) | 2.7 (wall time) |
+| band_search_on_window | the band search steps on early, the lock window, not on vc_lo (DR-2) | logic_bench | caught: 14 failures | 0.2 |
+| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps (listed) | 3.8 |
+| flow_timing_repair_skipped | the flow's timing repair after the clock tree and global routing skipped | flow_hold | caught: -0.117 ns | 3.6 |
 
 The plain hold switch leaks +25 nA into vcap at ff 105 C and takes it past vc_top in 10 us; inside
 its table the model can't fail standby_return at all, since recovery is logarithmic in the error, so
@@ -341,8 +344,8 @@ the loop script's copies of the line, the spacing bench's copy of the core, and 
 block decks every net at a block's pin; `tests/test_wires.py` checks every circuit, bench deck and
 copy for a net left out.
 
-The table is from `make wireload` on the clone of the CI run named under Results (commit c405898,
-2026-12-22): the nominal run is that CI run, and the doubled run took 25 minutes and ended SIGNOFF FAIL
+The table is from `make wireload` on the clone of the CI run named under Results (commit 09a065e,
+2026-12-22): the nominal run is that CI run, and the doubled run took 21 minutes and ended SIGNOFF FAIL
 on model_agreement at ff, 4.8 GHz alone (below), its other misses being the nominal run's pending
 rows; the make target's comparison (tools/wireload.py, which also wrote `doc/wireload.md`) ended with no
 failures, the miss standing on `signoff/pending`. The margin is in the row's unit and as a share of the
@@ -376,19 +379,19 @@ Generated by tools/wireload.py from build/signoff/haktap (0.15 fF) and build/sig
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.069 ps | +2.931 ps (+97.7 %) | 0.129 ps | +2.871 ps (+95.7 %) | +0.06 ps (-2.0 pt) |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.021 ps | +2.979 ps (+99.3 %) | 0.005 ps | +2.995 ps (+99.8 %) | -0.016 ps (+0.5 pt) |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps (+98.5 %) | 0.14 ps | +2.86 ps (+95.3 %) | +0.094 ps (-3.1 pt) |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.075 ps | +2.925 ps (+97.5 %) | 0.138 ps | +2.862 ps (+95.4 %) | +0.063 ps (-2.1 pt) |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.026 ps | +2.974 ps (+99.1 %) | 0.005 ps | +2.995 ps (+99.8 %) | -0.021 ps (+0.7 pt) |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps (+98.5 %) | 0.129 ps | +2.871 ps (+95.7 %) | +0.083 ps (-2.8 pt) |
 | static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +2.869 ps (+95.6 %) | 0.018 ps | +2.982 ps (+99.4 %) | -0.113 ps (+3.8 pt) |
 | static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +2.907 ps (+96.9 %) | 0.049 ps | +2.951 ps (+98.4 %) | -0.044 ps (+1.5 pt) |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.114 ps | +2.886 ps (+96.2 %) | 0.001 ps | +2.999 ps (+100.0 %) | -0.113 ps (+3.8 pt) |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.117 ps | +2.883 ps (+96.1 %) | 0.001 ps | +2.999 ps (+100.0 %) | -0.116 ps (+3.9 pt) |
 | phase_spacing | ss | at most 4 ps | 8.489 ps | -4.489 ps (-112.2 %) | 7.552 ps | -3.552 ps (-88.8 %) | -0.937 ps (+23.4 pt) |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +1.829 ps (+91.5 %) | 0.251 ps | +1.749 ps (+87.5 %) | +0.08 ps (-4.0 pt) |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.212 ps | +1.788 ps (+89.4 %) | 0.231 ps | +1.769 ps (+88.4 %) | +0.019 ps (-1.0 pt) |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps (+89.5 %) | 0.27 ps | +1.73 ps (+86.5 %) | +0.059 ps (-3.0 pt) |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.15 ps | +1.85 ps (+92.5 %) | 0.22 ps | +1.78 ps (+89.0 %) | +0.07 ps (-3.5 pt) |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.208 ps | +1.792 ps (+89.6 %) | 0.231 ps | +1.769 ps (+88.4 %) | +0.023 ps (-1.2 pt) |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps (+89.5 %) | 0.294 ps | +1.706 ps (+85.3 %) | +0.083 ps (-4.2 pt) |
 | deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +1.734 ps (+86.7 %) | 0.088 ps | +1.912 ps (+95.6 %) | -0.178 ps (+8.9 pt) |
 | deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +1.909 ps (+95.5 %) | 0.125 ps | +1.875 ps (+93.8 %) | +0.034 ps (-1.7 pt) |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.11 ps | +1.89 ps (+94.5 %) | 0.107 ps | +1.893 ps (+94.7 %) | -0.003 ps (+0.2 pt) |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.118 ps | +1.882 ps (+94.1 %) | 0.107 ps | +1.893 ps (+94.7 %) | -0.011 ps (+0.5 pt) |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
@@ -403,14 +406,14 @@ Generated by tools/wireload.py from build/signoff/haktap (0.15 fF) and build/sig
 | cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us (+80.4 %) | 0.5203 us | +1.9797 us (+79.2 %) | +0.03 us (-1.2 pt) |
 | cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +1.6397 us (+65.6 %) | 0.9003 us | +1.5997 us (+64.0 %) | +0.04 us (-1.6 pt) |
 | cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +1.5997 us (+64.0 %) | 0.9103 us | +1.5897 us (+63.6 %) | +0.01 us (-0.4 pt) |
-| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 18.242 ns | +81.758 ns (+81.8 %) | +1.25 ns (-1.2 pt) |
+| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 17.617 ns | +82.383 ns (+82.4 %) | +0.625 ns (-0.6 pt) |
 | active_power | tt fin=4800000000.0 | at most 4 mW | 1.8364 mW | +2.1636 mW (+54.1 %) | 1.899 mW | +2.101 mW (+52.5 %) | +0.0626 mW (-1.6 pt) |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.901 % | +3.099 % (+15.5 %) | 14.159 % | +5.841 % (+29.2 %) | -2.742 % (+13.7 pt) |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.24 % | +3.76 % (+18.8 %) | 16.313 % | +3.687 % (+18.4 %) | +0.073 % (-0.4 pt) |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.242 % | +4.758 % (+23.8 %) | 0.687 % | +19.313 % (+96.6 %) | -14.555 % (+72.8 pt) |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 10.382 % | +9.618 % (+48.1 %) | 17.488 % | +2.512 % (+12.6 %) | +7.106 % (-35.5 pt) |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 10.931 % | +9.069 % (+45.3 %) | 6.19 % | +13.81 % (+69.0 %) | -4.741 % (+23.7 pt) |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.368 % | +9.632 % (+48.2 %) | 22.374 % | -2.374 % (-11.9 %) | +12.006 % (-60.0 pt) |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.156 % | +3.844 % (+19.2 %) | 12.101 % | +7.899 % (+39.5 %) | -4.055 % (+20.3 pt) |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 17.779 % | +2.221 % (+11.1 %) | 15.013 % | +4.987 % (+24.9 %) | -2.766 % (+13.8 pt) |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.75 % | +4.25 % (+21.2 %) | 3.975 % | +16.025 % (+80.1 %) | -11.775 % (+58.9 pt) |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.922 % | +10.078 % (+50.4 %) | 16.982 % | +3.018 % (+15.1 %) | +7.06 % (-35.3 pt) |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.428 % | +10.572 % (+52.9 %) | 4.47 % | +15.53 % (+77.7 %) | -4.958 % (+24.8 pt) |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.53 % | +9.47 % (+47.4 %) | 26.39 % | -6.39 % (-31.9 %) | +15.86 % (-79.3 pt) |
 | random_jitter | tt | at most 0.3 ps | 1.50834 ps | -1.20834 ps (-402.8 %) | 1.47278 ps | -1.17278 ps (-390.9 %) | -0.03556 ps (+11.9 pt) |
 | random_jitter | ss | at most 0.3 ps | 1.58903 ps | -1.28903 ps (-429.7 %) | 1.40658 ps | -1.10658 ps (-368.9 %) | -0.18245 ps (+60.8 pt) |
 | random_jitter | ff | at most 0.3 ps | 1.29866 ps | -0.99866 ps (-332.9 %) | 1.23939 ps | -0.93939 ps (-313.1 %) | -0.05927 ps (+19.8 pt) |
@@ -431,12 +434,13 @@ when their operating point fails (the note on the bias's operating point). The s
 run holds every band row at both loads (band_low 170.0 ps at ss 0 C with the wire doubled, band_high
 335.9 and 338.8 ps at ff 105 C, its thinnest margin, 2.4 % of the limit at the nominal load; the note
 on shared starve rails). model_agreement at tt, 4.8 GHz, which missed with the wire doubled on the cell
-before (25.3 %, band 0 locked just above its guard), now holds at 16.3 %; with the wire doubled it misses
-at ff, 4.8 GHz instead: 22.4 % against at most 20 (10.4 % at the nominal load), the model settling slower
-than the transistors (1/e time 1.90 against 1.55 ns) with band 3 locked at 0.3593 V, a quarter into the
-band's middle, not near a guard. It stands on `signoff/pending` as wireload-model_agreement. The spacing
-row moves from 8.49 to 7.55 ps with the wire doubled, random_jitter by -0.18 to -0.04 ps, standby_power
-from 28.9 to 34.0 uW, still met.
+before (25.3 %, band 0 locked just above its guard), now holds at 15.0 %; with the wire doubled it misses
+at ff, 4.8 GHz instead: 26.4 % against at most 20 (10.5 % at the nominal load), the model settling slower
+than the transistors (1/e time 1.96 against 1.55 ns) with band 3 locked at 0.3593 V, a quarter into the
+band's middle, not near a guard (22.4 % in the run of `make wireload` on commit c405898, before the
+model took the cells' load on the bias from the new cell). It stands on `signoff/pending` as
+wireload-model_agreement. The spacing row moves from 8.49 to 7.55 ps with the wire doubled, random_jitter
+by -0.18 to -0.04 ps, standby_power from 28.9 to 34.0 uW, still met.
 
 ## Logic
 
@@ -615,7 +619,7 @@ a2a6a9a.
 ## Run time
 
 CPU minutes per bench and per fault in the CI run named under Results (8 cores; the whole `.ci/run`
-took 20 minutes of wall time and 109 minutes of user time by `time`, the unit tests and the model's
+took 18 minutes of wall time and 114 minutes of user time by `time`, the unit tests and the model's
 build included), made by `tools/runtime.py` from that run's folders. A deck bench's run is one
 ngspice thread, so its wall time stands for its CPU time; a command bench prints its own CPU minutes,
 which count both threads where the spacing bench runs two seeds at once, the flow's two threads and the
@@ -624,39 +628,38 @@ fault's model run stopped without printing its CPU, so its wall time stands.
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 3.8 | 0.8 |
-| flow | 1 | 3.9 | 3.9 |
-| line | 6 | 16.3 | 3.0 |
+| divider | 6 | 2.9 | 0.5 |
+| flow | 1 | 3.0 | 3.0 |
+| line | 6 | 13.4 | 2.5 |
 | logic (wall time) | 1 | 0.0 | 0.0 |
-| loop | 6 | 41.6 | 8.5 |
-| model | 6 | 18.3 | 3.6 |
-| noise | 3 | 7.7 | 2.7 |
-| spacing | 1 | 6.8 | 6.8 |
-| standby | 1 | 1.1 | 1.1 |
+| loop | 6 | 42.5 | 8.8 |
+| model | 6 | 19.1 | 3.6 |
+| noise | 3 | 10.2 | 3.9 |
+| spacing | 1 | 6.7 | 6.7 |
+| standby | 1 | 0.9 | 0.9 |
 | fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
-| fault band_search_on_window: build (wall time) | 1 | 0.1 | 0.1 |
-| fault div2_restart_parity_lost: model | 1 | 2.5 | 2.5 |
-| fault div2_slave_on_master_phase: divider | 6 | 4.9 | 1.0 |
-| fault flow_no_hold_margin: flow | 1 | 3.5 | 3.5 |
-| fault flow_timing_repair_skipped: flow | 1 | 3.4 | 3.4 |
-| fault hold_switch_plain: model (wall time) | 1 | 2.5 | 2.5 |
-| benches | 31 | 99.5 | |
-| faults' reruns | 12 | 17.0 | |
-| all | 43 | 116.5 | |
+| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
+| fault div2_restart_parity_lost: model | 1 | 2.7 | 2.7 |
+| fault div2_slave_on_master_phase: divider | 6 | 5.4 | 1.5 |
+| fault flow_no_hold_margin: flow | 1 | 3.8 | 3.8 |
+| fault flow_timing_repair_skipped: flow | 1 | 3.6 | 3.6 |
+| fault hold_switch_plain: model (wall time) | 1 | 2.7 | 2.7 |
+| benches | 31 | 98.7 | |
+| faults' reruns | 12 | 18.4 | |
+| all | 43 | 117.1 | |
 
 That is within the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4), faults included, and near the
-120 it asks of a quiet run. Against the architecture's shares: the noise bench 2.3-2.7 a corner against
-4, the flow 3.9 against 5, the standby deck 1.1 against 2, the spacing bench 6.8 against 20, and the
-faults' reruns 17.0 against 19 (19.2-24.8 in the four CI runs before it: the two flow faults rerun the
+120 it asks of a quiet run. Against the architecture's shares: the noise bench 2.8-3.9 a corner against
+4, the flow 3.0 against 5, the standby deck 0.9 against 2, the spacing bench 6.7 against 20, and the
+faults' reruns 18.4 against 19 (17.0-24.8 in the five CI runs before it: the two flow faults rerun the
 whole flow). What the shared-rail cell cost: 20 devices a cell against 18 and 5 more in each phase
-buffer (767 device instances in the spacing bench against 678); the line bench read 16.3 CPU-minutes
-against 13.5 in the run before, the spacing bench 6.8 against 6.8, the loop 41.6 against 42.9 and the
-model 18.3 against 19.4: runs of unchanged benches move by a quarter from one run to the next (the tool
-notes), so only the line bench's rise stands out, and the whole run, 116.5, is within the 114-119 of the
-runs before it. The sensitivity bench (`make sens`, outside CI) took 6.7-8.4 CPU-minutes at ss. A last
-clean-clone run of `.ci/run` on commit e7ea188 (since c405898 the servo block, its bench and tests, none
-of them in a row's run, and documents) gave `values.csv` byte for byte the same and the same verdict in 16
-minutes, and `tools/runtime.py` read 109.4 CPU-minutes from it, 18.3 of them the faults' reruns.
+buffer (767 device instances in the spacing bench against 678). On this cell the three clean-clone runs
+of the session read 116.5 (c405898), 109.4 (e7ea188, the servo block added outside every row's run) and
+117.1 CPU-minutes in all, the line bench 13.4-16.3 against 13.5 on the cell before, the spacing bench
+6.7-6.8 against 6.8, the loop 41.6-42.5 against 42.9 and the model 18.3-19.1 against 19.4: runs of
+unchanged benches move by a quarter from one run to the next (the tool notes), and the cell's cost
+does not stand out of that. The sensitivity bench (`make sens`, outside CI) took 6.7-8.4 CPU-minutes at
+ss, the servo bench (`make servo`, outside CI) 3.3-3.5 a corner.
 
 ## Status
 

@@ -1,6 +1,6 @@
 # Haktap datasheet
 
-Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
+Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
 
 ## What it is
 
@@ -136,7 +136,7 @@ The logic's counts in time at the ends of the input range (clk_logic is ckin/32:
 | loss of lock (LOSS_N) | 4 | 40 ns | 26.7 ns |
 | drift and hop ignored after wake (WAKE_N) | 16 | 160 ns | 107 ns |
 
-Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
+Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
@@ -151,8 +151,8 @@ Wake on the model after 10 us of standby: the time from wake until the phase sta
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
-| tt 0 C | 14.492 ns | 12.594 ns | 11.328 ns | 14.492 ns |
-| tt 105 C | 18.867 ns | 16.594 ns | 14.662 ns | 18.867 ns |
+| tt 0 C | 14.492 ns | 12.594 ns | 10.912 ns | 14.492 ns |
+| tt 105 C | 18.867 ns | 16.094 ns | 14.245 ns | 18.867 ns |
 | ss 0 C | 16.367 ns | 15.594 ns | 13.828 ns | 16.367 ns |
 | ss 105 C | 21.367 ns | 18.594 ns | 18.828 ns | 21.367 ns |
 | ff 0 C | 13.867 ns | 11.094 ns | 10.078 ns | 13.867 ns |
@@ -171,11 +171,11 @@ The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into
 
 ![Wake after standby on the model](wake.png)
 
-Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3325 V at lock to 0.3320 V after standby (wake_3.2.log), and the phase settles 16.992 ns after wake and stays within 0.987 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3588 V at lock to 0.3578 V after standby (wake_4.0.log), and the phase settles 15.594 ns after wake and stays within 0.916 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3530 V at lock to 0.3521 V after standby (wake_4.8.log), and the phase settles 12.995 ns after wake and stays within 0.984 ps to the run's end (1500 ns).
+Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3325 V at lock to 0.3320 V after standby (wake_3.2.log), and the phase settles 16.992 ns after wake and stays within 0.97 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3588 V at lock to 0.3578 V after standby (wake_4.0.log), and the phase settles 15.594 ns after wake and stays within 0.903 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3530 V at lock to 0.3521 V after standby (wake_4.8.log), and the phase settles 12.995 ns after wake and stays within 0.971 ps to the run's end (1500 ns).
 
 ## Results per corner
 
-From the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores, verdict OPEN.
+From the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores, verdict OPEN.
 
 Each row of the specification as the limits lock it:
 
@@ -230,19 +230,19 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 | divider_toggle | ss temp=105 | at least 5 GHz | 8 GHz | +3 GHz | +60.0 % | met | schematic | divider, spec/divider/ss_temp_105 |
 | divider_toggle | ff temp=0 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/ff_temp_0 |
 | divider_toggle | ff temp=105 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/ff_temp_105 |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.069 ps | +2.931 ps | +97.7 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.021 ps | +2.979 ps | +99.3 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.075 ps | +2.925 ps | +97.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.026 ps | +2.974 ps | +99.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
 | static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps | +98.5 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
 | static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +2.869 ps | +95.6 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
 | static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +2.907 ps | +96.9 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.114 ps | +2.886 ps | +96.2 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.117 ps | +2.883 ps | +96.1 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
 | phase_spacing | ss | at most 4 ps | 8.489 ps | -4.489 ps | -112.2 % | missed, pending | schematic | spacing, spec/spacing/ss |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +1.829 ps | +91.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.212 ps | +1.788 ps | +89.4 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.15 ps | +1.85 ps | +92.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.208 ps | +1.792 ps | +89.6 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
 | deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps | +89.5 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
 | deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +1.734 ps | +86.7 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
 | deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +1.909 ps | +95.5 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.11 ps | +1.89 ps | +94.5 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.118 ps | +1.882 ps | +94.1 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
@@ -259,12 +259,12 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 | cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +1.5997 us | +64.0 % | met | schematic | model, spec/model/ff_temp_105 |
 | standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns | +83.0 % | met | schematic | model, spec/model/ff_temp_105 |
 | active_power | tt fin=4800000000.0 | at most 4 mW | 1.8364 mW | +2.1636 mW | +54.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.901 % | +3.099 % | +15.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.24 % | +3.76 % | +18.8 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.242 % | +4.758 % | +23.8 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 10.382 % | +9.618 % | +48.1 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 10.931 % | +9.069 % | +45.3 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.368 % | +9.632 % | +48.2 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.156 % | +3.844 % | +19.2 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 17.779 % | +2.221 % | +11.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.75 % | +4.25 % | +21.2 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.922 % | +10.078 % | +50.4 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.428 % | +10.572 % | +52.9 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.53 % | +9.47 % | +47.4 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
 | random_jitter | tt | at most 0.3 ps | 1.50834 ps | -1.20834 ps | -402.8 % | missed | schematic | noise, spec/noise/tt |
 | random_jitter | ss | at most 0.3 ps | 1.58903 ps | -1.28903 ps | -429.7 % | missed | schematic | noise, spec/noise/ss |
 | random_jitter | ff | at most 0.3 ps | 1.29866 ps | -0.99866 ps | -332.9 % | missed | schematic | noise, spec/noise/ff |
@@ -279,30 +279,30 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 
 ![Delay against Vc for every band](tuning.png)
 
-Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
+Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
 
 ## Loop
 
-The loop on transistors at each corner and input (the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
+The loop on transistors at each corner and input (the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I pump (uA) | a | spe (ps) | DJ p-p (ps) | power (mW) | tau transistors (ns) | tau model (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 3.2 GHz | 3 | 0.3273 | 2929 | 35.2 | 0.297 | 0.069 | 0.171 | 1.332 | 2.645 | 2.198 |
-| tt 4.8 GHz | 1 | 0.3334 | 1771 | 47.5 | 0.241 | 0.021 | 0.212 | 1.836 | 2.434 | 2.039 |
-| ss 3.2 GHz | 2 | 0.3190 | 2098 | 30.1 | 0.161 | 0.046 | 0.211 | 1.151 | 5.505 | 4.666 |
-| ss 4.8 GHz | 1 | 0.3581 | 861.6 | 43.8 | 0.096 | 0.131 | 0.266 | 1.630 | 5.544 | 6.119 |
-| ff 3.2 GHz | 6 | 0.3438 | 2639 | 38.8 | 0.335 | 0.093 | 0.091 | 1.664 | 1.639 | 1.818 |
-| ff 4.8 GHz | 3 | 0.3542 | 1546 | 55.6 | 0.281 | 0.114 | 0.110 | 2.260 | 1.480 | 1.633 |
+| tt 3.2 GHz | 3 | 0.3273 | 2929 | 35.2 | 0.297 | 0.075 | 0.150 | 1.332 | 2.588 | 2.170 |
+| tt 4.8 GHz | 1 | 0.3334 | 1771 | 47.5 | 0.241 | 0.026 | 0.208 | 1.836 | 2.439 | 2.006 |
+| ss 3.2 GHz | 2 | 0.3190 | 2098 | 30.1 | 0.161 | 0.046 | 0.211 | 1.151 | 5.505 | 4.638 |
+| ss 4.8 GHz | 1 | 0.3581 | 861.6 | 43.8 | 0.096 | 0.131 | 0.266 | 1.630 | 5.544 | 6.094 |
+| ff 3.2 GHz | 6 | 0.3438 | 2639 | 38.8 | 0.335 | 0.093 | 0.091 | 1.664 | 1.639 | 1.793 |
+| ff 4.8 GHz | 3 | 0.3542 | 1546 | 55.6 | 0.281 | 0.117 | 0.118 | 2.260 | 1.452 | 1.605 |
 
 ![Lock transient, transistors and model](lock.png)
 
-Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.434 ns and 2.039 ns, 16.2 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
+Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.439 ns and 2.006 ns, 17.8 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
 
 ## Noise
 
 ![Phase noise by source](noise.png)
 
-Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
+Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
 
 Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50834 ps at tt, 1.58903 ps at ss, 1.29866 ps at ff.
 
@@ -331,9 +331,9 @@ Random jitter by block group (contributors.csv of the same runs), an estimate fr
 
 Every row with the wire load doubled beside the nominal run, from doc/wireload.md, which `make wireload` generates; its first lines name the two runs that made it, which need not be the run above.
 
-Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit c405898; do not edit it by hand.
-Nominal run, 0.15 fF a net: build/signoff/haktap, verdict OPEN, report.json of 2026-12-22 01:07 UTC.
-Wire run, 0.3 fF a net: build/signoff/wireload, verdict FAIL, report.json of 2026-12-22 01:31 UTC.
+Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit 09a065e; do not edit it by hand.
+Nominal run, 0.15 fF a net: build/signoff/haktap, verdict OPEN, report.json of 2026-12-22 02:26 UTC.
+Wire run, 0.3 fF a net: build/signoff/wireload, verdict FAIL, report.json of 2026-12-22 02:45 UTC.
 Both runs were made on the same decks and circuits (their reports' input hashes). The margin is in the row's unit and as a share of the limit, the move in the unit and in points of that share.
 
 | row | corner | limit | figure 0.15 fF | margin | figure 0.3 fF | margin | move |
@@ -362,19 +362,19 @@ Both runs were made on the same decks and circuits (their reports' input hashes)
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.069 ps | +2.931 ps (+97.7 %) | 0.129 ps | +2.871 ps (+95.7 %) | +0.06 ps (-2.0 pt) |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.021 ps | +2.979 ps (+99.3 %) | 0.005 ps | +2.995 ps (+99.8 %) | -0.016 ps (+0.5 pt) |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps (+98.5 %) | 0.14 ps | +2.86 ps (+95.3 %) | +0.094 ps (-3.1 pt) |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.075 ps | +2.925 ps (+97.5 %) | 0.138 ps | +2.862 ps (+95.4 %) | +0.063 ps (-2.1 pt) |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.026 ps | +2.974 ps (+99.1 %) | 0.005 ps | +2.995 ps (+99.8 %) | -0.021 ps (+0.7 pt) |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps (+98.5 %) | 0.129 ps | +2.871 ps (+95.7 %) | +0.083 ps (-2.8 pt) |
 | static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +2.869 ps (+95.6 %) | 0.018 ps | +2.982 ps (+99.4 %) | -0.113 ps (+3.8 pt) |
 | static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +2.907 ps (+96.9 %) | 0.049 ps | +2.951 ps (+98.4 %) | -0.044 ps (+1.5 pt) |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.114 ps | +2.886 ps (+96.2 %) | 0.001 ps | +2.999 ps (+100.0 %) | -0.113 ps (+3.8 pt) |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.117 ps | +2.883 ps (+96.1 %) | 0.001 ps | +2.999 ps (+100.0 %) | -0.116 ps (+3.9 pt) |
 | phase_spacing | ss | at most 4 ps | 8.489 ps | -4.489 ps (-112.2 %) | 7.552 ps | -3.552 ps (-88.8 %) | -0.937 ps (+23.4 pt) |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +1.829 ps (+91.5 %) | 0.251 ps | +1.749 ps (+87.5 %) | +0.08 ps (-4.0 pt) |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.212 ps | +1.788 ps (+89.4 %) | 0.231 ps | +1.769 ps (+88.4 %) | +0.019 ps (-1.0 pt) |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps (+89.5 %) | 0.27 ps | +1.73 ps (+86.5 %) | +0.059 ps (-3.0 pt) |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.15 ps | +1.85 ps (+92.5 %) | 0.22 ps | +1.78 ps (+89.0 %) | +0.07 ps (-3.5 pt) |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.208 ps | +1.792 ps (+89.6 %) | 0.231 ps | +1.769 ps (+88.4 %) | +0.023 ps (-1.2 pt) |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps (+89.5 %) | 0.294 ps | +1.706 ps (+85.3 %) | +0.083 ps (-4.2 pt) |
 | deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +1.734 ps (+86.7 %) | 0.088 ps | +1.912 ps (+95.6 %) | -0.178 ps (+8.9 pt) |
 | deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +1.909 ps (+95.5 %) | 0.125 ps | +1.875 ps (+93.8 %) | +0.034 ps (-1.7 pt) |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.11 ps | +1.89 ps (+94.5 %) | 0.107 ps | +1.893 ps (+94.7 %) | -0.003 ps (+0.2 pt) |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.118 ps | +1.882 ps (+94.1 %) | 0.107 ps | +1.893 ps (+94.7 %) | -0.011 ps (+0.5 pt) |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
@@ -389,14 +389,14 @@ Both runs were made on the same decks and circuits (their reports' input hashes)
 | cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us (+80.4 %) | 0.5203 us | +1.9797 us (+79.2 %) | +0.03 us (-1.2 pt) |
 | cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +1.6397 us (+65.6 %) | 0.9003 us | +1.5997 us (+64.0 %) | +0.04 us (-1.6 pt) |
 | cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +1.5997 us (+64.0 %) | 0.9103 us | +1.5897 us (+63.6 %) | +0.01 us (-0.4 pt) |
-| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 18.242 ns | +81.758 ns (+81.8 %) | +1.25 ns (-1.2 pt) |
+| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 17.617 ns | +82.383 ns (+82.4 %) | +0.625 ns (-0.6 pt) |
 | active_power | tt fin=4800000000.0 | at most 4 mW | 1.8364 mW | +2.1636 mW (+54.1 %) | 1.899 mW | +2.101 mW (+52.5 %) | +0.0626 mW (-1.6 pt) |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.901 % | +3.099 % (+15.5 %) | 14.159 % | +5.841 % (+29.2 %) | -2.742 % (+13.7 pt) |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.24 % | +3.76 % (+18.8 %) | 16.313 % | +3.687 % (+18.4 %) | +0.073 % (-0.4 pt) |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.242 % | +4.758 % (+23.8 %) | 0.687 % | +19.313 % (+96.6 %) | -14.555 % (+72.8 pt) |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 10.382 % | +9.618 % (+48.1 %) | 17.488 % | +2.512 % (+12.6 %) | +7.106 % (-35.5 pt) |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 10.931 % | +9.069 % (+45.3 %) | 6.19 % | +13.81 % (+69.0 %) | -4.741 % (+23.7 pt) |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.368 % | +9.632 % (+48.2 %) | 22.374 % | -2.374 % (-11.9 %) | +12.006 % (-60.0 pt) |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.156 % | +3.844 % (+19.2 %) | 12.101 % | +7.899 % (+39.5 %) | -4.055 % (+20.3 pt) |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 17.779 % | +2.221 % (+11.1 %) | 15.013 % | +4.987 % (+24.9 %) | -2.766 % (+13.8 pt) |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.75 % | +4.25 % (+21.2 %) | 3.975 % | +16.025 % (+80.1 %) | -11.775 % (+58.9 pt) |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.922 % | +10.078 % (+50.4 %) | 16.982 % | +3.018 % (+15.1 %) | +7.06 % (-35.3 pt) |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.428 % | +10.572 % (+52.9 %) | 4.47 % | +15.53 % (+77.7 %) | -4.958 % (+24.8 pt) |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.53 % | +9.47 % (+47.4 %) | 26.39 % | -6.39 % (-31.9 %) | +15.86 % (-79.3 pt) |
 | random_jitter | tt | at most 0.3 ps | 1.50834 ps | -1.20834 ps (-402.8 %) | 1.47278 ps | -1.17278 ps (-390.9 %) | -0.03556 ps (+11.9 pt) |
 | random_jitter | ss | at most 0.3 ps | 1.58903 ps | -1.28903 ps (-429.7 %) | 1.40658 ps | -1.10658 ps (-368.9 %) | -0.18245 ps (+60.8 pt) |
 | random_jitter | ff | at most 0.3 ps | 1.29866 ps | -0.99866 ps (-332.9 %) | 1.23939 ps | -0.93939 ps (-313.1 %) | -0.05927 ps (+19.8 pt) |
@@ -411,29 +411,29 @@ wireload: 20 rows, 68 points compared; 0 failures
 
 ## Run time
 
-CPU minutes per bench and per fault's rerun in the signoff run of commit c405898 on 2026-12-22 00:48 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
+CPU minutes per bench and per fault's rerun in the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 3.8 | 0.8 |
-| flow | 1 | 3.9 | 3.9 |
-| line | 6 | 16.3 | 3.0 |
+| divider | 6 | 2.9 | 0.5 |
+| flow | 1 | 3.0 | 3.0 |
+| line | 6 | 13.4 | 2.5 |
 | logic (wall time) | 1 | 0.0 | 0.0 |
-| loop | 6 | 41.6 | 8.5 |
-| model | 6 | 18.3 | 3.6 |
-| noise | 3 | 7.7 | 2.7 |
-| spacing | 1 | 6.8 | 6.8 |
-| standby | 1 | 1.1 | 1.1 |
+| loop | 6 | 42.5 | 8.8 |
+| model | 6 | 19.1 | 3.6 |
+| noise | 3 | 10.2 | 3.9 |
+| spacing | 1 | 6.7 | 6.7 |
+| standby | 1 | 0.9 | 0.9 |
 | fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
-| fault band_search_on_window: build (wall time) | 1 | 0.1 | 0.1 |
-| fault div2_restart_parity_lost: model | 1 | 2.5 | 2.5 |
-| fault div2_slave_on_master_phase: divider | 6 | 4.9 | 1.0 |
-| fault flow_no_hold_margin: flow | 1 | 3.5 | 3.5 |
-| fault flow_timing_repair_skipped: flow | 1 | 3.4 | 3.4 |
-| fault hold_switch_plain: model (wall time) | 1 | 2.5 | 2.5 |
-| benches | 31 | 99.5 | |
-| faults' reruns | 12 | 17.0 | |
-| all | 43 | 116.5 | |
+| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
+| fault div2_restart_parity_lost: model | 1 | 2.7 | 2.7 |
+| fault div2_slave_on_master_phase: divider | 6 | 5.4 | 1.5 |
+| fault flow_no_hold_margin: flow | 1 | 3.8 | 3.8 |
+| fault flow_timing_repair_skipped: flow | 1 | 3.6 | 3.6 |
+| fault hold_switch_plain: model (wall time) | 1 | 2.7 | 2.7 |
+| benches | 31 | 98.7 | |
+| faults' reruns | 12 | 18.4 | |
+| all | 43 | 117.1 | |
 
 ## Pending
 
@@ -457,7 +457,7 @@ Parts of the specification built in part (the project's own keys):
 
 Budgets of the architecture not met (project benches; figures and runs in the README):
 
-- `budget-faults-cpu`: open: the faults' reruns took 17.0 CPU-minutes in the CI run of 2026-12-22 named in the README, within the architecture's share of 19, but 19.2-24.8 in the four clean-clone runs before it; the two flow faults rerun the whole flow (about 3.5-4 each) and the uncaught flow_no_hold_margin stays in as a listed miss; the whole run, 116.5, is within 200
+- `budget-faults-cpu`: open: the faults' reruns took 18.4 CPU-minutes in the CI run of 2026-12-22 named in the README, within the architecture's share of 19, but over it in most clean-clone runs before it (17.0-24.8); the two flow faults rerun the whole flow (about 3.5-4 each) and the uncaught flow_no_hold_margin stays in as a listed miss; the whole run, 117.1, is within 200
 - `budget-pump-overlap`: open: the pump alone shifts the phase by 0.72-0.79 ps at tt, ss, ff (pump bench lock_offset_ps, an earlier issue's session, after the pump current cut; 0.52-0.60 before) against its 0.3 ps share; four attempts in doc/notes/cpbias-overlap-charge.md
 - `budget-pump-mismatch`: open: the up and down currents differ 3.8 / 4.2 / 5.1 % at ff / tt / ss (pump bench pump_mismatch_pct, an earlier issue's session) against 5 %, and the charge of one 20 ps pulse 7.5-9.6 % (q20_mismatch_pct)
 - `budget-clamp-top`: open: vcp passes vc_top by 7.5-12.5 mV at the pump's full current (pump bench clamp_hi_err_mv, tt, ss, ff, an earlier issue's session) against 5 mV; five attempts in doc/notes/cpbias-clamp-gating.md
@@ -482,4 +482,4 @@ Crossings run once outside CI (doc/notes/crossings.md), listed rather than made 
 
 Rows met at the nominal wire load and not with it doubled (`make wireload`, README's wire load section):
 
-- `wireload-model_agreement`: open: with the wire doubled the model's phase step settles 22.4 % slower than the transistors' at ff, 4.8 GHz (1/e time 1.90 ns against 1.55 ns; 10.4 % at the nominal load, 1.63 against 1.48 ns; `make wireload` on the clone of the CI run of 2026-12-22 named in the README). Band 3 locks at 0.3593 V there, a quarter into the band's middle, not near a guard: on the shared-rail cell the model is slower than the transistors at ff and faster at tt at both loads (model_agreement 10.4-16.9 % at the nominal load against 0.5-11.6 % on the cell before), so the next step is the model's fit of the new cell (its line gain and bias pole against the loop run's), not the band weights. The miss at tt, 4.8 GHz on the cell before (25.3 %, band 0 just above its guard, R4-5) is gone: 16.3 % with the wire doubled
+- `wireload-model_agreement`: open: with the wire doubled the model's phase step settles 26.4 % slower than the transistors' at ff, 4.8 GHz (1/e time 1.96 ns against 1.55 ns; 10.5 % at the nominal load, 1.60 against 1.45 ns; `make wireload` on the clone of the CI run of 2026-12-22 named in the README; 22.4 % in the run before the model took the cells' bias load from the new cell). Band 3 locks at 0.3593 V there, a quarter into the band's middle, not near a guard: on the shared-rail cell the model is slower than the transistors at ff and faster at tt at both loads (model_agreement 9.4-17.8 % at the nominal load against 0.5-11.6 % on the cell before), and neither the band weights nor the stale bias load (doc/notes/model-bias-load.md) is the cause, which is still open. The miss at tt, 4.8 GHz on the cell before (25.3 %, band 0 just above its guard, R4-5) is gone: 15.0 % with the wire doubled

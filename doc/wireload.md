@@ -1,8 +1,8 @@
 # Wire-load margins
 
-Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit c405898; do not edit it by hand.
-Nominal run, 0.15 fF a net: build/signoff/haktap, verdict OPEN, report.json of 2026-12-22 01:07 UTC.
-Wire run, 0.3 fF a net: build/signoff/wireload, verdict FAIL, report.json of 2026-12-22 01:31 UTC.
+Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit 09a065e; do not edit it by hand.
+Nominal run, 0.15 fF a net: build/signoff/haktap, verdict OPEN, report.json of 2026-12-22 02:26 UTC.
+Wire run, 0.3 fF a net: build/signoff/wireload, verdict FAIL, report.json of 2026-12-22 02:45 UTC.
 Both runs were made on the same decks and circuits (their reports' input hashes). The margin is in the row's unit and as a share of the limit, the move in the unit and in points of that share.
 
 | row | corner | limit | figure 0.15 fF | margin | figure 0.3 fF | margin | move |
@@ -31,19 +31,19 @@ Both runs were made on the same decks and circuits (their reports' input hashes)
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.069 ps | +2.931 ps (+97.7 %) | 0.129 ps | +2.871 ps (+95.7 %) | +0.06 ps (-2.0 pt) |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.021 ps | +2.979 ps (+99.3 %) | 0.005 ps | +2.995 ps (+99.8 %) | -0.016 ps (+0.5 pt) |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps (+98.5 %) | 0.14 ps | +2.86 ps (+95.3 %) | +0.094 ps (-3.1 pt) |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.075 ps | +2.925 ps (+97.5 %) | 0.138 ps | +2.862 ps (+95.4 %) | +0.063 ps (-2.1 pt) |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.026 ps | +2.974 ps (+99.1 %) | 0.005 ps | +2.995 ps (+99.8 %) | -0.021 ps (+0.7 pt) |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps (+98.5 %) | 0.129 ps | +2.871 ps (+95.7 %) | +0.083 ps (-2.8 pt) |
 | static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +2.869 ps (+95.6 %) | 0.018 ps | +2.982 ps (+99.4 %) | -0.113 ps (+3.8 pt) |
 | static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +2.907 ps (+96.9 %) | 0.049 ps | +2.951 ps (+98.4 %) | -0.044 ps (+1.5 pt) |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.114 ps | +2.886 ps (+96.2 %) | 0.001 ps | +2.999 ps (+100.0 %) | -0.113 ps (+3.8 pt) |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.117 ps | +2.883 ps (+96.1 %) | 0.001 ps | +2.999 ps (+100.0 %) | -0.116 ps (+3.9 pt) |
 | phase_spacing | ss | at most 4 ps | 8.489 ps | -4.489 ps (-112.2 %) | 7.552 ps | -3.552 ps (-88.8 %) | -0.937 ps (+23.4 pt) |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.171 ps | +1.829 ps (+91.5 %) | 0.251 ps | +1.749 ps (+87.5 %) | +0.08 ps (-4.0 pt) |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.212 ps | +1.788 ps (+89.4 %) | 0.231 ps | +1.769 ps (+88.4 %) | +0.019 ps (-1.0 pt) |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps (+89.5 %) | 0.27 ps | +1.73 ps (+86.5 %) | +0.059 ps (-3.0 pt) |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.15 ps | +1.85 ps (+92.5 %) | 0.22 ps | +1.78 ps (+89.0 %) | +0.07 ps (-3.5 pt) |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.208 ps | +1.792 ps (+89.6 %) | 0.231 ps | +1.769 ps (+88.4 %) | +0.023 ps (-1.2 pt) |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps (+89.5 %) | 0.294 ps | +1.706 ps (+85.3 %) | +0.083 ps (-4.2 pt) |
 | deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +1.734 ps (+86.7 %) | 0.088 ps | +1.912 ps (+95.6 %) | -0.178 ps (+8.9 pt) |
 | deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +1.909 ps (+95.5 %) | 0.125 ps | +1.875 ps (+93.8 %) | +0.034 ps (-1.7 pt) |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.11 ps | +1.89 ps (+94.5 %) | 0.107 ps | +1.893 ps (+94.7 %) | -0.003 ps (+0.2 pt) |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.118 ps | +1.882 ps (+94.1 %) | 0.107 ps | +1.893 ps (+94.7 %) | -0.011 ps (+0.5 pt) |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
@@ -58,14 +58,14 @@ Both runs were made on the same decks and circuits (their reports' input hashes)
 | cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us (+80.4 %) | 0.5203 us | +1.9797 us (+79.2 %) | +0.03 us (-1.2 pt) |
 | cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +1.6397 us (+65.6 %) | 0.9003 us | +1.5997 us (+64.0 %) | +0.04 us (-1.6 pt) |
 | cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +1.5997 us (+64.0 %) | 0.9103 us | +1.5897 us (+63.6 %) | +0.01 us (-0.4 pt) |
-| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 18.242 ns | +81.758 ns (+81.8 %) | +1.25 ns (-1.2 pt) |
+| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 17.617 ns | +82.383 ns (+82.4 %) | +0.625 ns (-0.6 pt) |
 | active_power | tt fin=4800000000.0 | at most 4 mW | 1.8364 mW | +2.1636 mW (+54.1 %) | 1.899 mW | +2.101 mW (+52.5 %) | +0.0626 mW (-1.6 pt) |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.901 % | +3.099 % (+15.5 %) | 14.159 % | +5.841 % (+29.2 %) | -2.742 % (+13.7 pt) |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.24 % | +3.76 % (+18.8 %) | 16.313 % | +3.687 % (+18.4 %) | +0.073 % (-0.4 pt) |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.242 % | +4.758 % (+23.8 %) | 0.687 % | +19.313 % (+96.6 %) | -14.555 % (+72.8 pt) |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 10.382 % | +9.618 % (+48.1 %) | 17.488 % | +2.512 % (+12.6 %) | +7.106 % (-35.5 pt) |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 10.931 % | +9.069 % (+45.3 %) | 6.19 % | +13.81 % (+69.0 %) | -4.741 % (+23.7 pt) |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.368 % | +9.632 % (+48.2 %) | 22.374 % | -2.374 % (-11.9 %) | +12.006 % (-60.0 pt) |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.156 % | +3.844 % (+19.2 %) | 12.101 % | +7.899 % (+39.5 %) | -4.055 % (+20.3 pt) |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 17.779 % | +2.221 % (+11.1 %) | 15.013 % | +4.987 % (+24.9 %) | -2.766 % (+13.8 pt) |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.75 % | +4.25 % (+21.2 %) | 3.975 % | +16.025 % (+80.1 %) | -11.775 % (+58.9 pt) |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.922 % | +10.078 % (+50.4 %) | 16.982 % | +3.018 % (+15.1 %) | +7.06 % (-35.3 pt) |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.428 % | +10.572 % (+52.9 %) | 4.47 % | +15.53 % (+77.7 %) | -4.958 % (+24.8 pt) |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.53 % | +9.47 % (+47.4 %) | 26.39 % | -6.39 % (-31.9 %) | +15.86 % (-79.3 pt) |
 | random_jitter | tt | at most 0.3 ps | 1.50834 ps | -1.20834 ps (-402.8 %) | 1.47278 ps | -1.17278 ps (-390.9 %) | -0.03556 ps (+11.9 pt) |
 | random_jitter | ss | at most 0.3 ps | 1.58903 ps | -1.28903 ps (-429.7 %) | 1.40658 ps | -1.10658 ps (-368.9 %) | -0.18245 ps (+60.8 pt) |
 | random_jitter | ff | at most 0.3 ps | 1.29866 ps | -0.99866 ps (-332.9 %) | 1.23939 ps | -0.93939 ps (-313.1 %) | -0.05927 ps (+19.8 pt) |
