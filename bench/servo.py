@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from spacing import BenchError, pin_load, read_subckts, run_ngspice, with_offset  # noqa: E402
+from spacing import Bench as SpacingBench  # noqa: E402
+from spacing import BenchError, check_leaves, pin_load, read_subckts, run_ngspice, with_offset  # noqa: E402
 
 T = 0.5e-9                         # line period, 2 GHz
 TR = 15e-12                        # input edges
@@ -281,11 +282,7 @@ class Bench:
         self.vdd = float(self.env("SIGNOFF_VDD"))
         with open(self.netlist) as f:
             self.subs = read_subckts(f.read())
-        for name, ports in LEAVES.items():
-            if name not in self.subs:
-                raise BenchError(f"{name} is not in the netlist")
-            if self.subs[name][0].split() != ports.split():
-                raise BenchError(f"{name}'s ports changed: '{self.subs[name][0]}', the bench wires '{ports}'")
+        check_leaves(self.subs, LEAVES)
         self.log = open(os.path.join(self.work, "servo.log"), "a")
         self.retries = []
         self.cpin = pin_load()
@@ -303,12 +300,7 @@ class Bench:
         self.log.write(f"{tag}: operating point failed; run again with .option {RETRY}\n")
         return run_ngspice(self.work, tag + "_klu", text.replace(f".option {OPTIONS}", f".option {RETRY}"))
 
-    @staticmethod
-    def env(name):
-        v = os.environ.get(name)
-        if not v:
-            raise BenchError(f"{name} is not set")
-        return v
+    env = staticmethod(SpacingBench.env)
 
     def run(self, tag, band, vc, vd, seed=None, act=True, skew=False, search=False):
         """One line transient: A - B (ps), the mean of A and B (ps), the charge a cycle through the held

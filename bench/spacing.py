@@ -68,9 +68,9 @@ def read_subckts(text):
     return subs
 
 
-def check_leaves(subs):
-    """Each leaf the bench instantiates is in the netlist with the ports the bench wires."""
-    for name, ports in LEAVES.items():
+def check_leaves(subs, leaves=LEAVES):
+    """Each leaf the bench instantiates (leaves: name -> ports) is in the netlist with the ports it wires."""
+    for name, ports in leaves.items():
         if name not in subs:
             raise BenchError(f"{name} is not in the netlist")
         if subs[name][0].split() != ports.split():
