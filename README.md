@@ -188,7 +188,7 @@ Block figures (project benches; each names the command and the run that made it)
 | pfd | reset pulse, tt / ss / ff (`make detector`, the first loop's session; crossings of an earlier issue) | 16.6 / 21.7 / 14.0 ps; 14.8-20.2 ps at the crossings | 10-25 ps |
 | pfd | up/dn skew; gain error at +-1 ps | under 0.001 ps; 1.7-5.9 % | 0.5 ps |
 | sampler | early and late at both signs; decision offsets late / early | right everywhere; 7-12 / -1 to -2 ps | under 26 ps (R2-1) |
-| dcell | one device's 10 mV offset at the spacing bench's lock, ss (`make sens CORNER=ss`, run in the phase-spacing issue's session on the committed cell): the cell's own step, p7 to p8 a cell, an ordinary step with every cell and buffer drawn | 1.40 ps, 1.26 ps, 2.22 ps sigma (1.86, 2.33, 3.20 on the cell before); legs 0.30-0.56, inverters 0.44-0.61, keepers 0.16-0.78 ps each | own step 0.7 ps, rise-fall 0.2 ps a cell, ordinary step 0.95 ps |
+| dcell | one device's 10 mV offset at the spacing bench's lock, ss (`make sens CORNER=ss`, run in the phase-spacing issue's session on a copy of the committed cell whose cpbias lacked the 0.15 fF wire on bni): the cell's own step, p7 to p8 a cell, an ordinary step with every cell and buffer drawn | 1.40 ps, 1.26 ps, 2.22 ps sigma (1.86, 2.33, 3.20 on the cell before); legs 0.30-0.56, inverters 0.44-0.61, keepers 0.16-0.78 ps each | own step 0.7 ps, rise-fall 0.2 ps a cell, ordinary step 0.95 ps |
 | servo | at tt / ss / ff (`make servo`, the phase-spacing issue's session, on the committed cell; ss at 105 C, ff at 0 C): K; pump current; leak and its share of the loop's charge gain; a_s; offset, nominal and sigma over 8 seeds on its own devices; range; drift over 10 us of standby; power at 2 GHz | 429 / 493 / 332 ps/V; 19.8 / 13.3 / 28.6 uA; 0.56 / 0.45 / 0.78 fF, 6.2 / 6.4 / 7.6 %; 0.033 / 0.022 / 0.044; -0.24 / -0.49 / -0.08 ps, 0.66 / 0.80 / 0.57 ps; +-29-31 ps; 0.015 / 0.063 / 0.015 ps; 67 / 46 / 97 uW; 3.3-3.5 CPU-minutes a corner | residual 10 %; a_s 0.01-0.05; offset sigma 0.35 ps of the 0.5; range +-12 ps; drift 0.05 ps; 0.1 mW |
 | phbuf | edge 20-80 % at ss; input capacitance (`make phbuf`, crossings) | 13.8 ps (12.0-13.8 at ss crossings); 0.27-0.37 fF | 15 ps; 1 fF |
 | loopcap | leakage; droop over 10 us; net wake step with cpbias in standby, ff 105 C (`make hold CORNER=ff` at 105 C, an earlier issue's session, 320 fF) | 0.042 nA; 3.1 mV; 8.3 / 10.7 / 11.8 mV at floor / middle / top | 0.5 nA; 37 mV; 5 mV |
