@@ -1,5 +1,6 @@
 """Deck text of the benches: continuation lines, the wire load on the blocks' nets, the cells' load on
 the bias, the bias's nodeset, and the line's head."""
+import os
 import re
 
 CELLS = 13                          # cells on bp and bn in the core: WS1, WS2, L0-L7, T8, T9, DL
@@ -125,3 +126,27 @@ Cdln dln 0 {{2.0e-15*cspread}}
 {wires}
 .ends lineb
 """
+
+
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "netlist", "asap7sc7p5t_28_R.sp")
+
+
+def kit_cell(name):
+    """A kit cell's netlist with its parasitic subcircuits, devices renamed M to N as signoff does; fails
+    (OSError, ValueError) where the kit or the cell can't be read."""
+    with open(KIT_CELLS) as f:
+        lines = f.read().splitlines()
+    out, keep = [], False
+    for l in lines:
+        w = l.split()
+        if w and w[0].lower() == ".subckt":
+            keep = w[1] == name or w[1].startswith(f"PM_{name}%")
+        if keep:
+            if l.startswith("M"):
+                l = "N" + " ".join(t for t in l.split() if not t.upper().startswith("W="))
+            out.append(l)
+        if w and w[0].lower() == ".ends":
+            keep = False
+    if not any(l.split()[:2] in ([".subckt", name], [".SUBCKT", name]) for l in out if l.split()):
+        raise ValueError(f"kit cell {name} not found in {KIT_CELLS}")
+    return "\n".join(out)

@@ -14,6 +14,7 @@ BENCH = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCH)
 sys.path.insert(0, BENCH)
 from deck import bias_load, bias_nodeset, line_subckt, pin_wires  # noqa: E402
+from deck import kit_cell as deck_kit_cell  # noqa: E402
 from rails import RailError, rail_block  # noqa: E402
 from measure import (dj_pp_ps, locked, mean_power_mw, pair_errors_ps, phase_means,  # noqa: E402
                      rising_edges, spacings_ps, static_phase_error_ps, step_tau)
@@ -845,29 +846,12 @@ def last_point(name):
     return dict(zip(names, last))
 
 
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7", "netlist", "asap7sc7p5t_28_R.sp")
-
-
 def kit_cell(name):
-    """A kit cell's netlist with its parasitic subcircuits, devices renamed M to N as signoff does."""
+    """A kit cell's netlist (deck.kit_cell); a missing cell ends the run."""
     try:
-        lines = open(KIT_CELLS).read().splitlines()
-    except OSError as e:
-        die(f"kit cell {name} not read: {e}")
-    out, keep = [], False
-    for l in lines:
-        w = l.split()
-        if w and w[0].lower() == ".subckt":
-            keep = w[1] == name or w[1].startswith(f"PM_{name}%")
-        if keep:
-            if l.startswith("M"):
-                l = "N" + " ".join(t for t in l.split() if not t.upper().startswith("W="))
-            out.append(l)
-        if w and w[0].lower() == ".ends":
-            keep = False
-    if not any(l.split()[:2] == [".subckt", name] or l.split()[:2] == [".SUBCKT", name] for l in out if l.split()):
-        die(f"kit cell {name} not found in {KIT_CELLS}")
-    return "\n".join(out)
+        return deck_kit_cell(name)
+    except (OSError, ValueError) as e:
+        die(str(e))
 
 
 def core_subckt():
