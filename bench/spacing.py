@@ -6,13 +6,14 @@ import re
 import resource
 import subprocess
 import sys
-import zlib
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from deck import joined_lines  # noqa: E402
+import mismatch  # noqa: E402
+from deck import joined_lines, kit_cell  # noqa: E402
+from mismatch import with_offset  # noqa: E402,F401  (the servo bench's import)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FCK = 4.0e9                        # ckin; the line runs at 2 GHz
@@ -20,11 +21,11 @@ T = 2.0 / FCK                      # reference period
 TR = 15e-12                        # ckin edges
 RCK = 300.0                        # ckin driver's source impedance
 TMAX = 2.5e-12                     # time step, T/200
-SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)   # fixed mismatch seeds
-SIGMA = 0.010                      # delvtrand sigma (V)
+SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)   # fixed mismatch seeds, one draw a device (bench/mismatch.py)
 TOL_PS = 0.25                      # lock: |d8b - p0| within this
 LOOSE_PS = 0.6                     # else the two full runs nearest lock give it, the nearer this close
-STEPS = 3                          # full runs (secant steps) a seed
+STEPS = 3                          # full runs (secant steps) a seed on the nominal part's band
+STEPS_BAND = 4                     # on another band, whose lock lies further from the start
 # run lengths: (start of the measured window, cycles measured, stop); FULL and SHORT start with the
 # supply up and bp, bn held at their expected values until HOLD, FIRST from a supply ramp
 FULL = (1.2e-9, 2, 1.2e-9 + 3 * T)
@@ -37,9 +38,13 @@ KDL_DV = 0.003                     # Vc step for the line gain at lock
 HOLD = 0.4e-9                      # bp and bn held from the start to here
 OPTIONS = "method=trap"
 LEAVES = {"div2": "ck en q qb vdd vss",
+          "div16": "ck q vdd vss",
           "dcell": "inp inn outp outn bp bn b0 b1 b2 vdd vss",
           "phbuf": "in out vdd vss",
           "cpbias": "up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss"}
+
+
+KIT = ["BUFx2_ASAP7_75t_R"]        # the kit cells the core puts on q and qb
 
 
 class BenchError(Exception):
@@ -77,48 +82,29 @@ def check_leaves(subs, leaves=LEAVES):
             raise BenchError(f"{name}'s ports changed: '{subs[name][0]}', the bench wires '{ports}'")
 
 
-def with_offset(line, dv):
-    """A device line with delvtrand=dv added before any trailing comment."""
-    code, sep, comment = line.partition("$")
-    return f"{code.rstrip()} delvtrand={dv:.6f}" + (f" {sep}{comment}" if sep else "")
-
-
-def mismatch_copy(subs, sub, inst, rng, out, count, missing):
-    """Copy subcircuit sub as sub__inst into out, every device with its own drawn delvtrand; returns the name."""
-    ports, body = subs[sub]
-    name = f"{sub}__{inst}"
-    text = [f".subckt {name} {ports}"]
-    for l in body:
-        c = l.lstrip()[:1].lower()
-        if c == "n":
-            text.append(with_offset(l, rng.normal(0.0, SIGMA)))
-            count[0] += 1
-        elif c == "m":
-            raise BenchError(f"{sub} has a device line the bench can't offset: {l}")
-        elif c == "x":
-            w = l.split()
-            k = max(i for i, t in enumerate(w) if "=" not in t)      # the subcircuit, before any parameters
-            if w[k] in subs:
-                w[k] = mismatch_copy(subs, w[k], f"{inst}_{w[0]}", rng, out, count, missing)
-                text.append(" ".join(w))
-            else:
-                missing.add(w[k])
-                text.append(l)
-        else:
-            text.append(l)
-    text.append(f".ends {name}")
-    out.append("\n".join(text))
-    return name
-
-
 # ---------------------------------------------------------------- the deck
-def pin_load():
-    """The core's pin load on a phase output with no pins of its own (Cpin_p2 in haktap_core.sp)."""
+def core_cap(name):
+    """A capacitor's value in circuit/haktap_core.sp (Cpin_p2: the pin load on a phase output with no pins of
+    its own; Cqbb: the load on the buffer of qb)."""
     with open(os.path.join(ROOT, "circuit", "haktap_core.sp")) as f:
-        m = re.search(r"^Cpin_p2\s+p2\s+vss\s+(\S+)", f.read(), re.M)
+        m = re.search(rf"^{name}\s+\S+\s+vss\s+(\S+)", f.read(), re.M)
     if not m:
-        raise BenchError("Cpin_p2 not found in circuit/haktap_core.sp")
+        raise BenchError(f"{name} not found in circuit/haktap_core.sp")
     return m.group(1)
+
+
+def pin_load():
+    """The core's pin load on a phase output with no pins of its own."""
+    return core_cap("Cpin_p2")
+
+
+def kit_text(netlist_text):
+    """The kit cells of KIT that the netlist lacks, from the kit's own netlist (signoff includes only the
+    cells its leaves use)."""
+    try:
+        return "\n".join(kit_cell(c) for c in KIT if f".subckt {c.lower()} " not in netlist_text.lower())
+    except (OSError, ValueError) as e:
+        raise BenchError(str(e))
 
 
 INSTANCES = [("xdiv2", "div2", "ckin en q qb vdd 0")]
@@ -132,37 +118,34 @@ OUTS = [(f"t{k}p", f"p{k}") for k in range(8)] + [(f"t{k}n", f"p{k + 8}") for k 
 OUTS += [("t8p", "d8"), ("t8n", "d8b"), ("t9p", "d9"), ("t9n", "d9b")]
 INSTANCES += [(f"xpb_{o}", "phbuf", f"{t} {o} vdd 0") for t, o in OUTS]
 INSTANCES += [("xcp", "cpbias", "z zb z zb en z b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0")]
-# the core's BUFx2 pair on q and qb (kit cells, not in the netlist): its 2+2-fin rvt input stage
-STANDIN = """Nbq1 qbuf q 0 0 nmos_rvt l=20n nfin=2
-Nbq2 qbuf q vdd vdd pmos_rvt l=20n nfin=2
-Nbb1 qbbuf qb 0 0 nmos_rvt l=20n nfin=2
-Nbb2 qbbuf qb vdd vdd pmos_rvt l=20n nfin=2"""
-WIRED = (["q", "qb", "qbuf", "qbbuf", "w1p", "w1n", "w2p", "w2n"] + [f"t{k}{s}" for k in range(10) for s in "pn"]
+# as in the core: the kit's BUFx2 on q and qb, div16 on q's buffer
+INSTANCES += [("xbq", "BUFx2_ASAP7_75t_R", "0 vdd q qbuf"), ("xbqb", "BUFx2_ASAP7_75t_R", "0 vdd qb qbbuf"),
+              ("xdiv16", "div16", "qbuf clk vdd 0")]
+WIRED = (["q", "qb", "qbuf", "qbbuf", "clk", "w1p", "w1n", "w2p", "w2n"] + [f"t{k}{s}" for k in range(10) for s in "pn"]
          + ["dlp", "dln", "vcp", "bp", "bn", "th_lo", "th_hi", "cl_lo", "cl_hi", "ckin"])
 PROBES = [o for _, o in OUTS]
 
 
-def draws(seed, inst):
-    """The random stream of one instance under one seed, so a change elsewhere in the netlist leaves it."""
-    return np.random.default_rng([seed, zlib.crc32(inst.encode())])
-
-
-def deck(tag, band, vc, length, subs, header, netlist, vdd, cpin, seed=None, bias=None):
-    """Deck text, device count and kit cells left without offsets: div2 and the line in band, vcp at vc
-    (volts, or 'lo' for cpbias's vc_lo threshold), from a supply ramp or, given bias (bp, bn), from it."""
+def deck(tag, band, vc, length, subs, header, netlist, vdd, cpin, seed=None, bias=None, offset=None, kit=""):
+    """Deck text, the drawn devices (one-device key -> device lines) and the subcircuits met that are in no
+    netlist: div2 and the line in band, vcp at vc (volts, or 'lo' for cpbias's vc_lo threshold), from a
+    supply ramp or, given bias (bp, bn), from it. With seed, every device draws its group's offset; offset
+    (key -> volts or None) sets them instead; kit is the kit cells' text the deck needs."""
     bits = [(band >> i) & 1 for i in range(3)]
-    copies, count, missing = [], [0], set()
+    if seed is not None:
+        offset = mismatch.seeded(seed)
+    copies, tally, missing = [], {}, set()
     body = []
     for inst, sub, nodes in INSTANCES:
         name = sub
-        if seed is not None:
-            name = mismatch_copy(subs, sub, inst, draws(seed, inst), copies, count, missing)
+        if offset is not None and sub not in subs:
+            missing.add(sub)
+        elif offset is not None:
+            try:
+                name = mismatch.offset_copy(subs, sub, inst, nodes.split(), offset, copies, tally, missing)
+            except (KeyError, ValueError) as e:
+                raise BenchError(f"{inst}: {e}")
         body.append(f"{inst} {nodes} {name}")
-    standin = STANDIN
-    if seed is not None:
-        rng = draws(seed, "standin")
-        standin = "\n".join(with_offset(l, rng.normal(0.0, SIGMA)) for l in STANDIN.splitlines())
-        count[0] += len(STANDIN.splitlines())
     t_skip, _, t_stop = length
     if bias is None:
         ramp = "pwl(0 0 100p {vdd})"
@@ -183,6 +166,7 @@ def deck(tag, band, vc, length, subs, header, netlist, vdd, cpin, seed=None, bia
     text = f"""* Haktap spacing bench: {tag}
 .include {header}
 .include {netlist}
+{kit}
 {nl.join(copies)}
 vdd vdd 0 {ramp}
 {start}
@@ -196,9 +180,7 @@ vb1 b1 0 {bits[1] * vdd:.4g}
 vb2 b2 0 {bits[2] * vdd:.4g}
 {vcline}
 {nl.join(body)}
-{standin}
-Cqbuf qbuf 0 0.5f
-Cqbbuf qbbuf 0 0.5f
+Cqbb qbbuf 0 {core_cap("Cqbb")}
 Cdlp dlp 0 {{2.0e-15*cspread}}
 Cdln dln 0 {{2.0e-15*cspread}}
 {loads}
@@ -211,7 +193,8 @@ wrdata {tag}.dat {" ".join(f"v({p})" for p in PROBES)}
 meas tran vlo find v(th_lo) at={t_skip:.4g}
 meas tran vtop find v(xcp.vtop) at={t_skip:.4g}
 meas tran vflr find v(xcp.vflr) at={t_skip:.4g}
-echo "ladder = $&vlo $&vtop $&vflr"
+meas tran vhi find v(th_hi) at={t_skip:.4g}
+echo "ladder = $&vlo $&vtop $&vflr $&vhi"
 meas tran vbp avg v(bp) from={t_stop - T:.4g} to={t_stop:.4g}
 meas tran vbn avg v(bn) from={t_stop - T:.4g} to={t_stop:.4g}
 echo "bias = $&vbp $&vbn"
@@ -219,7 +202,7 @@ echo "done = 1"
 .endc
 .end
 """
-    return text, count[0], missing
+    return text, tally, missing
 
 
 def run_ngspice(work, tag, text):
@@ -293,7 +276,9 @@ class Bench:
         self.work = self.env("SIGNOFF_DIR")
         self.vdd = float(self.env("SIGNOFF_VDD"))
         with open(self.netlist) as f:
-            self.subs = read_subckts(f.read())
+            text = f.read()
+        self.kit = kit_text(text)
+        self.subs = read_subckts(text + "\n" + self.kit)
         check_leaves(self.subs)
         self.cpin = pin_load()
 
@@ -304,13 +289,14 @@ class Bench:
             raise BenchError(f"{name} is not set")
         return v
 
-    def run(self, tag, band, vc, length, seed=None, bias=None):
-        """One transient and its figures, with the ladder and the final bias nodes."""
+    def run(self, tag, band, vc, length, seed=None, bias=None, offset=None):
+        """One transient and its figures, with the ladder (th_lo, vc_top, vc_floor, th_hi) and the final
+        bias nodes."""
         text, devices, missing = deck(tag, band, vc, length, self.subs, self.header, self.netlist,
-                                      self.vdd, self.cpin, seed, bias)
+                                      self.vdd, self.cpin, seed, bias, offset, self.kit)
         log = run_ngspice(self.work, tag, text)
         got = {}
-        for key, size in (("ladder", 3), ("bias", 2)):
+        for key, size in (("ladder", 4), ("bias", 2)):
             lines = [l for l in log.splitlines() if l.startswith(key + " = ")]
             try:
                 got[key] = [float(x) for x in lines[0].split("=")[1].split()] if len(lines) == 1 else []
@@ -348,7 +334,7 @@ class Bench:
         for b in range(8):
             if b == 0:
                 r = self.run("band0", 0, "lo", FIRST)
-                self.vc_lo, self.vc_top, self.vc_floor = r["ladder"]
+                self.vc_lo, self.vc_top, self.vc_floor, self.vc_hi = r["ladder"]
             else:
                 r = self.run(f"band{b}", b, self.vc_lo, SHORT, bias=r["bias"])
             if abs(r["spe"]) < 2.0:                      # too close to decide on a short run
@@ -358,6 +344,7 @@ class Bench:
                 break
         if band is None:
             raise BenchError(f"no band reaches T/2 = {T / 2 * 1e12:.1f} ps at vc_lo = {self.vc_lo:.4f} V")
+        self.lo_bias = guard["bias"]                     # bp, bn at vc_lo: the band code barely moves them
         guess = self.bias_at(self.vc_top, [(self.vc_lo, guard["bias"])], SLOPE)
         top = self.run("top", band, self.vc_top, LONG, bias=guess)
         if abs(top["spe"]) < 2.0:                        # too close to decide on a short run
@@ -399,31 +386,73 @@ class Bench:
         short = analyse(os.path.join(self.work, r["tag"] + ".dat"), self.vdd, SEED0[0], SEED0[1])
         self.settle = r["spe"] - short["spe"]
 
+    def at_lo(self, s, band, seen):
+        """Seed s's d8b error at its own vc_lo threshold in band, a full run where a short one is too close
+        to decide; runs kept in seen by band."""
+        if band not in seen:
+            r = self.run(f"seed{s}_lo{band}", band, "lo", SEED0, s, self.lo_bias)
+            if abs(r["spe"] + self.settle) < 2.0:
+                r = self.run(f"seed{s}_lo{band}_full", band, "lo", FULL, s, r["bias"])
+            else:
+                r = dict(r, spe=r["spe"] + self.settle)
+            seen[band] = r
+        return seen[band]["spe"]
+
+    def seed_band(self, s):
+        """The band the logic's search takes on seed s's own line (R5-4): the lightest whose eight cells reach
+        T/2 at vc_lo (d8b not early there), found from the nominal part's band down or up; and its runs."""
+        seen, b = {}, self.band
+        if self.at_lo(s, b, seen) >= 0:
+            while b > 0 and self.at_lo(s, b - 1, seen) >= 0:
+                b -= 1
+        else:
+            while self.at_lo(s, b, seen) < 0:
+                b += 1
+                if b > 7:
+                    raise BenchError(f"seed {s}: no band reaches T/2 = {T / 2 * 1e12:.1f} ps at its vc_lo")
+        return b, seen
+
     def seed(self, s):
-        """A seed's lock: a run at the nominal lock point, a step by Kdl, then secant steps of full runs."""
-        r = self.run(f"seed{s}_0", self.band, self.vc_lock, SEED0, s, self.lock["bias"])
-        known = [(self.vc_lock, r["bias"])]
-        pts = [(self.vc_lock, r["spe"] + self.settle)]
-        v = self.vc_lock + pts[0][1] / self.kdl
+        """A seed's lock on the band its own line takes: a first run at the nominal lock point (on the nominal
+        part's band) or the band's vc_lo run (on another), a step by Kdl, then secant steps of full runs; the
+        lock must lie inside the band's window [th_lo, th_hi]."""
+        band, seen = self.seed_band(s)
+        if band == self.band:
+            r = self.run(f"seed{s}_0", band, self.vc_lock, SEED0, s, self.lock["bias"])
+            known = [(self.vc_lock, r["bias"])]
+            pts = [(self.vc_lock, r["spe"] + self.settle)]
+            steps = STEPS
+        else:
+            r = seen[band]
+            known = [(r["ladder"][0], r["bias"])]
+            pts = [(r["ladder"][0], r["spe"])]
+            steps = STEPS_BAND
+        v = pts[0][0] + pts[0][1] / self.kdl
         full = []
-        for k in range(1, STEPS + 1):
-            r = self.run(f"seed{s}_{k}", self.band, v, FULL, s, self.bias_at(v, known, self.dbias))
+        for k in range(1, steps + 1):
+            r = self.run(f"seed{s}_{k}", band, v, FULL, s, self.bias_at(v, known, self.dbias))
             known.append((v, r["bias"]))
             pts.append((v, r["spe"]))
             full.append(r)
             if abs(r["spe"]) < TOL_PS:
-                return r
+                break
             a, b = sorted(pts[-3:], key=lambda p: abs(p[1]))[:2]     # the two nearest lock
             v = secant(*a, *b)
-        return interpolate(s, full)
+        else:
+            r = interpolate(s, full, steps)
+        th_lo, th_hi = r["ladder"][0], r["ladder"][3]
+        if not th_lo <= r["vc"] <= th_hi:
+            raise BenchError(f"seed {s} locks band {band} at {r['vc']:.4f} V, outside its window "
+                             f"[{th_lo:.4f}, {th_hi:.4f}] V")
+        return dict(r, seed_band=band)
 
 
-def interpolate(s, full):
+def interpolate(s, full, steps=STEPS):
     """The spacings at d8b = p0, linear between the two full runs nearest it: the nearer within LOOSE_PS, the
     other on the far side of lock or within 4 LOOSE_PS."""
     a, b = sorted(full, key=lambda r: abs(r["spe"]))[:2]
     if abs(a["spe"]) > LOOSE_PS or a["spe"] == b["spe"] or (a["spe"] * b["spe"] > 0 and abs(b["spe"]) > 4 * LOOSE_PS):
-        raise BenchError(f"seed {s}: d8b still {a['spe']:+.3f} ps from p0 after {STEPS} full runs")
+        raise BenchError(f"seed {s}: d8b still {a['spe']:+.3f} ps from p0 after {steps} full runs")
     w = a["spe"] / (a["spe"] - b["spe"])
     sp = a["sp"] + w * (b["sp"] - a["sp"])
     r = dict(a, sp=sp, worst=float(np.max(np.abs(sp - T / 16 * 1e12))), spe=0.0, vc=a["vc"] + w * (b["vc"] - a["vc"]))
@@ -450,19 +479,31 @@ def seeds_and_report(b):
     print(f"nominal_spe_ps = {b.lock['spe']:+.3f}")
     for s, r in seeds.items():
         inv = inversion_steps(r["sp"])
+        print(f"seed{s}_band = {r['seed_band']}")
+        print(f"seed{s}_vc_v = {r['vc']:.5f}")
+        print(f"seed{s}_window_v = {r['ladder'][0]:.4f} {r['ladder'][3]:.4f}")
         print(f"seed{s}_worst_ps = {r['worst']:.3f}")
         print(f"seed{s}_inv_7_8_ps = {inv[0]:+.3f}")
         print(f"seed{s}_inv_15_0_ps = {inv[1]:+.3f}")
         print(f"seed{s}_spe_ps = {r['spe']:+.3f}")
-        print(f"seed{s}_vc_v = {r['vc']:.5f}")
+    err = np.array([np.asarray(r["sp"]) - T / 16 * 1e12 for r in seeds.values()])
+    ordinary = np.delete(err, [7, 15], axis=1)
+    print(f"inv_7_8_rms_ps = {np.sqrt(np.mean(err[:, 7] ** 2)):.3f}")
+    print(f"inv_15_0_rms_ps = {np.sqrt(np.mean(err[:, 15] ** 2)):.3f}")
+    print(f"ordinary_rms_ps = {np.sqrt(np.mean(ordinary ** 2)):.3f}")
+    print(f"ordinary_worst_ps = {np.max(np.abs(ordinary)):.3f}")
     print(f"worst_seed = {name}")
     print(f"worst_ps = {worst:.3f}")
     print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
     r = seeds[SEEDS[0]]
-    kit = f"; kit cells without offsets: {', '.join(sorted(r['missing']))}" if r["missing"] else ""
-    print(f"mismatch: {len(SEEDS)} fixed seeds ({SEEDS[0]} to {SEEDS[-1]}) of {SIGMA * 1e3:.0f} mV sigma delvtrand "
-          f"per device, drawn for each of the {r['devices']} device instances{kit}; the core's BUFx2 pair on q and qb "
-          "(kit cells) stands as its 2+2-fin rvt input stage")
+    kit = f"; without offsets (in no netlist): {', '.join(sorted(r['missing']))}" if r["missing"] else ""
+    print(f"devices = {len(r['devices'])}")
+    print(f"device_lines = {sum(r['devices'].values())}")
+    print(f"mismatch: {len(SEEDS)} fixed seeds ({SEEDS[0]} to {SEEDS[-1]}) of {mismatch.SIGMA * 1e3:.0f} mV sigma "
+          f"delvtrand, one draw a device as silicon has it: parallel parts of one type and length on the same four "
+          f"nets merged, {len(r['devices'])} devices from {sum(r['devices'].values())} device lines, each draw keyed "
+          f"by its device's nets{kit}; the kit's BUFx2 pair drawn per device line as its extracted netlist "
+          "writes them; each seed on the band the logic's search takes on its own line, locked inside its window")
 
 
 def main():

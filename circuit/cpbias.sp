@@ -13,10 +13,10 @@ Nlen lb bias_en vss vss nmos_rvt l=20n nfin=40     $ ladder enable; 40 fins keep
 * --- replica and cell bias
 Nrep bp vcp rx vss nmos_slvt l=20n nfin=2          $ replica at Vc: sets I(Vc) for the cells and, through bni, the pump
 Nren rx bias_en vss vss nmos_rvt l=20n nfin=8      $ enable in the replica's source; 8 fins so its drop (< 5 mV) barely shifts I(Vc)
-Nbpd bp bp vdd vdd pmos_slvt l=60n nfin=4          $ diode making bp; 60 nm against the legs' 40: the legs gain current at low Vc (ss 0 C) more than at high
+Nbpd bp bp vdd vdd pmos_slvt l=60n nfin=4          $ diode making bp; 60 nm against the cells' rails' 40: the rails gain current at low Vc (ss 0 C) more than at high
 Nbpo bp bias_en vdd vdd pmos_rvt l=20n nfin=1      $ standby: bp to vdd, pull-ups off
 Nbpm bn bp vdd vdd pmos_slvt l=60n nfin=4          $ mirror of I(Vc) into the bn diode, as Nbpd
-Nbnd bn bn vss vss nmos_slvt l=80n nfin=4          $ diode making bn; 80 nm against the legs' 60, as Nbpd
+Nbnd bn bn vss vss nmos_slvt l=80n nfin=4          $ diode making bn; 80 nm against the rails' 60, as Nbpd
 Nbpi bni bp vdd vdd pmos_slvt l=60n nfin=4          $ copy of Nbpd: I(Vc) into bni
 Nbni bni bni vss vss nmos_slvt l=20n nfin=2        $ the old 2-fin 20 nm bn diode: the pump rails, OTA tail and clamp tails keep their currents
 Nbnio bni enb vss vss nmos_rvt l=20n nfin=1        $ standby: bni to vss

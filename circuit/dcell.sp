@@ -1,14 +1,10 @@
 * dcell: current-starved pseudo-differential delay cell, shared starve rails, 3-bit switched-load band
 .subckt dcell inp inn outp outn bp bn b0 b1 b2 vdd vss
-* shared starve rails: both sides draw on the same legs, so a leg's offset moves rising and falling edges alike
-Nps1 sp bp vdd vdd pmos_slvt l=40n nfin=3     $ pull-up leg; 3 legs of 3 fins at 40 nm on a 4-fin 60 nm diode: 2.25x the fins, more current at low Vc, so band 7 holds its swing at ss 0 C
-Nps2 sp bp vdd vdd pmos_slvt l=40n nfin=3     $ as Nps1
-Nps3 sp bp vdd vdd pmos_slvt l=40n nfin=3     $ as Nps1
-Nns1 sn bn vss vss nmos_slvt l=60n nfin=3     $ pull-down leg; 3 legs of 3 fins at 60 nm on a 4-fin 80 nm diode, as Nps1
-Nns2 sn bn vss vss nmos_slvt l=60n nfin=3     $ as Nns1
-Nns3 sn bn vss vss nmos_slvt l=60n nfin=3     $ as Nns1
+* shared starve rails: both sides draw on one pull-up and one pull-down device, so its offset moves rising and falling edges alike
+Nps sp bp vdd vdd pmos_slvt l=40n nfin=9      $ pull-up rail; 9 fins at 40 nm on a 4-fin 60 nm diode: 2.25x the fins, more current at low Vc, so band 7 holds its swing at ss 0 C
+Nns sn bn vss vss nmos_slvt l=60n nfin=9      $ pull-down rail; 9 fins at 60 nm on a 4-fin 80 nm diode, as Nps
 * side p: outp = not(inn)
-Npip outp inn sp vdd pmos_slvt l=20n nfin=9   $ inverter; 9 fins: the legs set the current over the whole range
+Npip outp inn sp vdd pmos_slvt l=20n nfin=9   $ inverter; 9 fins: the rail devices set the current over the whole range
 Nnip outp inn sn vss nmos_slvt l=20n nfin=9   $ inverter, as its PMOS twin
 * side n: outn = not(inp)
 Npin outn inp sp vdd pmos_slvt l=20n nfin=9   $ as Npip

@@ -2,11 +2,8 @@
 
 .subckt phbuf in out vdd vss
 * I1: input stage, 5 fins of gate (about 0.31 fF at tt): the load on the delay-cell tap
-Nn1a n1 in vss vss nmos_slvt l=20n nfin=1  $ pull-down, 2 fins as two 1-fin legs: the largest buffer device of a step (0.62 ps a 10 mV offset, bench sens), halved in variance
-Nn1b n1 in vss vss nmos_slvt l=20n nfin=1  $ as Nn1a
-Np1a n1 in vdd vdd pmos_slvt l=20n nfin=1  $ pull-up, 3 fins as three 1-fin legs (0.28 ps a 10 mV offset); 3:2 for the weaker PMOS
-Np1b n1 in vdd vdd pmos_slvt l=20n nfin=1  $ as Np1a
-Np1c n1 in vdd vdd pmos_slvt l=20n nfin=1  $ as Np1a
+Nn1 n1 in vss vss nmos_slvt l=20n nfin=2   $ pull-down, 2 fins: the largest buffer device of a step (0.62 ps a 10 mV offset, bench sens)
+Np1 n1 in vdd vdd pmos_slvt l=20n nfin=3   $ pull-up, 3 fins (0.28 ps a 10 mV offset); 3:2 for the weaker PMOS
 * I2: fanout about 3.4 from I1
 Nn2 n2 n1 vss vss nmos_slvt l=20n nfin=7   $ taper x3.5
 Np2 n2 n1 vdd vdd pmos_slvt l=20n nfin=10  $ 10 (not 9): skew trim, +1 fin moves rise-fall by -0.5 ps

@@ -11,6 +11,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "bench"))
+import mismatch  # noqa: E402
 import spacing as sb  # noqa: E402
 
 CASE = os.path.join(HERE, "cases", "spacing_cells.sp")
@@ -43,7 +44,7 @@ class Netlist(unittest.TestCase):
             self.subs = sb.read_subckts(f.read())
 
     def test_subcircuits_ports_and_continuations(self):
-        self.assertEqual(set(self.subs), {"dcell", "div2", "inv", "phbuf", "cpbias"})
+        self.assertEqual(set(self.subs), {"dcell", "div2", "div16", "inv", "phbuf", "cpbias"})
         self.assertEqual(self.subs["phbuf"][0], "in out vdd vss")
         joined = [l for l in self.subs["dcell"][1] if l.startswith("Np1")]
         self.assertEqual(len(joined), 1)
@@ -62,20 +63,15 @@ class Netlist(unittest.TestCase):
         with self.assertRaises(sb.BenchError):
             sb.read_subckts(".subckt a x\nN1 x x 0 0 nmos_rvt\n")   # no .ends
 
-    def test_offset_goes_before_the_comment(self):
-        self.assertEqual(sb.with_offset("N1 a b c d nmos_rvt nfin=1", 0.0123),
-                         "N1 a b c d nmos_rvt nfin=1 delvtrand=0.012300")
-        self.assertEqual(sb.with_offset("N1 a b c d nmos_rvt nfin=1 $ why", -0.004),
-                         "N1 a b c d nmos_rvt nfin=1 delvtrand=-0.004000 $ why")
-
     def test_each_instance_gets_its_own_offsets(self):
         def copy(inst, seed):
-            out, count, missing = [], [0], set()
-            name = sb.mismatch_copy(self.subs, "div2", inst, np.random.default_rng(seed), out, count, missing)
-            return name, out, count[0], missing
-        name, out, count, missing = copy("xa", 1)
+            out, tally, missing = [], {}, set()
+            name = mismatch.offset_copy(self.subs, "div2", inst, "ck en q qb vdd 0".split(), mismatch.seeded(seed),
+                                        out, tally, missing)
+            return name, out, tally, missing
+        name, out, tally, missing = copy("xa", 1)
         self.assertEqual(name, "div2__xa")
-        self.assertEqual(count, 3)                              # Ni1 and the nested inv's two devices
+        self.assertEqual(len(tally), 3)                         # Ni1 and the nested inv's two devices
         self.assertEqual(missing, {"BUFx2_ASAP7_75t_R"})        # a kit cell not in the netlist is named
         text = "\n".join(out)
         self.assertIn(".subckt inv__xa_xinv a y vdd vss", text)
@@ -89,9 +85,9 @@ class Netlist(unittest.TestCase):
         self.assertNotEqual(copy("xa", 2)[1], out)
 
     def test_mosfet_line_fails(self):
-        subs = {"bad": ("a b", ["M1 a b 0 0 nmos_rvt"])}
+        subs = dict(self.subs, cpbias=(self.subs["cpbias"][0], ["M1 bp vcp vss vss nmos_rvt l=20n"]))
         with self.assertRaises(sb.BenchError):
-            sb.mismatch_copy(subs, "bad", "x1", np.random.default_rng(1), [], [0], set())
+            sb.deck("t", 5, 0.3, sb.FULL, subs, "h.sp", "n.sp", VDD, "1.18e-15", seed=1)
 
 
 class Deck(unittest.TestCase):
@@ -106,13 +102,15 @@ class Deck(unittest.TestCase):
         return sb.deck(**args)
 
     def test_every_device_offset_with_a_seed_and_none_without(self):
-        text, count, missing = self.make(seed=3)
-        devices = [l for l in text.splitlines() if l[:1] in "Nn"]
-        self.assertEqual(len(devices), count)
+        text, tally, missing = self.make(seed=3)
+        devices = [l for l in text.splitlines() if l[:1] and l[0] in "Nn"]
+        self.assertEqual(len(devices), sum(tally.values()))
         self.assertTrue(all("delvtrand=" in l for l in devices))
-        # 13 dcells x 3, 1 div2 x 3, 20 phbufs x 1, 1 cpbias x 1, 4 stand-in devices
-        self.assertEqual(count, 13 * 3 + 3 + 20 + 1 + 4)
+        # 13 dcells x 3, 1 div2 x 3, 20 phbufs x 1, 1 cpbias x 1, div16 x 1; the kit cells in no netlist
+        self.assertEqual(len(tally), 13 * 3 + 3 + 20 + 1 + 1)
         self.assertEqual(missing, {"BUFx2_ASAP7_75t_R"})
+        self.assertIn("xbq 0 vdd q qbuf BUFx2_ASAP7_75t_R", text)
+        self.assertIn("xdiv16 qbuf clk vdd 0 div16__xdiv16", text)
         names = re.findall(r"^\.subckt (\S+)", text, re.M)
         self.assertEqual(len(names), len(set(names)))
         self.assertIn("xl3 t2p t2n t3p t3n bp bn b0 b1 b2 vdd 0 dcell__xl3", text)
@@ -122,10 +120,35 @@ class Deck(unittest.TestCase):
         other = self.make(seed=3, subs=subs)[0]
         self.assertIn(xl3, other)
         self.assertNotIn(xl3, self.make(seed=4)[0])
-        text, count, _ = self.make()
+        text, tally, _ = self.make()
         self.assertNotIn("delvtrand", text)
-        self.assertEqual(count, 0)
+        self.assertEqual(tally, {})
         self.assertIn("xl3 t2p t2n t3p t3n bp bn b0 b1 b2 vdd 0 dcell\n", text)
+
+    def test_a_rewrite_as_parts_moves_no_draw(self):
+        """Np1 of the cell written as three 1-fin lines, then with m: the same draw on every part (R5-1)."""
+        def rail(subs):
+            text, tally, _ = self.make(seed=3, subs=subs)
+            cell = re.search(r"^\.subckt dcell__xl3 .*?^\.ends", text, re.M | re.S).group(0)
+            return sorted(set(re.findall(r"^Np1\S* .*delvtrand=(\S+)", cell, re.M))), len(tally)
+        body = self.subs["dcell"][1]
+        np1 = next(l for l in body if l.startswith("Np1"))
+        parts = [np1.replace("Np1", f"Np1{c}").replace("nfin=3", "nfin=1") for c in "abc"]
+        split = dict(self.subs, dcell=(self.subs["dcell"][0], [l for l in body if l != np1] + parts))
+        mult = dict(self.subs, dcell=(self.subs["dcell"][0],
+                                      [l.replace("nfin=3", "nfin=1 m=3") if l == np1 else l for l in body]))
+        one = rail(self.subs)
+        self.assertEqual(len(one[0]), 1)
+        self.assertEqual(rail(split), one)
+        self.assertEqual(rail(mult), one)
+
+    def test_core_loads(self):
+        self.assertEqual(sb.core_cap("Cqbb"), "{0.5e-15}")
+        self.assertEqual(sb.pin_load(), sb.core_cap("Cpin_p2"))
+        with self.assertRaises(sb.BenchError):
+            sb.core_cap("Cnone")
+        self.assertEqual(sb.kit_text(".subckt BUFx2_ASAP7_75t_R VSS VDD A Y\n.ends"), "")
+        self.assertIn(".subckt BUFx2_ASAP7_75t_R", sb.kit_text(""))
 
     def test_band_bits_source_and_start(self):
         text, _, _ = self.make(band=6)                          # b2 b1 b0 = 110

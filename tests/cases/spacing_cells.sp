@@ -15,6 +15,9 @@ xkit vss vdd q qk BUFx2_ASAP7_75t_R
 Na y a vss vss nmos_rvt l=20n nfin=1
 Nb y a vdd vdd pmos_rvt l=20n nfin=1
 .ends inv
+.subckt div16 ck q vdd vss
+Nd1 q ck vss vss nmos_rvt l=20n nfin=1
+.ends div16
 .subckt phbuf in out vdd vss
 Nn1 out in vss vss nmos_slvt l=20n nfin=2
 .ends phbuf
