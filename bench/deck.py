@@ -1,7 +1,8 @@
 """Deck text of the benches: continuation lines, the wire load on the blocks' nets, the cells' load on
 the bias, the bias's nodeset, and the line's head."""
 import os
-import re
+
+import mismatch
 
 CELLS = 13                          # cells on bp and bn in the core: WS1, WS2, L0-L7, T8, T9, DL
 
@@ -49,27 +50,40 @@ def pin_wires(body):
     return "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in nets if n not in held | wired)
 
 
-def cell_gates(netlist_text, gate):
-    """The dcell devices whose gate is the pin gate (bp or bn), summed by model and length: [(model,
-    length, fins)], from the netlist's dcell subcircuit; fails on a cell without one."""
-    body, inside = [], False
+def subckt(netlist_text, name):
+    """(ports, body lines) of one subcircuit of a netlist's text, continuation lines joined; fails (ValueError)
+    where it is missing."""
+    body, inside, ports = [], False, None
     for line in joined_lines(netlist_text):
         t = line.split()
         if t and t[0].lower() == ".subckt":
-            inside = len(t) > 1 and t[1] == "dcell"
+            inside = len(t) > 1 and t[1] == name
+            if inside:
+                ports = " ".join(t[2:])
         elif t and t[0].lower() == ".ends":
             inside = False
-        elif inside and t and t[0][0] in "nN":
-            body.append(line.split("$")[0].split())
+        elif inside and t:
+            body.append(line)
+    if ports is None:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return ports, body
+
+
+def cell_gates(netlist_text, gate):
+    """The dcell devices whose gate is the pin gate (bp or bn), summed by model and length: [(model,
+    length, fins)] with fins nfin x m, from the netlist's dcell subcircuit; fails (ValueError) on a cell
+    without one and on a device or instance line it can't read (an instance would hide its gates)."""
     sums = {}
-    for t in body:
-        if len(t) < 6 or t[2] != gate:
+    for line in subckt(netlist_text, "dcell")[1]:
+        c = line.lstrip()[:1].lower()
+        if c in "mx":
+            raise ValueError(f"dcell line the load count can't read: {line}")
+        if c != "n":
             continue
-        params = dict(p.split("=", 1) for p in t[6:] if "=" in p)
-        if "l" not in params or not re.fullmatch(r"[0-9]+", params.get("nfin", "")):
-            raise ValueError(f"dcell device {t[0]}: no length or whole fin count")
-        key = (t[5], params["l"])
-        sums[key] = sums.get(key, 0) + int(params["nfin"])
+        dev = mismatch.device(line)
+        if dev["nets"][1] == gate:
+            key = (dev["model"], f"{dev['l'] * 1e9:g}n")
+            sums[key] = sums.get(key, 0) + dev["fins"]
     if not sums:
         raise ValueError(f"no dcell device has its gate on {gate}")
     return [(m, l, n) for (m, l), n in sorted(sums.items())]
@@ -86,6 +100,26 @@ def bias_load(netlist_text, bp, bn, tag=""):
     return lines
 
 
+def tap_load(netlist_text, name):
+    """name (in vdd vss): the load a phase buffer puts on its tap, built from the netlist's own phbuf: its
+    first two stages (the devices gated by its input, then those gated by their outputs), parallel parts as
+    one device, each inner net with its wire load; the third stage's gates are left off the second's output."""
+    ports, body = subckt(netlist_text, "phbuf")
+    inp, rails = ports.split()[0], set(ports.split()[2:])
+    devs = [mismatch.device(l) for l in body if l.lstrip()[:1].lower() == "n"]
+    if any(l.lstrip()[:1].lower() in "mx" for l in body):
+        raise ValueError("phbuf has a line the tap load can't read")
+    first = {n for d in devs if d["nets"][1] == inp for n in (d["nets"][0], d["nets"][2])} - rails
+    if not first:
+        raise ValueError("no phbuf device is gated by its input")
+    pick = lambda d: d["nets"][1] == inp or d["nets"][1] in first      # noqa: E731
+    lines = mismatch.merged({"phbuf": (ports, body)}, "phbuf", pick)
+    inner = sorted({n for l in lines for n in l.split()[1:5]} - rails - {inp})
+    wires = [f"Cw_{n} {n} {ports.split()[3]} {{cwire*cspread}}" for n in inner]
+    pins = f"{inp} {ports.split()[2]} {ports.split()[3]}"
+    return "\n".join([f".subckt {name} {pins}"] + lines + wires + [f".ends {name}"])
+
+
 def bias_nodeset(vc, vdd, inst, bp, bn):
     """Where cpbias settles at vcp = vc, near enough to start from: bn and its 20 nm copy bni at vc (the
     copy's diode matches the replica; the cells' longer diode sits a few tens of mV above), bp a device's
@@ -94,23 +128,18 @@ def bias_nodeset(vc, vdd, inst, bp, bn):
             f"v({inst}.vbnp)={vc + 0.035:.4f} v({inst}.vbnn)={vc - 0.035:.4f}")
 
 
-def line_subckt():
+def line_subckt(netlist_text):
     """lineb: the line's head as in the core, WS1, WS2, L0 (tap 0), L1, L2, L3 and a load stage after L3,
-    each tap with a phase buffer's input stage, bias from its own cpbias (pump off), vcp from a source.
-    Every line cell is the same cell with the same load (DR-7), so tap 0 to tap 8 is eight times the
-    mean delay of L1 and L2, whose input edge has settled to the line's own."""
+    each tap with a phase buffer's first two stages (tap_load), bias from its own cpbias (pump off), vcp
+    from a source. Every line cell is the same cell with the same load (DR-7), so tap 0 to tap 8 is eight
+    times the mean delay of L1 and L2, whose input edge has settled to the line's own."""
     nets = (["w1p", "w1n", "w2p", "w2n"] + [f"t{k}{s}" for k in range(4) for s in "pn"]
             + ["dlp", "dln", "bp", "bn", "th_lo", "th_hi", "cl_lo", "cl_hi"])
     wires = "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in nets)
     bufs = "\n".join(f"xpb{k}{s} t{k}{s} vdd 0 lphin" for k in range(4) for s in "pn")
     return f"""
-* a phase buffer's input stage, its second stage's gates as a capacitor
-.subckt lphin in vdd vss
-Nn1 n1 in vss vss nmos_slvt l=20n nfin=2
-Np1 n1 in vdd vdd pmos_slvt l=20n nfin=3
-C2 n1 vss {{1.0e-15*cspread}}
-Cw n1 vss {{cwire*cspread}}
-.ends lphin
+* a phase buffer's first two stages, from the netlist
+{tap_load(netlist_text, "lphin")}
 .subckt lineb ip in vcp b0 b1 b2 vdd
 xcp 0 vdd 0 vdd vdd 0 b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
 xws1 ip in w1p w1n bp bn b0 b1 b2 vdd 0 dcell

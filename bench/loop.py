@@ -481,7 +481,7 @@ def line_delays(name, lines, d_max_ps, tmax=5e-12):
     hold = 0.75 * d_max_ps * 1e-12                     # six cells: the falling edge has settled at tap 2
     tend = td + hold + 0.05e-9 + 0.7 * d_max_ps * 1e-12      # tap 2 comes five cells, 5/8 of D, after the input
     t2 = td + hold
-    body = [line_subckt(), "vdd vdd 0 {vdd}",
+    body = [line_subckt(NETLIST_TEXT), "vdd vdd 0 {vdd}",
             f"vip ipd 0 pwl(0 {{vdd}} {td:.5g} {{vdd}} {td + TR:.5g} 0 {t2:.5g} 0 {t2 + TR:.5g} {{vdd}})",
             f"vin ind 0 pwl(0 0 {td:.5g} 0 {td + TR:.5g} {{vdd}} {t2:.5g} {{vdd}} {t2 + TR:.5g} 0)"]
     vecs = []

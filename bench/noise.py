@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import isf  # noqa: E402
-from spacing import BenchError, check_leaves, pin_load, read_subckts, run_ngspice  # noqa: E402
+from deck import tap_load  # noqa: E402
+from spacing import BenchError, check_leaves, core_cap, kit_text, pin_load, read_subckts, run_ngspice  # noqa: E402
 
 FIN = 3.2e9                        # ckin: the longest line delay, the lowest loop bandwidth
 T = 2.0 / FIN                      # reference period
@@ -45,19 +46,14 @@ DIV_X = ["ck0", "ck1", "ckx", "c", "s", "q", "w1"]              # div2's crossin
 # div2 nodes inside a series stack, counted at the stack's output (its noise leaves there while it conducts)
 DIV_STACK = {"as1": "sb", "bs1": "sb", "as3": "sb", "bs3": "sb", "as2": "s", "bs2": "s", "as4": "s", "bs4": "s"}
 RAILS = {"vdd", "vss", "0"}
-STANDIN = """Nbq1 qbuf q 0 0 nmos_rvt l=20n nfin=2
-Nbq2 qbuf q vdd vdd pmos_rvt l=20n nfin=2
-Nbb1 qbbuf qb 0 0 nmos_rvt l=20n nfin=2
-Nbb2 qbbuf qb vdd vdd pmos_rvt l=20n nfin=2
-Cqbuf qbuf 0 0.5f
-Cqbbuf qbbuf 0 0.5f"""
-# a phase buffer's input stage, its second stage's gates as a capacitor: the load of a tap nobody reads here
-TAPIN = """.subckt tapin in vdd vss
-Nn1 n1 in vss vss nmos_slvt l=20n nfin=2
-Np1 n1 in vdd vdd pmos_slvt l=20n nfin=3
-C2 n1 vss {1.0e-15*cspread}
-Cw n1 vss {cwire*cspread}
-.ends tapin"""
+# as in the core: the kit's BUFx2 on q and qb, div16 on q's buffer (div2's deck)
+CLOCK_LOAD = """xbq 0 vdd q qbuf BUFx2_ASAP7_75t_R
+xbqb 0 vdd qb qbbuf BUFx2_ASAP7_75t_R
+xdiv16 qbuf clk vdd 0 div16
+Cqbb qbbuf 0 {cqbb}
+Cw_qbuf qbuf 0 {{cwire*cspread}}
+Cw_qbbuf qbbuf 0 {{cwire*cspread}}
+Cw_clk clk 0 {{cwire*cspread}}"""
 
 
 def env(name):
@@ -170,8 +166,14 @@ class Bench:
         self.work = env("SIGNOFF_DIR")
         self.vdd = float(env("SIGNOFF_VDD"))
         with open(self.netlist) as f:
-            self.subs = read_subckts(f.read())
+            text = f.read()
+        self.subs = read_subckts(text)
         check_leaves(self.subs)
+        self.kit = kit_text(text)
+        try:
+            self.tapin = tap_load(text, "tapin")
+        except ValueError as e:
+            raise BenchError(str(e))
         if "loopcap" not in self.subs:
             raise BenchError("loopcap is not in the netlist")
         self.cpin = pin_load()
@@ -210,7 +212,7 @@ class Bench:
         return w
 
     def head(self, tag):
-        return f"* Haktap noise bench: {tag}\n.include {self.header}\n.include {self.netlist}\n{TAPIN}\n"
+        return f"* Haktap noise bench: {tag}\n.include {self.header}\n.include {self.netlist}\n{self.kit}\n{self.tapin}\n"
 
     def bits(self, band):
         return " ".join(f"vb{i} b{i} 0 {((band >> i) & 1) * self.vdd:.4g}" for i in range(3)).replace(" vb", "\nvb")
@@ -243,8 +245,8 @@ class Bench:
         return sorted({x for d in self.cell_devs for x in (d[1], d[3])} - RAILS - {"outp", "outn"})
 
     def line_deck(self, tag, band, bias, t_stop, step, kicks=None):
-        """WS1, WS2, L0 (tap 0), L1..L6 and a load stage, each tap with a phase buffer's input stage, driven
-        by an ideal complementary pair at the reference, bp and bn from sources."""
+        """WS1, WS2, L0 (tap 0), L1..L6 and a load stage, each tap with a phase buffer's first two stages
+        (tapin), driven by an ideal complementary pair at the reference, bp and bn from sources."""
         kicks = kicks or {}
         copies, body = [], []
         taps = ["q qb", "w1p w1n", "w2p w2n"] + [f"t{k}p t{k}n" for k in range(7)]
@@ -268,7 +270,6 @@ vbp bp 0 {bias[0]:.6f}
 vbn bn 0 {bias[1]:.6f}
 {self.bits(band)}
 {nl.join(body)}
-{STANDIN}
 Cdlp dlp 0 {{2.0e-15*cspread}}
 Cdln dln 0 {{2.0e-15*cspread}}
 .option {OPTIONS}
@@ -522,7 +523,7 @@ xws1 q qb w1p w1n bp bn b0 b1 b2 vdd 0 dcell
 xws2 w1p w1n w2p w2n bp bn b0 b1 b2 vdd 0 dcell
 Cw2p w2p 0 {{2.0e-15*cspread}}
 Cw2n w2n 0 {{2.0e-15*cspread}}
-{STANDIN}
+{CLOCK_LOAD.format(cqbb=core_cap("Cqbb"))}
 Cw_q q 0 {{cwire*cspread}}
 Cw_qb qb 0 {{cwire*cspread}}
 Cw_ckin ckin 0 {{cwire*cspread}}

@@ -172,6 +172,15 @@ class CellLoad(unittest.TestCase):
             split = f.read()
         self.assertEqual(deck.cell_gates(split, "bn"), [("nmos_slvt", "20n", 12)])
 
+    def test_fins_times_m(self):
+        """A leg written 'nfin=3 m=4' carries twelve fins of gate (R5-5)."""
+        text = (".subckt dcell a b\nN1 x bn 0 0 nmos_slvt l=60n nfin=3 m=4\nN2 y bn 0 0 nmos_slvt l=60n nfin=2\n"
+                "N3 z bp vdd vdd pmos_slvt l=40n nfin=1\n.ends")
+        self.assertEqual(deck.cell_gates(text, "bn"), [("nmos_slvt", "60n", 14)])
+        lines = deck.bias_load(text, "bp", "bn")
+        self.assertIn("Nlbn_0 bnl_0 bn 0 0 nmos_slvt l=60n nfin=182", lines)     # 13 cells x 14 fins
+        self.assertIn("Nlbp_0 bpl_0 bp vdd vdd pmos_slvt l=40n nfin=13", lines)
+
     def test_no_gate_or_garbled_fails(self):
         with self.assertRaises(ValueError):
             deck.cell_gates(CELL, "b7")
@@ -179,6 +188,13 @@ class CellLoad(unittest.TestCase):
             deck.cell_gates(".subckt dcell a b\nN1 x bn 0 0 nmos_slvt l=20n nfin=two\n.ends", "bn")
         with self.assertRaises(ValueError):
             deck.cell_gates(".subckt other a b\nN1 x bn 0 0 nmos_slvt l=20n nfin=2\n.ends", "bn")
+        for bad in ("N1 x bn 0 nmos_slvt l=20n nfin=2",              # three nets
+                    "N1 x bn 0 0 nmos_slvt nfin=2",                  # no length
+                    "N1 x bn 0 0 nmos_slvt l=20n nfin=2 m=1.5",      # half a device
+                    "M1 x bn 0 0 nmos_slvt l=20n nfin=2",            # not the netlist's N form
+                    "x1 x bn 0 leg"):                                # an instance would hide its gates
+            with self.subTest(bad), self.assertRaises(ValueError):
+                deck.cell_gates(f".subckt dcell a b\nN0 y bn 0 0 nmos_slvt l=20n nfin=1\n{bad}\n.ends", "bn")
 
 
 if __name__ == "__main__":

@@ -106,7 +106,7 @@ class Benches(unittest.TestCase):
                 self.assertEqual(unwired(subs, name), [])
 
     def test_loop_script_line(self):
-        subs = subckts(deck.line_subckt())
+        subs = subckts(deck.line_subckt(read("circuit", "phbuf.sp")))
         for name in ("lineb", "lphin"):
             with self.subTest(subckt=name):
                 self.assertEqual(unwired(subs, name), [])
