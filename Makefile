@@ -6,7 +6,7 @@ STEP ?= phase
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL := build/model/haktap_model
 
-.PHONY: test unit loop model standby line divider pump detector hold phbuf vcmon wake spacing noise sens servo logic search wireload datasheet flow
+.PHONY: test unit loop model standby line divider pump detector hold phbuf vcmon wake spacing noise sens servo rewrite spread logic search wireload datasheet flow
 
 # what .ci/run calls: the model and logic built from source, the measurement tests, then signoff
 # run whole on every configuration, then the list of what is still open
@@ -38,7 +38,7 @@ standby: $(MODEL)
 	signoff sim signoff/haktap.toml model --corner $(CORNER) --at temp=$(TEMP) --out build/signoff/standby_model_$(CORNER)
 	signoff sim signoff/haktap.toml standby --corner $(CORNER) --at temp=$(TEMP) --out build/signoff/standby_power_$(CORNER)
 
-line divider pump detector hold phbuf vcmon wake spacing noise sens servo:
+line divider pump detector hold phbuf vcmon wake spacing noise sens servo rewrite spread:
 	signoff sim signoff/haktap.toml $@ --corner $(CORNER) --out build/signoff/$@_$(CORNER)
 
 logic: $(MODEL)

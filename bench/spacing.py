@@ -24,8 +24,7 @@ TMAX = 2.5e-12                     # time step, T/200
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)   # fixed mismatch seeds, one draw a device (bench/mismatch.py)
 TOL_PS = 0.25                      # lock: |d8b - p0| within this
 LOOSE_PS = 0.6                     # else the two full runs nearest lock give it, the nearer this close
-STEPS = 3                          # full runs (secant steps) a seed on the nominal part's band
-STEPS_BAND = 4                     # on another band, whose lock lies further from the start
+STEPS = 4                          # full runs (secant steps) a seed, from its band's vc_lo run
 # run lengths: (start of the measured window, cycles measured, stop); FULL and SHORT start with the
 # supply up and bp, bn held at their expected values until HOLD, FIRST from a supply ramp
 FULL = (1.2e-9, 2, 1.2e-9 + 3 * T)
@@ -391,10 +390,9 @@ class Bench:
         to decide; runs kept in seen by band."""
         if band not in seen:
             r = self.run(f"seed{s}_lo{band}", band, "lo", SEED0, s, self.lo_bias)
-            if abs(r["spe"] + self.settle) < 2.0:
+            r = dict(r, spe=r["spe"] + self.settle)
+            if abs(r["spe"]) < 2.0:                      # too close to decide on a short run
                 r = self.run(f"seed{s}_lo{band}_full", band, "lo", FULL, s, r["bias"])
-            else:
-                r = dict(r, spe=r["spe"] + self.settle)
             seen[band] = r
         return seen[band]["spe"]
 
@@ -413,23 +411,15 @@ class Bench:
         return b, seen
 
     def seed(self, s):
-        """A seed's lock on the band its own line takes: a first run at the nominal lock point (on the nominal
-        part's band) or the band's vc_lo run (on another), a step by Kdl, then secant steps of full runs; the
-        lock must lie inside the band's window [th_lo, th_hi]."""
+        """A seed's lock on the band its own line takes: from that band's vc_lo run a step by Kdl, then secant
+        steps of full runs; the lock must lie inside the band's window [th_lo, th_hi]."""
         band, seen = self.seed_band(s)
-        if band == self.band:
-            r = self.run(f"seed{s}_0", band, self.vc_lock, SEED0, s, self.lock["bias"])
-            known = [(self.vc_lock, r["bias"])]
-            pts = [(self.vc_lock, r["spe"] + self.settle)]
-            steps = STEPS
-        else:
-            r = seen[band]
-            known = [(r["ladder"][0], r["bias"])]
-            pts = [(r["ladder"][0], r["spe"])]
-            steps = STEPS_BAND
+        r = seen[band]
+        known = [(r["ladder"][0], r["bias"])]
+        pts = [(r["ladder"][0], r["spe"])]
         v = pts[0][0] + pts[0][1] / self.kdl
         full = []
-        for k in range(1, steps + 1):
+        for k in range(1, STEPS + 1):
             r = self.run(f"seed{s}_{k}", band, v, FULL, s, self.bias_at(v, known, self.dbias))
             known.append((v, r["bias"]))
             pts.append((v, r["spe"]))
@@ -439,7 +429,7 @@ class Bench:
             a, b = sorted(pts[-3:], key=lambda p: abs(p[1]))[:2]     # the two nearest lock
             v = secant(*a, *b)
         else:
-            r = interpolate(s, full, steps)
+            r = interpolate(s, full)
         th_lo, th_hi = r["ladder"][0], r["ladder"][3]
         if not th_lo <= r["vc"] <= th_hi:
             raise BenchError(f"seed {s} locks band {band} at {r['vc']:.4f} V, outside its window "
@@ -447,12 +437,12 @@ class Bench:
         return dict(r, seed_band=band)
 
 
-def interpolate(s, full, steps=STEPS):
+def interpolate(s, full):
     """The spacings at d8b = p0, linear between the two full runs nearest it: the nearer within LOOSE_PS, the
     other on the far side of lock or within 4 LOOSE_PS."""
     a, b = sorted(full, key=lambda r: abs(r["spe"]))[:2]
     if abs(a["spe"]) > LOOSE_PS or a["spe"] == b["spe"] or (a["spe"] * b["spe"] > 0 and abs(b["spe"]) > 4 * LOOSE_PS):
-        raise BenchError(f"seed {s}: d8b still {a['spe']:+.3f} ps from p0 after {steps} full runs")
+        raise BenchError(f"seed {s}: d8b still {a['spe']:+.3f} ps from p0 after {len(full)} full runs")
     w = a["spe"] / (a["spe"] - b["spe"])
     sp = a["sp"] + w * (b["sp"] - a["sp"])
     r = dict(a, sp=sp, worst=float(np.max(np.abs(sp - T / 16 * 1e12))), spe=0.0, vc=a["vc"] + w * (b["vc"] - a["vc"]))
