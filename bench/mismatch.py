@@ -82,13 +82,15 @@ def with_offset(line, dv):
     return f"{code.rstrip()} delvtrand={dv:.6f}" + (f" {sep}{comment}" if sep else "")
 
 
-def netmap(ports, nets, path):
-    """Flattened net names inside an instance at path: a port is its parent's net, an inner net path.net,
-    ground 0 everywhere."""
+def netmap(ports, nets, path, top):
+    """Flattened net names inside an instance at path: an inner net path.net, ground 0 everywhere, and a port
+    its parent's net, or at the top, where the bench's own wiring begins, path:port. A bench ties a block's
+    pins as the core never does (up and dn together, say), so the block's own pins, not the bench's nets,
+    decide which parts are parallel; the core ties no two pins of a block together."""
     ports = ports.split()
     if len(ports) != len(nets):
         raise NetlistError(f"{path}: {len(nets)} nets for {len(ports)} ports")
-    outer = dict(zip(ports, nets))
+    outer = {p: f"{path}:{p}" for p in ports} if top else dict(zip(ports, nets))
 
     def net(n):
         if n in outer:
@@ -118,7 +120,7 @@ def walk(subs, sub, path, nets, visit, seen=()):
     if sub in seen:
         raise NetlistError(f"{sub} instantiates itself")
     ports, body = subs[sub]
-    net = netmap(ports, nets, path)
+    net = netmap(ports, nets, path, not seen)
     missing = set()
     for l in body:
         c = l.lstrip()[:1].lower()
@@ -147,7 +149,7 @@ def groups(subs, instances):
     return found
 
 
-def offset_copy(subs, sub, path, nets, offset, out, tally, missing):
+def offset_copy(subs, sub, path, nets, offset, out, tally, missing, top=True):
     """Copy sub for the instance at path as its own subcircuit into out, each transistor with
     delvtrand = offset(key) of its group (None: left as it is); copies below it likewise, a subcircuit
     without transistors left shared. tally gathers key -> device lines; missing the kit cells met.
@@ -155,7 +157,7 @@ def offset_copy(subs, sub, path, nets, offset, out, tally, missing):
     if not has_devices(subs, sub):
         return sub
     ports, body = subs[sub]
-    net = netmap(ports, nets, path)
+    net = netmap(ports, nets, path, top)
     name = f"{sub}__{path.replace('.', '_')}"
     text = [f".subckt {name} {ports}"]
     for l in body:
@@ -174,7 +176,7 @@ def offset_copy(subs, sub, path, nets, offset, out, tally, missing):
                 w = l.split("$")[0].split()
                 k = max(i for i, t in enumerate(w) if "=" not in t)
                 w[k] = offset_copy(subs, child, f"{path}.{iname}", [net(n) for n in pins], offset, out, tally,
-                                   missing)
+                                   missing, top=False)
                 text.append(" ".join(w))
             else:
                 missing.add(child)

@@ -94,6 +94,23 @@ class Groups(unittest.TestCase):
         text = LEGS.replace("Np2 s bp vdd vdd pmos_slvt l=40n", "Np2 s bp vdd vdd pmos_slvt l=60n")
         self.assertEqual(len(mm.groups(read_subckts(text), TOP)), 12)
 
+    def test_a_bench_tie_merges_nothing(self):
+        """Two devices on two pins of a block stay two devices where a bench ties the pins together; a
+        nested block's parts on the same nets as a device of its parent are one device with it."""
+        text = """.subckt drv up dn o vss
+Nu o up vss vss nmos_lvt l=20n nfin=4
+Nd o dn vss vss nmos_lvt l=20n nfin=1
+xa o up vss half
+xb o up vss half
+.ends drv
+.subckt half y a vss
+Nh y a vss vss nmos_lvt l=20n nfin=2
+.ends half
+"""
+        g = mm.groups(read_subckts(text), [("x", "drv", ["z", "z", "o", "0"])])
+        self.assertEqual(sorted(len(v) for v in g.values()), [1, 3])        # Nd apart; Nu, xa.Nh and xb.Nh one
+        self.assertEqual(sorted(sum(f for *_, f in v) for v in g.values()), [1, 8])
+
     def test_thermal_node_kept_apart(self):
         dev = mm.device("Nap2 rsta qu ap1 vdd vdd pmos_slvt l=20n nfin=1")
         self.assertEqual(dev["nets"], ("rsta", "qu", "ap1", "vdd", "vdd"))
