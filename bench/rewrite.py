@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Haktap rewrite check: a spacing seed at the lock point on the netlist and on a copy with devices written as parts."""
+"""Haktap rewrite check: a spacing seed at its lock on the netlist and on a copy with devices written as parts."""
 import copy
 import os
 import re
@@ -77,7 +77,8 @@ def main():
         parts = copy.copy(b)
         parts.netlist = path
         parts.subs = read_subckts(text + "\n" + b.kit)
-        runs = [x.run(f"rewrite_{tag}", b.band, b.vc_lock, spacing.FULL, SEED, b.lock["bias"])
+        lock = b.seed(SEED)                              # its band and lock on the netlist
+        runs = [x.run(f"rewrite_{tag}", lock["seed_band"], lock["vc"], spacing.FULL, SEED, lock["bias"])
                 for tag, x in (("netlist", b), ("parts", parts))]
         delta = compare(*runs)
         for tag, r in zip(("netlist", "parts"), runs):
@@ -90,7 +91,7 @@ def main():
         print(f"rewrite_same = {int(delta <= TOL_PS and len(runs[0]['devices']) == len(runs[1]['devices']))}")
         cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.2f}")
-        print(f"rewrite: seed {SEED} at the nominal lock (band {b.band}, {b.vc_lock:.4f} V) on the netlist and on a copy "
+        print(f"rewrite: seed {SEED} at its own lock (band {lock['seed_band']}, {lock['vc']:.4f} V) on the netlist and on a copy "
               "with " + ", ".join(f"{s}.{d} as {h}" for s, d, h in REWRITES) + f"; within {TOL_PS} ps is the same")
         if delta > TOL_PS or len(runs[0]["devices"]) != len(runs[1]["devices"]):
             print(f"rewrite: a rewrite moved a figure by {delta:.4f} ps or the device count", file=sys.stderr)
