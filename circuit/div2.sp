@@ -10,21 +10,12 @@ Ni1n ck1 ck0 vss vss nmos_rvt l=20n nfin=2
 * ckx = not ck: 4 fins for both phase generators
 Nkp ckx ck1 vdd vdd pmos_rvt l=20n nfin=4
 Nkn ckx ck1 vss vss nmos_rvt l=20n nfin=4
-* c1 = ckx through an on gate: 2 P + 3 N fins match c2's delay
-Nc1pa c1 vss ckx vdd pmos_slvt l=20n nfin=1
-Nc1pb c1 vss ckx vdd pmos_slvt l=20n nfin=1
-Nc1na c1 vdd ckx vss nmos_slvt l=20n nfin=1
-Nc1nb c1 vdd ckx vss nmos_slvt l=20n nfin=1
-Nc1nc c1 vdd ckx vss nmos_slvt l=20n nfin=1
-* c2 = not ckx: 4 fins for its clock gates, split for mismatch
-Nc2pa c2 ckx vdd vdd pmos_slvt l=20n nfin=1
-Nc2pb c2 ckx vdd vdd pmos_slvt l=20n nfin=1
-Nc2pc c2 ckx vdd vdd pmos_slvt l=20n nfin=1
-Nc2pd c2 ckx vdd vdd pmos_slvt l=20n nfin=1
-Nc2na c2 ckx vss vss nmos_slvt l=20n nfin=1
-Nc2nb c2 ckx vss vss nmos_slvt l=20n nfin=1
-Nc2nc c2 ckx vss vss nmos_slvt l=20n nfin=1
-Nc2nd c2 ckx vss vss nmos_slvt l=20n nfin=1
+* c1 = ckx through an on gate
+Nc1p c1 vss ckx vdd pmos_slvt l=20n nfin=2   $ 2 P + 3 N fins: c1's delay matches c2's
+Nc1n c1 vdd ckx vss nmos_slvt l=20n nfin=3   $ as Nc1p
+* c2 = not ckx
+Nc2p c2 ckx vdd vdd pmos_slvt l=20n nfin=4   $ 4 fins: c2's edge into its 20 gate fins
+Nc2n c2 ckx vss vss nmos_slvt l=20n nfin=4   $ as Nc2p
 
 * --- master latch, open while ck low (N clock c1, P clock c2) ---
 * 1 fin rvt: its timing never reaches q
@@ -49,41 +40,17 @@ Nm4nc m c2 bm4 vss nmos_rvt l=20n nfin=1
 Nm4nd bm4 mb vss vss nmos_rvt l=20n nfin=1
 
 * --- slave latch, open while ck high (N clock c2, P clock c1) ---
-* sets every q edge: four 1-fin slvt a device, for mismatch
+* sets every q edge
 * sb = not m
-Ns1pda as1 m vdd vdd pmos_slvt l=20n nfin=1
-Ns1pdb as1 m vdd vdd pmos_slvt l=20n nfin=1
-Ns1pdc as1 m vdd vdd pmos_slvt l=20n nfin=1
-Ns1pdd as1 m vdd vdd pmos_slvt l=20n nfin=1
-Ns1pca sb c1 as1 vdd pmos_slvt l=20n nfin=1
-Ns1pcb sb c1 as1 vdd pmos_slvt l=20n nfin=1
-Ns1pcc sb c1 as1 vdd pmos_slvt l=20n nfin=1
-Ns1pcd sb c1 as1 vdd pmos_slvt l=20n nfin=1
-Ns1nca sb c2 bs1 vss nmos_slvt l=20n nfin=1
-Ns1ncb sb c2 bs1 vss nmos_slvt l=20n nfin=1
-Ns1ncc sb c2 bs1 vss nmos_slvt l=20n nfin=1
-Ns1ncd sb c2 bs1 vss nmos_slvt l=20n nfin=1
-Ns1nda bs1 m vss vss nmos_slvt l=20n nfin=1
-Ns1ndb bs1 m vss vss nmos_slvt l=20n nfin=1
-Ns1ndc bs1 m vss vss nmos_slvt l=20n nfin=1
-Ns1ndd bs1 m vss vss nmos_slvt l=20n nfin=1
+Ns1pd as1 m vdd vdd pmos_slvt l=20n nfin=4   $ slvt, 4 fins: sb's edge into q's 8 gate fins; high overdrive, low gm/I
+Ns1pc sb c1 as1 vdd pmos_slvt l=20n nfin=4   $ as Ns1pd
+Ns1nc sb c2 bs1 vss nmos_slvt l=20n nfin=4   $ as Ns1pd
+Ns1nd bs1 m vss vss nmos_slvt l=20n nfin=4   $ as Ns1pd
 * s = not mb, the mirror copy
-Ns2pda as2 mb vdd vdd pmos_slvt l=20n nfin=1
-Ns2pdb as2 mb vdd vdd pmos_slvt l=20n nfin=1
-Ns2pdc as2 mb vdd vdd pmos_slvt l=20n nfin=1
-Ns2pdd as2 mb vdd vdd pmos_slvt l=20n nfin=1
-Ns2pca s c1 as2 vdd pmos_slvt l=20n nfin=1
-Ns2pcb s c1 as2 vdd pmos_slvt l=20n nfin=1
-Ns2pcc s c1 as2 vdd pmos_slvt l=20n nfin=1
-Ns2pcd s c1 as2 vdd pmos_slvt l=20n nfin=1
-Ns2nca s c2 bs2 vss nmos_slvt l=20n nfin=1
-Ns2ncb s c2 bs2 vss nmos_slvt l=20n nfin=1
-Ns2ncc s c2 bs2 vss nmos_slvt l=20n nfin=1
-Ns2ncd s c2 bs2 vss nmos_slvt l=20n nfin=1
-Ns2nda bs2 mb vss vss nmos_slvt l=20n nfin=1
-Ns2ndb bs2 mb vss vss nmos_slvt l=20n nfin=1
-Ns2ndc bs2 mb vss vss nmos_slvt l=20n nfin=1
-Ns2ndd bs2 mb vss vss nmos_slvt l=20n nfin=1
+Ns2pd as2 mb vdd vdd pmos_slvt l=20n nfin=4   $ as Ns1pd
+Ns2pc s c1 as2 vdd pmos_slvt l=20n nfin=4   $ as Ns1pd
+Ns2nc s c2 bs2 vss nmos_slvt l=20n nfin=4   $ as Ns1pd
+Ns2nd bs2 mb vss vss nmos_slvt l=20n nfin=4   $ as Ns1pd
 * keepers, minimum size rvt (under 0.01 ps per offset)
 Ns3pd as3 s vdd vdd pmos_rvt l=20n nfin=1
 Ns3pc sb c2 as3 vdd pmos_rvt l=20n nfin=1
@@ -138,7 +105,7 @@ Np8nc ps pc1 bp8 vss nmos_rvt l=20n nfin=1
 Np8nd bp8 psb vss vss nmos_rvt l=20n nfin=1
 
 * --- input mux: en_r high follows the parity divider, low holds ---
-* the former toggle mux into dummy nodes xd, xdb: keeps the slave's load, so the duty trim
+* the former toggle mux into dummy nodes xd, xdb: keeps the slave's load, so the duty trim holds
 Nx1n xd er sb vss nmos_rvt l=20n nfin=1
 Nx1p xd erb sb vdd pmos_rvt l=20n nfin=1
 Nx2n xd erb s vss nmos_rvt l=20n nfin=1
@@ -163,23 +130,10 @@ Nx8n db erb xdb vss nmos_rvt l=20n nfin=1
 Nx8p db er xdb vdd pmos_rvt l=20n nfin=1
 
 * --- outputs q = not sb, qb = not s ---
-* 4 fins each way, 1-fin slvt split: most sensitive devices
-Nqpa q sb vdd vdd pmos_slvt l=20n nfin=1
-Nqpb q sb vdd vdd pmos_slvt l=20n nfin=1
-Nqpc q sb vdd vdd pmos_slvt l=20n nfin=1
-Nqpd q sb vdd vdd pmos_slvt l=20n nfin=1
-Nqna q sb vss vss nmos_slvt l=20n nfin=1
-Nqnb q sb vss vss nmos_slvt l=20n nfin=1
-Nqnc q sb vss vss nmos_slvt l=20n nfin=1
-Nqnd q sb vss vss nmos_slvt l=20n nfin=1
-Nbpa qb s vdd vdd pmos_slvt l=20n nfin=1
-Nbpb qb s vdd vdd pmos_slvt l=20n nfin=1
-Nbpc qb s vdd vdd pmos_slvt l=20n nfin=1
-Nbpd qb s vdd vdd pmos_slvt l=20n nfin=1
-Nbna qb s vss vss nmos_slvt l=20n nfin=1
-Nbnb qb s vss vss nmos_slvt l=20n nfin=1
-Nbnc qb s vss vss nmos_slvt l=20n nfin=1
-Nbnd qb s vss vss nmos_slvt l=20n nfin=1
+Nqp q sb vdd vdd pmos_slvt l=20n nfin=4   $ slvt, 4 fins: q's edge into WS1 and the buffer; high overdrive, low gm/I
+Nqn q sb vss vss nmos_slvt l=20n nfin=4   $ as Nqp
+Nbp qb s vdd vdd pmos_slvt l=20n nfin=4   $ as Nqp, for qb
+Nbn qb s vss vss nmos_slvt l=20n nfin=4   $ as Nqp, for qb
 
 * --- en retiming flip-flop, rising ck ---
 * minimum size rvt: changes only on sleep and wake
