@@ -1,21 +1,8 @@
 * vcmon: clocked window comparator on vcp, thresholds th_lo/th_hi from cpbias
-.subckt vcmon_in8 d g s vss
-N1 d g s vss nmos_slvt l=20n nfin=1             $ eight 1-fin devices, each its own offset
-N2 d g s vss nmos_slvt l=20n nfin=1
-N3 d g s vss nmos_slvt l=20n nfin=1
-N4 d g s vss nmos_slvt l=20n nfin=1
-N5 d g s vss nmos_slvt l=20n nfin=1
-N6 d g s vss nmos_slvt l=20n nfin=1
-N7 d g s vss nmos_slvt l=20n nfin=1
-N8 d g s vss nmos_slvt l=20n nfin=1
-.ends vcmon_in8
-
 .subckt vcmon_sa inp inn ck on op vdd vss
 Nt  s   ck  vss vss nmos_slvt l=20n nfin=4      $ tail: decides in 0.1 ns at ss
-Ni1a d1 inp s   vss nmos_slvt l=20n nfin=1      $ inputs 2 x 1 fin a side: the preamp's gain
-Ni1b d1 inp s   vss nmos_slvt l=20n nfin=1      $ divides their offset
-Ni2a d2 inn s   vss nmos_slvt l=20n nfin=1
-Ni2b d2 inn s   vss nmos_slvt l=20n nfin=1
+Ni1 d1 inp s   vss nmos_slvt l=20n nfin=2       $ inputs: light load, small kick on the preamp
+Ni2 d2 inn s   vss nmos_slvt l=20n nfin=2
 Nc1 on  op  d1  vss nmos_slvt l=20n nfin=2      $ cross-coupled NMOS
 Nc2 op  on  d2  vss nmos_slvt l=20n nfin=2
 Npc1 on  op  vdd vdd pmos_slvt l=20n nfin=2     $ cross-coupled PMOS
@@ -52,16 +39,8 @@ Cw1 nr vss {cwire*cspread}
 * continuous preamp: vcp meets only its gates
 Rlp vdd pp {100k*rspread}                       $ loads: drop tracks Rb, no mismatch
 Rln vdd pn {100k*rspread}
-xip1 pn inp cs vss vcmon_in8                    $ 40 fins a side: 2.2 mV sigma
-xip2 pn inp cs vss vcmon_in8
-xip3 pn inp cs vss vcmon_in8
-xip4 pn inp cs vss vcmon_in8
-xip5 pn inp cs vss vcmon_in8
-xin1 pp inn cs vss vcmon_in8
-xin2 pp inn cs vss vcmon_in8
-xin3 pp inn cs vss vcmon_in8
-xin4 pp inn cs vss vcmon_in8
-xin5 pp inn cs vss vcmon_in8
+Nip pn inp cs vss nmos_slvt l=20n nfin=40       $ 40 fins: weak inversion, gm/I for gain 7
+Nin pp inn cs vss nmos_slvt l=20n nfin=40
 Nt cs nr vss vss nmos_rvt l=100n nfin=6         $ tail 1.5x the reference: 0.24 V drop, gain 7
 Ck1 pp vss {12f*cspread}                        $ swallow the latch's kick: 1.2 ns,
 Ck2 pn vss {12f*cspread}                        $ kick into vcp about 0.1 mV
