@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import mismatch  # noqa: E402
 import spacing  # noqa: E402
 from spacing import BenchError, T  # noqa: E402
 
@@ -18,30 +19,27 @@ ORDINARY = [k for k in range(16) if k not in (7, 15)]
 INV_CELLS = 17.5                            # cell variances in p7 to p8: WS1, WS2 and L0 at 15/8, L1-L7 once
 
 
-def one_offset(subs, inst, sub, device, dv):
-    """Subcircuit sub copied as sub__inst with dv on the device named device alone."""
-    ports, body = subs[sub]
-    lines = [f".subckt {sub}__{inst} {ports}"]
-    found = 0
-    for l in body:
-        w = l.split()
-        if w and w[0] == device:
-            lines.append(spacing.with_offset(l, dv))
-            found += 1
-        else:
-            lines.append(l)
-    if found != 1:
-        raise BenchError(f"{sub} has {found} devices named {device}")
-    lines.append(f".ends {sub}__{inst}")
-    return "\n".join(lines), f"{sub}__{inst}"
-
-
-def devices(subs, sub):
-    """The device names of one leaf subcircuit, in netlist order."""
-    names = [l.split()[0] for l in subs[sub][1] if l.lstrip()[:1].lower() == "n"]
-    if not names:
-        raise BenchError(f"{sub} has no devices")
-    return names
+def device_groups(subs, inst, instances):
+    """The one-device groups (R5-1) with a part in the instance at inst or below it, in netlist order, from
+    mismatch.groups over instances [(path, subcircuit, nets)]: [(name, key, parts)], named by the first
+    part (path.device, other parts of the same path added by name)."""
+    missing = sorted({s for _, s, _ in instances if s not in subs})
+    if missing:
+        raise BenchError(f"no netlist for {', '.join(missing)}: the groups can't be told")
+    try:
+        found = mismatch.groups(subs, [(p, s, n.split() if isinstance(n, str) else n) for p, s, n in instances])
+    except (KeyError, ValueError) as e:
+        raise BenchError(str(e))
+    out = []
+    for key, parts in found.items():
+        if not any(p == inst or p.startswith(inst + ".") for p, _, _ in parts):
+            continue
+        p0, n0, _ = parts[0]
+        name = f"{p0}.{n0}" + "".join(f"+{n}" if p == p0 else f"+{p}.{n}" for p, n, _ in parts[1:])
+        out.append((name, key, parts))
+    if not out:
+        raise BenchError(f"{inst} has no devices")
+    return out
 
 
 def at_lock(run, lock, gain):
@@ -77,14 +75,13 @@ def step_sigma(cell, buf):
 class Sweep(spacing.Bench):
     """The spacing bench's nominal lock, then one run a device offset."""
 
-    def offset_run(self, work, inst, sub, device):
-        copy, name = one_offset(self.subs, inst, sub, device, DV)
-        text, _, _ = spacing.deck(f"{inst}_{device}", self.band, self.vc_lock, spacing.FULL, self.subs,
-                                  self.header, self.netlist, self.vdd, self.cpin, bias=self.lock["bias"])
-        old = next(l for l in text.splitlines() if l.startswith(f"{inst} "))
-        new = " ".join(old.split()[:-1] + [name])
-        text = text.replace(old, new, 1).replace(f".include {self.netlist}", f".include {self.netlist}\n{copy}", 1)
-        tag = f"{inst}_{device}"
+    def offset_run(self, work, tag, key, parts):
+        """One full run at the lock point with DV on every part of the group key, nothing else offset."""
+        text, tally, _ = spacing.deck(tag, self.band, self.vc_lock, spacing.FULL, self.subs, self.header,
+                                      self.netlist, self.vdd, self.cpin, bias=self.lock["bias"],
+                                      offset=lambda k: DV if k == key else None, kit=self.kit)
+        if tally.get(key) != len(parts):
+            raise BenchError(f"{tag}: {tally.get(key, 0)} device lines offset, the group has {len(parts)}")
         spacing.run_ngspice(work, tag, text)
         return spacing.analyse(os.path.join(work, tag + ".dat"), self.vdd, spacing.FULL[0], spacing.FULL[1])
 
@@ -93,28 +90,36 @@ def main():
     try:
         s = Sweep()
         s.nominal()
-        jobs = [(CELL, "dcell", d) for d in devices(s.subs, "dcell")]
-        jobs += [(BUF, "phbuf", d) for d in devices(s.subs, "phbuf")]
+        jobs, seen = [], set()
+        for inst in (CELL, BUF):
+            for name, key, parts in device_groups(s.subs, inst, spacing.INSTANCES):
+                if key not in seen:                 # a device with parts in both goes with the cell
+                    jobs.append((inst, name, key, parts))
+                    seen.add(key)
         works = [os.path.join(s.work, f"w{k}") for k in range(WORKERS)]
         for w in works:
             os.makedirs(w, exist_ok=True)
 
         def job(k):
-            inst, sub, dev = jobs[k]
-            return s.offset_run(works[k % WORKERS], inst, sub, dev)
+            inst, name, key, parts = jobs[k]
+            return s.offset_run(works[k % WORKERS], name.replace("+", "_").replace(".", "_"), key, parts)
 
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             res = list(pool.map(job, range(len(jobs))))
         print(f"band = {s.band}\nvc_lock_v = {s.vc_lock:.4f}\nkdl_ps_per_v = {s.kdl:.1f}")
-        print(f"offset = {DV * 1e3:.0f} mV on one device at a time, moves taken to lock (d8b = p0) through "
-              "the gain run's spacings")
-        print(f"{'device':<16} {'own step':>14} {'p7-p8':>8} {'p15-p0':>8} {'rms other':>10}")
+        lines = sum(len(parts) for *_, parts in jobs)
+        print(f"offset = {DV * 1e3:.0f} mV on one device at a time (every part of it: parallel parts of one type "
+              "and length on the same four nets are one device, R5-1), moves taken to lock (d8b = p0) through the "
+              "gain run's spacings")
+        print(f"devices = {len(jobs)} ({lines} device lines) of {CELL} and {BUF}")
+        width = max(len(name) for _, name, _, _ in jobs) + 1
+        print(f"{'device':<{width + 5}} {'own step':>14} {'p7-p8':>8} {'p15-p0':>8} {'rms other':>10}")
         moves = {}
-        for (inst, sub, dev), r in zip(jobs, res):
+        for (inst, name, key, parts), r in zip(jobs, res):
             d = at_lock(r, s.lock, s.gain_run)
             k = int(np.argmax(np.abs(np.where(np.isin(np.arange(16), ORDINARY), d, 0))))
             others = np.sqrt(np.mean(np.delete(d, [k, 7, 15]) ** 2))
-            print(f"sens {inst}.{dev:<10} {d[k]:+7.3f} p{k}-p{(k + 1) % 16:<3} {d[7]:+8.3f} {d[15]:+8.3f} {others:10.3f}")
+            print(f"sens {name:<{width}} {d[k]:+7.3f} p{k}-p{(k + 1) % 16:<3} {d[7]:+8.3f} {d[15]:+8.3f} {others:10.3f}")
             moves.setdefault(inst, []).append(d)
         sig = {inst: sigmas(m) for inst, m in moves.items()}
         for inst, v in sig.items():

@@ -5,14 +5,14 @@ import os
 import re
 import resource
 import sys
-import zlib
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 from spacing import Bench as SpacingBench  # noqa: E402
-from spacing import BenchError, check_leaves, pin_load, read_subckts, run_ngspice, with_offset  # noqa: E402
+from spacing import BenchError, check_leaves, pin_load, read_subckts, run_ngspice  # noqa: E402
 
 T = 0.5e-9                         # line period, 2 GHz
 TR = 15e-12                        # input edges
@@ -22,7 +22,7 @@ START = 0.1e-9                     # first input edge
 SETTLE = 3                         # cycles before the window
 WINDOW = 1                         # cycles measured: the deck is periodic by then
 SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)   # fixed mismatch seeds, the servo's devices only
-SIGMA = 0.010                      # delvtrand sigma (V)
+SERVO = "xs"                       # the servo's instance in the line deck
 VD = 0.03                          # held tp - tn for the gains (V)
 VR = 0.10                          # held tp - tn at the range ends (V), the plan's headroom window
 RANGE_PS = 30.0                    # or less: the ends where the linear gain gives 30 ps (past it a pulse can vanish)
@@ -155,38 +155,50 @@ def read_figures(log, key, n):
 
 
 # ---------------------------------------------------------------- decks
-def held_servo(subs, name, vd, rng=None, cm=None):
-    """The servo copied as name with Cs replaced by a source holding tp - tn at vd; with rng, each device
-    with its own drawn delvtrand; with cm, 1 Tohm from tp and tn to a source at cm, so the operating point
-    has a common mode (it moves tp - tn by 15 fA at 30 mV, and the common mode by 25 ms). The copy's device
-    count."""
+def servo_nets(act=True):
+    """The servo instance's nets as the line deck wires them: done and rst_n high, its own supplies
+    (vdds, vsss) for its current, the actuator's drains on WS1's outputs or, with act False, on vdd."""
+    return ["p7", "p8", "p15", "p0", "vdds", "vdds", "bn"] + (["w1p", "w1n"] if act else ["vdd", "vdd"]) + \
+        ["vdds", "vsss"]
+
+
+def held_servo(subs, vd, nets, offset=None, cm=None):
+    """The servo copied for its instance SERVO (mismatch.offset_copy) with Cs replaced by a source holding
+    tp - tn at vd; offset(key) gives each one-device group (parallel parts of one type and length on the same
+    four nets, R5-1) its delvtrand, one for all its parts; with cm, 1 Tohm from tp and tn to a source at cm,
+    so the operating point has a common mode (it moves tp - tn by 15 fA at 30 mV, and the common mode by
+    25 ms). The copy's text, its name, its device count and its line count."""
     ports, body = subs["servo"]
-    text, cs, n = [f".subckt {name} {ports}"], 0, 0
+    held, cs = [], 0
     for l in body:
         w = l.split()
         c = l.lstrip()[:1].lower()
         if c == "c" and len(w) > 2 and {w[1], w[2]} == {"tp", "tn"}:
-            text.append(f"vhold tp tn dc {vd:.6f}" if w[1] == "tp" else f"vhold tn tp dc {-vd:.6f}")
+            held.append(f"vhold tp tn dc {vd:.6f}" if w[1] == "tp" else f"vhold tn tp dc {-vd:.6f}")
             cs += 1
-        elif c == "n":
-            text.append(with_offset(l, rng.normal(0.0, SIGMA)) if rng is not None else l)
-            n += 1
         elif c in "mx":
             raise BenchError(f"servo has a line the bench can't offset: {l}")
         else:
-            text.append(l)
+            held.append(l)
     if cs != 1:
         raise BenchError(f"servo has {cs} capacitors between tp and tn, not one Cs")
     if cm is not None:
-        text += [f"vopcm opcm vss dc {cm:.4f}", "Ropp tp opcm 1e12", "Ropn tn opcm 1e12"]
-    text.append(f".ends {name}")
-    return "\n".join(text), n
+        held += [f"vopcm opcm vss dc {cm:.4f}", "Ropp tp opcm 1e12", "Ropn tn opcm 1e12"]
+    out, tally, missing = [], {}, set()
+    try:
+        name = mismatch.offset_copy(dict(subs, servoh=(ports, held)), "servoh", SERVO, nets,
+                                    offset or (lambda key: None), out, tally, missing)
+    except mismatch.NetlistError as e:
+        raise BenchError(f"servo: {e}")
+    if len(out) != 1 or missing:
+        raise BenchError("servo: not one copy of transistors alone")
+    return out[0], name, len(tally), sum(tally.values())
 
 
 def line_deck(tag, header, netlist, vdd, band, vc, servo, cpin, act=True, skew=False):
     """The line WS1..DL at vcp = vc (volts, or 'lo' for cpbias's vc_lo threshold), complementary drive
     through RIN, phase buffers on p0, p8, p7 and p15 into their lanes with the core's pin load cpin, the servo
-    (a held copy) on them."""
+    (the held copy servo = (text, name)) on them."""
     bits = [(band >> i) & 1 for i in range(3)]
     cells = [("xws1", "ip in w1p w1n"), ("xws2", "w1p w1n w2p w2n"), ("xl0", "w2p w2n t0p t0n")]
     cells += [(f"xl{k}", f"t{k - 1}p t{k - 1}n t{k}p t{k}n") for k in range(1, 8)]
@@ -200,14 +212,13 @@ def line_deck(tag, header, netlist, vdd, band, vc, servo, cpin, act=True, skew=F
     body += [f"Cph_{o} {o} 0 {{cphase}}\nCpin_{o} {o} 0 {cpin}" for o in LANES]
     wired = ["ip", "in", "w1p", "w1n", "w2p", "w2n", "dlp", "dln", "bp", "bn", "vcp", "th_lo", "th_hi", "cl_lo",
              "cl_hi", "t0n_b"] + taps + list(LANES)
-    drains = "w1p w1n" if act else "vdd vdd"
     vcline = "evc vcp 0 th_lo 0 1" if vc == "lo" else f"vvc vcp 0 {vc:.6f}"
     t1 = START + (SETTLE + WINDOW) * T
     t0 = START + SETTLE * T
     text = f"""* Haktap servo bench: {tag}
 .include {header}
 .include {netlist}
-{servo}
+{servo[0]}
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
 vsss vsss 0 0
@@ -223,7 +234,7 @@ xcp 0 vdd 0 vdd vdd 0 b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
 {nl.join(body)}
 Cdlp dlp 0 {{2.0e-15*cspread}}
 Cdln dln 0 {{2.0e-15*cspread}}
-xs p7 p8 p15 p0 vdds vdds bn {drains} vdds vsss servoh
+{SERVO} {" ".join(servo_nets(act))} {servo[1]}
 {nl.join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in wired)}
 .option {OPTIONS}
 .control
@@ -307,9 +318,9 @@ class Bench:
         source (aC), the servo's mean current (uA), tp and tn (V), cpbias's vc_lo and vc_top (V), the line's cell
         delay (ps, from p0 to p7 over seven, and from t0p to t1p alone, which stays under a period at every band
         end); a search run reads no pulses (at the band ends A and B may vanish)."""
-        rng = np.random.default_rng([seed, zlib.crc32(b"xs")]) if seed is not None else None
-        servo, self.devices = held_servo(self.subs, "servoh", vd, rng, CM0 * self.vdd)
-        text = line_deck(tag, self.header, self.netlist, self.vdd, band, vc, servo, self.cpin, act, skew)
+        offset = mismatch.seeded(seed) if seed is not None else None
+        text, name, self.devices, self.lines = held_servo(self.subs, vd, servo_nets(act), offset, CM0 * self.vdd)
+        text = line_deck(tag, self.header, self.netlist, self.vdd, band, vc, (text, name), self.cpin, act, skew)
         log = self.ngspice(tag, text)
         try:
             q, isup, vtp, vtn = read_figures(log, "servo", 4)
@@ -447,8 +458,10 @@ class Bench:
         print(f"op_retries = {len(self.retries)}")
         if self.retries:
             print(f"operating point run again with {RETRY}: {', '.join(self.retries)}")
-        print(f"mismatch: {len(SEEDS)} fixed seeds ({SEEDS[0]} to {SEEDS[-1]}) of {SIGMA * 1e3:.0f} mV sigma delvtrand "
-              f"on each of the servo's {self.devices} devices; the line, its bias and buffers without offsets")
+        print(f"mismatch: {len(SEEDS)} fixed seeds ({SEEDS[0]} to {SEEDS[-1]}) of {mismatch.SIGMA * 1e3:.0f} mV sigma "
+              f"delvtrand, one draw a device: the servo's {self.devices} devices ({self.lines} device lines; parallel "
+              f"parts of one type and length on the same four nets are one device, R5-1); the line, its bias and "
+              f"buffers without offsets")
 
 
 def header_param(header, name):

@@ -13,7 +13,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import mismatch  # noqa: E402
 from deck import joined_lines, kit_cell  # noqa: E402
-from mismatch import with_offset  # noqa: E402,F401  (the servo bench's import)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FCK = 4.0e9                        # ckin; the line runs at 2 GHz

@@ -8,55 +8,39 @@ Nrt2 rst rst_n vss vss nmos_rvt l=20n nfin=1   $ as Nrt1
 Nrs tp rst tn vss nmos_sram l=20n nfin=1       $ rst_n low shorts tp to tn; sram: least leakage across Cs
 * pulse a = p7 & !p8 & done. p8x = NOR(p8, dn); ab = NAND(p7, p8x)
 Na1p ia dn vdd vdd pmos_slvt l=20n nfin=2      $ static series device, 2 fins: p8x rises before a pulse
-Na2p p8x p8 ia vdd pmos_slvt l=20n nfin=1      $ lane input: split in two for its offset
-Na3p p8x p8 ia vdd pmos_slvt l=20n nfin=1      $ split twin
-Na2n p8x p8 vss vss nmos_slvt l=20n nfin=1     $ lane input: split in two, ends the pulse
-Na3n p8x p8 vss vss nmos_slvt l=20n nfin=1     $ split twin
+Na2p p8x p8 ia vdd pmos_slvt l=20n nfin=2      $ lane input, 2 fins as its series Na1p
+Na2n p8x p8 vss vss nmos_slvt l=20n nfin=2     $ lane input, 2 fins: ends the pulse
 Na4n p8x dn vss vss nmos_slvt l=20n nfin=1     $ holds p8x low while done is low
-Na5p ab p7 vdd vdd pmos_slvt l=20n nfin=1      $ lane input: split in two
-Na6p ab p7 vdd vdd pmos_slvt l=20n nfin=1      $ split twin
-Na7p ab p8x vdd vdd pmos_slvt l=20n nfin=1     $ ends the pulse: split in two
-Na7q ab p8x vdd vdd pmos_slvt l=20n nfin=1     $ split twin
-Na5n ab p7 xa vss nmos_slvt l=20n nfin=1       $ lane input next to the output: starts the pulse; split in two
-Na6n ab p7 xa vss nmos_slvt l=20n nfin=1       $ split twin
+Na5p ab p7 vdd vdd pmos_slvt l=20n nfin=2      $ lane input, 2 fins
+Na7p ab p8x vdd vdd pmos_slvt l=20n nfin=2     $ ends the pulse, 2 fins
+Na5n ab p7 xa vss nmos_slvt l=20n nfin=2       $ lane input next to the output: starts the pulse, 2 fins
 Na7n xa p8x vss vss nmos_slvt l=20n nfin=2     $ stack foot, 2 fins: on long before the pulse
-Na8p a ab vdd vdd pmos_slvt l=20n nfin=1       $ a: the bottom switch's own driver; 2 fins as two (0.07-0.1 ps a 10 mV each)
-Na8q a ab vdd vdd pmos_slvt l=20n nfin=1       $ split twin
-Na8n a ab vss vss nmos_slvt l=20n nfin=1       $ split in two
-Na8m a ab vss vss nmos_slvt l=20n nfin=1       $ split twin
-Na9p ad a vdd vdd pmos_slvt l=20n nfin=1       $ ad = !a: the top switches' own driver
-Na9n ad a vss vss nmos_slvt l=20n nfin=1       $ 1+1 fins into the top switches' 2 fins
+Na8p a ab vdd vdd pmos_slvt l=20n nfin=2       $ a: the bottom switch's own driver, 2 fins
+Na8n a ab vss vss nmos_slvt l=20n nfin=2       $ as Na8p
+Na9p ad a vdd vdd pmos_slvt l=20n nfin=1       $ ad = !a: the top switch's own driver
+Na9n ad a vss vss nmos_slvt l=20n nfin=1       $ 1+1 fins into the top switch's 2 fins
 * pulse b = p15 & !p0 & done: a copy of pulse a
 Nb1p ib dn vdd vdd pmos_slvt l=20n nfin=2      $ as Na1p
-Nb2p p0x p0 ib vdd pmos_slvt l=20n nfin=1      $ as Na2p
-Nb3p p0x p0 ib vdd pmos_slvt l=20n nfin=1      $ as Na3p
-Nb2n p0x p0 vss vss nmos_slvt l=20n nfin=1     $ as Na2n
-Nb3n p0x p0 vss vss nmos_slvt l=20n nfin=1     $ as Na3n
+Nb2p p0x p0 ib vdd pmos_slvt l=20n nfin=2      $ as Na2p
+Nb2n p0x p0 vss vss nmos_slvt l=20n nfin=2     $ as Na2n
 Nb4n p0x dn vss vss nmos_slvt l=20n nfin=1     $ as Na4n
-Nb5p bb p15 vdd vdd pmos_slvt l=20n nfin=1     $ as Na5p
-Nb6p bb p15 vdd vdd pmos_slvt l=20n nfin=1     $ as Na6p
-Nb7p bb p0x vdd vdd pmos_slvt l=20n nfin=1     $ as Na7p
-Nb7q bb p0x vdd vdd pmos_slvt l=20n nfin=1     $ as Na7q
-Nb5n bb p15 xb vss nmos_slvt l=20n nfin=1      $ as Na5n
-Nb6n bb p15 xb vss nmos_slvt l=20n nfin=1      $ as Na6n
+Nb5p bb p15 vdd vdd pmos_slvt l=20n nfin=2     $ as Na5p
+Nb7p bb p0x vdd vdd pmos_slvt l=20n nfin=2     $ as Na7p
+Nb5n bb p15 xb vss nmos_slvt l=20n nfin=2      $ as Na5n
 Nb7n xb p0x vss vss nmos_slvt l=20n nfin=2     $ as Na7n
-Nb8p b bb vdd vdd pmos_slvt l=20n nfin=1       $ as Na8p
-Nb8q b bb vdd vdd pmos_slvt l=20n nfin=1       $ as Na8q
-Nb8n b bb vss vss nmos_slvt l=20n nfin=1       $ as Na8n
-Nb8m b bb vss vss nmos_slvt l=20n nfin=1       $ as Na8m
+Nb8p b bb vdd vdd pmos_slvt l=20n nfin=2       $ as Na8p
+Nb8n b bb vss vss nmos_slvt l=20n nfin=2       $ as Na8n
 Nb9p bd b vdd vdd pmos_slvt l=20n nfin=1       $ as Na9p
 Nb9n bd b vss vss nmos_slvt l=20n nfin=1       $ as Na9n
 * top source: a mirror of the cells' current, cut while done is low
 Nbm pd bn be vss nmos_slvt l=20n nfin=2        $ pump reference off bn: follows the cells' current
 Nbe be done vss vss nmos_slvt l=20n nfin=2     $ enable in the reference branch: takes no headroom from top
 Npd pd pd vdd vdd pmos_slvt l=40n nfin=2       $ 40 nm diode of the mirror
-Nts top pd vdd vdd pmos_slvt l=40n nfin=4      $ 2x the reference, 14-28 uA over the corners: what two 1-fin rvt switches pass in saturation at ss
+Nts top pd vdd vdd pmos_slvt l=40n nfin=4      $ 2x the reference, 14-28 uA over the corners: what a 2-fin rvt switch passes in saturation at ss
 * H-bridge of saturated switches: top and bot sit at the switches' own gate drive, whatever tp and tn
-Nsa1 top ad tp vdd pmos_rvt l=20n nfin=1       $ rvt, 2 fins as two: saturated, top near 0.52 V at ss, so tp - tn leaves top alone (leak)
-Nsa3 top ad tp vdd pmos_rvt l=20n nfin=1       $ split twin: a switch's offset moves top by its Vt (0.15 ps a 10 mV a half, bench sweep)
-Nsa2 tn a bot vss nmos_lvt l=20n nfin=1        $ lvt 1 fin: saturated, bot near 0.15 V at ss; 0.26 ps a 10 mV, the largest; a twin adds to bot's charge (leak)
-Nsb1 top bd tn vdd pmos_rvt l=20n nfin=1       $ as Nsa1
-Nsb3 top bd tn vdd pmos_rvt l=20n nfin=1       $ as Nsa3
+Nsa1 top ad tp vdd pmos_rvt l=20n nfin=2       $ rvt, 2 fins: saturated, top near 0.52 V at ss, so tp - tn leaves top alone (leak)
+Nsa2 tn a bot vss nmos_lvt l=20n nfin=1        $ lvt 1 fin: saturated, bot near 0.15 V at ss; 0.26 ps a 10 mV; a second fin adds to bot's charge (leak)
+Nsb1 top bd tn vdd pmos_rvt l=20n nfin=2       $ as Nsa1
 Nsb2 tp b bot vss nmos_lvt l=20n nfin=1        $ as Nsa2
 * dump: top to bot while neither pulse; ds = NAND(ab, bb), symmetric in a and b
 Ndg1 ds ab vdd vdd pmos_slvt l=20n nfin=1      $ minimum: the dump's edges only move charge common to A and B
@@ -69,14 +53,8 @@ Nc1 bot tp ce vss nmos_lvt l=20n nfin=1        $ lvt 1 fin a side: common mode n
 Nc2 bot tn ce vss nmos_lvt l=20n nfin=1        $ as Nc1
 Nce ce done vss vss nmos_slvt l=20n nfin=4     $ enable, 4 fins: a few mV of headroom; off, bot floats and tp, tn keep their charge
 * actuator: a pair in weak inversion on WS1's outputs, tail from bn (cut with bn in standby)
-Nkp1 w1p tp kt vss nmos_slvt l=40n nfin=2      $ 8 fins a side: weak inversion, most gm per current
-Nkp2 w1p tp kt vss nmos_slvt l=40n nfin=2      $ split in four: the pair's offset times G/I is an offset of the loop (0.10-0.13 ps a 10 mV each)
-Nkp3 w1p tp kt vss nmos_slvt l=40n nfin=2      $ as Nkp2
-Nkp4 w1p tp kt vss nmos_slvt l=40n nfin=2      $ as Nkp2
-Nkn1 w1n tn kt vss nmos_slvt l=40n nfin=2      $ as Nkp1
-Nkn2 w1n tn kt vss nmos_slvt l=40n nfin=2      $ as Nkp2
-Nkn3 w1n tn kt vss nmos_slvt l=40n nfin=2      $ as Nkp2
-Nkn4 w1n tn kt vss nmos_slvt l=40n nfin=2      $ as Nkp2
+Nkp w1p tp kt vss nmos_slvt l=40n nfin=8       $ 8 fins a side: weak inversion, most gm per current; its offset times G/I is an offset of the loop
+Nkn w1n tn kt vss nmos_slvt l=40n nfin=8       $ as Nkp
 Nkt kt bn vss vss nmos_slvt l=20n nfin=8       $ tail, 8 fins on bn: K 330-520 ps/V, so G stays under a tenth of I K at ff
 Cs tp tn {250e-15*cspread}                     $ a_s = I K / Cs in 0.01-0.05 at every corner; holds tp - tn in standby
 Ccp tp vss {10e-15*cspread}                    $ common-mode capacitor: holds the common mode through a pulse

@@ -1,4 +1,4 @@
-"""Tests of bench/sens.py's carrying of a move to lock and its sums (design review R3-6)."""
+"""Tests of bench/sens.py: its one-device groups (R5-1), the carrying of a move to lock and its sums (R3-6)."""
 import os
 import sys
 import unittest
@@ -7,6 +7,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "bench"))
+import mismatch  # noqa: E402
 import sens  # noqa: E402
 
 BASE = np.full(16, 31.25)
@@ -82,25 +83,47 @@ class Sums(unittest.TestCase):
             sens.step_sigma(np.zeros(15), np.zeros(16))
 
 
-class OneOffset(unittest.TestCase):
-    SUBS = {"cell": ("a b vdd vss", ["Nx a b vss vss nmos_slvt l=20n nfin=2 $ note", "Ny b a vdd vdd pmos_slvt l=20n nfin=3",
-                                     "C1 a vss 1f"])}
+class Groups(unittest.TestCase):
+    # a cell whose rail is written as three legs (one swapped end to end), an inverter and a nested buffer
+    SUBS = {"cell": ("a y bp vdd vss", ["Np1 s bp vdd vdd pmos_slvt l=40n nfin=3 $ leg",
+                                         "Np2 s bp vdd vdd pmos_slvt l=40n nfin=3",
+                                         "Np3 vdd bp s vdd pmos_slvt l=40n nfin=3",
+                                         "Ni y a s vdd pmos_slvt l=20n nfin=9", "C1 y vss 1f",
+                                         "xb y yb vdd vss buf"]),
+            "buf": ("a y vdd vss", ["Nn y a vss vss nmos_slvt l=20n nfin=1 m=2", "Np y a vdd vdd pmos_slvt l=20n nfin=3"])}
+    INSTANCES = [("xl2", "cell", "t1 t2 bp vdd 0"), ("xl3", "cell", "t2 t3 bp vdd 0"), ("xpb", "buf", "t3 p3 vdd 0")]
 
-    def test_only_the_named_device(self):
-        text, name = sens.one_offset(self.SUBS, "xl3", "cell", "Ny", 0.01)
-        self.assertEqual(name, "cell__xl3")
-        lines = text.splitlines()
-        self.assertEqual(lines[0], ".subckt cell__xl3 a b vdd vss")
-        self.assertIn("delvtrand=0.010000", lines[2])
-        self.assertNotIn("delvtrand", lines[1])
-        self.assertEqual(lines[1], self.SUBS["cell"][1][0])
+    def test_one_device_a_group_named_by_its_first_part(self):
+        got = sens.device_groups(self.SUBS, "xl3", self.INSTANCES)
+        self.assertEqual([n for n, _, _ in got], ["xl3.Np1+Np2+Np3", "xl3.Ni", "xl3.xb.Nn", "xl3.xb.Np"])
+        self.assertEqual(sum(f for _, _, f in got[0][2]), 9)
+        g = mismatch.groups(self.SUBS, [(p, s, n.split()) for p, s, n in self.INSTANCES])
+        self.assertEqual(got[0][2], g[got[0][1]])
+        self.assertEqual([n for n, _, _ in sens.device_groups(self.SUBS, "xpb", self.INSTANCES)], ["xpb.Nn", "xpb.Np"])
 
-    def test_missing_device_fails(self):
+    def test_rewrite_as_one_device_same_keys(self):
+        one = dict(self.SUBS, cell=("a y bp vdd vss", ["Np s bp vdd vdd pmos_slvt l=40n nfin=9"] + self.SUBS["cell"][1][3:]))
+        legs = sens.device_groups(self.SUBS, "xl3", self.INSTANCES)
+        merged = sens.device_groups(one, "xl3", self.INSTANCES)
+        self.assertEqual([k for _, k, _ in legs], [k for _, k, _ in merged])
+
+    def test_offset_moves_every_part_and_nothing_else(self):
+        _, key, parts = sens.device_groups(self.SUBS, "xl3", self.INSTANCES)[0]
+        out, tally, missing = [], {}, set()
+        for path, sub, nets in self.INSTANCES:
+            mismatch.offset_copy(self.SUBS, sub, path, nets.split(), lambda k: sens.DV if k == key else None,
+                                 out, tally, missing)
+        moved = [l.split()[0] for block in out for l in block.splitlines() if "delvtrand=0.010000" in l]
+        self.assertEqual(moved, ["Np1", "Np2", "Np3"])
+        self.assertTrue(all(block.startswith(".subckt cell__xl3") for block in out
+                            if "delvtrand" in block))
+        self.assertEqual(tally[key], len(parts))
+
+    def test_missing_or_empty_fails(self):
         with self.assertRaises(sens.BenchError):
-            sens.one_offset(self.SUBS, "xl3", "cell", "Nz", 0.01)
-
-    def test_devices(self):
-        self.assertEqual(sens.devices(self.SUBS, "cell"), ["Nx", "Ny"])
+            sens.device_groups(self.SUBS, "xl3", self.INSTANCES + [("xk", "BUFx2_ASAP7_75t_R", "0 vdd a b")])
+        with self.assertRaises(sens.BenchError):
+            sens.device_groups(self.SUBS, "xl9", self.INSTANCES)
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "bench"))
+import mismatch  # noqa: E402
 import servo as sb  # noqa: E402
 from spacing import BenchError  # noqa: E402
 
@@ -176,23 +177,70 @@ class Netlist(unittest.TestCase):
         return {"servo": ("p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss", body)}
 
     def test_held(self):
-        text, n = sb.held_servo(self.subs(self.BODY), "servoh", 0.02, np.random.default_rng(1), 0.4)
-        self.assertEqual(n, 1)
+        text, name, n, lines = sb.held_servo(self.subs(self.BODY), 0.02, sb.servo_nets(), mismatch.seeded(1), 0.4)
+        self.assertEqual((n, lines), (1, 1))
+        self.assertEqual(name, "servoh__xs")
+        self.assertEqual(text.splitlines()[0], ".subckt servoh__xs p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss")
         self.assertIn("vhold tp tn dc 0.020000", text)
         self.assertNotIn("Cs tp tn", text)
         self.assertIn("delvtrand=", text.splitlines()[1])
         self.assertIn("Ropp tp opcm 1e12", text)
 
+    def test_held_without_offsets(self):
+        text, _, _, _ = sb.held_servo(self.subs(self.BODY), 0.02, sb.servo_nets())
+        self.assertNotIn("delvtrand", text)
+        self.assertNotIn("opcm", text)
+
     def test_held_reversed(self):
         body = [l.replace("Cs tp tn", "Cs tn tp") for l in self.BODY]
-        text, _ = sb.held_servo(self.subs(body), "servoh", 0.02)
+        text, _, _, _ = sb.held_servo(self.subs(body), 0.02, sb.servo_nets())
         self.assertIn("vhold tn tp dc -0.020000", text)
+
+    def offsets(self, body, seed=3, act=True):
+        """Each device line's delvtrand in a held copy: name -> volts."""
+        text, _, n, lines = sb.held_servo(self.subs(body), 0.0, sb.servo_nets(act), mismatch.seeded(seed))
+        got = {l.split()[0]: float(l.split("delvtrand=")[1].split()[0]) for l in text.splitlines() if "delvtrand=" in l}
+        return got, n, lines
+
+    def test_a_twin_draws_once_however_written(self):
+        # a lane input as two 1-fin lines, as one 2-fin line and as 'nfin=1 m=2'; drain and source swapped on one
+        twin = ["Na2p p8x p8 ia vdd pmos_slvt l=20n nfin=1 $ lane input", "Na3p ia p8 p8x vdd pmos_slvt l=20n nfin=1"]
+        one = ["Na2p p8x p8 ia vdd pmos_slvt l=20n nfin=2 $ lane input"]
+        mult = ["Na2p p8x p8 ia vdd pmos_slvt l=20n nfin=1 m=2"]
+        other = ["Nkt kt bn vss vss nmos_slvt l=20n nfin=8", "Nts top pd vdd vdd pmos_slvt l=40n nfin=4"]
+        got2, n2, l2 = self.offsets(self.BODY + twin + other)
+        got1, n1, l1 = self.offsets(self.BODY + one + other)
+        gotm, _, _ = self.offsets(self.BODY + mult + other)
+        self.assertEqual((n2, l2), (4, 5))
+        self.assertEqual((n1, l1), (4, 4))
+        self.assertEqual(got2["Na2p"], got2["Na3p"])
+        self.assertEqual(got2["Na2p"], got1["Na2p"])
+        self.assertEqual(got1["Na2p"], gotm["Na2p"])
+        for d in ("Nx", "Nkt", "Nts"):
+            self.assertEqual(got2[d], got1[d])                # a rewrite moves no other draw
+        self.assertEqual(len({got1[d] for d in ("Nx", "Na2p", "Nkt", "Nts")}), 4)
+        self.assertNotEqual(got1["Na2p"], self.offsets(self.BODY + one + other, seed=4)[0]["Na2p"])
+
+    def test_draw_is_the_groups(self):
+        # a device draws mismatch.draw of its group's key over the servo's instance, whatever the deck ties
+        # its pins to (the actuator's drains on WS1's outputs or on vdd)
+        body = self.BODY + ["Nkp w1p tp kt vss nmos_slvt l=40n nfin=8"]
+        g = mismatch.groups(self.subs(body), [(sb.SERVO, "servo", sb.servo_nets())])
+        key = next(k for k, parts in g.items() if parts[0][1] == "Nkp")
+        on, _, _ = self.offsets(body)
+        self.assertAlmostEqual(on["Nkp"], mismatch.draw(3, key), 6)
+        self.assertEqual(on, self.offsets(body, act=False)[0])
 
     def test_no_or_two_cs_fails(self):
         with self.assertRaises(BenchError):
-            sb.held_servo(self.subs([l for l in self.BODY if not l.startswith("Cs")]), "servoh", 0.0)
+            sb.held_servo(self.subs([l for l in self.BODY if not l.startswith("Cs")]), 0.0, sb.servo_nets())
         with self.assertRaises(BenchError):
-            sb.held_servo(self.subs(self.BODY + ["Cs2 tp tn {1e-15*cspread}"]), "servoh", 0.0)
+            sb.held_servo(self.subs(self.BODY + ["Cs2 tp tn {1e-15*cspread}"]), 0.0, sb.servo_nets())
+
+    def test_instance_or_m_line_fails(self):
+        for bad in ("xinv a b vdd vss inv", "M1 a tp vss vss nmos_slvt l=20n"):
+            with self.assertRaises(BenchError):
+                sb.held_servo(self.subs(self.BODY + [bad]), 0.0, sb.servo_nets())
 
     def test_cs(self):
         cw = 0.15e-15

@@ -24,8 +24,10 @@ B from p15 rising to p0 rising. A = p7 and not p8, B = p15 and not p0, each from
 inverter on the ending phase and a two-input gate); nominally A and B are each T/16 wide (31.25 ps at
 2 GHz) and never overlap (A ends at T/2, B at T). The gates read the lane outputs p7, p8, p15 and p0 on
 their 40 fF; the other twelve lanes and the four dummies carry a capacitor equal to a gate's input, so
-every phase keeps the same load (DR-7). The gates' devices are split where the one-device sweep shows
-it pays (their own offsets count in the residual).
+every phase keeps the same load (DR-7). The gates' own offsets count in the residual. (This plan first
+split the gates' devices where the one-device sweep showed it paid; parallel parts of one type and length
+on the same four nets are one device and draw one offset, architecture section 2 and R5-1, so a split
+lowers nothing.)
 
 ## Integrator
 
@@ -90,9 +92,9 @@ power <= 0.1 mW at tt 2.4 GHz; settles within 0.25 us at every corner; holds its
 - Offsets (S-2, S-3). A per-group budget: pulse gates 0.3 ps, switch drivers and switches 0.2 ps, leak
   residual 0.25 ps, in quadrature 0.44 ps. The first prototype (minimum gates, ss 105 C, 8 seeds of the
   servo's own devices) read 0.85 ps sigma; its one-device sweep put the bridge's top switches and the
-  gates' input devices first (0.13-0.21 ps each). Split the input devices and drive the switches from
-  their own inverters; chopping the gates' roles every logic cycle is the fallback if splitting can't
-  reach the budget.
+  gates' input devices first (0.13-0.21 ps each). Drive the switches from their own inverters; chopping
+  the gates' roles every logic cycle is the next step. (This bullet first asked to split the input devices
+  as well; under R5-1 a split device is still one device, so that gains nothing.)
 - Headroom (S-4). The common mode comes from the bottom sink's lvt pair (about 0.35-0.45 V), the
   actuator's slvt pair sits below it with its tail; K_(A-B) of 120 ps/V or more keeps the range inside
   +-0.1 V. The block bench runs the range's ends at ss 0 and 105 C.
@@ -112,7 +114,8 @@ power <= 0.1 mW at tt 2.4 GHz; settles within 0.25 us at every corner; holds its
 
 ## Built as a block (first form)
 
-circuit/servo.sp holds the servo as the revised plan has it, 70 devices, and bench `servo`
+circuit/servo.sp holds the servo as the revised plan has it, 48 devices (its 18 twins, once written as
+70 lines, are now written as the single devices they are), and bench `servo`
 (bench/servo.py, `make servo`) runs it on the line with tp - tn held. It is not yet in the core: the
 core's instance, the pfd's `done` as a port, the spacing bench's two-dimensional search (S-10), the
 loop run's preset (S-12) and the model's state (S-13) come next. What the build taught, against the
@@ -124,8 +127,8 @@ plan:
   bottom nodes at their own gate drive and halve it. The residual fraction is then (G/I) / (G/I + K),
   so K alone sets it: about 330 ps/V or more, from a weak-inversion actuator pair with an 8-fin tail on
   bn. A 40 uA pump does not pass saturated 1-fin switches at ss 0.665 V; 13-29 uA over the corners does.
-- The actuator's own offset enters the residual as its offset voltage times G/I, whatever K is: the pair
-  is split four a side.
+- The actuator's own offset enters the residual as its offset voltage times G/I, whatever K is. Each side
+  is one 8-fin device (once written as four 2-fin lines), so only a lower G/I lowers it.
 - A switch's threshold sets the top node's voltage through the pulse, 0.15-0.26 ps a 10 mV, not the 0.05 ps
   of charge injection the first plan counted (S-3).
 - sram switches (S-5) pass only about 4 uA at ss, too little; cutting the sink by holding bot at vss
@@ -136,8 +139,14 @@ plan:
   range's ends where the linear gain gives 30 ps.
 - The actuator's tail is cut with bn in standby, not by done, so it acts through the eight wake cycles
   (a departure from S-6, open).
-- The offset budget is missed at every corner (0.57-0.85 ps sigma against 0.35 for this block's part):
-  the bridge's NMOS switches (0.25-0.26 ps each), the PMOS switch halves and the lane inputs (0.14-0.16 ps
-  each) and the actuator (0.33 ps in all) lead. Splitting every group 2.3x more would take about 150
-  more devices (R4-9); chopping the gates' roles and the bridge every logic cycle would cancel the gate
-  and switch terms but not the actuator's, which needs a lower G/I.
+- The offset budget is missed at every corner: 0.68 / 1.00 / 0.56 ps sigma at tt / ss / ff against 0.35
+  for this block's part, over 8 fixed seeds with one 10 mV draw a device (R5-1; `signoff sim
+  signoff/haktap.toml servo --corner tt` and ss and ff, 2026-12-22, the R5-1 session). A second set of 8
+  seeds under the same rule read 0.81 / 1.06 / 0.62 ps: a sigma from 8 seeds is good to about a quarter.
+  The figures once printed, 0.66 / 0.80 / 0.57 ps, drew each twin's halves apart and so counted 70
+  devices where silicon has 48 (doc/notes/servo-one-device-offset.md). The bridge's NMOS switches
+  (0.25-0.26 ps a 10 mV each, one device each), the PMOS switches and the lane inputs (0.14-0.16 ps a half
+  in the sweep of the split form, so about twice that a device, not rerun) and the actuator lead. A split
+  lowers none of them. Chopping the gates' roles and the bridge every logic cycle would cancel the gate
+  and switch terms but not the actuator's, which needs a lower G/I; a device's term falls with its delay
+  gain per volt of gate (longer, at a higher overdrive).
