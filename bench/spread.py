@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import mismatch  # noqa: E402
-from deck import kit_cell, pin_wires  # noqa: E402
-from spacing import Bench, BenchError, check_leaves, read_subckts, run_ngspice  # noqa: E402
+from deck import pin_wires  # noqa: E402
+from spacing import Bench, BenchError, check_leaves, kit_text, read_subckts, run_ngspice  # noqa: E402
 
 FCK = 4.8e9                        # ckin, the top lane rate
 TCK = 1.0 / FCK
@@ -164,10 +164,7 @@ class Spread:
             text = f.read()
         self.subs = read_subckts(text)
         check_leaves(self.subs, LEAVES)
-        try:
-            self.kit = "" if f".subckt {BUF.lower()} " in text.lower() else kit_cell(BUF)
-        except (OSError, ValueError) as e:
-            raise BenchError(str(e))
+        self.kit = kit_text(text)
 
     def run(self, seed):
         """One transient: its duty errors, Vc and div2's tally."""
