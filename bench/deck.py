@@ -102,8 +102,11 @@ def bias_load(netlist_text, bp, bn, tag=""):
 
 def tap_load(netlist_text, name):
     """name (in vdd vss): the load a phase buffer puts on its tap, built from the netlist's own phbuf: its
-    first two stages (the devices gated by its input, then those gated by their outputs), parallel parts as
-    one device, each inner net with its wire load; the third stage's gates are left off the second's output."""
+    first stage (the devices gated by its input) and the second stage's gates (the devices gated by the
+    first's output, each with its drain on its own source), parallel parts as one device, the inner net
+    with its wire load. Left open, the second stage's output would be a stiff node with nothing on it
+    (ngspice stopped on a time step too small); its gates alone give the line delays of the whole buffer
+    into its lane within 0.05 ps (a loop bench line deck at tt, 3.2 GHz)."""
     ports, body = subckt(netlist_text, "phbuf")
     inp, rails = ports.split()[0], set(ports.split()[2:])
     devs = [mismatch.device(l) for l in body if l.lstrip()[:1].lower() == "n"]
@@ -112,25 +115,20 @@ def tap_load(netlist_text, name):
     first = {n for d in devs if d["nets"][1] == inp for n in (d["nets"][0], d["nets"][2])} - rails
     if not first:
         raise ValueError("no phbuf device is gated by its input")
-    pick = lambda d: d["nets"][1] == inp or d["nets"][1] in first      # noqa: E731
-    lines = mismatch.merged({"phbuf": (ports, body)}, "phbuf", pick)
-    inner = sorted({n for l in lines for n in l.split()[1:5]} - rails - {inp})
-    wires = [f"Cw_{n} {n} {ports.split()[3]} {{cwire*cspread}}" for n in inner]
+    lines = []
+    for line in mismatch.merged({"phbuf": (ports, body)}, "phbuf", lambda d: d["nets"][1] in first | {inp}):
+        w = line.split()
+        if w[2] in first:                                # second stage: drain on its source
+            w[1] = w[3]
+        lines.append(" ".join(w))
+    wires = [f"Cw_{n} {n} {ports.split()[3]} {{cwire*cspread}}" for n in sorted(first)]
     pins = f"{inp} {ports.split()[2]} {ports.split()[3]}"
     return "\n".join([f".subckt {name} {pins}"] + lines + wires + [f".ends {name}"])
 
 
-def bias_nodeset(vc, vdd, inst, bp, bn):
-    """Where cpbias settles at vcp = vc, near enough to start from: bn and its 20 nm copy bni at vc (the
-    copy's diode matches the replica; the cells' longer diode sits a few tens of mV above), bp a device's
-    drop below vdd, the rails about vc on either side and the string's middle at vc."""
-    return (f".nodeset v({bn})={vc:.4f} v({inst}.bni)={vc:.4f} v({bp})={vdd - vc:.4f} v({inst}.x)={vc:.4f} "
-            f"v({inst}.vbnp)={vc + 0.035:.4f} v({inst}.vbnn)={vc - 0.035:.4f}")
-
-
 def line_subckt(netlist_text):
     """lineb: the line's head as in the core, WS1, WS2, L0 (tap 0), L1, L2, L3 and a load stage after L3,
-    each tap with a phase buffer's first two stages (tap_load), bias from its own cpbias (pump off), vcp
+    each tap with a phase buffer's load (tap_load), bias from its own cpbias (pump off), vcp
     from a source. Every line cell is the same cell with the same load (DR-7), so tap 0 to tap 8 is eight
     times the mean delay of L1 and L2, whose input edge has settled to the line's own."""
     nets = (["w1p", "w1n", "w2p", "w2n"] + [f"t{k}{s}" for k in range(4) for s in "pn"]
@@ -138,7 +136,7 @@ def line_subckt(netlist_text):
     wires = "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in nets)
     bufs = "\n".join(f"xpb{k}{s} t{k}{s} vdd 0 lphin" for k in range(4) for s in "pn")
     return f"""
-* a phase buffer's first two stages, from the netlist
+* a phase buffer's load on its tap, from the netlist
 {tap_load(netlist_text, "lphin")}
 .subckt lineb ip in vcp b0 b1 b2 vdd
 xcp 0 vdd 0 vdd vdd 0 b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias

@@ -24,15 +24,14 @@ Np3 out n2 vdd vdd pmos_slvt l=20n nfin=24
 
 
 class TapLoad(unittest.TestCase):
-    def test_first_two_stages_merged(self):
+    def test_first_stage_and_the_second_stage_gates(self):
         got = deck.tap_load(BUF, "ld").splitlines()
         self.assertEqual(got, [".subckt ld in vdd vss",
                                "N0 n1 in vss vss nmos_slvt l=20n nfin=2",
                                "N1 n1 in vdd vdd pmos_slvt l=20n nfin=3",
-                               "N2 n2 n1 vss vss nmos_slvt l=20n nfin=7",
-                               "N3 n2 n1 vdd vdd pmos_slvt l=20n nfin=10",
+                               "N2 vss n1 vss vss nmos_slvt l=20n nfin=7",
+                               "N3 vdd n1 vdd vdd pmos_slvt l=20n nfin=10",
                                "Cw_n1 n1 vss {cwire*cspread}",
-                               "Cw_n2 n2 vss {cwire*cspread}",
                                ".ends ld"])
 
     def test_unreadable_buffer_fails(self):
