@@ -178,7 +178,7 @@ Block figures (project benches; each names the command and the run that made it)
 |---|---|---|---|
 | div2 | duty error; power at 4.8 GHz; fmax (`make divider`, every corner at 0 and 105 C, the div2 work of an earlier issue) | 0.015-0.20 ps; 26-36 uW; 8 GHz at ss, 12 GHz at tt and ff | 0.3 ps; 150 uW; 6 GHz at ss |
 | div2 | restart parity after an odd and an even hold (`make wake`, tt, ss, ff, the div2 work) | right in both, within 0.11 ps of the old grid | R2-3 |
-| div2 | duty spread under 10 mV mismatch, 8 seeds, tt 4.8 GHz, q alone / q-qb crossing (a throw-away deck of the div2 work) | 0.19 / 0.16 ps sigma; 0.33 ps for q alone at ss 105 C before the parity divider, not rerun | 0.25 ps |
+| div2 | duty spread under 10 mV mismatch, one draw a device (R5-1), 8 seeds on div2's 122 devices, 4.8 GHz in the core's load (WS1, WS2, the kit BUFx2 pair, div16), q alone / q - qb crossing (`make spread`, tt, ss 105 C, ff 0 C, this issue's session on the committed div2) | tt 0.46 / 0.16 ps sigma, ss 0.66 / 0.22, ff 0.36 / 0.13; q's nominal duty error +0.15 / +0.31 / +0.05 ps; an earlier draw of the same seeds (the key before 058cb11) gave the crossing 0.27 / 0.40 / 0.21 ps, so eight seeds settle this figure only to within about a factor of two | 0.25 ps (section 7: 0.15 ps without the servo) |
 | div2 | standby power, held, tt 4.8 GHz (`make wake`) | 16.2 uW, 6.7 of it the parity divider | 15 uW with the input pin |
 | cpbias | current mismatch; charge mismatch of one 20 ps pulse (`make pump`) | 4.2 / 5.1 / 3.8 %; 9.0 / 9.6 / 7.5 % at tt / ss / ff (an earlier issue's session, after the pump current cut) | 5 % |
 | cpbias | phase shift of the pump alone with up and dn together (lock_offset_ps) | 0.78 / 0.72 / 0.79 ps at tt / ss / ff (an earlier issue's session) | 0.3 ps share of 0.7 |
@@ -188,11 +188,11 @@ Block figures (project benches; each names the command and the run that made it)
 | pfd | reset pulse, tt / ss / ff (`make detector`, the first loop's session; crossings of an earlier issue) | 16.6 / 21.7 / 14.0 ps; 14.8-20.2 ps at the crossings | 10-25 ps |
 | pfd | up/dn skew; gain error at +-1 ps | under 0.001 ps; 1.7-5.9 % | 0.5 ps |
 | sampler | early and late at both signs; decision offsets late / early | right everywhere; 7-12 / -1 to -2 ps | under 26 ps (R2-1) |
-| dcell | one device's 10 mV offset at the spacing bench's lock, ss (`make sens CORNER=ss`, run in the phase-spacing issue's session on a copy of the committed cell whose cpbias lacked the 0.15 fF wire on bni): the cell's own step, p7 to p8 a cell, an ordinary step with every cell and buffer drawn | 1.40 ps, 1.26 ps, 2.22 ps sigma (1.86, 2.33, 3.20 on the cell before); legs 0.30-0.56, inverters 0.44-0.61, keepers 0.16-0.78 ps each | own step 0.7 ps, rise-fall 0.2 ps a cell, ordinary step 0.95 ps |
-| servo | at tt / ss / ff (`make servo`, the phase-spacing issue's session, on the committed cell; ss at 105 C, ff at 0 C): K; pump current; leak and its share of the loop's charge gain; a_s; offset, nominal and sigma over 8 seeds on its own devices; range; drift over 10 us of standby; power at 2 GHz | 429 / 493 / 332 ps/V; 19.8 / 13.3 / 28.6 uA; 0.56 / 0.45 / 0.78 fF, 6.2 / 6.4 / 7.6 %; 0.033 / 0.022 / 0.044; -0.24 / -0.49 / -0.08 ps, 0.66 / 0.80 / 0.57 ps; +-29-31 ps; 0.015 / 0.063 / 0.015 ps; 67 / 46 / 97 uW; 3.3-3.5 CPU-minutes a corner | residual 10 %; a_s 0.01-0.05; offset sigma 0.35 ps of the 0.5; range +-12 ps; drift 0.05 ps; 0.1 mW |
+| dcell | one device's 10 mV offset at the spacing bench's lock, ss, every part of a device together (R5-1) (`make sens CORNER=ss`, this issue's session on the committed cell): the cell's own step, p7 to p8 a cell, an ordinary step with every cell and buffer drawn | 1.97 ps, 1.30 ps, 3.00 ps sigma (1.40, 1.26, 2.22 with the rail legs and the buffers' input legs drawn apart; 1.86, 2.33, 3.20 on the cell before); rails 1.63 (pull-up) and 0.92 ps (pull-down), inverters 0.45-0.60, keepers 0.16-0.80 ps each; a phase buffer 0.85 ps, its input pull-down 0.69 | own step 0.7 ps, rise-fall 0.2 ps a cell, ordinary step 0.95 ps |
+| servo | at tt / ss / ff (`make servo`, this issue's session, on the committed cell; ss at 105 C, ff at 0 C): K; pump current; leak and its share of the loop's charge gain; a_s; offset, nominal and sigma over 8 seeds on its own devices, one draw a device (R5-1: its 48 devices); range; drift over 10 us of standby; power at 2 GHz | 429 / 493 / 332 ps/V; 19.8 / 13.3 / 28.6 uA; 0.56 / 0.45 / 0.78 fF, 6.2 / 6.4 / 7.6 %; 0.033 / 0.022 / 0.044; -0.24 / -0.49 / -0.08 ps, 0.68 / 1.00 / 0.56 ps (0.81 / 1.06 / 0.62 on an earlier draw of the same seeds; 0.66 / 0.80 / 0.57 with its twins drawn apart as 70 lines); +29.4/-31.2, +29.8/-33.1, +29.2/-29.9 ps; 0.015 / 0.058 / 0.016 ps; 67 / 46 / 97 uW; 5.6-7.4 CPU-minutes a corner | residual 10 %; a_s 0.01-0.05; offset sigma 0.35 ps of the 0.5; range +-12 ps; drift 0.05 ps; 0.1 mW |
 | phbuf | edge 20-80 % at ss; input capacitance (`make phbuf`, crossings) | 13.8 ps (12.0-13.8 at ss crossings); 0.27-0.37 fF | 15 ps; 1 fF |
 | loopcap | leakage; droop over 10 us; net wake step with cpbias in standby, ff 105 C (`make hold CORNER=ff` at 105 C, an earlier issue's session, 320 fF) | 0.042 nA; 3.1 mV; 8.3 / 10.7 / 11.8 mV at floor / middle / top | 0.5 nA; 37 mV; 5 mV |
-| vcmon | decides 5 mV; decision time; kickback; offset sigma lo / hi against a quarter of the guard, 8 seeds (`make vcmon`, tt / ss / ff, the vcmon work) | yes; 73 / 104 / 56 ps; 0.099 / 0.062 / 0.151 mV; 2.72 / 5.55, 2.92 / 6.67, 2.62 / 9.29 mV against 4.46, 4.24, 4.69 | one cycle; 0.2 mV; a quarter of the guard |
+| vcmon | decides 5 mV; decision time; kickback; offset sigma lo / hi against a quarter of the guard, 8 seeds, one draw a device (R5-1: each preamp side is one 40-fin device) (`make vcmon`, tt / ss / ff, this issue's session on the committed vcmon) | yes; 75 / 107 / 57 ps; 0.099 / 0.062 / 0.151 mV; 16.2 / 37.3, 16.5 / 28.7, 16.1 / 51.0 mV against 4.46, 4.24, 4.69 (2.7-2.9 / 5.6-9.3 mV before, with the 40 parallel fins of a side drawn apart) | one cycle; 0.2 mV; a quarter of the guard |
 | logic | cells after the flow's synthesis at WC; routed, without fill and taps (bench `flow`, the CI run) | 728; 943 cells, 109.9 um2 | a few hundred |
 
 Crossings, run once outside CI on 2026-12-20 and 21 (slow and cold, fast and hot at the low supply,
@@ -534,10 +534,10 @@ One leaf block a file in `circuit/`; `circuit/haktap_core.sp` assembles them.
 |---|---|---|
 | haktap_core | ckin b0 b1 b2 vcrst pfd_en awake p0..p15 early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd vss | The assembly. The logic's outputs (band code, vcrst, pfd_en, awake) are inputs here and its inputs (early, late, vc_lo, vc_hi, clamp_lo, clamp_hi) and clock clk_logic outputs. p0..p7 are taps 0..7 and p8..p15 their complements, each through a phbuf into 40 fF. Every tap 0..9 and complement carries exactly the next stage's input and one phbuf (DR-7); every phase output and dummy carries the same flip-flop-pin load as p0; every local net carries {cwire*cspread}. |
 | div2 | ck en q qb vdd vss | Static master-slave divide-by-2 of differential C2MOS latches, the q and qb sides mirror copies net for net, so q/qb cross at mid-swing. The master is transparent while ck is low, the slave while ck is high. en comes from asynchronous logic (awake) and is retimed on ck inside. A free-running parity divider toggles on every ck rise, in standby too; while en is high the master takes its next state from it, so after standby q restarts on the ckin/2 grid it had before (R2-3). |
-| dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. One pull-up rail on bp and one pull-down rail on bn a cell, each three parallel legs shared by both sides, so both edge trains draw on the same legs and a leg's offset moves rising and falling edges alike (R4-1); raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest (0.94, 1.64 and 3.22 fF switched on each output). A cross-coupled keeper makes outp and outn cross at mid-swing. |
-| phbuf | in out vdd vss | Four slvt inverters at minimum length, tapered about 3x a stage (2n/3p, 7n/10p, 18n/24p, 48n/62p fins) into 40 fF of lane wiring and one flip-flop pin; the first stage, the only load on its tap (0.27-0.37 fF), is made of 1-fin legs, since its pull-down was the largest buffer device of a phase step under mismatch (bench `sens`), and the PMOS of the second and last stages are trimmed a fin so that rise and fall delays match. |
+| dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. One pull-up rail device on bp and one pull-down rail device on bn a cell (9 fins each), shared by both sides, so both edge trains draw on the same rails and a rail's offset moves rising and falling edges alike (R4-1); raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest (0.94, 1.64 and 3.22 fF switched on each output). A cross-coupled keeper makes outp and outn cross at mid-swing. |
+| phbuf | in out vdd vss | Four slvt inverters at minimum length, tapered about 3x a stage (2n/3p, 7n/10p, 18n/24p, 48n/62p fins) into 40 fF of lane wiring and one flip-flop pin; the first stage is the only load on its tap (0.27-0.37 fF), and the PMOS of the second and last stages are trimmed a fin so that rise and fall delays match. |
 | pfd | ref fb en awake up upb dn dnb vdd vss | Tri-state detector of two hand-made resettable edge cells (the kit's resettable flop resets too slowly), an AOI21 reset through a two-inverter delay whose one shared pair ends both output pulses at once, so the net width is the error and up and dn overlap by the reset pulse (no dead zone). It acts when en and awake are high, after a ripple counter has seen 8 ref rises since awake, released on ref's falling edge; the start-up logic hangs on its own pin inverter, so ref's and fb's edge paths are exact copies. |
-| servo | p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss | The inversion servo (doc/inversion-servo.md), built and benched as a block, not yet in the core. Two pulses from rising edges only, a = p7 and not p8, b = p15 and not p0 (the lane inputs split in two), steer a top source mirrored from bn through an H-bridge of saturated switches into a floating 250 fF between tp and tn, one way during a and the other during b, and through a dump otherwise; a bottom lvt pair on tp and tn sets the common mode. A weak-inversion pair on WS1's outputs, its tail on bn, turns tp - tn into tap 0's duty, so the servo nulls p7 to p8 against p15 to p0. done (eight reference cycles after awake) runs it; rst_n low shorts tp to tn. 70 devices. |
+| servo | p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss | The inversion servo (doc/inversion-servo.md), built and benched as a block, not yet in the core. Two pulses from rising edges only, a = p7 and not p8, b = p15 and not p0, steer a top source mirrored from bn through an H-bridge of saturated switches into a floating 250 fF between tp and tn, one way during a and the other during b, and through a dump otherwise; a bottom lvt pair on tp and tn sets the common mode. A weak-inversion pair on WS1's outputs, its tail on bn, turns tp - tn into tap 0's duty, so the servo nulls p7 to p8 against p15 to p0. done (eight reference cycles after awake) runs it; rst_n low shorts tp to tn. 48 devices. |
 | cpbias | up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss | Replica at Vc makes bp and bn for the cells through diodes longer than the cells' legs (60 and 80 nm against 40 and 60), and an internal 20 nm copy of bn for its own rails, OTA and clamp tails; the rails vbnp and vbnn carry 2.5 I(Vc) through a string of always-on copies of the pump switches whose middle an OTA holds at vcp, so up matches down; the pump current is 2.5 I(Vc) x 8/(6 + b), stepping about 1.12 a band as the line's Kdl does (R3-12). An AND(up, dn) replica of the switches drives the servo so that the overlap charge integrates to zero (R3-11). Two continuous comparators block dn below vc_floor and up above vc_top and give the clamp flags cl_lo and cl_hi (R3-9). The ladder, 50 uA, gives vc_top, th_hi, th_lo and vc_floor; vcrst drives vcp to vc_top through a 16-fin lvt gate from the ladder's 3.4 kOhm, a 1/e time of 1.0-1.9 ns into the loop capacitor, so the two logic cycles of VCRST hold five of them at 4.8 GHz (R4-2; the note on the Vc reset path); bias_en low stops every bias current and holds both flags low. |
 | loopcap | vcp vcap hold_n vdd vss | The loop capacitor, 320 fF x cspread on vcap, behind a bootstrapped two-gate hold stack; hold_n high connects vcap to vcp, low isolates it, a follower of vcap holding the stack's middle node. |
 | vcmon | vcp th_lo th_hi cl_lo cl_hi ck vc_lo vc_hi clamp_lo clamp_hi vdd vss | Clocked window comparator: vc_lo is 1 when vcp is below th_lo (the long-delay guard), vc_hi when above th_hi; both held from one rising edge of ck to the next. Passes cpbias's clamp flags to the logic as clamp_lo and clamp_hi. |
@@ -570,7 +570,7 @@ temperature), `make logic` (the logic bench and the reset test), `make flow` (th
 `make vcmon`, `make wake` (one bench at CORNER), `make unit` (the measurement tests alone), `make search`
 (a directed Icarus test of the logic's search around a stand-in loop, outside CI),
 `make noise` (the noise bench at CORNER), `make sens` (the one-device sensitivity sweep of a line cell
-and a phase buffer at CORNER, ss for the spacing row), `make servo` (the inversion servo's block bench at CORNER), `make wireload` (every row with the wire load doubled, beside
+and a phase buffer at CORNER, ss for the spacing row), `make servo` (the inversion servo's block bench at CORNER), `make rewrite` (the rewrite check of R5-1 at CORNER, ss for the spacing row), `make spread` (div2's duty spread under mismatch at CORNER), `make wireload` (every row with the wire load doubled, beside
 the nominal run, and each margin's move; see Wire load; it also writes `doc/wireload.md`),
 `make datasheet` (`doc/datasheet.md` and its plots `doc/*.png` from the run of `make test` in
 `build/signoff/haktap` and its record `build/signoff/run.txt`, with `doc/wireload.md`; it installs
@@ -589,16 +589,18 @@ the unit tests of the fit and the model (see their README files).
 | divider | deck | fmax_ghz of div2 (swept to 12 GHz), its duty error and power, div16's fmax, hold_ok |
 | model | command (`bench/loop.py model`) | the block tables at the corner (the line at five points of the range and one 15 mV below vc_floor, where a wake step can leave vcap; the pump 5 mV inside the clamp levels; hold leakage and the wake step; samplers, ladder, loop capacitance, bias pole; the Vc reset's 1/e time vcrst_tau_ns from vc_floor and vcrst_short_pct, the share of that step still missing after two logic cycles at 4.8 GHz (R4-2); div2's restart after an odd and an even hold, from the wake bench's deck, as div2_slip (R2-3); the pump rails' slow mode from `bench/rails.py`), `bench/fit.py`, then the model: cold_lock_us and wake_settle_ns, each the worst of 3.2, 4.0 and 4.8 GHz; a phase that never returns within the model's 1.5 us after wake counts as 1200 ns, the run less its 300 ns hold time, a lower bound |
 | loop | command (`bench/loop.py loop`) | the same block figures, but only what its run uses: the line of every band at the vc_lo threshold (what the search visits), then the band the search would take over the range and the pump in that band, no standby and no samplers (its logic is held); the band the search would take, vc_lock_v, kdl_ps_per_v, i_pump_ua, loop_gain_a, the preset; the whole core on transistors: spe_ps, locked, dj_pp_ps, power_mw, the 16 spacings; step_err_pct with tau_transistors_ns and tau_model_ns |
-| spacing | command (`bench/spacing.py`) | worst_ps of the 16 spacings at 2 GHz, ss, over 8 fixed seeds of 10 mV delvtrand on every device, per seed its worst and the two inversion steps, and the figure without mismatch |
+| spacing | command (`bench/spacing.py`) | worst_ps of the 16 spacings at 2 GHz, ss, over 8 fixed seeds of 10 mV delvtrand, one draw a device with parallel parts merged (`bench/mismatch.py`, R5-1), each seed on the band the logic's search takes on its own line and locked inside that band's window (R5-4): per seed its band, lock Vc, window, worst and the two inversion steps; the rms of p7 to p8, of p15 to p0 and of the other fourteen steps; the figure without mismatch; the merged device count; div2 through the core's kit BUFx2 pair with div16 on q's buffer |
+| rewrite | command (`bench/rewrite.py`), run by `make rewrite` | the spacing bench's seed 1 at its own band and lock on the netlist and on a copy with devices written as parts (separate lines and `m`): both runs' merged device counts, device lines and figures, rewrite_max_delta_ps against 0.01 ps (R5-1) |
 | logic | command (`bench/logic.py`), no corners | failures of the self-checking cases around the Verilated logic and the model, the temperature ramp after lock with hop off and on among them; reset_unknown of the Icarus reset test |
 | noise | command (`bench/noise.py`) | rj_rms_ps, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz (Noise, above), with the band, lock Vc, Kdl, pump current, loop capacitance, loop gain and bandwidth it used, the jitter by block group and its largest contributors |
-| sens | command (`bench/sens.py`), run by `make sens` | the spacing bench's nominal lock, then one full run a device with +10 mV on that device alone, for every device of cell L3 and of p3's phase buffer, each move carried to lock through the gain run: every device's move of its own step, of p7 to p8 and of p15 to p0; per step the root sum of squares; cell_own_step_sigma_ps, cell_inv_7_8_sigma_ps, buffer_sigma_ps, ordinary_step_sigma_ps (one cell's moves at every offset along its chain and two buffers') and inv_7_8_sigma_ps (17.5 cell variances) |
+| sens | command (`bench/sens.py`), run by `make sens` | the spacing bench's nominal lock, then one full run a device with +10 mV on that device, all its parallel parts together (one device, R5-1; 24 in L3 and the buffer), for every device of cell L3 and of p3's phase buffer, each move carried to lock through the gain run: every device's move of its own step, of p7 to p8 and of p15 to p0; per step the root sum of squares; cell_own_step_sigma_ps, cell_inv_7_8_sigma_ps, buffer_sigma_ps, ordinary_step_sigma_ps (one cell's moves at every offset along its chain and two buffers') and inv_7_8_sigma_ps (17.5 cell variances) |
 | servo | command (`bench/servo.py`), run by `make servo` | the servo on the line (WS1 to L7 and a load, ideal complementary drive through 300 Ohm at 2 GHz, bias from cpbias, p0, p8, p7 and p15 through phase buffers into 40 fF), the band and Vc where seven cells make 7T/16, tp - tn held by a source: servo_k_ps_per_v (A - B per volt), servo_i_ua, servo_leak_ff and servo_residual_pct (the leak over the loop's charge gain), servo_a_s, servo_offset_ps and servo_offset_sigma_ps (8 fixed seeds of 10 mV on the servo's own devices), servo_range_ps at both ends, servo_drift_ps (10 us of standby), servo_power_uw |
 | pump | deck | I_up, I_dn per band over the range, pump_mismatch_pct, q20_mismatch_pct, the net overlap charge, lock_offset_ps, bias_tau_ns, the clamp test and the current drawn from vcp |
 | detector | deck | reset pulse, up/dn skew, gain error near zero, start-up count, early/late at both signs, sampler decision offsets |
 | hold | deck | hold leakage, droop over 10 us, the net wake step with cpbias in standby, on-resistance |
 | phbuf | deck | output edge, input capacitance, power, rise/fall skew |
-| vcmon | deck | decisions at +-5 mV around both thresholds, decision time, kickback, threshold offset, offset sigma over 8 fixed seeds against the guard, clamp flags |
+| vcmon | deck | decisions at +-5 mV around both thresholds, decision time, kickback, threshold offset, offset sigma over 8 fixed seeds against the guard (one draw a device, written into the deck by `tools/vcmon_draws.py`; a trip point at the end of the +-192 mV search prints no figure), clamp flags |
+| spread | command (`bench/spread.py`), run by `make spread` | div2 from ckin through 300 Ohm at 4.8 GHz into WS1 (band 1, Vc at th_lo) and WS2, the kit BUFx2 pair and div16, 8 seeds of one draw a device on div2 alone: the nominal and sigma of q's, qb's and the q - qb crossing's duty error, each seed's, div2's merged device count |
 | wake | deck | div2's phase after an odd and an even count of held ckin periods against the old grid, div2's standby power |
 | standby | deck | power_uw, the core's supply asleep at tt with ckin running at 4.8 GHz into div2's pin through 300 Ohm and 15 ps edges, codes held (band 1, vcap at its lock point), averaged over 8 ckin periods after 10 ns held and 4 periods of entry; beside it power_w1_uw over the 8 periods before (the same within 0.1 %), static_uw (the held window), clock_uw, vcmon_uw, leak_uw, pin_uw (what a CMOS driver pays for the pin) and the slow nodes' voltages and moves |
 | flow | command (`flow/flow.py`), no corners | the logic through the kit's stock OpenROAD flow for ASAP7 at 150 MHz (synthesis at CORNER = WC, CORNERS slow fast, hold margin 25 ps, 2 threads), routed; then OpenRCX's parasitics and OpenSTA at each corner alone with a 5 % derate (early 0.95, late 1.05 on cells and nets): route_violations, setup_slack_ns and hold_slack_ns (the worst of both corners), cells and area_um2 without fill and taps; a missing report or section, an unparsed line, a check_setup warning or a driver without parasitics fails it |
@@ -658,8 +660,10 @@ of the session read 116.5 (c405898), 109.4 (e7ea188, the servo block added outsi
 117.1 CPU-minutes in all, the line bench 13.4-16.3 against 13.5 on the cell before, the spacing bench
 6.7-6.8 against 6.8, the loop 41.6-42.5 against 42.9 and the model 18.3-19.1 against 19.4: runs of
 unchanged benches move by a quarter from one run to the next (the tool notes), and the cell's cost
-does not stand out of that. The sensitivity bench (`make sens`, outside CI) took 6.7-8.4 CPU-minutes at
-ss, the servo bench (`make servo`, outside CI) 3.3-3.5 a corner.
+does not stand out of that. Outside CI, on a machine shared with three other workers in this issue's session: the sensitivity
+bench (`make sens CORNER=ss`) took 16.9 CPU-minutes, the servo bench (`make servo`) 5.6-7.4 a corner, the
+spread bench (`make spread`) 5.5-5.9 a corner, the vcmon deck 1.7-2.8 a corner and the rewrite check
+(`make rewrite CORNER=ss`) 8.0.
 
 ## Status
 
@@ -667,5 +671,5 @@ What is not built yet or not met stands in `signoff/pending`, a row each with it
 figure; CI prints it. Design failures met on the way are in `doc/notes/`, one note each with its cause
 and fix, and each row still missed keeps its attempts there. `doc/design_review.rst` is the project's
 review table: a row for each finding of the design reviews (DR-1 to DR-13, R2-1 to R2-4, R3-1 to
-R3-13, R4-1 to R4-10, and S-1 to S-14 from the review of the inversion servo's plan, doc/inversion-servo.md)
+R3-13, R4-1 to R4-10, S-1 to S-14 from the review of the inversion servo's plan, doc/inversion-servo.md, and R5-1 to R5-5 from the review of the shared-rail landing)
 with its failing case, severity, fix and the test or run that covers it.

@@ -122,3 +122,57 @@ perfect the worst would still be seed 8's ordinary step, 5.2 ps. The ordinary st
 a device whatever its size, so their sigma falls only as the square root of the devices in each group:
 from 2.2 ps (20 devices a cell) to the 0.95 ps budget takes about five times the devices in the legs,
 inverters and keepers and the buffers' later stages, against the run time that R4-9 already finds short.
+
+## One draw a device, and each seed on its own band (R5-1, R5-4)
+
+**Seen.** The attempts above drew one offset a device line, so a split into parallel parts lowered the
+figure with the silicon unchanged (attempt 1 took 20.85 to 11.0 ps, and the cell of attempt 6 owed part
+of its 8.49 ps to its three legs a rail and the buffers' 1-fin legs drawn apart). In silicon parallel
+parts of one type and length on the same four nets match as one device. The bench also held the nominal
+part's band for every seed: on eight other seeds two locked band 1 below the vc_lo threshold, where the
+logic would have stepped to band 2 (the review, R5-4).
+
+**Cause.** The bench's mismatch drew per written instance, and its lock search started every seed on the
+nominal part's band.
+
+**Fix.** `bench/mismatch.py` groups the devices of the flattened deck by type, length and their four
+nets (drain and source either way round) and draws one offset a group, from a stream keyed by the group,
+so no device's name or writing and nothing else in the netlist moves a draw; a fifth node (the model's
+thermal terminal, inert, written on two pfd devices) is kept in the key. The spacing, servo, sensitivity,
+vcmon and div2 benches all draw through it and print the merged count. The rail legs and the phase
+buffers' input legs are now written as the single devices they are (electrically the same:
+`nfin=1 m=9` carries the current of `nfin=9`). Each seed takes the band that the logic's search takes on
+its own line: its d8b error at its own vc_lo threshold in the nominal band, then down while the lighter
+band still reaches T/2 there and up while this one doesn't (a short run, a full one where it is within
+2 ps); its lock search starts from that band's vc_lo run, and the bench fails where a seed finds no band
+or locks outside [th_lo, th_hi]. The hand stand-in of the core's BUFx2 pair went too: the deck carries
+the kit's BUFx2 cells with div16 on q's buffer, as the core does (R5-5). The new draws are new streams,
+so seed k is not the part that seed k was before.
+
+**Run.** `signoff sim signoff/haktap.toml spacing --corner ss` on commit b58446f (this issue's session,
+25.1 CPU-minutes on a machine shared with three other benches): nominal band 1, lock 0.3215 V, Kdl 1445
+ps/V, nominal worst 0.90 ps (p7 to p8 -0.82 ps). 706 devices from 710 device lines (the merged legs
+leave four kit-cell fingers and nothing else written twice). Per seed:
+
+| seed | band | lock Vc (V) | window (V) | worst (ps) | p7 to p8 (ps) | p15 to p0 (ps) |
+|---|---|---|---|---|---|---|
+| 1 | 0 | 0.3092 | 0.3075-0.3857 | 8.36 | -4.92 | -5.40 |
+| 2 | 1 | 0.3300 | 0.3075-0.3856 | 4.91 | -4.02 | +0.95 |
+| 3 | 1 | 0.3501 | 0.3075-0.3857 | 7.37 | -7.37 | -4.48 |
+| 4 | 1 | 0.3330 | 0.3075-0.3857 | 4.82 | -4.20 | -2.10 |
+| 5 | 1 | 0.3396 | 0.3077-0.3858 | 5.26 | -4.02 | -3.16 |
+| 6 | 1 | 0.3242 | 0.3075-0.3856 | 4.95 | -4.95 | -1.37 |
+| 7 | 2 | 0.3396 | 0.3075-0.3856 | 3.69 | +0.88 | -0.26 |
+| 8 | 1 | 0.3210 | 0.3075-0.3856 | 5.28 | -2.46 | +0.38 |
+
+worst_ps 8.36 (seed 1, an ordinary step, on band 0, which seed 1's line reaches at its vc_lo by 2.4 ps);
+p7 to p8 4.47 ps rms, p15 to p0 2.88 ps rms, the other fourteen steps 2.77 ps rms, worst 8.36 ps. Seed 7's
+line is too fast for band 1 at vc_lo (11.5 ps early) and steps to band 2; seed 3's band 0 missed by 1.2 ps.
+
+**What the rule moved.** Against the last clean-clone CI run (8.49 ps; p7 to p8 5.0 ps rms, the other
+steps 1.73 ps rms, each written part drawn apart, the nominal band held): the ordinary steps rose from
+1.73 to 2.77 ps rms, as R5-1 predicted (the review's copy read 6.6 and 8.8 ps worst ordinary steps),
+and the worst is now an ordinary step. The worst figure itself stays near 8.4 ps only because these
+eight draws are a new sample; with ordinary steps at 2.8 ps sigma the worst of 112 draws lies near 8 ps
+and the p7 to p8 step adds its own tail. The ordinary steps need their devices' delay gain per gate volt
+cut to about a third (the issue after the servo's).
