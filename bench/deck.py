@@ -126,6 +126,14 @@ def tap_load(netlist_text, name):
     return "\n".join([f".subckt {name} {pins}"] + lines + wires + [f".ends {name}"])
 
 
+def bias_nodeset(vc, vdd, inst, bp, bn):
+    """Where cpbias settles at vcp = vc, near enough to start from: bn and its 20 nm copy bni at vc (the
+    copy's diode matches the replica; the cells' longer diode sits a few tens of mV above), bp a device's
+    drop below vdd, the rails about vc on either side and the string's middle at vc."""
+    return (f".nodeset v({bn})={vc:.4f} v({inst}.bni)={vc:.4f} v({bp})={vdd - vc:.4f} v({inst}.x)={vc:.4f} "
+            f"v({inst}.vbnp)={vc + 0.035:.4f} v({inst}.vbnn)={vc - 0.035:.4f}")
+
+
 def line_subckt(netlist_text):
     """lineb: the line's head as in the core, WS1, WS2, L0 (tap 0), L1, L2, L3 and a load stage after L3,
     each tap with a phase buffer's load (tap_load), bias from its own cpbias (pump off), vcp
