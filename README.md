@@ -257,7 +257,7 @@ devices are silent in a transient run. In order, it runs:
 
 | step | what runs | what it gives |
 |---|---|---|
-| lock point | a line of WS1, WS2, L0, L1..L6 and a load stage, each tap with a phase buffer's input stage, driven by an ideal complementary pair at the reference; bp and bn from sources at the values cpbias makes at each Vc (an operating point) | the band the search takes (the lightest whose eight cells reach T/2 at vc_lo, by bisection), the Vc where eight cells make T/2 within 0.25 ps (secant), Kdl, and d8b against p0 per mV of bp and of bn from two runs 2 mV off |
+| lock point | a line of WS1, WS2, L0, L1..L6 and a load stage, each tap with a phase buffer's load (its first stage and its second stage's gates, from the netlist), driven by an ideal complementary pair at the reference; bp and bn from sources at the values cpbias makes at each Vc (an operating point) | the band the search takes (the lightest whose eight cells reach T/2 at vc_lo, by bisection), the Vc where eight cells make T/2 within 0.25 ps (secant), Kdl, and d8b against p0 per mV of bp and of bn from two runs 2 mV off |
 | loop | cpbias and loopcap at the lock Vc: an operating point with up held, an AC point at 1 MHz | a = Kdl I / C and the loop bandwidth, -ln(1 - a) fref / 2 pi |
 | impulse sensitivities | triangular charge kicks, 2 ps wide and of 4-150 aC (a few mV on each node): on every node of cells L1 and L5 (outputs, starve nodes, the switched loads that are on) at 12 times from 3 cell delays before the cell's crossing to 0.8 after; on d8b's phase buffer's four stage nodes at 9 times; on div2's clock, slave and output nodes at both of q's transitions, 4 times each | h(node, tau), the edge's shift per unit charge. Each kick is read from a stage above the kicked stage's input to a stage after it, so that its pull on that input counts: L1's kicks from WS2's output to tap 3 and L5's from tap 3 to tap 6, on both of a cell's edges (a p-rising kick stands for the mirrored node's p-falling one), four kicks a cycle; the buffer once a cycle, read at its output; div2 two stages three apart at each transition. Each kick set runs with both signs and the shift is half the difference |
 | device noise | every device of the representative cell (L3) at its 12 bias points, of the buffer and of div2 at theirs, copied with its terminal voltages into one `.noise` deck on the default solver | each device's drain current noise: white at 10 GHz, flicker from its rise at 1 kHz |
@@ -266,7 +266,7 @@ devices are silent in a transient run. In order, it runs:
 
 The d8b edge passes div2 (q falling), WS1, WS2, L0 and L1..T8 on their p-falling edge and d8b's buffer;
 p0's passes div2 (q rising), the three front cells on their p-rising edge (each device counted as its
-mirror twin on the other side; a leg of a shared rail is its own twin, so its flicker moves both edges
+mirror twin on the other side; a shared rail device is its own twin, so its flicker moves both edges
 alike and adds nothing to the front cells' difference, while its white noise counts on both) and p0's
 buffer. Every line cell stands on L3's bias
 points and on the sensitivities kicked into L1 and L5, and p0's buffer on d8b's. The bench prints rj_rms_ps, the jitter of each
@@ -344,8 +344,10 @@ the loop script's copies of the line, the spacing bench's copy of the core, and 
 block decks every net at a block's pin; `tests/test_wires.py` checks every circuit, bench deck and
 copy for a net left out.
 
-The table is from `make wireload` on the clone of the CI run named under Results (commit 09a065e,
-2026-12-22): the nominal run is that CI run, and the doubled run took 21 minutes and ended SIGNOFF FAIL
+The table is from `make wireload` on the clone of an earlier clean-clone CI run (commit 09a065e,
+2026-12-22), not of the run named under Results: it was not rerun in the issue that draws mismatch once
+per device, whose benches carry the netlist's own tap and clock loads and the merged devices (the issue on
+the ordinary phase steps reruns it on its final design). For that earlier run: the nominal run is that CI run, and the doubled run took 21 minutes and ended SIGNOFF FAIL
 on model_agreement at ff, 4.8 GHz alone (below), its other misses being the nominal run's pending
 rows; the make target's comparison (tools/wireload.py, which also wrote `doc/wireload.md`) ended with no
 failures, the miss standing on `signoff/pending`. The margin is in the row's unit and as a share of the

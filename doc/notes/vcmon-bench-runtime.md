@@ -25,3 +25,6 @@ one value, 0.0033 - 0.013.
 
 **Fix.** Negative draws are written in parentheses, and the bench prints no offset sigma unless every
 draw vector has its 112 values (`drawsok`).
+
+Since the issue on drawing mismatch once per device (R5-1), the draws are one a device with parallel parts
+merged, and `tools/vcmon_draws.py` writes them into the deck (doc/notes/vcmon-offset-guard.md).
