@@ -4,14 +4,15 @@ Haktap design review table
 The project's one review table. It has a row for each finding of the design reviews of the plan
 (DR-1 to DR-13), the second review (R2-1 to R2-4) and the review of the first transistor loop and of
 the revised plan (R3-1 to R3-13), and the review of the corners and wire-load landing and of its fixes
-(R4-1 to R4-10), and the review of the inversion servo's plan by a reviewer with no part in its design
-(S-1 to S-14, doc/inversion-servo.md). Each row gives the failing case, its severity, the fix or the reason
+(R4-1 to R4-10), the review of the inversion servo's plan by a reviewer with no part in its design
+(S-1 to S-14, doc/inversion-servo.md), and the review of the shared-rail landing (R5-1 to R5-5). Each row gives the failing case, its severity, the fix or the reason
 for none, the test or run that covers it, and its state. A state of *shown* means that a bench or run
 printed it and it holds; *open* means built and printed but not met, and on ``signoff/pending``;
 *not built yet* means that the part that would show it does not exist yet, and is on
-``signoff/pending``. Each figure names the run that made it. The states were read from the clean-clone CI run
-of commit 09a065e of 2026-12-22 named in the README, the second on the delay cell with shared starve rails
-(the first, of commit c405898, differs only in the loop rows)
+``signoff/pending``. Each figure names the run that made it. The states of DR-5, R4-1, R4-7 and R5-1 to R5-5
+were read from the clean-clone CI run of commit 24541d5 named in the README and this issue's block runs;
+the others from the clean-clone CI run of commit 09a065e of 2026-12-22, the second on the delay cell with
+shared starve rails (the first, of commit c405898, differs only in the loop rows)
 (rows, loop, line, model, spacing, flow, standby, noise, logic and faults), from the run of ``make wireload``
 on its clone for the wire load, and from the block benches' runs that the README names; a block bench's
 figure not rerun on the new cell says so.
@@ -59,9 +60,9 @@ figure not rerun on the new cell says so.
      - The spacing budget left out the inversion steps.
      - div2's planned duty error alone gave 4.7 ps of spacing error; the spacing bench bypassed div2.
      - high
-     - Duty error at tap 0 kept at 0.3 ps; the spacing bench drives ckin through div2; split devices for averaging.
+     - Duty error at tap 0 kept at 0.3 ps; the spacing bench drives ckin through div2; split devices for averaging, withdrawn by R5-1 (parallel parts are one device).
      - Spacing bench (ss, 8 seeds); line bench duty_err_ps; the loop run prints its 16 spacings.
-     - open: phase_spacing 20.85 ps against 4 (spacing bench, ss); three recorded attempts reach 6.56 ps (the spacing split-devices note); duty_err_ps 0.02-0.53 ps (0.49-0.53 at ss, budget-duty).
+     - open: phase_spacing 10.48 ps against 4 (spacing bench, ss, the clean-clone CI run of 24541d5, one draw a device); duty_err_ps 0.05-1.91 ps (1.46-1.91 at ss, budget-duty); div2's crossing spread 0.13-0.22 ps sigma (bench spread, this issue's session).
    * - DR-6
      - The bias filter added a pole that the loop equation and model ignored.
      - At ff 4.8 GHz a 0.5 ns bias RC makes the transistor tau 35 % longer than the model's.
@@ -243,7 +244,7 @@ figure not rerun on the new cell says so.
      - high
      - Shared starve rails a cell, long legs at a high overdrive, and an inversion servo that equalises p7 to p8 with p15 to p0 through tap 0's duty (the phase-spacing issue).
      - Spacing bench (8 seeds, ss); a one-device sensitivity sweep of the new cell; line bench band rows; the loop run's 16 spacings.
-     - open: the shared-rail cell is in (three legs a rail; attempt 6 of the spacing split-devices note): worst_ps 8.49 ps against 20.60 before (spacing bench, the CI run of 2026-12-22 named in the README; haktap:spec:phase_spacing); the one-device sweep (make sens CORNER=ss, the phase-spacing issue's session) gives a leg 0.30-0.56 ps against the starves' 1.27-1.67, so a leg's offset moves both edge trains alike (p7 to p8 under 0.07 ps a leg); the servo is planned and reviewed, not built (inversion-servo); the loop runs' 16 spacings 0.56-1.60 ps off T/16.
+     - open: the shared-rail cell is in (one pull-up and one pull-down rail device a cell): worst_ps 10.48 ps with one draw a device (the clean-clone CI run of 24541d5; 8.49 ps with its legs drawn apart); the one-device sweep (make sens CORNER=ss, this issue's session) gives the rails 1.63 and 0.92 ps and p7 to p8 0.11-0.14 ps a rail, so a rail's offset moves both edge trains alike; the servo is built as a block, not in the core (inversion-servo); the loop runs' 16 spacings 0.56-1.60 ps off T/16.
    * - R4-2
      - The Vc reset was a guess in the model and too short in the logic.
      - The reset's 1/e time measured 14.5 / 19.6 / 10.3 ns at tt / ss / ff against two logic cycles of VCRST, 13.3 ns at 4.8 GHz; the model took 25 kOhm times C.
@@ -285,7 +286,7 @@ figure not rerun on the new cell says so.
      - high
      - Ordinary step sigma at most 0.95 ps and an inversion servo with a residual sigma at most 0.5 ps (the phase-spacing issue).
      - Spacing bench with each seed's worst, p7 to p8 and the other steps' rms.
-     - open: with the shared-rail cell the other fourteen steps are 1.73 ps rms (worst 5.23 ps) and p7 to p8 5.0 ps rms over the 8 seeds (spacing bench, the CI run of 2026-12-22); the ordinary step's sigma is 2.2 ps by the one-device sweep against 0.95, and the servo is not built (inversion-servo).
+     - open: with one draw a device the other fourteen steps are 2.73 ps rms (worst 6.69 ps) and p7 to p8 4.34 ps rms over the 8 seeds (spacing bench, the clean-clone CI run of 24541d5); the ordinary step's sigma is 3.00 ps by the one-device sweep against 0.95, and the servo is not in the core (inversion-servo).
    * - R4-8
      - Shared starve rails move the band ends.
      - Band 7 comes out about 1.25x slower at the same Vc and the widest band step about 1.44.
@@ -405,3 +406,38 @@ figure not rerun on the new cell says so.
      - The top source mirrored from bn inside the servo; the servo in the bias-pole and spike benches and in the core's pin-load list.
      - cpbias bias-pole and spike benches; the core's pin loads.
      - not built yet: the servo.
+   * - R5-1
+     - One draw per written instance let the way a device is written set its mismatch.
+     - Attempt 1 of the spacing split-devices note split starve and inverter devices into 1-fin parts: every nominal figure within 0.01 ps, worst 20.85 to 11.0 ps with the silicon unchanged; ``nfin=1 m=9`` carries the current of ``nfin=9``; with parallel parts merged the review's copy read 17.6 ps on the project's seeds and 11.4 ps on eight unseen ones.
+     - high
+     - ``bench/mismatch.py`` groups the devices of each drawn block by type, length and their four nets (drain and source either way round, a top-level block's pins by their own names so a bench's tie-offs merge nothing) and draws one offset a group from a stream keyed by the group; the spacing, servo, sensitivity, vcmon and div2-spread benches all use it and print the merged count; the split devices of dcell, phbuf, div2, vcmon and the servo are written as the single devices they are, and no comment claims a matching gain from a split.
+     - The module's tests (a device written as lines, as ``m`` and as fins draws once; tests/test_mismatch.py, test_spacing.py, test_servo.py, test_vcmon_draws.py); the rewrite check ``make rewrite CORNER=ss`` (bench/rewrite.py): seed 1 at its own lock on the netlist and on a copy with five devices written as parts.
+     - shown: rewrite check in this issue's session, seed 1 on band 1 at 0.3455 V: worst 6.6889 ps on both, 710 devices from 710 and from 757 device lines, largest move 0.0001 ps against 0.01. Every mismatch figure restated under the rule (README, pending): phase_spacing 10.48 ps over 710 devices, the other fourteen steps 2.73 ps rms against 1.73 with parts drawn apart (the clean-clone CI run of 24541d5); servo offset sigma 0.68 / 1.00 / 0.56 ps, vcmon offset sigma lo / hi 16.2 / 37.3, 16.5 / 28.7, 16.1 / 51.0 mV, div2's crossing 0.16 / 0.22 / 0.13 ps, the sweep's ordinary step 3.00 ps (this issue's session's block runs).
+   * - R5-2
+     - The model's tables misplace the line and its dynamics.
+     - At the same band and preset Vc the core's line is 12.9-18.0 ps off half a period while the model starts 3.6-13.7 ps off; model_agreement 9.4-17.8 %, 26.4 % with the wire doubled.
+     - high
+     - Every table from a deck that drives and loads its block as the core does; the loop run checks the model in the core.
+     - Loop bench's in-core comparisons; model_agreement at both wire loads.
+     - open: for the issue on the model as the core runs (wireload-model_agreement on ``signoff/pending``).
+   * - R5-3
+     - The loop is not first order, and its gain is judged on the wrong figure.
+     - The pump rails' common mode settles with 1/e 1.3 ns at tt and 2.7 ns at ss, about 2x from the loop's 1.45-5.54 ns; Kdl I/C stands 6-54 % above the settling.
+     - high
+     - The rails' common-mode tau at most a fifth of the loop's; the loop bench prints both figures of a and their ratio.
+     - Loop bench.
+     - open: for the issue on the model as the core runs (budget-loop-gain on ``signoff/pending``).
+   * - R5-4
+     - The spacing bench held the nominal part's band for every seed.
+     - On eight unseen seeds two locked band 1 at 0.292 and 0.295 V, below the vc_lo threshold (0.3075 V), where the logic would step to band 2.
+     - high
+     - Each seed takes the band the logic's search takes on its own line (its d8b error at its own vc_lo threshold, down while the lighter band reaches T/2, up while this one doesn't) and locks inside [th_lo, th_hi]; the bench fails where a seed finds no band or locks outside its window.
+     - Spacing bench prints each seed's band, lock Vc and window.
+     - shown: in the clean-clone CI run of 24541d5 seven seeds take band 1 at 0.308-0.346 V and seed 7, too fast for band 1 at its vc_lo, band 2 at 0.342 V, each inside its window (0.3075-0.3857 V).
+   * - R5-5
+     - The bias-load helper ignored ``m``, and load stand-ins were hand copies.
+     - ``cell_gates`` summed nfin alone; a leg written ``nfin=3 m=4`` would quadruple the gate load on bp and bn unseen; the pump bench's stand-in, ``lphin``, the line bench's ``phin`` and the spacing and noise benches' BUFx2 stand-in were copies.
+     - medium
+     - ``cell_gates`` reads nfin x m through ``mismatch.device`` and fails on a device or instance line it can't read; the taps' phase-buffer load is built from the netlist's phbuf (its first two stages, ``deck.tap_load``) for the loop script, the noise bench and, through ``tools/standins.py``, the line bench; the pump bench's bias load is written by the same tool from ``deck.bias_load``; the spacing and noise benches and the line bench carry the kit's BUFx2 pair with div16 on q's buffer, as the core does. The servo's devices on bn are counted once it is in the core (the next issue).
+     - tests/test_rails.py (``nfin=3 m=4`` counts twelve fins; garbled lines fail), tests/test_standins.py (the committed decks match the netlist; the tap load's stages).
+     - shown: the unit tests in the clean-clone CI run of 24541d5; the first CI run of this issue (5c399bc) stopped on a stiff node of the first tap load built from the netlist, since mended (doc/notes/tap-load-stiff-node.md); the model bench's bias pole with the servo in the core is for the next issue.

@@ -25,41 +25,42 @@ ckin 3.2-4.8 GHz ─► div2 ─q/qb─► WS1 ─► WS2 ─► L0 ─► L1 �
 
 ## Results
 
-Figures from a clean-clone CI run of commit 09a065e on 2026-12-22 (`bash .ci/run` with an empty HOME,
+Figures from a clean-clone CI run of commit 24541d5 on 2026-12-22 (`bash .ci/run` with an empty HOME,
 a fresh clone with the shared documents beside it: `make test`, which runs `signoff run
 signoff/haktap.toml`, on 8 cores), on schematic netlists at every corner of the locked limits: tt
 0.7 V 25 C, ss 0.665 V 105 C, ff 0.735 V 0 C; the line, divider and model rows at 0 and 105 C at each,
-the loop rows at 3.2 and 4.8 GHz input. It took 18 minutes and ended SIGNOFF OPEN: every binding row met
+the loop rows at 3.2 and 4.8 GHz input. It took 38 minutes and ended SIGNOFF OPEN: every binding row met
 except phase_spacing, the stretch row random_jitter missed, and four of the six planted faults caught;
 phase_spacing, random_jitter and the two faults not caught are on `signoff/pending`. This run is the
-first on the delay cell with shared starve rails (Blocks and ports; the phase-spacing issue): phase_spacing
-fell from 20.60 to 8.49 ps, and every other row moved with the cell (the run of c405898 before it, the
-first on this cell, differs only in the loop rows, which moved when the model and loop benches took the
-cells' load on the bias from the new cell: the note on the model bench's bias load). Each row per corner with its margin
-(the share of the limit left), made by `tools/results.py` from that run's `values.csv`; the rows with
-the wire load doubled are under Wire load below. `doc/datasheet.md`, made by `make datasheet` from this
-run, holds the same rows with the ports, registers, sequences and plots.
+first with mismatch drawn once per device as silicon has it, parallel parts merged, each spacing seed on
+the band its own logic would take, and the benches' load stand-ins built from the netlist (the issue on
+drawing mismatch once per device, R5-1, R5-4, R5-5): phase_spacing moved from 8.49 to 10.48 ps; the
+other rows moved by at most 0.4 ps or 2.5 points of model_agreement, from the netlist's own tap load,
+the core's clock buffers on q and qb and the devices written as single devices. Each row per corner with
+its margin (the share of the limit left), made by `tools/results.py` from that run's `values.csv`; the
+rows with the wire load doubled are under Wire load below, from an earlier run. `doc/datasheet.md`, made
+by `make datasheet` from this run, holds the same rows with the ports, registers, sequences and plots.
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
-| band_low | tt temp=0 | at most 198 ps | 107.6 ps | +46 % |
-| band_low | tt temp=105 | at most 198 ps | 108.5 ps | +45 % |
-| band_low | ss temp=0 | at most 198 ps | 141.2 ps | +29 % |
-| band_low | ss temp=105 | at most 198 ps | 139.8 ps | +29 % |
-| band_low | ff temp=0 | at most 198 ps | 87.05 ps | +56 % |
-| band_low | ff temp=105 | at most 198 ps | 89.15 ps | +55 % |
-| band_high | tt temp=0 | at least 328 ps | 662.5 ps | +102 % |
-| band_high | tt temp=105 | at least 328 ps | 495 ps | +51 % |
+| band_low | tt temp=0 | at most 198 ps | 107.7 ps | +46 % |
+| band_low | tt temp=105 | at most 198 ps | 108.6 ps | +45 % |
+| band_low | ss temp=0 | at most 198 ps | 141.6 ps | +28 % |
+| band_low | ss temp=105 | at most 198 ps | 140.1 ps | +29 % |
+| band_low | ff temp=0 | at most 198 ps | 86.97 ps | +56 % |
+| band_low | ff temp=105 | at most 198 ps | 89.06 ps | +55 % |
+| band_high | tt temp=0 | at least 328 ps | 662.7 ps | +102 % |
+| band_high | tt temp=105 | at least 328 ps | 495.1 ps | +51 % |
 | band_high | ss temp=0 | at least 328 ps | 1108 ps | +238 % |
-| band_high | ss temp=105 | at least 328 ps | 756.6 ps | +131 % |
-| band_high | ff temp=0 | at least 328 ps | 427.6 ps | +30 % |
-| band_high | ff temp=105 | at least 328 ps | 335.9 ps | +2 % |
-| band_overlap | tt temp=0 | at least 10 % | 57.73 % | +477 % |
-| band_overlap | tt temp=105 | at least 10 % | 44.96 % | +350 % |
-| band_overlap | ss temp=0 | at least 10 % | 54.87 % | +449 % |
-| band_overlap | ss temp=105 | at least 10 % | 39.25 % | +293 % |
-| band_overlap | ff temp=0 | at least 10 % | 63.76 % | +538 % |
-| band_overlap | ff temp=105 | at least 10 % | 51.6 % | +416 % |
+| band_high | ss temp=105 | at least 328 ps | 757.1 ps | +131 % |
+| band_high | ff temp=0 | at least 328 ps | 427.5 ps | +30 % |
+| band_high | ff temp=105 | at least 328 ps | 335.7 ps | +2 % |
+| band_overlap | tt temp=0 | at least 10 % | 57.77 % | +478 % |
+| band_overlap | tt temp=105 | at least 10 % | 45.02 % | +350 % |
+| band_overlap | ss temp=0 | at least 10 % | 54.99 % | +450 % |
+| band_overlap | ss temp=105 | at least 10 % | 39.37 % | +294 % |
+| band_overlap | ff temp=0 | at least 10 % | 63.73 % | +537 % |
+| band_overlap | ff temp=105 | at least 10 % | 51.57 % | +416 % |
 | divider_toggle | tt temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | tt temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ss temp=0 | at least 5.0 GHz | 8 GHz | +60 % |
@@ -67,18 +68,18 @@ run, holds the same rows with the ports, registers, sequences and plots.
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
 | static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.075 ps | +98 % |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.026 ps | +99 % |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +98 % |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +96 % |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.028 ps | +99 % |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.048 ps | +98 % |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.129 ps | +96 % |
 | static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +97 % |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.117 ps | +96 % |
-| phase_spacing | ss | at most 4 ps | 8.489 ps | -112 % |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.115 ps | +96 % |
+| phase_spacing | ss | at most 4 ps | 10.48 ps | -162 % |
 | deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.15 ps | +92 % |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.208 ps | +90 % |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +89 % |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +87 % |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.197 ps | +90 % |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.207 ps | +90 % |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.264 ps | +87 % |
 | deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +95 % |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.118 ps | +94 % |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.112 ps | +94 % |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 % |
@@ -95,15 +96,15 @@ run, holds the same rows with the ports, registers, sequences and plots.
 | cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +64 % |
 | standby_return | ff temp=105 | at most 100 ns | 16.99 ns | +83 % |
 | active_power | tt fin=4800000000.0 | at most 4 mW | 1.836 mW | +54 % |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.16 % | +19 % |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 17.78 % | +11 % |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.75 % | +21 % |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.922 % | +50 % |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.428 % | +53 % |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.53 % | +47 % |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.11 % | +19 % |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 15.27 % | +24 % |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.21 % | +24 % |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.913 % | +50 % |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.253 % | +54 % |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 7.905 % | +60 % |
 | random_jitter | tt | at most 0.3 ps | 1.508 ps | -403 % |
-| random_jitter | ss | at most 0.3 ps | 1.589 ps | -430 % |
-| random_jitter | ff | at most 0.3 ps | 1.299 ps | -333 % |
+| random_jitter | ss | at most 0.3 ps | 1.585 ps | -428 % |
+| random_jitter | ff | at most 0.3 ps | 1.301 ps | -334 % |
 | standby_power | tt | at most 50 uW | 28.93 uW | +42 % |
 | logic_bench | tt | at most 0 | 0 |  |
 | logic_reset | tt | at most 0 | 0 |  |
@@ -112,7 +113,7 @@ run, holds the same rows with the ports, registers, sequences and plots.
 | flow_hold | tt | at least 0 ns | 0.02226 ns |  |
 
 The stretch row standby_power is met at 28.9 uW (Standby power, below); the stretch row random_jitter is
-missed at 1.30-1.59 ps against 0.3, an estimate (Noise, below; listed on `signoff/pending`). The flow rows
+missed at 1.30-1.58 ps against 0.3, an estimate (Noise, below; listed on `signoff/pending`). The flow rows
 are met with no routing violation and positive slack at both corners (Flow, below).
 
 Loop run detail (bench `loop`, the same run): the band the search would take, the lock point and line
@@ -120,22 +121,23 @@ gain, the loop gain a = Kdl I / C at that point, then the core on transistors fr
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I (uA) | a | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) | tau transistors / model (ns) | step_err (%) | core cycles | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 4.8 GHz | 1 | 0.3334 | 1771 | 47.5 | 0.241 | 0.026 | 1 | 0.208 | 1.84 | 0.92 | 2.44 / 2.01 | 17.8 | 49 | 5.8 |
-| tt, 3.2 GHz | 3 | 0.3273 | 2929 | 35.2 | 0.297 | 0.075 | 1 | 0.150 | 1.33 | 1.54 | 2.59 / 2.17 | 16.2 | 46 | 7.0 |
-| ss, 4.8 GHz | 1 | 0.3581 | 862 | 43.8 | 0.096 | 0.131 | 1 | 0.266 | 1.63 | 0.56 | 5.54 / 6.09 | 9.9 | 80 | 8.5 |
-| ss, 3.2 GHz | 2 | 0.3190 | 2098 | 30.1 | 0.161 | 0.046 | 1 | 0.211 | 1.15 | 1.02 | 5.51 / 4.64 | 15.8 | 59 | 8.8 |
-| ff, 4.8 GHz | 3 | 0.3542 | 1546 | 55.6 | 0.281 | 0.117 | 1 | 0.118 | 2.26 | 1.17 | 1.45 / 1.60 | 10.5 | 46 | 5.5 |
-| ff, 3.2 GHz | 6 | 0.3438 | 2639 | 38.8 | 0.335 | 0.093 | 1 | 0.091 | 1.66 | 1.60 | 1.64 / 1.79 | 9.4 | 46 | 6.9 |
+| tt, 4.8 GHz | 1 | 0.3336 | 1766 | 47.5 | 0.241 | 0.028 | 1 | 0.197 | 1.84 | 0.92 | 2.41 / 2.04 | 15.3 | 49 | 10.5 |
+| tt, 3.2 GHz | 3 | 0.3273 | 2924 | 35.3 | 0.296 | 0.075 | 1 | 0.150 | 1.33 | 1.54 | 2.59 / 2.17 | 16.1 | 46 | 13.4 |
+| ss, 4.8 GHz | 1 | 0.3586 | 855 | 43.9 | 0.096 | 0.129 | 1 | 0.264 | 1.63 | 0.56 | 5.56 / 6.11 | 9.9 | 80 | 16.3 |
+| ss, 3.2 GHz | 2 | 0.3193 | 2086 | 30.2 | 0.161 | 0.048 | 1 | 0.207 | 1.15 | 1.02 | 5.50 / 4.67 | 15.2 | 59 | 16.9 |
+| ff, 4.8 GHz | 3 | 0.3541 | 1548 | 55.6 | 0.281 | 0.115 | 1 | 0.112 | 2.26 | 1.17 | 1.48 / 1.60 | 7.9 | 46 | 10.3 |
+| ff, 3.2 GHz | 6 | 0.3438 | 2642 | 38.8 | 0.335 | 0.093 | 1 | 0.091 | 1.66 | 1.60 | 1.64 / 1.79 | 9.3 | 46 | 13.7 |
 
-The static phase error is 0.026-0.131 ps, against the architecture's budget of 0.7 ps and the row's 3;
-the deterministic jitter is 0.091-0.266 ps p-p. The loop gain a is 0.096-0.335: below the planned 0.1
+The static phase error is 0.028-0.129 ps, against the architecture's budget of 0.7 ps and the row's 3;
+the deterministic jitter is 0.091-0.264 ps p-p. The loop gain a is 0.096-0.335: below the planned 0.1
 at ss, 4.8 GHz, where the lock sits high in band 1 and Kdl is small, and above 0.3 at ff, 3.2 GHz (on
 the pending list). The model, which carries the pump rails' common mode as a state of its own (the
-note on the model's rail mode), settles within 9.4-17.8 % of the transistors (1/e times 1.45-5.54 ns on
-transistors, 1.60-6.09 ns in the model, from the same band and preset), against 0.5-11.6 % with the
-cell before; the margin is thinnest at tt, where the model settles faster, and the cause is not found
-(the note on the model bench's bias load: the stale load was not it). The core starts from a preset held through the detector's
-wait (the loop preset note), 12.9-18.0 ps off lock. Active power at tt, 4.8 GHz is 1.84 mW. The worst
+note on the model's rail mode), settles within 7.9-16.1 % of the transistors (1/e times 1.48-5.56 ns on
+transistors, 1.60-6.11 ns in the model, from the same band and preset), against 9.4-17.8 % in the run of
+09a065e and 0.5-11.6 % with the cell before; the margin is thinnest at tt, where the model settles
+faster, for R5-2's reason (the model's tables misplace the line; the issue on the model as the core
+runs). The core starts from a preset held through the detector's wait (the loop preset note), 13.1-16.7
+ps off lock. Active power at tt, 4.8 GHz is 1.84 mW. The worst
 spacing error of the loop's own 16 spacings, without mismatch, is 0.56-1.60 ps: the nominal inversion
 step p7 to p8 (0.78 ps short at ss in the spacing bench) and the cell's duty error below.
 
@@ -147,30 +149,39 @@ its limit everywhere; wake_settle_ns after 10 us of standby 13.9-21.4 ns, 17.0 n
 1.02-1.03 ns at ff, 0 and 105 C alike, so the two logic cycles of VCRST at 4.8 GHz (13.3 ns) hold at
 least seven of them: vcrst_short_pct, the share of the step still missing as VCRST ends, is 0.057 %
 at worst (ss 0 C). div2 restarts on its old ckin/2 grid after both holds at every corner (div2_slip 0).
-Each model run measured its own tables and ran the model in 2.5-3.6 CPU-minutes. The hold-leakage deck
+Each model run measured its own tables and ran the model in 5.3-8.2 CPU-minutes on this run's machine (Run time). The hold-leakage deck
 runs one level a deck, each again with a nodeset of vcp on failure: at ss its top level needed it (the
 note on the bias's operating point).
 
 Line detail (bench `line`, the same run): every corner and temperature meets the three band rows
 (table above) with the shared-rail cell (the note on shared starve rails); band 7 at the floor at ff
-105 C is the thinnest margin, 335.9 ps against 328 (2.4 %). Adjacent bands overlap by 39-64 % of the
+105 C is the thinnest margin, 335.7 ps against 328 (2.3 %). Adjacent bands overlap by 39-64 % of the
 wider span and step by 1.13-1.19 on average; each band tunes at least 1.57x over the range (1.57 at ff
 105 C, 1.61 at tt 105 C, 1.68 at ss 105 C). duty_err_ps (p8 rising against p0 rising, what the spacings
 see) is 0.05-0.18 ps at tt and ff and 1.46-1.91 ps at ss, against its 0.3 ps budget (0.84-0.86 before,
 on the pending list; the inversion servo is planned to take it); drift_ps (the same Vc at 0 and 105 C)
-1.0-9.3 ps, against 10.8-11.9 before. The bench took 13.4 CPU-minutes for its six runs, 2.5 at most.
+0.99-9.3 ps, against 10.8-11.9 before. The bench took 31.4 CPU-minutes for its six runs, 6.2 at most. Its taps carry
+the netlist's own phase-buffer load and q's buffer drives div16, as in the core (R5-5; 0.1-0.4 ps on the
+band ends).
 
-The spacing row (bench `spacing`, ss, the same run): worst_ps 8.49 ps against 4, from 20.60 ps on the
-cell before (attempt 6 of the spacing split-devices note); without mismatch 0.90 ps. p7 to p8 is the
-worst step in three seeds (-7.96, +5.60, +8.49 ps; 5.0 ps rms over the eight), the other fourteen steps
-1.73 ps rms, worst 5.23 ps (seed 8). The one-device sweep (`make sens CORNER=ss`, bench `sens`) gives
-the cell's own step 1.40 ps sigma (1.86 before), the legs 0.30-0.56 ps each, the inverters 0.44-0.61
-and the keepers 0.16-0.78 ps, and a phase buffer 0.65 ps; the inversion step p7 to p8 (5.3 ps sigma
-predicted) is the inversion servo's (doc/inversion-servo.md; built and benched as a block, not yet in the
-core). With the servo at
-its budget the worst would still be an ordinary step near 5 ps: their sigma falls only as the root of
-the devices in each group (the note). The loop's own inversion steps come out 7s/8 short of T/16 for a
-static phase error s, under 0.12 ps at the loop runs' s.
+The spacing row (bench `spacing`, ss, the same run): worst_ps 10.48 ps against 4 (seed 6's p7 to p8),
+8.49 ps in the run of 09a065e, where each written part drew apart and every seed held the nominal part's
+band; without mismatch 0.90 ps. Each of 8 seeds draws one 10 mV offset a device, parallel parts merged
+(710 devices from 710 device lines), and locks on the band its own line takes by the logic's rule,
+inside that band's window: band 1 for seven seeds at 0.308-0.346 V, band 2 for seed 7, whose line is too
+fast for band 1 at its vc_lo. p7 to p8 is 4.34 ps rms over the seeds (-10.48 to +2.62 ps), p15 to p0 2.14
+ps rms, the other fourteen steps 2.73 ps rms (1.73 before the rule), worst 6.69 ps. The rewrite check
+(`make rewrite CORNER=ss`, this issue's session) ran seed 1 at its own lock on the netlist and on a copy
+with five devices written as parts: the same figures within 0.0001 ps. The one-device sweep (`make sens
+CORNER=ss`, bench `sens`, one device with all its parts at a time) gives the cell's own step 1.97 ps sigma
+(1.40 with the rail legs drawn apart), the rail devices 1.63 (pull-up) and 0.92 ps, the inverters
+0.45-0.60, the keepers 0.16-0.80 and a phase buffer 0.85 ps, an ordinary step 3.00 ps sigma against the
+architecture's 0.95: the rule took away what the split legs seemed to give. The inversion step p7 to p8
+(5.4 ps sigma predicted) is the inversion servo's (doc/inversion-servo.md; built and benched as a block,
+not yet in the core); with it perfect, the worst of the ordinary steps' 112 draws at 2.7 ps sigma still
+lies near 7-8 ps, so their devices' delay gain per gate volt must fall to about a third (the spacing
+note). The loop's own inversion steps come out 7s/8 short of T/16 for a static phase error s, under
+0.12 ps at the loop runs' s.
 
 Block figures (project benches; each names the command and the run that made it):
 
@@ -209,8 +220,8 @@ The logic goes through the kit's stock OpenROAD flow for ASAP7 by one short scri
 with `flow/config.mk` and `flow/constraint.sdc`: synthesis at CORNER = WC, repair at CORNERS slow and
 fast with a hold margin of 25 ps, 35 % utilisation, routed with 2 threads; then OpenRCX's parasitics
 of the routed layout, and OpenSTA at each corner alone with a 5 % derate (early 0.95, late 1.05 on
-cells and nets) at 150 MHz, ckin/32 at 4.8 GHz. In the CI run named under Results (bench `flow`, 3.0
-CPU-minutes):
+cells and nets) at 150 MHz, ckin/32 at 4.8 GHz. In the CI run named under Results (bench `flow`, 8.0
+CPU-minutes on this run's machine, 3.0 on the machine of the run of 09a065e):
 
 | figure | slow corner | fast corner | row |
 |---|---|---|---|
@@ -280,13 +291,14 @@ In the CI run named under Results (bench `noise`, ckin 3.2 GHz; an estimate):
 
 | corner | band | Vc lock (V) | Kdl (ps/V) | a | bandwidth (MHz) | line cells | front cells | phase buffers | div2 | cpbias | loopcap | rj_rms_ps | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.3269 | 2475 | 0.248 | 72.5 | 0.683 | 0.591 | 0.179 | 0.211 | 1.170 | 0.118 | 1.508 | 3.9 |
-| ss | 2 | 0.3184 | 1907 | 0.139 | 38.0 | 0.766 | 0.663 | 0.264 | 0.316 | 1.148 | 0.108 | 1.589 | 3.5 |
-| ff | 6 | 0.3441 | 2410 | 0.313 | 95.5 | 0.578 | 0.501 | 0.153 | 0.165 | 1.020 | 0.102 | 1.299 | 2.8 |
+| tt | 3 | 0.3269 | 2476 | 0.248 | 72.6 | 0.683 | 0.591 | 0.180 | 0.210 | 1.170 | 0.118 | 1.508 | 6.6 |
+| ss | 2 | 0.3186 | 1902 | 0.138 | 37.9 | 0.763 | 0.661 | 0.264 | 0.314 | 1.145 | 0.108 | 1.585 | 5.4 |
+| ff | 6 | 0.3440 | 2408 | 0.313 | 95.4 | 0.579 | 0.501 | 0.153 | 0.165 | 1.022 | 0.102 | 1.301 | 5.5 |
 
 The groups' columns are ps rms. The largest single contributors at tt are cpbias's replica Nrep (0.73 ps)
 and its bp diode Nbpd (0.69 ps), then its bn diode Nbnd (0.40 ps) and its mirror Nbpm (0.36 ps); of the
-cells, the keeper Nkn2 over the eight line cells (0.24 ps) and the inverter Nnin (0.22 ps). Against the
+cells, the rail devices Nps and Nns over the eight line cells (0.35 ps each; each rail is one device now)
+and the keeper Nkn2 (0.24 ps). Against the
 cell before the shared rails (1.42 / 1.52 / 1.19 ps) the cells' share grew with the 2-fin keepers. The datasheet plots the phase noise by group.
 
 The row is missed by four to five times (the note on random jitter). The cells are starved: a cell's
@@ -317,12 +329,12 @@ shortest bench whose row it fails (R4-4). In the CI run named under Results:
 
 | fault | slip | row | result | CPU minutes |
 |---|---|---|---|---|
-| div2_slave_on_master_phase | div2's parity divider's slave latch clocked on its master's phase | divider_toggle, 6 runs | caught: 0 GHz at every corner | 5.4 |
-| div2_restart_parity_lost | div2's input mux fed from its own toggle path, not the parity divider (R2-3) | standby_return, one model run at ff 105 C | caught: 1200 ns, a phase that never returns (div2_slip 1 from the wake deck) | 2.7 |
-| hold_switch_plain | loopcap's hold switch as one plain transmission gate (DR-13) | standby_return | not caught: the model refuses a Vc outside its table, no figure (listed) | 2.7 (wall time) |
-| band_search_on_window | the band search steps on early, the lock window, not on vc_lo (DR-2) | logic_bench | caught: 14 failures | 0.2 |
-| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps (listed) | 3.8 |
-| flow_timing_repair_skipped | the flow's timing repair after the clock tree and global routing skipped | flow_hold | caught: -0.117 ns | 3.6 |
+| div2_slave_on_master_phase | div2's parity divider's slave latch clocked on its master's phase | divider_toggle, 6 runs | caught: 0 GHz at every corner | 10.7 |
+| div2_restart_parity_lost | div2's input mux fed from its own toggle path, not the parity divider (R2-3) | standby_return, one model run at ff 105 C | caught: 1200 ns, a phase that never returns (div2_slip 1 from the wake deck) | 6.4 |
+| hold_switch_plain | loopcap's hold switch as one plain transmission gate (DR-13) | standby_return | not caught: the model refuses a Vc outside its table, no figure (listed) | 6.4 (wall time) |
+| band_search_on_window | the band search steps on early, the lock window, not on vc_lo (DR-2) | logic_bench | caught: 14 failures | 0.4 |
+| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps (listed) | 10.5 |
+| flow_timing_repair_skipped | the flow's timing repair after the clock tree and global routing skipped | flow_hold | caught: -0.117 ns | 10.0 |
 
 The plain hold switch leaks +25 nA into vcap at ff 105 C and takes it past vc_top in 10 us; inside
 its table the model can't fail standby_return at all, since recovery is logarithmic in the error, so
@@ -623,7 +635,7 @@ a2a6a9a.
 ## Run time
 
 CPU minutes per bench and per fault in the CI run named under Results (8 cores; the whole `.ci/run`
-took 18 minutes of wall time and 114 minutes of user time by `time`, the unit tests and the model's
+took 38 minutes of wall time and 250 minutes of user time by `time`, the unit tests and the model's
 build included), made by `tools/runtime.py` from that run's folders. A deck bench's run is one
 ngspice thread, so its wall time stands for its CPU time; a command bench prints its own CPU minutes,
 which count both threads where the spacing bench runs two seeds at once, the flow's two threads and the
@@ -632,40 +644,41 @@ fault's model run stopped without printing its CPU, so its wall time stands.
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 2.9 | 0.5 |
-| flow | 1 | 3.0 | 3.0 |
-| line | 6 | 13.4 | 2.5 |
-| logic (wall time) | 1 | 0.0 | 0.0 |
-| loop | 6 | 42.5 | 8.8 |
-| model | 6 | 19.1 | 3.6 |
-| noise | 3 | 10.2 | 3.9 |
-| spacing | 1 | 6.7 | 6.7 |
-| standby | 1 | 0.9 | 0.9 |
-| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
-| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
-| fault div2_restart_parity_lost: model | 1 | 2.7 | 2.7 |
-| fault div2_slave_on_master_phase: divider | 6 | 5.4 | 1.5 |
-| fault flow_no_hold_margin: flow | 1 | 3.8 | 3.8 |
-| fault flow_timing_repair_skipped: flow | 1 | 3.6 | 3.6 |
-| fault hold_switch_plain: model (wall time) | 1 | 2.7 | 2.7 |
-| benches | 31 | 98.7 | |
-| faults' reruns | 12 | 18.4 | |
-| all | 43 | 117.1 | |
+| divider | 6 | 4.2 | 0.8 |
+| flow | 1 | 8.0 | 8.0 |
+| line | 6 | 31.4 | 6.2 |
+| logic (wall time) | 1 | 0.1 | 0.1 |
+| loop | 6 | 81.1 | 16.9 |
+| model | 6 | 39.9 | 8.2 |
+| noise | 3 | 17.6 | 6.6 |
+| spacing | 1 | 27.4 | 27.4 |
+| standby | 1 | 2.4 | 2.4 |
+| fault band_search_on_window: logic (wall time) | 1 | 0.1 | 0.1 |
+| fault band_search_on_window: build (wall time) | 1 | 0.3 | 0.3 |
+| fault div2_restart_parity_lost: model | 1 | 6.4 | 6.4 |
+| fault div2_slave_on_master_phase: divider | 6 | 10.7 | 2.3 |
+| fault flow_no_hold_margin: flow | 1 | 10.5 | 10.5 |
+| fault flow_timing_repair_skipped: flow | 1 | 10.0 | 10.0 |
+| fault hold_switch_plain: model (wall time) | 1 | 6.4 | 6.4 |
+| benches | 31 | 212.1 | |
+| faults' reruns | 12 | 44.3 | |
+| all | 43 | 256.4 | |
 
-That is within the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4), faults included, and near the
-120 it asks of a quiet run. Against the architecture's shares: the noise bench 2.8-3.9 a corner against
-4, the flow 3.0 against 5, the standby deck 0.9 against 2, the spacing bench 6.7 against 20, and the
-faults' reruns 18.4 against 19 (17.0-24.8 in the five CI runs before it: the two flow faults rerun the
-whole flow). What the shared-rail cell cost: 20 devices a cell against 18 and 5 more in each phase
-buffer (767 device instances in the spacing bench against 678). On this cell the three clean-clone runs
-of the session read 116.5 (c405898), 109.4 (e7ea188, the servo block added outside every row's run) and
-117.1 CPU-minutes in all, the line bench 13.4-16.3 against 13.5 on the cell before, the spacing bench
-6.7-6.8 against 6.8, the loop 41.6-42.5 against 42.9 and the model 18.3-19.1 against 19.4: runs of
-unchanged benches move by a quarter from one run to the next (the tool notes), and the cell's cost
-does not stand out of that. Outside CI, on a machine shared with three other workers in this issue's session: the sensitivity
-bench (`make sens CORNER=ss`) took 16.9 CPU-minutes, the servo bench (`make servo`) 5.6-7.4 a corner, the
-spread bench (`make spread`) 5.5-5.9 a corner, the vcmon deck 1.7-2.8 a corner and the rewrite check
-(`make rewrite CORNER=ss`) 8.0.
+That is over the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4), and on `signoff/pending`
+(budget-ci-cpu). Most of it is this run's machine: the flow, whose script and inputs this issue left alone,
+took 2.7 times its CPU of the run of 09a065e (8.0 against 3.0, its two faults 10.5 and 10.0 against 3.8
+and 3.6), the standby deck, whose core only lost devices, 2.4 against 0.9, and the previous commit's noise bench, rerun at
+tt on this machine in this issue's session while the first CI run shared it, took 7.2 CPU-minutes
+against its 2.8-3.9 a corner there. Taken at that ratio the run stands near 95 CPU-minutes of the old
+machine's, against 117.1 for the run of 09a065e: the single devices in vcmon, div2, the cell and the
+buffers made the loop (81.1, about 30 there against 42.5), the model and the line benches cheaper, and the
+spacing bench dearer (27.4, about 10 there against 6.7): each seed now takes a second run at its vc_lo to
+find its band by the logic's rule, its lock search starts from that run (3-4 full runs a seed), and its
+deck carries the kit's BUFx2 pair and div16 (about a fifth of a run's cost). On a 2-core machine as
+slow as this one the run would need about 130 minutes against CI's 120. Outside CI, on a machine shared
+with three other workers in this issue's session: the sensitivity bench (`make sens CORNER=ss`) took 16.9
+CPU-minutes, the servo bench (`make servo`) 5.6-7.4 a corner, the spread bench (`make spread`) 5.5-5.9 a
+corner, the vcmon deck 1.7-2.8 a corner and the rewrite check (`make rewrite CORNER=ss`) 8.0.
 
 ## Status
 

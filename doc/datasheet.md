@@ -1,6 +1,6 @@
 # Haktap datasheet
 
-Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
+Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
 
 ## What it is
 
@@ -33,10 +33,10 @@ The core and its leaf blocks (the README's Blocks and ports section):
 |---|---|---|
 | haktap_core | ckin b0 b1 b2 vcrst pfd_en awake p0..p15 early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd vss | The assembly. The logic's outputs (band code, vcrst, pfd_en, awake) are inputs here and its inputs (early, late, vc_lo, vc_hi, clamp_lo, clamp_hi) and clock clk_logic outputs. p0..p7 are taps 0..7 and p8..p15 their complements, each through a phbuf into 40 fF. Every tap 0..9 and complement carries exactly the next stage's input and one phbuf (DR-7); every phase output and dummy carries the same flip-flop-pin load as p0; every local net carries {cwire*cspread}. |
 | div2 | ck en q qb vdd vss | Static master-slave divide-by-2 of differential C2MOS latches, the q and qb sides mirror copies net for net, so q/qb cross at mid-swing. The master is transparent while ck is low, the slave while ck is high. en comes from asynchronous logic (awake) and is retimed on ck inside. A free-running parity divider toggles on every ck rise, in standby too; while en is high the master takes its next state from it, so after standby q restarts on the ckin/2 grid it had before (R2-3). |
-| dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. One pull-up rail on bp and one pull-down rail on bn a cell, each three parallel legs shared by both sides, so both edge trains draw on the same legs and a leg's offset moves rising and falling edges alike (R4-1); raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest (0.94, 1.64 and 3.22 fF switched on each output). A cross-coupled keeper makes outp and outn cross at mid-swing. |
-| phbuf | in out vdd vss | Four slvt inverters at minimum length, tapered about 3x a stage (2n/3p, 7n/10p, 18n/24p, 48n/62p fins) into 40 fF of lane wiring and one flip-flop pin; the first stage, the only load on its tap (0.27-0.37 fF), is made of 1-fin legs, since its pull-down was the largest buffer device of a phase step under mismatch (bench `sens`), and the PMOS of the second and last stages are trimmed a fin so that rise and fall delays match. |
+| dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. One pull-up rail device on bp and one pull-down rail device on bn a cell (9 fins each), shared by both sides, so both edge trains draw on the same rails and a rail's offset moves rising and falling edges alike (R4-1); raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest (0.94, 1.64 and 3.22 fF switched on each output). A cross-coupled keeper makes outp and outn cross at mid-swing. |
+| phbuf | in out vdd vss | Four slvt inverters at minimum length, tapered about 3x a stage (2n/3p, 7n/10p, 18n/24p, 48n/62p fins) into 40 fF of lane wiring and one flip-flop pin; the first stage is the only load on its tap (0.27-0.37 fF), and the PMOS of the second and last stages are trimmed a fin so that rise and fall delays match. |
 | pfd | ref fb en awake up upb dn dnb vdd vss | Tri-state detector of two hand-made resettable edge cells (the kit's resettable flop resets too slowly), an AOI21 reset through a two-inverter delay whose one shared pair ends both output pulses at once, so the net width is the error and up and dn overlap by the reset pulse (no dead zone). It acts when en and awake are high, after a ripple counter has seen 8 ref rises since awake, released on ref's falling edge; the start-up logic hangs on its own pin inverter, so ref's and fb's edge paths are exact copies. |
-| servo | p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss | The inversion servo (doc/inversion-servo.md), built and benched as a block, not yet in the core. Two pulses from rising edges only, a = p7 and not p8, b = p15 and not p0 (the lane inputs split in two), steer a top source mirrored from bn through an H-bridge of saturated switches into a floating 250 fF between tp and tn, one way during a and the other during b, and through a dump otherwise; a bottom lvt pair on tp and tn sets the common mode. A weak-inversion pair on WS1's outputs, its tail on bn, turns tp - tn into tap 0's duty, so the servo nulls p7 to p8 against p15 to p0. done (eight reference cycles after awake) runs it; rst_n low shorts tp to tn. 70 devices. |
+| servo | p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss | The inversion servo (doc/inversion-servo.md), built and benched as a block, not yet in the core. Two pulses from rising edges only, a = p7 and not p8, b = p15 and not p0, steer a top source mirrored from bn through an H-bridge of saturated switches into a floating 250 fF between tp and tn, one way during a and the other during b, and through a dump otherwise; a bottom lvt pair on tp and tn sets the common mode. A weak-inversion pair on WS1's outputs, its tail on bn, turns tp - tn into tap 0's duty, so the servo nulls p7 to p8 against p15 to p0. done (eight reference cycles after awake) runs it; rst_n low shorts tp to tn. 48 devices. |
 | cpbias | up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss | Replica at Vc makes bp and bn for the cells through diodes longer than the cells' legs (60 and 80 nm against 40 and 60), and an internal 20 nm copy of bn for its own rails, OTA and clamp tails; the rails vbnp and vbnn carry 2.5 I(Vc) through a string of always-on copies of the pump switches whose middle an OTA holds at vcp, so up matches down; the pump current is 2.5 I(Vc) x 8/(6 + b), stepping about 1.12 a band as the line's Kdl does (R3-12). An AND(up, dn) replica of the switches drives the servo so that the overlap charge integrates to zero (R3-11). Two continuous comparators block dn below vc_floor and up above vc_top and give the clamp flags cl_lo and cl_hi (R3-9). The ladder, 50 uA, gives vc_top, th_hi, th_lo and vc_floor; vcrst drives vcp to vc_top through a 16-fin lvt gate from the ladder's 3.4 kOhm, a 1/e time of 1.0-1.9 ns into the loop capacitor, so the two logic cycles of VCRST hold five of them at 4.8 GHz (R4-2; the note on the Vc reset path); bias_en low stops every bias current and holds both flags low. |
 | loopcap | vcp vcap hold_n vdd vss | The loop capacitor, 320 fF x cspread on vcap, behind a bootstrapped two-gate hold stack; hold_n high connects vcap to vcp, low isolates it, a follower of vcap holding the stack's middle node. |
 | vcmon | vcp th_lo th_hi cl_lo cl_hi ck vc_lo vc_hi clamp_lo clamp_hi vdd vss | Clocked window comparator: vc_lo is 1 when vcp is below th_lo (the long-delay guard), vc_hi when above th_hi; both held from one rising edge of ck to the next. Passes cpbias's clamp flags to the logic as clamp_lo and clamp_hi. |
@@ -136,11 +136,11 @@ The logic's counts in time at the ends of the input range (clk_logic is ckin/32:
 | loss of lock (LOSS_N) | 4 | 40 ns | 26.7 ns |
 | drift and hop ignored after wake (WAKE_N) | 16 | 160 ns | 107 ns |
 
-Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
+Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
-| tt 0 C | 0.6103 us (band 3) | 0.4163 us (band 2) | 0.2669 us (band 1) | 0.6103 us |
+| tt 0 C | 0.6103 us (band 3) | 0.4163 us (band 2) | 0.2735 us (band 1) | 0.6103 us |
 | tt 105 C | 0.6503 us (band 4) | 0.4882 us (band 3) | 0.3469 us (band 2) | 0.6503 us |
 | ss 0 C | 0.3903 us (band 1) | 0.3443 us (band 1) | 0.2002 us (band 0) | 0.3903 us |
 | ss 105 C | 0.4903 us (band 2) | 0.3203 us (band 1) | 0.2869 us (band 1) | 0.4903 us |
@@ -171,11 +171,11 @@ The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into
 
 ![Wake after standby on the model](wake.png)
 
-Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3325 V at lock to 0.3320 V after standby (wake_3.2.log), and the phase settles 16.992 ns after wake and stays within 0.97 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3588 V at lock to 0.3578 V after standby (wake_4.0.log), and the phase settles 15.594 ns after wake and stays within 0.903 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3530 V at lock to 0.3521 V after standby (wake_4.8.log), and the phase settles 12.995 ns after wake and stays within 0.971 ps to the run's end (1500 ns).
+Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3324 V at lock to 0.3319 V after standby (wake_3.2.log), and the phase settles 16.992 ns after wake and stays within 0.967 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3587 V at lock to 0.3577 V after standby (wake_4.0.log), and the phase settles 15.594 ns after wake and stays within 0.901 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3528 V at lock to 0.3519 V after standby (wake_4.8.log), and the phase settles 12.995 ns after wake and stays within 0.97 ps to the run's end (1500 ns).
 
 ## Results per corner
 
-From the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores, verdict OPEN.
+From the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores, verdict OPEN.
 
 Each row of the specification as the limits lock it:
 
@@ -206,24 +206,24 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 
 | row | corner | limit | figure | margin | share of the limit | status | netlist | bench, run folder |
 |---|---|---|---|---|---|---|---|---|
-| band_low | tt temp=0 | at most 198 ps | 107.594 ps | +90.406 ps | +45.7 % | met | schematic | line, spec/line/tt_temp_0 |
-| band_low | tt temp=105 | at most 198 ps | 108.529 ps | +89.471 ps | +45.2 % | met | schematic | line, spec/line/tt_temp_105 |
-| band_low | ss temp=0 | at most 198 ps | 141.233 ps | +56.767 ps | +28.7 % | met | schematic | line, spec/line/ss_temp_0 |
-| band_low | ss temp=105 | at most 198 ps | 139.759 ps | +58.241 ps | +29.4 % | met | schematic | line, spec/line/ss_temp_105 |
-| band_low | ff temp=0 | at most 198 ps | 87.05 ps | +110.95 ps | +56.0 % | met | schematic | line, spec/line/ff_temp_0 |
-| band_low | ff temp=105 | at most 198 ps | 89.152 ps | +108.848 ps | +55.0 % | met | schematic | line, spec/line/ff_temp_105 |
-| band_high | tt temp=0 | at least 328 ps | 662.52 ps | +334.52 ps | +102.0 % | met | schematic | line, spec/line/tt_temp_0 |
-| band_high | tt temp=105 | at least 328 ps | 495.01 ps | +167.01 ps | +50.9 % | met | schematic | line, spec/line/tt_temp_105 |
-| band_high | ss temp=0 | at least 328 ps | 1107.97 ps | +779.97 ps | +237.8 % | met | schematic | line, spec/line/ss_temp_0 |
-| band_high | ss temp=105 | at least 328 ps | 756.64 ps | +428.64 ps | +130.7 % | met | schematic | line, spec/line/ss_temp_105 |
-| band_high | ff temp=0 | at least 328 ps | 427.6 ps | +99.6 ps | +30.4 % | met | schematic | line, spec/line/ff_temp_0 |
-| band_high | ff temp=105 | at least 328 ps | 335.85 ps | +7.85 ps | +2.4 % | met | schematic | line, spec/line/ff_temp_105 |
-| band_overlap | tt temp=0 | at least 10 % | 57.7303 % | +47.7303 % | +477.3 % | met | schematic | line, spec/line/tt_temp_0 |
-| band_overlap | tt temp=105 | at least 10 % | 44.9607 % | +34.9607 % | +349.6 % | met | schematic | line, spec/line/tt_temp_105 |
-| band_overlap | ss temp=0 | at least 10 % | 54.867 % | +44.867 % | +448.7 % | met | schematic | line, spec/line/ss_temp_0 |
-| band_overlap | ss temp=105 | at least 10 % | 39.254 % | +29.254 % | +292.5 % | met | schematic | line, spec/line/ss_temp_105 |
-| band_overlap | ff temp=0 | at least 10 % | 63.7604 % | +53.7604 % | +537.6 % | met | schematic | line, spec/line/ff_temp_0 |
-| band_overlap | ff temp=105 | at least 10 % | 51.6044 % | +41.6044 % | +416.0 % | met | schematic | line, spec/line/ff_temp_105 |
+| band_low | tt temp=0 | at most 198 ps | 107.709 ps | +90.291 ps | +45.6 % | met | schematic | line, spec/line/tt_temp_0 |
+| band_low | tt temp=105 | at most 198 ps | 108.64 ps | +89.36 ps | +45.1 % | met | schematic | line, spec/line/tt_temp_105 |
+| band_low | ss temp=0 | at most 198 ps | 141.594 ps | +56.406 ps | +28.5 % | met | schematic | line, spec/line/ss_temp_0 |
+| band_low | ss temp=105 | at most 198 ps | 140.115 ps | +57.885 ps | +29.2 % | met | schematic | line, spec/line/ss_temp_105 |
+| band_low | ff temp=0 | at most 198 ps | 86.974 ps | +111.026 ps | +56.1 % | met | schematic | line, spec/line/ff_temp_0 |
+| band_low | ff temp=105 | at most 198 ps | 89.063 ps | +108.937 ps | +55.0 % | met | schematic | line, spec/line/ff_temp_105 |
+| band_high | tt temp=0 | at least 328 ps | 662.69 ps | +334.69 ps | +102.0 % | met | schematic | line, spec/line/tt_temp_0 |
+| band_high | tt temp=105 | at least 328 ps | 495.14 ps | +167.14 ps | +51.0 % | met | schematic | line, spec/line/tt_temp_105 |
+| band_high | ss temp=0 | at least 328 ps | 1108.46 ps | +780.46 ps | +237.9 % | met | schematic | line, spec/line/ss_temp_0 |
+| band_high | ss temp=105 | at least 328 ps | 757.12 ps | +429.12 ps | +130.8 % | met | schematic | line, spec/line/ss_temp_105 |
+| band_high | ff temp=0 | at least 328 ps | 427.5 ps | +99.5 ps | +30.3 % | met | schematic | line, spec/line/ff_temp_0 |
+| band_high | ff temp=105 | at least 328 ps | 335.7 ps | +7.7 ps | +2.3 % | met | schematic | line, spec/line/ff_temp_105 |
+| band_overlap | tt temp=0 | at least 10 % | 57.7668 % | +47.7668 % | +477.7 % | met | schematic | line, spec/line/tt_temp_0 |
+| band_overlap | tt temp=105 | at least 10 % | 45.0221 % | +35.0221 % | +350.2 % | met | schematic | line, spec/line/tt_temp_105 |
+| band_overlap | ss temp=0 | at least 10 % | 54.9868 % | +44.9868 % | +449.9 % | met | schematic | line, spec/line/ss_temp_0 |
+| band_overlap | ss temp=105 | at least 10 % | 39.3658 % | +29.3658 % | +293.7 % | met | schematic | line, spec/line/ss_temp_105 |
+| band_overlap | ff temp=0 | at least 10 % | 63.7266 % | +53.7266 % | +537.3 % | met | schematic | line, spec/line/ff_temp_0 |
+| band_overlap | ff temp=105 | at least 10 % | 51.5737 % | +41.5737 % | +415.7 % | met | schematic | line, spec/line/ff_temp_105 |
 | divider_toggle | tt temp=0 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/tt_temp_0 |
 | divider_toggle | tt temp=105 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/tt_temp_105 |
 | divider_toggle | ss temp=0 | at least 5 GHz | 8 GHz | +3 GHz | +60.0 % | met | schematic | divider, spec/divider/ss_temp_0 |
@@ -231,18 +231,18 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 | divider_toggle | ff temp=0 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/ff_temp_0 |
 | divider_toggle | ff temp=105 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/ff_temp_105 |
 | static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.075 ps | +2.925 ps | +97.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.026 ps | +2.974 ps | +99.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps | +98.5 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +2.869 ps | +95.6 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.028 ps | +2.972 ps | +99.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.048 ps | +2.952 ps | +98.4 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.129 ps | +2.871 ps | +95.7 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
 | static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +2.907 ps | +96.9 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.117 ps | +2.883 ps | +96.1 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
-| phase_spacing | ss | at most 4 ps | 8.489 ps | -4.489 ps | -112.2 % | missed, pending | schematic | spacing, spec/spacing/ss |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.115 ps | +2.885 ps | +96.2 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| phase_spacing | ss | at most 4 ps | 10.479 ps | -6.479 ps | -162.0 % | missed, pending | schematic | spacing, spec/spacing/ss |
 | deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.15 ps | +1.85 ps | +92.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.208 ps | +1.792 ps | +89.6 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps | +89.5 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +1.734 ps | +86.7 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.197 ps | +1.803 ps | +90.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.207 ps | +1.793 ps | +89.6 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.264 ps | +1.736 ps | +86.8 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
 | deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +1.909 ps | +95.5 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.118 ps | +1.882 ps | +94.1 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.112 ps | +1.888 ps | +94.4 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
@@ -259,16 +259,16 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 | cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +1.5997 us | +64.0 % | met | schematic | model, spec/model/ff_temp_105 |
 | standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns | +83.0 % | met | schematic | model, spec/model/ff_temp_105 |
 | active_power | tt fin=4800000000.0 | at most 4 mW | 1.8364 mW | +2.1636 mW | +54.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.156 % | +3.844 % | +19.2 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 17.779 % | +2.221 % | +11.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.75 % | +4.25 % | +21.2 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.922 % | +10.078 % | +50.4 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.428 % | +10.572 % | +52.9 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.53 % | +9.47 % | +47.4 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
-| random_jitter | tt | at most 0.3 ps | 1.50834 ps | -1.20834 ps | -402.8 % | missed | schematic | noise, spec/noise/tt |
-| random_jitter | ss | at most 0.3 ps | 1.58903 ps | -1.28903 ps | -429.7 % | missed | schematic | noise, spec/noise/ss |
-| random_jitter | ff | at most 0.3 ps | 1.29866 ps | -0.99866 ps | -332.9 % | missed | schematic | noise, spec/noise/ff |
-| standby_power | tt | at most 50 uW | 28.9317 uW | +21.0683 uW | +42.1 % | met | schematic | standby, spec/standby/tt |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.109 % | +3.891 % | +19.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 15.273 % | +4.727 % | +23.6 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.21 % | +4.79 % | +23.9 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.913 % | +10.087 % | +50.4 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.253 % | +10.747 % | +53.7 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 7.905 % | +12.095 % | +60.5 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| random_jitter | tt | at most 0.3 ps | 1.50829 ps | -1.20829 ps | -402.8 % | missed | schematic | noise, spec/noise/tt |
+| random_jitter | ss | at most 0.3 ps | 1.58451 ps | -1.28451 ps | -428.2 % | missed | schematic | noise, spec/noise/ss |
+| random_jitter | ff | at most 0.3 ps | 1.30081 ps | -1.00081 ps | -333.6 % | missed | schematic | noise, spec/noise/ff |
+| standby_power | tt | at most 50 uW | 28.9321 uW | +21.0679 uW | +42.1 % | met | schematic | standby, spec/standby/tt |
 | logic_bench | tt | at most 0 | 0 | +0 |  | met | configured | logic, spec/logic/tt |
 | logic_reset | tt | at most 0 | 0 | +0 |  | met | configured | logic, spec/logic/tt |
 | flow_routed | tt | at most 0 | 0 | +0 |  | met | configured | flow, spec/flow/tt |
@@ -279,53 +279,53 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 
 ![Delay against Vc for every band](tuning.png)
 
-Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
+Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
 
 ## Loop
 
-The loop on transistors at each corner and input (the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
+The loop on transistors at each corner and input (the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I pump (uA) | a | spe (ps) | DJ p-p (ps) | power (mW) | tau transistors (ns) | tau model (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 3.2 GHz | 3 | 0.3273 | 2929 | 35.2 | 0.297 | 0.075 | 0.150 | 1.332 | 2.588 | 2.170 |
-| tt 4.8 GHz | 1 | 0.3334 | 1771 | 47.5 | 0.241 | 0.026 | 0.208 | 1.836 | 2.439 | 2.006 |
-| ss 3.2 GHz | 2 | 0.3190 | 2098 | 30.1 | 0.161 | 0.046 | 0.211 | 1.151 | 5.505 | 4.638 |
-| ss 4.8 GHz | 1 | 0.3581 | 861.6 | 43.8 | 0.096 | 0.131 | 0.266 | 1.630 | 5.544 | 6.094 |
-| ff 3.2 GHz | 6 | 0.3438 | 2639 | 38.8 | 0.335 | 0.093 | 0.091 | 1.664 | 1.639 | 1.793 |
-| ff 4.8 GHz | 3 | 0.3542 | 1546 | 55.6 | 0.281 | 0.117 | 0.118 | 2.260 | 1.452 | 1.605 |
+| tt 3.2 GHz | 3 | 0.3273 | 2924 | 35.3 | 0.296 | 0.075 | 0.150 | 1.332 | 2.589 | 2.172 |
+| tt 4.8 GHz | 1 | 0.3336 | 1766 | 47.5 | 0.241 | 0.028 | 0.197 | 1.836 | 2.412 | 2.043 |
+| ss 3.2 GHz | 2 | 0.3193 | 2086 | 30.2 | 0.161 | 0.048 | 0.207 | 1.151 | 5.504 | 4.667 |
+| ss 4.8 GHz | 1 | 0.3586 | 855.3 | 43.9 | 0.096 | 0.129 | 0.264 | 1.630 | 5.555 | 6.106 |
+| ff 3.2 GHz | 6 | 0.3438 | 2642 | 38.8 | 0.335 | 0.093 | 0.091 | 1.664 | 1.640 | 1.792 |
+| ff 4.8 GHz | 3 | 0.3541 | 1548 | 55.6 | 0.281 | 0.115 | 0.112 | 2.260 | 1.485 | 1.602 |
 
 ![Lock transient, transistors and model](lock.png)
 
-Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.439 ns and 2.006 ns, 17.8 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
+Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.412 ns and 2.043 ns, 15.3 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
 
 ## Noise
 
 ![Phase noise by source](noise.png)
 
-Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
+Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
 
-Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50834 ps at tt, 1.58903 ps at ss, 1.29866 ps at ff.
+Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50829 ps at tt, 1.58451 ps at ss, 1.30081 ps at ff.
 
 | corner | group | rj rms (ps) | share (%) |
 |---|---|---|---|
-| tt | line cells | 0.6829 | 20.5 |
-| tt | front cells | 0.5914 | 15.4 |
-| tt | phase buffers | 0.1794 | 1.4 |
-| tt | div2 | 0.2114 | 2.0 |
-| tt | cpbias | 1.17 | 60.1 |
-| tt | loopcap | 0.1183 | 0.6 |
-| ss | line cells | 0.7659 | 23.2 |
-| ss | front cells | 0.6633 | 17.4 |
-| ss | phase buffers | 0.2637 | 2.8 |
-| ss | div2 | 0.3163 | 4.0 |
-| ss | cpbias | 1.148 | 52.2 |
-| ss | loopcap | 0.1082 | 0.5 |
-| ff | line cells | 0.5782 | 19.8 |
-| ff | front cells | 0.5007 | 14.9 |
-| ff | phase buffers | 0.1528 | 1.4 |
-| ff | div2 | 0.1649 | 1.6 |
-| ff | cpbias | 1.02 | 61.7 |
-| ff | loopcap | 0.1015 | 0.6 |
+| tt | line cells | 0.6825 | 20.5 |
+| tt | front cells | 0.591 | 15.4 |
+| tt | phase buffers | 0.1799 | 1.4 |
+| tt | div2 | 0.2101 | 1.9 |
+| tt | cpbias | 1.17 | 60.2 |
+| tt | loopcap | 0.1184 | 0.6 |
+| ss | line cells | 0.7631 | 23.2 |
+| ss | front cells | 0.6609 | 17.4 |
+| ss | phase buffers | 0.2636 | 2.8 |
+| ss | div2 | 0.3142 | 3.9 |
+| ss | cpbias | 1.145 | 52.2 |
+| ss | loopcap | 0.108 | 0.5 |
+| ff | line cells | 0.5788 | 19.8 |
+| ff | front cells | 0.5012 | 14.8 |
+| ff | phase buffers | 0.1527 | 1.4 |
+| ff | div2 | 0.1648 | 1.6 |
+| ff | cpbias | 1.022 | 61.8 |
+| ff | loopcap | 0.1017 | 0.6 |
 
 ## Wire load
 
@@ -411,29 +411,29 @@ wireload: 20 rows, 68 points compared; 0 failures
 
 ## Run time
 
-CPU minutes per bench and per fault's rerun in the signoff run of commit 09a065e on 2026-12-22 02:08 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
+CPU minutes per bench and per fault's rerun in the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 2.9 | 0.5 |
-| flow | 1 | 3.0 | 3.0 |
-| line | 6 | 13.4 | 2.5 |
-| logic (wall time) | 1 | 0.0 | 0.0 |
-| loop | 6 | 42.5 | 8.8 |
-| model | 6 | 19.1 | 3.6 |
-| noise | 3 | 10.2 | 3.9 |
-| spacing | 1 | 6.7 | 6.7 |
-| standby | 1 | 0.9 | 0.9 |
-| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
-| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
-| fault div2_restart_parity_lost: model | 1 | 2.7 | 2.7 |
-| fault div2_slave_on_master_phase: divider | 6 | 5.4 | 1.5 |
-| fault flow_no_hold_margin: flow | 1 | 3.8 | 3.8 |
-| fault flow_timing_repair_skipped: flow | 1 | 3.6 | 3.6 |
-| fault hold_switch_plain: model (wall time) | 1 | 2.7 | 2.7 |
-| benches | 31 | 98.7 | |
-| faults' reruns | 12 | 18.4 | |
-| all | 43 | 117.1 | |
+| divider | 6 | 4.2 | 0.8 |
+| flow | 1 | 8.0 | 8.0 |
+| line | 6 | 31.4 | 6.2 |
+| logic (wall time) | 1 | 0.1 | 0.1 |
+| loop | 6 | 81.1 | 16.9 |
+| model | 6 | 39.9 | 8.2 |
+| noise | 3 | 17.6 | 6.6 |
+| spacing | 1 | 27.4 | 27.4 |
+| standby | 1 | 2.4 | 2.4 |
+| fault band_search_on_window: logic (wall time) | 1 | 0.1 | 0.1 |
+| fault band_search_on_window: build (wall time) | 1 | 0.3 | 0.3 |
+| fault div2_restart_parity_lost: model | 1 | 6.4 | 6.4 |
+| fault div2_slave_on_master_phase: divider | 6 | 10.7 | 2.3 |
+| fault flow_no_hold_margin: flow | 1 | 10.5 | 10.5 |
+| fault flow_timing_repair_skipped: flow | 1 | 10.0 | 10.0 |
+| fault hold_switch_plain: model (wall time) | 1 | 6.4 | 6.4 |
+| benches | 31 | 212.1 | |
+| faults' reruns | 12 | 44.3 | |
+| all | 43 | 256.4 | |
 
 ## Pending
 
@@ -441,8 +441,8 @@ What is not built yet or not met, with its reason and best figure (signoff/pendi
 
 Rows built and not met (figures from the CI run named in the README):
 
-- `stretch-random-jitter`: open (a stretch row, a note to signoff, so listed under a key of its own): rj_rms_ps 1.508 / 1.589 / 1.299 ps at tt / ss / ff against 0.3 (noise bench, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz, the CI run of 2026-12-22 named in the README; 1.422 / 1.522 / 1.191 on the cell before the shared rails); cpbias's bias noise is 60 % of the variance at tt (1.17 ps: its replica and diodes move every cell together), the line cells 0.68 ps and the front cells 0.59 ps, the shared-rail cell's 2-fin keepers among the largest. By analysis the cells alone need about six times their charge and overdrive per edge, near the whole 4 mW active power row, so the row is out of reach of this cell at this power; no attempt recorded yet (doc/notes/noise-random-jitter.md)
-- `haktap:spec:phase_spacing`: open: worst 8.49 ps against 4 (ss, 8 fixed seeds, spacing bench, the CI run of 2026-12-22 named in the README; 20.60 ps on the cell before). Six recorded attempts (doc/notes/spacing-split-devices.md): split devices 11.0 and 10.3 ps, a shared starve node 6.56 ps (not adopted), and the shared-rail cell now in the design (attempt 6). p7 to p8 is 5.0 ps rms over the seeds (-7.96 to +8.49 ps), which the inversion servo is planned to take (inversion-servo: built and benched as a block, not yet in the core); the other fourteen steps are 1.73 ps rms, worst 5.23 ps, and one device's 10 mV moves its step 0.3-0.8 ps (bench sens), so even with the servo at its budget the worst stays near 5 ps: the ordinary steps' sigma falls only as the root of the devices in each group, about five times the cell's devices for the 0.95 ps budget
+- `stretch-random-jitter`: open (a stretch row, a note to signoff, so listed under a key of its own): rj_rms_ps 1.508 / 1.585 / 1.301 ps at tt / ss / ff against 0.3 (noise bench, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz, the CI run of 2026-12-22 named in the README; 1.422 / 1.522 / 1.191 on the cell before the shared rails); cpbias's bias noise is 60 % of the variance at tt (1.17 ps: its replica and diodes move every cell together), the line cells 0.68 ps and the front cells 0.59 ps, the rail devices and the 2-fin keepers among the largest of the cells'. By analysis the cells alone need about six times their charge and overdrive per edge, near the whole 4 mW active power row, so the row is out of reach of this cell at this power; no attempt recorded yet (doc/notes/noise-random-jitter.md)
+- `haktap:spec:phase_spacing`: open: worst 10.48 ps against 4 (ss, 8 fixed seeds, spacing bench, the CI run of 2026-12-22 named in the README, 24541d5), with mismatch drawn once per device as silicon has it (R5-1: 710 devices, parallel parts merged) and each seed on the band its own logic takes, inside that band's window (R5-4: seven seeds on band 1, seed 7 on band 2); 8.49 ps in the run of 09a065e, where each written part drew apart and the nominal band was held. p7 to p8 is 4.34 ps rms over the seeds (seed 6 -10.48 ps), which the inversion servo is planned to take (inversion-servo: built and benched as a block, not yet in the core); the other fourteen steps are 2.73 ps rms (1.73 before the rule), worst 6.69 ps, and the one-device sweep gives an ordinary step 3.00 ps sigma against the 0.95 ps budget, so even with the servo the worst stays near 7-8 ps until the cell's delay gain per gate volt falls to about a third. Six attempts of the phase-spacing issue and the rule's effect are recorded in doc/notes/spacing-split-devices.md
 
 Faults not caught (signoff's faults check; the notes name the runs):
 
@@ -451,23 +451,24 @@ Faults not caught (signoff's faults check; the notes name the runs):
 
 Parts of the specification built in part (the project's own keys):
 
-- `inversion-servo`: not built yet into the core: the servo is built and benched as a block (circuit/servo.sp, bench servo, tt / ss / ff in the phase-spacing issue's session: K 332-493 ps/V, leak share 6.2-7.6 %, a_s 0.022-0.044, range +-29 ps, drift 0.015-0.063 ps, 46-97 uW) after its plan's review (S-1 to S-14); not yet in haktap_core, the pfd's done not yet a port, and the spacing bench's held search (S-10), the loop run's preset (S-12) and the model's state (S-13) not built, so the spacing row runs without it
-- `budget-servo-offset`: open: the servo's own offset sigma over 8 seeds of 10 mV on its 70 devices is 0.66 / 0.80 / 0.57 ps at tt / ss / ff (bench servo, the phase-spacing issue's session) against its 0.35 ps part of the 0.5 ps residual (doc/inversion-servo.md); the bridge's NMOS switches, the PMOS switch halves, the lane inputs and the actuator lead; chopping the gates' roles and the bridge every logic cycle is the next attempt; and the standby drift at ss 105 C is 0.063 ps against 0.05
+- `inversion-servo`: not built yet into the core: the servo is built and benched as a block (circuit/servo.sp, 48 devices, bench servo, tt / ss / ff in this issue's session: K 332-493 ps/V, leak share 6.2-7.6 %, a_s 0.022-0.044, range +29 to -33 ps, drift 0.015-0.058 ps, 46-97 uW) after its plan's review (S-1 to S-14); not yet in haktap_core, the pfd's done not yet a port, and the spacing bench's held search (S-10), the loop run's preset (S-12) and the model's state (S-13) not built, so the spacing row runs without it
+- `budget-servo-offset`: open: the servo's own offset sigma over 8 seeds of 10 mV, one draw a device (R5-1: its 48 devices; its 18 twins were once drawn apart as 70 lines), is 0.68 / 1.00 / 0.56 ps at tt / ss / ff (bench servo, this issue's session; 0.81 / 1.06 / 0.62 on an earlier draw of the same seeds; 0.66 / 0.80 / 0.57 with the twins drawn apart) against its 0.35 ps part of the 0.5 ps residual (doc/inversion-servo.md); the bridge's NMOS switches, the PMOS switches, the lane inputs and the actuator lead, and no split lowers them (doc/notes/servo-one-device-offset.md); chopping the gates' roles and the bridge every logic cycle is the next attempt; and the standby drift at ss 105 C is 0.058 ps against 0.05
 - `noise-scope`: open: the noise bench's estimate leaves out div2's master latch, parity divider and enable retimer (84 devices holding their state while the slave passes the edge), the cells T9 and DL beyond tap 8, the pump's noise during its pulses, vcmon, and the bias noise above half the reference that would alias into the band; every line cell stands on one cell's bias points and p0's buffer on d8b's; the weighting of each device's density through the cycle (a third off the cells' figure) has no transient check, only the constant-density one at tt (README, Noise; doc/notes/noise-crosscheck.md)
 
 Budgets of the architecture not met (project benches; figures and runs in the README):
 
-- `budget-faults-cpu`: open: the faults' reruns took 18.4 CPU-minutes in the CI run of 2026-12-22 named in the README, within the architecture's share of 19, but over it in most clean-clone runs before it (17.0-24.8); the two flow faults rerun the whole flow (about 3.5-4 each) and the uncaught flow_no_hold_margin stays in as a listed miss; the whole run, 117.1, is within 200
+- `budget-ci-cpu`: open: the whole signoff run, faults included, took 256.4 CPU-minutes (tools/runtime.py on the CI run of 2026-12-22 named in the README; 38 minutes of wall time on 8 cores) against the architecture's 200; the unchanged flow took 2.7 times its CPU of the run of 09a065e, which read 117.1, so the machine accounts for most of it (near 95 at that machine's speed); the spacing bench grew from 6.7 to 27.4 (about 10 at the old speed) with the band search per seed and the core's clock loads; on a 2-core machine this slow CI would need about 130 minutes against 120 (README, Run time)
+- `budget-faults-cpu`: open: the faults' reruns took 44.3 CPU-minutes in the CI run of 2026-12-22 named in the README against the architecture's share of 19, on a machine on which the unchanged flow took 2.7 times its CPU of the run of 09a065e (18.4 there; 17.0-24.8 in the clean-clone runs before it); the two flow faults rerun the whole flow (10.5 and 10.0 here) and the uncaught flow_no_hold_margin stays in as a listed miss
 - `budget-pump-overlap`: open: the pump alone shifts the phase by 0.72-0.79 ps at tt, ss, ff (pump bench lock_offset_ps, an earlier issue's session, after the pump current cut; 0.52-0.60 before) against its 0.3 ps share; four attempts in doc/notes/cpbias-overlap-charge.md
 - `budget-pump-mismatch`: open: the up and down currents differ 3.8 / 4.2 / 5.1 % at ff / tt / ss (pump bench pump_mismatch_pct, an earlier issue's session) against 5 %, and the charge of one 20 ps pulse 7.5-9.6 % (q20_mismatch_pct)
 - `budget-clamp-top`: open: vcp passes vc_top by 7.5-12.5 mV at the pump's full current (pump bench clamp_hi_err_mv, tt, ss, ff, an earlier issue's session) against 5 mV; five attempts in doc/notes/cpbias-clamp-gating.md
 - `budget-clamp-lo-flag`: open: at ss (105 C, an earlier issue's pump bench, and 0 C at the crossing) with dn held on vcp rests on the bottom rail 1.2-1.9 mV above vc_floor and cl_lo never rises, so the clamp rule of R2-2 would not see the floor there (vc_lo still steps the band)
 - `budget-wake-step`: open: the net vcap step of a standby cycle with cpbias in standby is 8.3-11.8 mV at ff 105 C with the 320 fF capacitor (hold bench, an earlier issue's session), 13.1-20.8 mV with 160 fF, against 5 mV; the closing switches take their channel charge from vcp, the middle node and vcap (doc/notes/loopcap-wake-with-cpbias.md)
-- `budget-vcmon-offset`: open: offset sigma of the vc_hi comparator over 8 fixed seeds 5.55 / 6.67 / 9.29 mV at tt / ss / ff against a quarter of the guard, 4.46 / 4.24 / 4.69 mV; the vc_lo comparator meets it (2.6-2.9 mV); the excess sits behind the preamp (doc/notes/vcmon-offset-guard.md)
+- `budget-vcmon-offset`: open: offset sigma lo / hi over 8 fixed seeds, one draw a device (R5-1: each preamp side is one 40-fin device, drawn once), 16.2 / 37.3, 16.5 / 28.7, 16.1 / 51.0 mV at tt / ss / ff against a quarter of the guard, 4.46 / 4.24 / 4.69 mV (bench vcmon, this issue's session); the input pair's own draw gives about 14 mV, and seed 1's tail and bias draws cut the preamp's gain so its hi comparator reaches -101 / -75 / -140 mV; only offset cancellation (R3-10) reaches the budget (doc/notes/vcmon-offset-guard.md)
 - `budget-div2-standby`: open: the core asleep at tt, 4.8 GHz, draws 16.2 uW for its clock (div2's clock phases and the parity divider, which runs through standby, R2-3) and the ckin pin 0.60 uW more from a CMOS driver (standby bench, the CI run of 2026-12-22 named in the README), against the budget line of 15 uW for input pin and div2 clock; the standby row itself is met at 28.9 uW against 50
-- `budget-loop-gain`: open: the loop gain a = Kdl I / C at the lock point is 0.096-0.335 (loop bench, the CI run of 2026-12-22 named in the README): below 0.1 at ss 4.8 GHz, where the lock sits high in band 1 and Kdl is 862 ps/V, and above 0.3 at ff 3.2 GHz
+- `budget-loop-gain`: open: the loop gain a = Kdl I / C at the lock point is 0.096-0.335 (loop bench, the CI run of 2026-12-22 named in the README): below 0.1 at ss 4.8 GHz, where the lock sits high in band 1 and Kdl is 855 ps/V, and above 0.3 at ff 3.2 GHz; and the transistors settle slower than the product says, the pump rails' common mode being only about twice as fast as the loop (R5-3, rails-second-mode)
 - `budget-duty`: open: duty_err_ps (p8 rising against p0 rising) is 0.05-1.91 ps over the line runs (line bench, the CI run of 2026-12-22 named in the README), 1.46 ps at ss 105 C and 1.91 ps at ss 0 C against 0.3 ps systematic (DR-5); 0.84-0.86 at ss on the cell before the shared rails; the inversion servo (a block, not yet in the core) is planned to take it
-- `budget-div2-sigma`: open: div2's q duty spread under 10 mV mismatch was 0.33 ps sigma at ss 105 C (24 seeds, the divider work of the first loop) against 0.25 ps (DR-5); not rerun since the parity divider; at tt, 8 seeds, 0.19 ps for q alone and 0.16 ps for the q-qb crossing (the div2 work of an earlier issue)
+- `budget-div2-sigma`: open: div2's duty spread under 10 mV mismatch, one draw a device (R5-1), 8 seeds at 4.8 GHz in the core's load (bench spread, make spread, this issue's session): sigma of the q - qb crossing 0.16 ps at tt, 0.22 at ss 105 C, 0.13 at ff 0 C, within 0.25 ps (DR-5) on these draws but 0.27 / 0.40 / 0.21 ps on an earlier draw of the same seeds (pooled 0.23 / 0.32 / 0.17), so not shown met; section 7's 0.15 ps for the inversion steps without the servo is missed at tt and ss; q alone 0.46-0.66 ps, and q's nominal duty error at ss 105 C is +0.31 ps against 0.3 (doc/notes/div2-duty-mismatch.md)
 - `budget-band-ratio`: open: adjacent bands step 1.09-1.35 one by one, 1.13-1.19 on average (line bench band_ratio, the CI run of 2026-12-22 named in the README), not a near-constant ratio; band 0's first step is the largest; seven decoded unary loads would even it, at about 40 more devices a cell (doc/notes/dcell-band-coverage.md)
 - `budget-logic-cells`: open: the logic is 728 ASAP7 cells after the flow's synthesis at WC and 943 routed (flow bench, the CI run of 2026-12-22 named in the README), more than the few hundred planned for the 150 MHz flow: 102 flip-flops with async set and reset, a tie cell on each one's unused set pin, and 142 repair buffers; the flow rows are met (doc/notes/logic-cell-count.md)
 - `budget-drift`: open: drift_ps, the same Vc at 0 and 105 C, is 1.0-9.3 ps (line bench, the CI run of 2026-12-22 named in the README; 10.8-11.9 on the cell before), 9.3 ps at ss, near a guard's worth there: hop or relock is needed on warming (DR-4)
@@ -482,4 +483,9 @@ Crossings run once outside CI (doc/notes/crossings.md), listed rather than made 
 
 Rows met at the nominal wire load and not with it doubled (`make wireload`, README's wire load section):
 
-- `wireload-model_agreement`: open: with the wire doubled the model's phase step settles 26.4 % slower than the transistors' at ff, 4.8 GHz (1/e time 1.96 ns against 1.55 ns; 10.5 % at the nominal load, 1.60 against 1.45 ns; `make wireload` on the clone of the CI run of 2026-12-22 named in the README; 22.4 % in the run before the model took the cells' bias load from the new cell). Band 3 locks at 0.3593 V there, a quarter into the band's middle, not near a guard: on the shared-rail cell the model is slower than the transistors at ff and faster at tt at both loads (model_agreement 9.4-17.8 % at the nominal load against 0.5-11.6 % on the cell before), and neither the band weights nor the stale bias load (doc/notes/model-bias-load.md) is the cause, which is still open. The miss at tt, 4.8 GHz on the cell before (25.3 %, band 0 just above its guard, R4-5) is gone: 15.0 % with the wire doubled
+- `wireload-model_agreement`: open: with the wire doubled the model's phase step settles 26.4 % slower than the transistors' at ff, 4.8 GHz (1/e time 1.96 ns against 1.55 ns; 10.5 % at the nominal load, 1.60 against 1.45 ns; `make wireload` on the clone of the clean-clone CI run of 09a065e, not rerun in the issue that draws mismatch once per device; 22.4 % in the run before the model took the cells' bias load from the new cell). Band 3 locks at 0.3593 V there, a quarter into the band's middle, not near a guard: on the shared-rail cell the model is slower than the transistors at ff and faster at tt at both loads (model_agreement 9.4-17.8 % at the nominal load against 0.5-11.6 % on the cell before), and neither the band weights nor the stale bias load (doc/notes/model-bias-load.md) is the cause, which is still open. The miss at tt, 4.8 GHz on the cell before (25.3 %, band 0 just above its guard, R4-5) is gone: 15.0 % with the wire doubled
+
+Findings of the review of the shared-rail landing for the issues after this one (doc/design_review.rst):
+
+- `model-in-core`: not built yet (R5-2): the model's tables from decks that drive and load each block as the core does, and the loop run's in-core comparisons of the model (d8b against p0 at the preset and at lock, the vcp step per cycle per ps of error, d8b's move per mV of vcp); at the core's preset the core's own line sits 13.1-16.7 ps off half a period (preset_offset_ps, the CI run named in the README; 12.9-18.0 in the run of 09a065e) while the model's step started 3.6-13.7 ps off in that earlier run, and model_agreement reads 7.9-16.1 % (the CI run named in the README)
+- `rails-second-mode`: open (R5-3): the pump rails' common mode settles with a 1/e time of about 1.3 ns at tt and 2.7 ns at ss, ringing, about twice as fast as the loop (1.48-5.56 ns in the CI run named in the README) where the plan holds a fifth; Kdl I / C stands 6-54 % above the transistors' own settling (the review's figures from the run of 09a065e; not rerun)

@@ -149,30 +149,40 @@ or locks outside [th_lo, th_hi]. The hand stand-in of the core's BUFx2 pair went
 the kit's BUFx2 cells with div16 on q's buffer, as the core does (R5-5). The new draws are new streams,
 so seed k is not the part that seed k was before.
 
-**Run.** `signoff sim signoff/haktap.toml spacing --corner ss` on commit b58446f (this issue's session,
-25.1 CPU-minutes on a machine shared with three other benches): nominal band 1, lock 0.3215 V, Kdl 1445
-ps/V, nominal worst 0.90 ps (p7 to p8 -0.82 ps). 706 devices from 710 device lines (the merged legs
-leave four kit-cell fingers and nothing else written twice). Per seed:
+**Run.** The spacing bench in the clean-clone CI run of commit 24541d5 (named in the README; 27.4
+CPU-minutes on this session's machine, on which the previous commit's noise bench also took about twice
+its CPU of the last CI run): nominal band 1, lock 0.3215 V, Kdl 1445 ps/V, nominal worst 0.90 ps (p7 to
+p8 -0.82 ps). 710 devices from 710 device lines: no parallel parts are left written apart (the kit's
+BUFx2 pair counts as its extracted netlist writes it). The CI run of 5c399bc gave the same figures. Per seed:
 
 | seed | band | lock Vc (V) | window (V) | worst (ps) | p7 to p8 (ps) | p15 to p0 (ps) |
 |---|---|---|---|---|---|---|
-| 1 | 0 | 0.3092 | 0.3075-0.3857 | 8.36 | -4.92 | -5.40 |
-| 2 | 1 | 0.3300 | 0.3075-0.3856 | 4.91 | -4.02 | +0.95 |
-| 3 | 1 | 0.3501 | 0.3075-0.3857 | 7.37 | -7.37 | -4.48 |
-| 4 | 1 | 0.3330 | 0.3075-0.3857 | 4.82 | -4.20 | -2.10 |
-| 5 | 1 | 0.3396 | 0.3077-0.3858 | 5.26 | -4.02 | -3.16 |
-| 6 | 1 | 0.3242 | 0.3075-0.3856 | 4.95 | -4.95 | -1.37 |
-| 7 | 2 | 0.3396 | 0.3075-0.3856 | 3.69 | +0.88 | -0.26 |
-| 8 | 1 | 0.3210 | 0.3075-0.3856 | 5.28 | -2.46 | +0.38 |
+| 1 | 1 | 0.3455 | 0.3074-0.3856 | 6.69 | -2.63 | +1.91 |
+| 2 | 1 | 0.3338 | 0.3075-0.3857 | 5.56 | -2.24 | -2.28 |
+| 3 | 1 | 0.3338 | 0.3075-0.3856 | 5.53 | +2.57 | -0.24 |
+| 4 | 1 | 0.3242 | 0.3076-0.3857 | 6.27 | -1.54 | +1.04 |
+| 5 | 1 | 0.3186 | 0.3075-0.3856 | 4.80 | -2.07 | -2.66 |
+| 6 | 1 | 0.3304 | 0.3076-0.3857 | 10.48 | -10.48 | +3.83 |
+| 7 | 2 | 0.3418 | 0.3075-0.3856 | 2.77 | +2.62 | +1.62 |
+| 8 | 1 | 0.3080 | 0.3075-0.3856 | 3.86 | -2.96 | +1.56 |
 
-worst_ps 8.36 (seed 1, an ordinary step, on band 0, which seed 1's line reaches at its vc_lo by 2.4 ps);
-p7 to p8 4.47 ps rms, p15 to p0 2.88 ps rms, the other fourteen steps 2.77 ps rms, worst 8.36 ps. Seed 7's
-line is too fast for band 1 at vc_lo (11.5 ps early) and steps to band 2; seed 3's band 0 missed by 1.2 ps.
+worst_ps 10.48 (seed 6, p7 to p8); p7 to p8 4.34 ps rms, p15 to p0 2.14 ps rms, the other fourteen steps
+2.73 ps rms, worst 6.69 ps (seed 1). Seed 7's line is too fast for band 1 at its vc_lo and takes band 2,
+as the logic would; seed 8 locks 0.5 mV inside its window. An earlier run in the session, with the
+key that resolved a block's pins to the bench's nets (the deck ties cpbias's up and dn together, which
+merged four pairs of its replica drivers), drew other values: worst 8.36 ps, seed 1 on band 0, p7 to p8
+4.47 ps rms, the others 2.77 ps rms. The rewrite check (`make rewrite CORNER=ss`, bench/rewrite.py, in
+this issue's session on the committed circuits) ran seed 1 at its own lock (band 1, 0.3455 V) on the
+netlist and on a copy with the rails, the buffer's input devices and a cpbias diode written as parts
+(separate lines and `m`): worst 6.6889 ps on both, 710 devices from 710 and from 757 device lines, the
+largest move 0.0001 ps.
 
-**What the rule moved.** Against the last clean-clone CI run (8.49 ps; p7 to p8 5.0 ps rms, the other
-steps 1.73 ps rms, each written part drawn apart, the nominal band held): the ordinary steps rose from
-1.73 to 2.77 ps rms, as R5-1 predicted (the review's copy read 6.6 and 8.8 ps worst ordinary steps),
-and the worst is now an ordinary step. The worst figure itself stays near 8.4 ps only because these
-eight draws are a new sample; with ordinary steps at 2.8 ps sigma the worst of 112 draws lies near 8 ps
-and the p7 to p8 step adds its own tail. The ordinary steps need their devices' delay gain per gate volt
-cut to about a third (the issue after the servo's).
+**What the rule moved.** Against the clean-clone CI run of 09a065e (8.49 ps; p7 to p8 5.0 ps rms, the
+other steps 1.73 ps rms, each written part drawn apart, the nominal band held for every seed): the
+ordinary steps rose from 1.73 to 2.73 ps rms, as R5-1 foresaw (the review's copy read 6.6 and 8.8 ps as
+the worst ordinary steps), the worst ordinary step from 5.23 to 6.69 ps, and p7 to p8 is 4.34 ps rms
+against 5.0, within what eight draws can tell apart. The worst moved from 8.49 to 10.48 ps. The seeds are
+new samples (every draw comes from its device's own stream now), so no seed is the part it was. With
+ordinary steps near 2.7 ps sigma the worst of 112 of them lies near 7-8 ps even with p7 to p8 held by
+the servo: the ordinary steps need their devices' delay gain per gate volt cut to about a third (the
+issue after the servo's), and p7 to p8 the servo.
