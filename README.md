@@ -675,7 +675,9 @@ buffers made the loop (81.1, about 30 there against 42.5), the model and the lin
 spacing bench dearer (27.4, about 10 there against 6.7): each seed now takes a second run at its vc_lo to
 find its band by the logic's rule, its lock search starts from that run (3-4 full runs a seed), and its
 deck carries the kit's BUFx2 pair and div16 (about a fifth of a run's cost). On a 2-core machine as
-slow as this one the run would need about 130 minutes against CI's 120. Outside CI, on a machine shared
+slow as this one the run would need about 130 minutes against CI's 120. A last clean-clone CI run on commit
+96b04c5 (documents only changed since 24541d5) ended the same: exit 0 in 38 minutes, SIGNOFF OPEN,
+values.csv identical, 250.1 CPU-minutes by `tools/runtime.py` (faults 43.2). Outside CI, on a machine shared
 with three other workers in this issue's session: the sensitivity bench (`make sens CORNER=ss`) took 16.9
 CPU-minutes, the servo bench (`make servo`) 5.6-7.4 a corner, the spread bench (`make spread`) 5.5-5.9 a
 corner, the vcmon deck 1.7-2.8 a corner and the rewrite check (`make rewrite CORNER=ss`) 8.0.
