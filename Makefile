@@ -6,7 +6,7 @@ STEP ?= phase
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL := build/model/haktap_model
 
-.PHONY: test unit loop model standby line divider pump detector hold phbuf vcmon wake spacing noise sens servo rewrite spread logic search wireload datasheet flow
+.PHONY: test unit loop model standby line divider pump detector hold phbuf vcmon wake spacing noise sens servo rewrite spread freerun logic search wireload datasheet flow
 
 # what .ci/run calls: the model and logic built from source, the measurement tests, then signoff
 # run whole on every configuration, then the list of what is still open
@@ -40,6 +40,11 @@ standby: $(MODEL)
 
 line divider pump detector hold phbuf vcmon wake spacing noise sens servo rewrite spread:
 	signoff sim signoff/haktap.toml $@ --corner $(CORNER) --out build/signoff/$@_$(CORNER)
+
+# the servo free for 300 cycles on one seed of a spacing run (RUN=its run folder, SEED), against its held search (S-10)
+SEED ?= 1
+freerun:
+	python3 bench/freerun.py $(RUN) $(SEED) --out build/freerun_$(SEED)
 
 logic: $(MODEL)
 	signoff sim signoff/haktap.toml logic --out build/signoff/logic

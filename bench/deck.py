@@ -69,15 +69,16 @@ def subckt(netlist_text, name):
     return ports, body
 
 
-def cell_gates(netlist_text, gate):
-    """The dcell devices whose gate is the pin gate (bp or bn), summed by model and length: [(model,
-    length, fins)] with fins nfin x m, from the netlist's dcell subcircuit; fails (ValueError) on a cell
-    without one and on a device or instance line it can't read (an instance would hide its gates)."""
+def cell_gates(netlist_text, gate, block="dcell"):
+    """The devices of block (the delay cell, or the servo) whose gate is the pin gate (bp or bn), summed
+    by model and length: [(model, length, fins)] with fins nfin x m, from the netlist's subcircuit; fails
+    (ValueError) on a block without one and on a device or instance line it can't read (an instance
+    would hide its gates)."""
     sums = {}
-    for line in subckt(netlist_text, "dcell")[1]:
+    for line in subckt(netlist_text, block)[1]:
         c = line.lstrip()[:1].lower()
         if c in "mx":
-            raise ValueError(f"dcell line the load count can't read: {line}")
+            raise ValueError(f"{block} line the load count can't read: {line}")
         if c != "n":
             continue
         dev = mismatch.device(line)
@@ -85,18 +86,22 @@ def cell_gates(netlist_text, gate):
             key = (dev["model"], f"{dev['l'] * 1e9:g}n")
             sums[key] = sums.get(key, 0) + dev["fins"]
     if not sums:
-        raise ValueError(f"no dcell device has its gate on {gate}")
+        raise ValueError(f"no {block} device has its gate on {gate}")
     return [(m, l, n) for (m, l), n in sorted(sums.items())]
 
 
-def bias_load(netlist_text, bp, bn, tag=""):
-    """The thirteen cells' gates on the bias, from the netlist's own cell: a device of each model and
-    length with the cells' summed fins, gate on bn (drain at vdd) or on bp (drain at ground)."""
+def bias_load(netlist_text, bp, bn, tag="", servo=True):
+    """The thirteen cells' gates on the bias, from the netlist's own cell, and with servo the inversion
+    servo's gates on bn, from its own subcircuit: a device of each model and length with the summed fins,
+    gate on bn (drain at vdd) or on bp (drain at ground)."""
     lines = []
     for k, (m, l, n) in enumerate(cell_gates(netlist_text, "bn")):
         lines += [f"Nlbn{tag}_{k} bnl{tag}_{k} {bn} 0 0 {m} l={l} nfin={CELLS * n}", f"vbnl{tag}_{k} vdd bnl{tag}_{k} 0"]
     for k, (m, l, n) in enumerate(cell_gates(netlist_text, "bp")):
         lines += [f"Nlbp{tag}_{k} bpl{tag}_{k} {bp} vdd vdd {m} l={l} nfin={CELLS * n}", f"vbpl{tag}_{k} bpl{tag}_{k} 0 0"]
+    if servo:
+        for k, (m, l, n) in enumerate(cell_gates(netlist_text, "bn", "servo")):
+            lines += [f"Nlsv{tag}_{k} svl{tag}_{k} {bn} 0 0 {m} l={l} nfin={n}", f"vsvl{tag}_{k} vdd svl{tag}_{k} 0"]
     return lines
 
 

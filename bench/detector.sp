@@ -364,11 +364,12 @@ vaw awake 0 pwl(0 0 450p 0 {450p+tr} {vdd} 11.55n {vdd} {11.55n+tr} 0 11.9n 0 {1
 ven en 0 pwl(0 {vdd} {ta0+21*TA-TA/4} {vdd} {ta0+21*TA-TA/4+tr} 0 {ta0+23*TA+8p} 0
 + {ta0+23*TA+8p+tr} {vdd})
 
-xpfd ref fb en awake up upb dn dnb vdd 0 pfd
+xpfd ref fb en awake up upb dn dnb done vdd 0 pfd
 cup  up  0 1f
 cupb upb 0 1f
 cdn  dn  0 1f
 cdnb dnb 0 1f
+cdone done 0 0.5f                              $ the servo's done pin, 8 fins of gate
 xse d9b p0 early vdds 0 sampler
 xsl d8  p1 late  vdds 0 sampler
 cearly early 0 0.5f
@@ -378,6 +379,7 @@ Cw_up up 0 {cwire*cspread}
 Cw_upb upb 0 {cwire*cspread}
 Cw_dn dn 0 {cwire*cspread}
 Cw_dnb dnb 0 {cwire*cspread}
+Cw_done done 0 {cwire*cspread}
 Cw_early early 0 {cwire*cspread}
 Cw_late late 0 {cwire*cspread}
 

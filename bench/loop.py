@@ -13,9 +13,10 @@ import numpy as np
 BENCH = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCH)
 sys.path.insert(0, BENCH)
-from deck import bias_load, bias_nodeset, line_subckt, pin_wires  # noqa: E402
+from deck import bias_load, bias_nodeset, line_subckt, pin_wires, subckt  # noqa: E402
 from deck import kit_cell as deck_kit_cell  # noqa: E402
 from rails import RailError, rail_block  # noqa: E402
+from spacing import BenchError, held_servo  # noqa: E402
 from measure import (dj_pp_ps, locked, mean_power_mw, pair_errors_ps, phase_means,  # noqa: E402
                      rising_edges, spacings_ps, static_phase_error_ps, step_tau)
 
@@ -63,6 +64,8 @@ HOLD_POINTS = (0.0, 0.5, 1.0)      # hold table, share of the range
 STANDBY_NS = 60                    # wake bench standby length
 WAKE_BK = (1e-12, 1500)            # wake bench: breakpoint spacing and count after wake (1.5 ns)
 LINE_DMAX_PS = 700                 # line table: the longest delay its first run (top of the range) waits for
+SERVO_VD = 0.01                    # the servo preset's second held tp - tn (V)
+SERVO_CYCLES = 2                   # the servo preset: cycles its charge is read over, after N_WAIT
 
 
 # ---------------------------------------------------------------- running decks
@@ -132,6 +135,18 @@ def values(log, key):
         if m:
             out.append(float(m.group(1)))
     return out
+
+
+def numbers(log, key, n, deck):
+    """The n finite numbers of the one line 'key = ...' of a log."""
+    lines = [l for l in log.splitlines() if re.match(rf"^\s*{re.escape(key)}\s*=", l)]
+    try:
+        v = [float(x) for x in lines[0].split("=", 1)[1].split()] if len(lines) == 1 else []
+    except ValueError:
+        v = []
+    if len(v) != n or not all(math.isfinite(x) for x in v):
+        die(f"{key} not read from {deck}.log as {n} numbers")
+    return v
 
 
 def one(log, key, deck):
@@ -214,7 +229,7 @@ def detector_reset():
     body = (clock("ref", "ref", T, t0) + clock("fb", "fb", T, t0) +
             "vdd vdd 0 pwl(0 0 20p {vdd})\nven en 0 pwl(0 0 20p {vdd})\n"
             "vaw awake 0 pwl(0 0 0.1n 0 0.115n {vdd})\n"
-            "xpfd ref fb en awake up upb dn dnb vdd 0 pfd\n"
+            "xpfd ref fb en awake up upb dn dnb done vdd 0 pfd\n"
             "cup up 0 1f\ncupb upb 0 1f\ncdn dn 0 1f\ncdnb dnb 0 1f\n"
             f".option method=trap\n.control\ntran 0.5p {t0 + (n - 0.3) * T:.5g} 0 2p uic\n"
             "wrdata pfd.dat v(up) v(dn)\n.endc")
@@ -760,7 +775,7 @@ def loop_mode():
     n_settle = int(math.ceil(math.log(OFFSET_PS / 0.1) / -math.log(1 - a))) + 4
     n_settle = min(max(n_settle, 20), 70)             # at least 20: the rails' slow mode (loop-core-settling.md)
     n_run = n_settle + N_LAST + 1
-    core_figures(band, vc_pre, T, n_run)
+    core_figures(band, vc_pre, T, n_run, vc_lock)
 
 
 def preset_ic(band, vc_pre):
@@ -774,14 +789,14 @@ def preset_ic(band, vc_pre):
     t_end = 0.2e-9 + (n_ref + 1) * T + 0.3e-9
     body = (clock("ref", "ref", T, 0.2e-9, n_ref) +
             "vdd vdd 0 pwl(0 0 20p {vdd})\nvaw awake 0 pwl(0 0 0.1n 0 0.115n {vdd})\n"
-            "xpfd ref 0 0 awake up upb dn dnb vdd 0 pfd\n"
+            "xpfd ref 0 0 awake up upb dn dnb done vdd 0 pfd\n"
             "cup up 0 1f\ncupb upb 0 1f\ncdn dn 0 1f\ncdnb dnb 0 1f\n"
             f".option method=trap\n.control\ntran 1p {t_end:.5g} {t_end - 5e-12:.5g} 2p uic\n"
             "set filetype=ascii\nwrite pfdidle.raw\n.endc")
     run_deck("pfdidle", body)
     ic = {}
     for n, v in last_point("pfdidle.raw").items():
-        if n.startswith("xpfd.") or n in ("up", "upb", "dn", "dnb"):
+        if n.startswith("xpfd.") or n in ("up", "upb", "dn", "dnb", "done"):
             ic[n] = v
     if not (ic.get("up", 1) < 0.1 * VDD and ic.get("dn", 1) < 0.1 * VDD and ic.get("upb", 0) > 0.9 * VDD
             and ic.get("dnb", 0) > 0.9 * VDD):
@@ -865,9 +880,12 @@ def core_subckt():
     return "\n".join(extra + body)
 
 
-def core_figures(band, vc_pre, T, n_run):
-    ic = preset_ic(band, vc_pre)
-    t_stop = (N_WAIT + 2 + n_run) * T
+def core_deck(band, vc, ic, T, t_stop, control, servo_ic=None, vd=None):
+    """The core on transistors from the preset ic (preset_ic at vc), vcp held at vc through the detector's
+    wait and released as it is enabled; with vd, vcp held and the detector off throughout, and the servo's
+    Cs replaced by a source holding tp - tn at vd; servo_ic (tp, tn) presets the servo's state, held by
+    ideal switches through the wait like vcp (the line's first edges from .ic would make pulses of
+    hundreds of ps that no running line makes)."""
     # steps of at most 2 ps (and T/200) throughout, settling included: the window comparator's latch
     # and div2's input stage stall above (doc/notes/vcmon-latch-timestep.md, loop-ff-timestep.md;
     # 2.5 ps stalled at ff, 3.2 GHz, 10.5 ns in, in a CI run)
@@ -875,16 +893,38 @@ def core_figures(band, vc_pre, T, n_run):
     b = bits(band)
     ph = " ".join(f"p{k}" for k in range(16))
     icl = " ".join(f"v(xcore.{n})={v:.6f}" for n, v in sorted(ic.items()))
-    t_rel = N_WAIT * T
+    t_rel = N_WAIT * T if vd is None else 2 * t_stop
     held = core_subckt()
     if held.count(".ends haktap_core") != 1:
         die("circuit/haktap_core.sp: no single '.ends haktap_core' for the preset switch")
     held = held.replace(".ends haktap_core", "Spre vcp pre_v pre_on 0 swpre\n.ends haktap_core")
-    core = f"""
+    inst = [l for l in held.splitlines() if l.split()[:1] == ["xsv"] and l.split()[-1] == "servo"]
+    if len(inst) != 1:
+        die("circuit/haktap_core.sp: no single servo instance xsv for the bench's copy")
+    try:
+        ports, body = subckt(NETLIST_TEXT, "servo")
+        if vd is not None:
+            ports, body = held_servo({"servo": (ports, body)}, vd)["servoh"]
+    except (ValueError, BenchError) as e:
+        die(f"the servo's copy: {e}")
+    if vd is not None or servo_ic is not None:
+        name = "servoh" if vd is not None else "servop"
+        if servo_ic is not None:
+            icl += f" v(xcore.xsv.tp)={servo_ic[0]:.6f} v(xcore.xsv.tn)={servo_ic[1]:.6f}"
+            body = body + ["Sptp tp sv_tp pre_on 0 swpre", "Sptn tn sv_tn pre_on 0 swpre"]
+            held = (f".global sv_tp sv_tn\nvsvp sv_tp 0 {servo_ic[0]:.6f}\nvsvn sv_tn 0 {servo_ic[1]:.6f}\n"
+                    + held)
+        held = "\n".join([f".subckt {name} {ports}"] + body + [f".ends {name}"]) + "\n" + \
+            held.replace(inst[0], inst[0].rsplit(None, 1)[0] + f" {name}")
+    if vd is not None:
+        enable = "ven pfd_en 0 0"
+    else:
+        enable = f"ven pfd_en 0 pwl(0 0 {N_WAIT * T:.5g} 0 {N_WAIT * T + 20e-12:.5g} {{vdd}})"
+    return f"""
 * bench: vcp held at the preset by an ideal switch through the detector's wait, released as it is enabled
 .global pre_v pre_on
 .model swpre sw vt=0.5 vh=0.01 ron=10 roff=1e14
-vpre pre_v 0 {vc_pre:.6f}
+vpre pre_v 0 {vc:.6f}
 vpon pre_on 0 pwl(0 1 {t_rel:.5g} 1 {t_rel + 5e-12:.5g} 0)
 {held}
 vdd vdd 0 {{vdd}}
@@ -895,20 +935,60 @@ vb1 b1 0 {b[1] * VDD}
 vb2 b2 0 {b[2] * VDD}
 vrst vcrst 0 0
 * the detector enabled once the line has settled from .ic (its own count is preset done)
-ven pfd_en 0 pwl(0 0 {N_WAIT * T:.5g} 0 {N_WAIT * T + 20e-12:.5g} {{vdd}})
+{enable}
 vaw awake 0 {{vdd}}
 xcore ckin b0 b1 b2 vcrst pfd_en awake {ph} early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd 0 haktap_core
-.ic v(vdd)={VDD} v(xcore.vcp)={vc_pre:.6f} v(xcore.vcap)={vc_pre:.6f}
+.ic v(vdd)={VDD} v(xcore.vcp)={vc:.6f} v(xcore.vcap)={vc:.6f}
 + {icl}
 * cshunt: 10 aF on every node, a numerical aid without which the start from .ic stalls at ff 0 C
 .option klu method=trap cshunt=1e-17
 .control
 tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g} uic
-wrdata core.dat v(p0) v(xcore.d8b) {" ".join(f"v(p{k})" for k in range(1, 16))} v(xcore.vcp) i(vdd)
-echo "core_done = 1"
+{control}
 .endc
 """
-    log = run_deck("core", core)
+
+
+def servo_preset(band, vc_lock, T):
+    """The servo's state for the loop run (S-12): its zero-charge tp - tn on the loop's own deck, the core at
+    the lock point with vcp held and the detector off, tp - tn held at 0 and at SERVO_VD; the mean charge a
+    cycle through the held source over SERVO_CYCLES cycles after N_WAIT, zero on the line through both. The
+    preset (tp, tn) with the held runs' common mode, and the figures."""
+    ic = preset_ic(band, vc_lock)
+    t0 = N_WAIT * T
+    t1 = (N_WAIT + SERVO_CYCLES) * T
+    got = []
+    for k, vd in enumerate((0.0, SERVO_VD)):
+        control = (f"meas tran q avg i(v.xcore.xsv.vhold) from={t0:.6g} to={t1:.6g}\n"
+                   f"meas tran cm avg v(xcore.xsv.tp) from={t0:.6g} to={t1:.6g}\n"
+                   f"meas tran cn avg v(xcore.xsv.tn) from={t0:.6g} to={t1:.6g}\n"
+                   'echo "servo_held = $&q $&cm $&cn"')
+        log = run_deck(f"servo_held{k}", core_deck(band, vc_lock, ic, T, t1, control, vd=vd))
+        q, vtp, vtn = numbers(log, "servo_held", 3, f"servo_held{k}")
+        got.append((vd, q * T * 1e18, (vtp + vtn) / 2))
+    (v0, q0, cm0), (v1, q1, cm1) = got
+    if q1 == q0:
+        die("the servo's held charge does not move with tp - tn")
+    vd = v0 - q0 * (v1 - v0) / (q1 - q0)
+    cm = cm0 + (cm1 - cm0) * (vd - v0) / (v1 - v0)
+    if abs(vd) > 0.1:
+        die(f"the servo's zero-charge tp - tn {vd:+.4f} V lies outside +-0.1 V")
+    phase_cpu("servo preset")
+    return (cm + vd / 2, cm - vd / 2), dict(vd=vd, q0=q0, q1=q1, cm=cm)
+
+
+def core_figures(band, vc_pre, T, n_run, vc_lock):
+    servo_ic, sv = servo_preset(band, vc_lock, T)
+    ic = preset_ic(band, vc_pre)
+    t_stop = (N_WAIT + 2 + n_run) * T
+    control = (f'wrdata core.dat v(p0) v(xcore.d8b) {" ".join(f"v(p{k})" for k in range(1, 16))} v(xcore.vcp) i(vdd)\n'
+               f"meas tran sp0 find v(xcore.xsv.tp) at={N_WAIT * T:.6g}\n"
+               f"meas tran sn0 find v(xcore.xsv.tn) at={N_WAIT * T:.6g}\n"
+               f"meas tran sp1 find v(xcore.xsv.tp) at={t_stop:.6g}\n"
+               f"meas tran sn1 find v(xcore.xsv.tn) at={t_stop:.6g}\n"
+               'echo "servo_tp_tn = $&sp0 $&sn0 $&sp1 $&sn1"\n'
+               'echo "core_done = 1"')
+    log = run_deck("core", core_deck(band, vc_pre, ic, T, t_stop, control, servo_ic))
     if values(log, "core_done") != [1.0]:
         die("the core run did not finish")
     phase_cpu("core on transistors")
@@ -939,6 +1019,11 @@ echo "core_done = 1"
     print(f"power_mw = {power:.4f}")
     print(f"vc_final_v = {float(np.mean(vcp[sel])):.4f}")
     print(f"ripple_vc_mv = {float(np.ptp(vcp[sel])) * 1e3:.3f}")
+    sp0, sn0, sp1, sn1 = numbers(log, "servo_tp_tn", 4, "core")
+    sv0, sv1 = sp0 - sn0, sp1 - sn1
+    print(f"servo_preset_vd_v = {sv['vd']:+.5f}")                 # the servo's zero-charge tp - tn, held runs
+    print(f"servo_held_charge_ac = {sv['q0']:+.3f} {sv['q1']:+.3f}")   # a cycle at 0 and SERVO_VD
+    print(f"servo_vd_move_mv = {(sv1 - sv0) * 1e3:+.3f}")       # tp - tn from the detector's start to the end
     for k, s in enumerate(sp):
         print(f"spacing_{k:02d}_ps = {s:.3f}")
     print(f"spacing_worst_err_ps = {sp_worst:.3f}")

@@ -36,7 +36,7 @@ WORKERS = int(os.environ.get("SERVO_WORKERS", "2"))
 LEAVES = {"dcell": "inp inn outp outn bp bn b0 b1 b2 vdd vss",
           "phbuf": "in out vdd vss",
           "cpbias": "up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss",
-          "servo": "p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss"}
+          "servo": "p7 p8 p15 p0 done rst bn w1p w1n vdd vss"}
 LANES = {"p0": "t0p", "p8": "t0n", "p7": "t7p", "p15": "t7n"}
 PHIN = "0.31e-15"                  # a phase buffer's input (5 fins of gate) on the taps without one
 
@@ -156,9 +156,9 @@ def read_figures(log, key, n):
 
 # ---------------------------------------------------------------- decks
 def servo_nets(act=True):
-    """The servo instance's nets as the line deck wires them: done and rst_n high, its own supplies
+    """The servo instance's nets as the line deck wires them: done high and rst low, its own supplies
     (vdds, vsss) for its current, the actuator's drains on WS1's outputs or, with act False, on vdd."""
-    return ["p7", "p8", "p15", "p0", "vdds", "vdds", "bn"] + (["w1p", "w1n"] if act else ["vdd", "vdd"]) + \
+    return ["p7", "p8", "p15", "p0", "vdds", "vsss", "bn"] + (["w1p", "w1n"] if act else ["vdd", "vdd"]) + \
         ["vdds", "vsss"]
 
 
@@ -263,7 +263,7 @@ def standby_deck(tag, header, netlist, vdd, tp, tn):
     for k, q in enumerate((1, 0)):
         hi, lo = ("vdd", "0") if q else ("0", "vdd")
         # static line: every tap's p side follows q, so p7 = p0 = w1p = q and p8 = p15 = w1n = !q
-        states.append(f"xs{k} {hi} {lo} {lo} {hi} 0 vdd 0 {hi} {lo} vdd 0 servo")
+        states.append(f"xs{k} {hi} {lo} {lo} {hi} 0 0 0 {hi} {lo} vdd 0 servo")
     nl = "\n"
     return f"""* Haktap servo bench: {tag}
 .include {header}

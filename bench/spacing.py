@@ -34,12 +34,21 @@ FIRST = (2.4e-9, 2, 2.4e-9 + 3 * T)
 SLOPE = (-1.0, 1.0)                # d(bp, bn)/dVc until two points are known
 KDL_DV = 0.003                     # Vc step for the line gain at lock
 HOLD = 0.4e-9                      # bp and bn held from the start to here
+# the inversion servo, its tp - tn held by a source (S-10): each run reads the source's mean charge a cycle
+SERVO = "xsv"                      # the servo's instance
+SERVO_NETS = "p7 p8 p15 p0 vdd 0 bn w1p w1n vdd 0"   # done high, rst low, on WS1's outputs
+SERVO_PINS = {"p0": "Cpin_p8", "p8": "Cpin_p8", "p7": "Cpin_p7", "p15": "Cpin_p15"}   # the core's make-up loads
+CM0 = 0.62                         # tp and tn's common mode over vdd at the start
+VD_STEP = 0.01                     # tp - tn step for the servo's gains (V)
+RES_PS = 0.1                       # lock: the held tp - tn within this (ps of A - B) of the servo's zero charge
+LOOSE_RES_PS = 0.3                 # else the runs nearest lock give it, the nearest this close
 OPTIONS = "method=trap"
 LEAVES = {"div2": "ck en q qb vdd vss",
           "div16": "ck q vdd vss",
           "dcell": "inp inn outp outn bp bn b0 b1 b2 vdd vss",
           "phbuf": "in out vdd vss",
           "cpbias": "up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss"}
+SERVO_LEAF = {"servo": "p7 p8 p15 p0 done rst bn w1p w1n vdd vss"}
 
 
 KIT = ["BUFx2_ASAP7_75t_R"]        # the kit cells the core puts on q and qb
@@ -96,6 +105,30 @@ def pin_load():
     return core_cap("Cpin_p2")
 
 
+def pin_loads(servo):
+    """Probe -> the capacitor standing for its pins: the core's pin load on a phase output with none of its
+    own, and with the servo in the deck, on its four lanes what the core adds beside the servo's own gates
+    (p0 as p8: the same gate of the servo's other half)."""
+    return {o: core_cap(SERVO_PINS[o]) if servo and o in SERVO_PINS else pin_load() for o in PROBES}
+
+
+def held_servo(subs, vd):
+    """The servo as subcircuit servoh, its Cs (the one capacitor between tp and tn) replaced by a source
+    holding tp - tn at vd."""
+    ports, body = subs["servo"]
+    held, cs = [], 0
+    for l in body:
+        w = l.split()
+        if l.lstrip()[:1].lower() == "c" and len(w) > 2 and {w[1], w[2]} == {"tp", "tn"}:
+            held.append(f"vhold tp tn dc {vd:.6f}" if w[1] == "tp" else f"vhold tn tp dc {-vd:.6f}")
+            cs += 1
+        else:
+            held.append(l)
+    if cs != 1:
+        raise BenchError(f"servo has {cs} capacitors between tp and tn, not one Cs")
+    return dict(subs, servoh=(ports, held))
+
+
 def kit_text(netlist_text):
     """The kit cells of KIT that the netlist lacks, from the kit's own netlist (signoff includes only the
     cells its leaves use)."""
@@ -124,17 +157,31 @@ WIRED = (["q", "qb", "qbuf", "qbbuf", "clk", "w1p", "w1n", "w2p", "w2n"] + [f"t{
 PROBES = [o for _, o in OUTS]
 
 
-def deck(tag, band, vc, length, subs, header, netlist, vdd, cpin, seed=None, bias=None, offset=None, kit=""):
+def deck(tag, band, vc, length, subs, header, netlist, vdd, cpin, seed=None, bias=None, offset=None, kit="",
+         vd=None, free=None):
     """Deck text, the drawn devices (one-device key -> device lines) and the subcircuits met that are in no
     netlist: div2 and the line in band, vcp at vc (volts, or 'lo' for cpbias's vc_lo threshold), from a
-    supply ramp or, given bias (bp, bn), from it. With seed, every device draws its group's offset; offset
-    (key -> volts or None) sets them instead; kit is the kit cells' text the deck needs."""
+    supply ramp or, given bias (bp, bn), from it; cpin: probe -> its pin load. With seed, every device draws
+    its group's offset; offset (key -> volts or None) sets them instead; kit is the kit cells' text the deck
+    needs. With vd, the servo on the lanes and WS1, its tp - tn held at vd (volts); with free instead, the
+    servo with its Cs, tp - tn starting at free (volts), the output kept from a cycle before the window."""
     bits = [(band >> i) & 1 for i in range(3)]
     if seed is not None:
         offset = mismatch.seeded(seed)
     copies, tally, missing = [], {}, set()
     body = []
-    for inst, sub, nodes in INSTANCES:
+    instances = INSTANCES
+    if vd is not None and free is not None:
+        raise BenchError("the servo is either held or free")
+    if vd is not None:
+        subs = held_servo(subs, vd)
+        instances = INSTANCES + [(SERVO, "servoh", SERVO_NETS)]
+        if offset is None:
+            ports, lines = subs["servoh"]
+            copies.append("\n".join([f".subckt servoh {ports}"] + lines + [".ends servoh"]))
+    elif free is not None:
+        instances = INSTANCES + [(SERVO, "servo", SERVO_NETS)]
+    for inst, sub, nodes in instances:
         name = sub
         if offset is not None and sub not in subs:
             missing.add(sub)
@@ -157,8 +204,20 @@ def deck(tag, band, vc, length, subs, header, netlist, vdd, cpin, seed=None, bia
                  f"vhold hold 0 pwl(0 1 {HOLD:.4g} 1 {HOLD + 10e-12:.4g} 0)\n"
                  "shbp bp hbp hold 0 hold\nshbn bn hbn hold 0 hold\n"
                  ".model hold sw vt=0.5 vh=0 ron=10 roff=1e15")
+    held, t_out = "", 0
+    if vd is not None or free is not None:
+        d = vd if vd is not None else free
+        cm = CM0 * vdd
+        start += f"\n.ic v({SERVO}.tp)={cm + d / 2:.5f} v({SERVO}.tn)={cm - d / 2:.5f}"
+    if vd is not None:
+        held = (f"meas tran qsv avg i(v.{SERVO}.vhold) from={t_skip:.5g} to={t_skip + length[1] * T:.5g}\n"
+                'echo "servo = $&qsv"\n')
+    elif free is not None:
+        t_out = t_skip - T
+        held = (f"meas tran ftp find v({SERVO}.tp) at={t_stop:.5g}\nmeas tran ftn find v({SERVO}.tn) at={t_stop:.5g}\n"
+                'echo "servo_free = $&ftp $&ftn"\n')
     vcline = "evc vcp 0 th_lo 0 1" if vc == "lo" else f"vvc vcp 0 {vc:.6f}"
-    loads = "\n".join(f"Cph_{o} {o} 0 {{cphase}}\nCpin_{o} {o} 0 {cpin}" for o in PROBES)
+    loads = "\n".join(f"Cph_{o} {o} 0 {{cphase}}\nCpin_{o} {o} 0 {cpin[o]}" for o in PROBES)
     wires = "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in WIRED + PROBES)
     nl = "\n"
     text = f"""* Haktap spacing bench: {tag}
@@ -186,7 +245,7 @@ Cdln dln 0 {{2.0e-15*cspread}}
 .option {OPTIONS}
 .control
 set wr_singlescale
-tran {TMAX:.3g} {t_stop:.5g} 0 {TMAX:.3g} uic
+tran {TMAX:.3g} {t_stop:.5g} {t_out:.5g} {TMAX:.3g} uic
 wrdata {tag}.dat {" ".join(f"v({p})" for p in PROBES)}
 meas tran vlo find v(th_lo) at={t_skip:.4g}
 meas tran vtop find v(xcp.vtop) at={t_skip:.4g}
@@ -196,7 +255,7 @@ echo "ladder = $&vlo $&vtop $&vflr $&vhi"
 meas tran vbp avg v(bp) from={t_stop - T:.4g} to={t_stop:.4g}
 meas tran vbn avg v(bn) from={t_stop - T:.4g} to={t_stop:.4g}
 echo "bias = $&vbp $&vbn"
-echo "done = 1"
+{held}echo "done = 1"
 .endc
 .end
 """
@@ -268,7 +327,8 @@ def inversion_steps(sp):
 class Bench:
     """One corner's runs: the nominal lock point, then the seeds."""
 
-    def __init__(self):
+    def __init__(self, servo=False):
+        """servo: the inversion servo in the deck, its tp - tn held and searched with Vc (S-10)."""
         self.header = self.env("SIGNOFF_HEADER")
         self.netlist = self.env("SIGNOFF_NETLIST")
         self.work = self.env("SIGNOFF_DIR")
@@ -277,8 +337,10 @@ class Bench:
             text = f.read()
         self.kit = kit_text(text)
         self.subs = read_subckts(text + "\n" + self.kit)
-        check_leaves(self.subs)
-        self.cpin = pin_load()
+        check_leaves(self.subs, dict(LEAVES, **SERVO_LEAF) if servo else LEAVES)
+        self.servo = servo
+        self.vd0 = 0.0 if servo else None                # held tp - tn: the nominal part's zero-charge point once found
+        self.cpin = pin_loads(servo)
 
     @staticmethod
     def env(name):
@@ -287,14 +349,17 @@ class Bench:
             raise BenchError(f"{name} is not set")
         return v
 
-    def run(self, tag, band, vc, length, seed=None, bias=None, offset=None):
+    def run(self, tag, band, vc, length, seed=None, bias=None, offset=None, vd=None):
         """One transient and its figures, with the ladder (th_lo, vc_top, vc_floor, th_hi) and the final
-        bias nodes."""
+        bias nodes; with the servo, at held tp - tn vd (the nominal zero-charge point if None), with its
+        charge a cycle q (aC) and A - B (ps)."""
+        if self.servo and vd is None:
+            vd = self.vd0
         text, devices, missing = deck(tag, band, vc, length, self.subs, self.header, self.netlist,
-                                      self.vdd, self.cpin, seed, bias, offset, self.kit)
+                                      self.vdd, self.cpin, seed, bias, offset, self.kit, vd)
         log = run_ngspice(self.work, tag, text)
         got = {}
-        for key, size in (("ladder", 4), ("bias", 2)):
+        for key, size in (("ladder", 4), ("bias", 2)) + ((("servo", 1),) if vd is not None else ()):
             lines = [l for l in log.splitlines() if l.startswith(key + " = ")]
             try:
                 got[key] = [float(x) for x in lines[0].split("=")[1].split()] if len(lines) == 1 else []
@@ -303,11 +368,16 @@ class Bench:
             if len(got[key]) != size:
                 raise BenchError(f"{tag}: {key} not read from its log")
         r = analyse(os.path.join(self.work, tag + ".dat"), self.vdd, length[0], length[1])
-        r.update(got, vc=vc, band=band, devices=devices, missing=missing, tag=tag)
+        r.update(got, vc=vc, band=band, devices=devices, missing=missing, tag=tag, vd=vd)
         vtxt = vc if isinstance(vc, str) else f"{vc:.5f} V"
+        held = ""
+        if vd is not None:
+            r["q"] = got["servo"][0] * T * 1e18
+            r["ab"] = float(r["sp"][7] - r["sp"][15])
+            held = f", tp - tn {vd:+.5f} V: servo {r['q']:+.2f} aC a cycle, A - B {r['ab']:+.3f} ps"
         with open(os.path.join(self.work, "spacing.log"), "a") as f:
             f.write(f"{tag}: band {band}, vc {vtxt}: d8b {r['spe']:+.3f} ps from p0, worst spacing error "
-                    f"{r['worst']:.3f} ps, tap0-tap8 {r['delay']:.1f} ps\n")
+                    f"{r['worst']:.3f} ps, tap0-tap8 {r['delay']:.1f} ps{held}\n")
         return r
 
     @staticmethod
@@ -350,6 +420,8 @@ class Bench:
         if top["spe"] > 0:
             raise BenchError(f"band {band} is still {top['spe']:.1f} ps slow at vc_top = {self.vc_top:.4f} V")
         self.lock_point(band, [(self.vc_lo, guard["spe"], guard), (self.vc_top, top["spe"], top)])
+        if self.servo:
+            self.servo_lock()
 
     def lock_point(self, band, pts):
         """Secant steps of full runs from two points (vc, error, run) to d8b meeting p0; Kdl from the last two."""
@@ -384,16 +456,72 @@ class Bench:
         short = analyse(os.path.join(self.work, r["tag"] + ".dat"), self.vdd, SEED0[0], SEED0[1])
         self.settle = r["spe"] - short["spe"]
 
+    def servo_lock(self):
+        """With the servo: its gains at the nominal lock (a run VD_STEP away in tp - tn beside the line-gain
+        run KDL_DV away in Vc), then Newton steps to d8b on p0 with the servo's charge zero; the nominal
+        zero-charge tp - tn vd0 is where the seeds start."""
+        lock, g = self.lock, self.gain_run
+        r = self.run("nominal_vd", self.band, self.vc_lock, FULL, bias=lock["bias"], vd=lock["vd"] + VD_STEP)
+        dv = g["vc"] - lock["vc"]
+        if lock["ab"] == r["ab"] or dv == 0:
+            raise BenchError("the servo's held tp - tn or Vc step moved nothing")
+        self.jac = np.array([[(g["spe"] - lock["spe"]) / dv, (r["spe"] - lock["spe"]) / VD_STEP],
+                             [(g["q"] - lock["q"]) / dv, (r["q"] - lock["q"]) / VD_STEP]])
+        self.sab = (r["q"] - lock["q"]) / (r["ab"] - lock["ab"])     # aC a cycle per ps of A - B along tp - tn
+        self.k_ab = -(r["ab"] - lock["ab"]) / VD_STEP                  # ps of A - B per volt of tp - tn
+        self.pull = (r["spe"] - lock["spe"]) / (r["ab"] - lock["ab"])  # ps of d8b per ps of A - B
+        if not (self.sab < 0 or self.sab > 0) or abs(np.linalg.det(self.jac)) == 0:
+            raise BenchError("the servo's gains at lock are degenerate")
+        self.servo_start = dict(lock)
+        final, _ = self.null2("nominal_sv", self.band, [g, r, lock], self.jac.copy())
+        self.vd0, self.vc_lock, self.lock = final["vd"], final["vc"], final
+
+    def miss(self, r):
+        """How far a run is from lock with the servo's charge zero, in units of the tolerances."""
+        return max(abs(r["spe"]) / TOL_PS, abs(r["q"] / self.sab) / RES_PS)
+
+    def null2(self, name, band, pts, jac, seed=None):
+        """From runs pts (the last the start) and the Jacobian jac of (d8b error, servo charge) on (Vc,
+        tp - tn), at most STEPS Newton steps of full runs, jac updated by Broyden's rule at each; else the
+        spacings taken linearly to the lock from the three runs nearest it. The lock run and jac."""
+        cur, full = pts[-1], []
+        known = [(p["vc"], p["bias"]) for p in pts if not isinstance(p["vc"], str)]
+        for k in range(1, STEPS + 1):
+            step = -np.linalg.solve(jac, [cur["spe"], cur["q"]])
+            vc = min(max(cur["vc"] + step[0], self.vc_floor), self.vc_top)
+            vd = cur["vd"] + step[1]
+            r = self.run(f"{name}_{k}", band, vc, FULL, seed, self.bias_at(vc, known, self.dbias), vd=vd)
+            known.append((vc, r["bias"]))
+            full.append(r)
+            dx = np.array([r["vc"] - cur["vc"], r["vd"] - cur["vd"]])
+            df = np.array([r["spe"] - cur["spe"], r["q"] - cur["q"]])
+            if dx @ dx > 0:
+                jac = jac + np.outer(df - jac @ dx, dx) / (dx @ dx)
+            cur = r
+            if self.miss(r) < 1:
+                return r, jac
+        return interpolate2(name, pts[-1:] + full, self.sab), jac
+
     def at_lo(self, s, band, seen):
         """Seed s's d8b error at its own vc_lo threshold in band, a full run where a short one is too close
-        to decide; runs kept in seen by band."""
+        to decide; runs kept in seen by band. With the servo, the error at its own zero-charge tp - tn there
+        (from the nominal gains, or a full run there where that is close)."""
         if band not in seen:
             r = self.run(f"seed{s}_lo{band}", band, "lo", SEED0, s, self.lo_bias)
             r = dict(r, spe=r["spe"] + self.settle)
-            if abs(r["spe"]) < 2.0:                      # too close to decide on a short run
+            r["decide"] = r["spe"]
+            if self.servo:
+                vd = r["vd"] - r["q"] / self.jac[1][1]
+                shift = self.jac[0][1] * (vd - r["vd"])
+                r["decide"] = r["spe"] + shift
+                if abs(r["spe"]) < 2.0 or abs(r["decide"]) < 2.0:    # too close to decide on a short run
+                    r = self.run(f"seed{s}_lo{band}_full", band, "lo", FULL, s, r["bias"], vd=vd)
+                    r["decide"] = r["spe"]
+            elif abs(r["spe"]) < 2.0:                    # too close to decide on a short run
                 r = self.run(f"seed{s}_lo{band}_full", band, "lo", FULL, s, r["bias"])
+                r["decide"] = r["spe"]
             seen[band] = r
-        return seen[band]["spe"]
+        return seen[band]["decide"]
 
     def seed_band(self, s):
         """The band the logic's search takes on seed s's own line (R5-4): the lightest whose eight cells reach
@@ -414,6 +542,9 @@ class Bench:
         steps of full runs; the lock must lie inside the band's window [th_lo, th_hi]."""
         band, seen = self.seed_band(s)
         r = seen[band]
+        if self.servo:
+            r, _ = self.null2(f"seed{s}", band, [dict(r, vc=r["ladder"][0])], self.jac.copy(), s)
+            return self.in_window(s, band, r)
         known = [(r["ladder"][0], r["bias"])]
         pts = [(r["ladder"][0], r["spe"])]
         v = pts[0][0] + pts[0][1] / self.kdl
@@ -429,6 +560,11 @@ class Bench:
             v = secant(*a, *b)
         else:
             r = interpolate(s, full)
+        return self.in_window(s, band, r)
+
+    @staticmethod
+    def in_window(s, band, r):
+        """The seed's lock, which must lie inside the band's window [th_lo, th_hi]."""
         th_lo, th_hi = r["ladder"][0], r["ladder"][3]
         if not th_lo <= r["vc"] <= th_hi:
             raise BenchError(f"seed {s} locks band {band} at {r['vc']:.4f} V, outside its window "
@@ -450,6 +586,28 @@ def interpolate(s, full):
     return r
 
 
+def interpolate2(name, runs, sab):
+    """The spacings, Vc and tp - tn at d8b = p0 with the servo's charge zero, linear in (d8b error, the
+    charge as ps of A - B) through the three runs nearest it; the nearest within LOOSE_PS and LOOSE_RES_PS."""
+    def miss(r):
+        return max(abs(r["spe"]) / LOOSE_PS, abs(r["q"] / sab) / LOOSE_RES_PS)
+    near = sorted(runs, key=miss)[:3]
+    if len(near) < 3 or miss(near[0]) > 1:
+        raise BenchError(f"{name}: no lock with the servo's charge zero after {len(runs) - 1} full runs (nearest: d8b "
+                         f"{near[0]['spe']:+.3f} ps, servo {near[0]['q'] / sab:+.3f} ps of A - B)")
+    a = np.array([[1.0, r["spe"], r["q"] / sab] for r in near])
+    if abs(np.linalg.det(a)) < 1e-9:
+        raise BenchError(f"{name}: the three runs nearest lock lie on a line")
+    w = np.linalg.solve(a.T, [1.0, 0.0, 0.0])                 # weights that take a linear function to (0, 0)
+    sp = sum(wi * np.asarray(r["sp"]) for wi, r in zip(w, near))
+    r = dict(near[0], sp=sp, worst=float(np.max(np.abs(sp - T / 16 * 1e12))), spe=0.0, q=0.0,
+             ab=float(sp[7] - sp[15]), vc=float(sum(wi * r["vc"] for wi, r in zip(w, near))),
+             vd=float(sum(wi * r["vd"] for wi, r in zip(w, near))))
+    print(f"{name}_interpolated: spacings taken linearly to d8b = p0 with the servo's charge zero from "
+          + ", ".join(f"{x['tag']} ({x['spe']:+.3f} ps, {x['q'] / sab:+.3f} ps)" for x in near))
+    return r
+
+
 def seeds_and_report(b):
     """The seeds, two at a time, and the printed figures."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -466,6 +624,12 @@ def seeds_and_report(b):
     print(f"nominal_inv_7_8_ps = {inv[0]:+.3f}")
     print(f"nominal_inv_15_0_ps = {inv[1]:+.3f}")
     print(f"nominal_spe_ps = {b.lock['spe']:+.3f}")
+    if b.servo:
+        print(f"servo_vd0_v = {b.vd0:+.5f}")
+        print(f"servo_k_ab_ps_per_v = {b.k_ab:.1f}")
+        print(f"servo_charge_ac_per_ps = {b.sab:.3f}")
+        print(f"servo_pull = {b.pull:+.3f}")
+        print(f"servo_start_inv_7_8_ps = {inversion_steps(b.servo_start['sp'])[0]:+.3f}")
     for s, r in seeds.items():
         inv = inversion_steps(r["sp"])
         print(f"seed{s}_band = {r['seed_band']}")
@@ -475,6 +639,10 @@ def seeds_and_report(b):
         print(f"seed{s}_inv_7_8_ps = {inv[0]:+.3f}")
         print(f"seed{s}_inv_15_0_ps = {inv[1]:+.3f}")
         print(f"seed{s}_spe_ps = {r['spe']:+.3f}")
+        print(f"seed{s}_bias_v = {r['bias'][0]:.5f} {r['bias'][1]:.5f}")
+        if b.servo:
+            print(f"seed{s}_vd_v = {r['vd']:+.5f}")
+            print(f"seed{s}_servo_res_ps = {r['q'] / b.sab:+.3f}")
     err = np.array([np.asarray(r["sp"]) - T / 16 * 1e12 for r in seeds.values()])
     ordinary = np.delete(err, [7, 15], axis=1)
     print(f"inv_7_8_rms_ps = {np.sqrt(np.mean(err[:, 7] ** 2)):.3f}")
@@ -493,11 +661,16 @@ def seeds_and_report(b):
           f"nets merged, {len(r['devices'])} devices from {sum(r['devices'].values())} device lines, each draw keyed "
           f"by its device's nets{kit}; the kit's BUFx2 pair drawn per device line as its extracted netlist "
           "writes them; each seed on the band the logic's search takes on its own line, locked inside its window")
+    if b.servo:
+        print(f"servo: in the deck on p7, p8, p15, p0 and WS1's outputs, its tp - tn held by a source and searched with "
+              f"Vc so that d8b meets p0 within {TOL_PS} ps and the servo's mean charge a cycle through the source is "
+              f"within {RES_PS} ps of A - B of zero (Newton steps on the nominal gains); its own devices drawn "
+              "with the rest")
 
 
 def main():
     try:
-        b = Bench()
+        b = Bench(servo=True)
         b.nominal()
         seeds_and_report(b)
     except (BenchError, OSError) as e:

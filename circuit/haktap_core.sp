@@ -8,6 +8,7 @@
 .include loopcap.sp
 .include vcmon.sp
 .include sampler.sp
+.include servo.sp
 .subckt haktap_core ckin b0 b1 b2 vcrst pfd_en awake
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd vss
@@ -79,37 +80,41 @@ Cph_d8b d8b vss {cphase}
 Cph_d9 d9 vss {cphase}
 Cph_d9b d9b vss {cphase}
 * detector, samplers, pump and bias, loop capacitor, window monitor
-xpfd p0 d8b pfd_en awake up upb dn dnb vdd vss pfd
+xpfd p0 d8b pfd_en awake up upb dn dnb done vdd vss pfd
 xse d9b p0 early vdd vss sampler
 xsl d8 p1 late vdd vss sampler
 xcp up upb dn dnb awake vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss cpbias
 xlc vcp vcap awake vdd vss loopcap
 xvm vcp th_lo th_hi cl_lo cl_hi clk_logic vc_lo vc_hi clamp_lo clamp_hi vdd vss vcmon
-* equal pin loads: every phase output and dummy carries the pin load of p0, the heaviest (the detector's
-* ref pin, 0.36 fF, and the early sampler's clock pin, 0.82 fF: 1.18 fF at tt, detector bench). Each
-* other output gets a capacitor making up the difference to its own pins: p1 carries the late
-* sampler's clock (0.82 fF), d8b the detector's fb (0.36 fF), d8 and d9b a sampler's data pin
-* (0.37 fF each); the rest carry none. These capacitors stand for device pins, not passives, so
-* they do not take cspread.
-Cpin_p1 p1 vss 0.36e-15
-Cpin_d8b d8b vss 0.82e-15
-Cpin_d8 d8 vss 0.81e-15
-Cpin_d9b d9b vss 0.81e-15
-Cpin_d9 d9 vss 1.18e-15
-Cpin_p2 p2 vss 1.18e-15
-Cpin_p3 p3 vss 1.18e-15
-Cpin_p4 p4 vss 1.18e-15
-Cpin_p5 p5 vss 1.18e-15
-Cpin_p6 p6 vss 1.18e-15
-Cpin_p7 p7 vss 1.18e-15
+* inversion servo: p7 to p8 against p15 to p0, through WS1's outputs; runs on the detector's done,
+* reset with the Vc reset
+xsv p7 p8 p15 p0 done vcrst bn w1p w1n vdd vss servo
+* equal pin loads: every phase output and dummy carries the pin load of p0, the heaviest (rising
+* edges at tt: the detector's ref pin 0.36 fF and the early sampler's clock pin 0.82 fF, detector
+* bench; the servo's p0 pin 0.25 fF, the same as its p8 pin, and its p7 and p15 pins 0.19 fF, a deck of
+* the servo alone: 1.43 fF). Each other output gets a capacitor making up the difference to its own
+* pins: p1 carries the late sampler's clock (0.82 fF), d8b the detector's fb (0.36 fF), d8 and d9b a
+* sampler's data pin (0.37 fF each), p7, p8 and p15 the servo. These capacitors stand for device pins,
+* not passives, so they do not take cspread.
+Cpin_p1 p1 vss 0.61e-15
+Cpin_d8b d8b vss 1.07e-15
+Cpin_d8 d8 vss 1.06e-15
+Cpin_d9b d9b vss 1.06e-15
+Cpin_d9 d9 vss 1.43e-15
+Cpin_p2 p2 vss 1.43e-15
+Cpin_p3 p3 vss 1.43e-15
+Cpin_p4 p4 vss 1.43e-15
+Cpin_p5 p5 vss 1.43e-15
+Cpin_p6 p6 vss 1.43e-15
+Cpin_p7 p7 vss 1.24e-15
 Cpin_p8 p8 vss 1.18e-15
-Cpin_p9 p9 vss 1.18e-15
-Cpin_p10 p10 vss 1.18e-15
-Cpin_p11 p11 vss 1.18e-15
-Cpin_p12 p12 vss 1.18e-15
-Cpin_p13 p13 vss 1.18e-15
-Cpin_p14 p14 vss 1.18e-15
-Cpin_p15 p15 vss 1.18e-15
+Cpin_p9 p9 vss 1.43e-15
+Cpin_p10 p10 vss 1.43e-15
+Cpin_p11 p11 vss 1.43e-15
+Cpin_p12 p12 vss 1.43e-15
+Cpin_p13 p13 vss 1.43e-15
+Cpin_p14 p14 vss 1.43e-15
+Cpin_p15 p15 vss 1.24e-15
 * wire load on every local net
 Cw_q q vss {cwire*cspread}
 Cw_qb qb vss {cwire*cspread}
@@ -145,6 +150,7 @@ Cw_up up vss {cwire*cspread}
 Cw_upb upb vss {cwire*cspread}
 Cw_dn dn vss {cwire*cspread}
 Cw_dnb dnb vss {cwire*cspread}
+Cw_done done vss {cwire*cspread}
 Cw_vcp vcp vss {cwire*cspread}
 Cw_vcap vcap vss {cwire*cspread}
 Cw_bp bp vss {cwire*cspread}

@@ -121,7 +121,7 @@ Cw12 s3b vss {cwire*cspread}
 .ends pfd_dff
 
 * ---------------------------------------------------------------------------------------------------
-.subckt pfd ref fb en awake up upb dn dnb vdd vss
+.subckt pfd ref fb en awake up upb dn dnb done vdd vss
 * edge-path input buffers, identical on both pins
 Nr1p refb ref  vdd vdd pmos_slvt l=20n nfin=2  $ 2+2 fins: sharpens a 10-15 ps edge, small pin load
 Nr1n refb ref  vss vss nmos_slvt l=20n nfin=2
@@ -228,7 +228,6 @@ Cw30 c1n   vss {cwire*cspread}
 Cw31 c2    vss {cwire*cspread}
 Cw32 c2n   vss {cwire*cspread}
 Cw33 c3n   vss {cwire*cspread}
-Cw34 done  vss {cwire*cspread}
 Cw35 run   vss {cwire*cspread}
 Cw36 stop  vss {cwire*cspread}
 .ends pfd

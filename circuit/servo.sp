@@ -1,11 +1,9 @@
 * servo: inversion servo, nulls p7 to p8 against p15 to p0 through WS1's duty
-.subckt servo p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss
-* enable and reset
+.subckt servo p7 p8 p15 p0 done rst bn w1p w1n vdd vss
+* enable
 Nen1 dn done vdd vdd pmos_rvt l=20n nfin=1     $ dn = !done: static, minimum
 Nen2 dn done vss vss nmos_rvt l=20n nfin=1     $ as Nen1
-Nrt1 rst rst_n vdd vdd pmos_rvt l=20n nfin=1   $ static, minimum
-Nrt2 rst rst_n vss vss nmos_rvt l=20n nfin=1   $ as Nrt1
-Nrs tp rst tn vss nmos_sram l=20n nfin=1       $ rst_n low shorts tp to tn; sram: least leakage across Cs
+Nrs tp rst tn vss nmos_sram l=20n nfin=1       $ rst (the logic's vcrst) shorts tp to tn; sram: least leakage across Cs
 * pulse a = p7 & !p8 & done. p8x = NOR(p8, dn); ab = NAND(p7, p8x)
 Na1p ia dn vdd vdd pmos_slvt l=20n nfin=2      $ static series device, 2 fins: p8x rises before a pulse
 Na2p p8x p8 ia vdd pmos_slvt l=20n nfin=2      $ lane input, 2 fins as its series Na1p
@@ -56,12 +54,16 @@ Nce ce done vss vss nmos_slvt l=20n nfin=4     $ enable, 4 fins: a few mV of hea
 Nkp w1p tp kt vss nmos_slvt l=40n nfin=8       $ 8 fins a side: weak inversion, most gm per current; its offset times G/I is an offset of the loop
 Nkn w1n tn kt vss nmos_slvt l=40n nfin=8       $ as Nkp
 Nkt kt bn vss vss nmos_slvt l=20n nfin=8       $ tail, 8 fins on bn: K 330-520 ps/V, so G stays under a tenth of I K at ff
+* the tail's current given back to WS1's outputs: a sink common to both slows their rises alike (4.5 ps on p0 to p1)
+Nkr kr bn vss vss nmos_slvt l=20n nfin=2       $ a quarter replica of the tail: 15 uA of the 60 at tt
+Npr kr kr vdd vdd pmos_slvt l=20n nfin=2       $ its diode
+Nsp w1p kr vdd vdd pmos_slvt l=20n nfin=4      $ twice the diode: half the tail into w1p
+Nsn w1n kr vdd vdd pmos_slvt l=20n nfin=4      $ as Nsp, into w1n
 Cs tp tn {250e-15*cspread}                     $ a_s = I K / Cs in 0.01-0.05 at every corner; holds tp - tn in standby
 Ccp tp vss {10e-15*cspread}                    $ common-mode capacitor: holds the common mode through a pulse
 Ccn tn vss {10e-15*cspread}                    $ as Ccp
 * wire load on every local net
 Cw1 dn vss {cwire*cspread}
-Cw2 rst vss {cwire*cspread}
 Cw3 tp vss {cwire*cspread}
 Cw4 tn vss {cwire*cspread}
 Cw5 ia vss {cwire*cspread}
@@ -83,5 +85,6 @@ Cw20 bot vss {cwire*cspread}
 Cw21 ds vss {cwire*cspread}
 Cw22 xd vss {cwire*cspread}
 Cw24 kt vss {cwire*cspread}
+Cw25 kr vss {cwire*cspread}
 Cw23 ce vss {cwire*cspread}
 .ends servo

@@ -14,6 +14,7 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "noise
 with open(os.path.join(CASES, "dcell_shared.sp")) as _f:
     CELL = _f.read()
 
+SERVO = "\n.subckt servo p7 p8 p15 p0 done rst bn w1p w1n vdd vss\nNkt kt bn vss vss nmos_slvt l=20n nfin=8\n.ends\n"
 LAD = {"vc_floor": 0.305, "vc_top": 0.423, "th_lo": 0.323, "th_hi": 0.405}
 K_UP, K_DN = 16.0, 9.0          # 1/V
 C_R = 1.3e-12                   # F
@@ -143,9 +144,10 @@ class Parts(unittest.TestCase):
         def load_wrdata(name, ncols):
             self.assertEqual((name, ncols), ("rails.dat", 10))
             return t, v
-        f = r.rail_block(run_deck, load_wrdata, LAD, 0.7, CELL)
+        f = r.rail_block(run_deck, load_wrdata, LAD, 0.7, CELL + SERVO)
         self.assertEqual(len(decks), 1)
         body = decks[0][1]
+        self.assertEqual(len([l for l in body.splitlines() if l.startswith("Nlsv")]), 3)   # the servo's bn load on each copy
         self.assertIn(".option method=trap", body)
         self.assertNotIn("klu", body)               # KLU stalled on this deck at ff 105 C
         self.assertEqual(body.count(" cpbias\n"), 3)
@@ -163,7 +165,7 @@ class CellLoad(unittest.TestCase):
     def test_shared_rails(self):
         self.assertEqual(deck.cell_gates(CELL, "bn"), [("nmos_slvt", "60n", 6)])
         self.assertEqual(deck.cell_gates(CELL, "bp"), [("pmos_slvt", "40n", 6)])
-        lines = deck.bias_load(CELL, "bpx", "bnx", "a")
+        lines = deck.bias_load(CELL, "bpx", "bnx", "a", servo=False)
         self.assertIn("Nlbna_0 bnla_0 bnx 0 0 nmos_slvt l=60n nfin=78", lines)
         self.assertIn("Nlbpa_0 bpla_0 bpx vdd vdd pmos_slvt l=40n nfin=78", lines)
 
@@ -177,9 +179,19 @@ class CellLoad(unittest.TestCase):
         text = (".subckt dcell a b\nN1 x bn 0 0 nmos_slvt l=60n nfin=3 m=4\nN2 y bn 0 0 nmos_slvt l=60n nfin=2\n"
                 "N3 z bp vdd vdd pmos_slvt l=40n nfin=1\n.ends")
         self.assertEqual(deck.cell_gates(text, "bn"), [("nmos_slvt", "60n", 14)])
-        lines = deck.bias_load(text, "bp", "bn")
+        lines = deck.bias_load(text, "bp", "bn", servo=False)
         self.assertIn("Nlbn_0 bnl_0 bn 0 0 nmos_slvt l=60n nfin=182", lines)     # 13 cells x 14 fins
         self.assertIn("Nlbp_0 bpl_0 bp vdd vdd pmos_slvt l=40n nfin=13", lines)
+
+    def test_servo_gates_once(self):
+        """The servo's gates on bn join the load once, not per cell (S-14)."""
+        servo = (".subckt servo p7 p8 p15 p0 done rst bn w1p w1n vdd vss\nNbm pd bn be vss nmos_slvt l=20n nfin=2\n"
+                 "Nkt kt bn vss vss nmos_slvt l=20n nfin=8\nNkp w1p tp kt vss nmos_slvt l=40n nfin=8\n.ends")
+        lines = deck.bias_load(CELL + "\n" + servo, "bp", "bn")
+        self.assertIn("Nlsv_0 svl_0 bn 0 0 nmos_slvt l=20n nfin=10", lines)
+        self.assertEqual(len([l for l in lines if l.startswith("Nlsv")]), 1)
+        with self.assertRaises(ValueError):
+            deck.bias_load(CELL, "bp", "bn")                  # no servo in the netlist
 
     def test_no_gate_or_garbled_fails(self):
         with self.assertRaises(ValueError):

@@ -174,13 +174,13 @@ class Netlist(unittest.TestCase):
             "Cw4 tn vss {cwire*cspread}", "Cw5 a vss {cwire*cspread}"]
 
     def subs(self, body):
-        return {"servo": ("p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss", body)}
+        return {"servo": ("p7 p8 p15 p0 done rst bn w1p w1n vdd vss", body)}
 
     def test_held(self):
         text, name, n, lines = sb.held_servo(self.subs(self.BODY), 0.02, sb.servo_nets(), mismatch.seeded(1), 0.4)
         self.assertEqual((n, lines), (1, 1))
         self.assertEqual(name, "servoh__xs")
-        self.assertEqual(text.splitlines()[0], ".subckt servoh__xs p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss")
+        self.assertEqual(text.splitlines()[0], ".subckt servoh__xs p7 p8 p15 p0 done rst bn w1p w1n vdd vss")
         self.assertIn("vhold tp tn dc 0.020000", text)
         self.assertNotIn("Cs tp tn", text)
         self.assertIn("delvtrand=", text.splitlines()[1])

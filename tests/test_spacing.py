@@ -17,6 +17,7 @@ import spacing as sb  # noqa: E402
 CASE = os.path.join(HERE, "cases", "spacing_cells.sp")
 T = sb.T
 VDD = 0.7
+PINS = {o: "1.18e-15" for o in sb.PROBES}
 
 
 def square(t, delay, edge=12e-12):
@@ -44,7 +45,7 @@ class Netlist(unittest.TestCase):
             self.subs = sb.read_subckts(f.read())
 
     def test_subcircuits_ports_and_continuations(self):
-        self.assertEqual(set(self.subs), {"dcell", "div2", "div16", "inv", "phbuf", "cpbias"})
+        self.assertEqual(set(self.subs), {"dcell", "div2", "div16", "inv", "phbuf", "cpbias", "servo"})
         self.assertEqual(self.subs["phbuf"][0], "in out vdd vss")
         joined = [l for l in self.subs["dcell"][1] if l.startswith("Np1")]
         self.assertEqual(len(joined), 1)
@@ -87,7 +88,7 @@ class Netlist(unittest.TestCase):
     def test_mosfet_line_fails(self):
         subs = dict(self.subs, cpbias=(self.subs["cpbias"][0], ["M1 bp vcp vss vss nmos_rvt l=20n"]))
         with self.assertRaises(sb.BenchError):
-            sb.deck("t", 5, 0.3, sb.FULL, subs, "h.sp", "n.sp", VDD, "1.18e-15", seed=1)
+            sb.deck("t", 5, 0.3, sb.FULL, subs, "h.sp", "n.sp", VDD, PINS, seed=1)
 
 
 class Deck(unittest.TestCase):
@@ -97,7 +98,7 @@ class Deck(unittest.TestCase):
 
     def make(self, **kw):
         args = dict(tag="t", band=5, vc=0.3, length=sb.FULL, subs=self.subs, header="h.sp", netlist="n.sp",
-                    vdd=VDD, cpin="1.18e-15")
+                    vdd=VDD, cpin=PINS)
         args.update(kw)
         return sb.deck(**args)
 
@@ -165,6 +166,106 @@ class Deck(unittest.TestCase):
         self.assertIn(f"vhold hold 0 pwl(0 1 {sb.HOLD:.4g} 1", text)
         self.assertEqual(len(re.findall(r"^Cph_", text, re.M)), 20)
         self.assertEqual(len(re.findall(r"^Cpin_\S+ \S+ 0 1.18e-15$", text, re.M)), 20)
+
+
+class Servo(unittest.TestCase):
+    """The servo in the deck with its tp - tn held (S-10)."""
+    def setUp(self):
+        with open(CASE) as f:
+            self.subs = sb.read_subckts(f.read())
+
+    def make(self, **kw):
+        args = dict(tag="t", band=5, vc=0.3, length=sb.FULL, subs=self.subs, header="h.sp", netlist="n.sp",
+                    vdd=VDD, cpin=PINS)
+        args.update(kw)
+        return sb.deck(**args)
+
+    def test_held_source_replaces_cs(self):
+        held = sb.held_servo(self.subs, 0.012)["servoh"][1]
+        self.assertIn("vhold tp tn dc 0.012000", held)
+        self.assertFalse(any(l.startswith("Cs ") for l in held))
+        self.assertIn("Ccp tp vss {10e-15*cspread}", held)
+        rev = dict(self.subs, servo=(self.subs["servo"][0], [l.replace("Cs tp tn", "Cs tn tp") for l in self.subs["servo"][1]]))
+        self.assertIn("vhold tn tp dc -0.012000", sb.held_servo(rev, 0.012)["servoh"][1])
+        for body in ([l for l in self.subs["servo"][1] if not l.startswith("Cs")],
+                     self.subs["servo"][1] + ["Cs2 tn tp {1e-15*cspread}"]):
+            with self.subTest(len(body)), self.assertRaises(sb.BenchError):
+                sb.held_servo(dict(self.subs, servo=(self.subs["servo"][0], body)), 0.0)
+
+    def test_deck_with_servo(self):
+        text, tally, _ = self.make(vd=-0.02)
+        self.assertIn(f"{sb.SERVO} {sb.SERVO_NETS} servoh\n", text)
+        self.assertIn(".subckt servoh p7 p8 p15 p0 done rst bn w1p w1n vdd vss", text)
+        self.assertIn(f"i(v.{sb.SERVO}.vhold)", text)
+        cm = sb.CM0 * VDD
+        self.assertIn(f".ic v({sb.SERVO}.tp)={cm - 0.01:.5f} v({sb.SERVO}.tn)={cm + 0.01:.5f}", text)
+        self.assertEqual(tally, {})
+        text, tally, _ = self.make(vd=0.0, seed=2)
+        self.assertIn(f"{sb.SERVO} {sb.SERVO_NETS} servoh__{sb.SERVO}\n", text)
+        self.assertIn(f".subckt servoh__{sb.SERVO} ", text)
+        self.assertEqual(len(tally), 13 * 3 + 3 + 20 + 1 + 1 + 5)     # the servo stub's five devices
+        plain, _, _ = self.make(seed=2)
+        self.assertNotIn("servoh", plain)
+        self.assertNotIn("qsv", plain)
+
+    def test_servo_draws_do_not_move_the_rest(self):
+        with_servo = self.make(vd=0.0, seed=2)[0]
+        plain = self.make(seed=2)[0]
+        xl3 = re.search(r"^\.subckt dcell__xl3 .*?^\.ends", plain, re.M | re.S).group(0)
+        self.assertIn(xl3, with_servo)
+
+    def test_pin_loads(self):
+        plain = sb.pin_loads(False)
+        self.assertEqual(set(plain), set(sb.PROBES))
+        self.assertEqual(set(plain.values()), {sb.pin_load()})
+        held = sb.pin_loads(True)
+        self.assertEqual(held["p0"], sb.core_cap("Cpin_p8"))
+        self.assertEqual(held["p7"], sb.core_cap("Cpin_p7"))
+        self.assertEqual(held["p15"], sb.core_cap("Cpin_p15"))
+        self.assertEqual(held["p3"], sb.pin_load())
+
+    def test_interpolate2_exact_on_a_plane(self):
+        sab = -2.0
+        runs = []
+        for k, (e, res) in enumerate(((0.3, 0.05), (-0.2, 0.1), (0.1, -0.2), (2.0, 1.0))):
+            sp = np.full(16, 31.25) + 0.5 * e - 0.3 * res + np.arange(16) * 0.01
+            runs.append(dict(tag=f"r{k}", spe=e, q=res * sab, sp=sp, vc=0.30 + 0.001 * e, vd=0.01 * res, worst=0.0))
+        r = sb.interpolate2("t", runs, sab)
+        np.testing.assert_allclose(r["sp"], np.full(16, 31.25) + np.arange(16) * 0.01, atol=1e-9)
+        self.assertAlmostEqual(r["vc"], 0.30)
+        self.assertAlmostEqual(r["vd"], 0.0)
+        self.assertEqual((r["spe"], r["q"]), (0.0, 0.0))
+
+    def test_interpolate2_fails_far_or_on_a_line(self):
+        far = [dict(tag=f"r{k}", spe=1.0 + k, q=0.0, sp=np.zeros(16), vc=0.3, vd=0.0) for k in range(3)]
+        with self.assertRaises(sb.BenchError):
+            sb.interpolate2("t", far, -2.0)
+        line = [dict(tag=f"r{k}", spe=0.1 * k, q=-0.2 * k, sp=np.zeros(16), vc=0.3, vd=0.0) for k in range(3)]
+        with self.assertRaises(sb.BenchError):
+            sb.interpolate2("t", line, -2.0)
+
+
+class Newton(unittest.TestCase):
+    """null2 on a made-up linear part: d8b error and servo charge linear in (Vc, tp - tn)."""
+    def bench(self):
+        b = sb.Bench.__new__(sb.Bench)
+        b.servo, b.sab, b.vc_floor, b.vc_top, b.dbias = True, -2.0, 0.2, 0.5, (-1.0, 1.0)
+        true = np.array([[-1500.0, -80.0], [5.0, 300.0]])
+        x0 = np.array([0.33, 0.004])
+
+        def run(tag, band, vc, length, seed=None, bias=None, offset=None, vd=None):
+            f = true @ (np.array([vc, vd]) - x0)
+            return dict(tag=tag, vc=vc, vd=vd, spe=float(f[0]), q=float(f[1]), bias=(0.4, 0.3), sp=np.zeros(16))
+        b.run = run
+        return b, true, x0
+
+    def test_converges_from_a_rough_jacobian(self):
+        b, true, x0 = self.bench()
+        start = b.run("s", 1, 0.30, sb.FULL, vd=0.0)
+        r, jac = b.null2("t", 1, [start], true * 1.3)
+        self.assertLess(b.miss(r), 1)
+        self.assertAlmostEqual(r["vc"], x0[0], places=4)
+        self.assertAlmostEqual(r["vd"], x0[1], places=3)
 
 
 class Figures(unittest.TestCase):

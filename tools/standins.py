@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the plain decks' load stand-ins from the netlist: the cells' bias load in bench/pump.sp
-(deck.bias_load, from circuit/dcell.sp) and the taps' phase-buffer load in bench/line.sp (deck.tap_load,
+"""Writes the plain decks' load stand-ins from the netlist: the cells' and the servo's bias load in
+bench/pump.sp (deck.bias_load, from circuit/dcell.sp and circuit/servo.sp) and the taps' phase-buffer load in bench/line.sp (deck.tap_load,
 from circuit/phbuf.sp); --check fails where a committed deck differs from what it would write."""
 import argparse
 import os
@@ -12,9 +12,11 @@ from deck import CELLS, bias_load, tap_load  # noqa: E402
 
 
 def pump_block(circuit):
-    with open(os.path.join(circuit, "dcell.sp")) as f:
-        text = f.read()
-    return [f"* {CELLS} cells' gates on bn and bp, parallel parts summed in fins (nfin x m)",
+    text = ""
+    for name in ("dcell.sp", "servo.sp"):
+        with open(os.path.join(circuit, name)) as f:
+            text += f.read() + "\n"
+    return [f"* {CELLS} cells' gates on bn and bp and the servo's on bn, parallel parts summed in fins (nfin x m)",
             *bias_load(text, "bp", "bn")]
 
 
@@ -24,7 +26,7 @@ def line_block(circuit):
 
 
 # deck -> (what the block stands for, the netlist file it comes from, its lines)
-BLOCKS = {"pump.sp": ("the cells' bias load", "circuit/dcell.sp", pump_block),
+BLOCKS = {"pump.sp": ("the cells' bias load", "circuit/dcell.sp and circuit/servo.sp", pump_block),
           "line.sp": ("a tap's phase-buffer load", "circuit/phbuf.sp", line_block)}
 
 

@@ -102,9 +102,9 @@ Cd8b d8b 0 {cphase}
 
 * detector
 .if (swap == 3)
-xpfd p0 d8b pfden awake up upb dn dnb vdd 0 pfd
+xpfd p0 d8b pfden awake up upb dn dnb done vdd 0 pfd
 .else
-xpfd p0 d8b pfden awake up upb dn dnb vdd 0 pfd_b
+xpfd p0 d8b pfden awake up upb dn dnb done vdd 0 pfd_b
 .endif
 * pump and bias
 .if (swap == 0)

@@ -1,5 +1,5 @@
 * pfd_b: behavioural stand-in for pfd, XSPICE flip-flops
-.subckt pfd_b ref fb en awake up upb dn dnb vdd vss
+.subckt pfd_b ref fb en awake up upb dn dnb done vdd vss
 + tdrst=15p tpd=1p tedge=5p
 * analog to digital at mid-swing; in_low = in_high leaves no unknown window (an unknown clock would
 * swallow the edge)

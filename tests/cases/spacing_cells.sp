@@ -1,4 +1,4 @@
-* Test input of tests/test_spacing.py: the four leaves the spacing bench wires, as stubs
+* Test input of tests/test_spacing.py: the leaves the spacing bench wires, as stubs
 .subckt dcell inp inn outp outn bp bn b0 b1 b2 vdd vss
 Nn1 outp inn sn vss nmos_rvt l=20n nfin=3
 Nn2 sn bn vss vss nmos_slvt l=20n nfin=6
@@ -24,3 +24,12 @@ Nn1 out in vss vss nmos_slvt l=20n nfin=2
 .subckt cpbias up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss
 Nrep bp vcp vss vss nmos_slvt l=20n nfin=2
 .ends cpbias
+.subckt servo p7 p8 p15 p0 done rst bn w1p w1n vdd vss
+Na1 ab p7 xa vss nmos_slvt l=20n nfin=2
+Na2 xa p8 vss vss nmos_slvt l=20n nfin=2
+Nk1 w1p tp kt vss nmos_slvt l=40n nfin=8
+Nk2 w1n tn kt vss nmos_slvt l=40n nfin=8
+Nkt kt bn vss vss nmos_slvt l=20n nfin=8
+Cs tp tn {250e-15*cspread}
+Ccp tp vss {10e-15*cspread}
+.ends servo
