@@ -15,6 +15,15 @@ RAILS = {"rail_k_up_per_v": 0.0,     # I_up's share per volt of up headroom
          "rail_c_f": 0.0,            # reservoir the pump's charge comes from (0: none)
          "rail_tau_ns": 1.0,         # servo's direct path (second-order fit of the same step)
          "rail_wn_per_ns": 0.0}      # servo's integrating path (same fit)
+# the inversion servo's state (S-13), from the model bench's servo runs: all of them or none (no servo)
+SERVO = {"servo_a_s": "a_s",                      # share of x_eq - x taken a reference cycle
+         "servo_pull": "pull",                    # ps of d8b against p0 per ps of x
+         "servo_p0_pull": "p0_pull",              # ps of p0 against the input per ps of x
+         "servo_x_lo_ps": "x_lo_ps",              # x at the range's end with tp - tn low
+         "servo_x_hi_ps": "x_hi_ps",              # x at the end with tp - tn high
+         "servo_rst_tau_ns": "rst_tau_ns",        # x's 1/e time through the reset switch
+         "servo_drift_lo_ps_per_us": "drift_lo_ps_per_us",   # x's drift in standby at each end
+         "servo_drift_hi_ps_per_us": "drift_hi_ps_per_us"}
 SPAN_TOL_V = 1e-3                    # a table's end may miss the clamp level by this much
 PUMP_TOL_V = 6e-3                    # the pump table's ends may lie this far inside: the clamps gate it there
 
@@ -83,7 +92,18 @@ def read_blocks(folder, samplers=True):
         raise TableError(f"blocks.csv lacks {', '.join(missing)}")
     for n, v in RAILS.items():
         vals.setdefault(n, v)
-    extra = sorted(set(vals) - set(BLOCKS) - set(RAILS))
+    servo = [n for n in SERVO if n in vals]
+    if servo and len(servo) != len(SERVO):
+        raise TableError(f"blocks.csv has the servo's {', '.join(servo)} but lacks "
+                         f"{', '.join(n for n in SERVO if n not in vals)}")
+    if servo:
+        if not 0 < vals["servo_a_s"] < 1:
+            raise TableError(f"blocks.csv: servo_a_s = {vals['servo_a_s']} is not in (0, 1)")
+        if not vals["servo_rst_tau_ns"] > 0:
+            raise TableError(f"blocks.csv: servo_rst_tau_ns = {vals['servo_rst_tau_ns']} is not positive")
+        if not vals["servo_x_lo_ps"] > 0 > vals["servo_x_hi_ps"]:
+            raise TableError("blocks.csv: the servo's range ends are not x_lo > 0 > x_hi")
+    extra = sorted(set(vals) - set(BLOCKS) - set(RAILS) - set(SERVO))
     if extra:
         print(f"# fit: blocks.csv rows not used: {', '.join(extra)}", file=sys.stderr)
     if "div2_slip" in need and vals["div2_slip"] not in (0, 1):
@@ -96,7 +116,7 @@ def read_blocks(folder, samplers=True):
     for n in ("rail_k_up_per_v", "rail_k_dn_per_v", "rail_c_f", "rail_wn_per_ns"):
         if vals[n] < 0:
             raise TableError(f"blocks.csv: {n} = {vals[n]} is negative")
-    return {n: vals[n] for n in need + tuple(RAILS)}
+    return {n: vals[n] for n in need + tuple(RAILS) + tuple(servo)}
 
 
 def sorted_points(points, name, band):
@@ -201,8 +221,10 @@ def fit(folder, hold=True, band=None):
     band: the tables hold that band alone and no samplers' offsets (the loop bench's, whose logic is held);
     the model refuses the other bands and any run with the logic."""
     blk = read_blocks(folder, samplers=band is None)
-    params = dict(blk)
+    params = {n: v for n, v in blk.items() if n not in SERVO}
     params["rails"] = rails(blk)
+    if all(n in blk for n in SERVO):
+        params["servo"] = {k: blk[n] for n, k in SERVO.items()}
     params["source"] = os.path.abspath(folder)
     bands = range(BANDS) if band is None else [band]
     params["line"] = read_line(folder, blk, bands)
@@ -227,6 +249,10 @@ def summary(p):
         i = interp(vm, pu["vc_v"], pu["i_up_ua"])
         a = kdl * 1e-12 * i * 1e-6 / p["c_loop_f"]
         out.append(f"# band {ln['band']}: {ds[0]:.1f}-{ds[-1]:.1f} ps, Kdl {kdl:.0f} ps/V and a {a:.3f} at {vm:.3f} V")
+    s = p.get("servo")
+    if s:
+        out.append(f"# servo: a_s {s['a_s']:.4f}, pull {s['pull']:+.3f} (d8b) and {s['p0_pull']:+.3f} (p0), range "
+                   f"{s['x_lo_ps']:+.2f}/{s['x_hi_ps']:+.2f} ps, reset {s['rst_tau_ns']:.0f} ns")
     r = p["rails"]
     out.append(f"# rails: tau {r['tau_ns']:.2f} ns, k_up {r['k_up_per_v']:.1f} and k_dn {r['k_dn_per_v']:.1f} /V, "
                f"reservoir {r['c_f'] * 1e12:.2f} pF")

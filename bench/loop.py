@@ -16,6 +16,8 @@ sys.path.insert(0, BENCH)
 from deck import bias_load, bias_nodeset, line_subckt, pin_wires  # noqa: E402
 from deck import kit_cell as deck_kit_cell  # noqa: E402
 from rails import RailError, rail_block  # noqa: E402
+from servo_state import measure as servo_measure  # noqa: E402
+from spacing import BenchError  # noqa: E402
 from measure import (dj_pp_ps, locked, mean_power_mw, pair_errors_ps, phase_means,  # noqa: E402
                      rising_edges, spacings_ps, static_phase_error_ps, step_tau)
 
@@ -62,6 +64,8 @@ PUMP_INSET = 0.005                 # pump points this far inside the clamp level
 HOLD_POINTS = (0.0, 0.5, 1.0)      # hold table, share of the range
 STANDBY_NS = 60                    # wake bench standby length
 WAKE_BK = (1e-12, 1500)            # wake bench: breakpoint spacing and count after wake (1.5 ns)
+SERVO_ENDS = ("lo", "hi")          # model bench: the servo's equilibrium at its range's end, tp - tn low and high
+SERVO_STARTS = ("zero", "eq")      # and its state at power-up: tp = tn, or at that equilibrium
 LINE_DMAX_PS = 700                 # line table: the longest delay its first run (top of the range) waits for
 
 
@@ -585,6 +589,12 @@ def block_tables():
         for k, x in zip(rest, d):
             table[(band, k)] = x
     phase_cpu("line table")
+    if MODE == "model":                                 # the servo's state for cold lock and wake (S-13)
+        try:
+            servo_rows, servo_figs = servo_measure(vline, table, k_lo)
+        except (BenchError, OSError, ValueError) as e:
+            die(f"servo runs: {e}")
+        phase_cpu("servo state")
     pump = pump_tables(lad, reset_ps, bands)
     phase_cpu("pump currents, overlap charge")
 
@@ -605,10 +615,14 @@ def block_tables():
         blocks += [("early_offset_ps", early_off), ("late_offset_ps", late_off), ("vcrst_tau_ns", rst_tau),
                    ("div2_slip", slip)]
     blocks += sorted(rails.items())
+    if MODE == "model":
+        blocks += servo_rows
     write_table("blocks.csv", ["name", "value"], [[n, f"{v:.6g}"] for n, v in blocks])
     for n, v in blocks:
         print(f"{n} = {v:.6g}")
     if MODE == "model":
+        for n, v in servo_figs:                              # the servo runs' own figures, beside its rows
+            print(f"{n} = {v:.6g}")
         print(f"standby_vcp_drift_mv = {vcp_drift:.3f}")     # vcp's move over the last 10 ns of standby
         print(f"vcrst_short_pct = {rst_short:.3f}")          # of the step, left after two cycles at 4.8 GHz
     return lad, vline, table, pump, c_loop, bands
@@ -656,21 +670,34 @@ def model_mode():
     block_tables()
     params = model_params()
     cold, wake, unlocked = {}, {}, []
-    for f in (3.2e9, 4.0e9, 4.8e9):
-        log = run_model(params, ["--run", "cold", "--fin", f"{f:.6g}"], f"cold_{f / 1e9:.1f}")
-        cold[f] = one(log, "cold_lock_us", f"cold_{f / 1e9:.1f}")
-        print(f"cold_band_{f / 1e9:.1f}g = {one(log, 'band', f'cold_{f / 1e9:.1f}'):.0f}")
-        if one(log, "locked", f"cold_{f / 1e9:.1f}") != 1:
-            unlocked.append(f"{f / 1e9:.1f} GHz")
-        log = run_model(params, ["--run", "wake", "--fin", f"{f:.6g}",      # the run folder keeps the wake trace
-                                 "--trace", os.path.join(WORK, f"wake_{f / 1e9:.1f}.csv")], f"wake_{f / 1e9:.1f}")
-        wake[f] = one(log, "wake_settle_ns", f"wake_{f / 1e9:.1f}")
+    # the servo's equilibrium at either end of its range (S-13), and its state at power-up, tp = tn (zero) or
+    # at that equilibrium (eq, a reset while running: Cs holds it); each row takes the worst
+    for s in SERVO_ENDS:
+        for f in (3.2e9, 4.0e9, 4.8e9):
+            for x0 in SERVO_STARTS:
+                tag = f"{f / 1e9:.1f}g_{s}_{x0}"
+                log = run_model(params, ["--run", "cold", "--fin", f"{f:.6g}", "--servo", s, "--servo-start", x0],
+                                f"cold_{tag}")
+                cold[(f, s, x0)] = one(log, "cold_lock_us", f"cold_{tag}")
+                print(f"cold_band_{tag} = {one(log, 'band', f'cold_{tag}'):.0f}")
+                if one(log, "locked", f"cold_{tag}") != 1:
+                    unlocked.append(f"{f / 1e9:.1f} GHz with the servo toward its {s} end from {x0}")
+            tag = f"{f / 1e9:.1f}g_{s}"
+            log = run_model(params, ["--run", "wake", "--fin", f"{f:.6g}", "--servo", s,  # the folder keeps the trace
+                                     "--trace", os.path.join(WORK, f"wake_{tag}.csv")], f"wake_{tag}")
+            wake[(f, s)] = one(log, "wake_settle_ns", f"wake_{tag}")
     phase_cpu("fit and model")
     print("# cold_lock_us and wake_settle_ns come from the model (build/model/haktap_model), fitted by "
-          "bench/fit.py to this run's block tables; worst of 3.2, 4.0 and 4.8 GHz input")
-    for f in cold:
-        print(f"cold_lock_{f / 1e9:.1f}g_us = {cold[f]:.4f}")
-        print(f"wake_settle_{f / 1e9:.1f}g_ns = {wake[f]:.3f}")
+          "bench/fit.py to this run's block tables; worst of 3.2, 4.0 and 4.8 GHz input, of the servo's "
+          "equilibrium at either end of its range (lo: tp - tn low, hi: high) and, for cold lock, of its state at "
+          "power-up (zero: tp = tn, eq: at that equilibrium)")
+    for s in SERVO_ENDS:
+        for f in (3.2e9, 4.0e9, 4.8e9):
+            for x0 in SERVO_STARTS:
+                print(f"cold_lock_{f / 1e9:.1f}g_{s}_{x0}_us = {cold[(f, s, x0)]:.4f}")
+            print(f"wake_settle_{f / 1e9:.1f}g_{s}_ns = {wake[(f, s)]:.3f}")
+        print(f"cold_lock_{s}_us = {max(v for k, v in cold.items() if k[1] == s):.4f}")
+        print(f"wake_settle_{s}_ns = {max(v for k, v in wake.items() if k[1] == s):.3f}")
     if unlocked:
         die(f"the model does not lock from cold at {', '.join(unlocked)}: no cold_lock_us")
     print(f"cold_lock_us = {max(cold.values()):.4f}")

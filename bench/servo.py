@@ -74,6 +74,16 @@ def delays_before_ps(starts, ends, t0, t1):
     return np.array(out)
 
 
+def nearest_offsets_ps(refs, edges, t0, t1):
+    """For each edge in [t0, t1), the edge minus the nearest reference edge (ps)."""
+    refs = measure._array(refs, "reference edges")
+    edges = measure._array(edges, "edges")
+    e = edges[(edges >= t0) & (edges < t1)]
+    if len(e) == 0:
+        raise ValueError(f"no edge in [{t0:.4g}, {t1:.4g}]")
+    return np.array([(x - refs[np.argmin(np.abs(refs - x))]) * 1e12 for x in e])
+
+
 def line_through(x1, y1, x2, y2):
     """Slope and the x where y = 0 of the line through two points."""
     x1, y1, x2, y2 = (measure._number(v, n) for v, n in ((x1, "x1"), (y1, "y1"), (x2, "x2"), (y2, "y2")))
@@ -195,10 +205,12 @@ def held_servo(subs, vd, nets, offset=None, cm=None):
     return out[0], name, len(tally), sum(tally.values())
 
 
-def line_deck(tag, header, netlist, vdd, band, vc, servo, cpin, act=True, skew=False):
+def line_deck(tag, header, netlist, vdd, band, vc, servo, cpin, act=True, skew=False, d8b=False):
     """The line WS1..DL at vcp = vc (volts, or 'lo' for cpbias's vc_lo threshold), complementary drive
     through RIN, phase buffers on p0, p8, p7 and p15 into their lanes with the core's pin load cpin, the servo
-    (the held copy servo = (text, name)) on them."""
+    (the held copy servo = (text, name)) on them; with d8b, a buffer on t8n into a lane as the detector's
+    d8b (its pins, 0.36 and 0.82 fF in the core, are p0's too: cpin)."""
+    lanes = dict(LANES, d8b="t8n") if d8b else LANES
     bits = [(band >> i) & 1 for i in range(3)]
     cells = [("xws1", "ip in w1p w1n"), ("xws2", "w1p w1n w2p w2n"), ("xl0", "w2p w2n t0p t0n")]
     cells += [(f"xl{k}", f"t{k - 1}p t{k - 1}n t{k}p t{k}n") for k in range(1, 8)]
@@ -206,12 +218,12 @@ def line_deck(tag, header, netlist, vdd, band, vc, servo, cpin, act=True, skew=F
     nl = "\n"
     body = [f"{i} {n} bp bn b0 b1 b2 vdd 0 dcell" for i, n in cells]
     taps = [f"t{k}{s}" for k in range(10) for s in "pn"]
-    body += [f"xpb_{o} {t + '_b' if o == 'p8' else t} {o} vdd 0 phbuf" for o, t in LANES.items()]
+    body += [f"xpb_{o} {t + '_b' if o == 'p8' else t} {o} vdd 0 phbuf" for o, t in lanes.items()]
     body.append(f"Rsk t0n t0n_b {RSKEW if skew else 1:g}")
-    body += [f"Cin_{t} {t} 0 {PHIN}" for t in taps if t not in LANES.values()]
-    body += [f"Cph_{o} {o} 0 {{cphase}}\nCpin_{o} {o} 0 {cpin}" for o in LANES]
+    body += [f"Cin_{t} {t} 0 {PHIN}" for t in taps if t not in lanes.values()]
+    body += [f"Cph_{o} {o} 0 {{cphase}}\nCpin_{o} {o} 0 {cpin}" for o in lanes]
     wired = ["ip", "in", "w1p", "w1n", "w2p", "w2n", "dlp", "dln", "bp", "bn", "vcp", "th_lo", "th_hi", "cl_lo",
-             "cl_hi", "t0n_b"] + taps + list(LANES)
+             "cl_hi", "t0n_b"] + taps + list(lanes)
     vcline = "evc vcp 0 th_lo 0 1" if vc == "lo" else f"vvc vcp 0 {vc:.6f}"
     t1 = START + (SETTLE + WINDOW) * T
     t0 = START + SETTLE * T
@@ -240,7 +252,7 @@ Cdln dln 0 {{2.0e-15*cspread}}
 .control
 set wr_singlescale
 tran {TMAX:.3g} {t1 + T / 4:.5g} 0 {TMAX:.3g}
-wrdata {tag}.dat v(p0) v(p7) v(p8) v(p15) v(t0p) v(t1p)
+wrdata {tag}.dat v(p0) v(p7) v(p8) v(p15) v(t0p) v(t1p){" v(d8b)" if d8b else ""}
 meas tran q avg i(v.xs.vhold) from={t0:.5g} to={t1:.5g}
 meas tran isup avg i(vsss) from={t0:.5g} to={t1:.5g}
 meas tran vtp avg v(xs.tp) from={t0:.5g} to={t1:.5g}
@@ -313,24 +325,25 @@ class Bench:
 
     env = staticmethod(SpacingBench.env)
 
-    def run(self, tag, band, vc, vd, seed=None, act=True, skew=False, search=False):
+    def run(self, tag, band, vc, vd, seed=None, act=True, skew=False, search=False, d8b=False):
         """One line transient: A - B (ps), the mean of A and B (ps), the charge a cycle through the held
         source (aC), the servo's mean current (uA), tp and tn (V), cpbias's vc_lo and vc_top (V), the line's cell
         delay (ps, from p0 to p7 over seven, and from t0p to t1p alone, which stays under a period at every band
-        end); a search run reads no pulses (at the band ends A and B may vanish)."""
+        end); a search run reads no pulses (at the band ends A and B may vanish). With d8b, also d8b's rising
+        edge against p0's (ps) and p0's against the input's (ps)."""
         offset = mismatch.seeded(seed) if seed is not None else None
         text, name, self.devices, self.lines = held_servo(self.subs, vd, servo_nets(act), offset, CM0 * self.vdd)
-        text = line_deck(tag, self.header, self.netlist, self.vdd, band, vc, (text, name), self.cpin, act, skew)
+        text = line_deck(tag, self.header, self.netlist, self.vdd, band, vc, (text, name), self.cpin, act, skew, d8b)
         log = self.ngspice(tag, text)
+        names = ("p0", "p7", "p8", "p15", "t0p", "t1p") + (("d8b",) if d8b else ())
         try:
             q, isup, vtp, vtn = read_figures(log, "servo", 4)
             vlo, vtop = read_figures(log, "ladder", 2)
             raw = np.loadtxt(os.path.join(self.work, tag + ".dat"), ndmin=2)
-            if raw.shape[1] != 7:
-                raise ValueError(f"{tag}.dat has {raw.shape[1]} columns, not time, 4 lanes and 2 taps")
+            if raw.shape[1] != 1 + len(names):
+                raise ValueError(f"{tag}.dat has {raw.shape[1]} columns, not time and {', '.join(names)}")
             raw = raw[np.concatenate(([True], np.diff(raw[:, 0]) > 0))]
-            e = {p: measure.rising_edges(raw[:, 0], raw[:, 1 + k], self.vdd / 2)
-                 for k, p in enumerate(("p0", "p7", "p8", "p15", "t0p", "t1p"))}
+            e = {p: measure.rising_edges(raw[:, 0], raw[:, 1 + k], self.vdd / 2) for k, p in enumerate(names)}
             t0 = START + SETTLE * T
             t1 = t0 + WINDOW * T
             cell = float(np.mean(delays_before_ps(e["p0"], e["p7"], t0, t1))) / 7   # p0 to p7: seven cells
@@ -341,10 +354,16 @@ class Bench:
                 a = pulse_widths_ps(e["p7"], e["p8"], t0, t1)
                 b = pulse_widths_ps(e["p15"], e["p0"], t0, t1)
                 ab, half = float(a.mean() - b.mean()), float((a.mean() + b.mean()) / 2)
+            if d8b:
+                grid = START + TR / 2 + T * np.arange(SETTLE + WINDOW + 2)      # the input's rising edges
+                fb = float(np.mean(nearest_offsets_ps(e["p0"], e["d8b"], t0, t1)))
+                p0 = float(np.mean(nearest_offsets_ps(grid, e["p0"], t0, t1)))
         except (OSError, ValueError) as err:
             raise BenchError(f"{tag}: {err}")
         r = dict(ab=ab, half=half, cell=cell, one=one, q=q * T * 1e18, isup=isup * 1e6, tp=vtp, tn=vtn, vlo=vlo, vtop=vtop,
                  vd=vd, tag=tag)
+        if d8b:
+            r.update(d8b=fb, p0=p0)
         vtxt = vc if isinstance(vc, str) else f"{vc:.5f} V"
         self.log.write(f"{tag}: band {band}, vcp {vtxt}, tp - tn {vd:+.4f} V: cell {cell:.2f} ps, A - B {r['ab']:+.3f} ps, "
                        f"(A + B)/2 {r['half']:.2f} ps, charge {r['q']:+.2f} aC a cycle, servo {r['isup']:.2f} uA, "

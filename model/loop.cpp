@@ -53,6 +53,7 @@ void Loop::preset(int band, double v) {
     st = preset_;
     P.delay(band, v);  // refuses a Vc outside the table
     vc = vb = vr = v;
+    if (P.has_servo) xs = servo_eq();  // the loop run presets tp - tn at the servo's equilibrium
     push(PFD_EN, 1e-9);
 }
 
@@ -81,9 +82,10 @@ double Loop::pump_current() const {
 
 void Loop::advance(double t1) {
     while (t < t1) {
-        if (!awake_) {  // standby: vcap alone, hold leakage
+        if (!awake_) {  // standby: vcap alone, hold leakage; Cs holds x but for its drift
             double h = std::min(t1 - t, H_STBY);
             vc += P.leak.at(vc) * h / P.c_loop;
+            if (P.has_servo) xs += P.servo_drift.at(xs) * h;
             t += h;
             continue;
         }
@@ -92,6 +94,7 @@ void Loop::advance(double t1) {
         double h = (i == 0 && !rst) ? t1 - t : std::min(t1 - t, H_AWAKE);
         double v0 = vc, v1 = vc + i * h / P.c_loop;
         if (rst) v1 += (P.vc_top - v0) * (1 - std::exp(-h / P.vcrst_tau));
+        if (rst && P.has_servo) xs *= std::exp(-h / P.servo_rst_tau);  // the reset switch across Cs
         // the pump is gated at the clamp levels: dn below vc_floor, up above vc_top
         if (v1 > v0 && v1 > P.vc_top) v1 = std::max(v0, P.vc_top);
         if (v1 < v0 && v1 < P.vc_floor) v1 = std::min(v0, P.vc_floor);
@@ -167,7 +170,9 @@ void Loop::on_ck(long n) {
     }
     q_ = !q_;
     n_last_ = n;
-    push(CELL, t + cell_delay(), 0, q_);
+    double d = cell_delay() + servo_shift(q_);
+    if (!(d > 0)) throw std::runtime_error("the servo's shift of WS1's edge exceeds the cell's delay");
+    push(CELL, t + d, 0, q_);
     if (q_) {
         div16_ = (div16_ + 1) & 15;
         if (logic_ && div16_ == 0) clock(true);
@@ -210,6 +215,7 @@ void Loop::on_p0_rise() {
         pending_fb_ = -1;
     }
     last_p0_ = t;
+    servo_cycle();
     early_ = !level_at(tap9_, t - P.early_off);
     early_n[early_]++;
     if (active_) {
@@ -240,6 +246,28 @@ void Loop::pfd_edge(bool ref) {
         rst_pend_ = true;
         push(PFD_RESET, t + P.reset, (int)gen_);
     }
+}
+
+// the servo's equilibrium: the range end picked, the largest correction it can be asked for
+double Loop::servo_eq() const {
+    if (servo_end == SERVO_NONE) throw std::runtime_error("the params carry the servo: pick its equilibrium, lo or hi");
+    return servo_end == SERVO_LO ? P.servo_lo : P.servo_hi;
+}
+
+// once a reference cycle: the count of eight after awake (the detector's done), then x_eq - x shrinks by a_s
+void Loop::servo_cycle() {
+    if (!P.has_servo || !awake_) return;
+    if (servo_wait_ < N_WAIT) {
+        servo_wait_++;
+        return;
+    }
+    xs += P.servo_a_s * (servo_eq() - xs);
+}
+
+// WS1's actuator: the edges that make p0 rise move by p0_pull x, the others (d8b's) by (p0_pull + pull) x
+double Loop::servo_shift(int level) const {
+    if (!P.has_servo) return 0;
+    return (level ? P.servo_p0_pull : P.servo_p0_pull + P.servo_pull) * xs;
 }
 
 void Loop::set_active(bool on) {
@@ -321,6 +349,7 @@ void Loop::apply() {
         if (!P.has_hold) throw std::runtime_error("standby needs the hold table, which these params lack");
         awake_ = false;
         t_asleep = t;
+        servo_wait_ = 0;  // awake low clears done at once
     } else if (!was && s.awake) {  // wake: hold switch closes with its net step, bias restarts
         awake_ = true;
         t_wake = t;

@@ -58,6 +58,11 @@ class Loop {
     double t_asleep = -1;      // awake's last fall
     double t_wake = -1;        // awake's last rise
     double grid0;              // a ckin edge on which q rises: the ckin/2 grid
+    // the inversion servo (S-13): x, its move of A - B from tp = tn (s), toward the range end servo_end picks
+    enum { SERVO_NONE, SERVO_LO, SERVO_HI };
+    int servo_end = SERVO_NONE;
+    double xs = 0;             // 0 at power-up; the reset switch pulls it there only while vcrst is high
+    double servo_eq() const;
 
   private:
     struct Ev {
@@ -83,6 +88,8 @@ class Loop {
     void drive_inputs();
     void apply();
     void set_active(bool on);
+    void servo_cycle();
+    double servo_shift(int level) const;
 
     std::priority_queue<Ev> evq_;
     long seq_ = 0;
@@ -103,6 +110,7 @@ class Loop {
     bool active_ = false, released_ = false, up_ = false, dn_ = false, rst_pend_ = false;
     int wait_ = 0;
     long gen_ = 0;
+    int servo_wait_ = 0;       // the detector's count after awake, whose done runs the servo
     // samplers, vcmon, clamp flags
     bool early_ = false, late_ = false, vc_lo_ = false, vc_hi_ = false;
     std::deque<std::pair<double, int>> tap8_, tap9_;

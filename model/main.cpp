@@ -27,7 +27,7 @@ static const double T_HOT = 2e-6;        // held at the hot end after the ramp
 static const int CTRL = 0, SEARCH_EN = 1, HOP = 8;  // the CTRL register and its bits
 
 struct Args {
-    std::string params, params_hot, run, trace, script, tau_of, settle_of;
+    std::string params, params_hot, run, trace, script, tau_of, settle_of, servo, servo_start = "zero";
     std::vector<double> fins;
     int band = -1;
     double vc = NAN, t0_ns = NAN, stop_ns = NAN, ramp_us = NAN;
@@ -38,7 +38,7 @@ struct Args {
     std::fprintf(stderr,
                  "haktap_model: %s\nusage: haktap_model --params P.json --run cold|wake|step|script|ramp [--fin HZ[,HZ..]]\n"
                  "       [--band B] [--vc V] [--trace FILE] [--script FILE] [--stop-ns T] [--div2-slip]\n"
-                 "       [--params-hot P2.json --ramp-us U [--hop]]\n"
+                 "       [--params-hot P2.json --ramp-us U [--hop]] [--servo lo|hi [--servo-start zero|eq]]\n"
                  "       haktap_model --tau-of TRACE [--t0-ns T] | --settle-of TRACE --t0-ns T\n",
                  why.c_str());
     std::exit(1);
@@ -73,6 +73,13 @@ static Args parse(int argc, char** argv) {
         else if (k == "--params-hot") a.params_hot = val();
         else if (k == "--ramp-us") a.ramp_us = num(val(), "ramp time");
         else if (k == "--hop") a.hop = true;
+        else if (k == "--servo") {
+            a.servo = val();
+            if (a.servo != "lo" && a.servo != "hi") usage("--servo takes lo or hi");
+        } else if (k == "--servo-start") {
+            a.servo_start = val();
+            if (a.servo_start != "zero" && a.servo_start != "eq") usage("--servo-start takes zero or eq");
+        }
         else if (k == "--fin") {
             std::stringstream ss(val());
             std::string f;
@@ -84,6 +91,13 @@ static Args parse(int argc, char** argv) {
         } else usage("unknown option " + k);
     }
     return a;
+}
+
+// the servo's equilibrium the run takes, the range end at tp - tn low (lo) or high (hi), and its state at
+// power-up: tp = tn (zero), or already at its equilibrium (eq: a reset while running, which Cs holds through)
+static void servo_setup(Loop& L, const Args& a) {
+    L.servo_end = a.servo.empty() ? Loop::SERVO_NONE : a.servo == "lo" ? Loop::SERVO_LO : Loop::SERVO_HI;
+    if (!a.servo.empty() && a.servo_start == "eq") L.xs = L.servo_eq();
 }
 
 static double wrap(double x, double T) { return x - T * std::round(x / T); }
@@ -126,7 +140,7 @@ static Trace err_trace(const Loop& L) {
 
 struct Cold {
     bool locked = false;
-    double t_lock = NAN, err = NAN;
+    double t_lock = NAN, err = NAN, xs_gap = NAN;  // xs_gap: the servo's x_eq - x as locked rose (s)
     int band = -1;
 };
 
@@ -142,6 +156,7 @@ static Cold cold(Loop& L, double vc0) {
     c.band = L.st.band;
     if (!c.locked) return c;
     c.t_lock = L.t_locked - t_rel;
+    if (L.P.has_servo) c.xs_gap = L.servo_eq() - L.xs;
     L.run_until(L.t + T_AFTER);
     c.err = L.err_mean(32);
     return c;
@@ -152,10 +167,14 @@ static int run_cold(const Params& P, const Args& a, double vc0) {
     std::vector<Cold> r;
     for (double f : a.fins) {
         Loop L(P, f, true, a.slip);
+        servo_setup(L, a);
         Cold c = cold(L, vc0);
         std::printf("# fin %.4g GHz: locked %d, band %d, cold lock %.4f us, error %.3f ps, Vc %.2f %% short of vc_top "
                     "at the end of a Vc reset at most\n", f * 1e-9, c.locked, c.band, c.t_lock * 1e6, c.err * 1e12,
                     100 * L.vcrst_short);
+        if (P.has_servo)
+            std::printf("# fin %.4g GHz: servo toward %+.2f ps of A - B, %+.4f ps short of it as locked rose\n", f * 1e-9,
+                        L.servo_eq() * 1e12, c.xs_gap * 1e12);
         if (!c.locked) {
             std::printf("locked = 0\nband = %d\n", c.band);
             std::fprintf(stderr, "haktap_model: no lock within %.0f us at %.4g GHz\n", T_COLD_MAX * 1e6, f * 1e-9);
@@ -175,6 +194,7 @@ static int run_wake(const Params& P, const Args& a, double vc0) {
     bool all_settled = true;
     for (double f : a.fins) {
         Loop L(P, f, true, a.slip);
+        servo_setup(L, a);
         Cold c = cold(L, vc0);
         if (!c.locked) {
             std::fprintf(stderr, "haktap_model: no lock before standby at %.4g GHz\n", f * 1e-9);
@@ -189,8 +209,12 @@ static int run_wake(const Params& P, const Args& a, double vc0) {
             std::fprintf(stderr, "haktap_model: the logic did not go to sleep\n");
             return 2;
         }
+        double xs_sleep = L.xs;
         L.run_until(L.t_asleep + T_STBY);
         double vc_stby = L.vc;
+        if (P.has_servo)
+            std::printf("# fin %.4g GHz: servo at %+.4f ps of A - B as awake fell, %+.4f ps after standby (equilibrium %+.2f ps)\n",
+                        f * 1e-9, xs_sleep * 1e12, L.xs * 1e12, L.servo_eq() * 1e12);
         L.set_stby(false);
         double t_w = L.t;
         L.run_until(t_w + T_WAKE_RUN);
@@ -220,6 +244,7 @@ static int run_step(const Params& P, const Args& a) {
     if (a.band < 0 || a.band > 7) usage("step needs --band 0..7");
     if (std::isnan(a.vc)) usage("step needs --vc");
     Loop L(P, a.fins[0], false, false);
+    servo_setup(L, a);
     L.preset(a.band, a.vc);
     L.run_until(N_STEP * L.T);
     Trace tr = err_trace(L);
@@ -243,6 +268,7 @@ static int run_script(const Params& P, const Args& a, double vc0) {
     std::ifstream f(a.script);
     if (!f) usage("can't read script " + a.script);
     Loop L(P, a.fins[0], true, a.slip);
+    servo_setup(L, a);
     L.vc = L.vb = L.vr = vc0;
     double t_rel = -1;
     Phase lk;
@@ -325,6 +351,7 @@ static int run_ramp(const Params& Pc, const Args& a, double vc0) {
     if (!(Ph.temp_c > Pc.temp_c)) throw std::runtime_error("ramp: the hot tables are not hotter than the cold ones");
     Params Pt = blend(Pc, Ph, 0);  // the loop reads these; re-blended along the ramp
     Loop L(Pt, fin, true, a.slip);
+    servo_setup(L, a);
     Cold c = cold(L, vc0);
     if (!c.locked) {
         std::fprintf(stderr, "haktap_model: no lock at %g C before the ramp\n", Pc.temp_c);
@@ -439,6 +466,9 @@ int main(int argc, char** argv) {
         Params P = load_params(a.params);
         double vc0 = std::isnan(a.vc) ? P.vc_floor : a.vc;
         P.delay(a.run == "step" && a.band >= 0 && a.band < 8 ? a.band : 0, vc0);  // refuses a start outside the table (DR-3)
+        if (P.has_servo && a.servo.empty()) usage("the params carry the servo: --servo lo or hi picks its equilibrium");
+        if (!P.has_servo && !a.servo.empty()) usage("--servo: these params carry no servo");
+        if (a.servo.empty() && a.servo_start != "zero") usage("--servo-start needs --servo");
         if (a.run == "cold") return run_cold(P, a, vc0);
         if (a.run == "wake") return run_wake(P, a, vc0);
         if (a.run == "step") return run_step(P, a);

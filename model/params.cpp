@@ -149,6 +149,21 @@ Params load_params(const std::string& path) {
         p.leak = curve(h.numbers("vc_v"), h.numbers("i_leak_na"), 1e-9);
         p.wake_step = curve(h.numbers("vc_v"), h.numbers("wake_step_mv"), 1e-3);
     }
+    p.has_servo = j.obj.count("servo") > 0;  // the loop bench's fit and older tables have none: no servo
+    if (p.has_servo) {
+        const Json& s = j.at("servo");
+        p.servo_a_s = s.number("a_s");
+        p.servo_pull = s.number("pull");
+        p.servo_p0_pull = s.number("p0_pull");
+        p.servo_lo = s.number("x_lo_ps") * 1e-12;
+        p.servo_hi = s.number("x_hi_ps") * 1e-12;
+        p.servo_rst_tau = s.number("rst_tau_ns") * 1e-9;
+        double r_lo = s.number("drift_lo_ps_per_us") * 1e-6, r_hi = s.number("drift_hi_ps_per_us") * 1e-6;
+        if (!(p.servo_a_s > 0 && p.servo_a_s < 1) || !(p.servo_rst_tau > 0) || !(p.servo_lo > 0 && p.servo_hi < 0) ||
+            !std::isfinite(p.servo_pull) || !std::isfinite(p.servo_p0_pull) || !std::isfinite(r_lo) || !std::isfinite(r_hi))
+            throw std::runtime_error("params: servo figures out of order (a_s in (0, 1), reset time positive, x_lo > 0 > x_hi)");
+        p.servo_drift = Curve{{p.servo_hi, p.servo_lo}, {r_hi, r_lo}};
+    }
     return p;
 }
 
@@ -173,13 +188,15 @@ Params blend(const Params& a, const Params& b, double f) {
     if (!(f >= 0 && f <= 1)) throw std::runtime_error("blend: share outside [0, 1]");
     if (a.vdd != b.vdd) throw std::runtime_error("blend: the two ends have other supplies");
     if (a.has_samplers != b.has_samplers || a.has_vcrst != b.has_vcrst || a.has_div2 != b.has_div2 ||
-        a.div2_slip != b.div2_slip || a.has_hold != b.has_hold)
+        a.div2_slip != b.div2_slip || a.has_hold != b.has_hold || a.has_servo != b.has_servo)
         throw std::runtime_error("blend: the two ends differ in what their tables hold");
     Params p = a;
     for (double Params::*m : {&Params::temp_c, &Params::vc_floor, &Params::vc_top, &Params::th_lo, &Params::th_hi,
                               &Params::c_loop, &Params::reset, &Params::early_off, &Params::late_off,
                               &Params::bias_tau, &Params::vcrst_tau, &Params::rail_tau, &Params::rail_wn,
-                              &Params::rail_k_up, &Params::rail_k_dn, &Params::rail_c})
+                              &Params::rail_k_up, &Params::rail_k_dn, &Params::rail_c, &Params::servo_a_s,
+                              &Params::servo_pull, &Params::servo_p0_pull, &Params::servo_lo, &Params::servo_hi,
+                              &Params::servo_rst_tau})
         p.*m = mix(a.*m, b.*m, f);
     p.line_lo = -1e9;
     p.line_hi = 1e9;
@@ -199,6 +216,7 @@ Params blend(const Params& a, const Params& b, double f) {
         p.leak = mix(a.leak, b.leak, f, "the hold leakage");
         p.wake_step = mix(a.wake_step, b.wake_step, f, "the wake step");
     }
+    if (p.has_servo) p.servo_drift = mix(a.servo_drift, b.servo_drift, f, "the servo's drift");
     p.source = a.source + " to " + b.source;
     return p;
 }

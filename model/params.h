@@ -43,6 +43,14 @@ struct Params {
     bool div2_slip = false;    // div2 restarts off its old ckin/2 grid after a hold of some length (R2-3)
     bool has_hold = false;    // the hold table: none in the loop bench's fit (no standby)
     Curve leak, wake_step;    // A into vcap in standby, V at wake
+    // the inversion servo's state x: its move of A - B (s) from tp = tn (S-13); none in the loop bench's fit
+    bool has_servo = false;
+    double servo_a_s = 0;      // share of x_eq - x the servo takes a reference cycle while done
+    double servo_pull = 0;     // d8b against p0 per unit of x
+    double servo_p0_pull = 0;  // p0 against ckin per unit of x
+    double servo_lo = 0, servo_hi = 0;  // x at the range's ends, tp - tn low and high (s)
+    double servo_rst_tau = 0;  // s, x's 1/e time toward 0 through the reset switch while vcrst is high
+    Curve servo_drift;         // dx/dt (s/s) in standby against x
     std::string source;
 
     double delay(int band, double vc) const;  // D(band, Vc); throws OutOfTable

@@ -148,5 +148,43 @@ class FitTest(TablesCase):
         self.assertNotEqual(p.returncode, 0)
 
 
+SERVO_ROWS = ["servo_a_s,0.035", "servo_pull,0.5", "servo_p0_pull,-0.29", "servo_x_lo_ps,29.6", "servo_x_hi_ps,-30.9",
+              "servo_rst_tau_ns,1300", "servo_drift_lo_ps_per_us,-0.004", "servo_drift_hi_ps_per_us,0.003"]
+
+
+class ServoRowsTest(TablesCase):
+    def test_no_rows_no_servo(self):
+        rc, out = self.run_fit()
+        self.assertEqual(rc, 0)
+        with open(out) as f:
+            self.assertNotIn("servo", json.load(f))
+
+    def test_rows_pass_through(self):
+        self.edit("blocks.csv", lambda l: l + SERVO_ROWS)
+        rc, out = self.run_fit()
+        self.assertEqual(rc, 0, self.stderr)
+        with open(out) as f:
+            p = json.load(f)
+        self.assertEqual(p["servo"], {"a_s": 0.035, "pull": 0.5, "p0_pull": -0.29, "x_lo_ps": 29.6, "x_hi_ps": -30.9,
+                                      "rst_tau_ns": 1300.0, "drift_lo_ps_per_us": -0.004,
+                                      "drift_hi_ps_per_us": 0.003})
+        self.assertFalse([k for k in p if k.startswith("servo_")])
+
+    def test_some_rows_refused(self):
+        for drop in range(len(SERVO_ROWS)):
+            with self.subTest(drop=SERVO_ROWS[drop]):
+                self.fresh()
+                self.edit("blocks.csv", lambda l: l + SERVO_ROWS[:drop] + SERVO_ROWS[drop + 1:])
+                self.refused()
+
+    def test_out_of_order_refused(self):
+        for bad in ("servo_a_s,0", "servo_a_s,1.2", "servo_rst_tau_ns,0", "servo_x_lo_ps,-1", "servo_x_hi_ps,2"):
+            with self.subTest(bad=bad):
+                self.fresh()
+                name = bad.split(",")[0]
+                self.edit("blocks.csv", lambda l: l + [r for r in SERVO_ROWS if not r.startswith(name + ",")] + [bad])
+                self.refused()
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -8,6 +8,8 @@ import sys
 import tempfile
 import unittest
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "build", "model", "haktap_model")
 TT = os.path.join(ROOT, "tests", "cases", "standin")
@@ -286,6 +288,125 @@ class RunTest(unittest.TestCase):
                 rc, v = model("--params", path, "--run", "wake", "--fin", "4.8e9")
                 self.assertNotEqual(rc, 0)
                 self.assertNotIn("wake_settle_ns", v)
+
+
+def servo_params(name, **kw):
+    """The stand-in's params with the servo's state: a_s, pulls, range ends (ps), reset time (ns), drift (ps/us)."""
+    with open(PARAMS) as f:
+        p = json.load(f)
+    p["servo"] = dict(dict(a_s=0.03, pull=0.5, p0_pull=-0.25, x_lo_ps=30.0, x_hi_ps=-30.0, rst_tau_ns=1300.0,
+                           drift_lo_ps_per_us=0.0, drift_hi_ps_per_us=0.0), **kw)
+    path = os.path.join(TMP, name)
+    with open(path, "w") as f:
+        json.dump(p, f)
+    return path
+
+
+def comments(*args):
+    p = subprocess.run([MODEL] + [str(a) for a in args], capture_output=True, text=True)
+    return p.returncode, [l for l in p.stdout.splitlines() if l.startswith("#")], p.stdout
+
+
+class ServoTest(unittest.TestCase):
+    SCRIPT = "40 rst 1\n4000 end\n"
+
+    def final_vc(self, params, *extra):
+        script = os.path.join(TMP, "servo_rst.txt")
+        with open(script, "w") as f:
+            f.write(self.SCRIPT)
+        rc, v = model("--params", params, "--run", "script", "--fin", "4.8e9", "--script", script, *extra)
+        self.assertEqual(rc, 0)
+        self.assertEqual(v["locked"], 1)
+        return v["vc_v"], v["band"]
+
+    def test_servo_end_must_be_picked(self):
+        path = servo_params("s_pick.json")
+        rc, v = model("--params", path, "--run", "cold", "--fin", "4.8e9")
+        self.assertNotEqual(rc, 0)
+        self.assertNotIn("cold_lock_us", v)
+        rc, v = model("--params", PARAMS, "--run", "cold", "--fin", "4.8e9", "--servo", "lo")   # no servo there
+        self.assertNotEqual(rc, 0)
+        rc, v = model("--params", PARAMS, "--run", "cold", "--fin", "4.8e9", "--servo-start", "eq")
+        self.assertNotEqual(rc, 0)
+        for bad in (("--servo", "mid"), ("--servo", "lo", "--servo-start", "half")):
+            with self.subTest(bad=bad):
+                rc, v = model("--params", path, "--run", "cold", "--fin", "4.8e9", *bad)
+                self.assertNotEqual(rc, 0)
+
+    def test_no_pull_changes_nothing(self):
+        rc, a = model("--params", PARAMS, "--run", "cold", "--fin", "3.2e9,4.8e9")
+        path = servo_params("s_nopull.json", pull=0.0, p0_pull=0.0)
+        for end in ("lo", "hi"):
+            with self.subTest(end=end):
+                rc, b = model("--params", path, "--run", "cold", "--fin", "3.2e9,4.8e9", "--servo", end)
+                self.assertEqual(rc, 0)
+                self.assertEqual(a["cold_lock_us"], b["cold_lock_us"])
+                self.assertEqual(a["band"], b["band"])
+
+    def test_pull_moves_the_lock_point(self):
+        # d8b later by pull x: the loop shortens the line by as much, Vc higher by pull x / Kdl at the lock
+        vc0, band = self.final_vc(servo_params("s_none.json", pull=0.0, p0_pull=0.0), "--servo", "lo")
+        with open(PARAMS) as f:
+            ln = json.load(f)["line"][int(band)]
+        h = 0.002
+        kdl = -(np.interp(vc0 + h, ln["vc_v"], ln["delay_ps"]) - np.interp(vc0 - h, ln["vc_v"], ln["delay_ps"])) / (2 * h)
+        for end, x in (("lo", 30.0), ("hi", -30.0)):
+            with self.subTest(end=end):
+                vc, b = self.final_vc(servo_params("s_pull.json", pull=0.2, p0_pull=-0.1), "--servo", end)
+                self.assertEqual(b, band)
+                self.assertAlmostEqual(vc - vc0, 0.2 * x / kdl, delta=0.15 * abs(0.2 * x / kdl))
+
+    def test_p0_pull_alone_moves_both_trains(self):
+        # both of WS1's edge trains moved alike: d8b keeps its place against p0, so the loop sees nothing
+        vc0, _ = self.final_vc(servo_params("s_none.json", pull=0.0, p0_pull=0.0), "--servo", "lo")
+        vc, _ = self.final_vc(servo_params("s_p0.json", pull=0.0, p0_pull=-0.3), "--servo", "lo")
+        self.assertAlmostEqual(vc, vc0, delta=2e-4)
+
+    def test_settling_follows_a_s(self):
+        gaps = []
+        for a_s in (0.0005, 0.05):
+            rc, lines, out = comments("--params", servo_params("s_as.json", a_s=a_s), "--run", "cold", "--fin", "4.8e9",
+                                      "--servo", "lo")
+            self.assertEqual(rc, 0)
+            m = [re.search(r"([-+0-9.]+) ps short of it as locked rose", l) for l in lines]
+            gaps.append(float(next(x for x in m if x).group(1)))
+        self.assertGreater(gaps[0], 5.0)
+        self.assertLess(abs(gaps[1]), 0.01)
+
+    def test_start_at_equilibrium_is_settled(self):
+        rc, lines, out = comments("--params", servo_params("s_eq.json", a_s=0.0005), "--run", "cold", "--fin",
+                                  "4.8e9", "--servo", "hi", "--servo-start", "eq")
+        self.assertEqual(rc, 0)
+        m = [re.search(r"([-+0-9.]+) ps short of it as locked rose", l) for l in lines]
+        # the 40 ns of power-up reset and the Vc resets, about 60 ns in all against the switch's 1.3 us, pull x
+        # about 5 % of the way to zero; a_s this small gives little of it back
+        gap = float(next(x for x in m if x).group(1))
+        self.assertLess(gap, 0)
+        self.assertGreater(gap, -30.0 * 0.08)
+
+    def test_reset_pulls_toward_zero(self):
+        # a reset switch as fast as the Vc reset takes the settled state back toward zero at each band step
+        gaps = []
+        for tau in (1300.0, 1.0):
+            rc, lines, out = comments("--params", servo_params("s_rst.json", a_s=0.0005, rst_tau_ns=tau), "--run",
+                                      "cold", "--fin", "4.8e9", "--servo", "lo", "--servo-start", "eq")
+            self.assertEqual(rc, 0)
+            m = [re.search(r"([-+0-9.]+) ps short of it as locked rose", l) for l in lines]
+            gaps.append(float(next(x for x in m if x).group(1)))
+        self.assertGreater(gaps[1], 10 * max(gaps[0], 0.01))
+
+    def test_standby_drift(self):
+        path = servo_params("s_drift.json", drift_lo_ps_per_us=-0.5, drift_hi_ps_per_us=0.2)
+        for end, x, moved in (("lo", 30.0, -5.0), ("hi", -30.0, 2.0)):
+            with self.subTest(end=end):
+                rc, lines, out = comments("--params", path, "--run", "wake", "--fin", "4.8e9", "--servo", end)
+                self.assertEqual(rc, 0)
+                m = next(re.search(r"servo at ([-+0-9.]+) ps of A - B as awake fell, ([-+0-9.]+) ps after standby", l)
+                         for l in lines if "as awake fell" in l)
+                self.assertAlmostEqual(float(m.group(1)), x, delta=0.01)
+                # drift rates at the two ends, linear in x between them: nearly constant over 5 ps
+                self.assertAlmostEqual(float(m.group(2)) - float(m.group(1)), moved, delta=0.1 * abs(moved))
+                self.assertIn("wake_settle_ns", out)
 
 
 if __name__ == "__main__":

@@ -55,6 +55,17 @@ class Pulses(unittest.TestCase):
             sb.delays_before_ps([1.0e-9], [0.9e-9], 1.0e-9, 2.0e-9)
 
 
+class Nearest(unittest.TestCase):
+    def test_known(self):
+        refs = [0.0, 0.5e-9, 1.0e-9]
+        got = sb.nearest_offsets_ps(refs, [0.49e-9, 0.52e-9, 0.98e-9, 1.6e-9], 0.4e-9, 1.1e-9)
+        np.testing.assert_allclose(got, [-10.0, 20.0, -20.0])
+
+    def test_none_in_window_fails(self):
+        with self.assertRaises(ValueError):
+            sb.nearest_offsets_ps([0.0, 0.5e-9], [0.2e-9], 0.3e-9, 0.6e-9)
+
+
 class Line(unittest.TestCase):
     def test_known(self):
         s, x0 = sb.line_through(1.0, 2.0, 3.0, -2.0)
