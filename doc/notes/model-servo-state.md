@@ -29,13 +29,14 @@ than 1.5 ps; one was taken in four of the six runs). Two runs at tp - tn = -+30 
 the range) and a_s (the chord of the charge a cycle over the range, leak included, over the
 capacitance across tp and tn). The reset switch's conductance comes from an operating point of the
 held servo with rst_n high and then low (done low, tn held at its running level), tau_rst = Cs / g;
-the drift from the servo bench's standby deck (10 us) at each end. Eight to ten decks, 0.56-0.80
+the drift from the servo bench's standby deck (10 us) at each end. Eight to ten decks, 0.54-0.80
 CPU-minutes a run, 1.3-1.4 a corner's two temperatures (`# cpu servo state` in the bench's output);
-the whole model bench took 3.2-3.8 CPU-minutes a run. The model now runs cold lock at 3.2, 4.0 and
+the whole model bench took 3.0-3.8 CPU-minutes a run. The model now runs cold lock at 3.2, 4.0 and
 4.8 GHz for both ends and both starts, and wake for both ends; each row takes the worst.
 
-**Figures** (`signoff sim signoff/haktap.toml model --corner tt -j 2` and ss and ff, 2026-12-22, this
-branch; the "no servo" column is the same run's tables without the servo rows, fitted and run again).
+**Figures** (`signoff sim signoff/haktap.toml model --corner tt -j 2` and ss and ff, 2026-12-22, on
+commit 94f0bc9 of this branch, tt and ff once before it with the same figures; the "no servo" column is
+the same run's tables without the servo rows, fitted and run again).
 
 | corner | a_s | pull | p0_pull | x_lo / x_hi (ps) | tau_rst (ns) | drift lo / hi (ps/us) |
 |---|---|---|---|---|---|---|
