@@ -3,7 +3,9 @@
 * enable
 Nen1 dn done vdd vdd pmos_rvt l=20n nfin=1     $ dn = !done: static, minimum
 Nen2 dn done vss vss nmos_rvt l=20n nfin=1     $ as Nen1
-Nrs tp rst tn vss nmos_sram l=20n nfin=1       $ rst (the logic's vcrst) shorts tp to tn; sram: least leakage across Cs
+Nrt1 rstb rst vdd vdd pmos_rvt l=20n nfin=1    $ rstb = !rst: static, minimum
+Nrt2 rstb rst vss vss nmos_rvt l=20n nfin=1    $ as Nrt1
+Nrs tp rstb tn vdd pmos_sram l=20n nfin=4      $ rst (the logic's vcrst) shorts tp to tn: 2.2 ns into Cs at ss 105 C, 0.3 pA off at 20 mV (DC points)
 * pulse a = p7 & !p8 & done. p8x = NOR(p8, dn); ab = NAND(p7, p8x)
 Na1p ia dn vdd vdd pmos_slvt l=20n nfin=2      $ static series device, 2 fins: p8x rises before a pulse
 Na2p p8x p8 ia vdd pmos_slvt l=20n nfin=2      $ lane input, 2 fins as its series Na1p
@@ -64,6 +66,7 @@ Ccp tp vss {10e-15*cspread}                    $ common-mode capacitor: holds th
 Ccn tn vss {10e-15*cspread}                    $ as Ccp
 * wire load on every local net
 Cw1 dn vss {cwire*cspread}
+Cw2 rstb vss {cwire*cspread}
 Cw3 tp vss {cwire*cspread}
 Cw4 tn vss {cwire*cspread}
 Cw5 ia vss {cwire*cspread}
