@@ -480,14 +480,17 @@ class Bench:
         """How far a run is from lock with the servo's charge zero, in units of the tolerances."""
         return max(abs(r["spe"]) / TOL_PS, abs(r["q"] / self.sab) / RES_PS)
 
-    def null2(self, name, band, pts, jac, seed=None):
+    def null2(self, name, band, pts, jac, seed=None, far=False):
         """From runs pts (the last the start) and the Jacobian jac of (d8b error, servo charge) on (Vc,
         tp - tn), at most STEPS Newton steps of full runs, jac updated by Broyden's rule at each; else the
-        spacings taken linearly to the lock from the three runs nearest it. The lock run and jac."""
+        spacings taken linearly to the lock from the three runs nearest it. far: the start lies far from
+        lock (a band's vc_lo), where the servo's charge says little of its charge at lock, so the first
+        step moves Vc alone and teaches jac nothing. The lock run and jac."""
         cur, full = pts[-1], []
         known = [(p["vc"], p["bias"]) for p in pts if not isinstance(p["vc"], str)]
         for k in range(1, STEPS + 1):
-            step = -np.linalg.solve(jac, [cur["spe"], cur["q"]])
+            first = far and k == 1
+            step = [-cur["spe"] / jac[0][0], 0.0] if first else -np.linalg.solve(jac, [cur["spe"], cur["q"]])
             vc = min(max(cur["vc"] + step[0], self.vc_floor), self.vc_top)
             vd = cur["vd"] + step[1]
             r = self.run(f"{name}_{k}", band, vc, FULL, seed, self.bias_at(vc, known, self.dbias), vd=vd)
@@ -495,7 +498,7 @@ class Bench:
             full.append(r)
             dx = np.array([r["vc"] - cur["vc"], r["vd"] - cur["vd"]])
             df = np.array([r["spe"] - cur["spe"], r["q"] - cur["q"]])
-            if dx @ dx > 0:
+            if dx @ dx > 0 and not first:
                 jac = jac + np.outer(df - jac @ dx, dx) / (dx @ dx)
             cur = r
             if self.miss(r) < 1:
@@ -543,7 +546,7 @@ class Bench:
         band, seen = self.seed_band(s)
         r = seen[band]
         if self.servo:
-            r, _ = self.null2(f"seed{s}", band, [dict(r, vc=r["ladder"][0])], self.jac.copy(), s)
+            r, _ = self.null2(f"seed{s}", band, [dict(r, vc=r["ladder"][0])], self.jac.copy(), s, far=True)
             return self.in_window(s, band, r)
         known = [(r["ladder"][0], r["bias"])]
         pts = [(r["ladder"][0], r["spe"])]

@@ -267,6 +267,18 @@ class Newton(unittest.TestCase):
         self.assertAlmostEqual(r["vc"], x0[0], places=4)
         self.assertAlmostEqual(r["vd"], x0[1], places=3)
 
+    def test_far_start_moves_vc_alone_first(self):
+        b, true, x0 = self.bench()
+        seen = []
+        run = b.run
+        b.run = lambda *a, **k: seen.append((a[2], k["vd"])) or run(*a, **k)
+        start = dict(b.run("s", 1, 0.30, sb.FULL, vd=0.0), q=500.0)      # a charge that says nothing of lock
+        seen.clear()
+        r, _ = b.null2("t", 1, [start], true.copy(), far=True)
+        self.assertEqual(seen[0][1], 0.0)                                  # tp - tn left where it was
+        self.assertAlmostEqual(seen[0][0], 0.30 - start["spe"] / true[0][0])
+        self.assertLess(b.miss(r), 1)
+
 
 class Figures(unittest.TestCase):
     def setUp(self):

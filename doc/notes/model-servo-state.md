@@ -28,7 +28,7 @@ than 1.5 ps; one was taken in four of the six runs). Two runs at tp - tn = -+30 
 30 ps, give x_lo and x_hi, the pulls (the chord of d8b against p0, and of p0 against the input, over
 the range) and a_s (the chord of the charge a cycle over the range, leak included, over the
 capacitance across tp and tn). The reset switch's conductance comes from an operating point of the
-held servo with rst_n high and then low (done low, tn held at its running level), tau_rst = Cs / g;
+held servo with rst low and then high (done low, tn held at its running level), tau_rst = Cs / g;
 the drift from the servo bench's standby deck (10 us) at each end. Eight to ten decks, 0.54-0.80
 CPU-minutes a run, 1.3-1.4 a corner's two temperatures (`# cpu servo state` in the bench's output);
 the whole model bench took 3.0-3.8 CPU-minutes a run. The model now runs cold lock at 3.2, 4.0 and
@@ -76,6 +76,13 @@ model carries the measured time, not a reset to zero; the rows above show it cos
 since the pump settles x within the first band either way. S-7's fix (rst_n shorts tp to tn) is not
 met by the block as drawn: it needs a stronger or boosted reset device, or the pump held off while
 vcrst is high, if a true reset is wanted.
+
+**Fix.** The reset is now a 4-fin sram PMOS across Cs, its gate on an inverter of rst (the servo's port,
+the logic's vcrst, which the core wires to it directly): at the common mode it has 0.45 V of gate drive,
+1.3 uA a 2-fin device at 20 mV and ss 105 C against 10 nA for the 1-fin NMOS (an operating point of each
+device alone, in this issue's session), so about 2.2 ns into Cs, and 0.3 pA off, so standby holds. The
+model bench measures its time as before (servo_rst_tau_ns); the figures above are the first form's, the
+CI run named in the README has the new ones.
 
 **Failure: the reset deck's first form.** Held at tp - tn with the common mode set by the servo
 bench's 1 Tohm pair, the operating point with done low read 125 uS at tt: with the sink off the nodes

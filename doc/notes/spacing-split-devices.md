@@ -186,3 +186,52 @@ new samples (every draw comes from its device's own stream now), so no seed is t
 ordinary steps near 2.7 ps sigma the worst of 112 of them lies near 7-8 ps even with p7 to p8 held by
 the servo: the ordinary steps need their devices' delay gain per gate volt cut to about a third (the
 issue after the servo's), and p7 to p8 the servo.
+
+## The inversion servo in the core (the servo issue)
+
+The servo (circuit/servo.sp) now sits in haktap_core on p7, p8, p15 and p0 and on WS1's outputs, and the
+spacing bench carries it with its tp - tn held by a source: each full run reads d8b's error and the mean
+charge a cycle through the held source, and Newton steps on (Vc, tp - tn), the Jacobian from the nominal
+part's two gain runs and updated by Broyden's rule, take both to zero (d8b within 0.25 ps of p0, the
+charge within 0.1 ps of A - B). Each attempt below is `signoff sim signoff/haktap.toml spacing --corner
+ss` in the servo issue's session unless a CI run is named.
+
+| attempt | change | nominal worst (ps) | worst_ps (seed) | p7 to p8 rms (ps) | p15 to p0 rms (ps) | other fourteen rms, worst (ps) |
+|---|---|---|---|---|---|---|
+| 0 | no servo (the clean-clone CI run of 24541d5, above) | 0.90 | 10.48 (6, p7 to p8) | 4.34 | 2.14 | 2.73, 6.69 |
+| 1 | the servo as benched as a block, in the core | 5.0 | not run on the seeds | | | |
+| 2 | its actuator's tail current given back to WS1's outputs | 1.02 | 6.60 (1, an ordinary step) | 2.00 | 1.80 | 2.73, 6.60 |
+
+Attempt 1 stopped at the nominal part: p0 to p1 and p8 to p9 were 4.9-5.0 ps short with no mismatch,
+the actuator's common-mode sink slowing tap 0's rising edges (doc/notes/servo-common-mode-sink.md).
+Attempt 2 (commit 92fea85, 12.5 CPU-minutes on a machine shared with two other workers, 760 devices):
+nominal band 1 at 0.3216 V, Kdl 1434 ps/V, the servo's zero charge at tp - tn = +0.2 mV with A - B at
+-0.46 ps (its own nominal offset), K of A - B 361 ps/V, 14.6 aC a cycle per ps of A - B, d8b moving
+0.50 ps per ps of A - B. Per seed (band; worst; p7 to p8; p15 to p0; held tp - tn):
+
+| seed | band | worst (ps) | p7 to p8 (ps) | p15 to p0 (ps) | tp - tn (mV) |
+|---|---|---|---|---|---|
+| 1 | 1 | 6.60 | +0.28 | +1.62 | -22.8 |
+| 2 | 1 | 5.64 | -3.32 | -2.09 | +7.9 |
+| 3 | 1 | 5.27 | +0.15 | -0.06 | +35.1 |
+| 4 | 1 | 6.03 | -0.80 | +0.85 | -10.2 |
+| 5 | 1 | 4.61 | -2.98 | -2.64 | +17.7 |
+| 6 | 1 | 5.87 | +3.24 | +2.51 | +4.2 |
+| 7 | 2 | 2.56 | +0.25 | +1.88 | +29.8 |
+| 8 | 1 | 3.57 | -0.94 | +1.22 | -33.5 |
+
+The servo takes seed 6's p7 to p8 from -10.48 to +3.24 ps and the worst from 10.48 to 6.60 ps; the
+worst is now an ordinary step (seed 1), which the servo does not touch (2.73 ps rms, as before). What
+it leaves on the inversion steps is of two kinds. Their difference A - B, all the servo sees, is left at
+its own offset: -0.93 ps mean and 0.95 ps rms about it over the seeds (1.01 ps sample sigma), as the block bench's 0.96-1.00
+ps sigma at ss foretells. Their sum is not the servo's at all: the detector holds d8b (tap 8's
+complement, through T8 and a buffer) on p0, so p7 to p8 plus p15 to p0 is T less the fourteen ordinary
+steps, and moves with T8 and the buffers of p0 and d8b; in seeds 2, 5 and 6 both steps are 2.5-3.3 ps
+off the same way. So p7 to p8 stays near 2 ps rms with a perfect servo, and falls only with the ordinary
+steps (the next issue's).
+
+What it moved elsewhere: the servo's four lanes carry its gates (0.25 fF on p0 and p8, 0.19 fF on p7 and
+p15 at tt) and every other lane and dummy a capacitor making up the same 1.43 fF, against 1.18 before;
+the loop run at tt 4.8 GHz (commit 92fea85 and its successor, with the servo's state held through the
+detector's wait) read spe 0.039 ps, DJ 0.123 ps, power 1.956 mW (1.836 before, the servo about 0.09 mW of
+it) and step_err 15.9 % (15.3 before).
