@@ -4,7 +4,7 @@ Haktap is a 16-phase delay-locked loop (DLL) clocking IP for a quad serial-lane 
 the ASAP7 predictive FinFET kit at 0.7 V. It halves the lanes' 3.2-4.8 GHz clock to 1.6-2.4 GHz and
 gives each lane's phase picker 16 phases, 26-39 ps apart, from an eight-cell current-starved
 pseudo-differential delay line locked to half a period. A self-symmetric charge pump whose overlap
-charge a pulsed replica nulls, band calibration over eight switched-load bands by its own logic, lock
+charge a pulsed replica nulls, an inversion servo that holds the two inversion steps equal, band calibration over eight switched-load bands by its own logic, lock
 and loss detection and a fast-relocking standby complete it. This is a pre-layout design: every analog
 block is a hand-written transistor netlist, the logic is SystemVerilog, and a C++ model around the
 Verilated logic, fitted from block benches at each corner, runs cold lock, standby and wake.
@@ -21,6 +21,7 @@ ckin 3.2-4.8 GHz ─► div2 ─q/qb─► WS1 ─► WS2 ─► L0 ─► L1 �
  early = d9b sampled at p0↑;  late = d8 sampled at p1↑;  vcmon: vcp against th_lo, th_hi ─► vc_lo, vc_hi
  cpbias clamp flags ─► vcmon ─► clamp_lo, clamp_hi
  logic (rtl/): band[2:0], vcrst, pfd_en, sleep, awake ◄─ early, late, vc_lo, vc_hi, clamp_lo, clamp_hi, stby, rst_n, registers
+ inversion servo: p7 to p8 against p15 to p0 ─► WS1's outputs (tap 0's duty); runs on pfd's done, reset by vcrst
 ```
 
 ## Results
@@ -200,7 +201,7 @@ Block figures (project benches; each names the command and the run that made it)
 | pfd | up/dn skew; gain error at +-1 ps | under 0.001 ps; 1.7-5.9 % | 0.5 ps |
 | sampler | early and late at both signs; decision offsets late / early | right everywhere; 7-12 / -1 to -2 ps | under 26 ps (R2-1) |
 | dcell | one device's 10 mV offset at the spacing bench's lock, ss, every part of a device together (R5-1) (`make sens CORNER=ss`, this issue's session on the committed cell): the cell's own step, p7 to p8 a cell, an ordinary step with every cell and buffer drawn | 1.97 ps, 1.30 ps, 3.00 ps sigma (1.40, 1.26, 2.22 with the rail legs and the buffers' input legs drawn apart; 1.86, 2.33, 3.20 on the cell before); rails 1.63 (pull-up) and 0.92 ps (pull-down), inverters 0.45-0.60, keepers 0.16-0.80 ps each; a phase buffer 0.85 ps, its input pull-down 0.69 | own step 0.7 ps, rise-fall 0.2 ps a cell, ordinary step 0.95 ps |
-| servo | at tt / ss / ff (`make servo`, this issue's session, on the committed cell; ss at 105 C, ff at 0 C): K; pump current; leak and its share of the loop's charge gain; a_s; offset, nominal and sigma over 8 seeds on its own devices, one draw a device (R5-1: its 48 devices); range; drift over 10 us of standby; power at 2 GHz | 429 / 493 / 332 ps/V; 19.8 / 13.3 / 28.6 uA; 0.56 / 0.45 / 0.78 fF, 6.2 / 6.4 / 7.6 %; 0.033 / 0.022 / 0.044; -0.24 / -0.49 / -0.08 ps, 0.68 / 1.00 / 0.56 ps (0.81 / 1.06 / 0.62 on an earlier draw of the same seeds; 0.66 / 0.80 / 0.57 with its twins drawn apart as 70 lines); +29.4/-31.2, +29.8/-33.1, +29.2/-29.9 ps; 0.015 / 0.058 / 0.016 ps; 67 / 46 / 97 uW; 5.6-7.4 CPU-minutes a corner | residual 10 %; a_s 0.01-0.05; offset sigma 0.35 ps of the 0.5; range +-12 ps; drift 0.05 ps; 0.1 mW |
+| servo | at tt / ss / ff (`make servo`, the servo issue's session, on the committed servo, 52 devices; ss at 105 C, ff at 0 C): K; pump current; leak and its share of the loop's charge gain; a_s; offset, nominal and sigma over 8 seeds on its own devices, one draw a device (R5-1); range; drift over 10 us of standby; power at 2 GHz | 354 / 344 / 332 ps/V; 19.3 / 13.2 / 28.4 uA; 0.62 / 0.51 / 0.83 fF, 8.3 / 10.2 / 8.1 %; 0.027 / 0.016 / 0.044; -0.22 / -0.30 / +0.00 ps, 0.74 / 0.96 / 0.59 ps (chopped on a branch, 117 devices: 0.29 / 0.42 / 0.31, not in the core); +33.9/-31.6, +33.8/-31.0, +33.1/-32.0 ps; -0.010 / -0.049 / -0.009 ps; 86 / 61 / 125 uW; 4.2-4.5 CPU-minutes a corner | residual 10 %; a_s 0.01-0.05; offset sigma 0.35 ps of the 0.5; range +-12 ps; drift 0.05 ps; 0.1 mW |
 | phbuf | edge 20-80 % at ss; input capacitance (`make phbuf`, crossings) | 13.8 ps (12.0-13.8 at ss crossings); 0.27-0.37 fF | 15 ps; 1 fF |
 | loopcap | leakage; droop over 10 us; net wake step with cpbias in standby, ff 105 C (`make hold CORNER=ff` at 105 C, an earlier issue's session, 320 fF) | 0.042 nA; 3.1 mV; 8.3 / 10.7 / 11.8 mV at floor / middle / top | 0.5 nA; 37 mV; 5 mV |
 | vcmon | decides 5 mV; decision time; kickback; offset sigma lo / hi against a quarter of the guard, 8 seeds, one draw a device (R5-1: each preamp side is one 40-fin device) (`make vcmon`, tt / ss / ff, this issue's session on the committed vcmon) | yes; 75 / 107 / 57 ps; 0.099 / 0.062 / 0.151 mV; 16.2 / 37.3, 16.5 / 28.7, 16.1 / 51.0 mV against 4.46, 4.24, 4.69 (2.7-2.9 / 5.6-9.3 mV before, with the 40 parallel fins of a side drawn apart) | one cycle; 0.2 mV; a quarter of the guard |
@@ -546,12 +547,12 @@ One leaf block a file in `circuit/`; `circuit/haktap_core.sp` assembles them.
 
 | block | ports | operation |
 |---|---|---|
-| haktap_core | ckin b0 b1 b2 vcrst pfd_en awake p0..p15 early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd vss | The assembly. The logic's outputs (band code, vcrst, pfd_en, awake) are inputs here and its inputs (early, late, vc_lo, vc_hi, clamp_lo, clamp_hi) and clock clk_logic outputs. p0..p7 are taps 0..7 and p8..p15 their complements, each through a phbuf into 40 fF. Every tap 0..9 and complement carries exactly the next stage's input and one phbuf (DR-7); every phase output and dummy carries the same flip-flop-pin load as p0; every local net carries {cwire*cspread}. |
+| haktap_core | ckin b0 b1 b2 vcrst pfd_en awake p0..p15 early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd vss | The assembly. The logic's outputs (band code, vcrst, pfd_en, awake) are inputs here and its inputs (early, late, vc_lo, vc_hi, clamp_lo, clamp_hi) and clock clk_logic outputs. p0..p7 are taps 0..7 and p8..p15 their complements, each through a phbuf into 40 fF. Every tap 0..9 and complement carries exactly the next stage's input and one phbuf (DR-7); every phase output and dummy carries the same pin load as p0 (the detector's, a sampler's and the servo's pins, 1.43 fF at tt); the servo reads p7, p8, p15 and p0 and acts on WS1's outputs; every local net carries {cwire*cspread}. |
 | div2 | ck en q qb vdd vss | Static master-slave divide-by-2 of differential C2MOS latches, the q and qb sides mirror copies net for net, so q/qb cross at mid-swing. The master is transparent while ck is low, the slave while ck is high. en comes from asynchronous logic (awake) and is retimed on ck inside. A free-running parity divider toggles on every ck rise, in standby too; while en is high the master takes its next state from it, so after standby q restarts on the ckin/2 grid it had before (R2-3). |
 | dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. One pull-up rail device on bp and one pull-down rail device on bn a cell (9 fins each), shared by both sides, so both edge trains draw on the same rails and a rail's offset moves rising and falling edges alike (R4-1); raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest (0.94, 1.64 and 3.22 fF switched on each output). A cross-coupled keeper makes outp and outn cross at mid-swing. |
 | phbuf | in out vdd vss | Four slvt inverters at minimum length, tapered about 3x a stage (2n/3p, 7n/10p, 18n/24p, 48n/62p fins) into 40 fF of lane wiring and one flip-flop pin; the first stage is the only load on its tap (0.27-0.37 fF), and the PMOS of the second and last stages are trimmed a fin so that rise and fall delays match. |
-| pfd | ref fb en awake up upb dn dnb vdd vss | Tri-state detector of two hand-made resettable edge cells (the kit's resettable flop resets too slowly), an AOI21 reset through a two-inverter delay whose one shared pair ends both output pulses at once, so the net width is the error and up and dn overlap by the reset pulse (no dead zone). It acts when en and awake are high, after a ripple counter has seen 8 ref rises since awake, released on ref's falling edge; the start-up logic hangs on its own pin inverter, so ref's and fb's edge paths are exact copies. |
-| servo | p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss | The inversion servo (doc/inversion-servo.md), built and benched as a block, not yet in the core. Two pulses from rising edges only, a = p7 and not p8, b = p15 and not p0, steer a top source mirrored from bn through an H-bridge of saturated switches into a floating 250 fF between tp and tn, one way during a and the other during b, and through a dump otherwise; a bottom lvt pair on tp and tn sets the common mode. A weak-inversion pair on WS1's outputs, its tail on bn, turns tp - tn into tap 0's duty, so the servo nulls p7 to p8 against p15 to p0. done (eight reference cycles after awake) runs it; rst_n low shorts tp to tn. 48 devices. |
+| pfd | ref fb en awake up upb dn dnb done vdd vss | Tri-state detector of two hand-made resettable edge cells (the kit's resettable flop resets too slowly), an AOI21 reset through a two-inverter delay whose one shared pair ends both output pulses at once, so the net width is the error and up and dn overlap by the reset pulse (no dead zone). It acts when en and awake are high, after a ripple counter has seen 8 ref rises since awake (done, a port, which runs the inversion servo), released on ref's falling edge; the start-up logic hangs on its own pin inverter, so ref's and fb's edge paths are exact copies. |
+| servo | p7 p8 p15 p0 done rst bn w1p w1n vdd vss | The inversion servo (doc/inversion-servo.md), in the core on p7, p8, p15, p0 and WS1's outputs. Two pulses from rising edges only, a = p7 and not p8, b = p15 and not p0, steer a top source mirrored from bn through an H-bridge of saturated switches into a floating 250 fF between tp and tn, one way during a and the other during b, and through a dump otherwise; a bottom lvt pair on tp and tn sets the common mode. A weak-inversion pair on WS1's outputs, its tail on bn, turns tp - tn into tap 0's duty, and a quarter replica of that tail mirrored into both outputs gives back its common-mode current, so the servo nulls p7 to p8 against p15 to p0 and leaves tap 0's rising edges where they were. done (eight reference cycles after awake, the pfd's) runs it; rst (the logic's vcrst) shorts tp to tn through a 4-fin sram PMOS; in standby Cs holds its state. 52 devices. |
 | cpbias | up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss | Replica at Vc makes bp and bn for the cells through diodes longer than the cells' legs (60 and 80 nm against 40 and 60), and an internal 20 nm copy of bn for its own rails, OTA and clamp tails; the rails vbnp and vbnn carry 2.5 I(Vc) through a string of always-on copies of the pump switches whose middle an OTA holds at vcp, so up matches down; the pump current is 2.5 I(Vc) x 8/(6 + b), stepping about 1.12 a band as the line's Kdl does (R3-12). An AND(up, dn) replica of the switches drives the servo so that the overlap charge integrates to zero (R3-11). Two continuous comparators block dn below vc_floor and up above vc_top and give the clamp flags cl_lo and cl_hi (R3-9). The ladder, 50 uA, gives vc_top, th_hi, th_lo and vc_floor; vcrst drives vcp to vc_top through a 16-fin lvt gate from the ladder's 3.4 kOhm, a 1/e time of 1.0-1.9 ns into the loop capacitor, so the two logic cycles of VCRST hold five of them at 4.8 GHz (R4-2; the note on the Vc reset path); bias_en low stops every bias current and holds both flags low. |
 | loopcap | vcp vcap hold_n vdd vss | The loop capacitor, 320 fF x cspread on vcap, behind a bootstrapped two-gate hold stack; hold_n high connects vcap to vcp, low isolates it, a follower of vcap holding the stack's middle node. |
 | vcmon | vcp th_lo th_hi cl_lo cl_hi ck vc_lo vc_hi clamp_lo clamp_hi vdd vss | Clocked window comparator: vc_lo is 1 when vcp is below th_lo (the long-delay guard), vc_hi when above th_hi; both held from one rising edge of ck to the next. Passes cpbias's clamp flags to the logic as clamp_lo and clamp_hi. |
@@ -584,7 +585,7 @@ temperature), `make logic` (the logic bench and the reset test), `make flow` (th
 `make vcmon`, `make wake` (one bench at CORNER), `make unit` (the measurement tests alone), `make search`
 (a directed Icarus test of the logic's search around a stand-in loop, outside CI),
 `make noise` (the noise bench at CORNER), `make sens` (the one-device sensitivity sweep of a line cell
-and a phase buffer at CORNER, ss for the spacing row), `make servo` (the inversion servo's block bench at CORNER), `make rewrite` (the rewrite check of R5-1 at CORNER, ss for the spacing row), `make spread` (div2's duty spread under mismatch at CORNER), `make wireload` (every row with the wire load doubled, beside
+and a phase buffer at CORNER, ss for the spacing row), `make servo` (the inversion servo's block bench at CORNER), `make freerun RUN=... SEED=k` (the servo free for 300 cycles on one seed of a spacing run, against its held search), `make rewrite` (the rewrite check of R5-1 at CORNER, ss for the spacing row), `make spread` (div2's duty spread under mismatch at CORNER), `make wireload` (every row with the wire load doubled, beside
 the nominal run, and each margin's move; see Wire load; it also writes `doc/wireload.md`),
 `make datasheet` (`doc/datasheet.md` and its plots `doc/*.png` from the run of `make test` in
 `build/signoff/haktap` and its record `build/signoff/run.txt`, with `doc/wireload.md`; it installs
@@ -601,9 +602,10 @@ the unit tests of the fit and the model (see their README files).
 |---|---|---|
 | line | deck | band_min_ps, band_max_ps, overlap_min_pct over the range it reads from cpbias (vc_floor_v, vc_top_v), tune_min_ratio, band_ratio, Kdl of bands 0, 3 and 7, duty_err_ps (p8 rising against p0 rising, R3-6) and duty_p0_width_ps, drift_ps (same Vc at 0 and 105 C); four lines through div2 from a 300 Ohm driver, the long end at 1.6 GHz |
 | divider | deck | fmax_ghz of div2 (swept to 12 GHz), its duty error and power, div16's fmax, hold_ok |
-| model | command (`bench/loop.py model`) | the block tables at the corner (the line at five points of the range and one 15 mV below vc_floor, where a wake step can leave vcap; the pump 5 mV inside the clamp levels; hold leakage and the wake step; samplers, ladder, loop capacitance, bias pole; the Vc reset's 1/e time vcrst_tau_ns from vc_floor and vcrst_short_pct, the share of that step still missing after two logic cycles at 4.8 GHz (R4-2); div2's restart after an odd and an even hold, from the wake bench's deck, as div2_slip (R2-3); the pump rails' slow mode from `bench/rails.py`), `bench/fit.py`, then the model: cold_lock_us and wake_settle_ns, each the worst of 3.2, 4.0 and 4.8 GHz; a phase that never returns within the model's 1.5 us after wake counts as 1200 ns, the run less its 300 ns hold time, a lower bound |
-| loop | command (`bench/loop.py loop`) | the same block figures, but only what its run uses: the line of every band at the vc_lo threshold (what the search visits), then the band the search would take over the range and the pump in that band, no standby and no samplers (its logic is held); the band the search would take, vc_lock_v, kdl_ps_per_v, i_pump_ua, loop_gain_a, the preset; the whole core on transistors: spe_ps, locked, dj_pp_ps, power_mw, the 16 spacings; step_err_pct with tau_transistors_ns and tau_model_ns |
-| spacing | command (`bench/spacing.py`) | worst_ps of the 16 spacings at 2 GHz, ss, over 8 fixed seeds of 10 mV delvtrand, one draw a device with parallel parts merged (`bench/mismatch.py`, R5-1), each seed on the band the logic's search takes on its own line and locked inside that band's window (R5-4): per seed its band, lock Vc, window, worst and the two inversion steps; the rms of p7 to p8, of p15 to p0 and of the other fourteen steps; the figure without mismatch; the merged device count; div2 through the core's kit BUFx2 pair with div16 on q's buffer |
+| model | command (`bench/loop.py model`) | the block tables at the corner (the line at five points of the range and one 15 mV below vc_floor, where a wake step can leave vcap; the pump 5 mV inside the clamp levels; hold leakage and the wake step; samplers, ladder, loop capacitance, bias pole; the Vc reset's 1/e time vcrst_tau_ns from vc_floor and vcrst_short_pct, the share of that step still missing after two logic cycles at 4.8 GHz (R4-2); div2's restart after an odd and an even hold, from the wake bench's deck, as div2_slip (R2-3); the pump rails' slow mode from `bench/rails.py`), the servo's state (`bench/servo_state.py`: a_s, its pull on d8b and p0, its range ends, its reset time and standby drift, from short held runs of the servo on the line at 2 GHz, S-13), `bench/fit.py`, then the model: cold_lock_us and wake_settle_ns, each the worst of 3.2, 4.0 and 4.8 GHz and of the servo's equilibrium at either end of its range; a phase that never returns within the model's 1.5 us after wake counts as 1200 ns, the run less its 300 ns hold time, a lower bound |
+| loop | command (`bench/loop.py loop`) | the same block figures, but only what its run uses: the line of every band at the vc_lo threshold (what the search visits), then the band the search would take over the range and the pump in that band, no standby and no samplers (its logic is held); the band the search would take, vc_lock_v, kdl_ps_per_v, i_pump_ua, loop_gain_a, the preset; the servo's preset (S-12): two runs of the whole core at the lock point, vcp held and the detector off, the servo's tp - tn held at 0 and 10 mV, its zero charge between them (servo_preset_vd_v); the whole core on transistors, the servo held at that preset through the detector's wait like vcp: spe_ps, locked, dj_pp_ps, power_mw, the 16 spacings, servo_vd_move_mv (tp - tn from the detector's start to the end); step_err_pct with tau_transistors_ns and tau_model_ns |
+| spacing | command (`bench/spacing.py`) | worst_ps of the 16 spacings at 2 GHz, ss, over 8 fixed seeds of 10 mV delvtrand, one draw a device with parallel parts merged (`bench/mismatch.py`, R5-1), each seed on the band the logic's search takes on its own line and locked inside that band's window (R5-4): per seed its band, lock Vc, window, worst and the two inversion steps; the rms of p7 to p8, of p15 to p0 and of the other fourteen steps; the figure without mismatch; the merged device count; div2 through the core's kit BUFx2 pair with div16 on q's buffer; the inversion servo on p7, p8, p15, p0 and WS1 with its tp - tn held by a source, Newton steps on (Vc, tp - tn) taking d8b's error within 0.25 ps and the servo's mean charge a cycle within 0.1 ps of A - B of zero (S-10): the servo's zero-charge tp - tn, its gain K of A - B, its charge per ps of A - B and its pull on d8b at the nominal lock, and per seed its held tp - tn and residual |
+| freerun | command (`bench/freerun.py`), run by `make freerun RUN=<a spacing run's folder> SEED=k`, outside CI | seed k of that spacing run at its lock Vc with the servo free (its Cs in place) from tp - tn = 0 for 300 reference cycles, against a held run at the bench's tp - tn: both worst and inversion steps, the servo's final tp - tn, max_spacing_move_ps against 0.1 ps (S-10) |
 | rewrite | command (`bench/rewrite.py`), run by `make rewrite` | the spacing bench's seed 1 at its own band and lock on the netlist and on a copy with devices written as parts (separate lines and `m`): both runs' merged device counts, device lines and figures, rewrite_max_delta_ps against 0.01 ps (R5-1) |
 | logic | command (`bench/logic.py`), no corners | failures of the self-checking cases around the Verilated logic and the model, the temperature ramp after lock with hop off and on among them; reset_unknown of the Icarus reset test |
 | noise | command (`bench/noise.py`) | rj_rms_ps, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz (Noise, above), with the band, lock Vc, Kdl, pump current, loop capacitance, loop gain and bandwidth it used, the jitter by block group and its largest contributors |

@@ -1,4 +1,4 @@
-# Inversion servo: the plan (not built)
+# Inversion servo: the plan, the block and the servo in the core
 
 This is the plan of the inversion servo that the architecture adds to the core (its sections 2 and 7;
 the project review's R4-1 and R4-7). Its first form was written before any of the block was built and
@@ -150,3 +150,38 @@ plan:
   lowers none of them. Chopping the gates' roles and the bridge every logic cycle would cancel the gate
   and switch terms but not the actuator's, which needs a lower G/I; a device's term falls with its delay
   gain per volt of gate (longer, at a higher overdrive).
+
+## In the core (the servo issue)
+
+haktap_core instantiates the servo as `xsv p7 p8 p15 p0 done vcrst bn w1p w1n vdd vss`: the detector's
+count of eight reference cycles after awake is now a pfd port, `done`, and runs it; the logic's vcrst
+resets it (power-up, each band step of the search, each hop or relock), through the port `rst`. Its gates
+load p0 and p8 with 0.25 fF and p7 and p15 with 0.19 fF on a rising edge at tt (a deck of the servo
+alone); every other lane and dummy carries a capacitor making up the same 1.43 fF (DR-7). Its gates on bn
+(the top source's reference, the actuator's tail and the tail's replica, 12 fins) are in the bias load of
+the pump deck and of the loop and model benches. Two faults found on the way into the core, each with a
+note:
+
+- The actuator's tail current, about 60 uA at tt, sank from both of WS1's outputs and made tap 0's
+  rising edges 4.5 ps late on both sides, which A - B does not see and p0 to p1 and p8 to p9 take whole
+  (5.0 ps of nominal worst). A quarter replica of the tail mirrored into both outputs gives it back
+  (doc/notes/servo-common-mode-sink.md).
+- The 1-fin sram reset switch had 0.23-0.3 V of drive at the common mode and took 93 ns to 18.5 us
+  against vcrst's 13-20 ns (the model bench's reset deck). The reset is a 4-fin sram PMOS from an
+  inverter of rst (doc/notes/model-servo-state.md).
+
+The block in its core form, 52 devices, at tt / ss 105 C / ff 0 C (`signoff sim signoff/haktap.toml
+servo --corner tt`, ss, ff, 2026-12-22, the servo issue's session): K 354 / 344 / 332 ps/V, pump 19.3 /
+13.2 / 28.4 uA, leak 0.62 / 0.51 / 0.83 fF, 8.3 / 10.2 / 8.1 % of the loop's charge gain, a_s 0.027 /
+0.016 / 0.044, nominal offset -0.22 / -0.30 / +0.00 ps, offset sigma over 8 seeds 0.74 / 0.96 / 0.59 ps
+against 0.35, range +33.9 / -31.6, +33.8 / -31.0, +33.1 / -32.0 ps, drift over 10 us of standby
+-0.010 / -0.049 / -0.009 ps against 0.05, power at 2 GHz 86 / 61 / 125 uW.
+
+Chopping (the fallback of S-2) was built and benched on the block in the same session, on a branch
+(servo-chop, doc/notes/servo-chopping.md): the gates' roles and the bridge swapped every eight line
+cycles on clk_logic, with lane pass gates and a commutator, 117 devices. It cancels the gates' and
+switches' terms but not the actuator's, which is its offset times the leak per pump current; the best
+form read 0.29 / 0.42 / 0.31 ps at tt / ss / ff, so ss still misses 0.35. It is not in the core: it
+more than doubles the servo's devices, every point of the spacing bench's held search would need a run
+in each chop phase, and a chop leaves a triangle of 0.1-0.2 ps peak to peak on tap 0's duty, while on
+the spacing row the servo's own residual is not what binds (the spacing note's servo section).
