@@ -68,7 +68,9 @@ SERVO_ENDS = ("lo", "hi")          # model bench: the servo's equilibrium at its
 SERVO_STARTS = ("zero", "eq")      # and its state at power-up: tp = tn, or at that equilibrium
 LINE_DMAX_PS = 700                 # line table: the longest delay its first run (top of the range) waits for
 SERVO_VD = 0.01                    # the servo preset's second held tp - tn (V)
-SERVO_CYCLES = 2                   # the servo preset: cycles its charge is read over, after N_WAIT
+SERVO_CYCLES = 2                   # the servo preset: cycles its charge is read over at each held tp - tn
+SERVO_SETTLE = 10                  # the servo preset: cycles after N_WAIT before the first read (the line's
+                                   # bias and band loads settle from .ic with a 1/e time of about 3 cycles)
 
 
 # ---------------------------------------------------------------- running decks
@@ -906,12 +908,13 @@ def core_subckt():
     return "\n".join(extra + body)
 
 
-def core_deck(band, vc, ic, T, t_stop, control, servo_ic=None, vd=None):
+def core_deck(band, vc, ic, T, t_stop, control, servo_ic=None, vd=None, vd_step=None, servo_rel=None):
     """The core on transistors from the preset ic (preset_ic at vc), vcp held at vc through the detector's
     wait and released as it is enabled; with vd, vcp held and the detector off throughout, and the servo's
     Cs replaced by a source holding tp - tn at vd; servo_ic (tp, tn) presets the servo's state, held by
-    ideal switches through the wait like vcp (the line's first edges from .ic would make pulses of
-    hundreds of ps that no running line makes)."""
+    ideal switches until servo_rel (the line's first edges from .ic make pulses of hundreds of ps, and its
+    bias settles over about ten cycles, which a running line never shows a settled servo); vd_step (t, v)
+    steps the held tp - tn to v at t."""
     # steps of at most 2 ps (and T/200) throughout, settling included: the window comparator's latch
     # and div2's input stage stall above (doc/notes/vcmon-latch-timestep.md, loop-ff-timestep.md;
     # 2.5 ps stalled at ff, 3.2 GHz, 10.5 ns in, in a CI run)
@@ -931,15 +934,26 @@ def core_deck(band, vc, ic, T, t_stop, control, servo_ic=None, vd=None):
         ports, body = subckt(NETLIST_TEXT, "servo")
         if vd is not None:
             ports, body = held_servo({"servo": (ports, body)}, vd)["servoh"]
+        if vd_step is not None:
+            ts, v1 = vd_step
+            stepped = []
+            for l in body:
+                w = l.split()
+                if w[:1] == ["vhold"]:
+                    s = 1 if w[1] == "tp" else -1
+                    l = f"vhold {w[1]} {w[2]} pwl(0 {s * vd:.6f} {ts:.6g} {s * vd:.6f} {ts + 20e-12:.6g} {s * v1:.6f})"
+                stepped.append(l)
+            body = stepped
     except (ValueError, BenchError) as e:
         die(f"the servo's copy: {e}")
     if vd is not None or servo_ic is not None:
         name = "servoh" if vd is not None else "servop"
         if servo_ic is not None:
             icl += f" v(xcore.xsv.tp)={servo_ic[0]:.6f} v(xcore.xsv.tn)={servo_ic[1]:.6f}"
-            body = body + ["Sptp tp sv_tp pre_on 0 swpre", "Sptn tn sv_tn pre_on 0 swpre"]
-            held = (f".global sv_tp sv_tn\nvsvp sv_tp 0 {servo_ic[0]:.6f}\nvsvn sv_tn 0 {servo_ic[1]:.6f}\n"
-                    + held)
+            body = body + ["Sptp tp sv_tp sv_on 0 swpre", "Sptn tn sv_tn sv_on 0 swpre"]
+            t_sv = t_rel if servo_rel is None else servo_rel
+            held = (f".global sv_tp sv_tn sv_on\nvsvp sv_tp 0 {servo_ic[0]:.6f}\nvsvn sv_tn 0 {servo_ic[1]:.6f}\n"
+                    f"vsvo sv_on 0 pwl(0 1 {t_sv:.5g} 1 {t_sv + 5e-12:.5g} 0)\n" + held)
         held = "\n".join([f".subckt {name} {ports}"] + body + [f".ends {name}"]) + "\n" + \
             held.replace(inst[0], inst[0].rsplit(None, 1)[0] + f" {name}")
     if vd is not None:
@@ -977,21 +991,22 @@ tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g} uic
 
 def servo_preset(band, vc_lock, T):
     """The servo's state for the loop run (S-12): its zero-charge tp - tn on the loop's own deck, the core at
-    the lock point with vcp held and the detector off, tp - tn held at 0 and at SERVO_VD; the mean charge a
-    cycle through the held source over SERVO_CYCLES cycles after N_WAIT, zero on the line through both. The
-    preset (tp, tn) with the held runs' common mode, and the figures."""
+    the lock point with vcp held and the detector off, tp - tn held at 0 until the line has settled from .ic
+    (SERVO_SETTLE cycles after N_WAIT), then stepped to SERVO_VD; the mean charge a cycle through the held
+    source over SERVO_CYCLES cycles before the step and after a cycle past it, zero on the line through
+    both. The preset (tp, tn) with the common mode there, and the figures."""
     ic = preset_ic(band, vc_lock)
-    t0 = N_WAIT * T
-    t1 = (N_WAIT + SERVO_CYCLES) * T
-    got = []
-    for k, vd in enumerate((0.0, SERVO_VD)):
-        control = (f"meas tran q avg i(v.xcore.xsv.vhold) from={t0:.6g} to={t1:.6g}\n"
-                   f"meas tran cm avg v(xcore.xsv.tp) from={t0:.6g} to={t1:.6g}\n"
-                   f"meas tran cn avg v(xcore.xsv.tn) from={t0:.6g} to={t1:.6g}\n"
-                   'echo "servo_held = $&q $&cm $&cn"')
-        log = run_deck(f"servo_held{k}", core_deck(band, vc_lock, ic, T, t1, control, vd=vd))
-        q, vtp, vtn = numbers(log, "servo_held", 3, f"servo_held{k}")
-        got.append((vd, q * T * 1e18, (vtp + vtn) / 2))
+    t0 = (N_WAIT + SERVO_SETTLE - SERVO_CYCLES) * T
+    ts = (N_WAIT + SERVO_SETTLE) * T
+    t1, t2 = ts + T, ts + (1 + SERVO_CYCLES) * T
+    control = "\n".join(
+        [f"meas tran q{k} avg i(v.xcore.xsv.vhold) from={a:.6g} to={b:.6g}\n"
+         f"meas tran cp{k} avg v(xcore.xsv.tp) from={a:.6g} to={b:.6g}\n"
+         f"meas tran cn{k} avg v(xcore.xsv.tn) from={a:.6g} to={b:.6g}" for k, (a, b) in enumerate(((t0, ts), (t1, t2)))]
+        + ['echo "servo_held = $&q0 $&cp0 $&cn0 $&q1 $&cp1 $&cn1"'])
+    log = run_deck("servo_held", core_deck(band, vc_lock, ic, T, t2, control, vd=0.0, vd_step=(ts, SERVO_VD)))
+    h = numbers(log, "servo_held", 6, "servo_held")
+    got = [(vd, h[3 * k] * T * 1e18, (h[3 * k + 1] + h[3 * k + 2]) / 2) for k, vd in enumerate((0.0, SERVO_VD))]
     (v0, q0, cm0), (v1, q1, cm1) = got
     if q1 == q0:
         die("the servo's held charge does not move with tp - tn")
@@ -1008,13 +1023,14 @@ def core_figures(band, vc_pre, T, n_run, vc_lock):
     ic = preset_ic(band, vc_pre)
     t_stop = (N_WAIT + 2 + n_run) * T
     control = (f'wrdata core.dat v(p0) v(xcore.d8b) {" ".join(f"v(p{k})" for k in range(1, 16))} v(xcore.vcp) i(vdd)\n'
-               f"meas tran sp0 find v(xcore.xsv.tp) at={N_WAIT * T:.6g}\n"
-               f"meas tran sn0 find v(xcore.xsv.tn) at={N_WAIT * T:.6g}\n"
+               f"meas tran sp0 find v(xcore.xsv.tp) at={(N_WAIT + SERVO_SETTLE) * T:.6g}\n"
+               f"meas tran sn0 find v(xcore.xsv.tn) at={(N_WAIT + SERVO_SETTLE) * T:.6g}\n"
                f"meas tran sp1 find v(xcore.xsv.tp) at={t_stop:.6g}\n"
                f"meas tran sn1 find v(xcore.xsv.tn) at={t_stop:.6g}\n"
                'echo "servo_tp_tn = $&sp0 $&sn0 $&sp1 $&sn1"\n'
                'echo "core_done = 1"')
-    log = run_deck("core", core_deck(band, vc_pre, ic, T, t_stop, control, servo_ic))
+    log = run_deck("core", core_deck(band, vc_pre, ic, T, t_stop, control, servo_ic,
+                                     servo_rel=(N_WAIT + SERVO_SETTLE) * T))
     if values(log, "core_done") != [1.0]:
         die("the core run did not finish")
     phase_cpu("core on transistors")
@@ -1049,7 +1065,7 @@ def core_figures(band, vc_pre, T, n_run, vc_lock):
     sv0, sv1 = sp0 - sn0, sp1 - sn1
     print(f"servo_preset_vd_v = {sv['vd']:+.5f}")                 # the servo's zero-charge tp - tn, held runs
     print(f"servo_held_charge_ac = {sv['q0']:+.3f} {sv['q1']:+.3f}")   # a cycle at 0 and SERVO_VD
-    print(f"servo_vd_move_mv = {(sv1 - sv0) * 1e3:+.3f}")       # tp - tn from the detector's start to the end
+    print(f"servo_vd_move_mv = {(sv1 - sv0) * 1e3:+.3f}")       # tp - tn from the servo's release to the end
     for k, s in enumerate(sp):
         print(f"spacing_{k:02d}_ps = {s:.3f}")
     print(f"spacing_worst_err_ps = {sp_worst:.3f}")
