@@ -5,6 +5,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -685,7 +686,7 @@ def trace_tau(t_ns, err_ps):
 def model_mode():
     block_tables()
     params = model_params()
-    cold, wake, unlocked = {}, {}, []
+    cold, wake, bands, unlocked = {}, {}, {}, []
     # the servo's equilibrium at either end of its range (S-13), and its state at power-up, tp = tn (zero) or
     # at that equilibrium (eq, a reset while running: Cs holds it); each row takes the worst
     for s in SERVO_ENDS:
@@ -695,7 +696,8 @@ def model_mode():
                 log = run_model(params, ["--run", "cold", "--fin", f"{f:.6g}", "--servo", s, "--servo-start", x0],
                                 f"cold_{tag}")
                 cold[(f, s, x0)] = one(log, "cold_lock_us", f"cold_{tag}")
-                print(f"cold_band_{tag} = {one(log, 'band', f'cold_{tag}'):.0f}")
+                bands[(f, s, x0)] = one(log, "band", f"cold_{tag}")
+                print(f"cold_band_{tag} = {bands[(f, s, x0)]:.0f}")
                 if one(log, "locked", f"cold_{tag}") != 1:
                     unlocked.append(f"{f / 1e9:.1f} GHz with the servo toward its {s} end from {x0}")
             tag = f"{f / 1e9:.1f}g_{s}"
@@ -714,6 +716,16 @@ def model_mode():
             print(f"wake_settle_{f / 1e9:.1f}g_{s}_ns = {wake[(f, s)]:.3f}")
         print(f"cold_lock_{s}_us = {max(v for k, v in cold.items() if k[1] == s):.4f}")
         print(f"wake_settle_{s}_ns = {max(v for k, v in wake.items() if k[1] == s):.3f}")
+    # each input's worst case, its band and its wake trace under the plain names (wake_F.csv, wake_F.log)
+    for f in (3.2e9, 4.0e9, 4.8e9):
+        g = f"{f / 1e9:.1f}"
+        kc = max((k for k in cold if k[0] == f), key=lambda k: cold[k])
+        kw = max((k for k in wake if k[0] == f), key=lambda k: wake[k])
+        print(f"cold_lock_{g}g_us = {cold[kc]:.4f}")
+        print(f"cold_band_{g}g = {bands[kc]:.0f}")
+        print(f"wake_settle_{g}g_ns = {wake[kw]:.3f}")
+        for ext in ("csv", "log"):
+            shutil.copyfile(os.path.join(WORK, f"wake_{g}g_{kw[1]}.{ext}"), os.path.join(WORK, f"wake_{g}.{ext}"))
     if unlocked:
         die(f"the model does not lock from cold at {', '.join(unlocked)}: no cold_lock_us")
     print(f"cold_lock_us = {max(cold.values()):.4f}")

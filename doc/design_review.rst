@@ -314,98 +314,98 @@ figure not rerun on the new cell says so.
      - high
      - Leak budgeted at a tenth of the loop's charge gain I K or less: 1-fin switches on the bridge nodes, about 40 uA of pump current, a weak-inversion actuator pair for a large K; the block bench prints the leak and the residual fraction.
      - Servo block bench (servo_leak_ff, servo_residual_pct) at tt, ss, ff.
-     - shown in the block: saturated switches hold the bridge nodes, and the leak is 6.2 / 6.4 / 7.6 % of the loop's charge gain at tt / ss / ff (bench servo at tt, ss, ff in the phase-spacing issue's session; K 332-493 ps/V); the servo is not yet in the core (inversion-servo).
+     - shown in the block and in the core: the leak is 8.3 / 10.2 / 8.1 % of the loop's charge gain at tt / ss / ff (bench servo at tt, ss, ff in the servo issue's session, the core's form; K 332-354 ps/V); the servo is in haktap_core.
    * - S-2
      - The sensing gates alone exceed the servo's offset budget.
      - An AND-NOT gate of single 2-3 fin devices moved the pulse width 0.05-0.29 ps a device at ss 105 C: 0.60 ps a pulse, 0.85 ps for A - B; the lead's prototype read 0.85 ps sigma over 8 seeds of the servo's devices.
      - high
      - A per-group offset budget (gates 0.3, switches and drivers 0.2, leak 0.25 ps); input devices split, switches driven by their own inverters; chopping the gates' roles every logic cycle if splitting can't reach it.
      - Servo block bench servo_offset_sigma_ps (8 seeds); spacing bench with the servo.
-     - open: offset sigma 0.66 / 0.80 / 0.57 ps at tt / ss / ff (bench servo at tt, ss, ff in the phase-spacing issue's session) against 0.35 ps; chopping is the next attempt (budget-servo-offset).
+     - open: offset sigma 0.74 / 0.96 / 0.59 ps at tt / ss / ff (bench servo at tt, ss, ff in the servo issue's session, the core's form) against 0.35 ps; chopping built and benched on the block (branch servo-chop, doc/notes/servo-chopping.md) read 0.29 / 0.42 / 0.31 ps, ss still missed, and is not in the core (budget-servo-offset).
    * - S-3
      - The plan counted only the switches' channel charge.
      - A switch's threshold offset moves its on and off instants at the driver's slew: 0.07-0.15 ps a switch in the reviewer's deck, against 0.05 ps in the first plan.
      - medium
      - Switch timing counted in the offset budget with its driver.
      - As S-2.
-     - open: switch timing counted; the bridge's NMOS switches 0.25-0.26 ps and the PMOS halves 0.14-0.15 ps a 10 mV (bench servo at tt, ss, ff in the phase-spacing issue's session's one-device sweep at ss 105 C, doc/inversion-servo.md).
+     - open: switch timing counted in the bench's offsets; as S-2 (budget-servo-offset).
    * - S-4
      - No headroom for +-0.33 V of tp - tn.
      - At K 30 ps/V the range needs +-0.33 V; the sink-held common mode sits near 0.32 V at ss 105 C, so the high node would reach 0.49 V of 0.665 V and the low node would starve the sink; the ss 0 C decks at +0.2 V did not converge.
      - high
      - K_(A-B) of 120 ps/V or more so the range stays inside +-0.1 V; the common mode from an lvt sink pair; the bench runs the range's ends at ss 0 and 105 C.
      - Servo block bench servo_range_ps at ss 0 and 105 C.
-     - shown in the block: K 332-493 ps/V keeps the +-29 ps range within +-0.06-0.09 V, the pump's charge gain 97-103 % of its middle value at both ends and the common mode 0.42-0.47 V (bench servo at tt, ss, ff in the phase-spacing issue's session, ss 0 C in the helper's runs).
+     - shown in the block: the range +33.1 to +33.9 / -31.0 to -32.0 ps at +-0.085-0.090 V, the pump's charge gain 100-105 % of its middle value at the ends, the common mode 0.42-0.47 V (bench servo at tt, ss, ff in the servo issue's session, the core's form).
    * - S-5
      - Standby can't hold tp - tn and the common mode runs to a rail.
      - At ff 105 C the differential leakage of 2-fin switches on tp and tn is 4.7 nA (slvt), 0.76 (lvt), 0.12 (rvt), 0.024 nA (sram): 780, 127, 20 and 4 mV on 30 fF in 10 us, against about 1 mV for a 0.05 ps budget.
      - high
      - sram bridge and reset switches; the drift printed at ff 105 C as ps of A - B; what is lost recovers at a_s after wake, and the model carries that recovery.
      - Servo block bench servo_drift_ps; model wake with the servo.
-     - open: an enable in the sink's source lets bot float in standby (sram switches passed too little at ss); drift over 10 us 0.015 / 0.063 / 0.015 ps at tt / ss / ff against 0.05 (bench servo at tt, ss, ff in the phase-spacing issue's session).
+     - shown: an enable in the sink's source lets bot float in standby; drift over 10 us -0.010 / -0.049 / -0.009 ps at tt / ss / ff against 0.05 (bench servo at tt, ss, ff in the servo issue's session, the core's form); the model carries the drift (servo_drift_*_ps_per_us, the model bench in the clean-clone CI run of 8c35d7d (README)).
    * - S-6
      - The actuator's current was unbounded and did not follow the cells'.
      - With gates on tp and tn and no tail, a large tp - tn or a rail common mode after standby gives 3-5x the design current against a cell at its toggle margin at ss band 7 vc_floor; a stalled WS1 makes no pulse, so the state could stay stuck.
      - high
      - A pair with its tail mirrored from bn, enabled with the pump, so its current follows the cells' and K scales with the cells' delay.
      - Servo block bench servo_range_ps; a wake from a rail common mode at ss band 7 vc_floor.
-     - open: the actuator is a weak-inversion pair with its tail on bn, so its current follows the cells'; its tail is cut with bn in standby, not by done, and acts through the eight wake cycles, a departure from the fix.
+     - open: the actuator's tail is on bn and follows the cells' current, cut with bn in standby, not by done (a departure from the fix); its common-mode current, 60 uA at tt, slowed tap 0's rising edges 4.5 ps until a replica gave it back to WS1's outputs (doc/notes/servo-common-mode-sink.md).
    * - S-7
      - The servo's power-up state is undefined.
      - A random tp - tn gives up to +-10 ps of duty, moving d8b up to 10 ps, 10-22 mV of Vc at 450-1000 ps/V, against guards of 17-19 mV: the search's vc_lo decision could be wrong by a guard.
      - high
      - rst_n low shorts tp to tn; the servo's full range moved to d8b is budgeted inside the Vc guards.
      - Model cold lock with the servo's state; logic bench band-edge cases.
-     - not built yet: the servo.
+     - open: rst is the logic's vcrst, through a 4-fin sram PMOS (the 1-fin sram NMOS took 93 ns to 18.5 us, the model's reset deck), now 0.86-2.5 ns against vcrst's 13-20 ns (the model bench in the clean-clone CI run of 8c35d7d (README)); the model runs cold lock from zero and from the equilibrium, both ends of the range, all at least 60 % inside their limit; the range's pull on d8b is about 16 ps against the 6 ps budgeted (servo-range-pull).
    * - S-8
      - Standby entry and wake would integrate malformed pulses.
      - One half-period pulse at wake is 10 uA x 250 ps / 30 fF, about 83 mV or 2.5 ps of duty; an unpaired pulse about 0.3 ps.
      - high
      - The pump, sources and actuator run on the detector's count of eight reference cycles after awake (the pfd's done, made a port); awake low stops them at once.
      - Servo block bench wake; model wake.
-     - not built yet: the servo.
+     - shown: the pfd's done is a port and runs the servo's pump, sources and sink; awake low clears it at once; the model counts the eight cycles (the model bench in the clean-clone CI run of 8c35d7d (README)).
    * - S-9
      - The servo's loop-gain bounds were stated wrongly.
      - A - B moves by twice tap 0's duty whatever the line's delay, so the loops are coupled one way only and 'a fifth of a' is no bound; the plan's own numbers gave a_s 0.012-0.03, not 0.02-0.05.
      - low
      - a_s bounded below by wake and cold lock, its spread kept small by the bn-tracking bias (S-6).
      - Servo block bench servo_a_s at tt, ss, ff.
-     - shown in the block: a_s 0.033 / 0.022 / 0.044 at tt / ss / ff (bench servo at tt, ss, ff in the phase-spacing issue's session).
+     - shown in the block: a_s 0.027 / 0.016 / 0.044 at tt / ss / ff (bench servo at tt, ss, ff in the servo issue's session, the core's form); 0.019-0.052 over the model bench's corners at 0 and 105 C (the clean-clone CI run of 8c35d7d (README)).
    * - S-10
      - The spacing bench's held-source search is unspecified and costly.
      - It needs a floating source so the common-mode loop runs, steps of 1 ps or less across the pulses, and a two-dimensional step a seed: about +30-60 % on the spacing bench plus 10 % for the servo's devices.
      - medium
      - The cost in the README's run-time table; one free-running seed outside CI (about 300 cycles) matching the held search within 0.1 ps.
      - Spacing bench; the free-running check in the spacing note.
-     - not built yet: the servo.
+     - shown with one miss: the spacing bench holds tp - tn and steps (Vc, tp - tn) to d8b on p0 and the servo's charge zero (the clean-clone CI run of 8c35d7d (README): every seed within 0.15 ps and 0.10 ps of A - B; 16.7 CPU-minutes against 14.1 for the same bench in the first run of the issue and 27.4 before the servo on a slower machine); the free-running check (`make freerun`, seed 1, 300 cycles) moved a spacing by at most 0.102 ps against 0.1 (servo-freerun).
    * - S-11
      - The servo settles after the main loop reports lock.
      - The servo settles in 100-400 reference cycles, after locked rises following a search, a hop or a wake, so the phases keep moving.
      - medium
      - Cold lock and the hop case defined with the servo settled.
      - Model cold lock and ramp_hop_on with the servo.
-     - not built yet: the servo.
+     - shown in the model: x within 0.0001 ps of its equilibrium as locked rose in every cold run (doc/notes/model-servo-state.md).
    * - S-12
      - The loop run's preset of tp - tn.
      - A preset at the nominal zero where the true equilibrium is off by the gates' systematic offset drifts in the last 20 cycles and reads as jitter (about 0.15 ps, estimate).
      - low
      - Preset from the held search on the loop deck.
      - Loop run.
-     - not built yet: the servo.
+     - shown: the loop run reads the servo's zero charge on its own deck after the line has settled from .ic and holds the servo there until then (doc/notes/loop-servo-preset.md); tp - tn then moved 0.55-2.0 mV through the window, DJ 0.08-0.44 ps (the clean-clone CI run of 8c35d7d (README)).
    * - S-13
      - The model needs the servo for two rows.
      - standby_return reads p0 and d8b, and p0 moves with the duty; cold_lock's guard decision moves with the servo's state.
      - medium
      - The model carries the servo's state with a_s and its pull on d8b at wake and cold lock.
      - Model bench cold lock and wake.
-     - not built yet: the servo.
+     - shown: the model carries x with a_s, its pull on d8b and p0, the reset and the drift; cold_lock 0.43-0.99 us and standby_return 18.23 ns, the worst of both ends of the range (the clean-clone CI run of 8c35d7d (README)).
    * - S-14
      - The servo's loads on the bias and the lanes.
      - A top source on bp adds load and Cgd kicks of about 0.5-1 mV against the 1 mV spike budget; the lane dummies must match the gates' input, about 0.03 ps.
      - low
      - The top source mirrored from bn inside the servo; the servo in the bias-pole and spike benches and in the core's pin-load list.
      - cpbias bias-pole and spike benches; the core's pin loads.
-     - not built yet: the servo.
+     - shown: the servo's 12 fins on bn are in the bias load of the pump deck (tools/standins.py) and of the loop and model benches' bias pole and preset; its lane pins stand in the core's pin-load list (0.25 / 0.19 fF, every other lane and dummy made up to 1.43 fF).
    * - R5-1
      - One draw per written instance let the way a device is written set its mismatch.
      - Attempt 1 of the spacing split-devices note split starve and inverter devices into 1-fin parts: every nominal figure within 0.01 ps, worst 20.85 to 11.0 ps with the silicon unchanged; ``nfin=1 m=9`` carries the current of ``nfin=9``; with parallel parts merged the review's copy read 17.6 ps on the project's seeds and 11.4 ps on eight unseen ones.
@@ -440,4 +440,4 @@ figure not rerun on the new cell says so.
      - medium
      - ``cell_gates`` reads nfin x m through ``mismatch.device`` and fails on a device or instance line it can't read; the taps' phase-buffer load is built from the netlist's phbuf (its first two stages, ``deck.tap_load``) for the loop script, the noise bench and, through ``tools/standins.py``, the line bench; the pump bench's bias load is written by the same tool from ``deck.bias_load``; the spacing and noise benches and the line bench carry the kit's BUFx2 pair with div16 on q's buffer, as the core does. The servo's devices on bn are counted once it is in the core (the next issue).
      - tests/test_rails.py (``nfin=3 m=4`` counts twelve fins; garbled lines fail), tests/test_standins.py (the committed decks match the netlist; the tap load's stages).
-     - shown: the unit tests in the clean-clone CI run of 24541d5; the first CI run of this issue (5c399bc) stopped on a stiff node of the first tap load built from the netlist, since mended (doc/notes/tap-load-stiff-node.md); the model bench's bias pole with the servo in the core is for the next issue.
+     - shown: the unit tests in the clean-clone CI run of 24541d5; the first CI run of this issue (5c399bc) stopped on a stiff node of the first tap load built from the netlist, since mended (doc/notes/tap-load-stiff-node.md); the model bench's bias pole carries the servo's gates on bn since the servo issue (S-14).

@@ -26,21 +26,24 @@ ckin 3.2-4.8 GHz ─► div2 ─q/qb─► WS1 ─► WS2 ─► L0 ─► L1 �
 
 ## Results
 
-Figures from a clean-clone CI run of commit 24541d5 on 2026-12-22 (`bash .ci/run` with an empty HOME,
+Figures from a clean-clone CI run of commit 8c35d7d on 2026-12-22 (`bash .ci/run` with an empty HOME,
 a fresh clone with the shared documents beside it: `make test`, which runs `signoff run
 signoff/haktap.toml`, on 8 cores), on schematic netlists at every corner of the locked limits: tt
 0.7 V 25 C, ss 0.665 V 105 C, ff 0.735 V 0 C; the line, divider and model rows at 0 and 105 C at each,
-the loop rows at 3.2 and 4.8 GHz input. It took 38 minutes and ended SIGNOFF OPEN: every binding row met
+the loop rows at 3.2 and 4.8 GHz input. It took 24 minutes and ended SIGNOFF OPEN: every binding row met
 except phase_spacing, the stretch row random_jitter missed, and four of the six planted faults caught;
 phase_spacing, random_jitter and the two faults not caught are on `signoff/pending`. This run is the
-first with mismatch drawn once per device as silicon has it, parallel parts merged, each spacing seed on
-the band its own logic would take, and the benches' load stand-ins built from the netlist (the issue on
-drawing mismatch once per device, R5-1, R5-4, R5-5): phase_spacing moved from 8.49 to 10.48 ps; the
-other rows moved by at most 0.4 ps or 2.5 points of model_agreement, from the netlist's own tap load,
-the core's clock buffers on q and qb and the devices written as single devices. Each row per corner with
-its margin (the share of the limit left), made by `tools/results.py` from that run's `values.csv`; the
-rows with the wire load doubled are under Wire load below, from an earlier run. `doc/datasheet.md`, made
-by `make datasheet` from this run, holds the same rows with the ports, registers, sequences and plots.
+first with the inversion servo in the core (the servo issue): the spacing bench holds its tp - tn and
+searches it with Vc, the loop run presets it from held runs on its own deck, and the model carries its
+state. phase_spacing moved from 10.48 to 6.60 ps, the worst now an ordinary step; cold_lock's worst from
+0.90 to 0.99 us and standby_return from 16.99 to 18.23 ns, the model taking the servo's equilibrium at
+either end of its range; active power from 1.84 to 1.96 mW; model_agreement reads 2.4-19.1 % against
+7.9-16.1 %, thinnest at ss and tt 3.2 GHz; DJ 0.08-0.44 ps. An earlier clean-clone CI run of the issue
+(f795c15) failed model_agreement at ss 3.2 GHz (20.5 %): its servo preset was read before the line had
+settled (doc/notes/loop-servo-preset.md). Each row per corner with its margin (the share of the limit
+left), made by `tools/results.py` from that run's `values.csv`; the rows with the wire load doubled are
+under Wire load below, from an earlier run. `doc/datasheet.md`, made by `make datasheet` from this run,
+holds the same rows with the ports, registers, sequences and plots.
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
@@ -68,19 +71,19 @@ by `make datasheet` from this run, holds the same rows with the ports, registers
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +60 % |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.075 ps | +98 % |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.028 ps | +99 % |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.048 ps | +98 % |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.129 ps | +96 % |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +97 % |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.115 ps | +96 % |
-| phase_spacing | ss | at most 4 ps | 10.48 ps | -162 % |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.15 ps | +92 % |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.197 ps | +90 % |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.207 ps | +90 % |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.264 ps | +87 % |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +95 % |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.112 ps | +94 % |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.002 ps | +100 % |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.034 ps | +99 % |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.059 ps | +98 % |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.148 ps | +95 % |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.054 ps | +98 % |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.094 ps | +97 % |
+| phase_spacing | ss | at most 4 ps | 6.601 ps | -65 % |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.081 ps | +96 % |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.191 ps | +90 % |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.176 ps | +91 % |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.179 ps | +91 % |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.436 ps | +78 % |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.106 ps | +95 % |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 % |
@@ -90,23 +93,23 @@ by `make datasheet` from this run, holds the same rows with the ports, registers
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
 | cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +76 % |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.6503 us | +74 % |
-| cold_lock | ss temp=0 | at most 2.5 us | 0.3903 us | +84 % |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.7803 us | +69 % |
+| cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +83 % |
 | cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +80 % |
-| cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +66 % |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +64 % |
-| standby_return | ff temp=105 | at most 100 ns | 16.99 ns | +83 % |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.836 mW | +54 % |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.11 % | +19 % |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 15.27 % | +24 % |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.21 % | +24 % |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.913 % | +50 % |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.253 % | +54 % |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 7.905 % | +60 % |
+| cold_lock | ff temp=0 | at most 2.5 us | 0.9903 us | +60 % |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +62 % |
+| standby_return | ff temp=105 | at most 100 ns | 18.23 ns | +82 % |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.956 mW | +51 % |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 18.82 % | +6 % |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.91 % | +15 % |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 19.11 % | +4 % |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.092 % | +55 % |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 2.366 % | +88 % |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 3.025 % | +85 % |
 | random_jitter | tt | at most 0.3 ps | 1.508 ps | -403 % |
-| random_jitter | ss | at most 0.3 ps | 1.585 ps | -428 % |
+| random_jitter | ss | at most 0.3 ps | 1.584 ps | -428 % |
 | random_jitter | ff | at most 0.3 ps | 1.301 ps | -334 % |
-| standby_power | tt | at most 50 uW | 28.93 uW | +42 % |
+| standby_power | tt | at most 50 uW | 28.97 uW | +42 % |
 | logic_bench | tt | at most 0 | 0 |  |
 | logic_reset | tt | at most 0 | 0 |  |
 | flow_routed | tt | at most 0 | 0 |  |
@@ -122,35 +125,47 @@ gain, the loop gain a = Kdl I / C at that point, then the core on transistors fr
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I (uA) | a | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) | tau transistors / model (ns) | step_err (%) | core cycles | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 4.8 GHz | 1 | 0.3336 | 1766 | 47.5 | 0.241 | 0.028 | 1 | 0.197 | 1.84 | 0.92 | 2.41 / 2.04 | 15.3 | 49 | 10.5 |
-| tt, 3.2 GHz | 3 | 0.3273 | 2924 | 35.3 | 0.296 | 0.075 | 1 | 0.150 | 1.33 | 1.54 | 2.59 / 2.17 | 16.1 | 46 | 13.4 |
-| ss, 4.8 GHz | 1 | 0.3586 | 855 | 43.9 | 0.096 | 0.129 | 1 | 0.264 | 1.63 | 0.56 | 5.56 / 6.11 | 9.9 | 80 | 16.3 |
-| ss, 3.2 GHz | 2 | 0.3193 | 2086 | 30.2 | 0.161 | 0.048 | 1 | 0.207 | 1.15 | 1.02 | 5.50 / 4.67 | 15.2 | 59 | 16.9 |
-| ff, 4.8 GHz | 3 | 0.3541 | 1548 | 55.6 | 0.281 | 0.115 | 1 | 0.112 | 2.26 | 1.17 | 1.48 / 1.60 | 7.9 | 46 | 10.3 |
-| ff, 3.2 GHz | 6 | 0.3438 | 2642 | 38.8 | 0.335 | 0.093 | 1 | 0.091 | 1.66 | 1.60 | 1.64 / 1.79 | 9.3 | 46 | 13.7 |
+| tt, 4.8 GHz | 1 | 0.3336 | 1766 | 47.5 | 0.241 | 0.034 | 1 | 0.191 | 1.96 | 1.03 | 2.45 / 2.04 | 16.9 | 49 | 7.7 |
+| tt, 3.2 GHz | 3 | 0.3273 | 2924 | 35.3 | 0.296 | 0.002 | 1 | 0.081 | 1.44 | 1.34 | 2.67 / 2.17 | 18.8 | 46 | 9.9 |
+| ss, 4.8 GHz | 1 | 0.3586 | 855 | 43.9 | 0.096 | 0.148 | 1 | 0.179 | 1.72 | 0.80 | 5.59 / 6.10 | 9.1 | 80 | 10.8 |
+| ss, 3.2 GHz | 2 | 0.3193 | 2086 | 30.2 | 0.161 | 0.059 | 1 | 0.176 | 1.23 | 0.98 | 5.76 / 4.66 | 19.1 | 59 | 11.4 |
+| ff, 4.8 GHz | 3 | 0.3541 | 1548 | 55.6 | 0.281 | 0.094 | 1 | 0.106 | 2.44 | 1.13 | 1.55 / 1.60 | 3.0 | 46 | 7.8 |
+| ff, 3.2 GHz | 6 | 0.3438 | 2642 | 38.8 | 0.335 | 0.054 | 1 | 0.436 | 1.83 | 1.53 | 1.83 / 1.79 | 2.4 | 46 | 10.1 |
 
-The static phase error is 0.028-0.129 ps, against the architecture's budget of 0.7 ps and the row's 3;
-the deterministic jitter is 0.091-0.264 ps p-p. The loop gain a is 0.096-0.335: below the planned 0.1
+The static phase error is 0.002-0.148 ps, against the architecture's budget of 0.7 ps and the row's 3;
+the deterministic jitter is 0.08-0.44 ps p-p. The loop gain a is 0.096-0.335: below the planned 0.1
 at ss, 4.8 GHz, where the lock sits high in band 1 and Kdl is small, and above 0.3 at ff, 3.2 GHz (on
-the pending list). The model, which carries the pump rails' common mode as a state of its own (the
-note on the model's rail mode), settles within 7.9-16.1 % of the transistors (1/e times 1.48-5.56 ns on
-transistors, 1.60-6.11 ns in the model, from the same band and preset), against 9.4-17.8 % in the run of
-09a065e and 0.5-11.6 % with the cell before; the margin is thinnest at tt, where the model settles
-faster, for R5-2's reason (the model's tables misplace the line; the issue on the model as the core
-runs). The core starts from a preset held through the detector's wait (the loop preset note), 13.1-16.7
-ps off lock. Active power at tt, 4.8 GHz is 1.84 mW. The worst
-spacing error of the loop's own 16 spacings, without mismatch, is 0.56-1.60 ps: the nominal inversion
-step p7 to p8 (0.78 ps short at ss in the spacing bench) and the cell's duty error below.
+the pending list). The inversion servo runs in the core: before the core run two held runs of the whole
+core at the lock point (vcp held, the detector off) find its zero-charge tp - tn after the line has
+settled from .ic, ten cycles past the detector's wait, and the core run holds the servo there until then
+(S-12, doc/notes/loop-servo-preset.md); from its release to the run's end tp - tn moved 0.55-2.0 mV
+(servo_vd_move_mv), 0.2-0.7 ps of A - B, and the preset cost 0.5-1.5 CPU-minutes a run. The model, which
+carries the pump rails' common mode as a state of its own (the note on the model's rail mode), settles
+within 2.4-19.1 % of the transistors (1/e times 1.55-5.76 ns on transistors, 1.60-6.10 ns in the model,
+from the same band and preset), against 7.9-16.1 % without the servo; the margin is thinnest at ss and
+tt 3.2 GHz, where the transistors settle slower than the model (5.76 against 4.66 ns at ss; 5.50 without
+the servo), for R5-2's reason (the model's tables misplace the line; the issue on the model as the core
+runs, model-in-core on the pending list). The core starts from a preset held through the detector's wait
+(the loop preset note), 13.1-16.7 ps off lock. Active power at tt, 4.8 GHz is 1.96 mW (1.84 without the
+servo, whose block bench reads 86 uW at tt, 2 GHz). The worst spacing error of the loop's own 16
+spacings, without mismatch, is 0.80-1.53 ps: the nominal inversion steps (p7 to p8 1.01 ps short at ss
+in the spacing bench, the servo holding it against p15 to p0 at its own nominal offset) and the cell's
+duty error below.
 
 The model's figures (bench `model`, the same run; the model fitted from the block tables made in each
-run): cold_lock_us 0.86 at ff 0 C, 0.90 at ff 105 C, 0.39 at ss 0 C, 0.49 at ss 105 C, 0.61 at tt 0 C,
-0.65 at tt 105 C, each the worst of 3.2, 4.0 and 4.8 GHz, against 2.5 us, so cold lock keeps over half
-its limit everywhere; wake_settle_ns after 10 us of standby 13.9-21.4 ns, 17.0 ns at ff 105 C against
-100 ns. The Vc reset's 1/e time from vc_floor (vcrst_tau_ns) is 1.41 ns at tt, 1.90-1.91 ns at ss and
+run): cold_lock_us 0.99 at ff 0 C, 0.94 at ff 105 C, 0.43 at ss 0 C, 0.49 at ss 105 C, 0.61 at tt 0 C,
+0.78 at tt 105 C, each the worst of 3.2, 4.0 and 4.8 GHz and of the servo's equilibrium at either end of
+its range, from zero and from that equilibrium at power-up, against 2.5 us, so cold lock keeps over half
+its limit everywhere; wake_settle_ns after 10 us of standby 13.9-23.2 ns, 18.2 ns at ff 105 C against
+100 ns. The model carries the inversion servo's state (S-13, doc/notes/model-servo-state.md): a_s
+0.019-0.052, its pull on d8b 0.50-0.51 ps a ps of A - B, its reset under vcrst 0.86-2.53 ns and its
+standby drift, each from short held runs of the servo on the line in each model run (bench/servo_state.py,
+0.6-1.3 CPU-minutes of the run); at its range's ends (+-28 to +-33 ps) it moved the band the search takes
+by one either way at some corners in the note's runs, and lock holds everywhere. The Vc reset's 1/e time from vc_floor (vcrst_tau_ns) is 1.41 ns at tt, 1.90-1.91 ns at ss and
 1.02-1.03 ns at ff, 0 and 105 C alike, so the two logic cycles of VCRST at 4.8 GHz (13.3 ns) hold at
 least seven of them: vcrst_short_pct, the share of the step still missing as VCRST ends, is 0.057 %
 at worst (ss 0 C). div2 restarts on its old ckin/2 grid after both holds at every corner (div2_slip 0).
-Each model run measured its own tables and ran the model in 5.3-8.2 CPU-minutes on this run's machine (Run time). The hold-leakage deck
+Each model run measured its own tables and ran the model in 3.8-5.3 CPU-minutes on this run's machine (Run time). The hold-leakage deck
 runs one level a deck, each again with a nodeset of vcp on failure: at ss its top level needed it (the
 note on the bias's operating point).
 
@@ -160,29 +175,30 @@ Line detail (bench `line`, the same run): every corner and temperature meets the
 wider span and step by 1.13-1.19 on average; each band tunes at least 1.57x over the range (1.57 at ff
 105 C, 1.61 at tt 105 C, 1.68 at ss 105 C). duty_err_ps (p8 rising against p0 rising, what the spacings
 see) is 0.05-0.18 ps at tt and ff and 1.46-1.91 ps at ss, against its 0.3 ps budget (0.84-0.86 before,
-on the pending list; the inversion servo is planned to take it); drift_ps (the same Vc at 0 and 105 C)
-0.99-9.3 ps, against 10.8-11.9 before. The bench took 31.4 CPU-minutes for its six runs, 6.2 at most. Its taps carry
+on the pending list; the line bench's four lines carry no servo, while in the core the servo holds p7 to p8
+against p15 to p0, which this error enters); drift_ps (the same Vc at 0 and 105 C)
+0.99-9.3 ps, against 10.8-11.9 before. The bench took 16.9 CPU-minutes for its six runs, 3.1 at most. Its taps carry
 the netlist's own phase-buffer load and q's buffer drives div16, as in the core (R5-5; 0.1-0.4 ps on the
 band ends).
 
-The spacing row (bench `spacing`, ss, the same run): worst_ps 10.48 ps against 4 (seed 6's p7 to p8),
-8.49 ps in the run of 09a065e, where each written part drew apart and every seed held the nominal part's
-band; without mismatch 0.90 ps. Each of 8 seeds draws one 10 mV offset a device, parallel parts merged
-(710 devices from 710 device lines), and locks on the band its own line takes by the logic's rule,
-inside that band's window: band 1 for seven seeds at 0.308-0.346 V, band 2 for seed 7, whose line is too
-fast for band 1 at its vc_lo. p7 to p8 is 4.34 ps rms over the seeds (-10.48 to +2.62 ps), p15 to p0 2.14
-ps rms, the other fourteen steps 2.73 ps rms (1.73 before the rule), worst 6.69 ps. The rewrite check
-(`make rewrite CORNER=ss`, this issue's session) ran seed 1 at its own lock on the netlist and on a copy
-with five devices written as parts: the same figures within 0.0001 ps. The one-device sweep (`make sens
-CORNER=ss`, bench `sens`, one device with all its parts at a time) gives the cell's own step 1.97 ps sigma
-(1.40 with the rail legs drawn apart), the rail devices 1.63 (pull-up) and 0.92 ps, the inverters
-0.45-0.60, the keepers 0.16-0.80 and a phase buffer 0.85 ps, an ordinary step 3.00 ps sigma against the
-architecture's 0.95: the rule took away what the split legs seemed to give. The inversion step p7 to p8
-(5.4 ps sigma predicted) is the inversion servo's (doc/inversion-servo.md; built and benched as a block,
-not yet in the core); with it perfect, the worst of the ordinary steps' 112 draws at 2.7 ps sigma still
-lies near 7-8 ps, so their devices' delay gain per gate volt must fall to about a third (the spacing
-note). The loop's own inversion steps come out 7s/8 short of T/16 for a static phase error s, under
-0.12 ps at the loop runs' s.
+The spacing row (bench `spacing`, ss, the same run): worst_ps 6.60 ps against 4 (seed 1, an ordinary
+step), 10.48 ps without the servo (the run of 24541d5, seed 6's p7 to p8); without mismatch 1.01 ps.
+Each of 8 seeds draws one 10 mV offset a device, parallel parts merged (762 devices, the servo's among
+them), and locks on the band its own line takes by the logic's rule, inside that band's window: band 1
+for seven seeds at 0.309-0.347 V, band 2 for seed 7. The servo sits in the deck on p7, p8, p15, p0 and
+WS1's outputs with its tp - tn held by a source; Newton steps on (Vc, tp - tn) from the nominal part's
+gains take each seed to d8b on p0 within 0.15 ps and the servo's charge a cycle within 0.1 ps of A - B
+of zero (S-10), at held tp - tn from -33 to +35 mV. p7 to p8 is 2.07 ps rms over the seeds (4.34 without
+the servo), p15 to p0 1.85 ps rms, the other fourteen steps 2.73 ps rms, worst 6.60 ps. The servo leaves
+the inversion steps' difference at its own offset (about 1 ps sigma at ss, as its block bench says) and
+cannot touch their sum, which the detector sets through T8 and the buffers of p0 and d8b: in three seeds
+both steps are 2.1-3.5 ps off the same way. A free run of seed 1 (`make freerun`, the servo with its Cs,
+300 cycles from tp - tn = 0, outside CI, on a spacing run of this issue's session) came within 0.102 ps
+of the held search, against the 0.1 ps asked (servo-freerun on the pending list). The one-device sweep
+(`make sens CORNER=ss`, the issue on drawing mismatch once per device, without the servo) gives an
+ordinary step 3.00 ps sigma against the architecture's 0.95: the cell's delay gain per gate volt must
+fall to about a third (the spacing note; the next issue's). The loop's own inversion steps come out 7s/8
+short of T/16 for a static phase error s, under 0.13 ps at the loop runs' s.
 
 Block figures (project benches; each names the command and the run that made it):
 
@@ -249,10 +265,10 @@ pfd_en low, vcap at its lock point) with ckin at 4.8 GHz, the top lane rate and 
 div2's pin through 300 Ohm with 15 ps edges. It starts from 0 V with the supply ramped over 100 ps, since
 no operating point of the asleep core converges (the note on the standby bench's start), holds ckin
 for 10 ns while the slow nodes settle, and averages the supply over 8 whole ckin periods after 4 of
-entry; the 8 periods before give the same within 0.1 %. In the CI run, tt: power_uw 28.9 uW against
-50 (standby_power met; 28.8 on the cell before). Of it, 16.2 uW is the clock (div2's clock phases and the parity divider that
-runs through standby, R2-3), 8.9 uW vcmon's bias, which has no enable, and 3.8 uW leakage and
-loopcap's follower; the ckin pin costs a CMOS driver 0.60 uW more, outside the core's supply (the note
+entry; the 8 periods before give the same within 0.1 %. In the CI run, tt: power_uw 29.0 uW against
+50 (standby_power met; 28.9 before the servo, 28.8 on the cell before). Of it, 16.2 uW is the clock (div2's clock phases and the parity divider that
+runs through standby, R2-3), 8.9 uW vcmon's bias, which has no enable, and 3.8 uW leakage (the servo's
+with it: in standby its pump, sink and actuator are off) and loopcap's follower; the ckin pin costs a CMOS driver 0.60 uW more, outside the core's supply (the note
 on the standby bench's pin power). vcmon is left without an enable: the row holds 42 % of its limit
 without one. At ff 105 C, a figure of its own and no row, on the cell before the shared rails, the same bench gave 81.9 uW, 48.6 of it
 leakage, 13.1 vcmon and 20.3 the clock (`make standby CORNER=ff` on the clone of the CI run, which
@@ -637,7 +653,7 @@ a2a6a9a.
 ## Run time
 
 CPU minutes per bench and per fault in the CI run named under Results (8 cores; the whole `.ci/run`
-took 38 minutes of wall time and 250 minutes of user time by `time`, the unit tests and the model's
+took 24 minutes of wall time and 156 minutes of user time by `time`, the unit tests and the model's
 build included), made by `tools/runtime.py` from that run's folders. A deck bench's run is one
 ngspice thread, so its wall time stands for its CPU time; a command bench prints its own CPU minutes,
 which count both threads where the spacing bench runs two seeds at once, the flow's two threads and the
@@ -646,43 +662,37 @@ fault's model run stopped without printing its CPU, so its wall time stands.
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 4.2 | 0.8 |
-| flow | 1 | 8.0 | 8.0 |
-| line | 6 | 31.4 | 6.2 |
+| divider | 6 | 2.6 | 0.5 |
+| flow | 1 | 3.9 | 3.9 |
+| line | 6 | 16.9 | 3.1 |
 | logic (wall time) | 1 | 0.1 | 0.1 |
-| loop | 6 | 81.1 | 16.9 |
-| model | 6 | 39.9 | 8.2 |
-| noise | 3 | 17.6 | 6.6 |
-| spacing | 1 | 27.4 | 27.4 |
-| standby | 1 | 2.4 | 2.4 |
-| fault band_search_on_window: logic (wall time) | 1 | 0.1 | 0.1 |
-| fault band_search_on_window: build (wall time) | 1 | 0.3 | 0.3 |
-| fault div2_restart_parity_lost: model | 1 | 6.4 | 6.4 |
-| fault div2_slave_on_master_phase: divider | 6 | 10.7 | 2.3 |
-| fault flow_no_hold_margin: flow | 1 | 10.5 | 10.5 |
-| fault flow_timing_repair_skipped: flow | 1 | 10.0 | 10.0 |
-| fault hold_switch_plain: model (wall time) | 1 | 6.4 | 6.4 |
-| benches | 31 | 212.1 | |
-| faults' reruns | 12 | 44.3 | |
-| all | 43 | 256.4 | |
+| loop | 6 | 57.8 | 11.4 |
+| model | 6 | 26.5 | 5.3 |
+| noise | 3 | 10.5 | 3.7 |
+| spacing | 1 | 16.7 | 16.7 |
+| standby | 1 | 1.5 | 1.5 |
+| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
+| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
+| fault div2_restart_parity_lost: model | 1 | 4.3 | 4.3 |
+| fault div2_slave_on_master_phase: divider | 6 | 5.6 | 1.1 |
+| fault flow_no_hold_margin: flow | 1 | 4.7 | 4.7 |
+| fault flow_timing_repair_skipped: flow | 1 | 4.4 | 4.4 |
+| fault hold_switch_plain: model (wall time) | 1 | 4.2 | 4.2 |
+| benches | 31 | 136.5 | |
+| faults' reruns | 12 | 23.4 | |
+| all | 43 | 159.9 | |
 
-That is over the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4), and on `signoff/pending`
-(budget-ci-cpu). Most of it is this run's machine: the flow, whose script and inputs this issue left alone,
-took 2.7 times its CPU of the run of 09a065e (8.0 against 3.0, its two faults 10.5 and 10.0 against 3.8
-and 3.6), the standby deck, whose core only lost devices, 2.4 against 0.9, and the previous commit's noise bench, rerun at
-tt on this machine in this issue's session while the first CI run shared it, took 7.2 CPU-minutes
-against its 2.8-3.9 a corner there. Taken at that ratio the run stands near 95 CPU-minutes of the old
-machine's, against 117.1 for the run of 09a065e: the single devices in vcmon, div2, the cell and the
-buffers made the loop (81.1, about 30 there against 42.5), the model and the line benches cheaper, and the
-spacing bench dearer (27.4, about 10 there against 6.7): each seed now takes a second run at its vc_lo to
-find its band by the logic's rule, its lock search starts from that run (3-4 full runs a seed), and its
-deck carries the kit's BUFx2 pair and div16 (about a fifth of a run's cost). On a 2-core machine as
-slow as this one the run would need about 130 minutes against CI's 120. A last clean-clone CI run on commit
-96b04c5 (documents only changed since 24541d5) ended the same: exit 0 in 38 minutes, SIGNOFF OPEN,
-values.csv identical, 250.1 CPU-minutes by `tools/runtime.py` (faults 43.2). Outside CI, on a machine shared
-with three other workers in this issue's session: the sensitivity bench (`make sens CORNER=ss`) took 16.9
-CPU-minutes, the servo bench (`make servo`) 5.6-7.4 a corner, the spread bench (`make spread`) 5.5-5.9 a
-corner, the vcmon deck 1.7-2.8 a corner and the rewrite check (`make rewrite CORNER=ss`) 8.0.
+That is inside the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4); the faults' reruns, 23.4, are over
+their share of 19 (budget-faults-cpu). On a 2-core machine the run would need about 80 minutes against
+CI's 120. The machine was quicker than in the issue before: the unchanged flow took 3.9 CPU-minutes
+against 8.0 in the run of 24541d5 and 3.0 in the run of 09a065e, and the first clean-clone CI run of this
+issue (f795c15) read 146.9 in all. What the servo cost, against that run of 24541d5 scaled by the flow's
+ratio: the spacing bench 16.7 (about 13 for the old deck at this speed; the servo's 52 devices, a run a
+seed more for the held search, and the nominal part's gain run in tp - tn), the loop bench 57.8 (about 40;
+the servo's devices and the preset's held run of 16 cycles, 0.5-1.5 a run), the model bench 26.5 (about
+20; the servo's state, 0.6-1.3 a run). Outside CI, in this issue's session, on a machine shared with two
+other workers: the servo bench (`make servo`) 4.2-4.5 CPU-minutes a corner, the free run (`make freerun`,
+seed 1) 13.2, and the spacing bench alone 12.5 (attempt 2 of the spacing note's servo section).
 
 ## Status
 
