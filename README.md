@@ -42,8 +42,11 @@ either end of its range; active power from 1.84 to 1.96 mW; model_agreement read
 (f795c15) failed model_agreement at ss 3.2 GHz (20.5 %): its servo preset was read before the line had
 settled (doc/notes/loop-servo-preset.md). Each row per corner with its margin (the share of the limit
 left), made by `tools/results.py` from that run's `values.csv`; the rows with the wire load doubled are
-under Wire load below, from an earlier run. `doc/datasheet.md`, made by `make datasheet` from this run,
-holds the same rows with the ports, registers, sequences and plots.
+under Wire load below, from an earlier run. A last clean-clone CI run on commit 5ba2b44 (the model
+bench's per-input worst printed under the plain names, README and lists) ended the same: exit 0 in 23
+minutes, SIGNOFF OPEN, values.csv identical, 156.0 CPU-minutes by `tools/runtime.py` (faults 20.0).
+`doc/datasheet.md`, made by `make datasheet` from that run, holds the same rows with the ports,
+registers, sequences and plots.
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
@@ -346,12 +349,12 @@ shortest bench whose row it fails (R4-4). In the CI run named under Results:
 
 | fault | slip | row | result | CPU minutes |
 |---|---|---|---|---|
-| div2_slave_on_master_phase | div2's parity divider's slave latch clocked on its master's phase | divider_toggle, 6 runs | caught: 0 GHz at every corner | 10.7 |
-| div2_restart_parity_lost | div2's input mux fed from its own toggle path, not the parity divider (R2-3) | standby_return, one model run at ff 105 C | caught: 1200 ns, a phase that never returns (div2_slip 1 from the wake deck) | 6.4 |
-| hold_switch_plain | loopcap's hold switch as one plain transmission gate (DR-13) | standby_return | not caught: the model refuses a Vc outside its table, no figure (listed) | 6.4 (wall time) |
-| band_search_on_window | the band search steps on early, the lock window, not on vc_lo (DR-2) | logic_bench | caught: 14 failures | 0.4 |
-| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps (listed) | 10.5 |
-| flow_timing_repair_skipped | the flow's timing repair after the clock tree and global routing skipped | flow_hold | caught: -0.117 ns | 10.0 |
+| div2_slave_on_master_phase | div2's parity divider's slave latch clocked on its master's phase | divider_toggle, 6 runs | caught: 0 GHz at every corner | 5.6 |
+| div2_restart_parity_lost | div2's input mux fed from its own toggle path, not the parity divider (R2-3) | standby_return, one model run at ff 105 C | caught: 1200 ns, a phase that never returns (div2_slip 1 from the wake deck) | 4.3 |
+| hold_switch_plain | loopcap's hold switch as one plain transmission gate (DR-13) | standby_return | not caught: the model refuses a Vc outside its table, no figure (listed) | 4.2 (wall time) |
+| band_search_on_window | the band search steps on early, the lock window, not on vc_lo (DR-2) | logic_bench | caught: 14 failures | 0.2 |
+| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps (listed) | 4.7 |
+| flow_timing_repair_skipped | the flow's timing repair after the clock tree and global routing skipped | flow_hold | caught: -0.117 ns | 4.4 |
 
 The plain hold switch leaks +25 nA into vcap at ff 105 C and takes it past vc_top in 10 us; inside
 its table the model can't fail standby_return at all, since recovery is logarithmic in the error, so

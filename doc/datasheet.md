@@ -1,6 +1,6 @@
 # Haktap datasheet
 
-Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
+Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
 
 ## What it is
 
@@ -8,7 +8,7 @@ Haktap is a 16-phase delay-locked loop (DLL) clocking IP for a quad serial-lane 
 the ASAP7 predictive FinFET kit at 0.7 V. It halves the lanes' 3.2-4.8 GHz clock to 1.6-2.4 GHz and
 gives each lane's phase picker 16 phases, 26-39 ps apart, from an eight-cell current-starved
 pseudo-differential delay line locked to half a period. A self-symmetric charge pump whose overlap
-charge a pulsed replica nulls, band calibration over eight switched-load bands by its own logic, lock
+charge a pulsed replica nulls, an inversion servo that holds the two inversion steps equal, band calibration over eight switched-load bands by its own logic, lock
 and loss detection and a fast-relocking standby complete it. This is a pre-layout design: every analog
 block is a hand-written transistor netlist, the logic is SystemVerilog, and a C++ model around the
 Verilated logic, fitted from block benches at each corner, runs cold lock, standby and wake.
@@ -23,6 +23,7 @@ ckin 3.2-4.8 GHz ─► div2 ─q/qb─► WS1 ─► WS2 ─► L0 ─► L1 �
  early = d9b sampled at p0↑;  late = d8 sampled at p1↑;  vcmon: vcp against th_lo, th_hi ─► vc_lo, vc_hi
  cpbias clamp flags ─► vcmon ─► clamp_lo, clamp_hi
  logic (rtl/): band[2:0], vcrst, pfd_en, sleep, awake ◄─ early, late, vc_lo, vc_hi, clamp_lo, clamp_hi, stby, rst_n, registers
+ inversion servo: p7 to p8 against p15 to p0 ─► WS1's outputs (tap 0's duty); runs on pfd's done, reset by vcrst
 ```
 
 ## Ports
@@ -31,12 +32,12 @@ The core and its leaf blocks (the README's Blocks and ports section):
 
 | block | ports | operation |
 |---|---|---|
-| haktap_core | ckin b0 b1 b2 vcrst pfd_en awake p0..p15 early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd vss | The assembly. The logic's outputs (band code, vcrst, pfd_en, awake) are inputs here and its inputs (early, late, vc_lo, vc_hi, clamp_lo, clamp_hi) and clock clk_logic outputs. p0..p7 are taps 0..7 and p8..p15 their complements, each through a phbuf into 40 fF. Every tap 0..9 and complement carries exactly the next stage's input and one phbuf (DR-7); every phase output and dummy carries the same flip-flop-pin load as p0; every local net carries {cwire*cspread}. |
+| haktap_core | ckin b0 b1 b2 vcrst pfd_en awake p0..p15 early late vc_lo vc_hi clamp_lo clamp_hi clk_logic vdd vss | The assembly. The logic's outputs (band code, vcrst, pfd_en, awake) are inputs here and its inputs (early, late, vc_lo, vc_hi, clamp_lo, clamp_hi) and clock clk_logic outputs. p0..p7 are taps 0..7 and p8..p15 their complements, each through a phbuf into 40 fF. Every tap 0..9 and complement carries exactly the next stage's input and one phbuf (DR-7); every phase output and dummy carries the same pin load as p0 (the detector's, a sampler's and the servo's pins, 1.43 fF at tt); the servo reads p7, p8, p15 and p0 and acts on WS1's outputs; every local net carries {cwire*cspread}. |
 | div2 | ck en q qb vdd vss | Static master-slave divide-by-2 of differential C2MOS latches, the q and qb sides mirror copies net for net, so q/qb cross at mid-swing. The master is transparent while ck is low, the slave while ck is high. en comes from asynchronous logic (awake) and is retimed on ck inside. A free-running parity divider toggles on every ck rise, in standby too; while en is high the master takes its next state from it, so after standby q restarts on the ckin/2 grid it had before (R2-3). |
 | dcell | inp inn outp outn bp bn b0 b1 b2 vdd vss | Current-starved pseudo-differential delay cell; outp follows inp, so the pair is non-inverting. One pull-up rail device on bp and one pull-down rail device on bn a cell (9 fins each), shared by both sides, so both edge trains draw on the same rails and a rail's offset moves rising and falling edges alike (R4-1); raising Vc raises the current and shortens the delay. Band 0 (b2..b0 = 000) is the lightest load, band 7 the heaviest (0.94, 1.64 and 3.22 fF switched on each output). A cross-coupled keeper makes outp and outn cross at mid-swing. |
 | phbuf | in out vdd vss | Four slvt inverters at minimum length, tapered about 3x a stage (2n/3p, 7n/10p, 18n/24p, 48n/62p fins) into 40 fF of lane wiring and one flip-flop pin; the first stage is the only load on its tap (0.27-0.37 fF), and the PMOS of the second and last stages are trimmed a fin so that rise and fall delays match. |
-| pfd | ref fb en awake up upb dn dnb vdd vss | Tri-state detector of two hand-made resettable edge cells (the kit's resettable flop resets too slowly), an AOI21 reset through a two-inverter delay whose one shared pair ends both output pulses at once, so the net width is the error and up and dn overlap by the reset pulse (no dead zone). It acts when en and awake are high, after a ripple counter has seen 8 ref rises since awake, released on ref's falling edge; the start-up logic hangs on its own pin inverter, so ref's and fb's edge paths are exact copies. |
-| servo | p7 p8 p15 p0 done rst_n bn w1p w1n vdd vss | The inversion servo (doc/inversion-servo.md), built and benched as a block, not yet in the core. Two pulses from rising edges only, a = p7 and not p8, b = p15 and not p0, steer a top source mirrored from bn through an H-bridge of saturated switches into a floating 250 fF between tp and tn, one way during a and the other during b, and through a dump otherwise; a bottom lvt pair on tp and tn sets the common mode. A weak-inversion pair on WS1's outputs, its tail on bn, turns tp - tn into tap 0's duty, so the servo nulls p7 to p8 against p15 to p0. done (eight reference cycles after awake) runs it; rst_n low shorts tp to tn. 48 devices. |
+| pfd | ref fb en awake up upb dn dnb done vdd vss | Tri-state detector of two hand-made resettable edge cells (the kit's resettable flop resets too slowly), an AOI21 reset through a two-inverter delay whose one shared pair ends both output pulses at once, so the net width is the error and up and dn overlap by the reset pulse (no dead zone). It acts when en and awake are high, after a ripple counter has seen 8 ref rises since awake (done, a port, which runs the inversion servo), released on ref's falling edge; the start-up logic hangs on its own pin inverter, so ref's and fb's edge paths are exact copies. |
+| servo | p7 p8 p15 p0 done rst bn w1p w1n vdd vss | The inversion servo (doc/inversion-servo.md), in the core on p7, p8, p15, p0 and WS1's outputs. Two pulses from rising edges only, a = p7 and not p8, b = p15 and not p0, steer a top source mirrored from bn through an H-bridge of saturated switches into a floating 250 fF between tp and tn, one way during a and the other during b, and through a dump otherwise; a bottom lvt pair on tp and tn sets the common mode. A weak-inversion pair on WS1's outputs, its tail on bn, turns tp - tn into tap 0's duty, and a quarter replica of that tail mirrored into both outputs gives back its common-mode current, so the servo nulls p7 to p8 against p15 to p0 and leaves tap 0's rising edges where they were. done (eight reference cycles after awake, the pfd's) runs it; rst (the logic's vcrst) shorts tp to tn through a 4-fin sram PMOS; in standby Cs holds its state. 52 devices. |
 | cpbias | up upb dn dnb bias_en vcrst b0 b1 b2 vcp bp bn th_lo th_hi cl_lo cl_hi vdd vss | Replica at Vc makes bp and bn for the cells through diodes longer than the cells' legs (60 and 80 nm against 40 and 60), and an internal 20 nm copy of bn for its own rails, OTA and clamp tails; the rails vbnp and vbnn carry 2.5 I(Vc) through a string of always-on copies of the pump switches whose middle an OTA holds at vcp, so up matches down; the pump current is 2.5 I(Vc) x 8/(6 + b), stepping about 1.12 a band as the line's Kdl does (R3-12). An AND(up, dn) replica of the switches drives the servo so that the overlap charge integrates to zero (R3-11). Two continuous comparators block dn below vc_floor and up above vc_top and give the clamp flags cl_lo and cl_hi (R3-9). The ladder, 50 uA, gives vc_top, th_hi, th_lo and vc_floor; vcrst drives vcp to vc_top through a 16-fin lvt gate from the ladder's 3.4 kOhm, a 1/e time of 1.0-1.9 ns into the loop capacitor, so the two logic cycles of VCRST hold five of them at 4.8 GHz (R4-2; the note on the Vc reset path); bias_en low stops every bias current and holds both flags low. |
 | loopcap | vcp vcap hold_n vdd vss | The loop capacitor, 320 fF x cspread on vcap, behind a bootstrapped two-gate hold stack; hold_n high connects vcap to vcp, low isolates it, a follower of vcap holding the stack's middle node. |
 | vcmon | vcp th_lo th_hi cl_lo cl_hi ck vc_lo vc_hi clamp_lo clamp_hi vdd vss | Clocked window comparator: vc_lo is 1 when vcp is below th_lo (the long-delay guard), vc_hi when above th_hi; both held from one rising edge of ck to the next. Passes cpbias's clamp flags to the logic as clamp_lo and clamp_hi. |
@@ -136,27 +137,27 @@ The logic's counts in time at the ends of the input range (clk_logic is ckin/32:
 | loss of lock (LOSS_N) | 4 | 40 ns | 26.7 ns |
 | drift and hop ignored after wake (WAKE_N) | 16 | 160 ns | 107 ns |
 
-Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
+Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
-| tt 0 C | 0.6103 us (band 3) | 0.4163 us (band 2) | 0.2735 us (band 1) | 0.6103 us |
-| tt 105 C | 0.6503 us (band 4) | 0.4882 us (band 3) | 0.3469 us (band 2) | 0.6503 us |
-| ss 0 C | 0.3903 us (band 1) | 0.3443 us (band 1) | 0.2002 us (band 0) | 0.3903 us |
+| tt 0 C | 0.6103 us (band 3) | 0.4163 us (band 2) | 0.2869 us (band 1) | 0.6103 us |
+| tt 105 C | 0.7803 us (band 5) | 0.4882 us (band 3) | 0.3469 us (band 2) | 0.7803 us |
+| ss 0 C | 0.4303 us (band 1) | 0.3443 us (band 1) | 0.2002 us (band 0) | 0.4303 us |
 | ss 105 C | 0.4903 us (band 2) | 0.3203 us (band 1) | 0.2869 us (band 1) | 0.4903 us |
-| ff 0 C | 0.8603 us (band 6) | 0.5523 us (band 4) | 0.4069 us (band 3) | 0.8603 us |
-| ff 105 C | 0.9003 us (band 7) | 0.7042 us (band 6) | 0.4669 us (band 4) | 0.9003 us |
+| ff 0 C | 0.9903 us (band 7) | 0.6562 us (band 5) | 0.4069 us (band 3) | 0.9903 us |
+| ff 105 C | 0.9403 us (band 7) | 0.6963 us (band 6) | 0.5335 us (band 5) | 0.9403 us |
 
 Wake on the model after 10 us of standby: the time from wake until the phase stays within 1 ps of its locked value (same runs; the row standby_return holds the fast corner at 105 C):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
-| tt 0 C | 14.492 ns | 12.594 ns | 10.912 ns | 14.492 ns |
-| tt 105 C | 18.867 ns | 16.094 ns | 14.245 ns | 18.867 ns |
-| ss 0 C | 16.367 ns | 15.594 ns | 13.828 ns | 16.367 ns |
-| ss 105 C | 21.367 ns | 18.594 ns | 18.828 ns | 21.367 ns |
-| ff 0 C | 13.867 ns | 11.094 ns | 10.078 ns | 13.867 ns |
-| ff 105 C | 16.992 ns | 15.594 ns | 12.995 ns | 16.992 ns |
+| tt 0 C | 15.103 ns | 13.08 ns | 11.731 ns | 15.103 ns |
+| tt 105 C | 19.478 ns | 17.58 ns | 15.897 ns | 19.478 ns |
+| ss 0 C | 16.978 ns | 15.108 ns | 14.647 ns | 16.978 ns |
+| ss 105 C | 23.228 ns | 20.08 ns | 17.564 ns | 23.228 ns |
+| ff 0 C | 13.882 ns | 11.608 ns | 9.647 ns | 13.882 ns |
+| ff 105 C | 18.23 ns | 15.106 ns | 13.424 ns | 18.23 ns |
 
 The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into the loop capacitor, and the share of that step still missing as the two cycles of VCRST end at 4.8 GHz (same runs, the model bench's block tables):
 
@@ -171,11 +172,11 @@ The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into
 
 ![Wake after standby on the model](wake.png)
 
-Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3324 V at lock to 0.3319 V after standby (wake_3.2.log), and the phase settles 16.992 ns after wake and stays within 0.967 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3587 V at lock to 0.3577 V after standby (wake_4.0.log), and the phase settles 15.594 ns after wake and stays within 0.901 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3528 V at lock to 0.3519 V after standby (wake_4.8.log), and the phase settles 12.995 ns after wake and stays within 0.97 ps to the run's end (1500 ns).
+Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3418 V at lock to 0.3411 V after standby (wake_3.2.log), and the phase settles 18.23 ns after wake and stays within 0.912 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3465 V at lock to 0.3458 V after standby (wake_4.0.log), and the phase settles 15.106 ns after wake and stays within 0.872 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3643 V at lock to 0.3632 V after standby (wake_4.8.log), and the phase settles 13.424 ns after wake and stays within 0.901 ps to the run's end (1500 ns).
 
 ## Results per corner
 
-From the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores, verdict OPEN.
+From the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores, verdict OPEN.
 
 Each row of the specification as the limits lock it:
 
@@ -230,19 +231,19 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 | divider_toggle | ss temp=105 | at least 5 GHz | 8 GHz | +3 GHz | +60.0 % | met | schematic | divider, spec/divider/ss_temp_105 |
 | divider_toggle | ff temp=0 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/ff_temp_0 |
 | divider_toggle | ff temp=105 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/ff_temp_105 |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.075 ps | +2.925 ps | +97.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.028 ps | +2.972 ps | +99.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.048 ps | +2.952 ps | +98.4 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.129 ps | +2.871 ps | +95.7 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +2.907 ps | +96.9 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.115 ps | +2.885 ps | +96.2 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
-| phase_spacing | ss | at most 4 ps | 10.479 ps | -6.479 ps | -162.0 % | missed, pending | schematic | spacing, spec/spacing/ss |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.15 ps | +1.85 ps | +92.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.197 ps | +1.803 ps | +90.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.207 ps | +1.793 ps | +89.6 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.264 ps | +1.736 ps | +86.8 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +1.909 ps | +95.5 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.112 ps | +1.888 ps | +94.4 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.002 ps | +2.998 ps | +99.9 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.034 ps | +2.966 ps | +98.9 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.059 ps | +2.941 ps | +98.0 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.148 ps | +2.852 ps | +95.1 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.054 ps | +2.946 ps | +98.2 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.094 ps | +2.906 ps | +96.9 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| phase_spacing | ss | at most 4 ps | 6.601 ps | -2.601 ps | -65.0 % | missed, pending | schematic | spacing, spec/spacing/ss |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.081 ps | +1.919 ps | +96.0 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.191 ps | +1.809 ps | +90.5 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.176 ps | +1.824 ps | +91.2 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.179 ps | +1.821 ps | +91.0 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.436 ps | +1.564 ps | +78.2 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.106 ps | +1.894 ps | +94.7 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
@@ -252,23 +253,23 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
 | cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +1.8897 us | +75.6 % | met | schematic | model, spec/model/tt_temp_0 |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.6503 us | +1.8497 us | +74.0 % | met | schematic | model, spec/model/tt_temp_105 |
-| cold_lock | ss temp=0 | at most 2.5 us | 0.3903 us | +2.1097 us | +84.4 % | met | schematic | model, spec/model/ss_temp_0 |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.7803 us | +1.7197 us | +68.8 % | met | schematic | model, spec/model/tt_temp_105 |
+| cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +2.0697 us | +82.8 % | met | schematic | model, spec/model/ss_temp_0 |
 | cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us | +80.4 % | met | schematic | model, spec/model/ss_temp_105 |
-| cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +1.6397 us | +65.6 % | met | schematic | model, spec/model/ff_temp_0 |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +1.5997 us | +64.0 % | met | schematic | model, spec/model/ff_temp_105 |
-| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns | +83.0 % | met | schematic | model, spec/model/ff_temp_105 |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.8364 mW | +2.1636 mW | +54.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.109 % | +3.891 % | +19.5 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 15.273 % | +4.727 % | +23.6 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.21 % | +4.79 % | +23.9 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.913 % | +10.087 % | +50.4 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.253 % | +10.747 % | +53.7 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 7.905 % | +12.095 % | +60.5 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
-| random_jitter | tt | at most 0.3 ps | 1.50829 ps | -1.20829 ps | -402.8 % | missed | schematic | noise, spec/noise/tt |
-| random_jitter | ss | at most 0.3 ps | 1.58451 ps | -1.28451 ps | -428.2 % | missed | schematic | noise, spec/noise/ss |
-| random_jitter | ff | at most 0.3 ps | 1.30081 ps | -1.00081 ps | -333.6 % | missed | schematic | noise, spec/noise/ff |
-| standby_power | tt | at most 50 uW | 28.9321 uW | +21.0679 uW | +42.1 % | met | schematic | standby, spec/standby/tt |
+| cold_lock | ff temp=0 | at most 2.5 us | 0.9903 us | +1.5097 us | +60.4 % | met | schematic | model, spec/model/ff_temp_0 |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +1.5597 us | +62.4 % | met | schematic | model, spec/model/ff_temp_105 |
+| standby_return | ff temp=105 | at most 100 ns | 18.23 ns | +81.77 ns | +81.8 % | met | schematic | model, spec/model/ff_temp_105 |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.9561 mW | +2.0439 mW | +51.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 18.819 % | +1.181 % | +5.9 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.912 % | +3.088 % | +15.4 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 19.105 % | +0.895 % | +4.5 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.092 % | +10.908 % | +54.5 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 2.366 % | +17.634 % | +88.2 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 3.025 % | +16.975 % | +84.9 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| random_jitter | tt | at most 0.3 ps | 1.50826 ps | -1.20826 ps | -402.8 % | missed | schematic | noise, spec/noise/tt |
+| random_jitter | ss | at most 0.3 ps | 1.58442 ps | -1.28442 ps | -428.1 % | missed | schematic | noise, spec/noise/ss |
+| random_jitter | ff | at most 0.3 ps | 1.30077 ps | -1.00077 ps | -333.6 % | missed | schematic | noise, spec/noise/ff |
+| standby_power | tt | at most 50 uW | 28.969 uW | +21.031 uW | +42.1 % | met | schematic | standby, spec/standby/tt |
 | logic_bench | tt | at most 0 | 0 | +0 |  | met | configured | logic, spec/logic/tt |
 | logic_reset | tt | at most 0 | 0 | +0 |  | met | configured | logic, spec/logic/tt |
 | flow_routed | tt | at most 0 | 0 | +0 |  | met | configured | flow, spec/flow/tt |
@@ -279,50 +280,50 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 
 ![Delay against Vc for every band](tuning.png)
 
-Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
+Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
 
 ## Loop
 
-The loop on transistors at each corner and input (the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
+The loop on transistors at each corner and input (the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I pump (uA) | a | spe (ps) | DJ p-p (ps) | power (mW) | tau transistors (ns) | tau model (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 3.2 GHz | 3 | 0.3273 | 2924 | 35.3 | 0.296 | 0.075 | 0.150 | 1.332 | 2.589 | 2.172 |
-| tt 4.8 GHz | 1 | 0.3336 | 1766 | 47.5 | 0.241 | 0.028 | 0.197 | 1.836 | 2.412 | 2.043 |
-| ss 3.2 GHz | 2 | 0.3193 | 2086 | 30.2 | 0.161 | 0.048 | 0.207 | 1.151 | 5.504 | 4.667 |
-| ss 4.8 GHz | 1 | 0.3586 | 855.3 | 43.9 | 0.096 | 0.129 | 0.264 | 1.630 | 5.555 | 6.106 |
-| ff 3.2 GHz | 6 | 0.3438 | 2642 | 38.8 | 0.335 | 0.093 | 0.091 | 1.664 | 1.640 | 1.792 |
-| ff 4.8 GHz | 3 | 0.3541 | 1548 | 55.6 | 0.281 | 0.115 | 0.112 | 2.260 | 1.485 | 1.602 |
+| tt 3.2 GHz | 3 | 0.3273 | 2924 | 35.3 | 0.296 | 0.002 | 0.081 | 1.443 | 2.671 | 2.168 |
+| tt 4.8 GHz | 1 | 0.3336 | 1766 | 47.5 | 0.241 | 0.034 | 0.191 | 1.956 | 2.453 | 2.038 |
+| ss 3.2 GHz | 2 | 0.3193 | 2086 | 30.2 | 0.161 | 0.059 | 0.176 | 1.231 | 5.762 | 4.662 |
+| ss 4.8 GHz | 1 | 0.3586 | 855.3 | 43.9 | 0.096 | 0.148 | 0.179 | 1.725 | 5.592 | 6.100 |
+| ff 3.2 GHz | 6 | 0.3438 | 2642 | 38.8 | 0.335 | 0.054 | 0.436 | 1.829 | 1.832 | 1.789 |
+| ff 4.8 GHz | 3 | 0.3541 | 1548 | 55.6 | 0.281 | 0.094 | 0.106 | 2.438 | 1.552 | 1.599 |
 
 ![Lock transient, transistors and model](lock.png)
 
-Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.412 ns and 2.043 ns, 15.3 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
+Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.453 ns and 2.038 ns, 16.9 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
 
 ## Noise
 
 ![Phase noise by source](noise.png)
 
-Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
+Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
 
-Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50829 ps at tt, 1.58451 ps at ss, 1.30081 ps at ff.
+Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50826 ps at tt, 1.58442 ps at ss, 1.30077 ps at ff.
 
 | corner | group | rj rms (ps) | share (%) |
 |---|---|---|---|
 | tt | line cells | 0.6825 | 20.5 |
 | tt | front cells | 0.591 | 15.4 |
-| tt | phase buffers | 0.1799 | 1.4 |
+| tt | phase buffers | 0.1796 | 1.4 |
 | tt | div2 | 0.2101 | 1.9 |
 | tt | cpbias | 1.17 | 60.2 |
 | tt | loopcap | 0.1184 | 0.6 |
 | ss | line cells | 0.7631 | 23.2 |
 | ss | front cells | 0.6609 | 17.4 |
-| ss | phase buffers | 0.2636 | 2.8 |
+| ss | phase buffers | 0.2631 | 2.8 |
 | ss | div2 | 0.3142 | 3.9 |
 | ss | cpbias | 1.145 | 52.2 |
 | ss | loopcap | 0.108 | 0.5 |
 | ff | line cells | 0.5788 | 19.8 |
 | ff | front cells | 0.5012 | 14.8 |
-| ff | phase buffers | 0.1527 | 1.4 |
+| ff | phase buffers | 0.1523 | 1.4 |
 | ff | div2 | 0.1648 | 1.6 |
 | ff | cpbias | 1.022 | 61.8 |
 | ff | loopcap | 0.1017 | 0.6 |
@@ -411,29 +412,29 @@ wireload: 20 rows, 68 points compared; 0 failures
 
 ## Run time
 
-CPU minutes per bench and per fault's rerun in the signoff run of commit 24541d5 on 2026-12-22 06:41 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
+CPU minutes per bench and per fault's rerun in the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 4.2 | 0.8 |
-| flow | 1 | 8.0 | 8.0 |
-| line | 6 | 31.4 | 6.2 |
+| divider | 6 | 2.7 | 0.5 |
+| flow | 1 | 4.1 | 4.1 |
+| line | 6 | 17.5 | 3.3 |
 | logic (wall time) | 1 | 0.1 | 0.1 |
-| loop | 6 | 81.1 | 16.9 |
-| model | 6 | 39.9 | 8.2 |
-| noise | 3 | 17.6 | 6.6 |
-| spacing | 1 | 27.4 | 27.4 |
-| standby | 1 | 2.4 | 2.4 |
-| fault band_search_on_window: logic (wall time) | 1 | 0.1 | 0.1 |
-| fault band_search_on_window: build (wall time) | 1 | 0.3 | 0.3 |
-| fault div2_restart_parity_lost: model | 1 | 6.4 | 6.4 |
-| fault div2_slave_on_master_phase: divider | 6 | 10.7 | 2.3 |
-| fault flow_no_hold_margin: flow | 1 | 10.5 | 10.5 |
-| fault flow_timing_repair_skipped: flow | 1 | 10.0 | 10.0 |
-| fault hold_switch_plain: model (wall time) | 1 | 6.4 | 6.4 |
-| benches | 31 | 212.1 | |
-| faults' reruns | 12 | 44.3 | |
-| all | 43 | 256.4 | |
+| loop | 6 | 57.3 | 11.5 |
+| model | 6 | 25.8 | 5.1 |
+| noise | 3 | 10.8 | 3.7 |
+| spacing | 1 | 16.4 | 16.4 |
+| standby | 1 | 1.3 | 1.3 |
+| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
+| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
+| fault div2_restart_parity_lost: model | 1 | 3.6 | 3.6 |
+| fault div2_slave_on_master_phase: divider | 6 | 4.7 | 0.9 |
+| fault flow_no_hold_margin: flow | 1 | 4.0 | 4.0 |
+| fault flow_timing_repair_skipped: flow | 1 | 4.0 | 4.0 |
+| fault hold_switch_plain: model (wall time) | 1 | 3.6 | 3.6 |
+| benches | 31 | 136.0 | |
+| faults' reruns | 12 | 20.0 | |
+| all | 43 | 156.0 | |
 
 ## Pending
 
@@ -442,7 +443,7 @@ What is not built yet or not met, with its reason and best figure (signoff/pendi
 Rows built and not met (figures from the CI run named in the README):
 
 - `stretch-random-jitter`: open (a stretch row, a note to signoff, so listed under a key of its own): rj_rms_ps 1.508 / 1.585 / 1.301 ps at tt / ss / ff against 0.3 (noise bench, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz, the CI run of 2026-12-22 named in the README; 1.422 / 1.522 / 1.191 on the cell before the shared rails); cpbias's bias noise is 60 % of the variance at tt (1.17 ps: its replica and diodes move every cell together), the line cells 0.68 ps and the front cells 0.59 ps, the rail devices and the 2-fin keepers among the largest of the cells'. By analysis the cells alone need about six times their charge and overdrive per edge, near the whole 4 mW active power row, so the row is out of reach of this cell at this power; no attempt recorded yet (doc/notes/noise-random-jitter.md)
-- `haktap:spec:phase_spacing`: open: worst 10.48 ps against 4 (ss, 8 fixed seeds, spacing bench, the CI run of 2026-12-22 named in the README, 24541d5), with mismatch drawn once per device as silicon has it (R5-1: 710 devices, parallel parts merged) and each seed on the band its own logic takes, inside that band's window (R5-4: seven seeds on band 1, seed 7 on band 2); 8.49 ps in the run of 09a065e, where each written part drew apart and the nominal band was held. p7 to p8 is 4.34 ps rms over the seeds (seed 6 -10.48 ps), which the inversion servo is planned to take (inversion-servo: built and benched as a block, not yet in the core); the other fourteen steps are 2.73 ps rms (1.73 before the rule), worst 6.69 ps, and the one-device sweep gives an ordinary step 3.00 ps sigma against the 0.95 ps budget, so even with the servo the worst stays near 7-8 ps until the cell's delay gain per gate volt falls to about a third. Six attempts of the phase-spacing issue and the rule's effect are recorded in doc/notes/spacing-split-devices.md
+- `haktap:spec:phase_spacing`: open: worst 6.60 ps against 4 (ss, 8 fixed seeds, spacing bench, the CI run of 2026-12-22 named in the README, 8c35d7d), with the inversion servo in the core and in the bench's deck, its tp - tn held and searched with Vc to its zero charge (S-10), mismatch drawn once per device (R5-1: 762 devices) and each seed on the band its own logic takes, inside that band's window (R5-4: seven seeds on band 1, seed 7 on band 2); 10.48 ps without the servo (the run of 24541d5). The worst is now an ordinary step (seed 1): the other fourteen steps are 2.73 ps rms, worst 6.60 ps, and the one-device sweep gives an ordinary step 3.00 ps sigma against the 0.95 ps budget (the next issue's, the cell's delay gain per gate volt). p7 to p8 is 2.07 ps rms (4.34 without the servo) and p15 to p0 1.85: the servo leaves their difference at its own offset (about 1 ps sigma at ss) and their sum, which the detector sets through T8 and the buffers of p0 and d8b, moves with the ordinary steps. Eight attempts of the spacing issues and the servo's are recorded in doc/notes/spacing-split-devices.md
 
 Faults not caught (signoff's faults check; the notes name the runs):
 
@@ -451,14 +452,14 @@ Faults not caught (signoff's faults check; the notes name the runs):
 
 Parts of the specification built in part (the project's own keys):
 
-- `inversion-servo`: not built yet into the core: the servo is built and benched as a block (circuit/servo.sp, 48 devices, bench servo, tt / ss / ff in this issue's session: K 332-493 ps/V, leak share 6.2-7.6 %, a_s 0.022-0.044, range +29 to -33 ps, drift 0.015-0.058 ps, 46-97 uW) after its plan's review (S-1 to S-14); not yet in haktap_core, the pfd's done not yet a port, and the spacing bench's held search (S-10), the loop run's preset (S-12) and the model's state (S-13) not built, so the spacing row runs without it
-- `budget-servo-offset`: open: the servo's own offset sigma over 8 seeds of 10 mV, one draw a device (R5-1: its 48 devices; its 18 twins were once drawn apart as 70 lines), is 0.68 / 1.00 / 0.56 ps at tt / ss / ff (bench servo, this issue's session; 0.81 / 1.06 / 0.62 on an earlier draw of the same seeds; 0.66 / 0.80 / 0.57 with the twins drawn apart) against its 0.35 ps part of the 0.5 ps residual (doc/inversion-servo.md); the bridge's NMOS switches, the PMOS switches, the lane inputs and the actuator lead, and no split lowers them (doc/notes/servo-one-device-offset.md); chopping the gates' roles and the bridge every logic cycle is the next attempt; and the standby drift at ss 105 C is 0.058 ps against 0.05
-- `noise-scope`: open: the noise bench's estimate leaves out div2's master latch, parity divider and enable retimer (84 devices holding their state while the slave passes the edge), the cells T9 and DL beyond tap 8, the pump's noise during its pulses, vcmon, and the bias noise above half the reference that would alias into the band; every line cell stands on one cell's bias points and p0's buffer on d8b's; the weighting of each device's density through the cycle (a third off the cells' figure) has no transient check, only the constant-density one at tt (README, Noise; doc/notes/noise-crosscheck.md)
+- `budget-servo-offset`: open: the servo's own offset sigma over 8 seeds of 10 mV, one draw a device (its 52 devices in the core's form), is 0.74 / 0.96 / 0.59 ps at tt / ss / ff (bench servo, the servo issue's session) against its 0.35 ps part of the 0.5 ps residual, and the spacing bench's seeds leave A - B 1.0 ps sigma about its nominal at ss; the bridge's switches, the lane inputs and the actuator lead. Chopping the gates' roles and the bridge every eight line cycles on clk_logic (117 devices, on the branch servo-chop, commit a676021) read 0.29 / 0.42 / 0.31 ps: ss still misses, the actuator's offset times the leak per pump current being the floor, and it is not in the core (doc/notes/servo-chopping.md). Standby drift at ss 105 C is -0.049 ps against 0.05 and power 86 uW at tt (2 GHz, the bench) against 0.1 mW: both met, the drift by 0.001 ps
+- `servo-freerun`: open (S-10): seed 1 of a spacing run of this issue's session with the servo free (its Cs in place) for 300 reference cycles from tp - tn = 0 moved a spacing by at most 0.102 ps from the held search at the same Vc (`make freerun`, its worst 6.599 against 6.597 ps, p7 to p8 +0.300 against +0.280 ps), against 0.1 ps: the free servo settles 0.7 mV from the held zero, its Cs carrying each pulse's ripple that the held source does not
+- `servo-range-pull`: open (S-7): the servo's full range (+-32 ps of A - B) pulls d8b about 16 ps, against the 6 ps the plan budgeted inside the Vc guards; with its equilibrium at either end the model's search takes a band either side of the one it takes without it (model bench notes, doc/notes/model-servo-state.md), and cold lock still holds at every corner with at least 60 % of its limit
+- `noise-scope`: open: the noise bench's estimate leaves out div2's master latch, parity divider and enable retimer (84 devices holding their state while the slave passes the edge), the cells T9 and DL beyond tap 8, the pump's noise during its pulses, vcmon, the inversion servo's 52 devices (its pulses, its pump and its actuator on WS1's outputs), and the bias noise above half the reference that would alias into the band; every line cell stands on one cell's bias points and p0's buffer on d8b's; the weighting of each device's density through the cycle (a third off the cells' figure) has no transient check, only the constant-density one at tt (README, Noise; doc/notes/noise-crosscheck.md)
 
 Budgets of the architecture not met (project benches; figures and runs in the README):
 
-- `budget-ci-cpu`: open: the whole signoff run, faults included, took 256.4 CPU-minutes (tools/runtime.py on the CI run of 2026-12-22 named in the README; 38 minutes of wall time on 8 cores) against the architecture's 200; the unchanged flow took 2.7 times its CPU of the run of 09a065e, which read 117.1, so the machine accounts for most of it (near 95 at that machine's speed); the spacing bench grew from 6.7 to 27.4 (about 10 at the old speed) with the band search per seed and the core's clock loads; on a 2-core machine this slow CI would need about 130 minutes against 120 (README, Run time)
-- `budget-faults-cpu`: open: the faults' reruns took 44.3 CPU-minutes in the CI run of 2026-12-22 named in the README against the architecture's share of 19, on a machine on which the unchanged flow took 2.7 times its CPU of the run of 09a065e (18.4 there; 17.0-24.8 in the clean-clone runs before it); the two flow faults rerun the whole flow (10.5 and 10.0 here) and the uncaught flow_no_hold_margin stays in as a listed miss
+- `budget-faults-cpu`: open: the faults' reruns took 23.4 CPU-minutes in the CI run of 2026-12-22 named in the README against the architecture's share of 19 (the whole run 159.9 against 200); the two flow faults rerun the whole flow (4.7 and 4.4) and the uncaught flow_no_hold_margin stays in as a listed miss
 - `budget-pump-overlap`: open: the pump alone shifts the phase by 0.72-0.79 ps at tt, ss, ff (pump bench lock_offset_ps, an earlier issue's session, after the pump current cut; 0.52-0.60 before) against its 0.3 ps share; four attempts in doc/notes/cpbias-overlap-charge.md
 - `budget-pump-mismatch`: open: the up and down currents differ 3.8 / 4.2 / 5.1 % at ff / tt / ss (pump bench pump_mismatch_pct, an earlier issue's session) against 5 %, and the charge of one 20 ps pulse 7.5-9.6 % (q20_mismatch_pct)
 - `budget-clamp-top`: open: vcp passes vc_top by 7.5-12.5 mV at the pump's full current (pump bench clamp_hi_err_mv, tt, ss, ff, an earlier issue's session) against 5 mV; five attempts in doc/notes/cpbias-clamp-gating.md
@@ -467,7 +468,7 @@ Budgets of the architecture not met (project benches; figures and runs in the RE
 - `budget-vcmon-offset`: open: offset sigma lo / hi over 8 fixed seeds, one draw a device (R5-1: each preamp side is one 40-fin device, drawn once), 16.2 / 37.3, 16.5 / 28.7, 16.1 / 51.0 mV at tt / ss / ff against a quarter of the guard, 4.46 / 4.24 / 4.69 mV (bench vcmon, this issue's session); the input pair's own draw gives about 14 mV, and seed 1's tail and bias draws cut the preamp's gain so its hi comparator reaches -101 / -75 / -140 mV; only offset cancellation (R3-10) reaches the budget (doc/notes/vcmon-offset-guard.md)
 - `budget-div2-standby`: open: the core asleep at tt, 4.8 GHz, draws 16.2 uW for its clock (div2's clock phases and the parity divider, which runs through standby, R2-3) and the ckin pin 0.60 uW more from a CMOS driver (standby bench, the CI run of 2026-12-22 named in the README), against the budget line of 15 uW for input pin and div2 clock; the standby row itself is met at 28.9 uW against 50
 - `budget-loop-gain`: open: the loop gain a = Kdl I / C at the lock point is 0.096-0.335 (loop bench, the CI run of 2026-12-22 named in the README): below 0.1 at ss 4.8 GHz, where the lock sits high in band 1 and Kdl is 855 ps/V, and above 0.3 at ff 3.2 GHz; and the transistors settle slower than the product says, the pump rails' common mode being only about twice as fast as the loop (R5-3, rails-second-mode)
-- `budget-duty`: open: duty_err_ps (p8 rising against p0 rising) is 0.05-1.91 ps over the line runs (line bench, the CI run of 2026-12-22 named in the README), 1.46 ps at ss 105 C and 1.91 ps at ss 0 C against 0.3 ps systematic (DR-5); 0.84-0.86 at ss on the cell before the shared rails; the inversion servo (a block, not yet in the core) is planned to take it
+- `budget-duty`: open: duty_err_ps (p8 rising against p0 rising) is 0.05-1.91 ps over the line runs (line bench, the CI run of 2026-12-22 named in the README), 1.46 ps at ss 105 C and 1.91 ps at ss 0 C against 0.3 ps systematic (DR-5); 0.84-0.86 at ss on the cell before the shared rails; the line bench's four lines carry no servo; in the core the servo holds p7 to p8 against p15 to p0, which this error enters, but the line bench's figure is taken without it
 - `budget-div2-sigma`: open: div2's duty spread under 10 mV mismatch, one draw a device (R5-1), 8 seeds at 4.8 GHz in the core's load (bench spread, make spread, this issue's session): sigma of the q - qb crossing 0.16 ps at tt, 0.22 at ss 105 C, 0.13 at ff 0 C, within 0.25 ps (DR-5) on these draws but 0.27 / 0.40 / 0.21 ps on an earlier draw of the same seeds (pooled 0.23 / 0.32 / 0.17), so not shown met; section 7's 0.15 ps for the inversion steps without the servo is missed at tt and ss; q alone 0.46-0.66 ps, and q's nominal duty error at ss 105 C is +0.31 ps against 0.3 (doc/notes/div2-duty-mismatch.md)
 - `budget-band-ratio`: open: adjacent bands step 1.09-1.35 one by one, 1.13-1.19 on average (line bench band_ratio, the CI run of 2026-12-22 named in the README), not a near-constant ratio; band 0's first step is the largest; seven decoded unary loads would even it, at about 40 more devices a cell (doc/notes/dcell-band-coverage.md)
 - `budget-logic-cells`: open: the logic is 728 ASAP7 cells after the flow's synthesis at WC and 943 routed (flow bench, the CI run of 2026-12-22 named in the README), more than the few hundred planned for the 150 MHz flow: 102 flip-flops with async set and reset, a tie cell on each one's unused set pin, and 142 repair buffers; the flow rows are met (doc/notes/logic-cell-count.md)
@@ -487,5 +488,5 @@ Rows met at the nominal wire load and not with it doubled (`make wireload`, READ
 
 Findings of the review of the shared-rail landing for the issues after this one (doc/design_review.rst):
 
-- `model-in-core`: not built yet (R5-2): the model's tables from decks that drive and load each block as the core does, and the loop run's in-core comparisons of the model (d8b against p0 at the preset and at lock, the vcp step per cycle per ps of error, d8b's move per mV of vcp); at the core's preset the core's own line sits 13.1-16.7 ps off half a period (preset_offset_ps, the CI run named in the README; 12.9-18.0 in the run of 09a065e) while the model's step started 3.6-13.7 ps off in that earlier run, and model_agreement reads 7.9-16.1 % (the CI run named in the README)
+- `model-in-core`: not built yet (R5-2): the model's tables from decks that drive and load each block as the core does, and the loop run's in-core comparisons of the model (d8b against p0 at the preset and at lock, the vcp step per cycle per ps of error, d8b's move per mV of vcp); at the core's preset the core's own line sits 13.1-16.7 ps off half a period (preset_offset_ps, the CI run named in the README; 12.9-18.0 in the run of 09a065e) while the model's step started 3.6-13.7 ps off in that earlier run, and model_agreement reads 2.4-19.1 % (the CI run named in the README; 7.9-16.1 without the servo), 19.1 % at ss 3.2 GHz and 18.8 % at tt 3.2 GHz, where the transistors settle slower than the model (5.76 against 4.66 ns at ss): its margin is thin there
 - `rails-second-mode`: open (R5-3): the pump rails' common mode settles with a 1/e time of about 1.3 ns at tt and 2.7 ns at ss, ringing, about twice as fast as the loop (1.48-5.56 ns in the CI run named in the README) where the plan holds a fifth; Kdl I / C stands 6-54 % above the transistors' own settling (the review's figures from the run of 09a065e; not rerun)
