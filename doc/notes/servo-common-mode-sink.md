@@ -19,7 +19,8 @@ reads only p0, p7, p8 and p15, so it never showed.
 (Nkr, on bn) into a PMOS diode (Npr), mirrored twice over into w1p and w1n by two PMOS sources (Nsp,
 Nsn), half the tail each. The common-mode current cancels to the mirrors' accuracy while the pair's
 differential current, the part that moves the duty, is left alone. On the same deck the two steps came
-back to +0.32 ps. The four devices add 15 uA at tt and 4 fins of gate on bn (in the bias load of the
+back to +0.32 ps. The four devices add a quarter of the tail's current (the servo bench's power at tt, 2 GHz, went from 67 to 86 uW
+with them and the stronger reset) and 4 fins of gate on bn (in the bias load of the
 pump deck and the loop bench). The mirrors' own offsets move tap 0's rising edges on both sides alike,
 so they land on p0 to p1 and p8 to p9 with the cells' offsets; the spacing bench draws them with the
 rest.

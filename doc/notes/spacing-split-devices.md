@@ -230,6 +230,10 @@ steps, and moves with T8 and the buffers of p0 and d8b; in seeds 2, 5 and 6 both
 off the same way. So p7 to p8 stays near 2 ps rms with a perfect servo, and falls only with the ordinary
 steps (the next issue's).
 
+The clean-clone CI run of 8c35d7d (and of 5ba2b44, identical) read the same within 0.17 ps on each seed's worst and inversion steps: worst
+6.601 ps (seed 1), p7 to p8 2.07 ps rms, p15 to p0 1.85, the other fourteen 2.73 ps rms, 762 devices
+(the stronger reset's two more), 16.7 CPU-minutes.
+
 What it moved elsewhere: the servo's four lanes carry its gates (0.25 fF on p0 and p8, 0.19 fF on p7 and
 p15 at tt) and every other lane and dummy a capacitor making up the same 1.43 fF, against 1.18 before;
 the loop run at tt 4.8 GHz (commit 92fea85 and its successor, with the servo's state held through the
