@@ -945,17 +945,7 @@ def core_deck(band, vc, ic, T, t_stop, control, servo_ic=None, vd=None, vd_step=
     try:
         ports, body = subckt(NETLIST_TEXT, "servo")
         if vd is not None:
-            ports, body = held_servo({"servo": (ports, body)}, vd)["servoh"]
-        if vd_step is not None:
-            ts, v1 = vd_step
-            stepped = []
-            for l in body:
-                w = l.split()
-                if w[:1] == ["vhold"]:
-                    s = 1 if w[1] == "tp" else -1
-                    l = f"vhold {w[1]} {w[2]} pwl(0 {s * vd:.6f} {ts:.6g} {s * vd:.6f} {ts + 20e-12:.6g} {s * v1:.6f})"
-                stepped.append(l)
-            body = stepped
+            ports, body = held_servo({"servo": (ports, body)}, vd, vd_step)["servoh"]
     except (ValueError, BenchError) as e:
         die(f"the servo's copy: {e}")
     if vd is not None or servo_ic is not None:

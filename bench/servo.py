@@ -13,6 +13,7 @@ import measure  # noqa: E402
 import mismatch  # noqa: E402
 from spacing import Bench as SpacingBench  # noqa: E402
 from spacing import BenchError, check_leaves, pin_load, read_subckts, run_ngspice  # noqa: E402
+from spacing import held_servo as held_servo_subckt  # noqa: E402
 
 T = 0.5e-9                         # line period, 2 GHz
 TR = 15e-12                        # input edges
@@ -178,20 +179,10 @@ def held_servo(subs, vd, nets, offset=None, cm=None):
     four nets, R5-1) its delvtrand, one for all its parts; with cm, 1 Tohm from tp and tn to a source at cm,
     so the operating point has a common mode (it moves tp - tn by 15 fA at 30 mV, and the common mode by
     25 ms). The copy's text, its name, its device count and its line count."""
-    ports, body = subs["servo"]
-    held, cs = [], 0
-    for l in body:
-        w = l.split()
-        c = l.lstrip()[:1].lower()
-        if c == "c" and len(w) > 2 and {w[1], w[2]} == {"tp", "tn"}:
-            held.append(f"vhold tp tn dc {vd:.6f}" if w[1] == "tp" else f"vhold tn tp dc {-vd:.6f}")
-            cs += 1
-        elif c in "mx":
-            raise BenchError(f"servo has a line the bench can't offset: {l}")
-        else:
-            held.append(l)
-    if cs != 1:
-        raise BenchError(f"servo has {cs} capacitors between tp and tn, not one Cs")
+    bad = [l for l in subs["servo"][1] if l.lstrip()[:1].lower() in "mx"]
+    if bad:
+        raise BenchError(f"servo has a line the bench can't offset: {bad[0]}")
+    ports, held = held_servo_subckt(subs, vd)["servoh"]
     if cm is not None:
         held += [f"vopcm opcm vss dc {cm:.4f}", "Ropp tp opcm 1e12", "Ropn tn opcm 1e12"]
     out, tally, missing = [], {}, set()

@@ -112,15 +112,21 @@ def pin_loads(servo):
     return {o: core_cap(SERVO_PINS[o]) if servo and o in SERVO_PINS else pin_load() for o in PROBES}
 
 
-def held_servo(subs, vd):
+def held_servo(subs, vd, step=None):
     """The servo as subcircuit servoh, its Cs (the one capacitor between tp and tn) replaced by a source
-    holding tp - tn at vd."""
+    holding tp - tn at vd, or with step (t, v1) at vd until t and at v1 from 20 ps after."""
     ports, body = subs["servo"]
     held, cs = [], 0
     for l in body:
         w = l.split()
         if l.lstrip()[:1].lower() == "c" and len(w) > 2 and {w[1], w[2]} == {"tp", "tn"}:
-            held.append(f"vhold tp tn dc {vd:.6f}" if w[1] == "tp" else f"vhold tn tp dc {-vd:.6f}")
+            s = 1 if w[1] == "tp" else -1
+            nodes = "tp tn" if s == 1 else "tn tp"
+            if step is None:
+                held.append(f"vhold {nodes} dc {s * vd:.6f}")
+            else:
+                t, v1 = step
+                held.append(f"vhold {nodes} pwl(0 {s * vd:.6f} {t:.6g} {s * vd:.6f} {t + 20e-12:.6g} {s * v1:.6f})")
             cs += 1
         else:
             held.append(l)

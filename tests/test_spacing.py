@@ -91,7 +91,8 @@ class Netlist(unittest.TestCase):
             sb.deck("t", 5, 0.3, sb.FULL, subs, "h.sp", "n.sp", VDD, PINS, seed=1)
 
 
-class Deck(unittest.TestCase):
+class DeckCase(unittest.TestCase):
+    """The test netlist's subcircuits and a deck made from them."""
     def setUp(self):
         with open(CASE) as f:
             self.subs = sb.read_subckts(f.read())
@@ -101,6 +102,9 @@ class Deck(unittest.TestCase):
                     vdd=VDD, cpin=PINS)
         args.update(kw)
         return sb.deck(**args)
+
+
+class Deck(DeckCase):
 
     def test_every_device_offset_with_a_seed_and_none_without(self):
         text, tally, missing = self.make(seed=3)
@@ -168,17 +172,8 @@ class Deck(unittest.TestCase):
         self.assertEqual(len(re.findall(r"^Cpin_\S+ \S+ 0 1.18e-15$", text, re.M)), 20)
 
 
-class Servo(unittest.TestCase):
+class Servo(DeckCase):
     """The servo in the deck with its tp - tn held (S-10)."""
-    def setUp(self):
-        with open(CASE) as f:
-            self.subs = sb.read_subckts(f.read())
-
-    def make(self, **kw):
-        args = dict(tag="t", band=5, vc=0.3, length=sb.FULL, subs=self.subs, header="h.sp", netlist="n.sp",
-                    vdd=VDD, cpin=PINS)
-        args.update(kw)
-        return sb.deck(**args)
 
     def test_held_source_replaces_cs(self):
         held = sb.held_servo(self.subs, 0.012)["servoh"][1]
@@ -187,6 +182,10 @@ class Servo(unittest.TestCase):
         self.assertIn("Ccp tp vss {10e-15*cspread}", held)
         rev = dict(self.subs, servo=(self.subs["servo"][0], [l.replace("Cs tp tn", "Cs tn tp") for l in self.subs["servo"][1]]))
         self.assertIn("vhold tn tp dc -0.012000", sb.held_servo(rev, 0.012)["servoh"][1])
+        stepped = sb.held_servo(self.subs, 0.0, (2e-9, 0.01))["servoh"][1]
+        self.assertIn("vhold tp tn pwl(0 0.000000 2e-09 0.000000 2.02e-09 0.010000)", stepped)
+        self.assertIn("vhold tn tp pwl(0 -0.012000 2e-09 -0.012000 2.02e-09 -0.010000)",
+                      sb.held_servo(rev, 0.012, (2e-9, 0.01))["servoh"][1])
         for body in ([l for l in self.subs["servo"][1] if not l.startswith("Cs")],
                      self.subs["servo"][1] + ["Cs2 tn tp {1e-15*cspread}"]):
             with self.subTest(len(body)), self.assertRaises(sb.BenchError):
