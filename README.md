@@ -45,6 +45,8 @@ left), made by `tools/results.py` from that run's `values.csv`; the rows with th
 under Wire load below, from an earlier run. A last clean-clone CI run on commit 5ba2b44 (the model
 bench's per-input worst printed under the plain names, README and lists) ended the same: exit 0 in 23
 minutes, SIGNOFF OPEN, values.csv identical, 156.0 CPU-minutes by `tools/runtime.py` (faults 20.0).
+So did one on commit 216ab8a (the servo's held-source rewrite made one piece of code, the decks
+unchanged): exit 0 in 22 minutes, values.csv identical, 151.1 CPU-minutes.
 `doc/datasheet.md`, made by `make datasheet` from that run, holds the same rows with the ports,
 registers, sequences and plots.
 
