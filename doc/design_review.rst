@@ -286,7 +286,7 @@ figure not rerun on the new cell says so.
      - high
      - Ordinary step sigma at most 0.95 ps and an inversion servo with a residual sigma at most 0.5 ps (the phase-spacing issue).
      - Spacing bench with each seed's worst, p7 to p8 and the other steps' rms.
-     - open: with one draw a device the other fourteen steps are 2.73 ps rms (worst 6.69 ps) and p7 to p8 4.34 ps rms over the 8 seeds (spacing bench, the clean-clone CI run of 24541d5); the ordinary step's sigma is 3.00 ps by the one-device sweep against 0.95, and the servo is not in the core (inversion-servo).
+     - open: with the servo in the core the worst is an ordinary step, 6.60 ps, the other fourteen steps 2.73 ps rms and p7 to p8 2.07 ps rms over the 8 seeds (spacing bench, the clean-clone CI run named in the README); the ordinary step's sigma is 3.00 ps by the one-device sweep against 0.95. The ordinary-step issue's three attempts on the rails' gain per gate volt (doc/notes/dcell-gain-per-gate-volt.md) took the sweep to 1.90, 1.96 and 2.23 ps, and none kept the bands' cover at both wire loads with 35 % overlap and band 7's edge at ss 0 C (the best, attempt 3, read band_low 208.9 ps at ss 0 C with the wire doubled); the product cell is unchanged.
    * - R4-8
      - Shared starve rails move the band ends.
      - Band 7 comes out about 1.25x slower at the same Vc and the widest band step about 1.44.
