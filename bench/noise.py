@@ -21,6 +21,7 @@ TR = 15e-12                        # ckin and the line's input edges
 RCK = 300.0                        # ckin driver's source impedance
 TSTEP = T / 200                    # lock runs' time step
 KSTEP = 2e-12                      # kicked runs' time step
+BSTEP = 1e-12                      # phase-buffer runs: at 2 ps the kicked pair at ff aborted with the wire doubled
 KW = 2e-12                         # kick: a triangle this wide
 SETTLE = 2 * T                     # line runs: two cycles before the measured one
 TOL_PS = 0.25                      # lock: 8 cell delays within this of T/2
@@ -468,7 +469,7 @@ echo "done = 1"
         """One kick a cycle on the output's rising edge, read at the output: its driver chain starts from
         an ideal source, so the kick's pull on the cells before it counts."""
         tag = "buf_base"
-        self.ngspice(tag, self.buf_deck(tag, SETTLE + T + 2 * TR, KSTEP))
+        self.ngspice(tag, self.buf_deck(tag, SETTLE + T + 2 * TR, BSTEP))
         w = self.load(tag, self.BUF_NAMES)
         x = self.buf_cross(w)
         e = {4: isf.last_before(*x[4], w["t"][-1], T, +1)}
@@ -484,7 +485,7 @@ echo "done = 1"
             kicks["xpd"].setdefault(node, []).append((e[j + 1] + sh + tau, q))
             plan.append(dict(node=node, tau=e[j + 1] + tau - e[4], q=q, t=e[4] + sh))
         t_stop = e[4] + (k0 + ncyc) * T + T / 4
-        wp, wn = self.run_pair("buf", lambda tag, k: self.buf_deck(tag, t_stop, KSTEP, k), kicks, self.BUF_NAMES)
+        wp, wn = self.run_pair("buf", lambda tag, k: self.buf_deck(tag, t_stop, BSTEP, k), kicks, self.BUF_NAMES)
         xp, xn = self.buf_cross(wp), self.buf_cross(wn)
         if len(xp[4][0]) != len(xn[4][0]):
             raise BenchError(f"buffer kicks: the output crosses {len(xp[4][0])} and {len(xn[4][0])} times")

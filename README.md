@@ -46,7 +46,11 @@ under Wire load below, from an earlier run. A last clean-clone CI run on commit 
 bench's per-input worst printed under the plain names, README and lists) ended the same: exit 0 in 23
 minutes, SIGNOFF OPEN, values.csv identical, 156.0 CPU-minutes by `tools/runtime.py` (faults 20.0).
 So did one on commit 216ab8a (the servo's held-source rewrite made one piece of code, the decks
-unchanged): exit 0 in 22 minutes, values.csv identical, 151.1 CPU-minutes.
+unchanged): exit 0 in 22 minutes, values.csv identical, 151.1 CPU-minutes. The ordinary-step issue left the
+circuits as they were (its three attempts on the cell, below, were not taken); its clean-clone CI run on
+commit 50f42f7 ended the same: exit 0 in 23 minutes, SIGNOFF OPEN, values.csv identical, 141.8
+CPU-minutes (faults 19.6), and the datasheet, its plots, the run-time table and the wire-load table come
+from that run.
 `doc/datasheet.md`, made by `make datasheet` from that run, holds the same rows with the ports,
 registers, sequences and plots.
 
@@ -202,7 +206,14 @@ both steps are 2.1-3.5 ps off the same way. A free run of seed 1 (`make freerun`
 of the held search, against the 0.1 ps asked (servo-freerun on the pending list). The one-device sweep
 (`make sens CORNER=ss`, the issue on drawing mismatch once per device, without the servo) gives an
 ordinary step 3.00 ps sigma against the architecture's 0.95: the cell's delay gain per gate volt must
-fall to about a third (the spacing note; the next issue's). The loop's own inversion steps come out 7s/8
+fall to about a third. The ordinary-step issue put numbers on each lever (doc/notes/dcell-gain-per-gate-volt.md)
+and made three attempts on the rails' overdrive and the cells' bias (doc/notes/spacing-split-devices.md,
+on branches cell-gain, cell-gain-chain, cell-gain-rvt): the sweep fell to 1.90, 1.96 and 2.23 ps, but
+none kept the bands covering 198 to 328 ps at both wire loads with 35 % overlap and band 7 toggling at
+ss 0 C; the best, attempt 3, read band_low 208.9 ps at ss 0 C with the wire doubled, and its spacing run
+2.36 ps rms on the other steps, worst 7.39 ps on its own draws. A rail's gm/I falls only as far as its
+current headroom at the band's top allows, and the bands need that headroom at every corner, so the
+product cell stays and the row stays listed. The loop's own inversion steps come out 7s/8
 short of T/16 for a static phase error s, under 0.13 ps at the loop runs' s.
 
 Block figures (project benches; each names the command and the run that made it):
@@ -221,7 +232,7 @@ Block figures (project benches; each names the command and the run that made it)
 | pfd | reset pulse, tt / ss / ff (`make detector`, the first loop's session; crossings of an earlier issue) | 16.6 / 21.7 / 14.0 ps; 14.8-20.2 ps at the crossings | 10-25 ps |
 | pfd | up/dn skew; gain error at +-1 ps | under 0.001 ps; 1.7-5.9 % | 0.5 ps |
 | sampler | early and late at both signs; decision offsets late / early | right everywhere; 7-12 / -1 to -2 ps | under 26 ps (R2-1) |
-| dcell | one device's 10 mV offset at the spacing bench's lock, ss, every part of a device together (R5-1) (`make sens CORNER=ss`, this issue's session on the committed cell): the cell's own step, p7 to p8 a cell, an ordinary step with every cell and buffer drawn | 1.97 ps, 1.30 ps, 3.00 ps sigma (1.40, 1.26, 2.22 with the rail legs and the buffers' input legs drawn apart; 1.86, 2.33, 3.20 on the cell before); rails 1.63 (pull-up) and 0.92 ps (pull-down), inverters 0.45-0.60, keepers 0.16-0.80 ps each; a phase buffer 0.85 ps, its input pull-down 0.69 | own step 0.7 ps, rise-fall 0.2 ps a cell, ordinary step 0.95 ps |
+| dcell | one device's 10 mV offset at the spacing bench's lock, ss, every part of a device together (R5-1) (`make sens CORNER=ss`, rerun in the ordinary-step issue's session on the committed cell, the same figures): the cell's own step, p7 to p8 a cell, an ordinary step with every cell and buffer drawn | 1.97 ps, 1.30 ps, 3.00 ps sigma (1.40, 1.26, 2.22 with the rail legs and the buffers' input legs drawn apart; 1.86, 2.33, 3.20 on the cell before); rails 1.63 (pull-up) and 0.92 ps (pull-down), inverters 0.45-0.60, keepers 0.16-0.80 ps each; a phase buffer 0.85 ps, its input pull-down 0.69 | own step 0.7 ps, rise-fall 0.2 ps a cell, ordinary step 0.95 ps |
 | servo | at tt / ss / ff (`make servo`, the servo issue's session, on the committed servo, 52 devices; ss at 105 C, ff at 0 C): K; pump current; leak and its share of the loop's charge gain; a_s; offset, nominal and sigma over 8 seeds on its own devices, one draw a device (R5-1); range; drift over 10 us of standby; power at 2 GHz | 354 / 344 / 332 ps/V; 19.3 / 13.2 / 28.4 uA; 0.62 / 0.51 / 0.83 fF, 8.3 / 10.2 / 8.1 %; 0.027 / 0.016 / 0.044; -0.22 / -0.30 / +0.00 ps, 0.74 / 0.96 / 0.59 ps (chopped on a branch, 117 devices: 0.29 / 0.42 / 0.31, not in the core); +33.9/-31.6, +33.8/-31.0, +33.1/-32.0 ps; -0.010 / -0.049 / -0.009 ps; 86 / 61 / 125 uW; 4.2-4.5 CPU-minutes a corner | residual 10 %; a_s 0.01-0.05; offset sigma 0.35 ps of the 0.5; range +-12 ps; drift 0.05 ps; 0.1 mW |
 | phbuf | edge 20-80 % at ss; input capacitance (`make phbuf`, crossings) | 13.8 ps (12.0-13.8 at ss crossings); 0.27-0.37 fF | 15 ps; 1 fF |
 | loopcap | leakage; droop over 10 us; net wake step with cpbias in standby, ff 105 C (`make hold CORNER=ff` at 105 C, an earlier issue's session, 320 fF) | 0.042 nA; 3.1 mV; 8.3 / 10.7 / 11.8 mV at floor / middle / top | 0.5 nA; 37 mV; 5 mV |
@@ -657,9 +668,10 @@ a2a6a9a.
 
 ## Run time
 
-CPU minutes per bench and per fault in the CI run named under Results (8 cores; the whole `.ci/run`
-took 24 minutes of wall time and 156 minutes of user time by `time`, the unit tests and the model's
-build included), made by `tools/runtime.py` from that run's folders. A deck bench's run is one
+CPU minutes per bench and per fault in the ordinary-step issue's clean-clone CI run of 50f42f7 (8 cores;
+the whole `.ci/run` took 23 minutes of wall time and 138 minutes of user time by `time`, the unit tests
+and the model's build included; its values equal those of the run named under Results), made by
+`tools/runtime.py` from that run's folders. A deck bench's run is one
 ngspice thread, so its wall time stands for its CPU time; a command bench prints its own CPU minutes,
 which count both threads where the spacing bench runs two seeds at once, the flow's two threads and the
 noise bench's kicked pairs. A fault's rerun is counted the same way in its own folder; the hold-switch
@@ -667,35 +679,36 @@ fault's model run stopped without printing its CPU, so its wall time stands.
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 2.6 | 0.5 |
-| flow | 1 | 3.9 | 3.9 |
-| line | 6 | 16.9 | 3.1 |
+| divider | 6 | 2.5 | 0.5 |
+| flow | 1 | 3.7 | 3.7 |
+| line | 6 | 16.8 | 3.2 |
 | logic (wall time) | 1 | 0.1 | 0.1 |
-| loop | 6 | 57.8 | 11.4 |
-| model | 6 | 26.5 | 5.3 |
-| noise | 3 | 10.5 | 3.7 |
-| spacing | 1 | 16.7 | 16.7 |
-| standby | 1 | 1.5 | 1.5 |
+| loop | 6 | 50.5 | 9.9 |
+| model | 6 | 23.3 | 4.7 |
+| noise | 3 | 9.7 | 3.6 |
+| spacing | 1 | 14.3 | 14.3 |
+| standby | 1 | 1.2 | 1.2 |
 | fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
 | fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
-| fault div2_restart_parity_lost: model | 1 | 4.3 | 4.3 |
-| fault div2_slave_on_master_phase: divider | 6 | 5.6 | 1.1 |
-| fault flow_no_hold_margin: flow | 1 | 4.7 | 4.7 |
-| fault flow_timing_repair_skipped: flow | 1 | 4.4 | 4.4 |
-| fault hold_switch_plain: model (wall time) | 1 | 4.2 | 4.2 |
-| benches | 31 | 136.5 | |
-| faults' reruns | 12 | 23.4 | |
-| all | 43 | 159.9 | |
+| fault div2_restart_parity_lost: model | 1 | 3.7 | 3.7 |
+| fault div2_slave_on_master_phase: divider | 6 | 4.5 | 0.8 |
+| fault flow_no_hold_margin: flow | 1 | 3.8 | 3.8 |
+| fault flow_timing_repair_skipped: flow | 1 | 3.7 | 3.7 |
+| fault hold_switch_plain: model (wall time) | 1 | 3.7 | 3.7 |
+| benches | 31 | 122.2 | |
+| faults' reruns | 12 | 19.6 | |
+| all | 43 | 141.8 | |
 
-That is inside the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4); the faults' reruns, 23.4, are over
-their share of 19 (budget-faults-cpu). On a 2-core machine the run would need about 80 minutes against
-CI's 120. The machine was quicker than in the issue before: the unchanged flow took 3.9 CPU-minutes
-against 8.0 in the run of 24541d5 and 3.0 in the run of 09a065e, and the first clean-clone CI run of this
-issue (f795c15) read 146.9 in all. What the servo cost, against that run of 24541d5 scaled by the flow's
+That is inside the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4); the faults' reruns, 19.6, are over
+their share of 19 (budget-faults-cpu); the servo issue's run of 8c35d7d read 159.9 in all and 23.4 for
+the faults on the same circuits, so the machine's speed moves these figures by about a tenth. On a 2-core machine the run would need about 80 minutes against
+CI's 120. In the servo issue's run of 8c35d7d the unchanged flow took 3.9 CPU-minutes
+against 8.0 in the run of 24541d5 and 3.0 in the run of 09a065e, and the first clean-clone CI run of the
+servo issue (f795c15) read 146.9 in all. What the servo cost (the figures of 8c35d7d), against that run of 24541d5 scaled by the flow's
 ratio: the spacing bench 16.7 (about 13 for the old deck at this speed; the servo's 52 devices, a run a
 seed more for the held search, and the nominal part's gain run in tp - tn), the loop bench 57.8 (about 40;
 the servo's devices and the preset's held run of 16 cycles, 0.5-1.5 a run), the model bench 26.5 (about
-20; the servo's state, 0.6-1.3 a run). Outside CI, in this issue's session, on a machine shared with two
+20; the servo's state, 0.6-1.3 a run). Outside CI, in the servo issue's session, on a machine shared with two
 other workers: the servo bench (`make servo`) 4.2-4.5 CPU-minutes a corner, the free run (`make freerun`,
 seed 1) 13.2, and the spacing bench alone 12.5 (attempt 2 of the spacing note's servo section).
 

@@ -1,6 +1,6 @@
 # Haktap datasheet
 
-Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
+Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
 
 ## What it is
 
@@ -137,7 +137,7 @@ The logic's counts in time at the ends of the input range (clk_logic is ckin/32:
 | loss of lock (LOSS_N) | 4 | 40 ns | 26.7 ns |
 | drift and hop ignored after wake (WAKE_N) | 16 | 160 ns | 107 ns |
 
-Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
+Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
@@ -172,11 +172,11 @@ The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into
 
 ![Wake after standby on the model](wake.png)
 
-Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3418 V at lock to 0.3411 V after standby (wake_3.2.log), and the phase settles 18.23 ns after wake and stays within 0.912 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3465 V at lock to 0.3458 V after standby (wake_4.0.log), and the phase settles 15.106 ns after wake and stays within 0.872 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3643 V at lock to 0.3632 V after standby (wake_4.8.log), and the phase settles 13.424 ns after wake and stays within 0.901 ps to the run's end (1500 ns).
+Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3418 V at lock to 0.3411 V after standby (wake_3.2.log), and the phase settles 18.23 ns after wake and stays within 0.912 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3465 V at lock to 0.3458 V after standby (wake_4.0.log), and the phase settles 15.106 ns after wake and stays within 0.872 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3643 V at lock to 0.3632 V after standby (wake_4.8.log), and the phase settles 13.424 ns after wake and stays within 0.901 ps to the run's end (1500 ns).
 
 ## Results per corner
 
-From the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores, verdict OPEN.
+From the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores, verdict OPEN.
 
 Each row of the specification as the limits lock it:
 
@@ -280,11 +280,11 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 
 ![Delay against Vc for every band](tuning.png)
 
-Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
+Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
 
 ## Loop
 
-The loop on transistors at each corner and input (the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
+The loop on transistors at each corner and input (the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I pump (uA) | a | spe (ps) | DJ p-p (ps) | power (mW) | tau transistors (ns) | tau model (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -297,13 +297,13 @@ The loop on transistors at each corner and input (the signoff run of commit 5ba2
 
 ![Lock transient, transistors and model](lock.png)
 
-Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.453 ns and 2.038 ns, 16.9 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
+Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.453 ns and 2.038 ns, 16.9 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
 
 ## Noise
 
 ![Phase noise by source](noise.png)
 
-Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
+Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
 
 Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50826 ps at tt, 1.58442 ps at ss, 1.30077 ps at ff.
 
@@ -412,29 +412,29 @@ wireload: 20 rows, 68 points compared; 0 failures
 
 ## Run time
 
-CPU minutes per bench and per fault's rerun in the signoff run of commit 5ba2b44 on 2026-12-22 15:46 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
+CPU minutes per bench and per fault's rerun in the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 2.7 | 0.5 |
-| flow | 1 | 4.1 | 4.1 |
-| line | 6 | 17.5 | 3.3 |
+| divider | 6 | 2.5 | 0.5 |
+| flow | 1 | 3.7 | 3.7 |
+| line | 6 | 16.8 | 3.2 |
 | logic (wall time) | 1 | 0.1 | 0.1 |
-| loop | 6 | 57.3 | 11.5 |
-| model | 6 | 25.8 | 5.1 |
-| noise | 3 | 10.8 | 3.7 |
-| spacing | 1 | 16.4 | 16.4 |
-| standby | 1 | 1.3 | 1.3 |
+| loop | 6 | 50.5 | 9.9 |
+| model | 6 | 23.3 | 4.7 |
+| noise | 3 | 9.7 | 3.6 |
+| spacing | 1 | 14.3 | 14.3 |
+| standby | 1 | 1.2 | 1.2 |
 | fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
 | fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
-| fault div2_restart_parity_lost: model | 1 | 3.6 | 3.6 |
-| fault div2_slave_on_master_phase: divider | 6 | 4.7 | 0.9 |
-| fault flow_no_hold_margin: flow | 1 | 4.0 | 4.0 |
-| fault flow_timing_repair_skipped: flow | 1 | 4.0 | 4.0 |
-| fault hold_switch_plain: model (wall time) | 1 | 3.6 | 3.6 |
-| benches | 31 | 136.0 | |
-| faults' reruns | 12 | 20.0 | |
-| all | 43 | 156.0 | |
+| fault div2_restart_parity_lost: model | 1 | 3.7 | 3.7 |
+| fault div2_slave_on_master_phase: divider | 6 | 4.5 | 0.8 |
+| fault flow_no_hold_margin: flow | 1 | 3.8 | 3.8 |
+| fault flow_timing_repair_skipped: flow | 1 | 3.7 | 3.7 |
+| fault hold_switch_plain: model (wall time) | 1 | 3.7 | 3.7 |
+| benches | 31 | 122.2 | |
+| faults' reruns | 12 | 19.6 | |
+| all | 43 | 141.8 | |
 
 ## Pending
 
@@ -443,7 +443,7 @@ What is not built yet or not met, with its reason and best figure (signoff/pendi
 Rows built and not met (figures from the CI run named in the README):
 
 - `stretch-random-jitter`: open (a stretch row, a note to signoff, so listed under a key of its own): rj_rms_ps 1.508 / 1.585 / 1.301 ps at tt / ss / ff against 0.3 (noise bench, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz, the CI run of 2026-12-22 named in the README; 1.422 / 1.522 / 1.191 on the cell before the shared rails); cpbias's bias noise is 60 % of the variance at tt (1.17 ps: its replica and diodes move every cell together), the line cells 0.68 ps and the front cells 0.59 ps, the rail devices and the 2-fin keepers among the largest of the cells'. By analysis the cells alone need about six times their charge and overdrive per edge, near the whole 4 mW active power row, so the row is out of reach of this cell at this power; no attempt recorded yet (doc/notes/noise-random-jitter.md)
-- `haktap:spec:phase_spacing`: open: worst 6.60 ps against 4 (ss, 8 fixed seeds, spacing bench, the CI run of 2026-12-22 named in the README, 8c35d7d), with the inversion servo in the core and in the bench's deck, its tp - tn held and searched with Vc to its zero charge (S-10), mismatch drawn once per device (R5-1: 762 devices) and each seed on the band its own logic takes, inside that band's window (R5-4: seven seeds on band 1, seed 7 on band 2); 10.48 ps without the servo (the run of 24541d5). The worst is now an ordinary step (seed 1): the other fourteen steps are 2.73 ps rms, worst 6.60 ps, and the one-device sweep gives an ordinary step 3.00 ps sigma against the 0.95 ps budget (the next issue's, the cell's delay gain per gate volt). p7 to p8 is 2.07 ps rms (4.34 without the servo) and p15 to p0 1.85: the servo leaves their difference at its own offset (about 1 ps sigma at ss) and their sum, which the detector sets through T8 and the buffers of p0 and d8b, moves with the ordinary steps. Eight attempts of the spacing issues and the servo's are recorded in doc/notes/spacing-split-devices.md
+- `haktap:spec:phase_spacing`: open: worst 6.60 ps against 4 (ss, 8 fixed seeds, spacing bench, the CI run of 2026-12-22 named in the README, 8c35d7d), with the inversion servo in the core and in the bench's deck, its tp - tn held and searched with Vc to its zero charge (S-10), mismatch drawn once per device (R5-1: 762 devices) and each seed on the band its own logic takes, inside that band's window (R5-4: seven seeds on band 1, seed 7 on band 2); 10.48 ps without the servo (the run of 24541d5). The worst is now an ordinary step (seed 1): the other fourteen steps are 2.73 ps rms, worst 6.60 ps, and the one-device sweep gives an ordinary step 3.00 ps sigma against the 0.95 ps budget (the next issue's, the cell's delay gain per gate volt). p7 to p8 is 2.07 ps rms (4.34 without the servo) and p15 to p0 1.85: the servo leaves their difference at its own offset (about 1 ps sigma at ss) and their sum, which the detector sets through T8 and the buffers of p0 and d8b, moves with the ordinary steps. Eight attempts of the spacing issues and the servo's are recorded in doc/notes/spacing-split-devices.md; the ordinary-step issue's three attempts on the rails' gain per gate volt took the sweep's ordinary step to 1.90, 1.96 and 2.23 ps, and none kept the bands covering 198 to 328 ps at both wire loads with 35 % overlap and band 7 toggling at ss 0 C (the best, attempt 3, band_low 208.9 ps at ss 0 C with the wire doubled; its spacing run, other steps 2.36 ps rms against 2.73, worst 7.39 ps on its own draws): the rails' current headroom at the band's top bounds their gm/I, so the product cell stays and the row stays unmet at its best figure (doc/notes/dcell-gain-per-gate-volt.md)
 
 Faults not caught (signoff's faults check; the notes name the runs):
 
