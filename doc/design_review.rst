@@ -272,7 +272,7 @@ figure not rerun on the new cell says so.
      - medium
      - Band weights that keep every CI lock point inside a band's middle at both loads, or the rails fitted near the guards (the phase-spacing issue).
      - make wireload (model_agreement at 0.3 fF).
-     - open: on the shared-rail cell tt, 4.8 GHz holds with the wire doubled (15.0 %, no lock near a guard), but ff, 4.8 GHz misses there, 26.4 % with band 3 locked a quarter into its middle (``make wireload`` on the clone of the CI run of 2026-12-22; wireload-model_agreement): not a guard and not the bias load; the cause is open.
+     - shown: with the servo in the core every point holds at both loads, tt 4.8 GHz at 13.5 % and ff 4.8 GHz at 19.93 % with the wire doubled, a margin of 0.07 points (``make wireload`` on the clone of the clean-clone CI run of 41f82f4, the ordinary-step issue's session; 26.4 % in the run on 09a065e); the thin margin is R5-2's, still open.
    * - R4-6
      - A resistor ring on the lane buffers averages almost nothing.
      - Neighbouring edges of 12 ps at 31 ps spacing barely overlap, so each neighbour moves a node by about 4 %; frozen in standby the ring draws about 55 uW.
@@ -419,7 +419,7 @@ figure not rerun on the new cell says so.
      - high
      - Every table from a deck that drives and loads its block as the core does; the loop run checks the model in the core.
      - Loop bench's in-core comparisons; model_agreement at both wire loads.
-     - open: for the issue on the model as the core runs (wireload-model_agreement on ``signoff/pending``).
+     - open: for the issue on the model as the core runs (model-in-core on ``signoff/pending``); model_agreement holds at both loads in the wire-load run of 41f82f4, 19.93 % at ff 4.8 GHz with the wire doubled, by 0.07 points.
    * - R5-3
      - The loop is not first order, and its gain is judged on the wrong figure.
      - The pump rails' common mode settles with 1/e 1.3 ns at tt and 2.7 ns at ss, about 2x from the loop's 1.45-5.54 ns; Kdl I/C stands 6-54 % above the settling.

@@ -1,6 +1,6 @@
 # Haktap datasheet
 
-Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
+Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
 
 ## What it is
 
@@ -137,7 +137,7 @@ The logic's counts in time at the ends of the input range (clk_logic is ckin/32:
 | loss of lock (LOSS_N) | 4 | 40 ns | 26.7 ns |
 | drift and hop ignored after wake (WAKE_N) | 16 | 160 ns | 107 ns |
 
-Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
+Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
@@ -172,11 +172,11 @@ The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into
 
 ![Wake after standby on the model](wake.png)
 
-Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3418 V at lock to 0.3411 V after standby (wake_3.2.log), and the phase settles 18.23 ns after wake and stays within 0.912 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3465 V at lock to 0.3458 V after standby (wake_4.0.log), and the phase settles 15.106 ns after wake and stays within 0.872 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3643 V at lock to 0.3632 V after standby (wake_4.8.log), and the phase settles 13.424 ns after wake and stays within 0.901 ps to the run's end (1500 ns).
+Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3418 V at lock to 0.3411 V after standby (wake_3.2.log), and the phase settles 18.23 ns after wake and stays within 0.912 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3465 V at lock to 0.3458 V after standby (wake_4.0.log), and the phase settles 15.106 ns after wake and stays within 0.872 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3643 V at lock to 0.3632 V after standby (wake_4.8.log), and the phase settles 13.424 ns after wake and stays within 0.901 ps to the run's end (1500 ns).
 
 ## Results per corner
 
-From the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores, verdict OPEN.
+From the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores, verdict OPEN.
 
 Each row of the specification as the limits lock it:
 
@@ -266,9 +266,9 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 | model_agreement | ss fin=4800000000.0 | at most 20 % | 9.092 % | +10.908 % | +54.5 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
 | model_agreement | ff fin=3200000000.0 | at most 20 % | 2.366 % | +17.634 % | +88.2 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
 | model_agreement | ff fin=4800000000.0 | at most 20 % | 3.025 % | +16.975 % | +84.9 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
-| random_jitter | tt | at most 0.3 ps | 1.50826 ps | -1.20826 ps | -402.8 % | missed | schematic | noise, spec/noise/tt |
-| random_jitter | ss | at most 0.3 ps | 1.58442 ps | -1.28442 ps | -428.1 % | missed | schematic | noise, spec/noise/ss |
-| random_jitter | ff | at most 0.3 ps | 1.30077 ps | -1.00077 ps | -333.6 % | missed | schematic | noise, spec/noise/ff |
+| random_jitter | tt | at most 0.3 ps | 1.50844 ps | -1.20844 ps | -402.8 % | missed | schematic | noise, spec/noise/tt |
+| random_jitter | ss | at most 0.3 ps | 1.58474 ps | -1.28474 ps | -428.2 % | missed | schematic | noise, spec/noise/ss |
+| random_jitter | ff | at most 0.3 ps | 1.30091 ps | -1.00091 ps | -333.6 % | missed | schematic | noise, spec/noise/ff |
 | standby_power | tt | at most 50 uW | 28.969 uW | +21.031 uW | +42.1 % | met | schematic | standby, spec/standby/tt |
 | logic_bench | tt | at most 0 | 0 | +0 |  | met | configured | logic, spec/logic/tt |
 | logic_reset | tt | at most 0 | 0 | +0 |  | met | configured | logic, spec/logic/tt |
@@ -280,11 +280,11 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 
 ![Delay against Vc for every band](tuning.png)
 
-Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
+Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
 
 ## Loop
 
-The loop on transistors at each corner and input (the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
+The loop on transistors at each corner and input (the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I pump (uA) | a | spe (ps) | DJ p-p (ps) | power (mW) | tau transistors (ns) | tau model (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -297,33 +297,33 @@ The loop on transistors at each corner and input (the signoff run of commit 50f4
 
 ![Lock transient, transistors and model](lock.png)
 
-Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.453 ns and 2.038 ns, 16.9 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
+Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.453 ns and 2.038 ns, 16.9 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
 
 ## Noise
 
 ![Phase noise by source](noise.png)
 
-Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
+Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
 
-Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50826 ps at tt, 1.58442 ps at ss, 1.30077 ps at ff.
+Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50844 ps at tt, 1.58474 ps at ss, 1.30091 ps at ff.
 
 | corner | group | rj rms (ps) | share (%) |
 |---|---|---|---|
 | tt | line cells | 0.6825 | 20.5 |
-| tt | front cells | 0.591 | 15.4 |
-| tt | phase buffers | 0.1796 | 1.4 |
+| tt | front cells | 0.591 | 15.3 |
+| tt | phase buffers | 0.1811 | 1.4 |
 | tt | div2 | 0.2101 | 1.9 |
 | tt | cpbias | 1.17 | 60.2 |
 | tt | loopcap | 0.1184 | 0.6 |
 | ss | line cells | 0.7631 | 23.2 |
 | ss | front cells | 0.6609 | 17.4 |
-| ss | phase buffers | 0.2631 | 2.8 |
+| ss | phase buffers | 0.265 | 2.8 |
 | ss | div2 | 0.3142 | 3.9 |
 | ss | cpbias | 1.145 | 52.2 |
 | ss | loopcap | 0.108 | 0.5 |
 | ff | line cells | 0.5788 | 19.8 |
 | ff | front cells | 0.5012 | 14.8 |
-| ff | phase buffers | 0.1523 | 1.4 |
+| ff | phase buffers | 0.1536 | 1.4 |
 | ff | div2 | 0.1648 | 1.6 |
 | ff | cpbias | 1.022 | 61.8 |
 | ff | loopcap | 0.1017 | 0.6 |
@@ -332,50 +332,50 @@ Random jitter by block group (contributors.csv of the same runs), an estimate fr
 
 Every row with the wire load doubled beside the nominal run, from doc/wireload.md, which `make wireload` generates; its first lines name the two runs that made it, which need not be the run above.
 
-Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit 09a065e; do not edit it by hand.
-Nominal run, 0.15 fF a net: build/signoff/haktap, verdict OPEN, report.json of 2026-12-22 02:26 UTC.
-Wire run, 0.3 fF a net: build/signoff/wireload, verdict FAIL, report.json of 2026-12-22 02:45 UTC.
+Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit 41f82f4-dirty; do not edit it by hand.
+Nominal run, 0.15 fF a net: /tmp/ci7/main/build/signoff/haktap, verdict OPEN, report.json of 2026-12-22 21:16 UTC.
+Wire run, 0.3 fF a net: build/signoff/wireload, verdict OPEN, report.json of 2026-12-22 21:36 UTC.
 Both runs were made on the same decks and circuits (their reports' input hashes). The margin is in the row's unit and as a share of the limit, the move in the unit and in points of that share.
 
 | row | corner | limit | figure 0.15 fF | margin | figure 0.3 fF | margin | move |
 |---|---|---|---|---|---|---|---|
-| band_low | tt temp=0 | at most 198 ps | 107.594 ps | +90.406 ps (+45.7 %) | 125.358 ps | +72.642 ps (+36.7 %) | +17.764 ps (-9.0 pt) |
-| band_low | tt temp=105 | at most 198 ps | 108.529 ps | +89.471 ps (+45.2 %) | 126.164 ps | +71.836 ps (+36.3 %) | +17.635 ps (-8.9 pt) |
-| band_low | ss temp=0 | at most 198 ps | 141.233 ps | +56.767 ps (+28.7 %) | 170.046 ps | +27.954 ps (+14.1 %) | +28.813 ps (-14.6 pt) |
-| band_low | ss temp=105 | at most 198 ps | 139.759 ps | +58.241 ps (+29.4 %) | 167.613 ps | +30.387 ps (+15.3 %) | +27.854 ps (-14.1 pt) |
-| band_low | ff temp=0 | at most 198 ps | 87.05 ps | +110.95 ps (+56.0 %) | 97.763 ps | +100.237 ps (+50.6 %) | +10.713 ps (-5.4 pt) |
-| band_low | ff temp=105 | at most 198 ps | 89.152 ps | +108.848 ps (+55.0 %) | 99.959 ps | +98.041 ps (+49.5 %) | +10.807 ps (-5.5 pt) |
-| band_high | tt temp=0 | at least 328 ps | 662.52 ps | +334.52 ps (+102.0 %) | 666.11 ps | +338.11 ps (+103.1 %) | +3.59 ps (+1.1 pt) |
-| band_high | tt temp=105 | at least 328 ps | 495.01 ps | +167.01 ps (+50.9 %) | 499.91 ps | +171.91 ps (+52.4 %) | +4.9 ps (+1.5 pt) |
-| band_high | ss temp=0 | at least 328 ps | 1107.97 ps | +779.97 ps (+237.8 %) | 1114.37 ps | +786.37 ps (+239.7 %) | +6.4 ps (+2.0 pt) |
-| band_high | ss temp=105 | at least 328 ps | 756.64 ps | +428.64 ps (+130.7 %) | 763.86 ps | +435.86 ps (+132.9 %) | +7.22 ps (+2.2 pt) |
-| band_high | ff temp=0 | at least 328 ps | 427.6 ps | +99.6 ps (+30.4 %) | 430.3 ps | +102.3 ps (+31.2 %) | +2.7 ps (+0.8 pt) |
-| band_high | ff temp=105 | at least 328 ps | 335.85 ps | +7.85 ps (+2.4 %) | 338.84 ps | +10.84 ps (+3.3 %) | +2.99 ps (+0.9 pt) |
-| band_overlap | tt temp=0 | at least 10 % | 57.7303 % | +47.7303 % (+477.3 %) | 64.35 % | +54.35 % (+543.5 %) | +6.6197 % (+66.2 pt) |
-| band_overlap | tt temp=105 | at least 10 % | 44.9607 % | +34.9607 % (+349.6 %) | 55.855 % | +45.855 % (+458.5 %) | +10.8943 % (+108.9 pt) |
-| band_overlap | ss temp=0 | at least 10 % | 54.867 % | +44.867 % (+448.7 %) | 64.7841 % | +54.7841 % (+547.8 %) | +9.9171 % (+99.2 pt) |
-| band_overlap | ss temp=105 | at least 10 % | 39.254 % | +29.254 % (+292.5 %) | 50.7594 % | +40.7594 % (+407.6 %) | +11.5054 % (+115.1 pt) |
-| band_overlap | ff temp=0 | at least 10 % | 63.7604 % | +53.7604 % (+537.6 %) | 72.0036 % | +62.0036 % (+620.0 %) | +8.2432 % (+82.4 pt) |
-| band_overlap | ff temp=105 | at least 10 % | 51.6044 % | +41.6044 % (+416.0 %) | 59.8986 % | +49.8986 % (+499.0 %) | +8.2942 % (+82.9 pt) |
+| band_low | tt temp=0 | at most 198 ps | 107.709 ps | +90.291 ps (+45.6 %) | 125.461 ps | +72.539 ps (+36.6 %) | +17.752 ps (-9.0 pt) |
+| band_low | tt temp=105 | at most 198 ps | 108.64 ps | +89.36 ps (+45.1 %) | 126.265 ps | +71.735 ps (+36.2 %) | +17.625 ps (-8.9 pt) |
+| band_low | ss temp=0 | at most 198 ps | 141.594 ps | +56.406 ps (+28.5 %) | 170.362 ps | +27.638 ps (+14.0 %) | +28.768 ps (-14.5 pt) |
+| band_low | ss temp=105 | at most 198 ps | 140.115 ps | +57.885 ps (+29.2 %) | 167.923 ps | +30.077 ps (+15.2 %) | +27.808 ps (-14.0 pt) |
+| band_low | ff temp=0 | at most 198 ps | 86.974 ps | +111.026 ps (+56.1 %) | 97.691 ps | +100.309 ps (+50.7 %) | +10.717 ps (-5.4 pt) |
+| band_low | ff temp=105 | at most 198 ps | 89.063 ps | +108.937 ps (+55.0 %) | 99.877 ps | +98.123 ps (+49.6 %) | +10.814 ps (-5.5 pt) |
+| band_high | tt temp=0 | at least 328 ps | 662.69 ps | +334.69 ps (+102.0 %) | 666.28 ps | +338.28 ps (+103.1 %) | +3.59 ps (+1.1 pt) |
+| band_high | tt temp=105 | at least 328 ps | 495.14 ps | +167.14 ps (+51.0 %) | 500.03 ps | +172.03 ps (+52.4 %) | +4.89 ps (+1.5 pt) |
+| band_high | ss temp=0 | at least 328 ps | 1108.46 ps | +780.46 ps (+237.9 %) | 1114.83 ps | +786.83 ps (+239.9 %) | +6.37 ps (+1.9 pt) |
+| band_high | ss temp=105 | at least 328 ps | 757.12 ps | +429.12 ps (+130.8 %) | 764.29 ps | +436.29 ps (+133.0 %) | +7.17 ps (+2.2 pt) |
+| band_high | ff temp=0 | at least 328 ps | 427.5 ps | +99.5 ps (+30.3 %) | 430.21 ps | +102.21 ps (+31.2 %) | +2.71 ps (+0.8 pt) |
+| band_high | ff temp=105 | at least 328 ps | 335.7 ps | +7.7 ps (+2.3 %) | 338.7 ps | +10.7 ps (+3.3 %) | +3 ps (+0.9 pt) |
+| band_overlap | tt temp=0 | at least 10 % | 57.7668 % | +47.7668 % (+477.7 %) | 64.377 % | +54.377 % (+543.8 %) | +6.6102 % (+66.1 pt) |
+| band_overlap | tt temp=105 | at least 10 % | 45.0221 % | +35.0221 % (+350.2 %) | 55.8883 % | +45.8883 % (+458.9 %) | +10.8662 % (+108.7 pt) |
+| band_overlap | ss temp=0 | at least 10 % | 54.9868 % | +44.9868 % (+449.9 %) | 64.8537 % | +54.8537 % (+548.5 %) | +9.8669 % (+98.7 pt) |
+| band_overlap | ss temp=105 | at least 10 % | 39.3658 % | +29.3658 % (+293.7 %) | 50.8404 % | +40.8404 % (+408.4 %) | +11.4746 % (+114.7 pt) |
+| band_overlap | ff temp=0 | at least 10 % | 63.7266 % | +53.7266 % (+537.3 %) | 71.9755 % | +61.9755 % (+619.8 %) | +8.2489 % (+82.5 pt) |
+| band_overlap | ff temp=105 | at least 10 % | 51.5737 % | +41.5737 % (+415.7 %) | 59.8555 % | +49.8555 % (+498.6 %) | +8.2818 % (+82.8 pt) |
 | divider_toggle | tt temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
 | divider_toggle | tt temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 8 GHz | +3 GHz (+60.0 %) | -4 GHz (-80.0 pt) |
 | divider_toggle | ss temp=0 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.075 ps | +2.925 ps (+97.5 %) | 0.138 ps | +2.862 ps (+95.4 %) | +0.063 ps (-2.1 pt) |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.026 ps | +2.974 ps (+99.1 %) | 0.005 ps | +2.995 ps (+99.8 %) | -0.021 ps (+0.7 pt) |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.046 ps | +2.954 ps (+98.5 %) | 0.129 ps | +2.871 ps (+95.7 %) | +0.083 ps (-2.8 pt) |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.131 ps | +2.869 ps (+95.6 %) | 0.018 ps | +2.982 ps (+99.4 %) | -0.113 ps (+3.8 pt) |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.093 ps | +2.907 ps (+96.9 %) | 0.049 ps | +2.951 ps (+98.4 %) | -0.044 ps (+1.5 pt) |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.117 ps | +2.883 ps (+96.1 %) | 0.001 ps | +2.999 ps (+100.0 %) | -0.116 ps (+3.9 pt) |
-| phase_spacing | ss | at most 4 ps | 8.489 ps | -4.489 ps (-112.2 %) | 7.552 ps | -3.552 ps (-88.8 %) | -0.937 ps (+23.4 pt) |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.15 ps | +1.85 ps (+92.5 %) | 0.22 ps | +1.78 ps (+89.0 %) | +0.07 ps (-3.5 pt) |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.208 ps | +1.792 ps (+89.6 %) | 0.231 ps | +1.769 ps (+88.4 %) | +0.023 ps (-1.2 pt) |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.211 ps | +1.789 ps (+89.5 %) | 0.294 ps | +1.706 ps (+85.3 %) | +0.083 ps (-4.2 pt) |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.266 ps | +1.734 ps (+86.7 %) | 0.088 ps | +1.912 ps (+95.6 %) | -0.178 ps (+8.9 pt) |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.091 ps | +1.909 ps (+95.5 %) | 0.125 ps | +1.875 ps (+93.8 %) | +0.034 ps (-1.7 pt) |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.118 ps | +1.882 ps (+94.1 %) | 0.107 ps | +1.893 ps (+94.7 %) | -0.011 ps (+0.5 pt) |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.002 ps | +2.998 ps (+99.9 %) | 0.105 ps | +2.895 ps (+96.5 %) | +0.103 ps (-3.4 pt) |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.034 ps | +2.966 ps (+98.9 %) | 0.026 ps | +2.974 ps (+99.1 %) | -0.008 ps (+0.3 pt) |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.059 ps | +2.941 ps (+98.0 %) | 0.147 ps | +2.853 ps (+95.1 %) | +0.088 ps (-2.9 pt) |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.148 ps | +2.852 ps (+95.1 %) | 0.03 ps | +2.97 ps (+99.0 %) | -0.118 ps (+3.9 pt) |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.054 ps | +2.946 ps (+98.2 %) | 0.108 ps | +2.892 ps (+96.4 %) | +0.054 ps (-1.8 pt) |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.094 ps | +2.906 ps (+96.9 %) | 0.044 ps | +2.956 ps (+98.5 %) | -0.05 ps (+1.7 pt) |
+| phase_spacing | ss | at most 4 ps | 6.601 ps | -2.601 ps (-65.0 %) | 7.497 ps | -3.497 ps (-87.4 %) | +0.896 ps (-22.4 pt) |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.081 ps | +1.919 ps (+96.0 %) | 0.338 ps | +1.662 ps (+83.1 %) | +0.257 ps (-12.9 pt) |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.191 ps | +1.809 ps (+90.5 %) | 0.24 ps | +1.76 ps (+88.0 %) | +0.049 ps (-2.5 pt) |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.176 ps | +1.824 ps (+91.2 %) | 0.277 ps | +1.723 ps (+86.1 %) | +0.101 ps (-5.1 pt) |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.179 ps | +1.821 ps (+91.0 %) | 0.078 ps | +1.922 ps (+96.1 %) | -0.101 ps (+5.0 pt) |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.436 ps | +1.564 ps (+78.2 %) | 0.273 ps | +1.727 ps (+86.3 %) | -0.163 ps (+8.1 pt) |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.106 ps | +1.894 ps (+94.7 %) | 0.226 ps | +1.774 ps (+88.7 %) | +0.12 ps (-6.0 pt) |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
@@ -385,23 +385,23 @@ Both runs were made on the same decks and circuits (their reports' input hashes)
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +1.8897 us (+75.6 %) | 0.6103 us | +1.8897 us (+75.6 %) | +0 us (+0.0 pt) |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.6503 us | +1.8497 us (+74.0 %) | 0.7003 us | +1.7997 us (+72.0 %) | +0.05 us (-2.0 pt) |
-| cold_lock | ss temp=0 | at most 2.5 us | 0.3903 us | +2.1097 us (+84.4 %) | 0.4303 us | +2.0697 us (+82.8 %) | +0.04 us (-1.6 pt) |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.7803 us | +1.7197 us (+68.8 %) | 0.7003 us | +1.7997 us (+72.0 %) | -0.08 us (+3.2 pt) |
+| cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +2.0697 us (+82.8 %) | 0.4303 us | +2.0697 us (+82.8 %) | +0 us (+0.0 pt) |
 | cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us (+80.4 %) | 0.5203 us | +1.9797 us (+79.2 %) | +0.03 us (-1.2 pt) |
-| cold_lock | ff temp=0 | at most 2.5 us | 0.8603 us | +1.6397 us (+65.6 %) | 0.9003 us | +1.5997 us (+64.0 %) | +0.04 us (-1.6 pt) |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9003 us | +1.5997 us (+64.0 %) | 0.9103 us | +1.5897 us (+63.6 %) | +0.01 us (-0.4 pt) |
-| standby_return | ff temp=105 | at most 100 ns | 16.992 ns | +83.008 ns (+83.0 %) | 17.617 ns | +82.383 ns (+82.4 %) | +0.625 ns (-0.6 pt) |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.8364 mW | +2.1636 mW (+54.1 %) | 1.899 mW | +2.101 mW (+52.5 %) | +0.0626 mW (-1.6 pt) |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 16.156 % | +3.844 % (+19.2 %) | 12.101 % | +7.899 % (+39.5 %) | -4.055 % (+20.3 pt) |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 17.779 % | +2.221 % (+11.1 %) | 15.013 % | +4.987 % (+24.9 %) | -2.766 % (+13.8 pt) |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 15.75 % | +4.25 % (+21.2 %) | 3.975 % | +16.025 % (+80.1 %) | -11.775 % (+58.9 pt) |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.922 % | +10.078 % (+50.4 %) | 16.982 % | +3.018 % (+15.1 %) | +7.06 % (-35.3 pt) |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 9.428 % | +10.572 % (+52.9 %) | 4.47 % | +15.53 % (+77.7 %) | -4.958 % (+24.8 pt) |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 10.53 % | +9.47 % (+47.4 %) | 26.39 % | -6.39 % (-31.9 %) | +15.86 % (-79.3 pt) |
-| random_jitter | tt | at most 0.3 ps | 1.50834 ps | -1.20834 ps (-402.8 %) | 1.47278 ps | -1.17278 ps (-390.9 %) | -0.03556 ps (+11.9 pt) |
-| random_jitter | ss | at most 0.3 ps | 1.58903 ps | -1.28903 ps (-429.7 %) | 1.40658 ps | -1.10658 ps (-368.9 %) | -0.18245 ps (+60.8 pt) |
-| random_jitter | ff | at most 0.3 ps | 1.29866 ps | -0.99866 ps (-332.9 %) | 1.23939 ps | -0.93939 ps (-313.1 %) | -0.05927 ps (+19.8 pt) |
-| standby_power | tt | at most 50 uW | 28.9317 uW | +21.0683 uW (+42.1 %) | 33.9696 uW | +16.0304 uW (+32.1 %) | +5.0379 uW (-10.1 pt) |
+| cold_lock | ff temp=0 | at most 2.5 us | 0.9903 us | +1.5097 us (+60.4 %) | 0.8603 us | +1.6397 us (+65.6 %) | -0.13 us (+5.2 pt) |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +1.5597 us (+62.4 %) | 0.9503 us | +1.5497 us (+62.0 %) | +0.01 us (-0.4 pt) |
+| standby_return | ff temp=105 | at most 100 ns | 18.23 ns | +81.77 ns (+81.8 %) | 18.854 ns | +81.146 ns (+81.1 %) | +0.624 ns (-0.6 pt) |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.9561 mW | +2.0439 mW (+51.1 %) | 2.0276 mW | +1.9724 mW (+49.3 %) | +0.0715 mW (-1.8 pt) |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 18.819 % | +1.181 % (+5.9 %) | 14.289 % | +5.711 % (+28.6 %) | -4.53 % (+22.6 pt) |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.912 % | +3.088 % (+15.4 %) | 13.485 % | +6.515 % (+32.6 %) | -3.427 % (+17.1 pt) |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 19.105 % | +0.895 % (+4.5 %) | 0.447 % | +19.553 % (+97.8 %) | -18.658 % (+93.3 pt) |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.092 % | +10.908 % (+54.5 %) | 16.882 % | +3.118 % (+15.6 %) | +7.79 % (-39.0 pt) |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 2.366 % | +17.634 % (+88.2 %) | 0.059 % | +19.941 % (+99.7 %) | -2.307 % (+11.5 pt) |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 3.025 % | +16.975 % (+84.9 %) | 19.932 % | +0.068 % (+0.3 %) | +16.907 % (-84.5 pt) |
+| random_jitter | tt | at most 0.3 ps | 1.50844 ps | -1.20844 ps (-402.8 %) | 1.47044 ps | -1.17044 ps (-390.1 %) | -0.038 ps (+12.7 pt) |
+| random_jitter | ss | at most 0.3 ps | 1.58474 ps | -1.28474 ps (-428.2 %) | 1.40295 ps | -1.10295 ps (-367.6 %) | -0.18179 ps (+60.6 pt) |
+| random_jitter | ff | at most 0.3 ps | 1.30091 ps | -1.00091 ps (-333.6 %) | 1.23956 ps | -0.93956 ps (-313.2 %) | -0.06135 ps (+20.4 pt) |
+| standby_power | tt | at most 50 uW | 28.969 uW | +21.031 uW (+42.1 %) | 34.008 uW | +15.992 uW (+32.0 %) | +5.039 uW (-10.1 pt) |
 | logic_bench | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
 | logic_reset | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
 | flow_routed | tt | at most 0 | 0 | +0 | 0 | +0 | +0 |
@@ -412,29 +412,29 @@ wireload: 20 rows, 68 points compared; 0 failures
 
 ## Run time
 
-CPU minutes per bench and per fault's rerun in the signoff run of commit 50f42f7 on 2026-12-22 19:27 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
+CPU minutes per bench and per fault's rerun in the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
 
 | bench | runs | CPU minutes | longest run (min) |
 |---|---|---|---|
-| divider | 6 | 2.5 | 0.5 |
-| flow | 1 | 3.7 | 3.7 |
-| line | 6 | 16.8 | 3.2 |
-| logic (wall time) | 1 | 0.1 | 0.1 |
-| loop | 6 | 50.5 | 9.9 |
-| model | 6 | 23.3 | 4.7 |
-| noise | 3 | 9.7 | 3.6 |
-| spacing | 1 | 14.3 | 14.3 |
-| standby | 1 | 1.2 | 1.2 |
+| divider | 6 | 4.0 | 0.9 |
+| flow | 1 | 3.5 | 3.5 |
+| line | 6 | 22.1 | 4.1 |
+| logic (wall time) | 1 | 0.0 | 0.0 |
+| loop | 6 | 56.0 | 10.7 |
+| model | 6 | 23.1 | 4.6 |
+| noise | 3 | 9.9 | 3.4 |
+| spacing | 1 | 15.4 | 15.4 |
+| standby | 1 | 1.4 | 1.4 |
 | fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
 | fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
-| fault div2_restart_parity_lost: model | 1 | 3.7 | 3.7 |
-| fault div2_slave_on_master_phase: divider | 6 | 4.5 | 0.8 |
-| fault flow_no_hold_margin: flow | 1 | 3.8 | 3.8 |
-| fault flow_timing_repair_skipped: flow | 1 | 3.7 | 3.7 |
-| fault hold_switch_plain: model (wall time) | 1 | 3.7 | 3.7 |
-| benches | 31 | 122.2 | |
-| faults' reruns | 12 | 19.6 | |
-| all | 43 | 141.8 | |
+| fault div2_restart_parity_lost: model | 1 | 3.3 | 3.3 |
+| fault div2_slave_on_master_phase: divider | 6 | 4.5 | 0.9 |
+| fault flow_no_hold_margin: flow | 1 | 3.6 | 3.6 |
+| fault flow_timing_repair_skipped: flow | 1 | 3.5 | 3.5 |
+| fault hold_switch_plain: model (wall time) | 1 | 3.3 | 3.3 |
+| benches | 31 | 135.4 | |
+| faults' reruns | 12 | 18.5 | |
+| all | 43 | 153.9 | |
 
 ## Pending
 
@@ -443,7 +443,7 @@ What is not built yet or not met, with its reason and best figure (signoff/pendi
 Rows built and not met (figures from the CI run named in the README):
 
 - `stretch-random-jitter`: open (a stretch row, a note to signoff, so listed under a key of its own): rj_rms_ps 1.508 / 1.585 / 1.301 ps at tt / ss / ff against 0.3 (noise bench, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz, the CI run of 2026-12-22 named in the README; 1.422 / 1.522 / 1.191 on the cell before the shared rails); cpbias's bias noise is 60 % of the variance at tt (1.17 ps: its replica and diodes move every cell together), the line cells 0.68 ps and the front cells 0.59 ps, the rail devices and the 2-fin keepers among the largest of the cells'. By analysis the cells alone need about six times their charge and overdrive per edge, near the whole 4 mW active power row, so the row is out of reach of this cell at this power; no attempt recorded yet (doc/notes/noise-random-jitter.md)
-- `haktap:spec:phase_spacing`: open: worst 6.60 ps against 4 (ss, 8 fixed seeds, spacing bench, the CI run of 2026-12-22 named in the README, 8c35d7d), with the inversion servo in the core and in the bench's deck, its tp - tn held and searched with Vc to its zero charge (S-10), mismatch drawn once per device (R5-1: 762 devices) and each seed on the band its own logic takes, inside that band's window (R5-4: seven seeds on band 1, seed 7 on band 2); 10.48 ps without the servo (the run of 24541d5). The worst is now an ordinary step (seed 1): the other fourteen steps are 2.73 ps rms, worst 6.60 ps, and the one-device sweep gives an ordinary step 3.00 ps sigma against the 0.95 ps budget (the next issue's, the cell's delay gain per gate volt). p7 to p8 is 2.07 ps rms (4.34 without the servo) and p15 to p0 1.85: the servo leaves their difference at its own offset (about 1 ps sigma at ss) and their sum, which the detector sets through T8 and the buffers of p0 and d8b, moves with the ordinary steps. Eight attempts of the spacing issues and the servo's are recorded in doc/notes/spacing-split-devices.md; the ordinary-step issue's three attempts on the rails' gain per gate volt took the sweep's ordinary step to 1.90, 1.96 and 2.23 ps, and none kept the bands covering 198 to 328 ps at both wire loads with 35 % overlap and band 7 toggling at ss 0 C (the best, attempt 3, band_low 208.9 ps at ss 0 C with the wire doubled; its spacing run, other steps 2.36 ps rms against 2.73, worst 7.39 ps on its own draws): the rails' current headroom at the band's top bounds their gm/I, so the product cell stays and the row stays unmet at its best figure (doc/notes/dcell-gain-per-gate-volt.md)
+- `haktap:spec:phase_spacing`: open: worst 6.60 ps against 4 (ss, 8 fixed seeds, spacing bench, the CI run of 2026-12-22 named in the README, 8c35d7d, and the same in the clean-clone CI runs of 50f42f7 and 41f82f4), with the inversion servo in the core and in the bench's deck, its tp - tn held and searched with Vc to its zero charge (S-10), mismatch drawn once per device (R5-1: 762 devices) and each seed on the band its own logic takes, inside that band's window (R5-4: seven seeds on band 1, seed 7 on band 2); 10.48 ps without the servo (the run of 24541d5). The worst is now an ordinary step (seed 1): the other fourteen steps are 2.73 ps rms, worst 6.60 ps, and the one-device sweep gives an ordinary step 3.00 ps sigma against the 0.95 ps budget (the next issue's, the cell's delay gain per gate volt). p7 to p8 is 2.07 ps rms (4.34 without the servo) and p15 to p0 1.85: the servo leaves their difference at its own offset (about 1 ps sigma at ss) and their sum, which the detector sets through T8 and the buffers of p0 and d8b, moves with the ordinary steps. Eight attempts of the spacing issues and the servo's are recorded in doc/notes/spacing-split-devices.md; the ordinary-step issue's three attempts on the rails' gain per gate volt took the sweep's ordinary step to 1.90, 1.96 and 2.23 ps, and none kept the bands covering 198 to 328 ps at both wire loads with 35 % overlap and band 7 toggling at ss 0 C (the best, attempt 3, band_low 208.9 ps at ss 0 C with the wire doubled; its spacing run, other steps 2.36 ps rms against 2.73, worst 7.39 ps on its own draws): the rails' current headroom at the band's top bounds their gm/I, so the product cell stays and the row stays unmet at its best figure (doc/notes/dcell-gain-per-gate-volt.md)
 
 Faults not caught (signoff's faults check; the notes name the runs):
 
@@ -459,7 +459,6 @@ Parts of the specification built in part (the project's own keys):
 
 Budgets of the architecture not met (project benches; figures and runs in the README):
 
-- `budget-faults-cpu`: open: the faults' reruns took 23.4 CPU-minutes in the CI run of 2026-12-22 named in the README against the architecture's share of 19 (the whole run 159.9 against 200); the two flow faults rerun the whole flow (4.7 and 4.4) and the uncaught flow_no_hold_margin stays in as a listed miss
 - `budget-pump-overlap`: open: the pump alone shifts the phase by 0.72-0.79 ps at tt, ss, ff (pump bench lock_offset_ps, an earlier issue's session, after the pump current cut; 0.52-0.60 before) against its 0.3 ps share; four attempts in doc/notes/cpbias-overlap-charge.md
 - `budget-pump-mismatch`: open: the up and down currents differ 3.8 / 4.2 / 5.1 % at ff / tt / ss (pump bench pump_mismatch_pct, an earlier issue's session) against 5 %, and the charge of one 20 ps pulse 7.5-9.6 % (q20_mismatch_pct)
 - `budget-clamp-top`: open: vcp passes vc_top by 7.5-12.5 mV at the pump's full current (pump bench clamp_hi_err_mv, tt, ss, ff, an earlier issue's session) against 5 mV; five attempts in doc/notes/cpbias-clamp-gating.md
@@ -481,10 +480,6 @@ Crossings run once outside CI (doc/notes/crossings.md), listed rather than made 
 - `crossing-wake-step`: open: wake_step_mv 19.0 at ff 0.665 V 105 C and 7.2 at ss 0 C, against 5
 - `crossing-passives`: open: signoff sim refuses --at rspread and --at cspread on a bench whose deck text never names the parameter (detector, phbuf, pump use neither; divider, hold, vcmon, line only cspread), so the passives crossing of those ran as plain reruns of signoff's own decks (doc/notes/crossings.md)
 - `crossing-vcmon`: not run: vcmon at ss 0 C and at both passives crossings, and its offset at every crossing (a run takes over 10 minutes); hold at both passives crossings; line at the crossings other than ff 105 C with cspread 1.15
-
-Rows met at the nominal wire load and not with it doubled (`make wireload`, README's wire load section):
-
-- `wireload-model_agreement`: open: with the wire doubled the model's phase step settles 26.4 % slower than the transistors' at ff, 4.8 GHz (1/e time 1.96 ns against 1.55 ns; 10.5 % at the nominal load, 1.60 against 1.45 ns; `make wireload` on the clone of the clean-clone CI run of 09a065e, not rerun in the issue that draws mismatch once per device; 22.4 % in the run before the model took the cells' bias load from the new cell). Band 3 locks at 0.3593 V there, a quarter into the band's middle, not near a guard: on the shared-rail cell the model is slower than the transistors at ff and faster at tt at both loads (model_agreement 9.4-17.8 % at the nominal load against 0.5-11.6 % on the cell before), and neither the band weights nor the stale bias load (doc/notes/model-bias-load.md) is the cause, which is still open. The miss at tt, 4.8 GHz on the cell before (25.3 %, band 0 just above its guard, R4-5) is gone: 15.0 % with the wire doubled
 
 Findings of the review of the shared-rail landing for the issues after this one (doc/design_review.rst):
 
