@@ -698,9 +698,10 @@ fault's model run stopped without printing its CPU, so its wall time stands.
 | all | 43 | 153.9 | |
 
 That is inside the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4), and the faults' reruns, 18.5,
-are inside their share of 19; the run of 50f42f7 in the same session read 141.8 and 19.6, and the servo
-issue's run of 8c35d7d 159.9 and 23.4 on the same circuits, so the machine's speed moves these figures by
-a tenth or more and the faults' share has no room to spare. On a 2-core machine the run would need about 80 minutes against
+are inside their share of 19 in this run; the runs of 50f42f7 and of the last commit d4fbfbb in the same
+session read 141.8 and 19.6, and 146.1 and 19.4, and the servo issue's run of 8c35d7d 159.9 and 23.4 on
+the same circuits, so the machine's speed moves these figures by a tenth or more and the faults' share
+is not shown met (budget-faults-cpu stays on `signoff/pending`). On a 2-core machine the run would need about 80 minutes against
 CI's 120. In the servo issue's run of 8c35d7d the unchanged flow took 3.9 CPU-minutes
 against 8.0 in the run of 24541d5 and 3.0 in the run of 09a065e, and the first clean-clone CI run of the
 servo issue (f795c15) read 146.9 in all. What the servo cost (the figures of 8c35d7d), against that run of 24541d5 scaled by the flow's

@@ -459,6 +459,7 @@ Parts of the specification built in part (the project's own keys):
 
 Budgets of the architecture not met (project benches; figures and runs in the README):
 
+- `budget-faults-cpu`: open: the faults' reruns took 19.4 CPU-minutes in the clean-clone CI run of d4fbfbb against the architecture's share of 19 (18.5 in the run of 41f82f4 that the README names, 19.6 in the run of 50f42f7, all in the ordinary-step issue's session on the same circuits; the whole run 146.1, 153.9 and 141.8 against 200): the share is met in one run of three, so not shown met; the two flow faults rerun the whole flow (3.5-3.8 each) and the uncaught flow_no_hold_margin stays in as a listed miss
 - `budget-pump-overlap`: open: the pump alone shifts the phase by 0.72-0.79 ps at tt, ss, ff (pump bench lock_offset_ps, an earlier issue's session, after the pump current cut; 0.52-0.60 before) against its 0.3 ps share; four attempts in doc/notes/cpbias-overlap-charge.md
 - `budget-pump-mismatch`: open: the up and down currents differ 3.8 / 4.2 / 5.1 % at ff / tt / ss (pump bench pump_mismatch_pct, an earlier issue's session) against 5 %, and the charge of one 20 ps pulse 7.5-9.6 % (q20_mismatch_pct)
 - `budget-clamp-top`: open: vcp passes vc_top by 7.5-12.5 mV at the pump's full current (pump bench clamp_hi_err_mv, tt, ss, ff, an earlier issue's session) against 5 mV; five attempts in doc/notes/cpbias-clamp-gating.md
