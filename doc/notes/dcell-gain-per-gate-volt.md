@@ -68,9 +68,9 @@ the band's top allows, and the bands need that headroom at both ends of the corn
 at ss with the wire doubled wants the most current at vc_top, band_high at ff 105 C the least at
 vc_floor, and band 7 at ss 0 C enough at vc_floor to finish its edges at 1.6 GHz. So the ratio of
 band_high at ff 105 C to band_low at ss 0 C with the wire doubled must be at least 328 / 198 = 1.66;
-the best cell of the three attempts that lowered the sweep (2.23 ps) reached 342.3 / 208.9 = 1.64, and
-the one that kept every corner with room to spare (6 fins on 2 at 20 nm) locked at its band's floor with
-no gain at all (2.98 ps). The product cell stays; phase_spacing stays listed at 6.60 ps. What is left
+the attempt that came nearest (attempt 3, sweep 2.23 ps) reached 342.3 / 208.9 = 1.64, and the one at
+the least overdrive (6 fins on 2 at 20 nm, which missed only band_high at ff 105 C, 321 ps) locked at its
+band's floor with no gain at all (2.98 ps). The product cell stays; phase_spacing stays listed at 6.60 ps. What is left
 for a later issue, each with its cost: even band steps (seven decoded unary loads, about 40 devices a
 cell, budget-band-ratio), which would let each band tune 1.3 times instead of 1.6 and free the headroom;
 a wider Vc window, which moves the ladder, the guards and vcmon; and, beyond the rails, faster edges for

@@ -251,7 +251,7 @@ are on the branches named. None was taken: the product cell is unchanged.
 
 | attempt | change | sweep at ss: ordinary step / rails Nps, Nns (ps) | lock in the sweep | line bench | spacing bench |
 |---|---|---|---|---|---|
-| 1 (branch cell-gain, 4940914) | rails 3 fins at 20 nm on 1-fin 20 nm diodes: the same current at about twice the overdrive, gm/I 3.5 and 5.7 per volt at the lock | 1.90 / 0.69, 0.50 | band 1, 0.3733 V, Kdl 497 ps/V | band 0 overlaps band 1 by 22 % at ss 105 C, 26 % at tt 105 C; band 7 at vc_floor has no full edge at ss 0 C; band_low 182.7 ps at ss (about 220 with the wire doubled) | stopped: seed 2 found no zero of the servo's charge in 4 runs near band 0's floor; seed 1 read 3.50 ps near its lock; the servo's bn devices carried 2.4 times their current |
+| 1 (branch cell-gain, 4940914) | rails 3 fins at 20 nm on 1-fin 20 nm diodes: the same current at about twice the overdrive, gm/I 3.5 and 5.7 per volt at the lock | 1.90 / 0.69, 0.50 | band 1, 0.3733 V, Kdl 497 ps/V | band 0 overlaps band 1 by 22 % at ss 105 C, 26 % at tt 105 C; band 7 at vc_floor has no full edge at ss 0 C; band_low 182.7 ps at ss (about 220 with the wire doubled) | stopped: seed 2 found no zero of the servo's charge in 4 runs near band 0's floor; seed 1 read 3.50 ps near its lock; the servo's bn devices, on a bn from a 20 nm diode, carried about 2.4 times their current by a DC estimate at ss 105 C (not measured in the run) |
 | 2 (branch cell-gain-chain, 5bf0ad6) | as 1, with the replica on a low-overdrive diode so it does not fold at vc_top, the rails 4 and 3 fins, binary band loads 0.73/1.46/2.92 fF, an lvt replica and a 120 kOhm floor current | 1.96 / not printed apart | band 2, 0.3517 V, Kdl 813 ps/V | overlap at least 41.5 %, band_low 148 ps at ss, band 7 toggles at ss 0 C, but band_high 283.8 ps at ff 105 C | not run |
 | 3 (branch cell-gain-rvt, as 2 with an rvt 4-fin replica and a 60 kOhm floor) | the floor current flat over the corners lifts ss 0 C against ff 105 C | 2.23 / not printed apart | band 1, 0.3354 V, Kdl 1183 ps/V | every corner met at the nominal load (band_low 175.6 ps at ss 0 C, band_high 339.0 at ff 105 C, overlap at least 45.7 %); with the wire doubled band_low 208.9 ps at ss 0 C, against 198; drift 39.6 ps at ss against 9.3 | worst 7.39 ps (seed 8, an ordinary step); bands 1 0 0 1 1 2 1 1; per seed 3.58 4.65 5.52 2.64 7.08 4.60 3.27 7.39 ps; the other fourteen 2.36 ps rms, p7 to p8 1.73, p15 to p0 1.55 (servo's bn devices at 4, 1 and 1 fins for the new bn) |
 | 3a (branch cell-gain-mid, 5671f0e) | rails 6 fins on 2-fin diodes at 20 nm, the product's loads | 2.98 / not printed apart | band 1, 0.3169 V, at its band's floor | band_high 321.2 ps at ff 105 C, the rest met at ss and ff | not run |
