@@ -20,7 +20,7 @@ from rails import RailError, rail_block  # noqa: E402
 from servo_state import measure as servo_measure  # noqa: E402
 from spacing import BenchError, held_servo  # noqa: E402
 from measure import (dj_pp_ps, locked, mean_power_mw, pair_errors_ps, phase_means,  # noqa: E402
-                     rising_edges, spacings_ps, static_phase_error_ps, step_tau)
+                     rising_edges, spacings_ps, static_phase_error_ps, step_gains, step_tau)
 
 
 def die(msg):
@@ -54,7 +54,10 @@ os.makedirs(TABLES, exist_ok=True)
 TR = 15e-12                        # clock edges, 0-100 %
 RSRC = 300                         # clock driver impedance (Ohm)
 F_HI = 2.4e9                       # highest reference: detector run
-N_WAIT = 3                         # core: cycles with vcp held while the line settles from .ic, detector off
+N_WAIT = 6                         # core: cycles with vcp held while the line settles from .ic, detector off;
+                                   # the last N_HELD give the core's own d8b against p0 at the preset
+N_HELD = 2                         # held cycles read at the preset (the first four settle from .ic: the
+                                   # switched band loads come to their periodic charge within about 0.2 a cycle)
 PFD_COUNT = 8                      # the detector's own count of ref edges after awake
 N_LAST = 20                        # cycles the loop figures are taken over
 OFFSET_PS = 15.0                   # preset: this far off lock (the architecture: 10-20 ps)
@@ -68,10 +71,15 @@ WAKE_BK = (1e-12, 1500)            # wake bench: breakpoint spacing and count af
 SERVO_ENDS = ("lo", "hi")          # model bench: the servo's equilibrium at its range's end, tp - tn low and high
 SERVO_STARTS = ("zero", "eq")      # and its state at power-up: tp = tn, or at that equilibrium
 LINE_DMAX_PS = 700                 # line table: the longest delay its first run (top of the range) waits for
+LINE_TMAX = 2e-12 if MODE == "loop" else 5e-12   # line decks' largest step: the core run's in the loop
+                                   # bench; 5 ps in the model bench's 48 points (it moved a delay 0.2 ps)
 SERVO_VD = 0.01                    # the servo preset's second held tp - tn (V)
 SERVO_CYCLES = 2                   # the servo preset: cycles its charge is read over at each held tp - tn
-SERVO_SETTLE = 10                  # the servo preset: cycles after N_WAIT before the first read (the line's
-                                   # bias and band loads settle from .ic with a 1/e time of about 3 cycles)
+SERVO_READ = 13                    # the servo preset: cycles from .ic before its first read, and the core run
+                                   # holds the servo until then (the line's bias and band loads settle from
+                                   # .ic with a 1/e time of about 3 cycles)
+F_MODEL = 4.0e9                    # model bench: the rails' and bias pole's decks at this input's lock
+MERGE_V = 0.5e-3                   # line points nearer than this to a later one are left out of the table
 
 
 # ---------------------------------------------------------------- running decks
@@ -452,20 +460,21 @@ def div2_restart():
     return 0 if all(ok) else 1
 
 
-def cap_pole(lad):
-    """Awake, pump off: cpbias and loopcap with vcp released and 5 fC put on it (the loop capacitance),
-    and a 10 mV Vc step into cpbias with the thirteen cells' starve gates on bn and bp (the bias pole)."""
-    vm = 0.5 * (lad["vc_floor"] + lad["vc_top"])
+def cap_pole(band, vm):
+    """Awake, pump off, at a band and Vc (the loop's lock): cpbias and loopcap with vcp released at vm and
+    5 fC put on it (the loop capacitance), and a 10 mV Vc step from vm into cpbias with the thirteen cells'
+    starve gates on bn and bp (the bias pole)."""
+    bb = " ".join("vdd" if x else "z" for x in bits(band))
     tend = 2.5e-9
     body = ["vdd vdd 0 {vdd}", "vz z 0 0", "vzb zb 0 {vdd}",
             ".model swi sw vt=0.5 vh=0.01 ron=10 roff=1e14",
             f"vsc vsc 0 {vm:.6f}", "vswc swc 0 pwl(0 1 0.3n 1 0.31n 0)", "sc vsc vcpc swc 0 swi",
             "ic 0 vcpc pwl(0 0 0.4n 0 0.41n 10u 0.9n 10u 0.91n 0)",
-            "xcc z zb z zb vdd z z z z vcpc bpc bnc tlc thc clc chc vdd 0 cpbias",
+            f"xcc z zb z zb vdd z {bb} vcpc bpc bnc tlc thc clc chc vdd 0 cpbias",
             "xlc vcpc vcapc vdd vdd 0 loopcap",
             "* bias pole",
             f"vst vst 0 pwl(0 {vm:.6f} 0.1n {vm:.6f} 0.102n {vm + 0.01:.6f})",
-            "xst z zb z zb vdd z z z z vst bpst bnst tls ths cls chs vdd 0 cpbias",
+            f"xst z zb z zb vdd z {bb} vst bpst bnst tls ths cls chs vdd 0 cpbias",
             *bias_load(NETLIST_TEXT, "bpst", "bnst"),
             ".option klu method=trap itl1=1000 srcsteps=50 cshunt=1e-17",
             f".control\ntran 1p {tend:.5g} 0 10p\nwrdata cap.dat v(vcpc) v(bnst)\n.endc"]
@@ -492,32 +501,36 @@ class LineTimeout(Exception):
     pass
 
 
-def line_delays(name, lines, d_max_ps, tmax=5e-12):
-    """lines: (band, vc). All lines from one input, each through its own 300 Ohm, from an operating point
-    with the input high: a falling edge, then the rising edge that is measured, six cells later. Tap 0
-    to tap 8 is eight times the mean cell delay from tap 0 to tap 2 (ps per line). The falling edge
-    leaves each band capacitor behind an open switch where the periodic line keeps it (at the operating
-    point it sits at the switch's level, and the first edge then drags it, 20 % slower at ss 105 C)."""
+def line_delays(name, lines, d_max_ps, holds=None):
+    """lines: (band, vc). Each line from its own input through its own 300 Ohm, from an operating point with
+    the input high: a falling edge, then, a hold later, the rising edge that is measured. Tap 0 to tap 8 is
+    eight times the mean cell delay from tap 0 to tap 2 (ps per line). The falling edge leaves each band
+    capacitor behind an open switch where the periodic line keeps it, and that charge moves the next edge:
+    with the input's half period between the two edges, as in the periodic line, the delay is the running
+    line's (band 3 at ff 0 C and 0.339 V read 243.9, 236.5, 232.2 and 229.5 ps with 150, 200, 250 and 320 ps
+    of hold). holds: ps a line, by default 0.75 d_max_ps (the falling edge has settled at tap 2)."""
     td = 20e-12
-    hold = 0.75 * d_max_ps * 1e-12                     # six cells: the falling edge has settled at tap 2
-    tend = td + hold + 0.05e-9 + 0.7 * d_max_ps * 1e-12      # tap 2 comes five cells, 5/8 of D, after the input
-    t2 = td + hold
-    body = [line_subckt(NETLIST_TEXT), "vdd vdd 0 {vdd}",
-            f"vip ipd 0 pwl(0 {{vdd}} {td:.5g} {{vdd}} {td + TR:.5g} 0 {t2:.5g} 0 {t2 + TR:.5g} {{vdd}})",
-            f"vin ind 0 pwl(0 0 {td:.5g} 0 {td + TR:.5g} {{vdd}} {t2:.5g} {{vdd}} {t2 + TR:.5g} 0)"]
+    holds = [0.75 * d_max_ps] * len(lines) if holds is None else list(holds)
+    if len(holds) != len(lines) or not all(h > 0 for h in holds):
+        die(f"{name}: a hold a line, each positive: {holds}")
+    tend = td + max(holds) * 1e-12 + 0.05e-9 + 0.7 * d_max_ps * 1e-12   # tap 2 comes 5/8 of D after the input
+    body = [line_subckt(NETLIST_TEXT), "vdd vdd 0 {vdd}"]
     vecs = []
-    for j, (b, vc) in enumerate(lines):
-        body.append(f"Rip{j} ipd ip{j} {RSRC}\nRin{j} ind in{j} {RSRC}")
+    for j, ((b, vc), h) in enumerate(zip(lines, holds)):
+        t2 = td + h * 1e-12
+        body.append(f"vip{j} ipd{j} 0 pwl(0 {{vdd}} {td:.5g} {{vdd}} {td + TR:.5g} 0 {t2:.6g} 0 {t2 + TR:.6g} {{vdd}})\n"
+                    f"vin{j} ind{j} 0 pwl(0 0 {td:.5g} 0 {td + TR:.5g} {{vdd}} {t2:.6g} {{vdd}} {t2 + TR:.6g} 0)")
+        body.append(f"Rip{j} ipd{j} ip{j} {RSRC}\nRin{j} ind{j} in{j} {RSRC}")
         body.append(f"vv{j} vc{j} 0 {vc:.6f}")
         body.append(f"xln{j} ip{j} in{j} vc{j} " + " ".join("vdd" if x else "0" for x in bits(b)) + " vdd lineb")
         vecs += [f"v(xln{j}.t{k}p)-v(xln{j}.t{k}n)" for k in range(3)]
     body.append(".option klu method=trap itl1=1000 srcsteps=50")
-    body.append(f".control\ntran 1p {tend:.5g} 0 {tmax:.3g}\nwrdata {name}.dat {' '.join(vecs)}\n.endc")
+    body.append(f".control\ntran 1p {tend:.5g} 0 {LINE_TMAX:.3g}\nwrdata {name}.dat {' '.join(vecs)}\n.endc")
     run_deck(name, "\n".join(body))
     t, v = load_wrdata(f"{name}.dat", len(vecs))
     out = []
-    for j, (b, vc) in enumerate(lines):
-        t_from = t2
+    for j, ((b, vc), h) in enumerate(zip(lines, holds)):
+        t_from = td + h * 1e-12
         t_tap = []
         for k in range(3):
             r = rising_edges(t, v[:, 3 * j + k], 0.0)
@@ -532,13 +545,13 @@ def line_delays(name, lines, d_max_ps, tmax=5e-12):
 
 
 # ---------------------------------------------------------------- block benches and tables
-def line_points(name, lines, d_max):
+def line_points(name, lines, d_max, holds=None):
     """line_delays, once more with half as much wait again where an edge comes later than d_max."""
     try:
-        return line_delays(name, lines, d_max)
+        return line_delays(name, lines, d_max, holds)
     except LineTimeout:
         try:
-            return line_delays(name + "w", lines, 1.5 * d_max)
+            return line_delays(name + "w", lines, 1.5 * d_max, holds)
         except LineTimeout as e:
             die(str(e))
 
@@ -555,17 +568,27 @@ def search_band(table, k_lo):
     return band
 
 
+def table_lock(table, vline, k_lo, target):
+    """The band the search takes (the lowest whose delay at th_lo reaches target) and the Vc where that band's
+    table reaches it, by interpolation; None where no band does."""
+    band = next((b for b in range(8) if table[(b, k_lo)] >= target), None)
+    if band is None:
+        return None, None
+    d = [table[(band, k)] for k in range(len(vline))]
+    return band, float(np.interp(-target, [-x for x in d], vline))
+
+
 def block_tables():
     """The blocks at this corner. The model bench measures every band; the loop bench only the bands
-    its search visits (all at th_lo), then its band over the range, and the pump in that band."""
+    its search visits (all at th_lo), then its band over the range, its lock point and preset on the same
+    line deck, and the pump in that band. The loop capacitance, the bias pole and the pump rails are taken
+    at a lock point: the loop bench's own, the model bench's at 4.0 GHz input (the middle of the range)."""
     lad, leak = dc_tables()
     phase_cpu("ladder, hold leakage")
     reset_ps = detector_reset()
     if MODE == "model":                                 # the samplers act through the logic: none in the loop run
         early_off, late_off = sampler_offsets()
     phase_cpu("detector reset, sampler offsets")
-    c_loop, bias_tau = cap_pole(lad)
-    phase_cpu("loop capacitance, bias pole")
     if MODE == "model":                                 # standby: the model bench's wake runs only
         vh, wake, vcp_drift = hold_wake(lad)
         phase_cpu("wake step")
@@ -573,11 +596,6 @@ def block_tables():
         phase_cpu("Vc reset")
         slip = div2_restart()                          # div2's restart after standby: the wake runs
         phase_cpu("div2 restart")
-    try:
-        rails = rail_block(run_deck, load_wrdata, lad, VDD, NETLIST_TEXT)
-    except RailError as e:
-        die(f"rail bench: {e}")
-    phase_cpu("pump rails' slow mode")
     span = lad["vc_top"] - lad["vc_floor"]
     vline = [lad["vc_floor"] + s * span for s in LINE_POINTS]
     vline[1], vline[3] = lad["th_lo"], lad["th_hi"]
@@ -585,27 +603,51 @@ def block_tables():
         vline.insert(0, lad["vc_floor"] - LINE_BELOW)
     k_lo = vline.index(lad["th_lo"])
     table = {}
+    lock = None
     if MODE == "model":
-        # from the top of the range down: each run waits 35 % past the longest delay of the run before
+        # from the top of the range down: each run waits 35 % past the longest delay of the run before, and
+        # each line's hold is its own delay, as where the loop locks on it (D = T/2): at the top from a first
+        # run, below it from the two points above (their ratio carried one step on)
         bands = list(range(8))
         d_max = LINE_DMAX_PS
+        top = len(vline) - 1
+        first = line_points("line_hold", [(b, vline[top]) for b in bands], d_max)
+        holds, worst = first, 0.0
         for k in reversed(range(len(vline))):
-            d = line_points(f"line{k}", [(b, vline[k]) for b in bands], d_max)
+            d = line_points(f"line{k}", [(b, vline[k]) for b in bands], max(d_max, 1.1 * max(holds)), holds)
+            worst = max(worst, max(abs(h - x) / x for h, x in zip(holds, d)))
             for b in bands:
                 table[(b, k)] = d[b]
             d_max = 1.35 * max(d)
+            grow = [d[b] / table[(b, k + 1)] if k < top else 1.0 for b in bands]
+            holds = [d[b] * g for b, g in zip(bands, grow)]
+        print(f"line_hold_err_pct = {100 * worst:.2f}")      # the worst hold against its line's delay
+        phase_cpu("line table")
+        at_band, at_vc = table_lock(table, vline, k_lo, 1e12 / F_MODEL)
+        if at_band is None:
+            die(f"no band reaches T/2 at {F_MODEL / 1e9:.1f} GHz on the line table")
     else:
-        d = line_points("line_lo", [(b, vline[k_lo]) for b in range(8)], LINE_DMAX_PS)
+        half = 1e12 / FIN                               # every line deck holds half the reference's period
+        d = line_points("line_lo", [(b, vline[k_lo]) for b in range(8)], LINE_DMAX_PS, [half] * 8)
         for b in range(8):
             table[(b, k_lo)] = d[b]
         band = search_band(table, k_lo)
         bands = [band]
         rest = [k for k in range(len(vline)) if k != k_lo]
         # the floor lies below th_lo by a guard: its delay is within 35 % of th_lo's
-        d = line_points("line_band", [(band, vline[k]) for k in rest], 1.35 * table[(band, k_lo)])
+        d = line_points("line_band", [(band, vline[k]) for k in rest], 1.35 * table[(band, k_lo)], [half] * len(rest))
         for k, x in zip(rest, d):
             table[(band, k)] = x
-    phase_cpu("line table")
+        phase_cpu("line table")
+        lock = lock_point(lad, vline, table, band)
+        at_band, at_vc = band, lock["vc_lock"]
+    c_loop, bias_tau = cap_pole(at_band, at_vc)
+    phase_cpu("loop capacitance, bias pole")
+    try:
+        rails = rail_block(run_deck, load_wrdata, lad, VDD, NETLIST_TEXT)
+    except RailError as e:
+        die(f"rail bench: {e}")
+    phase_cpu("pump rails")
     if MODE == "model":                                 # the servo's state for cold lock and wake (S-13)
         try:
             servo_rows, servo_figs = servo_measure(vline, table, k_lo)
@@ -615,19 +657,18 @@ def block_tables():
     pump = pump_tables(lad, reset_ps, bands)
     phase_cpu("pump currents, overlap charge")
 
-    write_table("line.csv", ["band", "vc_v", "delay_ps"],
-                [[b, f"{vline[k]:.6f}", f"{table[(b, k)]:.3f}"] for b in bands for k in range(len(vline))])
     write_table("pump.csv", ["band", "vc_v", "i_up_ua", "i_dn_ua", "q_ovl_fc"],
                 [[r[0], f"{r[1]:.6f}", f"{r[2]:.4f}", f"{r[3]:.4f}", f"{r[4]:.6f}"] for r in pump])
     # leakage from the DC sweep (floor, mid, top) and wake steps at the same three levels
     if MODE == "model":
+        write_line(bands, {b: [(vline[k], table[(b, k)]) for k in range(len(vline))] for b in bands})
         if len(leak) != len(HOLD_POINTS) or any(abs(a[0] - b) > 1e-4 for a, b in zip(leak, vh)):
             die("hold leakage and wake points differ in Vc")
         write_table("hold.csv", ["vc_v", "i_leak_na", "wake_step_mv"],
                     [[f"{vh[k]:.6f}", f"{leak[k][1]:.5f}", f"{wake[k]:.4f}"] for k in range(len(vh))])
     blocks = [("vdd_v", VDD), ("temp_c", TEMP), ("vc_floor_v", lad["vc_floor"]), ("vc_top_v", lad["vc_top"]),
               ("th_lo_v", lad["th_lo"]), ("th_hi_v", lad["th_hi"]), ("c_loop_f", c_loop), ("reset_ps", reset_ps),
-              ("bias_tau_ns", bias_tau)]
+              ("bias_tau_ns", bias_tau), ("blocks_band", at_band), ("blocks_vc_v", at_vc)]
     if MODE == "model":
         blocks += [("early_offset_ps", early_off), ("late_offset_ps", late_off), ("vcrst_tau_ns", rst_tau),
                    ("div2_slip", slip)]
@@ -642,7 +683,18 @@ def block_tables():
             print(f"{n} = {v:.6g}")
         print(f"standby_vcp_drift_mv = {vcp_drift:.3f}")     # vcp's move over the last 10 ns of standby
         print(f"vcrst_short_pct = {rst_short:.3f}")          # of the step, left after two cycles at 4.8 GHz
-    return lad, vline, table, pump, c_loop, bands
+    return lad, vline, table, pump, c_loop, bands, lock, rails
+
+
+def write_line(bands, points):
+    """line.csv from (Vc, delay) points per band; a point within MERGE_V of a later one is left out."""
+    rows = []
+    for b in bands:
+        kept = []
+        for v, d in points[b]:                               # later points (nearer the lock) win
+            kept = [p for p in kept if abs(p[0] - v) >= MERGE_V] + [(v, d)]
+        rows += [[b, f"{v:.6f}", f"{d:.3f}"] for v, d in sorted(kept)]
+    write_table("line.csv", ["band", "vc_v", "delay_ps"], rows)
 
 
 def model_params(band=None):
@@ -743,25 +795,26 @@ def interp_pump(pump, band, vc):
 
 
 def lock_lines(name, lines, target):
-    """Line delays at this reference's lock, at 2 ps steps; a missing edge fails the run."""
+    """Line delays at this reference's lock, half its period between the edges; a missing edge fails the run."""
     try:
-        return line_delays(name, lines, target + 60, 2e-12)
+        return line_delays(name, lines, target + 60, [target] * len(lines))
     except LineTimeout as e:
         die(str(e))
 
 
-def loop_mode():
-    lad, vline, table, pump, c_loop, bands = block_tables()
-    band = bands[0]
+def lock_point(lad, vline, table, band):
+    """The lock point and the preset on the line deck: from the table, then two lines 5 mV apart about it
+    (at 2 ps steps), then secant steps. Every line run's (Vc, delay) is kept for the model's table, so that
+    the model interpolates the line near the lock over measured points, not across a fifth of the range."""
     T = 2.0 / FIN
     target = T / 2 * 1e12
     k_hi = vline.index(lad["th_hi"])
     if table[(band, k_hi)] > target:
         die(f"band {band} reaches T/2 = {target:.1f} ps only inside its short-delay guard or not at all: "
             f"{table[(band, k_hi)]:.1f} ps at th_hi, {table[(band, len(vline) - 1)]:.1f} ps at vc_top")
-    # lock point: from the table, then two lines 5 mV apart about it (at 2 ps steps)
     vt = list(vline)
     dt = [table[(band, k)] for k in range(len(vline))]
+    runs = []                                        # (Vc, delay) of every line run near the lock
 
     def on_table(d_ps):
         return float(np.interp(-d_ps, [-x for x in dt], vt))
@@ -769,6 +822,7 @@ def loop_mode():
     for it in range(2):                                # again about the lock point where it moved 4 mV
         v1, v2 = max(centre - 0.005, lad["vc_floor"]), min(centre + 0.005, lad["vc_top"])
         d1, d2 = lock_lines(f"gain{it}", [(band, v1), (band, v2)], target)
+        runs += [(v1, d1), (v2, d2)]
         kdl = -(d2 - d1) / (v2 - v1)
         if not (kdl > 0):
             die(f"line gain at lock is not positive ({kdl:.1f} ps/V)")
@@ -785,6 +839,7 @@ def loop_mode():
         if not (lad["vc_floor"] <= vc_lock <= lad["vc_top"] and lad["vc_floor"] <= vc_pre <= lad["vc_top"]):
             die(f"the lock point {vc_lock:.4f} V or the preset {vc_pre:.4f} V left [vc_floor, vc_top]")
         dl, dp = lock_lines(f"lock{it + 2}", [(band, vc_lock), (band, vc_pre)], target)
+        runs += [(vc_lock, dl), (vc_pre, dp)]
         ok_lock, ok_pre = abs(dl - target) <= 1.0, abs(dp - want) <= 3.0
         if ok_lock and ok_pre:
             break
@@ -799,6 +854,28 @@ def loop_mode():
             f"{vc_pre:.4f} V against {target:.1f} and {want:.1f} ps")
     if not (lad["vc_floor"] <= vc_pre <= lad["vc_top"]):
         die(f"the preset Vc {vc_pre:.4f} V is outside [vc_floor, vc_top]")
+    phase_cpu("lock point")
+    return dict(vc_lock=vc_lock, vc_pre=vc_pre, kdl=kdl, dl=dl, dp=dp, want=want, runs=runs)
+
+
+def line_with_offsets(band, vline, table, lock, off_pre, off_lock):
+    """The model's line table for the loop run: the line deck's points over the range and near the lock, each
+    moved by the core's own offset from the line deck (off_pre at the preset, off_lock at the lock, linear
+    between them and held beyond), so that at both points the table gives the core's d8b against p0."""
+    v0, v1 = lock["vc_pre"], lock["vc_lock"]
+
+    def off(v):
+        return off_pre + (off_lock - off_pre) * min(max((v - v0) / (v1 - v0), 0.0), 1.0)
+    pts = [(vline[k], table[(band, k)]) for k in range(len(vline))] + lock["runs"]
+    write_line([band], {band: [(v, d + off(v)) for v, d in pts]})
+
+
+def loop_mode():
+    lad, vline, table, pump, c_loop, bands, lock, rails = block_tables()
+    band = bands[0]
+    T = 2.0 / FIN
+    target = T / 2 * 1e12
+    vc_lock, vc_pre, kdl = lock["vc_lock"], lock["vc_pre"], lock["kdl"]
     i_up, i_dn = interp_pump(pump, band, vc_lock)
     a = kdl * 1e-12 * 0.5 * (i_up + i_dn) * 1e-6 / c_loop
     print(f"band = {band}")
@@ -807,15 +884,23 @@ def loop_mode():
     print(f"i_pump_ua = {0.5 * (i_up + i_dn):.3f}")
     print(f"loop_gain_a = {a:.4f}")        # a = Kdl I / C at the lock point
     print(f"vc_preset_v = {vc_pre:.4f}")
-    print(f"preset_offset_ps = {dp - target:.2f}")
-    phase_cpu("lock point")
+    print(f"preset_offset_ps = {lock['dp'] - target:.2f}")    # on the line deck
     if not (0 < a < 1):
         die(f"loop gain a = {a:.3f} is not a first-order loop's")
-    # cycles: the preset error settled to 0.1 ps at the gain a, and 4 cycles of margin
-    n_settle = int(math.ceil(math.log(OFFSET_PS / 0.1) / -math.log(1 - a))) + 4
+    servo_ic, sv = servo_preset(band, vc_lock, T)
+    # the model's step on the line deck's table moved by the core's offset at the lock (the preset's is not
+    # known before the core run): its settling, with the rails' lag and the bias pole, predicts the core's
+    off_lock = sv["err_lock"] + target - lock["dl"]
+    line_with_offsets(band, vline, table, lock, off_lock, off_lock)
+    a_model = 1 - math.exp(-T / (model_step(band, vc_pre, "model_predict")["tau_ns"] * 1e-9))
+    a_slow = min(a, a_model)
+    print(f"loop_gain_a_model_predict = {a_model:.4f}")      # the model's settling before the core run
+    # cycles: the preset error settled to 0.1 ps at the slower of the product and the model's settling, and
+    # 4 cycles of margin
+    n_settle = int(math.ceil(math.log(OFFSET_PS / 0.1) / -math.log(1 - a_slow))) + 4
     n_settle = min(max(n_settle, 20), 70)             # at least 20: the rails' slow mode (loop-core-settling.md)
     n_run = n_settle + N_LAST + 1
-    core_figures(band, vc_pre, T, n_run, vc_lock)
+    core_figures(band, vline, table, lock, T, n_run, servo_ic, sv, a, c_loop, 0.5 * (i_up + i_dn), rails)
 
 
 def preset_ic(band, vc_pre):
@@ -991,21 +1076,32 @@ tran {tmax:.4g} {t_stop:.6g} 0 {tmax:.4g} uic
 """
 
 
+def window_errors(t, p0, d8b, a, b):
+    """d8b against p0 (ps) for every p0 rising edge in [a, b)."""
+    half = VDD / 2
+    r_p0, r_fb = rising_edges(t, p0, half), rising_edges(t, d8b, half)
+    r = r_p0[(r_p0 >= a) & (r_p0 < b)]
+    if len(r) < 1 or len(r_fb) < 1:
+        die(f"no p0 edge with its d8b edge in {a * 1e9:.3f}-{b * 1e9:.3f} ns")
+    return pair_errors_ps(r, r_fb)
+
+
 def servo_preset(band, vc_lock, T):
     """The servo's state for the loop run (S-12): its zero-charge tp - tn on the loop's own deck, the core at
     the lock point with vcp held and the detector off, tp - tn held at 0 until the line has settled from .ic
-    (SERVO_SETTLE cycles after N_WAIT), then stepped to SERVO_VD; the mean charge a cycle through the held
-    source over SERVO_CYCLES cycles before the step and after a cycle past it, zero on the line through
-    both. The preset (tp, tn) with the common mode there, and the figures."""
+    (SERVO_READ cycles), then stepped to SERVO_VD; the mean charge a cycle through the held source over
+    SERVO_CYCLES cycles before the step and after a cycle past it, zero on the line through both. The preset
+    (tp, tn) with the common mode there, and the figures; with them the core's own d8b against p0 at the lock
+    Vc with the servo at that zero (R5-2), from the same two windows."""
     ic = preset_ic(band, vc_lock)
-    t0 = (N_WAIT + SERVO_SETTLE - SERVO_CYCLES) * T
-    ts = (N_WAIT + SERVO_SETTLE) * T
+    t0 = (SERVO_READ - SERVO_CYCLES) * T
+    ts = SERVO_READ * T
     t1, t2 = ts + T, ts + (1 + SERVO_CYCLES) * T
     control = "\n".join(
         [f"meas tran q{k} avg i(v.xcore.xsv.vhold) from={a:.6g} to={b:.6g}\n"
          f"meas tran cp{k} avg v(xcore.xsv.tp) from={a:.6g} to={b:.6g}\n"
          f"meas tran cn{k} avg v(xcore.xsv.tn) from={a:.6g} to={b:.6g}" for k, (a, b) in enumerate(((t0, ts), (t1, t2)))]
-        + ['echo "servo_held = $&q0 $&cp0 $&cn0 $&q1 $&cp1 $&cn1"'])
+        + ['echo "servo_held = $&q0 $&cp0 $&cn0 $&q1 $&cp1 $&cn1"', "wrdata servo_held.dat v(p0) v(xcore.d8b)"])
     log = run_deck("servo_held", core_deck(band, vc_lock, ic, T, t2, control, vd=0.0, vd_step=(ts, SERVO_VD)))
     h = numbers(log, "servo_held", 6, "servo_held")
     got = [(vd, h[3 * k] * T * 1e18, (h[3 * k + 1] + h[3 * k + 2]) / 2) for k, vd in enumerate((0.0, SERVO_VD))]
@@ -1016,23 +1112,54 @@ def servo_preset(band, vc_lock, T):
     cm = cm0 + (cm1 - cm0) * (vd - v0) / (v1 - v0)
     if abs(vd) > 0.1:
         die(f"the servo's zero-charge tp - tn {vd:+.4f} V lies outside +-0.1 V")
+    t, c = load_wrdata("servo_held.dat", 2)
+    e0 = float(np.mean(window_errors(t, c[:, 0], c[:, 1], t0, ts)))
+    e1 = float(np.mean(window_errors(t, c[:, 0], c[:, 1], t1, t2)))
+    err_lock = e0 + (e1 - e0) * (vd - v0) / (v1 - v0)
     phase_cpu("servo preset")
-    return (cm + vd / 2, cm - vd / 2), dict(vd=vd, q0=q0, q1=q1, cm=cm)
+    return (cm + vd / 2, cm - vd / 2), dict(vd=vd, q0=q0, q1=q1, cm=cm, err_lock=err_lock)
 
 
-def core_figures(band, vc_pre, T, n_run, vc_lock):
-    servo_ic, sv = servo_preset(band, vc_lock, T)
+def model_step(band, vc, name):
+    """The model fitted to this run's tables, its phase step from (band, vc): its printed figures and its trace."""
+    params = model_params(band)
+    trace = os.path.join(WORK, name + ".csv")
+    log = run_model(params, ["--run", "step", "--fin", f"{FIN:.6g}", "--band", str(band), "--vc", f"{vc:.6f}",
+                             "--trace", trace], name)
+    out = {k: one(log, k, name) for k in ("tau_ns", "t_release_ns", "start_err_ps", "final_err_ps", "vc_final_v")}
+    try:
+        with open(trace) as f:
+            rows = list(csv.DictReader(f))
+        out["t_ns"] = [float(r["time_ns"]) for r in rows]
+        out["err_ps"] = [float(r["error_ps"]) for r in rows]
+        out["vc_v"] = [float(r["vc_v"]) for r in rows]
+    except (OSError, KeyError, ValueError) as e:
+        die(f"the model's step trace {name}.csv is not read: {e}")
+    return out
+
+
+def gains(err, vc, k0, what):
+    """measure.step_gains on a run's per-cycle errors and Vc; a run it can't read fails."""
+    try:
+        return step_gains(err, vc, k0, N_LAST)
+    except ValueError as e:
+        die(f"the {what}'s gains: {e}")
+
+
+def core_figures(band, vline, table, lock, T, n_run, servo_ic, sv, a, c_loop, i_pump, rails):
+    vc_pre, vc_lock = lock["vc_pre"], lock["vc_lock"]
+    target = T / 2 * 1e12
     ic = preset_ic(band, vc_pre)
     t_stop = (N_WAIT + 2 + n_run) * T
+    t_end = t_stop - T / 10                          # a measure at the run's very end can lie past its last point
     control = (f'wrdata core.dat v(p0) v(xcore.d8b) {" ".join(f"v(p{k})" for k in range(1, 16))} v(xcore.vcp) i(vdd)\n'
-               f"meas tran sp0 find v(xcore.xsv.tp) at={(N_WAIT + SERVO_SETTLE) * T:.6g}\n"
-               f"meas tran sn0 find v(xcore.xsv.tn) at={(N_WAIT + SERVO_SETTLE) * T:.6g}\n"
-               f"meas tran sp1 find v(xcore.xsv.tp) at={t_stop:.6g}\n"
-               f"meas tran sn1 find v(xcore.xsv.tn) at={t_stop:.6g}\n"
+               f"meas tran sp0 find v(xcore.xsv.tp) at={SERVO_READ * T:.6g}\n"
+               f"meas tran sn0 find v(xcore.xsv.tn) at={SERVO_READ * T:.6g}\n"
+               f"meas tran sp1 find v(xcore.xsv.tp) at={t_end:.6g}\n"
+               f"meas tran sn1 find v(xcore.xsv.tn) at={t_end:.6g}\n"
                'echo "servo_tp_tn = $&sp0 $&sn0 $&sp1 $&sn1"\n'
                'echo "core_done = 1"')
-    log = run_deck("core", core_deck(band, vc_pre, ic, T, t_stop, control, servo_ic,
-                                     servo_rel=(N_WAIT + SERVO_SETTLE) * T))
+    log = run_deck("core", core_deck(band, vc_pre, ic, T, t_stop, control, servo_ic, servo_rel=SERVO_READ * T))
     if values(log, "core_done") != [1.0]:
         die("the core run did not finish")
     phase_cpu("core on transistors")
@@ -1061,7 +1188,8 @@ def core_figures(band, vc_pre, T, n_run, vc_lock):
     print(f"dj_pp_ps = {dj:.3f}")
     print(f"dj_worst_phase = {dj_k}")
     print(f"power_mw = {power:.4f}")
-    print(f"vc_final_v = {float(np.mean(vcp[sel])):.4f}")
+    vc_final = float(np.mean(vcp[sel]))
+    print(f"vc_final_v = {vc_final:.4f}")
     print(f"ripple_vc_mv = {float(np.ptp(vcp[sel])) * 1e3:.3f}")
     sp0, sn0, sp1, sn1 = numbers(log, "servo_tp_tn", 4, "core")
     sv0, sv1 = sp0 - sn0, sp1 - sn1
@@ -1074,33 +1202,72 @@ def core_figures(band, vc_pre, T, n_run, vc_lock):
     drift = float(np.mean(last[-10:]) - np.mean(last[-N_LAST:-10]))
     print(f"spe_drift_ps = {drift:.3f}")      # mean of the window's second half less its first: settled if small
     print(f"core_cycles = {n_run + N_WAIT + 2}")
+    # the detector's release: p0's first falling edge after pfd_en rises; the held cycles before it
+    f_p0 = rising_edges(t, -cols[:, 0], -half)
+    rel = f_p0[f_p0 > N_WAIT * T]
+    if len(rel) < 1:
+        die("p0 has no falling edge after the detector's enable")
+    t_rel = float(rel[0])
+    held = [k for k in range(len(r_p0)) if r_p0[k] < N_WAIT * T][-N_HELD:]
+    if len(held) < N_HELD or held[0] < 3:
+        die(f"the core run has {len(held)} held cycles at the preset past the first three, not {N_HELD}")
+    err_pre = float(np.mean(err[held]))
+    print(f"core_preset_drift_ps = {err[held[-1]] - err[held[0] - 1]:.3f}")   # the held cycles' last move
+    # Vc per cycle: vcp at p0's falling edge before each rising one, ahead of that cycle's pump pulse
+    vc_cyc = []
+    for r in r_p0:
+        f = f_p0[f_p0 < r]
+        vc_cyc.append(float(np.interp(f[-1], t, vcp)) if len(f) else float("nan"))
+    k0 = int(np.argmax(r_p0 > t_rel))
     with open(os.path.join(WORK, "lock_transient.csv"), "w") as f:
-        f.write("cycle,time_ns,error_ps\n")
-        for i, (te, e) in enumerate(zip(r_p0, err)):
-            f.write(f"{i},{te * 1e9:.4f},{e:.4f}\n")
+        f.write("cycle,time_ns,error_ps,vc_v\n")
+        for i, (te, e, v) in enumerate(zip(r_p0, err, vc_cyc)):
+            f.write(f"{i},{te * 1e9:.4f},{e:.4f},{v:.6f}\n")
     tau_tr = trace_tau(r_p0[:-1] * 1e9, last)
+    pump_core, line_core, n_core = gains(last[k0:], vc_cyc[k0:len(last)], 0, "core run")
 
-    # the model's step from the same band and preset
-    params = model_params(band)
-    trace = os.path.join(WORK, "model_step.csv")
-    log = run_model(params, ["--run", "step", "--fin", f"{FIN:.6g}", "--band", str(band), "--vc", f"{vc_pre:.6f}",
-                             "--trace", trace], "model_step")
-    tau_model_own = one(log, "tau_ns", "model_step")
-    try:
-        with open(trace) as f:
-            rows = list(csv.DictReader(f))
-        tm = [float(r["time_ns"]) for r in rows]
-        em = [float(r["error_ps"]) for r in rows]
-    except (OSError, KeyError, ValueError) as e:
-        die(f"the model's step trace is not read: {e}")
-    tau_model = trace_tau(tm, em)
+    # the model's table: the line deck's points moved by the core's own offsets at the preset and the lock
+    off_pre, off_lock = err_pre + target - lock["dp"], sv["err_lock"] + target - lock["dl"]
+    line_with_offsets(band, vline, table, lock, off_pre, off_lock)
+    m = model_step(band, vc_pre, "model_step")
+    at_core = model_step(band, vc_final, "model_at_core_lock")     # the model's line at the core's lock Vc
+    k0m = int(np.argmax(np.array(m["t_ns"]) > m["t_release_ns"]))
+    pump_model, line_model, _ = gains(m["err_ps"][k0m:], m["vc_v"][k0m:], 0, "model step")
+    tau_model = trace_tau(m["t_ns"], m["err_ps"])
     phase_cpu("fit and model step")
+    print(f"t_release_core_ns = {t_rel * 1e9:.4f}")
+    print(f"t_release_model_ns = {m['t_release_ns']:.4f}")
+    print("# the model in the core (R5-2): d8b against p0 at the preset and at the core's lock Vc, the pump's "
+          "Vc step a cycle per ps of error and the line's error per mV of Vc over the settling cycles, each on "
+          "the core and on the model's step from the same band and preset")
+    print(f"line_deck_offset_pre_ps = {off_pre:.3f}")        # the core's d8b against p0 less the line deck's
+    print(f"line_deck_offset_lock_ps = {off_lock:.3f}")
+    print(f"core_preset_err_ps = {err_pre:.3f}")
+    print(f"model_preset_err_ps = {m['start_err_ps']:.3f}")
+    print(f"preset_err_diff_ps = {m['start_err_ps'] - err_pre:.3f}")
+    print(f"core_lock_err_ps = {spe:.3f}")
+    print(f"model_lock_err_ps = {at_core['start_err_ps']:.3f}")     # the model's line at the core's final Vc
+    print(f"lock_err_diff_ps = {at_core['start_err_ps'] - spe:.3f}")
+    print(f"model_vc_final_v = {m['vc_final_v']:.4f}")
+    print(f"core_pump_mv_per_cycle_ps = {pump_core:.5f}")
+    print(f"model_pump_mv_per_cycle_ps = {pump_model:.5f}")
+    print(f"product_pump_mv_per_cycle_ps = {i_pump * 1e-6 / c_loop * 1e-12 * 1e3:.5f}")    # I / C over 1 ps
+    print(f"pump_gain_ratio = {pump_model / pump_core:.4f}")
+    print(f"core_line_ps_per_mv = {line_core:.4f}")
+    print(f"core_line_held_ps_per_mv = {(err_pre - sv['err_lock']) / ((vc_lock - vc_pre) * 1e3):.4f}")
+    print(f"model_line_ps_per_mv = {line_model:.4f}")
+    print(f"line_gain_ratio = {line_model / line_core:.4f}")
+    print(f"gain_cycles = {n_core}")
+    a_tr = 1 - math.exp(-T / (tau_tr * 1e-9))
     print("# step_err_pct: 1/e settling time of the phase error toward its final value, the same measure on "
           "the core run's per-cycle errors and on the model's step trace (same band and preset Vc)")
     print(f"tau_transistors_ns = {tau_tr:.4f}")
     print(f"tau_model_ns = {tau_model:.4f}")
-    print(f"tau_model_own_ns = {tau_model_own:.4f}")
+    print(f"tau_model_own_ns = {m['tau_ns']:.4f}")
     print(f"step_err_pct = {abs(tau_model - tau_tr) / tau_tr * 100:.3f}")
+    print(f"loop_gain_a_settling = {a_tr:.4f}")              # 1 - exp(-T / tau) of the transistors
+    print(f"loop_gain_a_ratio = {a / a_tr:.4f}")              # the product Kdl I / C over the settling
+    print(f"rail_over_loop_tau = {rails['rail_1e_ns'] / tau_tr:.4f}")   # the rails' common mode against the loop
 
 
 def main():

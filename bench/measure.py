@@ -202,3 +202,40 @@ def worst_of(named):
     vals = _array([v for _, v in items], "values")
     k = int(np.argmax(np.abs(vals)))
     return float(abs(vals[k])), names[k]
+
+
+def slope(x, y):
+    """Least-squares slope of y on x (unit of y per unit of x); at least three points and a spread in x."""
+    x = _array(x, "x", 3)
+    y = _array(y, "y", 3)
+    if len(x) != len(y):
+        raise ValueError(f"x and y differ in length ({len(x)}, {len(y)})")
+    if np.ptp(x) <= 0:
+        raise ValueError("x does not spread: no slope")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def step_gains(err_ps, vc_v, k0, n_final, frac=0.2):
+    """A loop's two gains from its per-cycle phase errors and Vc at each cycle, over the settling cycles:
+    from cycle k0 (the detector's first) while the error is still more than frac of its start's distance
+    from its final value (the mean of the last n_final). The pump's gain is Vc's move over a cycle per ps of
+    that cycle's error (mV a cycle per ps), the line's the error's move per mV of Vc (ps per mV, the line's
+    delay gain with its sign: positive where raising Vc shortens the delay). Returns (pump, line, cycles)."""
+    e = _array(err_ps, "errors", 4)
+    v = _array(vc_v, "Vc", 4)
+    if len(e) != len(v):
+        raise ValueError(f"errors and Vc differ in length ({len(e)}, {len(v)})")
+    k0, n_final = _count(k0, "k0", 0), _count(n_final, "n_final")
+    frac = _positive(frac, "frac")
+    if len(e) < k0 + n_final + 4:
+        raise ValueError(f"{len(e)} cycles: too few after cycle {k0} for the gains")
+    fin = float(np.mean(e[-n_final:]))
+    d0 = abs(e[k0] - fin)
+    k1 = k0 + 1
+    while k1 < len(e) - n_final and abs(e[k1] - fin) > frac * d0:
+        k1 += 1
+    if k1 - k0 < 3:
+        raise ValueError(f"only {k1 - k0} settling cycles from cycle {k0}: no gains")
+    pump = slope(e[k0:k1], np.diff(v[k0:k1 + 1]) * 1e3)
+    line = -slope(v[k0:k1 + 1] * 1e3, e[k0:k1 + 1])
+    return pump, line, k1 - k0

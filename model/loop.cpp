@@ -52,7 +52,7 @@ void Loop::preset(int band, double v) {
     preset_.awake = true;
     st = preset_;
     P.delay(band, v);  // refuses a Vc outside the table
-    vc = vb = vr = v;
+    vc = vb = vr = vc_mid_ = v;
     if (P.has_servo) xs = servo_eq();  // the loop run presets tp - tn at the servo's equilibrium
     push(PFD_EN, 1e-9);
 }
@@ -199,6 +199,7 @@ void Loop::on_cell(int idx, int level) {
         }
     }
     int tap = idx - 2;
+    if (tap == 0 && !level) vc_mid_ = vc;  // half a period before the next pair's p0: before its pulse
     if (tap == 0 && level) on_p0_rise();
     if (tap == 0 && !level && active_ && wait_ >= N_WAIT && !released_) {
         released_ = true;  // on ref's falling edge (the architecture, section 3)
@@ -211,7 +212,7 @@ void Loop::on_cell(int idx, int level) {
 // early = d9b sampled at p0's rise, as the data stood early_offset before it
 void Loop::on_p0_rise() {
     if (pending_fb_ >= 0) {
-        cycles.push_back({t, pending_fb_ - t, std::fmod(t - grid0 + 64 * T, T)});
+        cycles.push_back({t, pending_fb_ - t, std::fmod(t - grid0 + 64 * T, T), vc_mid_});
         pending_fb_ = -1;
     }
     last_p0_ = t;
@@ -232,7 +233,7 @@ void Loop::on_p1_rise() {
 
 void Loop::on_d8b_rise() {
     if (last_p0_ >= 0 && t - last_p0_ <= T / 2)
-        cycles.push_back({last_p0_, t - last_p0_, std::fmod(last_p0_ - grid0 + 64 * T, T)});
+        cycles.push_back({last_p0_, t - last_p0_, std::fmod(last_p0_ - grid0 + 64 * T, T), vc_mid_});
     else
         pending_fb_ = t;
     if (active_ && released_) pfd_edge(false);

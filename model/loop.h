@@ -19,9 +19,9 @@ struct Status {
     bool locked = false, lost = false, cal_fail = false, drift = false, searching = false;
 };
 
-// one reference cycle: p0's rising edge, d8b's offset from it, p0 against the ckin/2 grid
+// one reference cycle: p0's rising edge, d8b's offset from it, p0 against the ckin/2 grid, Vc
 struct Cycle {
-    double t_p0, err, phi0;
+    double t_p0, err, phi0, vc;  // vc: Vc at tap 0's falling edge before the pair, ahead of its pulse
 };
 
 class Loop {
@@ -119,4 +119,5 @@ class Loop {
     int wr_addr_ = 0, wr_data_ = 0;
     // pairing
     double last_p0_ = -1, pending_fb_ = -1;
+    double vc_mid_ = 0;  // Vc at tap 0's last falling edge
 };

@@ -134,6 +134,7 @@ static Trace err_trace(const Loop& L) {
     for (const Cycle& c : L.cycles) {
         tr.t.push_back(c.t_p0);
         tr.e.push_back(c.err);
+        tr.v.push_back(c.vc);
     }
     return tr;
 }
@@ -256,7 +257,9 @@ static int run_step(const Params& P, const Args& a) {
         return 2;
     }
     double tau = tau_1e(tr, i0, N_FINAL);
-    std::printf("tau_ns = %.4f\nt0_ns = %.4f\n", tau * 1e9, tr.t[i0] * 1e9);
+    std::printf("tau_ns = %.4f\nt0_ns = %.4f\nt_release_ns = %.4f\n", tau * 1e9, tr.t[i0] * 1e9, L.t_release * 1e9);
+    std::printf("start_err_ps = %.4f\nfinal_err_ps = %.4f\nvc_final_v = %.6f\n", tr.e[i0] * 1e12,
+                L.err_mean(N_FINAL) * 1e12, L.vc);
     std::printf("# start error %.3f ps at %.3f ns, final %.3f ps; a = %.4f a cycle\n", tr.e[i0] * 1e12, tr.t[i0] * 1e9,
                 L.err_mean(N_FINAL) * 1e12, 1 - std::exp(-L.T / tau));
     return 0;

@@ -81,7 +81,13 @@ Trace read_trace(const std::string& path) {
 void write_trace(const std::string& path, const Trace& tr) {
     FILE* f = std::fopen(path.c_str(), "w");
     if (!f) throw std::runtime_error("trace: can't write " + path);
-    std::fprintf(f, "cycle,time_ns,error_ps\n");
-    for (size_t k = 0; k < tr.t.size(); k++) std::fprintf(f, "%zu,%.5f,%.5f\n", k, tr.t[k] * 1e9, tr.e[k] * 1e12);
+    bool vc = !tr.v.empty();
+    if (vc && tr.v.size() != tr.t.size()) throw std::runtime_error("trace: " + path + " has Vc for some cycles only");
+    std::fprintf(f, vc ? "cycle,time_ns,error_ps,vc_v\n" : "cycle,time_ns,error_ps\n");
+    for (size_t k = 0; k < tr.t.size(); k++) {
+        std::fprintf(f, "%zu,%.5f,%.5f", k, tr.t[k] * 1e9, tr.e[k] * 1e12);
+        if (vc) std::fprintf(f, ",%.6f", tr.v[k]);
+        std::fprintf(f, "\n");
+    }
     std::fclose(f);
 }

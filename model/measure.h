@@ -5,7 +5,7 @@
 #include <vector>
 
 struct Trace {
-    std::vector<double> t, e;
+    std::vector<double> t, e, v;  // v: Vc at each cycle (V), where the run gives it
 };
 
 // 1/e settling time of e from sample i0 towards the mean of its last n_final samples
@@ -22,6 +22,6 @@ double settle_time(const Trace& tr, double t_wake, double tol, double hold);
 // index of the largest value (the worst of several runs); ties keep the first
 size_t worst_of(const std::vector<double>& v);
 
-// cycle,time_ns,error_ps, with its header line
+// cycle,time_ns,error_ps, with its header line (and vc_v where the trace carries Vc)
 Trace read_trace(const std::string& path);
 void write_trace(const std::string& path, const Trace& tr);

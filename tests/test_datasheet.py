@@ -279,6 +279,22 @@ class Garbled(Case):
             f.writelines(lines)
         self.assertFails("line.csv", "not all eight")
 
+    def test_lock_traces_from_the_release(self):
+        lock = self.build()[1]["lock.png"]
+        self.assertAlmostEqual(lock["transistors"][0][0], 0.5 - 0.7, places=4)
+        self.assertAlmostEqual(lock["model"][0][0], 0.70000 - 0.9, places=4)
+        self.edit(self.spec("loop/tt_fin_4800000000.0/command.log"), "t_release_core_ns = 0.7",
+                  "t_release_core_ns = 3.0")
+        lock = self.build()[1]["lock.png"]
+        self.assertAlmostEqual(lock["transistors"][0][0], 2.1667 - 3.0, places=3)   # from 2.5 cycles before
+
+    def test_lock_release_outside_or_missing(self):
+        log = self.spec("loop/tt_fin_4800000000.0/command.log")
+        self.edit(log, "t_release_model_ns = 0.9", "t_release_model_ns = 0.1")
+        self.assertFails("model step trace", "outside the trace")
+        self.edit(log, "t_release_model_ns = 0.1\n", "")
+        self.assertFails("t_release_model_ns")
+
     def test_trace_time_must_rise(self):
         path = self.spec("loop/tt_fin_4800000000.0/model_step.csv")
         self.edit(path, "1,1.11667,", "1,0.60000,")

@@ -312,3 +312,51 @@ class WorstOf(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TestGains(unittest.TestCase):
+    def loop(self, a=0.25, g=0.004, e0=15.0, n=40, v0=0.33, fin=0.0):
+        """A first-order loop: Vc moves g mV a cycle per ps, the line's gain a/g ps per mV."""
+        e, v = [e0], [v0]
+        for _ in range(n):
+            v.append(v[-1] + g * (e[-1] - fin) * 1e-3)
+            e.append(fin + (e[-1] - fin) * (1 - a))
+        return e, v
+
+    def test_known_gains(self):
+        e, v = self.loop()
+        pump, line, n = m.step_gains(e, v, 0, 10)
+        self.assertAlmostEqual(pump, 0.004, places=9)
+        self.assertAlmostEqual(line, 0.25 / 0.004, places=6)
+        self.assertGreaterEqual(n, 3)
+
+    def test_other_gains_and_sign(self):
+        e, v = self.loop(a=0.1, g=0.002, e0=-12.0)
+        pump, line, _ = m.step_gains(e, v, 0, 10)
+        self.assertAlmostEqual(pump, 0.002, places=9)
+        self.assertAlmostEqual(line, 50.0, places=6)
+        # a line whose delay grows with Vc reads a negative gain
+        _, line2, _ = m.step_gains(e, [2 * v[0] - x for x in v], 0, 10)
+        self.assertAlmostEqual(line2, -50.0, places=6)
+
+    def test_start_cycle(self):
+        e, v = self.loop()
+        e2, v2 = [99.0, -40.0] + e, [0.2, 0.5] + v        # two cycles before the detector acts
+        pump, line, _ = m.step_gains(e2, v2, 2, 10)
+        self.assertAlmostEqual(pump, 0.004, places=9)
+        self.assertAlmostEqual(line, 62.5, places=6)
+
+    def test_refuses(self):
+        e, v = self.loop()
+        with self.assertRaises(ValueError):
+            m.step_gains(e, v[:-1], 0, 10)                   # lengths differ
+        with self.assertRaises(ValueError):
+            m.step_gains([1.0] * 30, [0.3] * 30, 0, 10)      # nothing settles
+        with self.assertRaises(ValueError):
+            m.step_gains(e[:6], v[:6], 0, 10)                # too short
+        with self.assertRaises(ValueError):
+            m.step_gains(e[:-1] + [float("nan")], v, 0, 10)  # garbled
+        with self.assertRaises(ValueError):
+            m.slope([1, 1, 1], [1, 2, 3])                   # no spread
+        self.assertAlmostEqual(m.slope([0, 1, 2], [1, 3, 5]), 2.0)
+        self.assertAlmostEqual(m.slope([2, 1, 0], [1, 3, 5]), -2.0)

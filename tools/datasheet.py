@@ -32,6 +32,7 @@ DPI = 100
 FIN_RANGE = (3.2e9, 4.8e9)  # the specification's input range
 NOISE_PENDING = ("stretch-random-jitter", "noise-bench")
 PLOTS = ("tuning.png", "lock.png", "wake.png", "noise.png")
+LEAD_CYCLES = 2.5                  # the lock plot: cycles before the detector's release shown
 
 
 class Fail(Exception):
@@ -514,9 +515,21 @@ def lock_data(spec, points, corners):
     tm, em = trace(os.path.join(d, "model_step.csv"), "model step trace")
     log = read_log(os.path.join(d, "command.log"), "loop bench log")
     p = f"spec/loop/{name}/command.log"
-    fig = {k: need(log, k, p) for k in ("band", "tau_transistors_ns", "tau_model_ns", "step_err_pct")}
+    fig = {k: need(log, k, p) for k in ("band", "tau_transistors_ns", "tau_model_ns", "step_err_pct",
+                                        "t_release_core_ns", "t_release_model_ns")}
     return {"folder": f"spec/loop/{name}", "label": folder_key(name, corners)[1],
-            "transistors": (tt, et), "model": (tm, em), **fig}
+            "transistors": released(tt, et, fig["t_release_core_ns"], "transistor lock transient"),
+            "model": released(tm, em, fig["t_release_model_ns"], "model step trace"), **fig}
+
+
+def released(t, e, t_rel, what):
+    """A trace timed from the detector's release, from LEAD_CYCLES cycles before it (the core's start from
+    .ic, before that, is left out)."""
+    period = (t[-1] - t[0]) / (len(t) - 1)
+    if not t[0] <= t_rel <= t[-1]:
+        fail(f"{what}: the detector's release at {t_rel:.3f} ns lies outside the trace")
+    keep = [(a - t_rel, b) for a, b in zip(t, e) if a >= t_rel - LEAD_CYCLES * period]
+    return [a for a, _ in keep], [b for _, b in keep]
 
 
 def wake_data(spec, points, corners):
@@ -819,7 +832,7 @@ def draw_lock(plt, d):
         tau = d["tau_transistors_ns" if key == "transistors" else "tau_model_ns"]
         ax.plot(t, e, style, ms=2.2, label=f"{lab}: 1/e time {tau:.3f} ns")
     ax.axhline(0, color="0.5", lw=0.5)
-    ax.set_xlabel("time (ns)")
+    ax.set_xlabel("time from the detector's release (ns)")
     ax.set_ylabel("d8b against p0 (ps)")
     ax.set_title(f"Phase step at {d['label']}, band {d['band']:.0f}: transistors and model "
                  f"({d['step_err_pct']:.3g} % apart)")
