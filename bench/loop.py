@@ -80,6 +80,7 @@ SERVO_READ = 13                    # the servo preset: cycles from .ic before it
                                    # .ic with a 1/e time of about 3 cycles)
 F_MODEL = 4.0e9                    # model bench: the rails' and bias pole's decks at this input's lock
 MERGE_V = 0.5e-3                   # line points nearer than this to a later one are left out of the table
+HOLD_TOL = 0.03                    # model bench: a line point whose hold missed its delay by more runs again
 
 
 # ---------------------------------------------------------------- running decks
@@ -614,7 +615,11 @@ def block_tables():
         first = line_points("line_hold", [(b, vline[top]) for b in bands], d_max)
         holds, worst = first, 0.0
         for k in reversed(range(len(vline))):
-            d = line_points(f"line{k}", [(b, vline[k]) for b in bands], max(d_max, 1.1 * max(holds)), holds)
+            lines = [(b, vline[k]) for b in bands]
+            d = line_points(f"line{k}", lines, max(d_max, 1.1 * max(holds)), holds)
+            if max(abs(h - x) / x for h, x in zip(holds, d)) > HOLD_TOL:     # again, each on its own delay
+                holds = d
+                d = line_points(f"line{k}h", lines, max(d_max, 1.1 * max(holds)), holds)
             worst = max(worst, max(abs(h - x) / x for h, x in zip(holds, d)))
             for b in bands:
                 table[(b, k)] = d[b]
@@ -644,7 +649,10 @@ def block_tables():
     c_loop, bias_tau = cap_pole(at_band, at_vc)
     phase_cpu("loop capacitance, bias pole")
     try:
-        rails = rail_block(run_deck, load_wrdata, lad, VDD, NETLIST_TEXT)
+        # at the lock band, Vc and reference, both pulses on for the detector's own reset width; pulses from
+        # the detector itself cost 11 CPU-minutes a run (its flops at 5 ps steps over 44 periods)
+        rails = rail_block(run_deck, load_wrdata, lad, VDD, NETLIST_TEXT, band=at_band, vc=at_vc,
+                           t_ref=2 / (FIN if MODE == "loop" else F_MODEL), width=reset_ps * 1e-12)
     except RailError as e:
         die(f"rail bench: {e}")
     phase_cpu("pump rails")

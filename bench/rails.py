@@ -34,9 +34,10 @@ class RailError(Exception):
     pass
 
 
-def pulse(name, lead, t_ref=T_REF, t0=0.0):
-    """A pulse pair every t_ref, half a period in: rises lead before the lagging one, both fall together."""
-    td, pw = t0 + t_ref / 2 - lead - EDGE / 2, W_PULSE + lead - EDGE
+def pulse(name, lead, t_ref=T_REF, t0=0.0, width=W_PULSE):
+    """A pulse pair every t_ref, half a period in: rises lead before the lagging one, both fall together,
+    both on for width."""
+    td, pw = t0 + t_ref / 2 - lead - EDGE / 2, width + lead - EDGE
     return (f"v{name}p {name}p 0 pulse(0 {{vdd}} {td:.5g} {EDGE:.3g} {EDGE:.3g} {pw:.5g} {t_ref:.5g})\n"
             f"v{name}n {name}n 0 pulse({{vdd}} 0 {td:.5g} {EDGE:.3g} {EDGE:.3g} {pw:.5g} {t_ref:.5g})")
 
@@ -69,10 +70,10 @@ def timing(t_ref=T_REF, source="ideal"):
     return t0, t0 + N_PRE * t_ref
 
 
-def deck(lad, netlist_text, band=0, vc=None, t_ref=T_REF, source="ideal"):
+def deck(lad, netlist_text, band=0, vc=None, t_ref=T_REF, source="ideal", width=W_PULSE):
     """Four cpbias in the band with the cells' starve gates: three on vcp from one source stepped by STEP_V
     between two pulses (overlap, up leading, down leading), and the overlap copy again on an unstepped
-    source. Pulses from ideal sources (both on for W_PULSE) or from the detector (source='pfd', its own
+    source. Pulses from ideal sources (both on for width) or from the detector (source='pfd', its own
     reset width and edges). Writes vcp's source, each stepped copy's current and rails, the fourth's rails."""
     v0 = start_vc(lad) if vc is None else vc
     if not lad["vc_floor"] <= v0 <= lad["vc_top"] or band not in range(8) or not 0.2e-9 <= t_ref <= 2e-9:
@@ -83,7 +84,7 @@ def deck(lad, netlist_text, band=0, vc=None, t_ref=T_REF, source="ideal"):
             f"vs vs 0 pwl(0 {v0:.6f} {ts:.5g} {v0:.6f} {ts + RAMP:.5g} {v0 + STEP_V:.6f})",
             f"vr vr 0 {v0:.6f}"]
     if source == "ideal":
-        body += [pulse("o", 0, t_ref, t0), pulse("l", E_LEAD, t_ref, t0)]
+        body += [pulse("o", 0, t_ref, t0, width), pulse("l", E_LEAD, t_ref, t0, width)]
     else:
         # the detectors' supply rises after the operating point, as in the loop bench's detector run (their
         # latches have no operating point of their own)
@@ -259,13 +260,14 @@ def rail_figures(t, v, t_ref=T_REF, t0=0.0):
             "rail_1e_ns": float(t_1e) * 1e9, "rail_c_f": float(c_up + c_dn) / 2}
 
 
-def rail_block(run_deck, load_wrdata, lad, vdd, netlist_text, band=0, vc=None, t_ref=T_REF, source="ideal"):
+def rail_block(run_deck, load_wrdata, lad, vdd, netlist_text, band=0, vc=None, t_ref=T_REF, source="ideal",
+               width=W_PULSE):
     """The rails' figures at this corner, name -> value, for blocks.csv; the cells' load on each copy's bias
     from the netlist's own cell. Band, Vc before the step, the period and the pulses' source as deck()."""
     if not lad["vc_floor"] < lad["vc_top"] or not vdd > 0:
         raise RailError("the ladder's range or vdd is not in order")
     v0 = start_vc(lad) if vc is None else vc
-    body = deck(lad, netlist_text, band, v0, t_ref, source)
+    body = deck(lad, netlist_text, band, v0, t_ref, source, width)
     run_deck("rails", body, nodeset="\n".join(bias_nodeset(v0, vdd, f"x{c}", f"bp{c}", f"bn{c}")
                                               for c, _ in COPIES + (REF_COPY,)))
     t, v = load_wrdata("rails.dat", COLS)
