@@ -24,12 +24,14 @@ H_UP, H_DN = 0.060, 0.050       # V, headroom before the step
 WIDTH = 20e-12                  # the pump pulse's current, as a rectangle
 
 
-def cm_offset(t):
-    """The rails' common mode less vcp after the step: vr' = (Vc - vr)/tau + w, w' = wn^2 (Vc - vr)."""
-    ts = r.N_PRE * r.T_REF
-    x = np.zeros_like(t)
-    after = t >= ts
-    s = t[after] - ts
+def cm_offset(t, t0=0.0):
+    """The rails' common mode less vcp after the step: vr' = (Vc - vr)/tau + w, w' = wn^2 (Vc - vr), from
+    the middle of vcp's ramp; the rails stay put while vcp ramps up to it."""
+    ts = t0 + r.N_PRE * r.T_REF
+    tm = ts + r.RAMP / 2
+    x = -r.STEP_V * np.clip((t - ts) / r.RAMP, 0, 0.5)
+    after = t >= tm
+    s = t[after] - tm
     mu = -0.5 / TAU
     w = math.sqrt(WN ** 2 - mu ** 2)
     # e = Vc - vr from e(0) = step, e'(0) = -step / tau
@@ -38,23 +40,26 @@ def cm_offset(t):
     return x
 
 
-def waveform(dt=0.5e-12):
-    """rails.dat as ngspice would write it: t, then vs and i, vbnp, vbnn of the three copies."""
+def waveform(dt=0.5e-12, t0=0.0):
+    """rails.dat as ngspice would write it: t, then vs and i, vbnp, vbnn of the three stepped copies and
+    vbnp, vbnn of the unstepped one; the periods read start at t0."""
     n = r.N_PRE + r.N_POST
     per = int(round(r.T_REF / dt))
-    idx = np.arange(n * per + 1)
+    lead = int(round(t0 / dt))
+    idx = np.arange(n * per + 1 + lead)
     t = idx * dt
-    ts = r.N_PRE * r.T_REF
+    ts = t0 + r.N_PRE * r.T_REF
     v0 = LAD["vc_floor"] + r.STEP_AT * (LAD["vc_top"] - LAD["vc_floor"])
-    vs = v0 + r.STEP_V * np.clip((t - ts) / 20e-12, 0, 1)
-    x = cm_offset(t)
+    vs = v0 + r.STEP_V * np.clip((t - ts) / r.RAMP, 0, 1)
+    x = cm_offset(t, t0)
     cols = [vs]
-    phase = (idx % per) / per
-    on = np.abs(idx % per - per // 2) <= int(round(WIDTH / 2 / dt))
+    k = idx - lead
+    phase = (k % per) / per
+    on = np.abs(k % per - per // 2) <= int(round(WIDTH / 2 / dt))
     # a pulse's charge leaves its rail until late in the period, then the servo has put it back
-    held = (phase > 0.5) & (phase < 0.9)
-    cyc = np.minimum(idx // per, n - 1)
-    xs = x[np.searchsorted(t, (np.arange(n) + r.AT_PULSE) * r.T_REF)]      # headroom as the pulse sees it
+    held = (phase >= 0.5) & (phase < 0.9)
+    cyc = np.clip(k // per, 0, n - 1)
+    xs = x[lead + np.searchsorted(t[lead:] - t0, np.arange(n) * r.T_REF + r.t_read())]   # headroom as the pulse sees it
     for c, _ in r.COPIES:
         q = np.zeros(n)
         kick_p, kick_n = np.zeros(n), np.zeros(n)
@@ -69,7 +74,15 @@ def waveform(dt=0.5e-12):
         vbnp = vs + x + H_UP + np.where(held, kick_p[cyc], 0.0)
         vbnn = vs + x - H_DN + np.where(held, kick_n[cyc], 0.0)
         cols += [i, vbnp, vbnn]
+    cols += [np.full_like(t, v0 + H_UP), np.full_like(t, v0 - H_DN)]      # the unstepped copy: no ripple here
     return t, np.column_stack(cols)
+
+
+def t_1e_fine(t0=0.0):
+    """1/e of the common mode's offset, found on a fine grid of the same curve, from the ramp's middle."""
+    tm = t0 + r.N_PRE * r.T_REF + r.RAMP / 2
+    tt = np.linspace(tm, t0 + (r.N_PRE + r.N_POST) * r.T_REF, 200001)
+    return tt[np.argmax(np.abs(cm_offset(tt, t0)) <= r.STEP_V / math.e)] - tm
 
 
 class RailFigures(unittest.TestCase):
@@ -83,11 +96,43 @@ class RailFigures(unittest.TestCase):
         self.assertAlmostEqual(f["rail_c_f"], C_R, delta=0.05 * C_R)
         self.assertAlmostEqual(f["rail_tau_ns"], TAU * 1e9, delta=0.05 * TAU * 1e9)
         self.assertAlmostEqual(f["rail_wn_per_ns"], WN * 1e-9, delta=0.05 * WN * 1e-9)
-        # 1/e of the common mode's offset, found on a fine grid of the same curve
-        tt = np.linspace(r.N_PRE * r.T_REF, (r.N_PRE + r.N_POST) * r.T_REF, 200001)
-        x = cm_offset(tt)
-        t_1e = tt[np.argmax(np.abs(x) <= r.STEP_V / math.e)] - r.N_PRE * r.T_REF
-        self.assertAlmostEqual(f["rail_1e_ns"], t_1e * 1e9, delta=0.1 * t_1e * 1e9)
+        t_1e = t_1e_fine()
+        self.assertAlmostEqual(f["rail_1e_ns"], t_1e * 1e9, delta=0.02 * t_1e * 1e9)
+
+    def test_periods_read_from_t0(self):
+        """The detector's lead periods come first: the same figures from a waveform shifted by t0."""
+        t0 = 10 * r.T_REF
+        t, v = waveform(t0=t0)
+        f, g = r.rail_figures(t, v, r.T_REF, t0), r.rail_figures(self.t, self.v)
+        for k in f:
+            self.assertAlmostEqual(f[k], g[k], delta=1e-3 * abs(g[k]))
+        with self.assertRaises(r.RailError):          # read from 0, its step falls in the wrong period
+            r.rail_figures(t, v)
+
+    def test_shares_in_both_orders(self):
+        """Unequal shares swapped between up and down come out swapped."""
+        global K_UP, K_DN
+        K_UP, K_DN = K_DN, K_UP
+        try:
+            t, v = waveform()
+            f = r.rail_figures(t, v)
+        finally:
+            K_UP, K_DN = K_DN, K_UP
+        self.assertAlmostEqual(f["rail_k_up_per_v"], K_DN, delta=0.05 * K_DN)
+        self.assertAlmostEqual(f["rail_k_dn_per_v"], K_UP, delta=0.05 * K_UP)
+
+    def test_rails_that_follow_at_once_fail(self):
+        """Stepped with vcp, the rails show no lag to time: refused, not a 1/e time of zero."""
+        v = self.v.copy()
+        for j in range(len(r.COPIES)):
+            v[:, 2 + 3 * j] = v[:, 0] + H_UP
+            v[:, 3 + 3 * j] = v[:, 0] - H_DN
+        with self.assertRaises(r.RailError):
+            r.rail_figures(self.t, v)
+
+    def test_wrong_columns_fail(self):
+        with self.assertRaises(r.RailError):
+            r.rail_figures(self.t, self.v[:, :10])
 
     def test_swapped_current_sign_fails(self):
         v = self.v.copy()
@@ -99,8 +144,8 @@ class RailFigures(unittest.TestCase):
     def test_rails_that_do_not_move_fail(self):
         v = self.v.copy()
         for j in range(len(r.COPIES)):
-            v[:, 2 + 3 * j] = v[:, 0] + H_UP
-            v[:, 3 + 3 * j] = v[:, 0] - H_DN
+            v[:, 2 + 3 * j] = v[0, 0] + H_UP
+            v[:, 3 + 3 * j] = v[0, 0] - H_DN
         with self.assertRaises(r.RailError):
             r.rail_figures(self.t, v)
 
@@ -132,6 +177,21 @@ class Parts(unittest.TestCase):
         self.assertAlmostEqual(x_end, 2e-3, delta=0.05e-3)
         with self.assertRaises(r.RailError):
             r.servo_poles(np.exp(0.1 * k), dt)                # growing: not a servo that settles
+        with self.assertRaises(r.RailError):
+            r.servo_poles(2e-3 + 5e-3 * (-0.5) ** k, dt)      # flips sign each sample: no pole of a servo
+
+    def test_servo_poles_real(self):
+        """A servo that no longer rings: one real pole, and two real poles."""
+        dt = 0.05e-9
+        k = np.arange(60)
+        s, x_end = r.servo_poles(1e-3 - 6e-3 * np.exp(-k * dt / 0.25e-9), dt)
+        self.assertEqual(len(s), 1)
+        self.assertAlmostEqual(s[0].real, -4e9, delta=0.04e9)
+        self.assertAlmostEqual(x_end, 1e-3, delta=0.01e-3)
+        x = 1e-3 - 4e-3 * np.exp(-k * dt / 0.25e-9) - 2e-3 * np.exp(-k * dt / 1e-9)
+        s, x_end = r.servo_poles(x, dt)
+        self.assertEqual(sorted(np.round(s.real / 1e9, 2)), [-4.0, -1.0])
+        self.assertTrue(np.all(s.imag == 0))
 
     def test_rail_block_runs_one_deck(self):
         decks = []
@@ -142,22 +202,45 @@ class Parts(unittest.TestCase):
             return ""
 
         def load_wrdata(name, ncols):
-            self.assertEqual((name, ncols), ("rails.dat", 10))
+            self.assertEqual((name, ncols), ("rails.dat", 12))
             return t, v
         f = r.rail_block(run_deck, load_wrdata, LAD, 0.7, CELL + SERVO)
         self.assertEqual(len(decks), 1)
         body = decks[0][1]
-        self.assertEqual(len([l for l in body.splitlines() if l.startswith("Nlsv")]), 3)   # the servo's bn load on each copy
+        self.assertEqual(len([l for l in body.splitlines() if l.startswith("Nlsv")]), 4)   # the servo's bn load on each copy
         self.assertIn(".option method=trap", body)
         self.assertNotIn("klu", body)               # KLU stalled on this deck at ff 105 C
-        self.assertEqual(body.count(" cpbias\n"), 3)
+        self.assertEqual(body.count(" cpbias\n"), 4)
+        self.assertEqual(body.count("vdd 0 0 0 0 q"), 4)            # band 0
+        self.assertIn("vr vr 0 0.334500", body)                     # the unstepped copy at the default Vc
+        self.assertIn("tran 1p 1.7e-08 0 20p", body)
+        self.assertNotIn(" pfd", body)
         # each copy's bias carries the cells' gates of the given cell (tests/cases/noise): 13 x 3 legs of 2 fins
-        self.assertEqual(body.count("nmos_slvt l=60n nfin=78"), 3)
-        self.assertEqual(body.count("pmos_slvt l=40n nfin=78"), 3)
+        self.assertEqual(body.count("nmos_slvt l=60n nfin=78"), 4)
+        self.assertEqual(body.count("pmos_slvt l=40n nfin=78"), 4)
         self.assertEqual(set(f), {"rail_k_up_per_v", "rail_k_dn_per_v", "rail_tau_ns", "rail_wn_per_ns",
                                   "rail_1e_ns", "rail_c_f"})
         with self.assertRaises(r.RailError):
             r.rail_block(run_deck, load_wrdata, dict(LAD, vc_floor=0.5), 0.7, CELL)
+
+    def test_deck_at_a_lock_point_with_the_detector(self):
+        t_ref = 1 / 2.4e9
+        body = r.deck(LAD, CELL + SERVO, band=3, vc=0.334, t_ref=t_ref, source="pfd")
+        lines = body.splitlines()
+        self.assertEqual(len([l for l in lines if l.startswith("xpfd") and l.endswith(" vddp 0 pfd")]), 4)
+        self.assertEqual(body.count("vdd 0 vdd vdd 0 q"), 4)        # band 3: b0 and b1 high
+        self.assertIn("vr vr 0 0.334000", body)
+        self.assertIn("vddp vddp 0 pwl(0 0 20p {vdd})", body)
+        self.assertIn("tran 1p 1.8333e-08 0 2p", body)             # 10 + 4 + 30 periods
+        # ref and fb rise together on the overlap copy, fb 40 ps late on u, ref 40 ps late on d
+        at = {l.split()[0]: float(l.split()[5]) for l in lines if l.startswith(("vrf", "vfb"))}
+        self.assertAlmostEqual(at["vrfo"], at["vfbo"])
+        self.assertAlmostEqual(at["vfbu"] - at["vrfu"], r.E_LEAD)
+        self.assertAlmostEqual(at["vrfd"] - at["vfbd"], r.E_LEAD)
+        self.assertAlmostEqual(at["vrfo"] + r.TR / 2, t_ref / 2)
+        for bad in ({"source": "ideal pulses"}, {"band": 8}, {"vc": 0.5}, {"t_ref": 5e-9}):
+            with self.subTest(bad), self.assertRaises(r.RailError):
+                r.deck(LAD, CELL + SERVO, **bad)
 
 
 
