@@ -35,8 +35,8 @@ Nb2n b2b b2 vss vss nmos_rvt l=20n nfin=1          $ logic inverter, minimum
 Nrs vbnn bni vss vss nmos_slvt l=20n nfin=5         $ rail current 2.5 I(Vc) (5 fins against the 2-fin bni diode): sets the pump current, a = 0.17-0.29
 Nrt vbnp og vdd vdd pmos_rvt l=80n nfin=40         $ top source driven by the OTA; 8x Nrs so the OTA rests near balance
 Nrto og bias_en vdd vdd pmos_rvt l=20n nfin=1      $ standby: top source off
-Crp vbnp vss {200e-15*cspread}                     $ reservoir, 200 fF: a 15 ps pulse of 50 uA takes 3 mV, the servo returns it in a cycle
-Crn vbnn vss {200e-15*cspread}                     $ as Crp
+Crp vbnp vss {1e-12*cspread}                       $ reservoir, 3x the loop capacitor (100 fF collapsed in acquisition)
+Crn vbnn vss {1e-12*cspread}                       $ as Crp
 * rail string: replica gates always on, up half vbnp to x, down half x to vbnn; the OTA holds x at vcp,
 * so both halves carry the rail current at the switches' own terminal voltages and up matches down.
 * I_pump = 2.5 I(Vc) x 8 / (6 + b): band legs add fins, a step of about r = 1.12 (r^7 = 1 + 7/6), as the line's Kdl
@@ -63,7 +63,7 @@ Nol1 od od vdd vdd pmos_rvt l=80n nfin=8           $ mirror diode
 Nol2 og od vdd vdd pmos_rvt l=80n nfin=8           $ mirror output
 Not1 ot bni otx vss nmos_slvt l=20n nfin=4          $ tail on bni: its current follows I(Vc), as Nrs
 Not2 otx bias_en vss vss nmos_rvt l=20n nfin=8     $ tail enable, wide: its drop stays under the tail's headroom
-Rz og ogz {30e3*rspread}                           $ servo zero and gain: OTA gm x 30k x Nrt gm over the rails' 0.8 pF, 0.3 ns
+Rz og ogz {10e3*rspread}                           $ servo zero: the rails' common mode integrates Nrt - Nrs
 Cog ogz vdd {100e-15*cspread}                      $ servo's dominant pole (5 fF alone rang for 15 ns)
 * --- switch drivers: NMOS gates by NOR, PMOS gates by NAND, straight from the detector's pairs;
 * a clamp flag blocks its direction (cl_hi blocks up, cl_lo blocks down)
