@@ -6,7 +6,7 @@ STEP ?= phase
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MODEL := build/model/haktap_model
 
-.PHONY: test unit loop model standby line divider pump detector hold phbuf vcmon wake spacing noise sens servo rewrite spread freerun logic search wireload datasheet flow
+.PHONY: test unit loop model standby line divider pump detector hold phbuf vcmon wake spacing noise sens servo rewrite spread freerun logic search wireload datasheet flow spemis
 
 # what .ci/run calls: the model and logic built from source, the measurement tests, then signoff
 # run whole on every configuration, then the list of what is still open
@@ -40,6 +40,21 @@ standby: $(MODEL)
 
 line divider pump detector hold phbuf vcmon wake spacing noise sens servo rewrite spread:
 	signoff sim signoff/haktap.toml $@ --corner $(CORNER) --out build/signoff/$@_$(CORNER)
+
+# the loop's static phase error under mismatch (outside CI): the loop bench at ss, 4.8 GHz with its core on
+# one seed's offsets (HAKTAP_SEED), each seed in its own run folder one after another, every run's output kept
+# beside it, failures too; then the table of all seeds (a failed or unsettled seed fails the target)
+SEEDS ?= 1 2 3 4
+spemis: $(MODEL)
+	@mkdir -p build/signoff && commit=$$(git describe --always --dirty) && \
+	for s in $(SEEDS); do \
+	  echo "spemis: seed $$s"; rm -rf build/signoff/spemis_$$s; \
+	  HAKTAP_SEED=$$s signoff sim signoff/haktap.toml loop --corner ss --at fin=4.8e9 --out build/signoff/spemis_$$s \
+	    > build/signoff/spemis_$$s.txt 2>&1; rc=$$?; mkdir -p build/signoff/spemis_$$s; \
+	  { cat build/signoff/spemis_$$s.txt; echo "sim_exit = $$rc"; echo "commit = $$commit"; } > build/signoff/spemis_$$s/sim.txt; \
+	  rm -f build/signoff/spemis_$$s.txt; \
+	done; \
+	python3 tools/spemis.py $(foreach s,$(SEEDS),build/signoff/spemis_$(s)) --md build/signoff/spemis.md
 
 # the servo free for 300 cycles on one seed of a spacing run (RUN=its run folder, SEED), against its held search (S-10)
 SEED ?= 1

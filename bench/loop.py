@@ -15,10 +15,12 @@ BENCH = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCH)
 sys.path.insert(0, BENCH)
 from deck import bias_load, bias_nodeset, line_subckt, pin_wires, subckt  # noqa: E402
+from deck import joined_lines  # noqa: E402
 from deck import kit_cell as deck_kit_cell  # noqa: E402
+import mismatch  # noqa: E402
 from rails import RailError, rail_block  # noqa: E402
 from servo_state import measure as servo_measure  # noqa: E402
-from spacing import BenchError, held_servo  # noqa: E402
+from spacing import BenchError, held_servo, read_subckts  # noqa: E402
 from measure import (dj_pp_ps, locked, mean_power_mw, pair_errors_ps, phase_means,  # noqa: E402
                      rising_edges, spacings_ps, static_phase_error_ps, step_tau)
 
@@ -46,6 +48,10 @@ WORK = env("SIGNOFF_DIR")
 VDD = float(env("SIGNOFF_VDD"))
 TEMP = float(env("SIGNOFF_TEMP"))
 FIN = float(env("SIGNOFF_FIN")) if MODE == "loop" else None
+_SEED = os.environ.get("HAKTAP_SEED", "")
+if _SEED and not (re.fullmatch(r"[1-9][0-9]*", _SEED) and MODE == "loop"):
+    die(f"HAKTAP_SEED={_SEED!r}: a mismatch seed is a whole number from 1, for the loop bench's core runs")
+SEED = int(_SEED) if _SEED else None   # the core's runs on one seed's offsets (make spemis); none: nominal
 TABLES = os.path.join(WORK, "tables")
 MODEL = os.path.join(ROOT, "build", "model", "haktap_model")
 FIT = os.path.join(BENCH, "fit.py")
@@ -958,6 +964,34 @@ def core_deck(band, vc, ic, T, t_stop, control, servo_ic=None, vd=None, vd_step=
                     f"vsvo sv_on 0 pwl(0 1 {t_sv:.5g} 1 {t_sv + 5e-12:.5g} 0)\n" + held)
         held = "\n".join([f".subckt {name} {ports}"] + body + [f".ends {name}"]) + "\n" + \
             held.replace(inst[0], inst[0].rsplit(None, 1)[0] + f" {name}")
+    if SEED is not None:
+        # every device of the core with its group's offset under SEED, drawn as the spacing bench draws
+        # them; the copy keeps the name haktap_core (pin_wires leaves the core's pins to it) and the
+        # instance names, so every .ic, probe and source path stands
+        try:
+            subs = read_subckts(NETLIST_TEXT + "\n" + held)
+            copies, tally, missing = [], {}, set()
+            top = mismatch.offset_copy(subs, "haktap_core", "xcore", subs["haktap_core"][0].split(),
+                                       mismatch.seeded(SEED), copies, tally, missing)
+        except (KeyError, ValueError, BenchError) as e:
+            die(f"the core's copy with seed {SEED}: {e}")
+        if missing:
+            die(f"the core's copy with seed {SEED}: no netlist for {sorted(missing)}, whose devices would draw nothing")
+        head = f".subckt {top} "
+        if not (copies[-1].startswith(head) and copies[-1].endswith(f"\n.ends {top}")):
+            die(f"the core's copy with seed {SEED}: {top} is not the last copy")
+        copies[-1] = ".subckt haktap_core " + copies[-1][len(head):-len(top)] + "haktap_core"
+        kept, inside = [], False
+        for l in joined_lines(held):
+            w = l.split()[:2]
+            inside = inside or w == [".subckt", "haktap_core"]
+            if not inside:
+                kept.append(l)
+            inside = inside and w != [".ends", "haktap_core"]
+        held = "\n".join(kept + copies)
+        print(f"mismatch_seed = {SEED}")
+        print(f"mismatch_devices = {len(tally)}")               # one draw each: parallel parts merged (R5-1)
+        print(f"mismatch_device_lines = {sum(tally.values())}")
     if vd is not None:
         enable = "ven pfd_en 0 0"
     else:
