@@ -92,14 +92,16 @@ class Spemis(unittest.TestCase):
         self.assertIn("| 2 | failed: no ", out)
         self.assertIn("No seed settled", out)
 
-    def test_unsettled_is_failed_with_figures(self):
+    def test_unsettled_is_failed_and_locked_0_shown(self):
         a = self.folder(1, bench_log(1, 1.0, drift=-0.45))
-        b = self.folder(2, bench_log(2, 0.5, locked=0, drift=0.0))
-        code, out, _, _ = self.run_script(a, b)
+        b = self.folder(2, bench_log(2, 6.5, locked=0, drift=0.02))
+        c = self.folder(3, bench_log(3, -7.0, locked=0, drift=0.4))
+        code, out, _, _ = self.run_script(a, b, c)
         self.assertEqual(code, 1)
-        self.assertIn("| 1 | failed: not settled in 79 cycles (locked 1, spe_drift_ps -0.450 against 0.3)", out)
-        self.assertIn("| 2 | failed: not settled in 79 cycles (locked 0,", out)
-        self.assertIn("No seed settled", out)
+        self.assertIn("| 1 | failed: not settled in 79 cycles (spe_drift_ps -0.450 against 0.3, locked 1) | +1.000", out)
+        self.assertIn("| 2 | settled, locked 0 (an error over the bench's 5 ps) | +6.500 | 0 |", out)
+        self.assertIn("| 3 | failed: not settled in 79 cycles (spe_drift_ps +0.400 against 0.3, locked 0) | -7.000", out)
+        self.assertIn("Worst seed: 2, spe_signed_ps +6.500 (1 of 3 seeds settled)", out)
 
     def test_garbled_fails(self):
         cases = [

@@ -7,7 +7,9 @@ import os
 import re
 import sys
 
-DRIFT_MAX_PS = 0.3                 # settled: the window's drift within a tenth of the 3 ps row
+DRIFT_MAX_PS = 0.3                 # settled: the window's drift within a tenth of the 3 ps row; locked (each
+                                   # of the window's errors within 5 ps) is shown, and a settled error over 5 ps
+                                   # is a figure, not a failure of the run
 KEYS = ("mismatch_seed", "mismatch_devices", "spe_signed_ps", "locked", "spe_drift_ps", "dj_pp_ps",
         "spacing_worst_err_ps", "spacing_07_ps", "spacing_15_ps", "core_cycles")
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
@@ -92,9 +94,9 @@ def read_run(folder):
     if got["locked"] not in (0, 1):
         raise Garbled(f"{logs[0]}: locked = {got['locked']:g}")
     r = dict(got, seed=seed, ok=True, reason="")
-    if got["locked"] != 1 or abs(got["spe_drift_ps"]) > DRIFT_MAX_PS:
-        r.update(ok=False, reason=f"not settled in {got['core_cycles']:g} cycles (locked {got['locked']:g}, "
-                                  f"spe_drift_ps {got['spe_drift_ps']:+.3f} against {DRIFT_MAX_PS}): needs more cycles")
+    if abs(got["spe_drift_ps"]) > DRIFT_MAX_PS:
+        r.update(ok=False, reason=f"not settled in {got['core_cycles']:g} cycles (spe_drift_ps "
+                                  f"{got['spe_drift_ps']:+.3f} against {DRIFT_MAX_PS}, locked {got['locked']:g})")
     return r
 
 
@@ -111,7 +113,8 @@ def table(runs, commit=""):
            "|---|---|---|---|---|---|---|---|---|---|"]
     for r in sorted(runs, key=lambda r: r["seed"]):
         if "spe_signed_ps" in r:
-            out.append(f"| {r['seed']} | {'settled' if r['ok'] else 'failed: ' + r['reason']} "
+            said = "settled" + (", locked 0 (an error over the bench's 5 ps)" if r["locked"] != 1 else "")
+            out.append(f"| {r['seed']} | {said if r['ok'] else 'failed: ' + r['reason']} "
                        f"| {r['spe_signed_ps']:+.3f} | {r['locked']:g} | {r['spe_drift_ps']:+.3f} | {r['dj_pp_ps']:.3f} "
                        f"| {r['spacing_worst_err_ps']:.3f} | {r['spacing_07_ps']:.3f} | {r['spacing_15_ps']:.3f} "
                        f"| {r['mismatch_devices']:g} |")
