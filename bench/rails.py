@@ -134,16 +134,17 @@ def at_pulses(t, v, n, t_ref=T_REF):
 
 
 def pulse_spans(t, i, n, t_ref=T_REF):
-    """Each period's pulse as its current into vcp shows it: from the first to the last point above 5 % of
-    the period's peak (the detector's edges trail for 10-20 ps), widened by 5 ps."""
+    """Each period's pulse as its current into vcp shows it: from 5 ps before the first point above a fifth
+    of the period's peak to 20 ps after the last (the lead ends as the lagging pulse starts, and both
+    rails still move while the two overlap)."""
     spans = []
     for k in range(n):
         sel = (t >= k * t_ref) & (t <= (k + 1) * t_ref)
         tw, aw = t[sel], np.abs(i[sel])
         if len(tw) < 3 or not aw.max() > 0:
             raise RailError(f"period {k}: no pump current")
-        on = np.nonzero(aw > 0.05 * aw.max())[0]
-        spans.append((max(tw[on[0]] - 5e-12, k * t_ref), min(tw[on[-1]] + 5e-12, (k + 1) * t_ref)))
+        on = np.nonzero(aw > 0.2 * aw.max())[0]
+        spans.append((max(tw[on[0]] - 5e-12, k * t_ref), min(tw[on[-1]] + 20e-12, (k + 1) * t_ref)))
     return spans
 
 
