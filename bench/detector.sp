@@ -1,7 +1,7 @@
 detector bench: reset pulse, skew, gain, start-up count, samplers
 
 .option method=trap
-.param tr=12p
+.param tr=12p trc=15p vcs={0.515*vdd}
 .param TA=416.6667p ta0=600p TB=625p tb0=12n ts0=600p
 * phase A, 2.4 GHz: per-cycle error of fb behind ref (ps); cycles 0-10 count, 11-20 test, 21-25 en
 .param ea0=20p
@@ -101,96 +101,96 @@ detector bench: reset pulse, skew, gain, start-up count, samplers
 .param sf23=17p
 .param sf24=18p
 .param sf25=19p
-* ref: 26 cycles at 2.4 GHz, then (standby) 17 cycles at 1.6 GHz
-vref ref 0 pwl(0 0
-+ {ta0+0*TA} 0 {ta0+0*TA+tr} {vdd} {ta0+0*TA+TA/2} {vdd} {ta0+0*TA+TA/2+tr} 0
-+ {ta0+1*TA} 0 {ta0+1*TA+tr} {vdd} {ta0+1*TA+TA/2} {vdd} {ta0+1*TA+TA/2+tr} 0
-+ {ta0+2*TA} 0 {ta0+2*TA+tr} {vdd} {ta0+2*TA+TA/2} {vdd} {ta0+2*TA+TA/2+tr} 0
-+ {ta0+3*TA} 0 {ta0+3*TA+tr} {vdd} {ta0+3*TA+TA/2} {vdd} {ta0+3*TA+TA/2+tr} 0
-+ {ta0+4*TA} 0 {ta0+4*TA+tr} {vdd} {ta0+4*TA+TA/2} {vdd} {ta0+4*TA+TA/2+tr} 0
-+ {ta0+5*TA} 0 {ta0+5*TA+tr} {vdd} {ta0+5*TA+TA/2} {vdd} {ta0+5*TA+TA/2+tr} 0
-+ {ta0+6*TA} 0 {ta0+6*TA+tr} {vdd} {ta0+6*TA+TA/2} {vdd} {ta0+6*TA+TA/2+tr} 0
-+ {ta0+7*TA} 0 {ta0+7*TA+tr} {vdd} {ta0+7*TA+TA/2} {vdd} {ta0+7*TA+TA/2+tr} 0
-+ {ta0+8*TA} 0 {ta0+8*TA+tr} {vdd} {ta0+8*TA+TA/2} {vdd} {ta0+8*TA+TA/2+tr} 0
-+ {ta0+9*TA} 0 {ta0+9*TA+tr} {vdd} {ta0+9*TA+TA/2} {vdd} {ta0+9*TA+TA/2+tr} 0
-+ {ta0+10*TA} 0 {ta0+10*TA+tr} {vdd} {ta0+10*TA+TA/2} {vdd} {ta0+10*TA+TA/2+tr} 0
-+ {ta0+11*TA} 0 {ta0+11*TA+tr} {vdd} {ta0+11*TA+TA/2} {vdd} {ta0+11*TA+TA/2+tr} 0
-+ {ta0+12*TA} 0 {ta0+12*TA+tr} {vdd} {ta0+12*TA+TA/2} {vdd} {ta0+12*TA+TA/2+tr} 0
-+ {ta0+13*TA} 0 {ta0+13*TA+tr} {vdd} {ta0+13*TA+TA/2} {vdd} {ta0+13*TA+TA/2+tr} 0
-+ {ta0+14*TA} 0 {ta0+14*TA+tr} {vdd} {ta0+14*TA+TA/2} {vdd} {ta0+14*TA+TA/2+tr} 0
-+ {ta0+15*TA} 0 {ta0+15*TA+tr} {vdd} {ta0+15*TA+TA/2} {vdd} {ta0+15*TA+TA/2+tr} 0
-+ {ta0+16*TA} 0 {ta0+16*TA+tr} {vdd} {ta0+16*TA+TA/2} {vdd} {ta0+16*TA+TA/2+tr} 0
-+ {ta0+17*TA} 0 {ta0+17*TA+tr} {vdd} {ta0+17*TA+TA/2} {vdd} {ta0+17*TA+TA/2+tr} 0
-+ {ta0+18*TA} 0 {ta0+18*TA+tr} {vdd} {ta0+18*TA+TA/2} {vdd} {ta0+18*TA+TA/2+tr} 0
-+ {ta0+19*TA} 0 {ta0+19*TA+tr} {vdd} {ta0+19*TA+TA/2} {vdd} {ta0+19*TA+TA/2+tr} 0
-+ {ta0+20*TA} 0 {ta0+20*TA+tr} {vdd} {ta0+20*TA+TA/2} {vdd} {ta0+20*TA+TA/2+tr} 0
-+ {ta0+21*TA} 0 {ta0+21*TA+tr} {vdd} {ta0+21*TA+TA/2} {vdd} {ta0+21*TA+TA/2+tr} 0
-+ {ta0+22*TA} 0 {ta0+22*TA+tr} {vdd} {ta0+22*TA+TA/2} {vdd} {ta0+22*TA+TA/2+tr} 0
-+ {ta0+23*TA} 0 {ta0+23*TA+tr} {vdd} {ta0+23*TA+TA/2} {vdd} {ta0+23*TA+TA/2+tr} 0
-+ {ta0+24*TA} 0 {ta0+24*TA+tr} {vdd} {ta0+24*TA+TA/2} {vdd} {ta0+24*TA+TA/2+tr} 0
-+ {ta0+25*TA} 0 {ta0+25*TA+tr} {vdd} {ta0+25*TA+TA/2} {vdd} {ta0+25*TA+TA/2+tr} 0
-+ {tb0+0*TB} 0 {tb0+0*TB+tr} {vdd} {tb0+0*TB+TB/2} {vdd} {tb0+0*TB+TB/2+tr} 0
-+ {tb0+1*TB} 0 {tb0+1*TB+tr} {vdd} {tb0+1*TB+TB/2} {vdd} {tb0+1*TB+TB/2+tr} 0
-+ {tb0+2*TB} 0 {tb0+2*TB+tr} {vdd} {tb0+2*TB+TB/2} {vdd} {tb0+2*TB+TB/2+tr} 0
-+ {tb0+3*TB} 0 {tb0+3*TB+tr} {vdd} {tb0+3*TB+TB/2} {vdd} {tb0+3*TB+TB/2+tr} 0
-+ {tb0+4*TB} 0 {tb0+4*TB+tr} {vdd} {tb0+4*TB+TB/2} {vdd} {tb0+4*TB+TB/2+tr} 0
-+ {tb0+5*TB} 0 {tb0+5*TB+tr} {vdd} {tb0+5*TB+TB/2} {vdd} {tb0+5*TB+TB/2+tr} 0
-+ {tb0+6*TB} 0 {tb0+6*TB+tr} {vdd} {tb0+6*TB+TB/2} {vdd} {tb0+6*TB+TB/2+tr} 0
-+ {tb0+7*TB} 0 {tb0+7*TB+tr} {vdd} {tb0+7*TB+TB/2} {vdd} {tb0+7*TB+TB/2+tr} 0
-+ {tb0+8*TB} 0 {tb0+8*TB+tr} {vdd} {tb0+8*TB+TB/2} {vdd} {tb0+8*TB+TB/2+tr} 0
-+ {tb0+9*TB} 0 {tb0+9*TB+tr} {vdd} {tb0+9*TB+TB/2} {vdd} {tb0+9*TB+TB/2+tr} 0
-+ {tb0+10*TB} 0 {tb0+10*TB+tr} {vdd} {tb0+10*TB+TB/2} {vdd} {tb0+10*TB+TB/2+tr} 0
-+ {tb0+11*TB} 0 {tb0+11*TB+tr} {vdd} {tb0+11*TB+TB/2} {vdd} {tb0+11*TB+TB/2+tr} 0
-+ {tb0+12*TB} 0 {tb0+12*TB+tr} {vdd} {tb0+12*TB+TB/2} {vdd} {tb0+12*TB+TB/2+tr} 0
-+ {tb0+13*TB} 0 {tb0+13*TB+tr} {vdd} {tb0+13*TB+TB/2} {vdd} {tb0+13*TB+TB/2+tr} 0
-+ {tb0+14*TB} 0 {tb0+14*TB+tr} {vdd} {tb0+14*TB+TB/2} {vdd} {tb0+14*TB+TB/2+tr} 0
-+ {tb0+15*TB} 0 {tb0+15*TB+tr} {vdd} {tb0+15*TB+TB/2} {vdd} {tb0+15*TB+TB/2+tr} 0
-+ {tb0+16*TB} 0 {tb0+16*TB+tr} {vdd} {tb0+16*TB+TB/2} {vdd} {tb0+16*TB+TB/2+tr} 0)
+* ref clock (15 ps edges through 300 Ohm, then a phase buffer): 26 cycles at 2.4 GHz, then (standby) 17 cycles at 1.6 GHz
+vref refs 0 pwl(0 0
++ {ta0+0*TA} 0 {ta0+0*TA+trc} {vdd} {ta0+0*TA+TA/2} {vdd} {ta0+0*TA+TA/2+trc} 0
++ {ta0+1*TA} 0 {ta0+1*TA+trc} {vdd} {ta0+1*TA+TA/2} {vdd} {ta0+1*TA+TA/2+trc} 0
++ {ta0+2*TA} 0 {ta0+2*TA+trc} {vdd} {ta0+2*TA+TA/2} {vdd} {ta0+2*TA+TA/2+trc} 0
++ {ta0+3*TA} 0 {ta0+3*TA+trc} {vdd} {ta0+3*TA+TA/2} {vdd} {ta0+3*TA+TA/2+trc} 0
++ {ta0+4*TA} 0 {ta0+4*TA+trc} {vdd} {ta0+4*TA+TA/2} {vdd} {ta0+4*TA+TA/2+trc} 0
++ {ta0+5*TA} 0 {ta0+5*TA+trc} {vdd} {ta0+5*TA+TA/2} {vdd} {ta0+5*TA+TA/2+trc} 0
++ {ta0+6*TA} 0 {ta0+6*TA+trc} {vdd} {ta0+6*TA+TA/2} {vdd} {ta0+6*TA+TA/2+trc} 0
++ {ta0+7*TA} 0 {ta0+7*TA+trc} {vdd} {ta0+7*TA+TA/2} {vdd} {ta0+7*TA+TA/2+trc} 0
++ {ta0+8*TA} 0 {ta0+8*TA+trc} {vdd} {ta0+8*TA+TA/2} {vdd} {ta0+8*TA+TA/2+trc} 0
++ {ta0+9*TA} 0 {ta0+9*TA+trc} {vdd} {ta0+9*TA+TA/2} {vdd} {ta0+9*TA+TA/2+trc} 0
++ {ta0+10*TA} 0 {ta0+10*TA+trc} {vdd} {ta0+10*TA+TA/2} {vdd} {ta0+10*TA+TA/2+trc} 0
++ {ta0+11*TA} 0 {ta0+11*TA+trc} {vdd} {ta0+11*TA+TA/2} {vdd} {ta0+11*TA+TA/2+trc} 0
++ {ta0+12*TA} 0 {ta0+12*TA+trc} {vdd} {ta0+12*TA+TA/2} {vdd} {ta0+12*TA+TA/2+trc} 0
++ {ta0+13*TA} 0 {ta0+13*TA+trc} {vdd} {ta0+13*TA+TA/2} {vdd} {ta0+13*TA+TA/2+trc} 0
++ {ta0+14*TA} 0 {ta0+14*TA+trc} {vdd} {ta0+14*TA+TA/2} {vdd} {ta0+14*TA+TA/2+trc} 0
++ {ta0+15*TA} 0 {ta0+15*TA+trc} {vdd} {ta0+15*TA+TA/2} {vdd} {ta0+15*TA+TA/2+trc} 0
++ {ta0+16*TA} 0 {ta0+16*TA+trc} {vdd} {ta0+16*TA+TA/2} {vdd} {ta0+16*TA+TA/2+trc} 0
++ {ta0+17*TA} 0 {ta0+17*TA+trc} {vdd} {ta0+17*TA+TA/2} {vdd} {ta0+17*TA+TA/2+trc} 0
++ {ta0+18*TA} 0 {ta0+18*TA+trc} {vdd} {ta0+18*TA+TA/2} {vdd} {ta0+18*TA+TA/2+trc} 0
++ {ta0+19*TA} 0 {ta0+19*TA+trc} {vdd} {ta0+19*TA+TA/2} {vdd} {ta0+19*TA+TA/2+trc} 0
++ {ta0+20*TA} 0 {ta0+20*TA+trc} {vdd} {ta0+20*TA+TA/2} {vdd} {ta0+20*TA+TA/2+trc} 0
++ {ta0+21*TA} 0 {ta0+21*TA+trc} {vdd} {ta0+21*TA+TA/2} {vdd} {ta0+21*TA+TA/2+trc} 0
++ {ta0+22*TA} 0 {ta0+22*TA+trc} {vdd} {ta0+22*TA+TA/2} {vdd} {ta0+22*TA+TA/2+trc} 0
++ {ta0+23*TA} 0 {ta0+23*TA+trc} {vdd} {ta0+23*TA+TA/2} {vdd} {ta0+23*TA+TA/2+trc} 0
++ {ta0+24*TA} 0 {ta0+24*TA+trc} {vdd} {ta0+24*TA+TA/2} {vdd} {ta0+24*TA+TA/2+trc} 0
++ {ta0+25*TA} 0 {ta0+25*TA+trc} {vdd} {ta0+25*TA+TA/2} {vdd} {ta0+25*TA+TA/2+trc} 0
++ {tb0+0*TB} 0 {tb0+0*TB+trc} {vdd} {tb0+0*TB+TB/2} {vdd} {tb0+0*TB+TB/2+trc} 0
++ {tb0+1*TB} 0 {tb0+1*TB+trc} {vdd} {tb0+1*TB+TB/2} {vdd} {tb0+1*TB+TB/2+trc} 0
++ {tb0+2*TB} 0 {tb0+2*TB+trc} {vdd} {tb0+2*TB+TB/2} {vdd} {tb0+2*TB+TB/2+trc} 0
++ {tb0+3*TB} 0 {tb0+3*TB+trc} {vdd} {tb0+3*TB+TB/2} {vdd} {tb0+3*TB+TB/2+trc} 0
++ {tb0+4*TB} 0 {tb0+4*TB+trc} {vdd} {tb0+4*TB+TB/2} {vdd} {tb0+4*TB+TB/2+trc} 0
++ {tb0+5*TB} 0 {tb0+5*TB+trc} {vdd} {tb0+5*TB+TB/2} {vdd} {tb0+5*TB+TB/2+trc} 0
++ {tb0+6*TB} 0 {tb0+6*TB+trc} {vdd} {tb0+6*TB+TB/2} {vdd} {tb0+6*TB+TB/2+trc} 0
++ {tb0+7*TB} 0 {tb0+7*TB+trc} {vdd} {tb0+7*TB+TB/2} {vdd} {tb0+7*TB+TB/2+trc} 0
++ {tb0+8*TB} 0 {tb0+8*TB+trc} {vdd} {tb0+8*TB+TB/2} {vdd} {tb0+8*TB+TB/2+trc} 0
++ {tb0+9*TB} 0 {tb0+9*TB+trc} {vdd} {tb0+9*TB+TB/2} {vdd} {tb0+9*TB+TB/2+trc} 0
++ {tb0+10*TB} 0 {tb0+10*TB+trc} {vdd} {tb0+10*TB+TB/2} {vdd} {tb0+10*TB+TB/2+trc} 0
++ {tb0+11*TB} 0 {tb0+11*TB+trc} {vdd} {tb0+11*TB+TB/2} {vdd} {tb0+11*TB+TB/2+trc} 0
++ {tb0+12*TB} 0 {tb0+12*TB+trc} {vdd} {tb0+12*TB+TB/2} {vdd} {tb0+12*TB+TB/2+trc} 0
++ {tb0+13*TB} 0 {tb0+13*TB+trc} {vdd} {tb0+13*TB+TB/2} {vdd} {tb0+13*TB+TB/2+trc} 0
++ {tb0+14*TB} 0 {tb0+14*TB+trc} {vdd} {tb0+14*TB+TB/2} {vdd} {tb0+14*TB+TB/2+trc} 0
++ {tb0+15*TB} 0 {tb0+15*TB+trc} {vdd} {tb0+15*TB+TB/2} {vdd} {tb0+15*TB+TB/2+trc} 0
++ {tb0+16*TB} 0 {tb0+16*TB+trc} {vdd} {tb0+16*TB+TB/2} {vdd} {tb0+16*TB+TB/2+trc} 0)
 * fb: ref delayed by the cycle's error
-vfb fb 0 pwl(0 0
-+ {ta0+0*TA+ea0} 0 {ta0+0*TA+ea0+tr} {vdd} {ta0+0*TA+ea0+TA/2} {vdd} {ta0+0*TA+ea0+TA/2+tr} 0
-+ {ta0+1*TA+ea1} 0 {ta0+1*TA+ea1+tr} {vdd} {ta0+1*TA+ea1+TA/2} {vdd} {ta0+1*TA+ea1+TA/2+tr} 0
-+ {ta0+2*TA+ea2} 0 {ta0+2*TA+ea2+tr} {vdd} {ta0+2*TA+ea2+TA/2} {vdd} {ta0+2*TA+ea2+TA/2+tr} 0
-+ {ta0+3*TA+ea3} 0 {ta0+3*TA+ea3+tr} {vdd} {ta0+3*TA+ea3+TA/2} {vdd} {ta0+3*TA+ea3+TA/2+tr} 0
-+ {ta0+4*TA+ea4} 0 {ta0+4*TA+ea4+tr} {vdd} {ta0+4*TA+ea4+TA/2} {vdd} {ta0+4*TA+ea4+TA/2+tr} 0
-+ {ta0+5*TA+ea5} 0 {ta0+5*TA+ea5+tr} {vdd} {ta0+5*TA+ea5+TA/2} {vdd} {ta0+5*TA+ea5+TA/2+tr} 0
-+ {ta0+6*TA+ea6} 0 {ta0+6*TA+ea6+tr} {vdd} {ta0+6*TA+ea6+TA/2} {vdd} {ta0+6*TA+ea6+TA/2+tr} 0
-+ {ta0+7*TA+ea7} 0 {ta0+7*TA+ea7+tr} {vdd} {ta0+7*TA+ea7+TA/2} {vdd} {ta0+7*TA+ea7+TA/2+tr} 0
-+ {ta0+8*TA+ea8} 0 {ta0+8*TA+ea8+tr} {vdd} {ta0+8*TA+ea8+TA/2} {vdd} {ta0+8*TA+ea8+TA/2+tr} 0
-+ {ta0+9*TA+ea9} 0 {ta0+9*TA+ea9+tr} {vdd} {ta0+9*TA+ea9+TA/2} {vdd} {ta0+9*TA+ea9+TA/2+tr} 0
-+ {ta0+10*TA+ea10} 0 {ta0+10*TA+ea10+tr} {vdd} {ta0+10*TA+ea10+TA/2} {vdd} {ta0+10*TA+ea10+TA/2+tr} 0
-+ {ta0+11*TA+ea11} 0 {ta0+11*TA+ea11+tr} {vdd} {ta0+11*TA+ea11+TA/2} {vdd} {ta0+11*TA+ea11+TA/2+tr} 0
-+ {ta0+12*TA+ea12} 0 {ta0+12*TA+ea12+tr} {vdd} {ta0+12*TA+ea12+TA/2} {vdd} {ta0+12*TA+ea12+TA/2+tr} 0
-+ {ta0+13*TA+ea13} 0 {ta0+13*TA+ea13+tr} {vdd} {ta0+13*TA+ea13+TA/2} {vdd} {ta0+13*TA+ea13+TA/2+tr} 0
-+ {ta0+14*TA+ea14} 0 {ta0+14*TA+ea14+tr} {vdd} {ta0+14*TA+ea14+TA/2} {vdd} {ta0+14*TA+ea14+TA/2+tr} 0
-+ {ta0+15*TA+ea15} 0 {ta0+15*TA+ea15+tr} {vdd} {ta0+15*TA+ea15+TA/2} {vdd} {ta0+15*TA+ea15+TA/2+tr} 0
-+ {ta0+16*TA+ea16} 0 {ta0+16*TA+ea16+tr} {vdd} {ta0+16*TA+ea16+TA/2} {vdd} {ta0+16*TA+ea16+TA/2+tr} 0
-+ {ta0+17*TA+ea17} 0 {ta0+17*TA+ea17+tr} {vdd} {ta0+17*TA+ea17+TA/2} {vdd} {ta0+17*TA+ea17+TA/2+tr} 0
-+ {ta0+18*TA+ea18} 0 {ta0+18*TA+ea18+tr} {vdd} {ta0+18*TA+ea18+TA/2} {vdd} {ta0+18*TA+ea18+TA/2+tr} 0
-+ {ta0+19*TA+ea19} 0 {ta0+19*TA+ea19+tr} {vdd} {ta0+19*TA+ea19+TA/2} {vdd} {ta0+19*TA+ea19+TA/2+tr} 0
-+ {ta0+20*TA+ea20} 0 {ta0+20*TA+ea20+tr} {vdd} {ta0+20*TA+ea20+TA/2} {vdd} {ta0+20*TA+ea20+TA/2+tr} 0
-+ {ta0+21*TA+ea21} 0 {ta0+21*TA+ea21+tr} {vdd} {ta0+21*TA+ea21+TA/2} {vdd} {ta0+21*TA+ea21+TA/2+tr} 0
-+ {ta0+22*TA+ea22} 0 {ta0+22*TA+ea22+tr} {vdd} {ta0+22*TA+ea22+TA/2} {vdd} {ta0+22*TA+ea22+TA/2+tr} 0
-+ {ta0+23*TA+ea23} 0 {ta0+23*TA+ea23+tr} {vdd} {ta0+23*TA+ea23+TA/2} {vdd} {ta0+23*TA+ea23+TA/2+tr} 0
-+ {ta0+24*TA+ea24} 0 {ta0+24*TA+ea24+tr} {vdd} {ta0+24*TA+ea24+TA/2} {vdd} {ta0+24*TA+ea24+TA/2+tr} 0
-+ {ta0+25*TA+ea25} 0 {ta0+25*TA+ea25+tr} {vdd} {ta0+25*TA+ea25+TA/2} {vdd} {ta0+25*TA+ea25+TA/2+tr} 0
-+ {tb0+0*TB+eb0} 0 {tb0+0*TB+eb0+tr} {vdd} {tb0+0*TB+eb0+TB/2} {vdd} {tb0+0*TB+eb0+TB/2+tr} 0
-+ {tb0+1*TB+eb1} 0 {tb0+1*TB+eb1+tr} {vdd} {tb0+1*TB+eb1+TB/2} {vdd} {tb0+1*TB+eb1+TB/2+tr} 0
-+ {tb0+2*TB+eb2} 0 {tb0+2*TB+eb2+tr} {vdd} {tb0+2*TB+eb2+TB/2} {vdd} {tb0+2*TB+eb2+TB/2+tr} 0
-+ {tb0+3*TB+eb3} 0 {tb0+3*TB+eb3+tr} {vdd} {tb0+3*TB+eb3+TB/2} {vdd} {tb0+3*TB+eb3+TB/2+tr} 0
-+ {tb0+4*TB+eb4} 0 {tb0+4*TB+eb4+tr} {vdd} {tb0+4*TB+eb4+TB/2} {vdd} {tb0+4*TB+eb4+TB/2+tr} 0
-+ {tb0+5*TB+eb5} 0 {tb0+5*TB+eb5+tr} {vdd} {tb0+5*TB+eb5+TB/2} {vdd} {tb0+5*TB+eb5+TB/2+tr} 0
-+ {tb0+6*TB+eb6} 0 {tb0+6*TB+eb6+tr} {vdd} {tb0+6*TB+eb6+TB/2} {vdd} {tb0+6*TB+eb6+TB/2+tr} 0
-+ {tb0+7*TB+eb7} 0 {tb0+7*TB+eb7+tr} {vdd} {tb0+7*TB+eb7+TB/2} {vdd} {tb0+7*TB+eb7+TB/2+tr} 0
-+ {tb0+8*TB+eb8} 0 {tb0+8*TB+eb8+tr} {vdd} {tb0+8*TB+eb8+TB/2} {vdd} {tb0+8*TB+eb8+TB/2+tr} 0
-+ {tb0+9*TB+eb9} 0 {tb0+9*TB+eb9+tr} {vdd} {tb0+9*TB+eb9+TB/2} {vdd} {tb0+9*TB+eb9+TB/2+tr} 0
-+ {tb0+10*TB+eb10} 0 {tb0+10*TB+eb10+tr} {vdd} {tb0+10*TB+eb10+TB/2} {vdd} {tb0+10*TB+eb10+TB/2+tr} 0
-+ {tb0+11*TB+eb11} 0 {tb0+11*TB+eb11+tr} {vdd} {tb0+11*TB+eb11+TB/2} {vdd} {tb0+11*TB+eb11+TB/2+tr} 0
-+ {tb0+12*TB+eb12} 0 {tb0+12*TB+eb12+tr} {vdd} {tb0+12*TB+eb12+TB/2} {vdd} {tb0+12*TB+eb12+TB/2+tr} 0
-+ {tb0+13*TB+eb13} 0 {tb0+13*TB+eb13+tr} {vdd} {tb0+13*TB+eb13+TB/2} {vdd} {tb0+13*TB+eb13+TB/2+tr} 0
-+ {tb0+14*TB+eb14} 0 {tb0+14*TB+eb14+tr} {vdd} {tb0+14*TB+eb14+TB/2} {vdd} {tb0+14*TB+eb14+TB/2+tr} 0
-+ {tb0+15*TB+eb15} 0 {tb0+15*TB+eb15+tr} {vdd} {tb0+15*TB+eb15+TB/2} {vdd} {tb0+15*TB+eb15+TB/2+tr} 0
-+ {tb0+16*TB+eb16} 0 {tb0+16*TB+eb16+tr} {vdd} {tb0+16*TB+eb16+TB/2} {vdd} {tb0+16*TB+eb16+TB/2+tr} 0)
+vfb fbs 0 pwl(0 0
++ {ta0+0*TA+ea0} 0 {ta0+0*TA+ea0+trc} {vdd} {ta0+0*TA+ea0+TA/2} {vdd} {ta0+0*TA+ea0+TA/2+trc} 0
++ {ta0+1*TA+ea1} 0 {ta0+1*TA+ea1+trc} {vdd} {ta0+1*TA+ea1+TA/2} {vdd} {ta0+1*TA+ea1+TA/2+trc} 0
++ {ta0+2*TA+ea2} 0 {ta0+2*TA+ea2+trc} {vdd} {ta0+2*TA+ea2+TA/2} {vdd} {ta0+2*TA+ea2+TA/2+trc} 0
++ {ta0+3*TA+ea3} 0 {ta0+3*TA+ea3+trc} {vdd} {ta0+3*TA+ea3+TA/2} {vdd} {ta0+3*TA+ea3+TA/2+trc} 0
++ {ta0+4*TA+ea4} 0 {ta0+4*TA+ea4+trc} {vdd} {ta0+4*TA+ea4+TA/2} {vdd} {ta0+4*TA+ea4+TA/2+trc} 0
++ {ta0+5*TA+ea5} 0 {ta0+5*TA+ea5+trc} {vdd} {ta0+5*TA+ea5+TA/2} {vdd} {ta0+5*TA+ea5+TA/2+trc} 0
++ {ta0+6*TA+ea6} 0 {ta0+6*TA+ea6+trc} {vdd} {ta0+6*TA+ea6+TA/2} {vdd} {ta0+6*TA+ea6+TA/2+trc} 0
++ {ta0+7*TA+ea7} 0 {ta0+7*TA+ea7+trc} {vdd} {ta0+7*TA+ea7+TA/2} {vdd} {ta0+7*TA+ea7+TA/2+trc} 0
++ {ta0+8*TA+ea8} 0 {ta0+8*TA+ea8+trc} {vdd} {ta0+8*TA+ea8+TA/2} {vdd} {ta0+8*TA+ea8+TA/2+trc} 0
++ {ta0+9*TA+ea9} 0 {ta0+9*TA+ea9+trc} {vdd} {ta0+9*TA+ea9+TA/2} {vdd} {ta0+9*TA+ea9+TA/2+trc} 0
++ {ta0+10*TA+ea10} 0 {ta0+10*TA+ea10+trc} {vdd} {ta0+10*TA+ea10+TA/2} {vdd} {ta0+10*TA+ea10+TA/2+trc} 0
++ {ta0+11*TA+ea11} 0 {ta0+11*TA+ea11+trc} {vdd} {ta0+11*TA+ea11+TA/2} {vdd} {ta0+11*TA+ea11+TA/2+trc} 0
++ {ta0+12*TA+ea12} 0 {ta0+12*TA+ea12+trc} {vdd} {ta0+12*TA+ea12+TA/2} {vdd} {ta0+12*TA+ea12+TA/2+trc} 0
++ {ta0+13*TA+ea13} 0 {ta0+13*TA+ea13+trc} {vdd} {ta0+13*TA+ea13+TA/2} {vdd} {ta0+13*TA+ea13+TA/2+trc} 0
++ {ta0+14*TA+ea14} 0 {ta0+14*TA+ea14+trc} {vdd} {ta0+14*TA+ea14+TA/2} {vdd} {ta0+14*TA+ea14+TA/2+trc} 0
++ {ta0+15*TA+ea15} 0 {ta0+15*TA+ea15+trc} {vdd} {ta0+15*TA+ea15+TA/2} {vdd} {ta0+15*TA+ea15+TA/2+trc} 0
++ {ta0+16*TA+ea16} 0 {ta0+16*TA+ea16+trc} {vdd} {ta0+16*TA+ea16+TA/2} {vdd} {ta0+16*TA+ea16+TA/2+trc} 0
++ {ta0+17*TA+ea17} 0 {ta0+17*TA+ea17+trc} {vdd} {ta0+17*TA+ea17+TA/2} {vdd} {ta0+17*TA+ea17+TA/2+trc} 0
++ {ta0+18*TA+ea18} 0 {ta0+18*TA+ea18+trc} {vdd} {ta0+18*TA+ea18+TA/2} {vdd} {ta0+18*TA+ea18+TA/2+trc} 0
++ {ta0+19*TA+ea19} 0 {ta0+19*TA+ea19+trc} {vdd} {ta0+19*TA+ea19+TA/2} {vdd} {ta0+19*TA+ea19+TA/2+trc} 0
++ {ta0+20*TA+ea20} 0 {ta0+20*TA+ea20+trc} {vdd} {ta0+20*TA+ea20+TA/2} {vdd} {ta0+20*TA+ea20+TA/2+trc} 0
++ {ta0+21*TA+ea21} 0 {ta0+21*TA+ea21+trc} {vdd} {ta0+21*TA+ea21+TA/2} {vdd} {ta0+21*TA+ea21+TA/2+trc} 0
++ {ta0+22*TA+ea22} 0 {ta0+22*TA+ea22+trc} {vdd} {ta0+22*TA+ea22+TA/2} {vdd} {ta0+22*TA+ea22+TA/2+trc} 0
++ {ta0+23*TA+ea23} 0 {ta0+23*TA+ea23+trc} {vdd} {ta0+23*TA+ea23+TA/2} {vdd} {ta0+23*TA+ea23+TA/2+trc} 0
++ {ta0+24*TA+ea24} 0 {ta0+24*TA+ea24+trc} {vdd} {ta0+24*TA+ea24+TA/2} {vdd} {ta0+24*TA+ea24+TA/2+trc} 0
++ {ta0+25*TA+ea25} 0 {ta0+25*TA+ea25+trc} {vdd} {ta0+25*TA+ea25+TA/2} {vdd} {ta0+25*TA+ea25+TA/2+trc} 0
++ {tb0+0*TB+eb0} 0 {tb0+0*TB+eb0+trc} {vdd} {tb0+0*TB+eb0+TB/2} {vdd} {tb0+0*TB+eb0+TB/2+trc} 0
++ {tb0+1*TB+eb1} 0 {tb0+1*TB+eb1+trc} {vdd} {tb0+1*TB+eb1+TB/2} {vdd} {tb0+1*TB+eb1+TB/2+trc} 0
++ {tb0+2*TB+eb2} 0 {tb0+2*TB+eb2+trc} {vdd} {tb0+2*TB+eb2+TB/2} {vdd} {tb0+2*TB+eb2+TB/2+trc} 0
++ {tb0+3*TB+eb3} 0 {tb0+3*TB+eb3+trc} {vdd} {tb0+3*TB+eb3+TB/2} {vdd} {tb0+3*TB+eb3+TB/2+trc} 0
++ {tb0+4*TB+eb4} 0 {tb0+4*TB+eb4+trc} {vdd} {tb0+4*TB+eb4+TB/2} {vdd} {tb0+4*TB+eb4+TB/2+trc} 0
++ {tb0+5*TB+eb5} 0 {tb0+5*TB+eb5+trc} {vdd} {tb0+5*TB+eb5+TB/2} {vdd} {tb0+5*TB+eb5+TB/2+trc} 0
++ {tb0+6*TB+eb6} 0 {tb0+6*TB+eb6+trc} {vdd} {tb0+6*TB+eb6+TB/2} {vdd} {tb0+6*TB+eb6+TB/2+trc} 0
++ {tb0+7*TB+eb7} 0 {tb0+7*TB+eb7+trc} {vdd} {tb0+7*TB+eb7+TB/2} {vdd} {tb0+7*TB+eb7+TB/2+trc} 0
++ {tb0+8*TB+eb8} 0 {tb0+8*TB+eb8+trc} {vdd} {tb0+8*TB+eb8+TB/2} {vdd} {tb0+8*TB+eb8+TB/2+trc} 0
++ {tb0+9*TB+eb9} 0 {tb0+9*TB+eb9+trc} {vdd} {tb0+9*TB+eb9+TB/2} {vdd} {tb0+9*TB+eb9+TB/2+trc} 0
++ {tb0+10*TB+eb10} 0 {tb0+10*TB+eb10+trc} {vdd} {tb0+10*TB+eb10+TB/2} {vdd} {tb0+10*TB+eb10+TB/2+trc} 0
++ {tb0+11*TB+eb11} 0 {tb0+11*TB+eb11+trc} {vdd} {tb0+11*TB+eb11+TB/2} {vdd} {tb0+11*TB+eb11+TB/2+trc} 0
++ {tb0+12*TB+eb12} 0 {tb0+12*TB+eb12+trc} {vdd} {tb0+12*TB+eb12+TB/2} {vdd} {tb0+12*TB+eb12+TB/2+trc} 0
++ {tb0+13*TB+eb13} 0 {tb0+13*TB+eb13+trc} {vdd} {tb0+13*TB+eb13+TB/2} {vdd} {tb0+13*TB+eb13+TB/2+trc} 0
++ {tb0+14*TB+eb14} 0 {tb0+14*TB+eb14+trc} {vdd} {tb0+14*TB+eb14+TB/2} {vdd} {tb0+14*TB+eb14+TB/2+trc} 0
++ {tb0+15*TB+eb15} 0 {tb0+15*TB+eb15+trc} {vdd} {tb0+15*TB+eb15+TB/2} {vdd} {tb0+15*TB+eb15+TB/2+trc} 0
++ {tb0+16*TB+eb16} 0 {tb0+16*TB+eb16+trc} {vdd} {tb0+16*TB+eb16+TB/2} {vdd} {tb0+16*TB+eb16+TB/2+trc} 0)
 * p0 and p1: the samplers' clocks, 2.4 GHz (ideal, independent of ref)
 vp0 p0 0 pwl(0 0
 + {ts0+0*TA} 0 {ts0+0*TA+tr} {vdd} {ts0+0*TA+TA/2} {vdd} {ts0+0*TA+TA/2+tr} 0
@@ -355,26 +355,51 @@ vd8 d8 0 pwl(0 0
 + {ts0+48*TA-60p} 0 {ts0+48*TA-60p+tr} {vdd} {ts0+49*TA-sf24} {vdd} {ts0+49*TA-sf24+tr} 0
 + {ts0+50*TA-60p} 0 {ts0+50*TA-60p+tr} {vdd} {ts0+51*TA-sf25} {vdd} {ts0+51*TA-sf25+tr} 0)
 
-* supplies (ramped; the run starts from zero with uic): the detector and the samplers apart
+* supplies (ramped; the run starts from zero with uic): the detector, the samplers and the rest apart
 vddp vdd  0 pwl(0 0 20p {vdd})
 vdds vdds 0 pwl(0 0 20p {vdd})
+vdda vdda 0 pwl(0 0 20p {vdd})                  $ the phase buffers and cpbias
 * awake: low until 0.45 ns, standby 11.55-11.9 ns; en: low from a quarter period before ref's edge 21
 * to 8 ps after ref's edge 23 (phase A)
 vaw awake 0 pwl(0 0 450p 0 {450p+tr} {vdd} 11.55n {vdd} {11.55n+tr} 0 11.9n 0 {11.9n+tr} {vdd})
 ven en 0 pwl(0 {vdd} {ta0+21*TA-TA/4} {vdd} {ta0+21*TA-TA/4+tr} 0 {ta0+23*TA+8p} 0
 + {ta0+23*TA+8p+tr} {vdd})
 
+* ref and fb through 300 Ohm and a phase buffer each into the lanes, as p0 and d8b in the core;
+* ammeters vmr, vmf read the detector's own pins
+Rrs refs refc 300
+Rfs fbs fbc 300
+xpr refc refl vdda 0 phbuf
+xpf fbc fbl vdda 0 phbuf
+Cph_ref refl 0 {cphase}
+Cph_fb fbl 0 {cphase}
+Cpin_ref refl 0 1.07e-15                       $ p0's other pins: early sampler clock, servo
+Cpin_fb fbl 0 1.07e-15                         $ d8b's, as in the core
+vmr refl ref 0
+vmf fbl fb 0
 xpfd ref fb en awake up upb dn dnb done vdd 0 pfd
-cup  up  0 1f
-cupb upb 0 1f
-cdn  dn  0 1f
-cdnb dnb 0 1f
+* up, upb, dn, dnb into cpbias's switch drivers (band 0, awake as in the core, vcp held mid-range)
+vz z 0 0
+vvcp vcp 0 {vcs}
+xcp up upb dn dnb awake z z z z vcp bp bn th_lo th_hi cl_lo cl_hi vdda 0 cpbias
 cdone done 0 0.5f                              $ the servo's done pin, 8 fins of gate
 xse d9b p0 early vdds 0 sampler
 xsl d8  p1 late  vdds 0 sampler
 cearly early 0 0.5f
 clate  late  0 0.5f
-* wire load
+* wire load (the lanes' split either side of the ammeters)
+Cw_refc refc 0 {cwire*cspread}
+Cw_fbc fbc 0 {cwire*cspread}
+Cw_refl refl 0 {0.5*cwire*cspread}
+Cw_ref ref 0 {0.5*cwire*cspread}
+Cw_fbl fbl 0 {0.5*cwire*cspread}
+Cw_fb fb 0 {0.5*cwire*cspread}
+Cw_bp bp 0 {cwire*cspread}
+Cw_bn bn 0 {cwire*cspread}
+Cw_th_lo th_lo 0 {cwire*cspread}
+Cw_th_hi th_hi 0 {cwire*cspread}
+Cw_cl_lo cl_lo 0 {cwire*cspread}
+Cw_cl_hi cl_hi 0 {cwire*cspread}
 Cw_up up 0 {cwire*cspread}
 Cw_upb upb 0 {cwire*cspread}
 Cw_dn dn 0 {cwire*cspread}
@@ -561,6 +586,24 @@ let net_p20_ps = netps[19]
 echo "net_p20_ps = $&net_p20_ps"
 let net_m20_ps = netps[20]
 echo "net_m20_ps = $&net_m20_ps"
+* the error at the detector's pins (fb's rise less ref's, behind the phase buffers), at +1 -1 +20 -20 ps
+let pev = vector(4)
+let j = 0
+foreach c 13 14 19 20
+  let w0 = 600e-12 + $c*416.6667e-12 - 0.5*416.6667e-12
+  let pe = -1
+  meas tran pe trig v(ref) val=vh rise=1 td=$&w0 targ v(fb) val=vh rise=1 td=$&w0 > /dev/null
+  let pev[j] = 1e12*pe
+  let j = j + 1
+end
+let pin_p1_ps = pev[0]
+let pin_m1_ps = pev[1]
+let pin_p20_ps = pev[2]
+let pin_m20_ps = pev[3]
+echo "pin_p1_ps = $&pin_p1_ps"
+echo "pin_m1_ps = $&pin_m1_ps"
+echo "pin_p20_ps = $&pin_p20_ps"
+echo "pin_m20_ps = $&pin_m20_ps"
 * and at 1.6 GHz: errors +1 -1 +20 -20 ps (phase B cycles 13-16)
 let net_1g6_p1_ps = netps[39]
 let net_1g6_m1_ps = netps[40]
@@ -662,14 +705,15 @@ echo "sampler_offset_rise_ps = $&sampler_offset_rise_ps"
 * ---------------- pins and power ---------------------------------------------------------------
 * ref's edge 10 of phase B (detector running; fb's edge is 114.5 ps earlier)
 let t = 12e-9 + 10*625e-12
+* (the detector's pins behind the phase buffers: their edges come some 30 ps after the clock's)
 let a0 = t - 5e-12
-let a1 = t + 45e-12
+let a1 = t + 95e-12
 let b0 = a0 - 114.5e-12
 let b1 = a1 - 114.5e-12
-meas tran qref integ i(vref) from=$&a0 to=$&a1 > /dev/null
-meas tran qfb integ i(vfb) from=$&b0 to=$&b1 > /dev/null
-let pin_ref_ff = -1e15*qref/vs
-let pin_fb_ff = -1e15*qfb/vs
+meas tran qref integ i(vmr) from=$&a0 to=$&a1 > /dev/null
+meas tran qfb integ i(vmf) from=$&b0 to=$&b1 > /dev/null
+let pin_ref_ff = 1e15*qref/vs
+let pin_fb_ff = 1e15*qfb/vs
 * sampler clock: p0's edge 20; sampler data: d8's preset rise before p1's edge 20
 let t = 600e-12 + 20*416.6667e-12
 let a0 = t - 5e-12

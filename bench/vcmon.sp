@@ -1,54 +1,82 @@
-vcmon bench: decisions, threshold offset, offset sigma over 8 seeds, kickback
+vcmon bench: vcmon on cpbias's vcp and its loop capacitor, clocked by div16 as clk_logic in the core
+.include $ROOT/circuit/haktap_core.sp
 .param part=1
 .param vcf=0.43 vct=0.60
 .param thl={vcf+0.15*(vct-vcf)} thh={vct-0.15*(vct-vcf)}
+.param te=20n tl=6.6667n l0={0.456*vdd-0.005} l1=0.33 l3=0.41 l4=0.40 lfl=0.29 ltp=0.44
 .option method=gear abstol=1e-11 reltol=1e-4
-vsup vdd 0 {vdd}
 vcs ncs 0 {cspread}
 vpl nthl 0 {thl}
 vph nthh 0 {thh}
 vrg nrg 0 {vct-vcf}
-* stand-ins for cpbias's taps th_lo, th_hi
+.if (part == 1)
+* supplies ramped: the run starts from zero with uic (the dividers' latches give no operating point)
+vsup vdd 0 pwl(0 0 20p {vdd})
+* ckin at 4.8 GHz, 15 ps edges through 300 Ohm, into div2, the kit buffer and div16 as in the core:
+* clk_logic at 150 MHz; div2 released at 0.1 ns; WS1 on q, qb as their load
+vdm vdm 0 pwl(0 0 20p {vdd})
+vaw awake 0 pwl(0 0 0.1n 0 0.115n {vdd})
+vck ckd 0 pulse(0 {vdd} 0.2n 15p 15p 89.17p 208.33p)
+Rck ckd ckin 300
+xdiv2 ckin awake q qb vdd 0 div2
+xbq 0 vdd q qbuf BUFx2_ASAP7_75t_R
+xbqb 0 vdd qb qbbuf BUFx2_ASAP7_75t_R
+xdiv16 qbuf clk_logic vdd 0 div16
+Cqbb qbbuf 0 {0.5e-15}
+xws1 q qb w1p w1n bp bn z z z vdd 0 dcell
+Cl1p w1p 0 {2.0e-15*cspread}                    $ WS2's input, as DL's load in the core
+Cl1n w1n 0 {2.0e-15*cspread}
+* cpbias awake, pump idle (up, dn low), band 0, its loop capacitor on vcp
+vz z 0 0
+vhi hi 0 pwl(0 0 20p {vdd})
+xcp z hi z hi hi z z z z vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
+xlc vcp vcap hi vdd 0 loopcap
+* vcp's level through 300 Ohm from a stepped source (sw closed), floating on the loop capacitor while
+* sw is open; times from te, a clk_logic edge (e_k = te + k tl): the clamp flags at vc_floor - 10 mV and
+* vc_top + 10 mV, then th_lo - 5 mV at e1, th_lo + 5 mV at e2, th_hi + 5 mV at e3, th_hi - 5 mV floating
+* at e4, th_lo + 5 mV floating at e5
+vsrc src 0 pwl(0 {l0} {te+0.3n} {l0} {te+0.32n} {lfl} {te+2.3n} {lfl} {te+2.32n} {ltp} {te+4.3n} {ltp}
++ {te+4.32n} {l0} {te+tl+0.3n} {l0} {te+tl+0.32n} {l1} {te+2*tl+0.3n} {l1} {te+2*tl+0.32n} {l3}
++ {te+3*tl+0.3n} {l3} {te+3*tl+0.32n} {l4} {te+4*tl+3.4n} {l4} {te+4*tl+3.42n} {l1})
+Rsrc src srcr 300
+vsw sw 0 pwl(0 {vdd} {te+3*tl+1.5n} {vdd} {te+3*tl+1.52n} 0 {te+4*tl+3.5n} 0 {te+4*tl+3.52n} {vdd}
++ {te+4*tl+5.0n} {vdd} {te+4*tl+5.02n} 0)
+.model swi sw vt={0.5*vdd} vh=0.01 ron=1 roff=1e14
+ssrc srcr vcp sw 0 swi
+xvm vcp th_lo th_hi cl_lo cl_hi clk_logic vc_lo vc_hi clamp_lo clamp_hi vdm 0 vcmon
+clo vc_lo 0 1f
+chi vc_hi 0 1f
+ccl_lo clamp_lo 0 1f
+ccl_hi clamp_hi 0 1f
+* wire load
+Cw_ckin ckin 0 {cwire*cspread}
+Cw_q q 0 {cwire*cspread}
+Cw_qb qb 0 {cwire*cspread}
+Cw_qbuf qbuf 0 {cwire*cspread}
+Cw_qbbuf qbbuf 0 {cwire*cspread}
+Cw_clk_logic clk_logic 0 {cwire*cspread}
+Cw_w1p w1p 0 {cwire*cspread}
+Cw_w1n w1n 0 {cwire*cspread}
+Cw_vcp vcp 0 {cwire*cspread}
+Cw_srcr srcr 0 {cwire*cspread}
+Cw_vcap vcap 0 {cwire*cspread}
+Cw_bp bp 0 {cwire*cspread}
+Cw_bn bn 0 {cwire*cspread}
+Cw_th_lo th_lo 0 {cwire*cspread}
+Cw_th_hi th_hi 0 {cwire*cspread}
+Cw_cl_lo cl_lo 0 {cwire*cspread}
+Cw_cl_hi cl_hi 0 {cwire*cspread}
+Cw_vc_lo vc_lo 0 {cwire*cspread}
+Cw_vc_hi vc_hi 0 {cwire*cspread}
+Cw_clamp_lo clamp_lo 0 {cwire*cspread}
+Cw_clamp_hi clamp_hi 0 {cwire*cspread}
+* the set-reset latches start from a defined state
+.ic v(xvm.xlo.q)=0 v(xvm.xlo.qb)=0.7 v(xvm.xhi.q)=0 v(xvm.xhi.qb)=0.7
+.else
+vsup vdd 0 {vdd}
+* stand-ins for cpbias's taps th_lo, th_hi: the offsets are the comparators' own, against a DC level
 vthl th_lo 0 {thl*vdd}
 vthh th_hi 0 {thh*vdd}
-.if (part == 1)
-* whole vcmon at 150 MHz: edges at 0.99n + k 6.667n; vcp -5, +5, -5 mV, then floating 2 mV past
-vck ck 0 pulse(0 {vdd} 0.99n 20p 20p 3.3133n 6.6667n)
-vsw sw 0 pwl(0 {vdd} 17.65n {vdd} 17.67n 0)
-.model swi sw vt={0.5*vdd} vh=0.01 ron=1 roff=1e14
-vs_lo src_lo 0 pwl(0 {thl*vdd-5m} 4.3n {thl*vdd-5m} 4.32n {thl*vdd+5m} 10.97n {thl*vdd+5m} 10.99n {thl*vdd-5m} 17.63n {thl*vdd-5m} 17.65n {thl*vdd+2m})
-s_lo src_lo vcp_lo sw 0 swi
-cp_lo vcp_lo 0 {160f*cspread}
-vs_hi src_hi 0 pwl(0 {thh*vdd-5m} 4.3n {thh*vdd-5m} 4.32n {thh*vdd+5m} 10.97n {thh*vdd+5m} 10.99n {thh*vdd-5m} 17.63n {thh*vdd-5m} 17.65n {thh*vdd+2m})
-s_hi src_hi vcp_hi sw 0 swi
-cp_hi vcp_hi 0 {160f*cspread}
-vfl fl 0 pwl(0 0 5n 0 5.02n {vdd} 15n {vdd} 15.02n 0)
-vz z 0 0
-x_lo vcp_lo th_lo th_hi fl z ck lo_lo hi_lo cl_lo z1 vdd 0 vcmon
-x_hi vcp_hi th_lo th_hi z fl ck lo_hi hi_hi z2 cl_hi vdd 0 vcmon
-clo_lo lo_lo 0 1f
-chi_lo hi_lo 0 1f
-clo_hi lo_hi 0 1f
-chi_hi hi_hi 0 1f
-ccl_lo cl_lo 0 1f
-ccl_hi cl_hi 0 1f
-cz1 z1 0 1f
-cz2 z2 0 1f
-* wire load
-Cw_vcp_lo vcp_lo 0 {cwire*cspread}
-Cw_vcp_hi vcp_hi 0 {cwire*cspread}
-Cw_lo_lo lo_lo 0 {cwire*cspread}
-Cw_hi_lo hi_lo 0 {cwire*cspread}
-Cw_cl_lo cl_lo 0 {cwire*cspread}
-Cw_z1 z1 0 {cwire*cspread}
-Cw_lo_hi lo_hi 0 {cwire*cspread}
-Cw_hi_hi hi_hi 0 {cwire*cspread}
-Cw_cl_hi cl_hi 0 {cwire*cspread}
-Cw_z2 z2 0 {cwire*cspread}
-* the set-reset latches start from a defined state
-.ic v(x_lo.xlo.q)=0 v(x_lo.xlo.qb)=0.7 v(x_lo.xhi.q)=0 v(x_lo.xhi.qb)=0.7
-.ic v(x_hi.xlo.q)=0 v(x_hi.xlo.qb)=0.7 v(x_hi.xhi.q)=0 v(x_hi.xhi.qb)=0.7
-.else
 * one comparator pair a part: nominal (n) and 8 seeds (s1..s8); one decision a run at 10 ps
 vck ck 0 pwl(0 0 10p 0 30p {vdd})
 xbn nrn vdd 0 vcmon_bias
@@ -125,106 +153,145 @@ Cw_os7h os7h 0 {cwire*cspread}
 Cw_os8l os8l 0 {cwire*cspread}
 Cw_os8h os8h 0 {cwire*cspread}
 .endif
-.tran 1p 26.5n 0 2p
 
 .control
 * ---- part 1: decisions, clamp flags, kickback
-run
-meas tran vd find v(vdd) at=0.5n
-meas tran cs find v(ncs) at=0.5n
+* pass 1: the taps' levels at 9 ns and the first clk_logic edge after 2 ns (pass 2 is the same run up
+* to te but for vcp's level, which does not reach the clock)
+tran 1p 9.5n 0 2p uic
+meas tran vd find v(vdd) at=9n
+meas tran thlv find v(th_lo) at=9n
+meas tran thhv find v(th_hi) at=9n
+meas tran vflr find v(xcp.vflr) at=9n
+meas tran vtop find v(xcp.vtop) at=9n
+let a = thlv - 0.005
+alterparam l0 = $&a
+let a = thlv + 0.005
+alterparam l1 = $&a
+let a = thhv + 0.005
+alterparam l3 = $&a
+let a = thhv - 0.005
+alterparam l4 = $&a
+let a = vflr - 0.01
+alterparam lfl = $&a
+let a = vtop + 0.01
+alterparam ltp = $&a
+set vds = "$&vd"
+let vh = 0.5*vd
+set vh = "$&vh"
+echo "th_lo_v = $&thlv"
+echo "th_hi_v = $&thhv"
+let tev = -1
+meas tran tev when v(clk_logic)=$vh rise=1 td=2n
 meas tran pl find v(nthl) at=0.5n
 meas tran ph find v(nthh) at=0.5n
 meas tran rg find v(nrg) at=0.5n
-meas tran isup avg i(vsup) from=1n to=17.5n
-let vh = 0.5*vd
-let nok = 0
-* expected levels after edges 1, 2, 3 (checked 0.1 ns before vcp moves)
-let ok = 1
-meas tran a1 find v(lo_lo) at=4.2n
-meas tran a2 find v(hi_lo) at=4.2n
-meas tran a3 find v(lo_hi) at=4.2n
-meas tran a4 find v(hi_hi) at=4.2n
-meas tran b1 find v(lo_lo) at=10.9n
-meas tran b2 find v(hi_lo) at=10.9n
-meas tran b3 find v(lo_hi) at=10.9n
-meas tran b4 find v(hi_hi) at=10.9n
-meas tran e1 find v(lo_lo) at=17.55n
-meas tran e2 find v(hi_lo) at=17.55n
-meas tran e3 find v(lo_hi) at=17.55n
-meas tran e4 find v(hi_hi) at=17.55n
-if (a1 < vh) | (a2 > vh) | (a3 > vh) | (a4 > vh)
-  let ok = 0
-end
-if (b1 > vh) | (b2 > vh) | (b3 > vh) | (b4 < vh)
-  let ok = 0
-end
-if (e1 < vh) | (e2 > vh) | (e3 > vh) | (e4 > vh)
-  let ok = 0
-end
-let decide_ok = ok
-* delay from each rising clock edge to the output flip
-let tper = 6.6667e-9
-let t0 = 0.99e-9
-let dmax = 0
-let t1 = -1
-let t2 = -1
-let t3 = -1
-let t4 = -1
-let t5 = -1
-meas tran t1 when v(lo_lo)=vh cross=1
-meas tran t2 when v(lo_lo)=vh cross=2
-meas tran t3 when v(lo_lo)=vh cross=3
-meas tran t4 when v(hi_hi)=vh cross=1
-meas tran t5 when v(hi_hi)=vh cross=2
-let tt = vector(5)
-let tt[0] = t1
-let tt[1] = t2
-let tt[2] = t3
-let tt[3] = t4
-let tt[4] = t5
-let tv = 1
-if vecmin(tt) < 0
-  let tv = 0
-end
-let dd = tt - t0 - tper*floor((tt - t0)/tper)
-let decide_ps = 1e12*vecmax(dd)
-* clamp flags: cl_lo of x_lo and cl_hi of x_hi high from 5 to 15 ns
-meas tran f1 find v(cl_lo) at=4.5n
-meas tran f2 find v(cl_lo) at=14.5n
-meas tran f3 find v(cl_lo) at=17n
-meas tran f4 find v(cl_hi) at=4.5n
-meas tran f5 find v(cl_hi) at=14.5n
-meas tran f6 find v(cl_hi) at=17n
-meas tran f7 max v(z1) from=1n to=26n
-meas tran f8 max v(z2) from=1n to=26n
-let clamp_ok = 1
-if (f1 > 0.05*vd) | (f2 < 0.95*vd) | (f3 > 0.05*vd) | (f4 > 0.05*vd) | (f5 < 0.95*vd) | (f6 > 0.05*vd) | (f7 > 0.05*vd) | (f8 > 0.05*vd)
-  let clamp_ok = 0
-end
-* kickback: vcp floating on 160 fF from 17.67 ns, over edge 4 rising and falling
-meas tran k1 max v(vcp_lo) from=18n to=26.4n
-meas tran k2 min v(vcp_lo) from=18n to=26.4n
-meas tran k3 max v(vcp_hi) from=18n to=26.4n
-meas tran k4 min v(vcp_hi) from=18n to=26.4n
-let kick_lo_mv = 1e3*(k1 - k2)
-let kick_hi_mv = 1e3*(k3 - k4)
-let kick_mv = max(kick_lo_mv, kick_hi_mv)
-if tv = 0
-  echo "vcmon bench: an output flip was not found"
-else
-  echo "decide_ok = $&decide_ok"
-  echo "decide_ps = $&decide_ps"
-end
-echo "clamp_ok = $&clamp_ok"
-echo "kick_mv = $&kick_mv"
-echo "kick_lo_mv = $&kick_lo_mv"
-echo "kick_hi_mv = $&kick_hi_mv"
-let power_uw = -1e6*isup*vd/2
-echo "power_uw = $&power_uw"
-set vds = "$&vd"
 set pls = "$&pl"
 set phs = "$&ph"
 set rgs = "$&rg"
+set tes = "$&tev"
+if tev le 0
+  echo "vcmon bench: no clk_logic edge in pass 1"
+else
+  alterparam te = $tes
+  let tend = tev + 5*6.6667e-9 + 3.7e-9
+  set tend = "$&tend"
+  reset
+  tran 1p $tend 0 2p uic
+  let tek = vector(6)
+  let k = 0
+  while k < 6
+    let tek[k] = $tes + k*6.6667e-9
+    let k = k + 1
+  end
+  let tc0 = -1
+  let w = tek[0] - 0.2e-9
+  meas tran tc0 when v(clk_logic)=$vh rise=1 td=$&w
+  let tcheck = abs(tc0 - tek[0]) lt 5e-11
+* decisions: each output just before the next edge
+  let e1 = tek[1]
+  let w = tek[2] - 0.1e-9
+  meas tran a1 find v(vc_lo) at=$&w
+  meas tran a2 find v(vc_hi) at=$&w
+  let w = tek[3] - 0.1e-9
+  meas tran b1 find v(vc_lo) at=$&w
+  meas tran b2 find v(vc_hi) at=$&w
+  let w = tek[4] - 0.1e-9
+  meas tran c1 find v(vc_lo) at=$&w
+  meas tran c2 find v(vc_hi) at=$&w
+  let w = tek[5] - 0.1e-9
+  meas tran d1 find v(vc_lo) at=$&w
+  meas tran d2 find v(vc_hi) at=$&w
+  let w = tek[5] + 3.6e-9
+  meas tran f1 find v(vc_lo) at=$&w
+  meas tran f2 find v(vc_hi) at=$&w
+  let ok = tcheck
+  if (a1 < $vh) | (a2 > $vh) | (b1 > $vh) | (b2 > $vh) | (c1 > $vh) | (c2 < $vh)
+    let ok = 0
+  end
+  if (d1 > $vh) | (d2 > $vh) | (f1 > $vh) | (f2 > $vh)
+    let ok = 0
+  end
+  let decide_ok = ok
+* delay from the rising clock edge to each output flip: lo at e0 and e2, hi at e3 and e4
+  let dd = vector(4)
+  let tv = 1
+  let j = 0
+  foreach c 0 2 3 4
+    let w = tek[$c] - 0.2e-9
+    let dl = -1
+    if ($c = 0) | ($c = 2)
+      meas tran dl trig v(clk_logic) val=$vh rise=1 td=$&w targ v(vc_lo) val=$vh cross=1 td=$&w
+    else
+      meas tran dl trig v(clk_logic) val=$vh rise=1 td=$&w targ v(vc_hi) val=$vh cross=1 td=$&w
+    end
+    if (dl le 0) | (dl gt 3e-9)
+      let tv = 0
+    end
+    let dd[j] = dl
+    let j = j + 1
+  end
+  let decide_ps = 1e12*vecmax(dd)
+* clamp flags through vcmon: vcp below vc_floor from te + 0.3 ns, above vc_top from te + 2.3 ns
+  let w = tek[0] + 2.2e-9
+  meas tran f1 find v(clamp_lo) at=$&w
+  meas tran f2 find v(clamp_hi) at=$&w
+  let w = tek[0] + 4.2e-9
+  meas tran f3 find v(clamp_lo) at=$&w
+  meas tran f4 find v(clamp_hi) at=$&w
+  let w = tek[1] - 0.2e-9
+  meas tran f5 find v(clamp_lo) at=$&w
+  meas tran f6 find v(clamp_hi) at=$&w
+  let clamp_ok = 1
+  if (f1 < 0.95*$vds) | (f2 > 0.05*$vds) | (f3 > 0.05*$vds) | (f4 < 0.95*$vds) | (f5 > 0.05*$vds) | (f6 > 0.05*$vds)
+    let clamp_ok = 0
+  end
+* kickback: vcp floating on the loop capacitor, over a falling and a rising clock edge each
+  let w0 = tek[3] + 1.7e-9
+  let w1 = tek[4] + 3.3e-9
+  meas tran k1 pp v(vcp) from=$&w0 to=$&w1
+  let w0 = tek[4] + 5.2e-9
+  let w1 = tek[5] + 3.6e-9
+  meas tran k2 pp v(vcp) from=$&w0 to=$&w1
+  let kick_hi_mv = 1e3*k1
+  let kick_lo_mv = 1e3*k2
+  let kick_mv = max(kick_lo_mv, kick_hi_mv)
+  let w0 = tek[1]
+  let w1 = tek[5]
+  meas tran isup avg i(vdm) from=$&w0 to=$&w1
+  if tv = 0
+    echo "vcmon bench: an output flip was not found"
+  else
+    echo "decide_ok = $&decide_ok"
+    echo "decide_ps = $&decide_ps"
+  end
+  echo "clamp_ok = $&clamp_ok"
+  echo "kick_mv = $&kick_mv"
+  echo "kick_lo_mv = $&kick_lo_mv"
+  echo "kick_hi_mv = $&kick_hi_mv"
+  let power_uw = -1e6*isup*$vds
+  echo "power_uw = $&power_uw"
+end
 * ---- part 2: trip points of the nominal pair and of 8 mismatched parts
 alterparam part=2
 reset
