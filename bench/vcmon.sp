@@ -233,14 +233,15 @@ else
     let ok = 0
   end
   let decide_ok = ok
-* delay from the rising clock edge to each output flip: lo at e0 and e2, hi at e3 and e4
-  let dd = vector(4)
+* delay from the rising clock edge to each output flip: lo at e2, hi at e3 and e4 (an edge before te
+* may already have set lo)
+  let dd = vector(3)
   let tv = 1
   let j = 0
-  foreach c 0 2 3 4
+  foreach c 2 3 4
     let w = tek[$c] - 0.2e-9
     let dl = -1
-    if ($c = 0) | ($c = 2)
+    if $c = 2
       meas tran dl trig v(clk_logic) val=$vh rise=1 td=$&w targ v(vc_lo) val=$vh cross=1 td=$&w
     else
       meas tran dl trig v(clk_logic) val=$vh rise=1 td=$&w targ v(vc_hi) val=$vh cross=1 td=$&w

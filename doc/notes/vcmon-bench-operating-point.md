@@ -1,0 +1,19 @@
+# vcmon bench: no operating point once div2, div16 and cpbias share the deck
+
+**Seen.** The first real-drive `bench/vcmon.sp` (vcmon on cpbias's vcp and loopcap, clocked by div16 as
+clk_logic is made in the core, ckin at 4.8 GHz through 300 Ohm) stopped before its transient at tt:
+dynamic gmin stepping, true gmin stepping and source stepping failed, then "Transient op failed,
+timestep too small". The same deck with `itl1=1000 srcsteps=50` (the pump bench's options), an
+operating point alone, failed the same way in 2.4 CPU-minutes (scratch copy of the run folder
+`build/r4/vcmon_tt_a`).
+
+**Cause.** Not isolated to one block. The deck now holds bistable loops with no input to pick their
+state at 0 V clock: div2's and div16's latches, the kit buffers between them and WS1's keeper. The note
+"phbuf: bench failed to find an operating point with a real flip-flop as load" met the same thing with
+one kit flop.
+
+**Fix.** Part 1 starts from zero node voltages with ramped supplies (`uic`), as the detector bench does.
+It runs twice: a first pass to 9.5 ns reads cpbias's th_lo, th_hi, vc_floor and vc_top at 9 ns and
+the first clk_logic edge after 2 ns; the second pass sets vcp's levels from those taps and times them
+from that edge, and fails its decision check when the edge moved by more than 50 ps. Part 2 (the
+offset search on the comparators alone) keeps its operating point.
