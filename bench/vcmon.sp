@@ -33,14 +33,14 @@ xcp z hi z hi hi z z z z vcp bp bn th_lo th_hi cl_lo cl_hi vdd 0 cpbias
 xlc vcp vcap hi vdd 0 loopcap
 * vcp's level through 300 Ohm from a stepped source (sw closed), floating on the loop capacitor while
 * sw is open; times from te, a clk_logic edge (e_k = te + k tl): the clamp flags at vc_floor - 10 mV and
-* vc_top + 10 mV, then th_lo - 5 mV at e1, th_lo + 5 mV at e2, th_hi + 5 mV at e3, th_hi - 5 mV floating
-* at e4, th_lo + 5 mV floating at e5
+* vc_top + 10 mV, then th_lo - 5 mV at e1 (the preamp's recovery) and e2, th_lo + 5 mV at e3, th_hi + 5 mV
+* at e4, th_hi - 5 mV floating at e5, th_lo + 5 mV floating at e6
 vsrc src 0 pwl(0 {l0} {te+0.3n} {l0} {te+0.32n} {lfl} {te+2.3n} {lfl} {te+2.32n} {ltp} {te+4.3n} {ltp}
-+ {te+4.32n} {l0} {te+tl+0.3n} {l0} {te+tl+0.32n} {l1} {te+2*tl+0.3n} {l1} {te+2*tl+0.32n} {l3}
-+ {te+3*tl+0.3n} {l3} {te+3*tl+0.32n} {l4} {te+4*tl+3.4n} {l4} {te+4*tl+3.42n} {l1})
++ {te+4.32n} {l0} {te+2*tl+0.3n} {l0} {te+2*tl+0.32n} {l1} {te+3*tl+0.3n} {l1} {te+3*tl+0.32n} {l3}
++ {te+4*tl+0.3n} {l3} {te+4*tl+0.32n} {l4} {te+5*tl+3.4n} {l4} {te+5*tl+3.42n} {l1})
 Rsrc src srcr 300
-vsw sw 0 pwl(0 {vdd} {te+3*tl+1.5n} {vdd} {te+3*tl+1.52n} 0 {te+4*tl+3.5n} 0 {te+4*tl+3.52n} {vdd}
-+ {te+4*tl+5.0n} {vdd} {te+4*tl+5.02n} 0)
+vsw sw 0 pwl(0 {vdd} {te+4*tl+1.5n} {vdd} {te+4*tl+1.52n} 0 {te+5*tl+3.5n} 0 {te+5*tl+3.52n} {vdd}
++ {te+5*tl+5.0n} {vdd} {te+5*tl+5.02n} 0)
 .model swi sw vt={0.5*vdd} vh=0.01 ron=1 roff=1e14
 ssrc srcr vcp sw 0 swi
 xvm vcp th_lo th_hi cl_lo cl_hi clk_logic vc_lo vc_hi clamp_lo clamp_hi vdm 0 vcmon
@@ -194,13 +194,13 @@ if tev le 0
   echo "vcmon bench: no clk_logic edge in pass 1"
 else
   alterparam te = $tes
-  let tend = tev + 5*6.6667e-9 + 3.7e-9
+  let tend = tev + 6*6.6667e-9 + 3.7e-9
   set tend = "$&tend"
   reset
   tran 1p $tend 0 2p uic
-  let tek = vector(6)
+  let tek = vector(7)
   let k = 0
-  while k < 6
+  while k < 7
     let tek[k] = $tes + k*6.6667e-9
     let k = k + 1
   end
@@ -209,20 +209,19 @@ else
   meas tran tc0 when v(clk_logic)=$vh rise=1 td=$&w
   let tcheck = abs(tc0 - tek[0]) lt 5e-11
 * decisions: each output just before the next edge
-  let e1 = tek[1]
-  let w = tek[2] - 0.1e-9
+  let w = tek[3] - 0.1e-9
   meas tran a1 find v(vc_lo) at=$&w
   meas tran a2 find v(vc_hi) at=$&w
-  let w = tek[3] - 0.1e-9
+  let w = tek[4] - 0.1e-9
   meas tran b1 find v(vc_lo) at=$&w
   meas tran b2 find v(vc_hi) at=$&w
-  let w = tek[4] - 0.1e-9
+  let w = tek[5] - 0.1e-9
   meas tran c1 find v(vc_lo) at=$&w
   meas tran c2 find v(vc_hi) at=$&w
-  let w = tek[5] - 0.1e-9
+  let w = tek[6] - 0.1e-9
   meas tran d1 find v(vc_lo) at=$&w
   meas tran d2 find v(vc_hi) at=$&w
-  let w = tek[5] + 3.6e-9
+  let w = tek[6] + 3.6e-9
   meas tran f1 find v(vc_lo) at=$&w
   meas tran f2 find v(vc_hi) at=$&w
   let ok = tcheck
@@ -233,15 +232,15 @@ else
     let ok = 0
   end
   let decide_ok = ok
-* delay from the rising clock edge to each output flip: lo at e2, hi at e3 and e4 (an edge before te
+* delay from the rising clock edge to each output flip: lo at e3, hi at e4 and e5 (an edge before te
 * may already have set lo)
   let dd = vector(3)
   let tv = 1
   let j = 0
-  foreach c 2 3 4
+  foreach c 3 4 5
     let w = tek[$c] - 0.2e-9
     let dl = -1
-    if $c = 2
+    if $c = 3
       meas tran dl trig v(clk_logic) val=$vh rise=1 td=$&w targ v(vc_lo) val=$vh cross=1 td=$&w
     else
       meas tran dl trig v(clk_logic) val=$vh rise=1 td=$&w targ v(vc_hi) val=$vh cross=1 td=$&w
@@ -268,17 +267,17 @@ else
     let clamp_ok = 0
   end
 * kickback: vcp floating on the loop capacitor, over a falling and a rising clock edge each
-  let w0 = tek[3] + 1.7e-9
-  let w1 = tek[4] + 3.3e-9
+  let w0 = tek[4] + 1.7e-9
+  let w1 = tek[5] + 3.3e-9
   meas tran k1 pp v(vcp) from=$&w0 to=$&w1
-  let w0 = tek[4] + 5.2e-9
-  let w1 = tek[5] + 3.6e-9
+  let w0 = tek[5] + 5.2e-9
+  let w1 = tek[6] + 3.6e-9
   meas tran k2 pp v(vcp) from=$&w0 to=$&w1
   let kick_hi_mv = 1e3*k1
   let kick_lo_mv = 1e3*k2
   let kick_mv = max(kick_lo_mv, kick_hi_mv)
   let w0 = tek[1]
-  let w1 = tek[5]
+  let w1 = tek[6]
   meas tran isup avg i(vdm) from=$&w0 to=$&w1
   if tv = 0
     echo "vcmon bench: an output flip was not found"

@@ -17,3 +17,12 @@ It runs twice: a first pass to 9.5 ns reads cpbias's th_lo, th_hi, vc_floor and 
 the first clk_logic edge after 2 ns; the second pass sets vcp's levels from those taps and times them
 from that edge, and fails its decision check when the edge moved by more than 50 ps. Part 2 (the
 offset search on the comparators alone) keeps its operating point.
+
+**Seen next.** The first run from `uic` at tt (`build/r4/vcmon_tt_c`) read vc_lo low after an edge with
+vcp 5 mV below th_lo (`a1` 0.1 mV): that edge came 2.35 ns after vcp had been 10 mV above vc_top for the
+clamp-flag check, about 95 mV past th_lo. **Cause.** The preamp's loads and 12 fF caps recover with
+some 1.2 ns (circuit/vcmon.sp), so 2.35 ns after a step that saturates it about 13 % of the step is
+still there, as much as a 5 mV signal's gain of 7. **Fix.** The bench lets one clock edge (e1) pass after the
+clamp-flag check and checks the decisions from e2, 9 ns after that check. In the loop vcp moves at the
+pump's rate, but the Vc reset takes it to vc_top within 1-2 ns: whether the first decision after a
+reset can be wrong this way was not run (for the lead's open list).
