@@ -13,3 +13,9 @@ wake (R3-5); loopcap relies on its own first gate's leakage to hold vcp near vca
 pulls the other way. A fix would park both rails at vcp's level in standby (for example the replica
 string's middle tied to vcp through a standby gate), so the switches see no voltage; the hold bench
 with cpbias in standby should show the net wake step first.
+
+**Seen again** on the real-drive pump bench (bias off, vcp 30 mV below vc_floor, loopcap awake):
+0.94 / 33.2 / 0.083 nA at tt / ss / ff (`build/r4/pump_tt`, `pump_ss`, `pump_ff`, runs of commit 6aa5b7d
+of branch real-drive), against 1.2 and 9.2 nA at tt and ss above. What grew the ss figure since
+(the circuit has changed under it, the overlap replica among others) was not separated; still open, as
+above.

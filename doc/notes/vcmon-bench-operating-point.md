@@ -5,7 +5,7 @@ clk_logic is made in the core, ckin at 4.8 GHz through 300 Ohm) stopped before i
 dynamic gmin stepping, true gmin stepping and source stepping failed, then "Transient op failed,
 timestep too small". The same deck with `itl1=1000 srcsteps=50` (the pump bench's options), an
 operating point alone, failed the same way in 2.4 CPU-minutes (scratch copy of the run folder
-`build/r4/vcmon_tt_a`).
+`build/r4/vcmon_tt_a`; from a run of the earlier session, not kept, as is `build/r4/vcmon_tt_c` below).
 
 **Cause.** Not isolated to one block. The deck now holds bistable loops with no input to pick their
 state at 0 V clock: div2's and div16's latches, the kit buffers between them and WS1's keeper. The note
@@ -23,6 +23,10 @@ vcp 5 mV below th_lo (`a1` 0.1 mV): that edge came 2.35 ns after vcp had been 10
 clamp-flag check, about 95 mV past th_lo. **Cause.** The preamp's loads and 12 fF caps recover with
 some 1.2 ns (circuit/vcmon.sp), so 2.35 ns after a step that saturates it about 13 % of the step is
 still there, as much as a 5 mV signal's gain of 7. **Fix.** The bench lets one clock edge (e1) pass after the
-clamp-flag check and checks the decisions from e2, 9 ns after that check. In the loop vcp moves at the
+clamp-flag check and checks the decisions from e2, 9 ns after that check. The tt run of the fixed
+deck (`build/r4/vcmon_tt`, a run of commit b99623e of branch real-drive, 5.0 CPU-minutes) reads vc_lo
+high after e2 (`a1` 0.700 V) and every other decision right (`decide_ok` 1), a decision time of 65 ps
+and 0.075 mV of kickback; ss and ff decide right too (`build/r4/vcmon_ss`, `vcmon_ff`, runs of commit
+6aa5b7d, the same vcmon deck). In the loop vcp moves at the
 pump's rate, but the Vc reset takes it to vc_top within 1-2 ns: whether the first decision after a
 reset can be wrong this way was not run (for the lead's open list).
