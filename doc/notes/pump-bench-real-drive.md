@@ -84,7 +84,11 @@ lead of each kind, each followed by seven cycles of zero lead, its charge summed
 its recovery (`build/r4/scr/newlead_tt`, band 0's floor at tt), read 13.0 % and 5.3 % there against
 26.2 % and 0.2 %, but its zero-lead baseline still drifted 2 aC a cycle (the overlap servo settling
 again after the hold closes) and the recovery after a 60 ps lead was not over in seven cycles (-3.7 to
-+24 aC a cycle against about 20 at rest). **Open.** A real-drive current needs a settled baseline
++24 aC a cycle against about 20 at rest). Taking each lead's own cycle alone against the two cycles
+just before it, the same scratch run gives 924 and -861 aC for the 20 ps leads and 2659 and -2461 aC
+for the 60 ps ones: about 43.4 and 40.0 uA, 8 % apart, and 7 % between the 20 ps charges, against
+44.6 and 44.6 uA (0.1 %) on ideal drive at the same point; what is left between the two drives there
+was not separated. **Open.** A real-drive current needs a settled baseline
 (some 16 more held cycles a point, about a third more run time) or a second run a point without the
 lead; not done yet, so the bench's lead segments stand as they were. Until then
 the currents' and one 20 ps pulse's mismatch are taken with ideal drive (the bench of commit 65b684a),
