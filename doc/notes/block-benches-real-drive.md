@@ -24,9 +24,6 @@ figures where the real drive can't yet take them (note "pump bench on real drive
 
 ## Figures
 
-| block | figure | tt | ss | ff | budget | run (tt / ss / ff) |
-|---|---|---|---|---|---|---|
-
 | block | figure | tt | ss | ff | budget (the architecture) | run (tt / ss / ff) |
 |---|---|---|---|---|---|---|
 | cpbias | lock_offset_ps: net overlap charge a cycle on the loop capacitor after 20 detector cycles at zero lead, worst of bands 0 and 7 at the range's ends, over the mean current | 0.710 (band 0, top, -49.6 aC) | 0.874 (band 0, top, -40.7 aC) | 0.472 (band 7, top, +25.1 aC) | 0.3 ps share of the 0.7 | pump_tt / pump_ss / pump_ff |
