@@ -210,10 +210,11 @@ def interp(x, xs, ys):
 
 
 def rails(blk):
-    """The model's rail state from the rail rows: a first-order common mode of the rails' 1/e time, each
-    pump current's share per volt of headroom, and the reservoir its charge comes from."""
-    return {"tau_ns": blk["rail_1e_ns"], "wn_per_ns": 0.0, "k_up_per_v": blk["rail_k_up_per_v"],
-            "k_dn_per_v": blk["rail_k_dn_per_v"], "c_f": blk["rail_c_f"]}
+    """The model's rail state from the rail rows: the rail servo's two fitted paths (its overshoot returns
+    the rails past Vc, which a first-order state of the same 1/e time leaves out), each pump current's
+    share per volt of headroom, and the reservoir its charge comes from."""
+    return {"tau_ns": blk["rail_tau_ns"], "wn_per_ns": blk["rail_wn_per_ns"],
+            "k_up_per_v": blk["rail_k_up_per_v"], "k_dn_per_v": blk["rail_k_dn_per_v"], "c_f": blk["rail_c_f"]}
 
 
 def fit(folder, hold=True, band=None):

@@ -35,7 +35,7 @@ class RailRows(Tables):
     def test_rail_rows_known_answer(self):
         self.add_rails(RAILS)
         r = self.params()["rails"]
-        self.assertEqual(r, {"tau_ns": 2.7, "wn_per_ns": 0.0, "k_up_per_v": 16.0, "k_dn_per_v": 9.0,
+        self.assertEqual(r, {"tau_ns": 4.5, "wn_per_ns": 0.39, "k_up_per_v": 16.0, "k_dn_per_v": 9.0,
                              "c_f": 1.4e-12})
 
     def test_bad_rail_rows_refused(self):
