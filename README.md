@@ -218,7 +218,10 @@ current headroom at the band's top allows, and the bands need that headroom at e
 product cell stays and the row stays listed. The loop's own inversion steps come out 7s/8
 short of T/16 for a static phase error s, under 0.13 ps at the loop runs' s.
 
-Block figures (project benches; each names the command and the run that made it):
+Block figures (project benches; each names the command and the run that made it). The pump, detector,
+phase-buffer and window-monitor benches drive their block from its real previous stage and load it with
+its next (R4-3; the note on block benches on real drive has every figure at tt, ss and ff with its run); a
+figure still taken with an ideal drive says so:
 
 | block | figure | result | budget (the architecture) |
 |---|---|---|---|
@@ -226,19 +229,19 @@ Block figures (project benches; each names the command and the run that made it)
 | div2 | restart parity after an odd and an even hold (`make wake`, tt, ss, ff, the div2 work) | right in both, within 0.11 ps of the old grid | R2-3 |
 | div2 | duty spread under 10 mV mismatch, one draw a device (R5-1), 8 seeds on div2's 122 devices, 4.8 GHz in the core's load (WS1, WS2, the kit BUFx2 pair, div16), q alone / q - qb crossing (`make spread`, tt, ss 105 C, ff 0 C, this issue's session on the committed div2) | tt 0.46 / 0.16 ps sigma, ss 0.66 / 0.22, ff 0.36 / 0.13; q's nominal duty error +0.15 / +0.31 / +0.05 ps; an earlier draw of the same seeds (the key before 058cb11) gave the crossing 0.27 / 0.40 / 0.21 ps, so eight seeds settle this figure only to within about a factor of two | 0.25 ps (section 7: 0.15 ps without the servo) |
 | div2 | standby power, held, tt 4.8 GHz (`make wake`) | 16.2 uW, 6.7 of it the parity divider | 15 uW with the input pin |
-| cpbias | current mismatch; charge mismatch of one 20 ps pulse (`make pump`) | 4.2 / 5.1 / 3.8 %; 9.0 / 9.6 / 7.5 % at tt / ss / ff (an earlier issue's session, after the pump current cut) | 5 % |
-| cpbias | phase shift of the pump alone with up and dn together (lock_offset_ps) | 0.78 / 0.72 / 0.79 ps at tt / ss / ff (an earlier issue's session) | 0.3 ps share of 0.7 |
-| cpbias | pump current, band 0 / band 7, over the range, tt | 46-88 / 21-42 uA, a step of 1.11 a band | steps as Kdl (R3-12) |
-| cpbias | bias pole (model bench, the CI run: 0 and 105 C, the thirteen cells' legs as its load); bias spikes and current drawn from vcp at the guards (the pump work, on the cell before the shared rails), tt / ss / ff | 0.14-0.17 / 0.19-0.22 / 0.12-0.14 ns; under 0.05 mV; 0.015-0.07 nA | 0.25 ns; 1 mV; nothing |
-| cpbias | clamp: vcp past vc_floor / vc_top at full current; flags, tt / ss / ff (an earlier issue's session) | 3.4 / 1.9 / 4.1 mV; 9.3 / 7.5 / 12.5 mV; cl_hi rises everywhere, cl_lo not at ss | 5 mV |
-| pfd | reset pulse, tt / ss / ff (`make detector`, the first loop's session; crossings of an earlier issue) | 16.6 / 21.7 / 14.0 ps; 14.8-20.2 ps at the crossings | 10-25 ps |
-| pfd | up/dn skew; gain error at +-1 ps | under 0.001 ps; 1.7-5.9 % | 0.5 ps |
-| sampler | early and late at both signs; decision offsets late / early | right everywhere; 7-12 / -1 to -2 ps | under 26 ps (R2-1) |
+| cpbias | current mismatch; charge mismatch of one 20 ps pulse (`make pump`, ideal drive: single pulses of 20 and 60 ps on a held vcp, the bench of 65b684a run in this issue's session; on the detector's drive the four-cycle lead segments read the rails still settling from the segment before, 12.8-26.2 % and 12.0-19.1 %, not a measure of the switches) | 3.9 / 5.0 / 3.3 %; 8.7 / 9.5 / 7.2 % at tt / ss / ff | 5 % |
+| cpbias | phase shift of the pump alone at zero lead (lock_offset_ps): the detector's own pulses from phase buffers, vcp on the loop capacitor, worst of bands 0 and 7 at the range's ends (`make pump`, real drive, runs of b38f412 in this issue's session) | 0.71 / 0.87 / 0.47 ps at tt / ss / ff (0.84 / 0.81 / 0.85 on ideal drive); at the loop's own 4.8 GHz lock points 0.05 / 0.26-0.31 / 0.02-0.03 ps | 0.3 ps share of 0.7 |
+| cpbias | pump current, band 0 / band 7, over the range (ideal drive, as the current mismatch) | 44.6-89.0 / 20.9-42.9 uA at tt, a step of 1.11 a band | steps as Kdl (R3-12) |
+| cpbias | bias pole (pump bench, vcp stepped 10 mV by a source: ideal drive); bias spikes on the detector's drive; current drawn from vcp at the guards (a DC read), tt / ss / ff (`make pump`, runs of b38f412) | 0.152 / 0.220 / 0.119 ns; 0.33 / 0.46 / 0.29 mV; 0.18 nA | 0.25 ns; 1 mV; nothing |
+| cpbias | clamp: vcp past vc_floor / vc_top with dn or up held on by the detector, vcp on the loop capacitor; flags, tt / ss / ff (`make pump`, runs of b38f412) | 3.6 / 3.7 / 4.3 mV; 5.1 / 3.1 / 7.9 mV; cl_lo and cl_hi rise everywhere (on ideal drive and 160 fF: 9.1 / 7.3 / 12.2 mV past vc_top, and cl_lo not at ss) | 5 mV |
+| pfd | reset pulse, tt / ss / ff, ref and fb from phase buffers into their lanes, up and dn into cpbias's drivers (`make detector`, real drive, runs of 6aa5b7d and b99623e in this issue's session) | 16.9 / 22.1 / 14.2 ps | 10-25 ps |
+| pfd | up/dn skew; net width at +-1 ps and +-20 ps (its gain near lock) | under 0.001 ps; 1.11-1.16 ps and 20.48-20.62 ps, a gain error of 15-16 % at 1 ps | 0.5 ps |
+| sampler | early and late at both signs; decision offsets late / early (ideal drive: data and clocks from sources) | right everywhere; 7-12 / -1 ps | under 26 ps (R2-1) |
 | dcell | one device's 10 mV offset at the spacing bench's lock, ss, every part of a device together (R5-1) (`make sens CORNER=ss`, rerun in the ordinary-step issue's session on the committed cell, the same figures): the cell's own step, p7 to p8 a cell, an ordinary step with every cell and buffer drawn | 1.97 ps, 1.30 ps, 3.00 ps sigma (1.40, 1.26, 2.22 with the rail legs and the buffers' input legs drawn apart; 1.86, 2.33, 3.20 on the cell before); rails 1.63 (pull-up) and 0.92 ps (pull-down), inverters 0.45-0.60, keepers 0.16-0.80 ps each; a phase buffer 0.85 ps, its input pull-down 0.69 | own step 0.7 ps, rise-fall 0.2 ps a cell, ordinary step 0.95 ps |
 | servo | at tt / ss / ff (`make servo`, the servo issue's session, on the committed servo, 52 devices; ss at 105 C, ff at 0 C): K; pump current; leak and its share of the loop's charge gain; a_s; offset, nominal and sigma over 8 seeds on its own devices, one draw a device (R5-1); range; drift over 10 us of standby; power at 2 GHz | 354 / 344 / 332 ps/V; 19.3 / 13.2 / 28.4 uA; 0.62 / 0.51 / 0.83 fF, 8.3 / 10.2 / 8.1 %; 0.027 / 0.016 / 0.044; -0.22 / -0.30 / +0.00 ps, 0.74 / 0.96 / 0.59 ps (chopped on a branch, 117 devices: 0.29 / 0.42 / 0.31, not in the core); +33.9/-31.6, +33.8/-31.0, +33.1/-32.0 ps; -0.010 / -0.049 / -0.009 ps; 86 / 61 / 125 uW; 4.2-4.5 CPU-minutes a corner | residual 10 %; a_s 0.01-0.05; offset sigma 0.35 ps of the 0.5; range +-12 ps; drift 0.05 ps; 0.1 mW |
-| phbuf | edge 20-80 % at ss; input capacitance (`make phbuf`, crossings) | 13.8 ps (12.0-13.8 at ss crossings); 0.27-0.37 fF | 15 ps; 1 fF |
+| phbuf | edge 20-80 % at ss; input capacitance; rise less fall delay, tt / ss / ff, on tap 1 of a line at 2 GHz in the band the logic's search takes, with the tap's own 39-44 ps edges (`make phbuf`, real drive, runs of 6aa5b7d) | 14.2 ps; 0.34-0.42 fF; -0.13 / +0.96 / -0.22 ps (note "phbuf: rise-fall skew near 1 ps at ss on the line's own edges") | 15 ps; 1 fF |
 | loopcap | leakage; droop over 10 us; net wake step with cpbias in standby, ff 105 C (`make hold CORNER=ff` at 105 C, an earlier issue's session, 320 fF) | 0.042 nA; 3.1 mV; 8.3 / 10.7 / 11.8 mV at floor / middle / top | 0.5 nA; 37 mV; 5 mV |
-| vcmon | decides 5 mV; decision time; kickback; offset sigma lo / hi against a quarter of the guard, 8 seeds, one draw a device (R5-1: each preamp side is one 40-fin device) (`make vcmon`, tt / ss / ff, this issue's session on the committed vcmon) | yes; 75 / 107 / 57 ps; 0.099 / 0.062 / 0.151 mV; 16.2 / 37.3, 16.5 / 28.7, 16.1 / 51.0 mV against 4.46, 4.24, 4.69 (2.7-2.9 / 5.6-9.3 mV before, with the 40 parallel fins of a side drawn apart) | one cycle; 0.2 mV; a quarter of the guard |
+| vcmon | decides 5 mV; decision time; kickback, on cpbias's vcp and taps, clocked by div16 from div2 (`make vcmon`, real drive, runs of 6aa5b7d and b99623e); offset sigma lo / hi against a quarter of the guard, 8 seeds, one draw a device (R5-1: each preamp side is one 40-fin device; the comparators alone against DC levels, ideal drive, the same runs) | yes; 65 / 97 / 48 ps; 0.075 / 0.081 / 0.163 mV; 16.2 / 37.3, 16.5 / 28.7, 16.1 / 51.0 mV against 4.46, 4.24, 4.69 | one cycle; 0.2 mV; a quarter of the guard |
 | logic | cells after the flow's synthesis at WC; routed, without fill and taps (bench `flow`, the CI run) | 728; 943 cells, 109.9 um2 | a few hundred |
 
 Crossings, run once outside CI on 2026-12-20 and 21 (slow and cold, fast and hot at the low supply,
