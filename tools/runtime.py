@@ -14,6 +14,11 @@ import os
 import re
 import sys
 
+# each bench's CPU share in the architecture's section 6 (minutes a run times its runs), the faults' together
+SHARE = {"line": 30, "divider": 9, "spacing": 20, "model": 30, "loop": 72, "standby": 2, "noise": 12,
+         "logic": 1, "flow": 5}
+SHARE_FAULTS = 19
+SHARE_ALL = 200
 CPU = re.compile(r"^(?:# cpu in all: ([0-9.]+) min|cpu_min = ([0-9.]+))\s*$", re.M)
 
 
@@ -73,13 +78,17 @@ if os.path.isdir(faults):
             walled.add(f"fault {name}: build")
             r.append((f"fault {name}: build", 1, wall(b, e) / 60, wall(b, e) / 60))
         frows += r
-print("| bench | runs | CPU minutes | longest run (min) |")
-print("|---|---|---|---|")
+def share(b):
+    return f"{SHARE[b]}" if b in SHARE else ""
+
+
+print("| bench | runs | CPU minutes | longest run (min) | share (min) |")
+print("|---|---|---|---|---|")
 for b, n, tot, mx in rows + frows:
-    print(f"| {b}{' (wall time)' if b in walled else ''} | {n} | {tot:.1f} | {mx:.1f} |")
+    print(f"| {b}{' (wall time)' if b in walled else ''} | {n} | {tot:.1f} | {mx:.1f} | {share(b)} |")
 if frows:
-    print(f"| benches | {sum(r[1] for r in rows)} | {sum(r[2] for r in rows):.1f} | |")
-    print(f"| faults' reruns | {sum(r[1] for r in frows)} | {sum(r[2] for r in frows):.1f} | |")
+    print(f"| benches | {sum(r[1] for r in rows)} | {sum(r[2] for r in rows):.1f} | | {sum(SHARE.values())} |")
+    print(f"| faults' reruns | {sum(r[1] for r in frows)} | {sum(r[2] for r in frows):.1f} | | {SHARE_FAULTS} |")
 else:
-    print("| (no fault reruns in this run) | | | |")
-print(f"| all | {sum(r[1] for r in rows + frows)} | {sum(r[2] for r in rows + frows):.1f} | |")
+    print("| (no fault reruns in this run) | | | | |")
+print(f"| all | {sum(r[1] for r in rows + frows)} | {sum(r[2] for r in rows + frows):.1f} | | {SHARE_ALL} |")
