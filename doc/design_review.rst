@@ -9,8 +9,10 @@ the revised plan (R3-1 to R3-13), and the review of the corners and wire-load la
 for none, the test or run that covers it, and its state. A state of *shown* means that a bench or run
 printed it and it holds; *open* means built and printed but not met, and on ``signoff/pending``;
 *not built yet* means that the part that would show it does not exist yet, and is on
-``signoff/pending``. Each figure names the run that made it. The states of DR-5, R4-1, R4-7 and R5-1 to R5-5
-were read from the clean-clone CI run of commit 24541d5 named in the README and this issue's block runs;
+``signoff/pending``. Each figure names the run that made it. The states of R4-3, R5-2 and R5-3 were read from
+the clean-clone CI run of commit 91688ae named in the README and the block benches' runs on real drive of
+the issue on the model as the core runs; those of DR-5, R4-1, R4-7, R5-1, R5-4 and R5-5
+from the clean-clone CI run of commit 24541d5 and that issue's block runs;
 the others from the clean-clone CI run of commit 09a065e of 2026-12-22, the second on the delay cell with
 shared starve rails (the first, of commit c405898, differs only in the loop rows)
 (rows, loop, line, model, spacing, flow, standby, noise, logic and faults), from the run of ``make wireload``
@@ -256,9 +258,9 @@ figure not rerun on the new cell says so.
      - Block budgets come from ideal drives.
      - The pump bench's lock_offset (0.72-0.79 ps) disagrees with the loop's static phase error (0.005-0.023 ps), and nothing says which to believe.
      - medium
-     - Every block bench drives its block from its real previous stage and loads it with its next stage (the block benches' issue).
-     - Pump and detector benches rerun at tt, ss, ff beside the loop's spe_ps.
-     - open: the block benches' issue; the README's block table says which figures come from ideal drives.
+     - Every block bench drives its block from its real previous stage and loads it with its next stage: the pump from the detector, whose ref and fb come from phase buffers into their lanes, with vcp on the loop capacitor; the detector into cpbias's switch drivers; phbuf on a line tap at the band's edge rate; vcmon on cpbias's vcp and taps, clocked by div16 from div2. A figure that only an ideal drive gives says so (the issue on the model as the core runs).
+     - ``make pump``, ``make detector``, ``make phbuf`` and ``make vcmon`` at tt, ss and ff; the loop's spe_ps beside the pump's lock_offset_ps (the overlap note).
+     - shown: the four benches ran on real drive at tt, ss and ff (runs of b38f412, 6aa5b7d and b99623e in the session of the issue on the model as the core runs; the note on block benches on real drive). lock_offset_ps reads 0.71 / 0.87 / 0.47 ps, the worst of bands 0 and 7 at the range's ends, where the overlap charge is largest; at the loop's own 4.8 GHz lock points the same deck reads 0.05 / 0.26-0.31 / 0.02-0.03 ps, beside the loop's 0.004-0.151 ps, and the overlap servo needs some 16 cycles that the old trains did not give it (the overlap note). Still on ideal drive, each said so in the README: the pump's current and 20 ps charge mismatch (the real-drive lead segments read the rails' memory, open in the note on the pump bench), the bias pole, the samplers and vcmon's offset.
    * - R4-4
      - The planned circuit fault would rerun the costliest rows.
      - DL left out reruns the loop or the spacing bench, about 100 CPU-minutes.
@@ -417,16 +419,16 @@ figure not rerun on the new cell says so.
      - The model's tables misplace the line and its dynamics.
      - At the same band and preset Vc the core's line is 12.9-18.0 ps off half a period while the model starts 3.6-13.7 ps off; model_agreement 9.4-17.8 %, 26.4 % with the wire doubled.
      - high
-     - Every table from a deck that drives and loads its block as the core does; the loop run checks the model in the core.
-     - Loop bench's in-core comparisons; model_agreement at both wire loads.
-     - open: for the issue on the model as the core runs (model-in-core on ``signoff/pending``); model_agreement holds at both loads in the wire-load run of 41f82f4, 19.93 % at ff 4.8 GHz with the wire doubled, by 0.07 points.
+     - Every line deck holds half the reference period between its edges, the lock search's line runs join the model's table, and the table is moved by the core's own offset at the preset and at the lock; the rail and bias-pole decks run at the lock band, Vc and reference with the detector's reset width; the model's rails carry the rail servo's two fitted paths. The loop run checks the model in the core (the issue on the model as the core runs, doc/notes/model-in-core.md).
+     - Loop bench's in-core comparisons at every CI point (tools/loopdetail.py's second table in the README); model_agreement at both wire loads.
+     - open: in the clean-clone CI run of 91688ae the model's d8b at the core's lock Vc sits within 0.26 ps of the core's, the line's gain within 2.1 %, the vcp step a cycle within 16 %, and model_agreement reads 0.0-11.9 % (2.4-19.1 % before), over the 10 % aimed at at ss 4.8 and 3.2 GHz (11.1, 11.9 %); model-in-core on ``signoff/pending``. The wire-load run is older (41f82f4).
    * - R5-3
      - The loop is not first order, and its gain is judged on the wrong figure.
      - The pump rails' common mode settles with 1/e 1.3 ns at tt and 2.7 ns at ss, about 2x from the loop's 1.45-5.54 ns; Kdl I/C stands 6-54 % above the settling.
      - high
-     - The rails' common-mode tau at most a fifth of the loop's; the loop bench prints both figures of a and their ratio.
-     - Loop bench.
-     - open: for the issue on the model as the core runs (budget-loop-gain on ``signoff/pending``).
+     - The rails' common-mode tau at most a fifth of the loop's; the loop bench prints both figures of a and their ratio, and takes its settling cycles from the slower; the upper bound is judged on the product, the lower bound on the settling.
+     - Loop bench (rail_1e_ns, rails_over_loop_tau, loop_gain_a, loop_gain_a_settling, loop_gain_a_ratio); the rail bench at the six lock points (bench/rails.py).
+     - open: the rails stay at 0.34-0.54 of the loop's tau and the product stands 13-39 % above the settling (the clean-clone CI run of 91688ae); three recorded attempts on cpbias's rail servo reached 0.13-0.41 ns but each lost the pump bench's figures (doc/notes/cpbias-rail-servo.md); rails-second-mode and budget-loop-gain on ``signoff/pending``, the latter judged as the plan's section 3 says (0.315 product at ff 3.2 GHz, 0.072 settling at ss 4.8 GHz).
    * - R5-4
      - The spacing bench held the nominal part's band for every seed.
      - On eight unseen seeds two locked band 1 at 0.292 and 0.295 V, below the vc_lo threshold (0.3075 V), where the logic would step to band 2.

@@ -26,35 +26,21 @@ ckin 3.2-4.8 GHz ─► div2 ─q/qb─► WS1 ─► WS2 ─► L0 ─► L1 �
 
 ## Results
 
-Figures from a clean-clone CI run of commit 8c35d7d on 2026-12-22 (`bash .ci/run` with an empty HOME,
-a fresh clone with the shared documents beside it: `make test`, which runs `signoff run
-signoff/haktap.toml`, on 8 cores), on schematic netlists at every corner of the locked limits: tt
-0.7 V 25 C, ss 0.665 V 105 C, ff 0.735 V 0 C; the line, divider and model rows at 0 and 105 C at each,
-the loop rows at 3.2 and 4.8 GHz input. It took 24 minutes and ended SIGNOFF OPEN: every binding row met
-except phase_spacing, the stretch row random_jitter missed, and four of the six planted faults caught;
-phase_spacing, random_jitter and the two faults not caught are on `signoff/pending`. This run is the
-first with the inversion servo in the core (the servo issue): the spacing bench holds its tp - tn and
-searches it with Vc, the loop run presets it from held runs on its own deck, and the model carries its
-state. phase_spacing moved from 10.48 to 6.60 ps, the worst now an ordinary step; cold_lock's worst from
-0.90 to 0.99 us and standby_return from 16.99 to 18.23 ns, the model taking the servo's equilibrium at
-either end of its range; active power from 1.84 to 1.96 mW; model_agreement reads 2.4-19.1 % against
-7.9-16.1 %, thinnest at ss and tt 3.2 GHz; DJ 0.08-0.44 ps. An earlier clean-clone CI run of the issue
-(f795c15) failed model_agreement at ss 3.2 GHz (20.5 %): its servo preset was read before the line had
-settled (doc/notes/loop-servo-preset.md). Each row per corner with its margin (the share of the limit
-left), made by `tools/results.py` from that run's `values.csv`; the rows with the wire load doubled are
-under Wire load below, from an earlier run. A last clean-clone CI run on commit 5ba2b44 (the model
-bench's per-input worst printed under the plain names, README and lists) ended the same: exit 0 in 23
-minutes, SIGNOFF OPEN, values.csv identical, 156.0 CPU-minutes by `tools/runtime.py` (faults 20.0).
-So did one on commit 216ab8a (the servo's held-source rewrite made one piece of code, the decks
-unchanged): exit 0 in 22 minutes, values.csv identical, 151.1 CPU-minutes. The ordinary-step issue left the
-circuits as they were (its three attempts on the cell, below, were not taken); its clean-clone CI run on
-commit 50f42f7 ended the same (exit 0 in 23 minutes, values.csv identical, 141.8 CPU-minutes), and so did
-the one on commit 41f82f4, whose noise bench runs the phase-buffer decks at 1 ps (doc/notes/noise-bench-abort.md):
-exit 0 in 23 minutes, SIGNOFF OPEN, values.csv identical but random_jitter, which moved by under 0.001 ps,
-153.9 CPU-minutes (faults 18.5). The datasheet, its plots, the run-time table and the wire-load table
-come from that run of 41f82f4.
-`doc/datasheet.md`, made by `make datasheet` from that run, holds the same rows with the ports,
-registers, sequences and plots.
+Figures from the clean-clone CI run of commit 91688ae on 2026-12-23, in the session of the issue on the
+model as the core runs (`bash .ci/run` with an empty HOME, a fresh clone with the shared documents beside
+it: `make test`, which runs `signoff run signoff/haktap.toml`, on 8 cores), on schematic netlists at
+every corner of the locked limits: tt 0.7 V 25 C, ss 0.665 V 105 C, ff 0.735 V 0 C; the line, divider
+and model rows at 0 and 105 C at each, the loop rows at 3.2 and 4.8 GHz input. It took 24 minutes of
+wall time and 160.9 CPU-minutes by `tools/runtime.py` (faults 26.1), and ended SIGNOFF OPEN: every
+binding row met except phase_spacing, the stretch row random_jitter missed, and four of the six planted
+faults caught; phase_spacing, random_jitter and the two faults not caught are on `signoff/pending`. In
+this run the model's tables come from the core's own environment and the loop run checks the model in
+the core (R5-2): model_agreement reads 0.0-11.9 % against 2.4-19.1 % in the run before (the clean-clone
+CI run of 41f82f4), each point's comparison in the loop tables below. Each row per corner with its
+margin (the share of the limit left), made by `tools/results.py` from that run's `values.csv`; the rows
+with the wire load doubled are under Wire load below. `doc/datasheet.md`, made by `make datasheet` from
+that run, holds the same rows with the ports, registers, sequences and plots, and the run-time table
+below comes from it too.
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
@@ -82,19 +68,19 @@ registers, sequences and plots.
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +60 % |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +140 % |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +140 % |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.002 ps | +100 % |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.034 ps | +99 % |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.059 ps | +98 % |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.148 ps | +95 % |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.054 ps | +98 % |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.094 ps | +97 % |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.007 ps | +100 % |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.01 ps | +100 % |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.101 ps | +97 % |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.101 ps | +97 % |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.146 ps | +95 % |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.128 ps | +96 % |
 | phase_spacing | ss | at most 4 ps | 6.601 ps | -65 % |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.081 ps | +96 % |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.191 ps | +90 % |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.176 ps | +91 % |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.179 ps | +91 % |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.436 ps | +78 % |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.106 ps | +95 % |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.088 ps | +96 % |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.181 ps | +91 % |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.164 ps | +92 % |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.121 ps | +94 % |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.116 ps | +94 % |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.091 ps | +95 % |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 % |
@@ -103,22 +89,22 @@ registers, sequences and plots.
 | loop_locks | ff fin=4800000000.0 | at least 1 | 1 | +0 % |
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 % |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 % |
-| cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +76 % |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.7803 us | +69 % |
+| cold_lock | tt temp=0 | at most 2.5 us | 0.6003 us | +76 % |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.7703 us | +69 % |
 | cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +83 % |
-| cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +80 % |
-| cold_lock | ff temp=0 | at most 2.5 us | 0.9903 us | +60 % |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +62 % |
-| standby_return | ff temp=105 | at most 100 ns | 18.23 ns | +82 % |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +79 % |
+| cold_lock | ff temp=0 | at most 2.5 us | 0.9703 us | +61 % |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9203 us | +63 % |
+| standby_return | ff temp=105 | at most 100 ns | 16.36 ns | +84 % |
 | active_power | tt fin=4800000000.0 | at most 4 mW | 1.956 mW | +51 % |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 18.82 % | +6 % |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.91 % | +15 % |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 19.11 % | +4 % |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.092 % | +55 % |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 2.366 % | +88 % |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 3.025 % | +85 % |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 2.137 % | +89 % |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 9.346 % | +53 % |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 11.86 % | +41 % |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 11.06 % | +45 % |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 6.914 % | +65 % |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 0.011 % | +100 % |
 | random_jitter | tt | at most 0.3 ps | 1.508 ps | -403 % |
-| random_jitter | ss | at most 0.3 ps | 1.584 ps | -428 % |
+| random_jitter | ss | at most 0.3 ps | 1.585 ps | -428 % |
 | random_jitter | ff | at most 0.3 ps | 1.301 ps | -334 % |
 | standby_power | tt | at most 50 uW | 28.97 uW | +42 % |
 | logic_bench | tt | at most 0 | 0 |  |
@@ -131,52 +117,79 @@ The stretch row standby_power is met at 28.9 uW (Standby power, below); the stre
 missed at 1.30-1.58 ps against 0.3, an estimate (Noise, below; listed on `signoff/pending`). The flow rows
 are met with no routing violation and positive slack at both corners (Flow, below).
 
-Loop run detail (bench `loop`, the same run): the band the search would take, the lock point and line
-gain, the loop gain a = Kdl I / C at that point, then the core on transistors from the preset:
+Loop run detail (bench `loop`, the same run; both tables by `tools/loopdetail.py` from its folders): the
+band the search would take, the lock point and line gain, the loop gain a both ways (the product
+Kdl I / C at that point and 1 - exp(-T / tau) as the transistors settle), the rails' common-mode 1/e time
+against the loop's, then the core on transistors from the preset:
 
-| corner, input | band | Vc lock (V) | Kdl (ps/V) | I (uA) | a | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) | tau transistors / model (ns) | step_err (%) | core cycles | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 4.8 GHz | 1 | 0.3336 | 1766 | 47.5 | 0.241 | 0.034 | 1 | 0.191 | 1.96 | 1.03 | 2.45 / 2.04 | 16.9 | 49 | 7.7 |
-| tt, 3.2 GHz | 3 | 0.3273 | 2924 | 35.3 | 0.296 | 0.002 | 1 | 0.081 | 1.44 | 1.34 | 2.67 / 2.17 | 18.8 | 46 | 9.9 |
-| ss, 4.8 GHz | 1 | 0.3586 | 855 | 43.9 | 0.096 | 0.148 | 1 | 0.179 | 1.72 | 0.80 | 5.59 / 6.10 | 9.1 | 80 | 10.8 |
-| ss, 3.2 GHz | 2 | 0.3193 | 2086 | 30.2 | 0.161 | 0.059 | 1 | 0.176 | 1.23 | 0.98 | 5.76 / 4.66 | 19.1 | 59 | 11.4 |
-| ff, 4.8 GHz | 3 | 0.3541 | 1548 | 55.6 | 0.281 | 0.094 | 1 | 0.106 | 2.44 | 1.13 | 1.55 / 1.60 | 3.0 | 46 | 7.8 |
-| ff, 3.2 GHz | 6 | 0.3438 | 2642 | 38.8 | 0.335 | 0.054 | 1 | 0.436 | 1.83 | 1.53 | 1.83 / 1.79 | 2.4 | 46 | 10.1 |
+| corner, input | band | Vc lock (V) | Kdl (ps/V) | I (uA) | a, product | a, settling | product / settling | rails 1/e (ns) | rails / loop tau | spe (ps) | locked | DJ p-p (ps) | power (mW) | worst spacing error (ps) | core cycles | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 4.8 GHz | 1 | 0.3332 | 1562 | 47.3 | 0.213 | 0.164 | 1.30 | 1.26 | 0.54 | 0.010 | 1 | 0.181 | 1.96 | 0.95 | 57 | 8.0 |
+| tt, 3.2 GHz | 3 | 0.3264 | 2653 | 35.0 | 0.267 | 0.227 | 1.18 | 1.29 | 0.53 | 0.007 | 1 | 0.088 | 1.44 | 1.34 | 52 | 10.0 |
+| ss, 4.8 GHz | 1 | 0.3584 | 834 | 43.8 | 0.093 | 0.072 | 1.29 | 2.28 | 0.41 | 0.101 | 1 | 0.121 | 1.72 | 0.88 | 93 | 10.8 |
+| ss, 3.2 GHz | 2 | 0.3183 | 1939 | 30.0 | 0.148 | 0.107 | 1.39 | 2.49 | 0.45 | 0.101 | 1 | 0.164 | 1.23 | 1.08 | 70 | 12.0 |
+| ff, 4.8 GHz | 3 | 0.3538 | 1556 | 55.5 | 0.283 | 0.249 | 1.14 | 0.61 | 0.42 | 0.128 | 1 | 0.091 | 2.44 | 0.96 | 51 | 7.9 |
+| ff, 3.2 GHz | 6 | 0.3430 | 2494 | 38.5 | 0.315 | 0.278 | 1.13 | 0.65 | 0.34 | 0.146 | 1 | 0.116 | 1.83 | 1.43 | 49 | 9.9 |
 
-The static phase error is 0.002-0.148 ps, against the architecture's budget of 0.7 ps and the row's 3;
-the deterministic jitter is 0.08-0.44 ps p-p. The loop gain a is 0.096-0.335: below the planned 0.1
-at ss, 4.8 GHz, where the lock sits high in band 1 and Kdl is small, and above 0.3 at ff, 3.2 GHz (on
-the pending list). The inversion servo runs in the core: before the core run two held runs of the whole
-core at the lock point (vcp held, the detector off) find its zero-charge tp - tn after the line has
-settled from .ic, ten cycles past the detector's wait, and the core run holds the servo there until then
-(S-12, doc/notes/loop-servo-preset.md); from its release to the run's end tp - tn moved 0.55-2.0 mV
-(servo_vd_move_mv), 0.2-0.7 ps of A - B, and the preset cost 0.5-1.5 CPU-minutes a run. The model, which
-carries the pump rails' common mode as a state of its own (the note on the model's rail mode), settles
-within 2.4-19.1 % of the transistors (1/e times 1.55-5.76 ns on transistors, 1.60-6.10 ns in the model,
-from the same band and preset), against 7.9-16.1 % without the servo; the margin is thinnest at ss and
-tt 3.2 GHz, where the transistors settle slower than the model (5.76 against 4.66 ns at ss; 5.50 without
-the servo), for R5-2's reason (the model's tables misplace the line; the issue on the model as the core
-runs, model-in-core on the pending list). The core starts from a preset held through the detector's wait
-(the loop preset note), 13.1-16.7 ps off lock. Active power at tt, 4.8 GHz is 1.96 mW (1.84 without the
-servo, whose block bench reads 86 uW at tt, 2 GHz). The worst spacing error of the loop's own 16
-spacings, without mismatch, is 0.80-1.53 ps: the nominal inversion steps (p7 to p8 1.01 ps short at ss
-in the spacing bench, the servo holding it against p15 to p0 at its own nominal offset) and the cell's
-duty error below.
+The static phase error is 0.007-0.146 ps, against the architecture's budget of 0.7 ps and the row's 3;
+the deterministic jitter is 0.09-0.18 ps p-p. As the plan's section 3 judges the loop gain, the upper
+bound on the product and the lower bound on the settling: the product reaches 0.315 at ff, 3.2 GHz,
+above 0.3, and the settling is 0.072 at ss, 4.8 GHz, below 0.1, where the lock sits high in band 1 and
+Kdl is 834 ps/V (budget-loop-gain on the pending list). The product stands 13-39 % above the settling:
+the pump rails' common mode settles in 0.61-2.49 ns, 0.34-0.54 of the loop's tau against the fifth the
+plan holds (R5-3; three attempts on cpbias's rail servo each lost the pump bench's figures, note on the
+rail servo; rails-second-mode on the pending list). The loop's settling cycles come from the slower of
+the product and the model's own step. The inversion servo runs in the core: before the core run two held
+runs of the whole core at the lock point (vcp held, the detector off) find its zero-charge tp - tn, and
+the core run holds the servo there until ten cycles past the detector's wait (S-12,
+doc/notes/loop-servo-preset.md); from its release to the run's end tp - tn moved 0.16-2.0 mV. The core
+starts from a preset held through the detector's wait, 14.6-17.9 ps off lock. Active power at tt,
+4.8 GHz is 1.96 mW. The worst spacing error of the loop's own 16 spacings, without mismatch, is
+0.88-1.43 ps.
+
+The model checked in the core (R5-2; doc/notes/model-in-core.md): the line deck's own offset from the
+core at the preset and at the lock, by which the model's line table is moved; d8b against p0 from the
+same band and preset Vc and at the core's own lock Vc; over the first settling cycles vcp's step a
+cycle per ps of error and d8b's move a mV of vcp, each on the core, the model and, for the pump, the
+product I/C; and the step's 1/e time on both:
+
+| corner, input | offset of the line deck, preset / lock (ps) | d8b - p0 at preset, core / model (ps) | d8b - p0 at core's lock Vc, core / model (ps) | vcp step, core / model / I/C (mV a cycle a ps) | d8b a mV, core / model (ps) | tau transistors / model (ns) | step_err (%) |
+|---|---|---|---|---|---|---|---|
+| tt, 4.8 GHz | 1.05 / 2.35 | 15.60 / 15.60 | 0.01 / -0.02 | 0.090 / 0.103 / 0.136 | 1.699 / 1.683 | 2.33 / 2.11 | 9.3 |
+| tt, 3.2 GHz | 1.35 / 2.78 | 19.05 / 19.05 | -0.01 / -0.27 | 0.067 / 0.074 / 0.101 | 2.684 / 2.692 | 2.43 / 2.48 | 2.1 |
+| ss, 4.8 GHz | 1.55 / 2.24 | 18.06 / 18.06 | 0.10 / 0.03 | 0.073 / 0.071 / 0.112 | 0.966 / 0.946 | 5.57 / 4.96 | 11.1 |
+| ss, 3.2 GHz | 1.27 / 2.43 | 16.06 / 16.06 | -0.10 / -0.21 | 0.050 / 0.058 / 0.076 | 2.007 / 2.022 | 5.53 / 4.88 | 11.9 |
+| ff, 4.8 GHz | 1.08 / 2.62 | 18.98 / 18.98 | 0.13 / -0.02 | 0.116 / 0.120 / 0.182 | 1.592 / 1.583 | 1.45 / 1.45 | 0.0 |
+| ff, 3.2 GHz | 2.47 / 3.33 | 17.25 / 17.25 | -0.15 / -0.39 | 0.099 / 0.089 / 0.126 | 2.572 / 2.566 | 1.92 / 1.79 | 6.9 |
+
+At the core's lock Vc the model's d8b sits within 0.26 ps of the core's everywhere (the issue asked for
+1 ps), and the line's gain agrees within 2.1 %. The model's vcp step a cycle stays within 16 % of the
+core's, both 21-37 % below the product I/C over the first cycles: the core's pump loses charge to its
+rails at large errors. The model's step settles within 0.0-11.9 % of the transistors, under the 10 %
+aimed at in four of the six points and at 11.1 and 11.9 % at ss, where the model settles faster
+(model-in-core on the pending list). What changed: every line deck holds half the reference period between
+its edges (the delay moved 0.15 ps per ps of hold), the lock search's line runs join the table, the
+table is moved by the core's own offset, the rail and bias-pole decks run at the lock band, Vc and
+reference with the detector's reset width, and the model's rails carry the rail servo's two fitted paths
+(its overshoot) rather than one pole; the note on the model in the core has the runs and the attempts.
 
 The model's figures (bench `model`, the same run; the model fitted from the block tables made in each
-run): cold_lock_us 0.99 at ff 0 C, 0.94 at ff 105 C, 0.43 at ss 0 C, 0.49 at ss 105 C, 0.61 at tt 0 C,
-0.78 at tt 105 C, each the worst of 3.2, 4.0 and 4.8 GHz and of the servo's equilibrium at either end of
+run): cold_lock_us 0.97 at ff 0 C, 0.92 at ff 105 C, 0.43 at ss 0 C, 0.52 at ss 105 C, 0.60 at tt 0 C,
+0.77 at tt 105 C, each the worst of 3.2, 4.0 and 4.8 GHz and of the servo's equilibrium at either end of
 its range, from zero and from that equilibrium at power-up, against 2.5 us, so cold lock keeps over half
-its limit everywhere; wake_settle_ns after 10 us of standby 13.9-23.2 ns, 18.2 ns at ff 105 C against
+its limit everywhere; wake_settle_ns after 10 us of standby 12.6-18.3 ns, 16.4 ns at ff 105 C against
 100 ns. The model carries the inversion servo's state (S-13, doc/notes/model-servo-state.md): a_s
-0.019-0.052, its pull on d8b 0.50-0.51 ps a ps of A - B, its reset under vcrst 0.86-2.53 ns and its
+0.019-0.051, its pull on d8b 0.50-0.51 ps a ps of A - B, its reset under vcrst 0.86-2.62 ns and its
 standby drift, each from short held runs of the servo on the line in each model run (bench/servo_state.py,
-0.6-1.3 CPU-minutes of the run); at its range's ends (+-28 to +-33 ps) it moved the band the search takes
+0.4-0.9 CPU-minutes of the run); at its range's ends (+-28 to +-33 ps) it moved the band the search takes
 by one either way at some corners in the note's runs, and lock holds everywhere. The Vc reset's 1/e time from vc_floor (vcrst_tau_ns) is 1.41 ns at tt, 1.90-1.91 ns at ss and
 1.02-1.03 ns at ff, 0 and 105 C alike, so the two logic cycles of VCRST at 4.8 GHz (13.3 ns) hold at
 least seven of them: vcrst_short_pct, the share of the step still missing as VCRST ends, is 0.057 %
 at worst (ss 0 C). div2 restarts on its old ckin/2 grid after both holds at every corner (div2_slip 0).
-Each model run measured its own tables and ran the model in 3.8-5.3 CPU-minutes on this run's machine (Run time). The hold-leakage deck
+Each model run measured its own tables and ran the model in 4.2-6.3 CPU-minutes on this run's machine
+(Run time); its line table holds each point on its own delay and runs a point again where the hold
+missed by over 3 %, 1.7-3.0 CPU-minutes of the run. The rail and bias-pole decks run at the 4.0 GHz
+lock, where the bias pole reads 0.13-0.24 ns (0.236 at ss 105 C, against 0.25). The hold-leakage deck
 runs one level a deck, each again with a nodeset of vcp on failure: at ss its top level needed it (the
 note on the bias's operating point).
 
@@ -216,7 +229,13 @@ ss 0 C; the best, attempt 3, read band_low 208.9 ps at ss 0 C with the wire doub
 2.36 ps rms on the other steps, worst 7.39 ps on its own draws. A rail's gm/I falls only as far as its
 current headroom at the band's top allows, and the bands need that headroom at every corner, so the
 product cell stays and the row stays listed. The loop's own inversion steps come out 7s/8
-short of T/16 for a static phase error s, under 0.13 ps at the loop runs' s.
+short of T/16 for a static phase error s, under 0.13 ps at the loop runs' s. Under mismatch, 10 mV a
+device drawn once per merged device on the whole core (1148), the loop's own static phase error at ss,
+4.8 GHz (`make spemis`, outside CI, on a4b3831 in the session of the issue on the model as the core
+runs) settles at -2.69, +6.81 and -5.98 ps on seeds 1, 3 and 4, and seed 2 does not settle in 90 cycles
+(-16.5 ps and drifting): the worst settled seed takes 7/8 of its +6.81 ps, 5.96 ps, out of the inversion
+steps, beside the spacing row's 4 ps, and one diagnostic run puts nearly all of it in cpbias's devices
+(doc/notes/loop-spe-mismatch.md; spe-mismatch on `signoff/pending`).
 
 Block figures (project benches; each names the command and the run that made it). The pump, detector,
 phase-buffer and window-monitor benches drive their block from its real previous stage and load it with
@@ -619,7 +638,7 @@ temperature), `make logic` (the logic bench and the reset test), `make flow` (th
 `make vcmon`, `make wake` (one bench at CORNER), `make unit` (the measurement tests alone), `make search`
 (a directed Icarus test of the logic's search around a stand-in loop, outside CI),
 `make noise` (the noise bench at CORNER), `make sens` (the one-device sensitivity sweep of a line cell
-and a phase buffer at CORNER, ss for the spacing row), `make servo` (the inversion servo's block bench at CORNER), `make freerun RUN=... SEED=k` (the servo free for 300 cycles on one seed of a spacing run, against its held search), `make rewrite` (the rewrite check of R5-1 at CORNER, ss for the spacing row), `make spread` (div2's duty spread under mismatch at CORNER), `make wireload` (every row with the wire load doubled, beside
+and a phase buffer at CORNER, ss for the spacing row), `make servo` (the inversion servo's block bench at CORNER), `make freerun RUN=... SEED=k` (the servo free for 300 cycles on one seed of a spacing run, against its held search), `make rewrite` (the rewrite check of R5-1 at CORNER, ss for the spacing row), `make spread` (div2's duty spread under mismatch at CORNER), `make spemis SEEDS="1 2 3 4"` (the loop bench at ss, 4.8 GHz with its core on each seed's offsets, a folder a seed, and the table of all seeds), `make wireload` (every row with the wire load doubled, beside
 the nominal run, and each margin's move; see Wire load; it also writes `doc/wireload.md`),
 `make datasheet` (`doc/datasheet.md` and its plots `doc/*.png` from the run of `make test` in
 `build/signoff/haktap` and its record `build/signoff/run.txt`, with `doc/wireload.md`; it installs
@@ -670,50 +689,60 @@ a2a6a9a.
 
 ## Run time
 
-CPU minutes per bench and per fault in the ordinary-step issue's clean-clone CI run of 41f82f4 (8 cores;
-the whole `.ci/run` took 23 minutes of wall time and 147 minutes of user time by `time`, the unit tests
-and the model's build included), made by `tools/runtime.py` from that run's folders. A deck bench's run is one
-ngspice thread, so its wall time stands for its CPU time; a command bench prints its own CPU minutes,
-which count both threads where the spacing bench runs two seeds at once, the flow's two threads and the
-noise bench's kicked pairs. A fault's rerun is counted the same way in its own folder; the hold-switch
-fault's model run stopped without printing its CPU, so its wall time stands.
+CPU minutes per bench and per fault in the clean-clone CI run of 91688ae named under Results (8 cores;
+the whole `.ci/run` took 24 minutes of wall time and 158 minutes of user time by `time`, the unit tests
+and the model's build included), made by `tools/runtime.py` from that run's folders, beside each
+bench's share in the architecture's section 6. A deck bench's run is one ngspice thread, so its wall
+time stands for its CPU time; a command bench prints its own CPU minutes, which count both threads where
+the spacing bench runs two seeds at once, the flow's two threads and the noise bench's kicked pairs. A
+fault's rerun is counted the same way in its own folder; the hold-switch fault's model run stopped
+without printing its CPU, so its wall time stands.
 
-| bench | runs | CPU minutes | longest run (min) |
-|---|---|---|---|
-| divider | 6 | 4.0 | 0.9 |
-| flow | 1 | 3.5 | 3.5 |
-| line | 6 | 22.1 | 4.1 |
-| logic (wall time) | 1 | 0.0 | 0.0 |
-| loop | 6 | 56.0 | 10.7 |
-| model | 6 | 23.1 | 4.6 |
-| noise | 3 | 9.9 | 3.4 |
-| spacing | 1 | 15.4 | 15.4 |
-| standby | 1 | 1.4 | 1.4 |
-| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
-| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
-| fault div2_restart_parity_lost: model | 1 | 3.3 | 3.3 |
-| fault div2_slave_on_master_phase: divider | 6 | 4.5 | 0.9 |
-| fault flow_no_hold_margin: flow | 1 | 3.6 | 3.6 |
-| fault flow_timing_repair_skipped: flow | 1 | 3.5 | 3.5 |
-| fault hold_switch_plain: model (wall time) | 1 | 3.3 | 3.3 |
-| benches | 31 | 135.4 | |
-| faults' reruns | 12 | 18.5 | |
-| all | 43 | 153.9 | |
+| bench | runs | CPU minutes | longest run (min) | share (min) |
+|---|---|---|---|---|
+| divider | 6 | 2.1 | 0.4 | 9 |
+| flow | 1 | 4.7 | 4.7 | 5 |
+| line | 6 | 13.3 | 2.5 | 30 |
+| logic (wall time) | 1 | 0.1 | 0.1 | 1 |
+| loop | 6 | 58.5 | 12.0 | 72 |
+| model | 6 | 30.4 | 6.3 | 30 |
+| noise | 3 | 9.7 | 3.3 | 12 |
+| spacing | 1 | 14.8 | 14.8 | 20 |
+| standby | 1 | 1.2 | 1.2 | 2 |
+| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |  |
+| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |  |
+| fault div2_restart_parity_lost: model | 1 | 5.2 | 5.2 |  |
+| fault div2_slave_on_master_phase: divider | 6 | 5.0 | 1.0 |  |
+| fault flow_no_hold_margin: flow | 1 | 5.3 | 5.3 |  |
+| fault flow_timing_repair_skipped: flow | 1 | 5.2 | 5.2 |  |
+| fault hold_switch_plain: model (wall time) | 1 | 5.1 | 5.1 |  |
+| benches | 31 | 134.8 | | 181 |
+| faults' reruns | 12 | 26.1 | | 19 |
+| all | 43 | 160.9 | | 200 |
 
-That is inside the architecture's 200 CPU-minutes (R3-7, R3-13, R4-4), and the faults' reruns, 18.5,
-are inside their share of 19 in this run; the runs of 50f42f7 and of the last commit d4fbfbb in the same
-session read 141.8 and 19.6, and 146.1 and 19.4, and the servo issue's run of 8c35d7d 159.9 and 23.4 on
-the same circuits, so the machine's speed moves these figures by a tenth or more and the faults' share
-is not shown met (budget-faults-cpu stays on `signoff/pending`). On a 2-core machine the run would need about 80 minutes against
-CI's 120. In the servo issue's run of 8c35d7d the unchanged flow took 3.9 CPU-minutes
-against 8.0 in the run of 24541d5 and 3.0 in the run of 09a065e, and the first clean-clone CI run of the
-servo issue (f795c15) read 146.9 in all. What the servo cost (the figures of 8c35d7d), against that run of 24541d5 scaled by the flow's
-ratio: the spacing bench 16.7 (about 13 for the old deck at this speed; the servo's 52 devices, a run a
-seed more for the held search, and the nominal part's gain run in tp - tn), the loop bench 57.8 (about 40;
-the servo's devices and the preset's held run of 16 cycles, 0.5-1.5 a run), the model bench 26.5 (about
-20; the servo's state, 0.6-1.3 a run). Outside CI, in the servo issue's session, on a machine shared with two
-other workers: the servo bench (`make servo`) 4.2-4.5 CPU-minutes a corner, the free run (`make freerun`,
-seed 1) 13.2, and the spacing bench alone 12.5 (attempt 2 of the spacing note's servo section).
+The whole run, 160.9 CPU-minutes, is inside the architecture's 200 (R3-7, R3-13, R4-4): on a 2-core
+machine about 80 minutes against CI's 120. Two shares are missed. The faults' reruns took 26.1 against
+19: the two flow faults rerun the whole flow at 5.2-5.3 CPU-minutes each, where the flow bench itself
+read 4.7 in this run and 3.5 in the run of 41f82f4 on the same flow, so most of that is the machine's
+speed (the same three benches took 178 and 310 CPU-minutes in two runs of an earlier issue), and the two
+model faults 5.1-5.2 each, as the model bench's runs now cost (budget-faults-cpu on `signoff/pending`).
+The model bench took 30.4 against 30 (23.1 in the run of 41f82f4): its line table holds each point on
+its own delay and runs the point again where the hold missed by over 3 %, 1.7-3.0 CPU-minutes of a run;
+at ss 0 C every point ran twice. The loop bench took 58.5 against 72 (56.0
+before): its line decks now hold T/2 between their edges and the servo's held run doubles as the lock's
+offset, so the in-core comparisons cost little, and its settling cycles come from the slower of the
+product and the model's own step (46-80 cycles before, 49-93 now).
+
+What the issue's cuts cost, each shown by a run: the rail and bias-pole decks pulse cpbias with ideal
+pulses of the detector's own reset width rather than the detector itself, 0.19-0.45 CPU-minutes a run
+against about 5 at ff and 8-10 at tt and ss; in a run of the same deck with the detector as the source at
+ff, 4.8 GHz (this session, the note on the model in the core) the rails' 1/e time read the same,
+0.608 ns, and k_up 19.5 against 23.0 /V, which moves the model's own step tau by 0.8 % (1.557 against
+1.570 ns, offline on the CI run's params). The line decks run at the core run's 2 ps time step; 5 ps
+moved a delay by 0.2 ps (one run at ff 0 C, band 3). The pump, detector, phase-buffer and window-monitor
+benches run outside CI (no row uses them): 5.2-5.3, 5.1-5.7, 1.9-2.4 and 4.8-5.0 CPU-minutes a corner on
+real drive (the note on block benches on real drive). `make spemis` runs outside CI, 10.1-11.0
+CPU-minutes a seed.
 
 ## Status
 

@@ -10,8 +10,8 @@ drawn by bench/mismatch.py as the spacing bench draws them. The draws are keyed 
 flattened nets (xcore.xl3...), so seed N here is not the spacing bench's seed N. The line decks that
 find the band and lock point, the detector's idle preset and cpbias's preset operating point stay
 nominal, so each seed starts from the nominal preset about 16 ps off the nominal lock and finds its
-own lock. The nominal run at the same corner reads 0.148 ps (the README's results table, the
-clean-clone CI run of 41f82f4).
+own lock. The nominal run at the same corner reads 0.101 ps (the README's results table, the
+clean-clone CI run of 91688ae).
 
 | seed | result | spe_signed_ps | locked | spe_drift_ps | dj_pp_ps | spacing_worst_err_ps | p7 to p8 (ps) | p15 to p0 (ps) | devices |
 |---|---|---|---|---|---|---|---|---|---|
