@@ -664,11 +664,11 @@ the unit tests of the fit and the model (see their README files).
 | noise | command (`bench/noise.py`) | rj_rms_ps, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz (Noise, above), with the band, lock Vc, Kdl, pump current, loop capacitance, loop gain and bandwidth it used, the jitter by block group and its largest contributors |
 | sens | command (`bench/sens.py`), run by `make sens` | the spacing bench's nominal lock, then one full run a device with +10 mV on that device, all its parallel parts together (one device, R5-1; 24 in L3 and the buffer), for every device of cell L3 and of p3's phase buffer, each move carried to lock through the gain run: every device's move of its own step, of p7 to p8 and of p15 to p0; per step the root sum of squares; cell_own_step_sigma_ps, cell_inv_7_8_sigma_ps, buffer_sigma_ps, ordinary_step_sigma_ps (one cell's moves at every offset along its chain and two buffers') and inv_7_8_sigma_ps (17.5 cell variances) |
 | servo | command (`bench/servo.py`), run by `make servo` | the servo on the line (WS1 to L7 and a load, ideal complementary drive through 300 Ohm at 2 GHz, bias from cpbias, p0, p8, p7 and p15 through phase buffers into 40 fF), the band and Vc where seven cells make 7T/16, tp - tn held by a source: servo_k_ps_per_v (A - B per volt), servo_i_ua, servo_leak_ff and servo_residual_pct (the leak over the loop's charge gain), servo_a_s, servo_offset_ps and servo_offset_sigma_ps (8 fixed seeds of 10 mV on the servo's own devices), servo_range_ps at both ends, servo_drift_ps (10 us of standby), servo_power_uw |
-| pump | deck | I_up, I_dn per band over the range, pump_mismatch_pct, q20_mismatch_pct, the net overlap charge, lock_offset_ps, bias_tau_ns, the clamp test and the current drawn from vcp |
-| detector | deck | reset pulse, up/dn skew, gain error near zero, start-up count, early/late at both signs, sampler decision offsets |
+| pump | deck | cpbias on the detector's pulses (ref and fb from phase buffers into their lanes, vcp on the loop capacitor; held through 1 Ohm where a current is read): I_up, I_dn per band at the range's ends, pump_mismatch_pct, q20_mismatch_pct, the net overlap charge, lock_offset_ps, bias_tau_ns, the clamp test and the current drawn from vcp |
+| detector | deck | pfd from phase buffers driven by 15 ps clocks through 300 Ohm, up and dn into cpbias's drivers: reset pulse, up/dn skew, gain error near zero, start-up count, early/late at both signs, sampler decision offsets |
 | hold | deck | hold leakage, droop over 10 us, the net wake step with cpbias in standby, on-resistance |
-| phbuf | deck | output edge, input capacitance, power, rise/fall skew |
-| vcmon | deck | decisions at +-5 mV around both thresholds, decision time, kickback, threshold offset, offset sigma over 8 fixed seeds against the guard (one draw a device, written into the deck by `tools/vcmon_draws.py`; a trip point at the end of the +-192 mV search prints no figure), clamp flags |
+| phbuf | deck | phbuf on tap 1 of a line at 2 GHz in the band the search takes, into its lane: output edge, input capacitance, power, rise/fall skew |
+| vcmon | deck | on cpbias's vcp and taps, clocked by div16 from div2: decisions at +-5 mV around both thresholds, decision time, kickback, threshold offset, offset sigma over 8 fixed seeds against the guard (one draw a device, written into the deck by `tools/vcmon_draws.py`; a trip point at the end of the +-192 mV search prints no figure), clamp flags |
 | spread | command (`bench/spread.py`), run by `make spread` | div2 from ckin through 300 Ohm at 4.8 GHz into WS1 (band 1, Vc at th_lo) and WS2, the kit BUFx2 pair and div16, 8 seeds of one draw a device on div2 alone: the nominal and sigma of q's, qb's and the q - qb crossing's duty error, each seed's, div2's merged device count |
 | wake | deck | div2's phase after an odd and an even count of held ckin periods against the old grid, div2's standby power |
 | standby | deck | power_uw, the core's supply asleep at tt with ckin running at 4.8 GHz into div2's pin through 300 Ohm and 15 ps edges, codes held (band 1, vcap at its lock point), averaged over 8 ckin periods after 10 ns held and 4 periods of entry; beside it power_w1_uw over the 8 periods before (the same within 0.1 %), static_uw (the held window), clock_uw, vcmon_uw, leak_uw, pin_uw (what a CMOS driver pays for the pin) and the slow nodes' voltages and moves |
