@@ -274,7 +274,7 @@ figure not rerun on the new cell says so.
      - medium
      - Band weights that keep every CI lock point inside a band's middle at both loads, or the rails fitted near the guards (the phase-spacing issue).
      - make wireload (model_agreement at 0.3 fF).
-     - shown: with the servo in the core every point holds at both loads, tt 4.8 GHz at 13.5 % and ff 4.8 GHz at 19.93 % with the wire doubled, a margin of 0.07 points (``make wireload`` on the clone of the clean-clone CI run of 41f82f4, the ordinary-step issue's session; 26.4 % in the run on 09a065e); the thin margin is R5-2's, still open.
+     - open: with the model's tables from the core's environment (R5-2) the lock points sit inside their bands at both loads, but ``make wireload`` on the clone of the clean-clone CI run of 91688ae reads 20.75 % at ss 4.8 GHz with the wire doubled, where the loop locks band 0 at 0.334 V, 27 mV above its guard, and the model settles faster than the transistors (wireload-model_agreement on ``signoff/pending``, R5-2's); 19.93 % at ff 4.8 GHz in the run of 41f82f4.
    * - R4-6
      - A resistor ring on the lane buffers averages almost nothing.
      - Neighbouring edges of 12 ps at 31 ps spacing barely overlap, so each neighbour moves a node by about 4 %; frozen in standby the ring draws about 55 uW.
@@ -421,7 +421,7 @@ figure not rerun on the new cell says so.
      - high
      - Every line deck holds half the reference period between its edges, the lock search's line runs join the model's table, and the table is moved by the core's own offset at the preset and at the lock; the rail and bias-pole decks run at the lock band, Vc and reference with the detector's reset width; the model's rails carry the rail servo's two fitted paths. The loop run checks the model in the core (the issue on the model as the core runs, doc/notes/model-in-core.md).
      - Loop bench's in-core comparisons at every CI point (tools/loopdetail.py's second table in the README); model_agreement at both wire loads.
-     - open: in the clean-clone CI run of 91688ae the model's d8b at the core's lock Vc sits within 0.26 ps of the core's, the line's gain within 2.1 %, the vcp step a cycle within 16 %, and model_agreement reads 0.0-11.9 % (2.4-19.1 % before), over the 10 % aimed at at ss 4.8 and 3.2 GHz (11.1, 11.9 %); model-in-core on ``signoff/pending``. The wire-load run is older (41f82f4).
+     - open: in the clean-clone CI run of 91688ae the model's d8b at the core's lock Vc sits within 0.26 ps of the core's, the line's gain within 2.1 %, the vcp step a cycle within 16 %, and model_agreement reads 0.0-11.9 % (2.4-19.1 % before), over the 10 % aimed at at ss 4.8 and 3.2 GHz (11.1, 11.9 %); model-in-core on ``signoff/pending``. With the wire doubled (``make wireload`` on the clone of that run) 3.5-10.7 % at five points and 20.75 % at ss 4.8 GHz, over the row (wireload-model_agreement on ``signoff/pending``): with the rail servo's two fitted paths the model settles faster than the transistors at eleven of twelve points, with one pole slower at ten, so the rails carry a third, faster pole the model leaves out.
    * - R5-3
      - The loop is not first order, and its gain is judged on the wrong figure.
      - The pump rails' common mode settles with 1/e 1.3 ns at tt and 2.7 ns at ss, about 2x from the loop's 1.45-5.54 ns; Kdl I/C stands 6-54 % above the settling.

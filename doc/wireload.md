@@ -1,8 +1,8 @@
 # Wire-load margins
 
-Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit 41f82f4-dirty; do not edit it by hand.
-Nominal run, 0.15 fF a net: /tmp/ci7/main/build/signoff/haktap, verdict OPEN, report.json of 2026-12-22 21:16 UTC.
-Wire run, 0.3 fF a net: build/signoff/wireload, verdict OPEN, report.json of 2026-12-22 21:36 UTC.
+Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit 91688ae; do not edit it by hand.
+Nominal run, 0.15 fF a net: /tmp/ci1/main/build/signoff/haktap, verdict OPEN, report.json of 2026-12-23 03:12 UTC.
+Wire run, 0.3 fF a net: /tmp/ci1/main/build/signoff/wireload, verdict FAIL, report.json of 2026-12-23 03:35 UTC.
 Both runs were made on the same decks and circuits (their reports' input hashes). The margin is in the row's unit and as a share of the limit, the move in the unit and in points of that share.
 
 | row | corner | limit | figure 0.15 fF | margin | figure 0.3 fF | margin | move |
@@ -31,19 +31,19 @@ Both runs were made on the same decks and circuits (their reports' input hashes)
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.002 ps | +2.998 ps (+99.9 %) | 0.105 ps | +2.895 ps (+96.5 %) | +0.103 ps (-3.4 pt) |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.034 ps | +2.966 ps (+98.9 %) | 0.026 ps | +2.974 ps (+99.1 %) | -0.008 ps (+0.3 pt) |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.059 ps | +2.941 ps (+98.0 %) | 0.147 ps | +2.853 ps (+95.1 %) | +0.088 ps (-2.9 pt) |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.148 ps | +2.852 ps (+95.1 %) | 0.03 ps | +2.97 ps (+99.0 %) | -0.118 ps (+3.9 pt) |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.054 ps | +2.946 ps (+98.2 %) | 0.108 ps | +2.892 ps (+96.4 %) | +0.054 ps (-1.8 pt) |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.094 ps | +2.906 ps (+96.9 %) | 0.044 ps | +2.956 ps (+98.5 %) | -0.05 ps (+1.7 pt) |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.007 ps | +2.993 ps (+99.8 %) | 0.13 ps | +2.87 ps (+95.7 %) | +0.123 ps (-4.1 pt) |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.01 ps | +2.99 ps (+99.7 %) | 0.072 ps | +2.928 ps (+97.6 %) | +0.062 ps (-2.1 pt) |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.101 ps | +2.899 ps (+96.6 %) | 0.221 ps | +2.779 ps (+92.6 %) | +0.12 ps (-4.0 pt) |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.101 ps | +2.899 ps (+96.6 %) | 0.098 ps | +2.902 ps (+96.7 %) | -0.003 ps (+0.1 pt) |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.146 ps | +2.854 ps (+95.1 %) | 0.106 ps | +2.894 ps (+96.5 %) | -0.04 ps (+1.3 pt) |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.128 ps | +2.872 ps (+95.7 %) | 0.2 ps | +2.8 ps (+93.3 %) | +0.072 ps (-2.4 pt) |
 | phase_spacing | ss | at most 4 ps | 6.601 ps | -2.601 ps (-65.0 %) | 7.497 ps | -3.497 ps (-87.4 %) | +0.896 ps (-22.4 pt) |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.081 ps | +1.919 ps (+96.0 %) | 0.338 ps | +1.662 ps (+83.1 %) | +0.257 ps (-12.9 pt) |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.191 ps | +1.809 ps (+90.5 %) | 0.24 ps | +1.76 ps (+88.0 %) | +0.049 ps (-2.5 pt) |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.176 ps | +1.824 ps (+91.2 %) | 0.277 ps | +1.723 ps (+86.1 %) | +0.101 ps (-5.1 pt) |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.179 ps | +1.821 ps (+91.0 %) | 0.078 ps | +1.922 ps (+96.1 %) | -0.101 ps (+5.0 pt) |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.436 ps | +1.564 ps (+78.2 %) | 0.273 ps | +1.727 ps (+86.3 %) | -0.163 ps (+8.1 pt) |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.106 ps | +1.894 ps (+94.7 %) | 0.226 ps | +1.774 ps (+88.7 %) | +0.12 ps (-6.0 pt) |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.088 ps | +1.912 ps (+95.6 %) | 0.193 ps | +1.807 ps (+90.3 %) | +0.105 ps (-5.2 pt) |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.181 ps | +1.819 ps (+91.0 %) | 0.197 ps | +1.803 ps (+90.1 %) | +0.016 ps (-0.8 pt) |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.164 ps | +1.836 ps (+91.8 %) | 0.101 ps | +1.899 ps (+95.0 %) | -0.063 ps (+3.2 pt) |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.121 ps | +1.879 ps (+94.0 %) | 0.125 ps | +1.875 ps (+93.8 %) | +0.004 ps (-0.2 pt) |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.116 ps | +1.884 ps (+94.2 %) | 0.184 ps | +1.816 ps (+90.8 %) | +0.068 ps (-3.4 pt) |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.091 ps | +1.909 ps (+95.5 %) | 0.155 ps | +1.845 ps (+92.2 %) | +0.064 ps (-3.2 pt) |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
@@ -52,20 +52,20 @@ Both runs were made on the same decks and circuits (their reports' input hashes)
 | loop_locks | ff fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
-| cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +1.8897 us (+75.6 %) | 0.6103 us | +1.8897 us (+75.6 %) | +0 us (+0.0 pt) |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.7803 us | +1.7197 us (+68.8 %) | 0.7003 us | +1.7997 us (+72.0 %) | -0.08 us (+3.2 pt) |
+| cold_lock | tt temp=0 | at most 2.5 us | 0.6003 us | +1.8997 us (+76.0 %) | 0.6003 us | +1.8997 us (+76.0 %) | +0 us (+0.0 pt) |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.7703 us | +1.7297 us (+69.2 %) | 0.6903 us | +1.8097 us (+72.4 %) | -0.08 us (+3.2 pt) |
 | cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +2.0697 us (+82.8 %) | 0.4303 us | +2.0697 us (+82.8 %) | +0 us (+0.0 pt) |
-| cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us (+80.4 %) | 0.5203 us | +1.9797 us (+79.2 %) | +0.03 us (-1.2 pt) |
-| cold_lock | ff temp=0 | at most 2.5 us | 0.9903 us | +1.5097 us (+60.4 %) | 0.8603 us | +1.6397 us (+65.6 %) | -0.13 us (+5.2 pt) |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +1.5597 us (+62.4 %) | 0.9503 us | +1.5497 us (+62.0 %) | +0.01 us (-0.4 pt) |
-| standby_return | ff temp=105 | at most 100 ns | 18.23 ns | +81.77 ns (+81.8 %) | 18.854 ns | +81.146 ns (+81.1 %) | +0.624 ns (-0.6 pt) |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.9561 mW | +2.0439 mW (+51.1 %) | 2.0276 mW | +1.9724 mW (+49.3 %) | +0.0715 mW (-1.8 pt) |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 18.819 % | +1.181 % (+5.9 %) | 14.289 % | +5.711 % (+28.6 %) | -4.53 % (+22.6 pt) |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.912 % | +3.088 % (+15.4 %) | 13.485 % | +6.515 % (+32.6 %) | -3.427 % (+17.1 pt) |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 19.105 % | +0.895 % (+4.5 %) | 0.447 % | +19.553 % (+97.8 %) | -18.658 % (+93.3 pt) |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.092 % | +10.908 % (+54.5 %) | 16.882 % | +3.118 % (+15.6 %) | +7.79 % (-39.0 pt) |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 2.366 % | +17.634 % (+88.2 %) | 0.059 % | +19.941 % (+99.7 %) | -2.307 % (+11.5 pt) |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 3.025 % | +16.975 % (+84.9 %) | 19.932 % | +0.068 % (+0.3 %) | +16.907 % (-84.5 pt) |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +1.9797 us (+79.2 %) | 0.5203 us | +1.9797 us (+79.2 %) | +0 us (+0.0 pt) |
+| cold_lock | ff temp=0 | at most 2.5 us | 0.9703 us | +1.5297 us (+61.2 %) | 0.8403 us | +1.6597 us (+66.4 %) | -0.13 us (+5.2 pt) |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9203 us | +1.5797 us (+63.2 %) | 0.9303 us | +1.5697 us (+62.8 %) | +0.01 us (-0.4 pt) |
+| standby_return | ff temp=105 | at most 100 ns | 16.355 ns | +83.645 ns (+83.6 %) | 16.354 ns | +83.646 ns (+83.6 %) | -0.001 ns (+0.0 pt) |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.9562 mW | +2.0438 mW (+51.1 %) | 2.0276 mW | +1.9724 mW (+49.3 %) | +0.0714 mW (-1.8 pt) |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 2.137 % | +17.863 % (+89.3 %) | 3.54 % | +16.46 % (+82.3 %) | +1.403 % (-7.0 pt) |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 9.346 % | +10.654 % (+53.3 %) | 8.913 % | +11.087 % (+55.4 %) | -0.433 % (+2.2 pt) |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 11.855 % | +8.145 % (+40.7 %) | 10.749 % | +9.251 % (+46.3 %) | -1.106 % (+5.5 pt) |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 11.061 % | +8.939 % (+44.7 %) | 20.748 % | -0.748 % (-3.7 %) | +9.687 % (-48.4 pt) |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 6.914 % | +13.086 % (+65.4 %) | 8.922 % | +11.078 % (+55.4 %) | +2.008 % (-10.0 pt) |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 0.011 % | +19.989 % (+99.9 %) | 8.149 % | +11.851 % (+59.3 %) | +8.138 % (-40.7 pt) |
 | random_jitter | tt | at most 0.3 ps | 1.50844 ps | -1.20844 ps (-402.8 %) | 1.47044 ps | -1.17044 ps (-390.1 %) | -0.038 ps (+12.7 pt) |
 | random_jitter | ss | at most 0.3 ps | 1.58474 ps | -1.28474 ps (-428.2 %) | 1.40295 ps | -1.10295 ps (-367.6 %) | -0.18179 ps (+60.6 pt) |
 | random_jitter | ff | at most 0.3 ps | 1.30091 ps | -1.00091 ps (-333.6 %) | 1.23956 ps | -0.93956 ps (-313.2 %) | -0.06135 ps (+20.4 pt) |

@@ -98,3 +98,16 @@ above both: the core's pump loses a quarter of its charge to the rails at large 
 lock, which the model's linear headroom shares do not carry. The rails' common mode stays at 0.34-0.54
 of the loop's tau, against a fifth (three attempts on cpbias's rail servo, note "cpbias: the rail servo
 rang, sat off-balance and let the rails collapse").
+
+**In CI.** The clean-clone CI run of 91688ae (the README's loop tables) reads step_err 9.3, 2.1, 11.1,
+11.9, 0.0 and 6.9 % at tt 4.8, tt 3.2, ss 4.8, ss 3.2, ff 4.8 and ff 3.2 GHz, the model faster than the
+transistors at four of them. `make wireload` on its clone reads 3.5-10.7 % with the wire doubled at five
+points and 20.75 % at ss, 4.8 GHz (band 0 at 0.334 V; model 4.49 ns, transistors 5.67), over the row.
+The same offline rerun of every point of both runs with one pole of the 1/e time instead gives the model
+slower than the transistors at ten of the twelve, by 4-25 % (23.5 % at ff, 4.8 GHz nominal), so neither
+form holds all twelve. The rail bench's step shows why: at ff, 4.8 GHz the common mode is back by 6 % of
+the step in the first 0.1 ns, where the fitted pair's direct path returns 16 % and the single pole 15 %;
+a third, faster pole in the servo (og, the OTA's output, behind Rz) delays the rails' return within each
+reference period, which is where the pump feels it. Carrying that pole means a third rail state and a
+three-pole fit of the same step; not done in this issue (wireload-model_agreement and model-in-core on
+the pending list).
