@@ -1,6 +1,6 @@
 # Haktap datasheet
 
-Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
+Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
 
 ## What it is
 
@@ -137,27 +137,27 @@ The logic's counts in time at the ends of the input range (clk_logic is ckin/32:
 | loss of lock (LOSS_N) | 4 | 40 ns | 26.7 ns |
 | drift and hop ignored after wake (WAKE_N) | 16 | 160 ns | 107 ns |
 
-Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
+Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
-| tt 0 C | 0.6103 us (band 3) | 0.4163 us (band 2) | 0.2869 us (band 1) | 0.6103 us |
-| tt 105 C | 0.7803 us (band 5) | 0.4882 us (band 3) | 0.3469 us (band 2) | 0.7803 us |
+| tt 0 C | 0.6003 us (band 3) | 0.4163 us (band 2) | 0.2869 us (band 1) | 0.6003 us |
+| tt 105 C | 0.7703 us (band 5) | 0.4882 us (band 3) | 0.3202 us (band 2) | 0.7703 us |
 | ss 0 C | 0.4303 us (band 1) | 0.3443 us (band 1) | 0.2002 us (band 0) | 0.4303 us |
-| ss 105 C | 0.4903 us (band 2) | 0.3203 us (band 1) | 0.2869 us (band 1) | 0.4903 us |
-| ff 0 C | 0.9903 us (band 7) | 0.6562 us (band 5) | 0.4069 us (band 3) | 0.9903 us |
-| ff 105 C | 0.9403 us (band 7) | 0.6963 us (band 6) | 0.5335 us (band 5) | 0.9403 us |
+| ss 105 C | 0.5203 us (band 2) | 0.3283 us (band 1) | 0.2869 us (band 1) | 0.5203 us |
+| ff 0 C | 0.9703 us (band 7) | 0.6402 us (band 5) | 0.4002 us (band 3) | 0.9703 us |
+| ff 105 C | 0.9203 us (band 7) | 0.6803 us (band 6) | 0.4469 us (band 4) | 0.9203 us |
 
 Wake on the model after 10 us of standby: the time from wake until the phase stays within 1 ps of its locked value (same runs; the row standby_return holds the fast corner at 105 C):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
-| tt 0 C | 15.103 ns | 13.08 ns | 11.731 ns | 15.103 ns |
-| tt 105 C | 19.478 ns | 17.58 ns | 15.897 ns | 19.478 ns |
-| ss 0 C | 16.978 ns | 15.108 ns | 14.647 ns | 16.978 ns |
-| ss 105 C | 23.228 ns | 20.08 ns | 17.564 ns | 23.228 ns |
-| ff 0 C | 13.882 ns | 11.608 ns | 9.647 ns | 13.882 ns |
-| ff 105 C | 18.23 ns | 15.106 ns | 13.424 ns | 18.23 ns |
+| tt 0 C | 12.603 ns | 10.108 ns | 9.23 ns | 12.603 ns |
+| tt 105 C | 16.353 ns | 13.58 ns | 10.897 ns | 16.353 ns |
+| ss 0 C | 18.256 ns | 17.607 ns | 16.759 ns | 18.256 ns |
+| ss 105 C | 17.603 ns | 15.08 ns | 12.981 ns | 17.603 ns |
+| ff 0 C | 13.228 ns | 10.579 ns | 8.009 ns | 13.228 ns |
+| ff 105 C | 16.355 ns | 13.081 ns | 10.066 ns | 16.355 ns |
 
 The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into the loop capacitor, and the share of that step still missing as the two cycles of VCRST end at 4.8 GHz (same runs, the model bench's block tables):
 
@@ -172,11 +172,11 @@ The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into
 
 ![Wake after standby on the model](wake.png)
 
-Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3418 V at lock to 0.3411 V after standby (wake_3.2.log), and the phase settles 18.23 ns after wake and stays within 0.912 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3465 V at lock to 0.3458 V after standby (wake_4.0.log), and the phase settles 15.106 ns after wake and stays within 0.872 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3643 V at lock to 0.3632 V after standby (wake_4.8.log), and the phase settles 13.424 ns after wake and stays within 0.901 ps to the run's end (1500 ns).
+Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3398 V at lock to 0.3391 V after standby (wake_3.2.log), and the phase settles 16.355 ns after wake and stays within 0.84 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3513 V at lock to 0.3504 V after standby (wake_4.0.log), and the phase settles 13.081 ns after wake and stays within 0.889 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3441 V at lock to 0.3434 V after standby (wake_4.8.log), and the phase settles 10.066 ns after wake and stays within 0.878 ps to the run's end (1500 ns).
 
 ## Results per corner
 
-From the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores, verdict OPEN.
+From the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores, verdict OPEN.
 
 Each row of the specification as the limits lock it:
 
@@ -231,19 +231,19 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 | divider_toggle | ss temp=105 | at least 5 GHz | 8 GHz | +3 GHz | +60.0 % | met | schematic | divider, spec/divider/ss_temp_105 |
 | divider_toggle | ff temp=0 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/ff_temp_0 |
 | divider_toggle | ff temp=105 | at least 5 GHz | 12 GHz | +7 GHz | +140.0 % | met | schematic | divider, spec/divider/ff_temp_105 |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.002 ps | +2.998 ps | +99.9 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.034 ps | +2.966 ps | +98.9 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.059 ps | +2.941 ps | +98.0 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.148 ps | +2.852 ps | +95.1 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.054 ps | +2.946 ps | +98.2 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.094 ps | +2.906 ps | +96.9 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.007 ps | +2.993 ps | +99.8 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.01 ps | +2.99 ps | +99.7 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.101 ps | +2.899 ps | +96.6 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.101 ps | +2.899 ps | +96.6 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.146 ps | +2.854 ps | +95.1 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.128 ps | +2.872 ps | +95.7 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
 | phase_spacing | ss | at most 4 ps | 6.601 ps | -2.601 ps | -65.0 % | missed, pending | schematic | spacing, spec/spacing/ss |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.081 ps | +1.919 ps | +96.0 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.191 ps | +1.809 ps | +90.5 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.176 ps | +1.824 ps | +91.2 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.179 ps | +1.821 ps | +91.0 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.436 ps | +1.564 ps | +78.2 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.106 ps | +1.894 ps | +94.7 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.088 ps | +1.912 ps | +95.6 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.181 ps | +1.819 ps | +91.0 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.164 ps | +1.836 ps | +91.8 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.121 ps | +1.879 ps | +94.0 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.116 ps | +1.884 ps | +94.2 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.091 ps | +1.909 ps | +95.5 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
@@ -252,20 +252,20 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 | loop_locks | ff fin=4800000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 | +0.0 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +1.8897 us | +75.6 % | met | schematic | model, spec/model/tt_temp_0 |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.7803 us | +1.7197 us | +68.8 % | met | schematic | model, spec/model/tt_temp_105 |
+| cold_lock | tt temp=0 | at most 2.5 us | 0.6003 us | +1.8997 us | +76.0 % | met | schematic | model, spec/model/tt_temp_0 |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.7703 us | +1.7297 us | +69.2 % | met | schematic | model, spec/model/tt_temp_105 |
 | cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +2.0697 us | +82.8 % | met | schematic | model, spec/model/ss_temp_0 |
-| cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us | +80.4 % | met | schematic | model, spec/model/ss_temp_105 |
-| cold_lock | ff temp=0 | at most 2.5 us | 0.9903 us | +1.5097 us | +60.4 % | met | schematic | model, spec/model/ff_temp_0 |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +1.5597 us | +62.4 % | met | schematic | model, spec/model/ff_temp_105 |
-| standby_return | ff temp=105 | at most 100 ns | 18.23 ns | +81.77 ns | +81.8 % | met | schematic | model, spec/model/ff_temp_105 |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.9561 mW | +2.0439 mW | +51.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 18.819 % | +1.181 % | +5.9 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.912 % | +3.088 % | +15.4 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 19.105 % | +0.895 % | +4.5 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.092 % | +10.908 % | +54.5 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 2.366 % | +17.634 % | +88.2 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 3.025 % | +16.975 % | +84.9 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +1.9797 us | +79.2 % | met | schematic | model, spec/model/ss_temp_105 |
+| cold_lock | ff temp=0 | at most 2.5 us | 0.9703 us | +1.5297 us | +61.2 % | met | schematic | model, spec/model/ff_temp_0 |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9203 us | +1.5797 us | +63.2 % | met | schematic | model, spec/model/ff_temp_105 |
+| standby_return | ff temp=105 | at most 100 ns | 16.355 ns | +83.645 ns | +83.6 % | met | schematic | model, spec/model/ff_temp_105 |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.9562 mW | +2.0438 mW | +51.1 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 2.137 % | +17.863 % | +89.3 % | met | schematic | loop, spec/loop/tt_fin_3200000000.0 |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 9.346 % | +10.654 % | +53.3 % | met | schematic | loop, spec/loop/tt_fin_4800000000.0 |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 11.855 % | +8.145 % | +40.7 % | met | schematic | loop, spec/loop/ss_fin_3200000000.0 |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 11.061 % | +8.939 % | +44.7 % | met | schematic | loop, spec/loop/ss_fin_4800000000.0 |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 6.914 % | +13.086 % | +65.4 % | met | schematic | loop, spec/loop/ff_fin_3200000000.0 |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 0.011 % | +19.989 % | +99.9 % | met | schematic | loop, spec/loop/ff_fin_4800000000.0 |
 | random_jitter | tt | at most 0.3 ps | 1.50844 ps | -1.20844 ps | -402.8 % | missed | schematic | noise, spec/noise/tt |
 | random_jitter | ss | at most 0.3 ps | 1.58474 ps | -1.28474 ps | -428.2 % | missed | schematic | noise, spec/noise/ss |
 | random_jitter | ff | at most 0.3 ps | 1.30091 ps | -1.00091 ps | -333.6 % | missed | schematic | noise, spec/noise/ff |
@@ -280,30 +280,30 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 
 ![Delay against Vc for every band](tuning.png)
 
-Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
+Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
 
 ## Loop
 
-The loop on transistors at each corner and input (the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
+The loop on transistors at each corner and input (the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I pump (uA) | a | spe (ps) | DJ p-p (ps) | power (mW) | tau transistors (ns) | tau model (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 3.2 GHz | 3 | 0.3273 | 2924 | 35.3 | 0.296 | 0.002 | 0.081 | 1.443 | 2.671 | 2.168 |
-| tt 4.8 GHz | 1 | 0.3336 | 1766 | 47.5 | 0.241 | 0.034 | 0.191 | 1.956 | 2.453 | 2.038 |
-| ss 3.2 GHz | 2 | 0.3193 | 2086 | 30.2 | 0.161 | 0.059 | 0.176 | 1.231 | 5.762 | 4.662 |
-| ss 4.8 GHz | 1 | 0.3586 | 855.3 | 43.9 | 0.096 | 0.148 | 0.179 | 1.725 | 5.592 | 6.100 |
-| ff 3.2 GHz | 6 | 0.3438 | 2642 | 38.8 | 0.335 | 0.054 | 0.436 | 1.829 | 1.832 | 1.789 |
-| ff 4.8 GHz | 3 | 0.3541 | 1548 | 55.6 | 0.281 | 0.094 | 0.106 | 2.438 | 1.552 | 1.599 |
+| tt 3.2 GHz | 3 | 0.3264 | 2653 | 35 | 0.267 | 0.007 | 0.088 | 1.444 | 2.430 | 2.482 |
+| tt 4.8 GHz | 1 | 0.3332 | 1562 | 47.3 | 0.213 | 0.010 | 0.181 | 1.956 | 2.333 | 2.115 |
+| ss 3.2 GHz | 2 | 0.3183 | 1939 | 30 | 0.148 | 0.101 | 0.164 | 1.231 | 5.535 | 4.879 |
+| ss 4.8 GHz | 1 | 0.3584 | 834 | 43.8 | 0.093 | 0.101 | 0.121 | 1.725 | 5.572 | 4.956 |
+| ff 3.2 GHz | 6 | 0.3430 | 2494 | 38.5 | 0.315 | 0.146 | 0.116 | 1.830 | 1.919 | 1.786 |
+| ff 4.8 GHz | 3 | 0.3538 | 1556 | 55.5 | 0.283 | 0.128 | 0.091 | 2.439 | 1.454 | 1.454 |
 
 ![Lock transient, transistors and model](lock.png)
 
-Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.453 ns and 2.038 ns, 16.9 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
+Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.333 ns and 2.115 ns, 9.35 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
 
 ## Noise
 
 ![Phase noise by source](noise.png)
 
-Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
+Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
 
 Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50844 ps at tt, 1.58474 ps at ss, 1.30091 ps at ff.
 
@@ -332,9 +332,9 @@ Random jitter by block group (contributors.csv of the same runs), an estimate fr
 
 Every row with the wire load doubled beside the nominal run, from doc/wireload.md, which `make wireload` generates; its first lines name the two runs that made it, which need not be the run above.
 
-Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit 41f82f4-dirty; do not edit it by hand.
-Nominal run, 0.15 fF a net: /tmp/ci7/main/build/signoff/haktap, verdict OPEN, report.json of 2026-12-22 21:16 UTC.
-Wire run, 0.3 fF a net: build/signoff/wireload, verdict OPEN, report.json of 2026-12-22 21:36 UTC.
+Generated file: made by `make wireload` (tools/wireload.py --doc) from runs of the tree at commit 91688ae; do not edit it by hand.
+Nominal run, 0.15 fF a net: /tmp/ci1/main/build/signoff/haktap, verdict OPEN, report.json of 2026-12-23 03:12 UTC.
+Wire run, 0.3 fF a net: /tmp/ci1/main/build/signoff/wireload, verdict FAIL, report.json of 2026-12-23 03:35 UTC.
 Both runs were made on the same decks and circuits (their reports' input hashes). The margin is in the row's unit and as a share of the limit, the move in the unit and in points of that share.
 
 | row | corner | limit | figure 0.15 fF | margin | figure 0.3 fF | margin | move |
@@ -363,19 +363,19 @@ Both runs were made on the same decks and circuits (their reports' input hashes)
 | divider_toggle | ss temp=105 | at least 5.0 GHz | 8 GHz | +3 GHz (+60.0 %) | 6 GHz | +1 GHz (+20.0 %) | -2 GHz (-40.0 pt) |
 | divider_toggle | ff temp=0 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
 | divider_toggle | ff temp=105 | at least 5.0 GHz | 12 GHz | +7 GHz (+140.0 %) | 12 GHz | +7 GHz (+140.0 %) | +0 GHz (+0.0 pt) |
-| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.002 ps | +2.998 ps (+99.9 %) | 0.105 ps | +2.895 ps (+96.5 %) | +0.103 ps (-3.4 pt) |
-| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.034 ps | +2.966 ps (+98.9 %) | 0.026 ps | +2.974 ps (+99.1 %) | -0.008 ps (+0.3 pt) |
-| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.059 ps | +2.941 ps (+98.0 %) | 0.147 ps | +2.853 ps (+95.1 %) | +0.088 ps (-2.9 pt) |
-| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.148 ps | +2.852 ps (+95.1 %) | 0.03 ps | +2.97 ps (+99.0 %) | -0.118 ps (+3.9 pt) |
-| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.054 ps | +2.946 ps (+98.2 %) | 0.108 ps | +2.892 ps (+96.4 %) | +0.054 ps (-1.8 pt) |
-| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.094 ps | +2.906 ps (+96.9 %) | 0.044 ps | +2.956 ps (+98.5 %) | -0.05 ps (+1.7 pt) |
+| static_phase_error | tt fin=3200000000.0 | at most 3 ps | 0.007 ps | +2.993 ps (+99.8 %) | 0.13 ps | +2.87 ps (+95.7 %) | +0.123 ps (-4.1 pt) |
+| static_phase_error | tt fin=4800000000.0 | at most 3 ps | 0.01 ps | +2.99 ps (+99.7 %) | 0.072 ps | +2.928 ps (+97.6 %) | +0.062 ps (-2.1 pt) |
+| static_phase_error | ss fin=3200000000.0 | at most 3 ps | 0.101 ps | +2.899 ps (+96.6 %) | 0.221 ps | +2.779 ps (+92.6 %) | +0.12 ps (-4.0 pt) |
+| static_phase_error | ss fin=4800000000.0 | at most 3 ps | 0.101 ps | +2.899 ps (+96.6 %) | 0.098 ps | +2.902 ps (+96.7 %) | -0.003 ps (+0.1 pt) |
+| static_phase_error | ff fin=3200000000.0 | at most 3 ps | 0.146 ps | +2.854 ps (+95.1 %) | 0.106 ps | +2.894 ps (+96.5 %) | -0.04 ps (+1.3 pt) |
+| static_phase_error | ff fin=4800000000.0 | at most 3 ps | 0.128 ps | +2.872 ps (+95.7 %) | 0.2 ps | +2.8 ps (+93.3 %) | +0.072 ps (-2.4 pt) |
 | phase_spacing | ss | at most 4 ps | 6.601 ps | -2.601 ps (-65.0 %) | 7.497 ps | -3.497 ps (-87.4 %) | +0.896 ps (-22.4 pt) |
-| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.081 ps | +1.919 ps (+96.0 %) | 0.338 ps | +1.662 ps (+83.1 %) | +0.257 ps (-12.9 pt) |
-| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.191 ps | +1.809 ps (+90.5 %) | 0.24 ps | +1.76 ps (+88.0 %) | +0.049 ps (-2.5 pt) |
-| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.176 ps | +1.824 ps (+91.2 %) | 0.277 ps | +1.723 ps (+86.1 %) | +0.101 ps (-5.1 pt) |
-| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.179 ps | +1.821 ps (+91.0 %) | 0.078 ps | +1.922 ps (+96.1 %) | -0.101 ps (+5.0 pt) |
-| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.436 ps | +1.564 ps (+78.2 %) | 0.273 ps | +1.727 ps (+86.3 %) | -0.163 ps (+8.1 pt) |
-| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.106 ps | +1.894 ps (+94.7 %) | 0.226 ps | +1.774 ps (+88.7 %) | +0.12 ps (-6.0 pt) |
+| deterministic_jitter | tt fin=3200000000.0 | at most 2 ps | 0.088 ps | +1.912 ps (+95.6 %) | 0.193 ps | +1.807 ps (+90.3 %) | +0.105 ps (-5.2 pt) |
+| deterministic_jitter | tt fin=4800000000.0 | at most 2 ps | 0.181 ps | +1.819 ps (+91.0 %) | 0.197 ps | +1.803 ps (+90.1 %) | +0.016 ps (-0.8 pt) |
+| deterministic_jitter | ss fin=3200000000.0 | at most 2 ps | 0.164 ps | +1.836 ps (+91.8 %) | 0.101 ps | +1.899 ps (+95.0 %) | -0.063 ps (+3.2 pt) |
+| deterministic_jitter | ss fin=4800000000.0 | at most 2 ps | 0.121 ps | +1.879 ps (+94.0 %) | 0.125 ps | +1.875 ps (+93.8 %) | +0.004 ps (-0.2 pt) |
+| deterministic_jitter | ff fin=3200000000.0 | at most 2 ps | 0.116 ps | +1.884 ps (+94.2 %) | 0.184 ps | +1.816 ps (+90.8 %) | +0.068 ps (-3.4 pt) |
+| deterministic_jitter | ff fin=4800000000.0 | at most 2 ps | 0.091 ps | +1.909 ps (+95.5 %) | 0.155 ps | +1.845 ps (+92.2 %) | +0.064 ps (-3.2 pt) |
 | loop_locks | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks | ss fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
@@ -384,20 +384,20 @@ Both runs were made on the same decks and circuits (their reports' input hashes)
 | loop_locks | ff fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks_typical | tt fin=3200000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
 | loop_locks_typical | tt fin=4800000000.0 | at least 1 | 1 | +0 (+0.0 %) | 1 | +0 (+0.0 %) | +0 (+0.0 pt) |
-| cold_lock | tt temp=0 | at most 2.5 us | 0.6103 us | +1.8897 us (+75.6 %) | 0.6103 us | +1.8897 us (+75.6 %) | +0 us (+0.0 pt) |
-| cold_lock | tt temp=105 | at most 2.5 us | 0.7803 us | +1.7197 us (+68.8 %) | 0.7003 us | +1.7997 us (+72.0 %) | -0.08 us (+3.2 pt) |
+| cold_lock | tt temp=0 | at most 2.5 us | 0.6003 us | +1.8997 us (+76.0 %) | 0.6003 us | +1.8997 us (+76.0 %) | +0 us (+0.0 pt) |
+| cold_lock | tt temp=105 | at most 2.5 us | 0.7703 us | +1.7297 us (+69.2 %) | 0.6903 us | +1.8097 us (+72.4 %) | -0.08 us (+3.2 pt) |
 | cold_lock | ss temp=0 | at most 2.5 us | 0.4303 us | +2.0697 us (+82.8 %) | 0.4303 us | +2.0697 us (+82.8 %) | +0 us (+0.0 pt) |
-| cold_lock | ss temp=105 | at most 2.5 us | 0.4903 us | +2.0097 us (+80.4 %) | 0.5203 us | +1.9797 us (+79.2 %) | +0.03 us (-1.2 pt) |
-| cold_lock | ff temp=0 | at most 2.5 us | 0.9903 us | +1.5097 us (+60.4 %) | 0.8603 us | +1.6397 us (+65.6 %) | -0.13 us (+5.2 pt) |
-| cold_lock | ff temp=105 | at most 2.5 us | 0.9403 us | +1.5597 us (+62.4 %) | 0.9503 us | +1.5497 us (+62.0 %) | +0.01 us (-0.4 pt) |
-| standby_return | ff temp=105 | at most 100 ns | 18.23 ns | +81.77 ns (+81.8 %) | 18.854 ns | +81.146 ns (+81.1 %) | +0.624 ns (-0.6 pt) |
-| active_power | tt fin=4800000000.0 | at most 4 mW | 1.9561 mW | +2.0439 mW (+51.1 %) | 2.0276 mW | +1.9724 mW (+49.3 %) | +0.0715 mW (-1.8 pt) |
-| model_agreement | tt fin=3200000000.0 | at most 20 % | 18.819 % | +1.181 % (+5.9 %) | 14.289 % | +5.711 % (+28.6 %) | -4.53 % (+22.6 pt) |
-| model_agreement | tt fin=4800000000.0 | at most 20 % | 16.912 % | +3.088 % (+15.4 %) | 13.485 % | +6.515 % (+32.6 %) | -3.427 % (+17.1 pt) |
-| model_agreement | ss fin=3200000000.0 | at most 20 % | 19.105 % | +0.895 % (+4.5 %) | 0.447 % | +19.553 % (+97.8 %) | -18.658 % (+93.3 pt) |
-| model_agreement | ss fin=4800000000.0 | at most 20 % | 9.092 % | +10.908 % (+54.5 %) | 16.882 % | +3.118 % (+15.6 %) | +7.79 % (-39.0 pt) |
-| model_agreement | ff fin=3200000000.0 | at most 20 % | 2.366 % | +17.634 % (+88.2 %) | 0.059 % | +19.941 % (+99.7 %) | -2.307 % (+11.5 pt) |
-| model_agreement | ff fin=4800000000.0 | at most 20 % | 3.025 % | +16.975 % (+84.9 %) | 19.932 % | +0.068 % (+0.3 %) | +16.907 % (-84.5 pt) |
+| cold_lock | ss temp=105 | at most 2.5 us | 0.5203 us | +1.9797 us (+79.2 %) | 0.5203 us | +1.9797 us (+79.2 %) | +0 us (+0.0 pt) |
+| cold_lock | ff temp=0 | at most 2.5 us | 0.9703 us | +1.5297 us (+61.2 %) | 0.8403 us | +1.6597 us (+66.4 %) | -0.13 us (+5.2 pt) |
+| cold_lock | ff temp=105 | at most 2.5 us | 0.9203 us | +1.5797 us (+63.2 %) | 0.9303 us | +1.5697 us (+62.8 %) | +0.01 us (-0.4 pt) |
+| standby_return | ff temp=105 | at most 100 ns | 16.355 ns | +83.645 ns (+83.6 %) | 16.354 ns | +83.646 ns (+83.6 %) | -0.001 ns (+0.0 pt) |
+| active_power | tt fin=4800000000.0 | at most 4 mW | 1.9562 mW | +2.0438 mW (+51.1 %) | 2.0276 mW | +1.9724 mW (+49.3 %) | +0.0714 mW (-1.8 pt) |
+| model_agreement | tt fin=3200000000.0 | at most 20 % | 2.137 % | +17.863 % (+89.3 %) | 3.54 % | +16.46 % (+82.3 %) | +1.403 % (-7.0 pt) |
+| model_agreement | tt fin=4800000000.0 | at most 20 % | 9.346 % | +10.654 % (+53.3 %) | 8.913 % | +11.087 % (+55.4 %) | -0.433 % (+2.2 pt) |
+| model_agreement | ss fin=3200000000.0 | at most 20 % | 11.855 % | +8.145 % (+40.7 %) | 10.749 % | +9.251 % (+46.3 %) | -1.106 % (+5.5 pt) |
+| model_agreement | ss fin=4800000000.0 | at most 20 % | 11.061 % | +8.939 % (+44.7 %) | 20.748 % | -0.748 % (-3.7 %) | +9.687 % (-48.4 pt) |
+| model_agreement | ff fin=3200000000.0 | at most 20 % | 6.914 % | +13.086 % (+65.4 %) | 8.922 % | +11.078 % (+55.4 %) | +2.008 % (-10.0 pt) |
+| model_agreement | ff fin=4800000000.0 | at most 20 % | 0.011 % | +19.989 % (+99.9 %) | 8.149 % | +11.851 % (+59.3 %) | +8.138 % (-40.7 pt) |
 | random_jitter | tt | at most 0.3 ps | 1.50844 ps | -1.20844 ps (-402.8 %) | 1.47044 ps | -1.17044 ps (-390.1 %) | -0.038 ps (+12.7 pt) |
 | random_jitter | ss | at most 0.3 ps | 1.58474 ps | -1.28474 ps (-428.2 %) | 1.40295 ps | -1.10295 ps (-367.6 %) | -0.18179 ps (+60.6 pt) |
 | random_jitter | ff | at most 0.3 ps | 1.30091 ps | -1.00091 ps (-333.6 %) | 1.23956 ps | -0.93956 ps (-313.2 %) | -0.06135 ps (+20.4 pt) |
@@ -412,29 +412,29 @@ wireload: 20 rows, 68 points compared; 0 failures
 
 ## Run time
 
-CPU minutes per bench and per fault's rerun in the signoff run of commit 41f82f4 on 2026-12-22 20:54 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
+CPU minutes per bench and per fault's rerun in the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
 
-| bench | runs | CPU minutes | longest run (min) |
-|---|---|---|---|
-| divider | 6 | 4.0 | 0.9 |
-| flow | 1 | 3.5 | 3.5 |
-| line | 6 | 22.1 | 4.1 |
-| logic (wall time) | 1 | 0.0 | 0.0 |
-| loop | 6 | 56.0 | 10.7 |
-| model | 6 | 23.1 | 4.6 |
-| noise | 3 | 9.9 | 3.4 |
-| spacing | 1 | 15.4 | 15.4 |
-| standby | 1 | 1.4 | 1.4 |
-| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |
-| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |
-| fault div2_restart_parity_lost: model | 1 | 3.3 | 3.3 |
-| fault div2_slave_on_master_phase: divider | 6 | 4.5 | 0.9 |
-| fault flow_no_hold_margin: flow | 1 | 3.6 | 3.6 |
-| fault flow_timing_repair_skipped: flow | 1 | 3.5 | 3.5 |
-| fault hold_switch_plain: model (wall time) | 1 | 3.3 | 3.3 |
-| benches | 31 | 135.4 | |
-| faults' reruns | 12 | 18.5 | |
-| all | 43 | 153.9 | |
+| bench | runs | CPU minutes | longest run (min) | share (min) |
+|---|---|---|---|---|
+| divider | 6 | 2.1 | 0.4 | 9 |
+| flow | 1 | 4.7 | 4.7 | 5 |
+| line | 6 | 13.3 | 2.5 | 30 |
+| logic (wall time) | 1 | 0.1 | 0.1 | 1 |
+| loop | 6 | 58.5 | 12.0 | 72 |
+| model | 6 | 30.4 | 6.3 | 30 |
+| noise | 3 | 9.7 | 3.3 | 12 |
+| spacing | 1 | 14.8 | 14.8 | 20 |
+| standby | 1 | 1.2 | 1.2 | 2 |
+| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |  |
+| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |  |
+| fault div2_restart_parity_lost: model | 1 | 5.2 | 5.2 |  |
+| fault div2_slave_on_master_phase: divider | 6 | 5.0 | 1.0 |  |
+| fault flow_no_hold_margin: flow | 1 | 5.3 | 5.3 |  |
+| fault flow_timing_repair_skipped: flow | 1 | 5.2 | 5.2 |  |
+| fault hold_switch_plain: model (wall time) | 1 | 5.1 | 5.1 |  |
+| benches | 31 | 134.8 | | 181 |
+| faults' reruns | 12 | 26.1 | | 19 |
+| all | 43 | 160.9 | | 200 |
 
 ## Pending
 
@@ -442,8 +442,8 @@ What is not built yet or not met, with its reason and best figure (signoff/pendi
 
 Rows built and not met (figures from the CI run named in the README):
 
-- `stretch-random-jitter`: open (a stretch row, a note to signoff, so listed under a key of its own): rj_rms_ps 1.508 / 1.585 / 1.301 ps at tt / ss / ff against 0.3 (noise bench, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz, the CI run of 2026-12-22 named in the README; 1.422 / 1.522 / 1.191 on the cell before the shared rails); cpbias's bias noise is 60 % of the variance at tt (1.17 ps: its replica and diodes move every cell together), the line cells 0.68 ps and the front cells 0.59 ps, the rail devices and the 2-fin keepers among the largest of the cells'. By analysis the cells alone need about six times their charge and overdrive per edge, near the whole 4 mW active power row, so the row is out of reach of this cell at this power; no attempt recorded yet (doc/notes/noise-random-jitter.md)
-- `haktap:spec:phase_spacing`: open: worst 6.60 ps against 4 (ss, 8 fixed seeds, spacing bench, the CI run of 2026-12-22 named in the README, 8c35d7d, and the same in the clean-clone CI runs of 50f42f7 and 41f82f4), with the inversion servo in the core and in the bench's deck, its tp - tn held and searched with Vc to its zero charge (S-10), mismatch drawn once per device (R5-1: 762 devices) and each seed on the band its own logic takes, inside that band's window (R5-4: seven seeds on band 1, seed 7 on band 2); 10.48 ps without the servo (the run of 24541d5). The worst is now an ordinary step (seed 1): the other fourteen steps are 2.73 ps rms, worst 6.60 ps, and the one-device sweep gives an ordinary step 3.00 ps sigma against the 0.95 ps budget (the next issue's, the cell's delay gain per gate volt). p7 to p8 is 2.07 ps rms (4.34 without the servo) and p15 to p0 1.85: the servo leaves their difference at its own offset (about 1 ps sigma at ss) and their sum, which the detector sets through T8 and the buffers of p0 and d8b, moves with the ordinary steps. Eight attempts of the spacing issues and the servo's are recorded in doc/notes/spacing-split-devices.md; the ordinary-step issue's three attempts on the rails' gain per gate volt took the sweep's ordinary step to 1.90, 1.96 and 2.23 ps, and none kept the bands covering 198 to 328 ps at both wire loads with 35 % overlap and band 7 toggling at ss 0 C (the best, attempt 3, band_low 208.9 ps at ss 0 C with the wire doubled; its spacing run, other steps 2.36 ps rms against 2.73, worst 7.39 ps on its own draws): the rails' current headroom at the band's top bounds their gm/I, so the product cell stays and the row stays unmet at its best figure (doc/notes/dcell-gain-per-gate-volt.md)
+- `stretch-random-jitter`: open (a stretch row, a note to signoff, so listed under a key of its own): rj_rms_ps 1.508 / 1.585 / 1.301 ps at tt / ss / ff against 0.3 (noise bench, an estimate from impulse sensitivities and device noise at ckin 3.2 GHz, the clean-clone CI run of 91688ae named in the README; 1.422 / 1.522 / 1.191 on the cell before the shared rails); cpbias's bias noise is 60 % of the variance at tt (1.17 ps: its replica and diodes move every cell together), the line cells 0.68 ps and the front cells 0.59 ps, the rail devices and the 2-fin keepers among the largest of the cells'. By analysis the cells alone need about six times their charge and overdrive per edge, near the whole 4 mW active power row, so the row is out of reach of this cell at this power; no attempt recorded yet (doc/notes/noise-random-jitter.md)
+- `haktap:spec:phase_spacing`: open: worst 6.60 ps against 4 (ss, 8 fixed seeds, spacing bench, the clean-clone CI run of 91688ae named in the README, and the same in every clean-clone CI run since 8c35d7d), with the inversion servo in the core and in the bench's deck, its tp - tn held and searched with Vc to its zero charge (S-10), mismatch drawn once per device (R5-1: 762 devices) and each seed on the band its own logic takes, inside that band's window (R5-4: seven seeds on band 1, seed 7 on band 2); 10.48 ps without the servo (the run of 24541d5). The worst is now an ordinary step (seed 1): the other fourteen steps are 2.73 ps rms, worst 6.60 ps, and the one-device sweep gives an ordinary step 3.00 ps sigma against the 0.95 ps budget (the next issue's, the cell's delay gain per gate volt). p7 to p8 is 2.07 ps rms (4.34 without the servo) and p15 to p0 1.85: the servo leaves their difference at its own offset (about 1 ps sigma at ss) and their sum, which the detector sets through T8 and the buffers of p0 and d8b, moves with the ordinary steps. Eight attempts of the spacing issues and the servo's are recorded in doc/notes/spacing-split-devices.md; the ordinary-step issue's three attempts on the rails' gain per gate volt took the sweep's ordinary step to 1.90, 1.96 and 2.23 ps, and none kept the bands covering 198 to 328 ps at both wire loads with 35 % overlap and band 7 toggling at ss 0 C (the best, attempt 3, band_low 208.9 ps at ss 0 C with the wire doubled; its spacing run, other steps 2.36 ps rms against 2.73, worst 7.39 ps on its own draws): the rails' current headroom at the band's top bounds their gm/I, so the product cell stays and the row stays unmet at its best figure (doc/notes/dcell-gain-per-gate-volt.md)
 
 Faults not caught (signoff's faults check; the notes name the runs):
 
@@ -452,6 +452,7 @@ Faults not caught (signoff's faults check; the notes name the runs):
 
 Parts of the specification built in part (the project's own keys):
 
+- `spe-mismatch`: open: the loop's own static phase error under 10 mV per device, one draw a merged device (1148), at ss, 4.8 GHz (make spemis, outside CI, on a4b3831 in the session of the issue on the model as the core runs): seeds 1, 3 and 4 settle at -2.69, +6.81 and -5.98 ps, and seed 2 does not settle in the bench's 90 cycles (-16.52 ps, drifting 0.66 ps over the window, a failed seed): two settled seeds miss the row's 3 ps, all four the architecture's 0.7 ps budget; 7/8 of the worst settled seed, 5.96 ps, shortens the inversion steps beside the spacing row's 4 ps. In one diagnostic run of seed 3 with cpbias's devices undrawn it settled at +0.38 ps: nearly all of it is the pump and what sets its rails (doc/notes/loop-spe-mismatch.md)
 - `budget-servo-offset`: open: the servo's own offset sigma over 8 seeds of 10 mV, one draw a device (its 52 devices in the core's form), is 0.74 / 0.96 / 0.59 ps at tt / ss / ff (bench servo, the servo issue's session) against its 0.35 ps part of the 0.5 ps residual, and the spacing bench's seeds leave A - B 1.0 ps sigma about its nominal at ss; the bridge's switches, the lane inputs and the actuator lead. Chopping the gates' roles and the bridge every eight line cycles on clk_logic (117 devices, on the branch servo-chop, commit a676021) read 0.29 / 0.42 / 0.31 ps: ss still misses, the actuator's offset times the leak per pump current being the floor, and it is not in the core (doc/notes/servo-chopping.md). Standby drift at ss 105 C is -0.049 ps against 0.05 and power 86 uW at tt (2 GHz, the bench) against 0.1 mW: both met, the drift by 0.001 ps
 - `servo-freerun`: open (S-10): seed 1 of a spacing run of this issue's session with the servo free (its Cs in place) for 300 reference cycles from tp - tn = 0 moved a spacing by at most 0.102 ps from the held search at the same Vc (`make freerun`, its worst 6.599 against 6.597 ps, p7 to p8 +0.300 against +0.280 ps), against 0.1 ps: the free servo settles 0.7 mV from the held zero, its Cs carrying each pulse's ripple that the held source does not
 - `servo-range-pull`: open (S-7): the servo's full range (+-32 ps of A - B) pulls d8b about 16 ps, against the 6 ps the plan budgeted inside the Vc guards; with its equilibrium at either end the model's search takes a band either side of the one it takes without it (model bench notes, doc/notes/model-servo-state.md), and cold lock still holds at every corner with at least 60 % of its limit
@@ -459,20 +460,20 @@ Parts of the specification built in part (the project's own keys):
 
 Budgets of the architecture not met (project benches; figures and runs in the README):
 
-- `budget-faults-cpu`: open: the faults' reruns took 19.4 CPU-minutes in the clean-clone CI run of d4fbfbb against the architecture's share of 19 (18.5 in the run of 41f82f4 that the README names, 19.6 in the run of 50f42f7, all in the ordinary-step issue's session on the same circuits; the whole run 146.1, 153.9 and 141.8 against 200): the share is met in one run of three, so not shown met; the two flow faults rerun the whole flow (3.5-3.8 each) and the uncaught flow_no_hold_margin stays in as a listed miss
-- `budget-pump-overlap`: open: the pump alone shifts the phase by 0.72-0.79 ps at tt, ss, ff (pump bench lock_offset_ps, an earlier issue's session, after the pump current cut; 0.52-0.60 before) against its 0.3 ps share; four attempts in doc/notes/cpbias-overlap-charge.md
-- `budget-pump-mismatch`: open: the up and down currents differ 3.8 / 4.2 / 5.1 % at ff / tt / ss (pump bench pump_mismatch_pct, an earlier issue's session) against 5 %, and the charge of one 20 ps pulse 7.5-9.6 % (q20_mismatch_pct)
-- `budget-clamp-top`: open: vcp passes vc_top by 7.5-12.5 mV at the pump's full current (pump bench clamp_hi_err_mv, tt, ss, ff, an earlier issue's session) against 5 mV; five attempts in doc/notes/cpbias-clamp-gating.md
-- `budget-clamp-lo-flag`: open: at ss (105 C, an earlier issue's pump bench, and 0 C at the crossing) with dn held on vcp rests on the bottom rail 1.2-1.9 mV above vc_floor and cl_lo never rises, so the clamp rule of R2-2 would not see the floor there (vc_lo still steps the band)
+- `budget-faults-cpu`: open: the faults' reruns took 26.1 CPU-minutes in the clean-clone CI run of 91688ae named in the README against the architecture's share of 19 (18.5 and 19.4 in two runs of an earlier issue on the same faults): the two flow faults rerun the whole flow at 5.2-5.3 each where the flow bench read 4.7 in the same run and 3.5 before, the machine's speed, and the two model faults 5.1-5.2 each, as the model bench now costs; the model bench took 30.4 against its 30 (its line table runs a point again where its hold missed by over 3 %); the whole run 160.9 against 200
+- `budget-pump-overlap`: open: the pump alone shifts the phase by 0.71 / 0.87 / 0.47 ps at tt / ss / ff (pump bench lock_offset_ps on real drive: the detector's own pulses from phase buffers, vcp on the loop capacitor, the worst of bands 0 and 7 at the range's ends; runs of b38f412 in the session of the issue on the model as the core runs) against its 0.3 ps share; at the loop's own 4.8 GHz lock points the same deck reads 0.05 / 0.26-0.31 / 0.02-0.03 ps; four attempts in doc/notes/cpbias-overlap-charge.md
+- `budget-pump-mismatch`: open: the up and down currents differ 3.9 / 5.0 / 3.3 % at tt / ss / ff (pump bench pump_mismatch_pct on ideal drive, single pulses of 20 and 60 ps on a held vcp, the bench of 65b684a run in the session of the issue on the model as the core runs) against 5 %, met at ss by 0.013 points, and the charge of one 20 ps pulse 8.7 / 9.5 / 7.2 % (q20_mismatch_pct); on the detector's drive the bench's four-cycle lead segments read the rails still settling from the segment before (12.8-26.2 % and 12.0-19.1 %), so no real-drive figure of the switches exists yet (doc/notes/pump-bench-real-drive.md)
+- `budget-clamp-top`: open: vcp passes vc_top by 5.06 / 3.11 / 7.85 mV at tt / ss / ff with up held on by the detector, vcp on the loop capacitor (pump bench on real drive, runs of b38f412 in the session of the issue on the model as the core runs; 9.1 / 7.3 / 12.2 mV on ideal drive and 160 fF) against 5 mV: missed at tt and ff; five attempts in doc/notes/cpbias-clamp-gating.md
+- `budget-clamp-lo-flag`: open at the crossing only: on real drive cl_lo rises at tt, ss and ff and vcp stops 3.6-4.3 mV past vc_floor (pump bench, runs of b38f412); at ss 0 C, the crossing, the earlier ideal-drive bench saw vcp rest on the bottom rail 1.2-1.9 mV above vc_floor with cl_lo never rising, and that crossing was not rerun on real drive
 - `budget-wake-step`: open: the net vcap step of a standby cycle with cpbias in standby is 8.3-11.8 mV at ff 105 C with the 320 fF capacitor (hold bench, an earlier issue's session), 13.1-20.8 mV with 160 fF, against 5 mV; the closing switches take their channel charge from vcp, the middle node and vcap (doc/notes/loopcap-wake-with-cpbias.md)
-- `budget-vcmon-offset`: open: offset sigma lo / hi over 8 fixed seeds, one draw a device (R5-1: each preamp side is one 40-fin device, drawn once), 16.2 / 37.3, 16.5 / 28.7, 16.1 / 51.0 mV at tt / ss / ff against a quarter of the guard, 4.46 / 4.24 / 4.69 mV (bench vcmon, this issue's session); the input pair's own draw gives about 14 mV, and seed 1's tail and bias draws cut the preamp's gain so its hi comparator reaches -101 / -75 / -140 mV; only offset cancellation (R3-10) reaches the budget (doc/notes/vcmon-offset-guard.md)
-- `budget-div2-standby`: open: the core asleep at tt, 4.8 GHz, draws 16.2 uW for its clock (div2's clock phases and the parity divider, which runs through standby, R2-3) and the ckin pin 0.60 uW more from a CMOS driver (standby bench, the CI run of 2026-12-22 named in the README), against the budget line of 15 uW for input pin and div2 clock; the standby row itself is met at 28.9 uW against 50
-- `budget-loop-gain`: open: the loop gain a = Kdl I / C at the lock point is 0.096-0.335 (loop bench, the CI run of 2026-12-22 named in the README): below 0.1 at ss 4.8 GHz, where the lock sits high in band 1 and Kdl is 855 ps/V, and above 0.3 at ff 3.2 GHz; and the transistors settle slower than the product says, the pump rails' common mode being only about twice as fast as the loop (R5-3, rails-second-mode)
-- `budget-duty`: open: duty_err_ps (p8 rising against p0 rising) is 0.05-1.91 ps over the line runs (line bench, the CI run of 2026-12-22 named in the README), 1.46 ps at ss 105 C and 1.91 ps at ss 0 C against 0.3 ps systematic (DR-5); 0.84-0.86 at ss on the cell before the shared rails; the line bench's four lines carry no servo; in the core the servo holds p7 to p8 against p15 to p0, which this error enters, but the line bench's figure is taken without it
+- `budget-vcmon-offset`: open: offset sigma lo / hi over 8 fixed seeds, one draw a device (R5-1: each preamp side is one 40-fin device, drawn once), 16.2 / 37.3, 16.5 / 28.7, 16.1 / 51.0 mV at tt / ss / ff against a quarter of the guard, 4.46 / 4.24 / 4.69 mV (bench vcmon, its comparators alone against DC levels, an ideal drive as an offset is a DC figure; the same figures in its runs on real drive of 6aa5b7d and b99623e in the session of the issue on the model as the core runs); the input pair's own draw gives about 14 mV, and seed 1's tail and bias draws cut the preamp's gain so its hi comparator reaches -101 / -75 / -140 mV; only offset cancellation (R3-10) reaches the budget (doc/notes/vcmon-offset-guard.md)
+- `budget-div2-standby`: open: the core asleep at tt, 4.8 GHz, draws 16.2 uW for its clock (div2's clock phases and the parity divider, which runs through standby, R2-3) and the ckin pin 0.60 uW more from a CMOS driver (standby bench, the clean-clone CI run of 91688ae named in the README), against the budget line of 15 uW for input pin and div2 clock; the standby row itself is met at 28.9 uW against 50
+- `budget-loop-gain`: open: judged as the plan's section 3 says, the upper bound on the product Kdl I / C and the lower bound on the settling 1 - exp(-T / tau) (loop bench, the clean-clone CI run of 91688ae named in the README): the product reaches 0.315 at ff 3.2 GHz, above 0.3, and the settling is 0.072 at ss 4.8 GHz, below 0.1, where the lock sits high in band 1 and Kdl is 834 ps/V (0.107-0.278 elsewhere); the product stands 13-39 % above the settling while the pump rails' common mode is 0.34-0.54 of the loop's tau (rails-second-mode)
+- `budget-duty`: open: duty_err_ps (p8 rising against p0 rising) is 0.05-1.91 ps over the line runs (line bench, the clean-clone CI run of 91688ae named in the README), 1.46 ps at ss 105 C and 1.91 ps at ss 0 C against 0.3 ps systematic (DR-5); 0.84-0.86 at ss on the cell before the shared rails; the line bench's four lines carry no servo; in the core the servo holds p7 to p8 against p15 to p0, which this error enters, but the line bench's figure is taken without it
 - `budget-div2-sigma`: open: div2's duty spread under 10 mV mismatch, one draw a device (R5-1), 8 seeds at 4.8 GHz in the core's load (bench spread, make spread, this issue's session): sigma of the q - qb crossing 0.16 ps at tt, 0.22 at ss 105 C, 0.13 at ff 0 C, within 0.25 ps (DR-5) on these draws but 0.27 / 0.40 / 0.21 ps on an earlier draw of the same seeds (pooled 0.23 / 0.32 / 0.17), so not shown met; section 7's 0.15 ps for the inversion steps without the servo is missed at tt and ss; q alone 0.46-0.66 ps, and q's nominal duty error at ss 105 C is +0.31 ps against 0.3 (doc/notes/div2-duty-mismatch.md)
-- `budget-band-ratio`: open: adjacent bands step 1.09-1.35 one by one, 1.13-1.19 on average (line bench band_ratio, the CI run of 2026-12-22 named in the README), not a near-constant ratio; band 0's first step is the largest; seven decoded unary loads would even it, at about 40 more devices a cell (doc/notes/dcell-band-coverage.md)
-- `budget-logic-cells`: open: the logic is 728 ASAP7 cells after the flow's synthesis at WC and 943 routed (flow bench, the CI run of 2026-12-22 named in the README), more than the few hundred planned for the 150 MHz flow: 102 flip-flops with async set and reset, a tie cell on each one's unused set pin, and 142 repair buffers; the flow rows are met (doc/notes/logic-cell-count.md)
-- `budget-drift`: open: drift_ps, the same Vc at 0 and 105 C, is 1.0-9.3 ps (line bench, the CI run of 2026-12-22 named in the README; 10.8-11.9 on the cell before), 9.3 ps at ss, near a guard's worth there: hop or relock is needed on warming (DR-4)
+- `budget-band-ratio`: open: adjacent bands step 1.09-1.35 one by one, 1.13-1.19 on average (line bench band_ratio, the clean-clone CI run of 91688ae named in the README), not a near-constant ratio; band 0's first step is the largest; seven decoded unary loads would even it, at about 40 more devices a cell (doc/notes/dcell-band-coverage.md)
+- `budget-logic-cells`: open: the logic is 728 ASAP7 cells after the flow's synthesis at WC and 943 routed (flow bench, the clean-clone CI run of 91688ae named in the README), more than the few hundred planned for the 150 MHz flow: 102 flip-flops with async set and reset, a tie cell on each one's unused set pin, and 142 repair buffers; the flow rows are met (doc/notes/logic-cell-count.md)
+- `budget-drift`: open: drift_ps, the same Vc at 0 and 105 C, is 1.0-9.3 ps (line bench, the clean-clone CI run of 91688ae named in the README; 10.8-11.9 on the cell before), 9.3 ps at ss, near a guard's worth there: hop or relock is needed on warming (DR-4)
 
 Crossings run once outside CI (doc/notes/crossings.md), listed rather than made rows:
 
@@ -484,5 +485,6 @@ Crossings run once outside CI (doc/notes/crossings.md), listed rather than made 
 
 Findings of the review of the shared-rail landing for the issues after this one (doc/design_review.rst):
 
-- `model-in-core`: not built yet (R5-2): the model's tables from decks that drive and load each block as the core does, and the loop run's in-core comparisons of the model (d8b against p0 at the preset and at lock, the vcp step per cycle per ps of error, d8b's move per mV of vcp); at the core's preset the core's own line sits 13.1-16.7 ps off half a period (preset_offset_ps, the CI run named in the README; 12.9-18.0 in the run of 09a065e) while the model's step started 3.6-13.7 ps off in that earlier run, and model_agreement reads 2.4-19.1 % (the CI run named in the README; 7.9-16.1 without the servo), 19.1 % at ss 3.2 GHz and 18.8 % at tt 3.2 GHz, where the transistors settle slower than the model (5.76 against 4.66 ns at ss): its margin is thin there
-- `rails-second-mode`: open (R5-3): the pump rails' common mode settles with a 1/e time of about 1.3 ns at tt and 2.7 ns at ss, ringing, about twice as fast as the loop (1.48-5.56 ns in the CI run named in the README) where the plan holds a fifth; Kdl I / C stands 6-54 % above the transistors' own settling (the review's figures from the run of 09a065e; not rerun)
+- `wireload-model_agreement`: open: with every local net's wire doubled (make wireload on the clone of the clean-clone CI run of 91688ae, the session of the issue on the model as the core runs) model_agreement reads 20.75 % at ss 4.8 GHz against 20 (3.5-10.7 % at the other five points; 11.06 % at 0.15 fF): the loop locks band 0 at 0.334 V there and the model settles in 4.49 ns against the transistors' 5.67. With the rail servo's two fitted paths the model settles faster than the transistors at eleven of the twelve points of both runs (by 0-21 %; 2.1 % slower at tt 3.2 GHz), with one pole of the same 1/e time slower at ten of them (by 4-25 %, 23.5 % at ff 4.8 GHz at 0.15 fF): the rail bench's step starts later than either form returns it (at ff 4.8 GHz 6 % of the step back in the first 0.1 ns against 16 % for the fitted pair), a third, faster pole that the model's rail state leaves out (doc/notes/model-in-core.md)
+- `model-in-core`: open (R5-2): built, the loop run checks the model in the core at every CI point (the loop tables in the README, the clean-clone CI run of 91688ae): at the core's lock Vc the model's d8b sits within 0.26 ps of the core's, the line's gain within 2.1 %, the vcp step a cycle per ps within 16 %, and model_agreement reads 0.0-11.9 %, over the 10 % the issue aimed at at ss 4.8 GHz (11.1 %) and ss 3.2 GHz (11.9 %), where the model settles faster than the transistors (4.96 against 5.57 ns, 4.88 against 5.53): the core's pump loses charge to its rails at large errors and none near lock (21-37 % below the product I/C over the first cycles), which the model's linear headroom shares carry only in part; carrying the detector's own extra width near lock (a gain of 1.15 at 1 ps) took those points further off (13.1 and 14.8 % offline), so the chain's small-error gain is not the detector's alone (doc/notes/model-in-core.md). With the wire doubled ss 4.8 GHz reads 20.75 % (wireload-model_agreement)
+- `rails-second-mode`: open (R5-3): the pump rails' common mode settles with a 1/e time of 0.61-2.49 ns at the six CI lock points, 0.34-0.54 of the loop's tau against the fifth the plan holds (loop bench rails_over_loop_tau, the clean-clone CI run of 91688ae). Three recorded attempts on cpbias's rail servo (smaller reservoirs with a larger zero resistor; 500 fF; more OTA gain within the power share) reached 0.13-0.41 ns at the lock points with attempt 1, but each lost the pump bench's mismatch, lock offset or clamp figures or its band-7 operating point, and cpbias stays as it was: with the power share as it stands a rail five times faster steps five times as far under each pulse (doc/notes/cpbias-rail-servo.md); the model carries the rails' two paths instead (model-in-core)
