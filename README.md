@@ -201,7 +201,7 @@ wider span and step by 1.13-1.19 on average; each band tunes at least 1.57x over
 see) is 0.05-0.18 ps at tt and ff and 1.46-1.91 ps at ss, against its 0.3 ps budget (0.84-0.86 before,
 on the pending list; the line bench's four lines carry no servo, while in the core the servo holds p7 to p8
 against p15 to p0, which this error enters); drift_ps (the same Vc at 0 and 105 C)
-0.99-9.3 ps, against 10.8-11.9 before. The bench took 16.9 CPU-minutes for its six runs, 3.1 at most. Its taps carry
+0.99-9.3 ps, against 10.8-11.9 before. The bench took 13.3 CPU-minutes for its six runs, 2.5 at most. Its taps carry
 the netlist's own phase-buffer load and q's buffer drives div16, as in the core (R5-5; 0.1-0.4 ps on the
 band ends).
 
