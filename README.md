@@ -40,7 +40,9 @@ CI run of 41f82f4), each point's comparison in the loop tables below. Each row p
 margin (the share of the limit left), made by `tools/results.py` from that run's `values.csv`; the rows
 with the wire load doubled are under Wire load below. `doc/datasheet.md`, made by `make datasheet` from
 that run, holds the same rows with the ports, registers, sequences and plots, and the run-time table
-below comes from it too.
+below comes from it too. A last clean-clone CI run on commit fddb7f5 (documents only since 91688ae)
+ended the same: exit 0 in 23 minutes, SIGNOFF OPEN, values.csv identical, 153.9 CPU-minutes by
+`tools/runtime.py` (faults 20.4).
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
