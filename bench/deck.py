@@ -1,6 +1,8 @@
 """Deck text of the benches: continuation lines, the wire load on the blocks' nets, the cells' load on
-the bias, the bias's nodeset, and the line's head."""
+the bias, the bias's nodeset, and the line's head; and one ngspice run of such a deck."""
 import os
+import re
+import subprocess
 
 import mismatch
 
@@ -48,6 +50,32 @@ def pin_wires(body):
                 held |= {a, b}
                 grew = True
     return "\n".join(f"Cw_{n} {n} 0 {{cwire*cspread}}" for n in nets if n not in held | wired)
+
+
+class DeckFailed(Exception):
+    pass
+
+
+BAD = re.compile(r"\b(aborted|error|fatal|singular|timestep too small|no such vector)\b", re.I)
+
+
+def run_ngspice(work, header, netlist, name, body, title):
+    """One deck in work with the corner's header and netlist, the blocks' pin wires added as inside the
+    core: its log, or DeckFailed on an exit code or an error, abort or missing vector in the log."""
+    wires = pin_wires(body)
+    if wires:
+        body = f"* wire load on the blocks' nets\n{wires}\n{body}"
+    path = os.path.join(work, name + ".sp")
+    with open(path, "w") as f:
+        f.write(f"* {title}: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    proc = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(work, name + ".log"), "w") as f:
+        f.write(log)
+    bad = [l for l in log.splitlines() if BAD.search(l) and "warning" not in l.lower()]
+    if proc.returncode != 0 or bad:
+        raise DeckFailed(f"ngspice failed in {name} (exit {proc.returncode}): {bad[:3]}; see {name}.log")
+    return log
 
 
 def subckt(netlist_text, name):

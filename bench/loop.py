@@ -14,7 +14,7 @@ import numpy as np
 BENCH = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCH)
 sys.path.insert(0, BENCH)
-from deck import bias_load, bias_nodeset, line_subckt, pin_wires, subckt  # noqa: E402
+from deck import DeckFailed, bias_load, bias_nodeset, line_subckt, run_ngspice, subckt  # noqa: E402
 from deck import joined_lines  # noqa: E402
 from deck import kit_cell as deck_kit_cell  # noqa: E402
 import mismatch  # noqa: E402
@@ -125,27 +125,8 @@ def run_deck(name, body, nodeset=None):
             print(f"# {name}: failed {tries[k + 1][0]}")
 
 
-class DeckFailed(Exception):
-    pass
-
-
 def run_once(name, body):
-    wires = pin_wires(body)
-    if wires:
-        body = f"* wire load on the blocks' nets\n{wires}\n{body}"
-    path = os.path.join(WORK, name + ".sp")
-    with open(path, "w") as f:
-        f.write(f"* Haktap {MODE} bench: {name}\n.include {HEADER}\n.include {NETLIST}\n{body}\n.end\n")
-    proc = subprocess.run(["ngspice", "-b", path], cwd=WORK, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    with open(os.path.join(WORK, name + ".log"), "w") as f:
-        f.write(log)
-    bad = [l for l in log.splitlines()
-           if re.search(r"\b(aborted|error|fatal|singular|timestep too small|no such vector)\b", l, re.I)
-           and "warning" not in l.lower()]
-    if proc.returncode != 0 or bad:
-        raise DeckFailed(f"ngspice failed in {name} (exit {proc.returncode}): {bad[:3]}; see {name}.log")
-    return log
+    return run_ngspice(WORK, HEADER, NETLIST, name, body, f"Haktap {MODE} bench")
 
 
 def values(log, key):

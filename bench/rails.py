@@ -4,12 +4,11 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 import numpy as np
 
-from deck import bias_load, bias_nodeset, pin_wires
+from deck import DeckFailed, bias_load, bias_nodeset, run_ngspice
 
 T_REF = 0.5e-9          # pulse period: a 2 GHz reference, between the loop's 1.6 and 2.4 GHz
 N_PRE = 4               # cycles before the step
@@ -277,23 +276,11 @@ def rail_block(run_deck, load_wrdata, lad, vdd, netlist_text, band=0, vc=None, t
 
 # ---------------------------------------------------------------- the driver: one corner, one point
 def ngspice(work, header, netlist, name, body):
-    """Run one deck in work with the corner's header and netlist, with the blocks' pin wires as the loop
-    bench adds them; fail on an error or an abort."""
-    wires = pin_wires(body)
-    if wires:
-        body = f"* wire load on the blocks' nets\n{wires}\n{body}"
-    path = os.path.join(work, name + ".sp")
-    with open(path, "w") as f:
-        f.write(f"* Haktap rails bench: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    proc = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    with open(os.path.join(work, name + ".log"), "w") as f:
-        f.write(log)
-    bad = [l for l in log.splitlines() if re.search(r"\b(aborted|error|fatal|singular|timestep too small)\b", l, re.I)
-           and "warning" not in l.lower()]
-    if proc.returncode != 0 or bad:
-        raise RailError(f"ngspice failed in {name} (exit {proc.returncode}): {bad[:3]}")
-    return log
+    """Run one deck in work with the corner's header and netlist (deck.run_ngspice); fail as RailError."""
+    try:
+        return run_ngspice(work, header, netlist, name, body, "Haktap rails bench")
+    except DeckFailed as e:
+        raise RailError(str(e)) from e
 
 
 def main(argv):
