@@ -544,12 +544,18 @@ def line_points(name, lines, d_max, holds=None):
             die(str(e))
 
 
+def first_band(table, k_lo, target):
+    """The search's rule: the lowest band whose delay at th_lo reaches target (it steps on vc_lo); None where
+    none does."""
+    return next((b for b in range(8) if table[(b, k_lo)] >= target), None)
+
+
 def search_band(table, k_lo):
     """The band the search takes: the lowest whose delay at th_lo reaches T/2 (it steps on vc_lo); the
     run fails where none does (loop_mode fails it where that band reaches T/2 only inside its guard)."""
     target = 1e12 / FIN
     seen = [round(float(table[(b, k_lo)]), 1) for b in range(8)]
-    band = next((b for b in range(8) if table[(b, k_lo)] >= target), None)
+    band = first_band(table, k_lo, target)
     if band is None:
         die(f"no band reaches T/2 = {target:.1f} ps at th_lo: delays {seen} ps")
     print(f"# band search on the line table: delays at th_lo {seen} ps against T/2 = {target:.1f} ps")
@@ -559,7 +565,7 @@ def search_band(table, k_lo):
 def table_lock(table, vline, k_lo, target):
     """The band the search takes (the lowest whose delay at th_lo reaches target) and the Vc where that band's
     table reaches it, by interpolation; None where no band does."""
-    band = next((b for b in range(8) if table[(b, k_lo)] >= target), None)
+    band = first_band(table, k_lo, target)
     if band is None:
         return None, None
     d = [table[(band, k)] for k in range(len(vline))]
