@@ -42,7 +42,9 @@ with the wire load doubled are under Wire load below. `doc/datasheet.md`, made b
 that run, holds the same rows with the ports, registers, sequences and plots, and the run-time table
 below comes from it too. A last clean-clone CI run on commit fddb7f5 (documents only since 91688ae)
 ended the same: exit 0 in 23 minutes, SIGNOFF OPEN, values.csv identical, 153.9 CPU-minutes by
-`tools/runtime.py` (faults 20.4).
+`tools/runtime.py` (faults 20.4), and so did one on commit 5aee08e (the bench scripts' ngspice runner and the
+search's band rule each made one piece of code): exit 0 in 25 minutes, values.csv identical, 167.3
+CPU-minutes (faults 18.6).
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
