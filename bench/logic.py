@@ -18,6 +18,8 @@ RAMP = ("ramp_tt/cold", "ramp_tt/hot")   # one model run's tables at tt 0 and 10
 # the loop's 1/e time is a few ns, so it tracks both quasi-statically, the short ramp being the harder
 RAMP_US = 20
 HOP_CYCLES = 2 + 8 + 3 + 16   # a hop: VCRST, SETTLE, DECIDE and LOCK_N at their reset values, one band
+LOCK_N_RESET = 16             # LOCK_N's reset value
+HELD_CYCLES = 400             # logic cycles a clamp flag is held after lock
 CTRL, BAND_FORCE, STATUS, LOCK_N, LOSS_N, SETTLE, WAKE_N, ID = range(8)
 SEARCH, FORCE, RELOCK, HOP, RESTART = 1, 2, 4, 8, 16
 
@@ -120,6 +122,28 @@ class Case:
     def check(self, what, ok):
         self.checks.append((what, bool(ok)))
 
+    def ticks(self):
+        """The model's logic clock edges (--ticks): time, the clamp flags given, locked and lost after the edge."""
+        path = os.path.join(WORK, f"case_{self.name}_ticks.csv")
+        try:
+            with open(path) as f:
+                lines = f.read().split()
+        except OSError:
+            die(f"case {self.name}: the model wrote no {path}")
+        if not lines or lines[0] != "t_ns,clamp_lo,clamp_hi,locked,lost":
+            die(f"case {self.name}: {path} lacks its header")
+        out = []
+        for n, l in enumerate(lines[1:], 2):
+            try:
+                t, *flags = l.split(",")
+                row = (float(t),) + tuple(int(x) for x in flags)
+            except ValueError:
+                row = ()
+            if len(row) != 5:
+                die(f"case {self.name}: {path} line {n} is garbled")
+            out.append(row)
+        return out
+
 
 def params(tables):
     return os.path.join(WORK, f"params_{tables.replace('/', '_')}.json")
@@ -198,6 +222,52 @@ def ramp_cases():
         c.expect = expect
         out.append(c)
     return out
+
+
+def held_clamp_case(tt, side):
+    fin, b = 4.0e9, tt.search_band(4.0e9)
+    half, t_logic = 1e12 / fin, 32e9 / fin
+    lo = side == "lo"
+    edge = tt["vc_floor_v"] if lo else tt["vc_top_v"]
+    s = (half + (-10 if lo else 10)) / tt.delay_ps(b, edge)   # 10 ps short of T/2 on vc_floor, over on vc_top
+    t_rel = 1500 + HELD_CYCLES * t_logic
+    c = Case(f"loss_clamp_held_{side}", "tt", fin,
+             f"1500 probe pre\n1500 dscale {s:.5f}\n3000 probe held\n{t_rel:.0f} dscale 1\n{t_rel + 1500:.0f} end")
+    c.extra = ["--ticks", os.path.join(WORK, f"case_{c.name}_ticks.csv")]
+    flag = 1 if lo else 2
+
+    def expect(c):
+        c.check("locked before", c.probe("pre")["locked"] == 1)
+        c.check("lost", c.v("lost") == 1)
+        h = c.probe("held")
+        on = h["vc_v"] <= tt["vc_floor_v"] + 1e-3 if lo else h["vc_v"] >= tt["vc_top_v"] - 1e-3
+        c.check(f"Vc on vc_{'floor' if lo else 'top'} while held ({h['vc_v']:.4f} V)", on)
+        c.check(f"error {h['err_ps']:.1f} ps inside the window, neither early nor late",
+                0 < (-1 if lo else 1) * h["err_ps"] < 20 and h["early"] == 0 and h["late"] == 0)
+        k = c.ticks()
+        i = next((n for n, x in enumerate(k) if x[0] >= 1500 and x[4]), None)
+        if i is None:
+            c.check("lost rose after the step", False)
+            return
+        j = i
+        while j < len(k) and k[j][flag]:
+            j += 1
+        held = k[i:j]
+        c.check(f"clamp_{side} held {len(held)} logic cycles after the loss, at least {HELD_CYCLES - 20}",
+                len(held) >= HELD_CYCLES - 20)
+        n_on = sum(x[3] for x in held)
+        c.check(f"locked high on {n_on} of the {len(held)} cycles with clamp_{side} held after the loss, on none",
+                n_on == 0)
+        back = next((n for n in range(j, len(k)) if k[n][3]), None)
+        if j >= len(k) or back is None:
+            c.check(f"locked again after clamp_{side} fell", False)
+        else:
+            n_back = round((k[back][0] - k[j][0]) / t_logic)
+            c.check(f"locked again {n_back} logic cycles after clamp_{side} fell, at least LOCK_N ({LOCK_N_RESET})",
+                    n_back >= LOCK_N_RESET)
+        lock_checks(c, b)
+    c.expect = expect
+    return c
 
 
 def cases(tt):
@@ -284,6 +354,11 @@ def cases(tt):
                           c.check(f"error {c.v('err_ps'):.1f} ps inside the window", 0 < c.v("err_ps") < 20),
                           c.check("neither early nor late", c.probe("post")["early"] == 0 and c.probe("post")["late"] == 0))
     out.append(c)
+
+    # a clamp flag held LOSS_N cycles after lock with the phase inside the window, as when the input moves
+    # beyond the band's reach (the line's delay steps here): lost rises, locked stays low for as long as the
+    # flag is held, and returns LOCK_N in-window cycles after the flag is released (R2-2)
+    out += [held_clamp_case(tt, side) for side in ("lo", "hi")]
 
     # drift after lock (DR-4): the line's delay ramps until Vc passes a guard; with hop, one band and relock
     vc0 = tt.vc_for(b, 1e12 / fin)

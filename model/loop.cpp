@@ -308,6 +308,7 @@ void Loop::clock(bool rise) {
         L_->eval();
     }
     apply();
+    if (rise) ticks.push_back({t, (bool)L_->clamp_lo, (bool)L_->clamp_hi, st.locked, st.lost});
     if (rise && awake_) {  // vcmon decides on the clock edge; the logic takes it at the next
         vc_lo_ = vc < P.th_lo;
         vc_hi_ = vc > P.th_hi;

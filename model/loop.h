@@ -24,6 +24,12 @@ struct Cycle {
     double t_p0, err, phi0, vc;  // vc: Vc at tap 0's falling edge before the pair, ahead of its pulse
 };
 
+// one rising edge of the logic clock: the clamp flags given to the logic, its lock flags after the edge
+struct Tick {
+    double t;
+    bool clamp_lo, clamp_hi, locked, lost;
+};
+
 class Loop {
   public:
     Loop(const Params& p, double fin, bool with_logic, bool div2_slip);
@@ -49,6 +55,7 @@ class Loop {
     double t = 0, vc, vb, vr, wr = 0;  // Vc, the bias node, the pump rails' common mode, its servo's integral
     Status st;
     std::vector<Cycle> cycles;
+    std::vector<Tick> ticks;
     std::vector<std::string> log;  // "t_ns name value" of every output change
     long early_n[2] = {0, 0}, late_n[2] = {0, 0};
     double t_release = -1;     // the detector's last release (s)

@@ -27,7 +27,7 @@ static const double T_HOT = 2e-6;        // held at the hot end after the ramp
 static const int CTRL = 0, SEARCH_EN = 1, HOP = 8;  // the CTRL register and its bits
 
 struct Args {
-    std::string params, params_hot, run, trace, script, tau_of, settle_of, servo, servo_start = "zero";
+    std::string params, params_hot, run, trace, ticks, script, tau_of, settle_of, servo, servo_start = "zero";
     std::vector<double> fins;
     int band = -1;
     double vc = NAN, t0_ns = NAN, stop_ns = NAN, ramp_us = NAN;
@@ -37,7 +37,7 @@ struct Args {
 [[noreturn]] static void usage(const std::string& why) {
     std::fprintf(stderr,
                  "haktap_model: %s\nusage: haktap_model --params P.json --run cold|wake|step|script|ramp [--fin HZ[,HZ..]]\n"
-                 "       [--band B] [--vc V] [--trace FILE] [--script FILE] [--stop-ns T] [--div2-slip]\n"
+                 "       [--band B] [--vc V] [--trace FILE] [--script FILE [--ticks FILE]] [--stop-ns T] [--div2-slip]\n"
                  "       [--params-hot P2.json --ramp-us U [--hop]] [--servo lo|hi [--servo-start zero|eq]]\n"
                  "       haktap_model --tau-of TRACE [--t0-ns T] | --settle-of TRACE --t0-ns T\n",
                  why.c_str());
@@ -63,6 +63,7 @@ static Args parse(int argc, char** argv) {
         else if (k == "--run") a.run = val();
         else if (k == "--trace") a.trace = val();
         else if (k == "--script") a.script = val();
+        else if (k == "--ticks") a.ticks = val();
         else if (k == "--tau-of") a.tau_of = val();
         else if (k == "--settle-of") a.settle_of = val();
         else if (k == "--band") a.band = (int)num(val(), "band");
@@ -265,6 +266,19 @@ static int run_step(const Params& P, const Args& a) {
     return 0;
 }
 
+// every rising edge of the logic clock: the clamp flags given, locked and lost after it
+static void write_ticks(const std::string& path, const std::vector<Tick>& ticks) {
+    std::ofstream f(path);
+    if (!f) throw std::runtime_error("can't write " + path);
+    f << "t_ns,clamp_lo,clamp_hi,locked,lost\n";
+    char b[96];
+    for (const Tick& k : ticks) {
+        std::snprintf(b, sizeof b, "%.4f,%d,%d,%d,%d\n", k.t * 1e9, k.clamp_lo, k.clamp_hi, k.locked, k.lost);
+        f << b;
+    }
+    if (!f) throw std::runtime_error("can't write " + path);
+}
+
 // scripted case: "TIME_NS ACTION ARGS" lines, reset asserted from t = 0
 static int run_script(const Params& P, const Args& a, double vc0) {
     if (a.fins.size() != 1) usage("script takes one --fin");
@@ -320,6 +334,7 @@ static int run_script(const Params& P, const Args& a, double vc0) {
         }
     }
     for (const std::string& l : L.log) std::printf("at %s\n", l.c_str());
+    if (!a.ticks.empty()) write_ticks(a.ticks, L.ticks);
     status("final");
     std::printf("band = %d\nlocked = %d\nlost = %d\ncal_fail = %d\ndrift = %d\n", L.st.band, L.st.locked, L.st.lost,
                 L.st.cal_fail, L.st.drift);
@@ -472,6 +487,7 @@ int main(int argc, char** argv) {
         if (P.has_servo && a.servo.empty()) usage("the params carry the servo: --servo lo or hi picks its equilibrium");
         if (!P.has_servo && !a.servo.empty()) usage("--servo: these params carry no servo");
         if (a.servo.empty() && a.servo_start != "zero") usage("--servo-start needs --servo");
+        if (!a.ticks.empty() && a.run != "script") usage("--ticks is for --run script");
         if (a.run == "cold") return run_cold(P, a, vc0);
         if (a.run == "wake") return run_wake(P, a, vc0);
         if (a.run == "step") return run_step(P, a);
