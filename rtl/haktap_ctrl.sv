@@ -89,9 +89,9 @@ module haktap_ctrl (
         end
         clamp_full = c_on_d && (ccnt_d <= 8'd1);
 
-        // in/out-of-window run
+        // in/out-of-window run; a clamp flag held ends an in-window run
         if (st == TRACK) begin
-            run_on_d = 1'b1;
+            run_on_d = !(in_win && clamp);
             run_in_d = in_win;
             if (!run_on || in_win != run_in) tcnt_d = in_win ? lock_n : loss_n;
         end

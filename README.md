@@ -562,7 +562,8 @@ Sequence with the reset values of the registers:
 
 Cold lock takes 2 + 13 (k + 1) + 16 cycles when band k is accepted: 122 cycles, 1.22 us at 100 MHz, in
 band 7. While locked, LOSS_N cycles out of the window or a clamp flag held LOSS_N cycles clear locked and
-set lost (R2-2); with relock_on_loss the search restarts from band 0. vc_lo or vc_hi while locked sets
+set lost (R2-2), and locked rises again only after LOCK_N consecutive in-window cycles with no clamp flag
+held; with relock_on_loss the search restarts from band 0. vc_lo or vc_hi while locked sets
 drift; with hop the band steps one heavier (vc_lo) or lighter (vc_hi) and the search runs from there.
 In standby, sleep rises on the third clock edge after stby and asleep on the fourth; awake then falls and
 the clock stops, band code, lock state and registers kept. At wake awake rises at once; on the third
