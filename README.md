@@ -394,15 +394,17 @@ shortest bench whose row it fails (R4-4). In the CI run named under Results:
 | div2_restart_parity_lost | div2's input mux fed from its own toggle path, not the parity divider (R2-3) | standby_return, one model run at ff 105 C | caught: 1200 ns, a phase that never returns (div2_slip 1 from the wake deck) | 4.3 |
 | hold_switch_plain | loopcap's hold switch as one plain transmission gate (DR-13) | standby_return | not caught: the model refuses a Vc outside its table, no figure (listed) | 4.2 (wall time) |
 | band_search_on_window | the band search steps on early, the lock window, not on vc_lo (DR-2) | logic_bench | caught: 14 failures | 0.2 |
-| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps (listed) | 4.7 |
+| flow_no_hold_margin | the flow settings without HOLD_SLACK_MARGIN | flow_hold | not caught: +3.57 ps; on the present logic caught, -0.66 ps (below) | 4.7 |
 | flow_timing_repair_skipped | the flow's timing repair after the clock tree and global routing skipped | flow_hold | caught: -0.117 ns | 4.4 |
 
 The plain hold switch leaks +25 nA into vcap at ff 105 C and takes it past vc_top in 10 us; inside
 its table the model can't fail standby_return at all, since recovery is logarithmic in the error, so
 the architecture's other slip that moves a model row stands beside it (the note on the plain hold
-switch fault). Without its margin the flow repairs hold to zero in its own view in steps of one hold
-buffer, and the check's derate takes only about 5 ps (the note on the flow's hold fault). Both misses
-stay in and are listed on `signoff/pending`.
+switch fault); that miss stays in and is listed on `signoff/pending`. Without its margin the flow
+repairs hold to zero in its own view in steps of one hold buffer, and the check's derate takes only
+about 5 ps, so whether this fault is caught rests on the last buffer's overshoot (the note on the
+flow's hold fault): on the present logic, whose lock rule after a loss by clamp changed its cells, the
+faults check of the clean-clone CI run of 1a1dd89 catches it at -0.66 ps at the fast corner.
 
 ## Wire load
 

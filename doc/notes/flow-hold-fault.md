@@ -21,3 +21,11 @@ listed miss, and a second layout slip stands beside it, `flow_timing_repair_skip
 settings skip the timing repair after the clock tree and after global routing. On a scratch copy with
 that patch the flow bench gave a worst hold slack of -0.117 ns (setup +2.251 ns, no route violation,
 4.1 CPU-minutes), so flow_hold fails and the check is seen to catch a hold slip.
+
+**Since.** The logic's lock rule after a loss by clamp (the note on the lock flag after a loss by
+clamp) changed the synthesised logic, which routes to 920 cells in place of 943. On it the same fault
+gives a worst hold slack of -0.66 ps at the fast corner and +6.79 ps at the slow one, so `flow_hold`
+fails and the fault is caught (the faults check of the clean-clone CI run of 1a1dd89). The cause above
+still holds: the catch rests on the last hold buffer's overshoot, by less than a picosecond, and any
+change to the logic or the flow may turn it again; `flow_timing_repair_skipped` remains the slip that
+the check catches for sure.
