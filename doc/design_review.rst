@@ -132,9 +132,9 @@ figure not rerun on the new cell says so.
      - locked stays high when Vc sits on a clamp.
      - A railed loop with a lasting phase error reads as locked.
      - high
-     - A clamp flag held for LOSS_N cycles clears locked and sets lost; in search it fails the band.
-     - Logic bench case loss_clamp; pump bench clamp test (flags high at each level).
-     - shown in the logic: loss_clamp passes; the flags rise at each clamp at tt, ss, ff (pump bench); at ss 0 C cl_lo never rises (crossing-clamp-lo-cold).
+     - A clamp flag held for LOSS_N cycles clears locked and sets lost; in search it fails the band. An in-window cycle with a clamp flag held ends the lock run, so locked stays low while the flag is held.
+     - Logic bench cases loss_clamp, loss_clamp_held_lo and loss_clamp_held_hi; pump bench clamp test (flags high at each level).
+     - shown in the logic: loss_clamp and both held cases pass (the clean-clone CI run of de9f8d5); the flags rise at each clamp at tt, ss, ff (pump bench); at ss 0 C cl_lo never rises (crossing-clamp-lo-cold).
    * - R2-3
      - After standby div2 can restart inverted against its former ckin/2 grid.
      - An odd count of held ckin periods moves every phase by half a period.

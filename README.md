@@ -38,13 +38,17 @@ this run the model's tables come from the core's own environment and the loop ru
 the core (R5-2): model_agreement reads 0.0-11.9 % against 2.4-19.1 % in the run before (the clean-clone
 CI run of 41f82f4), each point's comparison in the loop tables below. Each row per corner with its
 margin (the share of the limit left), made by `tools/results.py` from that run's `values.csv`; the rows
-with the wire load doubled are under Wire load below. `doc/datasheet.md`, made by `make datasheet` from
-that run, holds the same rows with the ports, registers, sequences and plots, and the run-time table
-below comes from it too. A last clean-clone CI run on commit fddb7f5 (documents only since 91688ae)
+with the wire load doubled are under Wire load below. The run-time table below comes from that run too. A last clean-clone CI run on commit fddb7f5 (documents only since 91688ae)
 ended the same: exit 0 in 23 minutes, SIGNOFF OPEN, values.csv identical, 153.9 CPU-minutes by
 `tools/runtime.py` (faults 20.4), and so did one on commit 5aee08e (the bench scripts' ngspice runner and the
 search's band rule each made one piece of code): exit 0 in 25 minutes, values.csv identical, 167.3
-CPU-minutes (faults 18.6).
+CPU-minutes (faults 18.6). A clean-clone CI run on commit de9f8d5, whose logic sets locked again after a
+loss by clamp only once the flag is released (Logic, below), ended exit 0 in 24 minutes, SIGNOFF OPEN,
+with values.csv identical but for the flow's slack rows on the changed logic (flow_setup 2.205 ns,
+flow_hold 0.0219 ns, 920 routed cells) and five of the six planted faults caught, flow_no_hold_margin
+among them (Faults, below), in 162.2 CPU-minutes by `tools/runtime.py` (faults 20.7, the model bench
+30.6). `doc/datasheet.md`, made by `make datasheet` from that run, holds its rows with the ports,
+registers, sequences and plots.
 
 | row | corner | limit | figure | margin |
 |---|---|---|---|---|
@@ -404,7 +408,7 @@ switch fault); that miss stays in and is listed on `signoff/pending`. Without it
 repairs hold to zero in its own view in steps of one hold buffer, and the check's derate takes only
 about 5 ps, so whether this fault is caught rests on the last buffer's overshoot (the note on the
 flow's hold fault): on the present logic, whose lock rule after a loss by clamp changed its cells, the
-faults check of the clean-clone CI run of 1a1dd89 catches it at -0.66 ps at the fast corner.
+faults check of the clean-clone CI run of de9f8d5 catches it at -0.66 ps at the fast corner.
 
 ## Wire load
 

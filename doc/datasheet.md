@@ -1,6 +1,6 @@
 # Haktap datasheet
 
-Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
+Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit de9f8d5 on 2026-12-23 16:48 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
 
 ## What it is
 
@@ -89,7 +89,8 @@ The logic's sequence with the reset values of its registers (the README's Logic 
 
 Cold lock takes 2 + 13 (k + 1) + 16 cycles when band k is accepted: 122 cycles, 1.22 us at 100 MHz, in
 band 7. While locked, LOSS_N cycles out of the window or a clamp flag held LOSS_N cycles clear locked and
-set lost (R2-2); with relock_on_loss the search restarts from band 0. vc_lo or vc_hi while locked sets
+set lost (R2-2), and locked rises again only after LOCK_N consecutive in-window cycles with no clamp flag
+held; with relock_on_loss the search restarts from band 0. vc_lo or vc_hi while locked sets
 drift; with hop the band steps one heavier (vc_lo) or lighter (vc_hi) and the search runs from there.
 In standby, sleep rises on the third clock edge after stby and asleep on the fourth; awake then falls and
 the clock stops, band code, lock state and registers kept. At wake awake rises at once; on the third
@@ -137,7 +138,7 @@ The logic's counts in time at the ends of the input range (clk_logic is ckin/32:
 | loss of lock (LOSS_N) | 4 | 40 ns | 26.7 ns |
 | drift and hop ignored after wake (WAKE_N) | 16 | 160 ns | 107 ns |
 
-Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
+Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit de9f8d5 on 2026-12-23 16:48 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
@@ -172,11 +173,11 @@ The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into
 
 ![Wake after standby on the model](wake.png)
 
-Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3398 V at lock to 0.3391 V after standby (wake_3.2.log), and the phase settles 16.355 ns after wake and stays within 0.84 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3513 V at lock to 0.3504 V after standby (wake_4.0.log), and the phase settles 13.081 ns after wake and stays within 0.889 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3441 V at lock to 0.3434 V after standby (wake_4.8.log), and the phase settles 10.066 ns after wake and stays within 0.878 ps to the run's end (1500 ns).
+Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit de9f8d5 on 2026-12-23 16:48 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3398 V at lock to 0.3391 V after standby (wake_3.2.log), and the phase settles 16.355 ns after wake and stays within 0.84 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3513 V at lock to 0.3504 V after standby (wake_4.0.log), and the phase settles 13.081 ns after wake and stays within 0.889 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3441 V at lock to 0.3434 V after standby (wake_4.8.log), and the phase settles 10.066 ns after wake and stays within 0.878 ps to the run's end (1500 ns).
 
 ## Results per corner
 
-From the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores, verdict OPEN.
+From the signoff run of commit de9f8d5 on 2026-12-23 16:48 UTC, 8 cores, verdict OPEN.
 
 Each row of the specification as the limits lock it:
 
@@ -273,18 +274,18 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 | logic_bench | tt | at most 0 | 0 | +0 |  | met | configured | logic, spec/logic/tt |
 | logic_reset | tt | at most 0 | 0 | +0 |  | met | configured | logic, spec/logic/tt |
 | flow_routed | tt | at most 0 | 0 | +0 |  | met | configured | flow, spec/flow/tt |
-| flow_setup | tt | at least 0 ns | 2.23421 ns | +2.23421 ns |  | met | configured | flow, spec/flow/tt |
-| flow_hold | tt | at least 0 ns | 0.022256 ns | +0.022256 ns |  | met | configured | flow, spec/flow/tt |
+| flow_setup | tt | at least 0 ns | 2.205 ns | +2.205 ns |  | met | configured | flow, spec/flow/tt |
+| flow_hold | tt | at least 0 ns | 0.021932 ns | +0.021932 ns |  | met | configured | flow, spec/flow/tt |
 
 ## Delay line tuning
 
 ![Delay against Vc for every band](tuning.png)
 
-Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
+Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit de9f8d5 on 2026-12-23 16:48 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
 
 ## Loop
 
-The loop on transistors at each corner and input (the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
+The loop on transistors at each corner and input (the signoff run of commit de9f8d5 on 2026-12-23 16:48 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I pump (uA) | a | spe (ps) | DJ p-p (ps) | power (mW) | tau transistors (ns) | tau model (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -297,13 +298,13 @@ The loop on transistors at each corner and input (the signoff run of commit 9168
 
 ![Lock transient, transistors and model](lock.png)
 
-Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.333 ns and 2.115 ns, 9.35 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
+Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit de9f8d5 on 2026-12-23 16:48 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.333 ns and 2.115 ns, 9.35 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
 
 ## Noise
 
 ![Phase noise by source](noise.png)
 
-Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
+Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit de9f8d5 on 2026-12-23 16:48 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
 
 Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50844 ps at tt, 1.58474 ps at ss, 1.30091 ps at ff.
 
@@ -412,29 +413,29 @@ wireload: 20 rows, 68 points compared; 0 failures
 
 ## Run time
 
-CPU minutes per bench and per fault's rerun in the signoff run of commit 91688ae on 2026-12-23 02:48 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
+CPU minutes per bench and per fault's rerun in the signoff run of commit de9f8d5 on 2026-12-23 16:48 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
 
 | bench | runs | CPU minutes | longest run (min) | share (min) |
 |---|---|---|---|---|
-| divider | 6 | 2.1 | 0.4 | 9 |
-| flow | 1 | 4.7 | 4.7 | 5 |
-| line | 6 | 13.3 | 2.5 | 30 |
-| logic (wall time) | 1 | 0.1 | 0.1 | 1 |
-| loop | 6 | 58.5 | 12.0 | 72 |
-| model | 6 | 30.4 | 6.3 | 30 |
-| noise | 3 | 9.7 | 3.3 | 12 |
-| spacing | 1 | 14.8 | 14.8 | 20 |
-| standby | 1 | 1.2 | 1.2 | 2 |
-| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |  |
+| divider | 6 | 2.6 | 0.5 | 9 |
+| flow | 1 | 3.7 | 3.7 | 5 |
+| line | 6 | 17.5 | 3.2 | 30 |
+| logic (wall time) | 1 | 0.0 | 0.0 | 1 |
+| loop | 6 | 60.3 | 12.2 | 72 |
+| model | 6 | 30.6 | 6.4 | 30 |
+| noise | 3 | 10.3 | 3.6 | 12 |
+| spacing | 1 | 15.4 | 15.4 | 20 |
+| standby | 1 | 1.1 | 1.1 | 2 |
+| fault band_search_on_window: logic (wall time) | 1 | 0.1 | 0.1 |  |
 | fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |  |
-| fault div2_restart_parity_lost: model | 1 | 5.2 | 5.2 |  |
-| fault div2_slave_on_master_phase: divider | 6 | 5.0 | 1.0 |  |
-| fault flow_no_hold_margin: flow | 1 | 5.3 | 5.3 |  |
-| fault flow_timing_repair_skipped: flow | 1 | 5.2 | 5.2 |  |
-| fault hold_switch_plain: model (wall time) | 1 | 5.1 | 5.1 |  |
-| benches | 31 | 134.8 | | 181 |
-| faults' reruns | 12 | 26.1 | | 19 |
-| all | 43 | 160.9 | | 200 |
+| fault div2_restart_parity_lost: model | 1 | 4.2 | 4.2 |  |
+| fault div2_slave_on_master_phase: divider | 6 | 4.5 | 0.8 |  |
+| fault flow_no_hold_margin: flow | 1 | 3.9 | 3.9 |  |
+| fault flow_timing_repair_skipped: flow | 1 | 3.9 | 3.9 |  |
+| fault hold_switch_plain: model (wall time) | 1 | 4.2 | 4.2 |  |
+| benches | 31 | 141.5 | | 181 |
+| faults' reruns | 12 | 20.7 | | 19 |
+| all | 43 | 162.2 | | 200 |
 
 ## Pending
 
@@ -448,7 +449,6 @@ Rows built and not met (figures from the CI run named in the README):
 Faults not caught (signoff's faults check; the notes name the runs):
 
 - `haktap:faults:hold_switch_plain`: not caught: loopcap's hold switch as one plain transmission gate leaks +25 nA into vcap at ff 105 C (model bench, on a copy), which takes vcap past vc_top in 10 us of standby; the model refuses a Vc outside its line table (DR-3), so the run has no figure, a crash and no catch. Inside the table the row can't fail, recovery being logarithmic in the error (DR-13). The slip div2_restart_parity_lost moves standby_return through the model instead (doc/notes/fault-hold-switch.md)
-- `haktap:faults:flow_no_hold_margin`: not caught: without HOLD_SLACK_MARGIN the flow repairs hold to zero in its own view in steps of one hold buffer (11-18 ps at the fast corner), and the check's 5 % derate takes only about 5 ps, so the worst hold slack stays +3.57 ps (flow bench on a copy); the flow is not made weaker to catch it, and flow_timing_repair_skipped shows the check catching a hold slip (-0.117 ns) (doc/notes/flow-hold-fault.md)
 
 Parts of the specification built in part (the project's own keys):
 
@@ -460,7 +460,7 @@ Parts of the specification built in part (the project's own keys):
 
 Budgets of the architecture not met (project benches; figures and runs in the README):
 
-- `budget-faults-cpu`: open: the faults' reruns took 26.1 CPU-minutes in the clean-clone CI run of 91688ae named in the README against the architecture's share of 19 (18.5 and 19.4 in two runs of an earlier issue on the same faults): the two flow faults rerun the whole flow at 5.2-5.3 each where the flow bench read 4.7 in the same run and 3.5 before, the machine's speed, and the two model faults 5.1-5.2 each, as the model bench now costs; the model bench took 30.4 against its 30 (its line table runs a point again where its hold missed by over 3 %); the whole run 160.9 against 200
+- `budget-faults-cpu`: open: the faults' reruns took 26.1 CPU-minutes in the clean-clone CI run of 91688ae named in the README against the architecture's share of 19 (18.5 and 19.4 in two runs of an earlier issue on the same faults): the two flow faults rerun the whole flow at 5.2-5.3 each where the flow bench read 4.7 in the same run and 3.5 before, the machine's speed, and the two model faults 5.1-5.2 each, as the model bench now costs; the model bench took 30.4 against its 30 (its line table runs a point again where its hold missed by over 3 %); the whole run 160.9 against 200; a last clean-clone CI run on fddb7f5, documents only since, read 20.4 for the faults, 29.8 for the model bench and 153.9 in all, and one on 5aee08e 18.6 and 167.3, and one on de9f8d5 (the logic's lock rule after a loss by clamp) 20.7, 30.6 for the model bench and 162.2 in all: the share is met in one of these four runs
 - `budget-pump-overlap`: open: the pump alone shifts the phase by 0.71 / 0.87 / 0.47 ps at tt / ss / ff (pump bench lock_offset_ps on real drive: the detector's own pulses from phase buffers, vcp on the loop capacitor, the worst of bands 0 and 7 at the range's ends; runs of b38f412 in the session of the issue on the model as the core runs) against its 0.3 ps share; at the loop's own 4.8 GHz lock points the same deck reads 0.05 / 0.26-0.31 / 0.02-0.03 ps; four attempts in doc/notes/cpbias-overlap-charge.md
 - `budget-pump-mismatch`: open: the up and down currents differ 3.9 / 5.0 / 3.3 % at tt / ss / ff (pump bench pump_mismatch_pct on ideal drive, single pulses of 20 and 60 ps on a held vcp, the bench of 65b684a run in the session of the issue on the model as the core runs) against 5 %, met at ss by 0.013 points, and the charge of one 20 ps pulse 8.7 / 9.5 / 7.2 % (q20_mismatch_pct); on the detector's drive the bench's four-cycle lead segments read the rails still settling from the segment before (12.8-26.2 % and 12.0-19.1 %), so no real-drive figure of the switches exists yet (doc/notes/pump-bench-real-drive.md)
 - `budget-clamp-top`: open: vcp passes vc_top by 5.06 / 3.11 / 7.85 mV at tt / ss / ff with up held on by the detector, vcp on the loop capacitor (pump bench on real drive, runs of b38f412 in the session of the issue on the model as the core runs; 9.1 / 7.3 / 12.2 mV on ideal drive and 160 fF) against 5 mV: missed at tt and ff; five attempts in doc/notes/cpbias-clamp-gating.md

@@ -25,7 +25,7 @@ that patch the flow bench gave a worst hold slack of -0.117 ns (setup +2.251 ns,
 **Since.** The logic's lock rule after a loss by clamp (the note on the lock flag after a loss by
 clamp) changed the synthesised logic, which routes to 920 cells in place of 943. On it the same fault
 gives a worst hold slack of -0.66 ps at the fast corner and +6.79 ps at the slow one, so `flow_hold`
-fails and the fault is caught (the faults check of the clean-clone CI run of 1a1dd89). The cause above
+fails and the fault is caught (the faults checks of the clean-clone CI runs of 1a1dd89 and de9f8d5). The cause above
 still holds: the catch rests on the last hold buffer's overshoot, by less than a picosecond, and any
 change to the logic or the flow may turn it again; `flow_timing_repair_skipped` remains the slip that
 the check catches for sure.
