@@ -17,8 +17,8 @@ RAMP = ("ramp_tt/cold", "ramp_tt/hot")   # one model run's tables at tt 0 and 10
 # the ramp from 0 to 105 C: a die warms over milliseconds, this takes 20 us (about 0.2 CPU-seconds a case);
 # the loop's 1/e time is a few ns, so it tracks both quasi-statically, the short ramp being the harder
 RAMP_US = 20
-HOP_CYCLES = 2 + 8 + 3 + 16   # a hop: VCRST, SETTLE, DECIDE and LOCK_N at their reset values, one band
 LOCK_N_RESET = 16             # LOCK_N's reset value
+HOP_CYCLES = 2 + 8 + 3 + LOCK_N_RESET   # a hop: VCRST, SETTLE, DECIDE and LOCK_N at their reset values, one band
 HELD_CYCLES = 400             # logic cycles a clamp flag is held after lock
 CTRL, BAND_FORCE, STATUS, LOCK_N, LOSS_N, SETTLE, WAKE_N, ID = range(8)
 SEARCH, FORCE, RELOCK, HOP, RESTART = 1, 2, 4, 8, 16
@@ -122,9 +122,12 @@ class Case:
     def check(self, what, ok):
         self.checks.append((what, bool(ok)))
 
+    def ticks_path(self):
+        return os.path.join(WORK, f"case_{self.name}_ticks.csv")
+
     def ticks(self):
         """The model's logic clock edges (--ticks): time, the clamp flags given, locked and lost after the edge."""
-        path = os.path.join(WORK, f"case_{self.name}_ticks.csv")
+        path = self.ticks_path()
         try:
             with open(path) as f:
                 lines = f.read().split()
@@ -233,7 +236,7 @@ def held_clamp_case(tt, side):
     t_rel = 1500 + HELD_CYCLES * t_logic
     c = Case(f"loss_clamp_held_{side}", "tt", fin,
              f"1500 probe pre\n1500 dscale {s:.5f}\n3000 probe held\n{t_rel:.0f} dscale 1\n{t_rel + 1500:.0f} end")
-    c.extra = ["--ticks", os.path.join(WORK, f"case_{c.name}_ticks.csv")]
+    c.extra = ["--ticks", c.ticks_path()]
     flag = 1 if lo else 2
 
     def expect(c):
@@ -259,7 +262,7 @@ def held_clamp_case(tt, side):
         c.check(f"locked high on {n_on} of the {len(held)} cycles with clamp_{side} held after the loss, on none",
                 n_on == 0)
         back = next((n for n in range(j, len(k)) if k[n][3]), None)
-        if j >= len(k) or back is None:
+        if back is None:
             c.check(f"locked again after clamp_{side} fell", False)
         else:
             n_back = round((k[back][0] - k[j][0]) / t_logic)
