@@ -546,7 +546,7 @@ Registers:
 
 | addr | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0 | CTRL | [0] search_en, [1] force_band, [2] relock_on_loss, [3] hop, [4] restart (write 1, reads 0) | 0x01 | search_en low holds the logic idle (vcrst high, pfd_en low). A write with restart set restarts the search one cycle after the write. force_band and BAND_FORCE take effect at the next start (reset, restart, search_en rising, relock after loss). |
+| 0 | CTRL | [0] search_en, [1] force_band, [2] relock_on_loss, [3] hop, [4] restart (write 1, reads 0) | 0x01 | search_en low holds the logic idle (vcrst high, pfd_en low). A write with restart set restarts the search one cycle after the write. force_band and BAND_FORCE take effect at the next start (reset, restart, search_en rising, relock after loss). Set hop wherever the die's temperature can move after the search: a band taken cold can run out of range hot, and with hop off the loop then rests on vc_floor with lost set. |
 | 1 | BAND_FORCE | [2:0] | 0 | The band used when force_band is set: no search, lock detection still runs, no hop. |
 | 2 | STATUS | [0] locked, [1] lost (write 1 to clear), [2] cal_fail, [3] drift, [4] searching, [7:5] band | 0x10 | Read only except lost. cal_fail and drift clear at each start of the search. |
 | 3 | LOCK_N | [7:0] | 16 | Consecutive in-window cycles before locked (0 counts as 1). |
@@ -596,7 +596,8 @@ named under Results (bench `logic`):
 | hop on | 67.95 ps, 0.44 ps while locked | yes | rose at 36.0 C | 1, 2 | 29 logic cycles, 213 ns |
 
 Without hop, band 1 still reaches half a period above vc_floor at 105 C (244.2 ps against 229.5), so
-lock holds with drift set. With hop the logic steps to band 2, the band the search takes at 105 C,
+lock holds with drift set. That is at tt. At the slow corner a band taken at 0 C may not reach half the
+period at 105 C, so hop must be set. With hop the logic steps to band 2, the band the search takes at 105 C,
 through a Vc reset: for those 29 cycles (VCRST 2, SETTLE 8, DECIDE 3, LOCK_N 16) locked is low and the
 lanes' phase is off by up to 68 ps, so the hop is not hitless. The final error in band 2, -0.38 ps, is the
 105 C tables' own lock error. A die warms over milliseconds or longer; the 20 us ramp is already
