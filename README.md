@@ -47,7 +47,10 @@ loss by clamp only once the flag is released (Logic, below), ended exit 0 in 24 
 with values.csv identical but for the flow's slack rows on the changed logic (flow_setup 2.205 ns,
 flow_hold 0.0219 ns, 920 routed cells) and five of the six planted faults caught, flow_no_hold_margin
 among them (Faults, below), in 162.2 CPU-minutes by `tools/runtime.py` (faults 20.7, the model bench
-30.6). `doc/datasheet.md`, made by `make datasheet` from that run, holds its rows with the ports,
+30.6). A clean-clone CI run on commit 122931b (documents only since de9f8d5) ended exit 0 in 26
+minutes, SIGNOFF OPEN, with every results row of the datasheet as in the de9f8d5 run, in 181.1
+CPU-minutes (faults 19.9, the model bench 34.8). `doc/datasheet.md`, made by `make datasheet` from that
+last run, holds its rows with the ports,
 registers, sequences and plots.
 
 | row | corner | limit | figure | margin |
