@@ -428,7 +428,7 @@ def cases(tt):
     c = Case("registers", "tt", 4.0e9, reads + writes + back + f"3000 read {STATUS}\n3000 write {ID} 0\n3100 read {ID}\n"
              f"3100 write {CTRL} {SEARCH | FORCE | RESTART}\n3200 read {CTRL}\n3200 probe restarted\n6000 end")
     def regs(c):
-        for a, v in ((CTRL, 1), (BAND_FORCE, 0), (LOCK_N, 16), (LOSS_N, 4), (SETTLE, 8), (WAKE_N, 16), (ID, 0x48)):
+        for a, v in ((CTRL, 1), (BAND_FORCE, 0), (LOCK_N, LOCK_N_RESET), (LOSS_N, 4), (SETTLE, 8), (WAKE_N, 16), (ID, 0x48)):
             c.check(f"register {a} resets to {v}", c.read(a, 0) == v)
         for n, (a, v) in enumerate(((LOCK_N, 20), (LOSS_N, 6), (SETTLE, 10), (WAKE_N, 12), (BAND_FORCE, fb))):
             c.check(f"register {a} reads back {v}", c.read(a, 1) == v)
