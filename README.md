@@ -49,8 +49,11 @@ flow_hold 0.0219 ns, 920 routed cells) and five of the six planted faults caught
 among them (Faults, below), in 162.2 CPU-minutes by `tools/runtime.py` (faults 20.7, the model bench
 30.6). A clean-clone CI run on commit 122931b (documents only since de9f8d5) ended exit 0 in 26
 minutes, SIGNOFF OPEN, with every results row of the datasheet as in the de9f8d5 run, in 181.1
-CPU-minutes (faults 19.9, the model bench 34.8). `doc/datasheet.md`, made by `make datasheet` from that
-last run, holds its rows with the ports,
+CPU-minutes (faults 19.9, the model bench 34.8). One on commit ee952e6 (a bench constant named since,
+the same checks) ended the same in 31 minutes, but in 208.7 CPU-minutes, over the architecture's 200
+(faults 32.3, the model bench 38.8, the loop bench 76.3), its benches 176.4 against 161.2 in the
+122931b run on the same netlists, the machine's speed; this is on `signoff/pending` (budget-faults-cpu).
+`doc/datasheet.md`, made by `make datasheet` from that last run, holds its rows with the ports,
 registers, sequences and plots.
 
 | row | corner | limit | figure | margin |

@@ -1,6 +1,6 @@
 # Haktap datasheet
 
-Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit 122931b on 2026-12-23 18:39 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
+Generated file: made by `make datasheet` (tools/datasheet.py) with its plots, doc/*.png, from one signoff run of `make test`: the signoff run of commit ee952e6 on 2026-12-23 19:50 UTC, 8 cores (its run record, build/signoff/run.txt), verdict OPEN. Do not edit it by hand; the tables of ports, registers and the sequence are taken from the README by heading, the wire-load table from doc/wireload.md, the open items from signoff/pending.
 
 ## What it is
 
@@ -139,7 +139,7 @@ The logic's counts in time at the ends of the input range (clk_logic is ckin/32:
 | loss of lock (LOSS_N) | 4 | 40 ns | 26.7 ns |
 | drift and hop ignored after wake (WAKE_N) | 16 | 160 ns | 107 ns |
 
-Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit 122931b on 2026-12-23 18:39 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
+Cold lock on the model at each corner, from reset release to the lock flag with the band search, and the band it accepts (the signoff run of commit ee952e6 on 2026-12-23 19:50 UTC, 8 cores; bench `model`, run folders spec/model/CORNER_temp_T):
 
 | corner | 3.2 GHz | 4.0 GHz | 4.8 GHz | worst |
 |---|---|---|---|---|
@@ -174,11 +174,11 @@ The Vc reset on transistors: the 1/e time from vc_floor to vc_top of cpbias into
 
 ![Wake after standby on the model](wake.png)
 
-Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit 122931b on 2026-12-23 18:39 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3398 V at lock to 0.3391 V after standby (wake_3.2.log), and the phase settles 16.355 ns after wake and stays within 0.84 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3513 V at lock to 0.3504 V after standby (wake_4.0.log), and the phase settles 13.081 ns after wake and stays within 0.889 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3441 V at lock to 0.3434 V after standby (wake_4.8.log), and the phase settles 10.066 ns after wake and stays within 0.878 ps to the run's end (1500 ns).
+Figure: the phase after 10 us of standby at ff 105 C, from the model (the signoff run of commit ee952e6 on 2026-12-23 19:50 UTC, 8 cores; spec/model/ff_temp_105/wake_F.csv, the model's traces fitted from the schematic's block tables); the larger move of p0 and d8b from their locked places, each reference cycle after wake, for each input. The wake instant is the trace's settling point less the bench's wake_settle_Fg_ns. At 3.2 GHz Vc goes from 0.3398 V at lock to 0.3391 V after standby (wake_3.2.log), and the phase settles 16.355 ns after wake and stays within 0.84 ps to the run's end (1499 ns). At 4.0 GHz Vc goes from 0.3513 V at lock to 0.3504 V after standby (wake_4.0.log), and the phase settles 13.081 ns after wake and stays within 0.889 ps to the run's end (1500 ns). At 4.8 GHz Vc goes from 0.3441 V at lock to 0.3434 V after standby (wake_4.8.log), and the phase settles 10.066 ns after wake and stays within 0.878 ps to the run's end (1500 ns).
 
 ## Results per corner
 
-From the signoff run of commit 122931b on 2026-12-23 18:39 UTC, 8 cores, verdict OPEN.
+From the signoff run of commit ee952e6 on 2026-12-23 19:50 UTC, 8 cores, verdict OPEN.
 
 Each row of the specification as the limits lock it:
 
@@ -282,11 +282,11 @@ Each row per corner, with its margin (the distance to the limit in the row's uni
 
 ![Delay against Vc for every band](tuning.png)
 
-Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit 122931b on 2026-12-23 18:39 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
+Figure: tap 0 to tap 8 delay (eight times the mean cell delay of tap 0 to tap 2) against Vc for the eight bands at each corner and temperature, at five points of the range and one 15 mV below vc_floor, on the schematic (transistors: the model bench's line decks, the signoff run of commit ee952e6 on 2026-12-23 19:50 UTC, 8 cores; spec/model/CORNER_temp_T/tables/line.csv); the guards vc_floor and vc_top (solid) and the thresholds th_lo and th_hi (dashed) from the same runs' blocks.csv; the shaded strip is half the period over the input range, 208.3 to 312.5 ps. The rows band_low and band_high come from the line bench's whole line, not from these tables.
 
 ## Loop
 
-The loop on transistors at each corner and input (the signoff run of commit 122931b on 2026-12-23 18:39 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
+The loop on transistors at each corner and input (the signoff run of commit ee952e6 on 2026-12-23 19:50 UTC, 8 cores; bench `loop`, run folders spec/loop/CORNER_fin_F): the band the search would take, the lock point and line gain, the pump current and loop gain a, then the core's static phase error, jitter and power, and the phase step's 1/e time on transistors and on the model from the same band and preset.
 
 | corner, input | band | Vc lock (V) | Kdl (ps/V) | I pump (uA) | a | spe (ps) | DJ p-p (ps) | power (mW) | tau transistors (ns) | tau model (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -299,13 +299,13 @@ The loop on transistors at each corner and input (the signoff run of commit 1229
 
 ![Lock transient, transistors and model](lock.png)
 
-Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit 122931b on 2026-12-23 18:39 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.333 ns and 2.115 ns, 9.35 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
+Figure: the phase step at tt 4.8 GHz (band 1), d8b against p0 each reference cycle, on the schematic (transistors: the loop run) and on the model from the same band and preset Vc (the signoff run of commit ee952e6 on 2026-12-23 19:50 UTC, 8 cores; spec/loop/tt_fin_4800000000.0/lock_transient.csv and model_step.csv). 1/e times 2.333 ns and 2.115 ns, 9.35 % apart (model_agreement); each is taken after its own detector's wait, as the loop bench takes them.
 
 ## Noise
 
 ![Phase noise by source](noise.png)
 
-Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit 122931b on 2026-12-23 18:39 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
+Figure: single-sideband phase noise of d8b against p0 after the loop's high-pass, by block group, on the schematic (transistors: bench `noise`, the signoff run of commit ee952e6 on 2026-12-23 19:50 UTC, 8 cores; spec/noise/tt/phase_noise.csv, spec/noise/ss/phase_noise.csv, spec/noise/ff/phase_noise.csv).
 
 Random jitter by block group (contributors.csv of the same runs), an estimate from impulse sensitivities and device noise, not a noise transient (the README's Noise section); the row random_jitter takes the total, 1.50844 ps at tt, 1.58474 ps at ss, 1.30091 ps at ff.
 
@@ -414,29 +414,29 @@ wireload: 20 rows, 68 points compared; 0 failures
 
 ## Run time
 
-CPU minutes per bench and per fault's rerun in the signoff run of commit 122931b on 2026-12-23 18:39 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
+CPU minutes per bench and per fault's rerun in the signoff run of commit ee952e6 on 2026-12-23 19:50 UTC, 8 cores, by tools/runtime.py from the run's folders (a deck bench's wall time stands for its CPU time; a command bench prints its own).
 
 | bench | runs | CPU minutes | longest run (min) | share (min) |
 |---|---|---|---|---|
-| divider | 6 | 2.9 | 0.5 | 9 |
-| flow | 1 | 4.0 | 4.0 | 5 |
-| line | 6 | 19.0 | 3.6 | 30 |
+| divider | 6 | 3.5 | 0.8 | 9 |
+| flow | 1 | 4.5 | 4.5 | 5 |
+| line | 6 | 20.2 | 3.7 | 30 |
 | logic (wall time) | 1 | 0.1 | 0.1 | 1 |
-| loop | 6 | 69.7 | 13.8 | 72 |
-| model | 6 | 34.8 | 7.2 | 30 |
-| noise | 3 | 11.5 | 4.0 | 12 |
-| spacing | 1 | 17.8 | 17.8 | 20 |
+| loop | 6 | 76.3 | 15.6 | 72 |
+| model | 6 | 38.8 | 8.2 | 30 |
+| noise | 3 | 11.9 | 4.2 | 12 |
+| spacing | 1 | 19.8 | 19.8 | 20 |
 | standby | 1 | 1.4 | 1.4 | 2 |
-| fault band_search_on_window: logic (wall time) | 1 | 0.0 | 0.0 |  |
-| fault band_search_on_window: build (wall time) | 1 | 0.1 | 0.1 |  |
-| fault div2_restart_parity_lost: model | 1 | 4.0 | 4.0 |  |
-| fault div2_slave_on_master_phase: divider | 6 | 4.4 | 1.2 |  |
-| fault flow_no_hold_margin: flow | 1 | 3.6 | 3.6 |  |
-| fault flow_timing_repair_skipped: flow | 1 | 3.6 | 3.6 |  |
-| fault hold_switch_plain: model (wall time) | 1 | 4.0 | 4.0 |  |
-| benches | 31 | 161.2 | | 181 |
-| faults' reruns | 12 | 19.9 | | 19 |
-| all | 43 | 181.1 | | 200 |
+| fault band_search_on_window: logic (wall time) | 1 | 0.1 | 0.1 |  |
+| fault band_search_on_window: build (wall time) | 1 | 0.2 | 0.2 |  |
+| fault div2_restart_parity_lost: model | 1 | 6.8 | 6.8 |  |
+| fault div2_slave_on_master_phase: divider | 6 | 7.0 | 1.5 |  |
+| fault flow_no_hold_margin: flow | 1 | 6.0 | 6.0 |  |
+| fault flow_timing_repair_skipped: flow | 1 | 5.8 | 5.8 |  |
+| fault hold_switch_plain: model (wall time) | 1 | 6.4 | 6.4 |  |
+| benches | 31 | 176.4 | | 181 |
+| faults' reruns | 12 | 32.3 | | 19 |
+| all | 43 | 208.7 | | 200 |
 
 ## Pending
 
@@ -461,7 +461,7 @@ Parts of the specification built in part (the project's own keys):
 
 Budgets of the architecture not met (project benches; figures and runs in the README):
 
-- `budget-faults-cpu`: open: the faults' reruns took 26.1 CPU-minutes in the clean-clone CI run of 91688ae named in the README against the architecture's share of 19 (18.5 and 19.4 in two runs of an earlier issue on the same faults): the two flow faults rerun the whole flow at 5.2-5.3 each where the flow bench read 4.7 in the same run and 3.5 before, the machine's speed, and the two model faults 5.1-5.2 each, as the model bench now costs; the model bench took 30.4 against its 30 (its line table runs a point again where its hold missed by over 3 %); the whole run 160.9 against 200; a last clean-clone CI run on fddb7f5, documents only since, read 20.4 for the faults, 29.8 for the model bench and 153.9 in all, and one on 5aee08e 18.6 and 167.3, and one on de9f8d5 (the logic's lock rule after a loss by clamp) 20.7, 30.6 for the model bench and 162.2 in all, and one on 30ad957 (a logic-bench refactor since, values identical) 30.9 and 193.8, its benches 162.9 against 141.5 on the same benches, the machine's speed, and one on 122931b (documents only since) 19.9, 34.8 for the model bench and 181.1 in all: the share is met in one of these six runs
+- `budget-faults-cpu`: open: the faults' reruns took 26.1 CPU-minutes in the clean-clone CI run of 91688ae named in the README against the architecture's share of 19 (18.5 and 19.4 in two runs of an earlier issue on the same faults): the two flow faults rerun the whole flow at 5.2-5.3 each where the flow bench read 4.7 in the same run and 3.5 before, the machine's speed, and the two model faults 5.1-5.2 each, as the model bench now costs; the model bench took 30.4 against its 30 (its line table runs a point again where its hold missed by over 3 %); the whole run 160.9 against 200; a last clean-clone CI run on fddb7f5, documents only since, read 20.4 for the faults, 29.8 for the model bench and 153.9 in all, and one on 5aee08e 18.6 and 167.3, and one on de9f8d5 (the logic's lock rule after a loss by clamp) 20.7, 30.6 for the model bench and 162.2 in all, and one on 30ad957 (a logic-bench refactor since, values identical) 30.9 and 193.8, its benches 162.9 against 141.5 on the same benches, the machine's speed, and one on 122931b (documents only since) 19.9, 34.8 for the model bench and 181.1 in all, and one on ee952e6 (a bench constant named since, the same checks) 32.3, 38.8 for the model bench, 76.3 for the loop bench against its 72 and 208.7 in all, over the 200 of the whole run, its benches 176.4 against 161.2 in the 122931b run on the same netlists, the machine's speed: the faults' share is met in one of these seven runs and the whole run's 200 in all but the last
 - `budget-pump-overlap`: open: the pump alone shifts the phase by 0.71 / 0.87 / 0.47 ps at tt / ss / ff (pump bench lock_offset_ps on real drive: the detector's own pulses from phase buffers, vcp on the loop capacitor, the worst of bands 0 and 7 at the range's ends; runs of b38f412 in the session of the issue on the model as the core runs) against its 0.3 ps share; at the loop's own 4.8 GHz lock points the same deck reads 0.05 / 0.26-0.31 / 0.02-0.03 ps; four attempts in doc/notes/cpbias-overlap-charge.md
 - `budget-pump-mismatch`: open: the up and down currents differ 3.9 / 5.0 / 3.3 % at tt / ss / ff (pump bench pump_mismatch_pct on ideal drive, single pulses of 20 and 60 ps on a held vcp, the bench of 65b684a run in the session of the issue on the model as the core runs) against 5 %, met at ss by 0.013 points, and the charge of one 20 ps pulse 8.7 / 9.5 / 7.2 % (q20_mismatch_pct); on the detector's drive the bench's four-cycle lead segments read the rails still settling from the segment before (12.8-26.2 % and 12.0-19.1 %), so no real-drive figure of the switches exists yet (doc/notes/pump-bench-real-drive.md)
 - `budget-clamp-top`: open: vcp passes vc_top by 5.06 / 3.11 / 7.85 mV at tt / ss / ff with up held on by the detector, vcp on the loop capacitor (pump bench on real drive, runs of b38f412 in the session of the issue on the model as the core runs; 9.1 / 7.3 / 12.2 mV on ideal drive and 160 fF) against 5 mV: missed at tt and ff; five attempts in doc/notes/cpbias-clamp-gating.md
